@@ -1,0 +1,50 @@
+# naiphase: set-up, benches through signoff, tests, and the parts that are not built yet
+
+CONFIG ?= signoff/naiphase.toml
+CORNER ?= tt
+N ?= 16
+VENV := build/venv
+SETUP := build/.setup
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export TMPDIR ?= /tmp
+
+.PHONY: setup build loop dco tdc test signoff pending model budget syn wire2x
+
+setup: $(SETUP)
+
+# Debian packages and the Python packages the benches import
+$(SETUP):
+	apt-get update -qq
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make python3 python3-venv python3-pip >/dev/null
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check numpy pytest matplotlib
+	@for tool in ngspice verilator iverilog signoff; do \
+	    command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
+	touch $@
+
+# Logic lint and compile, and the co-simulation library
+build: $(SETUP)
+	verilator --lint-only -Wall --top-module naiphase_ctrl rtl/*.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/naiphase_ctrl.vvp rtl/*.sv
+	python3 bench/cosim.py build/cosim
+
+loop: $(SETUP)
+	NAIPHASE_N=$(N) signoff sim $(CONFIG) loop --corner $(CORNER)
+
+dco: $(SETUP)
+	signoff sim $(CONFIG) dco --corner $(CORNER)
+
+test: $(SETUP)
+	python3 -m pytest -q tests
+
+signoff: $(SETUP)
+	signoff run $(CONFIG)
+
+pending:
+	@cat signoff/pending
+
+# Listed as not built in signoff/pending
+model budget syn wire2x:
+	@echo "make $@: not built yet (see signoff/pending)" >&2
+	@exit 1

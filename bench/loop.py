@@ -1,0 +1,308 @@
+#!/usr/bin/env python3
+"""Closed-loop bench: the analog top level on transistors with the logic co-simulated in d_cosim."""
+import os
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import spice  # noqa: E402
+
+FREF = 250e6
+FREF_EDGE = 20e-12
+FREF_FIRST = 1e-9
+STEP_DELAY = 150e-12
+LANE_LOAD = 24e-15
+TRIM = 8
+GAIN_UNIT = FREF / 8192
+GAIN_DESIGN = 82
+RUN_NS = 500
+SLICE_NS = 20
+MAX_STEP = 5e-12
+PHASES = [f"ph{k}" for k in range(8)]
+CODE_PINS = ([f"b{k}" for k in range(5)] + [f"f{k}" for k in range(7)]
+             + [f"t{k}" for k in range(4)] + ["en"])
+WAVES = "loop_waves.dat"
+
+# Reference rising edge, counted from 0, on which the logic enters tracking: four cycles of
+# reset, six register writes and the sequencer's bias wait. The run checks it.
+TRACKING_EDGE = 24
+
+# Probe of the reference at the SAFF clocks, inside the tdc level
+SAFF_CLOCK = {"tdc": "xtop.xtdc.fck", "tdc_behav": "xtop.xtdc.fck"}
+
+
+def fail(message):
+    print(f"loop: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def settings():
+    behav = {name.strip() for name in os.environ.get("NAIPHASE_LOOP_BEHAV", "").split(",")
+             if name.strip()}
+    if behav - {"dco", "tdc"}:
+        fail(f"NAIPHASE_LOOP_BEHAV takes dco and tdc, not {sorted(behav)}")
+    if behav and "SIGNOFF_CORNER" in os.environ:
+        fail("behavioural blocks are for bring-up only, never under signoff")
+    fit = os.environ.get("NAIPHASE_LOOP_FIT", "measured")
+    if fit not in ("measured", "design") or (fit == "design" and "dco" not in behav):
+        fail("NAIPHASE_LOOP_FIT=design is allowed only with a behavioural DCO")
+    run_ns = float(os.environ.get("NAIPHASE_LOOP_NS", RUN_NS))
+    if run_ns != RUN_NS and "SIGNOFF_CORNER" in os.environ:
+        fail("the run length is fixed under signoff")
+    return dict(n=int(os.environ.get("NAIPHASE_N", 16)), behav=behav, fit=fit, run_ns=run_ns)
+
+
+def cpu_children():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+# Codes and gain
+
+def dco_codes(folder, header, netlist, n, fit):
+    """Band and fine codes for N at trim 8, the step per fine LSB, and f at fine 64."""
+    target = n * FREF
+    if fit == "design":
+        step = GAIN_DESIGN * GAIN_UNIT
+        # Put the lock code 0.4 LSB above 64 so the modulator has work to do.
+        return dict(band=16, fine=64, step=step, f64=target - 0.4 * step)
+
+    import dco
+    work = folder / "codes"
+    work.mkdir(exist_ok=True)
+    spice.write_spiceinit(work)
+    band, fine, step = dco.codes_for(target, work, header, netlist, TRIM)
+    if step <= 0:
+        fail(f"fine step {step:g} Hz is not positive")
+    f64 = dco.frequency(work, header, netlist, band, 64, TRIM)
+    return dict(band=band, fine=fine, step=step, f64=f64)
+
+
+# Deck
+
+def fref_pwl(vdd_expr, run_s, step_edge):
+    """Reference source points: 250 MHz, 20 ps edges, later by 150 ps from step_edge on."""
+    period = 1 / FREF
+    points = [(0.0, "0")]
+    edge = 0
+    while True:
+        shift = STEP_DELAY if step_edge is not None and edge >= step_edge else 0.0
+        rise = FREF_FIRST + edge * period + shift
+        fall = rise + period / 2
+        if rise > run_s:
+            break
+        points += [(rise, "0"), (rise + FREF_EDGE, vdd_expr),
+                   (fall, vdd_expr), (fall + FREF_EDGE, "0")]
+        edge += 1
+    return " ".join(f"{t:.6e} {v}" for t, v in points)
+
+
+def top_text(behav, fcenter, fstep, band):
+    """spice/top.sp, with the behavioural stand-ins swapped in for bring-up."""
+    text = (spice.ROOT / "spice" / "top.sp").read_text()
+    if "dco" in behav:
+        text, count = re.subn(r"(vdd vss) dco$", rf"\1 dco_behav fcenter={fcenter:.6e} "
+                              rf"fstep={fstep:.6e} bandc={band}", text, flags=re.M)
+        if count != 1:
+            fail("spice/top.sp: no single dco instance to swap")
+    if "tdc" in behav:
+        text, count = re.subn(r"(vdd vss) tdc$", r"\1 tdc_behav", text, flags=re.M)
+        if count != 1:
+            fail("spice/top.sp: no single tdc instance to swap")
+    return text
+
+
+def write_deck(path, header, cells, behav, codes, library, run_s, step_edge, slice_codes=None):
+    n_lines = []
+    add = n_lines.append
+    add(f"naiphase closed loop, {'behavioural ' + '+'.join(sorted(behav)) if behav else 'transistors'}")
+    add(f".include {header}")
+    if cells is not None:
+        add(f".include {cells}")
+    if "dco" in behav:
+        add(f".include {spice.ROOT / 'bench/behav/dco_behav.sp'}")
+    else:
+        add(f".include {spice.ROOT / 'spice/dco.sp'}")
+    if "tdc" in behav:
+        add(f".include {spice.ROOT / 'bench/behav/tdc_behav.sp'}")
+    else:
+        add(f".include {spice.ROOT / 'spice/tdc.sp'}")
+    add(top_text(behav, codes["f64"], codes["step"], codes["band"]))
+    add("")
+
+    add("* supply and reference")
+    add("Vdd vdd 0 {vdd}")
+    add(f"Vref fref_src 0 pwl({fref_pwl('{vdd}', run_s, step_edge)})")
+    add("Rref fref_src fref {50*rscale}")
+    add("")
+
+    add("* analog top level and lane loads")
+    add("xtop " + " ".join(CODE_PINS) + " fref s0 s1 s2 s3 c0 c1 c2 c3 c4 clk ckr "
+        + " ".join(PHASES) + " vdd 0 naiphase_analog")
+    for phase in PHASES:
+        add(f"Clane_{phase} {phase} 0 {LANE_LOAD:.3e}")
+    add("")
+
+    # The d_cosim vectors are bit-reversed in the brackets: the first entry is the MSB.
+    add("* logic")
+    add("Ain [clk s3 s2 s1 s0 c4 c3 c2 c1 c0] [d_clk d_s3 d_s2 d_s1 d_s0 d_c4 d_c3 d_c2 d_c1 d_c0]"
+        " to_logic")
+    add("Actrl [d_c4 d_c3 d_c2 d_c1 d_c0 d_s3 d_s2 d_s1 d_s0 d_clk]"
+        " [d_tracking d_locked d_en d_t3 d_t2 d_t1 d_t0 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0"
+        " d_b4 d_b3 d_b2 d_b1 d_b0] ctrl")
+    if slice_codes is None:
+        outputs = CODE_PINS + ["tracking", "locked"]
+    else:
+        outputs = [f"idle_{pin}" for pin in CODE_PINS] + ["tracking", "locked"]
+    add("Aout [" + " ".join("d_" + pin for pin in CODE_PINS + ["tracking", "locked"]) + "] ["
+        + " ".join(outputs) + "] to_analog")
+    add(".model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12"
+        " fall_delay=1e-12)")
+    add(".model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=20e-12"
+        " t_fall=20e-12)")
+    add(f'.model ctrl d_cosim(simulation="{library}" delay=50e-12)')
+    if slice_codes is not None:
+        # Timing slice: codes from sources and the ring enabled at once, so the slice costs
+        # what a cycle of tracking costs.
+        for pin in CODE_PINS:
+            if pin == "en":
+                add("Ven en 0 pwl(0 0 0.2n 0 0.22n {vdd})")
+            else:
+                level = "{vdd}" if slice_codes[pin] else "0"
+                add(f"V{pin} {pin} 0 {level}")
+    add("")
+
+    probe = SAFF_CLOCK["tdc_behav" if "tdc" in behav else "tdc"]
+    add(".options method=trap")
+    add(f".tran 1e-12 {run_s:.6e} 0 {MAX_STEP:.1e}")
+    add(".control")
+    add(f"save ph0 ph4 tracking v({probe})")
+    add("run")
+    add("set wr_singlescale")
+    add("set wr_vecnames")
+    # Steps after an event breakpoint can be a few fs apart, so print every digit of time.
+    add("set numdgt=15")
+    add(f"let fclk = v({probe})")
+    add(f"wrdata {WAVES} fclk ph0 ph4 tracking")
+    add(".endc")
+    add(".end")
+    Path(path).write_text("\n".join(n_lines) + "\n")
+
+
+def code_levels(codes):
+    levels = {}
+    for k in range(5):
+        levels[f"b{k}"] = (codes["band"] >> k) & 1
+    for k in range(7):
+        levels[f"f{k}"] = (codes["fine"] >> k) & 1
+    for k in range(4):
+        levels[f"t{k}"] = (TRIM >> k) & 1
+    return levels
+
+
+def run_timed(deck, folder):
+    before = cpu_children()
+    spice.run(deck, folder)
+    return cpu_children() - before
+
+
+# Measurement
+
+def lock_figures(path, n, vdd, run_s):
+    waves = measure.read_wrdata(path, ("time", "fclk", "ph0", "ph4", "tracking"))
+    t = waves["time"]
+    if t[-1] < 0.999 * run_s:
+        raise ValueError(f"waveforms end at {t[-1] * 1e9:.2f} ns, the run was {run_s * 1e9:.0f} ns")
+    tracking = measure.crossings(t, waves["tracking"], vdd / 2, "rise")
+    if len(tracking) == 0:
+        raise ValueError("the logic never entered tracking")
+    start = tracking[0]
+    expected = FREF_FIRST + TRACKING_EDGE / FREF
+    if not expected < start < expected + 1 / FREF:
+        raise ValueError(f"tracking began at {start * 1e9:.2f} ns, the deck expects the cycle after "
+                         f"{expected * 1e9:.2f} ns")
+
+    edges, errors, counts = measure.reference_cycles(t, waves["fclk"], waves["ph0"], waves["ph4"],
+                                                      vdd / 2)
+    tdc_step = 1 / (8 * n * FREF)
+    settled = measure.settle_time(edges, errors, counts, n, tdc_step, start=start)
+    wander = measure.wander_pp(edges, errors, settled)
+    after = edges[:-1] >= settled
+    bad = int(np.count_nonzero(counts[after] != n))
+    final = errors[-measure.SETTLE_TAIL:].mean()
+    return dict(tracking_ns=start * 1e9, settle_ns=(settled - start) * 1e9,
+                wander_pp_ps=wander * 1e12, edges_bad_cycles=bad, final_error_ps=final * 1e12)
+
+
+def main():
+    config = settings()
+    n = config["n"]
+    behav = config["behav"]
+    run_s = config["run_ns"] * 1e-9
+    folder = spice.run_folder()
+    header, netlist = spice.header_and_netlist(folder)
+    _, corner = spice.corner_values()
+    if TRACKING_EDGE is None:
+        fail("the tracking entry cycle of the co-simulation wrapper is not set")
+
+    # codes and gain
+    codes = dco_codes(folder, header, netlist, n, config["fit"])
+    gain = int(round(codes["step"] / GAIN_UNIT))
+    print(f"band_code = {codes['band']}")
+    print(f"fine_code = {codes['fine']}")
+    print(f"gain_code = {gain}")
+    print(f"fine_step_mhz = {codes['step'] / 1e6:.4f}")
+    print(f"f_fine64_ghz = {codes['f64'] / 1e9:.5f}")
+    sys.stdout.flush()
+
+    # co-simulation library
+    import cosim
+    library = cosim.build(folder / "cosim", n=n, band=codes["band"], fine=codes["fine"],
+                          gain=gain, trim=TRIM)
+
+    # cells, merged
+    cells = None
+    if behav != {"dco", "tdc"}:
+        import merge
+        cells = folder / "cells_merged.spice"
+        cells.write_text(merge.merge_text(Path(netlist).read_text()))
+
+    # timing slice
+    slice_deck = folder / "loop_slice.cir"
+    write_deck(slice_deck, header, cells, behav, codes, library, SLICE_NS * 1e-9, None,
+               slice_codes=code_levels(codes))
+    cpu_slice = run_timed(slice_deck, folder)
+    print(f"cpu_slice_s = {cpu_slice:.1f}")
+    print(f"cpu_projected_s = {cpu_slice * RUN_NS / SLICE_NS:.0f}")
+    sys.stdout.flush()
+
+    # loop run
+    deck = folder / "loop.cir"
+    write_deck(deck, header, cells, behav, codes, library, run_s, TRACKING_EDGE + 1)
+    cpu_run = run_timed(deck, folder)
+    print(f"cpu_run_s = {cpu_run:.0f}")
+    sys.stdout.flush()
+
+    # lock figures
+    try:
+        figures = lock_figures(folder / WAVES, n, corner["vdd"], run_s)
+    except ValueError as error:
+        fail(f"{folder / WAVES}: {error}")
+    print(f"tracking_start_ns = {figures['tracking_ns']:.2f}")
+    print(f"settle_ns = {figures['settle_ns']:.1f}")
+    print(f"wander_pp_ps = {figures['wander_pp_ps']:.2f}")
+    print(f"edges_bad_cycles = {figures['edges_bad_cycles']}")
+    print(f"final_error_ps = {figures['final_error_ps']:.2f}")
+    print(f"final_fraction_ps = {figures['final_error_ps']:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except spice.SimError as error:
+        fail(str(error))

@@ -1,0 +1,95 @@
+"""Shared ngspice plumbing for the benches: run folder set-up, corner header and log checks."""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+OSDI = PDK_ROOT / "asap7/models/osdi/bsimcmg.osdi"
+
+# tt, ss, ff as the specification's corners; used only when a bench is run outside signoff
+CORNERS = {
+    "tt": dict(process="tt", vdd=0.70, temp=25, rscale=1.0, cscale=1.0, wire=1.0),
+    "ss": dict(process="ss", vdd=0.665, temp=110, rscale=1.2, cscale=1.2, wire=1.0),
+    "ff": dict(process="ff", vdd=0.735, temp=-20, rscale=0.8, cscale=0.8, wire=1.0),
+}
+
+CELLS = [
+    "dco_cell", "dco_ring", "phase_buf", "load_bias", "band_dac", "fine_dac",
+    "ctat_ref", "ref_opamp", "fref_buf", "saff", "cml2cmos", "div2_latch",
+    "counter", "retimer", "count_reg",
+]
+
+FATAL = re.compile(r"(^|\s)(error|aborted|timestep too small|singular matrix.*abort|"
+                   r"simulation\(s\) aborted|doAnalyses|no such vector|cannot open)", re.I)
+
+
+class SimError(RuntimeError):
+    pass
+
+
+def corner_values():
+    """The corner under signoff, else the one named by NAIPHASE_CORNER (tt by default)."""
+    name = os.environ.get("SIGNOFF_CORNER") or os.environ.get("NAIPHASE_CORNER", "tt")
+    if "SIGNOFF_CORNER" in os.environ:
+        values = dict(process=os.environ["SIGNOFF_PROCESS"],
+                      vdd=float(os.environ["SIGNOFF_VDD"]),
+                      temp=float(os.environ["SIGNOFF_TEMP"]))
+        for key in ("rscale", "cscale", "wire"):
+            values[key] = float(os.environ["SIGNOFF_" + key.upper()])
+        return name, values
+    if name not in CORNERS:
+        raise SimError(f"unknown corner {name}")
+    return name, dict(CORNERS[name])
+
+
+def run_folder():
+    folder = Path(os.environ.get("SIGNOFF_DIR") or os.environ.get("NAIPHASE_RUN", "build/run"))
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    return folder.resolve()
+
+
+def write_spiceinit(folder):
+    Path(folder, ".spiceinit").write_text(
+        "set num_threads=1\nosdi " + str(OSDI) + "\n")
+
+
+def header_and_netlist(folder):
+    """Paths of the corner header and the cells' netlist.
+
+    Under signoff these are its own files. Outside it (while designing) the same two files are
+    written into the run folder from the corner table and spice/<cell>.sp.
+    """
+    if "SIGNOFF_HEADER" in os.environ:
+        return Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+    name, c = corner_values()
+    header = Path(folder, "header.spice")
+    models = PDK_ROOT / f"asap7/models/ngspice/7nm_{c['process'].upper()}.pm"
+    header.write_text(
+        f"* {name}\n.include {models}\n.temp {c['temp']}\n.param vdd={c['vdd']}\n"
+        f".param rscale={c['rscale']}\n.param cscale={c['cscale']}\n.param wire={c['wire']}\n")
+    netlist = Path(folder, "cells.spice")
+    netlist.write_text("\n".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in CELLS
+                                 if (ROOT / "spice" / f"{cell}.sp").exists()))
+    return header, netlist
+
+
+def check_log(text, what="ngspice"):
+    for line in text.splitlines():
+        if FATAL.search(line) and "warning" not in line.lower():
+            raise SimError(f"{what}: {line.strip()}")
+
+
+def run(deck, folder, log_name=None, timeout=None):
+    """Run one deck in batch mode, one thread, and fail on any error in its log."""
+    deck = Path(deck)
+    log = Path(folder, log_name or deck.with_suffix(".log").name)
+    proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True,
+                          text=True, timeout=timeout)
+    log.write_text(proc.stdout + proc.stderr)
+    if proc.returncode != 0:
+        raise SimError(f"{deck.name}: ngspice exited {proc.returncode}, see {log}")
+    check_log(proc.stdout + proc.stderr, deck.name)
+    return proc.stdout

@@ -1,0 +1,139 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who saw only the requirements and the plan, and a second
+set of cases was found later by reading the plan against the specification. Each finding below was checked against
+the plan's own numbers. The table keeps the failing case, its severity, the fix, and the test or run that covers it
+now. A finding whose part is not built yet names the later work and stands in ``signoff/pending`` until then.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - In lock fref meets a phase-0 crossing, so a bench that counts phase-0 edges per reference cycle reads N-1 and
+       N+1 by turns and never reports settling.
+     - Serious
+     - The loop bench counts phase-4 edges, which lie half a DCO period from fref in lock.
+     - ``tests/test_measure.py`` (fref 2 ps either side of a phase-0 edge in a synthetic locked waveform must count
+       N in every cycle) and the loop run at tt (row ``lock_counts``).
+   * - 2
+     - A latch on its own tail slows the ring as its current rises, so frequency fell with fine code and mode 3
+       ran to a rail.
+     - Serious
+     - The fine DAC splits a fixed current between a source beside the pair's tail and the latch tail, so a higher
+       code moves current into the pair at a fixed load current and swing.
+     - DCO bench at every corner (row ``fine_rises``: frequency at fine 127 above fine 0 in every band). The logic
+       bench case with a negative DCO gain that must end in cal_fail comes with gain normalisation.
+   * - 3
+     - GAIN reset to 0 and was read-only, so in mode 3 the filter scaled both gains by zero.
+     - Serious
+     - GAIN is preset on write, resets to 82 and is clamped to 41..164.
+     - RTL bench cases in mode 3 with GAIN written, and with GAIN written as 0 (bounded gains), run by
+       ``tests/test_rtl.py``. The loop run writes the measured GAIN.
+   * - 4
+     - At ss a 0.35 V swing leaves the cascoded tail in triode, so pushing approaches that of a plain tail.
+     - Serious
+     - Swing of 0.2 to 0.3 V, the cascode gate set by a replica of the whole stack, and the enable on the bias gates.
+     - DCO bench at every corner (rows ``tail_margin`` and ``cascode_margin`` at the crossing, band 31, fine 127).
+       The pushing figure at ss comes with the pushing bench.
+   * - 5
+     - A one-sided band search leaves the lock code up to a band step above 64, and a temperature ramp then drives
+       it to the rail.
+     - Serious
+     - Count with the fraction and end with one trial of the neighbouring band.
+     - Later work (band search and the model).
+   * - 6
+     - Mode 3 from the reset presets sits at a rail with no lock, no loss and no failure.
+     - Serious
+     - Tracking that has not locked within 512 cycles sets cal_fail, both band ends are checked, the integrator is
+       clamped while the output saturates, and the phase error saturates.
+     - The clamp and the saturation are in the logic now. The timeout and its bench cases come with lock detection.
+   * - 7
+     - TRIM and DIV writes bypassed calibration.
+     - Serious
+     - A change of DIV or TRIM makes calibration stale.
+     - Later work (the rest of the sequencer).
+   * - 8
+     - Entering tracking after a long hold kept a stale phase error.
+     - Serious
+     - Every entry into tracking re-aligns the loop.
+     - The re-alignment is in the logic now (``tests/test_rtl.py``). The hold and power-down cases come with the rest
+       of the sequencer.
+   * - 9
+     - Integer-N lock inside one TDC bin is a dead zone of about 33 ps peak to peak.
+     - Serious
+     - Lock on the boundary between fraction codes 3 and 4, and a first-order sigma-delta on the fine code.
+     - Loop run at tt on transistors with the logic co-simulated (row ``lock_boundary``: mean error within half a TDC
+       step of the boundary) and the RTL entry cases. The 20 us model runs come with the model.
+   * - 10
+     - Phase spacing needs about 12 parallel instances per crossing-setting device, which triples the loop deck.
+     - Serious
+     - Parallel instances, merged into one device for runs without mismatch, dummy converters reduced to their input
+       stage, and a timed slice before each loop run.
+     - ``tests/test_merge.py`` (merged and plain ring within 0.1 % in frequency) and the loop bench's CPU print. The
+       mismatch bench comes later.
+   * - 11
+     - dco_clk lags phase 4 by the converter delay, so the retimer's ambiguous window sits after the wrap.
+     - Minor
+     - fref reaches the retimer through a delay matched to cml2cmos, and the decoder corrects reads within two steps of
+       the wrap.
+     - TDC bench sweeping fref across DCO periods at tt, ss and ff (``decode_errors``).
+   * - 12
+     - The stage-delay budget contradicted the 3.0 to 5.4 GHz plan.
+     - Minor
+     - 23 to 42 ps over 39 to 70 band units, 29 to 95 units across trim.
+     - DCO bench at ss and ff with its trim search.
+   * - 13
+     - Rewriting DIV with its own value dropped lock.
+     - Minor
+     - Only a change restarts calibration.
+     - The register file ignores a write of the held value now. Its logic bench case comes with calibration.
+   * - 14
+     - The noise bandwidth and the fine DAC term were understated.
+     - Minor
+     - Each budget term is taken from the discrete loop with its latency.
+     - Later work (the budget).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Loading the reference accumulator with the whole measured phase plus the lock offset makes the first error
+       exactly zero at any fraction, so the loop holds the fraction it entered with and wanders across a 31 ps bin.
+     - Serious
+     - Re-alignment loads only the whole-cycle part (8 times the count), so the first error is 7 minus twice the
+       fraction in half steps and the loop always pulls to the 3/4 boundary.
+     - RTL bench entering tracking from each of the eight fractions (``tests/test_rtl.py``), and the loop run at tt
+       (row ``lock_boundary``).
+   * - R2
+     - In lock the TDC acts as a bang-bang detector, so a bench that modulates by several TDC steps measures a
+       bandwidth and peaking that the locked loop never has.
+     - Serious
+     - Measure bandwidth and peaking in lock with a 1 to 2 ps modulation and the estimated noise present, and add
+       lock-state gains or dither where needed.
+     - Not built yet (the model bench). Listed in ``signoff/pending``.
+   * - R3
+     - One static pushing figure stands for supply pushing at 100 MHz, where the reference op-amp has little gain
+       left, and the TDC pushing bench is missing.
+     - Serious
+     - Take pushing from a transient with the 5 mV, 100 MHz sine on the ring, buffers and all bias blocks together,
+       and likewise for the TDC path, and feed both to the model.
+     - Not built yet (pushing benches and the model). Listed in ``signoff/pending``.

@@ -1,0 +1,92 @@
+* ctat_ref: threshold-referenced CTAT current with resistor trim
+.subckt ctat_ref t0 t1 t2 t3 en iref vdd vss
+
+* enable drivers
+N1 enb en vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ minimum, static level
+N2 enb en vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ minimum, static level
+N3 ent enb vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ minimum, static level
+N4 ent enb vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ minimum, static level
+
+* trim drivers
+N5 t0b t0 vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ minimum, static level
+N6 t0b t0 vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ minimum, static level
+N7 s0 t0b vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ minimum, static level
+N8 s0 t0b vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ minimum, static level
+N9 t1b t1 vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ minimum, static level
+N10 t1b t1 vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ minimum, static level
+N11 s1 t1b vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ minimum, static level
+N12 s1 t1b vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ minimum, static level
+N13 t2b t2 vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ minimum, static level
+N14 t2b t2 vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ minimum, static level
+N15 s2 t2b vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ minimum, static level
+N16 s2 t2b vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ minimum, static level
+N17 t3b t3 vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ minimum, static level
+N18 t3b t3 vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ minimum, static level
+N19 s3 t3b vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ minimum, static level
+N20 s3 t3b vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ minimum, static level
+
+* amplifier forces v(x) = v(nd)
+Xamp x nd pg ent enb pb vdd vss ref_opamp
+
+* mirror, every branch cascoded on vbc
+N21 c1 pg vdd vdd pmos_lvt l=40n nfin=4 asej=4.75e-15 adej=4.75e-15 psej=3.04e-07 pdej=3.04e-07   $ 2x length for output resistance and matching
+N22 x vbc c1 vdd pmos_lvt l=20n nfin=4 asej=4.75e-15 adej=4.75e-15 psej=3.04e-07 pdej=3.04e-07   $ cascode, holds c1 at the same drop as c3
+N23 c2 pg vdd vdd pmos_lvt l=40n nfin=4 asej=4.75e-15 adej=4.75e-15 psej=3.04e-07 pdej=3.04e-07   $ matches N21
+N24 nd vbc c2 vdd pmos_lvt l=20n nfin=4 asej=4.75e-15 adej=4.75e-15 psej=3.04e-07 pdej=3.04e-07   $ matches N22
+N25 c3 pg vdd vdd pmos_lvt l=40n nfin=4 asej=4.75e-15 adej=4.75e-15 psej=3.04e-07 pdej=3.04e-07   $ output copy, matches N21
+N26 iref vbc c3 vdd pmos_lvt l=20n nfin=4 asej=4.75e-15 adej=4.75e-15 psej=3.04e-07 pdej=3.04e-07   $ output cascode, raises output resistance
+N27 pg ent vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ disable pull-up on the mirror gates
+
+* CTAT diode
+N28 nd nd vss vss nmos_lvt l=20n nfin=16 asej=1.90e-14 adej=1.90e-14 psej=9.52e-07 pdej=9.52e-07   $ wide, so weak inversion and a steeper Vgs slope
+
+* cascode bias
+N29 vbc nd vss vss nmos_lvt l=20n nfin=4 asej=4.75e-15 adej=4.75e-15 psej=3.04e-07 pdej=3.04e-07   $ quarter copy of the diode current
+N30 cb cb vdd vdd pmos_lvt l=40n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ same density as N21 at a quarter current
+Rc cb vbc {40k*rscale} tc1=200e-6
+
+* start-up
+N31 st pb vdd vdd pmos_lvt l=40n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ half the amplifier bias, 1 uA pull-up
+N32 st nd vss vss nmos_lvt l=20n nfin=8 asej=9.50e-15 adej=9.50e-15 psej=5.20e-07 pdej=5.20e-07   $ overpowers N31 once the diode carries about 2 uA
+N33 pg st vss vss nmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.96e-07 pdej=1.96e-07   $ kick on the mirror gates
+N39 vbc st vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ opens the cascodes, whose bias needs current to exist
+N34 st enb vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ no kick when disabled
+
+* trim resistor
+* Segment k is shorted when bit k is 1. Each switch is sized to about 6 % of its segment, which
+* keeps the weights binary and the supply and temperature drift of Ron out of the current.
+R0 x r3 {17.86k*rscale} tc1=200e-6
+R3 r3 r2 {6.62k*rscale} tc1=200e-6
+N35 r3 s3 r2 vss nmos_lvt l=20n nfin=12 asej=1.43e-14 adej=1.43e-14 psej=7.36e-07 pdej=7.36e-07   $ Ron near 6 % of R3
+R2 r2 r1 {3.31k*rscale} tc1=200e-6
+N36 r2 s2 r1 vss nmos_lvt l=20n nfin=24 asej=2.85e-14 adej=2.85e-14 psej=1.38e-06 pdej=1.38e-06   $ Ron near 6 % of R2
+R1 r1 r0 {1.656k*rscale} tc1=200e-6
+N37 r1 s1 r0 vss nmos_lvt l=20n nfin=48 asej=5.70e-14 adej=5.70e-14 psej=2.68e-06 pdej=2.68e-06   $ Ron near 6 % of R1
+R4 r0 vss {0.828k*rscale} tc1=200e-6
+N38 r0 s0 vss vss nmos_lvt l=20n nfin=96 asej=1.14e-13 adej=1.14e-13 psej=5.27e-06 pdej=5.27e-06   $ Ron near 6 % of R4
+
+* wire load
+Cw_enb enb vss {0.15f*wire*cscale}
+Cw_ent ent vss {0.15f*wire*cscale}
+Cw_t0b t0b vss {0.15f*wire*cscale}
+Cw_t1b t1b vss {0.15f*wire*cscale}
+Cw_t2b t2b vss {0.15f*wire*cscale}
+Cw_t3b t3b vss {0.15f*wire*cscale}
+Cw_s0 s0 vss {0.15f*wire*cscale}
+Cw_s1 s1 vss {0.15f*wire*cscale}
+Cw_s2 s2 vss {0.15f*wire*cscale}
+Cw_s3 s3 vss {0.15f*wire*cscale}
+Cw_x x vss {0.15f*wire*cscale}
+Cw_nd nd vss {0.15f*wire*cscale}
+Cw_c1 c1 vss {0.15f*wire*cscale}
+Cw_c2 c2 vss {0.15f*wire*cscale}
+Cw_c3 c3 vss {0.15f*wire*cscale}
+Cw_iref iref vss {0.15f*wire*cscale}
+Cw_vbc vbc vss {0.15f*wire*cscale}
+Cw_cb cb vss {0.15f*wire*cscale}
+Cw_st st vss {0.15f*wire*cscale}
+Cw_r3 r3 vss {0.15f*wire*cscale}
+Cw_r2 r2 vss {0.15f*wire*cscale}
+Cw_r1 r1 vss {0.15f*wire*cscale}
+Cw_r0 r0 vss {0.15f*wire*cscale}
+.ends ctat_ref

@@ -1,0 +1,109 @@
+* fine_dac: 7-bit current steering between the fine source and the latch tail
+.subckt fine_dac f0 f1 f2 f3 f4 f5 f6 vbn vbc vfp vfn vdd vss
+
+* copy of the band current
+N1 pf vbc x vss nmos_lvt l=20n nfin=3 asej=3.56e-15 adej=3.56e-15 psej=2.5e-07 pdej=2.5e-07   $ cascode, same density as the band DAC
+N2 x vbn vss vss nmos_lvt l=40n nfin=3 asej=3.56e-15 adej=3.56e-15 psej=2.5e-07 pdej=2.5e-07   $ 3/24 of the band DAC diode, sets the fine share
+N3 pf pf vdd vdd pmos_lvt l=40n nfin=169 asej=2.01e-13 adej=2.01e-13 psej=9.21e-06 pdej=9.21e-06   $ 1.25 fins a unit, 127 steered plus 8 offset
+
+* offsets keep both diodes alive
+N4 vfp pf vdd vdd pmos_lvt l=40n nfin=4 asej=4.75e-15 adej=4.75e-15 psej=3.04e-07 pdej=3.04e-07   $ 4 units always to the pair side
+N5 vfn pf vdd vdd pmos_lvt l=40n nfin=4 asej=4.75e-15 adej=4.75e-15 psej=3.04e-07 pdej=3.04e-07   $ 4 units always to the latch side
+
+* bit 0
+NI0n fb0 f0 vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ minimum, static level
+NI0p fb0 f0 vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ minimum, static level
+NJ0n fd0 fb0 vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ minimum, static level
+NJ0p fd0 fb0 vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ minimum, static level
+NU0 u0 pf vdd vdd pmos_lvt l=40n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ 1 unit
+NP0 vfp fb0 u0 vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ steers to the pair side, as wide as its unit
+NN0 vfn fd0 u0 vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ steers to the latch side
+
+* bit 1
+NI1n fb1 f1 vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ minimum, static level
+NI1p fb1 f1 vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ minimum, static level
+NJ1n fd1 fb1 vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ minimum, static level
+NJ1p fd1 fb1 vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ minimum, static level
+NU1 u1 pf vdd vdd pmos_lvt l=40n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.96e-07 pdej=1.96e-07   $ 2 units
+NP1 vfp fb1 u1 vdd pmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.96e-07 pdej=1.96e-07   $ steers to the pair side, as wide as its unit
+NN1 vfn fd1 u1 vdd pmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.96e-07 pdej=1.96e-07   $ steers to the latch side
+
+* bit 2
+NI2n fb2 f2 vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ minimum, static level
+NI2p fb2 f2 vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ minimum, static level
+NJ2n fd2 fb2 vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ minimum, static level
+NJ2p fd2 fb2 vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ minimum, static level
+NU2 u2 pf vdd vdd pmos_lvt l=40n nfin=4 asej=4.75e-15 adej=4.75e-15 psej=3.04e-07 pdej=3.04e-07   $ 4 units
+NP2 vfp fb2 u2 vdd pmos_lvt l=20n nfin=4 asej=4.75e-15 adej=4.75e-15 psej=3.04e-07 pdej=3.04e-07   $ steers to the pair side, as wide as its unit
+NN2 vfn fd2 u2 vdd pmos_lvt l=20n nfin=4 asej=4.75e-15 adej=4.75e-15 psej=3.04e-07 pdej=3.04e-07   $ steers to the latch side
+
+* bit 3
+NI3n fb3 f3 vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ minimum, static level
+NI3p fb3 f3 vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ minimum, static level
+NJ3n fd3 fb3 vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ minimum, static level
+NJ3p fd3 fb3 vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ minimum, static level
+NU3 u3 pf vdd vdd pmos_lvt l=40n nfin=8 asej=9.5e-15 adej=9.5e-15 psej=5.2e-07 pdej=5.2e-07   $ 8 units
+NP3 vfp fb3 u3 vdd pmos_lvt l=20n nfin=8 asej=9.5e-15 adej=9.5e-15 psej=5.2e-07 pdej=5.2e-07   $ steers to the pair side, as wide as its unit
+NN3 vfn fd3 u3 vdd pmos_lvt l=20n nfin=8 asej=9.5e-15 adej=9.5e-15 psej=5.2e-07 pdej=5.2e-07   $ steers to the latch side
+
+* bit 4
+NI4n fb4 f4 vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ minimum, static level
+NI4p fb4 f4 vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ minimum, static level
+NJ4n fd4 fb4 vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ minimum, static level
+NJ4p fd4 fb4 vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ minimum, static level
+NU4 u4 pf vdd vdd pmos_lvt l=40n nfin=16 asej=1.9e-14 adej=1.9e-14 psej=9.52e-07 pdej=9.52e-07   $ 16 units
+NP4 vfp fb4 u4 vdd pmos_lvt l=20n nfin=16 asej=1.9e-14 adej=1.9e-14 psej=9.52e-07 pdej=9.52e-07   $ steers to the pair side, as wide as its unit
+NN4 vfn fd4 u4 vdd pmos_lvt l=20n nfin=16 asej=1.9e-14 adej=1.9e-14 psej=9.52e-07 pdej=9.52e-07   $ steers to the latch side
+
+* bit 5
+NI5n fb5 f5 vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ minimum, static level
+NI5p fb5 f5 vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ minimum, static level
+NJ5n fd5 fb5 vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ minimum, static level
+NJ5p fd5 fb5 vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ minimum, static level
+NU5 u5 pf vdd vdd pmos_lvt l=40n nfin=32 asej=3.8e-14 adej=3.8e-14 psej=1.82e-06 pdej=1.82e-06   $ 32 units
+NP5 vfp fb5 u5 vdd pmos_lvt l=20n nfin=32 asej=3.8e-14 adej=3.8e-14 psej=1.82e-06 pdej=1.82e-06   $ steers to the pair side, as wide as its unit
+NN5 vfn fd5 u5 vdd pmos_lvt l=20n nfin=32 asej=3.8e-14 adej=3.8e-14 psej=1.82e-06 pdej=1.82e-06   $ steers to the latch side
+
+* bit 6
+NI6n fb6 f6 vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ minimum, static level
+NI6p fb6 f6 vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ minimum, static level
+NJ6n fd6 fb6 vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ minimum, static level
+NJ6p fd6 fb6 vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ minimum, static level
+NU6 u6 pf vdd vdd pmos_lvt l=40n nfin=64 asej=7.6e-14 adej=7.6e-14 psej=3.54e-06 pdej=3.54e-06   $ 64 units
+NP6 vfp fb6 u6 vdd pmos_lvt l=20n nfin=64 asej=7.6e-14 adej=7.6e-14 psej=3.54e-06 pdej=3.54e-06   $ steers to the pair side, as wide as its unit
+NN6 vfn fd6 u6 vdd pmos_lvt l=20n nfin=64 asej=7.6e-14 adej=7.6e-14 psej=3.54e-06 pdej=3.54e-06   $ steers to the latch side
+
+* output diodes, an eighth of the ring devices
+N6 vfp vfp vss vss nmos_lvt l=40n nfin=6 asej=7.13e-15 adej=7.13e-15 psej=4.12e-07 pdej=4.12e-07   $ an eighth of the fine source
+N7 vfn vfn vss vss nmos_lvt l=20n nfin=3 asej=3.56e-15 adej=3.56e-15 psej=2.5e-07 pdej=2.5e-07   $ an eighth of the latch tail
+
+* bypass, small so a code settles within 1 ns
+Cfp vfp vss {50f*cscale}
+Cfn vfn vss {50f*cscale}
+
+Cw_pf pf vss {0.15f*wire*cscale}
+Cw_x x vss {0.15f*wire*cscale}
+Cw_vfp vfp vss {0.15f*wire*cscale}
+Cw_vfn vfn vss {0.15f*wire*cscale}
+Cw_u0 u0 vss {0.15f*wire*cscale}
+Cw_u1 u1 vss {0.15f*wire*cscale}
+Cw_u2 u2 vss {0.15f*wire*cscale}
+Cw_u3 u3 vss {0.15f*wire*cscale}
+Cw_u4 u4 vss {0.15f*wire*cscale}
+Cw_u5 u5 vss {0.15f*wire*cscale}
+Cw_u6 u6 vss {0.15f*wire*cscale}
+Cw_fb0 fb0 vss {0.15f*wire*cscale}
+Cw_fb1 fb1 vss {0.15f*wire*cscale}
+Cw_fb2 fb2 vss {0.15f*wire*cscale}
+Cw_fb3 fb3 vss {0.15f*wire*cscale}
+Cw_fb4 fb4 vss {0.15f*wire*cscale}
+Cw_fb5 fb5 vss {0.15f*wire*cscale}
+Cw_fb6 fb6 vss {0.15f*wire*cscale}
+Cw_fd0 fd0 vss {0.15f*wire*cscale}
+Cw_fd1 fd1 vss {0.15f*wire*cscale}
+Cw_fd2 fd2 vss {0.15f*wire*cscale}
+Cw_fd3 fd3 vss {0.15f*wire*cscale}
+Cw_fd4 fd4 vss {0.15f*wire*cscale}
+Cw_fd5 fd5 vss {0.15f*wire*cscale}
+Cw_fd6 fd6 vss {0.15f*wire*cscale}
+.ends fine_dac

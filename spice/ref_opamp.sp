@@ -1,0 +1,44 @@
+* ref_opamp: two-stage amplifier of the CTAT reference
+.subckt ref_opamp inp inn out en enb pb vdd vss
+
+* bias
+Rb vdd rb {150k*rscale} tc1=200e-6
+N10 rb en nb vss nmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.96e-07 pdej=1.96e-07   $ enable in the bias leg, no output path
+N11 nb nb vss vss nmos_lvt l=40n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.96e-07 pdej=1.96e-07   $ bias diode, about 2 uA from Rb
+N12 nb enb vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ parks nb at vss when disabled
+N13 pb nb vss vss nmos_lvt l=40n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.96e-07 pdej=1.96e-07   $ 1:1 copy into the PMOS bias
+N14 pb pb vdd vdd pmos_lvt l=40n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.96e-07 pdej=1.96e-07   $ PMOS bias diode at 2 uA
+N15 pb en vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ parks pb at vdd when disabled
+
+* level shifters
+* The inputs sit near 0.2 V, too low for an NMOS pair, so PMOS followers lift them by one Vsg.
+N20 sp pb vdd vdd pmos_lvt l=40n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.96e-07 pdej=1.96e-07   $ follower source, 2 uA
+N21 vss inp sp vdd pmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.96e-07 pdej=1.96e-07   $ follower, weak inversion at 2 uA
+N22 sn pb vdd vdd pmos_lvt l=40n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.96e-07 pdej=1.96e-07   $ matches N20
+N23 vss inn sn vdd pmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.96e-07 pdej=1.96e-07   $ matches N21
+
+* input stage
+N30 tail nb vss vss nmos_lvt l=40n nfin=4 asej=4.75e-15 adej=4.75e-15 psej=3.04e-07 pdej=3.04e-07   $ tail 4 uA, 2x bias diode
+N31 o1 sp tail vss nmos_lvt l=20n nfin=4 asej=4.75e-15 adej=4.75e-15 psej=3.04e-07 pdej=3.04e-07   $ pair, weak inversion for gm/I
+N32 o2 sn tail vss nmos_lvt l=20n nfin=4 asej=4.75e-15 adej=4.75e-15 psej=3.04e-07 pdej=3.04e-07   $ pair, matches N31
+N33 o2 o2 vdd vdd pmos_lvt l=40n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.96e-07 pdej=1.96e-07   $ mirror load, 2 uA
+N34 o1 o2 vdd vdd pmos_lvt l=40n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.96e-07 pdej=1.96e-07   $ matches N33
+
+* output stage
+N40 out o1 vdd vdd pmos_lvt l=40n nfin=8 asej=9.50e-15 adej=9.50e-15 psej=5.20e-07 pdej=5.20e-07   $ 4x N33, no systematic offset at 8 uA
+N41 out nb vss vss nmos_lvt l=40n nfin=8 asej=9.50e-15 adej=9.50e-15 psej=5.20e-07 pdej=5.20e-07   $ 8 uA sink, 4x bias diode
+Rz out cz {10k*rscale} tc1=200e-6
+Cc cz o1 {60f*cscale}
+
+* wire load
+Cw_rb rb vss {0.15f*wire*cscale}
+Cw_nb nb vss {0.15f*wire*cscale}
+Cw_pb pb vss {0.15f*wire*cscale}
+Cw_sp sp vss {0.15f*wire*cscale}
+Cw_sn sn vss {0.15f*wire*cscale}
+Cw_tail tail vss {0.15f*wire*cscale}
+Cw_o1 o1 vss {0.15f*wire*cscale}
+Cw_o2 o2 vss {0.15f*wire*cscale}
+Cw_out out vss {0.15f*wire*cscale}
+Cw_cz cz vss {0.15f*wire*cscale}
+.ends ref_opamp

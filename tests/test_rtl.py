@@ -1,0 +1,110 @@
+"""Logic: lint, the three readers of the RTL, and the self-checking testbenches."""
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+WRAPPER = ROOT / "bench" / "cosim" / "loop_cosim.sv"
+MODEL = ROOT / "tb" / "dco_model.sv"
+TOP = "naiphase_ctrl"
+
+LOOP_CASES = ([f"entry_fraction_{f}" for f in range(8)]
+              + ["divider_14", "divider_19", "gain_written", "gain_zero",
+                 "phase_step_150ps_late_ref", "phase_step_150ps_early_ref",
+                 "wrap_reads", "wrap_sweep", "hold", "power_down"])
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} is not on PATH")
+    return path
+
+
+def run(command, cwd, timeout=900):
+    # Yosys keeps state under HOME, so every tool gets the run folder as its home.
+    proc = subprocess.run([str(part) for part in command], cwd=cwd, capture_output=True,
+                          text=True, timeout=timeout, env=dict(os.environ, HOME=str(cwd)))
+    return proc.returncode, proc.stdout + proc.stderr
+
+
+def results(output, expected):
+    """Case lines of a bench run, which must hold every expected case and no failure."""
+    verdicts = {name: verdict for verdict, name in re.findall(r"^(PASS|FAIL) (\S+):", output, re.M)}
+    done = re.search(r"^DONE cases=(\d+) failures=(\d+)", output, re.M)
+    assert done, "the bench ended without its DONE line:\n" + output[-2000:]
+    assert sorted(verdicts) == sorted(expected), f"cases run: {sorted(verdicts)}"
+    failed = [name for name, verdict in verdicts.items() if verdict == "FAIL"]
+    assert not failed, "failed: " + ", ".join(failed) + "\n" + output
+    assert int(done.group(1)) == len(expected) and int(done.group(2)) == 0
+    return verdicts
+
+
+def icarus(tmp_path, top, sources):
+    binary = tmp_path / f"{top}.vvp"
+    code, log = run([tool("iverilog"), "-g2012", "-s", top, "-o", binary] + sources, tmp_path)
+    assert code == 0, log
+    code, log = run([tool("vvp"), "-n", binary], tmp_path)
+    assert code == 0, log
+    return log
+
+
+def test_verilator_lint(tmp_path):
+    code, log = run([tool("verilator"), "--lint-only", "-Wall", "--top-module", TOP] + RTL,
+                    tmp_path)
+    assert code == 0, log
+    code, log = run([tool("verilator"), "--lint-only", "-Wall", "--top-module", "loop_cosim",
+                     WRAPPER] + RTL, tmp_path)
+    assert code == 0, log
+
+
+def test_icarus_compiles(tmp_path):
+    code, log = run([tool("iverilog"), "-g2012", "-s", TOP, "-o", tmp_path / "top.vvp"] + RTL,
+                    tmp_path)
+    assert code == 0, log
+
+
+def test_yosys_slang_synthesises(tmp_path):
+    script = f"read_slang {' '.join(str(p) for p in RTL)} --top {TOP}; synth -top {TOP}; check -assert; stat"
+    code, log = run([tool("yosys"), "-q", "-p", script], tmp_path)
+    assert code == 0, log[-3000:]
+
+
+def test_decode_icarus(tmp_path):
+    output = icarus(tmp_path, "decode_tb", [ROOT / "tb" / "decode_tb.sv", ROOT / "rtl" / "tdc_decode.sv"])
+    results(output, ["decode"])
+
+
+def test_reset_icarus(tmp_path):
+    output = icarus(tmp_path, "reset_tb", [ROOT / "tb" / "reset_tb.sv"] + RTL)
+    results(output, ["reset"])
+
+
+def test_loop_icarus(tmp_path):
+    output = icarus(tmp_path, "loop_tb", [ROOT / "tb" / "loop_tb.sv", MODEL] + RTL)
+    results(output, LOOP_CASES)
+
+
+def test_loop_verilator(tmp_path):
+    code, log = run([tool("verilator"), "--binary", "--timing", "-j", "1", "--top-module", "loop_tb",
+                     "-Mdir", tmp_path / "obj", ROOT / "tb" / "loop_tb.sv", MODEL] + RTL, tmp_path)
+    assert code == 0, log[-3000:]
+    code, output = run([tmp_path / "obj" / "Vloop_tb"], tmp_path)
+    assert code == 0, output
+    results(output, LOOP_CASES)
+
+
+def test_results_reject_a_failure():
+    good = "PASS a: x\nPASS b: y\nDONE cases=2 failures=0\n"
+    results(good, ["a", "b"])
+    with pytest.raises(AssertionError):
+        results(good.replace("PASS b", "FAIL b").replace("failures=0", "failures=1"), ["a", "b"])
+    with pytest.raises(AssertionError):
+        results("PASS a: x\nPASS b: y\n", ["a", "b"])
+    with pytest.raises(AssertionError):
+        results("PASS a: x\nDONE cases=1 failures=0\n", ["a", "b"])
