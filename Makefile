@@ -18,7 +18,7 @@ $(SETUP):
 	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make python3 python3-venv python3-pip >/dev/null
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install -q --disable-pip-version-check numpy pytest matplotlib
-	@for tool in ngspice verilator iverilog signoff; do \
+	@for tool in ngspice verilator iverilog yosys signoff; do \
 	    command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 	touch $@
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""DCO bench: trim search, band curves, fine slope and tail margins on transistors."""
+"""DCO bench on transistors, one corner a run."""
 import csv
 import math
 import sys

@@ -9,12 +9,15 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import cosim  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
 
 FREF = 250e6
-FREF_EDGE = 20e-12
-FREF_FIRST = 1e-9
+FREF_EDGE = 20.7e-12
+# Bridge delays and the reference corners are kept off the 5 ps step lattice and off each other.
+# Two break points one rounding apart stall the step at 6e-24 s ("timestep too small").
+FREF_FIRST = 1.00137e-9
 STEP_DELAY = 150e-12
 LANE_LOAD = 24e-15
 TRIM = 8
@@ -32,8 +35,8 @@ WAVES = "loop_waves.dat"
 # reset, six register writes and the sequencer's bias wait. The run checks it.
 TRACKING_EDGE = 24
 
-# Probe of the reference at the SAFF clocks, inside the tdc level
-SAFF_CLOCK = {"tdc": "xtop.xtdc.fck", "tdc_behav": "xtop.xtdc.fck"}
+# Reference at the SAFF clocks, inside the tdc level and its stand-in
+SAFF_CLOCK = "xtop.xtdc.sclk"
 
 
 def fail(message):
@@ -99,7 +102,7 @@ def fref_pwl(vdd_expr, run_s, step_edge):
         points += [(rise, "0"), (rise + FREF_EDGE, vdd_expr),
                    (fall, vdd_expr), (fall + FREF_EDGE, "0")]
         edge += 1
-    return " ".join(f"{t:.6e} {v}" for t, v in points)
+    return " ".join(f"{t:.9e} {v}" for t, v in points)
 
 
 def top_text(behav, fcenter, fstep, band):
@@ -117,7 +120,7 @@ def top_text(behav, fcenter, fstep, band):
     return text
 
 
-def write_deck(path, header, cells, behav, codes, library, run_s, step_edge, slice_codes=None):
+def write_deck(path, header, cells, behav, codes, library, run_s, step_edge):
     n_lines = []
     add = n_lines.append
     add(f"naiphase closed loop, {'behavioural ' + '+'.join(sorted(behav)) if behav else 'transistors'}")
@@ -148,36 +151,30 @@ def write_deck(path, header, cells, behav, codes, library, run_s, step_edge, sli
         add(f"Clane_{phase} {phase} 0 {LANE_LOAD:.3e}")
     add("")
 
-    # The d_cosim vectors are bit-reversed in the brackets: the first entry is the MSB.
+    # d_cosim lists each vector MSB first. The wrapper sends dout XORed with the presets, so the
+    # bits set in them are inverted back on the ports.
     add("* logic")
     add("Ain [clk s3 s2 s1 s0 c4 c3 c2 c1 c0] [d_clk d_s3 d_s2 d_s1 d_s0 d_c4 d_c3 d_c2 d_c1 d_c0]"
         " to_logic")
-    add("Actrl [d_c4 d_c3 d_c2 d_c1 d_c0 d_s3 d_s2 d_s1 d_s0 d_clk]"
-        " [d_tracking d_locked d_en d_t3 d_t2 d_t1 d_t0 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0"
-        " d_b4 d_b3 d_b2 d_b1 d_b0] ctrl")
-    if slice_codes is None:
-        outputs = CODE_PINS + ["tracking", "locked"]
-    else:
-        outputs = [f"idle_{pin}" for pin in CODE_PINS] + ["tracking", "locked"]
-    add("Aout [" + " ".join("d_" + pin for pin in CODE_PINS + ["tracking", "locked"]) + "] ["
-        + " ".join(outputs) + "] to_analog")
-    add(".model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12"
-        " fall_delay=1e-12)")
-    add(".model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=20e-12"
-        " t_fall=20e-12)")
-    add(f'.model ctrl d_cosim(simulation="{library}" delay=50e-12)')
-    if slice_codes is not None:
-        # Timing slice: codes from sources and the ring enabled at once, so the slice costs
-        # what a cycle of tracking costs.
-        for pin in CODE_PINS:
-            if pin == "en":
-                add("Ven en 0 pwl(0 0 0.2n 0 0.22n {vdd})")
-            else:
-                level = "{vdd}" if slice_codes[pin] else "0"
-                add(f"V{pin} {pin} 0 {level}")
+    ports = ["tracking", "locked", "en"] + [f"t{k}" for k in range(3, -1, -1)] + \
+        [f"f{k}" for k in range(6, -1, -1)] + [f"b{k}" for k in range(4, -1, -1)]
+    start = cosim.start_pattern(codes["band"], codes["fine"], TRIM)
+    add("Actrl [d_c4 d_c3 d_c2 d_c1 d_c0 d_s3 d_s2 d_s1 d_s0 d_clk] ["
+        + " ".join(("~" if bit else "") + "d_" + port for bit, port in zip(start, ports))
+        + "] ctrl")
+    pins = CODE_PINS + ["tracking", "locked"]
+    add("Aout [" + " ".join("d_" + pin for pin in pins) + "] [" + " ".join(pins) + "] to_analog")
+    add(".model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1.13e-12"
+        " fall_delay=1.13e-12)")
+    add(".model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=19.3e-12"
+        " t_fall=19.3e-12)")
+    add(f'.model ctrl d_cosim(simulation="{library}" delay=21.3e-12)')
     add("")
 
-    probe = SAFF_CLOCK["tdc_behav" if "tdc" in behav else "tdc"]
+    probe = SAFF_CLOCK
+    if "dco" not in behav:
+        # The operating point is the ring's balanced state, so one node starts off it.
+        add(".ic v(xtop.xdco.r0p)=0.4")
     add(".options method=trap")
     add(f".tran 1e-12 {run_s:.6e} 0 {MAX_STEP:.1e}")
     add(".control")
@@ -192,17 +189,6 @@ def write_deck(path, header, cells, behav, codes, library, run_s, step_edge, sli
     add(".endc")
     add(".end")
     Path(path).write_text("\n".join(n_lines) + "\n")
-
-
-def code_levels(codes):
-    levels = {}
-    for k in range(5):
-        levels[f"b{k}"] = (codes["band"] >> k) & 1
-    for k in range(7):
-        levels[f"f{k}"] = (codes["fine"] >> k) & 1
-    for k in range(4):
-        levels[f"t{k}"] = (TRIM >> k) & 1
-    return levels
 
 
 def run_timed(deck, folder):
@@ -261,7 +247,6 @@ def main():
     sys.stdout.flush()
 
     # co-simulation library
-    import cosim
     library = cosim.build(folder / "cosim", n=n, band=codes["band"], fine=codes["fine"],
                           gain=gain, trim=TRIM)
 
@@ -274,8 +259,7 @@ def main():
 
     # timing slice
     slice_deck = folder / "loop_slice.cir"
-    write_deck(slice_deck, header, cells, behav, codes, library, SLICE_NS * 1e-9, None,
-               slice_codes=code_levels(codes))
+    write_deck(slice_deck, header, cells, behav, codes, library, SLICE_NS * 1e-9, None)
     cpu_slice = run_timed(slice_deck, folder)
     print(f"cpu_slice_s = {cpu_slice:.1f}")
     print(f"cpu_projected_s = {cpu_slice * RUN_NS / SLICE_NS:.0f}")

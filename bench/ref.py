@@ -12,6 +12,7 @@ import spice
 TEMPERATURES = (-20, 25, 110)
 TRIMS = (0, 8, 15)
 SUPPLY_STEP = 0.02
+SUPPLY_RIPPLE = 100e6
 EN_EDGE = 1e-9
 TRAN_STOP = 60e-9
 SETTLE_BAND = 0.01
@@ -22,7 +23,10 @@ class MeasureError(RuntimeError):
 
 
 def phase_margin(freq, loop_gain):
-    """Phase margin in degrees at the first fall of |T| through 1, from a return ratio T."""
+    """Worst phase margin in degrees over every crossing of |T| = 1, and its frequency.
+
+    A hump in |T| above the first crossing can cross 1 again, so every crossing is checked.
+    """
     freq = np.asarray(freq, dtype=float)
     loop_gain = np.asarray(loop_gain, dtype=complex)
     if freq.size < 2 or freq.size != loop_gain.size:
@@ -30,19 +34,22 @@ def phase_margin(freq, loop_gain):
     magnitude = np.abs(loop_gain)
     if magnitude[0] <= 1.0:
         raise MeasureError(f"loop gain: {magnitude[0]:.3g} at the first point, not above 1")
-    below = np.nonzero(magnitude <= 1.0)[0]
-    if below.size == 0:
-        raise MeasureError("loop gain: |T| never falls to 1")
-    k = below[0]
+    if magnitude[-1] >= 1.0:
+        raise MeasureError("loop gain: |T| still at or above 1 at the last point")
     phase = np.degrees(np.unwrap(np.angle(loop_gain)))
-
-    # interpolate on log |T| against log f
-    x0, x1 = math.log(freq[k - 1]), math.log(freq[k])
-    y0, y1 = math.log(magnitude[k - 1]), math.log(magnitude[k])
-    share = y0 / (y0 - y1)
-    crossing_phase = phase[k - 1] + share * (phase[k] - phase[k - 1])
-    crossing_freq = math.exp(x0 + share * (x1 - x0))
-    return 180.0 + crossing_phase, crossing_freq
+    if abs(phase[0]) > 90.0:
+        raise MeasureError(f"loop gain: phase {phase[0]:.0f} degrees at the first point, positive feedback")
+    level = np.log(magnitude)
+    crossings = np.nonzero(np.sign(level[:-1]) != np.sign(level[1:]))[0]
+    worst = None
+    for k in crossings:
+        # interpolate on log |T| against log f
+        share = level[k] / (level[k] - level[k + 1])
+        margin = 180.0 + phase[k] + share * (phase[k + 1] - phase[k])
+        crossing = math.exp(math.log(freq[k]) + share * (math.log(freq[k + 1]) - math.log(freq[k])))
+        if worst is None or margin < worst[0]:
+            worst = (margin, crossing)
+    return worst
 
 
 def settle_time(time, value, final, band, start):
@@ -88,7 +95,7 @@ def trim_sources(code, level="{vdd}"):
 
 
 def fixture(code, enable):
-    return f"""Vdd vdd 0 {{vdd}}
+    return f"""Vdd vdd 0 dc {{vdd}} ac 1
 {trim_sources(code)}
 {enable}
 Ren en_src en 1k
@@ -110,7 +117,7 @@ def set_trim(code, vdd):
 def main_deck(folder, header, netlist, corner):
     vdd, temp = corner["vdd"], corner["temp"]
     steps = []
-    for code in TRIMS:
+    for code in range(16):
         steps += [set_trim(code, vdd), "op",
                   f"let iref_trim{code} = i(vm)", f"let vload_trim{code} = v(load)",
                   f"print iref_trim{code} vload_trim{code}"]
@@ -122,15 +129,19 @@ def main_deck(folder, header, netlist, corner):
     for tag, level in (("low", vdd - SUPPLY_STEP), ("high", vdd + SUPPLY_STEP)):
         steps += [f"alter vdd dc = {level}", f"alter ven dc = {level}", set_trim(8, level), "op",
                   f"let iref_vdd{tag} = i(vm)", f"print iref_vdd{tag}"]
+    steps += [f"alter vdd dc = {vdd}", f"alter ven dc = {vdd}", set_trim(8, vdd),
+              f"ac lin 1 {SUPPLY_RIPPLE} {SUPPLY_RIPPLE}", "let iref_ripple = mag(i(vm))", "print iref_ripple",
+              "alter ven dc = 0", "op", "let iref_disabled = i(vm)", "print iref_disabled"]
 
-    # en rises at 1 ns through the fixture's 1k
+    # en rises at 1 ns through the fixture's 1k. Gear integration is used because trap left an
+    # undamped step-to-step ringing of about 2 % on the load current at ff.
     tran = folder / "ref_tran.sp"
     edge = f"Ven en_src 0 pwl(0 0 {EN_EDGE - 10e-12} 0 {EN_EDGE + 10e-12} {{vdd}})"
     tran.write_text(f"""ctat_ref start-up
 .include {header}
 .include {netlist}
 {fixture(8, edge)}
-.options method=trap
+.options method=gear
 .control
 tran 5p {TRAN_STOP}
 wrdata {folder / 'ref_tran.dat'} i(vm)
@@ -221,8 +232,9 @@ def main():
             raise MeasureError(f"{cell} missing from {netlist}")
 
     deck, tran = main_deck(folder, header, netlist, corner)
-    names = [f"iref_trim{c}" for c in TRIMS] + [f"vload_trim{c}" for c in TRIMS]
-    names += ["iref_tempm20", "iref_temp25", "iref_temp110", "iref_vddlow", "iref_vddhigh"]
+    names = [f"iref_trim{c}" for c in range(16)] + [f"vload_trim{c}" for c in range(16)]
+    names += ["iref_tempm20", "iref_temp25", "iref_temp110", "iref_vddlow", "iref_vddhigh",
+              "iref_ripple", "iref_disabled"]
     dc = read_values(spice.run(deck, folder), names)
 
     spice.run(loop_deck(folder, header, netlist, corner["vdd"]), folder)
@@ -242,12 +254,19 @@ def main():
     startup = settle_time(time, current, final, SETTLE_BAND, EN_EDGE)
 
     iref = {key: value for key, value in dc.items() if key.startswith("iref")}
+    if abs(dc["iref_disabled"]) > 0.01 * iref["iref_trim8"]:
+        raise MeasureError(f"{dc['iref_disabled'] * 1e9:.1f} nA left with en low")
     nominal = iref["iref_temp25"]
     worst = min(margins)
     print(f"corner = {name}")
     for code in TRIMS:
         print(f"iref_ua_trim{code} = {iref[f'iref_trim{code}'] * 1e6:.4f}")
         print(f"vload_v_trim{code} = {dc[f'vload_trim{code}']:.4f}")
+    ladder = np.array([iref[f"iref_trim{code}"] for code in range(16)])
+    steps = np.diff(ladder) / ladder[8] * 100
+    print(f"trim_monotonic = {int(bool(np.all(steps > 0)))}")
+    print(f"trim_step_min_pct = {steps.min():.3f}")
+    print(f"trim_step_max_pct = {steps.max():.3f}")
     print(f"iref_ua_m20c = {iref['iref_tempm20'] * 1e6:.4f}")
     print(f"iref_ua_25c = {iref['iref_temp25'] * 1e6:.4f}")
     print(f"iref_ua_110c = {iref['iref_temp110'] * 1e6:.4f}")
@@ -259,6 +278,8 @@ def main():
     print(f"startup_ns = {startup * 1e9:.3f}")
     sensitivity = (iref["iref_vddhigh"] - iref["iref_vddlow"]) / iref["iref_trim8"] / (2 * SUPPLY_STEP) * 100
     print(f"iref_vdd_sens_pct_per_v = {sensitivity:.3f}")
+    print(f"iref_vdd_sens_100mhz_pct_per_v = {dc['iref_ripple'] / iref['iref_trim8'] * 100:.2f}")
+    print(f"iref_na_disabled = {dc['iref_disabled'] * 1e9:.4f}")
     return 0
 
 

@@ -110,9 +110,19 @@ def analyse(data, steps, vdd):
     if len(sclk) < CYCLES - 1 or len(ph4) < 10:
         raise spice.SimError(f"{data}: {len(sclk)} sampler clock edges, {len(ph4)} phase-4 edges")
     dco_period = float(np.mean(np.diff(ph4)))
+    edges = []
+    for low, high, direction in ((0.1, 0.9, "rise"), (0.9, 0.1, "fall")):
+        start = measure.crossings(t, waves["v(xtdc.sclk)"], low * vdd, direction)
+        end = measure.crossings(t, waves["v(xtdc.sclk)"], high * vdd, direction)
+        for moment in start[start > SKIP / FREF]:
+            later = end[end > moment]
+            if len(later):
+                edges.append(later[0] - moment)
+    if not edges:
+        raise spice.SimError(f"{data}: no sampler clock edge to time")
 
     result = dict(decode_errors=0, wrap_corrections=0, saff_delay_ps=0.0, ckr_delay_ns=0.0,
-                  count_valid_ns=0.0)
+                  count_valid_ns=0.0, sclk_edge_ps=max(edges) * 1e12)
     window = []
     previous = None
     for index, edge in enumerate(sclk[SKIP:], start=SKIP):
@@ -162,13 +172,15 @@ def analyse(data, steps, vdd):
             phase += 8 * shift
             unwrapped += shift
             result["wrap_corrections"] += 1
-            window.append(tau * 8)
+            window.append((tau * 8 + 4) % 8 - 4)
         step = phase - phase_before
         if step not in (math.floor(steps), math.ceil(steps)):
             result["decode_errors"] += 1
         previous = (unwrapped, phase, step)
+    # span of corrected reads around the wrap, in steps (negative is before phase 4 rises)
     if window:
-        result["wrap_window_steps"] = f"{min(window):.2f}..{max(window):.2f}"
+        result["wrap_first_steps"] = round(min(window), 2)
+        result["wrap_last_steps"] = round(max(window), 2)
     return result
 
 
@@ -196,9 +208,10 @@ def main():
     print(f"corner = {name}")
     for case, result in results.items():
         for key, value in result.items():
-            print(f"{key}_{case} = {value}")
+            print(f"{key}_{case} = {value:.4g}")
     print(f"decode_errors = {sum(r['decode_errors'] for r in results.values())}")
-    for key, unit in (("saff_delay_ps", 1), ("ckr_delay_ns", 3), ("count_valid_ns", 3)):
+    for key, unit in (("saff_delay_ps", 1), ("ckr_delay_ns", 3), ("count_valid_ns", 3),
+                      ("sclk_edge_ps", 1)):
         worst = max(r[key] for r in results.values())
         if worst <= 0:
             raise spice.SimError(f"{key}: no edge measured")

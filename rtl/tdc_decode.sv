@@ -1,9 +1,8 @@
 // TDC decode: thermometer to fraction, count unwrap and wrap correction.
-// The SAFF code and the count are captured on the falling edge of clk, half a cycle after fref,
-// and the DCO phase step is worked out before the next rising edge. A read within two steps
-// of the fraction's wrap can carry a count that is one DCO cycle off, so a step that touches
-// such a read is checked against a running average of the recent steps and corrected. A read
-// away from the wrap is exact, so the phase is taken from it directly.
+// The read is captured on the falling edge of clk and its DCO phase step is ready by the next
+// rising edge. A read within two steps of the wrap can carry a count one DCO cycle off, so a step
+// that touches one is checked against a running average of recent steps and corrected. Reads
+// away from the wrap are exact and set the stored phase directly.
 module tdc_decode (
     input  logic              clk,
     input  logic              rst_n,
@@ -54,8 +53,8 @@ module tdc_decode (
     assign near_wrap = fraction[2:1] == 2'b11 || fraction[2:1] == 2'b00;
 
     // The first step after a restart has no average to go by, so near the wrap it takes the
-    // value nearest 8N. That is right while the DCO is within 3% of its target, and the step
-    // only seeds the average.
+    // value nearest 8N. That is right while the DCO is within about 3 TDC steps a cycle of its
+    // target, and the step only seeds the average.
     logic signed [11:0] window;
 
     always_comb begin

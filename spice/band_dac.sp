@@ -4,7 +4,7 @@
 * reference input
 N1 iref iref vss vss nmos_lvt l=40n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.96e-07 pdej=1.96e-07   $ input diode, near 0.35 V at 10 uA
 N2 pd iref vss vss nmos_lvt l=40n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.96e-07 pdej=1.96e-07   $ 1:1 copy of the input
-N3 pd pd vdd vdd pmos_lvt l=40n nfin=10 asej=1.19e-14 adej=1.19e-14 psej=6.28e-07 pdej=6.28e-07   $ PMOS diode, 10 fins so one fin carries one unit
+N3 pd pd vdd vdd pmos_lvt l=40n nfin=8 asej=9.5e-15 adej=9.5e-15 psej=5.2e-07 pdej=5.2e-07   $ PMOS diode, one fin carries a unit of 1.25 uA
 
 * offset, always on
 N4 vbn pd vdd vdd pmos_lvt l=40n nfin=39 asej=4.63e-14 adej=4.63e-14 psej=2.19e-06 pdej=2.19e-06   $ 39 units
@@ -12,41 +12,41 @@ N4 vbn pd vdd vdd pmos_lvt l=40n nfin=39 asej=4.63e-14 adej=4.63e-14 psej=2.19e-
 * bit 0
 NI0n bb0 b0 vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ minimum, static level
 NI0p bb0 b0 vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ minimum, static level
-NU0 u0 pd vdd vdd pmos_lvt l=40n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ 1 unit, 1 uA a fin at iref 10 uA
+NU0 u0 pd vdd vdd pmos_lvt l=40n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ 1 unit
 NW0 vbn bb0 u0 vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ switch, as wide as its unit
 
 * bit 1
 NI1n bb1 b1 vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ minimum, static level
 NI1p bb1 b1 vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ minimum, static level
-NU1 u1 pd vdd vdd pmos_lvt l=40n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.96e-07 pdej=1.96e-07   $ 2 units, 1 uA a fin at iref 10 uA
+NU1 u1 pd vdd vdd pmos_lvt l=40n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.96e-07 pdej=1.96e-07   $ 2 units
 NW1 vbn bb1 u1 vdd pmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.96e-07 pdej=1.96e-07   $ switch, as wide as its unit
 
 * bit 2
 NI2n bb2 b2 vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ minimum, static level
 NI2p bb2 b2 vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ minimum, static level
-NU2 u2 pd vdd vdd pmos_lvt l=40n nfin=4 asej=4.75e-15 adej=4.75e-15 psej=3.04e-07 pdej=3.04e-07   $ 4 units, 1 uA a fin at iref 10 uA
+NU2 u2 pd vdd vdd pmos_lvt l=40n nfin=4 asej=4.75e-15 adej=4.75e-15 psej=3.04e-07 pdej=3.04e-07   $ 4 units
 NW2 vbn bb2 u2 vdd pmos_lvt l=20n nfin=4 asej=4.75e-15 adej=4.75e-15 psej=3.04e-07 pdej=3.04e-07   $ switch, as wide as its unit
 
 * bit 3
 NI3n bb3 b3 vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ minimum, static level
 NI3p bb3 b3 vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ minimum, static level
-NU3 u3 pd vdd vdd pmos_lvt l=40n nfin=8 asej=9.5e-15 adej=9.5e-15 psej=5.2e-07 pdej=5.2e-07   $ 8 units, 1 uA a fin at iref 10 uA
+NU3 u3 pd vdd vdd pmos_lvt l=40n nfin=8 asej=9.5e-15 adej=9.5e-15 psej=5.2e-07 pdej=5.2e-07   $ 8 units
 NW3 vbn bb3 u3 vdd pmos_lvt l=20n nfin=8 asej=9.5e-15 adej=9.5e-15 psej=5.2e-07 pdej=5.2e-07   $ switch, as wide as its unit
 
 * bit 4
 NI4n bb4 b4 vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ minimum, static level
 NI4p bb4 b4 vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ minimum, static level
-NU4 u4 pd vdd vdd pmos_lvt l=40n nfin=16 asej=1.9e-14 adej=1.9e-14 psej=9.52e-07 pdej=9.52e-07   $ 16 units, 1 uA a fin at iref 10 uA
+NU4 u4 pd vdd vdd pmos_lvt l=40n nfin=16 asej=1.9e-14 adej=1.9e-14 psej=9.52e-07 pdej=9.52e-07   $ 16 units
 NW4 vbn bb4 u4 vdd pmos_lvt l=20n nfin=16 asej=1.9e-14 adej=1.9e-14 psej=9.52e-07 pdej=9.52e-07   $ switch, as wide as its unit
 
 * cascoded diode, an eighth of a ring tail
-N5 vbn vbc y vss nmos_lvt l=20n nfin=24 asej=2.85e-14 adej=2.85e-14 psej=1.38e-06 pdej=1.38e-06   $ cascode, same density as the ring cascode
-N6 y vbn vss vss nmos_lvt l=40n nfin=36 asej=4.28e-14 adej=4.28e-14 psej=2.03e-06 pdej=2.03e-06   $ tail replica, an eighth of a ring tail
+N5 vbn vbc y vss nmos_lvt l=20n nfin=36 asej=4.28e-14 adej=4.28e-14 psej=2.03e-06 pdej=2.03e-06   $ cascode, an eighth of the ring cascode
+N6 y vbn vss vss nmos_lvt l=40n nfin=48 asej=5.7e-14 adej=5.7e-14 psej=2.68e-06 pdej=2.68e-06   $ tail replica, an eighth of a ring tail
 
 * cascode gate from a fixed copy of iref
-N7 vbc pd vdd vdd pmos_lvt l=40n nfin=20 asej=2.38e-14 adej=2.38e-14 psej=1.17e-06 pdej=1.17e-06   $ 20 units, near the cascode current density
-N8 vbc vbc z vss nmos_lvt l=20n nfin=8 asej=9.5e-15 adej=9.5e-15 psej=5.2e-07 pdej=5.2e-07   $ cascode replica at the same density
-N9 z vbc vss vss nmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.96e-07 pdej=1.96e-07   $ triode, drops vdsat of the tail plus margin
+N7 vbc pd vdd vdd pmos_lvt l=40n nfin=20 asej=2.38e-14 adej=2.38e-14 psej=1.17e-06 pdej=1.17e-06   $ 20 units, fixed whatever the band
+N8 vbc vbc z vss nmos_lvt l=20n nfin=8 asej=9.5e-15 adej=9.5e-15 psej=5.2e-07 pdej=5.2e-07   $ denser than the ring cascode, sets vbc a little high
+N9 z vbc vss vss nmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.96e-07 pdej=1.96e-07   $ triode, its drop holds the tail above vdsat
 
 * bypass
 Cbn vbn vss {1p*cscale}

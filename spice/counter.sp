@@ -1,44 +1,51 @@
 * counter: divide-by-2 output buffer and four-bit synchronous counter above it
 
-* True single-phase flop. Its dynamic nodes hold for half a DCO/2 period at most.
-.subckt counter_flop d ck q qb vdd vss
-N1 a d vdd vdd pmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=1.42e-07 pdej=1.42e-07    $ minimum, stage 1
-N2 x ck a vdd pmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=1.42e-07 pdej=1.42e-07    $ minimum
-N3 x d vss vss nmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=1.42e-07 pdej=1.42e-07    $ minimum
-N4 y ck vdd vdd pmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=1.42e-07 pdej=1.42e-07    $ minimum, stage 2 precharge
-N5 y x b vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=1.96e-07 pdej=1.96e-07    $ stack of two, 2 fins to match the precharge
-N6 b ck vss vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=1.96e-07 pdej=1.96e-07    $ stack of two
-N7 qb y vdd vdd pmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=1.42e-07 pdej=1.42e-07    $ minimum, stage 3
-N8 qb ck c vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=1.96e-07 pdej=1.96e-07    $ stack of two
-N9 c y vss vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=1.96e-07 pdej=1.96e-07    $ stack of two
-N10 q qb vss vss nmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=1.42e-07 pdej=1.42e-07    $ output inverter, minimum
-N11 q qb vdd vdd pmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=1.42e-07 pdej=1.42e-07    $ output inverter, minimum
-Cw_a a vss {0.15f*wire*cscale}
-Cw_x x vss {0.15f*wire*cscale}
-Cw_y y vss {0.15f*wire*cscale}
-Cw_b b vss {0.15f*wire*cscale}
-Cw_c c vss {0.15f*wire*cscale}
-Cw_q q vss {0.15f*wire*cscale}
+* Static master-slave flop. The counter must hold through any pause of the divider, and its
+* complement output qb is the slave node, which is always driven.
+.subckt counter_flop d ck ckb q qb vdd vss
+N1 d ckb m vss nmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=1.42e-07 pdej=1.42e-07    $ master pass gate, minimum
+N2 d ck m vdd pmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=1.42e-07 pdej=1.42e-07    $ master pass gate, minimum
+N3 mb m vss vss nmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=1.42e-07 pdej=1.42e-07    $ minimum
+N4 mb m vdd vdd pmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=1.42e-07 pdej=1.42e-07    $ minimum
+N5 m mb fn vss nmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=1.42e-07 pdej=1.42e-07    $ master keeper, minimum
+N6 fn ck vss vss nmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=1.42e-07 pdej=1.42e-07    $ keeper enabled while ck is high
+N7 m mb fp vdd pmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=1.42e-07 pdej=1.42e-07    $ master keeper, minimum
+N8 fp ckb vdd vdd pmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=1.42e-07 pdej=1.42e-07    $ keeper enabled while ck is high
+N9 mb ck qb vss nmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=1.42e-07 pdej=1.42e-07    $ slave pass gate, minimum
+N10 mb ckb qb vdd pmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=1.42e-07 pdej=1.42e-07    $ slave pass gate, minimum
+N11 q qb vss vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=1.96e-07 pdej=1.96e-07    $ drives the output wire
+N12 q qb vdd vdd pmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=1.96e-07 pdej=1.96e-07    $ equal to N11
+N13 qb q gn vss nmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=1.42e-07 pdej=1.42e-07    $ slave keeper, minimum
+N14 gn ckb vss vss nmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=1.42e-07 pdej=1.42e-07    $ keeper enabled while ck is low
+N15 qb q gp vdd pmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=1.42e-07 pdej=1.42e-07    $ slave keeper, minimum
+N16 gp ck vdd vdd pmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=1.42e-07 pdej=1.42e-07    $ keeper enabled while ck is low
+Cw_m m vss {0.15f*wire*cscale}
+Cw_mb mb vss {0.15f*wire*cscale}
+Cw_fn fn vss {0.15f*wire*cscale}
+Cw_fp fp vss {0.15f*wire*cscale}
 Cw_qb qb vss {0.15f*wire*cscale}
+Cw_gn gn vss {0.15f*wire*cscale}
+Cw_gp gp vss {0.15f*wire*cscale}
+Cw_q q vss {0.15f*wire*cscale}
 .ends counter_flop
 
 .subckt counter dp dn b0 b1 b2 b3 b4 vdd vss
 
 * divider output to CMOS
-N1 u dp vss vss nmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=1.42e-07 pdej=1.42e-07    $ minimum, the latch output is weak
-N2 u dp vdd vdd pmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=1.42e-07 pdej=1.42e-07    $ minimum
+N1 u dp vss vss nmos_lvt l=20n nfin=3 asej=3.564e-15 adej=3.564e-15 psej=2.5e-07 pdej=2.5e-07    $ same load on dp as N5 puts on dn
+N2 u dp vdd vdd pmos_lvt l=20n nfin=3 asej=3.564e-15 adej=3.564e-15 psej=2.5e-07 pdej=2.5e-07    $ equal to N1
 N3 b0 u vss vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=1.96e-07 pdej=1.96e-07    $ drives one register flop
 N4 b0 u vdd vdd pmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=1.96e-07 pdej=1.96e-07    $ equal to N3
-N5 v dn vss vss nmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=1.42e-07 pdej=1.42e-07    $ minimum, balances the load on dp
-N6 v dn vdd vdd pmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=1.42e-07 pdej=1.42e-07    $ minimum
-N7 ck v vss vss nmos_lvt l=20n nfin=3 asej=3.564e-15 adej=3.564e-15 psej=2.5e-07 pdej=2.5e-07    $ drives 16 clock gate fins
-N8 ck v vdd vdd pmos_lvt l=20n nfin=3 asej=3.564e-15 adej=3.564e-15 psej=2.5e-07 pdej=2.5e-07    $ equal to N7
+N5 ckb dn vss vss nmos_lvt l=20n nfin=3 asej=3.564e-15 adej=3.564e-15 psej=2.5e-07 pdej=2.5e-07    $ drives 16 clock gate fins and N7
+N6 ckb dn vdd vdd pmos_lvt l=20n nfin=3 asej=3.564e-15 adej=3.564e-15 psej=2.5e-07 pdej=2.5e-07    $ equal to N5
+N7 ck ckb vss vss nmos_lvt l=20n nfin=3 asej=3.564e-15 adej=3.564e-15 psej=2.5e-07 pdej=2.5e-07    $ drives 16 clock gate fins
+N8 ck ckb vdd vdd pmos_lvt l=20n nfin=3 asej=3.564e-15 adej=3.564e-15 psej=2.5e-07 pdej=2.5e-07    $ equal to N7
 
 * The counter steps when b0 falls, so its clock is the complement of the divider output.
-X1 q1b ck b1 q1b vdd vss counter_flop
-X2 d2 ck b2 q2b vdd vss counter_flop
-X3 d3 ck b3 q3b vdd vss counter_flop
-X4 d4 ck b4 q4b vdd vss counter_flop
+X1 q1b ck ckb b1 q1b vdd vss counter_flop
+X2 d2 ck ckb b2 q2b vdd vss counter_flop
+X3 d3 ck ckb b3 q3b vdd vss counter_flop
+X4 d4 ck ckb b4 q4b vdd vss counter_flop
 
 * bit 2 toggles when bit 1 is set
 N9 d2 b1 q2b vss nmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=1.42e-07 pdej=1.42e-07    $ pass q2b while b1 is set, minimum
@@ -74,7 +81,7 @@ N34 d4 t4 b4 vdd pmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=1.42e-
 
 * wire loads
 Cw_u u vss {0.15f*wire*cscale}
-Cw_v v vss {0.15f*wire*cscale}
+Cw_ckb ckb vss {0.15f*wire*cscale}
 Cw_b0 b0 vss {0.15f*wire*cscale}
 Cw_ck ck vss {0.15f*wire*cscale}
 Cw_d2 d2 vss {0.15f*wire*cscale}

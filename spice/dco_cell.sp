@@ -1,34 +1,35 @@
 * dco_cell: differential delay stage with symmetric load, cascoded tail and fine latch
 .subckt dco_cell inp inn outp outn vbn vbc vbp vfp vfn vdd vss
 
-* Crossing-setting devices are 12 parallel instances each. At 10 mV a device that
-* cuts a pair's offset to 3 mV, about 0.6 ps of crossing at 4 GHz.
+* Devices that set the crossings are 12 parallel instances each. At 10 mV a device this cuts a
+* pair's offset from 14 mV to 4 mV (about 0.55 ps of crossing at 4 GHz) and the sigma of an
+* adjacent phase spacing from about 3.7 ps to 1.1 ps.
 
 * input pair
-NPA_1 outn inp cs vss nmos_lvt l=20n nfin=12 asej=1.43e-14 adej=1.43e-14 psej=7.36e-07 pdej=7.36e-07   $ pair, 12x12 fins, about 6 uA/fin at the crossing
-NPA_2 outn inp cs vss nmos_lvt l=20n nfin=12 asej=1.43e-14 adej=1.43e-14 psej=7.36e-07 pdej=7.36e-07   $ pair
-NPA_3 outn inp cs vss nmos_lvt l=20n nfin=12 asej=1.43e-14 adej=1.43e-14 psej=7.36e-07 pdej=7.36e-07   $ pair
-NPA_4 outn inp cs vss nmos_lvt l=20n nfin=12 asej=1.43e-14 adej=1.43e-14 psej=7.36e-07 pdej=7.36e-07   $ pair
-NPA_5 outn inp cs vss nmos_lvt l=20n nfin=12 asej=1.43e-14 adej=1.43e-14 psej=7.36e-07 pdej=7.36e-07   $ pair
-NPA_6 outn inp cs vss nmos_lvt l=20n nfin=12 asej=1.43e-14 adej=1.43e-14 psej=7.36e-07 pdej=7.36e-07   $ pair
-NPA_7 outn inp cs vss nmos_lvt l=20n nfin=12 asej=1.43e-14 adej=1.43e-14 psej=7.36e-07 pdej=7.36e-07   $ pair
-NPA_8 outn inp cs vss nmos_lvt l=20n nfin=12 asej=1.43e-14 adej=1.43e-14 psej=7.36e-07 pdej=7.36e-07   $ pair
-NPA_9 outn inp cs vss nmos_lvt l=20n nfin=12 asej=1.43e-14 adej=1.43e-14 psej=7.36e-07 pdej=7.36e-07   $ pair
-NPA_10 outn inp cs vss nmos_lvt l=20n nfin=12 asej=1.43e-14 adej=1.43e-14 psej=7.36e-07 pdej=7.36e-07   $ pair
-NPA_11 outn inp cs vss nmos_lvt l=20n nfin=12 asej=1.43e-14 adej=1.43e-14 psej=7.36e-07 pdej=7.36e-07   $ pair
-NPA_12 outn inp cs vss nmos_lvt l=20n nfin=12 asej=1.43e-14 adej=1.43e-14 psej=7.36e-07 pdej=7.36e-07   $ pair
-NPB_1 outp inn cs vss nmos_lvt l=20n nfin=12 asej=1.43e-14 adej=1.43e-14 psej=7.36e-07 pdej=7.36e-07   $ pair, matches NPA
-NPB_2 outp inn cs vss nmos_lvt l=20n nfin=12 asej=1.43e-14 adej=1.43e-14 psej=7.36e-07 pdej=7.36e-07   $ pair
-NPB_3 outp inn cs vss nmos_lvt l=20n nfin=12 asej=1.43e-14 adej=1.43e-14 psej=7.36e-07 pdej=7.36e-07   $ pair
-NPB_4 outp inn cs vss nmos_lvt l=20n nfin=12 asej=1.43e-14 adej=1.43e-14 psej=7.36e-07 pdej=7.36e-07   $ pair
-NPB_5 outp inn cs vss nmos_lvt l=20n nfin=12 asej=1.43e-14 adej=1.43e-14 psej=7.36e-07 pdej=7.36e-07   $ pair
-NPB_6 outp inn cs vss nmos_lvt l=20n nfin=12 asej=1.43e-14 adej=1.43e-14 psej=7.36e-07 pdej=7.36e-07   $ pair
-NPB_7 outp inn cs vss nmos_lvt l=20n nfin=12 asej=1.43e-14 adej=1.43e-14 psej=7.36e-07 pdej=7.36e-07   $ pair
-NPB_8 outp inn cs vss nmos_lvt l=20n nfin=12 asej=1.43e-14 adej=1.43e-14 psej=7.36e-07 pdej=7.36e-07   $ pair
-NPB_9 outp inn cs vss nmos_lvt l=20n nfin=12 asej=1.43e-14 adej=1.43e-14 psej=7.36e-07 pdej=7.36e-07   $ pair
-NPB_10 outp inn cs vss nmos_lvt l=20n nfin=12 asej=1.43e-14 adej=1.43e-14 psej=7.36e-07 pdej=7.36e-07   $ pair
-NPB_11 outp inn cs vss nmos_lvt l=20n nfin=12 asej=1.43e-14 adej=1.43e-14 psej=7.36e-07 pdej=7.36e-07   $ pair
-NPB_12 outp inn cs vss nmos_lvt l=20n nfin=12 asej=1.43e-14 adej=1.43e-14 psej=7.36e-07 pdej=7.36e-07   $ pair
+NPA_1 outn inp cs vss nmos_lvt l=20n nfin=18 asej=2.14e-14 adej=2.14e-14 psej=1.06e-06 pdej=1.06e-06   $ pair, 12x18 fins, wide so its low Vgs leaves tail headroom
+NPA_2 outn inp cs vss nmos_lvt l=20n nfin=18 asej=2.14e-14 adej=2.14e-14 psej=1.06e-06 pdej=1.06e-06   $ pair
+NPA_3 outn inp cs vss nmos_lvt l=20n nfin=18 asej=2.14e-14 adej=2.14e-14 psej=1.06e-06 pdej=1.06e-06   $ pair
+NPA_4 outn inp cs vss nmos_lvt l=20n nfin=18 asej=2.14e-14 adej=2.14e-14 psej=1.06e-06 pdej=1.06e-06   $ pair
+NPA_5 outn inp cs vss nmos_lvt l=20n nfin=18 asej=2.14e-14 adej=2.14e-14 psej=1.06e-06 pdej=1.06e-06   $ pair
+NPA_6 outn inp cs vss nmos_lvt l=20n nfin=18 asej=2.14e-14 adej=2.14e-14 psej=1.06e-06 pdej=1.06e-06   $ pair
+NPA_7 outn inp cs vss nmos_lvt l=20n nfin=18 asej=2.14e-14 adej=2.14e-14 psej=1.06e-06 pdej=1.06e-06   $ pair
+NPA_8 outn inp cs vss nmos_lvt l=20n nfin=18 asej=2.14e-14 adej=2.14e-14 psej=1.06e-06 pdej=1.06e-06   $ pair
+NPA_9 outn inp cs vss nmos_lvt l=20n nfin=18 asej=2.14e-14 adej=2.14e-14 psej=1.06e-06 pdej=1.06e-06   $ pair
+NPA_10 outn inp cs vss nmos_lvt l=20n nfin=18 asej=2.14e-14 adej=2.14e-14 psej=1.06e-06 pdej=1.06e-06   $ pair
+NPA_11 outn inp cs vss nmos_lvt l=20n nfin=18 asej=2.14e-14 adej=2.14e-14 psej=1.06e-06 pdej=1.06e-06   $ pair
+NPA_12 outn inp cs vss nmos_lvt l=20n nfin=18 asej=2.14e-14 adej=2.14e-14 psej=1.06e-06 pdej=1.06e-06   $ pair
+NPB_1 outp inn cs vss nmos_lvt l=20n nfin=18 asej=2.14e-14 adej=2.14e-14 psej=1.06e-06 pdej=1.06e-06   $ pair, matches NPA
+NPB_2 outp inn cs vss nmos_lvt l=20n nfin=18 asej=2.14e-14 adej=2.14e-14 psej=1.06e-06 pdej=1.06e-06   $ pair
+NPB_3 outp inn cs vss nmos_lvt l=20n nfin=18 asej=2.14e-14 adej=2.14e-14 psej=1.06e-06 pdej=1.06e-06   $ pair
+NPB_4 outp inn cs vss nmos_lvt l=20n nfin=18 asej=2.14e-14 adej=2.14e-14 psej=1.06e-06 pdej=1.06e-06   $ pair
+NPB_5 outp inn cs vss nmos_lvt l=20n nfin=18 asej=2.14e-14 adej=2.14e-14 psej=1.06e-06 pdej=1.06e-06   $ pair
+NPB_6 outp inn cs vss nmos_lvt l=20n nfin=18 asej=2.14e-14 adej=2.14e-14 psej=1.06e-06 pdej=1.06e-06   $ pair
+NPB_7 outp inn cs vss nmos_lvt l=20n nfin=18 asej=2.14e-14 adej=2.14e-14 psej=1.06e-06 pdej=1.06e-06   $ pair
+NPB_8 outp inn cs vss nmos_lvt l=20n nfin=18 asej=2.14e-14 adej=2.14e-14 psej=1.06e-06 pdej=1.06e-06   $ pair
+NPB_9 outp inn cs vss nmos_lvt l=20n nfin=18 asej=2.14e-14 adej=2.14e-14 psej=1.06e-06 pdej=1.06e-06   $ pair
+NPB_10 outp inn cs vss nmos_lvt l=20n nfin=18 asej=2.14e-14 adej=2.14e-14 psej=1.06e-06 pdej=1.06e-06   $ pair
+NPB_11 outp inn cs vss nmos_lvt l=20n nfin=18 asej=2.14e-14 adej=2.14e-14 psej=1.06e-06 pdej=1.06e-06   $ pair
+NPB_12 outp inn cs vss nmos_lvt l=20n nfin=18 asej=2.14e-14 adej=2.14e-14 psej=1.06e-06 pdej=1.06e-06   $ pair
 
 * symmetric loads
 NDA_1 outp outp vdd vdd pmos_lvt l=40n nfin=45 asej=5.35e-14 adej=5.35e-14 psej=2.52e-06 pdej=2.52e-06   $ diode half of the load, sets the swing with NBA, 2x length for flicker
@@ -119,19 +120,19 @@ NLT_11 ls vfn vss vss nmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.9
 NLT_12 ls vfn vss vss nmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.96e-07 pdej=1.96e-07   $ latch tail
 
 * cascoded tail and fine source
-NT_1 ct vbn vss vss nmos_lvt l=40n nfin=24 asej=2.85e-14 adej=2.85e-14 psej=1.38e-06 pdej=1.38e-06   $ tail, 8x the band DAC diode, 2x length for flicker
-NT_2 ct vbn vss vss nmos_lvt l=40n nfin=24 asej=2.85e-14 adej=2.85e-14 psej=1.38e-06 pdej=1.38e-06   $ tail
-NT_3 ct vbn vss vss nmos_lvt l=40n nfin=24 asej=2.85e-14 adej=2.85e-14 psej=1.38e-06 pdej=1.38e-06   $ tail
-NT_4 ct vbn vss vss nmos_lvt l=40n nfin=24 asej=2.85e-14 adej=2.85e-14 psej=1.38e-06 pdej=1.38e-06   $ tail
-NT_5 ct vbn vss vss nmos_lvt l=40n nfin=24 asej=2.85e-14 adej=2.85e-14 psej=1.38e-06 pdej=1.38e-06   $ tail
-NT_6 ct vbn vss vss nmos_lvt l=40n nfin=24 asej=2.85e-14 adej=2.85e-14 psej=1.38e-06 pdej=1.38e-06   $ tail
-NT_7 ct vbn vss vss nmos_lvt l=40n nfin=24 asej=2.85e-14 adej=2.85e-14 psej=1.38e-06 pdej=1.38e-06   $ tail
-NT_8 ct vbn vss vss nmos_lvt l=40n nfin=24 asej=2.85e-14 adej=2.85e-14 psej=1.38e-06 pdej=1.38e-06   $ tail
-NT_9 ct vbn vss vss nmos_lvt l=40n nfin=24 asej=2.85e-14 adej=2.85e-14 psej=1.38e-06 pdej=1.38e-06   $ tail
-NT_10 ct vbn vss vss nmos_lvt l=40n nfin=24 asej=2.85e-14 adej=2.85e-14 psej=1.38e-06 pdej=1.38e-06   $ tail
-NT_11 ct vbn vss vss nmos_lvt l=40n nfin=24 asej=2.85e-14 adej=2.85e-14 psej=1.38e-06 pdej=1.38e-06   $ tail
-NT_12 ct vbn vss vss nmos_lvt l=40n nfin=24 asej=2.85e-14 adej=2.85e-14 psej=1.38e-06 pdej=1.38e-06   $ tail
-NC cs vbc ct vss nmos_lvt l=20n nfin=192 asej=2.28e-13 adej=2.28e-13 psej=1.05e-05 pdej=1.05e-05   $ cascode, same density as the band DAC's cascode
+NT_1 ct vbn vss vss nmos_lvt l=40n nfin=32 asej=3.8e-14 adej=3.8e-14 psej=1.82e-06 pdej=1.82e-06   $ tail, 8x the band DAC diode, 2x length for flicker
+NT_2 ct vbn vss vss nmos_lvt l=40n nfin=32 asej=3.8e-14 adej=3.8e-14 psej=1.82e-06 pdej=1.82e-06   $ tail
+NT_3 ct vbn vss vss nmos_lvt l=40n nfin=32 asej=3.8e-14 adej=3.8e-14 psej=1.82e-06 pdej=1.82e-06   $ tail
+NT_4 ct vbn vss vss nmos_lvt l=40n nfin=32 asej=3.8e-14 adej=3.8e-14 psej=1.82e-06 pdej=1.82e-06   $ tail
+NT_5 ct vbn vss vss nmos_lvt l=40n nfin=32 asej=3.8e-14 adej=3.8e-14 psej=1.82e-06 pdej=1.82e-06   $ tail
+NT_6 ct vbn vss vss nmos_lvt l=40n nfin=32 asej=3.8e-14 adej=3.8e-14 psej=1.82e-06 pdej=1.82e-06   $ tail
+NT_7 ct vbn vss vss nmos_lvt l=40n nfin=32 asej=3.8e-14 adej=3.8e-14 psej=1.82e-06 pdej=1.82e-06   $ tail
+NT_8 ct vbn vss vss nmos_lvt l=40n nfin=32 asej=3.8e-14 adej=3.8e-14 psej=1.82e-06 pdej=1.82e-06   $ tail
+NT_9 ct vbn vss vss nmos_lvt l=40n nfin=32 asej=3.8e-14 adej=3.8e-14 psej=1.82e-06 pdej=1.82e-06   $ tail
+NT_10 ct vbn vss vss nmos_lvt l=40n nfin=32 asej=3.8e-14 adej=3.8e-14 psej=1.82e-06 pdej=1.82e-06   $ tail
+NT_11 ct vbn vss vss nmos_lvt l=40n nfin=32 asej=3.8e-14 adej=3.8e-14 psej=1.82e-06 pdej=1.82e-06   $ tail
+NT_12 ct vbn vss vss nmos_lvt l=40n nfin=32 asej=3.8e-14 adej=3.8e-14 psej=1.82e-06 pdej=1.82e-06   $ tail
+NC cs vbc ct vss nmos_lvt l=20n nfin=288 asej=3.42e-13 adej=3.42e-13 psej=1.56e-05 pdej=1.56e-05   $ cascode, same density as the band DAC's cascode
 NF cs vfp vss vss nmos_lvt l=40n nfin=48 asej=5.7e-14 adej=5.7e-14 psej=2.68e-06 pdej=2.68e-06   $ fine source, 8x the fine DAC diode
 
 Cw_outp outp vss {0.15f*wire*cscale}

@@ -2,8 +2,8 @@
 .subckt fine_dac f0 f1 f2 f3 f4 f5 f6 vbn vbc vfp vfn vdd vss
 
 * copy of the band current
-N1 pf vbc x vss nmos_lvt l=20n nfin=3 asej=3.56e-15 adej=3.56e-15 psej=2.5e-07 pdej=2.5e-07   $ cascode, same density as the band DAC
-N2 x vbn vss vss nmos_lvt l=40n nfin=3 asej=3.56e-15 adej=3.56e-15 psej=2.5e-07 pdej=2.5e-07   $ 3/24 of the band DAC diode, sets the fine share
+N1 pf vbc x vss nmos_lvt l=20n nfin=4 asej=4.75e-15 adej=4.75e-15 psej=3.04e-07 pdej=3.04e-07   $ cascode, same density as the band DAC
+N2 x vbn vss vss nmos_lvt l=40n nfin=4 asej=4.75e-15 adej=4.75e-15 psej=3.04e-07 pdej=3.04e-07   $ 4/48 of the band DAC diode, sets the fine share
 N3 pf pf vdd vdd pmos_lvt l=40n nfin=169 asej=2.01e-13 adej=2.01e-13 psej=9.21e-06 pdej=9.21e-06   $ 1.25 fins a unit, 127 steered plus 8 offset
 
 * offsets keep both diodes alive

@@ -2,30 +2,30 @@
 .subckt phase_buf inp inn outp outn vbn vbc vbp vdd vss
 
 * input pair
-NPA_1 outn inp cs vss nmos_lvt l=20n nfin=24 asej=2.85e-14 adej=2.85e-14 psej=1.38e-06 pdej=1.38e-06   $ pair, 12x24 fins, same density as the ring
-NPA_2 outn inp cs vss nmos_lvt l=20n nfin=24 asej=2.85e-14 adej=2.85e-14 psej=1.38e-06 pdej=1.38e-06   $ pair
-NPA_3 outn inp cs vss nmos_lvt l=20n nfin=24 asej=2.85e-14 adej=2.85e-14 psej=1.38e-06 pdej=1.38e-06   $ pair
-NPA_4 outn inp cs vss nmos_lvt l=20n nfin=24 asej=2.85e-14 adej=2.85e-14 psej=1.38e-06 pdej=1.38e-06   $ pair
-NPA_5 outn inp cs vss nmos_lvt l=20n nfin=24 asej=2.85e-14 adej=2.85e-14 psej=1.38e-06 pdej=1.38e-06   $ pair
-NPA_6 outn inp cs vss nmos_lvt l=20n nfin=24 asej=2.85e-14 adej=2.85e-14 psej=1.38e-06 pdej=1.38e-06   $ pair
-NPA_7 outn inp cs vss nmos_lvt l=20n nfin=24 asej=2.85e-14 adej=2.85e-14 psej=1.38e-06 pdej=1.38e-06   $ pair
-NPA_8 outn inp cs vss nmos_lvt l=20n nfin=24 asej=2.85e-14 adej=2.85e-14 psej=1.38e-06 pdej=1.38e-06   $ pair
-NPA_9 outn inp cs vss nmos_lvt l=20n nfin=24 asej=2.85e-14 adej=2.85e-14 psej=1.38e-06 pdej=1.38e-06   $ pair
-NPA_10 outn inp cs vss nmos_lvt l=20n nfin=24 asej=2.85e-14 adej=2.85e-14 psej=1.38e-06 pdej=1.38e-06   $ pair
-NPA_11 outn inp cs vss nmos_lvt l=20n nfin=24 asej=2.85e-14 adej=2.85e-14 psej=1.38e-06 pdej=1.38e-06   $ pair
-NPA_12 outn inp cs vss nmos_lvt l=20n nfin=24 asej=2.85e-14 adej=2.85e-14 psej=1.38e-06 pdej=1.38e-06   $ pair
-NPB_1 outp inn cs vss nmos_lvt l=20n nfin=24 asej=2.85e-14 adej=2.85e-14 psej=1.38e-06 pdej=1.38e-06   $ pair, matches NPA
-NPB_2 outp inn cs vss nmos_lvt l=20n nfin=24 asej=2.85e-14 adej=2.85e-14 psej=1.38e-06 pdej=1.38e-06   $ pair
-NPB_3 outp inn cs vss nmos_lvt l=20n nfin=24 asej=2.85e-14 adej=2.85e-14 psej=1.38e-06 pdej=1.38e-06   $ pair
-NPB_4 outp inn cs vss nmos_lvt l=20n nfin=24 asej=2.85e-14 adej=2.85e-14 psej=1.38e-06 pdej=1.38e-06   $ pair
-NPB_5 outp inn cs vss nmos_lvt l=20n nfin=24 asej=2.85e-14 adej=2.85e-14 psej=1.38e-06 pdej=1.38e-06   $ pair
-NPB_6 outp inn cs vss nmos_lvt l=20n nfin=24 asej=2.85e-14 adej=2.85e-14 psej=1.38e-06 pdej=1.38e-06   $ pair
-NPB_7 outp inn cs vss nmos_lvt l=20n nfin=24 asej=2.85e-14 adej=2.85e-14 psej=1.38e-06 pdej=1.38e-06   $ pair
-NPB_8 outp inn cs vss nmos_lvt l=20n nfin=24 asej=2.85e-14 adej=2.85e-14 psej=1.38e-06 pdej=1.38e-06   $ pair
-NPB_9 outp inn cs vss nmos_lvt l=20n nfin=24 asej=2.85e-14 adej=2.85e-14 psej=1.38e-06 pdej=1.38e-06   $ pair
-NPB_10 outp inn cs vss nmos_lvt l=20n nfin=24 asej=2.85e-14 adej=2.85e-14 psej=1.38e-06 pdej=1.38e-06   $ pair
-NPB_11 outp inn cs vss nmos_lvt l=20n nfin=24 asej=2.85e-14 adej=2.85e-14 psej=1.38e-06 pdej=1.38e-06   $ pair
-NPB_12 outp inn cs vss nmos_lvt l=20n nfin=24 asej=2.85e-14 adej=2.85e-14 psej=1.38e-06 pdej=1.38e-06   $ pair
+NPA_1 outn inp cs vss nmos_lvt l=20n nfin=36 asej=4.28e-14 adej=4.28e-14 psej=2.03e-06 pdej=2.03e-06   $ pair, 12x36 fins, same density as the ring
+NPA_2 outn inp cs vss nmos_lvt l=20n nfin=36 asej=4.28e-14 adej=4.28e-14 psej=2.03e-06 pdej=2.03e-06   $ pair
+NPA_3 outn inp cs vss nmos_lvt l=20n nfin=36 asej=4.28e-14 adej=4.28e-14 psej=2.03e-06 pdej=2.03e-06   $ pair
+NPA_4 outn inp cs vss nmos_lvt l=20n nfin=36 asej=4.28e-14 adej=4.28e-14 psej=2.03e-06 pdej=2.03e-06   $ pair
+NPA_5 outn inp cs vss nmos_lvt l=20n nfin=36 asej=4.28e-14 adej=4.28e-14 psej=2.03e-06 pdej=2.03e-06   $ pair
+NPA_6 outn inp cs vss nmos_lvt l=20n nfin=36 asej=4.28e-14 adej=4.28e-14 psej=2.03e-06 pdej=2.03e-06   $ pair
+NPA_7 outn inp cs vss nmos_lvt l=20n nfin=36 asej=4.28e-14 adej=4.28e-14 psej=2.03e-06 pdej=2.03e-06   $ pair
+NPA_8 outn inp cs vss nmos_lvt l=20n nfin=36 asej=4.28e-14 adej=4.28e-14 psej=2.03e-06 pdej=2.03e-06   $ pair
+NPA_9 outn inp cs vss nmos_lvt l=20n nfin=36 asej=4.28e-14 adej=4.28e-14 psej=2.03e-06 pdej=2.03e-06   $ pair
+NPA_10 outn inp cs vss nmos_lvt l=20n nfin=36 asej=4.28e-14 adej=4.28e-14 psej=2.03e-06 pdej=2.03e-06   $ pair
+NPA_11 outn inp cs vss nmos_lvt l=20n nfin=36 asej=4.28e-14 adej=4.28e-14 psej=2.03e-06 pdej=2.03e-06   $ pair
+NPA_12 outn inp cs vss nmos_lvt l=20n nfin=36 asej=4.28e-14 adej=4.28e-14 psej=2.03e-06 pdej=2.03e-06   $ pair
+NPB_1 outp inn cs vss nmos_lvt l=20n nfin=36 asej=4.28e-14 adej=4.28e-14 psej=2.03e-06 pdej=2.03e-06   $ pair, matches NPA
+NPB_2 outp inn cs vss nmos_lvt l=20n nfin=36 asej=4.28e-14 adej=4.28e-14 psej=2.03e-06 pdej=2.03e-06   $ pair
+NPB_3 outp inn cs vss nmos_lvt l=20n nfin=36 asej=4.28e-14 adej=4.28e-14 psej=2.03e-06 pdej=2.03e-06   $ pair
+NPB_4 outp inn cs vss nmos_lvt l=20n nfin=36 asej=4.28e-14 adej=4.28e-14 psej=2.03e-06 pdej=2.03e-06   $ pair
+NPB_5 outp inn cs vss nmos_lvt l=20n nfin=36 asej=4.28e-14 adej=4.28e-14 psej=2.03e-06 pdej=2.03e-06   $ pair
+NPB_6 outp inn cs vss nmos_lvt l=20n nfin=36 asej=4.28e-14 adej=4.28e-14 psej=2.03e-06 pdej=2.03e-06   $ pair
+NPB_7 outp inn cs vss nmos_lvt l=20n nfin=36 asej=4.28e-14 adej=4.28e-14 psej=2.03e-06 pdej=2.03e-06   $ pair
+NPB_8 outp inn cs vss nmos_lvt l=20n nfin=36 asej=4.28e-14 adej=4.28e-14 psej=2.03e-06 pdej=2.03e-06   $ pair
+NPB_9 outp inn cs vss nmos_lvt l=20n nfin=36 asej=4.28e-14 adej=4.28e-14 psej=2.03e-06 pdej=2.03e-06   $ pair
+NPB_10 outp inn cs vss nmos_lvt l=20n nfin=36 asej=4.28e-14 adej=4.28e-14 psej=2.03e-06 pdej=2.03e-06   $ pair
+NPB_11 outp inn cs vss nmos_lvt l=20n nfin=36 asej=4.28e-14 adej=4.28e-14 psej=2.03e-06 pdej=2.03e-06   $ pair
+NPB_12 outp inn cs vss nmos_lvt l=20n nfin=36 asej=4.28e-14 adej=4.28e-14 psej=2.03e-06 pdej=2.03e-06   $ pair
 
 * symmetric loads
 NDA_1 outp outp vdd vdd pmos_lvt l=40n nfin=90 asej=1.07e-13 adej=1.07e-13 psej=4.95e-06 pdej=4.95e-06   $ load, 2x the ring load for the phase line
@@ -78,19 +78,19 @@ NBB_11 outn vbp vdd vdd pmos_lvt l=40n nfin=90 asej=1.07e-13 adej=1.07e-13 psej=
 NBB_12 outn vbp vdd vdd pmos_lvt l=40n nfin=90 asej=1.07e-13 adej=1.07e-13 psej=4.95e-06 pdej=4.95e-06   $ load
 
 * cascoded tail
-NT_1 ct vbn vss vss nmos_lvt l=40n nfin=48 asej=5.7e-14 adej=5.7e-14 psej=2.68e-06 pdej=2.68e-06   $ tail, 2x the ring tail
-NT_2 ct vbn vss vss nmos_lvt l=40n nfin=48 asej=5.7e-14 adej=5.7e-14 psej=2.68e-06 pdej=2.68e-06   $ tail
-NT_3 ct vbn vss vss nmos_lvt l=40n nfin=48 asej=5.7e-14 adej=5.7e-14 psej=2.68e-06 pdej=2.68e-06   $ tail
-NT_4 ct vbn vss vss nmos_lvt l=40n nfin=48 asej=5.7e-14 adej=5.7e-14 psej=2.68e-06 pdej=2.68e-06   $ tail
-NT_5 ct vbn vss vss nmos_lvt l=40n nfin=48 asej=5.7e-14 adej=5.7e-14 psej=2.68e-06 pdej=2.68e-06   $ tail
-NT_6 ct vbn vss vss nmos_lvt l=40n nfin=48 asej=5.7e-14 adej=5.7e-14 psej=2.68e-06 pdej=2.68e-06   $ tail
-NT_7 ct vbn vss vss nmos_lvt l=40n nfin=48 asej=5.7e-14 adej=5.7e-14 psej=2.68e-06 pdej=2.68e-06   $ tail
-NT_8 ct vbn vss vss nmos_lvt l=40n nfin=48 asej=5.7e-14 adej=5.7e-14 psej=2.68e-06 pdej=2.68e-06   $ tail
-NT_9 ct vbn vss vss nmos_lvt l=40n nfin=48 asej=5.7e-14 adej=5.7e-14 psej=2.68e-06 pdej=2.68e-06   $ tail
-NT_10 ct vbn vss vss nmos_lvt l=40n nfin=48 asej=5.7e-14 adej=5.7e-14 psej=2.68e-06 pdej=2.68e-06   $ tail
-NT_11 ct vbn vss vss nmos_lvt l=40n nfin=48 asej=5.7e-14 adej=5.7e-14 psej=2.68e-06 pdej=2.68e-06   $ tail
-NT_12 ct vbn vss vss nmos_lvt l=40n nfin=48 asej=5.7e-14 adej=5.7e-14 psej=2.68e-06 pdej=2.68e-06   $ tail
-NC cs vbc ct vss nmos_lvt l=20n nfin=384 asej=4.56e-13 adej=4.56e-13 psej=2.08e-05 pdej=2.08e-05   $ cascode, same density as the ring
+NT_1 ct vbn vss vss nmos_lvt l=40n nfin=64 asej=7.6e-14 adej=7.6e-14 psej=3.54e-06 pdej=3.54e-06   $ tail, 2x the ring tail
+NT_2 ct vbn vss vss nmos_lvt l=40n nfin=64 asej=7.6e-14 adej=7.6e-14 psej=3.54e-06 pdej=3.54e-06   $ tail
+NT_3 ct vbn vss vss nmos_lvt l=40n nfin=64 asej=7.6e-14 adej=7.6e-14 psej=3.54e-06 pdej=3.54e-06   $ tail
+NT_4 ct vbn vss vss nmos_lvt l=40n nfin=64 asej=7.6e-14 adej=7.6e-14 psej=3.54e-06 pdej=3.54e-06   $ tail
+NT_5 ct vbn vss vss nmos_lvt l=40n nfin=64 asej=7.6e-14 adej=7.6e-14 psej=3.54e-06 pdej=3.54e-06   $ tail
+NT_6 ct vbn vss vss nmos_lvt l=40n nfin=64 asej=7.6e-14 adej=7.6e-14 psej=3.54e-06 pdej=3.54e-06   $ tail
+NT_7 ct vbn vss vss nmos_lvt l=40n nfin=64 asej=7.6e-14 adej=7.6e-14 psej=3.54e-06 pdej=3.54e-06   $ tail
+NT_8 ct vbn vss vss nmos_lvt l=40n nfin=64 asej=7.6e-14 adej=7.6e-14 psej=3.54e-06 pdej=3.54e-06   $ tail
+NT_9 ct vbn vss vss nmos_lvt l=40n nfin=64 asej=7.6e-14 adej=7.6e-14 psej=3.54e-06 pdej=3.54e-06   $ tail
+NT_10 ct vbn vss vss nmos_lvt l=40n nfin=64 asej=7.6e-14 adej=7.6e-14 psej=3.54e-06 pdej=3.54e-06   $ tail
+NT_11 ct vbn vss vss nmos_lvt l=40n nfin=64 asej=7.6e-14 adej=7.6e-14 psej=3.54e-06 pdej=3.54e-06   $ tail
+NT_12 ct vbn vss vss nmos_lvt l=40n nfin=64 asej=7.6e-14 adej=7.6e-14 psej=3.54e-06 pdej=3.54e-06   $ tail
+NC cs vbc ct vss nmos_lvt l=20n nfin=576 asej=6.84e-13 adej=6.84e-13 psej=3.12e-05 pdej=3.12e-05   $ cascode, same density as the ring
 
 Cw_outp outp vss {0.15f*wire*cscale}
 Cw_outn outn vss {0.15f*wire*cscale}

@@ -1,4 +1,4 @@
-* saff: StrongARM sampler with NAND SR latch
+* saff: StrongARM sampler with NOR SR latch
 .subckt saff clk inp inn q qb vdd vss
 
 * tail and input pair
@@ -22,15 +22,22 @@ N11 o2 clk vdd vdd pmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=1.42
 N12 x1 clk vdd vdd pmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=1.42e-07 pdej=1.42e-07    $ minimum, clears the pair's memory
 N13 x2 clk vdd vdd pmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=1.42e-07 pdej=1.42e-07    $ minimum
 
+* Inverters isolate the latch nodes from the SR latch. A NAND latch on o1 and o2 loads them by its
+* own state and gave about 8 mV of hysteresis (1 ps at 4 GHz).
+N14 p1 o1 vss vss nmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=1.42e-07 pdej=1.42e-07    $ minimum, light load on the latch node
+N15 p1 o1 vdd vdd pmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=1.42e-07 pdej=1.42e-07    $ minimum
+N16 p2 o2 vss vss nmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=1.42e-07 pdej=1.42e-07    $ matches N14
+N17 p2 o2 vdd vdd pmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=1.42e-07 pdej=1.42e-07    $ matches N15
+
 * SR latch, holds through precharge
-N14 q o1 vdd vdd pmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=1.96e-07 pdej=1.96e-07    $ set side, drives the output wire
-N15 q qb vdd vdd pmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=1.42e-07 pdej=1.42e-07    $ hold only
-N16 q o1 sq vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=1.96e-07 pdej=1.96e-07    $ stack of two, 2 fins each
-N17 sq qb vss vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=1.96e-07 pdej=1.96e-07    $ stack of two
-N18 qb o2 vdd vdd pmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=1.96e-07 pdej=1.96e-07    $ mirror of N14
-N19 qb q vdd vdd pmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=1.42e-07 pdej=1.42e-07    $ mirror of N15
-N20 qb o2 sqb vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=1.96e-07 pdej=1.96e-07    $ mirror of N16
-N21 sqb q vss vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=1.96e-07 pdej=1.96e-07    $ mirror of N17
+N18 r1 p1 vdd vdd pmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=1.96e-07 pdej=1.96e-07    $ nor stack of two, 2 fins
+N19 qb q r1 vdd pmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=1.96e-07 pdej=1.96e-07    $ nor stack of two
+N20 qb p1 vss vss nmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=1.42e-07 pdej=1.42e-07    $ reset side, minimum
+N21 qb q vss vss nmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=1.42e-07 pdej=1.42e-07    $ minimum
+N22 r2 p2 vdd vdd pmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=1.96e-07 pdej=1.96e-07    $ mirror of N18
+N23 q qb r2 vdd pmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=1.96e-07 pdej=1.96e-07    $ mirror of N19
+N24 q p2 vss vss nmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=1.42e-07 pdej=1.42e-07    $ mirror of N20
+N25 q qb vss vss nmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=1.42e-07 pdej=1.42e-07    $ mirror of N21
 
 * wire loads
 Cw_tail tail vss {0.15f*wire*cscale}
@@ -38,8 +45,10 @@ Cw_x1 x1 vss {0.15f*wire*cscale}
 Cw_x2 x2 vss {0.15f*wire*cscale}
 Cw_o1 o1 vss {0.15f*wire*cscale}
 Cw_o2 o2 vss {0.15f*wire*cscale}
-Cw_sq sq vss {0.15f*wire*cscale}
-Cw_sqb sqb vss {0.15f*wire*cscale}
+Cw_p1 p1 vss {0.15f*wire*cscale}
+Cw_p2 p2 vss {0.15f*wire*cscale}
+Cw_r1 r1 vss {0.15f*wire*cscale}
+Cw_r2 r2 vss {0.15f*wire*cscale}
 Cw_q q vss {0.15f*wire*cscale}
 Cw_qb qb vss {0.15f*wire*cscale}
 .ends saff

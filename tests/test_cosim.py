@@ -12,8 +12,9 @@ FIRST_EDGE_NS = 2.0
 TRACK_EDGE = 25          # rising edge of clk at which tracking rises, counted from 1
 SETTINGS = dict(n=17, band=21, fine=50, gain=100, trim=5)
 
-MEASURES = ["t_track", "band_reset", "fine_reset", "trim_reset", "band_end", "trim_end",
-            "fine_start", "fine_end", "locked_end", "dco_en_end"]
+MEASURES = ["t_track", "band_start", "fine_start", "trim_start", "dco_en_start", "band_end",
+            "trim_end", "fine_track", "fine_end", "locked_end", "dco_en_end", "band_low",
+            "band_high", "fine_low", "fine_high"]
 
 
 def smoke_deck(library):
@@ -36,19 +37,26 @@ vhigh high_a 0 {{vdd}}
 aclk [clk_a] [clk] in_bridge
 atdc [{bits(tdc)}] [c4 c3 c2 c1 c0 s3 s2 s1 s0] in_bridge
 .model in_bridge adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1e-12 fall_delay=1e-12
-{cosim.instance(library)}
+{cosim.instance(library, SETTINGS['band'], SETTINGS['fine'], SETTINGS['trim'])}
 aout [{bits(outputs)}] [{bits(analog)}] out_bridge
 .model out_bridge dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=20e-12 t_fall=20e-12
 .control
+op
+print v_band4 v_band3 v_band2 v_band1 v_band0 v_fine6 v_fine0 v_trim2 v_trim0 v_dco_en v_tracking
 tran 10p 160n
 {code("band", 5)}
 {code("fine", 7)}
 {code("trim", 4)}
 meas tran t_track when v_tracking={VDD / 2} rise=1
-meas tran band_reset find band_code at=20n
-meas tran fine_reset find fine_code at=20n
-meas tran trim_reset find trim_code at=20n
-meas tran fine_start find fine_code at={track_ns - 0.5}n
+meas tran band_start find band_code at=0.5n
+meas tran fine_start find fine_code at=0.5n
+meas tran trim_start find trim_code at=0.5n
+meas tran dco_en_start find v_dco_en at=0.5n
+meas tran fine_track find fine_code at={track_ns - 0.5}n
+meas tran band_low min band_code from=0 to={track_ns - 0.5}n
+meas tran band_high max band_code from=0 to={track_ns - 0.5}n
+meas tran fine_low min fine_code from=0 to={track_ns - 0.5}n
+meas tran fine_high max fine_code from=0 to={track_ns - 0.5}n
 meas tran band_end find band_code at=159n
 meas tran trim_end find trim_code at=159n
 meas tran fine_end find fine_code at=159n
@@ -70,6 +78,12 @@ def run_smoke(library, folder):
     deck.write_text(smoke_deck(library))
     out = spice.run(deck, folder)
     values = {}
+    for name in ["band4", "band3", "band2", "band1", "band0", "fine6", "fine0", "trim2",
+                 "trim0", "dco_en", "tracking"]:
+        found = re.search(rf"^v_{name}\s*=\s*(\S+)", out, re.M)
+        if not found:
+            raise AssertionError(f"operating point of v_{name} missing from the ngspice output")
+        values["op_" + name] = float(found.group(1))
     for name in MEASURES:
         found = re.search(rf"^{name}\s*=\s*(\S+)", out, re.M)
         if not found:
@@ -80,22 +94,42 @@ def run_smoke(library, folder):
 
 def test_library_ports(library):
     assert library.is_file() and library.suffix == ".so"
-    line = cosim.instance(library).splitlines()[0]
+    card = (library.parent / "loop_cosim.cir").read_text()
+    line = card.splitlines()[1]
+    assert line == cosim.instance(library, SETTINGS["band"], SETTINGS["fine"],
+                                  SETTINGS["trim"]).splitlines()[0]
     assert line.split("]")[0].split() == ["actrl", "["] + cosim.INPUTS
     assert len(cosim.INPUTS) == 10 and len(cosim.OUTPUTS) == 19
-    assert "delay=2e-11" in cosim.instance(library)
+    assert "delay=2e-11" in card
+
+
+def test_start_pattern():
+    # band 21 = 10101, fine 50 = 0110010, trim 5 = 0101, dco_en only among the flags
+    assert cosim.start_pattern(21, 50, 5) == [0, 0, 1, 0, 1, 0, 1, 0, 1, 1, 0, 0, 1, 0,
+                                              1, 0, 1, 0, 1]
+    assert cosim.start_pattern(0, 0, 0) == [0, 0, 1] + [0] * 16
 
 
 def test_codes_reach_analog_side(library, tmp_path):
     values = run_smoke(library, tmp_path)
 
-    # reset presets, then the written ones
-    assert round(values["band_reset"]) == 16
-    assert round(values["fine_reset"]) == 64
-    assert round(values["trim_reset"]) == 8
+    # preset codes in the operating point: band 21 = 10101, fine 50 = 0110010, trim 5 = 0101
+    expected_op = dict(band4=1, band3=0, band2=1, band1=0, band0=1, fine6=0, fine0=0, trim2=1,
+                       trim0=1, dco_en=1, tracking=0)
+    for name, bit in expected_op.items():
+        assert values["op_" + name] == pytest.approx(bit * VDD, abs=1e-3), name
+
+    # preset codes from the start, and the written ones held until tracking
+    assert round(values["band_start"]) == SETTINGS["band"]
+    assert round(values["fine_start"]) == SETTINGS["fine"]
+    assert round(values["trim_start"]) == SETTINGS["trim"]
+    assert values["dco_en_start"] == pytest.approx(VDD, abs=1e-3)
+    assert round(values["fine_track"]) == SETTINGS["fine"]
+    for code in ("band", "fine"):
+        assert values[f"{code}_low"] == pytest.approx(SETTINGS[code], abs=1e-3)
+        assert values[f"{code}_high"] == pytest.approx(SETTINGS[code], abs=1e-3)
     assert round(values["band_end"]) == SETTINGS["band"]
     assert round(values["trim_end"]) == SETTINGS["trim"]
-    assert round(values["fine_start"]) == SETTINGS["fine"]
 
     # tracking starts at its documented edge, plus the output delay and half the bridge edge
     expected = (FIRST_EDGE_NS + PERIOD_NS * (TRACK_EDGE - 1)) * 1e-9 + cosim.OUTPUT_DELAY

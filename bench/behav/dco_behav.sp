@@ -19,10 +19,12 @@ Benable on vss V = u(V(en,vss)-V(vdd,vss)/2)
 Bfreq freq vss V = V(on,vss) * (39 + V(band,vss)) / (39 + bandc)
 + * (fcenter + fstep * (V(fine,vss) - 64)) * 1e-9
 
-* phase in cycles: 1 nF charged by freq (GHz) times 1 A/V
+* Phase in cycles: 1 nF charged by freq (GHz) times 1 A/V. The charge starts with the
+* transient, because the operating point of an integrator with a leak would sit at I times R
+* (u(0) is 0.5 in ngspice).
 Cphase phase vss 1e-9
 Rphase phase vss 1e15
-Gphase vss phase freq vss 1
+Bphase vss phase I = V(freq,vss) * u(time - 1e-15)
 
 * CML outputs around vdd - drop; phase k lags phase 0 by k/8 of a cycle
 .param pi2 = 6.283185307179586

@@ -1,9 +1,10 @@
 * Behavioural TDC and counter for loop bring-up (bench code, never a cell)
 
 * Same pins and interface timing as the tdc level, built from XSPICE digital primitives. The SAFF
-* clock is brought out as the analog node fck for the waveform probe, as in the tdc level.
+* clock is brought out as the analog node sclk for the waveform probe, as in the tdc level. Delays
+* are kept off multiples of the 5 ps step to avoid break points one rounding apart.
 .subckt tdc_behav fref ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 s0 s1 s2 s3 c0 c1 c2 c3 c4 clk ckr vdd vss
-+ params: tbuf=25e-12 tsaff=40e-12 tclk=35e-12 tconv=30e-12 tflop=20e-12
++ params: tbuf=24.3e-12 tsaff=41.7e-12 tclk=35.9e-12 tconv=29.1e-12 tflop=20.3e-12
 
 * reference buffer
 Aref [fref] [fref_d] bridge_in
@@ -47,16 +48,16 @@ Areg4 cd4 ckr_d NULL NULL cq4 ncq4 flop
 Aout [sd0 sd1 sd2 sd3 cq0 cq1 cq2 cq3 cq4 clk_d ckr_d] [s0 s1 s2 s3 c0 c1 c2 c3 c4 clk ckr] bridge_out
 
 * The probe copy of the SAFF clock gets a 1 ps edge, so its mid-point is the sampling instant.
-Aprobe [fck_d] [fck] bridge_probe
+Aprobe [fck_d] [sclk] bridge_probe
 
-.model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
-.model comparator adc_bridge(in_low=0 in_high=0 rise_delay=1e-12 fall_delay=1e-12)
-.model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=15e-12 t_fall=15e-12)
-.model bridge_probe dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1e-12 t_fall=1e-12)
+.model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1.07e-12 fall_delay=1.07e-12)
+.model comparator adc_bridge(in_low=0 in_high=0 rise_delay=1.07e-12 fall_delay=1.07e-12)
+.model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=15.3e-12 t_fall=15.3e-12)
+.model bridge_probe dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1.07e-12 t_fall=1.07e-12)
 .model buffer_saff d_buffer(rise_delay={tbuf} fall_delay={tbuf})
 .model buffer_clk d_buffer(rise_delay={tclk} fall_delay={tclk})
 .model buffer_conv d_buffer(rise_delay={tconv} fall_delay={tconv})
-.model saff d_dff(clk_delay={tsaff} set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12 ic=0)
-.model toggle d_tff(clk_delay={tflop} set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12 ic=0)
-.model flop d_dff(clk_delay={tflop} set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12 ic=0)
+.model saff d_dff(clk_delay={tsaff} set_delay=1.07e-12 reset_delay=1.07e-12 rise_delay=1.07e-12 fall_delay=1.07e-12 ic=0)
+.model toggle d_tff(clk_delay={tflop} set_delay=1.07e-12 reset_delay=1.07e-12 rise_delay=1.07e-12 fall_delay=1.07e-12 ic=0)
+.model flop d_dff(clk_delay={tflop} set_delay=1.07e-12 reset_delay=1.07e-12 rise_delay=1.07e-12 fall_delay=1.07e-12 ic=0)
 .ends tdc_behav

@@ -14,6 +14,7 @@ module loop_cosim #(
 );
 
     localparam logic [7:0] FIRST_WRITE = 8'd7;
+    localparam logic [7:0] PRESETS_TAKEN = 8'd13;
     localparam logic [7:0] MODE_PRESET_RELOCK = 8'h07;
 
     logic       clk;
@@ -69,7 +70,15 @@ module loop_cosim #(
         .band, .fine, .trim, .dco_en, .locked, .tracking
     );
 
-    assign dout = {tracking, locked, dco_en, trim, fine, band};
+    // d_cosim starts every output at zero, also in the operating point, so the vector leaves
+    // XORed with the preset codes and the deck inverts those bits again at its ports. Until the
+    // presets are written it carries them instead of the reset codes. The deck therefore sits at
+    // the preset codes from its operating point on, and Verilator, which applies no reset
+    // before the first clock edge, never shows its power-up values.
+    localparam logic [18:0] START = {3'b001, 4'(TRIM), 7'(FINE), 5'(BAND)};
+    logic presetting;
+    assign presetting = cycle < PRESETS_TAKEN;
+    assign dout = (presetting ? START : {tracking, locked, dco_en, trim, fine, band}) ^ START;
 
     logic unused;
     assign unused = ^reg_rdata;

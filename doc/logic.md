@@ -155,16 +155,24 @@ Counting the rising edges of clk from 1, tracking rises and the first loop code 
 that is 98 ns, plus the d_cosim output delay. The loop deck's reference step goes after that
 edge.
 
-The library is built by `python3 bench/cosim.py OUTDIR --n 16 --band 16 --fine 64 --gain 82
---trim 8` (or `cosim.build()` from Python), which runs `ngspice vlnggen` in OUTDIR with HOME
-set to OUTDIR and prints the path of OUTDIR/loop_cosim.so. d_cosim takes each vector most
-significant bit first, which gives this instance and model card:
+d_cosim starts every output at zero, in the operating point too, and Verilator applies no reset
+before the first clock edge. To start the deck at its preset codes we send dout XORed with the
+preset pattern {0, 0, 1, TRIM, FINE, BAND}, and the instance line inverts exactly the bits that
+are set in it with a ~ on the port. Until rising edge 13, when the written presets are in place,
+the wrapper sends the presets themselves, so the codes and dco_en hold the preset values from
+the operating point on without a step.
 
-    actrl [ c4 c3 c2 c1 c0 s3 s2 s1 s0 clk ] [ tracking locked dco_en trim3 trim2 trim1 trim0
-    + fine6 fine5 fine4 fine3 fine2 fine1 fine0 band4 band3 band2 band1 band0 ] ctrl_model
+The library is built by `python3 bench/cosim.py OUTDIR --n 16 --band 16 --fine 64 --gain 82
+--trim 8` (or `cosim.build()` from Python). It runs `ngspice vlnggen` in OUTDIR with HOME set
+to OUTDIR, and leaves OUTDIR/loop_cosim.so and OUTDIR/loop_cosim.cir, which holds the instance
+and the model card for those presets. d_cosim takes each vector most significant bit first. For
+the defaults the card reads:
+
+    actrl [ c4 c3 c2 c1 c0 s3 s2 s1 s0 clk ] [ tracking locked ~dco_en ~trim3 trim2 trim1
+    + trim0 ~fine6 fine5 fine4 fine3 fine2 fine1 fine0 ~band4 band3 band2 band1 band0 ] ctrl_model
     .model ctrl_model d_cosim simulation="OUTDIR/loop_cosim.so" delay=2e-11
 
-The default output delay of d_cosim is 1 ns, so it must always be set.
+The default output delay of d_cosim is 1 ns, so the card sets 20 ps.
 
 ## Tests
 
@@ -188,7 +196,7 @@ step with the model's own phase.
 | reset | tb/reset_tb.sv | Icarus: no X or Z on any output from reset assertion on, with the TDC inputs unknown in reset |
 | decode | tb/decode_tb.sv | All 16 thermometer codes |
 | lint, readers | tests/test_rtl.py | Verilator -Wall, Icarus -g2012, Yosys read_slang with synth |
-| co-simulation | tests/test_cosim.py | Library build, d_cosim smoke deck: reset and written codes, tracking edge, fine code rising to 127 when the count never moves |
+| co-simulation | tests/test_cosim.py | Library build and card, d_cosim smoke deck: preset codes in the operating point and without a step until tracking, tracking edge, fine code rising to 127 when the count never moves |
 
 `python3 -m pytest -q tests/test_rtl.py tests/test_cosim.py` runs all of them. The loop bench
 runs in both Icarus and Verilator (--binary --timing), and both print the same lines.

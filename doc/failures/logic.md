@@ -1,0 +1,34 @@
+# Logic failures
+
+## Wrap correction against the previous step
+The first decoder compared each step with the one before it. After a 150 ps reference step the
+step falls by 4.8 TDC steps for one cycle, and the return to normal then looked like a count one
+cycle off, so phase_step_150ps_early_ref failed with four wrong steps (`vvp` of tb/loop_tb.sv).
+The step is now compared with an average that moves half-way to each new step, and only changes
+within two TDC steps of plus or minus 8 are corrected.
+
+## Continuity with a wrong first read
+With a correction of one sign on each side of the wrap, a restart read that carried a wrong
+count became the reference, every later read near the wrap was bent to match it, and the error
+came out as an 8-step jump when the fraction left the wrap. A 40-variant copy of the wrap_reads
+case (run with iverilog outside the repository) showed it. Reads with fraction 2 to 5 now set
+the stored phase directly, and both signs are corrected on both sides.
+
+## First step seeding the average one cycle off
+When the restart or discard read was wrong, the first step seeded the average 8 steps off and
+correct reads were then corrected. The same sweep showed it at entry. The first step is now
+judged against 8N, and the first step with both reads clear of the wrap re-seeds the average.
+A 150-variant sweep still gave one to three wrong steps at entry in 6 variants, all with the DCO
+3.4 to 4.9 TDC steps a cycle from its target, and every variant locked. Entry offsets up to
+2.9 steps a cycle gave none in 150 variants.
+
+## d_cosim output delay and start state
+The first smoke deck showed tracking 1 ns late (99.03 ns against 98 ns), because d_cosim's delay
+parameter defaults to 1 ns. The card now sets 20 ps. The same deck's operating point had every
+code and dco_en at zero, because d_cosim starts its outputs at zero. The wrapper now sends dout
+XORed with the presets and the card inverts those bits, so the deck starts at the preset codes.
+
+## Declaration initialiser in the wrapper
+Verilator -Wall rejected the wrapper's cycle counter, initialised in its declaration and written
+in always_ff (PROCASSINIT). The counter now starts in an initial block and is written in a plain
+always block, which Verilator and Icarus both accept.

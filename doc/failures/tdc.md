@@ -1,0 +1,29 @@
+# TDC and counter failures
+
+## Divider rang with a triode tail
+
+The first div2_latch had its clock pair on a tail transistor with its gate at vdd. In a two-latch divider driven by the behavioural phases (a scratch deck of two div2_latch and one cml2cmos at ss, tt and ff, 3.0 and 5.4 GHz) the output toggled two to eight times per DCO period. The tail node sat near 0.06 V, so with the CML clock at about vdd - 0.15 V both clock transistors stayed on, both latches were transparent and the loop ran as a ring oscillator. A weaker triode tail did not cure it.
+
+## Divider rang with a mirrored tail
+
+A tail mirrored from a local diode still left the divider ringing in the same deck at every corner. With near rail-to-rail outputs the three-high stack holds the tail node below the output low level (about 0.15 V), which is too low for the low clock side to turn off. The clock was then AC coupled onto gates biased from a diode just above threshold, and the tail was removed.
+
+## Coupling time constant too short
+
+With 50 kOhm and 2 fF the coupled clock gates drooped visibly across each half period (time constant about 125 ps), and the divider failed at 3 GHz at every corner. 500 kOhm and 3 fF (about 1.5 ns) fixed it.
+
+## Self-oscillation on slow clock edges
+
+With the hold pair equal to the track pair the divider still failed at 3 GHz at tt and ff and at 2 GHz at ss, where the slow CML edges leave both latches partly transparent for tens of ps. Doubling the hold pair to 4 fins made it divide correctly from 2.0 to 5.4 GHz at ss and tt and from 3.0 to 5.4 GHz at ff (same scratch deck).
+
+## Sampler hysteresis from the SR latch
+
+The first saff drove a NAND SR latch straight from the StrongARM output nodes. A ramp of the input difference through 80 clock edges at tt (scratch offset deck, one saff) put the decision threshold at +8.45 mV when ramped upward and -8.45 mV when ramped downward, about 1 ps of hysteresis at 4 GHz. The NAND gates load the two output nodes unequally depending on the held state. An inverter on each output node and a NOR SR latch behind them brought it to within the 0.5 mV resolution of the ramp.
+
+## Counter operating point at ss and ff
+
+The first counter used true single-phase flops. `NAIPHASE_CORNER=ss NAIPHASE_RUN=/work/runs/tdc/ss python3 bench/tdc.py` stopped at "Transient op failed, timestep too small" with every node at nan, and the same deck failed at ff while tt ran. Removing instance groups from the tdc level one at a time showed the counter alone caused it. With the clock static, the output node of each true single-phase flop floats, and bit 1 feeds its own floating complement back to its input. The counter now uses static master-slave flops whose complement output is the driven slave node, and the operating point converges at all three corners.
+
+## Retimer deciding a step late
+
+In the first full tt run of bench/tdc.py, ckr moved from about 1.2 to 2.1 DCO periods after the reference edge between 0.46 and 0.76 steps after the phase-4 crossing at the pins, while the samplers wrapped at about -0.3 steps. The retimer therefore decided about one step after the fraction wrap, because the matched delay left out the flop's setup. Four more minimum stages, each loaded with 0.2 fF, raised the rclk-to-sampler-clock delay difference from 16 to about 46 ps at tt (fref_buf alone in a scratch deck).
