@@ -53,6 +53,8 @@ BIAS_PROBES = [
     ("pg", "v(xdco.xref.pg)", 1e3),
     ("iref", "@n.xdco.xband.n1[ids]", 1e6),
     ("ring_tail", "@n.xdco.xring.x1.nt_1[ids]", 1e6),
+    ("ring_ct", "v(xdco.xring.x1.ct)", 1e3),
+    ("ring_cs", "v(xdco.xring.x1.cs)", 1e3),
 ]
 UNITS = {1e3: "mv", 1e6: "ua"}
 

@@ -47,6 +47,16 @@ The trim search first runs trim codes 0, 5, 10 and 15 at band 0, fine 0 and band
 
 Figures are from transistors (schematic, estimated wire loads, parallel instances merged) and were made by `NAIPHASE_CORNER=<corner> NAIPHASE_RUN=<folder> python3 bench/dco.py`.
 
-RESULTS_TABLE
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| trim_code | 6 | 11 | 0 |
+| f_low_ghz (band 0, fine 0) | 3.119 | 3.232 | 3.138 |
+| f_high_ghz (band 31, fine 127) | 5.281 | 5.231 | 5.438 |
+| overlap_pct | 6.81 | 7.12 | 7.15 |
+| fine_falling_bands | 0 | 0 | 0 |
+| tail_margin_mv | 33.2 | 29.0 | 34.1 |
+| cascode_margin_mv | 18.5 | 1.1 | 51.6 |
+
+At trim code 8 and tt the bench gave 3.29 to 5.55 GHz (band 0, fine 0 to band 31, fine 127). At band 16, fine 64, trim 8 and tt the merged and plain netlists ran at 4.477544 and 4.477578 GHz (tests/test_merge.py). At ff the search ends on trim code 0, because even code 0 leaves more room above 4.75 GHz than below 3.5 GHz. The cascode margin at ss (1.1 mV) is the thinnest figure, so moving current into the cascode-gate branch or shrinking its triode device will take it negative.
 
 Drift over temperature at fixed codes is not measured yet.

@@ -11,3 +11,6 @@ The first full dco level ran at 5.85 GHz at band 16, fine 64, trim 8, tt, and it
 
 ## Operating point fails at ff with an initial condition on a ring node
 A `.ic` on one ring node, used to start the ring from its balanced DC point, made the operating point fail at ff (gmin and source stepping both failed in the reference's amplifier; /work/runs/dco/ff1, band 0, fine 0, trim 8). Without the `.ic` the point converges, so the bench now starts the ring with a 100 uA, 30 ps current pulse into that node at t = 0.
+
+## Tail margin slightly negative at tt, band 31
+With the pair at 12 x 12 fins and the tail at 12 x 24, the tt bench (`NAIPHASE_CORNER=tt NAIPHASE_RUN=/work/runs/dco/btt python3 bench/dco.py`) chose trim 9 and gave a tail margin of -0.8 mV at band 31, fine 127, and the ff operating point at trim 6 gave -10.1 mV. The pair went to 12 x 18 fins, the tail to 12 x 32 and the cascode to 288 fins, with units of 1.25 uA to keep the speed. The next tt run gave +33.2 mV on the tail and +18.5 mV on the cascode.
