@@ -2,6 +2,7 @@
 """DCO bench on transistors, one corner a run."""
 import csv
 import math
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -12,12 +13,14 @@ from merge import merge_text  # noqa: E402
 
 LANE_LOAD = "24f"
 LOAD_CELLS = ("saff", "div2_latch", "cml2cmos")
-WORKERS = 3
+WORKERS = int(os.environ.get("NAIPHASE_WORKERS", "3"))
 STOP_NS = 2.6
 SETTLE_NS = 0.5
 BANDS = 32
 FINES = 128
 F_LOW, F_HIGH = 3.5e9, 4.75e9
+DRIFT_TARGET = 4e9
+DRIFT_TEMPS = (-20, 25, 110)
 
 
 class MeasureError(RuntimeError):
@@ -231,6 +234,20 @@ def overlap_pct(low_curve, high_curve):
     return worst
 
 
+def drift_codes(low_curve, high_curve, target=DRIFT_TARGET):
+    """The band whose fine line (straight from fine 0 to fine 127) meets the target nearest fine 64, and that fine."""
+    best = None
+    for band, (low, high) in enumerate(zip(low_curve, high_curve)):
+        if high <= low:
+            continue
+        fine = (FINES - 1) * (target - low) / (high - low)
+        if best is None or abs(fine - 64) < abs(best[1] - 64):
+            best = (band, fine)
+    if best is None or not 0 <= best[1] <= FINES - 1:
+        raise MeasureError(f"no band holds {target / 1e9:.2f} GHz inside its fine range")
+    return best[0], int(round(best[1]))
+
+
 def balance(f_low, f_high):
     """Margin below 3.5 GHz less margin above 4.75 GHz, in log frequency. It falls as trim rises."""
     return math.log(F_LOW / f_low) - math.log(f_high / F_HIGH)
@@ -244,7 +261,7 @@ def trim_score(f_low, f_high):
 def main():
     folder = spice.run_folder()
     header, netlist = spice.header_and_netlist(folder)
-    corner, _ = spice.corner_values()
+    corner, conditions = spice.corner_values()
     pool = ThreadPoolExecutor(WORKERS)
     cache = {}
 
@@ -277,6 +294,17 @@ def main():
     falling = sum(1 for band in range(BANDS) if high_curve[band] <= low_curve[band])
     tail_margin, cascode_margin = margins(folder, header, netlist, trim)
 
+    # drift at fixed codes, the corner's process, supply and passives at each temperature
+    drift_band, drift_fine = drift_codes(low_curve, high_curve)
+    own_temp = conditions["temp"]
+    other_temps = [t for t in DRIFT_TEMPS if t != own_temp]
+    drift_points = [(drift_band, drift_fine, trim)] + [(drift_band, drift_fine, trim, True, t) for t in other_temps]
+    drift_values = sweep(drift_points)
+    f_own = drift_values[0]
+    f_at = dict(zip(other_temps, drift_values[1:]))
+    f_at.update({t: f_own for t in DRIFT_TEMPS if t == own_temp})
+    drift = 100.0 * (max(f_at.values()) - min(f_at.values())) / f_own
+
     with open(Path(folder, "dco_curves.csv"), "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["band", "fine", "f_hz"])
@@ -291,6 +319,11 @@ def main():
     print(f"fine_falling_bands = {falling}")
     print(f"tail_margin_mv = {tail_margin:.1f}")
     print(f"cascode_margin_mv = {cascode_margin:.1f}")
+    print(f"# drift at band {drift_band}, fine {drift_fine}, trim {trim}, {f_own / 1e9:.4f} GHz at {own_temp:g} C")
+    print(f"drift_pct = {drift:.3f}")
+    print(f"drift_f_cold_ghz = {f_at[-20] / 1e9:.4f}")
+    print(f"drift_f_room_ghz = {f_at[25] / 1e9:.4f}")
+    print(f"drift_f_hot_ghz = {f_at[110] / 1e9:.4f}")
     return 0
 
 

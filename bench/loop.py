@@ -11,6 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import cosim  # noqa: E402
 import measure  # noqa: E402
+import merge  # noqa: E402
 import spice  # noqa: E402
 
 FREF = 250e6
@@ -30,6 +31,7 @@ PHASES = [f"ph{k}" for k in range(8)]
 CODE_PINS = ([f"b{k}" for k in range(5)] + [f"f{k}" for k in range(7)]
              + [f"t{k}" for k in range(4)] + ["en"])
 WAVES = "loop_waves.dat"
+SLICE_WAVES = "loop_slice_waves.dat"
 
 # Reference rising edge, counted from 0, on which the logic enters tracking: four cycles of
 # reset, six register writes and the sequencer's bias wait. The run checks it.
@@ -120,7 +122,7 @@ def top_text(behav, fcenter, fstep, band):
     return text
 
 
-def write_deck(path, header, cells, behav, codes, library, run_s, step_edge):
+def write_deck(path, header, cells, behav, codes, library, run_s, step_edge, waves):
     n_lines = []
     add = n_lines.append
     add(f"naiphase closed loop, {'behavioural ' + '+'.join(sorted(behav)) if behav else 'transistors'}")
@@ -172,8 +174,11 @@ def write_deck(path, header, cells, behav, codes, library, run_s, step_edge):
     add("")
 
     probe = SAFF_CLOCK
-    if "dco" not in behav:
-        # The operating point is the ring's balanced state, so one node starts off it.
+    if "dco" not in behav and "tdc" in behav:
+        # The operating point is the ring's balanced state, and the stand-in TDC does not load
+        # the phase lines unevenly, so one ring node starts off it. With the tdc level this
+        # initial condition stalls the transient operating point, and the ring starts within
+        # 1 ns on the uneven loads of the samplers and dividers.
         add(".ic v(xtop.xdco.r0p)=0.4")
     add(".options method=trap")
     add(f".tran 1e-12 {run_s:.6e} 0 {MAX_STEP:.1e}")
@@ -185,7 +190,7 @@ def write_deck(path, header, cells, behav, codes, library, run_s, step_edge):
     # Steps after an event breakpoint can be a few fs apart, so print every digit of time.
     add("set numdgt=15")
     add(f"let fclk = v({probe})")
-    add(f"wrdata {WAVES} fclk ph0 ph4 tracking")
+    add(f"wrdata {waves} fclk ph0 ph4 tracking")
     add(".endc")
     add(".end")
     Path(path).write_text("\n".join(n_lines) + "\n")
@@ -233,8 +238,6 @@ def main():
     folder = spice.run_folder()
     header, netlist = spice.header_and_netlist(folder)
     _, corner = spice.corner_values()
-    if TRACKING_EDGE is None:
-        fail("the tracking entry cycle of the co-simulation wrapper is not set")
 
     # codes and gain
     codes = dco_codes(folder, header, netlist, n, config["fit"])
@@ -253,13 +256,13 @@ def main():
     # cells, merged
     cells = None
     if behav != {"dco", "tdc"}:
-        import merge
         cells = folder / "cells_merged.spice"
         cells.write_text(merge.merge_text(Path(netlist).read_text()))
 
     # timing slice
     slice_deck = folder / "loop_slice.cir"
-    write_deck(slice_deck, header, cells, behav, codes, library, SLICE_NS * 1e-9, None)
+    write_deck(slice_deck, header, cells, behav, codes, library, SLICE_NS * 1e-9, None,
+               SLICE_WAVES)
     cpu_slice = run_timed(slice_deck, folder)
     print(f"cpu_slice_s = {cpu_slice:.1f}")
     print(f"cpu_projected_s = {cpu_slice * RUN_NS / SLICE_NS:.0f}")
@@ -267,7 +270,8 @@ def main():
 
     # loop run
     deck = folder / "loop.cir"
-    write_deck(deck, header, cells, behav, codes, library, run_s, TRACKING_EDGE + 1)
+    (folder / WAVES).unlink(missing_ok=True)
+    write_deck(deck, header, cells, behav, codes, library, run_s, TRACKING_EDGE + 1, WAVES)
     cpu_run = run_timed(deck, folder)
     print(f"cpu_run_s = {cpu_run:.0f}")
     sys.stdout.flush()

@@ -40,8 +40,14 @@ TDC_STOP = 33e-9
 TDC_SKIP = 1
 TDC_STATIC_STOP = 10e-9
 
-# instances of the dco level fed from the bias supply in the split runs
-BIAS_SIDE = ("xref", "xband", "xfine")
+# Instances of the dco level on the stepped supply in the split runs. The load replica stays with
+# the ring, because vbp is meant to track the ring's vdd.
+SIDES = {
+    "ring": ("xring", "xbuf0", "xbuf1", "xbuf2", "xbuf3", "xload"),
+    "reference": ("xref",),
+    "dacs": ("xband", "xfine"),
+}
+INSTANCES = sorted(name for names in SIDES.values() for name in names)
 
 # bias probes of the dynamic run: (name, vector, scale to the printed unit)
 BIAS_PROBES = [
@@ -81,24 +87,27 @@ def fit_sine(times, values, frequency, order=2):
     return math.hypot(sine, cosine), math.atan2(cosine, sine), float(np.sqrt(np.mean(residual ** 2)))
 
 
-def split_level():
-    """The dco level as a bench subcircuit dco_split whose reference and DACs have their own supply pin.
+def split_level(moving):
+    """The dco level as a bench subcircuit dco_split with a second supply pin, vdd_quiet.
 
-    The load replica stays with the ring, because vbp is meant to track the ring's vdd.
+    The instances named in moving stay on vdd and every other one goes to vdd_quiet.
     """
     lines, found = [], set()
     for line in (spice.ROOT / "spice" / "dco.sp").read_text().splitlines():
         fields = line.split()
         if fields and fields[0].lower() == ".subckt":
-            line = line.replace(" dco ", " dco_split ", 1) + " vdd_bias"
+            line = line.replace(" dco ", " dco_split ", 1) + " vdd_quiet"
         elif fields and fields[0].lower() == ".ends":
             line = ".ends dco_split"
-        elif fields and fields[0].lower() in BIAS_SIDE:
-            found.add(fields[0].lower())
-            line = " ".join("vdd_bias" if field == "vdd" else field for field in fields)
+        elif fields and fields[0][0] in "xX":
+            name = fields[0].lower()
+            found.add(name)
+            if name not in moving:
+                line = " ".join("vdd_quiet" if field == "vdd" else field for field in fields)
         lines.append(line)
-    if found != set(BIAS_SIDE):
-        raise MeasureError(f"dco level lacks instances {sorted(set(BIAS_SIDE) - found)}")
+    missing = set(moving) - found
+    if missing or found - set(INSTANCES):
+        raise MeasureError(f"dco level instances differ from the split table: {sorted(found ^ set(INSTANCES))}")
     return "\n".join(lines)
 
 
@@ -107,15 +116,21 @@ def code_pins(band, fine, trim):
     return " ".join("vdd" if level else "0" for level in code)
 
 
-def dco_deck(header, cells, fixtures, band, fine, supply, stop, vectors, data, title, bias_supply=None):
+def dco_deck(header, cells, fixtures, band, fine, supply, stop, vectors, data, title, split=None):
     # The code pins sit on the dco's own vdd, as they would behind the logic's level drivers.
     phases = " ".join(f"ph{k}" for k in range(8))
     saves = " ".join(vectors)
-    if bias_supply is None:
+    loads = dco.phase_loads()
+    if split is None:
         level = f"Xdco {code_pins(band, fine, TRIM)} {phases} vdd 0 dco"
     else:
-        level = (f"{split_level()}\n\nVdd_bias vdd_bias 0 {bias_supply}\n"
-                 f"Xdco {code_pins(band, fine, TRIM).replace('vdd', 'vdd_bias')} {phases} vdd 0 vdd_bias dco_split")
+        moving, quiet = split
+        level = (f"{split_level(moving)}\n\nVdd_quiet vdd_quiet 0 {quiet}\n"
+                 f"Xdco {code_pins(band, fine, TRIM).replace('vdd', 'vdd_quiet')} {phases} vdd 0 vdd_quiet dco_split")
+        # the phase-line loads step with the ring, so the three split runs add up to the whole
+        if "xring" not in moving:
+            loads = "\n".join(" ".join("vdd_quiet" if field == "vdd" else field for field in line.split())
+                               for line in loads.splitlines())
     return f"""* {title}
 .include {header}
 .include {cells}
@@ -126,7 +141,7 @@ Vdd vdd 0 {supply}
 * dco
 {level}
 
-{dco.phase_loads()}
+{loads}
 
 * start kick
 Ikick xdco.r0p 0 pulse(0 100u 0 5p 5p 30p 1)
@@ -143,13 +158,13 @@ wrdata {data} {saves}
 """
 
 
-def run_dco(folder, header, cells, fixtures, band, fine, supply, stop, vectors, name, bias_supply=None):
+def run_dco(folder, header, cells, fixtures, band, fine, supply, stop, vectors, name, split=None):
     data = Path(folder, f"{name}.dat")
     if data.exists():
         data.unlink()
     deck = Path(folder, f"{name}.sp")
     deck.write_text(dco_deck(header, cells, fixtures, band, fine, supply, stop, vectors, data.name,
-                             f"dco pushing, {name}", bias_supply))
+                             f"dco pushing, {name}", split))
     spice.run(deck, folder)
     return measure.read_wrdata(data, vectors)
 
@@ -162,9 +177,9 @@ def output_rises(wave, after):
     return rises
 
 
-def static_frequency(folder, header, cells, fixtures, band, fine, supply, name, bias_supply=None):
+def static_frequency(folder, header, cells, fixtures, band, fine, supply, name, split=None):
     wave = run_dco(folder, header, cells, fixtures, band, fine, supply, STATIC_STOP,
-                   ["v(ph0)", "v(ph4)"], name, bias_supply)
+                   ["v(ph0)", "v(ph4)"], name, split)
     rises = output_rises(wave, STATIC_SETTLE)
     periods = np.diff(rises)
     if periods.max() - periods.min() > 0.01 * periods.min():
@@ -322,15 +337,12 @@ def main():
     f_high = static_frequency(folder, header, cells, fixtures, band, fine, vdd + STATIC_STEP, "static_high")
     static = (f_high - f_low) / (2 * STATIC_STEP)
 
-    # split supplies, one side stepped and the other at nominal
+    # one side of the level stepped, the rest at nominal
     split = {}
-    for side in ("ring", "bias"):
-        runs = []
-        for sign, tag in ((-1, "low"), (1, "high")):
-            stepped = vdd + sign * STATIC_STEP
-            ring_supply, bias_supply = (stepped, vdd) if side == "ring" else (vdd, stepped)
-            runs.append(static_frequency(folder, header, cells, fixtures, band, fine, ring_supply,
-                                         f"static_{side}_{tag}", bias_supply))
+    for side, moving in SIDES.items():
+        runs = [static_frequency(folder, header, cells, fixtures, band, fine, vdd + sign * STATIC_STEP,
+                                 f"static_{side}_{tag}", (moving, vdd))
+                for sign, tag in ((-1, "low"), (1, "high"))]
         split[side] = (runs[1] - runs[0]) / (2 * STATIC_STEP)
     slopes = static_bias(folder, header, cells, band, fine, vdd)
 
@@ -353,8 +365,7 @@ def main():
         ("f0_ghz", f"{ripple['f0'] / 1e9:.4f}"),
         ("pushing_static_mhz_per_v", f"{static / 1e6:.1f}"),
         ("pushing_100mhz_mhz_per_v", f"{dynamic / 1e6:.1f}"),
-        ("pushing_static_ring_side_mhz_per_v", f"{split['ring'] / 1e6:.1f}"),
-        ("pushing_static_bias_side_mhz_per_v", f"{split['bias'] / 1e6:.1f}"),
+        *[(f"pushing_static_{side}_only_mhz_per_v", f"{value / 1e6:.1f}") for side, value in split.items()],
         ("pushing_ratio_100mhz_to_static", f"{dynamic / static:.3f}" if static else "inf"),
         ("dco_supply_jitter_pp_ps", f"{jitter * 1e12:.3f}"),
         ("dco_supply_jitter_from_pushing_pp_ps", f"{predicted * 1e12:.3f}"),

@@ -185,7 +185,7 @@ def analyse(data, steps, vdd):
 
 
 def main():
-    name, corner = spice.corner_values()
+    _, corner = spice.corner_values()
     folder = spice.run_folder()
     header, netlist = spice.header_and_netlist(folder)
     netlist_text = Path(netlist).read_text()
@@ -205,7 +205,6 @@ def main():
     with ThreadPoolExecutor(max_workers=2) as pool:
         results = dict(pool.map(one, CASES))
 
-    print(f"corner = {name}")
     for case, result in results.items():
         for key, value in result.items():
             print(f"{key}_{case} = {value:.4g}")

@@ -1,6 +1,7 @@
 * cml_phases: behavioural eight-phase CML source for benches, never a cell
-* Phase k crosses upward at delay + k/(8 freq) plus whole periods, from the second period on. Each side swings from vdd - top down by swing, with
-* linear edges of rise/freq (0 to 100 %), and reaches its pin through rs.
+* Phase k crosses upward at delay + k/(8 freq) plus whole periods, from the second period on.
+* Each side swings down from vdd - top by swing, with linear edges of rise/freq (0 to 100 %),
+* and reaches its pin through rs.
 .subckt cml_phases ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss freq=4e9 delay=0 swing=0.25 top=0.02 rise=0.25 rs=200
 .param period={1/freq}
 .param edge={rise/freq}

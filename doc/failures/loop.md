@@ -2,12 +2,36 @@
 
 ## Waveform time not increasing
 The first behavioural loop run (`NAIPHASE_LOOP_BEHAV=dco,tdc NAIPHASE_LOOP_FIT=design NAIPHASE_CORNER=tt python3 bench/loop.py`)
-stopped in read_wrdata with "time does not increase". After an event breakpoint of the bridges ngspice takes steps a few fs
-apart, and wrdata prints eight digits, so neighbouring time points came out equal at 295 ns. The deck now sets
+stopped in read_wrdata with "time does not increase". After an event break point of the bridges ngspice takes steps a
+few fs apart, and wrdata prints eight digits, so neighbouring time points came out equal at 295 ns. The deck now sets
 `numdgt=15` before wrdata.
 
 ## d_cosim output delay and bit order
 A one-gate Verilator test in the run folder showed two surprises of d_cosim. Its outputs lag by 1 ns unless `delay` is
 set on the model, which would have moved the code launch a quarter of a reference cycle. The first net in each bracket
-is the vector's MSB, so din[9:0] is listed c4 first and clk last. The deck sets `delay=50e-12` and lists the brackets
-from the MSB.
+is the vector's MSB, so din[9:0] is listed c4 first and clk last. The deck sets the delay (21.3 ps) and lists the
+brackets from the MSB.
+
+## Timestep too small at a reference corner
+The first run with the transistor DCO and the stand-in TDC (`NAIPHASE_LOOP_BEHAV=tdc`, tt, /work/runs/loop/d1) aborted
+at 243.15 ns with "timestep too small, timestep = 6.25e-24" on a dac_bridge branch, exactly on a corner of the
+reference PWL. Every delay in the deck (bridges, d_cosim, stand-in flops) and the reference corners were multiples of
+the 5 ps maximum step, so two break points could land one rounding apart. The delays and the reference start are now
+off that lattice (for example 21.3 ps, 19.3 ps, 1.00137 ns). The rerun (/work/runs/loop/d2) went to 500 ns.
+
+## Codes at zero after the wrapper changed
+A behavioural run (/work/runs/loop/b3) showed tracking high while band, fine and dco_en stayed at zero. The
+co-simulation wrapper had begun to send dout XORed with the preset codes, which the deck must invert back. The deck now
+puts a ~ on the d_cosim output ports whose bits are set in `cosim.start_pattern()`.
+
+## Behavioural phase integrator at 2e15 cycles
+With dco_en high from the operating point, the stand-in DCO's phase node came out at 2e15 V (/work/runs/loop/b4), and
+the phases were noise. The operating point of an integrator with a 1e15 ohm leak sits at I times R, and the time gate
+`u(time)` gives 0.5 at time 0 in ngspice. The gate is now `u(time - 1e-15)`, so the phase starts at 0.
+
+## Transient operating point fails with the tdc level and a ring initial condition
+The first all-transistor run (/work/runs/loop/t1) failed in the transient operating point (gmin and source stepping
+both failed), and a plain `op` of the same deck converged. Without `.ic v(xtop.xdco.r0p)` the point converges, and so
+it does with the node held at 0.50 V, but not at 0.45 V or 0.40 V. Without any initial condition the ring runs at full
+swing from 1 ns on, started by the uneven loads of the samplers and dividers, so the deck sets the initial condition
+only when the stand-in TDC is used.

@@ -27,3 +27,7 @@ The first counter used true single-phase flops. `NAIPHASE_CORNER=ss NAIPHASE_RUN
 ## Retimer deciding a step late
 
 In the first full tt run of bench/tdc.py, ckr moved from about 1.2 to 2.1 DCO periods after the reference edge between 0.46 and 0.76 steps after the phase-4 crossing at the pins, while the samplers wrapped at about -0.3 steps. The retimer therefore decided about one step after the fraction wrap, because the matched delay left out the flop's setup. Four more minimum stages, each loaded with 0.2 fF, raised the rclk-to-sampler-clock delay difference from 16 to about 46 ps at tt (fref_buf alone in a scratch deck).
+
+## Sampler output late at ss (open)
+
+`NAIPHASE_CORNER=ss NAIPHASE_RUN=/work/runs/tdc/ss python3 bench/tdc.py` gave saff_delay_ps = 89.7 against the 60 ps of the interface timing, with a median of 72 to 77 ps over all output changes, so the excess is not only edges near a crossing. At tt the same figure is 56.8 ps. The output inverters and NOR SR latch added to remove the hysteresis put one more gate and a two-high PMOS stack in the path. This is not fixed yet. The decode is unaffected, since the logic reads the samplers 2 ns after the edge.

@@ -1,0 +1,83 @@
+# Closed-loop bench
+
+The loop bench runs the analog top level (spice/top.sp, the dco and tdc levels) on transistors, with naiphase_ctrl
+co-simulated in ngspice through d_cosim and Verilator. The logic starts in mode 3 from preset codes, enters tracking,
+and one cycle later the reference phase steps by 150 ps. The bench then checks that the loop pulls fref back onto the
+rising crossing of phase 0 and holds it there with the right count.
+
+## How the deck is built
+
+bench/loop.py works in the corner's run folder and uses the corner header and cells netlist from bench/spice.py, so the
+same script runs under signoff and by hand. It goes through these steps:
+
+1. The band and fine codes for N times 250 MHz at trim 8 are found on the transistor DCO with `dco.codes_for()`, which
+   keeps the band whose target lies nearest fine 64. The step per fine LSB comes from fine 32 and 96, and GAIN is that
+   step in units of 250 MHz / 8192 (design value 82).
+2. The co-simulation library is built with those presets (`cosim.build()`).
+3. The deck is written: header, cells netlist with the parallel instances merged (bench/merge.py), the dco and tdc
+   levels and the top level, an ideal supply at the corner's vdd, and fref as a PWL with 20.7 ps edges through
+   50 ohm (scaled by rscale). Each phase line carries the 24 fF lane load.
+4. A 20 ns slice of the same deck is timed, and its CPU time is scaled to 500 ns.
+5. The deck runs for 500 ns with method=trap and a 5 ps maximum step. bench/spice.py fails the run on any error in the
+   log, and the bench also requires the waveforms to reach the end of the run.
+6. The figures are measured from the waveforms with bench/measure.py.
+
+The logic sees the TDC through adc_bridge (threshold vdd/2) and drives the code pins of the dco level through
+dac_bridge (0 to vdd, 19.3 ps edges). Every code bit then passes the dco level's own CMOS driver. The wrapper holds
+reset for four cycles and writes DIV, GAIN, TRIM, BAND, FINE and CTRL, and tracking rises on reference edge 24
+(counted from 0, about 97 ns). The reference edges from edge 25 on are 150 ps later. The bench checks that tracking
+rose in the cycle it expects, because otherwise the step would land in the wrong place.
+
+Note that d_cosim lists each vector most significant bit first, and the wrapper sends its outputs XORed with the preset
+codes, so the deck inverts those bits on the d_cosim ports. The codes and dco_en are then at their presets from the
+operating point on.
+
+Bridge delays, d_cosim's output delay and the reference corners are kept off multiples of the 5 ps maximum step. When
+two break points land one rounding apart, ngspice stalls with a 6e-24 s step.
+
+## Measurements
+
+| Figure | Definition |
+|---|---|
+| settle_ns | Time from the start of tracking to the first reference edge after which the phase error stays within one TDC step (T/8, 31.25 ps at N = 16) of its final value and every reference cycle counts exactly N rising edges of phase 4 |
+| wander_pp_ps | Peak-to-peak phase error from the settle time to the end |
+| edges_bad_cycles | Reference cycles after settling whose phase-4 count is not N (must be 0) |
+| final_error_ps | Mean phase error over the last 16 reference edges (also printed as final_fraction_ps) |
+| cpu_slice_s, cpu_projected_s, cpu_run_s | CPU of the 20 ns slice, the slice scaled to 500 ns, and the CPU of the loop run |
+
+The phase error is the time of the fref rising edge at the SAFF clock node (xtop.xtdc.sclk, crossing vdd/2) minus the
+nearest rising crossing of phase 0 against phase 4. Phase 4 edges are counted because in lock fref meets a phase 0
+edge, and a few ps either way would flip a phase 0 count between N - 1 and N + 1. The waveforms (time, fclk, ph0, ph4,
+tracking) are left in the run folder as loop_waves.dat for bench/plot_lock.py.
+
+## Bring-up with behavioural blocks
+
+The loop was first closed on stand-ins and then moved to transistors one block at a time. The stand-ins live under
+bench/behav and are never cells.
+
+| Stand-in | Model |
+|---|---|
+| dco_behav | Codes read from the CMOS pins, frequency linear in the fine code around fine 64 and proportional to 39 + band, a phase integrator (1 nF charged by the frequency), and eight tanh(sin) CML outputs 45 degrees apart through 100 ohm |
+| tdc_behav | XSPICE comparators on each phase pair, D flops clocked by the buffered reference as samplers, a ripple counter of phase 0 rising edges, a two-flop retimer on phase 4 and a five-flop count register, with delays close to the tdc level's interface timing |
+
+`NAIPHASE_LOOP_BEHAV` selects them (`dco`, `tdc` or `dco,tdc`). With a stand-in DCO the model is fitted to the
+transistor DCO from step 1, and `NAIPHASE_LOOP_FIT=design` uses the design values (82 for GAIN, lock code 64.4)
+instead. `NAIPHASE_LOOP_NS` shortens a run. The bench refuses all three under signoff, so signoff always runs the
+transistor deck.
+
+## Results
+
+Every run is `NAIPHASE_CORNER=tt NAIPHASE_RUN=<folder> python3 bench/loop.py` with the listed variables. All figures
+are at tt, N = 16, and the step is 150 ps.
+
+| Run | Blocks | settle_ns | wander_pp_ps | edges_bad_cycles | final_error_ps | cpu_run_s |
+|---|---|---|---|---|---|---|
+| `NAIPHASE_LOOP_BEHAV=dco,tdc NAIPHASE_LOOP_FIT=design` | Both stand-ins, design gain | 144.1 | 34.97 | 0 | 4.38 | 9 |
+| `NAIPHASE_LOOP_BEHAV=dco,tdc` | Both stand-ins, fitted to the transistor DCO | 164.1 | 34.07 | 0 | 4.71 | 10 |
+| `NAIPHASE_LOOP_BEHAV=tdc` | Transistor DCO, stand-in TDC | 176.1 | 32.59 | 0 | 4.85 | 500 |
+
+The transistor DCO at tt gave band 8, fine 73 for 4.0 GHz at trim 8, a step of 2.557 MHz per fine LSB and so GAIN = 84.
+
+In every run the loop pulls the 150 ps step in within about 12 reference cycles, and then sits one TDC step below the
+3/4 boundary (about -25 ps) for some 40 to 50 cycles, where the fraction reads 3 every cycle and only the integral path
+moves the code. It then walks onto the boundary and dithers there. That slow tail is most of the settle time.
