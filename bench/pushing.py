@@ -289,7 +289,9 @@ Xtdc fref ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 s0 s1 s2 s3 c0 c1 c2 c3 c4 clk ckr vdd
 set wr_singlescale
 set wr_vecnames
 save v(fref) v(xtdc.sclk) v(vdd)
-tran {STEP} {stop} 0 {STEP}
+* The tdc level's operating point failed at ss with vdd 10 mV high, so the run starts from zero
+* and the first reference edge is dropped.
+tran {STEP} {stop} 0 {STEP} uic
 wrdata {data} v(fref) v(xtdc.sclk) v(vdd)
 .endc
 .end
@@ -352,14 +354,6 @@ def main():
     jitter = 2 * ripple["amplitude"]
     predicted = 2 * ripple["deviation"] / (2 * math.pi * RIPPLE_FREQ * ripple["f0"])
 
-    # reference path
-    _, low_delays = tdc_delays(folder, header, cells, vdd, vdd - STATIC_STEP, TDC_STATIC_STOP, "tdc_low")
-    _, high_delays = tdc_delays(folder, header, cells, vdd, vdd + STATIC_STEP, TDC_STATIC_STOP, "tdc_high")
-    tdc_static = (high_delays.mean() - low_delays.mean()) / (2 * STATIC_STEP * 1e3)
-    edges, delays = tdc_delays(folder, header, cells, vdd, f"sin({vdd} {RIPPLE} {RIPPLE_FREQ} 0 0)",
-                               TDC_STOP, "tdc_ripple")
-    tdc_size, _, _ = fit_sine(edges, delays, RIPPLE_FREQ, order=0)
-
     figures += [
         ("band", band), ("fine", fine), ("trim", TRIM),
         ("f0_ghz", f"{ripple['f0'] / 1e9:.4f}"),
@@ -372,10 +366,6 @@ def main():
         ("excess_phase_fit_residual_rms_ps", f"{ripple['time_residual'] * 1e12:.3f}"),
         ("frequency_fit_residual_rms_mhz", f"{ripple['freq_residual'] / 1e6:.2f}"),
         ("ripple_edges", ripple["edges"]),
-        ("tdc_delay_mean_ps", f"{delays.mean() * 1e12:.2f}"),
-        ("tdc_delay_pp_ps", f"{(delays.max() - delays.min()) * 1e12:.3f}"),
-        ("tdc_delay_100mhz_pp_ps", f"{2 * tdc_size * 1e12:.3f}"),
-        ("tdc_delay_static_ps_per_mv", f"{tdc_static * 1e12:.4f}"),
     ]
     for name, (size, mean, lag, scale) in ripple["bias"].items():
         unit = UNITS[scale]
@@ -387,6 +377,22 @@ def main():
     print(f"# corner {corner}, transistors, parallel instances merged, vdd {vdd} V")
     print("# noiseless transients: the jitter below is deterministic supply-induced jitter")
     for name, value in figures:
+        print(f"{name} = {value}", flush=True)
+
+    # reference path
+    _, low_delays = tdc_delays(folder, header, cells, vdd, vdd - STATIC_STEP, TDC_STATIC_STOP, "tdc_low")
+    _, high_delays = tdc_delays(folder, header, cells, vdd, vdd + STATIC_STEP, TDC_STATIC_STOP, "tdc_high")
+    tdc_static = (high_delays.mean() - low_delays.mean()) / (2 * STATIC_STEP * 1e3)
+    edges, delays = tdc_delays(folder, header, cells, vdd, f"sin({vdd} {RIPPLE} {RIPPLE_FREQ} 0 0)",
+                               TDC_STOP, "tdc_ripple")
+    tdc_size, _, _ = fit_sine(edges, delays, RIPPLE_FREQ, order=0)
+
+    for name, value in [
+        ("tdc_delay_mean_ps", f"{delays.mean() * 1e12:.2f}"),
+        ("tdc_delay_pp_ps", f"{(delays.max() - delays.min()) * 1e12:.3f}"),
+        ("tdc_delay_100mhz_pp_ps", f"{2 * tdc_size * 1e12:.3f}"),
+        ("tdc_delay_static_ps_per_mv", f"{tdc_static * 1e12:.4f}"),
+    ]:
         print(f"{name} = {value}")
     print(f"# allowance {ALLOWANCE_HZ_PER_V / 1e6:.0f} MHz/V, limit {JITTER_LIMIT * 1e12:.0f} ps pp")
     return 0

@@ -1,9 +1,9 @@
 * div2_latch: saturated-type latch of the first divide-by-2
 * The CML clock is AC coupled onto gates biased near threshold, because at its own common mode
 * (about vdd - 0.15 V) a grounded clock pair never turns off and the divider rings on its own.
-.subckt div2_latch ck ckb d db q qb vdd vss
-
-* clock bias and coupling
+* Clock input of one latch: bias, coupling and the two clock switches. The tdc level puts two of
+* these, drains grounded, on every phase pair that carries no divider.
+.subckt div2_clock_input ck ckb t1 t2 vdd vss
 N1 vb vss vdd vdd pmos_lvt l=100n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=1.42e-07 pdej=1.42e-07    $ long pull-up, a few uA into the diode
 N2 vb vb vss vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=1.96e-07 pdej=1.96e-07    $ diode, sets the clock gates just above threshold at every corner
 R1 vb g1 {500k*rscale} tc1=200e-6
@@ -11,9 +11,17 @@ R2 vb g2 {500k*rscale} tc1=200e-6
 C1 ck g1 {3f*cscale}
 C2 ckb g2 {3f*cscale}
 
-* clock switches, no tail
 N3 t1 g1 vss vss nmos_lvt l=20n nfin=3 asej=3.564e-15 adej=3.564e-15 psej=2.5e-07 pdej=2.5e-07    $ track switch, sized for 5.4 GHz at ss
 N4 t2 g2 vss vss nmos_lvt l=20n nfin=3 asej=3.564e-15 adej=3.564e-15 psej=2.5e-07 pdej=2.5e-07    $ hold switch, equal to N3
+Cw_vb vb vss {0.15f*wire*cscale}
+Cw_g1 g1 vss {0.15f*wire*cscale}
+Cw_g2 g2 vss {0.15f*wire*cscale}
+.ends div2_clock_input
+
+.subckt div2_latch ck ckb d db q qb vdd vss
+
+* clock input
+Xclock ck ckb t1 t2 vdd vss div2_clock_input
 
 * track and hold pairs
 N5 qb d t1 vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=1.96e-07 pdej=1.96e-07    $ track pair
@@ -26,34 +34,8 @@ N9 q vss vdd vdd pmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=1.42e-
 N10 qb vss vdd vdd pmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=1.42e-07 pdej=1.42e-07    $ equal to N9
 
 * wire loads
-Cw_vb vb vss {0.15f*wire*cscale}
-Cw_g1 g1 vss {0.15f*wire*cscale}
-Cw_g2 g2 vss {0.15f*wire*cscale}
 Cw_t1 t1 vss {0.15f*wire*cscale}
 Cw_t2 t2 vss {0.15f*wire*cscale}
 Cw_q q vss {0.15f*wire*cscale}
 Cw_qb qb vss {0.15f*wire*cscale}
 .ends div2_latch
-
-* Clock load of both divider latches, for the phase pairs that carry no divider
-.subckt div2_clock_dummy ck ckb vdd vss
-N1 vb vss vdd vdd pmos_lvt l=100n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=1.42e-07 pdej=1.42e-07    $ as in div2_latch
-N2 vb vb vss vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=1.96e-07 pdej=1.96e-07    $ as in div2_latch
-R1 vb g1 {500k*rscale} tc1=200e-6
-R2 vb g2 {500k*rscale} tc1=200e-6
-R3 vb g3 {500k*rscale} tc1=200e-6
-R4 vb g4 {500k*rscale} tc1=200e-6
-C1 ck g1 {3f*cscale}
-C2 ckb g2 {3f*cscale}
-C3 ckb g3 {3f*cscale}
-C4 ck g4 {3f*cscale}
-N3 vss g1 vss vss nmos_lvt l=20n nfin=3 asej=3.564e-15 adej=3.564e-15 psej=2.5e-07 pdej=2.5e-07    $ clock switch copy, drain grounded so it draws no current
-N4 vss g2 vss vss nmos_lvt l=20n nfin=3 asej=3.564e-15 adej=3.564e-15 psej=2.5e-07 pdej=2.5e-07    $ clock switch copy, drain grounded so it draws no current
-N5 vss g3 vss vss nmos_lvt l=20n nfin=3 asej=3.564e-15 adej=3.564e-15 psej=2.5e-07 pdej=2.5e-07    $ clock switch copy, drain grounded so it draws no current
-N6 vss g4 vss vss nmos_lvt l=20n nfin=3 asej=3.564e-15 adej=3.564e-15 psej=2.5e-07 pdej=2.5e-07    $ clock switch copy, drain grounded so it draws no current
-Cw_vb vb vss {0.15f*wire*cscale}
-Cw_g1 g1 vss {0.15f*wire*cscale}
-Cw_g2 g2 vss {0.15f*wire*cscale}
-Cw_g3 g3 vss {0.15f*wire*cscale}
-Cw_g4 g4 vss {0.15f*wire*cscale}
-.ends div2_clock_dummy

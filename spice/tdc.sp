@@ -17,9 +17,12 @@ Xconv3 ph7 ph3 dummy3 vdd vss cml2cmos_input
 * divide-by-2 on phase 0, with clock dummies on pairs 1 to 3
 Xmaster ph4 ph0 div_n div_p mq mqb vdd vss div2_latch
 Xslave ph0 ph4 mq mqb div_p div_n vdd vss div2_latch
-Xdiv1 ph1 ph5 vdd vss div2_clock_dummy
-Xdiv2 ph2 ph6 vdd vss div2_clock_dummy
-Xdiv3 ph3 ph7 vdd vss div2_clock_dummy
+Xdiv1m ph5 ph1 vss vss vdd vss div2_clock_input
+Xdiv1s ph1 ph5 vss vss vdd vss div2_clock_input
+Xdiv2m ph6 ph2 vss vss vdd vss div2_clock_input
+Xdiv2s ph2 ph6 vss vss vdd vss div2_clock_input
+Xdiv3m ph7 ph3 vss vss vdd vss div2_clock_input
+Xdiv3s ph3 ph7 vss vss vdd vss div2_clock_input
 
 * count and retiming
 Xcount div_p div_n b0 b1 b2 b3 b4 vdd vss counter

@@ -75,9 +75,19 @@ are at tt, N = 16, and the step is 150 ps.
 | `NAIPHASE_LOOP_BEHAV=dco,tdc NAIPHASE_LOOP_FIT=design` | Both stand-ins, design gain | 144.1 | 34.97 | 0 | 4.38 | 9 |
 | `NAIPHASE_LOOP_BEHAV=dco,tdc` | Both stand-ins, fitted to the transistor DCO | 164.1 | 34.07 | 0 | 4.71 | 10 |
 | `NAIPHASE_LOOP_BEHAV=tdc` | Transistor DCO, stand-in TDC | 176.1 | 32.59 | 0 | 4.85 | 500 |
+| (none) | Transistors | 52.1 | 31.47 | 0 | -6.31 | 1945 |
 
 The transistor DCO at tt gave band 8, fine 73 for 4.0 GHz at trim 8, a step of 2.557 MHz per fine LSB and so GAIN = 84.
 
-In every run the loop pulls the 150 ps step in within about 12 reference cycles, and then sits one TDC step below the
-3/4 boundary (about -25 ps) for some 40 to 50 cycles, where the fraction reads 3 every cycle and only the integral path
-moves the code. It then walks onto the boundary and dithers there. That slow tail is most of the settle time.
+The transistor run sliced at 96.3 s of CPU for 20 ns, which projected 2407 s, and the 500 ns run took 1945 s. The
+merged deck holds 626 devices (240 in the dco level, 386 in the tdc level). In lock the error dithers between about -11
+and -3 ps with the modulator's period of some eight reference cycles.
+
+The loop sees the step together with the fraction at which it entered tracking, because the re-alignment keeps only the
+whole-cycle part of the phase. In the stand-in runs the ring entered near the boundary, so the loop had to take in most
+of the 150 ps. The loop pulls that in within about 12 reference cycles, then sits one TDC step below the 3/4 boundary
+(about -25 ps) for some 40 to 50 cycles, where the fraction reads 3 every cycle and only the integral path moves the
+code, and then walks onto the boundary. That slow tail is most of their settle time. In the transistor run the ring
+entered at fraction 7 (fref 109 ps after the phase-0 crossing), so the step carried fref to about 9 ps past the next
+crossing. The measured error then stayed between -40 and -3 ps, and the run exercised a small pull-in rather than the
+whole 150 ps.

@@ -31,3 +31,11 @@ In the first full tt run of bench/tdc.py, ckr moved from about 1.2 to 2.1 DCO pe
 ## Sampler output late at ss (open)
 
 `NAIPHASE_CORNER=ss NAIPHASE_RUN=/work/runs/tdc/ss python3 bench/tdc.py` gave saff_delay_ps = 89.7 against the 60 ps of the interface timing, with a median of 72 to 77 ps over all output changes, so the excess is not only edges near a crossing. At tt the same figure is 56.8 ps. The output inverters and NOR SR latch added to remove the hysteresis put one more gate and a two-high PMOS stack in the path. This is not fixed yet. The decode is unaffected, since the logic reads the samplers 2 ns after the edge.
+
+## Divider dummies missing under signoff
+
+The first `signoff sim signoff/naiphase.toml tdc --corner tt` and the loop bench under signoff both stopped on
+"unknown subckt ... div2_clock_dummy". Signoff's netlist carries each listed cell with the subcircuits that the cell
+itself uses, and the dummy was used only by the tdc level. The clock input of div2_latch is now its own subcircuit
+(div2_clock_input) inside the cell, and the tdc level puts two of them, drains grounded, on each of pairs 1 to 3.
+The divider itself is unchanged when flattened.
