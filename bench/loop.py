@@ -20,6 +20,7 @@ FREF_EDGE = 20.7e-12
 # Two break points one rounding apart stall the step at 6e-24 s ("timestep too small").
 FREF_FIRST = 1.00137e-9
 STEP_DELAY = 150e-12
+SUPPLY_RAMP = 1.0137e-9
 LANE_LOAD = 24e-15
 TRIM = 8
 GAIN_UNIT = FREF / 8192
@@ -141,7 +142,10 @@ def write_deck(path, header, cells, behav, codes, library, run_s, step_edge, wav
     add("")
 
     add("* supply and reference")
-    add("Vdd vdd 0 {vdd}")
+    if "tdc" in behav:
+        add("Vdd vdd 0 {vdd}")
+    else:
+        add(f"Vdd vdd 0 pwl(0 0 {SUPPLY_RAMP:.5e} {{vdd}})")
     add(f"Vref fref_src 0 pwl({fref_pwl('{vdd}', run_s, step_edge)})")
     add("Rref fref_src fref {50*rscale}")
     add("")
@@ -176,12 +180,16 @@ def write_deck(path, header, cells, behav, codes, library, run_s, step_edge, wav
     probe = SAFF_CLOCK
     if "dco" not in behav and "tdc" in behav:
         # The operating point is the ring's balanced state, and the stand-in TDC does not load
-        # the phase lines unevenly, so one ring node starts off it. With the tdc level this
-        # initial condition stalls the transient operating point, and the ring starts within
-        # 1 ns on the uneven loads of the samplers and dividers.
+        # the phase lines unevenly, so one ring node starts off it.
         add(".ic v(xtop.xdco.r0p)=0.4")
     add(".options method=trap")
-    add(f".tran 1e-12 {run_s:.6e} 0 {MAX_STEP:.1e}")
+    if "tdc" in behav:
+        add(f".tran 1e-12 {run_s:.6e} 0 {MAX_STEP:.1e}")
+    else:
+        # With the tdc level the deck powers up from zero instead of an operating point. On the
+        # balanced ring every sampler and the divide-by-2 sit at a metastable point, and the
+        # operating point failed at ff. The bias and the ring are up within 20 ns.
+        add(f".tran 1e-12 {run_s:.6e} 0 {MAX_STEP:.1e} uic")
     add(".control")
     add(f"save ph0 ph4 tracking v({probe})")
     add("run")

@@ -2,6 +2,7 @@
 """Supply pushing of the dco level and the reference path, static and with a 100 MHz ripple on vdd."""
 import csv
 import math
+import shutil
 import sys
 from pathlib import Path
 
@@ -65,8 +66,21 @@ BIAS_PROBES = [
 UNITS = {1e3: "mv", 1e6: "ua"}
 
 
+# Levels are copied into the run folder at the start, so every deck of a run sees the same version
+# as the cells' netlist even while the sources change.
+LEVELS = ("dco.sp", "tdc.sp")
+level_dir = spice.ROOT / "spice"
+
+
 class MeasureError(RuntimeError):
     pass
+
+
+def snapshot_levels(folder):
+    global level_dir
+    for name in LEVELS:
+        shutil.copyfile(spice.ROOT / "spice" / name, Path(folder, name))
+    level_dir = Path(folder)
 
 
 def fit_sine(times, values, frequency, order=2):
@@ -93,7 +107,7 @@ def split_level(moving):
     The instances named in moving stay on vdd and every other one goes to vdd_quiet.
     """
     lines, found = [], set()
-    for line in (spice.ROOT / "spice" / "dco.sp").read_text().splitlines():
+    for line in (level_dir / "dco.sp").read_text().splitlines():
         fields = line.split()
         if fields and fields[0].lower() == ".subckt":
             line = line.replace(" dco ", " dco_split ", 1) + " vdd_quiet"
@@ -243,7 +257,7 @@ def static_bias(folder, header, cells, band, fine, vdd):
     deck.write_text(f"""* dco bias nets against a dc supply step
 .include {header}
 .include {cells}
-.include {spice.ROOT / 'spice' / 'dco.sp'}
+.include {level_dir / 'dco.sp'}
 
 Vdd vdd 0 {vdd}
 Xdco {code_pins(band, fine, TRIM)} {phases} vdd 0 dco
@@ -270,7 +284,7 @@ def tdc_deck(header, cells, supply, stop, data, title):
     return f"""* {title}
 .include {header}
 .include {cells}
-.include {spice.ROOT / 'spice' / 'tdc.sp'}
+.include {level_dir / 'tdc.sp'}
 .include {spice.ROOT / 'bench' / 'behav' / 'cml_phases.sp'}
 
 Vdd vdd 0 {supply}
@@ -322,13 +336,8 @@ def tdc_delays(folder, header, cells, vdd, supply, stop, name):
     return np.array(edges), np.array(delays)
 
 
-def main():
-    folder = spice.run_folder()
-    header, netlist = spice.header_and_netlist(folder)
-    corner, values = spice.corner_values()
-    vdd = values["vdd"]
-    cells = dco.merged_netlist(folder, netlist)
-    fixtures = dco.fixture_includes(netlist)
+def dco_part(folder, header, netlist, cells, vdd):
+    fixtures = dco.fixture_includes(netlist).replace(str(spice.ROOT / "spice" / "dco.sp"), str(level_dir / "dco.sp"))
     figures = []
 
     # codes near 4 GHz
@@ -374,12 +383,12 @@ def main():
                     (f"{name}_100mhz_lag_deg", f"{lag:.1f}"),
                     (f"{name}_static_{unit}_per_mv", f"{slopes[name] / 1e3:.4f}")]
 
-    print(f"# corner {corner}, transistors, parallel instances merged, vdd {vdd} V")
     print("# noiseless transients: the jitter below is deterministic supply-induced jitter")
     for name, value in figures:
         print(f"{name} = {value}", flush=True)
 
-    # reference path
+
+def tdc_part(folder, header, cells, vdd):
     _, low_delays = tdc_delays(folder, header, cells, vdd, vdd - STATIC_STEP, TDC_STATIC_STOP, "tdc_low")
     _, high_delays = tdc_delays(folder, header, cells, vdd, vdd + STATIC_STEP, TDC_STATIC_STOP, "tdc_high")
     tdc_static = (high_delays.mean() - low_delays.mean()) / (2 * STATIC_STEP * 1e3)
@@ -394,13 +403,32 @@ def main():
         ("tdc_delay_static_ps_per_mv", f"{tdc_static * 1e12:.4f}"),
     ]:
         print(f"{name} = {value}")
+
+
+def main(parts):
+    unknown = set(parts) - {"dco", "tdc"}
+    if unknown:
+        raise MeasureError(f"unknown part {sorted(unknown)}, expected dco and/or tdc")
+    parts = parts or ["dco", "tdc"]
+    folder = spice.run_folder()
+    header, netlist = spice.header_and_netlist(folder)
+    snapshot_levels(folder)
+    corner, values = spice.corner_values()
+    vdd = values["vdd"]
+    cells = dco.merged_netlist(folder, netlist)
+
+    print(f"# corner {corner}, transistors, parallel instances merged, vdd {vdd} V")
+    if "dco" in parts:
+        dco_part(folder, header, netlist, cells, vdd)
+    if "tdc" in parts:
+        tdc_part(folder, header, cells, vdd)
     print(f"# allowance {ALLOWANCE_HZ_PER_V / 1e6:.0f} MHz/V, limit {JITTER_LIMIT * 1e12:.0f} ps pp")
     return 0
 
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv[1:]))
     except (spice.SimError, dco.MeasureError, MeasureError, ValueError) as error:
         print(f"pushing bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -32,6 +32,14 @@ the phases were noise. The operating point of an integrator with a 1e15 ohm leak
 ## Transient operating point fails with the tdc level and a ring initial condition
 The first all-transistor run (/work/runs/loop/t1) failed in the transient operating point (gmin and source stepping
 both failed), and a plain `op` of the same deck converged. Without `.ic v(xtop.xdco.r0p)` the point converges, and so
-it does with the node held at 0.50 V, but not at 0.45 V or 0.40 V. Without any initial condition the ring runs at full
-swing from 1 ns on, started by the uneven loads of the samplers and dividers, so the deck sets the initial condition
-only when the stand-in TDC is used.
+it does with the node held at 0.50 V, but not at 0.45 V or 0.40 V. Without any initial condition the ring ran at full
+swing from 1 ns on, started by the uneven loads of the samplers and dividers, so the initial condition was dropped
+with the tdc level.
+
+## Operating point fails at ff with the tdc level
+At ff (/work/runs/loop/ff1) the operating point failed with or without the ring initial condition, with nodesets or
+initial conditions on the sampler outputs, and with `.optran`. The dco level with the stand-in TDC converged, and so
+did the stand-in DCO with the tdc level. On the balanced ring every sampler, the divide-by-2 loop and the converter see
+zero input, so their only DC solutions are metastable. With the tdc level the deck now skips the operating point
+(`uic`) and ramps the supply from 0 in 1 ns. At ff the bias came up by 10 ns and the ring ran at full swing by 15 ns
+(upU.cir in the same folder).

@@ -39,3 +39,6 @@ The first `signoff sim signoff/naiphase.toml tdc --corner tt` and the loop bench
 itself uses, and the dummy was used only by the tdc level. The clock input of div2_latch is now its own subcircuit
 (div2_clock_input) inside the cell, and the tdc level puts two of them, drains grounded, on each of pairs 1 to 3.
 The divider itself is unchanged when flattened.
+With the dummies written after the divider, the operating point of the tdc bench's deck failed at tt (gmin and source
+stepping both failed; a 20 ps transient of the signoff deck in /work/runs/coord/optest). Written ahead of the divider,
+the same circuit converges at tt, ss and ff, so the dummies now come first in the tdc level.
