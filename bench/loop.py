@@ -3,6 +3,7 @@
 import os
 import re
 import resource
+import subprocess
 import sys
 from pathlib import Path
 
@@ -26,13 +27,14 @@ TRIM = 8
 GAIN_UNIT = FREF / 8192
 GAIN_DESIGN = 82
 RUN_NS = 500
-SLICE_NS = 20
+SLICE_NS = (40, 60)
+KICKS_NS = (15.0137, 25.0137, 35.0137, 45.0137, 55.0137)
 MAX_STEP = 5e-12
 PHASES = [f"ph{k}" for k in range(8)]
 CODE_PINS = ([f"b{k}" for k in range(5)] + [f"f{k}" for k in range(7)]
              + [f"t{k}" for k in range(4)] + ["en"])
 WAVES = "loop_waves.dat"
-SLICE_WAVES = "loop_slice_waves.dat"
+PROGRESS = re.compile(r"Reference value\s*:\s*([0-9.eE+-]+)")
 
 # Reference rising edge, counted from 0, on which the logic enters tracking: four cycles of
 # reset, six register writes and the sequencer's bias wait. The run checks it.
@@ -123,7 +125,7 @@ def top_text(behav, fcenter, fstep, band):
     return text
 
 
-def write_deck(path, header, cells, behav, codes, library, run_s, step_edge, waves):
+def write_deck(path, header, cells, behav, codes, library, run_s, step_edge):
     n_lines = []
     add = n_lines.append
     add(f"naiphase closed loop, {'behavioural ' + '+'.join(sorted(behav)) if behav else 'transistors'}")
@@ -182,6 +184,15 @@ def write_deck(path, header, cells, behav, codes, library, run_s, step_edge, wav
         # The operating point is the ring's balanced state, and the stand-in TDC does not load
         # the phase lines unevenly, so one ring node starts off it.
         add(".ic v(xtop.xdco.r0p)=0.4")
+    if "dco" not in behav and "tdc" not in behav:
+        # After power-up the ring can sit in its balanced state (it did at tt), so 30 ps current
+        # kicks into one ring node start it once the bias is up. They end 40 ns before tracking.
+        points = ["0 0"]
+        for kick in KICKS_NS:
+            start = kick * 1e-9
+            points += [f"{start:.6e} 0", f"{start + 5.3e-12:.6e} 100u",
+                       f"{start + 36e-12:.6e} 100u", f"{start + 41.3e-12:.6e} 0"]
+        add(f"Ikick xtop.xdco.r0p 0 pwl({' '.join(points)})")
     add(".options method=trap")
     if "tdc" in behav:
         add(f".tran 1e-12 {run_s:.6e} 0 {MAX_STEP:.1e}")
@@ -198,16 +209,39 @@ def write_deck(path, header, cells, behav, codes, library, run_s, step_edge, wav
     # Steps after an event breakpoint can be a few fs apart, so print every digit of time.
     add("set numdgt=15")
     add(f"let fclk = v({probe})")
-    add(f"wrdata {waves} fclk ph0 ph4 tracking")
+    add(f"wrdata {WAVES} fclk ph0 ph4 tracking")
     add(".endc")
     add(".end")
     Path(path).write_text("\n".join(n_lines) + "\n")
 
 
-def run_timed(deck, folder):
+def process_cpu(pid):
+    fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+
+def run_timed(deck, folder, marks_s=()):
+    """Run a deck as spice.run() does, and return its CPU time and the CPU time at each mark.
+
+    The marks are read from ngspice's progress lines while it runs, so a slice of the run is
+    timed without a second simulation.
+    """
     before = cpu_children()
-    spice.run(deck, folder)
-    return cpu_children() - before
+    process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=subprocess.PIPE,
+                               stderr=subprocess.STDOUT, text=True)
+    text, at_marks = [], []
+    for line in process.stdout:
+        text.append(line)
+        match = PROGRESS.search(line)
+        if match and len(at_marks) < len(marks_s) and float(match.group(1)) >= marks_s[len(at_marks)]:
+            at_marks.append(process_cpu(process.pid))
+    process.wait()
+    log = "".join(text)
+    Path(folder, deck.with_suffix(".log").name).write_text(log)
+    if process.returncode != 0:
+        raise spice.SimError(f"{deck.name}: ngspice exited {process.returncode}")
+    spice.check_log(log, deck.name)
+    return cpu_children() - before, at_marks
 
 
 # Measurement
@@ -267,20 +301,16 @@ def main():
         cells = folder / "cells_merged.spice"
         cells.write_text(merge.merge_text(Path(netlist).read_text()))
 
-    # timing slice
-    slice_deck = folder / "loop_slice.cir"
-    write_deck(slice_deck, header, cells, behav, codes, library, SLICE_NS * 1e-9, None,
-               SLICE_WAVES)
-    cpu_slice = run_timed(slice_deck, folder)
-    print(f"cpu_slice_s = {cpu_slice:.1f}")
-    print(f"cpu_projected_s = {cpu_slice * RUN_NS / SLICE_NS:.0f}")
-    sys.stdout.flush()
-
     # loop run
     deck = folder / "loop.cir"
     (folder / WAVES).unlink(missing_ok=True)
-    write_deck(deck, header, cells, behav, codes, library, run_s, TRACKING_EDGE + 1, WAVES)
-    cpu_run = run_timed(deck, folder)
+    write_deck(deck, header, cells, behav, codes, library, run_s, TRACKING_EDGE + 1)
+    cpu_run, marks = run_timed(deck, folder, [t * 1e-9 for t in SLICE_NS])
+    if len(marks) != 2:
+        fail(f"{deck.name}: the run never reached {SLICE_NS[1]} ns")
+    cpu_slice = marks[1] - marks[0]
+    print(f"cpu_slice_s = {cpu_slice:.1f}")
+    print(f"cpu_projected_s = {cpu_slice * RUN_NS / (SLICE_NS[1] - SLICE_NS[0]):.0f}")
     print(f"cpu_run_s = {cpu_run:.0f}")
     sys.stdout.flush()
 

@@ -26,7 +26,7 @@ def group(name,dr,g,s,typ,nfin,l,why):
     return "\n".join(d(f"{name}_{i+1}",dr,g,s,typ,nfin,l,why if i==0 else why.split(',')[0]) for i in range(K))
 def wires(nets):
     return "\n".join(f"Cw_{n} {n} vss {{0.15f*wire*cscale}}" for n in nets)
-S=dict(pair=18, diode=45, bias=45, latch=2, ltail=2, tail=32, casc=288, fine=48, bpair=36, bdiode=90, bbias=90, btail=64, bcasc=576, bscale=2, vcdiode=8, vctriode=2, vctl=20, alpha=4, pdiode=8)
+S=dict(pair=18, diode=45, bias=45, latch=2, ltail=2, tail=32, casc=288, fine=48, bpair=36, bdiode=90, bbias=90, btail=64, bcasc=576, bscale=2, vcdiode=28, vctriode=2, vctl=20, alpha=4, pdiode=8)
 
 def inv(name, i, o, n=1, p=1, why='minimum, static level'):
     return d(name+'n',o,i,'vss','n',n,20,why)+"\n"+d(name+'p',o,i,'vdd','p',p,20,why)
@@ -141,7 +141,7 @@ band=f"""* band_dac: 5-bit binary current DAC plus a 39-unit offset into the cas
 
 * cascode gate from a fixed copy of iref
 {d('N7','vbc','pd','vdd','p',20,40,'20 units, fixed whatever the band')}
-{d('N8','vbc','vbc','z','n',S['vcdiode'],20,'denser than the ring cascode, sets vbc a little high')}
+{d('N8','vbc','vbc','z','n',S['vcdiode'],20,'wide, so vbc sits low enough to leave the cascode 15 mV at ss')}
 {d('N9','z','vbc','vss','n',S['vctriode'],S['vctl'],'triode, its drop holds the tail above vdsat')}
 
 * bypass

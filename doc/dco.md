@@ -43,9 +43,11 @@ bench/dco.py drives the dco level with DC CMOS levels on every code input. Each 
 
 The trim search first runs trim codes 0, 5, 10 and 15 at band 0, fine 0 and band 31, fine 127, then every code in the bracket where the margin below 3.5 GHz and the margin above 4.75 GHz cross. It keeps the code with the larger of the two lesser margins.
 
+The drift run keeps the chosen trim and takes the band whose line from fine 0 to fine 127 (a straight line between the two curve points) meets 4 GHz nearest fine 64, and that fine code. It runs the dco level at those codes at -20, 25 and 110 C with `.temp` in the deck, so the corner's process, supply and passive scale stay, and prints drift_pct = 100 (f_max - f_min) / f, where f is the frequency at the corner's own temperature. The run at the corner's own temperature is the plain deck. NAIPHASE_WORKERS sets how many ngspice runs the bench keeps going at once (3 by default).
+
 ## Results
 
-Figures are from transistors (schematic, estimated wire loads, parallel instances merged) and were made by `NAIPHASE_CORNER=<corner> NAIPHASE_RUN=<folder> python3 bench/dco.py`.
+Figures are from transistors (schematic, estimated wire loads, parallel instances merged) and were made by `NAIPHASE_CORNER=<corner> NAIPHASE_RUN=/work/runs/dco2/<corner> python3 bench/dco.py`. `signoff sim signoff/naiphase.toml dco --corner tt` printed the same tt figures.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -55,8 +57,76 @@ Figures are from transistors (schematic, estimated wire loads, parallel instance
 | overlap_pct | 6.81 | 7.12 | 7.15 |
 | fine_falling_bands | 0 | 0 | 0 |
 | tail_margin_mv | 33.2 | 29.0 | 34.1 |
-| cascode_margin_mv | 18.5 | 1.1 | 51.6 |
+| cascode_margin_mv | 18.5 | 1.2 | 51.6 |
+| Drift codes (band, fine) | 12, 63 | 11, 60 | 11, 61 |
+| drift_f_cold_ghz (-20 C) | 3.9701 | 3.9285 | 4.0157 |
+| drift_f_room_ghz (25 C) | 4.0135 | 3.9437 | 4.0669 |
+| drift_f_hot_ghz (110 C) | 4.0833 | 4.0050 | 4.1447 |
+| drift_pct | 2.82 | 1.91 | 3.21 |
 
-At trim code 8 and tt the bench gave 3.29 to 5.55 GHz (band 0, fine 0 to band 31, fine 127). At band 16, fine 64, trim 8 and tt the merged and plain netlists ran at 4.477544 and 4.477578 GHz (tests/test_merge.py). At ff the search ends on trim code 0, because even code 0 leaves more room above 4.75 GHz than below 3.5 GHz. The cascode margin at ss (1.1 mV) is the thinnest figure, so moving current into the cascode-gate branch or shrinking its triode device will take it negative.
+At trim code 8 and tt the bench gave 3.29 to 5.55 GHz (band 0, fine 0 to band 31, fine 127). At band 16, fine 64, trim 8 and tt the merged and plain netlists ran at 4.477544 and 4.477578 GHz (tests/test_merge.py). At ff the search ends on trim code 0, because even code 0 leaves more room above 4.75 GHz than below 3.5 GHz. The cascode margin at ss (1.2 mV) is the thinnest figure, so moving current into the cascode-gate branch or shrinking its triode device will take it negative.
 
-Drift over temperature at fixed codes is not measured yet.
+## Drift over temperature
+
+At fixed codes the frequency rises with temperature at every corner, by 1.9 % (ss) to 3.2 % (ff) over -20 to 110 C, against the 1.5 % allowed, so the reference current does not fall fast enough. We measured the ring's own slope on copies of the cells in which ctat_ref was replaced by a fixed current equal to its value at the corner's temperature, trim and codes (an experiment only, never a cell):
+
+| Corner | Fixed current (uA) | f at -20 / 25 / 110 C (GHz) | Ring slope (ppm/K) | Reference slope (ppm/K) |
+|---|---|---|---|---|
+| tt | 9.226 | 3.7057 / 4.0135 / 4.7200 | +1860 | -2380 |
+| ss | 7.893 | 3.1624 / 3.4163 / 4.0054 | +1820 | -2100 |
+| ff | 10.203 | 4.0157 / 4.3655 / 5.1714 | +1950 | -2580 |
+
+The slopes are log slopes between -20 and 110 C. The frequency goes roughly as the 0.7th power of the current, but the exponent falls as the die heats (0.77 at -20 C and 0.67 at 110 C at tt, from pairs of fixed-current runs 5 % apart). A straight power law from the exponent at one temperature therefore underestimates the slope needed. At tt we found the current that holds 4.0135 GHz at each temperature from two fixed-current runs: 10.235, 9.226 and 7.218 uA, a slope of -2690 ppm/K where the reference gives -2380 ppm/K.
+
+The proposed fix steepens the CTAT voltage by moving the diode N28 of ctat_ref further into weak inversion. N29 (the quarter copy that biases the cascodes) and N32 (the start-up release) keep their ratios to the diode, and the five string resistors are scaled by 0.946 to hold the current at a given trim code, because the diode's Vgs falls from 239 to 226 mV at tt. The cells in spice/ do not carry this change yet.
+
+| ctat_ref device | Now | Proposed |
+|---|---|---|
+| N28, CTAT diode | nfin 16 | nfin 24 |
+| N29, cascode bias copy | nfin 4 | nfin 6 |
+| N32, start-up release | nfin 8 | nfin 12 |
+| R0, R3, R2, R1, R4 (times rscale) | 17.86k, 6.62k, 3.31k, 1.656k, 0.828k | 16.896k, 6.2625k, 3.1313k, 1.5666k, 0.78329k |
+
+With it the reference gives 10.196, 9.218 and 7.163 uA at tt, trim 6 (-2716 ppm/K), and 10.471, 9.564 and 7.676 uA at ss, trim 11 (-2388 ppm/K). A 32-fin diode went too far (-3091 ppm/K at tt). The drift after the trim search, on copies of the cells, came out as follows. Every figure is from transistors.
+
+| Corner | Copy | Trim | Codes (band, fine) | f at -20 / 25 / 110 C (GHz) | Drift (%) |
+|---|---|---|---|---|---|
+| tt | reference change, N8 at 32 fins, whole bench | 6 | 12, 64 | 4.0003 / 4.0115 / 3.9947 | 0.42 |
+| tt | reference change, N8 at 28 fins | 6 | 12, 63 | 3.9981 / 4.0090 / 3.9919 | 0.43 |
+| ss | reference change | 11 | 11, 60 | 3.9575 / 3.9418 / 3.9323 | 0.64 |
+| ss | reference change, N8 at 28 fins, whole bench | 11 | 12, 69 | 4.0190 / 4.0108 / 4.0059 | 0.33 |
+| ff | reference change, N8 at 32 fins | 0 | 11, 61 | 4.0479 / 4.0624 / 4.0396 | 0.56 |
+| ff | reference change, N8 at 28 fins | 0 | 11, 61 | 4.0479 / 4.0623 / 4.0395 | 0.56 |
+
+The trim codes did not move. At tt the whole bench with a 32-fin N8 gave 3.115 to 5.274 GHz, 6.82 % overlap and no falling band. With a 28-fin N8 the trim search gave 3.115 to 5.274 GHz at tt, trim 6, and 3.163 to 5.480 GHz at ff, trim 0, and the ss figures are in the next section. The rows not marked whole bench ran the trim search and the three temperatures only, at the codes that the bench chose on the unchanged cells. N8 is the cascode-gate diode of band_dac (see the next section), and it moved the ss range ends by about 0.1 % (3.171 to 5.139 GHz without it, 3.168 to 5.136 GHz with 28 fins).
+
+## Cascode margin at ss
+
+The cascode gate comes from N8 (a diode, 8 fins) stacked on N9 (a triode device, 2 fins). At ss, band 31, fine 127 the pair's common source sits at 277 mV, and the tail and the cascode share about 30 mV of margin between them whatever vbc is. The generator can only move margin from the tail to the cascode. The table gives both margins at ss, trim 11 from the dco level's operating point, for sizes of the two devices (band_dac's vcdiode, vctriode and vctl).
+
+| N8 fins | N9 fins, length | Tail margin (mV) | Cascode margin (mV) | vbc (mV) |
+|---|---|---|---|---|
+| 8 | 2, 20 nm | 29.0 | 1.2 | 452.2 |
+| 12 | 2, 20 nm | 22.9 | 7.4 | 445.4 |
+| 16 | 2, 20 nm | 19.7 | 10.7 | 441.9 |
+| 24 | 2, 20 nm | 16.2 | 14.2 | 438.1 |
+| 28 | 2, 20 nm | 15.1 | 15.3 | 436.9 |
+| 32 | 2, 20 nm | 14.3 | 16.2 | 436.0 |
+| 8 | 3, 20 nm | -9.9 | 40.4 | 410.7 |
+| 8 | 3, 30 nm | 7.8 | 22.8 | 429.0 |
+| 8 | 3, 40 nm | 22.6 | 7.8 | 445.0 |
+| 8 | 4, 40 nm | -3.0 | 33.5 | 417.7 |
+
+One more fin on N9 is too coarse a step at either length, and splitting the step needs a 30 nm gate that no other device uses. The proposal therefore widens N8 from 8 to 28 fins (vcdiode 8 to 28 in the size table of spice/make_dco_cells.py), the smallest width that reaches 15 mV at ss. The margins at band 31, fine 127 are then as follows.
+
+| Corner, trim | Tail / cascode margin, N8 at 28 fins (mV) | The same with the reference change (mV) |
+|---|---|---|
+| tt, 6 | 20.0 / 32.0 | 20.0 / 32.2 |
+| ss, 11 | 15.1 / 15.3 | 14.5 / 19.6 (whole bench) |
+| ff, 0 | 21.5 / 64.5 | 21.8 / 63.1 |
+
+The reference change lowers the ss current at 110 C by about 3 % at the same code (7.893 to 7.676 uA at trim 11), which is where the extra cascode margin at ss comes from. With both changes the whole ss bench gave 3.168 to 5.136 GHz at trim 11, 7.18 % overlap and no falling band, against 3.232 to 5.230 GHz and 7.12 % now. A 32-fin N8 gives 16.2 mV on the cascode at ss and was the first choice, and the whole tt bench with it and the reference change moved the range by less than 0.2 % (3.115 to 5.274 GHz against 3.119 to 5.281 GHz).
+
+Note that the whole bench on the copy with the reference change and a 32-fin N8 stopped at ss. The operating point of its -20 C drift run (band 12, fine 69, trim 11) failed in the reference's amplifier (node rm), and so did an op at band 11, fine 60. Each change alone, the reference change with a 28-fin N8 (whose whole ss bench passed), and the pair at trim 12 all converged at -20 C. More gmin and source steps (100 each) did not help. The same amplifier failed the ff operating point when a ring node had an initial condition, and a margin against this must be found before either change goes into the cells.
+
+The experiments were run with scripts in /work/runs/dco2 (fixed.py and need.py for the fixed-current runs, reftc.py for the reference, vbench.py for the trim search and drift, casc.py for the margins) on netlist copies under /work/runs/dco2/x, and the tt whole-bench run used `SIGNOFF_HEADER` and `SIGNOFF_NETLIST` pointed at the copy.

@@ -17,9 +17,11 @@ same script runs under signoff and by hand. It goes through these steps:
 3. The deck is written: header, cells netlist with the parallel instances merged (bench/merge.py), the dco and tdc
    levels and the top level, an ideal supply at the corner's vdd, and fref as a PWL with 20.7 ps edges through
    50 ohm (scaled by rscale). Each phase line carries the 24 fF lane load.
-4. A 20 ns slice of the same deck is timed, and its CPU time is scaled to 500 ns.
-5. The deck runs for 500 ns with method=trap and a 5 ps maximum step. bench/spice.py fails the run on any error in the
-   log, and the bench also requires the waveforms to reach the end of the run.
+4. The deck runs for 500 ns with method=trap and a 5 ps maximum step. The run fails on a non-zero exit or on any error
+   in the log (the check of bench/spice.py), and the bench also requires the waveforms to reach the end of the run.
+5. The CPU time of the 20 ns slice from 40 to 60 ns is read while the run goes, from ngspice's progress lines and the
+   process's own CPU counter, and is scaled to 500 ns. The slice lies where the bias has settled and the ring runs,
+   which a slice from time 0 would miss, and it costs no second simulation.
 6. The figures are measured from the waveforms with bench/measure.py.
 
 The logic sees the TDC through adc_bridge (threshold vdd/2) and drives the code pins of the dco level through
@@ -31,6 +33,13 @@ rose in the cycle it expects, because otherwise the step would land in the wrong
 Note that d_cosim lists each vector most significant bit first, and the wrapper sends its outputs XORed with the preset
 codes, so the deck inverts those bits on the d_cosim ports. The codes and dco_en are then at their presets from the
 operating point on.
+
+The deck has no operating point. It starts with every node at zero (`uic`) and ramps the supply to the corner's vdd in
+1 ns, while the codes already sit at their presets. We do it this way because on the balanced ring every sampler, the
+divide-by-2 loop and the converter see zero input, so the only DC solutions of the tdc level are metastable, and the
+operating point failed at ff. At tt the bias settles in about 20 ns. A noiseless ring can stay in its balanced state
+after power-up (at tt it did for 20 ns), so five 30 ps, 100 uA current kicks into ring node r0p at 15 to 55 ns start
+it. They end 40 ns before tracking starts, and the re-alignment on entry to tracking discards any phase they leave.
 
 Bridge delays, d_cosim's output delay and the reference corners are kept off multiples of the 5 ps maximum step. When
 two break points land one rounding apart, ngspice stalls with a 6e-24 s step.

@@ -43,3 +43,11 @@ did the stand-in DCO with the tdc level. On the balanced ring every sampler, the
 zero input, so their only DC solutions are metastable. With the tdc level the deck now skips the operating point
 (`uic`) and ramps the supply from 0 in 1 ns. At ff the bias came up by 10 ns and the ring ran at full swing by 15 ns
 (upU.cir in the same folder).
+
+## Ring stayed balanced after power-up at tt
+The first signoff run with the power-up start (`signoff sim signoff/naiphase.toml loop --corner tt`) had no ring
+output at all in its 20 ns slice, whose CPU fell from 96 s to 51 s. At ff the ring had started by 15 ns, but at tt the
+bias settles near 20 ns and nothing pushed the ring off its balanced state. A test deck with one kick at 10 ns
+(/work/runs/loop/kick/k10.cir) showed the kick dying before the bias was up. The deck now gives five 30 ps, 100 uA
+kicks into r0p from 15 to 55 ns, and the slice is taken from 40 to 60 ns inside the loop run, read from ngspice's
+progress lines, rather than from a separate run starting at time 0.
