@@ -10,7 +10,7 @@ N4 a2 a1 vdd vdd pmos_lvt l=20n nfin=5 asej=5.94e-15 adej=5.94e-15 psej=3.58e-07
 * sampler clock, four StrongARM tails and precharges
 N5 a3 a2 vss vss nmos_lvt l=20n nfin=6 asej=7.128e-15 adej=7.128e-15 psej=4.12e-07 pdej=4.12e-07    $ predriver
 N6 a3 a2 vdd vdd pmos_lvt l=20n nfin=6 asej=7.128e-15 adej=7.128e-15 psej=4.12e-07 pdej=4.12e-07    $ equal to N5
-N7 sclk a3 vss vss nmos_lvt l=20n nfin=16 asej=1.9008e-14 adej=1.9008e-14 psej=9.52e-07 pdej=9.52e-07    $ 32 gate fins of load, edge under 20 ps at ss
+N7 sclk a3 vss vss nmos_lvt l=20n nfin=16 asej=1.9008e-14 adej=1.9008e-14 psej=9.52e-07 pdej=9.52e-07    $ 80 gate fins of load, edge under 20 ps at ss
 N8 sclk a3 vdd vdd pmos_lvt l=20n nfin=16 asej=1.9008e-14 adej=1.9008e-14 psej=9.52e-07 pdej=9.52e-07    $ equal to N7
 
 * logic clock

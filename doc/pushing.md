@@ -6,7 +6,7 @@ We measured the pushing on transistors, static and at 100 MHz, and the delay of 
 
 ## Testbench
 
-bench/pushing.py runs every deck on the corner's header and the cells' netlist, with parallel instances merged. The dco level carries the fixture of the DCO bench on every phase line (24 fF of lane line, a sampler, a divider clock input and a converter input). The codes are the band and fine nearest 4 GHz at trim 8, found by the DCO bench's own search. That search measures a 2.6 ns run with 4 ps steps, so the settled frequency in the ripple run lands about 2 % higher (4.091 GHz at tt against 3.998 GHz interpolated from the search's runs). Code pins are tied to the supply of the block that reads them. Every transient uses trap with 1 ps steps.
+bench/pushing.py runs every deck on the corner's header and the cells' netlist, with parallel instances merged. The dco level carries the fixture of the DCO bench on every phase line (24 fF of lane line, a sampler, a divider clock input and a converter input). The codes are the band and fine nearest 4 GHz at trim 8, found by the DCO bench's own search. The ripple run at tt settled at 4.091 GHz where the search had predicted 3.998 GHz. The search's own frequency measurement (2.6 ns with 4 ps steps) was later checked against an 8 ns run with 1 ps steps at band 8, fine 73, trim 8, tt and agreed within 0.1 % (3.9923 against 3.9963 GHz, /work/runs/coord/fexp), so the 2 % lies in the search's linear interpolation over the fine code and in the netlist, which changed between those runs, and not in the frequency measurement. Code pins are tied to the supply of the block that reads them. Every transient uses trap with 1 ps steps.
 
 | Run | Supply | Measured |
 |---|---|---|
@@ -28,30 +28,30 @@ Every figure here comes from transistors in noiseless transients, so the jitter 
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Codes (band, fine, trim) | 8, 73, 8 | 17, 60, 8 | |
-| Frequency (GHz) | 4.091 | 4.069 | |
-| Static pushing, whole level (MHz/V) | 1882 | 2074 | |
-| Static pushing, ring side only (MHz/V) | -55 | 24 | |
-| Static pushing, reference only (MHz/V) | 314 | 587 | |
-| Static pushing, DACs only (MHz/V) | 1623 | 1476 | |
-| Pushing at 100 MHz (MHz/V) | 2115 | 2204 | |
-| 100 MHz over static | 1.12 | 1.06 | |
-| DCO supply-induced jitter (ps pp) | 8.19 | 8.62 | |
-| Fit residual of the excess phase (ps rms) | 0.11 | 0.18 | |
-| Reference path delay (ps) | 23.79 | 30.64 | |
-| Reference path delay pp over the run (ps) | 0.135 | 0.203 | |
-| Reference path delay, 100 MHz fit (ps pp) | 0.142 | 0.213 | |
-| Reference path static slope (ps/mV) | -0.0140 | -0.0217 | |
+| Codes (band, fine, trim) | 8, 73, 8 | 17, 60, 8 | 0, 53, 8 |
+| Frequency (GHz) | 4.091 | 4.069 | 4.099 |
+| Static pushing, whole level (MHz/V) | 1882 | 2074 | 1867 |
+| Static pushing, ring side only (MHz/V) | -55 | 24 | 50 |
+| Static pushing, reference only (MHz/V) | 314 | 587 | 171 |
+| Static pushing, DACs only (MHz/V) | 1623 | 1476 | 1633 |
+| Pushing at 100 MHz (MHz/V) | 2115 | 2204 | 2063 |
+| 100 MHz over static | 1.12 | 1.06 | 1.11 |
+| DCO supply-induced jitter (ps pp) | 8.19 | 8.62 | 7.98 |
+| Fit residual of the excess phase (ps rms) | 0.11 | 0.18 | 0.10 |
+| Reference path delay (ps) | 23.79 | 30.64 | 19.26 |
+| Reference path delay pp over the run (ps) | 0.135 | 0.203 | 0.061 |
+| Reference path delay, 100 MHz fit (ps pp) | 0.142 | 0.213 | 0.064 |
+| Reference path static slope (ps/mV) | -0.0140 | -0.0217 | -0.0064 |
 
-The limit is 4 ps pp and the allowance 1000 MHz/V, so every corner run misses both by about a factor of two.
+The limit is 4 ps pp and the allowance 1000 MHz/V, so every corner misses both by about a factor of two. At ff and trim 8 only band 0 reaches 4 GHz.
 
 ## Is the 100 MHz case real
 
-Partly. The supply-induced jitter is over the limit, but the 100 MHz pushing is only 6 to 12 % above the static one. The static figure is already five times the 0.4 GHz/V allocation and twice the allowance, so the budget fails on the static number alone. The loss of amplifier gain at 100 MHz is visible in the reference current, but it adds little.
+Partly. The supply-induced jitter is over the limit at every corner, but the 100 MHz pushing is only 6 to 12 % above the static one. The static figure is already five times the 0.4 GHz/V allocation and twice the allowance, so the budget fails on the static number alone. The loss of amplifier gain at 100 MHz is visible in the reference current, but it adds little.
 
 ## Where the pushing comes from
 
-The split runs add up to the whole level within 1 % and show that the ring, the phase buffers and the load replica together push by less than 0.06 GHz/V. The supply-referenced biasing of the cell works. At tt the DACs give 86 % of the pushing and the reference 17 %.
+The split runs add up to the whole level within 1 % at every corner and show that the ring, the phase buffers and the load replica together push by less than 0.06 GHz/V. The supply-referenced biasing of the cell works. At tt the DACs give 86 % of the pushing and the reference 17 %.
 
 Bias nets at tt, as the ripple amplitude over the 5 mV ripple next to the DC slope:
 
@@ -72,15 +72,15 @@ The mirror gate pg does not stand still. It follows vdd within 3 % at 100 MHz an
 
 The ring tail current moves 0.35 % for 5 mV at 100 MHz (0.31 % at DC), and the frequency 0.26 % (0.23 %). That current is set by vbn and, through the cascode gate vbc, by the tail's drain ct. Both nets rise with vdd. In the band DAC the currents into vbn (the offset and unit sources) and into vbc (the fixed copy) come from PMOS sources on vdd whose gates follow vdd through the pd diode and whose drains sit near 0.3 and 0.45 V. A rise of vdd raises their source-drain voltage one for one, and their output conductance turns that into current. The fine DAC feeds vfp and vfn the same way. The runs do not separate vbn from vbc, or the band DAC from the fine DAC. The fine lines move three times more at 100 MHz than at DC, because their 50 fF bypass is small.
 
-At ss the picture is the same, with the reference's share larger (587 MHz/V) and iref moving 0.36 % for 5 mV at 100 MHz.
+At ss and ff the picture is the same. The reference's share is larger at ss (587 MHz/V, with iref moving 0.36 % for 5 mV at 100 MHz) and smaller at ff (171 MHz/V), and the DACs give 1.5 to 1.6 GHz/V at every corner.
 
 ## Reference path
 
-The delay from the fref pin to the sampler clock falls as vdd rises, by 0.014 ps/mV at tt and 0.022 ps/mV at ss. The 100 MHz ripple moves it by 0.14 ps pp at tt and 0.21 ps at ss, which is the static slope times 10 mV, so the buffer chain has no dynamic effect of its own at 100 MHz. Even if the loop passed all of it to the output, it would be a twentieth of the 4 ps limit, so treating the reference path as negligible holds.
+The delay from the fref pin to the sampler clock falls as vdd rises, by 0.014 ps/mV at tt, 0.022 ps/mV at ss and 0.006 ps/mV at ff. The 100 MHz ripple moves it by 0.14, 0.21 and 0.06 ps pp, which is the static slope times 10 mV, so the buffer chain has no dynamic effect of its own at 100 MHz. Even if the loop passed all of it to the output, it would be a twentieth of the 4 ps limit, so treating the reference path as negligible holds.
 
 ## What was not run
 
-The ff corner, the crossings of the corners, other bands and trims, and other ripple frequencies were not run. Mismatch is not part of these runs. The closed loop was not run with the ripple, so the jitter above is the open-loop DCO figure.
+The crossings of the corners, other bands and trims, and other ripple frequencies were not run. Mismatch is not part of these runs. The closed loop was not run with the ripple, so the jitter above is the open-loop DCO figure.
 
 ## Runs
 
@@ -91,3 +91,4 @@ Every run was made from /work/main with the command below, at the corner named. 
 | tt | `NAIPHASE_CORNER=tt NAIPHASE_RUN=/work/runs/pushing/tt python3 bench/pushing.py` | /work/runs/pushing/tt_dco | dco level |
 | tt | `NAIPHASE_CORNER=tt NAIPHASE_RUN=/work/runs/pushing/tt_tdc python3 bench/pushing.py tdc` | /work/runs/pushing/tt_tdc | Reference path |
 | ss | `NAIPHASE_CORNER=ss NAIPHASE_RUN=/work/runs/pushing/ss python3 bench/pushing.py` | /work/runs/pushing/ss | All |
+| ff | `NAIPHASE_CORNER=ff NAIPHASE_RUN=/work/runs/pushing/ff python3 bench/pushing.py` | /work/runs/pushing/ff | All |

@@ -28,9 +28,9 @@ The first counter used true single-phase flops. `NAIPHASE_CORNER=ss NAIPHASE_RUN
 
 In the first full tt run of bench/tdc.py, ckr moved from about 1.2 to 2.1 DCO periods after the reference edge between 0.46 and 0.76 steps after the phase-4 crossing at the pins, while the samplers wrapped at about -0.3 steps. The retimer therefore decided about one step after the fraction wrap, because the matched delay left out the flop's setup. Four more minimum stages, each loaded with 0.2 fF, raised the rclk-to-sampler-clock delay difference from 16 to about 46 ps at tt (fref_buf alone in a scratch deck).
 
-## Sampler output late at ss (open)
+## Sampler output late at ss
 
-`NAIPHASE_CORNER=ss NAIPHASE_RUN=/work/runs/tdc/ss python3 bench/tdc.py` gave saff_delay_ps = 89.7 against the 60 ps of the interface timing, with a median of 72 to 77 ps over all output changes, so the excess is not only edges near a crossing. At tt the same figure is 56.8 ps. The output inverters and NOR SR latch added to remove the hysteresis put one more gate and a two-high PMOS stack in the path. This is not fixed yet. The decode is unaffected, since the logic reads the samplers 2 ns after the edge.
+`NAIPHASE_CORNER=ss NAIPHASE_RUN=/work/runs/tdc/ss python3 bench/tdc.py` gave saff_delay_ps = 89.7 against the 60 ps of the interface timing, with a median of 72 to 77 ps over all output changes, so the excess is not only edges near a crossing. At tt the same figure is 56.8 ps. The output inverters and NOR SR latch added to remove the hysteresis put one more gate and a two-high PMOS stack in the path. The decode was unaffected, since the logic reads the samplers 2 ns after the edge. Fixed by a NAND SR latch straight on the StrongARM output nodes, with the node-driven NMOS at the bottom of each stack so the load does not follow the held state, and a wider tail, input pair and cross-coupled pairs. `NAIPHASE_CORNER=ss NAIPHASE_RUN=/work/runs/tdc2/ss python3 bench/tdc.py` then gave 44.1 ps.
 
 ## Divider dummies missing under signoff
 
@@ -42,3 +42,15 @@ The divider itself is unchanged when flattened.
 With the dummies written after the divider, the operating point of the tdc bench's deck failed at tt (gmin and source
 stepping both failed; a 20 ps transient of the signoff deck in /work/runs/coord/optest). Written ahead of the divider,
 the same circuit converges at tt, ss and ff, so the dummies now come first in the tdc level.
+
+## Sampler still slow with only a faster SR latch
+
+With the NAND SR latch on the StrongARM nodes but the old latch sizes, a scratch delay deck at ss (one fref_buf, four saff, fixed input differences) gave 67.8 ps from sclk to q at 3 mV. The output nodes fall together to about half of vdd before they split and regenerate slowly from there, so the StrongARM latch itself took most of the time. A 16-fin tail, two 3-fin instances a side in the input pair and in the NMOS cross-coupled pair, and a 3-fin PMOS pair brought it to 50.1 ps.
+
+## Sampler toggling without the pair precharge
+
+Removing the two PMOS that precharge the input pair drains saved about 2 ps at ss in the same delay deck. The input ramp through 80 clock edges at ss (scratch offset deck) then gave alternating decisions over the 1.5 mV around zero in both ramp directions, where the sampler with the precharge flips once, on a single 0.5 mV step. The precharge was kept.
+
+## ckr and count late at 3.5 GHz at ss (open)
+
+bench/tdc.py with its cases replaced by one at 112.3 steps a cycle (3.509 GHz), run with `NAIPHASE_CORNER=ss`, gave ckr_delay_ns = 0.667 and count_valid_ns = 0.730 against 0.65 and 0.70, with no decode error. With the present sampler the same run gave 0.665 and 0.728. Two DCO periods take 0.571 ns there, which leaves 79 ps for the retimer's offset from the sampler clock and its clock-to-output delay, and the retimer needs more at ss. The sampler does not set this figure. Not fixed.
