@@ -11,6 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import cosim  # noqa: E402
+import dco  # noqa: E402
 import measure  # noqa: E402
 import merge  # noqa: E402
 import spice  # noqa: E402
@@ -18,8 +19,9 @@ import spice  # noqa: E402
 FREF = 250e6
 FREF_EDGE = 20.7e-12
 # Bridge delays and the reference corners are kept off the 5 ps step lattice and off each other.
-# Two break points one rounding apart stall the step at 6e-24 s ("timestep too small").
-FREF_FIRST = 1.00137e-9
+# A run that still stalls with "timestep too small" is run again once with the reference
+# 1.74 ps later, which moves every event against the analog steps and leaves the test alone.
+FREF_FIRSTS = (1.00137e-9, 1.00311e-9)
 STEP_DELAY = 150e-12
 SUPPLY_RAMP = 1.0137e-9
 LANE_LOAD = 24e-15
@@ -80,7 +82,6 @@ def dco_codes(folder, header, netlist, n, fit):
         # Put the lock code 0.4 LSB above 64 so the modulator has work to do.
         return dict(band=16, fine=64, step=step, f64=target - 0.4 * step)
 
-    import dco
     work = folder / "codes"
     work.mkdir(exist_ok=True)
     spice.write_spiceinit(work)
@@ -93,14 +94,14 @@ def dco_codes(folder, header, netlist, n, fit):
 
 # Deck
 
-def fref_pwl(vdd_expr, run_s, step_edge):
-    """Reference source points: 250 MHz, 20 ps edges, later by 150 ps from step_edge on."""
+def fref_pwl(vdd_expr, run_s, step_edge, first):
+    """Reference source points, with every edge from step_edge on 150 ps later."""
     period = 1 / FREF
     points = [(0.0, "0")]
     edge = 0
     while True:
-        shift = STEP_DELAY if step_edge is not None and edge >= step_edge else 0.0
-        rise = FREF_FIRST + edge * period + shift
+        shift = STEP_DELAY if edge >= step_edge else 0.0
+        rise = first + edge * period + shift
         fall = rise + period / 2
         if rise > run_s:
             break
@@ -125,9 +126,9 @@ def top_text(behav, fcenter, fstep, band):
     return text
 
 
-def write_deck(path, header, cells, behav, codes, library, run_s, step_edge):
-    n_lines = []
-    add = n_lines.append
+def write_deck(path, header, cells, behav, codes, library, run_s, step_edge, first):
+    lines = []
+    add = lines.append
     add(f"naiphase closed loop, {'behavioural ' + '+'.join(sorted(behav)) if behav else 'transistors'}")
     add(f".include {header}")
     if cells is not None:
@@ -148,7 +149,7 @@ def write_deck(path, header, cells, behav, codes, library, run_s, step_edge):
         add("Vdd vdd 0 {vdd}")
     else:
         add(f"Vdd vdd 0 pwl(0 0 {SUPPLY_RAMP:.5e} {{vdd}})")
-    add(f"Vref fref_src 0 pwl({fref_pwl('{vdd}', run_s, step_edge)})")
+    add(f"Vref fref_src 0 pwl({fref_pwl('{vdd}', run_s, step_edge, first)})")
     add("Rref fref_src fref {50*rscale}")
     add("")
 
@@ -212,7 +213,7 @@ def write_deck(path, header, cells, behav, codes, library, run_s, step_edge):
     add(f"wrdata {WAVES} fclk ph0 ph4 tracking")
     add(".endc")
     add(".end")
-    Path(path).write_text("\n".join(n_lines) + "\n")
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def process_cpu(pid):
@@ -238,15 +239,15 @@ def run_timed(deck, folder, marks_s=()):
     process.wait()
     log = "".join(text)
     Path(folder, deck.with_suffix(".log").name).write_text(log)
+    spice.check_log(log, deck.name)
     if process.returncode != 0:
         raise spice.SimError(f"{deck.name}: ngspice exited {process.returncode}")
-    spice.check_log(log, deck.name)
     return cpu_children() - before, at_marks
 
 
 # Measurement
 
-def lock_figures(path, n, vdd, run_s):
+def lock_figures(path, n, vdd, run_s, first):
     waves = measure.read_wrdata(path, ("time", "fclk", "ph0", "ph4", "tracking"))
     t = waves["time"]
     if t[-1] < 0.999 * run_s:
@@ -255,7 +256,7 @@ def lock_figures(path, n, vdd, run_s):
     if len(tracking) == 0:
         raise ValueError("the logic never entered tracking")
     start = tracking[0]
-    expected = FREF_FIRST + TRACKING_EDGE / FREF
+    expected = first + TRACKING_EDGE / FREF
     if not expected < start < expected + 1 / FREF:
         raise ValueError(f"tracking began at {start * 1e9:.2f} ns, the deck expects the cycle after "
                          f"{expected * 1e9:.2f} ns")
@@ -303,9 +304,20 @@ def main():
 
     # loop run
     deck = folder / "loop.cir"
-    (folder / WAVES).unlink(missing_ok=True)
-    write_deck(deck, header, cells, behav, codes, library, run_s, TRACKING_EDGE + 1)
-    cpu_run, marks = run_timed(deck, folder, [t * 1e-9 for t in SLICE_NS])
+    for attempt, first in enumerate(FREF_FIRSTS, start=1):
+        (folder / WAVES).unlink(missing_ok=True)
+        write_deck(deck, header, cells, behav, codes, library, run_s, TRACKING_EDGE + 1, first)
+        try:
+            cpu_run, marks = run_timed(deck, folder, [t * 1e-9 for t in SLICE_NS])
+            break
+        except spice.SimError as error:
+            stalled = "timestep too small" in str(error).lower()
+            if not stalled or attempt == len(FREF_FIRSTS):
+                raise
+            print(f"loop: attempt {attempt} stalled ({error}), running again", file=sys.stderr)
+            Path(folder, f"loop_attempt{attempt}.log").write_text(
+                Path(folder, deck.with_suffix(".log").name).read_text())
+    print(f"run_attempts = {attempt}")
     if len(marks) != 2:
         fail(f"{deck.name}: the run never reached {SLICE_NS[1]} ns")
     cpu_slice = marks[1] - marks[0]
@@ -316,7 +328,7 @@ def main():
 
     # lock figures
     try:
-        figures = lock_figures(folder / WAVES, n, corner["vdd"], run_s)
+        figures = lock_figures(folder / WAVES, n, corner["vdd"], run_s, first)
     except ValueError as error:
         fail(f"{folder / WAVES}: {error}")
     print(f"tracking_start_ns = {figures['tracking_ns']:.2f}")

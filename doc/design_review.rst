@@ -44,7 +44,7 @@ First review
      - Serious
      - Swing of 0.2 to 0.3 V, the cascode gate set by a replica of the whole stack, and the enable on the bias gates.
      - DCO bench at every corner (rows ``tail_margin`` and ``cascode_margin`` at the crossing, band 31, fine 127).
-       The pushing figure at ss comes with the pushing bench.
+       The cell itself pushes by 0.02 GHz/V at ss (``bench/pushing.py``), so the cascoded tail holds there.
    * - 5
      - A one-sided band search leaves the lock code up to a band step above 64, and a temperature ramp then drives
        it to the rail.
@@ -136,4 +136,9 @@ Second review
      - Serious
      - Take pushing from a transient with the 5 mV, 100 MHz sine on the ring, buffers and all bias blocks together,
        and likewise for the TDC path, and feed both to the model.
-     - Not built yet (pushing benches and the model). Listed in ``signoff/pending``.
+     - The case holds, though not for the reason given. ``bench/pushing.py`` on transistors gives 8.2, 8.6 and 8.0 ps
+       of open-loop supply-induced jitter at tt, ss and ff, and the pushing at 100 MHz is only 6 to 12 % above the
+       static 1.9 to 2.1 GHz/V. The ring and buffers push by less than 0.06 GHz/V. About 86 % comes from the band
+       and fine DACs, whose PMOS sources have no cascode, and the rest from the reference. The TDC path moves by
+       0.06 to 0.21 ps peak to peak and is negligible. Still open: the DAC cascodes and the model are listed in
+       ``signoff/pending``.

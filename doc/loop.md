@@ -19,6 +19,8 @@ same script runs under signoff and by hand. It goes through these steps:
    50 ohm (scaled by rscale). Each phase line carries the 24 fF lane load.
 4. The deck runs for 500 ns with method=trap and a 5 ps maximum step. The run fails on a non-zero exit or on any error
    in the log (the check of bench/spice.py), and the bench also requires the waveforms to reach the end of the run.
+   A run that stalls with "timestep too small" is run once more with the reference 1.74 ps later, and run_attempts
+   says which attempt gave the figures. Any other failure, or a second stall, fails the bench.
 5. The CPU time of the 20 ns slice from 40 to 60 ns is read while the run goes, from ngspice's progress lines and the
    process's own CPU counter, and is scaled to 500 ns. The slice lies where the bias has settled and the ring runs,
    which a slice from time 0 would miss, and it costs no second simulation.
@@ -76,27 +78,30 @@ transistor deck.
 
 ## Results
 
-Every run is `NAIPHASE_CORNER=tt NAIPHASE_RUN=<folder> python3 bench/loop.py` with the listed variables. All figures
-are at tt, N = 16, and the step is 150 ps.
+All figures are at N = 16 with the 150 ps step, from the runs named in the table. The stand-in runs are
+`NAIPHASE_CORNER=tt NAIPHASE_RUN=<folder> python3 bench/loop.py` with the listed variables, and the transistor runs
+are `signoff sim signoff/naiphase.toml loop --corner <corner>` or the same script by hand at the corner.
 
-| Run | Blocks | settle_ns | wander_pp_ps | edges_bad_cycles | final_error_ps | cpu_run_s |
-|---|---|---|---|---|---|---|
-| `NAIPHASE_LOOP_BEHAV=dco,tdc NAIPHASE_LOOP_FIT=design` | Both stand-ins, design gain | 144.1 | 34.97 | 0 | 4.38 | 9 |
-| `NAIPHASE_LOOP_BEHAV=dco,tdc` | Both stand-ins, fitted to the transistor DCO | 164.1 | 34.07 | 0 | 4.71 | 10 |
-| `NAIPHASE_LOOP_BEHAV=tdc` | Transistor DCO, stand-in TDC | 176.1 | 32.59 | 0 | 4.85 | 500 |
-| (none) | Transistors | 52.1 | 31.47 | 0 | -6.31 | 1945 |
+| Run | Blocks | band, fine, GAIN | settle_ns | wander_pp_ps | edges_bad_cycles | final_error_ps | cpu_run_s |
+|---|---|---|---|---|---|---|---|
+| tt, `NAIPHASE_LOOP_BEHAV=dco,tdc NAIPHASE_LOOP_FIT=design` | Both stand-ins, design gain | 16, 64, 82 | 144.1 | 34.97 | 0 | 4.38 | 6 |
+| tt, `NAIPHASE_LOOP_BEHAV=dco,tdc` | Both stand-ins, fitted to the transistor DCO | 8, 76, 84 | 148.1 | 32.11 | 0 | 4.95 | 6 |
+| tt, `NAIPHASE_LOOP_BEHAV=tdc` | Transistor DCO, stand-in TDC | 8, 76, 84 | 152.1 | 35.23 | 0 | 4.80 | 334 |
+| tt, `signoff sim ... --corner tt` | Transistors | 8, 76, 84 | 36.1 | 46.16 | 0 | -4.23 | 1061 |
+| ss, `signoff sim ... --corner ss` | Transistors | 18, 71, 85 | 148.1 | 34.55 | 0 | -9.59 | 991 |
+FF_ROW
 
-The transistor DCO at tt gave band 8, fine 73 for 4.0 GHz at trim 8, a step of 2.557 MHz per fine LSB and so GAIN = 84.
-
-The transistor run sliced at 96.3 s of CPU for 20 ns, which projected 2407 s, and the 500 ns run took 1945 s. The
-merged deck holds 626 devices (240 in the dco level, 386 in the tdc level). In lock the error dithers between about -11
-and -3 ps with the modulator's period of some eight reference cycles.
+All transistor figures come from the schematic with estimated wire loads and the parallel instances merged. The 20 ns
+slice projected 1079 s at tt and 1047 s at ss, close to the runs themselves. The merged deck holds 632 devices (240
+in the dco level, 392 in the tdc level). In lock the error dithers over about
+8 ps with the modulator's period of some eight reference cycles.
 
 The loop sees the step together with the fraction at which it entered tracking, because the re-alignment keeps only the
-whole-cycle part of the phase. In the stand-in runs the ring entered near the boundary, so the loop had to take in most
-of the 150 ps. The loop pulls that in within about 12 reference cycles, then sits one TDC step below the 3/4 boundary
-(about -25 ps) for some 40 to 50 cycles, where the fraction reads 3 every cycle and only the integral path moves the
-code, and then walks onto the boundary. That slow tail is most of their settle time. In the transistor run the ring
-entered at fraction 7 (fref 109 ps after the phase-0 crossing), so the step carried fref to about 9 ps past the next
-crossing. The measured error then stayed between -40 and -3 ps, and the run exercised a small pull-in rather than the
-whole 150 ps.
+whole-cycle part of the phase, so the effective first error differs from run to run. In every run the loop takes in
+most of its error within about 12 reference cycles and then approaches the 3/4 boundary from one to two TDC steps
+below it. There the fraction reads 2 or 3 every cycle, the proportional term is small, and the code moves mostly
+through the integral path, so the last 30 to 50 ps take 50 to 100 cycles. Whether that tail counts toward settle_ns
+depends on where it lies against the final value. In the tt run it sat within 21 ps of the final value, so the loop
+counted as settled after 36 ns while the error still moved by 25 ps, which wander_pp_ps shows. An earlier tt run with
+the previous revision of the DCO (band 8, fine 73) entered at another fraction, reached 58 ps below the boundary and
+settled after 224.1 ns, so the margin to the 250 ns limit depends on the entry fraction.

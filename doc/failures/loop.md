@@ -17,7 +17,8 @@ The first run with the transistor DCO and the stand-in TDC (`NAIPHASE_LOOP_BEHAV
 at 243.15 ns with "timestep too small, timestep = 6.25e-24" on a dac_bridge branch, exactly on a corner of the
 reference PWL. Every delay in the deck (bridges, d_cosim, stand-in flops) and the reference corners were multiples of
 the 5 ps maximum step, so two break points could land one rounding apart. The delays and the reference start are now
-off that lattice (for example 21.3 ps, 19.3 ps, 1.00137 ns). The rerun (/work/runs/loop/d2) went to 500 ns.
+off that lattice (for example 21.3 ps, 19.3 ps, 1.00137 ns). The rerun (/work/runs/loop/d2) went to 500 ns, but the
+same stall came back later at ff (next entry), so this was not the whole cause.
 
 ## Codes at zero after the wrapper changed
 A behavioural run (/work/runs/loop/b3) showed tracking high while band, fine and dco_en stayed at zero. The
@@ -51,3 +52,10 @@ bias settles near 20 ns and nothing pushed the ring off its balanced state. A te
 (/work/runs/loop/kick/k10.cir) showed the kick dying before the bias was up. The deck now gives five 30 ps, 100 uA
 kicks into r0p from 15 to 55 ns, and the slice is taken from 40 to 60 ns inside the loop run, read from ngspice's
 progress lines, rather than from a separate run starting at time 0.
+
+## Timestep too small at a clock edge at ff
+The ff run with the revised DCO (/work/runs/loop/ff4) stalled at 57.03 ns with a 6.25e-24 s step, as the buffered
+reference clock crossed vdd/2 on its way into d_cosim and the samplers fired. The same deck stopped at 57.035 ns ran
+through that instant, so the stall depends on the exact sequence of steps and not on the circuit. The bench now runs a
+stalled deck once more with the reference 1.74 ps later and prints run_attempts. The ff rerun (/work/runs/loop/ff5)
+took the second attempt.
