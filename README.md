@@ -39,18 +39,18 @@ reprints all of them at every corner. Corners: tt (0.70 V, 25 C), ss (0.665 V, 1
 
 | Row | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
-| range_low, band 0 at fine 0 | at most 3.5 GHz | 3.115 | 3.168 | 3.163 | transistors, DCO bench (1) |
+| range_low, band 0 at fine 0 | at most 3.5 GHz | 3.116 | 3.168 | 3.163 | transistors, DCO bench (1) |
 | range_high, band 31 at fine 127 | at least 4.75 GHz | 5.274 | 5.136 | 5.480 | transistors, DCO bench (1) |
 | band_overlap | at least 3.5% | 6.82 | 7.18 | 7.16 | transistors, DCO bench (1) |
-| drift over -20 to 110 C, after trim | at most 1.5% | 0.42 | 0.33 | 0.44 | transistors, DCO bench (1) |
+| drift over -20 to 110 C, after trim | at most 1.5% | 0.42 | 0.34 | 0.44 | transistors, DCO bench (1) |
 | trim code chosen | | 6 | 11 | 0 | transistors, DCO bench (1) |
 | fine_rises, bands where f falls with fine code | 0 | 0 | 0 | 0 | transistors, DCO bench (1) |
-| tail / cascode margin at the crossing, band 31, fine 127 | at least 0 mV | 20 / 32 | 14.5 / 19.6 | 21.8 / 63.1 | transistors, DCO bench (1) |
-| lock_typical and lock, settle time from the start of tracking | at most 250 ns | 36.1 | 148.1 | not run whole (2) | transistors with the logic co-simulated, loop bench (3) |
-| lock_boundary, mean phase error in lock | within 15.6 ps | -4.2 | -9.6 | | loop bench (3) |
+| tail / cascode margin at the crossing, band 31, fine 127 | at least 0 mV | 20.0 / 32.2 | 14.5 / 19.6 | 21.8 / 62.9 | transistors, DCO bench (1) |
+| lock_typical and lock, settle time from the start of tracking | at most 250 ns | 36.1 | 52.1 | not run whole (2) | transistors with the logic co-simulated, loop bench (3) |
+| lock_boundary, mean phase error in lock | within 15.6 ps | -4.2 | -7.6 | | loop bench (3) |
 | lock_counts, cycles after settling without N phase-4 edges | 0 | 0 | 0 | | loop bench (3) |
-| Wander after settling, peak to peak (noiseless run, not random jitter) | | 46.2 ps | 34.6 ps | | loop bench (3) |
-| CPU of the 500 ns loop run, one thread | | 1061 s | 991 s | | loop bench (3) |
+| Wander after settling, peak to peak (noiseless run, not random jitter) | | 46.2 ps | 43.4 ps | | loop bench (3) |
+| CPU of the 500 ns loop run, one thread (20 ns slice projected 1229 and 1232 s) | | 1165 s | 1079 s | | loop bench (3) |
 | tdc_decode, decode errors with fref swept over DCO periods | 0 | 0 | 0 | 0 | transistors, TDC bench (4) |
 | saff_delay | at most 60 ps | 39.3 | 44.1 | 24.1 | transistors, TDC bench (4) |
 | ckr_delay / count_valid | 0.65 / 0.70 ns | 0.563 / 0.608 | 0.599 / 0.662 | 0.539 / 0.573 | transistors, TDC bench (4) |
@@ -59,16 +59,15 @@ reprints all of them at every corner. Corners: tt (0.70 V, 25 C), ss (0.665 V, 1
 | entry_boundary, RTL entries from the eight fractions not ending on the 3/4 boundary | 0 | 0 | | | RTL in Icarus, logic bench (6) |
 
 Runs:
-1. `signoff sim signoff/naiphase.toml dco --corner tt`, and `NAIPHASE_CORNER=ss` / `ff python3 bench/dco.py`, after
-   the drift and cascode changes to the reference and the band DAC.
-2. At ff the loop deck stops in ngspice on a 6e-24 s time step before tracking begins (doc/failures/loop.md). An
-   earlier ff netlist, before the last reference and sampler changes, settled in 192.1 ns (doc/loop.md). The row is
-   open in `signoff/pending`.
-3. `signoff sim signoff/naiphase.toml loop --corner tt` and `--corner ss`. The ss run came before the last sampler
-   change.
-4. `NAIPHASE_CORNER=<corner> python3 bench/tdc.py` with the present sampler (doc/tdc.md).
+1. The dco bench of CI's `signoff run signoff/naiphase.toml` on a clean clone of this revision (also
+   `signoff sim signoff/naiphase.toml dco --corner tt` before it, with the same figures).
+2. At ff the loop deck stops in ngspice on a 6e-24 s time step before tracking begins, at 57 ns and, with the reference
+   started 1.7 ps later, at 81 ns (doc/failures/loop.md). An earlier ff netlist, before the last reference and sampler
+   changes, settled in 192.1 ns (doc/loop.md). The row is open in `signoff/pending`.
+3. The loop bench of the same CI run (the tt figures also came from `signoff sim signoff/naiphase.toml loop --corner tt`).
+4. The tdc bench of the same CI run.
 5. `NAIPHASE_CORNER=<corner> python3 bench/pushing.py`, before the drift change to the reference (doc/pushing.md).
-6. `signoff sim signoff/naiphase.toml logic`.
+6. The logic bench of the same CI run.
 
 Not built or not met yet: the model (bandwidth, peaking, lock time, supply-induced jitter, model agreement), the noise
 budget, the mismatch and power benches, the flow of the logic, band search, gain normalisation, lock detection and

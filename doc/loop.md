@@ -33,18 +33,19 @@ reset for four cycles and writes DIV, GAIN, TRIM, BAND, FINE and CTRL, and track
 rose in the cycle it expects, because otherwise the step would land in the wrong place.
 
 Note that d_cosim lists each vector most significant bit first, and the wrapper sends its outputs XORed with the preset
-codes, so the deck inverts those bits on the d_cosim ports. The codes and dco_en are then at their presets from the
-operating point on.
+codes, so the deck inverts those bits on the d_cosim ports. The codes and dco_en are then at their presets from time 0
+on.
 
-The deck has no operating point. It starts with every node at zero (`uic`) and ramps the supply to the corner's vdd in
-1 ns, while the codes already sit at their presets. We do it this way because on the balanced ring every sampler, the
+With the tdc level the deck has no operating point. It starts with every node at zero (`uic`) and ramps the supply to
+the corner's vdd in 1 ns, while the codes already sit at their presets. We do it this way because on the balanced ring
+every sampler, the
 divide-by-2 loop and the converter see zero input, so the only DC solutions of the tdc level are metastable, and the
 operating point failed at ff. At tt the bias settles in about 20 ns. A noiseless ring can stay in its balanced state
 after power-up (at tt it did for 20 ns), so five 30 ps, 100 uA current kicks into ring node r0p at 15 to 55 ns start
 it. They end 40 ns before tracking starts, and the re-alignment on entry to tracking discards any phase they leave.
 
-Bridge delays, d_cosim's output delay and the reference corners are kept off multiples of the 5 ps maximum step. When
-two break points land one rounding apart, ngspice stalls with a 6e-24 s step.
+Bridge delays, d_cosim's output delay and the reference corners are kept off multiples of the 5 ps maximum step, so
+that no two break points land one rounding apart.
 
 ## Measurements
 
@@ -87,14 +88,15 @@ are `signoff sim signoff/naiphase.toml loop --corner <corner>` or the same scrip
 | tt, `NAIPHASE_LOOP_BEHAV=dco,tdc NAIPHASE_LOOP_FIT=design` | Both stand-ins, design gain | 16, 64, 82 | 144.1 | 34.97 | 0 | 4.38 | 6 |
 | tt, `NAIPHASE_LOOP_BEHAV=dco,tdc` | Both stand-ins, fitted to the transistor DCO | 8, 76, 84 | 148.1 | 32.11 | 0 | 4.95 | 6 |
 | tt, `NAIPHASE_LOOP_BEHAV=tdc` | Transistor DCO, stand-in TDC | 8, 76, 84 | 152.1 | 35.23 | 0 | 4.80 | 334 |
-| tt, `signoff sim ... --corner tt` | Transistors | 8, 76, 84 | 36.1 | 46.16 | 0 | -4.23 | 1061 |
-| ss, `signoff sim ... --corner ss` | Transistors | 18, 71, 85 | 148.1 | 34.55 | 0 | -9.59 | 991 |
-FF_ROW
+| tt, CI's `signoff run` | Transistors | 8, 76, 84 | 36.1 | 46.16 | 0 | -4.23 | 1165 |
+| ss, CI's `signoff run` | Transistors | 18, 71, 85 | 52.1 | 43.39 | 0 | -7.64 | 1079 |
+| ss, `signoff sim ... --corner ss`, before the last sampler change | Transistors | 18, 71, 85 | 148.1 | 34.55 | 0 | -9.59 | 991 |
+| ff, CI's `signoff run` | Transistors | 0, 44, 90 | stalled | | | | |
 
 All transistor figures come from the schematic with estimated wire loads and the parallel instances merged. The 20 ns
-slice projected 1079 s at tt and 1047 s at ss, close to the runs themselves. The merged deck holds 632 devices (240
-in the dco level, 392 in the tdc level). In lock the error dithers over about
-8 ps with the modulator's period of some eight reference cycles.
+slice projected 1229 s at tt and 1232 s at ss in CI's run, close to the runs themselves. The merged deck holds 632 devices (240
+in the dco level, 392 in the tdc level). In lock the error dithers over about 8 ps with the modulator's period of some
+eight reference cycles.
 
 The loop sees the step together with the fraction at which it entered tracking, because the re-alignment keeps only the
 whole-cycle part of the phase, so the effective first error differs from run to run. In every run the loop takes in
@@ -105,3 +107,7 @@ depends on where it lies against the final value. In the tt run it sat within 21
 counted as settled after 36 ns while the error still moved by 25 ps, which wander_pp_ps shows. An earlier tt run with
 the previous revision of the DCO (band 8, fine 73) entered at another fraction, reached 58 ps below the boundary and
 settled after 224.1 ns, so the margin to the 250 ns limit depends on the entry fraction.
+
+At ff both attempts stalled with "timestep too small" at a reference clock edge (57 and 81 ns, in CI's run too), so
+the bench fails there and prints no lock figures. An earlier revision of the DCO and tdc level ran the whole 500 ns at ff and gave
+settle_ns = 192.1, wander_pp_ps = 33.31, edges_bad_cycles = 0 and final_error_ps = -5.70 with 1100 s of CPU.

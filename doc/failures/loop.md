@@ -53,9 +53,13 @@ bias settles near 20 ns and nothing pushed the ring off its balanced state. A te
 kicks into r0p from 15 to 55 ns, and the slice is taken from 40 to 60 ns inside the loop run, read from ngspice's
 progress lines, rather than from a separate run starting at time 0.
 
-## Timestep too small at a clock edge at ff
-The ff run with the revised DCO (/work/runs/loop/ff4) stalled at 57.03 ns with a 6.25e-24 s step, as the buffered
-reference clock crossed vdd/2 on its way into d_cosim and the samplers fired. The same deck stopped at 57.035 ns ran
-through that instant, so the stall depends on the exact sequence of steps and not on the circuit. The bench now runs a
-stalled deck once more with the reference 1.74 ps later and prints run_attempts. The ff rerun (/work/runs/loop/ff5)
-took the second attempt.
+## Timestep too small at a clock edge at ff (open)
+The ff run with the revised DCO and tdc level (/work/runs/loop/ff4) stalled at 57.03 ns with a 6.25e-24 s step, about
+32 ps after a reference edge, as the buffered reference clock rises and the samplers fire. A second attempt with the
+reference 1.74 ps later (/work/runs/loop/ff5) stalled at the same point of a later cycle (81.04 ns). Copies of the first
+deck (v0 to v6.cir in /work/runs/loop/ff5) stalled at the same instant with d_cosim's delay at 97.3 ps, with the bridge
+delays at 10.3 ps, with gmin at 1e-11, and with the clock input of the logic tied low, and stalled at 9.05 ns with
+method=gear. With `rshunt=1e12` the copy ran through 57 ns, but the full run (/work/runs/loop/ff6) then stalled at
+165.18 ns and its second attempt at 157.19 ns, both at the same point of a cycle. The stall is therefore in the analog
+deck at ff and not in the co-simulation. The shunt only moved the stall, so the deck does not carry it. The single
+rerun stays, and ff is open. An earlier revision of the DCO and tdc level ran the whole 500 ns at ff (/work/runs/loop/ff3).
