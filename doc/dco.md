@@ -47,6 +47,8 @@ The drift run keeps the chosen trim and takes the band whose line from fine 0 to
 
 ## Results
 
+The table below was made before the drift and cascode changes of the next sections. The figures of this revision (trim 6, 11 and 0; range 3.116 to 5.274, 3.168 to 5.136 and 3.163 to 5.481 GHz; margins 20.0 / 32.2, 14.5 / 19.6 and 21.8 / 62.9 mV at tt, ss and ff) come from the DCO bench of the CI run and stand in the README.
+
 Figures are from transistors (schematic, estimated wire loads, parallel instances merged) and were made by `NAIPHASE_CORNER=<corner> NAIPHASE_RUN=/work/runs/dco2/<corner> python3 bench/dco.py`. `signoff sim signoff/naiphase.toml dco --corner tt` printed the same tt figures.
 
 | Figure | tt | ss | ff |
@@ -78,9 +80,9 @@ At fixed codes the frequency rises with temperature at every corner, by 1.9 % (s
 
 The slopes are log slopes between -20 and 110 C. The frequency goes roughly as the 0.7th power of the current, but the exponent falls as the die heats (0.77 at -20 C and 0.67 at 110 C at tt, from pairs of fixed-current runs 5 % apart). A straight power law from the exponent at one temperature therefore underestimates the slope needed. At tt we found the current that holds 4.0135 GHz at each temperature from two fixed-current runs: 10.235, 9.226 and 7.218 uA, a slope of -2690 ppm/K where the reference gives -2380 ppm/K.
 
-The proposed fix steepens the CTAT voltage by moving the diode N28 of ctat_ref further into weak inversion. N29 (the quarter copy that biases the cascodes) and N32 (the start-up release) keep their ratios to the diode, and the five string resistors are scaled by 0.946 to hold the current at a given trim code, because the diode's Vgs falls from 239 to 226 mV at tt. The cells in spice/ do not carry this change yet.
+The fix steepens the CTAT voltage by moving the diode N28 of ctat_ref further into weak inversion. N29 (the quarter copy that biases the cascodes) and N32 (the start-up release) keep their ratios to the diode, and the five string resistors are scaled by 0.946 to hold the current at a given trim code, because the diode's Vgs falls from 239 to 226 mV at tt. The cells carry this change. The DCO bench of the CI run of this revision gives a drift of 0.42, 0.34 and 0.44 % at tt, ss and ff.
 
-| ctat_ref device | Now | Proposed |
+| ctat_ref device | Before | After |
 |---|---|---|
 | N28, CTAT diode | nfin 16 | nfin 24 |
 | N29, cascode bias copy | nfin 4 | nfin 6 |
@@ -117,7 +119,7 @@ The cascode gate comes from N8 (a diode, 8 fins) stacked on N9 (a triode device,
 | 8 | 3, 40 nm | 22.6 | 7.8 | 445.0 |
 | 8 | 4, 40 nm | -3.0 | 33.5 | 417.7 |
 
-One more fin on N9 is too coarse a step at either length, and splitting the step needs a 30 nm gate that no other device uses. The proposal therefore widens N8 from 8 to 28 fins (vcdiode 8 to 28 in the size table of spice/make_dco_cells.py), the smallest width that reaches 15 mV at ss. The margins at band 31, fine 127 are then as follows.
+One more fin on N9 is too coarse a step at either length, and splitting the step needs a 30 nm gate that no other device uses. N8 was therefore widened from 8 to 28 fins (vcdiode 8 to 28 in the size table of spice/make_dco_cells.py), the smallest width that reaches 15 mV at ss. The margins at band 31, fine 127 are then as follows.
 
 | Corner, trim | Tail / cascode margin, N8 at 28 fins (mV) | The same with the reference change (mV) |
 |---|---|---|
@@ -127,6 +129,6 @@ One more fin on N9 is too coarse a step at either length, and splitting the step
 
 The reference change lowers the ss current at 110 C by about 3 % at the same code (7.893 to 7.676 uA at trim 11), which is where the extra cascode margin at ss comes from. With both changes the whole ss bench gave 3.168 to 5.136 GHz at trim 11, 7.18 % overlap and no falling band, against 3.232 to 5.230 GHz and 7.12 % now. A 32-fin N8 gives 16.2 mV on the cascode at ss and was the first choice, and the whole tt bench with it and the reference change moved the range by less than 0.2 % (3.115 to 5.274 GHz against 3.119 to 5.281 GHz).
 
-Note that the whole bench on the copy with the reference change and a 32-fin N8 stopped at ss. The operating point of its -20 C drift run (band 12, fine 69, trim 11) failed in the reference's amplifier (node rm), and so did an op at band 11, fine 60. Each change alone, the reference change with a 28-fin N8 (whose whole ss bench passed), and the pair at trim 12 all converged at -20 C. More gmin and source steps (100 each) did not help. The same amplifier failed the ff operating point when a ring node had an initial condition, and a margin against this must be found before either change goes into the cells.
+Note that the whole bench on the copy with the reference change and a 32-fin N8 stopped at ss. The operating point of its -20 C drift run (band 12, fine 69, trim 11) failed in the reference's amplifier (node rm), and so did an op at band 11, fine 60. Each change alone, the reference change with a 28-fin N8 (whose whole ss bench passed), and the pair at trim 12 all converged at -20 C. More gmin and source steps (100 each) did not help. The same amplifier failed the ff operating point when a ring node had an initial condition, Both changes went into the cells with the 28-fin N8, and every operating point of the DCO bench converged at the three corners in the CI run, but the amplifier's convergence margin is thin.
 
 The experiments were run with scripts in /work/runs/dco2 (fixed.py and need.py for the fixed-current runs, reftc.py for the reference, vbench.py for the trim search and drift, casc.py for the margins) on netlist copies under /work/runs/dco2/x, and the tt whole-bench run used `SIGNOFF_HEADER` and `SIGNOFF_NETLIST` pointed at the copy.

@@ -32,6 +32,8 @@ With en low the mirror gates and the amplifier's PMOS bias are pulled to vdd, th
 
 ## Results
 
+These figures were taken before the drift change of the DCO note (N28 from 16 to 24 fins, N29 and N32 scaled with it, the string resistors scaled by 0.946), which holds the current at a given trim code within 0.1 % at tt and makes it fall faster with temperature (-2716 ppm/K at tt). The reference bench was not run again after it.
+
 All figures are from transistors: the schematic netlist with junction areas and wire loads, in ngspice with the kit's BSIM-CMG models. The bench loads iref with a diode-connected NMOS (nfin 4). Phase margin is the worst over every crossing of |T| = 1 for trims 0, 8 and 15. The return ratio is taken at the amplifier output by Middlebrook's double injection (a 0 V series source and a current source, each in its own copy of the cell). Start-up is the time from the en edge at 1 ns until iref last leaves 1 % of its DC value. Supply sensitivity is the DC change of iref over vdd plus and minus 20 mV, divided by the nominal current, and the 100 MHz figure is the small-signal ratio of iref ripple to vdd ripple.
 
 | Figure | tt | ss | ff |
