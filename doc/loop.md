@@ -92,6 +92,9 @@ are `signoff sim signoff/naiphase.toml loop --corner <corner>` or the same scrip
 | ss, CI's `signoff run` | Transistors | 18, 71, 85 | 52.1 | 43.39 | 0 | -7.64 | 1079 |
 | ss, `signoff sim ... --corner ss`, before the last sampler change | Transistors | 18, 71, 85 | 148.1 | 34.55 | 0 | -9.59 | 991 |
 | ff, CI's `signoff run` | Transistors | 0, 44, 90 | stalled | | | | |
+| tt, `signoff sim ... --corner tt`, trial deck with `rshunt=1e12` | Transistors | 8, 76, 84 | 36.1 | 46.90 | 0 | -4.15 | 1141 |
+| ss, `signoff sim ... --corner ss`, trial deck with `rshunt=1e12` | Transistors | 18, 71, 85 | 52.1 | 43.39 | 0 | -7.60 | 1074 |
+| ff, by hand, trial deck with `rshunt=1e12` | Transistors | 0, 44, 90 | stalled | | | | |
 
 All transistor figures come from the schematic with estimated wire loads and the parallel instances merged. The 20 ns
 slice projected 1229 s at tt and 1232 s at ss in CI's run, close to the runs themselves. The merged deck holds 632 devices (240
@@ -106,8 +109,11 @@ through the integral path, so the last 30 to 50 ps take 50 to 100 cycles. Whethe
 depends on where it lies against the final value. In the tt run it sat within 21 ps of the final value, so the loop
 counted as settled after 36 ns while the error still moved by 25 ps, which wander_pp_ps shows. An earlier tt run with
 the previous revision of the DCO (band 8, fine 73) entered at another fraction, reached 58 ps below the boundary and
-settled after 224.1 ns, so the margin to the 250 ns limit depends on the entry fraction.
+settled after 224.1 ns, and the ss run before the last sampler change settled after 148.1 ns against 52.1 ns after it.
+The margin to the 250 ns limit therefore depends on the entry fraction, which small changes to the blocks move.
 
 At ff both attempts stalled with "timestep too small" at a reference clock edge (57 and 81 ns, in CI's run too), so
-the bench fails there and prints no lock figures. An earlier revision of the DCO and tdc level ran the whole 500 ns at ff and gave
+the bench fails there and prints no lock figures. A trial deck with a 1 Tohm shunt on every node (`rshunt=1e12`,
+not kept) stalled later, at 165 and 157 ns, again about 32 ps after a reference edge. The shunt changed the tt and ss
+figures by less than 1 ps. An earlier revision of the DCO and tdc level ran the whole 500 ns at ff and gave
 settle_ns = 192.1, wander_pp_ps = 33.31, edges_bad_cycles = 0 and final_error_ps = -5.70 with 1100 s of CPU.
