@@ -8,6 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
 import spice  # noqa: E402
 from merge import merge_text  # noqa: E402
 
@@ -221,17 +222,10 @@ def overlap_pct(low_curve, high_curve):
 
     low_curve[b] and high_curve[b] are band b at fine 0 and fine 127.
     """
-    worst = None
-    for band in range(len(low_curve) - 1):
-        top = high_curve[band]
-        bottom = low_curve[band + 1]
-        if top < F_LOW or bottom > F_HIGH:
-            continue
-        share = 100.0 * (top - bottom) / bottom
-        worst = share if worst is None else min(worst, share)
-    if worst is None:
-        raise MeasureError("no adjacent bands meet inside the output range")
-    return worst
+    try:
+        return measure.band_overlap(low_curve, high_curve, F_LOW, F_HIGH)
+    except ValueError as error:
+        raise MeasureError(str(error)) from error
 
 
 def drift_codes(low_curve, high_curve, target=DRIFT_TARGET):
