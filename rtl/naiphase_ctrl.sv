@@ -1,10 +1,12 @@
 // naiphase control logic, clocked by fref.
 // The TDC read is captured on the falling edge and the band and fine codes leave on the next
-// rising edge, so the loop has one reference cycle of latency. Band search, gain
-// normalisation and lock detection are not part of this revision: both run modes track from
-// the BAND, FINE and GAIN registers, and locked stays low.
+// rising edge, so the loop has one reference cycle of latency. In run the sequencer calibrates
+// the band and the fine step by counting before it enters tracking, and mode 3 tracks from the
+// BAND, FINE and GAIN registers.
 module naiphase_ctrl #(
-    parameter int BIAS_WAIT = 8
+    parameter int BIAS_WAIT  = 8,
+    parameter int RING_START = 120,
+    parameter int LOCK_GAIN  = 13
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -40,26 +42,38 @@ module naiphase_ctrl #(
     logic       relock;
     logic [4:0] n;
     logic [7:0] gain;
-    logic       band_preset, fine_preset, stale;
+    logic       band_preset, fine_preset;
     logic [4:0] band_value;
     logic [6:0] fine_value;
-    logic [2:0] state;
+    logic       div_changed, trim_changed, retry;
+    logic [2:0] status_state;
+    logic       loss, cal_fail;
+    logic       gain_write;
+    logic [7:0] gain_measured;
 
     regs registers (
         .clk, .rst_n(reset_n),
         .addr(reg_addr), .wdata(reg_wdata), .we(reg_we), .rdata(reg_rdata),
-        .band_present(band), .fine_present(fine), .locked, .state,
+        .band_present(band), .fine_present(fine), .locked, .loss, .cal_fail,
+        .state(status_state), .gain_write, .gain_measured,
         .mode, .relock, .n, .trim, .gain,
-        .band_preset, .band_value, .fine_preset, .fine_value, .stale
+        .band_preset, .band_value, .fine_preset, .fine_value,
+        .div_changed, .trim_changed, .retry
     );
 
     // sequencer
     logic gain_ready, decode_restart, align, loop_run;
+    logic searching, search_start, search_done, search_fail;
+    logic normalising, norm_start, norm_done, norm_fail;
+    logic timeout;
 
-    sequencer #(.BIAS_WAIT(BIAS_WAIT)) control (
+    sequencer #(.BIAS_WAIT(BIAS_WAIT), .RING_START(RING_START)) control (
         .clk, .rst_n(reset_n),
-        .mode, .stale, .preset(band_preset || fine_preset), .gain_ready,
-        .state, .dco_en, .decode_restart, .align, .loop_run, .tracking
+        .mode, .relock, .div_changed, .trim_changed, .retry,
+        .preset(band_preset || fine_preset), .gain_ready,
+        .search_done, .search_fail, .norm_done, .norm_fail, .loss, .timeout,
+        .status_state, .dco_en, .decode_restart, .align, .loop_run, .tracking,
+        .searching, .search_start, .normalising, .norm_start, .cal_fail
     );
 
     // loop
@@ -67,37 +81,65 @@ module naiphase_ctrl #(
     logic signed [9:0] step;
     logic signed [9:0] error_half;
     logic [14:0]       loop_code;
+    logic              search_restart, norm_restart;
 
     tdc_decode decode (
-        .clk, .rst_n(reset_n), .s, .count, .n, .restart(decode_restart), .fraction, .step
+        .clk, .rst_n(reset_n), .s, .count, .n,
+        .restart(decode_restart || search_restart || norm_restart),
+        .measure(searching || normalising), .fraction, .step
     );
 
     phase_detector detector (
         .clk, .rst_n(reset_n), .n, .step, .fraction, .align, .run(loop_run), .error_half
     );
 
-    loop_filter filter (
+    loop_filter #(.LOCK_GAIN(LOCK_GAIN)) filter (
         .clk, .rst_n(reset_n), .gain, .error_half, .load(align), .run(loop_run),
-        .load_code(fine), .code(loop_code), .gain_ready
+        .load_code(fine), .locked, .code(loop_code), .gain_ready
     );
+
+    // calibration
+    logic       search_load;
+    logic [4:0] search_band;
+    logic       norm_fine_load;
+    logic [6:0] norm_fine;
+
+    band_search search (
+        .clk, .rst_n(reset_n), .start(search_start), .enable(searching), .n, .step,
+        .load(search_load), .band(search_band), .restart(search_restart),
+        .done(search_done), .fail(search_fail)
+    );
+
+    gain_norm normalise (
+        .clk, .rst_n(reset_n), .start(norm_start), .enable(normalising), .step,
+        .fine_load(norm_fine_load), .fine(norm_fine), .restart(norm_restart),
+        .gain_write, .gain(gain_measured), .done(norm_done), .fail(norm_fail)
+    );
+
+    lock_detect lock (
+        .clk, .rst_n(reset_n), .run(tracking), .error_half, .fine, .locked, .loss, .timeout
+    );
+
+    // codes
+    // Calibration owns the codes while it counts, so a BAND or FINE write is ignored then.
+    logic       calibrating;
+    logic       fine_load;
+    logic [6:0] fine_load_code;
+
+    assign calibrating    = searching || normalising;
+    assign fine_load      = calibrating ? search_start || norm_fine_load : fine_preset;
+    assign fine_load_code = normalising ? norm_fine : searching ? 7'd64 : fine_value;
 
     fine_modulator modulator (
         .clk, .rst_n(reset_n), .code(loop_code), .run(loop_run),
-        .preset(fine_preset), .preset_code(fine_value), .fine
+        .preset(fine_load), .preset_code(fine_load_code), .fine
     );
 
-    // band code, preset only until band search exists
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n)
             band <= 5'd16;
-        else if (band_preset)
-            band <= band_value;
+        else if (calibrating ? search_load : band_preset)
+            band <= calibrating ? search_band : band_value;
     end
-
-    assign locked = 1'b0;
-
-    // relock has no effect until lock detection exists
-    logic unused;
-    assign unused = relock;
 
 endmodule

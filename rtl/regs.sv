@@ -10,7 +10,11 @@ module regs (
     input  logic [4:0] band_present,
     input  logic [6:0] fine_present,
     input  logic       locked,
+    input  logic       loss,
+    input  logic       cal_fail,
     input  logic [2:0] state,
+    input  logic       gain_write,
+    input  logic [7:0] gain_measured,
 
     output logic [1:0] mode,
     output logic       relock,
@@ -21,7 +25,9 @@ module regs (
     output logic [4:0] band_value,
     output logic       fine_preset,
     output logic [6:0] fine_value,
-    output logic       stale
+    output logic       div_changed,
+    output logic       trim_changed,
+    output logic       retry
 );
 
     localparam logic [2:0] CTRL = 3'd0, DIV = 3'd1, TRIM = 3'd2, BAND = 3'd3, FINE = 3'd4,
@@ -29,6 +35,7 @@ module regs (
     localparam logic [7:0] GAIN_LOW = 8'd41, GAIN_HIGH = 8'd164;
 
     logic cfg_error;
+    logic lost;
 
     // write decode
     logic write_ctrl, write_div, write_trim, write_status, write_gain;
@@ -57,7 +64,12 @@ module regs (
     assign band_preset = we && addr == BAND && band_value != band_present;
     assign fine_preset = we && addr == FINE && fine_value != fine_present;
 
-    assign stale = (write_div && div_legal && wdata[4:0] != n) || (write_trim && wdata[3:0] != trim);
+    assign div_changed  = write_div && div_legal && wdata[4:0] != n;
+    assign trim_changed = write_trim && wdata[3:0] != trim;
+
+    // Any write that changes a setting, and any STATUS write, ends a failed calibration.
+    assign retry = write_status || div_changed || trim_changed || band_preset || fine_preset ||
+                   (write_gain && gain_clamped != gain);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -67,6 +79,7 @@ module regs (
             trim      <= 4'd8;
             gain      <= 8'd82;
             cfg_error <= 1'b0;
+            lost      <= 1'b0;
         end else begin
             if (write_ctrl) begin
                 mode   <= wdata[1:0];
@@ -82,8 +95,18 @@ module regs (
             end
             if (write_trim)
                 trim <= wdata[3:0];
+
+            // a register write takes priority over the measured step
             if (write_gain)
                 gain <= gain_clamped;
+            else if (gain_write)
+                gain <= gain_measured;
+
+            // lost is sticky until STATUS is written
+            if (loss)
+                lost <= 1'b1;
+            else if (write_status)
+                lost <= 1'b0;
         end
     end
 
@@ -95,7 +118,7 @@ module regs (
             TRIM:    rdata = {4'd0, trim};
             BAND:    rdata = {3'd0, band_present};
             FINE:    rdata = {1'b0, fine_present};
-            STATUS:  rdata = {1'b0, state, cfg_error, 1'b0, 1'b0, locked};
+            STATUS:  rdata = {1'b0, state, cfg_error, cal_fail, lost, locked};
             GAIN:    rdata = gain;
             default: rdata = 8'd0;
         endcase

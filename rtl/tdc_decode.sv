@@ -10,6 +10,7 @@ module tdc_decode (
     input  logic [4:0]        count,
     input  logic [4:0]        n,
     input  logic              restart,
+    input  logic              measure,
     output logic [2:0]        fraction,
     output logic signed [9:0] step
 );
@@ -54,16 +55,20 @@ module tdc_decode (
 
     // The first step after a restart has no average to go by, so near the wrap it takes the
     // value nearest 8N. That is right while the DCO is within about 3 TDC steps a cycle of its
-    // target, and the step only seeds the average.
+    // target, and the step only seeds the average. While calibration counts, the DCO can be
+    // anywhere in its range, so the first step is taken as read instead.
     logic signed [11:0] window;
+    logic               judged;
 
     always_comb begin
+        judged = 1'b1;
         if (have_step) begin
             change = signed'({3'b000, step_raw, 1'b0}) - average;
             window = WINDOW_TRACK;
         end else begin
             change = signed'({3'b000, step_raw, 1'b0}) - signed'({3'b000, n, 4'b0000});
             window = WINDOW_FIRST;
+            judged = !measure;
         end
     end
 
@@ -76,10 +81,13 @@ module tdc_decode (
     localparam logic signed [11:0] ONE = 12'sd16, TWO = 12'sd32;
     logic one_late, one_early, two_late, two_early;
 
-    assign one_late  = (near_wrap || near_wrap_prev) && change >= ONE - window && change <= ONE + window;
-    assign one_early = (near_wrap || near_wrap_prev) && change <= -ONE + window && change >= -ONE - window;
-    assign two_late  = near_wrap && near_wrap_prev && change >= TWO - window && change <= TWO + window;
-    assign two_early = near_wrap && near_wrap_prev && change <= -TWO + window && change >= -TWO - window;
+    logic suspect;
+    assign suspect = judged && (near_wrap || near_wrap_prev);
+
+    assign one_late  = suspect && change >= ONE - window && change <= ONE + window;
+    assign one_early = suspect && change <= -ONE + window && change >= -ONE - window;
+    assign two_late  = suspect && near_wrap && near_wrap_prev && change >= TWO - window && change <= TWO + window;
+    assign two_early = suspect && near_wrap && near_wrap_prev && change <= -TWO + window && change >= -TWO - window;
 
     always_comb begin
         step = signed'({2'b00, step_raw});

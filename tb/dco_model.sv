@@ -2,11 +2,14 @@
 // Behavioural DCO with the TDC quantiser, for the logic testbenches.
 // phase is in DCO cycles with the rising edges of phase 4 on the integers, so a read at fref
 // gives fraction floor(8 * frac(phase)) and a count of phase-0 edges modulo 32. Near the wrap
-// a read can carry a count one cycle off, as the retimer allows.
+// a read can carry a count one cycle off, as the retimer allows. Two band laws are modelled:
+// a fixed step of 2% around band 16 for the loop cases, and for calibration a band current of
+// 39 + band units with a fine step that scales with frequency, as the ring has.
 module dco_model (
     input  logic       clk,
     input  logic [4:0] band,
     input  logic [6:0] fine,
+    input  logic [3:0] trim,
     input  logic       dco_en,
     output logic [3:0] s,
     output logic [4:0] count
@@ -15,6 +18,9 @@ module dco_model (
     real    ratio_base;      // DCO over fref at band 16, fine 64
     real    gain;            // step per fine LSB, fref / 8192
     real    band_step;       // relative step per band
+    real    trim_step;       // relative step per trim code
+    real    offset;          // ratio added on top, for frequency steps and drift
+    bit     curve;           // band current law instead of the fixed band step
     real    phase;
     int     wrap_percent;    // chance of a one-cycle count error near the wrap
     logic [15:0] lfsr;
@@ -30,6 +36,9 @@ module dco_model (
                              input real start_phase, input int wrap_chance);
         gain         = gain_true;
         band_step    = 0.02;
+        trim_step    = 0.04;
+        offset       = 0.0;
+        curve        = 1'b0;
         ratio_base   = n - (lock_code - 64.0) * gain_true / 8192.0;
         phase        = start_phase;
         wrap_percent = wrap_chance;
@@ -39,6 +48,13 @@ module dco_model (
         steps        = 0;
         steps_prev   = 0;
         enabled      = 1'b1;
+    endtask
+
+    // Calibration law: ratio_base at band 16, fine 64 and trim 8, gain_true at a ratio of 16.
+    task automatic configure_curve(input real ratio_16, input real gain_true, input int wrap_chance);
+        configure(64.0, 16, gain_true, 100.0, wrap_chance);
+        curve      = 1'b1;
+        ratio_base = ratio_16;
     endtask
 
     // The codes are constant until tracking starts, so the phase of a read some edges ahead
@@ -51,8 +67,18 @@ module dco_model (
         phase = phase + cycles;
     endtask
 
+    function automatic real ratio_at(input int band_code, input int fine_code, input int trim_code);
+        real coarse;
+        coarse = ratio_base * (1.0 + trim_step * (trim_code - 8));
+        if (curve) begin
+            coarse = coarse * (39.0 + band_code) / 55.0;
+            return coarse + (fine_code - 64.0) * gain / 8192.0 * coarse / 16.0 + offset;
+        end
+        return coarse * (1.0 + band_step * (band_code - 16)) + (fine_code - 64.0) * gain / 8192.0 + offset;
+    endfunction
+
     function automatic real ratio();
-        return ratio_base * (1.0 + band_step * (band - 16)) + (fine - 64.0) * gain / 8192.0;
+        return ratio_at(int'(band), int'(fine), int'(trim));
     endfunction
 
     function automatic logic [3:0] thermometer(input int f);

@@ -11,7 +11,7 @@ module decode_tb;
     always #2 clk = ~clk;
 
     tdc_decode dut (
-        .clk, .rst_n, .s, .count(5'd0), .n(5'd16), .restart(1'b0), .fraction, .step
+        .clk, .rst_n, .s, .count(5'd0), .n(5'd16), .restart(1'b0), .measure(1'b0), .fraction, .step
     );
 
     // s0 s1 s2 s3 of the eight clean codes, as the TDC gives them

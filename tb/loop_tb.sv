@@ -28,7 +28,7 @@ module loop_tb;
         .band, .fine, .trim, .dco_en, .locked, .tracking
     );
 
-    dco_model dco (.clk, .band, .fine, .dco_en, .s, .count);
+    dco_model dco (.clk, .band, .fine, .trim, .dco_en, .s, .count);
 
     int failures = 0;
     int cases = 0;

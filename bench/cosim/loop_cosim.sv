@@ -64,7 +64,7 @@ module loop_cosim #(
     logic [3:0] trim;
     logic       dco_en, locked, tracking;
 
-    naiphase_ctrl ctrl (
+    naiphase_ctrl #(.BIAS_WAIT(8)) ctrl (
         .clk, .rst_n, .s, .count,
         .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
         .band, .fine, .trim, .dco_en, .locked, .tracking
