@@ -1,15 +1,32 @@
-# Tracking logic
+# Control logic
 
-naiphase_ctrl is the loop's digital half. It runs on fref (250 MHz), captures the TDC's
+naiphase_ctrl is the digital half of the loop. It runs on fref (250 MHz), captures the TDC's
 thermometer code s[3:0] and the edge count count[4:0] on the falling edge of clk, and launches
 new band and fine codes on the next rising edge, so the loop has one reference cycle of latency.
 Between the two edges the read is decoded to a DCO phase step, compared with the reference
 phase, filtered by a proportional-integral filter and turned into a 7-bit fine code by a
 first-order sigma-delta modulator.
 
-This revision tracks from preset codes only. Band search, gain normalisation, lock detection,
-the acquisition timeout and cal_fail are not built yet, `locked` is tied low, and mode 0 (run)
-behaves as mode 3 (run from preset codes) from the present registers until calibration exists.
+In run (mode 0) the logic calibrates itself from reset. It waits for the bias and the ring,
+finds the band by counting the DCO against fref, measures the fine DAC step, writes it to GAIN
+and only then enters tracking. Lock is declared by a detector on the phase error, and the
+filter then drops to lock-state gains for the smallest readings. Mode 3 skips calibration and
+tracks from the BAND, FINE and GAIN registers, which is how the transistor loop deck runs it.
+
+Every module is a file of its own in rtl/:
+
+| Module | Function |
+|---|---|
+| naiphase_ctrl | Top level, reset synchroniser, code registers |
+| regs | Register file |
+| sequencer | Start-up, calibration order, tracking entry, hold, power-down, failure |
+| tdc_decode | Thermometer to fraction, count unwrap, wrap correction |
+| phase_detector | Reference phase against DCO phase, in half TDC steps |
+| loop_filter | PI filter normalised by GAIN, with the gear shift |
+| fine_modulator | First-order sigma-delta to the fine DAC |
+| band_search | Successive approximation over the 32 bands, then the neighbour trial |
+| gain_norm | Fine step measured at fine 32 and 96 |
+| lock_detect | Lock, loss of lock and the acquisition timeout |
 
 ## Ports
 
@@ -23,37 +40,99 @@ behaves as mode 3 (run from preset codes) from the present registers until calib
 | reg_rdata[7:0] | out | Read data of reg_addr, combinational |
 | band[4:0], fine[6:0], trim[3:0] | out | DCO codes, launched on the rising edge of clk |
 | dco_en | out | DCO enable, low only in power-down |
-| locked | out | Low in this revision |
+| locked | out | Lock declared, high only while tracking |
 | tracking | out | High while the loop runs |
 
-The module takes one parameter, BIAS_WAIT (8), the bias wait in reference cycles.
+| Parameter | Default | Meaning |
+|---|---|---|
+| BIAS_WAIT | 8 | Bias wait in reference cycles, at every entry that goes through WAIT |
+| RING_START | 120 | Ring-start wait in run, after the bias wait and before the band search |
+| LOCK_GAIN | 13 | Lock-state gains in 64ths of the acquisition gains (13/64 = 0.20) |
+
+BIAS_WAIT and RING_START together give the 128 reference cycles that the start-up budget
+allows for the bias and the ring. Mode 3 waits for BIAS_WAIT alone, because it is entered from
+a ring that already runs. LOCK_GAIN is the one setting of the gear shift, and its final value
+is to be chosen on the model.
 
 ## Registers
 
 | Address | Register | Fields | Reset | Notes |
 |---|---|---|---|---|
-| 0 | CTRL | mode[1:0], relock[2] | 0x04 | Modes: 0 run, 1 hold codes, 2 power-down, 3 run from preset codes. relock has no effect yet |
+| 0 | CTRL | mode[1:0], relock[2] | 0x04 | Modes: 0 run, 1 hold codes, 2 power-down, 3 run from preset codes |
 | 1 | DIV | n[4:0] | 16 | Values outside 14 to 19 are refused and set cfg_error |
 | 2 | TRIM | rtrim[3:0] | 8 | |
 | 3 | BAND | band[4:0] | 16 | Preset on write, present band on read |
 | 4 | FINE | fine[6:0] | 64 | Preset on write, present fine code on read |
-| 5 | STATUS | see below | 0 | A write of any value clears cfg_error |
-| 6 | GAIN | gain[7:0] | 82 | Step per fine LSB in units of fref/8192, clamped to 41 to 164 on write |
+| 5 | STATUS | see below | 0 | A write of any value clears lost and cfg_error, and retries after a failure |
+| 6 | GAIN | gain[7:0] | 82 | Step per fine LSB in units of fref/8192, written by the normalisation or by software, clamped to 41 to 164 on a software write |
 
 | STATUS bit | Field |
 |---|---|
-| 0 | locked (0 in this revision) |
-| 1 | lost (0 in this revision) |
-| 2 | cal_fail (0 in this revision) |
-| 3 | cfg_error |
-| 6:4 | sequencer state, see below |
+| 0 | locked |
+| 1 | lost, set by a loss of lock and held until STATUS is written |
+| 2 | cal_fail, high while the sequencer sits in its failure state |
+| 3 | cfg_error, set by a refused DIV write |
+| 6:4 | state: 0 bias or ring wait, 1 band search, 2 gain normalisation, 3 entry into tracking, 4 tracking, 5 hold, 6 power-down, 7 failed |
 
-A write of the value a register already holds changes nothing. A BAND or FINE write that changes
-the code loads it at once, and while the loop runs it also restarts the entry into tracking so
-that the integrator picks up the new code. In mode 0 a change of DIV or TRIM restarts the bias
-wait, as calibration will later. In mode 3 it does not, because mode 3 never calibrates.
+A write of the value a register already holds changes nothing. A refused DIV write sets
+cfg_error and changes nothing else, so the loop keeps its N and its lock. A BAND or FINE write
+that changes the code loads it at once, and while the loop runs it restarts the entry into
+tracking so that the integrator picks up the new code. While the band search or the
+normalisation counts, the codes belong to calibration and BAND and FINE writes are ignored.
 
 ## Operation
+
+### Start-up and calibration
+
+From reset in run the sequencer passes through these steps, with the cycle counts of the
+default parameters:
+
+| Step | Cycles | What happens |
+|---|---|---|
+| Bias wait | 8 | References settle, ring enabled |
+| Ring start | 120 | Ring runs at the reset codes (band 16, fine 64) |
+| Band search | 60 | Six trials of 10 cycles |
+| Gain normalisation | 69 | Two trials of 34 cycles and the GAIN write |
+| kp division | 0 or 10 | Only when GAIN has changed |
+| Entry | 3 | Restart read, discarded step, alignment |
+| Acquisition and lock detection | 64 upwards | Lock after 64 readings within 2 TDC steps |
+
+In the calibration testbench this gives lock 336 to 383 cycles after reset release at N = 14,
+16 and 19, against 750 cycles (3 us) in the specification.
+
+### Band search
+
+Each trial launches a band at fine 64 and counts. The codes leave on the edge that ends cycle 0
+of the trial, the DAC and the ring settle within 1 ns, and the step read across the next edge
+still spans that settling. The decoder therefore restarts at the end of cycle 1 and the steps
+of cycles 2 to 9 are summed, which is count x 8 + fraction over 8 reference cycles. The target
+is 64N.
+
+Five trials of successive approximation keep a band bit when the count stays below the target.
+This finds the highest band below the target, and the lock code in it can lie a whole band
+step above 64. One more trial, of the band above (or of the result itself when the last bit was
+refused), gives the counts on both sides of the target, and the band whose count lies nearer
+the target is kept, so the lock code lies within half a band step of 64. For example at N = 16
+with band 13 counting 1020 and band 14 counting 1040 against 1024, band 13 is kept.
+
+A target beyond band 31 at fine 64, or below band 0 at fine 64, ends in cal_fail. The
+frequency plan puts 3.5 GHz above band 0 and 4.75 GHz below band 31 at fine 64 with margin.
+
+While calibration counts, the DCO can be far from 8N TDC steps a cycle, so the decoder takes the
+first step after each restart as read instead of judging it against 8N. The later steps of the
+trial are corrected against their own running average as in tracking.
+
+### Gain normalisation
+
+Two trials count over 32 cycles each, at fine 32 and at fine 96, with the same settling as the
+band search. Their difference D is in TDC steps over 32 cycles for 64 LSB, so the step per LSB in
+units of fref/8192 is exactly D/2:
+
+    GAIN = round(D / 2)        (D = 164 at the design step of 2.5 MHz at 4 GHz, GAIN = 82)
+
+A result outside 41 to 164, which includes every negative step, ends in cal_fail with GAIN left
+as it was. Otherwise GAIN is written, the fine code returns to 64 and the sequencer waits for
+the filter's divider before the entry into tracking.
 
 ### Decode
 
@@ -99,6 +178,22 @@ only, so the first error is 7 - 2 * fraction half steps. Entering at fraction 6 
 DCO is early and slows down), entering at fraction 1 gives +5. The loop always pulls to the 3/4
 boundary and dithers there, with the fraction reading 3 and 4 in turn.
 
+### Phase detector
+
+We keep the difference between the reference accumulator and the DCO phase rather than the two
+accumulators. Each cycle it grows by 8N less the decoded step, and it saturates at plus or
+minus 16383 TDC steps instead of wrapping. The error passed on is in half steps about the
+boundary between fractions 3 and 4:
+
+    error_half = 2 * (ref - P) + 7
+
+saturated to plus or minus 511. A positive error means the DCO is late, so the fine code rises.
+
+On entry to tracking the reference is aligned to the whole-cycle part of the measured phase
+only, so the first error is 7 - 2 * fraction half steps. Entering at fraction 6 gives -5 (the
+DCO is early and slows down), entering at fraction 1 gives +5. The loop always pulls to the 3/4
+boundary and dithers there, with the fraction reading 3 and 4 in turn.
+
 ### Loop filter
 
 The proportional gain kp is held with 8 fraction bits in fine LSB per half step, and the
@@ -113,9 +208,17 @@ integral gain is kp/32. Both are normalised by GAIN:
 | 164 (clamp of 255) | 102 | 0.80 | 0.025 |
 
 kp is worked out by a shift-and-subtract divider, one bit a cycle, which takes 10 cycles after
-a GAIN change. The sequencer waits for it before leaving the bias wait. The integrator holds
-the fine code with 8 fraction bits, and it is held while the output sits at 0 or 127 and the
-error pushes further out.
+a GAIN change. The sequencer waits for it before leaving the bias wait and before leaving the
+normalisation. The integrator holds the fine code with 10 fraction bits, two more than the
+code, so that the small lock-state integral step is not rounded away. It is held while the
+output sits at 0 or 127 and the error pushes further out.
+
+Once lock is declared, a reading of plus or minus 1 half step (fraction 3 or 4) uses the
+lock-state gains, kp_lock = round(kp x LOCK_GAIN / 64) for both paths. Any larger reading uses
+kp, because outside plus or minus half a step the TDC is linear again and the weaker gains
+would let a small frequency step drop lock. Before lock, and from every entry into tracking
+until lock is declared again, only kp is used. At GAIN = 82 kp_lock is 42/256, and at the
+clamps it is 83/256 and 21/256.
 
 ### Sigma-delta modulator
 
@@ -123,32 +226,77 @@ The 8 fraction bits of the filter output drive a first-order sigma-delta, and it
 added to the integer part. The result saturates at 127. The modulator only runs while the loop
 runs, so a held code is a steady code.
 
+### Lock detection
+
+The detector watches error_half while the loop tracks:
+
+| Event | Condition |
+|---|---|
+| Lock | 64 consecutive readings within 2 TDC steps (error_half within plus or minus 3) |
+| Loss | While locked, 4 consecutive readings beyond 8 TDC steps (error_half beyond plus or minus 16), or 16 consecutive cycles with the fine code at 0 or 127 |
+| Timeout | No lock within 512 cycles of the start of tracking |
+
+All counters, and locked itself, restart whenever the loop leaves tracking, so every entry
+starts from acquisition. A loss sets the sticky lost bit. With relock on, the sequencer then
+recalibrates from the band search in run, or re-enters tracking from the present codes in
+mode 3. With relock off the loop keeps tracking and may declare lock again, and lost stays set
+until STATUS is written. The timeout applies only until the first lock after an entry.
+
 ### Sequencer
 
-| State | Code | dco_en | What happens |
+| State | STATUS state | dco_en | What happens |
 |---|---|---|---|
 | WAIT | 0 | 1 | Bias wait of BIAS_WAIT cycles, then until kp is ready |
-| RESTART | 1 | 1 | The decoder takes a fresh reference read |
-| DISCARD | 2 | 1 | The first step is thrown away and seeds the average |
+| RING | 0 | 1 | Ring-start wait of RING_START cycles (run only) |
+| SEARCH | 1 | 1 | Band search |
+| NORM | 2 | 1 | Gain normalisation, then until kp is ready |
+| RESTART | 3 | 1 | The decoder takes a fresh reference read |
+| DISCARD | 3 | 1 | The first step is thrown away and seeds the average |
 | ALIGN | 3 | 1 | Phase detector aligned, integrator loaded with the present fine code, first loop code launched |
 | TRACK | 4 | 1 | Loop runs, `tracking` high |
 | HOLD | 5 | 1 | Codes held |
 | DOWN | 6 | 0 | Power-down |
+| FAIL | 7 | 1 | Codes held, locked low, cal_fail high |
 
-Reset enters WAIT. Power-down returns through WAIT, because the ring restarts. Hold returns
-through RESTART, because the ring kept running. A change between modes 0 and 3 is a new entry
-and goes back to WAIT. From the rising edge that takes a CTRL write of mode 3, tracking rises
-12 rising edges later, when kp is ready. The align uses the read of the fref edge one cycle
-before that.
+Reset enters WAIT. In run, WAIT is followed by RING and then by SEARCH, or by RESTART when a
+valid calibration is kept (after power-down). In mode 3, WAIT is followed by RESTART. From the
+rising edge that takes a CTRL write of mode 3, tracking rises 12 rising edges later with the
+default BIAS_WAIT. The align uses the read of the fref edge one cycle before that.
+
+Mode changes:
+
+| New mode | From | Goes to |
+|---|---|---|
+| 2 (power-down) | any state | DOWN at once, and WAIT when power-down ends, because the ring restarts |
+| 1 (hold) | WAIT | WAIT, then HOLD after the bias wait |
+| 1 (hold) | any other state but DOWN | HOLD at once |
+| 0 or 3 | HOLD | RESTART, because the ring kept running (in run, SEARCH or WAIT instead if the calibration is stale) |
+| 0 or 3 | any other state | WAIT, since a change between modes 0 and 3 is a new entry |
+
+The calibration is valid once the normalisation has succeeded in run. A change of DIV or TRIM
+makes it stale, and so does mode 3, which owns the codes. In run a TRIM change restarts at once
+from the bias wait, because the bias current moves, and a DIV change restarts at once from the
+band search. In hold, power-down or mode 3 the change is remembered, and the next entry into run
+starts from the bias wait (TRIM) or the band search (DIV). In mode 3 a DIV or TRIM change
+never restarts tracking.
+
+The sequencer fails, holds its codes and shows cal_fail when the band search finds the target
+beyond the bands, when the normalisation measures a step outside 41 to 164, or when tracking
+times out. FAIL is left by a mode change or by a write that changes a setting (DIV, TRIM, BAND,
+FINE or GAIN) or any STATUS write. In run the retry starts from the bias wait after a TRIM
+change and from the band search otherwise. In mode 3 it starts from WAIT.
 
 ## Co-simulation wrapper
 
 bench/cosim/loop_cosim.sv wraps naiphase_ctrl for ngspice d_cosim with one input vector
 din[9:0] = {c4..c0, s3..s0, clk} and one output vector
 dout[18:0] = {tracking, locked, dco_en, trim[3:0], fine[6:0], band[4:0]}, because vlnggen
-reorders ports. It holds rst_n low until the fourth rising edge of clk, and then writes DIV,
-GAIN, TRIM, BAND and FINE from its parameters N, BAND, FINE, GAIN and TRIM, and CTRL = 0x07
-(mode 3, relock on), one register a cycle on rising edges 8 to 13.
+reorders ports. It sets BIAS_WAIT to 8 and leaves the other parameters at their defaults. It
+holds rst_n low until the fourth rising edge of clk, and then writes DIV, GAIN, TRIM, BAND and
+FINE from its parameters N, BAND, FINE, GAIN and TRIM, and CTRL = 0x07 (mode 3, relock on),
+one register a cycle on rising edges 8 to 13. The sequencer is in run during the first writes,
+but it is still in its bias wait when the CTRL write arrives, so no calibration code ever
+leaves before tracking.
 
 Counting the rising edges of clk from 1, tracking rises and the first loop code leaves on edge
 25. The alignment uses the read of fref edge 24. With the first edge at 2 ns and a 4 ns period
@@ -177,31 +325,85 @@ The default output delay of d_cosim is 1 ns, so the card sets 20 ps.
 ## Tests
 
 The testbenches close the loop around tb/dco_model.sv, a behavioural DCO whose phase advances
-by a frequency set by the band and fine codes. It gives the TDC's fraction and a count modulo
+by a ratio set by the band, fine and trim codes. It gives the TDC's fraction and a count modulo
 32, and near the wrap it can make a count one cycle off with a chosen probability (from a
-fixed-seed LFSR). Every loop case checks that the last 200 reads are all 3 or 4, with each
-at least 40 times and no run of one value longer than 8. Most cases also compare every decoded
-step with the model's own phase.
+fixed-seed LFSR). Two band laws are modelled. The loop cases use a fixed 2% step around band 16
+with a fixed fine step. The calibration cases use a band current of 39 + band units, a fine
+step that scales with the frequency (GAIN 72 at 3.5 GHz, 82 at 4 GHz, 97 at 4.75 GHz), one
+trim code as 4% of frequency, and an offset for frequency steps and drift. Their default curve
+puts band 16 at fine 64 at 4.216 GHz, 5.4% above 4 GHz, and band 0 at fine 0 at 2.87 GHz.
+
+tb/loop_tb.sv holds the mode 3 cases. Every loop case checks that the last 200 reads are all 3
+or 4, with each at least 40 times and no run of one value longer than 8, and most compare every
+decoded step with the model's own phase.
+
+| Test | Covers |
+|---|---|
+| entry_fraction_0 to 7 | Entry into tracking at N = 16 from each fraction, lock code 70.3 |
+| divider_14, divider_19 | DIV written, lock at N = 14 and 19 |
+| gain_written | GAIN = 120 with a DCO of that gain, kp = 140 |
+| gain_zero | GAIN 255 reads 164 (kp 102), GAIN 0 reads 41 (kp 410), lock with a DCO of gain 82 |
+| phase_step_150ps_late_ref, _early_ref | 0.6 DCO cycle step after lock, settling within 60 cycles and the first correction of the right sign |
+| wrap_reads | Half the reads near the wrap one cycle off during acquisition |
+| wrap_sweep | 48 variants of N, entry offset up to 2.9 TDC steps a cycle, DCO gain 0.8 to 1.2 of GAIN and 10 to 90% wrong reads |
+| hold, power_down | Mode 1 holds the code, mode 2 drops dco_en, and after either the code stays within 8 LSB of the held one |
+
+tb/cal_tb.sv holds the calibration, lock and sequencer cases, each a task:
+
+| Test | Covers |
+|---|---|
+| calibrate_n14, _n16, _n19 | Calibration from reset in run: lock within 750 cycles, the band nearest fine 64, GAIN within 2 of the DCO's step, lock code within 64 plus or minus 21, reads on the 3/4 boundary |
+| calibrate_wrap_reads | The same at N = 16 with 20% of the reads near the wrap one cycle off |
+| band0_above_3g5 | A DCO whose band 0 lies at 3.63 GHz at N = 14 ends in cal_fail with its codes held |
+| negative_gain | A DCO whose frequency falls with fine code ends in cal_fail, GAIN untouched |
+| mode3_presets_n14, _n16 | Mode 3 from the reset presets reaches a rail and fails exactly 512 cycles after tracking began, fine code held |
+| trim_after_lock | A TRIM write after lock restarts from the bias wait, searches again and relocks |
+| div_change_in_hold | DIV changed in hold, codes held, the return to run starts at the band search and locks at N = 19 |
+| reset_during_norm | Reset in the normalisation returns every output and register to its reset value, then a clean calibration |
+| div_same_value | DIV rewritten with 16 keeps lock for 300 cycles |
+| div_refused | DIV written 0, 13, 20 and 31: each refused, cfg_error set, every other register and the lock unchanged, cfg_error cleared by a STATUS write |
+| gain_bounds | GAIN written 0 and 255 gives kp 410 and 102 and lock-state kp 83 and 21 |
+| hold_10000, power_down_1000 | Hold for 10,000 cycles and power-down for 1,000 cycles after lock: no new search, code within 8 LSB afterwards, no loss, lock again |
+| band_edge_drift | Target 0.1% below band 7 at N = 14 (band 7 chosen, lock code 62), then a 1.5% frequency ramp over 4000 cycles with lock kept |
+| frequency_step_6_codes | A 6-code frequency step while locked keeps lock |
+| loss_relock, loss_no_relock | A 6% frequency step after lock: with relock on, loss flagged and recalibration into a new band; with relock off, loss flagged and tracking kept; lost cleared by a STATUS write |
+| mode_changes | Every mode change from 17 origins (each state in run, locked and not, HOLD, DOWN, FAIL in run and in mode 3, and WAIT, RESTART, TRACK and FAIL in mode 3): the state it goes to, the outcome and no unknown output bit |
+| gear_shift | On every tracking cycle of every case, the filter uses the lock-state gain exactly when lock is declared and the reading is plus or minus 1 half step |
+
+Two more benches run the RTL alone:
 
 | Test | Runs | Covers |
 |---|---|---|
-| entry_fraction_0 to 7 | tb/loop_tb.sv | Entry into tracking at N = 16 from each fraction, lock code 70.3 |
-| divider_14, divider_19 | tb/loop_tb.sv | DIV written, lock at N = 14 and 19 |
-| gain_written | tb/loop_tb.sv | GAIN = 120 with a DCO of that gain, kp = 140 |
-| gain_zero | tb/loop_tb.sv | GAIN 255 reads 164 (kp 102), GAIN 0 reads 41 (kp 410), lock with a DCO of gain 82 |
-| phase_step_150ps_late_ref, _early_ref | tb/loop_tb.sv | 0.6 DCO cycle step after lock, settling within 60 cycles and the first correction of the right sign |
-| wrap_reads | tb/loop_tb.sv | Half the reads near the wrap one cycle off during acquisition |
-| wrap_sweep | tb/loop_tb.sv | 48 variants of N, entry offset up to 2.9 TDC steps a cycle, DCO gain 0.8 to 1.2 of GAIN and 10 to 90% wrong reads |
-| hold, power_down | tb/loop_tb.sv | Mode 1 holds the code, mode 2 drops dco_en, and after either the code stays within 8 LSB of the held one |
-| reset | tb/reset_tb.sv | Icarus: no X or Z on any output from reset assertion on, with the TDC inputs unknown in reset |
+| reset | tb/reset_tb.sv | Icarus: no X or Z on any output from reset assertion on, with the TDC inputs unknown in reset, and a reset asserted in each of the 11 sequencer states returns every output and register to its reset value |
 | decode | tb/decode_tb.sv | All 16 thermometer codes |
 | lint, readers | tests/test_rtl.py | Verilator -Wall, Icarus -g2012, Yosys read_slang with synth |
 | co-simulation | tests/test_cosim.py | Library build and card, d_cosim smoke deck: preset codes in the operating point and without a step until tracking, tracking edge, fine code rising to 127 when the count never moves |
 
-`python3 -m pytest -q tests/test_rtl.py tests/test_cosim.py` runs all of them. The loop bench
-runs in both Icarus and Verilator (--binary --timing), and both print the same lines.
+`python3 -m pytest -q tests/test_rtl.py tests/test_cosim.py` runs all of them, the loop and
+calibration benches in both Icarus and Verilator (--binary --timing), which print the same
+lines. The logic bench (`signoff sim signoff/naiphase.toml logic`) runs the reset test and both
+benches in Icarus and prints reset_unknown_bits, entry_failures, and rtl_case_failures over
+the loop and calibration cases together.
 
-| Result (behavioural DCO, `vvp` of tb/loop_tb.sv) | Value |
+Three cases fail on this revision and stay in as listed misses (tests/test_rtl.py), because
+the lock-state gains at 13/64 act on the tail of a disturbance taken in lock:
+
+| Case | Result | Its limit |
+|---|---|---|
+| phase_step_150ps_late_ref | settled after 61 cycles | 60 |
+| phase_step_150ps_early_ref | settled after 70 cycles | 60 |
+| wrap_sweep | variant 42 has a run of 9 equal reads | 8 |
+
+With LOCK_GAIN = 64, which turns the gear shift off, all three pass (35 and 40 cycles). They
+are to be settled with the choice of LOCK_GAIN on the model.
+
+| Result (behavioural DCO, `vvp` of tb/cal_tb.sv and tb/loop_tb.sv) | Value |
 |---|---|
-| Settling after a 150 ps step, reference late | 35 cycles |
-| Settling after a 150 ps step, reference early | 40 cycles |
+| Lock from reset release at N = 14 / 16 / 19 | 383 / 357 / 336 cycles |
+| GAIN measured at N = 14 / 16 / 19 (DCO 72 / 82 / 97) | 73 / 82 / 98 |
+| Settling after a 150 ps step in lock, reference late / early | 61 / 70 cycles |
+
+| Synthesis (`yosys -p 'read_slang rtl/*.sv --top naiphase_ctrl; synth -top naiphase_ctrl; stat'`) | Value |
+|---|---|
+| Generic cells | 3552 |
+| Flip-flops among them | 302 |

@@ -32,3 +32,25 @@ XORed with the presets and the card inverts those bits, so the deck starts at th
 Verilator -Wall rejected the wrapper's cycle counter, initialised in its declaration and written
 in always_ff (PROCASSINIT). The counter now starts in an initial block and is written in a plain
 always block, which Verilator and Icarus both accept.
+
+## Lock-state gains on the tail of a step in lock
+With the gear shift in place, phase_step_150ps_late_ref and _early_ref settled after 61 and 70
+cycles against their 60, and wrap_sweep variant 42 showed a run of 9 equal reads against 8
+(`vvp` of tb/loop_tb.sv). The step is taken 400 cycles after entry, so lock is declared and the
+tail of the pull-in runs at 13/64 of the acquisition gains. The same bench with LOCK_GAIN = 64
+passes all three (35 and 40 cycles), and with 16/64 the early step still takes 70 cycles. The
+three cases stay in as listed misses until LOCK_GAIN is chosen on the model.
+
+## Icarus crash on the calibration bench
+The first tb/cal_tb.sv made vvp end with a segmentation fault before its first line: once from
+a queue of packed structs for the mode-change origins, once from an unpacked array declared
+inside an automatic task. The origins are now parallel queues of int and the array is a module
+variable. In the same bench `$isunknown` marked every mode change as failed in Icarus, so the
+check became a reduction XOR compared with X.
+
+## Testbench slips in the first calibration run
+Three cases failed for reasons of the bench, not the design. gain_bounds wrote GAIN before the
+reset synchroniser had released, so the write was lost (power_up now waits two edges).
+div_change_in_hold read the state half a cycle after the CTRL write, before the sequencer had
+seen the new mode. The failing-DCO origin of mode_changes ran at N = 16, where its band 0 is
+still below the target (it now runs at N = 14).
