@@ -42,9 +42,15 @@ module cal_tb;
     always @(posedge clk) cycle <= cycle + 1;
 
     // gear shift, checked on every tracking cycle of every case
-    int gear_errors = 0;
+    int gear_errors = 0, lock_readings = 0, wide_readings = 0;
     always @(negedge clk) begin
         #0.6;
+        if (dut.tracking && dut.locked) begin
+            if (dut.error_half == 1 || dut.error_half == -1)
+                lock_readings = lock_readings + 1;
+            else
+                wide_readings = wide_readings + 1;
+        end
         if (dut.tracking) begin
             if (dut.filter.kp_used !== ((dut.locked && (dut.error_half == 1 || dut.error_half == -1))
                                         ? dut.filter.kp_lock : dut.filter.kp))
@@ -648,6 +654,13 @@ module cal_tb;
                                                       origin_state.size(), failed));
     endtask
 
+    // the gain set of every tracking cycle of the cases above
+    task automatic case_gear_shift();
+        report("gear_shift", gear_errors == 0 && lock_readings > 0 && wide_readings > 0,
+               $sformatf("%0d tracking cycles with the wrong gain set, %0d readings in lock at plus or minus half a step, %0d wider",
+                         gear_errors, lock_readings, wide_readings));
+    endtask
+
     initial begin
         case_calibrate(14);
         case_calibrate(16);
@@ -670,7 +683,7 @@ module cal_tb;
         case_loss(1'b1);
         case_loss(1'b0);
         case_mode_changes();
-        report("gear_shift", gear_errors == 0, $sformatf("%0d tracking cycles with the wrong gain set", gear_errors));
+        case_gear_shift();
         $display("DONE cases=%0d failures=%0d", cases, failures);
         $finish;
     end

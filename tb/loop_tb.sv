@@ -133,6 +133,8 @@ module loop_tb;
     endfunction
 
     // cases
+
+    // entry into tracking at N = 16 from one of the eight fractions
     task automatic case_entry(input int entry);
         string detail;
         bit pass, boundary;
@@ -146,6 +148,7 @@ module loop_tb;
                          step_mismatches));
     endtask
 
+    // DIV written, lock at N = 14 or 19
     task automatic case_divider(input int n, input real lock_code);
         string detail;
         bit pass, boundary;
@@ -160,6 +163,7 @@ module loop_tb;
         report($sformatf("divider_%0d", n), pass, $sformatf("DIV reads %0d, %s", value, detail));
     endtask
 
+    // GAIN = 120 with a DCO of that gain
     task automatic case_gain_written();
         string detail;
         bit pass, boundary;
@@ -175,6 +179,7 @@ module loop_tb;
                                                dut.filter.kp, detail));
     endtask
 
+    // GAIN written 255 and 0 is clamped, and the loop still locks
     task automatic case_gain_zero();
         string detail;
         bit pass, boundary;
@@ -196,6 +201,7 @@ module loop_tb;
                                             high, high_kp, low, dut.filter.kp, detail));
     endtask
 
+    // a 0.6 DCO cycle phase step after lock settles, first correction of the right sign
     task automatic case_phase_step(input real cycles, input string name);
         string detail;
         bit pass, boundary;
@@ -221,6 +227,7 @@ module loop_tb;
                                      settled, first_move, step_mismatches, detail));
     endtask
 
+    // half the reads near the wrap one cycle off during acquisition
     task automatic case_wrap_reads();
         string detail;
         bit pass, boundary;
@@ -258,6 +265,7 @@ module loop_tb;
                                                    variants, failed, errors, mismatches));
     endtask
 
+    // mode 1 holds the code, and tracking resumes within 8 LSB of it
     task automatic case_hold();
         string detail;
         bit pass, boundary;
@@ -286,6 +294,7 @@ module loop_tb;
                                        highest, detail));
     endtask
 
+    // mode 2 drops dco_en, and tracking resumes within 8 LSB of the held code
     task automatic case_power_down();
         string detail;
         bit pass, boundary;
