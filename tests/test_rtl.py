@@ -140,3 +140,19 @@ def test_results_reject_a_failure():
         results(missed, ["a", "b"], {"a"})
     with pytest.raises(AssertionError):
         results(good.replace("PASS b", "FAIL b"), ["a", "b"], {"b"})
+
+
+def test_logic_bench_verdicts():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "bench" / "logic.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    good = "PASS a: x\nFAIL b: y\nDONE cases=2 failures=1\n"
+    assert bench.verdicts(good, ["a", "b"]) == {"a": "PASS", "b": "FAIL"}
+    for garbled in ("PASS a: x\nFAIL b: y\n",                          # no DONE line
+                    good.replace("failures=1", "failures=0"),            # DONE undercounts
+                    good.replace("cases=2", "cases=3")):                 # a case line lost
+        with pytest.raises(RuntimeError):
+            bench.verdicts(garbled, ["a", "b"])
+    with pytest.raises(RuntimeError):
+        bench.verdicts(good, ["a", "b", "c"])
