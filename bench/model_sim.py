@@ -37,7 +37,8 @@ RECORD_COLUMNS = ["k", "t", "x_in", "theta", "period", "band", "fine", "trim", "
                   "locked", "edges4"]
 INTEGER_COLUMNS = {"k", "band", "fine", "trim", "tracking", "locked", "edges4"}
 
-TRANSFER_FREQS_HZ = [1e6, 2e6, 5e6, 10e6, 20e6, 30e6, 40e6, 50e6, 60e6, 70e6, 80e6, 100e6]
+TRANSFER_FREQS_HZ = [1e6, 2e6, 5e6, 10e6, 15e6, 20e6, 25e6, 30e6, 35e6, 40e6, 50e6, 60e6, 80e6,
+                     100e6]
 IAE_WINDOW_NS = 200.0
 
 
@@ -425,19 +426,18 @@ def step_response(run_result, before=5):
 
 
 def iae_ps_ns(times_ns, errors_ps, window_ns=IAE_WINDOW_NS):
-    """Integrated absolute phase error from time 0 to window_ns, one rectangle a sample (ps ns)."""
+    """Integrated absolute phase error from time 0 to window_ns, trapezoidal (ps ns)."""
     t = np.asarray(times_ns, dtype=float)
-    e = np.asarray(errors_ps, dtype=float)
+    e = np.abs(np.asarray(errors_ps, dtype=float))
     if t.ndim != 1 or t.shape != e.shape or len(t) < 2:
         raise ModelError("iae: times and errors must be equal 1-D series")
     if not (np.all(np.isfinite(t)) and np.all(np.isfinite(e)) and np.all(np.diff(t) > 0)):
         raise ModelError("iae: non-finite or unordered samples")
     if t[-1] < window_ns or t[0] > 0:
         raise ModelError(f"iae: samples span {t[0]:g} to {t[-1]:g} ns, need 0 to {window_ns:g}")
-    edges = np.append(t, t[-1] + (t[-1] - t[-2]))
-    start = np.clip(edges[:-1], 0.0, window_ns)
-    stop = np.clip(edges[1:], 0.0, window_ns)
-    return float(np.sum(np.abs(e) * (stop - start)))
+    grid = np.concatenate(([0.0], t[(t > 0) & (t < window_ns)], [window_ns]))
+    values = np.interp(grid, t, e)
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)))
 
 
 # experiments
@@ -455,16 +455,22 @@ def lock_case(executable, params, folder, case="mode3", n=16, seed=1, sim_s=4e-6
 
 
 def transfer_sweep(executable, params, folder, n=16, seed=1, freqs_hz=TRANSFER_FREQS_HZ,
-                   amp_s=1.5e-12, settle_s=1.5e-6, window_s=20e-6):
-    """Closed-loop transfer from the reference phase to the output phase, one run a frequency,
-    with the DCO and reference noise present. Returns (freqs_hz, gains, runs)."""
+                   amp_s=2e-12, settle_s=1.5e-6, window_s=100e-6, repeats=3):
+    """Closed-loop transfer from the reference phase to the output phase, with the DCO and
+    reference noise present. Each frequency is run with `repeats` seeds and the complex gains
+    are averaged. Returns (freqs_hz, gains, runs)."""
     gains, runs = [], []
     for index, freq in enumerate(freqs_hz):
         length = settle_s + max(window_s, 8 / freq)
-        result = run(executable, params, Path(folder) / f"transfer_n{n}_{freq / 1e6:g}mhz.txt",
-                     n=n, seed=seed + index, sim_s=length, ref_pm_s=amp_s, ref_pm_hz=freq)
-        gains.append(transfer(result, settle_s))
-        runs.append(result)
+        values = []
+        for repeat in range(repeats):
+            result = run(executable, params,
+                         Path(folder) / f"transfer_n{n}_{freq / 1e6:g}mhz_{repeat}.txt", n=n,
+                         seed=seed + 1000 * repeat + index, sim_s=length, ref_pm_s=amp_s,
+                         ref_pm_hz=freq)
+            values.append(transfer(result, settle_s))
+            runs.append(result)
+        gains.append(complex(np.mean(values)))
     return list(freqs_hz), gains, runs
 
 

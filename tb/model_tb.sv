@@ -190,7 +190,21 @@ module model_tb;
     always @(posedge phase_n[0])
         edges4++;
 
+    // A sampler clock within 2 fs of a phase edge can see either level, because the edges sit
+    // on the 1 fs time grid, so the decode check skips the steps of such a read.
+    localparam real MARGINAL_S = 2e-15;
+    longint steps_now = 0, steps_before = 0;
+    bit     marginal_now = 1'b0, marginal_before = 1'b0;
+
     always @(posedge dut.converter.sclk) begin
+        real eighths;
+        eighths         = 8.0 * dut.oscillator.phase_at($realtime);
+        steps_before    = steps_now;
+        steps_now       = longint'($floor(eighths));
+        marginal_before = marginal_now;
+        marginal_now    = (eighths - $floor(eighths + 0.5) < 0.0 ? $floor(eighths + 0.5) - eighths
+                           : eighths - $floor(eighths + 0.5)) * dut.oscillator.period_s() / 8.0
+                          < MARGINAL_S;
         if (out != 0) begin
             $fwrite(out, "R %0d %.15e %.6e %.10f %.6e %0d %0d %0d %0d %0d %0d\n", ref_index,
                     $realtime, ref_x_in, dut.oscillator.phase_at($realtime),
@@ -229,6 +243,15 @@ module model_tb;
             if (locked && (dut.fine == 7'd0 || dut.fine == 7'd127))
                 fail("fine_rail", $sformatf("fine code %0d at a rail in lock", dut.fine));
         end
+    end
+
+    // The logic's decoded step must be the model's own phase step, wrong counts corrected.
+    always @(negedge dut.clk) begin
+        #(0.5e-9);
+        if (dut.control.tracking && !marginal_now && !marginal_before &&
+            longint'(dut.control.decode.step) != steps_now - steps_before)
+            fail("decode_step", $sformatf("decoded step %0d, DCO moved %0d TDC steps",
+                                          dut.control.decode.step, steps_now - steps_before));
     end
 
     // lock within 3 us of reset release

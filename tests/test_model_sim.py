@@ -1,0 +1,355 @@
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import model_sim
+from model_sim import ModelError
+
+FREF = 250e6
+N = 16
+T_REF = 1 / FREF
+DESIGN = Path(__file__).resolve().parent / "cases" / "model_design.params"
+
+
+# synthetic runs
+
+def make_run(theta, x_in=None, locked=None, tracking=None, edges4=None, samples=None,
+             step_edge=None, options=None):
+    count = len(theta)
+    k = np.arange(count)
+    records = {
+        "k": k, "t": (k + 0.5) * T_REF, "x_in": np.zeros(count) if x_in is None else x_in,
+        "theta": np.asarray(theta, dtype=float), "period": np.full(count, T_REF / N),
+        "band": np.full(count, 13), "fine": np.full(count, 64), "trim": np.full(count, 8),
+        "tracking": np.ones(count, int) if tracking is None else tracking,
+        "locked": np.zeros(count, int) if locked is None else locked,
+        "edges4": np.full(count, N) if edges4 is None else edges4,
+    }
+    given = {"case": "mode3", "n": N, "seed": 1, "sim_s": count * T_REF, "ref_pm_s": 0.0,
+             "ref_pm_hz": 0.0, "vdd_sine_v": 0.0, "vdd_sine_hz": 100e6}
+    given.update(options or {})
+    return model_sim.Run(params={"fref_hz": FREF}, options=given, release_s=0.0,
+                         end_s=count * T_REF, records=records, samples=samples or {},
+                         step_edge=step_edge)
+
+
+def locked_theta(count, error_cycles=0.0):
+    return N * np.arange(count) + 0.5 + error_cycles
+
+
+# fit and transfer
+
+def test_fit_sine_known_amplitude_and_phase():
+    t = np.arange(0, 2e-6, 1e-9)
+    values = 3e-12 * np.cos(2 * math.pi * 5e6 * t - 0.7) + 1e-12 + 1e-6 * t
+    amplitude = model_sim.fit_sine(t, values, 5e6)
+    assert abs(amplitude) == pytest.approx(3e-12, rel=1e-6)
+    assert np.angle(amplitude) == pytest.approx(-0.7, abs=1e-6)
+
+
+def test_fit_sine_needs_whole_periods():
+    t = np.arange(0, 1e-6, 1e-9)
+    with pytest.raises(ModelError):
+        model_sim.fit_sine(t, np.zeros_like(t), 1e6)
+    with pytest.raises(ModelError):
+        model_sim.fit_sine(t, np.full_like(t, np.nan), 10e6)
+
+
+def test_transfer_half_gain_and_lag():
+    count = 5000
+    freq = 10e6
+    t = (np.arange(count) + 0.5) * T_REF
+    x_in = 2e-12 * np.sin(2 * math.pi * freq * t)
+    x_out = 1e-12 * np.sin(2 * math.pi * freq * t - math.pi / 4)
+    # x_out = t - theta / (N fref)
+    theta = (t - x_out) * N * FREF
+    run = make_run(theta, x_in=x_in, options={"ref_pm_s": 2e-12, "ref_pm_hz": freq})
+    gain = model_sim.transfer(run, 0.0)
+    assert abs(gain) == pytest.approx(0.5, rel=1e-4)
+    assert math.degrees(np.angle(gain)) == pytest.approx(-45, abs=0.1)
+
+
+def test_transfer_refuses_a_run_without_modulation_or_tracking():
+    run = make_run(locked_theta(2000))
+    with pytest.raises(ModelError):
+        model_sim.transfer(run, 0.0)
+    tracking = np.ones(2000, int)
+    tracking[1500] = 0
+    run = make_run(locked_theta(2000), tracking=tracking,
+                   options={"ref_pm_s": 2e-12, "ref_pm_hz": 10e6})
+    with pytest.raises(ModelError):
+        model_sim.transfer(run, 0.0)
+
+
+# bandwidth and peaking
+
+def second_order(freqs, natural, damping):
+    s = 1j * np.asarray(freqs) / natural
+    return (1 + 2 * damping * s) / (s * s + 2 * damping * s + 1)
+
+
+def test_bandwidth_of_a_first_order_lowpass():
+    freqs = np.geomspace(1e6, 200e6, 60)
+    for corner in (20e6, 40e6):
+        gains = 1 / (1 + 1j * freqs / corner)
+        assert model_sim.bandwidth_mhz(freqs, gains) == pytest.approx(corner / 1e6, rel=0.01)
+
+
+def test_bandwidth_and_peaking_of_a_second_order_loop_in_both_orders():
+    freqs = np.geomspace(1e6, 300e6, 200)
+    gains = second_order(freqs, 20e6, 0.5)
+    dense = np.geomspace(1e5, 1e9, 200000)
+    exact = 20 * np.log10(np.abs(second_order(dense, 20e6, 0.5)))
+    peak = exact.max()
+    above = dense[(dense > dense[np.argmax(exact)]) & (exact < -3)][0]
+    for order in (slice(None), slice(None, None, -1)):
+        assert model_sim.peaking_db(freqs[order], gains[order]) == pytest.approx(peak, abs=0.02)
+        assert model_sim.bandwidth_mhz(freqs[order], gains[order]) == pytest.approx(
+            above / 1e6, rel=0.01)
+    assert peak > 1.0
+
+
+def test_peaking_takes_the_larger_of_two_unequal_points():
+    assert model_sim.peaking_db([1e6, 2e6], [1.0, 2.0]) == pytest.approx(20 * math.log10(2))
+    assert model_sim.peaking_db([2e6, 1e6], [2.0, 1.0]) == pytest.approx(20 * math.log10(2))
+
+
+def test_bandwidth_raises_when_the_gain_never_falls():
+    with pytest.raises(ModelError):
+        model_sim.bandwidth_mhz([1e6, 10e6, 50e6], [1.0, 0.9, 0.8])
+
+
+@pytest.mark.parametrize("freqs, gains", [
+    ([1e6], [1.0]),
+    ([1e6, 2e6], [1.0]),
+    ([1e6, math.nan], [1.0, 0.5]),
+    ([1e6, 1e6], [1.0, 0.5]),
+    ([1e6, 2e6], [1.0, 0.0]),
+    ([-1e6, 2e6], [1.0, 0.5]),
+])
+def test_transfer_lists_garbled(freqs, gains):
+    with pytest.raises(ModelError):
+        model_sim.bandwidth_mhz(freqs, gains)
+    with pytest.raises(ModelError):
+        model_sim.peaking_db(freqs, gains)
+
+
+# supply-induced jitter
+
+def supply_run(amplitude_s, freq=100e6, spacing=1e-10, length=2e-6):
+    t = np.arange(0, length, spacing) + 1e-6
+    x = amplitude_s * np.sin(2 * math.pi * freq * t + 0.3) + 1e-13 * (t / length)
+    samples = {"t": t, "theta": (t - x) * N * FREF}
+    return make_run(locked_theta(100), samples=samples,
+                    options={"vdd_sine_v": 5e-3, "vdd_sine_hz": freq})
+
+
+def test_supply_jitter_known_answer():
+    assert model_sim.supply_jitter_pp_ps(supply_run(2e-12)) == pytest.approx(4.0, rel=1e-4)
+    assert model_sim.supply_jitter_pp_ps(supply_run(4e-12)) == pytest.approx(8.0, rel=1e-4)
+
+
+def test_supply_jitter_refuses_missing_or_sparse_samples():
+    run = supply_run(2e-12)
+    run.samples = {}
+    with pytest.raises(ModelError):
+        model_sim.supply_jitter_pp_ps(run)
+    with pytest.raises(ModelError):
+        model_sim.supply_jitter_pp_ps(supply_run(2e-12, spacing=4e-9))
+    run = supply_run(2e-12)
+    run.options["vdd_sine_v"] = 0.0
+    with pytest.raises(ModelError):
+        model_sim.supply_jitter_pp_ps(run)
+
+
+# phase error, step response and its integral
+
+def test_phase_error_sign_and_size():
+    # The DCO a tenth of a cycle ahead puts fref after the phase-0 crossing.
+    run = make_run(locked_theta(400, 0.1))
+    errors = model_sim.phase_error_s(run)
+    assert np.allclose(errors, 0.0)
+    theta = locked_theta(400)
+    theta[:100] += 0.1
+    errors = model_sim.phase_error_s(make_run(theta))
+    assert errors[0] == pytest.approx(0.1 / (N * FREF))
+    assert np.allclose(errors[100:], 0.0)
+
+
+def test_step_response_unwraps_a_step_beyond_half_a_period():
+    # 150 ps is 0.6 of a cycle at 4 GHz, and a late reference reads a positive error.
+    count = 200
+    k = np.arange(count)
+    error_s = np.where(k >= 50, 150e-12 * np.exp(-(k - 50) * T_REF / 20e-9), 0.0)
+    theta = locked_theta(count) + error_s * N * FREF
+    run = make_run(theta, step_edge=50)
+    times, errors = model_sim.step_response(run)
+    assert times[5] == 0.0
+    assert errors[5] == pytest.approx(150.0)
+    assert errors[4] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_iae_known_answer():
+    times = np.arange(-20.0, 400.0, 4.0)
+    decay = np.where(times >= 0, 150.0 * np.exp(-times / 20.0), 0.0)
+    exact = 150.0 * 20.0 * (1 - math.exp(-10))
+    assert model_sim.iae_ps_ns(times, decay) == pytest.approx(exact, rel=0.01)
+    assert model_sim.iae_ps_ns(times, -decay) == pytest.approx(exact, rel=0.01)
+    assert model_sim.iae_ps_ns(times, 2 * decay) == pytest.approx(2 * exact, rel=0.01)
+    assert model_sim.iae_ps_ns(times, np.full_like(times, 1.0)) == pytest.approx(200.0)
+
+
+def test_iae_refuses_short_or_garbled_series():
+    with pytest.raises(ModelError):
+        model_sim.iae_ps_ns(np.arange(0.0, 100.0, 4.0), np.ones(25))
+    with pytest.raises(ModelError):
+        model_sim.iae_ps_ns(np.arange(0.0, 400.0, 4.0), np.full(100, np.nan))
+    with pytest.raises(ModelError):
+        model_sim.iae_ps_ns(np.arange(0.0, 400.0, 4.0)[::-1], np.ones(100))
+
+
+# lock and settle times
+
+def test_lock_time_known_answer_and_never():
+    locked = np.zeros(1000, int)
+    locked[500:] = 1
+    run = make_run(locked_theta(1000), locked=locked)
+    run.release_s = 100e-9
+    assert model_sim.lock_time_us(run) == pytest.approx((500.5 * T_REF - 100e-9) * 1e6)
+    with pytest.raises(ModelError):
+        model_sim.lock_time_us(make_run(locked_theta(1000)))
+
+
+def test_settle_time_from_release_and_from_tracking():
+    count = 400
+    k = np.arange(count)
+    theta = locked_theta(count) + np.where(k < 100, 0.5 * (100 - k) / 100, 0.0)
+    tracking = np.where(k >= 20, 1, 0)
+    run = make_run(theta, tracking=tracking)
+    run.release_s = 10.5 * T_REF
+    # within T/8 of the final value from the edge where the error falls to an eighth of a cycle
+    first = int(np.flatnonzero(0.5 * (100 - k) / 100 <= 0.125)[0])
+    assert model_sim.settle_time_us(run) == pytest.approx((first - 10) * T_REF * 1e6)
+    assert model_sim.settle_time_us(run, "tracking") == pytest.approx((first - 20) * T_REF * 1e6)
+    edges = np.full(count, N)
+    edges[300] = N + 1
+    run = make_run(theta, tracking=tracking, edges4=edges)
+    assert model_sim.settle_time_us(run, "tracking") == pytest.approx((300 - 20) * T_REF * 1e6)
+
+
+# strict reader
+
+def output_text(records=3, end=True):
+    lines = [model_sim.FORMAT]
+    lines += [f"param {name} 1.0" for name in model_sim.PARAM_NAMES]
+    lines += ["option case mode3", "option n 16", "option seed 1", "option sim_s 1e-6"]
+    lines += [f"option {name} 0.0" for name in model_sim.OPTIONS if name != "sample_from_s"]
+    lines += ["release 1.6e-08"]
+    for k in range(records):
+        lines.append(f"R {k} {(k + 0.5) * 4e-9:.15e} 0 {16 * k + 0.5:.10f} 2.5e-10 13 64 8 1 0 16")
+    if end:
+        lines.append("end 1e-06 0")
+    return "\n".join(lines) + "\n"
+
+
+def test_reader_reads_a_clean_output(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text(output_text())
+    run = model_sim.read_run(path)
+    assert run.n == 16
+    assert list(run.records["k"]) == [0, 1, 2]
+    assert run.records["theta"][2] == pytest.approx(32.5)
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("end 1e-06 0\n", ""),
+    lambda text: text.replace("R 1 ", "R 1 junk "),
+    lambda text: text.replace("R 2 ", "R 3 "),
+    lambda text: text.replace(" 13 64 8 1 0 16\nR 2", " 13 6x 8 1 0 16\nR 2"),
+    lambda text: text.replace("release", "relaese"),
+    lambda text: text.replace("param fref_hz 1.0\n", ""),
+    lambda text: text.replace("param fref_hz 1.0\n", "param fref_hz 1.0\nparam fref_hz 1.0\n"),
+    lambda text: text.replace("end 1e-06 0", "end 1e-06 1"),
+    lambda text: text.replace("option n 16\n", ""),
+    lambda text: text + "R 9 1 0 1 1 1 1 1 1 0 16\n",
+    lambda text: text.replace("naiphase_model 1", "naiphase_model 2"),
+    lambda text: text.replace("0.5000000000", "nan"),
+    lambda text: "",
+])
+def test_reader_refuses_garbled_output(tmp_path, change):
+    path = tmp_path / "run.txt"
+    path.write_text(change(output_text()))
+    with pytest.raises(ModelError):
+        model_sim.read_run(path)
+
+
+def test_reader_refuses_a_missing_file(tmp_path):
+    with pytest.raises(ModelError):
+        model_sim.read_run(tmp_path / "none.txt")
+
+
+def test_design_params_match_the_committed_case():
+    assert DESIGN.read_text() == model_sim.design_params()
+
+
+# the model itself
+
+@pytest.fixture(scope="module")
+def executable(tmp_path_factory):
+    if shutil.which("verilator") is None:
+        pytest.fail("verilator is not installed")
+    return model_sim.build(tmp_path_factory.mktemp("model"))
+
+
+def test_design_run_locks_and_decodes_every_step(executable, tmp_path):
+    run = model_sim.run(executable, DESIGN, tmp_path / "lock.txt", sim_s=2e-6)
+    assert run.presets == (13, 64, 83)
+    assert run.assertions == []
+    assert model_sim.settle_time_us(run, "tracking") < 0.25
+    errors = model_sim.phase_error_s(run)[-200:] * 1e12
+    assert abs(errors.mean()) < 15.6
+    assert np.all(run.records["edges4"][-200:] == 16)
+
+
+@pytest.mark.parametrize("condition, fine_shift", [
+    ({"dco_offset_hz": 25e6}, -25e6 / 2.52e6),
+    ({"vdd_offset_v": 10e-3}, -20e6 / 2.52e6),
+    ({"temp_c": 125.0}, -4e9 * 3.2e-5 * 100 / 2.52e6),
+])
+def test_conditions_move_the_lock_code(executable, tmp_path, condition, fine_shift):
+    plain = model_sim.run(executable, DESIGN, tmp_path / "plain.txt", sim_s=2e-6)
+    moved = model_sim.run(executable, DESIGN, tmp_path / "moved.txt", sim_s=2e-6, **condition)
+    shift = moved.records["fine"][-250:].mean() - plain.records["fine"][-250:].mean()
+    assert shift == pytest.approx(fine_shift, abs=0.8)
+
+
+def write_params(path, change):
+    path.write_text(change(DESIGN.read_text()))
+    return path
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("dac_settle_s 1e-9\n", ""), "has no dac_settle_s"),
+    (lambda text: text.replace("trim 8\n", "trim eight\n"), "does not read"),
+    (lambda text: text.replace("trim 8\n", "trim 8 9\n"), "does not read"),
+    (lambda text: text + "nokit_hz 1\n", "unknown parameter"),
+    (lambda text: text + "trim 8\n", "given twice"),
+])
+def test_bad_parameter_file_stops_the_run(executable, tmp_path, change, message):
+    params = write_params(tmp_path / "bad.params", change)
+    with pytest.raises(ModelError, match=message):
+        model_sim.run(executable, params, tmp_path / "out.txt", sim_s=1e-7)
+
+
+def test_missing_parameter_file_stops_the_run(executable, tmp_path):
+    with pytest.raises(ModelError):
+        model_sim.run(executable, tmp_path / "nokit.params", tmp_path / "out.txt")
+    result = subprocess.run([str(executable), f"+params={tmp_path / 'nokit.params'}",
+                             f"+out={tmp_path / 'out.txt'}"], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "can't open parameter file" in result.stdout + result.stderr
+    assert model_sim.main(["--params", str(tmp_path / "nokit.params")]) == 1
