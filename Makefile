@@ -3,6 +3,7 @@
 CONFIG ?= signoff/naiphase.toml
 CORNER ?= tt
 N ?= 16
+PARAMS ?= model/params/$(CORNER).params
 VENV := build/venv
 SETUP := build/.setup
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -44,7 +45,12 @@ signoff: $(SETUP)
 pending:
 	@cat signoff/pending
 
+# Real-number model around the logic, on the corner's characterised parameters
+model: $(SETUP)
+	@test -f $(PARAMS) || { echo "make model: $(PARAMS) is missing (PARAMS=FILE runs another set, for example tests/cases/model_design.params)" >&2; exit 1; }
+	python3 bench/model_sim.py --params $(PARAMS) --n $(N) --folder build/model
+
 # Listed as not built in signoff/pending
-model budget syn wire2x:
+budget syn wire2x:
 	@echo "make $@: not built yet (see signoff/pending)" >&2
 	@exit 1

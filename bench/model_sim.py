@@ -60,7 +60,7 @@ def verilator_command(folder):
     folder = Path(folder)
     return (["verilator", "--binary", "--timing", "-j", "1", "--timescale", "1s/1fs",
              "-Wno-fatal", "--top-module", "model_tb", "--Mdir", str(folder / "obj"),
-             "-o", EXECUTABLE] + [str(path) for path in sources()])
+             "-o", EXECUTABLE] + [str(path.relative_to(ROOT)) for path in sources()])
 
 
 def build(folder):
@@ -483,11 +483,13 @@ def supply_case(executable, params, folder, n=16, seed=1, amplitude_v=5e-3, freq
     return supply_jitter_pp_ps(result), result
 
 
-def step_case(executable, params, folder, n=16, seed=1, step_s=150e-12, sim_s=2e-6):
-    """150 ps reference step on the edge after tracking starts, as the loop bench applies it:
-    (times ns, errors ps, IAE over 200 ns in ps ns, run)."""
-    result = run(executable, params, Path(folder) / f"step_n{n}.txt", n=n, seed=seed,
-                 sim_s=sim_s, ref_step_s=step_s)
+def step_case(executable, params, folder, n=16, seed=1, step_s=150e-12, at_s=0.0, sim_s=2e-6):
+    """Reference phase step, on the edge after tracking starts as the loop bench applies it
+    (at_s = 0) or on the first edge at or after at_s: (times ns, errors ps, IAE over 200 ns in
+    ps ns, run)."""
+    name = "entry" if at_s == 0 else f"{at_s * 1e6:g}us"
+    result = run(executable, params, Path(folder) / f"step_{name}_n{n}.txt", n=n, seed=seed,
+                 sim_s=max(sim_s, at_s + 1e-6), ref_step_s=step_s, ref_step_at_s=at_s)
     times, errors = step_response(result)
     return times, errors, iae_ps_ns(times, errors), result
 
@@ -544,23 +546,30 @@ def main(argv=None):
         return 1
 
     executable = build(args.folder)
-    print("verilator command: " + " ".join(verilator_command(args.folder)))
+    print("verilator command: " + " ".join(verilator_command(args.folder.relative_to(ROOT)
+                                                             if args.folder.is_relative_to(ROOT)
+                                                             else args.folder)))
     runs = args.folder / "runs"
     missing = []
     cpu, simulated = 0.0, 0.0
 
-    def account(*results):
+    def account(*results, lock_check=False):
         nonlocal cpu, simulated
+        shown = {}
         for result in results:
             cpu += result.cpu_s
             simulated += result.end_s * 1e6
             for name, when, detail in result.assertions:
-                print(f"  assertion {name} at {when * 1e6:.3f} us: {detail}")
-                if name != "lock_3us" or result is lock_run:
-                    missing.append(f"assertion {name}")
+                # Only the lock run is judged on lock within 3 us.
+                if name == "lock_3us" and not lock_check:
+                    continue
+                shown[name] = shown.get(name, 0) + 1
+                if shown[name] <= 4:
+                    print(f"  assertion {name} at {when * 1e6:.3f} us: {detail}")
+                missing.append(f"assertion {name}")
 
     lock_run, lock, settle = lock_case(executable, args.params, runs, args.case, args.n, args.seed)
-    account(lock_run)
+    account(lock_run, lock_check=True)
     if lock is None:
         print("lock_time_us = none (locked never rose)")
         missing.append("lock_time_us")
@@ -584,12 +593,15 @@ def main(argv=None):
     account(supply_run)
     print(f"supply_jitter_pp_ps = {jitter:.3f} (N = 16)")
 
-    times, errors, iae, step_run = step_case(executable, args.params, runs, args.n, args.seed)
-    account(step_run)
-    print(f"step_iae_ps_ns = {iae:.1f} (150 ps step on the first edge of tracking, 200 ns)")
-    for when in (0, 20, 40, 60, 100, 200):
-        index = int(np.argmin(np.abs(times - when)))
-        print(f"  step error at {times[index]:6.1f} ns = {errors[index]:+.1f} ps")
+    for label, at in (("entry", 0.0), ("lock", 1e-6)):
+        times, errors, iae, step_run = step_case(executable, args.params, runs, args.n,
+                                                 args.seed, at_s=at)
+        account(step_run)
+        where = "on the first edge of tracking" if at == 0 else f"at {at * 1e6:g} us, in lock"
+        print(f"step_{label}_iae_ps_ns = {iae:.1f} (150 ps step {where}, first 200 ns)")
+        for when in (0, 20, 40, 60, 100, 200):
+            index = int(np.argmin(np.abs(times - when)))
+            print(f"  step error at {times[index]:6.1f} ns = {errors[index]:+.1f} ps")
 
     print(f"cpu_per_simulated_us_s = {cpu / simulated:.4f} ({simulated:.1f} us in {cpu:.2f} s)")
     if missing:

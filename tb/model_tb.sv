@@ -162,6 +162,9 @@ module model_tb;
         release_s = $realtime;
         $fwrite(out, "release %.15e\n", release_s);
 
+        // The logic leaves reset on the second rising edge after rst_n, so writes wait for it.
+        repeat (3) @(posedge fref);
+
         write(DIV, 8'(n));
         write(TRIM, 8'(trim_code));
         if (run_case == "mode3") begin

@@ -305,14 +305,19 @@ def executable(tmp_path_factory):
     return model_sim.build(tmp_path_factory.mktemp("model"))
 
 
-def test_design_run_locks_and_decodes_every_step(executable, tmp_path):
-    run = model_sim.run(executable, DESIGN, tmp_path / "lock.txt", sim_s=2e-6)
-    assert run.presets == (13, 64, 83)
+@pytest.mark.parametrize("n, presets", [(14, (7, 47, 73)), (16, (13, 64, 83)),
+                                        (19, (23, 58, 98))])
+def test_design_run_locks_and_decodes_every_step(executable, tmp_path, n, presets):
+    run = model_sim.run(executable, DESIGN, tmp_path / "lock.txt", n=n, sim_s=2e-6)
+    assert run.presets == presets
     assert run.assertions == []
     assert model_sim.settle_time_us(run, "tracking") < 0.25
     errors = model_sim.phase_error_s(run)[-200:] * 1e12
-    assert abs(errors.mean()) < 15.6
-    assert np.all(run.records["edges4"][-200:] == 16)
+    assert abs(errors.mean()) < 1e12 / (16 * n * FREF)
+    assert np.all(run.records["edges4"][-200:] == n)
+    # the DCO runs at n fref in lock
+    cycles = run.records["theta"][-1] - run.records["theta"][-201]
+    assert cycles == pytest.approx(200 * n, abs=0.5)
 
 
 @pytest.mark.parametrize("condition, fine_shift", [
