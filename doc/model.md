@@ -200,7 +200,43 @@ sequence.
 
 ## Results with the design set
 
-RESULTS
+Every figure here comes from `make model N=<n> PARAMS=tests/cases/model_design.params` with N = 14, 16 and 19
+(seed 1), so from the design set and not from a corner. The logic runs in mode 3 on its acquisition gains, because it
+has no lock-state gains yet.
+
+| Figure | N = 14 | N = 16 | N = 19 | Limit |
+|---|---|---|---|---|
+| Presets (band, fine, GAIN) | 7, 47, 73 | 13, 64, 83 | 23, 58, 98 | |
+| lock_time_us | not available (locked tied low) | not available | not available | at most 3 |
+| Settle time from reset release, loop bench rule (us) | 0.134 | 0.126 | 0.106 | |
+| bandwidth_mhz | 39.78 | 35.22 | 27.98 | 6 to 14 |
+| peaking_db | 2.84 | 1.57 | 1.01 | at most 2 |
+| supply_jitter_pp_ps (N = 16 only) | | 7.04 | | at most 4 |
+| Step IAE, 150 ps on the first edge of tracking (ps ns) | 1350 | 12817 | 6240 | |
+| Step IAE, 150 ps in lock at 1 us (ps ns) | 6290 | 8023 | 6919 | |
+| CPU per simulated us (s) | 0.0144 | 0.0167 | 0.0193 | |
+
+At N = 16 the transfer was +0.1 dB at 1 MHz, rose to its peak of +1.6 dB at 15 MHz, crossed -3 dB near 35 MHz and
+fell to -19 dB at 100 MHz. Without the supply sine the sweep of one N (42 runs, 4277 us simulated) takes about 70 s
+of CPU. The supply-induced jitter is close to the open-loop figure, 2 Kvdd Vp / (2 pi fm f0) = 7.96 ps at 2 GHz/V,
+because at 100 MHz the loop's gain is already down by 19 dB and the error transfer is near one.
+
+The step figures depend on the fraction at which the loop enters tracking, which follows from the ring's random start,
+and on whether a read falls in the retimer's window. The 150 ps step moves the read by 4.8 steps at 4 GHz, which from
+the 3/4 boundary lands on the wrap. In the runs above the decode check failed after the step at N = 14 and 16, and
+those loops settled on the neighbouring DCO cycle, which is why the step error at N = 14 starts near -138 ps (150 ps
+less a period). doc/failures/model.md has the details. To compare with the transistor loop bench the model must enter
+at the same fraction, which the testbench can't set yet.
+
+## Loop dynamics against the plan
+
+The architecture (Loop dynamics) expects about 50 MHz of bandwidth and 4 to 5 dB of peaking in lock on the
+acquisition gains, with 0.45 ps of DCO jitter a cycle and 0.2 ps of reference jitter. The model with the same noise
+gives 28 to 40 MHz and 1.0 to 2.8 dB over N = 14 to 19, so it does not reproduce that figure. It does confirm that the
+acquisition gains alone are far from the 6 to 14 MHz the specification asks for, and at N = 14 the peaking is over its
+2 dB. The lock-state gains must bring the bandwidth down by a factor of 2.5 to 3 more than the plan assumed, or be set
+from a measurement in lock as the plan proposes for a wide corner spread. We have not found which assumption of the
+plan's cycle-level model differs from this one, which runs the logic itself on the modelled TDC.
 
 ## Limits
 
