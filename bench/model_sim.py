@@ -31,7 +31,8 @@ PARAM_NAMES = FIXED_NAMES + [f"f_b{band:02d}_fine{code}_hz" for band in range(32
 
 # run options of the testbench and the model's conditions, all plusargs of the same name
 OPTIONS = ["ref_pm_s", "ref_pm_hz", "ref_step_s", "ref_step_at_s", "sample_s", "sample_from_s",
-           "temp_c", "vdd_offset_v", "vdd_sine_v", "vdd_sine_hz", "dco_offset_hz"]
+           "temp_c", "vdd_offset_v", "vdd_sine_v", "vdd_sine_hz", "dco_offset_hz", "vdd_step_v",
+           "vdd_step_at_s"]
 
 RECORD_COLUMNS = ["k", "t", "x_in", "theta", "period", "band", "fine", "trim", "tracking",
                   "locked", "edges4"]
@@ -69,7 +70,7 @@ def build(folder):
     The build is reused while the sources and the command are unchanged (a stamp holds their
     hash), so several benches can share one folder.
     """
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     command = verilator_command(folder)
     digest = hashlib.sha256(" ".join(command).encode())
@@ -546,9 +547,10 @@ def main(argv=None):
         return 1
 
     executable = build(args.folder)
-    print("verilator command: " + " ".join(verilator_command(args.folder.relative_to(ROOT)
-                                                             if args.folder.is_relative_to(ROOT)
-                                                             else args.folder)))
+    shown = args.folder.resolve()
+    if shown.is_relative_to(ROOT):
+        shown = shown.relative_to(ROOT)
+    print("verilator command: " + " ".join(verilator_command(shown)))
     runs = args.folder / "runs"
     missing = []
     cpu, simulated = 0.0, 0.0

@@ -37,7 +37,7 @@ module dco (
     int  eighth;         // theta modulo 1, in eighths
     bit  running;
 
-    model_params::noise jitter;
+    model_params::noise rng;
 
     // codes, each kept with the time it was launched
     real         code_time[$];
@@ -144,7 +144,7 @@ module dco (
     initial begin
         real dt, f_end, slow_end;
         setup();
-        jitter  = new(1);
+        rng     = new(1);
         theta   = 0.0;
         eighth  = 0;
         running = 1'b0;
@@ -164,7 +164,7 @@ module dco (
                 #(ring_start);
                 if (!dco_en)
                     continue;
-                eighth      = int'(jitter.uniform() * 8.0) % 8;
+                eighth      = int'(rng.uniform() * 8.0) % 8;
                 theta       = $floor(theta) + 1.0 + eighth / 8.0;
                 phase       = pattern(eighth);
                 t_last      = $realtime;
@@ -179,7 +179,7 @@ module dco (
             f_end    = frequency(t_last + dt, slow_end);
             dt       = 0.25 / (f_last + f_end);
             if (eighth == 0)
-                dt = dt + jitter_rms * jitter.normal();
+                dt = dt + jitter_rms * rng.normal();
             if (!(dt > 0.0))
                 $fatal(1, "dco: step of %g s at %g s (frequency %g Hz)", dt, $realtime, f_last);
             t_next = t_last + dt;

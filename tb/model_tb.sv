@@ -41,6 +41,17 @@ module model_tb;
         $fwrite(out, "A %s %.15e %s\n", name, $realtime, detail);
     endtask
 
+    // supply step by hierarchical reference, as a testbench of the IP would write it
+    initial begin
+        real step_at, step_v;
+        step_at = plus_real("vdd_step_at_s", 0.0);
+        step_v  = plus_real("vdd_step_v", 0.0);
+        if (step_at > 0.0) begin
+            #(step_at);
+            dut.vdd_offset_v = dut.vdd_offset_v + step_v;
+        end
+    end
+
     // reference, with white jitter, a sine of phase and a step
     model_params::noise ref_noise;
     int  ref_index = -1;
@@ -52,7 +63,7 @@ module model_tb;
         ref_noise = new(3);
         for (int k = 0; ; k++) begin
             if (step_edge < 0 && step_s != 0.0 &&
-                ((step_entry && dut.control.tracking) ||
+                ((step_entry && dut.tracking) ||
                  (!step_entry && step_at_s > 0.0 && (k + 0.5) * t_ref >= step_at_s)))
                 step_edge = k;
             ref_x_in = pm_amp_s * $sin(2.0 * PI * pm_hz * k * t_ref)
@@ -155,6 +166,8 @@ module model_tb;
         $fwrite(out, "option vdd_sine_v %.15e\n", dut.vdd_sine_v);
         $fwrite(out, "option vdd_sine_hz %.15e\n", dut.vdd_sine_hz);
         $fwrite(out, "option dco_offset_hz %.15e\n", dut.dco_offset_hz);
+        $fwrite(out, "option vdd_step_v %.15e\n", plus_real("vdd_step_v", 0.0));
+        $fwrite(out, "option vdd_step_at_s %.15e\n", plus_real("vdd_step_at_s", 0.0));
 
         // reset, released between reference edges
         repeat (4) @(negedge fref);
@@ -212,7 +225,7 @@ module model_tb;
             $fwrite(out, "R %0d %.15e %.6e %.10f %.6e %0d %0d %0d %0d %0d %0d\n", ref_index,
                     $realtime, ref_x_in, dut.oscillator.phase_at($realtime),
                     dut.oscillator.period_s(), dut.band, dut.fine, dut.trim,
-                    dut.control.tracking, locked, edges4);
+                    dut.tracking, locked, edges4);
 
             // exactly N phase-4 edges a reference cycle in lock
             if (locked && locked_before && edges4 != n)
@@ -251,7 +264,7 @@ module model_tb;
     // The logic's decoded step must be the model's own phase step, wrong counts corrected.
     always @(negedge dut.clk) begin
         #(0.5e-9);
-        if (dut.control.tracking && !marginal_now && !marginal_before &&
+        if (dut.tracking && !marginal_now && !marginal_before &&
             longint'(dut.control.decode.step) != steps_now - steps_before)
             fail("decode_step", $sformatf("decoded step %0d, DCO moved %0d TDC steps",
                                           dut.control.decode.step, steps_now - steps_before));

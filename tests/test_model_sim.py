@@ -332,6 +332,15 @@ def test_conditions_move_the_lock_code(executable, tmp_path, condition, fine_shi
     assert shift == pytest.approx(fine_shift, abs=0.8)
 
 
+def test_supply_step_written_by_hierarchical_reference(executable, tmp_path):
+    run = model_sim.run(executable, DESIGN, tmp_path / "step.txt", sim_s=3e-6,
+                        vdd_step_v=10e-3, vdd_step_at_s=1.5e-6)
+    fine, t = run.records["fine"], run.records["t"]
+    before = fine[(t > 1.0e-6) & (t < 1.5e-6)].mean()
+    after = fine[t > 2.5e-6].mean()
+    assert after - before == pytest.approx(-20e6 / 2.52e6, abs=0.8)
+
+
 def write_params(path, change):
     path.write_text(change(DESIGN.read_text()))
     return path

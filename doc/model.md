@@ -105,7 +105,8 @@ later time.
 
 The reference source is part of the testbench, with ref_jitter_s of white jitter on every edge, a sine of phase
 (+ref_pm_s, +ref_pm_hz) and a step (+ref_step_s, on the edge after tracking starts, or on the first edge at or after
-+ref_step_at_s).
++ref_step_at_s). The testbench can also step vdd by +vdd_step_v at +vdd_step_at_s, which it does by writing
+dut.vdd_offset_v, and a test checks that a 10 mV step in lock moves the fine code by the expected -7.9 codes.
 
 ## Parameter file
 
@@ -162,6 +163,9 @@ unknown or garbled line.
 | fine_rail | The fine code is off both rails while locked |
 | lock_3us | locked is high 3 us after reset release (runs of at least that length) |
 | decode_step | While tracking, the logic's decoded step equals the DCO's own phase step in TDC steps. A read within 2 fs of a phase edge is skipped, because the edges sit on the 1 fs grid |
+
+The testbench reads the logic's tracking output and one signal inside it, control.decode.step, by hierarchical
+reference, and the dco's phase_at() and period_s(). A rename of decode or step in rtl/ must be made here too.
 
 ## Measurements
 
@@ -235,8 +239,20 @@ acquisition gains, with 0.45 ps of DCO jitter a cycle and 0.2 ps of reference ji
 gives 28 to 40 MHz and 1.0 to 2.8 dB over N = 14 to 19, so it does not reproduce that figure. It does confirm that the
 acquisition gains alone are far from the 6 to 14 MHz the specification asks for, and at N = 14 the peaking is over its
 2 dB. The lock-state gains must bring the bandwidth down by a factor of 2.5 to 3 more than the plan assumed, or be set
-from a measurement in lock as the plan proposes for a wide corner spread. We have not found which assumption of the
-plan's cycle-level model differs from this one, which runs the logic itself on the modelled TDC.
+from a measurement in lock as the plan proposes for a wide corner spread. The bang-bang gain falls as the noise
+at the samplers grows, and with less DCO jitter the model moves toward the plan's figures:
+
+| DCO jitter a cycle (ps) | bandwidth_mhz | peaking_db |
+|---|---|---|
+| 0.45 (design set) | 35.22 | 1.57 |
+| 0.25 | 44.18 | 3.56 |
+| 0.10 | 50.62 | 4.59 |
+
+These are N = 16 sweeps of `model_sim.transfer_sweep()` on copies of the design set with only dco_jitter_cycle_s
+changed (seed 1, reference jitter 0.2 ps). So the model reproduces the plan's 50 MHz and 4 to 5 dB at about 0.1 ps a
+cycle rather than at 0.45 ps. We have not found which assumption of the plan's cycle-level model accounts for the
+difference. Because the bandwidth follows the noise this closely, the corner's measured jitter matters as much as the
+gains.
 
 ## Limits
 
