@@ -218,18 +218,19 @@ has no lock-state gains yet.
 | supply_jitter_pp_ps (N = 16 only) | | 7.04 | | at most 4 |
 | Step IAE, 150 ps on the first edge of tracking (ps ns) | 1350 | 12817 | 6240 | |
 | Step IAE, 150 ps in lock at 1 us (ps ns) | 6290 | 8023 | 6919 | |
-| CPU per simulated us (s) | 0.0144 | 0.0167 | 0.0193 | |
+| CPU per simulated us (s) | 0.0139 | 0.0157 | 0.0187 | |
 
 At N = 16 the transfer was +0.1 dB at 1 MHz, rose to its peak of +1.6 dB at 15 MHz, crossed -3 dB near 35 MHz and
-fell to -19 dB at 100 MHz. Without the supply sine the sweep of one N (42 runs, 4277 us simulated) takes about 70 s
-of CPU. The supply-induced jitter is close to the open-loop figure, 2 Kvdd Vp / (2 pi fm f0) = 7.96 ps at 2 GHz/V,
+fell to -19 dB at 100 MHz. One make model run simulates 4277 us in 60 to 80 s of CPU on one thread, after a build
+of about 70 s, and the CPU row above is from the second of two identical runs (the first gave 0.0144, 0.0167 and
+0.0193 s). The supply-induced jitter is close to the open-loop figure, 2 Kvdd Vp / (2 pi fm f0) = 7.96 ps at 2 GHz/V,
 because at 100 MHz the loop's gain is already down by 19 dB and the error transfer is near one.
 
 The step figures depend on the fraction at which the loop enters tracking, which follows from the ring's random start,
 and on whether a read falls in the retimer's window. The 150 ps step moves the read by 4.8 steps at 4 GHz, which from
-the 3/4 boundary lands on the wrap. In the runs above the decode check failed after the step at N = 14 and 16, and
-those loops settled on the neighbouring DCO cycle, which is why the step error at N = 14 starts near -138 ps (150 ps
-less a period). doc/failures/model.md has the details. To compare with the transistor loop bench the model must enter
+the 3/4 boundary lands on the wrap. In the runs above the decode check failed after both steps at N = 14 and 16, and
+after neither at N = 19. After the step in lock at N = 14 the loop settled on the neighbouring DCO cycle, so its error
+starts near -138 ps (150 ps less a period of 286 ps). doc/failures/model.md has the details. To compare with the transistor loop bench the model must enter
 at the same fraction, which the testbench can't set yet.
 
 ## Loop dynamics against the plan
