@@ -156,3 +156,69 @@ def test_logic_bench_verdicts():
             bench.verdicts(garbled, ["a", "b"])
     with pytest.raises(RuntimeError):
         bench.verdicts(good, ["a", "b", "c"])
+
+
+def logic_bench():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "bench" / "logic.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+def test_model_bench_run_verdicts():
+    bench = logic_bench()
+    output = ("params x\nPASS calibrate_n16: locked\nFAIL supply_step_30mv: lost\n"
+              "DONE cases=2 failures=1\n")
+    found = bench.run_verdicts(output, ["calibrate_n16", "supply_step_30mv"], "x")
+    assert found == {"calibrate_n16": "PASS", "supply_step_30mv": "FAIL"}
+    assert bench.failure_count(found) == 1
+    assert bench.failure_count({"a": "PASS", "b": "PASS"}) == 0
+    assert bench.failure_count({"a": "FAIL", "b": "FAIL"}) == 2
+    with pytest.raises(RuntimeError):                                   # no DONE line
+        bench.run_verdicts(output.replace("DONE cases=2 failures=1\n", ""),
+                           ["calibrate_n16", "supply_step_30mv"], "x")
+    with pytest.raises(RuntimeError):                                   # a case not run
+        bench.run_verdicts(output, ["calibrate_n16", "supply_step_30mv", "mode_changes"], "x")
+    with pytest.raises(RuntimeError):                                   # a case not asked for
+        bench.run_verdicts(output, ["calibrate_n16"], "x")
+
+
+def test_derived_parameter_files():
+    bench = logic_bench()
+    design = bench.read_params(bench.DESIGN_PARAMS)
+    derived = bench.derived_params(design)
+    assert sorted(derived) == ["band0_above_3g5.params", "band_edge.params", "negative_gain.params"]
+    for name, text in derived.items():
+        assert (bench.CASES / name).read_text() == text, f"{name} differs from its generator"
+        values = bench.read_params(bench.CASES / name)
+        assert sorted(values) == sorted(design)
+
+    fast = bench.read_params(bench.CASES / "band0_above_3g5.params")
+    assert abs(fast["f_b00_fine0_hz"] - 3.63e9) < 1e3
+    assert fast["f_b31_fine127_hz"] / fast["f_b00_fine0_hz"] == pytest.approx(
+        design["f_b31_fine127_hz"] / design["f_b00_fine0_hz"], rel=1e-6)
+
+    falling = bench.read_params(bench.CASES / "negative_gain.params")
+    for band in range(32):
+        assert falling[f"f_b{band:02d}_fine0_hz"] > falling[f"f_b{band:02d}_fine127_hz"]
+        assert falling[f"f_b{band:02d}_fine64_hz"] == design[f"f_b{band:02d}_fine64_hz"]
+
+    edge = bench.read_params(bench.CASES / "band_edge.params")
+    assert edge["f_b07_fine64_hz"] / (14 * edge["fref_hz"]) == pytest.approx(1.001, abs=1e-6)
+    assert edge["temp_c"] == -20.0
+    assert edge["temp_coeff_frac_per_k"] * 130.0 == pytest.approx(0.015)
+
+
+def test_parameter_reader_rejects_garbled_files(tmp_path):
+    bench = logic_bench()
+    path = tmp_path / "x.params"
+    path.write_text("# comment\nfref_hz 250e6\n")
+    assert bench.read_params(path) == {"fref_hz": 250e6}
+    for garbled in ("fref_hz\n", "fref_hz 250e6 extra\n", "fref_hz fast\n",
+                    "fref_hz 250e6\nfref_hz 250e6\n", "# nothing\n"):
+        path.write_text(garbled)
+        with pytest.raises(RuntimeError):
+            bench.read_params(path)
+    with pytest.raises(FileNotFoundError):
+        bench.read_params(tmp_path / "missing.params")
