@@ -178,22 +178,6 @@ only, so the first error is 7 - 2 * fraction half steps. Entering at fraction 6 
 DCO is early and slows down), entering at fraction 1 gives +5. The loop always pulls to the 3/4
 boundary and dithers there, with the fraction reading 3 and 4 in turn.
 
-### Phase detector
-
-We keep the difference between the reference accumulator and the DCO phase rather than the two
-accumulators. Each cycle it grows by 8N less the decoded step, and it saturates at plus or
-minus 16383 TDC steps instead of wrapping. The error passed on is in half steps about the
-boundary between fractions 3 and 4:
-
-    error_half = 2 * (ref - P) + 7
-
-saturated to plus or minus 511. A positive error means the DCO is late, so the fine code rises.
-
-On entry to tracking the reference is aligned to the whole-cycle part of the measured phase
-only, so the first error is 7 - 2 * fraction half steps. Entering at fraction 6 gives -5 (the
-DCO is early and slows down), entering at fraction 1 gives +5. The loop always pulls to the 3/4
-boundary and dithers there, with the fraction reading 3 and 4 in turn.
-
 ### Loop filter
 
 The proportional gain kp is held with 8 fraction bits in fine LSB per half step, and the
@@ -383,7 +367,8 @@ Two more benches run the RTL alone:
 calibration benches in both Icarus and Verilator (--binary --timing), which print the same
 lines. The logic bench (`signoff sim signoff/naiphase.toml logic`) runs the reset test and both
 benches in Icarus and prints reset_unknown_bits, entry_failures, and rtl_case_failures over
-the loop and calibration cases together.
+the loop and calibration cases together. It then runs the bench around the model (below) and
+prints its failures.
 
 Three cases fail on this revision and stay in as listed misses (tests/test_rtl.py), because
 the lock-state gains at 13/64 act on the tail of a disturbance taken in lock:
@@ -407,3 +392,101 @@ are to be settled with the choice of LOCK_GAIN on the model.
 |---|---|
 | Generic cells | 3552 |
 | Flip-flops among them | 302 |
+
+## Bench around the model
+
+tb/logic_model_tb.sv closes the loops of naiphase_ctrl through the real-number model of the
+DCO and the TDC (model/), so the logic sees the reads of a ring with jitter, pushing, drift,
+DAC settling and the retimer's ambiguous window instead of the behavioural DCO above. It is
+built by Verilator (`--binary --timing -j 1 --timescale 1s/1fs`) and run once for each
+parameter file with `+params=FILE +cases=NAME,...`. Each case is a task of the testbench,
+prints one PASS or FAIL line, and the run ends with a DONE line. bench/logic.py lists the runs,
+and a case line or DONE line that is missing, or a case that was not asked for, is an error.
+
+The bench checks the logic, so it runs on the design parameter set
+(tests/cases/model_design.params) and not on a corner. The calibration at each corner, at
+N = 14, 16 and 19, is measured by the model bench as its lock_time row. Three cases need a DCO other than the design's, and
+their files are derived from the design values by `python3 bench/logic.py params`:
+
+| File | DCO |
+|---|---|
+| band0_above_3g5.params | Every band curve 1.26 times the design's, band 0 at fine 0 at 3.63 GHz |
+| negative_gain.params | Fine codes 0 and 127 swapped in every band, so frequency falls with fine code |
+| band_edge.params | Curves at -20 C, band 7 at fine 64 lies 0.1% above 3.5 GHz, temperature coefficient at the 1.5% drift limit over -20 to 110 C |
+
+Two monitors run through every case. On every tracking cycle the filter must use the lock-state
+gain exactly when lock is declared and the reading is plus or minus one half step, and a case
+with any cycle that breaks this fails. The phase-4 edges of every reference cycle in lock are
+counted against N.
+
+| Case | Covers |
+|---|---|
+| calibrate_n14, _n16, _n19 | Calibration from reset in run: lock within 3 us of reset release, the band whose fine-64 frequency lies nearest the target (within one count of 8 cycles), GAIN within 2 of the model's step, mean lock code within 64 plus or minus 21, 200 reads of 3 and 4 only, exactly N phase-4 edges in every cycle of them |
+| band0_above_3g5 | band0_above_3g5.params at N = 14: cal_fail, codes held for 200 cycles |
+| negative_gain | negative_gain.params: cal_fail in the normalisation, GAIN left at 82 |
+| mode3_presets_n14, _n16 | Mode 3 from the reset presets: cal_fail exactly 512 cycles after tracking began, fine code held at the rail |
+| mode3_written_presets | Mode 3 from the band, fine code and GAIN that the model's curve gives for N = 16: lock within 512 cycles |
+| band_edge_drift | band_edge.params at N = 14: band 7 chosen, then a ramp from -20 to 110 C over 20,000 cycles with lock kept, every cycle counting N edges |
+| trim_after_lock | TRIM written with trim + 1 after lock: bias wait, band search, relock in the nearest band with the lock code in range |
+| div_change_in_hold | DIV changed to 19 in hold: codes held for 100 cycles, the return to run starts at the band search and locks in the nearest band |
+| reset_during_norm | Reset in the normalisation returns every output and register to its reset value, then a clean calibration |
+| hold_10000, power_down_1000 | Hold for 10,000 cycles and power-down for 1,000 cycles after lock: no new search, code within 8 LSB of the held one for 800 cycles, no loss, reads on the 3/4 boundary |
+| div_same_value | DIV rewritten with 16 keeps lock and tracking for 300 cycles |
+| div_refused | DIV written 0, 13, 20 and 31: each refused with cfg_error set, every other register, N and the lock unchanged, cfg_error cleared by a STATUS write |
+| gain_bounds | Mode 3 with GAIN written 0 (reads 41, kp 410/256) and 255 (reads 164, kp 102/256), lock-state gain below a quarter of kp, lock in both (at 255 the reads are taken 200 cycles after lock, because the loop gain is half) |
+| frequency_step_6_codes | A DCO step of 6 fine codes after lock: lock kept for 1000 cycles, no loss |
+| supply_step_30mv | A 30 mV DC supply step after lock, through the parameter file's DC pushing (2 GHz/V, 60 MHz): lock kept for 1000 cycles, no loss |
+| loss_relock, loss_no_relock | A 6% DCO step after lock: with relock on, loss flagged and a new calibration into the nearest band; with relock off, loss flagged and tracking kept; lost cleared by a STATUS write |
+| mode_changes | Every mode change from 17 origins (each state in run, locked and not, HOLD, DOWN, FAIL in run with the DCO offset 0.8 GHz up, and WAIT, RESTART, TRACK and FAIL in mode 3): the state it goes to and the outcome |
+| gear_shift | Both gain sets used in lock over the run |
+
+The supply step is 30 mV because the plan sizes the DC step that the loop must ride as 6 fine
+codes (15 MHz) at its pushing allocation of 0.5 GHz/V. With the pushing of the present
+transistors the same step is four times larger.
+
+Results of `python3 bench/logic.py` (the logic bench of `signoff sim signoff/naiphase.toml
+logic`), with the seed fixed at 1 in every run:
+
+| Case | Result |
+|---|---|
+| calibrate_n14 | Pass: lock 1.559 us after release in band 6, lock code 81.7, GAIN 72 (model 71) |
+| calibrate_n16 | Pass: lock 1.319 us after release in band 13, lock code 64.0, GAIN 82 (model 83) |
+| calibrate_n19 | Miss: band 22 kept where band 23 lies nearer, lock code 83.4, lock 1.595 us after release |
+| band0_above_3g5 | Pass: cal_fail 189 cycles after release |
+| negative_gain | Pass: cal_fail 261 cycles after release, GAIN left at 82 |
+| mode3_presets_n14, _n16 | Pass: cal_fail 512 cycles after tracking began, fine code held at 0 |
+| mode3_written_presets | Pass: lock 67 cycles after tracking began |
+| band_edge_drift | Miss: band 8 kept, lock code about 29 at -20 C, fine 5 to 29 over the ramp with lock kept |
+| trim_after_lock | Miss: its first calibration held 2 of the 200 reads after lock outside 3 and 4; the TRIM write relocked in band 12 after 383 cycles, lock code 52.6 |
+| div_change_in_hold | Pass: relock at N = 19 in band 23 after 245 cycles |
+| reset_during_norm | Pass |
+| hold_10000 | Pass: held at 64, 58 to 65 afterwards |
+| power_down_1000 | Miss: its calibration wrote GAIN 78 (model 83); held at 64, 63 to 67 afterwards, no loss |
+| div_same_value | Pass |
+| div_refused | Miss: its calibration wrote GAIN 87 (model 83); all four values refused with the lock kept |
+| gain_bounds | Pass: kp 410 and 102, lock-state kp 83 and 21 |
+| frequency_step_6_codes | Miss: its calibration wrote GAIN 79 (model 83); lock kept through the 15.1 MHz step |
+| supply_step_30mv | Miss: lock lost after the 60 MHz step (24 fine codes), and its calibration wrote GAIN 86 |
+| loss_relock, loss_no_relock | Pass |
+| mode_changes | Pass: 51 changes from 17 origins |
+| gear_shift | Pass: 9140 lock-state readings, 76 wider, no cycle with the wrong gain set |
+
+failures = 7. Six of the misses come from count errors in the calibration trials
+(doc/failures/logic.md). The band search keeps the wrong band at N = 19 and at the band edge,
+and a single count off in a normalisation trial moves GAIN by 4, past the case's margin of 2.
+Which cases meet such a read depends on the order of the runs, since the model's noise
+continues from case to case. trim_after_lock misses on two reads off the boundary straight
+after its first lock, whose cause has not been traced. In the power-down, refused DIV and
+frequency step cases the checks of the case's own subject are met, as their lines show.
+supply_step_30mv also drops lock, because the DC pushing is four times the allocation. Every
+miss stays in as a listed miss.
+
+Planted in a copy, tests/faults/sticky_gear_shift.patch (the gear shift keeps the lock-state
+gains after a loss of lock) raises failures from 7 to 11. The gear-shift monitor finds it in
+hold_10000, div_change_in_hold, loss_relock, mode_changes and gear_shift, which pass on the
+clean tree. loss_no_relock does not find it, because after its 6% step the readings never come
+back to plus or minus one half step.
+
+The bench takes 211.8 s of CPU (model_bench_cpu_s), nearly all of it in the Verilator build,
+and the runs themselves about 3 s.
+

@@ -54,3 +54,45 @@ reset synchroniser had released, so the write was lost (power_up now waits two e
 div_change_in_hold read the state half a cycle after the CTRL write, before the sequencer had
 seen the new mode. The failing-DCO origin of mode_changes ran at N = 16, where its band 0 is
 still below the target (it now runs at N = 14).
+
+## Count errors in the calibration trials on the model
+The first run of the bench around the model (`python3 bench/logic.py`) chose band 22 at N = 19,
+where band 23 lies nearer the target (0.4% against 1.2% away), and four calibrations at N = 16
+in later cases wrote GAIN 78, 79, 86 and 87 against the model's 83. The model's retimer takes either phase-4
+edge within 46 ps of the sampler clock, so a read near the wrap carries a count one DCO cycle
+off about half the time. A trace of the band search at N = 19 showed the cause. The first
+step after a restart is taken as read while calibration counts, and when the restart read is
+one count off that step seeds the average 8 TDC steps off. At 3 or 5 TDC steps of fraction a
+cycle the reads alternate between the wrap and its clear side, so no step has both reads clear
+and the average is never re-seeded. Correct steps are then bent toward it. In the band 24 trial
+the sum came out 15 steps short, and the neighbour trial of band 22 read 1217 for 1201, so band
+22 was kept. At the band edge the band 7 trial read 873 for about 897 against a target of 896,
+so band 7 was taken as below the target and band 8 (916) was kept as the nearer of the two.
+One count off in either normalisation trial moves GAIN by exactly 4, which is what the failing
+runs show.
+
+The sum of the steps of a trial telescopes to the difference of its last read and its restart
+read, so no correction is needed for reads in between, and only the two end reads matter. The
+decoder still has to be changed to count that way (or to judge the end reads from their clear
+neighbours). Until then calibrate_n19, band_edge_drift and every case whose own calibration
+meets such a read fail on the model, and they stay in as listed misses.
+
+## DC supply step in lock
+supply_step_30mv drops lock on the model. The parameter file's DC pushing of 2 GHz/V turns the
+30 mV step into 60 MHz (24 fine codes) at once, and the phase error passes 8 TDC steps for the
+four readings that declare a loss before the integrator has moved that far. The plan's
+allocation of 0.5 GHz/V would make the same step 15 MHz, which frequency_step_6_codes covers.
+The fix belongs to the DCO (the DAC cascodes), not to the logic.
+
+## Testbench slips in the first run around the model
+trim_after_lock read locked one cycle after the TRIM write, before the lock detector had seen
+the loop leave tracking, so it counted a relock after 0 cycles. It now waits one cycle first,
+as the calibration testbench does. At GAIN 255 the filter runs at half the loop gain, and the
+200 reads straight after lock held 3 outside fractions 3 and 4. The gain_bounds case now takes
+its reads 200 cycles after lock at that setting only (GAIN 0 is read straight after lock).
+
+## Reads off the boundary straight after lock
+In trim_after_lock the first calibration locked at N = 16 in band 13 with GAIN 83, as the
+model's step gives, but 2 of the 200 reads that followed lock were outside fractions 3 and 4
+(`python3 bench/logic.py`). The case stays in as a listed miss. Its cause has not been traced
+yet.
