@@ -14,8 +14,17 @@ import spice  # noqa: E402
 
 FREF = 250e6
 CYCLES = int(os.environ.get("TDC_CYCLES", 32))
+WORKERS = int(os.environ.get("TDC_WORKERS", 2))
 SKIP = 2
 WRAP_CODES = {6, 7, 0, 1}
+
+# Capture of count_reg in the logic: falling edge of clk at 45% duty, less a 5% derate.
+# count_q carries an asynchronous reset, and DFFASRHQNx1_ASAP7_75t_L is the one flop with a reset
+# in the LVT library, so the flow fits it with an inverter on its clock. Setup is its worst
+# (rising D) entry of the slow library (0.63 V, 100 C) at 20 ps on both D and CLK.
+CAPTURE_NS = 1.8
+DERATE = 0.95
+SETUP_NS = 0.0192
 
 # s0 s1 s2 s3 to fraction
 THERMOMETER = {
@@ -23,8 +32,11 @@ THERMOMETER = {
     (1, 0, 0, 0): 4, (1, 1, 0, 0): 5, (1, 1, 1, 0): 6, (1, 1, 1, 1): 7,
 }
 
-# Steps of T/8 per reference cycle. The offset from 8N walks fref slowly through the DCO period.
-CASES = {"4g0": 16 * 8 + 0.3, "5g4": 21.5 * 8 + 0.3}
+# Steps of T/8 per reference cycle. The offset from a whole number walks fref slowly through the
+# DCO period. 3g1 is band 0 at fine 0, where calibration counts, and below 3.5 GHz the count only
+# has to meet the logic's capture edge.
+CASES = {"3g1": 99 + 0.3, "3g5": 112 + 0.3, "4g0": 128 + 0.3, "5g4": 172 + 0.3}
+LOW_BAND_STEPS = 8 * 3.5e9 / 250e6
 
 OUTPUTS = ["s0", "s1", "s2", "s3", "c0", "c1", "c2", "c3", "c4", "clk", "ckr"]
 
@@ -100,7 +112,8 @@ def level_at(t, v, when):
 
 
 def analyse(data, steps, vdd):
-    waves = measure.read_wrdata(data)
+    columns = ["v(xtdc.sclk)", "v(ph0)", "v(ph4)"] + [f"v({name})" for name in OUTPUTS]
+    waves = measure.read_wrdata(data, columns)
     t = waves["time"]
     half = vdd / 2
     sclk = measure.crossings(t, waves["v(xtdc.sclk)"], half, "rise")
@@ -202,20 +215,41 @@ def main():
         spice.run(deck, folder)
         return case, analyse(data, steps, corner["vdd"])
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         results = dict(pool.map(one, CASES))
 
     for case, result in results.items():
+        result["count_slack_ns"] = count_slack(result["count_valid_ns"])
         for key, value in result.items():
             print(f"{key}_{case} = {value:.4g}")
-    print(f"decode_errors = {sum(r['decode_errors'] for r in results.values())}")
-    for key, unit in (("saff_delay_ps", 1), ("ckr_delay_ns", 3), ("count_valid_ns", 3),
-                      ("sclk_edge_ps", 1)):
-        worst = max(r[key] for r in results.values())
-        if worst <= 0:
-            raise spice.SimError(f"{key}: no edge measured")
-        print(f"{key} = {worst:.{unit}f}")
+    for key, value in summary(results).items():
+        print(f"{key} = {value}")
     print(f"device_count = {devices}")
+
+
+def count_slack(count_valid_ns):
+    """Time from count_reg valid to the logic's capture edge, less derate and setup."""
+    if not count_valid_ns > 0:
+        raise spice.SimError(f"count_valid_ns = {count_valid_ns}: no count edge measured")
+    return DERATE * CAPTURE_NS - SETUP_NS - count_valid_ns
+
+
+def summary(results):
+    """Figures over the cases: ckr and count timing from 3.5 GHz up, the slack below it."""
+    high = [case for case in results if CASES[case] >= LOW_BAND_STEPS]
+    low = [case for case in results if CASES[case] < LOW_BAND_STEPS]
+    if not high or not low:
+        raise spice.SimError(f"cases {sorted(results)}: need cases both sides of 3.5 GHz")
+    figures = dict(decode_errors=sum(results[case]["decode_errors"] for case in results))
+    for key, digits, cases in (("saff_delay_ps", 1, results), ("ckr_delay_ns", 3, high),
+                               ("count_valid_ns", 3, high), ("sclk_edge_ps", 1, results)):
+        worst = max(results[case][key] for case in cases)
+        if not worst > 0:
+            raise spice.SimError(f"{key}: no edge measured")
+        figures[key] = f"{worst:.{digits}f}"
+    least = min(count_slack(results[case]["count_valid_ns"]) for case in low)
+    figures["count_slack_low_ns"] = f"{least:.3f}"
+    return figures
 
 
 if __name__ == "__main__":
