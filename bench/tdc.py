@@ -62,8 +62,11 @@ Xtdc fref ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 s0 s1 s2 s3 c0 c1 c2 c3 c4 clk ckr vdd
 * logic inputs
 {loads}
 
+* The deck powers up from zero rather than from an operating point. At time zero every phase
+* sits at the same level, so every sampler and the divider start balanced, and the operating
+* point failed once the retimer or count_reg changed. The first two reference cycles are not read.
 .options method=trap
-.tran 1p {stop} 0 2p
+.tran 1p {stop} 0 2p uic
 .control
 set wr_singlescale
 set wr_vecnames
