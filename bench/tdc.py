@@ -20,7 +20,7 @@ WRAP_CODES = {6, 7, 0, 1}
 
 # Capture of count_reg in the logic: falling edge of clk at 45% duty, less a 5% derate.
 # count_q carries an asynchronous reset, and DFFASRHQNx1_ASAP7_75t_L is the one flop with a reset
-# in the LVT library, so the flow fits it with an inverter on its clock. Setup is its worst
+# in the LVT library, so the flow will fit it with an inverter on its clock. Setup is its worst
 # (rising D) entry of the slow library (0.63 V, 100 C) at 20 ps on both D and CLK.
 CAPTURE_NS = 1.8
 DERATE = 0.95
@@ -33,8 +33,8 @@ THERMOMETER = {
 }
 
 # Steps of T/8 per reference cycle. The offset from a whole number walks fref slowly through the
-# DCO period. 3g1 is band 0 at fine 0, where calibration counts, and below 3.5 GHz the count only
-# has to meet the logic's capture edge.
+# DCO period. 3g1 stands for band 0 at fine 0, where calibration counts. Below 3.5 GHz the count
+# only has to meet the logic's capture edge.
 CASES = {"3g1": 99 + 0.3, "3g5": 112 + 0.3, "4g0": 128 + 0.3, "5g4": 172 + 0.3}
 LOW_BAND_STEPS = 8 * 3.5e9 / 250e6
 

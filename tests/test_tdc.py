@@ -245,7 +245,8 @@ X2 m y vdd vss inv
 
 
 def test_device_count_known_answer():
-    level = ".subckt tdc a y vdd vss\nX1 a m vdd vss buf\nX2 m y vdd vss inv\nN9 y a vss vss nmos_lvt\n.ends tdc\n"
+    level = (".subckt tdc a y vdd vss\nX1 a m vdd vss buf\nX2 m y vdd vss inv\n"
+             "N9 y a vss vss nmos_lvt\n.ends tdc\n")
     assert tdc.device_count([NETLIST, level]) == 7
 
 

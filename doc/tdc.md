@@ -13,10 +13,10 @@ Every block is on transistors. The eight phases each see the same load: every pa
 | cml2cmos | inp inn out | 9 | NMOS pair with a mirror load (cml2cmos_input, 5 devices) and two inverters |
 | div2_latch | ck ckb d db q qb | 10 | Saturated-type latch, clock AC coupled onto gates biased just above threshold |
 | counter | dp dn b0 b1 b2 b3 b4 | 98 | Divider output buffers (b0 and the counter clock) and a synchronous counter of static flops that steps when b0 falls |
-| retimer | ck d q | 22 | Two true single-phase flops on dco_clk |
-| count_reg | ck d0..d4 q0..q4 | 84 | Five static master-slave flops with a shared clock buffer |
+| retimer | ck d q | 30 | Two true single-phase flops, the first on dco_clk through four inverters, the second on dco_clk with a wider output stage for ckr |
+| count_reg | ck d0..d4 q0..q4 | 94 | Five static master-slave flops with a shared clock buffer. Each slave is a clocked inverter straight onto the output, with a clocked keeper |
 
-The tdc level holds 392 devices (printed by the bench as device_count).
+The tdc level holds 410 devices (printed by the bench as device_count).
 
 ## Operation
 
@@ -28,55 +28,82 @@ The fraction is counted from the last rising edge of phase 4. With fref a time t
 
 The divider counts rising edges of phase 0, so c0 toggles on each of them and c4..c1 step when c0 falls. The retimer samples rclk on the rising edge of dco_clk, which follows phase 4, and its second flop raises ckr one DCO period later. ckr therefore rises between one and two periods after fref, half a period away from the counter's edges, so the register never catches a counter bit in transition. With these conventions the phase read as P = 8 count + f is the DCO phase at the edge plus a constant, for example 12 steps when the retimer decides exactly at the wrap.
 
-fref reaches the retimer through a delay chain set to the sampler clock delay plus the cml2cmos delay and the flop's setup. Its ambiguous window then sits at the fraction wrap (between f = 7 and f = 0), where a read can be one count off. The decoder corrects a read with f in 6, 7, 0 or 1 from the previous increment.
+fref reaches the retimer through a delay chain in fref_buf, set to the sampler clock delay plus the cml2cmos delay and the flop's setup. The retimer's ambiguous window must sit at the fraction wrap (between f = 7 and f = 0), where a read can be one count off, and the decoder corrects a read with f in 6, 7, 0 or 1 from the previous increment. At ss the chain came out about 84 ps behind sclk, and against dco_clk alone the first flop decided 25 ps (3.5 GHz) to 35 ps (5.4 GHz) before the wrap. The first flop therefore takes its clock through four inverters, which brings its decision back onto the wrap. The second flop stays on dco_clk, so ckr keeps its place against the counter's edges.
+
+The latest ckr comes when fref just misses the first flop's decision, and it is then
+
+ckr = 2 T + (sclk to rclk) - (latest rclk after a dco_clk edge that the first flop still catches) + (dco_clk to ckr)
+
+after the sclk edge. At 3.5 GHz the two periods take 0.571 ns, so the rest must stay within 79 ps. At ss the three terms were 84, 17 and 27 ps before the change (0.665 ns in all). The clock delay of the first flop adds to the middle term one for one. The clock-to-output delay of the second flop was cut from 27 to 18 ps at ss by a three-fin third stage and a four-fin output PMOS, which drives the 23 clock fins of count_reg. count_reg's slave is a clocked inverter on the output, its NMOS on ckr itself and its PMOS on the first clock inverter, so a count bit follows ckr by one or two gates (34 ps at ss, against 63 ps for the earlier slave of a transmission gate and an inverter). These delays at ss come from the scratch deck described under Results. The master still closes on the buffered clock, as before.
 
 The divide-by-2 latches are clocked directly by the CML phases. At the phases' common mode (about vdd - 0.15 V) a grounded clock pair never turns off, so each latch couples its clock through 3 fF onto gates held by 500 kOhm at a diode voltage just above threshold. The time constant (about 1.5 ns) is long against any DCO period. The hold pair has twice the fins of the track pair, which stops the pair of latches from ringing while the slow CML edges leave both partly transparent.
 
 ## Testbench
 
-bench/tdc.py drives the tdc level with bench/behav/cml_phases.sp (eight trapezoidal phases, 0.25 V swing from vdd - 0.02 V, edges a quarter period long, 200 Ohm source resistance) and fref from a pulse source with 20 ps edges through 100 Ohm. The DCO runs 0.3 steps a reference cycle faster than a whole number of steps (128.3 and 172.3 steps a cycle, that is 4.009 and 5.384 GHz), so fref walks through about nine fractions in the 32 reference cycles of each run. Each output carries 0.5 fF for the logic input.
+bench/tdc.py drives the tdc level with bench/behav/cml_phases.sp (eight trapezoidal phases, 0.25 V swing from vdd - 0.02 V, edges a quarter period long, 200 Ohm source resistance) and fref from a pulse source with 20 ps edges through 100 Ohm. The DCO runs 0.3 steps a reference cycle faster than a whole number of steps, so fref walks through about nine fractions in the 32 reference cycles of each run. There are four cases:
+
+| Case | Steps a cycle | DCO | Use |
+|---|---|---|---|
+| 3g1 | 99.3 | 3.103 GHz | Band 0 at fine 0, where calibration counts. Decode and count slack |
+| 3g5 | 112.3 | 3.509 GHz | Bottom of the range. Decode, ckr and count timing |
+| 4g0 | 128.3 | 4.009 GHz | Decode, ckr and count timing |
+| 5g4 | 172.3 | 5.384 GHz | Decode, ckr and count timing |
+
+Each output carries 0.5 fF for the logic input. The deck powers up from zero (uic) instead of from an operating point. At time zero every phase sits at the same level, so every sampler and the divider start balanced, and the operating point failed when the retimer and count_reg were changed. Nothing is read in the first two reference cycles.
 
 The bench reads s3..s0 and c4..c0 at every falling edge of clk after the first two, unwraps the count modulo 32, corrects reads near the wrap as above, and counts a decode error for every increment of P that is not the floor or the ceiling of the expected 8 f_dco / f_ref, and for every code outside the table. It prints
 
 | Figure | Meaning |
 |---|---|
-| decode_errors | Decode errors over both frequencies |
-| saff_delay_ps | Latest sampler output change after the sclk edge (vdd/2 to vdd/2), worst over all edges |
-| ckr_delay_ns | ckr rise after the sclk edge |
-| count_valid_ns | Last count_reg output change after the sclk edge |
+| decode_errors | Decode errors over all four cases |
+| saff_delay_ps | Latest sampler output change after the sclk edge (vdd/2 to vdd/2), worst over all edges of all cases |
+| ckr_delay_ns | ckr rise after the sclk edge, worst over 3g5, 4g0 and 5g4 |
+| count_valid_ns | Last count_reg output change after the sclk edge, worst over 3g5, 4g0 and 5g4 |
+| count_slack_low_ns | Slack of the count at the logic's capture edge, least over the cases below 3.5 GHz (3g1) |
 | sclk_edge_ps | 10 to 90 % edge time of sclk |
 | device_count | Transistors in the tdc level |
 | wrap_corrections, wrap_first_steps, wrap_last_steps | Corrected reads per frequency and where they fell, in steps from the phase-4 crossing at the pins |
 
-TDC_CYCLES sets the number of reference cycles (32 by default). A run at one corner takes about 9 minutes of wall time on two processes at tt, 12 at ss and 7 at ff.
+Every figure is also printed for each case, with the case as a suffix (count_slack_ns_3g1, ckr_delay_ns_5g4).
+
+The count slack is the time left between count_reg valid and the logic's capture edge, less the capture flop's setup and a 5% derate:
+
+count_slack_ns = 0.95 x 1.8 ns - setup - count_valid_ns
+
+The capture edge is the falling edge of clk, 1.8 ns after the rising edge at the 45% end of its duty cycle. The capture register of the count (count_q in tdc_decode) has an asynchronous reset, and the one flop with a reset in the ASAP7 LVT library is DFFASRHQNx1_ASAP7_75t_L, which the flow will fit with an inverter on its clock. Its setup in the slow Liberty of the OpenROAD flow's ASAP7 platform (asap7sc7p5t_SEQ_LVT_SS_nldm_220123, 0.63 V, 100 C) is 19.2 ps for a rising D at 20 ps transitions on both D and CLK, the larger of its rising and falling entries there. The bench holds it as a constant. The latency of the logic's clock tree is not known before the flow is built. It would only delay the capture edge, and it is left out.
+
+TDC_CYCLES sets the number of reference cycles (32 by default) and TDC_WORKERS the number of ngspice runs at once (2 by default). With four cases a run at one corner took 17 minutes of wall time on two processes at tt and ff and 18 at ss, on a machine shared with other runs.
 
 ## Results
 
-All figures are from transistors (the tdc level) against the behavioural phases, with the interface limits of the architecture, section Interface timing.
+All figures are from transistors (the tdc level) against the behavioural phases, with the interface limits of the architecture, section Interface timing. They come from `signoff sim signoff/naiphase.toml tdc --corner tt`, and the same with `--corner ss` and `--corner ff`, run one corner at a time with the bench's two workers.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | decode_errors | 0 | 0 | 0 | 0 |
-| saff_delay_ps | 39.3 | 44.1 | 24.1 | 60 |
-| ckr_delay_ns | 0.563 | 0.599 | 0.539 | 0.65 |
-| count_valid_ns | 0.608 | 0.662 | 0.573 | 0.70 |
-| sclk_edge_ps | 10.6 | 14.3 | 8.7 | 20 |
-| device_count | 392 | 392 | 392 | |
+| saff_delay_ps | 39.3 | 44.7 | 26.2 | 60 |
+| ckr_delay_ns | 0.598 | 0.624 | 0.584 | 0.65 |
+| count_valid_ns | 0.611 | 0.647 | 0.601 | 0.70 |
+| count_slack_low_ns | 0.997 | 0.961 | 1.007 | at least 0 |
+| sclk_edge_ps | 10.6 | 14.4 | 8.7 | 20 |
+| device_count | 410 | 410 | 410 |  |
 
-Commands: `NAIPHASE_RUN=/work/runs/tdc2/tt python3 bench/tdc.py` at tt, and the same with `NAIPHASE_CORNER=ss` or `ff` and the run folder named after the corner. Those runs had the earlier divider dummies in the tdc level. Each case was then run again on its own against the present level (the bench with one entry left in its cases, run folders under /work/runs/tdc2/v2), and every figure matched the table to its printed digits. At tt the reads that needed the wrap correction fell 0.39 steps before the phase-4 crossing at 4.009 GHz and 0.22 to 0.82 steps before it at 5.384 GHz. At ss they spread from 1.71 to 0.41 steps before that crossing, still within the two steps that the decoder corrects. At ff no read needed correction.
+The figures of each case, as tt / ss / ff (ckr and the count are held to their limits from 3.5 GHz up, the slack below it):
 
-The sampler delay is the worst over every edge of the sweep, including edges that land within a fraction of a ps of a crossing, where the StrongARM latch takes longest to resolve. The earlier sampler (inverters and a NOR SR latch behind the StrongARM latch) gave 56.8, 89.7 and 41.7 ps at tt, ss and ff in the same bench. The wider sampler tail loads sclk more, which slowed its edge from 8.7 to 14.3 ps at ss and moved the sclk edge about 1.5 ps later against fref (scratch deck below).
+| Case | ckr_delay_ns | count_valid_ns | count_slack_ns | Corrected reads, steps from the phase-4 crossing |
+|---|---|---|---|---|
+| 3g1 (3.103 GHz) | 0.670 / 0.695 / 0.667 | 0.694 / 0.729 / 0.684 | 0.997 / 0.962 / 1.007 | tt 2 from 0.09 to 0.19, ss 1 at -0.04, ff 2 from 0.07 to 0.14 |
+| 3g5 (3.509 GHz) | 0.598 / 0.624 / 0.584 | 0.611 / 0.647 / 0.601 | 1.080 / 1.043 / 1.090 | tt 2 from 0.05 to 0.26, ss 1 at -0.07, ff 2 from 0.12 to 0.43 |
+| 4g0 (4.009 GHz) | 0.529 / 0.552 / 0.517 | 0.553 / 0.587 / 0.527 | 1.138 / 1.104 / 1.164 | tt 2 from -0.03 to 0.2, ss 1 at -0.12, ff 2 from 0.04 to 0.35 |
+| 5g4 (5.384 GHz) | 0.405 / 0.424 / 0.388 | 0.429 / 0.458 / 0.406 | 1.262 / 1.233 / 1.285 | tt 1 at -0.09, ss none, ff 2 from 0.18 to 0.28 |
 
-ckr can come two DCO periods after fref, so ckr_delay_ns grows with the period. At 3.5 GHz, the slowest DCO in range, ckr and the count are late at ss, as the table below shows. These runs used the bench with its cases replaced by one at 112.3 steps a cycle (3.509 GHz), with `NAIPHASE_CORNER=ss`, on the level with the earlier divider dummies.
+Every corrected read fell within half a step of the phase-4 crossing, well inside the two steps that the decoder corrects, so the retimer now decides on the wrap. At ss and 5.384 GHz no read needed correction, so the sweep does not place the decision there. Before the change the corrected reads at ss lay 0.41 to 1.71 steps before the crossing.
 
-| Figure at 3.509 GHz, ss | Earlier sampler | Present sampler | Limit |
-|---|---|---|---|
-| decode_errors | 0 | 0 | 0 |
-| saff_delay_ps | 91.9 | 44.0 | 60 |
-| ckr_delay_ns | 0.667 | 0.665 | 0.65 |
-| count_valid_ns | 0.730 | 0.728 | 0.70 |
+The sweep reads every 0.3 steps, so its worst ckr can fall short of the value right at the decision by up to 0.3 steps (11 ps at 3.5 GHz). A scratch deck at ss (the bench's deck at 112.15 steps a cycle for 14 reference cycles, with the phases delayed so that the first read falls at fraction 7.2) read every 0.15 steps through the decision. It gave ckr at 0.626 ns and the count valid at 0.660 ns on the read just after the decision, and about 0.631 and 0.665 ns extrapolated to the decision itself, 19 and 35 ps inside the limits.
 
-ckr comes at most about two periods plus the retimer's offset from the sampler clock (its matched delay and setup) plus its clock-to-output delay. At 3.5 GHz two periods take 0.571 ns, which leaves 79 ps for the rest against the 0.65 ns limit, and the retimer uses more than that at ss. The sampler does not set this figure.
+Before this change the bench with its cases replaced by one at 112.3 steps a cycle (3.509 GHz), run with `NAIPHASE_CORNER=ss python3 bench/tdc.py`, gave ckr at 0.665 ns and the count valid at 0.728 ns, over both limits, with no decode error (TDC and counter failures, section ckr and count late at 3.5 GHz at ss). At 4.009 and 5.384 GHz the earlier cells gave 0.563, 0.599 and 0.539 ns for ckr and 0.608, 0.662 and 0.573 ns for the count at tt, ss and ff.
+
+The sampler delay is the worst over every edge of the sweep, including edges that land within a fraction of a ps of a crossing, where the StrongARM latch takes longest to resolve. The earlier sampler (inverters and a NOR SR latch behind the StrongARM latch) gave 56.8, 89.7 and 41.7 ps at tt, ss and ff in the bench's two cases of the time. The wider sampler tail loads sclk more, which slowed its edge from 8.7 to 14.3 ps at ss and moved the sclk edge about 1.5 ps later against fref (scratch deck below).
 
 ## Sampler
 
@@ -102,4 +129,4 @@ The same ramp run upward and downward put the threshold at -0.05 and +0.05 mV at
 
 ## Not run
 
-The divider was checked from 2.0 to 5.4 GHz at ss and tt and from 3.0 to 5.4 GHz at ff in a scratch deck (two div2_latch and one cml2cmos), and fails at 2.0 GHz at ff. The tdc level was run at 4.009 and 5.384 GHz at every corner and at 3.509 GHz at ss only. Nothing was run against the transistor DCO, at doubled wire load, with mismatch on every device, or at the crossed corners.
+The divider was checked from 2.0 to 5.4 GHz at ss and tt and from 3.0 to 5.4 GHz at ff in a scratch deck (two div2_latch and one cml2cmos), and fails at 2.0 GHz at ff. The tdc level was run at 3.103, 3.509, 4.009 and 5.384 GHz at every corner, and between 3.1 and 3.5 GHz at 3.103 GHz only, where the count comes latest. Nothing was run against the transistor DCO, at doubled wire load, with mismatch on every device, or at the crossed corners.

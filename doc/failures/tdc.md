@@ -22,7 +22,7 @@ The first saff drove a NAND SR latch straight from the StrongARM output nodes. A
 
 ## Counter operating point at ss and ff
 
-The first counter used true single-phase flops. `NAIPHASE_CORNER=ss NAIPHASE_RUN=/work/runs/tdc/ss python3 bench/tdc.py` stopped at "Transient op failed, timestep too small" with every node at nan, and the same deck failed at ff while tt ran. Removing instance groups from the tdc level one at a time showed the counter alone caused it. With the clock static, the output node of each true single-phase flop floats, and bit 1 feeds its own floating complement back to its input. The counter now uses static master-slave flops whose complement output is the driven slave node, and the operating point converges at all three corners.
+The first counter used true single-phase flops. `NAIPHASE_CORNER=ss python3 bench/tdc.py` stopped at "Transient op failed, timestep too small" with every node at nan, and the same deck failed at ff while tt ran. Removing instance groups from the tdc level one at a time showed the counter alone caused it. With the clock static, the output node of each true single-phase flop floats, and bit 1 feeds its own floating complement back to its input. The counter now uses static master-slave flops whose complement output is the driven slave node, and the operating point converges at all three corners.
 
 ## Retimer deciding a step late
 
@@ -30,7 +30,7 @@ In the first full tt run of bench/tdc.py, ckr moved from about 1.2 to 2.1 DCO pe
 
 ## Sampler output late at ss
 
-`NAIPHASE_CORNER=ss NAIPHASE_RUN=/work/runs/tdc/ss python3 bench/tdc.py` gave saff_delay_ps = 89.7 against the 60 ps of the interface timing, with a median of 72 to 77 ps over all output changes, so the excess is not only edges near a crossing. At tt the same figure is 56.8 ps. The output inverters and NOR SR latch added to remove the hysteresis put one more gate and a two-high PMOS stack in the path. The decode was unaffected, since the logic reads the samplers 2 ns after the edge. Fixed by a NAND SR latch straight on the StrongARM output nodes, with the node-driven NMOS at the bottom of each stack so the load does not follow the held state, and a wider tail, input pair and cross-coupled pairs. `NAIPHASE_CORNER=ss NAIPHASE_RUN=/work/runs/tdc2/ss python3 bench/tdc.py` then gave 44.1 ps.
+`NAIPHASE_CORNER=ss python3 bench/tdc.py` gave saff_delay_ps = 89.7 against the 60 ps of the interface timing, with a median of 72 to 77 ps over all output changes, so the excess is not only edges near a crossing. At tt the same figure is 56.8 ps. The output inverters and NOR SR latch added to remove the hysteresis put one more gate and a two-high PMOS stack in the path. The decode was unaffected, since the logic reads the samplers 2 ns after the edge. Fixed by a NAND SR latch straight on the StrongARM output nodes, with the node-driven NMOS at the bottom of each stack so the load does not follow the held state, and a wider tail, input pair and cross-coupled pairs. `NAIPHASE_CORNER=ss python3 bench/tdc.py` then gave 44.1 ps.
 
 ## Divider dummies missing under signoff
 
@@ -40,7 +40,7 @@ itself uses, and the dummy was used only by the tdc level. The clock input of di
 (div2_clock_input) inside the cell, and the tdc level puts two of them, drains grounded, on each of pairs 1 to 3.
 The divider itself is unchanged when flattened.
 With the dummies written after the divider, the operating point of the tdc bench's deck failed at tt (gmin and source
-stepping both failed; a 20 ps transient of the signoff deck in /work/runs/coord/optest). Written ahead of the divider,
+stepping both failed; a 20 ps transient of the deck that `signoff sim signoff/naiphase.toml tdc --corner tt` writes). Written ahead of the divider,
 the same circuit converges at tt, ss and ff, so the dummies now come first in the tdc level.
 
 ## Sampler still slow with only a faster SR latch
@@ -51,6 +51,16 @@ With the NAND SR latch on the StrongARM nodes but the old latch sizes, a scratch
 
 Removing the two PMOS that precharge the input pair drains saved about 2 ps at ss in the same delay deck. The input ramp through 80 clock edges at ss (scratch offset deck) then gave alternating decisions over the 1.5 mV around zero in both ramp directions, where the sampler with the precharge flips once, on a single 0.5 mV step. The precharge was kept.
 
-## ckr and count late at 3.5 GHz at ss (open)
+## ckr and count late at 3.5 GHz at ss
 
-bench/tdc.py with its cases replaced by one at 112.3 steps a cycle (3.509 GHz), run with `NAIPHASE_CORNER=ss`, gave ckr_delay_ns = 0.667 and count_valid_ns = 0.730 against 0.65 and 0.70, with no decode error. With the present sampler the same run gave 0.665 and 0.728. Two DCO periods take 0.571 ns there, which leaves 79 ps for the retimer's offset from the sampler clock and its clock-to-output delay, and the retimer needs more at ss. The sampler does not set this figure. Not fixed.
+bench/tdc.py with its cases replaced by one at 112.3 steps a cycle (3.509 GHz), run with `NAIPHASE_CORNER=ss`, gave ckr_delay_ns = 0.667 and count_valid_ns = 0.730 against 0.65 and 0.70, with no decode error. With the present sampler the same run gave 0.665 and 0.728. Two DCO periods take 0.571 ns there, which leaves 79 ps for the rest. A scratch deck (the bench's deck at 112.1 steps a cycle for 8 reference cycles, with the retimer's internal clocks written out) split the 94 ps at ss into 84 ps from sclk to rclk, a decision of the first flop 17 ps after rclk crossed half of vdd, and 27 ps from dco_clk to ckr. count_reg added 63 ps after ckr (a buffered clock, a transmission-gate slave and an output inverter). The same deck at 172.15 steps a cycle (5.38 GHz) put the first flop's decision about 35 ps before the phase-4 crossing, against 25 ps at 3.5 GHz, so rclk was late for the wrap and ckr came that much later.
+
+Fixed in the retimer and count_reg only. The first flop now decides on dco_clk delayed by four inverters, which puts its decision on the wrap and takes the same time off the latest ckr. The second flop has a three-fin third stage and a four-fin output PMOS (27 to 18 ps). count_reg's slave is a clocked inverter straight onto the output, its NMOS clocked by ckr itself (63 to 34 ps after ckr). The figures after the fix are in the TDC note.
+
+## First retimer fix decided short of the wrap
+
+With only two inverters ahead of the first flop's clock, the scratch deck at ss (112.15 steps a cycle, 14 reference cycles, reads from fraction 6.9) still put the decision between fractions 7.52 and 7.67, 0.4 steps before the wrap. ckr came 0.642 ns after sclk on the read just after the decision, and about 0.648 ns at the decision itself, too close to 0.65 ns. Four inverters moved the decision to between 7.97 and 0.12 in the same deck (reads from fraction 7.2), with ckr at 0.626 ns and the count valid at 0.660 ns on the read just after it.
+
+## Operating point lost with the new retimer and count_reg
+
+The first run of the changed retimer and count_reg in the tdc bench's deck stopped at "Transient op failed, timestep too small" after gmin and source stepping failed at ss. 30 ps decks of the whole tdc level showed the same failure with either new cell alone, while the earlier pair converged, and only through source stepping. At time zero every behavioural phase sits at the same level, so every sampler and both divider latches sit at a balanced point, and any change in the cells could tip the Newton iteration. More gmin and source steps did not help. The bench's deck now powers up from zero (uic), as the loop deck does, and the first two reference cycles are not read.
