@@ -50,24 +50,29 @@ First review
        it to the rail.
      - Serious
      - Count with the fraction and end with one trial of the neighbouring band.
-     - Later work (band search and the model).
+     - Logic bench cases ``band_edge_drift`` (model, N = 14 with the target 0.1 % below a band boundary, locked at
+       -20 C and ramped to 110 C) and ``calibrate_n14``, ``calibrate_n16``, ``calibrate_n19`` (model and
+       ``tb/cal_tb.sv``), which check that the band nearer fine 64 is kept.
    * - 6
      - Mode 3 from the reset presets sits at a rail with no lock, no loss and no failure.
      - Serious
      - Tracking that has not locked within 512 cycles sets cal_fail, both band ends are checked, the integrator is
        clamped while the output saturates, and the phase error saturates.
-     - The clamp and the saturation are in the logic now. The timeout and its bench cases come with lock detection.
+     - Logic bench cases ``mode3_presets_n14`` and ``mode3_presets_n16`` (cal_fail exactly 512 cycles after tracking
+       began) and ``band0_above_3g5`` (a model DCO whose band 0 lies above 3.5 GHz), in the bench around the model
+       and in ``tb/cal_tb.sv``.
    * - 7
      - TRIM and DIV writes bypassed calibration.
      - Serious
      - A change of DIV or TRIM makes calibration stale.
-     - Later work (the rest of the sequencer).
+     - Logic bench cases ``trim_after_lock``, ``div_change_in_hold`` and ``reset_during_norm``, around the model and
+       in ``tb/cal_tb.sv``.
    * - 8
      - Entering tracking after a long hold kept a stale phase error.
      - Serious
      - Every entry into tracking re-aligns the loop.
-     - The re-alignment is in the logic now (``tests/test_rtl.py``). The hold and power-down cases come with the rest
-       of the sequencer.
+     - Logic bench cases ``hold_10000`` and ``power_down_1000`` (code within 8 LSB after, no loss), around the model
+       and in ``tb/cal_tb.sv``, and the RTL entry cases (``tests/test_rtl.py``).
    * - 9
      - Integer-N lock inside one TDC bin is a dead zone of about 33 ps peak to peak.
      - Serious
@@ -96,7 +101,8 @@ First review
      - Rewriting DIV with its own value dropped lock.
      - Minor
      - Only a change restarts calibration.
-     - The register file ignores a write of the held value now. Its logic bench case comes with calibration.
+     - Logic bench case ``div_same_value`` (lock kept), around the model and in ``tb/cal_tb.sv``, and ``div_refused``
+       for DIV written 0, 13, 20 and 31.
    * - 14
      - The noise bandwidth and the fine DAC term were understated.
      - Minor
@@ -129,7 +135,8 @@ Second review
      - Serious
      - Measure bandwidth and peaking in lock with a 1 to 2 ps modulation and the estimated noise present, and add
        lock-state gains or dither where needed.
-     - Not built yet (the model bench). Listed in ``signoff/pending``.
+     - Rows ``bandwidth`` and ``peaking`` of the model bench, measured in lock with 2 ps of reference phase
+       modulation and the corner's measured DCO noise present, worst over N = 14, 16 and 19.
    * - R3
      - One static pushing figure stands for supply pushing at 100 MHz, where the reference op-amp has little gain
        left, and the TDC pushing bench is missing.
@@ -140,5 +147,66 @@ Second review
        of open-loop supply-induced jitter at tt, ss and ff, and the pushing at 100 MHz is only 6 to 12 % above the
        static 1.9 to 2.1 GHz/V. The ring and buffers push by less than 0.06 GHz/V. About 86 % comes from the band
        and fine DACs, whose PMOS sources have no cascode, and the rest from the reference. The TDC path moves by
-       0.06 to 0.21 ps peak to peak and is negligible. Still open: the DAC cascodes and the model are listed in
-       ``signoff/pending``.
+       0.06 to 0.21 ps peak to peak and is negligible. The DAC cascodes are now built (finding 16), and the row
+       ``supply_jitter`` of the model bench carries the case, fed by the pushing at DC and at 100 MHz measured at
+       the corner.
+
+Review of the changes after the first loop
+------------------------------------------
+
+The first loop on transistors measured the supply pushing, a settling tail, the TDC interface below 4 GHz and a time
+step stall at ff. The changed plan was reviewed again by a reviewer who had no part in it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - Lock-state gains chosen by the lock flag alone drop lock on a 6-code frequency step, because outside plus or
+       minus half a step the TDC is linear and a fifth of the gains lets the error overshoot past the loss limit.
+     - Serious
+     - Once locked, lock-state gains only for a reading of plus or minus half a step, acquisition gains for any
+       larger reading.
+     - Logic bench cases ``frequency_step_6_codes``, ``supply_step_30mv`` and ``gear_shift`` (around the model), and
+       the logic fault ``tests/faults/sticky_gear_shift.patch``.
+   * - 16
+     - The band DAC's NMOS copy of iref into the PMOS diode and the reference at DC kept the supply path open.
+     - Serious
+     - Cascode the copy with a gate referenced to vss, cascode every PMOS unit source with a gate that follows vdd,
+       low-pass the input mirror, and mend the reference's own supply path.
+     - ``bench/pushing.py`` split runs with the input copy on the second supply pin (doc/pushing.md), and the row
+       ``supply_jitter`` of the model bench.
+   * - 17
+     - A half-step settle criterion would fail the lock rows, while the one-step criterion let a run that was still
+       draining count as settled.
+     - Serious
+     - settle_ns keeps one TDC step, and the loop bench adds the time to half a step (printed) and the drift of the
+       mean of the last 16 errors against the 16 before them.
+     - ``tests/test_measure.py`` (known answer, a still-moving waveform that must fail, garbled input) and the row
+       ``settle_drift`` of the loop bench at every corner.
+   * - 18
+     - ckr and the count register miss the interface timing below 3.5 GHz, where calibration counts.
+     - Serious
+     - The 0.65 and 0.70 ns figures hold from 3.5 GHz up, and from band 0 at fine 0 to 3.5 GHz count_reg must be
+       valid before the capture edge less setup and 5 % derate. The retimer decides on a delayed clock and its
+       second flop and the register's slave drive harder.
+     - tdc bench at 3.1, 3.5, 4.0 and 5.4 GHz at every corner (rows ``tdc_decode``, ``ckr_delay``, ``count_valid``
+       and ``count_slack_low``).
+   * - 19
+     - The ff loop deck stalled on a 6e-24 s time step as the samplers fired, and the two-run form did not apply.
+     - Serious
+     - The stall is a design item with its own short case (``bench/clock_window.py``). Its cause was the step
+       control, whose default charge tolerance is far above the charge of the sampler nodes, so the loop deck sets
+       ``chgtol=1e-17`` with trap kept (doc/failures/loop.md).
+     - ``bench/clock_window.py`` at ff and the row ``lock`` at ff.
+
+Layout
+------
+
+Nothing analog is drawn on this kit, so there is no layout to review and no layout fault. Doubled wire loads stand in
+for the layout (``make wire2x``, which is not built yet).
