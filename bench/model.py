@@ -1,0 +1,661 @@
+#!/usr/bin/env python3
+"""Block characterisation on transistors for the real-number model, one corner a run."""
+import argparse
+import math
+import os
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import dco  # noqa: E402
+import measure  # noqa: E402
+import pushing  # noqa: E402
+import spice  # noqa: E402
+
+WORKERS = int(os.environ.get("NAIPHASE_WORKERS", "2"))
+FREF = 250e6
+F_TARGET = 4e9
+CURVE_FINES = (0, 64, 127)
+COLD, HOT = -20, 110
+FINE_SPAN = 8
+
+# impulse sensitivity run
+KICKS = 40
+KICK_CHARGE = 0.3e-15
+KICK_WIDTH = 2e-12
+# Kicks land 2.618 cycles apart, so their phases walk the cycle by the golden ratio and never
+# repeat. Edges within 1.2 cycles after a kick carry its amplitude transient and are left out.
+KICK_SPACING = 2.618
+KICK_GUARD = 1.2
+ISF_SETTLE = 4e-9
+QUIET_CYCLES = 6
+ISF_HARMONICS = 4
+DRIFT_ORDER = 3
+STEPS_PER_CYCLE = 200
+LINEARITY_LIMIT_PCT = 20.0
+
+# noise at the cycle's bias points
+INSTANTS = 16
+RING_NODES = [f"r{stage}{side}" for stage in range(4) for side in "pn"]
+LINES = ("vbn", "vbc", "vbp", "vfp", "vfn")
+LINE_STEP = 3e-3
+RING_NOISE_BAND = (1e6, 1e9)
+LINE_NOISE_BAND = (1e4, 1e7)
+NOISE_POINTS = 4
+FIT_TOLERANCE = 0.25
+OFFSET = 1e6
+
+# Design values where a run would cost more than the figure is worth; the file marks them stated.
+STATED = {
+    "ring_start_s": (512e-9, "the 128 reference cycles that the plan allows for bias and ring start"),
+    "dac_settle_s": (1e-9, "fine DAC settling, from the 50 fF bypass of vfp and vfn"),
+    "retimer_window_s": (62.5e-12, "two TDC steps at 4 GHz, the span around the wrap that the decoder corrects"),
+    "ref_jitter_s": (0.2e-12, "the plan's reference jitter"),
+}
+
+PARAMETERS = (["fref_hz", "trim", "vdd_v", "temp_c"]
+              + [f"f_b{band:02d}_fine{fine}_hz" for band in range(dco.BANDS) for fine in CURVE_FINES]
+              + ["trim_step_frac", "temp_coeff_frac_per_k", "kvdd_dc_hz_per_v", "kvdd_100m_hz_per_v",
+                 "tdc_delay_s_per_v", "dco_jitter_cycle_s", "ref_jitter_s", "ring_start_s", "dac_settle_s",
+                 "retimer_window_s"])
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+# Measurements
+
+def codes_near(curves, target=F_TARGET):
+    """(band, fine) whose curve meets target nearest fine 64.
+
+    curves[band] holds f at CURVE_FINES, and the curve is taken as straight between them.
+    """
+    best = None
+    for band, points in enumerate(curves):
+        points = np.asarray(points, dtype=float)
+        if points.shape != (len(CURVE_FINES),) or not np.all(np.isfinite(points)):
+            raise MeasureError(f"band {band}: curve {points.tolist()} is not {len(CURVE_FINES)} finite values")
+        if np.any(np.diff(points) <= 0):
+            continue
+        if not points[0] <= target <= points[-1]:
+            continue
+        fine = float(np.interp(target, points, CURVE_FINES))
+        if best is None or abs(fine - 64) < abs(best[1] - 64):
+            best = (band, fine)
+    if best is None:
+        raise MeasureError(f"no band reaches {target / 1e9:.3f} GHz within its fine range")
+    return best[0], int(round(best[1]))
+
+
+def kick_phases(kicks, rises):
+    """Phase (0 to 1) at which each kick lands, from the two undisturbed rises before it."""
+    kicks = np.asarray(kicks, dtype=float)
+    rises = np.asarray(rises, dtype=float)
+    if rises.ndim != 1 or len(rises) < 2 or np.any(np.diff(rises) <= 0):
+        raise MeasureError("reference rises must be at least two increasing times")
+    position = np.searchsorted(rises, kicks, side="right")
+    if np.any(position < 2):
+        raise MeasureError("a kick lands before two reference rises")
+    last, before = rises[position - 1], rises[position - 2]
+    return (kicks - last) / (last - before)
+
+
+def kick_steps(edges, kicks, guard, order=DRIFT_ORDER):
+    """Time shift that each kick leaves on every later edge, from one least-squares fit.
+
+    The undisturbed edges follow a polynomial of the given order in the edge count (period and
+    slow drift), and each kick adds a step to the edges after it. Edges from a kick to guard
+    after it are left out. Returns the steps and the rms residual of the fit.
+    """
+    edges = np.asarray(edges, dtype=float)
+    kicks = np.asarray(kicks, dtype=float)
+    if edges.ndim != 1 or kicks.ndim != 1 or len(kicks) == 0:
+        raise MeasureError("edges and kicks must be lists of times")
+    if not (np.all(np.isfinite(edges)) and np.all(np.isfinite(kicks))):
+        raise MeasureError("non-finite time")
+    if np.any(np.diff(edges) <= 0) or np.any(np.diff(kicks) <= 0):
+        raise MeasureError("edges and kicks must increase")
+    if np.any(np.diff(kicks) <= guard):
+        raise MeasureError("kicks closer together than the guard")
+
+    keep = np.ones(len(edges), dtype=bool)
+    for kick in kicks:
+        keep &= ~((edges > kick) & (edges <= kick + guard))
+    ends = np.append(kicks[1:], np.inf)
+    for kick, end in zip(kicks, ends):
+        if not np.any(keep & (edges > kick + guard) & (edges < end)):
+            raise MeasureError(f"no clean edge after the kick at {kick:.4g} s")
+    if np.count_nonzero(keep & (edges < kicks[0])) < order + 1:
+        raise MeasureError(f"fewer than {order + 1} edges before the first kick")
+
+    index = np.arange(len(edges), dtype=float)[keep]
+    times = edges[keep]
+    scaled = (index - index.mean()) / max(index.max() - index.min(), 1.0)
+    columns = [scaled ** power for power in range(order + 1)]
+    columns += [(times > kick).astype(float) for kick in kicks]
+    matrix = np.column_stack(columns)
+    solution, *_ = np.linalg.lstsq(matrix, times, rcond=None)
+    residual = times - matrix @ solution
+    return solution[order + 1:], float(np.sqrt(np.mean(residual ** 2)))
+
+
+def fourier_fit(phases, values, harmonics):
+    """Coefficients (a0, a1, b1, a2, b2, ...) of a Fourier series in phase fitted to the samples."""
+    phases = np.asarray(phases, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if phases.ndim != 1 or phases.shape != values.shape:
+        raise MeasureError("phases and values differ in shape")
+    if len(phases) < 2 * harmonics + 2:
+        raise MeasureError(f"{len(phases)} samples are too few for {harmonics} harmonics")
+    if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(values))):
+        raise MeasureError("non-finite sample")
+    solution, *_ = np.linalg.lstsq(fourier_matrix(phases, harmonics), values, rcond=None)
+    return solution
+
+
+def fourier_matrix(phases, harmonics):
+    angle = 2 * math.pi * np.asarray(phases, dtype=float)
+    columns = [np.ones_like(angle)]
+    for k in range(1, harmonics + 1):
+        columns += [np.cos(k * angle), np.sin(k * angle)]
+    return np.column_stack(columns)
+
+
+def fourier_value(coefficients, phases):
+    coefficients = np.asarray(coefficients, dtype=float)
+    return fourier_matrix(phases, (len(coefficients) - 1) // 2) @ coefficients
+
+
+def linearity_pct(phases, sensitivities, charges, harmonics):
+    """Difference of the series fitted to the positive and to the negative kicks, in % of the rms ISF."""
+    charges = np.asarray(charges, dtype=float)
+    phases = np.asarray(phases, dtype=float)
+    sensitivities = np.asarray(sensitivities, dtype=float)
+    grid = np.linspace(0, 1, 64, endpoint=False)
+    fits = []
+    for sign in (1, -1):
+        chosen = np.sign(charges) == sign
+        fits.append(fourier_value(fourier_fit(phases[chosen], sensitivities[chosen], harmonics), grid))
+    both = fourier_value(fourier_fit(phases, sensitivities, harmonics), grid)
+    scale = np.sqrt(np.mean(both ** 2))
+    if scale <= 0:
+        raise MeasureError("the ISF is zero")
+    return 100.0 * float(np.sqrt(np.mean((fits[0] - fits[1]) ** 2)) / scale)
+
+
+def white_flicker(frequencies, psd):
+    """White level W and flicker coefficient F of psd = W + F / f, fitted in relative error.
+
+    Fails when either is negative or a point misses the fit by more than FIT_TOLERANCE.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    psd = np.asarray(psd, dtype=float)
+    if frequencies.ndim != 1 or frequencies.shape != psd.shape or len(psd) < 3:
+        raise MeasureError("need at least three noise points of equal length")
+    if not (np.all(np.isfinite(psd)) and np.all(np.isfinite(frequencies))):
+        raise MeasureError("non-finite noise point")
+    if np.any(psd <= 0) or np.any(frequencies <= 0):
+        raise MeasureError("noise and frequency must be positive")
+    matrix = np.column_stack([1 / psd, 1 / (frequencies * psd)])
+    (white, flicker), *_ = np.linalg.lstsq(matrix, np.ones_like(psd), rcond=None)
+    if white <= 0 or flicker < 0:
+        raise MeasureError(f"noise fit gave white {white:.3g}, flicker {flicker:.3g}")
+    miss = np.max(np.abs((white + flicker / frequencies) / psd - 1))
+    if miss > FIT_TOLERANCE:
+        raise MeasureError(f"noise spectrum is not white plus 1/f (misses by {100 * miss:.0f}%)")
+    return float(white), float(flicker)
+
+
+def ring_jitter_variance(period, white_levels):
+    """Period variance per cycle from the weighted node noise at evenly spaced instants.
+
+    white_levels[j] is the one-sided PSD (1/Hz) of sum_k h_k(t_j) i_k, where h_k is node k's ISF
+    in s/C and i_k its noise current. Its two-sided half integrated over one period gives the
+    variance.
+    """
+    white_levels = np.asarray(white_levels, dtype=float)
+    if white_levels.ndim != 1 or len(white_levels) == 0 or not np.all(np.isfinite(white_levels)):
+        raise MeasureError("white levels must be a non-empty list of numbers")
+    if np.any(white_levels < 0) or not period > 0:
+        raise MeasureError("white levels must not be negative and the period must be positive")
+    return float(period * np.mean(white_levels) / 2)
+
+
+def bias_jitter_variance(f0, fm_white):
+    """Period variance per cycle from white frequency noise fm_white (one-sided, Hz^2/Hz)."""
+    if not (f0 > 0 and fm_white >= 0):
+        raise MeasureError("f0 must be positive and the FM noise not negative")
+    return fm_white / f0 ** 2 / (2 * f0)
+
+
+def phase_noise_dbc(f0, variance, offset):
+    """L(offset) of white FM with the given period variance per cycle: f0^3 sigma^2 / offset^2."""
+    if not (f0 > 0 and offset > 0 and variance > 0):
+        raise MeasureError("f0, offset and variance must be positive")
+    return 10 * math.log10(f0 ** 3 * variance / offset ** 2)
+
+
+
+
+# Runs
+
+def frequency_forced(folder, header, cells, fixtures, band, fine, trim, node, level, tag):
+    """Frequency with one bias line of the dco level held by a source, on the dco bench's own deck."""
+    data = Path(folder, f"{tag}.dat")
+    if data.exists():
+        data.unlink()
+    text = dco.frequency_deck(header, cells, band, fine, trim, fixtures, data.name)
+    text = text.replace(".control", f"Vforce xdco.{node} 0 {level:.6f}\n.control", 1)
+    deck = Path(folder, f"{tag}.sp")
+    deck.write_text(text)
+    spice.run(deck, folder)
+    times, values = dco.read_wave(data)
+    return dco.frequency_from_wave(times, values, dco.SETTLE_NS * 1e-9)
+
+
+def isf_deck(header, cells, fixtures, band, fine, trim, kicks, charges, step, stop, vectors, data):
+    points = ["0 0"]
+    for time, charge in zip(kicks, charges):
+        peak = 2 * charge / KICK_WIDTH
+        points += [f"{time:.6e} 0", f"{time + KICK_WIDTH / 2:.6e} {peak:.6e}", f"{time + KICK_WIDTH:.6e} 0"]
+    pwl = "\n".join("+ " + " ".join(points[k:k + 6]) for k in range(0, len(points), 6))
+    body = f"""{dco.dco_instance(band, fine, trim)}
+* start kick, as in the dco bench
+Ikick xdco.r0p 0 pulse(0 100u 0 5p 5p 30p 1)
+
+* charge kicks into r0p, positive into the node
+Iisf 0 xdco.r0p pwl(
+{pwl}
++ )
+
+.options method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+save {' '.join(vectors)}
+tran {step:.4e} {stop:.4e} 0 {step:.4e}
+wrdata {data} {' '.join(vectors)}
+.endc
+"""
+    return dco.deck(header, cells, body, fixtures, f"dco impulse sensitivity, band {band} fine {fine} trim {trim}")
+
+
+def run_isf(folder, header, cells, fixtures, band, fine, trim, period_guess):
+    kicks = ISF_SETTLE + KICK_SPACING * period_guess * np.arange(KICKS)
+    charges = KICK_CHARGE * np.where(np.arange(KICKS) % 2 == 0, 1.0, -1.0)
+    stop = kicks[-1] + 3 * period_guess
+    vectors = [f"v(xdco.{node})" for node in RING_NODES + list(LINES)]
+    data = Path(folder, "isf.dat")
+    if data.exists():
+        data.unlink()
+    deck = Path(folder, "isf.sp")
+    deck.write_text(isf_deck(header, cells, fixtures, band, fine, trim, kicks, charges,
+                             period_guess / STEPS_PER_CYCLE, stop, vectors, data.name))
+    spice.run(deck, folder)
+    try:
+        wave = measure.read_wrdata(data, vectors)
+    except (ValueError, FileNotFoundError) as error:
+        raise MeasureError(str(error)) from error
+    return wave, kicks, charges
+
+
+def node_rises(wave, node):
+    """Rising crossings of a ring node against its partner."""
+    stage, side = node[:-1], node[-1]
+    other = stage + ("n" if side == "p" else "p")
+    return measure.differential_crossings(wave["time"], wave[f"v(xdco.{node})"], wave[f"v(xdco.{other})"], "rise")
+
+
+def isf_from_wave(wave, kicks, charges, period_guess):
+    """ISF of r0p (s/C) against the phase of r0p - r0n, from the steps that the kicks leave on stage 2."""
+    time = wave["time"]
+    ring = wave["v(xdco.r2p)"] - wave["v(xdco.r2n)"]
+    guard = KICK_GUARD * period_guess
+    since = kicks[0] - QUIET_CYCLES * period_guess
+    rises, falls = (measure.crossings(time, ring, 0, direction) for direction in ("rise", "fall"))
+    rise_steps, rise_residual = kick_steps(rises[rises > since], kicks, guard)
+    fall_steps, fall_residual = kick_steps(falls[falls > since], kicks, guard)
+    steps = 0.5 * (rise_steps + fall_steps)
+    phases = kick_phases(kicks, node_rises(wave, "r0p"))
+    sensitivities = steps / charges
+    coefficients = fourier_fit(phases, sensitivities, ISF_HARMONICS)
+    fitted = fourier_value(coefficients, phases)
+    return dict(phases=phases, sensitivities=sensitivities, coefficients=coefficients,
+                edge_residual=max(rise_residual, fall_residual),
+                rise_fall_rms=float(np.sqrt(np.mean((rise_steps - fall_steps) ** 2))),
+                series_residual=float(np.sqrt(np.mean((sensitivities - fitted) ** 2))),
+                linearity=linearity_pct(phases, sensitivities, charges, ISF_HARMONICS - 1))
+
+
+def bias_points(wave, kicks, coefficients):
+    """Node and line voltages at INSTANTS evenly spaced instants of the last cycle before the kicks,
+    and each ring node's ISF at that instant."""
+    rises = node_rises(wave, "r0p")
+    quiet = rises[rises < kicks[0]]
+    if len(quiet) < 3:
+        raise MeasureError("fewer than three rises before the first kick")
+    start, period = quiet[-2], quiet[-1] - quiet[-2]
+    instants = start + period * (np.arange(INSTANTS) + 0.5) / INSTANTS
+    node_phase = {}
+    for node in RING_NODES:
+        node_phase[node] = kick_phases(instants, node_rises(wave, node)) % 1.0
+    points = []
+    for j, instant in enumerate(instants):
+        levels = {name: float(np.interp(instant, wave["time"], wave[f"v(xdco.{name})"]))
+                  for name in RING_NODES + list(LINES)}
+        weights = {node: float(fourier_value(coefficients, [node_phase[node][j]])[0]) for node in RING_NODES}
+        points.append(dict(instant=instant, levels=levels, weights=weights))
+    return period, points
+
+
+def noise_deck(header, cells, fixtures, band, fine, trim, held, output, band_limits, data):
+    start, stop = band_limits
+    body = f"""{dco.dco_instance(band, fine, trim)}
+* held nodes
+{chr(10).join(held)}
+
+* weighted sum, noiseless controlled sources
+{chr(10).join(output)}
+
+* input of the noise analysis, which needs one and is not part of the output
+Vnoise_in noise_in 0 0 ac 1
+Rnoise_in noise_in 0 1k
+
+* KLU breaks .noise, so the default sparse solver is used
+.options sparse
+.control
+set wr_singlescale
+set wr_vecnames
+noise v(wsum) Vnoise_in dec {NOISE_POINTS} {start:.4g} {stop:.4g}
+setplot noise1
+wrdata {data} onoise_spectrum
+.endc
+"""
+    return dco.deck(header, cells, body, fixtures, f"dco noise at a bias point, band {band} fine {fine} trim {trim}")
+
+
+def run_noise(folder, header, cells, fixtures, band, fine, trim, held, output, band_limits, tag):
+    data = Path(folder, f"{tag}.dat")
+    if data.exists():
+        data.unlink()
+    deck = Path(folder, f"{tag}.sp")
+    deck.write_text(noise_deck(header, cells, fixtures, band, fine, trim, held, output, band_limits, data.name))
+    spice.run(deck, folder)
+    try:
+        table = measure.read_wrdata(data, ["onoise_spectrum"])
+    except (ValueError, FileNotFoundError) as error:
+        raise MeasureError(str(error)) from error
+    return white_flicker(table["frequency"], table["onoise_spectrum"] ** 2)
+
+
+def ring_noise(folder, header, cells, fixtures, band, fine, trim, point, tag):
+    """White PSD of sum_k h_k i_k, with every ring node and bias line held at the instant's voltage.
+
+    The sense source of each node carries its noise current, and an H source turns it into a
+    voltage scaled by the node's ISF. The bias lines are held so that their slow noise, which
+    acts on the whole cycle at once, is left to the line term.
+    """
+    held, output = [], []
+    previous = "0"
+    for k, node in enumerate(RING_NODES):
+        held += [f"Vhold_{node} hold_{node} 0 {point['levels'][node]:.6f}",
+                 f"Vsense_{node} hold_{node} xdco.{node} 0"]
+        here = "wsum" if k == len(RING_NODES) - 1 else f"w{k}"
+        output.append(f"Hweight_{node} {here} {previous} Vsense_{node} {point['weights'][node]:.6e}")
+        previous = here
+    held += [f"Vhold_{line} xdco.{line} 0 {point['levels'][line]:.6f}" for line in LINES]
+    return run_noise(folder, header, cells, fixtures, band, fine, trim, held, output, RING_NOISE_BAND, tag)
+
+
+def line_noise(folder, header, cells, fixtures, band, fine, trim, balanced, gains):
+    """Frequency noise (Hz^2/Hz) from the bias lines, sum of each line's noise times its df/dv.
+
+    The ring nodes are held at the balanced point, so the ring's own gain stays out of the lines.
+    """
+    held = [f"Vhold_{node} xdco.{node} 0 {balanced[node]:.6f}" for node in RING_NODES]
+    output, previous = [], "0"
+    for k, line in enumerate(LINES):
+        here = "wsum" if k == len(LINES) - 1 else f"u{k}"
+        output.append(f"Eweight_{line} {here} {previous} xdco.{line} 0 {gains[line]:.6e}")
+        previous = here
+    return run_noise(folder, header, cells, fixtures, band, fine, trim, held, output, LINE_NOISE_BAND, "noise_lines")
+
+
+# Trim search
+
+def corner_trim(sweep):
+    """The dco bench's trim search, rebuilt from the functions of bench/dco.py.
+
+    dco.py keeps this search inside its main(); once it exposes the search as a function, this
+    is the one call to replace. sweep maps a list of (band, fine, trim) to frequencies.
+    """
+    def ends(trims):
+        values = sweep([(0, 0, t) for t in trims] + [(dco.BANDS - 1, dco.FINES - 1, t) for t in trims])
+        return {t: (values[i], values[len(trims) + i]) for i, t in enumerate(trims)}
+
+    found = ends([0, 5, 10, 15])
+    coarse = sorted(found)
+    for lower, upper in zip(coarse, coarse[1:]):
+        if dco.balance(*found[lower]) >= 0 > dco.balance(*found[upper]):
+            found.update(ends(list(range(lower + 1, upper))))
+            break
+    return max(found, key=lambda t: dco.trim_score(*found[t]))
+
+
+# Model
+
+def run_model(params_path):
+    """Where bench/model_sim.py will be called with the parameter file of this run.
+
+    The model rows (bandwidth, peaking, lock_time, supply_jitter) come from that run, so nothing
+    is printed for them here.
+    """
+    return None
+
+
+# Output
+
+def write_params(path, values, corner, conditions, command):
+    lines = ["# Generated by bench/model.py; do not edit.",
+             f"# command: {command}",
+             f"# corner: {corner} (process {conditions['process']}, vdd {conditions['vdd']:g} V, "
+             f"{conditions['temp']:g} C, rscale {conditions['rscale']:g}, cscale {conditions['cscale']:g}, "
+             f"wire {conditions['wire']:g})",
+             "# transistors, parallel instances merged; SI units",
+             "# dco_jitter_cycle_s is an estimate from the impulse sensitivity function and .noise,",
+             "# because ngspice's devices are silent in transient"]
+    for name in PARAMETERS:
+        if name not in values:
+            raise MeasureError(f"parameter {name} was not measured")
+        if name in STATED:
+            lines.append(f"# stated, not measured: {STATED[name][1]}")
+        value = values[name]
+        lines.append(f"{name} {value:d}" if isinstance(value, int) else f"{name} {value:.6e}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def command_line(argv):
+    corner = os.environ.get("SIGNOFF_CORNER") or os.environ.get("NAIPHASE_CORNER", "tt")
+    prefix = "" if "SIGNOFF_CORNER" in os.environ else f"NAIPHASE_CORNER={corner} "
+    return prefix + "python3 bench/model.py" + "".join(" " + arg for arg in argv)
+
+
+def cpu_seconds():
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--write-params", metavar="FILE", help="also write the parameter set to FILE")
+    args = parser.parse_args(argv)
+
+    folder = spice.run_folder()
+    header, netlist = spice.header_and_netlist(folder)
+    corner, conditions = spice.corner_values()
+    vdd = conditions["vdd"]
+    cells = dco.merged_netlist(folder, netlist)
+    fixtures = dco.fixture_includes(netlist)
+    pool = ThreadPoolExecutor(WORKERS)
+    cache = {}
+
+    def sweep(points):
+        todo = [point for point in dict.fromkeys(points) if point not in cache]
+        jobs = [pool.submit(dco.frequency, folder, header, netlist, *point) for point in todo]
+        for point, job in zip(todo, jobs):
+            cache[point] = job.result()
+        return [cache[point] for point in points]
+
+    print(f"# corner {corner}, transistors, parallel instances merged, vdd {vdd:g} V, {conditions['temp']:g} C")
+
+    # trim and band curves
+    trim = corner_trim(sweep)
+    curve_points = [(band, fine, trim) for band in range(dco.BANDS) for fine in CURVE_FINES]
+    values = sweep(curve_points)
+    curves = [values[k:k + len(CURVE_FINES)] for k in range(0, len(values), len(CURVE_FINES))]
+    band, fine = codes_near(curves)
+
+    # trim step, temperature and fine step at the 4 GHz codes
+    neighbour = trim + 1 if trim < 15 else trim - 1
+    own = conditions["temp"]
+    low_fine, high_fine = max(fine - FINE_SPAN, 0), min(fine + FINE_SPAN, dco.FINES - 1)
+    extra = [(band, 64, neighbour), (band, fine, trim), (band, low_fine, trim), (band, high_fine, trim)]
+    extra += [(band, fine, trim, True, t) for t in (COLD, HOT) if t != own]
+    sweep(extra)
+    f_band64 = cache[(band, 64, trim)]
+    trim_step = (cache[(band, 64, neighbour)] / f_band64 - 1) / (neighbour - trim)
+    f_codes = cache[(band, fine, trim)]
+    f_temp = {t: cache[(band, fine, trim)] if t == own else cache[(band, fine, trim, True, t)] for t in (COLD, HOT)}
+    temp_coeff = (f_temp[HOT] - f_temp[COLD]) / (HOT - COLD) / f_codes
+    fine_step = (cache[(band, high_fine, trim)] - cache[(band, low_fine, trim)]) / (high_fine - low_fine)
+    if fine_step <= 0:
+        raise MeasureError(f"fine step {fine_step:.4g} Hz at band {band} is not positive")
+
+    # impulse sensitivity function
+    wave, kicks, charges = run_isf(folder, header, cells, fixtures, band, fine, trim, 1 / f_codes)
+    isf = isf_from_wave(wave, kicks, charges, 1 / f_codes)
+    if isf["linearity"] > LINEARITY_LIMIT_PCT:
+        raise MeasureError(f"positive and negative kicks differ by {isf['linearity']:.1f}% of the ISF")
+    period, points = bias_points(wave, kicks, isf["coefficients"])
+    f0 = 1 / period
+    balanced = {name: float(wave[f"v(xdco.{name})"][0]) for name in RING_NODES + list(LINES)}
+
+    # bias line gains, each line held 3 mV either side of its balanced level
+    jobs = {}
+    for line in LINES:
+        for sign in (-1, 1):
+            level = balanced[line] + sign * LINE_STEP
+            jobs[(line, sign)] = pool.submit(frequency_forced, folder, header, cells, fixtures, band, fine, trim,
+                                             line, level, f"force_{line}_{'high' if sign > 0 else 'low'}")
+    gains = {line: (jobs[(line, 1)].result() - jobs[(line, -1)].result()) / (2 * LINE_STEP) for line in LINES}
+
+    # noise at the bias points and from the lines
+    noise_jobs = [pool.submit(ring_noise, folder, header, cells, fixtures, band, fine, trim, point, f"noise_{j:02d}")
+                  for j, point in enumerate(points)]
+    ring_fits = [job.result() for job in noise_jobs]
+    fm_white, fm_flicker = line_noise(folder, header, cells, fixtures, band, fine, trim, balanced, gains)
+    ring_var = ring_jitter_variance(period, [white for white, _ in ring_fits])
+    bias_var = bias_jitter_variance(f0, fm_white)
+    jitter_var = ring_var + bias_var
+    l1m = phase_noise_dbc(f0, jitter_var, OFFSET)
+    l1m_lines_flicker = phase_noise_dbc(f0, ring_var + bias_jitter_variance(f0, fm_white + fm_flicker / OFFSET), OFFSET)
+
+    # pushing, by the pushing bench's functions at this corner's trim and codes
+    pushing.snapshot_levels(folder)
+    pushing.TRIM = trim  # pushing.py keeps its trim as a module constant read by its decks
+    push_fixtures = fixtures.replace(str(spice.ROOT / "spice" / "dco.sp"), str(pushing.level_dir / "dco.sp"))
+    static = [pool.submit(pushing.static_frequency, folder, header, cells, push_fixtures, band, fine,
+                          vdd + sign * pushing.STATIC_STEP, name)
+              for sign, name in ((-1, "static_low"), (1, "static_high"))]
+    tdc = [pool.submit(pushing.tdc_delays, folder, header, cells, vdd, vdd + sign * pushing.STATIC_STEP,
+                       pushing.TDC_STATIC_STOP, name)
+           for sign, name in ((-1, "tdc_low"), (1, "tdc_high"))]
+    ripple = pool.submit(pushing.dynamic_pushing, folder, header, cells, push_fixtures, band, fine, vdd).result()
+    f_low, f_high = (job.result() for job in static)
+    kvdd_dc = (f_high - f_low) / (2 * pushing.STATIC_STEP)
+    lag = (ripple["supply_phase"] - ripple["freq_phase"] + math.pi) % (2 * math.pi) - math.pi
+    kvdd_100m = math.copysign(ripple["deviation"] / pushing.RIPPLE, math.cos(lag))
+    (_, tdc_low), (_, tdc_high) = (job.result() for job in tdc)
+    tdc_slope = (tdc_high.mean() - tdc_low.mean()) / (2 * pushing.STATIC_STEP)
+    pool.shutdown()
+
+    # figures
+    print("# trim search and band curves as in the dco bench")
+    for b, points_of_band in enumerate(curves):
+        print(f"# band {b:2d}: " + ", ".join(f"{f / 1e9:.4f}" for f in points_of_band) + " GHz at fine 0, 64, 127")
+    print("# ngspice's devices are silent in transient: the jitter and phase noise below are estimates from the")
+    print("# impulse sensitivity function of charge kicks and .noise at the cycle's bias points, not random jitter")
+    print("# of a noisy run. The ISF of r0p is carried to the other ring nodes by the ring's symmetry.")
+    print("# The flicker noise of the ring's own devices acts through the cycle average of each device's")
+    print("# signed sensitivity, which .noise (magnitudes only) does not give, so no 1/f^3 corner is printed and")
+    print("# L(1 MHz) holds the ring's white noise and the bias lines' noise (white and flicker) only.")
+    figures = [
+        ("trim_code", trim),
+        ("band_4g", band), ("fine_4g", fine),
+        ("f_4g_ghz", f"{f_codes / 1e9:.4f}"),
+        ("f_low_ghz", f"{curves[0][0] / 1e9:.4f}"),
+        ("f_high_ghz", f"{curves[-1][-1] / 1e9:.4f}"),
+        ("fine_step_mhz", f"{fine_step / 1e6:.3f}"),
+        ("trim_step_pct", f"{100 * trim_step:.3f}"),
+        ("temp_coeff_ppm_per_k", f"{1e6 * temp_coeff:.1f}"),
+        ("f_cold_ghz", f"{f_temp[COLD] / 1e9:.4f}"),
+        ("f_hot_ghz", f"{f_temp[HOT] / 1e9:.4f}"),
+        ("isf_f0_ghz", f"{f0 / 1e9:.4f}"),
+        ("isf_kicks", KICKS),
+        ("isf_rms_ps_per_fc", f"{1e-3 * float(np.sqrt(np.mean(isf['sensitivities'] ** 2))):.4f}"),
+        ("isf_peak_ps_per_fc", f"{1e-3 * float(np.max(np.abs(isf['sensitivities']))):.4f}"),
+        ("isf_linearity_pct", f"{isf['linearity']:.2f}"),
+        ("isf_series_residual_pct", f"{100 * isf['series_residual'] / np.sqrt(np.mean(isf['sensitivities'] ** 2)):.2f}"),
+        ("isf_edge_residual_fs", f"{1e15 * isf['edge_residual']:.2f}"),
+        ("isf_rise_fall_rms_fs", f"{1e15 * isf['rise_fall_rms']:.2f}"),
+        ("noise_instants", INSTANTS),
+        ("dco_jitter_ring_ps", f"{1e12 * math.sqrt(ring_var):.4f}"),
+        ("dco_jitter_lines_ps", f"{1e12 * math.sqrt(bias_var):.4f}"),
+        ("dco_jitter_cycle_ps", f"{1e12 * math.sqrt(jitter_var):.4f}"),
+        ("dco_jitter_16_cycles_ps", f"{1e12 * math.sqrt(16 * jitter_var):.4f}"),
+        ("l1m_dbc_hz", f"{l1m:.2f}"),
+        ("l1m_with_line_flicker_dbc_hz", f"{l1m_lines_flicker:.2f}"),
+        *[(f"gain_{line}_mhz_per_mv", f"{gains[line] / 1e9:.4f}") for line in LINES],
+        ("kvdd_dc_mhz_per_v", f"{kvdd_dc / 1e6:.1f}"),
+        ("kvdd_100m_mhz_per_v", f"{kvdd_100m / 1e6:.1f}"),
+        ("kvdd_100m_lag_deg", f"{math.degrees(lag):.1f}"),
+        ("ripple_f0_ghz", f"{ripple['f0'] / 1e9:.4f}"),
+        ("tdc_delay_ps_per_v", f"{1e12 * tdc_slope:.3f}"),
+    ]
+    for name, value in figures:
+        print(f"{name} = {value}")
+    for name, (value, why) in STATED.items():
+        print(f"# stated, not measured: {name} {value:.4g} ({why})")
+
+    params = dict(fref_hz=FREF, trim=trim, vdd_v=vdd, temp_c=conditions["temp"],
+                  trim_step_frac=trim_step, temp_coeff_frac_per_k=temp_coeff, kvdd_dc_hz_per_v=kvdd_dc,
+                  kvdd_100m_hz_per_v=kvdd_100m, tdc_delay_s_per_v=tdc_slope,
+                  dco_jitter_cycle_s=math.sqrt(jitter_var))
+    params.update({name: value for name, (value, _) in STATED.items()})
+    for b, points_of_band in enumerate(curves):
+        for f, value in zip(CURVE_FINES, points_of_band):
+            params[f"f_b{b:02d}_fine{f}_hz"] = value
+    own_params = Path(folder, "model.params")
+    write_params(own_params, params, corner, conditions, command_line(argv))
+    if args.write_params:
+        write_params(args.write_params, params, corner, conditions, command_line(argv))
+
+    run_model(own_params)
+    print(f"cpu_s = {cpu_seconds():.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except (spice.SimError, dco.MeasureError, pushing.MeasureError, MeasureError, ValueError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
