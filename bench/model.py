@@ -33,10 +33,10 @@ KICK_SPACING = 2.618
 KICK_GUARD = 1.2
 ISF_SETTLE = 4e-9
 QUIET_CYCLES = 6
-ISF_HARMONICS = 4
+ISF_HARMONICS = 6
 DRIFT_ORDER = 3
 STEPS_PER_CYCLE = 200
-LINEARITY_LIMIT_PCT = 20.0
+LINEARITY_LIMIT_PCT = 10.0
 
 # noise at the cycle's bias points
 INSTANTS = 16
@@ -171,21 +171,32 @@ def fourier_value(coefficients, phases):
     return fourier_matrix(phases, (len(coefficients) - 1) // 2) @ coefficients
 
 
-def linearity_pct(phases, sensitivities, charges, harmonics):
-    """Difference of the series fitted to the positive and to the negative kicks, in % of the rms ISF."""
+def linearity_pct(phases, sensitivities, charges, harmonics, sign_harmonics=2):
+    """Part of the ISF that follows the kick's sign, in % of the rms ISF.
+
+    One least-squares fit of A(phase) + sign B(phase), with A to the given harmonics and B to
+    sign_harmonics, so the sharp ISF is shared and only the slow sign term is separate.
+    """
     charges = np.asarray(charges, dtype=float)
     phases = np.asarray(phases, dtype=float)
     sensitivities = np.asarray(sensitivities, dtype=float)
-    grid = np.linspace(0, 1, 64, endpoint=False)
-    fits = []
-    for sign in (1, -1):
-        chosen = np.sign(charges) == sign
-        fits.append(fourier_value(fourier_fit(phases[chosen], sensitivities[chosen], harmonics), grid))
-    both = fourier_value(fourier_fit(phases, sensitivities, harmonics), grid)
+    if charges.shape != phases.shape or not np.all(np.abs(np.sign(charges)) == 1):
+        raise MeasureError("every kick needs a charge of either sign")
+    if len(set(np.sign(charges))) < 2:
+        raise MeasureError("kicks of both signs are needed")
+    unknowns = 2 * harmonics + 2 * sign_harmonics + 2
+    if len(phases) < unknowns + 2 or not np.all(np.isfinite(sensitivities)):
+        raise MeasureError(f"{len(phases)} kicks are too few for {unknowns} unknowns, or not finite")
+    shared = fourier_matrix(phases, harmonics)
+    signed = fourier_matrix(phases, sign_harmonics) * np.sign(charges)[:, None]
+    solution, *_ = np.linalg.lstsq(np.column_stack([shared, signed]), sensitivities, rcond=None)
+    grid = np.linspace(0, 1, 256, endpoint=False)
+    both = fourier_value(solution[:shared.shape[1]], grid)
+    sign_part = fourier_value(solution[shared.shape[1]:], grid)
     scale = np.sqrt(np.mean(both ** 2))
     if scale <= 0:
         raise MeasureError("the ISF is zero")
-    return 100.0 * float(np.sqrt(np.mean((fits[0] - fits[1]) ** 2)) / scale)
+    return 100.0 * float(np.sqrt(np.mean(sign_part ** 2)) / scale)
 
 
 def white_flicker(frequencies, psd):
@@ -329,7 +340,7 @@ def isf_from_wave(wave, kicks, charges, period_guess):
                 edge_residual=max(rise_residual, fall_residual),
                 rise_fall_rms=float(np.sqrt(np.mean((rise_steps - fall_steps) ** 2))),
                 series_residual=float(np.sqrt(np.mean((sensitivities - fitted) ** 2))),
-                linearity=linearity_pct(phases, sensitivities, charges, ISF_HARMONICS - 1))
+                linearity=linearity_pct(phases, sensitivities, charges, ISF_HARMONICS))
 
 
 def bias_points(wave, kicks, coefficients):

@@ -104,9 +104,23 @@ def test_linearity():
     phases = (0.618 * np.arange(40)) % 1
     charges = np.where(np.arange(40) % 2 == 0, 1.0, -1.0)
     isf = model.fourier_value([0.0, 1000.0, 300.0, 50.0, 0.0], phases)
-    assert model.linearity_pct(phases, isf, charges, 2) == pytest.approx(0.0, abs=1e-9)
+    assert model.linearity_pct(phases, isf, charges, 4) == pytest.approx(0.0, abs=1e-9)
+    # positive kicks twice as sensitive: shared 1.5, sign term 0.5, a third of the ISF
     doubled = np.where(charges > 0, 2 * isf, isf)
-    assert model.linearity_pct(phases, doubled, charges, 2) > 50
+    assert model.linearity_pct(phases, doubled, charges, 4) == pytest.approx(100 / 3, rel=1e-6)
+    assert model.linearity_pct(phases, np.where(charges < 0, 2 * isf, isf), charges, 4) == pytest.approx(
+        100 / 3, rel=1e-6)
+
+
+def test_linearity_garbled():
+    phases = (0.618 * np.arange(40)) % 1
+    isf = model.fourier_value([0.0, 1000.0, 300.0], phases)
+    with pytest.raises(model.MeasureError):
+        model.linearity_pct(phases, isf, np.ones(40), 4)
+    with pytest.raises(model.MeasureError):
+        model.linearity_pct(phases[:12], isf[:12], np.where(np.arange(12) % 2 == 0, 1.0, -1.0), 4)
+    with pytest.raises(model.MeasureError):
+        model.linearity_pct(phases, isf, np.zeros(40), 4)
 
 
 # Noise and jitter
