@@ -1,0 +1,106 @@
+# Model characterisation
+
+The real-number model of the loop takes its parameters from the transistor blocks at the same corner. bench/model.py measures them on the dco level and the tdc level, with the corner's header and cells (through `SIGNOFF_HEADER` and `SIGNOFF_NETLIST` under signoff, else written by bench/spice.py from `NAIPHASE_CORNER`), and parallel instances merged because these runs have no mismatch. It writes the parameter file of the run into the run folder, and with `--write-params FILE` also the committed set under model/params. The model itself is run later from `run_model()` in the same script, which does nothing yet.
+
+Every deck of the dco level carries the phase-line loads of the DCO bench (24 fF of lane line, a sampler, a divider clock input and a converter input on each pair). `NAIPHASE_WORKERS` (2 by default) sets how many ngspice runs go at once, each on one thread.
+
+## What is run
+
+| Part | Runs | Parameters |
+|---|---|---|
+| Trim search | The DCO bench's search, from the functions of bench/dco.py | trim |
+| Band curves | f at fine 0, 64 and 127 for every band at that trim, 2.6 ns runs as in the DCO bench | f_bBB_fineF_hz |
+| Codes near 4 GHz | The band whose curve (straight between the three points) meets 4 GHz nearest fine 64, and that fine | |
+| Fine step | f at that fine plus and minus 8 codes | (printed as fine_step_mhz) |
+| Trim step | f at that band, fine 64 and the next trim code | trim_step_frac |
+| Temperature | f at the 4 GHz codes at -20 and 110 C (`.temp` in the deck) | temp_coeff_frac_per_k |
+| ISF | One transient with 40 charge kicks into r0p | |
+| Bias line gains | f with each bias line held 3 mV either side of its balanced level | |
+| Noise | .noise at 16 bias points of the cycle, and at the balanced point for the bias lines | dco_jitter_cycle_s |
+| Pushing | bench/pushing.py's static runs (vdd plus and minus 10 mV), its 5 mV, 100 MHz ripple run, and its reference-path static runs, at this corner's trim and the 4 GHz codes | kvdd_dc_hz_per_v, kvdd_100m_hz_per_v, tdc_delay_s_per_v |
+
+The trim search is rebuilt in `corner_trim()` from `dco.balance`, `dco.trim_score` and `dco.frequency`, because dco.py keeps its search inside its main(). That function is the one place to change once dco.py exposes the search. The pushing runs use pushing.py's functions as they are, with its module constant `TRIM` set to the corner's trim.
+
+The sign of kvdd_100m_hz_per_v is that of the static pushing when the frequency moves within 90 degrees of the supply, which it does (11 degrees at tt).
+
+## Impulse sensitivity function
+
+The ring starts from its balanced point with the DCO bench's start kick. From 4 ns on, 40 triangular current pulses of 2 ps and 0.3 fC go into r0p, alternately positive and negative, 2.618 periods apart, so their phases walk the cycle without repeating. The step is a two-hundredth of the period and the method is trap.
+
+The rising and the falling crossings of r2p - r2n are each fitted by least squares to
+
+t_n = P(n) + sum_k D_k u(t_n - t_k)
+
+where P is a cubic in the edge count (the period and the bias nets' slow settling), u is the unit step and D_k is the time shift left by kick k. The edges within 1.2 periods after each kick carry its amplitude transient and are left out. The ISF at the kick's phase is h = D_k / q_k in s/C, with D_k the mean of the rising and falling fits. The phase of a kick is its time after the last rising crossing of r0p - r0n, over the period before it. A Fourier series to the sixth harmonic is fitted to the 40 points, because the ISF has narrow peaks where the node crosses. For linearity the same points are fitted once more with a shared series plus a series of two harmonics that changes sign with the kick, and the bench fails when that sign-dependent part exceeds 10 % of the rms ISF.
+
+The ring's four stages are equal, so every ring node has the same ISF against the phase of its own pair, which is how the ISF of r0p is carried to the other seven nodes.
+
+## Jitter from the ISF and the noise
+
+ngspice's devices are silent in transient, so the jitter is an estimate from the simulated sensitivities and the devices' noise, never from a noisy run.
+
+At each of 16 instants t_j evenly spread over the cycle before the first kick, a noise deck holds every ring node at its voltage from the transient with a DC source, through a zero-volt sense source, and holds the five bias lines as well. An H source on each sense source scales the node's noise current i_k by that node's ISF h_k(t_j), and the H sources are summed in series, so .noise gives the PSD of w_j = sum_k h_k(t_j) i_k with every correlation between nodes included. A fit of W_j + F_j / f over 1 MHz to 1 GHz gives its white level W_j (one-sided, 1/Hz). The white part of the ring's period variance per cycle is then
+
+sigma_ring^2 = (T / 2) mean_j(W_j)
+
+which is the two-sided density W_j / 2 integrated over one period T.
+
+The bias lines are filtered by their bypass and act on every cell at once, so their noise is slow against a cycle and works through the static gain of each line, df/dv_l, taken from the held-line runs. A noise deck at the balanced point, with the ring nodes held, sums v_l times df/dv_l with E sources. Its white level W_fm (Hz^2/Hz, from a fit over 10 kHz to 10 MHz) is white frequency noise, which gives
+
+sigma_lines^2 = W_fm / (2 f0^3)
+
+The DCO's white period jitter per cycle is dco_jitter_cycle_s = sqrt(sigma_ring^2 + sigma_lines^2), and its phase noise is
+
+L(df) = 10 log10(f0^3 sigma^2 / df^2)
+
+For example, 0.11 ps per cycle at 4 GHz gives -92 dBc/Hz at 1 MHz. The noise analyses use the default sparse solver (`.options sparse`), since KLU breaks .noise.
+
+The flicker noise of the ring's own devices is converted through the cycle average of each device's signed sensitivity, and .noise gives magnitudes only, so no 1/f^3 corner of the DCO is derived and none is printed. The model's jitter parameter is white. The bench also prints L(1 MHz) with the bias lines' flicker at 1 MHz added (l1m_with_line_flicker_dbc_hz).
+
+## Stated values
+
+These were not measured, because each would need a long run. The parameter file marks each one as stated on the line above it.
+
+| Parameter | Value | Basis |
+|---|---|---|
+| ring_start_s | 512 ns | The plan's allowance of 128 reference cycles for bias and ring start |
+| dac_settle_s | 1 ns | Fine DAC settling with 50 fF on vfp and vfn |
+| retimer_window_s | 62.5 ps | Two TDC steps at 4 GHz, the span around the wrap that the decoder corrects |
+| ref_jitter_s | 0.2 ps | The plan's reference jitter |
+
+## Results
+
+Every figure is from transistors (schematic with estimated wire loads, parallel instances merged). The tt column was made by `NAIPHASE_WORKERS=1 signoff sim signoff/naiphase.toml model --corner tt`, and `NAIPHASE_WORKERS=1 NAIPHASE_CORNER=tt python3 bench/model.py --write-params model/params/tt.params` wrote model/params/tt.params with the same figures.
+
+| Figure | tt |
+|---|---|
+| Trim code | 6 |
+| Band 0, fine 0 / band 31, fine 127 (GHz) | 3.1155 / 5.2744 |
+| Codes near 4 GHz (band, fine), f (GHz) | 12, 60, 4.0012 |
+| Fine step (MHz per code) | 2.624 |
+| Trim step (% per code) | 2.608 |
+| Temperature coefficient (ppm/K) | -13.7 |
+| f at -20 / 110 C (GHz) | 3.9905 / 3.9834 |
+| ISF rms / peak (ps/fC) | 0.850 / 1.820 |
+| ISF, sign-dependent part (% of rms) | 3.5 |
+| ISF, points against the series (% of rms) | 5.1 |
+| Edge fit residual (fs rms) | 1.5 |
+| Period jitter per cycle, ring (ps rms) | 0.307 |
+| Period jitter per cycle, bias lines (ps rms) | 3.94 |
+| dco_jitter_cycle (ps rms) | 3.95 |
+| The same over 16 cycles (ps rms) | 15.8 |
+| L(1 MHz), white (dBc/Hz) | -60.0 |
+| L(1 MHz) with the lines' flicker (dBc/Hz) | -59.2 |
+| df/dv of vbn, vbc, vbp, vfp, vfn (MHz/mV) | 65.1, 0.11, -22.4, 3.95, -1.38 |
+| Static pushing (MHz/V) | 1852 |
+| Pushing at 100 MHz (MHz/V), lag behind vdd | 2148, 11 degrees |
+| Reference path delay (ps/V) | -14.7 |
+| CPU, one worker (s) | 1393 under signoff, 1531 outside it |
+
+The bias lines dominate the DCO's noise, by a factor of 13 in rms over the ring. vbn carries 17.4 nV/rtHz at 1 MHz, from the band DAC's mirror devices and from the reference and its amplifier, none of them above a sixth of the total. At 65 MHz/mV that is about 1.1 kHz/rtHz of frequency noise, common to all four cells. This is 31 dB above the plan's -91 dBc/Hz at 1 MHz. The breakdown came from the bench's line-noise deck at tt with its output moved to v(xdco.vbn) and the noise of every device printed.
+
+The ss and ff corners have not been run yet.
+
+The band curves come from the DCO bench's deck, whose code pins are driven by their own sources at {vdd}, while the pushing decks tie the pins to the vdd node. At the same codes (band 12, fine 60, trim 6, tt) the two disagree by 1.6 to 2.2 %. The DCO bench's deck run for 8 ns with 1 ps steps stays at 4.005 GHz from 2 ns on, and the same deck with the pins tied to vdd gives 4.069 GHz at 2 ns, settling to 4.092 GHz, exactly as the pushing deck does. Run length and time step are therefore not the cause, and the cause has not been found. The ripple run's 4.093 GHz and the ISF run's 4.005 GHz above show the same split. Until it is explained, the band curves and the pushing figures of one parameter file come from two decks that differ by about 2 % in frequency.
+
+The CPU is about 1.6 times the 15 minutes aimed at. In the run outside signoff the 116 frequency runs of the trim search, the band curves and the trim, temperature and fine-step points took 16 minutes, the pushing runs 5, the ISF transient 2.3, the held-line runs 1.3 and the 17 noise decks 1.1.
