@@ -157,6 +157,30 @@ def settle_time(times, errors, counts, n, step, start=0.0):
     return times[settled]
 
 
+def settle_half_time(times, errors, counts, n, step, start=0.0):
+    """As settle_time, to within half a TDC step (step / 2) of the final value."""
+    return settle_time(times, errors, counts, n, step / 2, start)
+
+
+def mean_drift(times, errors, start=0.0):
+    """Mean error of the last 16 edges less the mean of the 16 before them.
+
+    All 32 edges must lie at or after start. A loop still pulling in shows a drift with the
+    sign of its motion.
+    """
+    times = _sorted_times(times, "times")
+    errors = np.asarray(errors, dtype=float)
+    if errors.shape != times.shape:
+        raise ValueError("times and errors differ in length")
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("errors must be finite")
+    span = 2 * SETTLE_TAIL
+    if np.count_nonzero(times >= start) < span:
+        raise ValueError(f"{np.count_nonzero(times >= start)} reference edges after start, "
+                         f"need {span}")
+    return errors[-SETTLE_TAIL:].mean() - errors[-span:-SETTLE_TAIL].mean()
+
+
 def wander_pp(times, errors, since):
     """Peak-to-peak error over the edges at or after since."""
     times = _sorted_times(times, "times")

@@ -262,6 +262,73 @@ def test_settle_time_rejects_wrong_lengths():
         measure.settle_time(times, errors, counts, N, STEP)
 
 
+def test_settle_half_time_needs_half_a_step():
+    # 20 ps off the final value is inside T/8 and outside T/16; 10 ps is inside both
+    errors = np.concatenate([[150e-12, 25e-12, 25e-12, 15e-12, 15e-12], dither(20)])
+    times, errors, counts = settle_case(errors, np.full(len(errors) - 1, N))
+    assert measure.settle_time(times, errors, counts, N, STEP) == pytest.approx(1 * T_REF)
+    assert measure.settle_half_time(times, errors, counts, N, STEP) == pytest.approx(3 * T_REF)
+
+
+def test_settle_half_time_count_still_decides():
+    errors = dither(30)
+    counts = np.full(len(errors) - 1, N)
+    counts[4] = N + 1
+    times, errors, counts = settle_case(errors, counts)
+    assert measure.settle_half_time(times, errors, counts, N, STEP) == pytest.approx(5 * T_REF)
+
+
+def test_settle_half_time_never_within_half_a_step():
+    # 20 ps peak-to-peak dither about 5 ps stays within T/8 but never within T/16
+    errors = dither(40, amplitude=17e-12)
+    times, errors, counts = settle_case(errors, np.full(len(errors) - 1, N))
+    assert measure.settle_time(times, errors, counts, N, STEP) == 0.0
+    with pytest.raises(ValueError, match="never settles"):
+        measure.settle_half_time(times, errors, counts, N, STEP)
+
+
+@pytest.mark.parametrize("before, after", [(2e-12, 5e-12), (5e-12, 2e-12), (-4e-12, 1e-12)])
+def test_mean_drift_known_answer_and_sign(before, after):
+    errors = np.concatenate([np.full(10, 90e-12), dither(16, centre=before),
+                             dither(16, centre=after)])
+    times = T_REF * np.arange(len(errors))
+    assert measure.mean_drift(times, errors) == pytest.approx(after - before, abs=1e-15)
+
+
+def test_mean_drift_still_moving():
+    # 0.2 ps an edge is 3.2 ps between the two means of 16
+    errors = -40e-12 + 0.2e-12 * np.arange(60) + dither(60, centre=0.0)
+    times = T_REF * np.arange(len(errors))
+    drift = measure.mean_drift(times, errors)
+    assert drift == pytest.approx(3.2e-12, abs=1e-15)
+    assert drift > 2e-12
+
+
+def test_mean_drift_only_last_32_edges():
+    errors = np.concatenate([[300e-12, -300e-12], dither(32)])
+    times = T_REF * np.arange(len(errors))
+    assert measure.mean_drift(times, errors) == pytest.approx(0.0, abs=1e-15)
+
+
+@pytest.mark.parametrize("garble", ["short", "before start", "nan", "lengths", "time back"])
+def test_mean_drift_rejects_bad_input(garble):
+    errors = dither(40)
+    times = T_REF * np.arange(len(errors))
+    start = 0.0
+    if garble == "short":
+        errors, times = errors[:31], times[:31]
+    elif garble == "before start":
+        start = 8.5 * T_REF
+    elif garble == "nan":
+        errors[-3] = np.nan
+    elif garble == "lengths":
+        errors = errors[:-1]
+    elif garble == "time back":
+        times[20], times[21] = times[21], times[20]
+    with pytest.raises(ValueError):
+        measure.mean_drift(times, errors, start)
+
+
 def test_wander_pp():
     errors = np.concatenate([[150e-12, -90e-12], dither(20)])
     times = T_REF * np.arange(len(errors))
