@@ -252,6 +252,26 @@ def trim_score(f_low, f_high):
     return min(math.log(F_LOW / f_low), math.log(f_high / F_HIGH))
 
 
+def search_trim(sweep):
+    """The trim code that centres the range, and the range ends of every trim tried.
+
+    sweep(points) gives the frequency at each (band, fine, trim). The coarse trims come first,
+    then every code in the bracket where the two margins cross.
+    """
+    def ends(trims):
+        values = sweep([(0, 0, t) for t in trims] + [(BANDS - 1, FINES - 1, t) for t in trims])
+        return {t: (values[i], values[len(trims) + i]) for i, t in enumerate(trims)}
+
+    found = ends([0, 5, 10, 15])
+    coarse = sorted(found)
+    for lower, upper in zip(coarse, coarse[1:]):
+        if balance(*found[lower]) >= 0 > balance(*found[upper]):
+            found.update(ends(list(range(lower + 1, upper))))
+            break
+    trim = max(found, key=lambda t: trim_score(*found[t]))
+    return trim, found
+
+
 def main():
     folder = spice.run_folder()
     header, netlist = spice.header_and_netlist(folder)
@@ -266,18 +286,7 @@ def main():
             cache[point] = job.result()
         return [cache[point] for point in points]
 
-    def ends(trims):
-        values = sweep([(0, 0, t) for t in trims] + [(BANDS - 1, FINES - 1, t) for t in trims])
-        return {t: (values[i], values[len(trims) + i]) for i, t in enumerate(trims)}
-
-    # coarse trims, then every code in the bracket where the two margins cross
-    found = ends([0, 5, 10, 15])
-    coarse = sorted(found)
-    for lower, upper in zip(coarse, coarse[1:]):
-        if balance(*found[lower]) >= 0 > balance(*found[upper]):
-            found.update(ends(list(range(lower + 1, upper))))
-            break
-    trim = max(found, key=lambda t: trim_score(*found[t]))
+    trim, found = search_trim(sweep)
     for t in sorted(found):
         print(f"# trim {t}: {found[t][0] / 1e9:.4f} to {found[t][1] / 1e9:.4f} GHz")
 

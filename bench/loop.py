@@ -5,6 +5,7 @@ import re
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -25,7 +26,9 @@ FREF_FIRSTS = (1.00137e-9, 1.00311e-9)
 STEP_DELAY = 150e-12
 SUPPLY_RAMP = 1.0137e-9
 LANE_LOAD = 24e-15
-TRIM = 8
+# Trim for the design-value fit, which has no transistor DCO to search
+TRIM_DESIGN = 8
+WORKERS = int(os.environ.get("NAIPHASE_WORKERS", "1"))
 GAIN_UNIT = FREF / 8192
 GAIN_DESIGN = 82
 RUN_NS = 500
@@ -75,21 +78,35 @@ def cpu_children():
 # Codes and gain
 
 def dco_codes(folder, header, netlist, n, fit):
-    """Band and fine codes for N at trim 8, the step per fine LSB, and f at fine 64."""
+    """Trim for the corner, band and fine codes for N, the step per fine LSB, and f at fine 64."""
     target = n * FREF
     if fit == "design":
         step = GAIN_DESIGN * GAIN_UNIT
         # Put the lock code 0.4 LSB above 64 so the modulator has work to do.
-        return dict(band=16, fine=64, step=step, f64=target - 0.4 * step)
+        return dict(trim=TRIM_DESIGN, band=16, fine=64, step=step, f64=target - 0.4 * step)
 
     work = folder / "codes"
     work.mkdir(exist_ok=True)
     spice.write_spiceinit(work)
-    band, fine, step = dco.codes_for(target, work, header, netlist, TRIM)
+
+    # the dco bench's trim search, run here on this corner's transistors
+    cache = {}
+    with ThreadPoolExecutor(WORKERS) as pool:
+        def sweep(points):
+            todo = [point for point in points if point not in cache]
+            jobs = [pool.submit(dco.frequency, work, header, netlist, *point) for point in todo]
+            for point, job in zip(todo, jobs):
+                cache[point] = job.result()
+            return [cache[point] for point in points]
+        trim, found = dco.search_trim(sweep)
+    for code in sorted(found):
+        print(f"# trim {code}: {found[code][0] / 1e9:.4f} to {found[code][1] / 1e9:.4f} GHz")
+
+    band, fine, step = dco.codes_for(target, work, header, netlist, trim)
     if step <= 0:
         fail(f"fine step {step:g} Hz is not positive")
-    f64 = dco.frequency(work, header, netlist, band, 64, TRIM)
-    return dict(band=band, fine=fine, step=step, f64=f64)
+    f64 = dco.frequency(work, header, netlist, band, 64, trim)
+    return dict(trim=trim, band=band, fine=fine, step=step, f64=f64)
 
 
 # Deck
@@ -167,7 +184,7 @@ def write_deck(path, header, cells, behav, codes, library, run_s, step_edge, fir
         " to_logic")
     ports = ["tracking", "locked", "en"] + [f"t{k}" for k in range(3, -1, -1)] + \
         [f"f{k}" for k in range(6, -1, -1)] + [f"b{k}" for k in range(4, -1, -1)]
-    start = cosim.start_pattern(codes["band"], codes["fine"], TRIM)
+    start = cosim.start_pattern(codes["band"], codes["fine"], codes["trim"])
     add("Actrl [d_c4 d_c3 d_c2 d_c1 d_c0 d_s3 d_s2 d_s1 d_s0 d_clk] ["
         + " ".join(("~" if bit else "") + "d_" + port for bit, port in zip(start, ports))
         + "] ctrl")
@@ -265,12 +282,21 @@ def lock_figures(path, n, vdd, run_s, first):
                                                       vdd / 2)
     tdc_step = 1 / (8 * n * FREF)
     settled = measure.settle_time(edges, errors, counts, n, tdc_step, start=start)
+    # Within half a step is a figure to watch, not a row, so a run that never gets there says so.
+    try:
+        settled_half = measure.settle_half_time(edges, errors, counts, n, tdc_step, start=start)
+        settle_half = (settled_half - start) * 1e9
+    except ValueError as error:
+        if "never settles" not in str(error):
+            raise
+        settle_half = None
+    drift = measure.mean_drift(edges, errors, start=start)
     wander = measure.wander_pp(edges, errors, settled)
     after = edges[:-1] >= settled
     bad = int(np.count_nonzero(counts[after] != n))
     final = errors[-measure.SETTLE_TAIL:].mean()
     return dict(tracking_ns=start * 1e9, settle_ns=(settled - start) * 1e9,
-                wander_pp_ps=wander * 1e12, edges_bad_cycles=bad, final_error_ps=final * 1e12)
+                settle_half_ns=settle_half, mean_drift_ps=drift * 1e12, wander_pp_ps=wander * 1e12, edges_bad_cycles=bad, final_error_ps=final * 1e12)
 
 
 def main():
@@ -285,6 +311,7 @@ def main():
     # codes and gain
     codes = dco_codes(folder, header, netlist, n, config["fit"])
     gain = int(round(codes["step"] / GAIN_UNIT))
+    print(f"trim_code = {codes['trim']}")
     print(f"band_code = {codes['band']}")
     print(f"fine_code = {codes['fine']}")
     print(f"gain_code = {gain}")
@@ -294,7 +321,7 @@ def main():
 
     # co-simulation library
     library = cosim.build(folder / "cosim", n=n, band=codes["band"], fine=codes["fine"],
-                          gain=gain, trim=TRIM)
+                          gain=gain, trim=codes["trim"])
 
     # cells, merged
     cells = None
@@ -333,6 +360,11 @@ def main():
         fail(f"{folder / WAVES}: {error}")
     print(f"tracking_start_ns = {figures['tracking_ns']:.2f}")
     print(f"settle_ns = {figures['settle_ns']:.1f}")
+    if figures["settle_half_ns"] is None:
+        print("# settle_half_ns: never within half a TDC step of the final value")
+    else:
+        print(f"settle_half_ns = {figures['settle_half_ns']:.1f}")
+    print(f"mean_drift_ps = {figures['mean_drift_ps']:.2f}")
     print(f"wander_pp_ps = {figures['wander_pp_ps']:.2f}")
     print(f"edges_bad_cycles = {figures['edges_bad_cycles']}")
     print(f"final_error_ps = {figures['final_error_ps']:.2f}")
