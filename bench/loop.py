@@ -35,6 +35,10 @@ RUN_NS = 500
 SLICE_NS = (40, 60)
 KICKS_NS = (15.0137, 25.0137, 35.0137, 45.0137, 55.0137)
 MAX_STEP = 5e-12
+# ngspice's default charge tolerance (1e-14 C) is far above the charge that the samplers and the
+# reference buffer move (under 1 fC), so its truncation check never shortened a step there. At ff
+# it stepped 4 ps through the sampler firing after a reference edge and could not go on.
+CHARGE_TOLERANCE = 1e-17
 PHASES = [f"ph{k}" for k in range(8)]
 CODE_PINS = ([f"b{k}" for k in range(5)] + [f"f{k}" for k in range(7)]
              + [f"t{k}" for k in range(4)] + ["en"])
@@ -211,7 +215,7 @@ def write_deck(path, header, cells, behav, codes, library, run_s, step_edge, fir
             points += [f"{start:.6e} 0", f"{start + 5.3e-12:.6e} 100u",
                        f"{start + 36e-12:.6e} 100u", f"{start + 41.3e-12:.6e} 0"]
         add(f"Ikick xtop.xdco.r0p 0 pwl({' '.join(points)})")
-    add(".options method=trap")
+    add(f".options method=trap chgtol={CHARGE_TOLERANCE:.0e}")
     if "tdc" in behav:
         add(f".tran 1e-12 {run_s:.6e} 0 {MAX_STEP:.1e}")
     else:

@@ -44,6 +44,9 @@ N19 rclk d7 vss vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=1.9
 N20 rclk d7 vdd vdd pmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=1.96e-07 pdej=1.96e-07    $ equal to N19
 
 * wire loads
+* The input net needs its own load. The bench drives it through 50 ohm, and with gate charge alone
+* its time constant is about 10 fs, on which ngspice's trapezoidal steps ring and stall at ff.
+Cw_fref fref vss {0.15f*wire*cscale}
 Cw_a1 a1 vss {0.15f*wire*cscale}
 Cw_a2 a2 vss {0.15f*wire*cscale}
 Cw_a3 a3 vss {0.15f*wire*cscale}
