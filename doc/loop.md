@@ -10,14 +10,19 @@ rising crossing of phase 0 and holds it there with the right count.
 bench/loop.py works in the corner's run folder and uses the corner header and cells netlist from bench/spice.py, so the
 same script runs under signoff and by hand. It goes through these steps:
 
-1. The band and fine codes for N times 250 MHz at trim 8 are found on the transistor DCO with `dco.codes_for()`, which
-   keeps the band whose target lies nearest fine 64. The step per fine LSB comes from fine 32 and 96, and GAIN is that
-   step in units of 250 MHz / 8192 (design value 82).
-2. The co-simulation library is built with those presets (`cosim.build()`).
+1. The trim code is found on the corner's transistor DCO by the DCO bench's own search (`dco.search_trim()`, which
+   centres the range between 3.5 and 4.75 GHz), run inside the loop bench. The band and fine codes for N times
+   250 MHz at that trim then come from `dco.codes_for()`, which keeps the band whose target lies nearest fine 64. The
+   step per fine LSB comes from fine 32 and 96, and GAIN is that step in units of 250 MHz / 8192 (design value 82).
+   At ff the search picks trim 0, which puts 4 GHz at band 10. At a fixed trim 8 it had sat at band 0, fine 44, and
+   N = 14 was out of reach.
+2. The co-simulation library is built with those presets and the trim (`cosim.build()`).
 3. The deck is written: header, cells netlist with the parallel instances merged (bench/merge.py), the dco and tdc
    levels and the top level, an ideal supply at the corner's vdd, and fref as a PWL with 20.7 ps edges through
    50 ohm (scaled by rscale). Each phase line carries the 24 fF lane load.
-4. The deck runs for 500 ns with method=trap and a 5 ps maximum step. The run fails on a non-zero exit or on any error
+4. The deck runs for 500 ns with method=trap, a 5 ps maximum step and a charge tolerance of 1e-17 C. ngspice's
+   default tolerance (1e-14 C) let the step grow to 4 ps across the sampler firing, which stalled the run at ff
+   (doc/failures/loop.md). The run fails on a non-zero exit or on any error
    in the log (the check of bench/spice.py), and the bench also requires the waveforms to reach the end of the run.
    A run that stalls with "timestep too small" is run once more with the reference 1.74 ps later, and run_attempts
    says which attempt gave the figures. Any other failure, or a second stall, fails the bench.
@@ -54,6 +59,8 @@ that no two break points land one rounding apart.
 | settle_ns | Time from the start of tracking to the first reference edge after which the phase error stays within one TDC step (T/8, 31.25 ps at N = 16) of its final value and every reference cycle counts exactly N rising edges of phase 4 |
 | wander_pp_ps | Peak-to-peak phase error from the settle time to the end |
 | edges_bad_cycles | Reference cycles after settling whose phase-4 count is not N (must be 0) |
+| settle_half_ns | The same as settle_ns with half a TDC step (T/16, 15.6 ps at N = 16). A run that never gets there prints a comment line instead, since this is a figure to watch and not a row |
+| mean_drift_ps | Mean phase error over the last 16 reference edges less the mean over the 16 before them, signed. A loop still pulling in shows it |
 | final_error_ps | Mean phase error over the last 16 reference edges (also printed as final_fraction_ps) |
 | cpu_slice_s, cpu_projected_s, cpu_run_s | CPU of the 20 ns slice, the slice scaled to 500 ns, and the CPU of the loop run |
 

@@ -13,53 +13,88 @@ is the vector's MSB, so din[9:0] is listed c4 first and clk last. The deck sets 
 brackets from the MSB.
 
 ## Timestep too small at a reference corner
-The first run with the transistor DCO and the stand-in TDC (`NAIPHASE_LOOP_BEHAV=tdc`, tt, /work/runs/loop/d1) aborted
+The first run with the transistor DCO and the stand-in TDC (`NAIPHASE_LOOP_BEHAV=tdc NAIPHASE_CORNER=tt python3 bench/loop.py`) aborted
 at 243.15 ns with "timestep too small, timestep = 6.25e-24" on a dac_bridge branch, exactly on a corner of the
 reference PWL. Every delay in the deck (bridges, d_cosim, stand-in flops) and the reference corners were multiples of
 the 5 ps maximum step, so two break points could land one rounding apart. The delays and the reference start are now
-off that lattice (for example 21.3 ps, 19.3 ps, 1.00137 ns). The rerun (/work/runs/loop/d2) went to 500 ns, but the
+off that lattice (for example 21.3 ps, 19.3 ps, 1.00137 ns). The rerun of the same command went to 500 ns, but the
 same stall came back later at ff (next entry), so this was not the whole cause.
 
 ## Codes at zero after the wrapper changed
-A behavioural run (/work/runs/loop/b3) showed tracking high while band, fine and dco_en stayed at zero. The
+A behavioural run (`NAIPHASE_LOOP_BEHAV=dco,tdc NAIPHASE_CORNER=tt python3 bench/loop.py`) showed tracking high while band, fine and dco_en stayed at zero. The
 co-simulation wrapper had begun to send dout XORed with the preset codes, which the deck must invert back. The deck now
 puts a ~ on the d_cosim output ports whose bits are set in `cosim.start_pattern()`.
 
 ## Behavioural phase integrator at 2e15 cycles
-With dco_en high from the operating point, the stand-in DCO's phase node came out at 2e15 V (/work/runs/loop/b4), and
+With dco_en high from the operating point, the stand-in DCO's phase node came out at 2e15 V (the same command), and
 the phases were noise. The operating point of an integrator with a 1e15 ohm leak sits at I times R, and the time gate
 `u(time)` gives 0.5 at time 0 in ngspice. The gate is now `u(time - 1e-15)`, so the phase starts at 0.
 
 ## Transient operating point fails with the tdc level and a ring initial condition
-The first all-transistor run (/work/runs/loop/t1) failed in the transient operating point (gmin and source stepping
+The first all-transistor run (`NAIPHASE_CORNER=tt python3 bench/loop.py`) failed in the transient operating point (gmin and source stepping
 both failed), and a plain `op` of the same deck converged. Without `.ic v(xtop.xdco.r0p)` the point converges, and so
 it does with the node held at 0.50 V, but not at 0.45 V or 0.40 V. Without any initial condition the ring ran at full
 swing from 1 ns on, started by the uneven loads of the samplers and dividers, so the initial condition was dropped
 with the tdc level.
 
 ## Operating point fails at ff with the tdc level
-At ff (/work/runs/loop/ff1) the operating point failed with or without the ring initial condition, with nodesets or
+At ff (`NAIPHASE_CORNER=ff python3 bench/loop.py`) the operating point failed with or without the ring initial condition, with nodesets or
 initial conditions on the sampler outputs, and with `.optran`. The dco level with the stand-in TDC converged, and so
 did the stand-in DCO with the tdc level. On the balanced ring every sampler, the divide-by-2 loop and the converter see
 zero input, so their only DC solutions are metastable. With the tdc level the deck now skips the operating point
 (`uic`) and ramps the supply from 0 in 1 ns. At ff the bias came up by 10 ns and the ring ran at full swing by 15 ns
-(upU.cir in the same folder).
+(a copy of the deck with the supply ramp).
 
 ## Ring stayed balanced after power-up at tt
 The first signoff run with the power-up start (`signoff sim signoff/naiphase.toml loop --corner tt`) had no ring
 output at all in its 20 ns slice, whose CPU fell from 96 s to 51 s. At ff the ring had started by 15 ns, but at tt the
-bias settles near 20 ns and nothing pushed the ring off its balanced state. A test deck with one kick at 10 ns
-(/work/runs/loop/kick/k10.cir) showed the kick dying before the bias was up. The deck now gives five 30 ps, 100 uA
+bias settles near 20 ns and nothing pushed the ring off its balanced state. A copy of the deck with one kick at 10 ns
+showed the kick dying before the bias was up. The deck now gives five 30 ps, 100 uA
 kicks into r0p from 15 to 55 ns, and the slice is taken from 40 to 60 ns inside the loop run, read from ngspice's
 progress lines, rather than from a separate run starting at time 0.
 
-## Timestep too small at a clock edge at ff (open)
-The ff run with the revised DCO and tdc level (/work/runs/loop/ff4) stalled at 57.03 ns with a 6.25e-24 s step, about
-32 ps after a reference edge, as the buffered reference clock rises and the samplers fire. A second attempt with the
-reference 1.74 ps later (/work/runs/loop/ff5) stalled at the same point of a later cycle (81.04 ns). Copies of the first
-deck (v0 to v6.cir in /work/runs/loop/ff5) stalled at the same instant with d_cosim's delay at 97.3 ps, with the bridge
-delays at 10.3 ps, with gmin at 1e-11, and with the clock input of the logic tied low, and stalled at 9.05 ns with
-method=gear. With `rshunt=1e12` the copy ran through 57 ns, but the full run (/work/runs/loop/ff6) then stalled at
-165.18 ns and its second attempt at 157.19 ns, both at the same point of a cycle. The stall is therefore in the analog
-deck at ff and not in the co-simulation. The shunt only moved the stall, so the deck does not carry it. The single
-rerun stays, and ff is open. An earlier revision of the DCO and tdc level ran the whole 500 ns at ff (/work/runs/loop/ff3).
+## Timestep too small after a reference edge at ff
+The ff loop run stalled on a 6.25e-24 s step about 32 ps after a reference edge, as the samplers fire: at 57.03 ns in
+CI's run and at 81.04 ns with the reference 1.74 ps later. Copies of the deck stalled at the same instant with other
+d_cosim and bridge delays, with gmin at 1e-11 and with the logic's clock input tied low, and a 1 Tohm shunt on every
+node (`rshunt=1e12`) only moved the stall to 165.18 and 157.19 ns. So the stall lay in the analog deck.
+
+The short case bench/clock_window.py reproduces it in a few minutes. It runs the dco and tdc levels on transistors
+with the codes held at DC (band 0, fine 44, trim 8, the loop's old ff codes), the same reference source, power-up and
+kicks as the loop deck, and no logic. With ngspice's default charge tolerance (1e-14 C) and the cells as they were, it
+stalled at 37.03 ns, 33 ps after an edge. On the present cells
+`NAIPHASE_CORNER=ff python3 bench/clock_window.py --chgtol 1e-14 --first 1.00311` (the reference 1.74 ps later)
+stalls at 41.03 ns, and the same command with the default `--chgtol` runs to 62 ns. In every stall the last
+accepted steps were the same. After the break point at the end of the
+reference rise ngspice doubled its step (0.5, 1, 2, then 4 ps) straight through the sclk edge and the sampler
+firing, accepted that step, and could take no step from there. The trouble node it names is fref, the first free
+node of the deck, and some runs warned of a singular matrix at an internal node of divider dummy xdiv1s. Neither is
+where the failure starts.
+
+We bisected on the short case, one change at a time, each on the cells without the reference wire load unless the
+table says otherwise.
+
+| Change | Result |
+|---|---|
+| None | Stalled at 37.03 ns |
+| Six divider clock dummies removed | Ran to 39 ns, the end of that run |
+| Dummy drains on their own nodes, each pulled up by a 1-fin PMOS, so no dummy sits at Vds = 0 | Stalled at 25.03 ns |
+| Wire load on the reference input net | Ran to 62 ns, but stalled at 41.03 ns with the reference 1.74 ps later |
+| Charge tolerance 1e-17 C | Ran to 62 ns, on the old cells at the first start and with the wire load at the second |
+
+Every change of the circuit only moved the stall, as the shunt had. The cause is in the step control. The
+truncation-error check is scaled by chgtol, and 1e-14 C is far above the charge that the samplers, the reference
+buffer and their wire loads move (well under 1 fC), so the check passed every step the doubling asked for. Only the
+5 ps maximum step and Newton failures bounded it. At ff the sclk edge and the StrongARM regeneration are the fastest
+events of the deck, a few ps long, and a 4 ps step across them left the trapezoidal rule at a point from which it
+could not go on. The stall came in with the faster sampler because its 16-fin tails made the firing sharper and the
+sclk load heavier.
+
+The loop deck and the short case now set `chgtol=1e-17` with method=trap kept. At that tolerance a 0.1 fF node
+moving 0.7 V is resolved, and the steps through the sclk edge fall to 0.6 to 0.9 ps. The short case takes about
+1.7 times the time points. The ff loop with its searched codes (trim 0, band 10, fine 67) and the old tolerance
+still stalled, at 177.18 ns and at 29.04 ns on the second attempt, so the codes did not remove it.
+
+The wire-load check of the cells found one net without its load, the reference input of fref_buf, which now carries
+its 0.15 fF. The internal nets of saff (tail, x1, x2, o1, o2, m1, m2, q, qb), div2_latch (t1, t2, q, qb) and
+div2_clock_input (vb, g1, g2) already had theirs.
