@@ -86,7 +86,12 @@ transistor deck.
 
 ## Results
 
-All figures are at N = 16 with the 150 ps step, from the runs named in the table. The stand-in runs are
+All figures come with the 150 ps step. This revision (charge tolerance 1e-17 C, the trim from the search) has two
+ff runs, `signoff sim signoff/naiphase.toml loop --corner ff` (N = 16, trim 0, band 10, fine 67, GAIN 89) and
+`make loop N=14 CORNER=ff` (trim 0, band 3, fine 52, GAIN 79). Neither stalled, but after 56 min of CPU neither had
+reached the end of its 500 ns, so they gave no lock figures yet. The tt and ss loop runs of this revision were not
+made. The figures below are therefore those of the previous revision (trim 8, ngspice's default charge tolerance),
+all at N = 16. The stand-in runs are
 `NAIPHASE_CORNER=tt NAIPHASE_RUN=<folder> python3 bench/loop.py` with the listed variables, and the transistor runs
 are `signoff sim signoff/naiphase.toml loop --corner <corner>` or the same script by hand at the corner.
 
@@ -99,9 +104,7 @@ are `signoff sim signoff/naiphase.toml loop --corner <corner>` or the same scrip
 | ss, CI's `signoff run` | Transistors | 18, 71, 85 | 52.1 | 43.39 | 0 | -7.64 | 1079 |
 | ss, `signoff sim ... --corner ss`, before the last sampler change | Transistors | 18, 71, 85 | 148.1 | 34.55 | 0 | -9.59 | 991 |
 | ff, CI's `signoff run` | Transistors | 0, 44, 90 | stalled | | | | |
-| tt, `signoff sim ... --corner tt`, trial deck with `rshunt=1e12` | Transistors | 8, 76, 84 | 36.1 | 46.90 | 0 | -4.15 | 1141 |
-| ss, `signoff sim ... --corner ss`, trial deck with `rshunt=1e12` | Transistors | 18, 71, 85 | 52.1 | 43.39 | 0 | -7.60 | 1074 |
-| ff, by hand, trial deck with `rshunt=1e12` | Transistors | 0, 44, 90 | stalled | | | | |
+| ff, `signoff sim ... --corner ff`, searched trim 0 | Transistors | 10, 67, 89 | stalled | | | | |
 
 All transistor figures come from the schematic with estimated wire loads and the parallel instances merged. The 20 ns
 slice projected 1229 s at tt and 1232 s at ss in CI's run, close to the runs themselves. The merged deck holds 632 devices (240
@@ -119,8 +122,8 @@ the previous revision of the DCO (band 8, fine 73) entered at another fraction, 
 settled after 224.1 ns, and the ss run before the last sampler change settled after 148.1 ns against 52.1 ns after it.
 The margin to the 250 ns limit therefore depends on the entry fraction, which small changes to the blocks move.
 
-At ff both attempts stalled with "timestep too small" at a reference clock edge (57 and 81 ns, in CI's run too), so
-the bench fails there and prints no lock figures. A trial deck with a 1 Tohm shunt on every node (`rshunt=1e12`,
-not kept) stalled later, at 165 and 157 ns, again about 32 ps after a reference edge. The shunt changed the tt and ss
-figures by less than 1 ps. An earlier revision of the DCO and tdc level ran the whole 500 ns at ff and gave
-settle_ns = 192.1, wander_pp_ps = 33.31, edges_bad_cycles = 0 and final_error_ps = -5.70 with 1100 s of CPU.
+With ngspice's default charge tolerance the ff deck stalled with "timestep too small" about 32 ps after a reference
+edge, at trim 8 (57 and 81 ns) and at the searched trim 0 (177 and 29 ns), so the bench printed no lock figures there. The cause was ngspice's
+step control, as doc/failures/loop.md describes. With the tighter charge tolerance the short case runs through the
+window, and neither whole ff run had stalled, but it costs CPU: the short case takes about 1.7 times the time points,
+and the ff loop run had used more than 56 min of CPU without finishing.
