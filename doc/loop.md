@@ -88,7 +88,7 @@ transistor deck.
 
 All figures come with the 150 ps step. This revision (charge tolerance 1e-17 C, the trim from the search) has two
 ff runs, `signoff sim signoff/naiphase.toml loop --corner ff` (N = 16, trim 0, band 10, fine 67, GAIN 89) and
-`make loop N=14 CORNER=ff` (trim 0, band 3, fine 52, GAIN 79). Neither stalled, but after 56 min of CPU neither had
+`make loop N=14 CORNER=ff` (trim 0, band 3, fine 52, GAIN 79). Neither stalled, but after 71 min of CPU, when they were stopped, neither had
 reached the end of its 500 ns, so they gave no lock figures yet. The tt and ss loop runs of this revision were not
 made. The figures below are therefore those of the previous revision (trim 8, ngspice's default charge tolerance),
 all at N = 16. The stand-in runs are
@@ -126,4 +126,4 @@ With ngspice's default charge tolerance the ff deck stalled with "timestep too s
 edge, at trim 8 (57 and 81 ns) and at the searched trim 0 (177 and 29 ns), so the bench printed no lock figures there. The cause was ngspice's
 step control, as doc/failures/loop.md describes. With the tighter charge tolerance the short case runs through the
 window, and neither whole ff run had stalled, but it costs CPU: the short case takes about 1.7 times the time points,
-and the ff loop run had used more than 56 min of CPU without finishing.
+and the ff loop run had used 71 min of CPU without finishing when it was stopped.

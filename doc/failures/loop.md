@@ -94,7 +94,7 @@ The loop deck and the short case now set `chgtol=1e-17` with method=trap kept. A
 moving 0.7 V is resolved, and the steps through the sclk edge fall to 0.6 to 0.9 ps. The short case takes about
 1.7 times the time points. The ff loop with its searched codes (trim 0, band 10, fine 67) and the old tolerance
 still stalled, at 177.18 ns and at 29.04 ns on the second attempt, so the codes did not remove it. With the new
-tolerance neither ff loop run (N = 16 and N = 14) had stalled after 56 min of CPU, and neither had finished, so the
+tolerance neither ff loop run (N = 16 and N = 14) had stalled after 71 min of CPU, when they were stopped unfinished, so the
 cost of the tolerance over the whole run is still open.
 
 The wire-load check of the cells found one net without its load, the reference input of fref_buf, which now carries
