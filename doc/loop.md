@@ -10,14 +10,19 @@ rising crossing of phase 0 and holds it there with the right count.
 bench/loop.py works in the corner's run folder and uses the corner header and cells netlist from bench/spice.py, so the
 same script runs under signoff and by hand. It goes through these steps:
 
-1. The band and fine codes for N times 250 MHz at trim 8 are found on the transistor DCO with `dco.codes_for()`, which
-   keeps the band whose target lies nearest fine 64. The step per fine LSB comes from fine 32 and 96, and GAIN is that
-   step in units of 250 MHz / 8192 (design value 82).
-2. The co-simulation library is built with those presets (`cosim.build()`).
+1. The trim code is found on the corner's transistor DCO by the DCO bench's own search (`dco.search_trim()`, which
+   centres the range between 3.5 and 4.75 GHz), run inside the loop bench. The band and fine codes for N times
+   250 MHz at that trim then come from `dco.codes_for()`, which keeps the band whose target lies nearest fine 64. The
+   step per fine LSB comes from fine 32 and 96, and GAIN is that step in units of 250 MHz / 8192 (design value 82).
+   At ff the search picks trim 0, which puts 4 GHz at band 10. At a fixed trim 8 it had sat at band 0, fine 44, and
+   N = 14 was out of reach.
+2. The co-simulation library is built with those presets and the trim (`cosim.build()`).
 3. The deck is written: header, cells netlist with the parallel instances merged (bench/merge.py), the dco and tdc
    levels and the top level, an ideal supply at the corner's vdd, and fref as a PWL with 20.7 ps edges through
    50 ohm (scaled by rscale). Each phase line carries the 24 fF lane load.
-4. The deck runs for 500 ns with method=trap and a 5 ps maximum step. The run fails on a non-zero exit or on any error
+4. The deck runs for 500 ns with method=trap, a 5 ps maximum step and a charge tolerance of 1e-17 C. ngspice's
+   default tolerance (1e-14 C) let the step grow to 4 ps across the sampler firing, which stalled the run at ff
+   (doc/failures/loop.md). The run fails on a non-zero exit or on any error
    in the log (the check of bench/spice.py), and the bench also requires the waveforms to reach the end of the run.
    A run that stalls with "timestep too small" is run once more with the reference 1.74 ps later, and run_attempts
    says which attempt gave the figures. Any other failure, or a second stall, fails the bench.
@@ -54,6 +59,8 @@ that no two break points land one rounding apart.
 | settle_ns | Time from the start of tracking to the first reference edge after which the phase error stays within one TDC step (T/8, 31.25 ps at N = 16) of its final value and every reference cycle counts exactly N rising edges of phase 4 |
 | wander_pp_ps | Peak-to-peak phase error from the settle time to the end |
 | edges_bad_cycles | Reference cycles after settling whose phase-4 count is not N (must be 0) |
+| settle_half_ns | The same as settle_ns with half a TDC step (T/16, 15.6 ps at N = 16). A run that never gets there prints a comment line instead, since this is a figure to watch and not a row |
+| mean_drift_ps | Mean phase error over the last 16 reference edges less the mean over the 16 before them, signed. A loop still pulling in shows it |
 | final_error_ps | Mean phase error over the last 16 reference edges (also printed as final_fraction_ps) |
 | cpu_slice_s, cpu_projected_s, cpu_run_s | CPU of the 20 ns slice, the slice scaled to 500 ns, and the CPU of the loop run |
 
@@ -79,7 +86,12 @@ transistor deck.
 
 ## Results
 
-All figures are at N = 16 with the 150 ps step, from the runs named in the table. The stand-in runs are
+All figures come with the 150 ps step. This revision (charge tolerance 1e-17 C, the trim from the search) has two
+ff runs, `signoff sim signoff/naiphase.toml loop --corner ff` (N = 16, trim 0, band 10, fine 67, GAIN 89) and
+`make loop N=14 CORNER=ff` (trim 0, band 3, fine 52, GAIN 79). Neither stalled, but after 71 min of CPU, when they were stopped, neither had
+reached the end of its 500 ns, so they gave no lock figures yet. The tt and ss loop runs of this revision were not
+made. The figures below are therefore those of the previous revision (trim 8, ngspice's default charge tolerance),
+all at N = 16. The stand-in runs are
 `NAIPHASE_CORNER=tt NAIPHASE_RUN=<folder> python3 bench/loop.py` with the listed variables, and the transistor runs
 are `signoff sim signoff/naiphase.toml loop --corner <corner>` or the same script by hand at the corner.
 
@@ -92,9 +104,7 @@ are `signoff sim signoff/naiphase.toml loop --corner <corner>` or the same scrip
 | ss, CI's `signoff run` | Transistors | 18, 71, 85 | 52.1 | 43.39 | 0 | -7.64 | 1079 |
 | ss, `signoff sim ... --corner ss`, before the last sampler change | Transistors | 18, 71, 85 | 148.1 | 34.55 | 0 | -9.59 | 991 |
 | ff, CI's `signoff run` | Transistors | 0, 44, 90 | stalled | | | | |
-| tt, `signoff sim ... --corner tt`, trial deck with `rshunt=1e12` | Transistors | 8, 76, 84 | 36.1 | 46.90 | 0 | -4.15 | 1141 |
-| ss, `signoff sim ... --corner ss`, trial deck with `rshunt=1e12` | Transistors | 18, 71, 85 | 52.1 | 43.39 | 0 | -7.60 | 1074 |
-| ff, by hand, trial deck with `rshunt=1e12` | Transistors | 0, 44, 90 | stalled | | | | |
+| ff, `signoff sim ... --corner ff`, searched trim 0 | Transistors | 10, 67, 89 | stalled | | | | |
 
 All transistor figures come from the schematic with estimated wire loads and the parallel instances merged. The 20 ns
 slice projected 1229 s at tt and 1232 s at ss in CI's run, close to the runs themselves. The merged deck holds 632 devices (240
@@ -112,8 +122,8 @@ the previous revision of the DCO (band 8, fine 73) entered at another fraction, 
 settled after 224.1 ns, and the ss run before the last sampler change settled after 148.1 ns against 52.1 ns after it.
 The margin to the 250 ns limit therefore depends on the entry fraction, which small changes to the blocks move.
 
-At ff both attempts stalled with "timestep too small" at a reference clock edge (57 and 81 ns, in CI's run too), so
-the bench fails there and prints no lock figures. A trial deck with a 1 Tohm shunt on every node (`rshunt=1e12`,
-not kept) stalled later, at 165 and 157 ns, again about 32 ps after a reference edge. The shunt changed the tt and ss
-figures by less than 1 ps. An earlier revision of the DCO and tdc level ran the whole 500 ns at ff and gave
-settle_ns = 192.1, wander_pp_ps = 33.31, edges_bad_cycles = 0 and final_error_ps = -5.70 with 1100 s of CPU.
+With ngspice's default charge tolerance the ff deck stalled with "timestep too small" about 32 ps after a reference
+edge, at trim 8 (57 and 81 ns) and at the searched trim 0 (177 and 29 ns), so the bench printed no lock figures there. The cause was ngspice's
+step control, as doc/failures/loop.md describes. With the tighter charge tolerance the short case runs through the
+window, and neither whole ff run had stalled, but it costs CPU: the short case takes about 1.7 times the time points,
+and the ff loop run had used 71 min of CPU without finishing when it was stopped.
