@@ -29,6 +29,9 @@ N20 s3 t3b vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-
 Xamp x nd pg ent enb pb vdd vss ref_opamp
 
 * mirror, every branch cascoded on vbc
+* The output branch keeps the others' ratio over the supply only while iref sits near v(nd),
+* because the cascodes' output conductance depends on their drain. The band DAC's input diode is
+* sized for that.
 N21 c1 pg vdd vdd pmos_lvt l=40n nfin=4 asej=4.75e-15 adej=4.75e-15 psej=3.04e-07 pdej=3.04e-07   $ 2x length for output resistance and matching
 N22 x vbc c1 vdd pmos_lvt l=20n nfin=4 asej=4.75e-15 adej=4.75e-15 psej=3.04e-07 pdej=3.04e-07   $ cascode, holds c1 at the same drop as c3
 N23 c2 pg vdd vdd pmos_lvt l=40n nfin=4 asej=4.75e-15 adej=4.75e-15 psej=3.04e-07 pdej=3.04e-07   $ matches N21
@@ -53,17 +56,17 @@ N39 vbc st vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-
 N34 st enb vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ no kick when disabled
 
 * trim resistor
-* Segment k is shorted when bit k is 1. Each switch is sized to about 6 % of its segment, which
+* Segment k is shorted when bit k is 1. Each switch is sized to about 3 % of its segment, which
 * keeps the weights binary and the supply and temperature drift of Ron out of the current.
 R0 x r3 {16.896k*rscale} tc1=200e-6
 R3 r3 r2 {6.2625k*rscale} tc1=200e-6
-N35 r3 s3 r2 vss nmos_lvt l=20n nfin=12 asej=1.43e-14 adej=1.43e-14 psej=7.36e-07 pdej=7.36e-07   $ Ron near 6 % of R3
+N35 r3 s3 r2 vss nmos_lvt l=20n nfin=24 asej=2.85e-14 adej=2.85e-14 psej=1.38e-06 pdej=1.38e-06   $ Ron near 3 % of R3
 R2 r2 r1 {3.1313k*rscale} tc1=200e-6
-N36 r2 s2 r1 vss nmos_lvt l=20n nfin=24 asej=2.85e-14 adej=2.85e-14 psej=1.38e-06 pdej=1.38e-06   $ Ron near 6 % of R2
+N36 r2 s2 r1 vss nmos_lvt l=20n nfin=48 asej=5.7e-14 adej=5.7e-14 psej=2.68e-06 pdej=2.68e-06   $ Ron near 3 % of R2
 R1 r1 r0 {1.5666k*rscale} tc1=200e-6
-N37 r1 s1 r0 vss nmos_lvt l=20n nfin=48 asej=5.70e-14 adej=5.70e-14 psej=2.68e-06 pdej=2.68e-06   $ Ron near 6 % of R1
+N37 r1 s1 r0 vss nmos_lvt l=20n nfin=96 asej=1.14e-13 adej=1.14e-13 psej=5.27e-06 pdej=5.27e-06   $ Ron near 3 % of R1
 R4 r0 vss {0.78329k*rscale} tc1=200e-6
-N38 r0 s0 vss vss nmos_lvt l=20n nfin=96 asej=1.14e-13 adej=1.14e-13 psej=5.27e-06 pdej=5.27e-06   $ Ron near 6 % of R4
+N38 r0 s0 vss vss nmos_lvt l=20n nfin=192 asej=2.28e-13 adej=2.28e-13 psej=1.05e-05 pdej=1.05e-05   $ Ron near 3 % of R4
 
 * wire load
 Cw_enb enb vss {0.15f*wire*cscale}
