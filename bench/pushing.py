@@ -47,8 +47,30 @@ SIDES = {
     "ring": ("xring", "xbuf0", "xbuf1", "xbuf2", "xbuf3", "xload"),
     "reference": ("xref",),
     "dacs": ("xband", "xfine"),
+    "band_dac": ("xband",),
+    "fine_dac": ("xfine",),
 }
-INSTANCES = sorted(name for names in SIDES.values() for name in names)
+INSTANCES = sorted({name for names in SIDES.values() for name in names})
+
+# new cascodes: (label, device, drain, source, PMOS); margin is |vds| - vdsat at the operating point
+CASCODES = [
+    ("band_unit_bit4", "xband.nu4", "xband.u4", "vdd", True),
+    ("band_cascode_bit4", "xband.nc4", "vbn", "xband.s4", True),
+    ("band_offset_unit", "xband.n4", "xband.a4", "vdd", True),
+    ("band_offset_cascode", "xband.nco", "vbn", "xband.a4", True),
+    ("band_input_unit", "xband.n3", "xband.a3", "vdd", True),
+    ("band_input_cascode", "xband.nca", "xband.pd", "xband.a3", True),
+    ("band_vbc_unit", "xband.n7", "xband.a7", "vdd", True),
+    ("band_vbc_cascode", "xband.ncf", "vbc", "xband.a7", True),
+    ("band_vnc_unit", "xband.nv", "xband.av", "vdd", True),
+    ("band_vnc_cascode", "xband.ncv", "xband.vnc", "xband.av", True),
+    ("band_copy", "xband.n2", "xband.q", "0", False),
+    ("band_copy_cascode", "xband.nk2", "xband.pd", "xband.q", False),
+    ("fine_unit_bit6", "xfine.nu6", "xfine.a6", "vdd", True),
+    ("fine_cascode_bit6", "xfine.nc6", "xfine.u6", "xfine.a6", True),
+    ("fine_offset_unit", "xfine.n4", "xfine.op", "vdd", True),
+    ("fine_offset_cascode", "xfine.ncp", "vfp", "xfine.op", True),
+]
 
 # bias probes of the dynamic run: (name, vector, scale to the printed unit)
 BIAS_PROBES = [
@@ -59,6 +81,10 @@ BIAS_PROBES = [
     ("vfn", "v(xdco.vfn)", 1e3),
     ("pg", "v(xdco.xref.pg)", 1e3),
     ("iref", "@n.xdco.xband.n1[ids]", 1e6),
+    ("input_copy", "@n.xdco.xband.n2[ids]", 1e6),
+    ("vpc", "v(xdco.xband.vpc)", 1e3),
+    ("vnc", "v(xdco.xband.vnc)", 1e3),
+    ("vpf", "v(xdco.xfine.vpf)", 1e3),
     ("ring_tail", "@n.xdco.xring.x1.nt_1[ids]", 1e6),
     ("ring_ct", "v(xdco.xring.x1.ct)", 1e3),
     ("ring_cs", "v(xdco.xring.x1.cs)", 1e3),
@@ -279,6 +305,46 @@ wrdata {data.name} {' '.join(vectors)}
     return {name: (wave[vector][-1] - wave[vector][0]) * scale / span for name, vector, scale in BIAS_PROBES}
 
 
+def cascode_margins(folder, header, cells, band, fine, trim, vdd, name):
+    """|vds| - vdsat in mV of the DAC sources and cascodes, from the level's operating point."""
+    phases = " ".join(f"ph{k}" for k in range(8))
+    code = dco.bits(band, 5) + dco.bits(fine, 7) + dco.bits(trim, 4) + [1]
+    pins = " ".join("vdd" if level else "0" for level in code)
+
+    def node(net):
+        return "v(vdd)" if net == "vdd" else "0" if net == "0" else f"v(xdco.{net})"
+
+    lets = []
+    for k, (label, device, drain, source, pmos) in enumerate(CASCODES):
+        high, low = (source, drain) if pmos else (drain, source)
+        lets.append(f"let m{k} = {node(high)} - {node(low)} - @n.xdco.{device}[vdssat]")
+        lets.append(f'echo "MARGIN {label} $&m{k}"')
+    deck = Path(folder, f"{name}.sp")
+    deck.write_text(f"""* dco cascode margins, band {band} fine {fine} trim {trim}
+.include {header}
+.include {cells}
+.include {level_dir / 'dco.sp'}
+
+Vdd vdd 0 {vdd}
+Xdco {pins} {phases} vdd 0 dco
+.control
+op
+{chr(10).join(lets)}
+.endc
+.end
+""")
+    out = spice.run(deck, folder)
+    found = {}
+    for line in out.splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[0] == "MARGIN":
+            found[fields[1]] = 1e3 * float(fields[2])
+    missing = [label for label, *_ in CASCODES if label not in found]
+    if missing:
+        raise MeasureError(f"{name}: margins missing for {', '.join(missing)}")
+    return found
+
+
 def tdc_deck(header, cells, supply, stop, data, title):
     period = 1 / FREF
     return f"""* {title}
@@ -343,6 +409,14 @@ def dco_part(folder, header, netlist, cells, vdd):
     # codes near 4 GHz
     band, fine, _ = dco.codes_for(F_TARGET, folder, header, netlist, TRIM)
 
+    # The highest band and fine codes at the highest trim leave the cascodes the least room.
+    margins = []
+    for tag, codes in (("at_codes", (band, fine, TRIM)), ("at_top", (31, 127, 15))):
+        for label, value in cascode_margins(folder, header, cells, *codes, vdd, f"margins_{tag}").items():
+            # a band bit that is off carries no current, so its margin means nothing
+            if tag == "at_top" or not label.startswith("band_") or "bit" not in label:
+                margins.append((f"margin_{label}_{tag}_mv", f"{value:.1f}"))
+
     # static pushing
     f_low = static_frequency(folder, header, cells, fixtures, band, fine, vdd - STATIC_STEP, "static_low")
     f_high = static_frequency(folder, header, cells, fixtures, band, fine, vdd + STATIC_STEP, "static_high")
@@ -376,6 +450,7 @@ def dco_part(folder, header, netlist, cells, vdd):
         ("frequency_fit_residual_rms_mhz", f"{ripple['freq_residual'] / 1e6:.2f}"),
         ("ripple_edges", ripple["edges"]),
     ]
+    figures += margins
     for name, (size, mean, lag, scale) in ripple["bias"].items():
         unit = UNITS[scale]
         figures += [(f"{name}_mean_{unit}", f"{mean:.3f}"),

@@ -104,10 +104,10 @@ Ren en_src en 1k
 
 
 def load(instance, cell, suffix):
-    # diode-connected NMOS in place of the band DAC input
+    # the band DAC's input diode, at the density of the CTAT diode
     return f"""{instance} t0 t1 t2 t3 en iref{suffix} vdd 0 {cell}
 Vm{suffix} iref{suffix} load{suffix} 0
-Nload{suffix} load{suffix} load{suffix} 0 0 nmos_lvt l=20n nfin=4 asej=4.75e-15 adej=4.75e-15 psej=3.04e-07 pdej=3.04e-07"""
+Nload{suffix} load{suffix} load{suffix} 0 0 nmos_lvt l=20n nfin=24 asej=2.85e-14 adej=2.85e-14 psej=1.38e-06 pdej=1.38e-06"""
 
 
 def set_trim(code, vdd):
