@@ -104,10 +104,10 @@ Ren en_src en 1k
 
 
 def load(instance, cell, suffix):
-    # the band DAC's input diode, at the density of the CTAT diode
+    # the band DAC's input diode
     return f"""{instance} t0 t1 t2 t3 en iref{suffix} vdd 0 {cell}
 Vm{suffix} iref{suffix} load{suffix} 0
-Nload{suffix} load{suffix} load{suffix} 0 0 nmos_lvt l=20n nfin=24 asej=2.85e-14 adej=2.85e-14 psej=1.38e-06 pdej=1.38e-06"""
+Nload{suffix} load{suffix} load{suffix} 0 0 nmos_lvt l=40n nfin=48 asej=5.7e-14 adej=5.7e-14 psej=2.68e-06 pdej=2.68e-06"""
 
 
 def set_trim(code, vdd):

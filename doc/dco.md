@@ -49,7 +49,7 @@ The drift run keeps the chosen trim and takes the band whose line from fine 0 to
 
 The table below was made before the drift and cascode changes of the next sections. The figures of this revision (trim 6, 11 and 0; range 3.116 to 5.274, 3.168 to 5.136 and 3.163 to 5.481 GHz; margins 20.0 / 32.2, 14.5 / 19.6 and 21.8 / 62.9 mV at tt, ss and ff) come from the DCO bench of the CI run and stand in the README.
 
-Figures are from transistors (schematic, estimated wire loads, parallel instances merged) and were made by `NAIPHASE_CORNER=<corner> NAIPHASE_RUN=/work/runs/dco2/<corner> python3 bench/dco.py`. `signoff sim signoff/naiphase.toml dco --corner tt` printed the same tt figures.
+Figures are from transistors (schematic, estimated wire loads, parallel instances merged) and were made by `NAIPHASE_CORNER=<corner> python3 bench/dco.py`. `signoff sim signoff/naiphase.toml dco --corner tt` printed the same tt figures.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -131,4 +131,4 @@ The reference change lowers the ss current at 110 C by about 3 % at the same cod
 
 Note that the whole bench on the copy with the reference change and a 32-fin N8 stopped at ss. The operating point of its -20 C drift run (band 12, fine 69, trim 11) failed in the reference's amplifier (node rm), and so did an op at band 11, fine 60. Each change alone, the reference change with a 28-fin N8 (whose whole ss bench passed), and the pair at trim 12 all converged at -20 C. More gmin and source steps (100 each) did not help. The same amplifier failed the ff operating point when a ring node had an initial condition, Both changes went into the cells with the 28-fin N8, and every operating point of the DCO bench converged at the three corners in the CI run, but the amplifier's convergence margin is thin.
 
-The experiments were run with scripts in /work/runs/dco2 (fixed.py and need.py for the fixed-current runs, reftc.py for the reference, vbench.py for the trim search and drift, casc.py for the margins) on netlist copies under /work/runs/dco2/x, and the tt whole-bench run used `SIGNOFF_HEADER` and `SIGNOFF_NETLIST` pointed at the copy.
+The experiments were run with scratch scripts on copies of the cells (fixed-current runs, the reference's slope, the trim search and drift, and the margins), which were not kept, and the tt whole-bench run used `SIGNOFF_HEADER` and `SIGNOFF_NETLIST` pointed at the copy.

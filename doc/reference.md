@@ -54,9 +54,9 @@ All figures are from transistors: the schematic netlist with junction areas and 
 
 The corner's process, supply, temperature and passive scale come from the corner table in bench/spice.py, and the temperature row changes only the temperature. The runs were
 
-    NAIPHASE_CORNER=tt NAIPHASE_RUN=/work/runs/ref/tt python3 bench/ref.py
-    NAIPHASE_CORNER=ss NAIPHASE_RUN=/work/runs/ref/ss python3 bench/ref.py
-    NAIPHASE_CORNER=ff NAIPHASE_RUN=/work/runs/ref/ff python3 bench/ref.py
+    NAIPHASE_CORNER=tt python3 bench/ref.py
+    NAIPHASE_CORNER=ss python3 bench/ref.py
+    NAIPHASE_CORNER=ff python3 bench/ref.py
 
 At tt the cell draws 58 uA from vdd including the 10 uA output (an op in the tt run folder).
 
@@ -64,7 +64,7 @@ Trim 0 to 15 spans 0.77 to 1.35 times the trim-8 current at tt. All 16 codes wer
 
 ## Crossings
 
-The same bench was run once outside CI at the crossings that the specification's ranges allow, by setting the corner through the SIGNOFF_PROCESS, SIGNOFF_VDD, SIGNOFF_TEMP, SIGNOFF_RSCALE, SIGNOFF_CSCALE and SIGNOFF_WIRE variables that bench/spice.py reads (SIGNOFF_DIR=/work/runs/ref/NAME).
+The same bench was run once outside CI at the crossings that the specification's ranges allow, by setting the corner through the SIGNOFF_PROCESS, SIGNOFF_VDD, SIGNOFF_TEMP, SIGNOFF_RSCALE, SIGNOFF_CSCALE and SIGNOFF_WIRE variables that bench/spice.py reads, with SIGNOFF_DIR set to a folder of its own for each case.
 
 | Case | Process, vdd, temperature, passives | iref trim 0 / 8 / 15 (uA) | Phase margin (degrees) | Start-up (ns) | DC sensitivity (%/V) | 100 MHz sensitivity (%/V) |
 |---|---|---|---|---|---|---|

@@ -1,28 +1,28 @@
 # DCO failures
 
 ## Tail in triode with a fixed cascode gate
-The first ring, with the cascode gate held at 0.45 V, put the tail drain at 83 mV, so the tail ran in triode and the cell current fell short of its mirror ratio. It showed in the sizing deck under /work/runs/dco/x1 at tt. The cascode gate now comes from a diode stacked on a triode device in band_dac, which holds the tail replica at its saturation voltage plus a margin.
+The first ring, with the cascode gate held at 0.45 V, put the tail drain at 83 mV, so the tail ran in triode and the cell current fell short of its mirror ratio. It showed in a scratch sizing deck at tt, which was not kept. The cascode gate now comes from a diode stacked on a triode device in band_dac, which holds the tail replica at its saturation voltage plus a margin.
 
 ## Tail margin negative at band 16
-With a 4-fin triode device under the cascode-gate diode, the ring tail sat at 76 mV against a saturation voltage of 127 mV (-51 mV) at band 16, fine 64, trim 8, tt (operating point of the dco level, probe deck in /work/runs/dco/d1). The triode device went to 2 fins, the tail to 12 x 24 fins, the pair to 12 x 12 fins and the loads to 12 x 45 fins, which lifted the pair's common source from 0.23 V to 0.27 V and gave +18 mV on the tail and +46 mV on the cascode.
+With a 4-fin triode device under the cascode-gate diode, the ring tail sat at 76 mV against a saturation voltage of 127 mV (-51 mV) at band 16, fine 64, trim 8, tt (operating point of the dco level from a scratch probe deck, not kept). The triode device went to 2 fins, the tail to 12 x 24 fins, the pair to 12 x 12 fins and the loads to 12 x 45 fins, which lifted the pair's common source from 0.23 V to 0.27 V and gave +18 mV on the tail and +46 mV on the cascode.
 
 ## Ring too fast and fine range too wide
-The first full dco level ran at 5.85 GHz at band 16, fine 64, trim 8, tt, and its fine range was 20 % of the frequency (3.75 to 4.60 GHz at band 16), against about 4 GHz and 8 %. The larger pair and loads above brought band 16 to 4.20 GHz. The fine DAC's copy of the band current went from 6/36 to 3/36 of the band diode, and its PMOS diode to 1.25 fins a unit, which gave 3.92 to 4.27 GHz (8.3 %). Runs: `python3 /work/runs/dco/try.py 16 0 8` and `16 127 8` in /work/runs/dco/d1.
+The first full dco level ran at 5.85 GHz at band 16, fine 64, trim 8, tt, and its fine range was 20 % of the frequency (3.75 to 4.60 GHz at band 16), against about 4 GHz and 8 %. The larger pair and loads above brought band 16 to 4.20 GHz. The fine DAC's copy of the band current went from 6/36 to 3/36 of the band diode, and its PMOS diode to 1.25 fins a unit, which gave 3.92 to 4.27 GHz (8.3 %). These came from a scratch frequency script at band 16, trim 8, fine 0 and fine 127, which was not kept. `python3 bench/dco.py` measures the same points.
 
 ## Operating point fails at ff with an initial condition on a ring node
-A `.ic` on one ring node, used to start the ring from its balanced DC point, made the operating point fail at ff (gmin and source stepping both failed in the reference's amplifier; /work/runs/dco/ff1, band 0, fine 0, trim 8). Without the `.ic` the point converges, so the bench now starts the ring with a 100 uA, 30 ps current pulse into that node at t = 0.
+A `.ic` on one ring node, used to start the ring from its balanced DC point, made the operating point fail at ff (gmin and source stepping both failed in the reference's amplifier, at band 0, fine 0, trim 8, in a deck of the DCO bench's form). Without the `.ic` the point converges, so the bench now starts the ring with a 100 uA, 30 ps current pulse into that node at t = 0.
 
 ## Tail margin slightly negative at tt, band 31
-With the pair at 12 x 12 fins and the tail at 12 x 24, the tt bench (`NAIPHASE_CORNER=tt NAIPHASE_RUN=/work/runs/dco/btt python3 bench/dco.py`) chose trim 9 and gave a tail margin of -0.8 mV at band 31, fine 127, and the ff operating point at trim 6 gave -10.1 mV. The pair went to 12 x 18 fins, the tail to 12 x 32 and the cascode to 288 fins, with units of 1.25 uA to keep the speed. The next tt run gave +33.2 mV on the tail and +18.5 mV on the cascode.
+With the pair at 12 x 12 fins and the tail at 12 x 24, the tt bench (`NAIPHASE_CORNER=tt python3 bench/dco.py`) chose trim 9 and gave a tail margin of -0.8 mV at band 31, fine 127, and the ff operating point at trim 6 gave -10.1 mV. The pair went to 12 x 18 fins, the tail to 12 x 32 and the cascode to 288 fins, with units of 1.25 uA to keep the speed. The next tt run gave +33.2 mV on the tail and +18.5 mV on the cascode.
 
 ## Drift over temperature above 1.5 % at every corner
-At fixed codes near 4 GHz the bench gave 2.82 % at tt (3.970 to 4.083 GHz), 1.91 % at ss and 3.21 % at ff, the frequency rising with temperature (`NAIPHASE_CORNER=<corner> NAIPHASE_RUN=/work/runs/dco2/<corner> python3 bench/dco.py`). With a fixed current in place of ctat_ref the tt ring rises by about 1860 ppm/K, and holding its frequency takes -2690 ppm/K of current, where the reference gives -2380 ppm/K. A 24-fin CTAT diode with the string scaled by 0.946 brought the drift to 0.42 % at tt, 0.64 % at ss and 0.56 % at ff on copies of the cells. It is not in spice/ yet.
+At fixed codes near 4 GHz the bench gave 2.82 % at tt (3.970 to 4.083 GHz), 1.91 % at ss and 3.21 % at ff, the frequency rising with temperature (`NAIPHASE_CORNER=<corner> python3 bench/dco.py`). With a fixed current in place of ctat_ref the tt ring rises by about 1860 ppm/K, and holding its frequency takes -2690 ppm/K of current, where the reference gives -2380 ppm/K. A 24-fin CTAT diode with the string scaled by 0.946 brought the drift to 0.42 % at tt, 0.64 % at ss and 0.56 % at ff on copies of the cells. It is not in spice/ yet.
 
 ## CTAT diode at 32 fins overshoots the slope
-Doubling N28 to 32 fins (with N29 and N32 at the same density) took the reference to -3091 ppm/K at tt, trim 6, against the -2690 ppm/K needed, and cut the current by 10 % at the same code (`python3 reftc.py tt 6 12 63 n32` in /work/runs/dco2). The slope moves by about 700 ppm/K for each doubling of the fins, so 24 fins was taken.
+Doubling N28 to 32 fins (with N29 and N32 at the same density) took the reference to -3091 ppm/K at tt, trim 6, against the -2690 ppm/K needed, and cut the current by 10 % at the same code (a scratch reference script on a copy of the cells, not kept). The slope moves by about 700 ppm/K for each doubling of the fins, so 24 fins was taken.
 
 ## Cascode margin at ss not helped by the triode device
-A third fin on the triode device of the cascode-gate generator gave the cascode 40.4 mV at ss but put the tail 9.9 mV into triode, and 3 fins at 40 nm gave only 7.8 mV on the cascode (`python3 casc.py ss 11 d8t3l20 d8t3l40` in /work/runs/dco2). The two margins share about 30 mV at ss, so the finer knob, the diode's fins, is used instead (28 fins gives 15.1 mV on the tail and 15.3 mV on the cascode, 32 fins 14.3 and 16.2 mV).
+A third fin on the triode device of the cascode-gate generator gave the cascode 40.4 mV at ss but put the tail 9.9 mV into triode, and 3 fins at 40 nm gave only 7.8 mV on the cascode (a scratch margin script on a copy of the cells, not kept). The two margins share about 30 mV at ss, so the finer knob, the diode's fins, is used instead (28 fins gives 15.1 mV on the tail and 15.3 mV on the cascode, 32 fins 14.3 and 16.2 mV).
 
 ## Operating point fails at ss, -20 C with both changes
-The whole bench on the copy with the 24-fin CTAT diode and the 32-fin cascode-gate diode stopped at its ss drift run at -20 C (band 12, fine 69, trim 11). The DC point failed in the reference's amplifier at node rm, also with 100 gmin and source steps, and at band 11, fine 60 (/work/runs/dco2/cb_ss and x/combo_ss_probe). Each change alone and trim 12 converged there, and the reference change with a 28-fin diode passed the whole ss bench. The convergence margin itself is not fixed.
+The whole bench on the copy with the 24-fin CTAT diode and the 32-fin cascode-gate diode stopped at its ss drift run at -20 C (band 12, fine 69, trim 11). The DC point failed in the reference's amplifier at node rm, also with 100 gmin and source steps, and at band 11, fine 60 (runs on the copy of the cells, not kept). Each change alone and trim 12 converged there, and the reference change with a 28-fin diode passed the whole ss bench. The convergence margin itself is not fixed.

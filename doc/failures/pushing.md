@@ -1,13 +1,25 @@
 # Supply pushing failures
 
 ## Static frequency read before the period settled
-The first static runs measured the ring from 1 ns to 3.2 ns after the start kick and gave 1821 MHz/V at tt. The period was still falling by 0.1 to 0.5 ps per cycle there (/work/runs/pushing/tt_first, static_low.dat and static_high.dat), with a time constant near 1.3 ns, because the bias nets move once the ring swings. The static runs now last 8 ns and are measured from 5 ns, which gave 1882 MHz/V on the same codes.
+The first static runs measured the ring from 1 ns to 3.2 ns after the start kick and gave 1821 MHz/V at tt. The period was still falling by 0.1 to 0.5 ps per cycle there (static_low.dat and static_high.dat of that run), with a time constant near 1.3 ns, because the bias nets move once the ring swings. The static runs now last 8 ns and are measured from 5 ns, which gave 1882 MHz/V on the same codes (`NAIPHASE_CORNER=tt python3 bench/pushing.py dco`).
 
 ## DCO pushing twice the allowance
-With 5 mV at 100 MHz on the whole dco level the output carries 8.0 to 8.6 ps pp of supply-induced phase (tt, ss and ff), against a 4 ps limit. The pushing is 2.1 to 2.2 GHz/V at 100 MHz and 1.9 to 2.1 GHz/V static (`python3 bench/pushing.py` at each corner, transistors, noiseless transients). The ring, buffers and load replica alone push by less than 0.06 GHz/V. The rest comes from the DACs and the reference, whose PMOS current sources sit on vdd and raise vbn and vbc with it. Not fixed here, because no circuit was to change. The bias blocks need a quiet supply, or the DAC sources need cascodes.
+With 5 mV at 100 MHz on the whole dco level the output carried 8.0 to 8.6 ps pp of supply-induced phase at tt, ss and ff, against a 4 ps limit, from 2.1 to 2.2 GHz/V at 100 MHz and 1.9 to 2.1 GHz/V static (`NAIPHASE_CORNER=<corner> python3 bench/pushing.py`). The ring, buffers and load replica alone pushed by less than 0.06 GHz/V. The DACs gave 1.5 to 1.6 GHz/V, because their PMOS sources sat on vdd with drains near 0.3 V, so a rise of vdd raised their drain-source voltage one for one. The NMOS copy of iref into the band DAC's PMOS diode had the same fault, with its drain on pd, which follows vdd. The reference gave 0.17 to 0.59 GHz/V. The fix is in the next notes and in doc/pushing.md.
 
 ## Operating point of the tdc level failed at ss
-The reference-path deck with vdd at 0.675 V failed its operating point at ss (gmin and source stepping, "trouble with node ph0", /work/runs/pushing/ss_first/tdc_high.log), while 0.655 V converged. The reference-path runs now start with uic and drop the first fref edge. The first edge then gives the same delay as the edge 20 ns later, to 0.01 ps.
+The reference-path deck with vdd at 0.675 V failed its operating point at ss (gmin and source stepping, "trouble with node ph0" in tdc_high.log of `NAIPHASE_CORNER=ss python3 bench/pushing.py tdc`), while 0.655 V converged. The reference-path runs now start with uic and drop the first fref edge. The first edge then gives the same delay as the edge 20 ns later, to 0.01 ps.
 
 ## Level file changed during a run
-The tt run that made the dco figures failed in its reference-path part with "unknown subckt ... div2_clock_input" (/work/runs/pushing/tt_dco/tdc_low.log). The cells' netlist had been written at the start of the run, and tdc.sp was read from the sources later, after both had been changed. The bench now copies dco.sp and tdc.sp into the run folder next to the cells' netlist, and takes the part to run (dco, tdc or both) as an argument.
+The tt run that made the dco figures failed in its reference-path part with "unknown subckt ... div2_clock_input" (tdc_low.log of `NAIPHASE_CORNER=tt python3 bench/pushing.py`). The cells' netlist had been written at the start of the run, and tdc.sp was read from the sources later, after both had been changed. The bench now copies dco.sp and tdc.sp into the run folder next to the cells' netlist, and takes the part to run (dco, tdc or both) as an argument.
+
+## Reference pushing from its output branch
+ctat_ref moved iref by 10.1 %/V at tt and 20.3 %/V at ss (trim 8, DC sweep of vdd by 20 mV, ctat_ref alone into the band DAC's old input diode, a scratch deck). Moving parts of the cell to a quiet supply showed that most of it came from the mirror and its cascodes. The string and diode branches held their current, while the output branch moved by 12 %/V. Its cascode N26 works into the band DAC's input diode at 0.35 V, where the other two branches work into 0.22 V, so its output conductance differs and the mirror ratio changes with vdd. Three changes that missed the cause did not help at tt: the cascode-bias resistor Rc at 20k, 60k, 80k or shorted (10.1 to 13.3 %/V), the bias copy N29 at 40 nm or self-cascoded (9.6 and 10.7 %/V), and an ideal vdd-tracking cascode gate in place of N30 and Rc (9.0 %/V). The band DAC's input diode is now at the CTAT diode's density, so the output branch sees the diode branch's drain voltage, which gave 3.1 %/V at tt and 3.8 %/V at ss. The trim switches, whose gates sit at vdd, gave most of the rest (2.1 and 3.2 %/V), and doubling them to about 3 % of each segment left 1.6 and 2.3 %/V.
+
+## Band sources in triode under the first cascode gate
+With a 6-fin sink and a 2-fin diode in the vpc generator and 20 nm cascodes, vpc sat at 321 mV at tt, which left the band sources 35 to 40 mV under their saturation voltage, and the DAC group still moved the ring tail current by 14.9 %/V (DC split at tt, scratch deck). A 12-fin sink and 40 nm cascodes with twice the fins brought the sources to about +30 mV at tt.
+
+## Fine DAC input cascode in triode
+The fine DAC's PMOS diode works in weak inversion, with a source-gate voltage of only 0.17 V, less than the unit drop plus the cascode's saturation voltage. With a cascode in its drain like the band DAC's input, that cascode sat 46 mV in triode at tt. The fine input is a plain diode again, whose drain-source voltage (its Vsg) is close to the units' drop under their cascodes.
+
+## The input copy has no supply pin of its own
+A split run with the band DAC's input copy alone on the stepped supply can't be made from the dco level. The copy is NMOS on vss, and it sees vdd only through its drain on pd, the gate of every PMOS unit. Putting its PMOS diode on a supply of its own moves pd against the units, which then see the step on their gate-source voltage, so the run would measure the mirror and not the copy. bench/pushing.py instead splits band_dac and fine_dac apart, and prints the DC slope of the copy's current (input_copy) with the other bias nets.
