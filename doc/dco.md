@@ -22,20 +22,31 @@ The phase buffer is the same cell at twice the size, without latch or fine sourc
 
 ## Bias and DACs
 
-ctat_ref sources iref (10 uA at trim code 8, tt) into the input diode of band_dac. band_dac mirrors it into 1.25 uA PMOS units, with 39 units always on and five binary bits of 1 to 16 units, into a cascoded diode that is an eighth of a ring tail. A ring tail therefore carries 8 x 1.25 uA x (39 + band), which is 390 uA at band 0 and 700 uA at band 31 at trim code 8. The bits switch their units with PMOS switches, and every bit goes through a CMOS inverter first.
+ctat_ref sources iref (10 uA at trim code 8, tt) into the input diode of band_dac. band_dac mirrors it into 1.25 uA PMOS units, with 39 units always on and five binary bits of 1 to 16 units, into a cascoded diode that is an eighth of a ring tail. A ring tail therefore carries 8 x 1.25 uA x (39 + band), which is 390 uA at band 0 and 700 uA at band 31 at trim code 8. The bits switch their units with PMOS switches between the unit and its cascode, where the switch's gate drive is full, and every bit goes through a CMOS inverter first.
 
 The cascode gate vbc comes from a fixed 20-unit copy of iref into a cascode-type diode stacked on a triode device. The triode drop sets the tail's drain voltage, and its size was chosen so that the tail and the cascode keep a positive margin at band 31, fine 127, at the three corners (see Results).
 
-fine_dac copies 4/48 of the band current into a PMOS diode of 169 fins, and steers 127 one-fin units (binary, 1 to 64 fins) between the vfp and vfn diodes, plus 4 units that always go to each side. Since the sum of the two currents is fixed, a higher code moves current from the latch tail to the fine source, and the frequency rises while the load current and the swing stay put. vfp and vfn carry 50 fF of bypass so that a code change settles within 1 ns.
+fine_dac copies 4/48 of the band current into a PMOS diode of 169 fins, and steers 127 one-fin units (binary, 1 to 64 fins) between the vfp and vfn diodes, plus 4 units that always go to each side. Since the sum of the two currents is fixed, a higher code moves current from the latch tail to the fine source, and the frequency rises while the load current and the swing stay put.
+
+### Supply rejection
+
+Every PMOS source in the two DACs is cascoded: the band units and offset, the fixed copy that sets vbc and the band DAC's PMOS input (40 nm cascodes with two fins a unit fin), and the fine units and offsets (20 nm, one fin a unit fin). The cascode gates vpc (band_dac) and vpf (fine_dac) are made against vdd by a diode-connected PMOS stacked on a one-fin triode device, whose drop sets the sources' drain-source voltage, and are bypassed to vdd with 0.5 pF. The source drains then follow vdd, so the current no longer rises with the supply through the sources' output conductance. The band DAC's PMOS input N3 takes its gate from below its cascode, so it works at the units' drain voltage and the mirror ratio holds.
+
+The input diode N1 (48 fins at 40 nm) sits near the voltage of the CTAT diode in ctat_ref, so the reference's output cascode works at the same drain voltage as its diode branch (see the reference note). The copies of iref (N2 into the PMOS input, NS into the vpc generator) take its gate through a 50k, 0.5 pF low-pass (25 ns), which keeps what the reference's amplifier can't hold at 100 MHz off the band current. N2 is cascoded by NK2 on vnc, a stack of two NMOS diodes at the densities of N1 and NK2 fed by a cascoded two-unit copy, so its drain stays at the input diode's voltage while pd follows vdd. With NK2 off and pd high the stack could rest at zero, so a 10 Mohm resistor from vdd into vnc is its start-up.
+
+The bypass of vbn and vbc is 4 pF and that of vfp and vfn 200 fF. The PMOS drains on these nets have their bulk on vdd, and their junction capacitance injects the 100 MHz ripple. With 1 pF and 50 fF the level pushed by 684 MHz/V at 100 MHz at tt, against 176 MHz/V static (doc/pushing.md). A code step from 63 to 64 now kicks vfp by 0.9 mV (2.3 mV with 50 fF) and is within 1 % of its final value after 9.4 ns (6.7 ns with 50 fF), in a scratch transient of the bias blocks at tt.
 
 The enable goes through an inverter in dco_ring that pulls vbn, vbc, vfp and vfn to vss and holds r0n low. With en low, ctat_ref also gives no current. Nothing is switched in the ring's stack.
 
 | Bias line | Set by | Bypass |
 |---|---|---|
-| vbn | band_dac cascoded diode | 1 pF to vss |
-| vbc | band_dac stacked diode | 1 pF to vss |
+| vbn | band_dac cascoded diode | 4 pF to vss |
+| vbc | band_dac stacked diode | 4 pF to vss |
 | vbp | load_bias replica load | 1 pF to vdd |
-| vfp, vfn | fine_dac diodes | 50 fF to vss |
+| vfp, vfn | fine_dac diodes | 200 fF to vss |
+| vpc | band_dac, PMOS diode on a triode device | 0.5 pF to vdd |
+| vnc | band_dac, two stacked NMOS diodes | 0.2 pF to vss |
+| vpf | fine_dac, PMOS diode on a triode device | 0.5 pF to vdd |
 
 ## Bench
 
@@ -104,7 +115,7 @@ The trim codes did not move. At tt the whole bench with a 32-fin N8 gave 3.115 t
 
 ## Cascode margin at ss
 
-The cascode gate comes from N8 (a diode, 8 fins) stacked on N9 (a triode device, 2 fins). At ss, band 31, fine 127 the pair's common source sits at 277 mV, and the tail and the cascode share about 30 mV of margin between them whatever vbc is. The generator can only move margin from the tail to the cascode. The table gives both margins at ss, trim 11 from the dco level's operating point, for sizes of the two devices (band_dac's vcdiode, vctriode and vctl).
+The cascode gate comes from N8 (a diode, 8 fins) stacked on N9 (a triode device, 2 fins). At ss, band 31, fine 127 the pair's common source sits at 277 mV, and the tail and the cascode share about 30 mV of margin between them whatever vbc is. The generator can only move margin from the tail to the cascode. The table gives both margins at ss, trim 11 from the dco level's operating point, for sizes of the two devices (N8 and N9 of band_dac).
 
 | N8 fins | N9 fins, length | Tail margin (mV) | Cascode margin (mV) | vbc (mV) |
 |---|---|---|---|---|
@@ -119,7 +130,7 @@ The cascode gate comes from N8 (a diode, 8 fins) stacked on N9 (a triode device,
 | 8 | 3, 40 nm | 22.6 | 7.8 | 445.0 |
 | 8 | 4, 40 nm | -3.0 | 33.5 | 417.7 |
 
-One more fin on N9 is too coarse a step at either length, and splitting the step needs a 30 nm gate that no other device uses. N8 was therefore widened from 8 to 28 fins (vcdiode 8 to 28 in the size table of spice/make_dco_cells.py), the smallest width that reaches 15 mV at ss. The margins at band 31, fine 127 are then as follows.
+One more fin on N9 is too coarse a step at either length, and splitting the step needs a 30 nm gate that no other device uses. N8 was therefore widened from 8 to 28 fins, the smallest width that reaches 15 mV at ss. The margins at band 31, fine 127 are then as follows.
 
 | Corner, trim | Tail / cascode margin, N8 at 28 fins (mV) | The same with the reference change (mV) |
 |---|---|---|

@@ -1,6 +1,6 @@
 # CTAT current reference
 
-The band DAC takes its unit current from ctat_ref, a reference whose current falls as the die heats so that the DCO bands stay put (the architecture, section Analog blocks). The gate-source voltage of a wide diode-connected NMOS (N28, nfin 16, about 0.24 V at 10 uA and tt) is the CTAT voltage. ref_opamp forces the top of a trimmed resistor string (node x) to that voltage, so the string carries I = Vgs/R. Three cascoded PMOS branches share the mirror gate pg: one feeds the string, one feeds the diode and one is the output iref. The diode is fed from the same mirror, so the cell is self-biased and needs a start-up leg.
+The band DAC takes its unit current from ctat_ref, a reference whose current falls as the die heats so that the DCO bands stay put (the architecture, section Analog blocks). The gate-source voltage of a wide diode-connected NMOS (N28, nfin 24, about 0.23 V at 10 uA and tt) is the CTAT voltage. ref_opamp forces the top of a trimmed resistor string (node x) to that voltage, so the string carries I = Vgs/R. Three cascoded PMOS branches share the mirror gate pg: one feeds the string, one feeds the diode and one is the output iref. The diode is fed from the same mirror, so the cell is self-biased and needs a start-up leg.
 
 Vgs falls by about 0.4 mV/K in weak inversion and the resistors rise by 200 ppm/K, which gives about -2100 ppm/K of current. Because the diode current is the output current, a change of R moves Vgs a little in the same direction, and the trim and temperature ranges come out about 15 % wider in log terms than the resistor alone would give.
 
@@ -10,7 +10,7 @@ Vgs falls by about 0.4 mV/K in weak inversion and the resistors rise by 200 ppm/
 |---|---|---|---|
 | ctat_ref | t0 to t3 | in | Resistor trim, CMOS levels, t0 is the LSB. Code 8 is nominal |
 | ctat_ref | en | in | 1 runs, 0 gives zero current |
-| ctat_ref | iref | out | Current sourced from vdd into a diode-connected NMOS at 0.25 to 0.5 V |
+| ctat_ref | iref | out | Current sourced from vdd into a diode-connected NMOS near v(nd), 0.2 to 0.25 V (the band DAC's input) |
 | ref_opamp | inp, inn | in | Non-inverting and inverting inputs, common mode 0.2 to 0.3 V |
 | ref_opamp | out | out | Drives the mirror gates |
 | ref_opamp | en, enb | in | Buffered enable, both polarities, from ctat_ref's drivers |
@@ -18,7 +18,7 @@ Vgs falls by about 0.4 mV/K in weak inversion and the resistors rise by 200 ppm/
 
 ## Trim
 
-The string is a fixed 17.86k above four binary segments (0.828k to 6.62k times rscale). Segment k is shorted by an NMOS switch when bit k is 1, so the current rises with the code. Each switch has about 6 % of its segment's resistance (nfin 96 for bit 0 down to nfin 12 for bit 3). The weights then stay binary and the switches, whose gates sit at vdd, add little supply or temperature drift. Every trim bit and the enable pass through two inverters inside the cell before reaching a switch.
+The string is a fixed 17.86k above four binary segments (0.828k to 6.62k times rscale). Segment k is shorted by an NMOS switch when bit k is 1, so the current rises with the code. Each switch has about 3 % of its segment's resistance (nfin 192 for bit 0 down to nfin 24 for bit 3). The weights then stay binary and the switches, whose gates sit at vdd, add little supply or temperature drift. At 6 % they gave about 2 %/V of the current's supply sensitivity at tt and 3 %/V at ss. Every trim bit and the enable pass through two inverters inside the cell before reaching a switch.
 
 ## Amplifier
 
@@ -26,13 +26,17 @@ The inputs sit at 0.2 to 0.3 V, too low for an NMOS pair at 0.665 V. PMOS source
 
 The loop through the mirror has an extra gain of gm*R (about 5 to 9) after the amplifier, and the positive path through the diode to inn is closed through the same mirror gates. Compensation is Miller (Cc = 35 fF with Rz = 3k). Above the Rz zero the loop gain flattens at gm1*Rz*gm*R, so the second stage runs at 16 times the current of one input device to keep that shelf well below 1 at ff. The bias resistor is split with 60 fF at its middle to vss because 100 MHz supply ripple through a plain resistor reached the mirror gates through the second-stage sink.
 
+## Supply
+
+The three mirror branches keep their ratio over the supply only while their drains sit at about the same voltage. Their cascodes work into x, nd and the load on iref, and a cascode's output conductance depends on its drain voltage. With the load at 0.35 V, where x and nd sit at 0.22 V, the output branch moved by about 12 %/V of vdd while the other two held, and iref moved by 10 %/V at tt and 20 %/V at ss (trim 8). The band DAC's input diode is therefore sized to sit near v(nd), which, with the wider trim switches, leaves 1.6 %/V at tt and 2.3 %/V at ss (DC sweep of vdd by 20 mV, ctat_ref alone into that diode, scratch deck). doc/failures/pushing.md lists what else was tried.
+
 ## Start-up and enable
 
 With en low the mirror gates and the amplifier's PMOS bias are pulled to vdd, the NMOS bias to vss, and the start-up node to vss. Nothing is switched in series with the output. When en rises, a 1 uA pull-up (N31) raises the start-up node st, which pulls pg low through N33 and pulls vbc low through N39. The cascodes need that second pull, because their bias is made from a copy of the diode current and would hold them off with no current flowing. N32 takes st back to vss once the diode carries about 2 uA, below the lowest trim-0 current of any corner run (5.4 uA at ss), and the amplifier settles the rest.
 
 ## Results
 
-These figures were taken before the drift change of the DCO note (N28 from 16 to 24 fins, N29 and N32 scaled with it, the string resistors scaled by 0.946), which holds the current at a given trim code within 0.1 % at tt and makes it fall faster with temperature (-2716 ppm/K at tt). The reference bench was not run again after it.
+These figures were taken before the supply change above (the load on iref, the trim switches) and before the drift change of the DCO note (N28 from 16 to 24 fins, N29 and N32 scaled with it, the string resistors scaled by 0.946), which holds the current at a given trim code within 0.1 % at tt and makes it fall faster with temperature (-2716 ppm/K at tt). The reference bench was not run again after it.
 
 All figures are from transistors: the schematic netlist with junction areas and wire loads, in ngspice with the kit's BSIM-CMG models. The bench loads iref with a diode-connected NMOS (nfin 4). Phase margin is the worst over every crossing of |T| = 1 for trims 0, 8 and 15. The return ratio is taken at the amplifier output by Middlebrook's double injection (a 0 V series source and a current source, each in its own copy of the cell). Start-up is the time from the en edge at 1 ns until iref last leaves 1 % of its DC value. Supply sensitivity is the DC change of iref over vdd plus and minus 20 mV, divided by the nominal current, and the 100 MHz figure is the small-signal ratio of iref ripple to vdd ripple.
 
