@@ -41,16 +41,17 @@ N26 iref vbc c3 vdd pmos_lvt l=20n nfin=4 asej=4.75e-15 adej=4.75e-15 psej=3.04e
 N27 pg ent vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ disable pull-up on the mirror gates
 
 * CTAT diode
-N28 nd nd vss vss nmos_lvt l=20n nfin=24 asej=2.85e-14 adej=2.85e-14 psej=1.38e-06 pdej=1.38e-06   $ wide, so weak inversion and a Vgs slope that cancels the ring's own temperature slope
+N28 nd nd vss vss nmos_lvt l=20n nfin=16 asej=1.9e-14 adej=1.9e-14 psej=9.52e-07 pdej=9.52e-07   $ wide, so weak inversion and a Vgs slope that cancels the ring's own temperature slope
 
 * cascode bias
-N29 vbc nd vss vss nmos_lvt l=20n nfin=6 asej=7.13e-15 adej=7.13e-15 psej=4.12e-07 pdej=4.12e-07   $ quarter copy of the diode current
+N29 vbc nd vss vss nmos_lvt l=20n nfin=4 asej=4.75e-15 adej=4.75e-15 psej=3.04e-07 pdej=3.04e-07   $ quarter copy of the diode current
 N30 cb cb vdd vdd pmos_lvt l=40n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ same density as N21 at a quarter current
-Rc cb vbc {40k*rscale} tc1=200e-6
+* Rc is 39k because the operating point at ss, -20 C failed to converge with 40k.
+Rc cb vbc {39k*rscale} tc1=200e-6
 
 * start-up
 N31 st pb vdd vdd pmos_lvt l=40n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ half the amplifier bias, 1 uA pull-up
-N32 st nd vss vss nmos_lvt l=20n nfin=12 asej=1.43e-14 adej=1.43e-14 psej=7.36e-07 pdej=7.36e-07   $ overpowers N31 once the diode carries about 2 uA
+N32 st nd vss vss nmos_lvt l=20n nfin=8 asej=9.5e-15 adej=9.5e-15 psej=5.2e-07 pdej=5.2e-07   $ overpowers N31 once the diode carries about 2 uA
 N33 pg st vss vss nmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.96e-07 pdej=1.96e-07   $ kick on the mirror gates
 N39 vbc st vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ opens the cascodes, whose bias needs current to exist
 N34 st enb vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ no kick when disabled
@@ -58,14 +59,14 @@ N34 st enb vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-
 * trim resistor
 * Segment k is shorted when bit k is 1. Each switch is sized to about 3 % of its segment, which
 * keeps the weights binary and the supply and temperature drift of Ron out of the current.
-R0 x r3 {16.896k*rscale} tc1=200e-6
-R3 r3 r2 {6.2625k*rscale} tc1=200e-6
+R0 x r3 {17.86k*rscale} tc1=200e-6
+R3 r3 r2 {6.62k*rscale} tc1=200e-6
 N35 r3 s3 r2 vss nmos_lvt l=20n nfin=24 asej=2.85e-14 adej=2.85e-14 psej=1.38e-06 pdej=1.38e-06   $ Ron near 3 % of R3
-R2 r2 r1 {3.1313k*rscale} tc1=200e-6
+R2 r2 r1 {3.31k*rscale} tc1=200e-6
 N36 r2 s2 r1 vss nmos_lvt l=20n nfin=48 asej=5.7e-14 adej=5.7e-14 psej=2.68e-06 pdej=2.68e-06   $ Ron near 3 % of R2
-R1 r1 r0 {1.5666k*rscale} tc1=200e-6
+R1 r1 r0 {1.656k*rscale} tc1=200e-6
 N37 r1 s1 r0 vss nmos_lvt l=20n nfin=96 asej=1.14e-13 adej=1.14e-13 psej=5.27e-06 pdej=5.27e-06   $ Ron near 3 % of R1
-R4 r0 vss {0.78329k*rscale} tc1=200e-6
+R4 r0 vss {0.828k*rscale} tc1=200e-6
 N38 r0 s0 vss vss nmos_lvt l=20n nfin=192 asej=2.28e-13 adej=2.28e-13 psej=1.05e-05 pdej=1.05e-05   $ Ron near 3 % of R4
 
 * wire load

@@ -91,7 +91,7 @@ At fixed codes the frequency rises with temperature at every corner, by 1.9 % (s
 
 The slopes are log slopes between -20 and 110 C. The frequency goes roughly as the 0.7th power of the current, but the exponent falls as the die heats (0.77 at -20 C and 0.67 at 110 C at tt, from pairs of fixed-current runs 5 % apart). A straight power law from the exponent at one temperature therefore underestimates the slope needed. At tt we found the current that holds 4.0135 GHz at each temperature from two fixed-current runs: 10.235, 9.226 and 7.218 uA, a slope of -2690 ppm/K where the reference gives -2380 ppm/K.
 
-The fix steepens the CTAT voltage by moving the diode N28 of ctat_ref further into weak inversion. N29 (the quarter copy that biases the cascodes) and N32 (the start-up release) keep their ratios to the diode, and the five string resistors are scaled by 0.946 to hold the current at a given trim code, because the diode's Vgs falls from 239 to 226 mV at tt. The cells carry this change. The DCO bench of the CI run of this revision gives a drift of 0.42, 0.34 and 0.44 % at tt, ss and ff.
+The fix steepens the CTAT voltage by moving the diode N28 of ctat_ref further into weak inversion. N29 (the quarter copy that biases the cascodes) and N32 (the start-up release) keep their ratios to the diode, and the five string resistors are scaled by 0.946 to hold the current at a given trim code, because the diode's Vgs falls from 239 to 226 mV at tt. The DCO bench of the CI run with it gave a drift of 0.42, 0.34 and 0.44 % at tt, ss and ff on the uncascoded DACs.
 
 | ctat_ref device | Before | After |
 |---|---|---|
@@ -99,6 +99,8 @@ The fix steepens the CTAT voltage by moving the diode N28 of ctat_ref further in
 | N29, cascode bias copy | nfin 4 | nfin 6 |
 | N32, start-up release | nfin 8 | nfin 12 |
 | R0, R3, R2, R1, R4 (times rscale) | 17.86k, 6.62k, 3.31k, 1.656k, 0.828k | 16.896k, 6.2625k, 3.1313k, 1.5666k, 0.78329k |
+
+The cells no longer carry this change. Once the DACs were cascoded (section Supply rejection) the 24-fin diode overshot, and the CTAT diode is back at 16 fins with the string at its first values (doc/failures/dco.md). The figures below are those of the change on the uncascoded DACs.
 
 With it the reference gives 10.196, 9.218 and 7.163 uA at tt, trim 6 (-2716 ppm/K), and 10.471, 9.564 and 7.676 uA at ss, trim 11 (-2388 ppm/K). A 32-fin diode went too far (-3091 ppm/K at tt). The drift after the trim search, on copies of the cells, came out as follows. Every figure is from transistors.
 

@@ -1,6 +1,6 @@
 # CTAT current reference
 
-The band DAC takes its unit current from ctat_ref, a reference whose current falls as the die heats so that the DCO bands stay put (the architecture, section Analog blocks). The gate-source voltage of a wide diode-connected NMOS (N28, nfin 24, about 0.23 V at 10 uA and tt) is the CTAT voltage. ref_opamp forces the top of a trimmed resistor string (node x) to that voltage, so the string carries I = Vgs/R. Three cascoded PMOS branches share the mirror gate pg: one feeds the string, one feeds the diode and one is the output iref. The diode is fed from the same mirror, so the cell is self-biased and needs a start-up leg.
+The band DAC takes its unit current from ctat_ref, a reference whose current falls as the die heats so that the DCO bands stay put (the architecture, section Analog blocks). The gate-source voltage of a wide diode-connected NMOS (N28, nfin 16, about 0.24 V at 10 uA and tt) is the CTAT voltage. ref_opamp forces the top of a trimmed resistor string (node x) to that voltage, so the string carries I = Vgs/R. Three cascoded PMOS branches share the mirror gate pg: one feeds the string, one feeds the diode and one is the output iref. The diode is fed from the same mirror, so the cell is self-biased and needs a start-up leg.
 
 Vgs falls by about 0.4 mV/K in weak inversion and the resistors rise by 200 ppm/K, which gives about -2100 ppm/K of current. Because the diode current is the output current, a change of R moves Vgs a little in the same direction, and the trim and temperature ranges come out about 15 % wider in log terms than the resistor alone would give.
 

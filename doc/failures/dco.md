@@ -26,3 +26,6 @@ A third fin on the triode device of the cascode-gate generator gave the cascode 
 
 ## Operating point fails at ss, -20 C with both changes
 The whole bench on the copy with the 24-fin CTAT diode and the 32-fin cascode-gate diode stopped at its ss drift run at -20 C (band 12, fine 69, trim 11). The DC point failed in the reference's amplifier at node rm, also with 100 gmin and source steps, and at band 11, fine 60 (runs on the copy of the cells, not kept). Each change alone and trim 12 converged there, and the reference change with a 28-fin diode passed the whole ss bench. The convergence margin itself is not fixed.
+
+## Drift back over the limit after the DAC cascodes
+With the cascoded DACs and the 24-fin CTAT diode the tt bench chose trim 7 and gave a drift of 3.57 % at band 11, fine 65 (4.0439, 4.0099 and 3.9006 GHz at -20, 25 and 110 C, `signoff sim signoff/naiphase.toml dco --corner tt`), now falling as the die heats. The 24-fin diode had been sized on DACs whose sources ran at a larger drain-source voltage than their diode, whose Vsg falls as the die heats, and we take it that their mirror ratio rose with temperature and hid part of the reference's slope. The cascodes match the drops, so the CTAT diode went back to 16 fins with N29 and N32 at 4 and 8 fins and the string at 17.86k, 6.62k, 3.31k, 1.656k and 0.828k, which gave 0.44 % on the same codes at tt (4.0094, 4.0127 and 3.9952 GHz, the bench's frequency function at the three temperatures in a scratch script).
