@@ -22,4 +22,4 @@ At 100 MHz iref moved by 57 %/V of supply ripple at tt (ac run on the bench's dc
 At ff the start-up check failed with the load current still outside its 1 % band at 60 ns, while every node voltage matched the DC point (`NAIPHASE_CORNER=ff python3 bench/ref.py`). Trap integration left an undamped step-to-step ringing of about 2 % on the current. The start-up transient now uses Gear integration.
 
 ## Operating point at ss, -20 C after the supply change
-With the cascoded DACs, the load near v(nd), the wider trim switches and the 16-fin CTAT diode, the DCO bench at ss stopped in its -20 C drift run (band 11, fine 53, trim 11): gmin and source stepping failed, with the amplifier's node rm last (`signoff sim signoff/naiphase.toml dco --corner ss`). The same deck converged with the narrow switches or with Rc at 39k instead of 40k, so the cause is the thin convergence margin of the amplifier noted in the DCO note, not a second solution. Rc is 39k. This moves the cascode bias by about 0.1 mV and is not a cure.
+With the cascoded DACs, the load near v(nd), the wider trim switches and the 16-fin CTAT diode, the DCO bench at ss stopped in its -20 C drift run (band 11, fine 53, trim 11): gmin and source stepping failed, with the amplifier's node rm last (`signoff sim signoff/naiphase.toml dco --corner ss`). The same deck converged with the narrow switches or with Rc at 39k instead of 40k, so the cause is the thin convergence margin of the amplifier noted in the DCO note, not a second solution. Rc is 39k. This moves the cascode bias by about 2.5 mV and is not a cure.
