@@ -32,7 +32,7 @@ fine_dac copies 4/48 of the band current into a PMOS diode of 169 fins, and stee
 
 Every PMOS source in the two DACs is cascoded: the band units and offset, the fixed copy that sets vbc and the band DAC's PMOS input (40 nm cascodes with two fins a unit fin), and the fine units and offsets (20 nm, one fin a unit fin). The cascode gates vpc (band_dac) and vpf (fine_dac) are made against vdd by a diode-connected PMOS stacked on a one-fin triode device, whose drop sets the sources' drain-source voltage, and are bypassed to vdd with 0.5 pF. The source drains then follow vdd, so the current no longer rises with the supply through the sources' output conductance. The band DAC's PMOS input N3 takes its gate from below its cascode, so it works at the units' drain voltage and the mirror ratio holds.
 
-The input diode N1 (48 fins at 40 nm) sits near the voltage of the CTAT diode in ctat_ref, so the reference's output cascode works at the same drain voltage as its diode branch (see the reference note). The copies of iref (N2 into the PMOS input, NS into the vpc generator) take its gate through a 50k, 0.5 pF low-pass (25 ns), which keeps what the reference's amplifier can't hold at 100 MHz off the band current. N2 is cascoded by NK2 on vnc, a stack of two NMOS diodes at the densities of N1 and NK2 fed by a cascoded two-unit copy, so its drain stays at the input diode's voltage while pd follows vdd. With NK2 off and pd high the stack could rest at zero, so a 10 Mohm resistor from vdd into vnc is its start-up.
+The input diode N1 (48 fins at 40 nm) sits near the voltage of the CTAT diode in ctat_ref, so the reference's output cascode works at the same drain voltage as its diode branch (see the reference note). The copies of iref (N2 into the PMOS input, NS into the vpc generator) take its gate through a 50k, 0.5 pF low-pass (25 ns), which keeps what the reference's amplifier can't hold at 100 MHz off the band current. N2 is cascoded by NK2 on vnc, a stack of two NMOS diodes at the densities of N1 and NK2 fed by a cascoded two-unit copy, so its drain stays at the input diode's voltage while pd follows vdd. With NK2 off and pd high the stack could rest at zero, so a 10 Mohm resistor from vdd into vnc is its start-up. Its start-up from a supply ramp or an enable edge has not been simulated yet.
 
 The bypass of vbn and vbc is 4 pF and that of vfp and vfn 200 fF. The PMOS drains on these nets have their bulk on vdd, and their junction capacitance injects the 100 MHz ripple. With 1 pF and 50 fF the level pushed by 684 MHz/V at 100 MHz at tt, against 176 MHz/V static (doc/pushing.md). A code step from 63 to 64 now kicks vfp by 0.9 mV (2.3 mV with 50 fF) and is within 1 % of its final value after 9.4 ns (6.7 ns with 50 fF), in a scratch transient of the bias blocks at tt.
 
@@ -58,7 +58,23 @@ The drift run keeps the chosen trim and takes the band whose line from fine 0 to
 
 ## Results
 
-The table below was made before the drift and cascode changes of the next sections. The figures of this revision (trim 6, 11 and 0; range 3.116 to 5.274, 3.168 to 5.136 and 3.163 to 5.481 GHz; margins 20.0 / 32.2, 14.5 / 19.6 and 21.8 / 62.9 mV at tt, ss and ff) come from the DCO bench of the CI run and stand in the README.
+With the cascoded DACs (section Supply rejection), the 16-fin CTAT diode and Rc at 39k, `signoff sim signoff/naiphase.toml dco --corner <corner>` gave the figures below. The ff run was made with Rc at 40k.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| trim_code | TT_trim | SS_trim | 1 |
+| f_low_ghz (band 0, fine 0) | TT_flow | SS_flow | 3.1256 |
+| f_high_ghz (band 31, fine 127) | TT_fhigh | SS_fhigh | 5.3728 |
+| overlap_pct | TT_ov | SS_ov | 5.574 |
+| fine_falling_bands | TT_fall | SS_fall | 0 |
+| tail_margin_mv | TT_tail | SS_tail | 24.3 |
+| cascode_margin_mv | TT_casc | SS_casc | 62.5 |
+| drift_f_cold_ghz (-20 C) | TT_cold | SS_cold | 4.0116 |
+| drift_f_room_ghz (25 C) | TT_room | SS_room | 4.0218 |
+| drift_f_hot_ghz (110 C) | TT_hot | SS_hot | 4.0162 |
+| drift_pct | TT_drift | SS_drift | 0.255 |
+
+The next table was made before the drift and cascode changes of the next sections, on the uncascoded DACs.
 
 Figures are from transistors (schematic, estimated wire loads, parallel instances merged) and were made by `NAIPHASE_CORNER=<corner> python3 bench/dco.py`. `signoff sim signoff/naiphase.toml dco --corner tt` printed the same tt figures.
 

@@ -1,6 +1,6 @@
 # Supply pushing
 
-The dco level is built so that its frequency depends on the bias current alone. The load gate vbp is made against vdd and bypassed to vdd, the tail gates are made against vss and bypassed to vss, and every current source that sits on vdd is cascoded with a gate that follows vdd. The architecture (section Budgets) allocates 0.5 GHz/V to the whole level, static and at 100 MHz: 0.1 GHz/V to the ring side, 0.2 GHz/V to the DACs and 0.2 GHz/V to the reference. With a 5 mV, 100 MHz ripple on vdd the specification's 4 ps peak-to-peak limit allows 1.0 GHz/V at 4 GHz, from jitter = 2 Kvdd Vp / (2 pi fm f0).
+The dco level is built so that its frequency depends on the bias current alone. The load gate vbp is made against vdd and bypassed to vdd, the tail gates are made against vss and bypassed to vss, and every DAC current source that sits on vdd is cascoded with a gate that follows vdd. The architecture (section Budgets) allocates 0.5 GHz/V to the whole level, static and at 100 MHz: 0.1 GHz/V to the ring side, 0.2 GHz/V to the DACs and 0.2 GHz/V to the reference. With a 5 mV, 100 MHz ripple on vdd the specification's 4 ps peak-to-peak limit allows 1.0 GHz/V at 4 GHz, from jitter = 2 Kvdd Vp / (2 pi fm f0).
 
 The level now pushes by 0.14 to 0.34 GHz/V static and 0.25 to 0.56 GHz/V at 100 MHz over the three corners, and the open-loop DCO carries 0.9 to 2.2 ps pp of supply-induced jitter. Before the DAC cascodes and the reference change it pushed by 1.9 to 2.1 GHz/V and carried 8.0 to 8.6 ps (see Before the change).
 
@@ -51,7 +51,7 @@ From `NAIPHASE_CORNER=<corner> python3 bench/pushing.py dco` at each corner. The
 
 Static, every corner meets the level's 0.5 GHz/V. At 100 MHz tt and ss meet it and ff misses it with 561 MHz/V. Every corner meets the 4 ps limit, ff by a factor of 1.8. By group, the reference is inside its 0.2 GHz/V at every corner and the DACs inside theirs (198 MHz/V at ss, nearly all in band_dac). The ring side is inside its 0.1 GHz/V at tt and ss but takes 135 MHz/V at ff, against 50 MHz/V before the change at band 0, fine 53. The ring cells did not change, so the difference comes from the operating point they now see, which was not traced further. The split runs add up to the whole level within 1 % at tt and ss and within 3 % at ff.
 
-The split runs are static only. At 100 MHz tt and ff push more than twice their static figure, because the PMOS drain junctions on vbn, vbc, vfp and vfn still couple some ripple in (below), and ss pushes less than static, because the bypass filters the band DAC's static share. At ff the passives are 0.8 of nominal, so the bypass is smallest there.
+The split runs are static only. At 100 MHz tt and ff push more than twice their static figure, because the PMOS drain junctions on vbn, vbc, vfp and vfn still couple some ripple in (below), and ss pushes less than static, which we take to be the bypass filtering part of the band DAC's share. At ff the passives are 0.8 of nominal, so the bypass is smallest there.
 
 ## Bias nets
 
