@@ -58,21 +58,21 @@ The drift run keeps the chosen trim and takes the band whose line from fine 0 to
 
 ## Results
 
-With the cascoded DACs (section Supply rejection), the 16-fin CTAT diode and Rc at 39k, `signoff sim signoff/naiphase.toml dco --corner <corner>` gave the figures below. The ff run was made with Rc at 40k.
+With the cascoded DACs (section Supply rejection), the 16-fin CTAT diode and Rc at 39k, `signoff sim signoff/naiphase.toml dco --corner <corner>` gave the figures below. The ff column was made with Rc at 40k.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| trim_code | TT_trim | SS_trim | 1 |
-| f_low_ghz (band 0, fine 0) | TT_flow | SS_flow | 3.1256 |
-| f_high_ghz (band 31, fine 127) | TT_fhigh | SS_fhigh | 5.3728 |
-| overlap_pct | TT_ov | SS_ov | 5.574 |
-| fine_falling_bands | TT_fall | SS_fall | 0 |
-| tail_margin_mv | TT_tail | SS_tail | 24.3 |
-| cascode_margin_mv | TT_casc | SS_casc | 62.5 |
-| drift_f_cold_ghz (-20 C) | TT_cold | SS_cold | 4.0116 |
-| drift_f_room_ghz (25 C) | TT_room | SS_room | 4.0218 |
-| drift_f_hot_ghz (110 C) | TT_hot | SS_hot | 4.0162 |
-| drift_pct | TT_drift | SS_drift | 0.255 |
+| trim_code | 7 | 11 | 1 |
+| f_low_ghz (band 0, fine 0) | 3.177 | 3.2521 | 3.1256 |
+| f_high_ghz (band 31, fine 127) | 5.3478 | 5.2536 | 5.3728 |
+| overlap_pct | 5.692 | 6.371 | 5.574 |
+| fine_falling_bands | 0 | 0 | 0 |
+| tail_margin_mv | 25 | 19.1 | 24.3 |
+| cascode_margin_mv | 24.6 | 9.9 | 62.5 |
+| drift_f_cold_ghz (-20 C) | 4.0082 | 4.0576 | 4.0116 |
+| drift_f_room_ghz (25 C) | 4.0107 | 4.0378 | 4.0218 |
+| drift_f_hot_ghz (110 C) | 3.9929 | 4.0049 | 4.0162 |
+| drift_pct | 0.444 | 1.318 | 0.255 |
 
 The next table was made before the drift and cascode changes of the next sections, on the uncascoded DACs.
 
