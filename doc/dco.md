@@ -58,20 +58,20 @@ The drift run keeps the chosen trim and takes the band whose line from fine 0 to
 
 ## Results
 
-With the cascoded DACs (section Supply rejection), the 16-fin CTAT diode and Rc at 39k, `signoff sim signoff/naiphase.toml dco --corner <corner>` gave the figures below. The ff column was made with Rc at 40k.
+With the cascoded DACs (section Supply rejection), the 16-fin CTAT diode and Rc at 39k, `signoff sim signoff/naiphase.toml dco --corner <corner>` gave the figures below.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | trim_code | 7 | 11 | 1 |
 | f_low_ghz (band 0, fine 0) | 3.177 | 3.2521 | 3.1256 |
-| f_high_ghz (band 31, fine 127) | 5.3478 | 5.2536 | 5.3728 |
+| f_high_ghz (band 31, fine 127) | 5.3478 | 5.2536 | 5.3730 |
 | overlap_pct | 5.692 | 6.371 | 5.574 |
 | fine_falling_bands | 0 | 0 | 0 |
 | tail_margin_mv | 25 | 19.1 | 24.3 |
 | cascode_margin_mv | 24.6 | 9.9 | 62.5 |
-| drift_f_cold_ghz (-20 C) | 4.0082 | 4.0576 | 4.0116 |
-| drift_f_room_ghz (25 C) | 4.0107 | 4.0378 | 4.0218 |
-| drift_f_hot_ghz (110 C) | 3.9929 | 4.0049 | 4.0162 |
+| drift_f_cold_ghz (-20 C) | 4.0082 | 4.0576 | 4.0117 |
+| drift_f_room_ghz (25 C) | 4.0107 | 4.0378 | 4.0219 |
+| drift_f_hot_ghz (110 C) | 3.9929 | 4.0049 | 4.0163 |
 | drift_pct | 0.444 | 1.318 | 0.255 |
 
 The next table was made before the drift and cascode changes of the next sections, on the uncascoded DACs.
