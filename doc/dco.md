@@ -22,20 +22,31 @@ The phase buffer is the same cell at twice the size, without latch or fine sourc
 
 ## Bias and DACs
 
-ctat_ref sources iref (10 uA at trim code 8, tt) into the input diode of band_dac. band_dac mirrors it into 1.25 uA PMOS units, with 39 units always on and five binary bits of 1 to 16 units, into a cascoded diode that is an eighth of a ring tail. A ring tail therefore carries 8 x 1.25 uA x (39 + band), which is 390 uA at band 0 and 700 uA at band 31 at trim code 8. The bits switch their units with PMOS switches, and every bit goes through a CMOS inverter first.
+ctat_ref sources iref (10 uA at trim code 8, tt) into the input diode of band_dac. band_dac mirrors it into 1.25 uA PMOS units, with 39 units always on and five binary bits of 1 to 16 units, into a cascoded diode that is an eighth of a ring tail. A ring tail therefore carries 8 x 1.25 uA x (39 + band), which is 390 uA at band 0 and 700 uA at band 31 at trim code 8. The bits switch their units with PMOS switches between the unit and its cascode, where the switch's gate drive is full, and every bit goes through a CMOS inverter first.
 
 The cascode gate vbc comes from a fixed 20-unit copy of iref into a cascode-type diode stacked on a triode device. The triode drop sets the tail's drain voltage, and its size was chosen so that the tail and the cascode keep a positive margin at band 31, fine 127, at the three corners (see Results).
 
-fine_dac copies 4/48 of the band current into a PMOS diode of 169 fins, and steers 127 one-fin units (binary, 1 to 64 fins) between the vfp and vfn diodes, plus 4 units that always go to each side. Since the sum of the two currents is fixed, a higher code moves current from the latch tail to the fine source, and the frequency rises while the load current and the swing stay put. vfp and vfn carry 50 fF of bypass so that a code change settles within 1 ns.
+fine_dac copies 4/48 of the band current into a PMOS diode of 169 fins, and steers 127 one-fin units (binary, 1 to 64 fins) between the vfp and vfn diodes, plus 4 units that always go to each side. Since the sum of the two currents is fixed, a higher code moves current from the latch tail to the fine source, and the frequency rises while the load current and the swing stay put.
+
+### Supply rejection
+
+Every PMOS source in the two DACs is cascoded: the band units and offset, the fixed copy that sets vbc and the band DAC's PMOS input (40 nm cascodes with two fins a unit fin), and the fine units and offsets (20 nm, one fin a unit fin). The cascode gates vpc (band_dac) and vpf (fine_dac) are made against vdd by a diode-connected PMOS stacked on a one-fin triode device, whose drop sets the sources' drain-source voltage, and are bypassed to vdd with 0.5 pF. The source drains then follow vdd, so the current no longer rises with the supply through the sources' output conductance. The band DAC's PMOS input N3 takes its gate from below its cascode, so it works at the units' drain voltage and the mirror ratio holds.
+
+The input diode N1 (48 fins at 40 nm) sits near the voltage of the CTAT diode in ctat_ref, so the reference's output cascode works at the same drain voltage as its diode branch (see the reference note). The copies of iref (N2 into the PMOS input, NS into the vpc generator) take its gate through a 50k, 0.5 pF low-pass (25 ns), which keeps what the reference's amplifier can't hold at 100 MHz off the band current. N2 is cascoded by NK2 on vnc, a stack of two NMOS diodes at the densities of N1 and NK2 fed by a cascoded two-unit copy, so its drain stays at the input diode's voltage while pd follows vdd. With NK2 off and pd high the stack could rest at zero, so a 10 Mohm resistor from vdd into vnc is its start-up. Its start-up from a supply ramp or an enable edge has not been simulated yet.
+
+The bypass of vbn and vbc is 4 pF and that of vfp and vfn 200 fF. The PMOS drains on these nets have their bulk on vdd, and their junction capacitance injects the 100 MHz ripple. With 1 pF and 50 fF the level pushed by 684 MHz/V at 100 MHz at tt, against 176 MHz/V static (doc/pushing.md). A code step from 63 to 64 now kicks vfp by 0.9 mV (2.3 mV with 50 fF) and is within 1 % of its final value after 9.4 ns (6.7 ns with 50 fF), in a scratch transient of the bias blocks at tt.
 
 The enable goes through an inverter in dco_ring that pulls vbn, vbc, vfp and vfn to vss and holds r0n low. With en low, ctat_ref also gives no current. Nothing is switched in the ring's stack.
 
 | Bias line | Set by | Bypass |
 |---|---|---|
-| vbn | band_dac cascoded diode | 1 pF to vss |
-| vbc | band_dac stacked diode | 1 pF to vss |
+| vbn | band_dac cascoded diode | 4 pF to vss |
+| vbc | band_dac stacked diode | 4 pF to vss |
 | vbp | load_bias replica load | 1 pF to vdd |
-| vfp, vfn | fine_dac diodes | 50 fF to vss |
+| vfp, vfn | fine_dac diodes | 200 fF to vss |
+| vpc | band_dac, PMOS diode on a triode device | 0.5 pF to vdd |
+| vnc | band_dac, two stacked NMOS diodes | 0.2 pF to vss |
+| vpf | fine_dac, PMOS diode on a triode device | 0.5 pF to vdd |
 
 ## Bench
 
@@ -47,9 +58,25 @@ The drift run keeps the chosen trim and takes the band whose line from fine 0 to
 
 ## Results
 
-The table below was made before the drift and cascode changes of the next sections. The figures of this revision (trim 6, 11 and 0; range 3.116 to 5.274, 3.168 to 5.136 and 3.163 to 5.481 GHz; margins 20.0 / 32.2, 14.5 / 19.6 and 21.8 / 62.9 mV at tt, ss and ff) come from the DCO bench of the CI run and stand in the README.
+With the cascoded DACs (section Supply rejection), the 16-fin CTAT diode and Rc at 39k, `signoff sim signoff/naiphase.toml dco --corner <corner>` gave the figures below.
 
-Figures are from transistors (schematic, estimated wire loads, parallel instances merged) and were made by `NAIPHASE_CORNER=<corner> NAIPHASE_RUN=/work/runs/dco2/<corner> python3 bench/dco.py`. `signoff sim signoff/naiphase.toml dco --corner tt` printed the same tt figures.
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| trim_code | 7 | 11 | 1 |
+| f_low_ghz (band 0, fine 0) | 3.177 | 3.2521 | 3.1256 |
+| f_high_ghz (band 31, fine 127) | 5.3478 | 5.2536 | 5.3730 |
+| overlap_pct | 5.692 | 6.371 | 5.574 |
+| fine_falling_bands | 0 | 0 | 0 |
+| tail_margin_mv | 25 | 19.1 | 24.3 |
+| cascode_margin_mv | 24.6 | 9.9 | 62.5 |
+| drift_f_cold_ghz (-20 C) | 4.0082 | 4.0576 | 4.0117 |
+| drift_f_room_ghz (25 C) | 4.0107 | 4.0378 | 4.0219 |
+| drift_f_hot_ghz (110 C) | 3.9929 | 4.0049 | 4.0163 |
+| drift_pct | 0.444 | 1.318 | 0.255 |
+
+The next table was made before the drift and cascode changes of the next sections, on the uncascoded DACs.
+
+Figures are from transistors (schematic, estimated wire loads, parallel instances merged) and were made by `NAIPHASE_CORNER=<corner> python3 bench/dco.py`. `signoff sim signoff/naiphase.toml dco --corner tt` printed the same tt figures.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -80,7 +107,7 @@ At fixed codes the frequency rises with temperature at every corner, by 1.9 % (s
 
 The slopes are log slopes between -20 and 110 C. The frequency goes roughly as the 0.7th power of the current, but the exponent falls as the die heats (0.77 at -20 C and 0.67 at 110 C at tt, from pairs of fixed-current runs 5 % apart). A straight power law from the exponent at one temperature therefore underestimates the slope needed. At tt we found the current that holds 4.0135 GHz at each temperature from two fixed-current runs: 10.235, 9.226 and 7.218 uA, a slope of -2690 ppm/K where the reference gives -2380 ppm/K.
 
-The fix steepens the CTAT voltage by moving the diode N28 of ctat_ref further into weak inversion. N29 (the quarter copy that biases the cascodes) and N32 (the start-up release) keep their ratios to the diode, and the five string resistors are scaled by 0.946 to hold the current at a given trim code, because the diode's Vgs falls from 239 to 226 mV at tt. The cells carry this change. The DCO bench of the CI run of this revision gives a drift of 0.42, 0.34 and 0.44 % at tt, ss and ff.
+The fix steepens the CTAT voltage by moving the diode N28 of ctat_ref further into weak inversion. N29 (the quarter copy that biases the cascodes) and N32 (the start-up release) keep their ratios to the diode, and the five string resistors are scaled by 0.946 to hold the current at a given trim code, because the diode's Vgs falls from 239 to 226 mV at tt. The DCO bench of the CI run with it gave a drift of 0.42, 0.34 and 0.44 % at tt, ss and ff on the uncascoded DACs.
 
 | ctat_ref device | Before | After |
 |---|---|---|
@@ -88,6 +115,8 @@ The fix steepens the CTAT voltage by moving the diode N28 of ctat_ref further in
 | N29, cascode bias copy | nfin 4 | nfin 6 |
 | N32, start-up release | nfin 8 | nfin 12 |
 | R0, R3, R2, R1, R4 (times rscale) | 17.86k, 6.62k, 3.31k, 1.656k, 0.828k | 16.896k, 6.2625k, 3.1313k, 1.5666k, 0.78329k |
+
+The cells no longer carry this change. Once the DACs were cascoded (section Supply rejection) the 24-fin diode overshot, and the CTAT diode is back at 16 fins with the string at its first values (doc/failures/dco.md). The figures below are those of the change on the uncascoded DACs.
 
 With it the reference gives 10.196, 9.218 and 7.163 uA at tt, trim 6 (-2716 ppm/K), and 10.471, 9.564 and 7.676 uA at ss, trim 11 (-2388 ppm/K). A 32-fin diode went too far (-3091 ppm/K at tt). The drift after the trim search, on copies of the cells, came out as follows. Every figure is from transistors.
 
@@ -104,7 +133,7 @@ The trim codes did not move. At tt the whole bench with a 32-fin N8 gave 3.115 t
 
 ## Cascode margin at ss
 
-The cascode gate comes from N8 (a diode, 8 fins) stacked on N9 (a triode device, 2 fins). At ss, band 31, fine 127 the pair's common source sits at 277 mV, and the tail and the cascode share about 30 mV of margin between them whatever vbc is. The generator can only move margin from the tail to the cascode. The table gives both margins at ss, trim 11 from the dco level's operating point, for sizes of the two devices (band_dac's vcdiode, vctriode and vctl).
+The cascode gate comes from N8 (a diode, 8 fins) stacked on N9 (a triode device, 2 fins). At ss, band 31, fine 127 the pair's common source sits at 277 mV, and the tail and the cascode share about 30 mV of margin between them whatever vbc is. The generator can only move margin from the tail to the cascode. The table gives both margins at ss, trim 11 from the dco level's operating point, for sizes of the two devices (N8 and N9 of band_dac).
 
 | N8 fins | N9 fins, length | Tail margin (mV) | Cascode margin (mV) | vbc (mV) |
 |---|---|---|---|---|
@@ -119,7 +148,7 @@ The cascode gate comes from N8 (a diode, 8 fins) stacked on N9 (a triode device,
 | 8 | 3, 40 nm | 22.6 | 7.8 | 445.0 |
 | 8 | 4, 40 nm | -3.0 | 33.5 | 417.7 |
 
-One more fin on N9 is too coarse a step at either length, and splitting the step needs a 30 nm gate that no other device uses. N8 was therefore widened from 8 to 28 fins (vcdiode 8 to 28 in the size table of spice/make_dco_cells.py), the smallest width that reaches 15 mV at ss. The margins at band 31, fine 127 are then as follows.
+One more fin on N9 is too coarse a step at either length, and splitting the step needs a 30 nm gate that no other device uses. N8 was therefore widened from 8 to 28 fins, the smallest width that reaches 15 mV at ss. The margins at band 31, fine 127 are then as follows.
 
 | Corner, trim | Tail / cascode margin, N8 at 28 fins (mV) | The same with the reference change (mV) |
 |---|---|---|
@@ -131,4 +160,4 @@ The reference change lowers the ss current at 110 C by about 3 % at the same cod
 
 Note that the whole bench on the copy with the reference change and a 32-fin N8 stopped at ss. The operating point of its -20 C drift run (band 12, fine 69, trim 11) failed in the reference's amplifier (node rm), and so did an op at band 11, fine 60. Each change alone, the reference change with a 28-fin N8 (whose whole ss bench passed), and the pair at trim 12 all converged at -20 C. More gmin and source steps (100 each) did not help. The same amplifier failed the ff operating point when a ring node had an initial condition, Both changes went into the cells with the 28-fin N8, and every operating point of the DCO bench converged at the three corners in the CI run, but the amplifier's convergence margin is thin.
 
-The experiments were run with scripts in /work/runs/dco2 (fixed.py and need.py for the fixed-current runs, reftc.py for the reference, vbench.py for the trim search and drift, casc.py for the margins) on netlist copies under /work/runs/dco2/x, and the tt whole-bench run used `SIGNOFF_HEADER` and `SIGNOFF_NETLIST` pointed at the copy.
+The experiments were run with scratch scripts on copies of the cells (fixed-current runs, the reference's slope, the trim search and drift, and the margins), which were not kept, and the tt whole-bench run used `SIGNOFF_HEADER` and `SIGNOFF_NETLIST` pointed at the copy.
