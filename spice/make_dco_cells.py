@@ -1,7 +1,7 @@
-"""Writes the DCO cells of spice/ (dco_cell, phase_buf, dco_ring, band_dac, fine_dac, load_bias, dco).
+"""Writes the DCO cells of spice/ (dco_cell, phase_buf, dco_ring, load_bias, dco).
 
 The cells repeat each crossing-setting device K times, one line an instance, so they are written from the
-sizes below. Edit this file and rerun it (python3 spice/make_dco_cells.py), never the .sp files.
+sizes below. Edit this file and rerun it (python3 spice/make_dco_cells.py), never the .sp files. band_dac and fine_dac are hand-written cells.
 """
 from pathlib import Path
 
@@ -113,82 +113,6 @@ X3 r2p r2n r3p r3n vbn vbc vbp vfp vfn vdd vss dco_cell
 .ends dco_ring
 """
 write('dco_ring.sp', ring)
-
-# band DAC: iref -> NMOS diode -> PMOS diode -> PMOS units (39 + binary) -> cascoded NMOS diode
-bits = []
-for k, w in enumerate([1,2,4,8,16]):
-    bits.append(f"""* bit {k}
-{inv(f'NI{k}', f'b{k}', f'bb{k}')}
-{d(f'NU{k}', f'u{k}', 'pd', 'vdd', 'p', w, 40, f'{w} unit' + ('s' if w>1 else ''))}
-{d(f'NW{k}', 'vbn', f'bb{k}', f'u{k}', 'p', w, 20, 'switch, as wide as its unit')}""")
-bits = "\n\n".join(bits)
-band=f"""* band_dac: 5-bit binary current DAC plus a 39-unit offset into the cascoded tail diode
-.subckt band_dac b0 b1 b2 b3 b4 iref vbn vbc vdd vss
-
-* reference input
-{d('N1','iref','iref','vss','n',2,40,'input diode, near 0.35 V at 10 uA')}
-{d('N2','pd','iref','vss','n',2,40,'1:1 copy of the input')}
-{d('N3','pd','pd','vdd','p',S['pdiode'],40,'PMOS diode, one fin carries a unit of 1.25 uA')}
-
-* offset, always on
-{d('N4','vbn','pd','vdd','p',39,40,'39 units')}
-
-{bits}
-
-* cascoded diode, an eighth of a ring tail
-{d('N5','vbn','vbc','y','n',S['casc']//8,20,'cascode, an eighth of the ring cascode')}
-{d('N6','y','vbn','vss','n',S['tail']*K//8,40,'tail replica, an eighth of a ring tail')}
-
-* cascode gate from a fixed copy of iref
-{d('N7','vbc','pd','vdd','p',20,40,'20 units, fixed whatever the band')}
-{d('N8','vbc','vbc','z','n',S['vcdiode'],20,'wide, so vbc sits low enough to leave the cascode 15 mV at ss')}
-{d('N9','z','vbc','vss','n',S['vctriode'],S['vctl'],'triode, its drop holds the tail above vdsat')}
-
-* bypass
-Cbn vbn vss {{1p*cscale}}
-Cbc vbc vss {{1p*cscale}}
-
-{wires(['pd','vbn','vbc','y','z'] + [f'u{k}' for k in range(5)] + [f'bb{k}' for k in range(5)])}
-.ends band_dac
-"""
-write('band_dac.sp', band)
-
-fbits=[]
-for k in range(7):
-    w=2**k
-    fbits.append(f"""* bit {k}
-{inv(f'NI{k}', f'f{k}', f'fb{k}')}
-{inv(f'NJ{k}', f'fb{k}', f'fd{k}')}
-{d(f'NU{k}', f'u{k}', 'pf', 'vdd', 'p', w, 40, f'{w} unit' + ('s' if w>1 else ''))}
-{d(f'NP{k}', 'vfp', f'fb{k}', f'u{k}', 'p', w, 20, 'steers to the pair side, as wide as its unit')}
-{d(f'NN{k}', 'vfn', f'fd{k}', f'u{k}', 'p', w, 20, 'steers to the latch side')}""")
-fbits="\n\n".join(fbits)
-fine=f"""* fine_dac: 7-bit current steering between the fine source and the latch tail
-.subckt fine_dac f0 f1 f2 f3 f4 f5 f6 vbn vbc vfp vfn vdd vss
-
-* copy of the band current
-{d('N1','pf','vbc','x','n',S['alpha'],20,'cascode, same density as the band DAC')}
-{d('N2','x','vbn','vss','n',S['alpha'],40,f"{S['alpha']}/{S['tail']*K//8} of the band DAC diode, sets the fine share")}
-{d('N3','pf','pf','vdd','p',169,40,'1.25 fins a unit, 127 steered plus 8 offset')}
-
-* offsets keep both diodes alive
-{d('N4','vfp','pf','vdd','p',4,40,'4 units always to the pair side')}
-{d('N5','vfn','pf','vdd','p',4,40,'4 units always to the latch side')}
-
-{fbits}
-
-* output diodes, an eighth of the ring devices
-{d('N6','vfp','vfp','vss','n',6,40,'an eighth of the fine source')}
-{d('N7','vfn','vfn','vss','n',3,20,'an eighth of the latch tail')}
-
-* bypass, small so a code settles within 1 ns
-Cfp vfp vss {{50f*cscale}}
-Cfn vfn vss {{50f*cscale}}
-
-{wires(['pf','x','vfp','vfn'] + [f'u{k}' for k in range(7)] + [f'fb{k}' for k in range(7)] + [f'fd{k}' for k in range(7)])}
-.ends fine_dac
-"""
-write('fine_dac.sp', fine)
 
 lb=f"""* load_bias: replica of one side of the load at the cell's whole current
 .subckt load_bias vbn vbc vfp vfn vbp vdd vss
