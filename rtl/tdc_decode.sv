@@ -1,8 +1,9 @@
 // TDC decode: thermometer to fraction, count unwrap and wrap correction.
 // The read is captured on the falling edge of clk and its DCO phase step is ready by the next
-// rising edge. A read within two steps of the wrap can carry a count one DCO cycle off, so a step
-// that touches one is checked against a running average of recent steps and corrected. Reads
-// away from the wrap are exact and set the stored phase directly.
+// rising edge. A read within two steps of the wrap can carry a count one DCO cycle off, high on
+// the 6/7 side and low on the 0/1 side, so a step that ends on such a read is checked against
+// a running average of recent steps and corrected. Reads away from the wrap are exact and set
+// the stored phase directly.
 module tdc_decode (
     input  logic              clk,
     input  logic              rst_n,
@@ -53,6 +54,16 @@ module tdc_decode (
     assign step_raw  = phase_raw - phase_prev;
     assign near_wrap = fraction[2:1] == 2'b11 || fraction[2:1] == 2'b00;
 
+    // The average moves half-way to each step, but by at most one TDC step a cycle, so that a
+    // reference step (a jump of the read, not of the DCO's rate) barely moves it.
+    logic signed [11:0] pull_raw, pull;
+
+    assign pull_raw = (12'(step) <<< 1) - average;
+    assign pull     = pull_raw > 12'sd4 ? 12'sd4 : pull_raw < -12'sd4 ? -12'sd4 : pull_raw;
+
+    // The stored phase keeps the fraction of the last read, corrections being whole cycles.
+    assign near_wrap_prev = phase_prev[2:1] == 2'b11 || phase_prev[2:1] == 2'b00;
+
     // The first step after a restart has no average to go by, so near the wrap it takes the
     // value nearest 8N. That is right while the DCO is within about 3 TDC steps a cycle of its
     // target, and the step only seeds the average. While calibration counts, the DCO can be
@@ -73,21 +84,60 @@ module tdc_decode (
     end
 
     // wrap correction
-    // A step is taken as one cycle off when it lies within two TDC steps of the average plus or
-    // minus 8, and as two cycles off (both reads wrong, on opposite sides of the wrap) within two
-    // steps of plus or minus 16. The window stays clear of the 4.8-step jump that a 150 ps
-    // reference step makes at 4 GHz, and the average moves only half-way to an odd step, so the
-    // return from such a jump is never taken for a bad read either.
-    localparam logic signed [11:0] ONE = 12'sd16, TWO = 12'sd32;
+    // Near the wrap only one error is possible on each side: a read with fraction 6 or 7 can
+    // carry a count one high (the retimer missed its edge), one with fraction 0 or 1 a count one
+    // low (it took the edge before). A step is taken as one cycle off when it lies within two
+    // TDC steps inside or 5.5 steps outside the average plus or minus 8, and a read on the
+    // matching side, the new one or the one before, can explain it. The outer 5.5 steps cover
+    // a jump of up to 5.7 steps read one off. Two cycles off is corrected within two steps of
+    // plus or minus 16, for reads on opposite sides of the wrap, or for a read one off on top
+    // of a stored phase that was taken the other way. The stored phase is the new read with its
+    // own correction, so the steps stay continuous: a stored phase one cycle off, which two
+    // wrong reads after a restart can leave, never reaches the phase detector, whose error
+    // only sees steps.
+    localparam logic signed [11:0] ONE = 12'sd16, TWO = 12'sd32, OUTER = 12'sd27;
+    logic new_high, new_low, prev_high, prev_low, from_boundary;
     logic one_late, one_early, two_late, two_early;
+    logic signed [11:0] late_inner, early_inner;
 
-    logic suspect;
-    assign suspect = judged && (near_wrap || near_wrap_prev);
+    assign new_high  = judged && fraction[2:1] == 2'b11;
+    assign new_low   = judged && fraction[2:1] == 2'b00;
+    assign prev_high = judged && phase_prev[2:1] == 2'b11;
+    assign prev_low  = judged && phase_prev[2:1] == 2'b00;
 
-    assign one_late  = suspect && change >= ONE - window && change <= ONE + window;
-    assign one_early = suspect && change <= -ONE + window && change >= -ONE - window;
-    assign two_late  = suspect && near_wrap && near_wrap_prev && change >= TWO - window && change <= TWO + window;
-    assign two_early = suspect && near_wrap && near_wrap_prev && change <= -TWO + window && change >= -TWO - window;
+    // In lock the reads sit on the 3/4 boundary, and a reference step of more than half a DCO
+    // cycle (150 ps is 4.2 to 5.7 steps over N = 14 to 19) lands past the wrap, where the read
+    // that is one cycle off lies only 2 to 4 steps from the average. So after 7 reads of 3 or
+    // 4 in a row, a read at 6 or 7 reached by a move forward is taken as a count one high after
+    // a move back, and a read at 0 or 1 reached by a move back as a count one low after a move
+    // forward. A real move of 2 to 4 steps toward the wrap is then taken one cycle off until
+    // the next clean read. During acquisition the reads cross the boundary without stopping,
+    // so the run of 7 keeps the rule out of it. The run is kept over a restart, because a ring
+    // that runs at fixed codes next to its target reads the same fraction before the entry.
+    logic [2:0] boundary_run;
+
+    assign from_boundary = have_step && boundary_run == 3'd7;
+    assign late_inner    = from_boundary && new_high ? 12'sd1 : ONE - window;
+    assign early_inner   = from_boundary && new_low ? 12'sd1 : ONE - window;
+
+    assign one_late  = (new_high || prev_low) && change >= late_inner && change <= OUTER;
+    assign one_early = (new_low || prev_high) && change <= -early_inner && change >= -OUTER;
+    assign two_late  = new_high && (prev_low || have_step) &&
+                       change >= TWO - window && change <= TWO + window;
+    assign two_early = new_low && (prev_high || have_step) &&
+                       change <= -TWO + window && change >= -TWO - window;
+
+    // The stored phase is the new read with its own correction only, so that a correction of
+    // the raw read before it does not carry into the next step.
+    logic [7:0] phase_fixed;
+
+    always_comb begin
+        phase_fixed = phase_raw;
+        if ((one_late && new_high) || two_late)
+            phase_fixed = phase_raw - 8'd8;
+        else if ((one_early && new_low) || two_early)
+            phase_fixed = phase_raw + 8'd8;
+    end
 
     always_comb begin
         step = signed'({2'b00, step_raw});
@@ -104,19 +154,21 @@ module tdc_decode (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             phase_prev     <= 8'd0;
-            near_wrap_prev <= 1'b0;
+            boundary_run   <= 3'd0;
             average        <= 12'sd0;
             have_step      <= 1'b0;
             seeded         <= 1'b0;
         end else if (restart) begin
             phase_prev     <= phase_raw;
-            near_wrap_prev <= near_wrap;
             have_step      <= 1'b0;
             seeded         <= 1'b0;
         end else begin
-            phase_prev     <= near_wrap ? phase_prev + step[7:0] : phase_raw;
-            near_wrap_prev <= near_wrap;
+            phase_prev     <= phase_fixed;
             have_step      <= 1'b1;
+            if (fraction != 3'd3 && fraction != 3'd4)
+                boundary_run <= 3'd0;
+            else if (boundary_run != 3'd7)
+                boundary_run <= boundary_run + 3'd1;
 
             // The first exact step after a restart replaces whatever seeded the average.
             if (!seeded && !near_wrap && !near_wrap_prev) begin
@@ -125,7 +177,7 @@ module tdc_decode (
             end else if (!have_step) begin
                 average <= 12'(step) <<< 1;
             end else begin
-                average <= average + 12'(step) - (average >>> 1);
+                average <= average + (pull >>> 1);
             end
         end
     end

@@ -1,17 +1,19 @@
 `timescale 1ns / 1ps
-// Thermometer decode of every SAFF code, clean and with bubbles
+// Thermometer decode of every SAFF code, and the wrap correction on read sequences
 module decode_tb;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
     logic [3:0] s = 4'b0000;
+    logic [4:0] count = 5'd0;
+    logic       restart = 1'b0;
     logic [2:0] fraction;
     logic signed [9:0] step;
 
     always #2 clk = ~clk;
 
     tdc_decode dut (
-        .clk, .rst_n, .s, .count(5'd0), .n(5'd16), .restart(1'b0), .measure(1'b0), .fraction, .step
+        .clk, .rst_n, .s, .count, .n(5'd16), .restart, .measure(1'b0), .fraction, .step
     );
 
     // s0 s1 s2 s3 of the eight clean codes, as the TDC gives them
@@ -29,6 +31,74 @@ module decode_tb;
     endfunction
 
     int failures = 0;
+    int cases = 0;
+
+    task automatic report(input string name, input int wrong, input string detail);
+        cases++;
+        if (wrong != 0)
+            failures++;
+        $display("%s %s: %s", wrong == 0 ? "PASS" : "FAIL", name, detail);
+    endtask
+
+    // One read of a true phase in TDC steps, with its count off by count_error cycles. The
+    // decoded step is checked against the true step unless expected is left at -1.
+    int phase_prev = 0;
+
+    int wrong = 0;
+
+    task automatic read(input int phase, input int count_error, input bit first);
+        logic [3:0] code;
+        code  = clean(phase % 8);
+        s     = {code[0], code[1], code[2], code[3]};
+        count = 5'((phase / 8 + count_error) % 32);
+        restart = first;
+        @(negedge clk);
+        #0.5;
+        if (!first && step != 10'(phase - phase_prev)) begin
+            $display("  read at %0d (count %+0d): decoded %0d, true %0d", phase, count_error,
+                     step, phase - phase_prev);
+            wrong++;
+        end
+        phase_prev = phase;
+        @(posedge clk);
+        #0.1;
+        restart = 1'b0;
+    endtask
+
+    // Lock on the 3/4 boundary at N = 16 (reads 3 and 4 in turn), then a reference step of
+    // jump steps, then reads that stay where the step put them. Every read near the wrap
+    // after the step carries the count error of its side when errors is set.
+    task automatic step_from_lock(input string name, input int jump, input bit errors);
+        int phase, side;
+        wrong = 0;
+        phase = 8 * 40 + 4;
+        read(phase, 0, 1'b1);
+        for (int k = 0; k < 16; k++) begin
+            phase = phase + 128 + (k % 2 == 0 ? -1 : 1);
+            read(phase, 0, 1'b0);
+        end
+        for (int k = 0; k < 12; k++) begin
+            phase = phase + 128 + (k == 0 ? jump : 0);
+            side = phase % 8 >= 6 ? 1 : phase % 8 <= 1 ? -1 : 0;
+            read(phase, errors && (k % 3 != 2) ? side : 0, 1'b0);
+        end
+        report(name, wrong, $sformatf("%0d wrong steps", wrong));
+    endtask
+
+    // Acquisition across the wrap with the DCO 2 steps a cycle fast, every read near the wrap
+    // one cycle off on its side of it
+    task automatic drift_across_wrap(input string name, input int offset);
+        int phase, side;
+        wrong = 0;
+        phase = 8 * 40 + 3;
+        read(phase, 0, 1'b1);
+        for (int k = 0; k < 24; k++) begin
+            phase = phase + 128 + offset;
+            side = phase % 8 >= 6 ? 1 : phase % 8 <= 1 ? -1 : 0;
+            read(phase, k % 2 == 0 ? side : 0, 1'b0);
+        end
+        report(name, wrong, $sformatf("%0d wrong steps", wrong));
+    endtask
 
     initial begin
         #1 rst_n = 1'b1;
@@ -41,18 +111,28 @@ module decode_tb;
             for (int f = 0; f < 8; f++)
                 if (clean(f) == {bits[0], bits[1], bits[2], bits[3]} && expected != f) begin
                     $display("  clean code of fraction %0d decodes as %0d", f, expected);
-                    failures++;
+                    wrong++;
                 end
             s = bits;
             @(negedge clk);
             #0.5;
             if (fraction !== 3'(expected)) begin
                 $display("  s3..s0 = %b gives %0d, expected %0d", bits, fraction, expected);
-                failures++;
+                wrong++;
             end
         end
-        $display("%s decode: 16 codes, %0d wrong", failures == 0 ? "PASS" : "FAIL", failures);
-        $display("DONE cases=1 failures=%0d", failures == 0 ? 0 : 1);
+        report("decode", wrong, $sformatf("16 codes, %0d wrong", wrong));
+
+        // 150 ps at 4 GHz is 4.8 steps, read as 5 from a 3 and 4 from a 4
+        step_from_lock("step_late_counts_right", 5, 1'b0);
+        step_from_lock("step_late_counts_off", 5, 1'b1);
+        step_from_lock("step_early_counts_right", -5, 1'b0);
+        step_from_lock("step_early_counts_off", -5, 1'b1);
+        step_from_lock("step_late_n19_counts_off", 6, 1'b1);
+        step_from_lock("step_early_n19_counts_off", -6, 1'b1);
+        drift_across_wrap("drift_up_across_wrap", 2);
+        drift_across_wrap("drift_down_across_wrap", -2);
+        $display("DONE cases=%0d failures=%0d", cases, failures);
         $finish;
     end
 

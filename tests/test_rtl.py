@@ -87,9 +87,14 @@ def test_yosys_slang_synthesises(tmp_path):
     assert code == 0, log[-3000:]
 
 
+DECODE_CASES = ["decode", "step_late_counts_right", "step_late_counts_off",
+                "step_early_counts_right", "step_early_counts_off", "step_late_n19_counts_off",
+                "step_early_n19_counts_off", "drift_up_across_wrap", "drift_down_across_wrap"]
+
+
 def test_decode_icarus(tmp_path):
     output = icarus(tmp_path, "decode_tb", [ROOT / "tb" / "decode_tb.sv", ROOT / "rtl" / "tdc_decode.sv"])
-    results(output, ["decode"])
+    results(output, DECODE_CASES)
 
 
 def test_reset_icarus(tmp_path):
