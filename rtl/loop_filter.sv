@@ -1,11 +1,15 @@
 // Proportional-integral filter from the phase error to the fine code, with 8 fraction bits.
 // Both gains are normalised by the measured DCO step: kp = 0.8 * 82 / GAIN fine LSB per half
-// step (1.6 per TDC step at GAIN = 82) and the integral gain is kp / 32. kp is worked out by a
-// shift-and-subtract divider, one quotient bit a cycle, whenever GAIN changes. Once lock is
-// declared, a reading of plus or minus half a step uses the lock-state gains, LOCK_GAIN/64 of
-// the acquisition gains, and any larger reading the acquisition gains.
+// step (1.6 per TDC step at GAIN = 82), and the integral gain is kp / 16 until lock is declared
+// and kp / 32 after it. kp is worked out by a shift-and-subtract divider, one quotient bit a
+// cycle, whenever GAIN changes. Once lock is declared, a reading of plus or minus half a step
+// uses the lock-state gains, a ratio in 64ths of the acquisition gains, and any larger reading
+// the acquisition gains. The ratio starts at LOCK_GAIN and is then set from the rate at which
+// the sign of the lock-state readings changes, which holds the loop gain of the bang-bang
+// detector against the noise at the samplers.
 module loop_filter #(
-    parameter int LOCK_GAIN = 13
+    parameter int LOCK_GAIN = 13,
+    parameter int SIGN_TARGET = 22
 ) (
     input  logic              clk,
     input  logic              rst_n,
@@ -69,14 +73,64 @@ module loop_filter #(
     assign gain_ready = !busy && gain == gain_used;
 
     // gear shift
-    localparam logic [6:0] LOCK_RATIO = 7'(LOCK_GAIN);
     logic [8:0]  kp_lock;
     logic [8:0]  kp_used;
     logic        lock_reading;
 
-    assign kp_lock         = 9'(({7'd0, kp} * {9'd0, LOCK_RATIO} + 16'd32) >> 6);
-    assign lock_reading    = locked && (error_half == 10'sd1 || error_half == -10'sd1);
-    assign kp_used         = lock_reading ? kp_lock : kp;
+    assign lock_reading = locked && (error_half == 10'sd1 || error_half == -10'sd1);
+    assign kp_used      = lock_reading ? kp_lock : kp;
+
+    // lock-state ratio from the sign changes
+    // Every 128 lock-state readings the count of sign changes is compared with SIGN_TARGET. Too
+    // few changes mean the noise outruns the loop, so the ratio rises by an eighth, and too
+    // many mean the loop chases its own dither, so it falls. The dead band of 3 keeps the ratio
+    // still on the count's own spread.
+    localparam logic [6:0] RATIO_START = 7'(LOCK_GAIN);
+    localparam logic [6:0] RATIO_MIN = RATIO_START, RATIO_MAX = 7'd64;
+    localparam logic [7:0] TARGET = 8'(SIGN_TARGET), DEAD_BAND = 8'd3;
+
+    logic [6:0] lock_ratio;
+    logic [6:0] reading_count;
+    logic [7:0] sign_changes;
+    logic       sign_prev;
+    logic       sign_now;
+    logic [6:0] ratio_step;
+    logic [7:0] changes_total;
+    logic [7:0] ratio_up;
+    logic [7:0] ratio_down;
+
+    assign sign_now      = error_half[9];
+    assign changes_total = sign_changes + {7'd0, sign_now != sign_prev};
+    assign ratio_step    = lock_ratio >= 7'd16 ? lock_ratio >> 3 : 7'd2;
+    assign ratio_up      = {1'b0, lock_ratio} + {1'b0, ratio_step};
+    assign ratio_down    = {1'b0, lock_ratio} - {1'b0, ratio_step};
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            lock_ratio    <= RATIO_START;
+            reading_count <= 7'd0;
+            sign_changes  <= 8'd0;
+            sign_prev     <= 1'b0;
+        end else if (!locked) begin
+            lock_ratio    <= RATIO_START;
+            reading_count <= 7'd0;
+            sign_changes  <= 8'd0;
+        end else if (run && lock_reading) begin
+            sign_prev     <= sign_now;
+            reading_count <= reading_count + 7'd1;
+            if (reading_count != 7'd127) begin
+                sign_changes <= changes_total;
+            end else begin
+                sign_changes <= 8'd0;
+                if (changes_total + DEAD_BAND < TARGET)
+                    lock_ratio <= ratio_up > {1'b0, RATIO_MAX} ? RATIO_MAX : ratio_up[6:0];
+                else if (changes_total > TARGET + DEAD_BAND)
+                    lock_ratio <= ratio_down < {1'b0, RATIO_MIN} ? RATIO_MIN : ratio_down[6:0];
+            end
+        end
+    end
+
+    assign kp_lock = 9'(({7'd0, kp} * {9'd0, lock_ratio} + 16'd32) >> 6);
 
     // proportional and integral paths
     // The integrator carries two fraction bits more than the code, so that the lock-state
@@ -93,7 +147,11 @@ module loop_filter #(
     logic               high, low, frozen;
 
     assign proportional  = 20'(error_half) * 20'(signed'({1'b0, kp_used}));
-    assign integral_step = 17'((proportional + 20'sd4) >>> 3);
+    // Until lock is declared the integral gain is kp / 16, twice its value in lock. The larger
+    // step drains the charge that a pull-in leaves in the integrator in half the cycles, and the
+    // loop in lock keeps kp / 32 on both gain sets.
+    assign integral_step = locked ? 17'((proportional + 20'sd4) >>> 3)
+                                  : 17'((proportional + 20'sd2) >>> 2);
 
     assign base = load ? 23'(signed'({1'b0, load_code, 10'h000})) : 23'(signed'({1'b0, integrator}));
     assign sum  = 21'(base >>> 2) + 21'(proportional);

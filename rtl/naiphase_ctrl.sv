@@ -6,7 +6,8 @@
 module naiphase_ctrl #(
     parameter int BIAS_WAIT  = 8,
     parameter int RING_START = 120,
-    parameter int LOCK_GAIN  = 13
+    parameter int LOCK_GAIN  = 13,
+    parameter int SIGN_TARGET = 22
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -93,7 +94,7 @@ module naiphase_ctrl #(
         .clk, .rst_n(reset_n), .n, .step, .fraction, .align, .run(loop_run), .error_half
     );
 
-    loop_filter #(.LOCK_GAIN(LOCK_GAIN)) filter (
+    loop_filter #(.LOCK_GAIN(LOCK_GAIN), .SIGN_TARGET(SIGN_TARGET)) filter (
         .clk, .rst_n(reset_n), .gain, .error_half, .load(align), .run(loop_run),
         .load_code(fine), .locked, .code(loop_code), .gain_ready
     );
