@@ -19,7 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCES = ["model/model_params.sv", "model/dco.sv", "model/tdc.sv", "model/naiphase.sv"]
 TESTBENCH = "tb/model_tb.sv"
 EXECUTABLE = "model_tb"
-FORMAT = "naiphase_model 1"
+FORMAT = "naiphase_model 2"
 
 FIXED_NAMES = [
     "fref_hz", "trim", "vdd_v", "temp_c", "trim_step_frac", "temp_coeff_frac_per_k",
@@ -32,15 +32,22 @@ PARAM_NAMES = FIXED_NAMES + [f"f_b{band:02d}_fine{code}_hz" for band in range(32
 # run options of the testbench and the model's conditions, all plusargs of the same name
 OPTIONS = ["ref_pm_s", "ref_pm_hz", "ref_step_s", "ref_step_at_s", "sample_s", "sample_from_s",
            "temp_c", "vdd_offset_v", "vdd_sine_v", "vdd_sine_hz", "dco_offset_hz", "vdd_step_v",
-           "vdd_step_at_s"]
+           "vdd_step_at_s", "entry_fraction"]
+INTEGER_OPTIONS = {"entry_fraction"}
 
 RECORD_COLUMNS = ["k", "t", "x_in", "theta", "period", "band", "fine", "trim", "tracking",
-                  "locked", "edges4"]
-INTEGER_COLUMNS = {"k", "band", "fine", "trim", "tracking", "locked", "edges4"}
+                  "locked", "edges4", "lock_ratio"]
+INTEGER_COLUMNS = {"k", "band", "fine", "trim", "tracking", "locked", "edges4", "lock_ratio"}
 
 TRANSFER_FREQS_HZ = [1e6, 2e6, 5e6, 10e6, 15e6, 20e6, 25e6, 30e6, 35e6, 40e6, 50e6, 60e6, 80e6,
                      100e6]
 IAE_WINDOW_NS = 200.0
+# lock, then the lock-state ratio settling from its start value
+TRANSFER_SETTLE_S = 10e-6
+# The low end of the 1 to 2 ps that the bandwidth is measured with. At 2 ps and low DCO jitter
+# the modulation itself holds the detector's sign, and the lock-state ratio follows it.
+TRANSFER_AMP_S = 1e-12
+BOUNDARY_N = 14
 
 
 class ModelError(Exception):
@@ -102,6 +109,7 @@ class Run:
     presets: tuple = None
     step_edge: int = None
     locked_s: float = None
+    entry_fraction: int = None
     assertions: list = field(default_factory=list)
     cpu_s: float = math.nan
 
@@ -144,7 +152,7 @@ def read_run(path):
 
     params, options = {}, {}
     rows, samples, assertions = [], [], []
-    release = end = presets = step = locked = None
+    release = end = presets = step = locked = entry = None
     failures = None
     for number, line in enumerate(lines[1:], start=2):
         where = f"{path}:{number}"
@@ -170,7 +178,8 @@ def read_run(path):
             _fields(words, 3, where)
             if words[1] in options:
                 raise ModelError(f"{where}: option {words[1]} repeated")
-            options[words[1]] = words[2] if words[1] == "case" else _number(words[2], where)
+            options[words[1]] = (words[2] if words[1] == "case" else
+                                 _number(words[2], where, words[1] in INTEGER_OPTIONS))
         elif tag == "release":
             _fields(words, 2, where)
             release = _number(words[1], where)
@@ -180,6 +189,9 @@ def read_run(path):
         elif tag == "step":
             _fields(words, 2, where)
             step = _number(words[1], where, True)
+        elif tag == "entry":
+            _fields(words, 2, where)
+            entry = _number(words[1], where, True)
         elif tag == "locked":
             _fields(words, 2, where)
             locked = _number(words[1], where)
@@ -228,7 +240,7 @@ def read_run(path):
         samples = {}
     return Run(params=params, options=options, release_s=release, end_s=end, records=records,
                samples=samples, presets=presets, step_edge=step, locked_s=locked,
-               assertions=assertions)
+               entry_fraction=entry, assertions=assertions)
 
 
 def run(executable, params, out, case="mode3", n=16, seed=1, sim_s=3e-6, **options):
@@ -245,7 +257,8 @@ def run(executable, params, out, case="mode3", n=16, seed=1, sim_s=3e-6, **optio
         out.unlink()
     command = [str(executable), f"+params={params.resolve()}", f"+out={out.resolve()}",
                f"+case={case}", f"+n={n}", f"+seed={seed}", f"+sim_s={sim_s:.15e}"]
-    command += [f"+{name}={value:.15e}" for name, value in options.items()]
+    command += [f"+{name}={value}" if name in INTEGER_OPTIONS else f"+{name}={value:.15e}"
+                for name, value in options.items()]
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -443,11 +456,12 @@ def iae_ps_ns(times_ns, errors_ps, window_ns=IAE_WINDOW_NS):
 
 # experiments
 
-def lock_case(executable, params, folder, case="mode3", n=16, seed=1, sim_s=4e-6):
+def lock_case(executable, params, folder, case="run", n=16, seed=1, sim_s=4e-6, **options):
     """Lock from reset release: the run, its lock time (None while locked never rises) and its
-    settle time from release."""
-    result = run(executable, params, Path(folder) / f"lock_{case}_n{n}_s{seed}.txt", case=case,
-                 n=n, seed=seed, sim_s=sim_s)
+    settle time from release. Case run goes through the whole calibration."""
+    name = f"lock_{case}_n{n}_s{seed}" + ("_boundary" if "dco_offset_hz" in options else "")
+    result = run(executable, params, Path(folder) / f"{name}.txt", case=case, n=n, seed=seed,
+                 sim_s=sim_s, **options)
     try:
         lock = lock_time_us(result)
     except ModelError:
@@ -455,8 +469,47 @@ def lock_case(executable, params, folder, case="mode3", n=16, seed=1, sim_s=4e-6
     return result, lock, settle_time_us(result, "release")
 
 
+def read_params(path):
+    """Parameter file as a dict of floats, read as strictly as the model reads it."""
+    path = Path(path)
+    if not path.exists():
+        raise ModelError(f"parameter file {path} is missing")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        words = line.split("#", 1)[0].split()
+        if not words:
+            continue
+        where = f"{path}:{number}"
+        if len(words) != 2:
+            raise ModelError(f"{where}: does not read as a name and a number")
+        if words[0] in values:
+            raise ModelError(f"{where}: {words[0]} given twice")
+        if words[0] not in PARAM_NAMES:
+            raise ModelError(f"{where}: unknown parameter {words[0]}")
+        values[words[0]] = _number(words[1], where)
+    missing = [name for name in PARAM_NAMES if name not in values]
+    if missing:
+        raise ModelError(f"{path}: has no {missing[0]}")
+    return values
+
+
+def boundary_offset_hz(params, n, below=1e-3):
+    """DCO offset that puts the target n fref a fraction `below` under the fine-64 frequency of
+    the band that lies nearest above it: (offset in Hz, that band).
+
+    The band search then keeps the band under the target, and its neighbour trial must choose
+    the band above, where the lock code lies just under 64.
+    """
+    target = n * params["fref_hz"]
+    above = [band for band in range(32) if params[f"f_b{band:02d}_fine64_hz"] > target]
+    if not above:
+        raise ModelError(f"no band lies above {target:g} Hz at fine 64")
+    band = min(above, key=lambda b: params[f"f_b{b:02d}_fine64_hz"])
+    return target / (1 - below) - params[f"f_b{band:02d}_fine64_hz"], band
+
+
 def transfer_sweep(executable, params, folder, n=16, seed=1, freqs_hz=TRANSFER_FREQS_HZ,
-                   amp_s=2e-12, settle_s=1.5e-6, window_s=100e-6, repeats=3):
+                   amp_s=TRANSFER_AMP_S, settle_s=TRANSFER_SETTLE_S, window_s=100e-6, repeats=3):
     """Closed-loop transfer from the reference phase to the output phase, with the DCO and
     reference noise present. Each frequency is run with `repeats` seeds and the complex gains
     are averaged. Returns (freqs_hz, gains, runs)."""
@@ -495,6 +548,74 @@ def step_case(executable, params, folder, n=16, seed=1, step_s=150e-12, at_s=0.0
     return times, errors, iae_ps_ns(times, errors), result
 
 
+def with_params(params, folder, changes, name):
+    """Copy of a parameter file with some values replaced, written to folder/name.params."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    read_params(params)
+    unknown = [key for key in changes if key not in PARAM_NAMES]
+    if unknown:
+        raise ModelError(f"unknown parameters {unknown}")
+    lines = []
+    for line in Path(params).read_text().splitlines():
+        words = line.split("#", 1)[0].split()
+        if words and words[0] in changes:
+            line = f"{words[0]} {changes[words[0]]:.6e}"
+        lines.append(line)
+    path = folder / f"{name}.params"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def quiet_params(params, folder):
+    """Copy of a parameter file with the DCO and reference jitter set to zero, for runs that
+    compare with the noiseless transistor loop."""
+    return with_params(params, folder, {"dco_jitter_cycle_s": 0.0, "ref_jitter_s": 0.0},
+                       Path(params).stem + "_quiet")
+
+
+def half_step_time_ns(run_result):
+    """Time from the reference step to the edge from which the phase error stays within half
+    a TDC step (T/16) of its final value and every cycle counts n phase-4 edges (ns)."""
+    if run_result.step_edge is None:
+        raise ModelError("half-step time: the run has no reference step")
+    records = run_result.records
+    index = np.flatnonzero(records["k"] == run_result.step_edge)
+    if len(index) == 0:
+        raise ModelError("half-step time: no record of the step edge")
+    t_step = records["t"][index[0]]
+    half = 1.0 / (16 * run_result.n * run_result.fref_hz)
+    try:
+        settled = measure.settle_time(records["t"], phase_error_s(run_result),
+                                      records["edges4"][1:], run_result.n, half, start=t_step)
+    except ValueError as error:
+        raise ModelError(f"half-step time: {error}") from None
+    return (settled - t_step) * 1e9
+
+
+def tail_case(executable, params, folder, fraction, n=16, seed=1, step_s=150e-12, sim_s=2e-6):
+    """Mode 3 entry from a chosen fraction with the reference step on the first edge of
+    tracking, as the transistor loop deck runs it: (time to half a step in ns, the run)."""
+    result = run(executable, params, Path(folder) / f"tail_n{n}_f{fraction}.txt", n=n,
+                 seed=seed, sim_s=sim_s, ref_step_s=step_s, entry_fraction=fraction)
+    if result.entry_fraction != fraction:
+        raise ModelError(f"tail: entry read {result.entry_fraction}, asked for {fraction}")
+    return half_step_time_ns(result), result
+
+
+def stepped_edges(run_result, when):
+    """True for a time within the IAE window after the run's reference step, where the step
+    itself moves phase-4 edges across a reference cycle."""
+    if run_result.step_edge is None:
+        return False
+    records = run_result.records
+    index = np.flatnonzero(records["k"] == run_result.step_edge)
+    if len(index) == 0:
+        raise ModelError("no record of the step edge")
+    start = records["t"][index[0]]
+    return start - 1e-12 <= when <= start + IAE_WINDOW_NS * 1e-9
+
+
 def design_params():
     """Design parameter set from the architecture and the measured figures of the README."""
     lines = [
@@ -529,13 +650,49 @@ def design_params():
     return "\n".join(lines) + "\n"
 
 
+def sweep_figures(freqs, gains, runs):
+    """Bandwidth (None when the transfer never falls to -3 dB), peaking and the mean lock-state
+    ratio over the windows of a transfer sweep."""
+    try:
+        bandwidth = bandwidth_mhz(freqs, gains)
+    except ModelError:
+        bandwidth = None
+    ratios = np.concatenate([result.records["lock_ratio"][result.records["t"] >= TRANSFER_SETTLE_S]
+                             for result in runs])
+    return bandwidth, peaking_db(freqs, gains), float(ratios.mean())
+
+
+def jitter_command(executable, args):
+    """Transfer sweeps on copies of the parameter file with the DCO jitter replaced."""
+    if not args.jitter:
+        print("model_sim: the jitter command needs --jitter", file=sys.stderr)
+        return 1
+    failed = False
+    for jitter in args.jitter:
+        folder = args.folder / "jitter" / f"{jitter * 1e12:g}ps_n{args.n}"
+        params = with_params(args.params, folder, {"dco_jitter_cycle_s": jitter}, "params")
+        freqs, gains, runs = transfer_sweep(executable, params, folder, args.n, args.seed)
+        bandwidth, peaking, ratio = sweep_figures(freqs, gains, runs)
+        lost = sum(1 for result in runs if np.any(result.records["locked"][
+            result.records["t"] >= TRANSFER_SETTLE_S] == 0))
+        shown = "none (never falls to -3 dB)" if bandwidth is None else f"{bandwidth:.2f}"
+        print(f"jitter {jitter * 1e12:.2f} ps, N = {args.n}: bandwidth_mhz = {shown}, "
+              f"peaking_db = {peaking:.2f}, lock ratio {ratio:.1f}/64, "
+              f"runs with locked low in the window {lost} of {len(runs)}")
+        failed = failed or bandwidth is None or lost > 0
+    return 1 if failed else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("command", nargs="?", default="figures", choices=["figures", "design-params"])
+    parser.add_argument("command", nargs="?", default="figures",
+                        choices=["figures", "design-params", "jitter"])
+    parser.add_argument("--jitter", type=float, nargs="+",
+                        help="DCO jitter a cycle (s) for the jitter command, one sweep each")
     parser.add_argument("--params", type=Path)
     parser.add_argument("--n", type=int, default=16)
     parser.add_argument("--seed", type=int, default=1)
-    parser.add_argument("--case", default="mode3", choices=["mode3", "run"])
+    parser.add_argument("--case", default="run", choices=["mode3", "run"])
     parser.add_argument("--folder", type=Path, default=ROOT / "build" / "model")
     args = parser.parse_args(argv)
 
@@ -547,6 +704,8 @@ def main(argv=None):
         return 1
 
     executable = build(args.folder)
+    if args.command == "jitter":
+        return jitter_command(executable, args)
     shown = args.folder.resolve()
     if shown.is_relative_to(ROOT):
         shown = shown.relative_to(ROOT)
@@ -565,31 +724,48 @@ def main(argv=None):
                 # Only the lock run is judged on lock within 3 us.
                 if name == "lock_3us" and not lock_check:
                     continue
+                if name == "lock_edges" and stepped_edges(result, when):
+                    print(f"  lock_edges at {when * 1e6:.3f} us, within the step's 200 ns: {detail}")
+                    continue
                 shown[name] = shown.get(name, 0) + 1
                 if shown[name] <= 4:
                     print(f"  assertion {name} at {when * 1e6:.3f} us: {detail}")
                 missing.append(f"assertion {name}")
 
-    lock_run, lock, settle = lock_case(executable, args.params, runs, args.case, args.n, args.seed)
-    account(lock_run, lock_check=True)
-    if lock is None:
-        print("lock_time_us = none (locked never rose)")
-        missing.append("lock_time_us")
-    else:
-        print(f"lock_time_us = {lock:.3f}")
-    print(f"settle_from_release_us = {settle:.3f}")
+    # lock from reset release, at N and with the target just under a band at N = 14
+    offset, band = boundary_offset_hz(read_params(args.params), BOUNDARY_N)
+    locks = []
+    for label, n, options in ((f"n{args.n}", args.n, {}),
+                              ("boundary", BOUNDARY_N, {"dco_offset_hz": offset})):
+        lock_run, lock, settle = lock_case(executable, args.params, runs, args.case, n,
+                                           args.seed, **options)
+        account(lock_run, lock_check=True)
+        where = (f"N = {n}" if not options else
+                 f"N = {n}, target 0.1% under band {band} at fine 64, offset {offset / 1e6:+.2f} MHz")
+        if lock is None:
+            print(f"lock_time_{label}_us = none (locked never rose; {where})")
+            missing.append(f"lock_time_{label}_us")
+        else:
+            locks.append(lock)
+            print(f"lock_time_{label}_us = {lock:.3f} ({where}, band {lock_run.records['band'][-1]}, "
+                  f"fine {lock_run.records['fine'][-1]})")
+        print(f"settle_from_release_{label}_us = {settle:.3f}")
+    if len(locks) == 2:
+        print(f"lock_time_us = {max(locks):.3f} (the worse of the two)")
 
     freqs, gains, transfer_runs = transfer_sweep(executable, args.params, runs, args.n, args.seed)
     account(*transfer_runs)
     for freq, gain in zip(freqs, gains):
         print(f"  |H({freq / 1e6:g} MHz)| = {20 * math.log10(abs(gain)):+.2f} dB, "
               f"phase {math.degrees(np.angle(gain)):+.1f} deg")
-    try:
-        print(f"bandwidth_mhz = {bandwidth_mhz(freqs, gains):.2f}")
-    except ModelError as error:
-        print(f"bandwidth_mhz = none ({error})")
+    bandwidth, peaking, ratio = sweep_figures(freqs, gains, transfer_runs)
+    if bandwidth is None:
+        print("bandwidth_mhz = none (the transfer never falls to -3 dB)")
         missing.append("bandwidth_mhz")
-    print(f"peaking_db = {peaking_db(freqs, gains):.2f}")
+    else:
+        print(f"bandwidth_mhz = {bandwidth:.2f}")
+    print(f"peaking_db = {peaking:.2f}")
+    print(f"lock_state_ratio = {ratio:.1f} (64ths of the acquisition gains, mean over the windows)")
 
     jitter, supply_run = supply_case(executable, args.params, runs, 16, args.seed)
     account(supply_run)
@@ -604,6 +780,17 @@ def main(argv=None):
         for when in (0, 20, 40, 60, 100, 200):
             index = int(np.argmin(np.abs(times - when)))
             print(f"  step error at {times[index]:6.1f} ns = {errors[index]:+.1f} ps")
+
+    # settling tail from each entry fraction, noise off as in the transistor loop deck
+    quiet = quiet_params(args.params, runs)
+    tails = []
+    for fraction in range(8):
+        time_ns, tail_run = tail_case(executable, quiet, runs, fraction, args.n, args.seed)
+        account(tail_run)
+        tails.append(time_ns)
+        print(f"  half-step time from entry fraction {fraction} = {time_ns:.1f} ns")
+    print(f"half_step_max_ns = {max(tails):.1f} (150 ps step on the first edge of tracking, "
+          "noise off)")
 
     print(f"cpu_per_simulated_us_s = {cpu / simulated:.4f} ({simulated:.1f} us in {cpu:.2f} s)")
     if missing:

@@ -25,8 +25,10 @@ module model_tb;
     int    n, out;
     real   fref_hz, t_ref, sim_s, ref_jitter;
     real   pm_amp_s, pm_hz, step_s, step_at_s, sample_s, sample_from_s;
+    int    entry_fraction;
     bit    step_entry;
     real   release_s = -1.0;
+    bit    entry_window = 1'b0;
     int    failures = 0;
 
     function automatic real plus_real(string name, real fallback);
@@ -58,6 +60,21 @@ module model_tb;
     real ref_x_in = 0.0;
     int  step_edge = -1;
 
+    // With +entry_fraction the reference takes an offset during the bias wait of mode 3, so
+    // that the reads of the entry into tracking land in the middle of that fraction. The ring
+    // runs at fixed codes then, so its phase a cycle ahead is known to well under a step.
+    localparam real SAMPLER_DELAY_S = 24e-12;
+    real entry_offset = 0.0;
+
+    function automatic real offset_for(real t_sampler);
+        real ahead, wanted;
+        ahead  = dut.oscillator.phase_at($realtime) + (t_sampler - $realtime) /
+                 dut.oscillator.period_s();
+        wanted = (entry_fraction + 0.5) / 8.0 - (ahead - $floor(ahead));
+        wanted = wanted - $floor(wanted + 0.5);
+        return wanted * dut.oscillator.period_s();
+    endfunction
+
     initial begin
         real t_edge;
         ref_noise = new(3);
@@ -68,7 +85,9 @@ module model_tb;
                 step_edge = k;
             ref_x_in = pm_amp_s * $sin(2.0 * PI * pm_hz * k * t_ref)
                      + (step_edge >= 0 ? step_s : 0.0);
-            t_edge = (k + 0.5) * t_ref + ref_x_in + ref_jitter * ref_noise.normal();
+            if (entry_fraction >= 0 && entry_window && dut.oscillator.running)
+                entry_offset = offset_for((k + 0.5) * t_ref + ref_x_in + SAMPLER_DELAY_S);
+            t_edge = (k + 0.5) * t_ref + ref_x_in + entry_offset + ref_jitter * ref_noise.normal();
             #(t_edge - $realtime);
             ref_index = k;
             fref = 1'b1;
@@ -141,6 +160,12 @@ module model_tb;
         step_entry    = step_s != 0.0 && step_at_s == 0.0;
         sample_s      = plus_real("sample_s", 0.0);
         sample_from_s = plus_real("sample_from_s", 0.0);
+        if (!$value$plusargs("entry_fraction=%d", entry_fraction))
+            entry_fraction = -1;
+        if (entry_fraction > 7)
+            $fatal(1, "model_tb: entry fraction %0d is outside 0 to 7", entry_fraction);
+        if (entry_fraction >= 0 && run_case != "mode3")
+            $fatal(1, "model_tb: +entry_fraction needs case mode3");
         if (n < 14 || n > 19)
             $fatal(1, "model_tb: N = %0d is outside 14 to 19", n);
         if (run_case != "mode3" && run_case != "run")
@@ -149,7 +174,7 @@ module model_tb;
         out = $fopen(out_path, "w");
         if (out == 0)
             $fatal(1, "model_tb: can't write %s", out_path);
-        $fwrite(out, "naiphase_model 1\n");
+        $fwrite(out, "naiphase_model 2\n");
         foreach (model_params::values[name])
             $fwrite(out, "param %s %.15e\n", name, model_params::values[name]);
         $fwrite(out, "option case %s\n", run_case);
@@ -161,6 +186,7 @@ module model_tb;
         $fwrite(out, "option ref_step_s %.15e\n", step_s);
         $fwrite(out, "option ref_step_at_s %.15e\n", step_at_s);
         $fwrite(out, "option sample_s %.15e\n", sample_s);
+        $fwrite(out, "option entry_fraction %0d\n", entry_fraction);
         $fwrite(out, "option temp_c %.15e\n", dut.temp_c);
         $fwrite(out, "option vdd_offset_v %.15e\n", dut.vdd_offset_v);
         $fwrite(out, "option vdd_sine_v %.15e\n", dut.vdd_sine_v);
@@ -187,11 +213,17 @@ module model_tb;
             write(BAND, 8'(band_preset));
             write(FINE, 8'(fine_preset));
             write(CTRL, 8'h07);
+            wait (dut.control.control.state == 4'd0);
+            entry_window = 1'b1;
+            wait (dut.control.control.state != 4'd0);
+            entry_window = 1'b0;
         end else begin
             write(CTRL, 8'h04);
         end
 
         #(sim_s - $realtime);
+        if (align_fraction >= 0)
+            $fwrite(out, "entry %0d\n", align_fraction);
         if (step_edge >= 0)
             $fwrite(out, "step %0d\n", step_edge);
         $fwrite(out, "end %.15e %0d\n", $realtime, failures);
@@ -222,10 +254,10 @@ module model_tb;
                            : eighths - $floor(eighths + 0.5)) * dut.oscillator.period_s() / 8.0
                           < MARGINAL_S;
         if (out != 0) begin
-            $fwrite(out, "R %0d %.15e %.6e %.10f %.6e %0d %0d %0d %0d %0d %0d\n", ref_index,
+            $fwrite(out, "R %0d %.15e %.6e %.10f %.6e %0d %0d %0d %0d %0d %0d %0d\n", ref_index,
                     $realtime, ref_x_in, dut.oscillator.phase_at($realtime),
                     dut.oscillator.period_s(), dut.band, dut.fine, dut.trim,
-                    dut.tracking, locked, edges4);
+                    dut.tracking, locked, edges4, dut.control.filter.lock_ratio);
 
             // exactly N phase-4 edges a reference cycle in lock
             if (locked && locked_before && edges4 != n)
@@ -234,6 +266,13 @@ module model_tb;
             edges4 = 0;
         end
     end
+
+    // fraction of the first align read
+    int align_fraction = -1;
+
+    always @(posedge dut.clk)
+        if (dut.control.align && align_fraction < 0)
+            align_fraction = int'(dut.control.fraction);
 
     // phase samples for the supply-induced jitter
     initial begin

@@ -28,6 +28,7 @@ def make_run(theta, x_in=None, locked=None, tracking=None, edges4=None, samples=
         "tracking": np.ones(count, int) if tracking is None else tracking,
         "locked": np.zeros(count, int) if locked is None else locked,
         "edges4": np.full(count, N) if edges4 is None else edges4,
+        "lock_ratio": np.full(count, 13),
     }
     given = {"case": "mode3", "n": N, "seed": 1, "sim_s": count * T_REF, "ref_pm_s": 0.0,
              "ref_pm_hz": 0.0, "vdd_sine_v": 0.0, "vdd_sine_hz": 100e6}
@@ -247,10 +248,11 @@ def output_text(records=3, end=True):
     lines = [model_sim.FORMAT]
     lines += [f"param {name} 1.0" for name in model_sim.PARAM_NAMES]
     lines += ["option case mode3", "option n 16", "option seed 1", "option sim_s 1e-6"]
-    lines += [f"option {name} 0.0" for name in model_sim.OPTIONS if name != "sample_from_s"]
+    lines += [f"option {name} {'-1' if name in model_sim.INTEGER_OPTIONS else '0.0'}"
+              for name in model_sim.OPTIONS if name != "sample_from_s"]
     lines += ["release 1.6e-08"]
     for k in range(records):
-        lines.append(f"R {k} {(k + 0.5) * 4e-9:.15e} 0 {16 * k + 0.5:.10f} 2.5e-10 13 64 8 1 0 16")
+        lines.append(f"R {k} {(k + 0.5) * 4e-9:.15e} 0 {16 * k + 0.5:.10f} 2.5e-10 13 64 8 1 0 16 13")
     if end:
         lines.append("end 1e-06 0")
     return "\n".join(lines) + "\n"
@@ -269,14 +271,15 @@ def test_reader_reads_a_clean_output(tmp_path):
     lambda text: text.replace("end 1e-06 0\n", ""),
     lambda text: text.replace("R 1 ", "R 1 junk "),
     lambda text: text.replace("R 2 ", "R 3 "),
-    lambda text: text.replace(" 13 64 8 1 0 16\nR 2", " 13 6x 8 1 0 16\nR 2"),
+    lambda text: text.replace(" 13 64 8 1 0 16 13\nR 2", " 13 6x 8 1 0 16 13\nR 2"),
+    lambda text: text.replace(" 13 64 8 1 0 16 13\nR 2", " 13 64 8 1 0 16\nR 2"),
     lambda text: text.replace("release", "relaese"),
     lambda text: text.replace("param fref_hz 1.0\n", ""),
     lambda text: text.replace("param fref_hz 1.0\n", "param fref_hz 1.0\nparam fref_hz 1.0\n"),
     lambda text: text.replace("end 1e-06 0", "end 1e-06 1"),
     lambda text: text.replace("option n 16\n", ""),
     lambda text: text + "R 9 1 0 1 1 1 1 1 1 0 16\n",
-    lambda text: text.replace("naiphase_model 1", "naiphase_model 2"),
+    lambda text: text.replace("naiphase_model 2", "naiphase_model 1"),
     lambda text: text.replace("0.5000000000", "nan"),
     lambda text: "",
 ])
@@ -290,6 +293,68 @@ def test_reader_refuses_garbled_output(tmp_path, change):
 def test_reader_refuses_a_missing_file(tmp_path):
     with pytest.raises(ModelError):
         model_sim.read_run(tmp_path / "none.txt")
+
+
+def test_read_params_reads_the_design_set_and_refuses_garbage(tmp_path):
+    values = model_sim.read_params(DESIGN)
+    assert values["fref_hz"] == 250e6 and values["f_b13_fine64_hz"] == pytest.approx(4.0e9)
+    for change in (lambda text: text.replace("trim 8\n", "trim 8 9\n"),
+                   lambda text: text + "trim 8\n",
+                   lambda text: text + "nokit_hz 1\n",
+                   lambda text: text.replace("dac_settle_s 1e-9\n", "")):
+        with pytest.raises(ModelError):
+            model_sim.read_params(write_params(tmp_path / "bad.params", change))
+    with pytest.raises(ModelError):
+        model_sim.read_params(tmp_path / "nokit.params")
+
+
+def test_boundary_offset_puts_the_target_just_under_a_band():
+    values = model_sim.read_params(DESIGN)
+    offset, band = model_sim.boundary_offset_hz(values, 14)
+    # band 7 is 3.0 GHz x 46/39 at fine 64, the first above 3.5 GHz
+    assert band == 7
+    assert values["f_b07_fine64_hz"] + offset == pytest.approx(3.5e9 / 0.999)
+    assert offset == pytest.approx(3.5e9 / 0.999 - 3.0e9 * 46 / 39, rel=1e-4)
+    offset, band = model_sim.boundary_offset_hz(values, 16)
+    assert band == 14 and offset < 0
+
+
+def test_quiet_params_zero_only_the_jitter(tmp_path):
+    path = model_sim.quiet_params(DESIGN, tmp_path)
+    quiet, design = model_sim.read_params(path), model_sim.read_params(DESIGN)
+    assert quiet["dco_jitter_cycle_s"] == 0 and quiet["ref_jitter_s"] == 0
+    assert {k: v for k, v in quiet.items() if "jitter" not in k} == \
+        {k: v for k, v in design.items() if "jitter" not in k}
+
+
+def test_half_step_time_known_answer():
+    count = 400
+    k = np.arange(count)
+    # error of 0.3 cycles at the step on edge 50, decaying linearly to zero over 100 edges
+    error = np.where(k < 50, 0.0, np.clip(0.3 * (150 - k) / 100, 0.0, None))
+    run = make_run(locked_theta(count, error), step_edge=50)
+    # half a TDC step is 1/16 of a cycle, reached where 0.3 (150 - k) / 100 <= 1/16
+    first = int(np.flatnonzero((k >= 50) & (0.3 * (150 - k) / 100 <= 1 / 16))[0])
+    assert model_sim.half_step_time_ns(run) == pytest.approx((first - 50) * T_REF * 1e9)
+    # a band of one step is reached 21 edges earlier
+    one_step_ns = model_sim.settle_time_us(run, "tracking") * 1e3 - 50 * T_REF * 1e9
+    assert model_sim.half_step_time_ns(run) - one_step_ns == pytest.approx(21 * T_REF * 1e9)
+    edges = np.full(count, N)
+    edges[200] = N - 1
+    late = make_run(locked_theta(count, error), step_edge=50, edges4=edges)
+    assert model_sim.half_step_time_ns(late) == pytest.approx((200 - 50) * T_REF * 1e9)
+    with pytest.raises(ModelError):
+        model_sim.half_step_time_ns(make_run(locked_theta(count, error)))
+
+
+def test_stepped_edges_only_in_the_window_after_the_step():
+    run = make_run(locked_theta(400), step_edge=100)
+    step_time = (100 + 0.5) * T_REF
+    assert model_sim.stepped_edges(run, step_time + 2 * T_REF)
+    assert model_sim.stepped_edges(run, step_time + 199e-9)
+    assert not model_sim.stepped_edges(run, step_time + 201e-9)
+    assert not model_sim.stepped_edges(run, step_time - T_REF)
+    assert not model_sim.stepped_edges(make_run(locked_theta(400)), step_time)
 
 
 def test_design_params_match_the_committed_case():
