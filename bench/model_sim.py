@@ -458,7 +458,8 @@ def iae_ps_ns(times_ns, errors_ps, window_ns=IAE_WINDOW_NS):
 
 def lock_case(executable, params, folder, case="run", n=16, seed=1, sim_s=4e-6, **options):
     """Lock from reset release: the run, its lock time (None while locked never rises) and its
-    settle time from release. Case run goes through the whole calibration."""
+    settle time from release (None when it never settles). Case run goes through the whole
+    calibration."""
     name = f"lock_{case}_n{n}_s{seed}" + ("_boundary" if "dco_offset_hz" in options else "")
     result = run(executable, params, Path(folder) / f"{name}.txt", case=case, n=n, seed=seed,
                  sim_s=sim_s, **options)
@@ -466,7 +467,11 @@ def lock_case(executable, params, folder, case="run", n=16, seed=1, sim_s=4e-6, 
         lock = lock_time_us(result)
     except ModelError:
         lock = None
-    return result, lock, settle_time_us(result, "release")
+    try:
+        settle = settle_time_us(result, "release")
+    except ModelError:
+        settle = None
+    return result, lock, settle
 
 
 def read_params(path):
@@ -671,7 +676,12 @@ def jitter_command(executable, args):
     for jitter in args.jitter:
         folder = args.folder / "jitter" / f"{jitter * 1e12:g}ps_n{args.n}"
         params = with_params(args.params, folder, {"dco_jitter_cycle_s": jitter}, "params")
-        freqs, gains, runs = transfer_sweep(executable, params, folder, args.n, args.seed)
+        try:
+            freqs, gains, runs = transfer_sweep(executable, params, folder, args.n, args.seed)
+        except ModelError as error:
+            print(f"jitter {jitter * 1e12:.2f} ps, N = {args.n}: no figure ({error})")
+            failed = True
+            continue
         bandwidth, peaking, ratio = sweep_figures(freqs, gains, runs)
         lost = sum(1 for result in runs if np.any(result.records["locked"][
             result.records["t"] >= TRANSFER_SETTLE_S] == 0))
@@ -749,23 +759,34 @@ def main(argv=None):
             locks.append(lock)
             print(f"lock_time_{label}_us = {lock:.3f} ({where}, band {lock_run.records['band'][-1]}, "
                   f"fine {lock_run.records['fine'][-1]})")
-        print(f"settle_from_release_{label}_us = {settle:.3f}")
+        print(f"settle_from_release_{label}_us = " +
+              ("none (never settles)" if settle is None else f"{settle:.3f}"))
     if len(locks) == 2:
         print(f"lock_time_us = {max(locks):.3f} (the worse of the two)")
 
-    freqs, gains, transfer_runs = transfer_sweep(executable, args.params, runs, args.n, args.seed)
-    account(*transfer_runs)
-    for freq, gain in zip(freqs, gains):
-        print(f"  |H({freq / 1e6:g} MHz)| = {20 * math.log10(abs(gain)):+.2f} dB, "
-              f"phase {math.degrees(np.angle(gain)):+.1f} deg")
-    bandwidth, peaking, ratio = sweep_figures(freqs, gains, transfer_runs)
-    if bandwidth is None:
-        print("bandwidth_mhz = none (the transfer never falls to -3 dB)")
-        missing.append("bandwidth_mhz")
-    else:
-        print(f"bandwidth_mhz = {bandwidth:.2f}")
-    print(f"peaking_db = {peaking:.2f}")
-    print(f"lock_state_ratio = {ratio:.1f} (64ths of the acquisition gains, mean over the windows)")
+    try:
+        freqs, gains, transfer_runs = transfer_sweep(executable, args.params, runs, args.n,
+                                                     args.seed)
+    except ModelError as error:
+        print(f"bandwidth_mhz = none ({error})")
+        print(f"peaking_db = none ({error})")
+        missing += ["bandwidth_mhz", "peaking_db"]
+        freqs = None
+    if freqs is not None:
+        account(*transfer_runs)
+    if freqs is not None:
+        for freq, gain in zip(freqs, gains):
+            print(f"  |H({freq / 1e6:g} MHz)| = {20 * math.log10(abs(gain)):+.2f} dB, "
+                  f"phase {math.degrees(np.angle(gain)):+.1f} deg")
+        bandwidth, peaking, ratio = sweep_figures(freqs, gains, transfer_runs)
+        if bandwidth is None:
+            print("bandwidth_mhz = none (the transfer never falls to -3 dB)")
+            missing.append("bandwidth_mhz")
+        else:
+            print(f"bandwidth_mhz = {bandwidth:.2f}")
+        print(f"peaking_db = {peaking:.2f}")
+        print(f"lock_state_ratio = {ratio:.1f} (64ths of the acquisition gains, mean over the "
+              "windows)")
 
     jitter, supply_run = supply_case(executable, args.params, runs, 16, args.seed)
     account(supply_run)
@@ -785,12 +806,18 @@ def main(argv=None):
     quiet = quiet_params(args.params, runs)
     tails = []
     for fraction in range(8):
-        time_ns, tail_run = tail_case(executable, quiet, runs, fraction, args.n, args.seed)
+        try:
+            time_ns, tail_run = tail_case(executable, quiet, runs, fraction, args.n, args.seed)
+        except ModelError as error:
+            print(f"  half-step time from entry fraction {fraction} = none ({error})")
+            missing.append("half_step_max_ns")
+            continue
         account(tail_run)
         tails.append(time_ns)
         print(f"  half-step time from entry fraction {fraction} = {time_ns:.1f} ns")
-    print(f"half_step_max_ns = {max(tails):.1f} (150 ps step on the first edge of tracking, "
-          "noise off)")
+    if len(tails) == 8:
+        print(f"half_step_max_ns = {max(tails):.1f} (150 ps step on the first edge of tracking, "
+              "noise off)")
 
     print(f"cpu_per_simulated_us_s = {cpu / simulated:.4f} ({simulated:.1f} us in {cpu:.2f} s)")
     if missing:

@@ -212,6 +212,9 @@ module model_tb;
             write(GAIN, 8'(gain_preset));
             write(BAND, 8'(band_preset));
             write(FINE, 8'(fine_preset));
+
+            // Mode 3 is entered from a ring that already runs, so wait for it.
+            wait (dut.oscillator.running);
             write(CTRL, 8'h07);
             wait (dut.control.control.state == 4'd0);
             entry_window = 1'b1;
