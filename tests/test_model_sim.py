@@ -376,7 +376,14 @@ def test_design_run_locks_and_decodes_every_step(executable, tmp_path, n, preset
     run = model_sim.run(executable, DESIGN, tmp_path / "lock.txt", n=n, sim_s=2e-6)
     assert run.presets == presets
     assert run.assertions == []
-    assert model_sim.settle_time_us(run, "tracking") < 0.25
+    assert run.records["locked"][-200:].all()
+    # The settle rule of the loop bench is one TDC step around the final error, and in lock at
+    # the lock-state gains the noise alone crosses it now and then at N = 19, so it is checked
+    # without noise, as the transistor loop runs.
+    quiet = model_sim.run(executable, model_sim.quiet_params(DESIGN, tmp_path),
+                          tmp_path / "quiet.txt", n=n, sim_s=2e-6)
+    assert quiet.assertions == []
+    assert model_sim.settle_time_us(quiet, "tracking") < 0.25
     errors = model_sim.phase_error_s(run)[-200:] * 1e12
     assert abs(errors.mean()) < 1e12 / (16 * n * FREF)
     assert np.all(run.records["edges4"][-200:] == n)

@@ -47,12 +47,13 @@ Every module is a file of its own in rtl/:
 |---|---|---|
 | BIAS_WAIT | 8 | Bias wait in reference cycles, at every entry that goes through WAIT |
 | RING_START | 120 | Ring-start wait in run, after the bias wait and before the band search |
-| LOCK_GAIN | 13 | Lock-state gains in 64ths of the acquisition gains (13/64 = 0.20) |
+| LOCK_GAIN | 13 | Start and floor of the lock-state ratio, in 64ths of the acquisition gains (13/64 = 0.20) |
+| SIGN_TARGET | 22 | Sign changes in 128 lock-state readings that the lock-state ratio is set to |
 
 BIAS_WAIT and RING_START together give the 128 reference cycles that the start-up budget
 allows for the bias and the ring. Mode 3 waits for BIAS_WAIT alone, because it is entered from
-a ring that already runs. LOCK_GAIN is the one setting of the gear shift, and its final value
-is to be chosen on the model.
+a ring that already runs. LOCK_GAIN and SIGN_TARGET set the gear shift, and their values come
+from the model (doc/model.md).
 
 ## Registers
 
@@ -143,18 +144,33 @@ a bubble lands next to the clean code (s3..s0 = 0101 reads as 5). The phase read
 enough for N up to 19 plus the fine range.
 
 A read with fraction 6, 7, 0 or 1 can carry a count one DCO cycle off, because the retimer's
-ambiguous window sits on the wrap. A step that touches such a read is compared with a running
-average of the recent steps (each new step moves the average half-way). If it lies within two
-TDC steps of the average plus or minus 8, it is taken as one cycle off and corrected. When both
-reads are near the wrap, plus or minus 16 is corrected too, since two reads on opposite sides of
-the wrap can be wrong in opposite directions. A read with fraction 2 to 5 is exact, so the
-stored phase is re-taken from it, and a wrong reference never survives past the first clean
-read.
+ambiguous window sits on the wrap, and each side can only be wrong one way. A read at 6 or 7
+lies just before a phase-4 edge, and when the retimer misses that edge the count is one high.
+A read at 0 or 1 lies just after one, and when the retimer still takes it the count is one low.
+A step that ends on such a read is compared with a running average of the recent steps, and if
+it lies within two TDC steps inside, or 5.5 steps outside, the average plus or minus 8 on the
+side that the read can explain, it is taken as one cycle off and corrected. The average moves
+half-way to each new step, but by at most one TDC step a cycle, because a reference step moves
+the read and not the DCO's rate. A read with fraction 2 to 5 is exact, so the stored phase is
+re-taken from it, and a wrong cycle never survives past the first clean read. A read near the
+wrap stores the corrected phase, so only the first step after a restart can start from a wrong
+read, and only that step is also corrected for the earlier read. Plus or minus 16 is corrected
+for two raw reads on opposite sides of the wrap after a restart, and for a read one off on top
+of a stored phase that was taken the other way.
 
-The window deliberately leaves out steps of 5 TDC steps or less. A 150 ps reference step at
-4 GHz moves the phase by 4.8 steps, and it must reach the phase detector unchanged. Because the
-average only moves half-way toward such a jump, the return to the normal step afterwards is
-not corrected either.
+A reference step from lock is the hard case. In lock the reads sit on the 3/4 boundary, and
+150 ps (4.2 steps at N = 14, 4.8 at 16 and 5.7 at 19) lands past the wrap: a late reference on
+fraction 0 or 1 of the next cycle, an early one on 6 or 7 of the cycle before. There the read
+that is one cycle off lies only 2 to 4 steps from the average, on the other side. So after 7
+reads of 3 or 4 in a row, a read at 6 or 7 reached by a move forward is taken as a count one
+high after a move back, and a read at 0 or 1 reached by a move back as a count one low after a
+move forward. For example at N = 16, from a read of 4, a late 150 ps step reads 0 with the
+count one low, a step of 124 instead of 132, and is corrected to 132. The price is that a real
+move of 2 to 4 steps toward the wrap from lock (60 to 125 ps at 4 GHz) is taken one cycle off
+until the next clean read, since a single read can't tell the two apart. During acquisition
+the reads cross the boundary without stopping, so the run of 7 keeps this rule out of it. The
+run is kept over a restart, because a ring that runs at fixed codes beside its target reads the
+same fraction for many cycles before an entry into tracking.
 
 After a restart there is no average yet. The first step is judged against 8N with a window of
 four steps, and the first step whose two reads are both clear of the wrap then replaces that
@@ -178,34 +194,18 @@ only, so the first error is 7 - 2 * fraction half steps. Entering at fraction 6 
 DCO is early and slows down), entering at fraction 1 gives +5. The loop always pulls to the 3/4
 boundary and dithers there, with the fraction reading 3 and 4 in turn.
 
-### Phase detector
-
-We keep the difference between the reference accumulator and the DCO phase rather than the two
-accumulators. Each cycle it grows by 8N less the decoded step, and it saturates at plus or
-minus 16383 TDC steps instead of wrapping. The error passed on is in half steps about the
-boundary between fractions 3 and 4:
-
-    error_half = 2 * (ref - P) + 7
-
-saturated to plus or minus 511. A positive error means the DCO is late, so the fine code rises.
-
-On entry to tracking the reference is aligned to the whole-cycle part of the measured phase
-only, so the first error is 7 - 2 * fraction half steps. Entering at fraction 6 gives -5 (the
-DCO is early and slows down), entering at fraction 1 gives +5. The loop always pulls to the 3/4
-boundary and dithers there, with the fraction reading 3 and 4 in turn.
-
 ### Loop filter
 
-The proportional gain kp is held with 8 fraction bits in fine LSB per half step, and the
-integral gain is kp/32. Both are normalised by GAIN:
+The proportional gain kp is held with 8 fraction bits in fine LSB per half step. The integral
+gain is kp/16 until lock is declared and kp/32 after it. Both are normalised by GAIN:
 
     kp = round((16794 + GAIN/2) / GAIN)    (kp/256 fine LSB per half step)
 
-| GAIN | kp | Proportional, fine LSB per TDC step | Integral, fine LSB per TDC step |
+| GAIN | kp | Proportional, fine LSB per TDC step | Integral before lock / in lock, fine LSB per TDC step |
 |---|---|---|---|
-| 41 (clamp of 0) | 410 | 3.20 | 0.100 |
-| 82 (design) | 205 | 1.60 | 0.050 |
-| 164 (clamp of 255) | 102 | 0.80 | 0.025 |
+| 41 (clamp of 0) | 410 | 3.20 | 0.200 / 0.100 |
+| 82 (design) | 205 | 1.60 | 0.100 / 0.050 |
+| 164 (clamp of 255) | 102 | 0.80 | 0.050 / 0.025 |
 
 kp is worked out by a shift-and-subtract divider, one bit a cycle, which takes 10 cycles after
 a GAIN change. The sequencer waits for it before leaving the bias wait and before leaving the
@@ -213,12 +213,30 @@ normalisation. The integrator holds the fine code with 10 fraction bits, two mor
 code, so that the small lock-state integral step is not rounded away. It is held while the
 output sits at 0 or 127 and the error pushes further out.
 
+The integral gain before lock is twice the one in lock to shorten the settling tail. After a
+pull-in the integrator holds the charge of the large errors, and the last 30 to 50 ps drain
+only through the bang-bang readings of plus or minus 1 half step at the integral rate. With
+kp/32 the model took 252 to 284 ns to half a TDC step from five of the eight entry fractions
+(doc/model.md), and with kp/16 it takes at most 176 ns. In lock the integral gain is back at
+kp/32, so the bandwidth in lock does not move.
+
 Once lock is declared, a reading of plus or minus 1 half step (fraction 3 or 4) uses the
-lock-state gains, kp_lock = round(kp x LOCK_GAIN / 64) for both paths. Any larger reading uses
-kp, because outside plus or minus half a step the TDC is linear again and the weaker gains
-would let a small frequency step drop lock. Before lock, and from every entry into tracking
-until lock is declared again, only kp is used. At GAIN = 82 kp_lock is 42/256, and at the
-clamps it is 83/256 and 21/256.
+lock-state gains, kp_lock = round(kp x ratio / 64) for both paths. Any larger reading uses kp,
+because outside plus or minus half a step the TDC is linear again and the weaker gains would
+let a small frequency step drop lock. Before lock, and from every entry into tracking until
+lock is declared again, only kp is used.
+
+In lock the TDC is a bang-bang detector whose gain is set by the noise at the samplers, so a
+fixed ratio gives a bandwidth that falls with the DCO's jitter (13/64 gave about 8 MHz at
+0.2 ps a cycle and 2.4 MHz at 0.45 ps on the model). The ratio is therefore set from the
+readings in lock. Every 128 lock-state readings the filter counts how often the sign changed
+from one to the next. A loop that is slow against its noise holds one sign for long runs and
+changes rarely, and a fast one chases its own dither and changes often. With fewer than
+SIGN_TARGET - 3 changes the ratio rises, with more than SIGN_TARGET + 3 it falls, by an eighth
+(at least 2) each time, between LOCK_GAIN and 64. The ratio starts at LOCK_GAIN on every lock,
+so at GAIN = 82 kp_lock starts at 42/256, and at the clamps at 83/256 and 21/256. The floor at
+LOCK_GAIN holds the loop at the plan's fifth of the acquisition gains where the noise is low,
+as with the noiseless behavioural DCO of the testbenches.
 
 ### Sigma-delta modulator
 
@@ -375,7 +393,7 @@ Two more benches run the RTL alone:
 | Test | Runs | Covers |
 |---|---|---|
 | reset | tb/reset_tb.sv | Icarus: no X or Z on any output from reset assertion on, with the TDC inputs unknown in reset, and a reset asserted in each of the 11 sequencer states returns every output and register to its reset value |
-| decode | tb/decode_tb.sv | All 16 thermometer codes |
+| decode | tb/decode_tb.sv | All 16 thermometer codes, and read sequences: a 150 ps step from lock at N = 16 (5 steps from a 3 and 4 from a 4, late and early) and at N = 19 (6 steps), each with the counts right and with every read near the wrap after the step one cycle off on its side (two in three), and the DCO 2 steps a cycle fast and slow drifting across the wrap with every other read there one off |
 | lint, readers | tests/test_rtl.py | Verilator -Wall, Icarus -g2012, Yosys read_slang with synth |
 | co-simulation | tests/test_cosim.py | Library build and card, d_cosim smoke deck: preset codes in the operating point and without a step until tracking, tracking edge, fine code rising to 127 when the count never moves |
 
@@ -386,17 +404,24 @@ benches in Icarus and prints reset_unknown_bits, entry_failures, and rtl_case_fa
 the loop and calibration cases together.
 
 Three cases fail on this revision and stay in as listed misses (tests/test_rtl.py), because
-the lock-state gains at 13/64 act on the tail of a disturbance taken in lock:
+the lock-state gains, at their floor of 13/64 on the noiseless behavioural DCO, act on the tail
+of a disturbance taken in lock:
 
 | Case | Result | Its limit |
 |---|---|---|
 | phase_step_150ps_late_ref | settled after 61 cycles | 60 |
 | phase_step_150ps_early_ref | settled after 70 cycles | 60 |
-| wrap_sweep | variant 42 has a run of 9 equal reads | 8 |
+| wrap_sweep | variant 29 has a run of 9 equal reads | 8 |
 
-With LOCK_GAIN = 64, which turns the gear shift off, all three pass (35 and 40 cycles). They
-are to be settled with the choice of LOCK_GAIN on the model.
+With LOCK_GAIN = 64, which turns the gear shift off, all three passed on the revision before the
+lock-state ratio (35 and 40 cycles). The model sets the ratio from the noise, and with the
+design set it settles at 18 to 28/64 in lock, but a noiseless DCO leaves it at the floor.
 
+A fourth case, div_change_in_hold of the calibration bench, fails in the full bench and passes
+when run alone. It reads the fine code right after the CTRL write, on the edge before the
+sequencer enters HOLD, and the modulator may still move the code on that edge. With the integral
+at kp/16 before lock, the dither in the full bench moves it there. The case stays in as a listed
+miss.
 | Result (behavioural DCO, `vvp` of tb/cal_tb.sv and tb/loop_tb.sv) | Value |
 |---|---|
 | Lock from reset release at N = 14 / 16 / 19 | 383 / 357 / 336 cycles |

@@ -142,18 +142,22 @@ decoder corrects at every frequency in range. The TDC bench's tt and ss runs put
 ## Testbench and records
 
 tb/model_tb.sv resets the IP for four reference cycles, releases rst_n between edges and writes DIV and TRIM. In case
-mode3 it then writes GAIN, BAND and FINE and CTRL = 0x07. The presets are those of the loop bench: the band whose
-target N fref lies nearest fine 64 on the model's curve, and GAIN from the curve's step between fine 32 and 96 in units
-of fref/8192 (13, 64 and 83 for N = 16 in the design set). In case run it writes CTRL = 0x04 and leaves calibration to
-the logic, which in this revision tracks from the register defaults.
+run (the default of make model) it then writes CTRL = 0x04 and leaves the whole calibration to the logic: bias and
+ring wait, band search, gain normalisation and the entry into tracking. In case mode3 it writes GAIN, BAND and FINE and
+CTRL = 0x07. The presets are those of the loop bench: the band whose target N fref lies nearest fine 64 on the model's
+curve, and GAIN from the curve's step between fine 32 and 96 in units of fref/8192 (13, 64 and 83 for N = 16 in the
+design set). Mode 3 is entered from a running ring, so the CTRL write waits until the ring runs (ring_start_s after
+reset release). With +entry_fraction=F (mode3 only) the reference takes an offset during the bias wait of mode 3, worked
+out from the DCO's phase a cycle ahead, so that the entry reads land in the middle of fraction F. The ring runs at fixed
+codes then, so the reads of the entry stay within that fraction.
 
-The records file is plain text. Its first line is `naiphase_model 1`, then every parameter (`param`), every run option
+The records file is plain text. Its first line is `naiphase_model 2`, then every parameter (`param`), every run option
 and condition (`option`), the release time (`release`) and the presets. Each sampler clock edge writes one `R` line:
 reference edge index, time, the reference's intended phase deviation, theta, DCO period, band, fine, trim, tracking,
-locked and the count of phase-4 rising edges since the previous record. With +sample_s a `P` line gives time and theta
-every sample_s from +sample_from_s. Assertion failures are `A` lines, and the last line is `end` with the simulated
-time and the number of failures. bench/model_sim.py reads the file strictly and raises on any missing, repeated,
-unknown or garbled line.
+locked, the count of phase-4 rising edges since the previous record, and the filter's lock-state ratio in 64ths. With
++sample_s a `P` line gives time and theta every sample_s from +sample_from_s. The fraction of the first align read is
+an `entry` line. Assertion failures are `A` lines, and the last line is `end` with the simulated time and the number
+of failures. bench/model_sim.py reads the file strictly and raises on any missing, repeated, unknown or garbled line.
 
 | Assertion | Checked |
 |---|---|
@@ -164,8 +168,9 @@ unknown or garbled line.
 | lock_3us | locked is high 3 us after reset release (runs of at least that length) |
 | decode_step | While tracking, the logic's decoded step equals the DCO's own phase step in TDC steps. A read within 2 fs of a phase edge is skipped, because the edges sit on the 1 fs grid |
 
-The testbench reads the logic's tracking output and one signal inside it, control.decode.step, by hierarchical
-reference, and the dco's phase_at() and period_s(). A rename of decode or step in rtl/ must be made here too.
+The testbench reads the logic's tracking output and some signals inside it by hierarchical reference
+(control.decode.step, control.filter.lock_ratio, control.align, control.fraction and the sequencer's state), and the
+dco's phase_at() and period_s(). A rename of any of them in rtl/ must be made here too.
 
 ## Measurements
 
@@ -183,12 +188,16 @@ bench/model_sim.py has these functions for other benches:
 | `bandwidth_mhz(freqs_hz, gains)`, `peaking_db(freqs_hz, gains)` | -3 dB frequency above the peak, and the largest gain in dB |
 | `supply_jitter_pp_ps(run)` | Twice the amplitude of the output phase at the supply sine's frequency |
 | `step_response(run)`, `iae_ps_ns(times_ns, errors_ps, window_ns=200)` | Phase error against time from the step, and its integrated absolute value |
-| `lock_case`, `transfer_sweep`, `supply_case`, `step_case` | The experiments below, each returning its figure and runs |
+| `half_step_time_ns(run)` | From the reference step to the edge from which the error stays within half a TDC step of its final value |
+| `read_params(path)`, `with_params(path, folder, changes, name)`, `quiet_params(path, folder)` | A parameter file as a dict, a copy with values replaced, a copy with both jitters zero |
+| `boundary_offset_hz(params, n)` | DCO offset that puts N fref 0.1% under the fine-64 frequency of the band nearest above it |
+| `lock_case`, `transfer_sweep`, `supply_case`, `step_case`, `tail_case` | The experiments below, each returning its figure and runs |
 
 The output phase is the DCO's timing against an ideal clock at N fref, x = t - theta / (N fref), positive when the DCO
-edges are late. The transfer is measured in lock with 2 ps of sinusoidal reference phase modulation at 1, 2, 5, 10, 15,
+edges are late. The transfer is measured in lock with 1 ps of sinusoidal reference phase modulation at 1, 2, 5, 10, 15,
 20, 25, 30, 35, 40, 50, 60, 80 and 100 MHz, with the DCO and reference noise present. Each frequency is run with three
-fixed seeds for 1.5 us plus 100 us (or eight periods), a sine with a linear trend is fitted at the modulation frequency
+fixed seeds for 10 us plus 100 us (or eight periods), so that the lock-state ratio has settled from its start value
+before the window, and a sine with a linear trend is fitted at the modulation frequency
 over whole periods of the last 100 us to both the input and the output phase, and the complex ratios are averaged. The
 bandwidth is the first -3 dB crossing above the peak, interpolated in dB against log frequency, and the peaking is the
 largest gain in dB. The supply-induced jitter is fitted in the same way to theta sampled every 100 ps over 4 us of lock
@@ -197,51 +206,146 @@ is the phase error from the step on, and its integral is trapezoidal over the fi
 error is unwrapped by the edge count, so a 150 ps step (0.6 of a cycle at 4 GHz) reads as +150 ps and not -100 ps. The
 transistor loop bench must take its own error the same way to compare.
 
-Lock time is measured from reset release to locked. The logic of this revision ties locked low, so the figure is not
-available yet and make model says so and fails. Until then settle_time_us gives the loop bench's settle rule from
-reset release. With band search, gain normalisation and lock detection in the logic, case run measures the whole
-sequence.
+Lock time is measured in case run from reset release to the first edge with locked high, so it contains the bias and
+ring wait, the band search, the gain normalisation, the entry and the lock detection. make model measures it at the N
+asked for and once more at N = 14 with the target 0.1% under a band boundary: a DCO offset puts N fref 0.1% below the
+fine-64 frequency of the band nearest above it (band 7 in the design set, -34.96 MHz), so that the successive
+approximation keeps the band below and the neighbour trial must move to the band above. It prints both and the worse
+as lock_time_us. The step runs do not count lock_edges in the 200 ns after the step as a failure, because the step
+itself moves a phase-4 edge across a reference cycle, and print each one.
+
+The settling tail is the loop bench's experiment on the model: mode 3 from the presets, entered from each of the eight
+fractions with +entry_fraction, the 150 ps step on the first edge of tracking, and the DCO and reference jitter set to
+zero as in the transistor deck (`quiet_params`). half_step_time_ns takes the settle rule with half a TDC step (T/16)
+around the mean of the last 16 errors, from the step.
 
 ## Results with the design set
 
 Every figure here comes from `make model N=<n> PARAMS=tests/cases/model_design.params` with N = 14, 16 and 19
-(seed 1), so from the design set and not from a corner. The logic runs in mode 3 on its acquisition gains, because it
-has no lock-state gains yet.
+(seed 1), so from the design set and not from a corner. Lock time is taken in case run from reset release, and the
+transfer in lock with the lock-state ratio set from the sign changes (SIGN_TARGET = 22, floor LOCK_GAIN = 13).
 
 | Figure | N = 14 | N = 16 | N = 19 | Limit |
 |---|---|---|---|---|
-| Presets (band, fine, GAIN) | 7, 47, 73 | 13, 64, 83 | 23, 58, 98 | |
-| lock_time_us | not available (locked tied low) | not available | not available | at most 3 |
-| Settle time from reset release, loop bench rule (us) | 0.134 | 0.126 | 0.106 | |
-| bandwidth_mhz | 39.78 | 35.22 | 27.98 | 6 to 14 |
-| peaking_db | 2.84 | 1.57 | 1.01 | at most 2 |
-| supply_jitter_pp_ps (N = 16 only) | | 7.04 | | at most 4 |
-| Step IAE, 150 ps on the first edge of tracking (ps ns) | 1350 | 12817 | 6240 | |
-| Step IAE, 150 ps in lock at 1 us (ps ns) | 6290 | 8023 | 6919 | |
-| CPU per simulated us (s) | 0.0139 | 0.0157 | 0.0187 | |
+| Lock time from reset release, case run (us) | 1.470 | 1.358 | 1.470 | at most 3 |
+| Band and fine code at the end of the lock run | 7, 47 | 13, 64 | 23, 57 | |
+| Lock time, N = 14 with the target 0.1% under band 7 (us) | 1.322 (band 7, fine 63) | | | at most 3 |
+| bandwidth_mhz | 8.05 | 6.77 | 7.02 | 6 to 14 |
+| peaking_db | 1.43 | 1.64 | 1.61 | at most 2 |
+| Lock-state ratio, mean over the transfer windows (64ths) | 18.1 | 21.8 | 28.4 | |
+| supply_jitter_pp_ps (N = 16 only) | | 7.82 | | at most 4 |
+| Step IAE, 150 ps on the first edge of tracking (ps ns) | 12190 | 2846 | 6736 | |
+| Step IAE, 150 ps in lock at 1 us (ps ns) | 8108 | 7410 | 6478 | |
+| Longest time to half a TDC step over the eight entry fractions, noise off (ns) | 192 | 176 | 200 | |
+| Wrong reads in the runs | 2, in the tails from fractions 3 and 7 | 0 | 2, in the tails from fractions 0 and 1 | 0 |
+| CPU per simulated us (s) | 0.0211 | 0.0204 | 0.0358 | |
 
-At N = 16 the transfer was +0.1 dB at 1 MHz, rose to its peak of +1.6 dB at 15 MHz, crossed -3 dB near 35 MHz and
-fell to -19 dB at 100 MHz. One make model run simulates 4277 us in 60 to 80 s of CPU on one thread, after a build
-of about 70 s, and the CPU row above is from the second of two identical runs (the first gave 0.0144, 0.0167 and
-0.0193 s). The supply-induced jitter is close to the open-loop figure, 2 Kvdd Vp / (2 pi fm f0) = 7.96 ps at 2 GHz/V,
-because at 100 MHz the loop's gain is already down by 19 dB and the error transfer is near one.
+The lock times sit well inside the budget of the architecture (Budgets), 474 cycles or 1.9 us: 128 cycles of bias and
+ring wait, 60 of band search, 79 of normalisation and the kp division, 3 of entry, and the rest acquisition and the 64
+readings of lock detection. In the band-boundary case the successive approximation keeps band 6, the neighbour trial
+moves to band 7, and the loop locks at fine 63.
 
-The step figures depend on the fraction at which the loop enters tracking, which follows from the ring's random start,
-and on whether a read falls in the retimer's window. The 150 ps step moves the read by 4.8 steps at 4 GHz, which from
-the 3/4 boundary lands on the wrap. In the runs above the decode check failed after both steps at N = 14 and 16, and
-after neither at N = 19. After the step in lock at N = 14 the loop settled on the neighbouring DCO cycle, so its error
-starts near -138 ps (150 ps less a period of 286 ps). doc/failures/model.md has the details. To compare with the transistor loop bench the model must enter
-at the same fraction, which the testbench can't set yet.
+At N = 16 the transfer is +1.5 dB at 1 MHz and +1.6 dB at 2 MHz, -1.5 dB at 5 MHz, crosses -3 dB at 6.8 MHz and falls to
+-31 dB at 100 MHz. The low-frequency gain above one is measured with 1 ps of modulation against the DCO's random walk,
+which is largest there, so the peaking figure carries that noise too. The supply-induced jitter is close to the
+open-loop figure, 2 Kvdd Vp / (2 pi fm f0) = 7.96 ps at 2 GHz/V, because at 100 MHz the loop's gain is down by 30 dB.
+One make model run now simulates 4654 us in 95 to 167 s of CPU on one thread (the machine was shared, and the N = 19
+run had the least of it), after a build of about 70 s.
+
+The step in lock gave no wrong read at any N. The same step in four seeds (`model_tb +ref_step_s=150e-12
++ref_step_at_s=1e-6 +seed=1..4` on the design set at N = 14, 16 and 19) gave 0 wrong reads in all twelve runs, where
+the earlier decoder gave one to three in each of the four at N = 16. The wrong reads left are in the tail runs, where
+the step comes on the first edge of tracking from an entry read in the middle of a fraction instead of on the 3/4
+boundary. At N = 14 a 150 ps step is 4.2 steps, only 0.2 of a step past half a cycle, so from the middle of fraction
+3 it lands at 7.7, on the near side of the wrap, where the decoder takes it the long way round. At N = 19 it is 5.7
+steps, and from fraction 0 or 1 it lands on 6 or 7 of the same cycle after a stored read that could be one low. A
+single read can't tell these from the other way round, and make model fails on them at N = 14 and 19 (doc/failures/model.md).
+
+![Closed loop in lock](plots/model_transfer_design_set.png)
+![Lock from reset release](plots/model_lock_design_set.png)
+
+The two plots are made by `python3 bench/plot_model.py --params tests/cases/model_design.params --label "design set"`,
+which runs the N = 16 transfer sweep and the case run lock of seed 1 on the design set, the same runs as make model at
+N = 16.
+
+## Settling tail
+
+The tail runs are the loop bench's experiment: mode 3 from the presets, the reads of the entry placed in the middle
+of each fraction with +entry_fraction, the 150 ps step on the first edge of tracking and no noise (`make model`,
+listed per fraction). The figure is the time from the step to half a TDC step of the final error.
+
+| Entry fraction | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| N = 16, integral kp/32 before lock (ns) | 40 | 28 | 44 | 252 | 252 | 264 | 256 | 284 |
+| N = 16, integral kp/16 before lock (ns) | 40 | 148 | 172 | 168 | 176 | 172 | 172 | 176 |
+| N = 14, kp/16 (ns) | 40 | 40 | 160 | 188 | 192 | 168 | 168 | 160 |
+| N = 19, kp/16 (ns) | 160 | 168 | 200 | 192 | 188 | 164 | 176 | 180 |
+
+With kp/32 the five slow entries spent about 200 ns with the error at -25 to -33 ps and the reading at -1 half step,
+draining the integrator at its own rate. Doubling the integral gain until lock halves that drain, and in lock the gain
+is back at kp/32, so the bandwidth in lock does not move. The kp/32 row comes from the same tail runs on a copy of the logic
+with the old integral step, taken while the decoder was still changing. Two such copies with different decoders
+differed by at most 8 ns in any fraction. The cycle-level model of the review gave 216 to 268 ns against 250 with the old gains,
+and the transistor loop run is still to be compared.
+
+## Lock-state gain against the DCO jitter
+
+| DCO jitter a cycle (ps) | Ratio | bandwidth_mhz | peaking_db | Locked over the windows |
+|---|---|---|---|---|
+| 0.20 | 13.2 | 10.42 | 1.17 | every run |
+| 0.45 (design set) | 21.8 | 6.77 | 1.64 | every run |
+| 1.00 | 50.9 | 8.13 | 2.14 | every run |
+| 3.95 (the tt file's figure) | | no figure | | the loop drops out of tracking in the transfer runs |
+
+These are N = 16 transfer sweeps, `python3 bench/model_sim.py jitter --params tests/cases/model_design.params --n 16
+--jitter 0.2e-12 1e-12 3.95e-12`, each on a copy of the design set with only dco_jitter_cycle_s changed, and the
+0.45 ps row is the design-set run above. The ratio follows the noise over a factor of 2 to 3 and holds the bandwidth
+within the 6 to 14 MHz of the specification over 0.2 to 1 ps, where a fixed ratio of 13/64 gave 8.0 MHz at 0.2 ps and
+2.4 MHz at 0.45 ps (single-seed sweeps of 40 us). The peaking is within its 2 dB at 0.2 and 0.45 ps but 2.14 dB at 1 ps, where the ratio
+(51/64 on average) comes close to its top of 64, so at the top of the plausible range that row is not met. The
+bandwidth does not fall in step with the jitter (6.77 MHz at 0.45 ps against 8.13 at 1 ps), which is within the
+spread of a sweep of three seeds at 1 ps of modulation, about 1 MHz near the crossing. At 3.95 ps a cycle the phase
+wanders by tens of ps a reference cycle, beyond the reach of the bang-bang gain, and lock is lost and taken again
+during the windows.
+
+With 2 ps of modulation instead of 1 ps the quick sweeps (two seeds, 60 us, eight frequencies) gave 18.7, 8.1 and
+8.2 MHz at 0.2, 0.45 and 1 ps. At 0.2 ps the modulation's own error holds the detector's sign for several cycles, the
+servo takes it for noise and raises the ratio (up to 34/64 in some windows), so at that end of the 1 to 2 ps range the
+row is not met.
+
+## The characterised tt set
+
+The characterisation's tt file (model/params/tt.params, written by bench/model.py) was run as it stands with `make
+model N=16 PARAMS=<that file>`. Its DCO jitter is 3.95 ps a cycle, about ten times the plan's 0.25 to 0.6 ps, and is
+being looked at as a possible characterisation error. Its ring start is 512 ns and its retimer window 62.5 ps, two
+TDC steps at 4 GHz.
+
+| Figure (N = 16) | tt file |
+|---|---|
+| Lock time from reset release (us) | 1.874 (band 13, fine 38) |
+| Lock time, N = 14 with the target 0.1% under band 4 (us) | 1.510 (band 4, fine 60) |
+| bandwidth_mhz, peaking_db | no figure: lock is lost and taken again during the transfer windows |
+| supply_jitter_pp_ps | 8.67 |
+| Wrong reads | in lock and at entry, a few in every run with noise |
+| Longest time to half a TDC step over the eight entry fractions, noise off (ns) | 192 (48, 132, 176, 192, 172, 168, 172, 168) |
+
+The lock time at N = 16 is 0.5 us longer than on the design set, and its cause was not looked into. With 3.95 ps a
+cycle the phase moves about 16 ps rms a reference cycle (the error in the lock run had 37 ps rms over its last 500
+edges), so the reads leave the 3/4 boundary by two steps and more, lock is lost and taken again, and the decoder's
+wrap rules, which assume a read that moves less than a step a cycle, take some of those reads one cycle off. With the noise off the same file gives clean tails with the two-step
+window, so the decoder holds at that window.
 
 ## Loop dynamics against the plan
 
 The architecture (Loop dynamics) expects about 50 MHz of bandwidth and 4 to 5 dB of peaking in lock on the
-acquisition gains, with 0.45 ps of DCO jitter a cycle and 0.2 ps of reference jitter. The model with the same noise
-gives 28 to 40 MHz and 1.0 to 2.8 dB over N = 14 to 19, so it does not reproduce that figure. It does confirm that the
+acquisition gains, with 0.45 ps of DCO jitter a cycle and 0.2 ps of reference jitter. On the acquisition gains alone
+(the logic before the gear shift, 2 ps of modulation) the model with the same noise gave 39.8, 35.2 and 28.0 MHz and
+2.84, 1.57 and 1.01 dB at N = 14, 16 and 19, so it does not reproduce that figure. It does confirm that the
 acquisition gains alone are far from the 6 to 14 MHz the specification asks for, and at N = 14 the peaking is over its
-2 dB. The lock-state gains must bring the bandwidth down by a factor of 2.5 to 3 more than the plan assumed, or be set
-from a measurement in lock as the plan proposes for a wide corner spread. The bang-bang gain falls as the noise
-at the samplers grows, and with less DCO jitter the model moves toward the plan's figures:
+2 dB. A fixed fifth of the acquisition gains brought the bandwidth down far more than the plan expected (8.0 MHz at
+0.2 ps, 2.4 MHz at 0.45 ps), which is why the lock-state ratio is now set from a measurement in lock, as the plan
+proposes for a wide spread. The bang-bang gain falls as the noise at the samplers grows, and with less DCO jitter the
+model moves toward the plan's figures:
 
 | DCO jitter a cycle (ps) | bandwidth_mhz | peaking_db |
 |---|---|---|
@@ -249,9 +353,9 @@ at the samplers grows, and with less DCO jitter the model moves toward the plan'
 | 0.25 | 44.18 | 3.56 |
 | 0.10 | 50.62 | 4.59 |
 
-These are N = 16 sweeps of `model_sim.transfer_sweep()` on copies of the design set with only dco_jitter_cycle_s
-changed (seed 1, reference jitter 0.2 ps). So the model reproduces the plan's 50 MHz and 4 to 5 dB at about 0.1 ps a
-cycle rather than at 0.45 ps. We have not found which assumption of the plan's cycle-level model accounts for the
+These are N = 16 sweeps of `model_sim.transfer_sweep()` of that revision on copies of the design set with only
+dco_jitter_cycle_s changed (seed 1, reference jitter 0.2 ps, 2 ps of modulation). So the model reproduces the
+plan's 50 MHz and 4 to 5 dB at about 0.1 ps a cycle rather than at 0.45 ps. We have not found which assumption of the plan's cycle-level model accounts for the
 difference. Because the bandwidth follows the noise this closely, the corner's measured jitter matters as much as the
 gains.
 

@@ -35,14 +35,51 @@ on the first rising edge after rst_n rose, but naiphase_ctrl leaves reset on the
 lost and the logic tracked N = 16, the reset value. The testbench now waits three reference edges after the release,
 and the model test runs N = 14, 16 and 19.
 
-## Wrong counts after a reference step (open, logic)
-With the design window (46 ps) the decode check fails after a 150 ps reference step. From lock at N = 16 the step
+## Wrong counts after a reference step
+With the design window (46 ps) the decode check failed after a 150 ps reference step. From lock at N = 16 the step
 moves the read from the 3/4 boundary by 4.8 steps to just past the wrap, inside the retimer's window. A count one
-cycle off then reaches the decoder together with the 4.8-step jump, which lies outside both of its correction windows
-(8 plus or minus 2 steps, and the jump itself is let through on purpose), so the phase detector takes the wrong cycle.
-In four seeds (`model_tb +ref_step_s=150e-12 +ref_step_at_s=1e-6 +seed=1..4` on the design set) every run had one to
-three uncorrected reads, and three of the four settled on the neighbouring DCO cycle (about -100 ps instead of
-+150 ps) with an integrated error of 5700 to 8000 ps ns against 3500 ps ns for the fourth. The step on the first edge
-of tracking (the loop bench's experiment) hit the same at seed 1. It is the logic's decode that must handle it, or the
-characterised window must show that it can't happen, so it is written down here and in the model note and not changed
-in the model.
+cycle off then reached the decoder together with the 4.8-step jump, outside both of its correction windows, so the
+phase detector took the wrong cycle. In four seeds (`model_tb +ref_step_s=150e-12 +ref_step_at_s=1e-6 +seed=1..4` on
+the design set) every run had one to three uncorrected reads, and three of the four settled on the neighbouring DCO
+cycle. The decoder now uses the side of the wrap that a read lies on and the run of boundary reads before it
+(doc/logic.md, Decode), and the same four seeds at N = 14, 16 and 19 give no wrong read after the step.
+
+## A fixed lock-state gain against the DCO jitter
+With LOCK_GAIN fixed at 13/64 the bandwidth in lock fell from 8.0 MHz at 0.2 ps of DCO jitter a cycle to 2.4 and
+2.5 MHz at 0.45 and 1 ps (N = 16, single-seed sweeps of 40 us on copies of the design set), because the bang-bang
+gain falls as the noise at the samplers grows. No fixed value holds 6 to 14 MHz over 0.2 to 1 ps, so the lock-state
+ratio is now set in lock from the sign changes of the readings.
+
+## Lock-state ratio following the modulation
+With 2 ps of reference modulation and 0.2 ps of DCO jitter the first sweeps with the servo gave 18.7 MHz, with the
+ratio driven up to 34/64 in some windows. At that low noise the modulation's own error holds the detector's sign
+for several cycles, and the servo reads that as noise. With 1 ps, the low end of the range the bandwidth is measured
+with, the same case gave 8.9 MHz and a ratio of 13.4. The sweep uses 1 ps, and the 2 ps figures stay in the model
+note.
+
+## Entry fraction left to the seed
+The first tail runs could not be compared with the transistor loop deck, whose entry fraction is fixed by its presets.
+The testbench now takes +entry_fraction and shifts the reference during the bias wait of mode 3, so that the entry
+reads land in the middle of that fraction.
+
+## Phase-4 edge counts at a reference step
+The step runs report lock_edges at the step and a few cycles later, because a 150 ps step of the reference itself
+moves a phase-4 edge across a reference cycle while locked is high. The runner no longer counts lock_edges in the
+200 ns after a step as a failure, and prints each of them. The check still applies everywhere else.
+
+## Wrong reads after an entry step at N = 14 and 19 (open, logic)
+make model fails at N = 14 and 19 on decode_step in two of the eight tail runs each, where the 150 ps step comes on the
+first edge of tracking from an entry read in the middle of a fraction. At N = 14 the step is 4.2 steps: from the
+middle of fraction 3 it lands at 7.7, on the near side of the wrap, and the decoder, after the run of reads of 3,
+takes it the long way round (decoded 108 for a true 116 at 8N = 112). From fraction 7 it lands on a clean 3 after a
+stored read of 7 whose count may have been one high. At N = 19 the step is 5.7 steps, and from fractions 0 and 1 it
+lands on 6 or 7 of the same cycle. In each case a single read fits a step of more than half a cycle one way or less
+than half a cycle the other way, so the decoder's rule for steps from the 3/4 boundary, which is what a step from
+lock meets, is wrong for them. The steps in lock at all three N and the tails at N = 16 give no wrong read.
+
+## Mode 3 entered before the ring ran
+The first make model on the characterised tt set never settled in any mode 3 run: the DCO moved 133 steps a cycle
+against 128 and the phase error ramped. That set's ring start is 512 ns, and the testbench wrote CTRL = 0x07 about
+40 ns after reset release, so the logic tracked a stopped ring, ran the fine code to its end and met the ring 4% fast
+when it started. The design set's 20 ns ring start had hidden it. The testbench now waits for the ring before the
+CTRL write, as the transistor loop deck enters mode 3 from a running ring.
