@@ -134,7 +134,8 @@ module loop_filter #(
 
     // proportional and integral paths
     // The integrator carries two fraction bits more than the code, so that the lock-state
-    // integral gain of about kp/160 is not rounded to a whole 1/256 LSB.
+    // integral gain, down to kp/160 at the floor of the ratio, is not rounded to a whole
+    // 1/256 LSB.
     localparam logic signed [20:0] CODE_MAX = 21'sd32767;
     localparam logic signed [22:0] INTEGRATOR_MAX = 23'sd131071;
 

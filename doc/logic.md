@@ -424,11 +424,11 @@ at kp/16 before lock, the dither in the full bench moves it there. The case stay
 miss.
 | Result (behavioural DCO, `vvp` of tb/cal_tb.sv and tb/loop_tb.sv) | Value |
 |---|---|
-| Lock from reset release at N = 14 / 16 / 19 | 383 / 357 / 336 cycles |
+| Lock from reset release at N = 14 / 16 / 19 | 366 / 348 / 336 cycles |
 | GAIN measured at N = 14 / 16 / 19 (DCO 72 / 82 / 97) | 73 / 82 / 98 |
 | Settling after a 150 ps step in lock, reference late / early | 61 / 70 cycles |
 
 | Synthesis (`yosys -p 'read_slang rtl/*.sv --top naiphase_ctrl; synth -top naiphase_ctrl; stat'`) | Value |
 |---|---|
-| Generic cells | 3552 |
-| Flip-flops among them | 302 |
+| Generic cells | 4032 |
+| Flip-flops among them | 327 |
