@@ -299,17 +299,19 @@ and the transistor loop run is still to be compared.
 
 These are N = 16 transfer sweeps, `python3 bench/model_sim.py jitter --params tests/cases/model_design.params --n 16
 --jitter 0.2e-12 1e-12 3.95e-12`, each on a copy of the design set with only dco_jitter_cycle_s changed, and the
-0.45 ps row is the design-set run above. The ratio follows the noise over a factor of 2 to 3 and holds the bandwidth
-within the 6 to 14 MHz of the specification over 0.2 to 1 ps, where a fixed ratio of 13/64 gave 8.0 MHz at 0.2 ps and
-2.4 MHz at 0.45 ps (single-seed sweeps of 40 us). The peaking is within its 2 dB at 0.2 and 0.45 ps but 2.14 dB at 1 ps, where the ratio
-(51/64 on average) comes close to its top of 64, so at the top of the plausible range that row is not met. The
-bandwidth does not fall in step with the jitter (6.77 MHz at 0.45 ps against 8.13 at 1 ps), which is within the
-spread of a sweep of three seeds at 1 ps of modulation, about 1 MHz near the crossing. At 3.95 ps a cycle the phase
-wanders by tens of ps a reference cycle, beyond the reach of the bang-bang gain, and lock is lost and taken again
-during the windows.
+0.45 ps row is the design-set run above. The ratio follows the noise by a factor of about 4 and holds the bandwidth
+within the 6 to 14 MHz of the specification over 0.2 to 1 ps. A fixed ratio of 13/64 gave 8.0 MHz at 0.2 ps and
+2.4 MHz at 0.45 ps (`model_sim.transfer_sweep` at 2, 4, 6, 8, 10, 12, 15, 20, 30 and 50 MHz, one seed, 40 us windows,
+2 ps of modulation, on the logic before the lock-state ratio). The peaking is within its 2 dB at 0.2 and 0.45 ps but
+2.14 dB at 1 ps, where the ratio (51/64 on average) comes close to its top of 64, so at the top of the plausible
+range that row is not met. The bandwidth does not fall in step with the jitter (6.77 MHz at 0.45 ps against 8.13 at
+1 ps). The spread of a three-seed sweep at 1 ps of modulation has not been measured, and at 2 ps it was about 0.5 dB
+at 20 MHz. At 3.95 ps a cycle the phase moves about 16 ps rms a reference cycle, beyond the reach of the bang-bang
+gain, and lock is lost and taken again during the windows.
 
-With 2 ps of modulation instead of 1 ps the quick sweeps (two seeds, 60 us, eight frequencies) gave 18.7, 8.1 and
-8.2 MHz at 0.2, 0.45 and 1 ps. At 0.2 ps the modulation's own error holds the detector's sign for several cycles, the
+With 2 ps of modulation instead of 1 ps, quick sweeps (`model_sim.transfer_sweep` at 3, 5, 7, 9, 11, 14, 18 and
+25 MHz, two seeds, 60 us windows after 10 us, this logic) gave 18.7, 8.1 and 8.2 MHz at 0.2, 0.45 and 1 ps, and the
+same sweeps with 1 ps gave 8.9 and 8.0 MHz at 0.2 and 0.45 ps. At 0.2 ps the modulation's own error holds the detector's sign for several cycles, the
 servo takes it for noise and raises the ratio (up to 34/64 in some windows), so at that end of the 1 to 2 ps range the
 row is not met.
 
