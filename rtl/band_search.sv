@@ -1,27 +1,26 @@
 // Band search by counting at fine code 64.
-// Each trial launches a band, restarts the decoder once the DAC and the ring have settled, and
-// sums the decoded steps of the next 8 reference cycles, which gives 64 times the DCO to fref
-// ratio in TDC steps against a target of 64N. Five trials of successive approximation find the
-// highest band below the target, and one more trial of the neighbouring band keeps whichever
-// of the two puts the target nearer fine 64. A target above band 31 or below band 0 fails.
+// Each trial launches a band and, once the DAC and the ring have settled, counts the DCO phase
+// over the next 8 reference cycles, which gives 64 times the DCO to fref ratio in TDC steps
+// against a target of 64N. Five trials of successive approximation find the highest band below
+// the target, and one more trial of the neighbouring band keeps whichever of the two puts the
+// target nearer fine 64. A target above band 31 or below band 0 fails.
 module band_search (
     input  logic              clk,
     input  logic              rst_n,
     input  logic              start,
     input  logic              enable,
     input  logic [4:0]        n,
-    input  logic signed [9:0] step,
+    input  logic [7:0]        phase,
     output logic              load,
     output logic [4:0]        band,
-    output logic              restart,
     output logic              done,
     output logic              fail
 );
 
     // Codes leave on the edge that ends cycle 0 of a trial. The step across the next edge
-    // spans the 1 ns of settling, so the decoder restarts one cycle later and counting
-    // starts at cycle 2.
-    localparam logic [3:0] RESTART_CYCLE = 4'd1, FIRST_COUNT = 4'd2, LAST_COUNT = 4'd9;
+    // spans the 1 ns of settling, so the count starts from the read of cycle 1 and ends with
+    // the read of cycle 9.
+    localparam logic [3:0] START_CYCLE = 4'd1, LAST_COUNT = 4'd9;
     localparam logic [4:0] FIRST_TRIAL = 5'b10000, TOP = 5'd31;
 
     logic               active;
@@ -31,8 +30,14 @@ module band_search (
     logic [4:0]         result;
     logic [4:0]         mask;
     logic [3:0]         cycle;
-    logic signed [13:0] sum;
     logic signed [13:0] low_measure, high_measure;
+
+    // count of the trial
+    logic [13:0] total;
+
+    trial_count #(.LENGTH(8)) counter (
+        .clk, .rst_n, .start(active && cycle == START_CYCLE), .phase, .total
+    );
 
     // trial result
     logic signed [13:0] measure, target;
@@ -40,7 +45,7 @@ module band_search (
     logic [4:0]         result_next;
 
     assign target      = signed'({3'd0, n, 6'd0});
-    assign measure     = sum + 14'(step);
+    assign measure     = signed'(total);
     assign trial_end   = active && cycle == LAST_COUNT;
     assign kept        = measure < target;
     assign result_next = kept ? trial : result;
@@ -64,7 +69,6 @@ module band_search (
             result         <= 5'd0;
             mask           <= FIRST_TRIAL;
             cycle          <= 4'd0;
-            sum            <= 14'sd0;
             low_measure    <= 14'sd0;
             high_measure   <= 14'sd0;
             done           <= 1'b0;
@@ -84,12 +88,6 @@ module band_search (
             fail      <= 1'b0;
         end else if (active) begin
             cycle <= cycle + 4'd1;
-
-            // count
-            if (cycle < FIRST_COUNT)
-                sum <= 14'sd0;
-            else
-                sum <= measure;
 
             if (trial_end) begin
                 cycle <= 4'd0;
@@ -126,8 +124,7 @@ module band_search (
     end
 
     // next band, on the edge after start or after a decision
-    assign load    = enable && (start || (trial_end && !above_top && !below_bottom));
-    assign restart = active && cycle == RESTART_CYCLE;
+    assign load = enable && (start || (trial_end && !above_top && !below_bottom));
 
     always_comb begin
         if (start)

@@ -1,6 +1,6 @@
 // Normalisation of the fine DAC step.
-// Two trials sum the decoded steps over 32 reference cycles, at fine 32 and at fine 96, with
-// the same settling as the band search. Their difference D is in TDC steps over 32 cycles for
+// Two trials count the DCO phase over 32 reference cycles, at fine 32 and at fine 96, with the
+// same settling as the band search. Their difference D is in TDC steps over 32 cycles for
 // 64 fine LSB, so the step per LSB in units of fref/8192 is D/2 and no divider is needed. A
 // step outside 41 to 164 (0.5 to 2 times the design value of 82), negative ones included,
 // fails. Otherwise it is written to GAIN and the fine code returns to 64.
@@ -9,17 +9,16 @@ module gain_norm (
     input  logic              rst_n,
     input  logic              start,
     input  logic              enable,
-    input  logic signed [9:0] step,
+    input  logic [7:0]        phase,
     output logic              fine_load,
     output logic [6:0]        fine,
-    output logic              restart,
     output logic              gain_write,
     output logic [7:0]        gain,
     output logic              done,
     output logic              fail
 );
 
-    localparam logic [5:0] RESTART_CYCLE = 6'd1, FIRST_COUNT = 6'd2, LAST_COUNT = 6'd33;
+    localparam logic [5:0] START_CYCLE = 6'd1, LAST_COUNT = 6'd33;
     localparam logic [6:0] FINE_LOW = 7'd32, FINE_HIGH = 7'd96, FINE_MID = 7'd64;
     localparam logic signed [14:0] GAIN_LOW = 15'sd41, GAIN_HIGH = 15'sd164;
 
@@ -27,14 +26,20 @@ module gain_norm (
     logic               second;          // the trial at fine 96
     logic               finished;        // GAIN written, done on the next cycle
     logic [5:0]         cycle;
-    logic signed [14:0] sum;
     logic signed [14:0] low_measure;
+
+    // count of the trial
+    logic [13:0] total;
+
+    trial_count #(.LENGTH(32)) counter (
+        .clk, .rst_n, .start(active && cycle == START_CYCLE), .phase, .total
+    );
 
     // trial result
     logic signed [14:0] measure, difference, rounded;
     logic               trial_end, in_range;
 
-    assign measure    = sum + 15'(step);
+    assign measure    = signed'({1'b0, total});
     assign trial_end  = active && cycle == LAST_COUNT;
     assign difference = measure - low_measure;
     assign rounded    = (difference + 15'sd1) >>> 1;
@@ -46,7 +51,6 @@ module gain_norm (
             second      <= 1'b0;
             finished    <= 1'b0;
             cycle       <= 6'd0;
-            sum         <= 15'sd0;
             low_measure <= 15'sd0;
             done        <= 1'b0;
             fail        <= 1'b0;
@@ -68,12 +72,6 @@ module gain_norm (
         end else if (active) begin
             cycle <= cycle + 6'd1;
 
-            // count
-            if (cycle < FIRST_COUNT)
-                sum <= 15'sd0;
-            else
-                sum <= measure;
-
             if (trial_end) begin
                 cycle <= 6'd0;
                 if (!second) begin
@@ -90,7 +88,6 @@ module gain_norm (
         end
     end
 
-    assign restart    = active && cycle == RESTART_CYCLE;
     assign gain_write = trial_end && second && in_range;
     assign gain       = rounded[7:0];
     assign fine_load  = enable && (start || (trial_end && (!second || in_range)));

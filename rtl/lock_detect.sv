@@ -1,8 +1,8 @@
 // Lock and loss-of-lock detection, and the acquisition timeout.
-// Lock is declared after 64 consecutive readings near 2 TDC steps of the 3/4 boundary. Once
-// locked, 4 consecutive readings far 8 steps or 16 cycles with the fine code at a rail are a
+// Lock is declared after 64 consecutive readings within 2 TDC steps of the 3/4 boundary. Once
+// locked, 4 consecutive readings beyond 8 steps or 16 cycles with the fine code at a rail are a
 // loss. Every counter restarts when the loop leaves tracking, and tracking that has not locked
-// near 512 cycles of its start times out.
+// within 512 cycles of its start times out.
 module lock_detect (
     input  logic              clk,
     input  logic              rst_n,

@@ -81,12 +81,12 @@ module naiphase_ctrl #(
     logic signed [9:0] step;
     logic signed [9:0] error_half;
     logic [14:0]       loop_code;
-    logic              search_restart, norm_restart;
+    logic [7:0]        read_phase;
 
     tdc_decode decode (
         .clk, .rst_n(reset_n), .s, .count, .n,
-        .restart(decode_restart || search_restart || norm_restart),
-        .measure(searching || normalising), .fraction, .step
+        .restart(decode_restart),
+        .measure(searching || normalising), .fraction, .step, .phase(read_phase)
     );
 
     phase_detector detector (
@@ -105,14 +105,14 @@ module naiphase_ctrl #(
     logic [6:0] norm_fine;
 
     band_search search (
-        .clk, .rst_n(reset_n), .start(search_start), .enable(searching), .n, .step,
-        .load(search_load), .band(search_band), .restart(search_restart),
+        .clk, .rst_n(reset_n), .start(search_start), .enable(searching), .n,
+        .phase(read_phase), .load(search_load), .band(search_band),
         .done(search_done), .fail(search_fail)
     );
 
     gain_norm normalise (
-        .clk, .rst_n(reset_n), .start(norm_start), .enable(normalising), .step,
-        .fine_load(norm_fine_load), .fine(norm_fine), .restart(norm_restart),
+        .clk, .rst_n(reset_n), .start(norm_start), .enable(normalising),
+        .phase(read_phase), .fine_load(norm_fine_load), .fine(norm_fine),
         .gain_write, .gain(gain_measured), .done(norm_done), .fail(norm_fail)
     );
 

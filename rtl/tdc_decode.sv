@@ -12,7 +12,8 @@ module tdc_decode (
     input  logic              restart,
     input  logic              measure,
     output logic [2:0]        fraction,
-    output logic signed [9:0] step
+    output logic signed [9:0] step,
+    output logic [7:0]        phase
 );
 
     // two TDC steps either side in half steps, and four for the first step after a restart
@@ -51,6 +52,7 @@ module tdc_decode (
 
     assign phase_raw = {count_q, fraction};
     assign step_raw  = phase_raw - phase_prev;
+    assign phase     = phase_raw;
     assign near_wrap = fraction[2:1] == 2'b11 || fraction[2:1] == 2'b00;
 
     // The first step after a restart has no average to go by, so near the wrap it takes the
