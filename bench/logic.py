@@ -191,6 +191,21 @@ def run_verdicts(output, cases, where):
     return found
 
 
+def supply_steps(folder):
+    """The DC supply steps of supply_step_sizes on the design set, outside the bench's runs."""
+    executable = model_build(folder)
+    proc = subprocess.run([str(executable), f"+params={DESIGN_PARAMS}", "+cases=supply_step_sizes"],
+                          cwd=folder, capture_output=True, text=True, timeout=1800)
+    (folder / "supply_steps.log").write_text(proc.stdout + proc.stderr)
+    if proc.returncode != 0:
+        raise RuntimeError(f"the supply step run ended with exit {proc.returncode}")
+    run_verdicts(proc.stdout, ["supply_step_sizes"], DESIGN_PARAMS.name)
+    steps = re.findall(r"^  supply step .*$", proc.stdout, re.M)
+    if len(steps) != 10:
+        raise RuntimeError(f"the supply step run printed {len(steps)} steps, not 10")
+    return steps
+
+
 def failure_count(found):
     return sum(verdict == "FAIL" for verdict in found.values())
 
@@ -236,11 +251,19 @@ def main():
 
 if __name__ == "__main__":
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("command", nargs="?", default="bench", choices=["bench", "params"],
-                        help="bench: every run and its figures; params: write the derived parameter files")
+    parser.add_argument("command", nargs="?", default="bench",
+                        choices=["bench", "params", "supply-steps"],
+                        help="bench: every run and its figures; params: write the derived parameter "
+                             "files; supply-steps: lock against the size of a DC supply step")
     try:
-        if parser.parse_args().command == "params":
+        command = parser.parse_args().command
+        if command == "params":
             write_params()
+        elif command == "supply-steps":
+            folder = Path(os.environ.get("NAIPHASE_RUN", "build/logic")).resolve()
+            folder.mkdir(parents=True, exist_ok=True)
+            for line in supply_steps(folder):
+                print(line.strip())
         else:
             main()
     except (RuntimeError, subprocess.TimeoutExpired) as error:

@@ -19,8 +19,9 @@ module band_search (
 
     // Codes leave on the edge that ends cycle 0 of a trial. The step across the next edge
     // spans the 1 ns of settling, so the count starts from the read of cycle 1 and ends with
-    // the read of cycle 9.
-    localparam logic [3:0] START_CYCLE = 4'd1, LAST_COUNT = 4'd9;
+    // the read of cycle 9. The reads of cycles 10 to 17 only judge the end reads, because 8
+    // steps alone can leave too few reads clear of the wrap.
+    localparam logic [4:0] START_CYCLE = 5'd1, LAST_READ = 5'd17;
     localparam logic [4:0] FIRST_TRIAL = 5'b10000, TOP = 5'd31;
 
     logic               active;
@@ -29,13 +30,13 @@ module band_search (
     logic [4:0]         trial;
     logic [4:0]         result;
     logic [4:0]         mask;
-    logic [3:0]         cycle;
+    logic [4:0]         cycle;
     logic signed [13:0] low_measure, high_measure;
 
     // count of the trial
     logic [13:0] total;
 
-    trial_count #(.LENGTH(8)) counter (
+    trial_count #(.LENGTH(8), .EXTRA(8)) counter (
         .clk, .rst_n, .start(active && cycle == START_CYCLE), .phase, .total
     );
 
@@ -46,7 +47,7 @@ module band_search (
 
     assign target      = signed'({3'd0, n, 6'd0});
     assign measure     = signed'(total);
-    assign trial_end   = active && cycle == LAST_COUNT;
+    assign trial_end   = active && cycle == LAST_READ;
     assign kept        = measure < target;
     assign result_next = kept ? trial : result;
 
@@ -68,7 +69,7 @@ module band_search (
             trial          <= FIRST_TRIAL;
             result         <= 5'd0;
             mask           <= FIRST_TRIAL;
-            cycle          <= 4'd0;
+            cycle          <= 5'd0;
             low_measure    <= 14'sd0;
             high_measure   <= 14'sd0;
             done           <= 1'b0;
@@ -83,14 +84,14 @@ module band_search (
             trial     <= FIRST_TRIAL;
             result    <= 5'd0;
             mask      <= FIRST_TRIAL;
-            cycle     <= 4'd0;
+            cycle     <= 5'd0;
             done      <= 1'b0;
             fail      <= 1'b0;
         end else if (active) begin
-            cycle <= cycle + 4'd1;
+            cycle <= cycle + 5'd1;
 
             if (trial_end) begin
-                cycle <= 4'd0;
+                cycle <= 5'd0;
                 if (!neighbour) begin
                     // successive approximation
                     result <= result_next;

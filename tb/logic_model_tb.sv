@@ -431,6 +431,8 @@ module logic_model_tb;
         real code;
         calibrate(16, pass, detail);
         write(CTRL, 8'h05);
+        // the loop launches its last code on the edge that enters HOLD
+        cycle();
         held = int'(dut.fine);
         write(DIV, 8'd19);
         still = 1'b1;
@@ -499,6 +501,7 @@ module logic_model_tb;
         real code;
         calibrate(16, calibrated, detail);
         write(CTRL, down ? 8'h06 : 8'h05);
+        cycle();
         held = int'(dut.fine);
         repeat (length) @(posedge fref);
         paused = (down ? !dut.dco_en : int'(dut.fine) == held) && !dut.tracking;
@@ -642,6 +645,42 @@ module logic_model_tb;
                $sformatf("step of %.1f MHz (%.1f fine codes), lock kept %0d, lost %0d, %0d locked cycles without N edges",
                          step_hz * 1e-6, step_hz / hz_per_code(int'(dut.band)), kept,
                          dut.control.registers.lost, bad_cycles - bad_before));
+    endtask
+
+    // DC supply steps after lock, from the plan's 15 MHz up to the 30 mV case, each from a
+    // fresh calibration and held for 1000 cycles
+    real supply_steps_v [0:9] = '{7.5e-3, 10e-3, 12.5e-3, 15e-3, 17.5e-3, 20e-3, 22.5e-3, 25e-3,
+                                  27.5e-3, 30e-3};
+
+    task automatic case_supply_step_sizes();
+        bit pass, calibrated, kept, plan_kept;
+        string detail, outcome;
+        plan_kept = 1'b0;
+        outcome   = "";
+        for (int k = 0; k < 10; k++) begin
+            calibrate(16, calibrated, detail);
+            @(negedge fref);
+            dut.vdd_offset_v = supply_steps_v[k];
+            kept = 1'b1;
+            repeat (1000) begin
+                cycle();
+                kept = kept && locked;
+            end
+            kept = kept && !dut.control.registers.lost;
+            if (k == 0)
+                plan_kept = kept;
+            $display("  supply step %.1f mV, %.1f MHz (%.1f fine codes): calibration %0d, lock kept %0d",
+                     supply_steps_v[k] * 1e3, dut.oscillator.kvdd_dc * supply_steps_v[k] * 1e-6,
+                     dut.oscillator.kvdd_dc * supply_steps_v[k] / hz_per_code(int'(dut.band)),
+                     calibrated, kept);
+            outcome = $sformatf("%s%s%.1f:%0d", outcome, k == 0 ? "" : " ",
+                                supply_steps_v[k] * 1e3, kept);
+        end
+        pass = plan_kept;
+        calibration_note = "";
+        report("supply_step_sizes", pass,
+               $sformatf("lock kept (mV:kept) %s at %.1f GHz/V", outcome,
+                         dut.oscillator.kvdd_dc * 1e-9));
     endtask
 
     // a 6% frequency step after lock: with relock on, recalibration into a new band, with
@@ -840,6 +879,7 @@ module logic_model_tb;
             "gain_bounds":            case_gain_bounds();
             "frequency_step_6_codes": case_step("frequency_step_6_codes", 1'b0, 6.0);
             "supply_step_30mv":       case_step("supply_step_30mv", 1'b1, 30e-3);
+            "supply_step_sizes":      case_supply_step_sizes();
             "loss_relock":            case_loss(1'b1);
             "loss_no_relock":         case_loss(1'b0);
             "mode_changes":           case_mode_changes();
