@@ -89,9 +89,9 @@ module trial_count #(
     // The raw count is the true one plus 8 (e_last - e_first), with each end error e one of
     // -1, 0 and 1. Against the exact span of d steps, E = count x d - span count x LENGTH is
     // 8 d (e_last - e_first) plus less than LENGTH + d from the quantisation of the four reads,
-    // so it gives the end errors whenever 3 d > LENGTH. With fewer exact reads the fraction sits
-    // near the wrap for most of the trial, the DCO is within fref/32 of a multiple of fref, and
-    // the raw sum is taken as it is.
+    // so it gives the end errors whenever 3 d > LENGTH. Fewer exact reads means that the
+    // fraction sat near the wrap for most of the trial (the DCO within about fref/20 of a
+    // multiple of fref), and the raw count is then taken as it is.
     localparam int WIDE = 24;
     logic [INDEX_BITS-1:0] span;
     logic signed [WIDE-1:0] spread, unit;

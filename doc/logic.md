@@ -26,6 +26,7 @@ Every module is a file of its own in rtl/:
 | fine_modulator | First-order sigma-delta to the fine DAC |
 | band_search | Successive approximation over the 32 bands, then the neighbour trial |
 | gain_norm | Fine step measured at fine 32 and 96 |
+| trial_count | Phase count of one calibration trial from the raw TDC reads |
 | lock_detect | Lock, loss of lock and the acquisition timeout |
 
 ## Ports
@@ -91,22 +92,23 @@ default parameters:
 |---|---|---|
 | Bias wait | 8 | References settle, ring enabled |
 | Ring start | 120 | Ring runs at the reset codes (band 16, fine 64) |
-| Band search | 60 | Six trials of 10 cycles |
+| Band search | 108 | Six trials of 18 cycles |
 | Gain normalisation | 69 | Two trials of 34 cycles and the GAIN write |
 | kp division | 0 or 10 | Only when GAIN has changed |
 | Entry | 3 | Restart read, discarded step, alignment |
 | Acquisition and lock detection | 64 upwards | Lock after 64 readings within 2 TDC steps |
 
-In the calibration testbench this gives lock 336 to 383 cycles after reset release at N = 14,
+In the calibration testbench this gives lock 386 to 429 cycles after reset release at N = 14,
 16 and 19, against 750 cycles (3 us) in the specification.
 
 ### Band search
 
 Each trial launches a band at fine 64 and counts. The codes leave on the edge that ends cycle 0
 of the trial, the DAC and the ring settle within 1 ns, and the step read across the next edge
-still spans that settling. The decoder therefore restarts at the end of cycle 1 and the steps
-of cycles 2 to 9 are summed, which is count x 8 + fraction over 8 reference cycles. The target
-is 64N.
+still spans that settling. The count therefore runs from the read of cycle 1 to the read of
+cycle 9, which gives count x 8 + fraction over 8 reference cycles. The target is 64N. The reads
+of cycles 10 to 17 only help to judge the end reads (see below), and the decision is taken with
+the read of cycle 17.
 
 Five trials of successive approximation keep a band bit when the count stays below the target.
 This finds the highest band below the target, and the lock code in it can lie a whole band
@@ -118,15 +120,40 @@ with band 13 counting 1020 and band 14 counting 1040 against 1024, band 13 is ke
 A target beyond band 31 at fine 64, or below band 0 at fine 64, ends in cal_fail. The
 frequency plan puts 3.5 GHz above band 0 and 4.75 GHz below band 31 at fine 64 with margin.
 
-While calibration counts, the DCO can be far from 8N TDC steps a cycle, so the decoder takes the
-first step after each restart as read instead of judging it against 8N. The later steps of the
-trial are corrected against their own running average as in tracking.
+### Trial count
+
+While calibration counts, the DCO can be anywhere in its range, so the decoder's running average
+has nothing to go by. trial_count does not use the decoded steps. It sums the raw step between
+successive reads, {count, fraction} modulo 256 with no correction. The true step, 8 f/fref, lies
+between about 96 and 176 TDC steps at every code, so a raw step stays unambiguous even when both
+of its reads are a cycle off. The sum telescopes to the last read less the first, so a wrong
+count in any inner read cancels and only the two end reads matter.
+
+A read with fraction 2 to 5 is exact. The first and the last exact read of the trial span d
+steps whose count T_d has no error, and it judges the ends. With the raw count C over L steps,
+
+    E = C x d - T_d x L
+
+is 8 d (e_last - e_first), where each end error e is -1, 0 or 1, plus a quantisation term below
+L + d. Whenever 3 d > L the multiple of 8 d nearest E therefore gives e_last - e_first, and
+8 times that is taken off C. For example with steps of 119.6 from a first read at 2.2, the nine reads of an 8-step
+count have fractions 2, 1, 1, 1, 0, 0, 7, 7 and 7, and only the first is exact. Reads 11 to 16
+are exact again, which is why the band search watches 8 more reads after its count.
+
+When fewer reads are exact, the fraction sits near the wrap for the whole trial, which needs
+the DCO within about 12 MHz of a multiple of fref. The raw count is then kept, and can be 8 or 16
+off. A band that sits on 64N itself is still kept, because its neighbours lie about 20 counts
+away and are counted exactly. Band 13 of the design set lies exactly on 16 fref at fine 64, and
+in traces of the bench its trials read 1016 to 1039 against 1024 with band 13 kept every time.
+A band on any other multiple of fref lies 64 counts or more from the target. The normalisation
+codes lie about 160 MHz either side of the lock code, clear of any multiple of fref at the
+design step.
 
 ### Gain normalisation
 
 Two trials count over 32 cycles each, at fine 32 and at fine 96, with the same settling as the
-band search. Their difference D is in TDC steps over 32 cycles for 64 LSB, so the step per LSB in
-units of fref/8192 is exactly D/2:
+band search and the same trial count, without extra reads. Their difference D is in TDC steps
+over 32 cycles for 64 LSB, so the step per LSB in units of fref/8192 is exactly D/2:
 
     GAIN = round(D / 2)        (D = 164 at the design step of 2.5 MHz at 4 GHz, GAIN = 82)
 
@@ -384,7 +411,7 @@ are to be settled with the choice of LOCK_GAIN on the model.
 
 | Result (behavioural DCO, `vvp` of tb/cal_tb.sv and tb/loop_tb.sv) | Value |
 |---|---|
-| Lock from reset release at N = 14 / 16 / 19 | 383 / 357 / 336 cycles |
+| Lock from reset release at N = 14 / 16 / 19 | 429 / 398 / 386 cycles |
 | GAIN measured at N = 14 / 16 / 19 (DCO 72 / 82 / 97) | 73 / 82 / 98 |
 | Settling after a 150 ps step in lock, reference late / early | 61 / 70 cycles |
 
@@ -449,44 +476,54 @@ logic`), with the seed fixed at 1 in every run:
 
 | Case | Result |
 |---|---|
-| calibrate_n14 | Pass: lock 1.559 us after release in band 6, lock code 81.7, GAIN 72 (model 71) |
-| calibrate_n16 | Pass: lock 1.319 us after release in band 13, lock code 64.0, GAIN 82 (model 83) |
-| calibrate_n19 | Miss: band 22 kept where band 23 lies nearer, lock code 83.4, lock 1.595 us after release |
-| band0_above_3g5 | Pass: cal_fail 189 cycles after release |
-| negative_gain | Pass: cal_fail 261 cycles after release, GAIN left at 82 |
+| calibrate_n14 | Pass: lock 1.743 us after release in band 6, lock code 81.7, GAIN 72 (model 71) |
+| calibrate_n16 | Pass: lock 1.555 us after release in band 13, lock code 63.9, GAIN 83 (model 83) |
+| calibrate_n19 | Pass: lock 1.675 us after release in band 23, lock code 57.6, GAIN 98 (model 98) |
+| band0_above_3g5 | Pass: cal_fail 237 cycles after release |
+| negative_gain | Pass: cal_fail 309 cycles after release, GAIN left at 82 |
 | mode3_presets_n14, _n16 | Pass: cal_fail 512 cycles after tracking began, fine code held at 0 |
 | mode3_written_presets | Pass: lock 67 cycles after tracking began |
-| band_edge_drift | Miss: band 8 kept, lock code about 29 at -20 C, fine 5 to 29 over the ramp with lock kept |
-| trim_after_lock | Miss: its first calibration held 2 of the 200 reads after lock outside 3 and 4; the TRIM write relocked in band 12 after 383 cycles, lock code 52.6 |
-| div_change_in_hold | Pass: relock at N = 19 in band 23 after 245 cycles |
+| band_edge_drift | Pass: band 7 chosen, fine 38 to 63 over the ramp with lock kept |
+| trim_after_lock | Miss: its first calibration (band 13, GAIN 83 against the model's 83) held 1 of the 200 reads after lock outside 3 and 4; the TRIM write relocked in band 12 after 427 cycles, lock code 52.5 |
+| div_change_in_hold | Pass: relock at N = 19 in band 23 after 293 cycles |
 | reset_during_norm | Pass |
-| hold_10000 | Pass: held at 64, 58 to 65 afterwards |
-| power_down_1000 | Miss: its calibration wrote GAIN 78 (model 83); held at 64, 63 to 67 afterwards, no loss |
+| hold_10000 | Pass: held at 64, 63 to 67 afterwards |
+| power_down_1000 | Pass: held at 64, 59 to 65 afterwards, no loss |
 | div_same_value | Pass |
-| div_refused | Miss: its calibration wrote GAIN 87 (model 83); all four values refused with the lock kept |
+| div_refused | Pass: all four values refused with the lock kept |
 | gain_bounds | Pass: kp 410 and 102, lock-state kp 83 and 21 |
-| frequency_step_6_codes | Miss: its calibration wrote GAIN 79 (model 83); lock kept through the 15.1 MHz step |
-| supply_step_30mv | Miss: lock lost after the 60 MHz step (24 fine codes), and its calibration wrote GAIN 86 |
+| frequency_step_6_codes | Pass: lock kept through the 15.1 MHz step |
+| supply_step_30mv | Miss: lock lost after the 60 MHz step (24 fine codes) |
 | loss_relock, loss_no_relock | Pass |
 | mode_changes | Pass: 51 changes from 17 origins |
-| gear_shift | Pass: 9140 lock-state readings, 76 wider, no cycle with the wrong gain set |
+| gear_shift | Pass: 9070 lock-state readings, 73 wider, no cycle with the wrong gain set |
 
-failures = 7. Six of the misses come from count errors in the calibration trials
-(doc/failures/logic.md). The band search keeps the wrong band at N = 19 and at the band edge,
-and a single count off in a normalisation trial moves GAIN by 4, past the case's margin of 2.
-Which cases meet such a read depends on the order of the runs, since the model's noise
-continues from case to case. trim_after_lock misses on two reads off the boundary straight
-after its first lock, whose cause has not been traced. In the power-down, refused DIV and
-frequency step cases the checks of the case's own subject are met, as their lines show.
-supply_step_30mv also drops lock, because the DC pushing is four times the allocation. Every
-miss stays in as a listed miss.
+failures = 2. The calibration trials now count from the raw reads (Trial count, above), and
+every calibration of the run found the band nearest the target and a GAIN within 2 of the
+model's step. trim_after_lock misses on one read off the boundary straight after its first lock.
+A trace (Logic failures, Reads off the boundary straight after lock) puts that on the
+lock-state gains at LOCK_GAIN = 13 against the DCO's period jitter, so it goes with the choice
+of LOCK_GAIN. supply_step_30mv drops lock because the DC pushing is four times the allocation.
+Both stay in as listed misses.
+
+supply_step_sizes is not one of the bench's cases. It steps the supply after a fresh lock at
+N = 16 each time and holds the step for 1000 cycles (`python3 bench/logic.py supply-steps`):
+
+| Supply step | DCO step at 2 GHz/V | Fine codes | Lock |
+|---|---|---|---|
+| 7.5 mV | 15 MHz | 6.0 | kept |
+| 10 to 17.5 mV | 20 to 35 MHz | 7.9 to 13.9 | kept |
+| 20 to 30 mV | 40 to 60 MHz | 16.2 to 24.3 | lost |
+
+So the loop keeps lock at the plan's 15 MHz with more than twice the margin, and drops it between
+35 and 40 MHz. Once the cascodes bring the pushing to 0.5 GHz/V, the 30 mV step is 15 MHz.
 
 Planted in a copy, tests/faults/sticky_gear_shift.patch (the gear shift keeps the lock-state
-gains after a loss of lock) raises failures from 7 to 11. The gear-shift monitor finds it in
-hold_10000, div_change_in_hold, loss_relock, mode_changes and gear_shift, which pass on the
-clean tree. loss_no_relock does not find it, because after its 6% step the readings never come
-back to plus or minus one half step.
+gains after a loss of lock) raises failures from 2 to 8. The gear-shift monitor finds it in
+div_change_in_hold, hold_10000, power_down_1000, loss_relock, mode_changes and gear_shift,
+which pass on the clean tree, and flags wrong-gain cycles in the two listed misses as well.
+loss_no_relock does not find it, because after its 6% step the readings never come back to
+plus or minus one half step.
 
-The bench takes 211.8 s of CPU (model_bench_cpu_s), nearly all of it in the Verilator build,
+The bench takes 251.4 s of CPU (model_bench_cpu_s), nearly all of it in the Verilator build,
 and the runs themselves about 3 s.
-

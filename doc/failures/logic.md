@@ -71,18 +71,48 @@ so band 7 was taken as below the target and band 8 (916) was kept as the nearer 
 One count off in either normalisation trial moves GAIN by exactly 4, which is what the failing
 runs show.
 
-The sum of the steps of a trial telescopes to the difference of its last read and its restart
-read, so no correction is needed for reads in between, and only the two end reads matter. The
-decoder still has to be changed to count that way (or to judge the end reads from their clear
-neighbours). Until then calibrate_n19, band_edge_drift and every case whose own calibration
-meets such a read fail on the model, and they stay in as listed misses.
+The sum of the steps of a trial telescopes to the difference of its last read and its first
+read, so no correction is needed for the reads in between. The calibration now counts that way,
+in a block of its own (trial_count), from the raw phase read that the decoder passes on, and it
+judges the two end reads against the span between the first and the last read clear of the
+wrap (Control logic, Trial count). With it the same bench found band 23 at N = 19 and band 7 at
+the band edge, and every calibration wrote a GAIN within 2 of the model's step (within 1 in the
+three calibrate cases).
+
+## End reads of a trial with few exact reads
+The first trial_count judged the end reads only from the exact reads inside the count. A sweep
+of 20,000 trials of random step and start phase, with every read within two TDC steps of the
+wrap one count off half the time (an Icarus testbench run outside the repository), left 5.3% of
+the 8-step counts and 0.9% of the 32-step counts wrong. Steps of 8 f/fref with about 1.4 TDC
+steps of fraction a cycle leave only two or three exact reads in 9, too close together to judge
+the ends, and a fraction that creeps by less than a step a cycle can leave none. The band search
+now watches 8 more reads after its count, which brought the 8-step counts down to 1.3% wrong.
+The 32-step counts of the normalisation, which have no extra reads, stayed at 0.9%. Every
+remaining wrong count in the sweep had a fraction that moved by less than 0.4 TDC steps a
+cycle, so nearly all of its reads sat near the wrap (the DCO within about 12 MHz of a multiple
+of fref). Such a count is kept raw and can be 8 or 16 off. Band 13 of the design set lies exactly at
+16 fref at fine 64, so at N = 16 its trials fall there whenever the fraction sits near the
+wrap. In the traces of the bench they
+read 1016 to 1039 against 1024, and band 13 was kept every time, because band 12 and band 14
+lie 20 counts away.
+
+## Held code sampled before the hold
+div_change_in_hold failed on the model with the fine code changing in hold. A trace showed the
+code read as 65 while the sequencer was still in TRACK, and 64 for all of the hold. The CTRL
+write reaches the sequencer one edge after the register takes it, and the loop launches its
+last code on the edge that enters HOLD, so the testbench took the held code one cycle early.
+It now takes it one cycle after the write, in hold_10000 and power_down_1000 too, where the same
+race had not yet struck.
 
 ## DC supply step in lock
 supply_step_30mv drops lock on the model. The parameter file's DC pushing of 2 GHz/V turns the
 30 mV step into 60 MHz (24 fine codes) at once, and the phase error passes 8 TDC steps for the
-four readings that declare a loss before the integrator has moved that far. The plan's
-allocation of 0.5 GHz/V would make the same step 15 MHz, which frequency_step_6_codes covers.
-The fix belongs to the DCO (the DAC cascodes), not to the logic.
+four readings that declare a loss before the integrator has moved that far. The case
+supply_step_sizes (`python3 bench/logic.py supply-steps`) steps the supply from a fresh lock
+each time. Lock is kept up to 17.5 mV (35 MHz, 14 fine codes) and lost from 20 mV (40 MHz, 16
+fine codes) up. At the plan's allocation of 0.5 GHz/V the 30 mV step is 15 MHz, which keeps lock
+with a wide margin, as frequency_step_6_codes also shows. The fix belongs to the DCO (the DAC
+cascodes), not to the logic.
 
 ## Testbench slips in the first run around the model
 trim_after_lock read locked one cycle after the TRIM write, before the lock detector had seen
@@ -94,5 +124,14 @@ its reads 200 cycles after lock at that setting only (GAIN 0 is read straight af
 ## Reads off the boundary straight after lock
 In trim_after_lock the first calibration locked at N = 16 in band 13 with GAIN 83, as the
 model's step gives, but 2 of the 200 reads that followed lock were outside fractions 3 and 4
-(`python3 bench/logic.py`). The case stays in as a listed miss. Its cause has not been traced
-yet.
+(`python3 bench/logic.py`). Traces of the fraction and of error_half on every cycle showed
+single reads of 2 or 5 (error_half plus or minus 3) tens to hundreds of cycles after lock, with no
+decode error and no step of the DCO. In the first 260 cycles after every lock of 12 cases (the
+6% step of loss_relock left out), the DCO's period jitter at 0, 0.45 ps (the design set) and
+0.9 ps gave 0, 1 and 93 such reads, and with LOCK_GAIN = 64 (the gear shift off) 0 and 5 at the
+last two. At 13/64 a reading of plus or minus 1 half step pulls the DCO phase back by about
+0.4 ps a cycle (2 ps at the acquisition gains), while the 0.45 ps period jitter adds a random
+walk of about 1.8 ps a reference cycle over its 16 DCO cycles, so the phase now and then
+wanders past a TDC step. The cause lies in the lock-state gains of the loop filter, whose
+LOCK_GAIN is still to be chosen on the model. trim_after_lock stays in as a listed miss until
+then, and which case meets such a read depends on the noise sequence of the run.
