@@ -417,8 +417,12 @@ are to be settled with the choice of LOCK_GAIN on the model.
 
 | Synthesis (`yosys -p 'read_slang rtl/*.sv --top naiphase_ctrl; synth -top naiphase_ctrl; stat'`) | Value |
 |---|---|
-| Generic cells | 3552 |
-| Flip-flops among them | 302 |
+| Generic cells | 5558 |
+| Flip-flops among them | 425 |
+
+The two trial_count blocks take about 2000 of these cells (1198 for the 32-step one on its
+own), most of it in the product of the end judgement. The band search and the normalisation
+never count at once, so one block could serve both.
 
 ## Bench around the model
 
