@@ -529,5 +529,5 @@ which pass on the clean tree, and flags wrong-gain cycles in the two listed miss
 loss_no_relock does not find it, because after its 6% step the readings never come back to
 plus or minus one half step.
 
-The bench takes 251.4 s of CPU (model_bench_cpu_s), nearly all of it in the Verilator build,
+The bench takes 262 s of CPU (model_bench_cpu_s), nearly all of it in the Verilator build,
 and the runs themselves about 3 s.
