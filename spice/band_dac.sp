@@ -7,10 +7,10 @@
 
 * reference input, low-passed into the copies
 N1 iref iref vss vss nmos_lvt l=40n nfin=48 asej=5.7e-14 adej=5.7e-14 psej=2.68e-06 pdej=2.68e-06   $ input diode near the CTAT diode voltage, so the output cascode of ctat_ref works like its diode branch
-* The copies take iref through a 25 ns low-pass, which keeps what the reference's amplifier
+* The copies take iref through a 5 ns low-pass, which keeps what the reference's amplifier
 * can't hold at 100 MHz off the band current.
 Rf iref ig {50k*rscale}
-Cf ig vss {0.5p*cscale}
+Cf ig vss {0.1p*cscale}   $ 5 ns, so the bias is up within 50 ns of power-up
 N2 q ig vss vss nmos_lvt l=40n nfin=48 asej=5.7e-14 adej=5.7e-14 psej=2.68e-06 pdej=2.68e-06   $ 1:1 copy of the input, low-passed
 NK2 pd vnc q vss nmos_lvt l=40n nfin=48 asej=5.7e-14 adej=5.7e-14 psej=2.68e-06 pdej=2.68e-06   $ cascode, holds q at the input diode voltage
 
@@ -22,7 +22,8 @@ NCA pd vpc a3 vdd pmos_lvt l=40n nfin=16 asej=1.9e-14 adej=1.9e-14 psej=9.52e-07
 NV av pd vdd vdd pmos_lvt l=40n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.96e-07 pdej=1.96e-07   $ 2 units
 NCV vnc vpc av vdd pmos_lvt l=40n nfin=4 asej=4.75e-15 adej=4.75e-15 psej=3.04e-07 pdej=3.04e-07   $ cascode
 * Rst is the start-up. Without it the stack can rest at zero with NK2 off and pd high.
-Rst vdd vnc {10000k*rscale} tc1=200e-6
+* At 10 Mohm vnc took about 1 us to rise, so the bias was still off 400 ns after power-up.
+Rst vdd vnc {500k*rscale} tc1=200e-6   $ about 1 uA, vnc up within 10 ns
 NKD vnc vnc kd vss nmos_lvt l=40n nfin=12 asej=1.43e-14 adej=1.43e-14 psej=7.36e-07 pdej=7.36e-07   $ a quarter of NK2 at a quarter of its current
 NBD kd kd vss vss nmos_lvt l=40n nfin=12 asej=1.43e-14 adej=1.43e-14 psej=7.36e-07 pdej=7.36e-07   $ a quarter of N1 at a quarter of its current
 
@@ -83,10 +84,10 @@ N9 z vbc vss vss nmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.96e-07
 
 * bypass
 Cbn vbn vss {4p*cscale}
-Cbc vbc vss {4p*cscale}
-Cpc vpc vdd {0.5p*cscale}
-Cpd pd vdd {0.2p*cscale}
-Cnc vnc vss {0.2p*cscale}
+Cbc vbc vss {1p*cscale}   $ the fixed copy charges it, and the ring hardly sees vbc
+Cpc vpc vdd {0.1p*cscale}   $ larger slows the start of every unit
+Cpd pd vdd {0.05p*cscale}
+Cnc vnc vss {20f*cscale}   $ small, Rst must lift it at power-up
 
 Cw_pd pd vss {0.15f*wire*cscale}
 Cw_vbn vbn vss {0.15f*wire*cscale}
