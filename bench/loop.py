@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
 """Closed-loop bench: the analog top level on transistors with the logic co-simulated in d_cosim."""
+import argparse
+import math
 import os
 import re
 import resource
@@ -15,6 +17,7 @@ import cosim  # noqa: E402
 import dco  # noqa: E402
 import measure  # noqa: E402
 import merge  # noqa: E402
+import model_sim  # noqa: E402
 import spice  # noqa: E402
 
 FREF = 250e6
@@ -37,8 +40,9 @@ KICKS_NS = (15.0137, 25.0137, 35.0137, 45.0137, 55.0137)
 MAX_STEP = 5e-12
 # ngspice's default charge tolerance (1e-14 C) is far above the charge that the samplers and the
 # reference buffer move (under 1 fC), so its truncation check never shortened a step there. At ff
-# it stepped 4 ps through the sampler firing after a reference edge and could not go on.
-CHARGE_TOLERANCE = 1e-17
+# it stepped 4 ps through the sampler firing after a reference edge and could not go on. 1e-16 C
+# runs the ff clock window through from both reference starts at half the CPU of 1e-17 C.
+CHARGE_TOLERANCE = 1e-16
 PHASES = [f"ph{k}" for k in range(8)]
 CODE_PINS = ([f"b{k}" for k in range(5)] + [f"f{k}" for k in range(7)]
              + [f"t{k}" for k in range(4)] + ["en"])
@@ -51,6 +55,14 @@ TRACKING_EDGE = 24
 
 # Reference at the SAFF clocks, inside the tdc level and its stand-in
 SAFF_CLOCK = "xtop.xtdc.sclk"
+
+# Model side of the step comparison: the edge after tracking starts carries the step, as in the
+# deck, and the run is long enough for the whole-cycle offset to be taken in lock.
+MODEL_SIM_S = 2e-6
+MODEL_SEED = 1
+# RESTART, DISCARD and ALIGN read the three edges before the one on which tracking rises, and
+# ALIGN's read is the entry fraction.
+ENTRY_READS = 3
 
 
 def fail(message):
@@ -87,7 +99,10 @@ def dco_codes(folder, header, netlist, n, fit):
     if fit == "design":
         step = GAIN_DESIGN * GAIN_UNIT
         # Put the lock code 0.4 LSB above 64 so the modulator has work to do.
-        return dict(trim=TRIM_DESIGN, band=16, fine=64, step=step, f64=target - 0.4 * step)
+        f64 = target - 0.4 * step
+        curve = {code: f64 + (code - 64) * step for code in (0, 64, 127)}
+        return dict(trim=TRIM_DESIGN, band=16, fine=64, step=step, f64=f64, curve=curve,
+                    curve_measured=False)
 
     work = folder / "codes"
     work.mkdir(exist_ok=True)
@@ -109,8 +124,15 @@ def dco_codes(folder, header, netlist, n, fit):
     band, fine, step = dco.codes_for(target, work, header, netlist, trim)
     if step <= 0:
         fail(f"fine step {step:g} Hz is not positive")
-    f64 = dco.frequency(work, header, netlist, band, 64, trim)
-    return dict(trim=trim, band=band, fine=fine, step=step, f64=f64)
+    codes = dict(trim=trim, band=band, fine=fine, step=step)
+    codes.update(band_curve(work, header, netlist, band, trim))
+    return codes
+
+
+def band_curve(work, header, netlist, band, trim):
+    """The preset band at fine 0, 64 and 127 at the trim, for the model's parameter file."""
+    curve = {code: dco.frequency(work, header, netlist, band, code, trim) for code in (0, 64, 127)}
+    return dict(f64=curve[64], curve=curve, curve_measured=True)
 
 
 # Deck
@@ -303,14 +325,218 @@ def lock_figures(path, n, vdd, run_s, first):
                 settle_half_ns=settle_half, mean_drift_ps=drift * 1e12, wander_pp_ps=wander * 1e12, edges_bad_cycles=bad, final_error_ps=final * 1e12)
 
 
+# Step comparison with the model
+
+def transistor_step(path, n, vdd, first):
+    """The transistor run's step response and entry reads from its own waveforms."""
+    waves = measure.read_wrdata(path, ("time", "fclk", "ph0", "ph4"))
+    t = waves["time"]
+    edges = measure.crossings(t, waves["fclk"], vdd / 2, "rise")
+    phase0 = measure.differential_crossings(t, waves["ph0"], waves["ph4"], "rise")
+    phase4 = measure.differential_crossings(t, waves["ph4"], waves["ph0"], "rise")
+
+    # from the entry reads on, where the ring already runs at the preset codes
+    entry = edges[edges < first + TRACKING_EDGE / FREF][-ENTRY_READS:]
+    if len(entry) < ENTRY_READS:
+        raise ValueError("no reference edges before tracking")
+    edges = edges[edges >= entry[0]]
+    positions = measure.read_positions(entry, phase4)
+    errors = measure.unwrapped_phase_error(edges, phase0, n, FREF)
+    times, errors_ps = measure.step_response(edges, errors, first + (TRACKING_EDGE + 1) / FREF)
+    try:
+        iae = model_sim.iae_ps_ns(times, errors_ps)
+    except model_sim.ModelError as error:
+        raise ValueError(str(error)) from None
+    return dict(positions=positions, fraction=int(math.floor(positions[-1])), iae=iae,
+                times=times, errors=errors_ps)
+
+
+def model_params_text(corner_name, conditions, codes, n):
+    """Parameter file of the model for this corner: the preset band as this bench measured it,
+    every other value stated with its reason."""
+    band = codes["band"]
+    source = ("measured: DCO level on transistors at the trim" if codes["curve_measured"] else
+              "stated, not measured: the design fit of the behavioural DCO")
+    lines = [
+        "# Generated by bench/loop.py for the model side of the step comparison; do not edit.",
+        f"# corner: {corner_name} (vdd {conditions['vdd']} V, {conditions['temp']} C)",
+        "# the deck's reference",
+        f"fref_hz {FREF:.6e}",
+        "# the trim of the search at this corner",
+        f"trim {codes['trim']}",
+        "# the corner's conditions, at which the band was measured",
+        f"vdd_v {conditions['vdd']:.6e}",
+        f"temp_c {conditions['temp']:g}",
+    ]
+    for other in range(32):
+        if other == band:
+            lines.append(f"# {source}")
+            scale = 1.0
+        else:
+            lines.append(f"# stated, not measured: band {other} is never entered in mode 3, so it "
+                         "is the preset band scaled by the design's (39 + band)")
+            scale = (39 + other) / (39 + band)
+        for code in (0, 64, 127):
+            lines.append(f"f_b{other:02d}_fine{code}_hz {codes['curve'][code] * scale:.6e}")
+    stated = [
+        ("the trim stays at the measured code, so the slope never enters", "trim_step_frac", 0.027),
+        ("the run stays at the measurement's temperature", "temp_coeff_frac_per_k", 3.2e-5),
+        ("the deck's supply is ideal and at the corner's vdd, so pushing never enters",
+         "kvdd_dc_hz_per_v", 2e9),
+        ("as kvdd_dc_hz_per_v", "kvdd_100m_hz_per_v", 2e9),
+        ("as kvdd_dc_hz_per_v", "tdc_delay_s_per_v", -1.4e-11),
+        ("ngspice's devices are silent in transient, so the transistor run has no DCO noise",
+         "dco_jitter_cycle_s", 0.0),
+        ("the deck's reference is a noiseless PWL", "ref_jitter_s", 0.0),
+        ("mode 3 waits for the ring and the entry fraction is placed, so the start moves no "
+         "figure", "ring_start_s", 20e-9),
+        ("fine DAC settling from the 50 fF bypass of vfp and vfn", "dac_settle_s", 1e-9),
+        ("two TDC steps at N fref, the span around the wrap that the decoder corrects",
+         "retimer_window_s", 2 / (8 * n * FREF)),
+    ]
+    for reason, name, value in stated:
+        lines += [f"# stated, not measured: {reason}", f"{name} {value:.6e}"]
+    return "\n".join(lines) + "\n"
+
+
+def model_step(folder, params, n, fraction):
+    """The model's response to the same step from the same entry fraction. Its testbench takes
+    the presets from the file's band curve, and they come back with the figures."""
+    executable = model_sim.build(folder)
+    result = model_sim.run(executable, params, folder / f"step_n{n}_f{fraction}.txt", n=n,
+                           seed=MODEL_SEED, sim_s=MODEL_SIM_S, ref_step_s=STEP_DELAY,
+                           entry_fraction=fraction)
+    if result.entry_fraction != fraction:
+        raise model_sim.ModelError(f"the model entered from fraction {result.entry_fraction}, "
+                                   f"asked for {fraction}")
+    for name, when, detail in result.assertions:
+        if name == "lock_edges" and model_sim.stepped_edges(result, when):
+            continue
+        raise model_sim.ModelError(f"model assertion {name} at {when * 1e6:.3f} us: {detail}")
+    times, errors = model_sim.step_response(result)
+    return dict(iae=model_sim.iae_ps_ns(times, errors), times=times, errors=errors,
+                cpu_per_us=result.cpu_per_us, presets=result.presets)
+
+
+def compare(folder, waves, corner_name, conditions, codes, gain, n, first, cpu_run, run_s):
+    """Print the step comparison, and return whether it gave its figure.
+
+    A comparison without a figure leaves step_mismatch_pct unprinted, so that its row fails
+    while the lock figures of the same run stand."""
+    try:
+        transistor = transistor_step(waves, n, conditions["vdd"], first)
+    except ValueError as error:
+        fail(f"{waves}: {error}")
+    reads = " ".join(f"{position:.2f}" for position in transistor["positions"])
+    print(f"# entry reads in eighths (restart, discard, align): {reads}")
+    print(f"entry_fraction = {transistor['fraction']}")
+    print(f"step_iae_transistor_ps_ns = {transistor['iae']:.1f}")
+
+    work = folder / "model"
+    work.mkdir(exist_ok=True)
+    params = work / f"loop_{corner_name}.params"
+    params.write_text(model_params_text(corner_name, conditions, codes, n))
+    try:
+        model = model_step(work, params, n, transistor["fraction"])
+    except model_sim.ModelError as error:
+        print(f"# step_mismatch_pct: no figure, the model run failed ({error})")
+        print(f"loop: model: {error}", file=sys.stderr)
+        return False
+    mismatch = measure.mismatch_pct(model["iae"], transistor["iae"])
+    wanted = (codes["band"], codes["fine"], gain)
+    same = model["presets"] == wanted
+    if same:
+        print(f"step_iae_model_ps_ns = {model['iae']:.1f}")
+        print(f"step_mismatch_pct = {mismatch:.1f}")
+    else:
+        # The model's testbench takes GAIN from its quadratic through fine 0, 64 and 127, and the
+        # transistor run from fine 32 and 96, so the two can differ by a code or two.
+        message = (f"the model's testbench took band, fine and GAIN {model['presets']} from its "
+                   f"band curve, the transistor run {wanted}")
+        print(f"# step_mismatch_pct: no figure, {message}")
+        print(f"# at the model's own presets: step IAE {model['iae']:.1f} ps ns, "
+              f"{mismatch:.1f} % from the transistors")
+        print(f"loop: {message}", file=sys.stderr)
+    for when in (0, 20, 40, 60, 100, 200):
+        shown = []
+        for side in (transistor, model):
+            index = int(np.argmin(np.abs(side["times"] - when)))
+            shown.append(f"{side['errors'][index]:+.1f}")
+        print(f"# step error at {when} ns, transistors / model: {shown[0]} / {shown[1]} ps")
+
+    # a benchmark only, on a shared machine
+    transistor_per_us = cpu_run / (run_s * 1e6)
+    print(f"model_cpu_per_us_s = {model['cpu_per_us']:.4f}")
+    print(f"transistor_cpu_per_us_s = {transistor_per_us:.0f}")
+    print(f"model_speed_ratio = {transistor_per_us / model['cpu_per_us']:.3g}")
+    return same
+
+
+def logged_figures(path):
+    """name = value lines of an earlier run's log, the last of each name."""
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        match = re.fullmatch(r"\s*([a-z_0-9]+) = (\S+)\s*", line)
+        if match:
+            values[match.group(1)] = match.group(2)
+    return values
+
+
+def replay(source, log):
+    """The step comparison on an earlier transistor run's waveforms and printed codes. The band
+    curve is measured again at this corner, and nothing is written into the source folder."""
+    if "SIGNOFF_CORNER" in os.environ:
+        fail("--from is for runs by hand, never under signoff")
+    source = Path(source).resolve()
+    logged = logged_figures(log or source / "command.log")
+    names = ("trim_code", "band_code", "fine_code", "gain_code", "run_attempts", "cpu_run_s")
+    missing = [name for name in names if name not in logged]
+    if missing:
+        fail(f"{log or source / 'command.log'}: no {', '.join(missing)}")
+    config = settings()
+    n = config["n"]
+    folder = spice.run_folder()
+    if folder == source or source in folder.parents:
+        fail("the run folder must lie outside the source run")
+    header, netlist = spice.header_and_netlist(folder)
+    corner_name, corner = spice.corner_values()
+    codes = dict(trim=int(logged["trim_code"]), band=int(logged["band_code"]),
+                 fine=int(logged["fine_code"]))
+    gain = int(logged["gain_code"])
+    work = folder / "codes"
+    work.mkdir(exist_ok=True)
+    spice.write_spiceinit(work)
+    codes.update(band_curve(work, header, netlist, codes["band"], codes["trim"]))
+    print(f"# source run: band {codes['band']}, fine {codes['fine']}, trim {codes['trim']}, "
+          f"GAIN {gain}, cpu_run_s {logged['cpu_run_s']}")
+    for code in (0, 64, 127):
+        print(f"f_fine{code}_ghz = {codes['curve'][code] / 1e9:.5f}")
+    if "f_fine64_ghz" in logged:
+        print(f"# f_fine64_ghz of the source run = {logged['f_fine64_ghz']}")
+    first = FREF_FIRSTS[int(logged["run_attempts"]) - 1]
+    return compare(folder, source / WAVES, corner_name, corner, codes, gain, n, first,
+                   float(logged["cpu_run_s"]), RUN_NS * 1e-9)
+
+
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--from", dest="source", type=Path,
+                        help="compare an earlier run's waveforms with the model instead of "
+                             "running the deck")
+    parser.add_argument("--log", type=Path, help="that run's printed figures (its command.log)")
+    args = parser.parse_args()
+    if args.source is not None:
+        if not replay(args.source, args.log):
+            sys.exit(1)
+        return
+
     config = settings()
     n = config["n"]
     behav = config["behav"]
     run_s = config["run_ns"] * 1e-9
     folder = spice.run_folder()
     header, netlist = spice.header_and_netlist(folder)
-    _, corner = spice.corner_values()
+    corner_name, corner = spice.corner_values()
 
     # codes and gain
     codes = dco_codes(folder, header, netlist, n, config["fit"])
@@ -373,6 +599,10 @@ def main():
     print(f"edges_bad_cycles = {figures['edges_bad_cycles']}")
     print(f"final_error_ps = {figures['final_error_ps']:.2f}")
     print(f"final_fraction_ps = {figures['final_error_ps']:.2f}")
+    sys.stdout.flush()
+
+    # the same step on the model
+    compare(folder, folder / WAVES, corner_name, corner, codes, gain, n, first, cpu_run, run_s)
 
 
 if __name__ == "__main__":

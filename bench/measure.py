@@ -234,3 +234,71 @@ def fine_falling(f_fine0, f_fine127):
     if not (np.all(np.isfinite(f_fine0)) and np.all(np.isfinite(f_fine127))):
         raise ValueError("non-finite frequency")
     return int(np.count_nonzero(f_fine127 <= f_fine0))
+
+
+def dco_phase(ref_edges, rises):
+    """DCO phase in cycles at each reference edge: rises counted from rises[0], plus the part of
+    the current period, interpolated between its two rises.
+
+    Every edge must lie between two rises, and no period between the first and the last rise used
+    may be under 3/4 or over 4/3 of the median, which a missing or extra crossing would give.
+    """
+    ref_edges = _sorted_times(ref_edges, "reference edges")
+    rises = _sorted_times(rises, "rises", least=2)
+    index = np.searchsorted(rises, ref_edges, side="right") - 1
+    if index[0] < 0 or index[-1] > len(rises) - 2:
+        raise ValueError("reference edges lie outside the rises")
+    periods = np.diff(rises[index[0]:index[-1] + 2])
+    middle = np.median(periods)
+    if np.any(periods < 0.75 * middle) or np.any(periods > middle / 0.75):
+        raise ValueError(f"DCO periods from {periods.min():.4g} to {periods.max():.4g} s around a "
+                         f"median of {middle:.4g} s, a crossing is missing or extra")
+    return index + (ref_edges - rises[index]) / (rises[index + 1] - rises[index])
+
+
+def unwrapped_phase_error(ref_edges, phase0_rises, n, fref):
+    """Reference edge minus the phase-0 rise that the edge count holds it against, in units of
+    1 / (n fref), one value a reference edge (s).
+
+    Edge k is held against the rise n k edges on from the rise of edge 0, so a step larger than
+    half a DCO period reads as itself and not against the neighbouring rise. The whole-cycle
+    offset is the one that puts the last quarter of the edges nearest zero.
+    """
+    if n <= 0 or fref <= 0:
+        raise ValueError("n and fref must be positive")
+    theta = dco_phase(ref_edges, phase0_rises)
+    if len(theta) < 4:
+        raise ValueError(f"{len(theta)} reference edges, need at least 4")
+    cycles = theta - n * np.arange(len(theta))
+    offset = np.round(np.median(cycles[len(cycles) * 3 // 4:]))
+    return (cycles - offset) / (n * fref)
+
+
+def read_positions(ref_edges, phase4_rises):
+    """Position of each reference edge in the DCO cycle after the last rise of phase 4, in
+    eighths (0 to 8). Its whole part is the fraction that ideal samplers read."""
+    theta = dco_phase(ref_edges, phase4_rises)
+    return 8 * (theta - np.floor(theta))
+
+
+def step_response(times, errors, step_at, before=5):
+    """Error against time from the first reference edge at or after step_at: (ns, ps), from
+    `before` edges earlier."""
+    times = _sorted_times(times, "times")
+    errors = np.asarray(errors, dtype=float)
+    if errors.shape != times.shape or not np.all(np.isfinite(errors)):
+        raise ValueError("errors must be finite, one a reference edge")
+    index = int(np.searchsorted(times, step_at, side="left"))
+    if index == len(times):
+        raise ValueError(f"no reference edge after the step at {step_at * 1e9:.3f} ns")
+    first = max(index - before, 0)
+    return (times[first:] - times[index]) * 1e9, errors[first:] * 1e12
+
+
+def mismatch_pct(value, reference):
+    """100 |value - reference| / reference, against a positive reference."""
+    if not (np.isfinite(value) and np.isfinite(reference)):
+        raise ValueError(f"non-finite value {value!r} or reference {reference!r}")
+    if reference <= 0:
+        raise ValueError(f"reference {reference!r} must be positive")
+    return 100.0 * abs(value - reference) / reference

@@ -7,6 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import measure  # noqa: E402
+import model_sim  # noqa: E402
 
 F_DCO = 4e9
 T_DCO = 1 / F_DCO
@@ -429,3 +430,135 @@ def test_read_wrdata_missing_column(tmp_path):
 def test_read_wrdata_garbled(tmp_path, garble):
     with pytest.raises(ValueError):
         measure.read_wrdata(write(tmp_path / "w.dat", garble(WRDATA)))
+
+
+# Step comparison: unwrapped phase error, entry reads, step window, mismatch
+
+def step_edges(offsets):
+    """Phase 0 rises every DCO period and reference edges N periods apart, each offset[k] late."""
+    offsets = np.asarray(offsets, dtype=float)
+    rises = 1e-9 + T_DCO * np.arange(-4, N * (len(offsets) + 2))
+    return 1e-9 + T_REF * np.arange(len(offsets)) + offsets, rises
+
+
+def recovering_step(cycles=40, size=150e-12):
+    """Zero error, then a step at edge 5 that decays back to zero."""
+    k = np.arange(cycles)
+    return np.where(k >= 5, size * np.exp(-(k - 5) / 4.0), 0.0)
+
+
+def test_unwrapped_error_reads_a_step_past_half_a_period():
+    offsets = recovering_step()
+    edges, rises = step_edges(offsets)
+    errors = measure.unwrapped_phase_error(edges, rises, N, 1 / T_REF)
+    assert np.allclose(errors, offsets, atol=1e-16)
+    assert errors[5] == pytest.approx(150e-12, abs=1e-16)
+    # the nearest rise takes the same step as -100 ps
+    assert measure.phase_error(edges, rises)[5] == pytest.approx(-100e-12, abs=1e-16)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_unwrapped_error_sign(sign):
+    offsets = sign * np.full(12, 40e-12)
+    edges, rises = step_edges(offsets)
+    assert np.allclose(measure.unwrapped_phase_error(edges, rises, N, 1 / T_REF), offsets,
+                       atol=1e-16)
+
+
+def test_unwrapped_error_counts_n_edges_a_cycle():
+    # Held against every eighth rise (N/2), the same edges drift by half a reference period.
+    edges, rises = step_edges(np.zeros(12))
+    errors = measure.unwrapped_phase_error(edges, rises, N // 2, 1 / T_REF)
+    assert np.ptp(errors) > T_REF / 4
+
+
+def test_unwrapped_error_missing_rise_fails():
+    edges, rises = step_edges(recovering_step(12))
+    with pytest.raises(ValueError, match="missing or extra"):
+        measure.unwrapped_phase_error(edges, np.delete(rises, 40), N, 1 / T_REF)
+
+
+@pytest.mark.parametrize("garble", ["outside", "unsorted", "n", "short"])
+def test_unwrapped_error_garbled(garble):
+    edges, rises = step_edges(np.zeros(12))
+    n = N
+    if garble == "outside":
+        rises = rises[rises > edges[2]]
+    elif garble == "unsorted":
+        edges = edges[::-1]
+    elif garble == "n":
+        n = 0
+    else:
+        edges = edges[:3]
+    with pytest.raises(ValueError):
+        measure.unwrapped_phase_error(edges, rises, n, 1 / T_REF)
+
+
+@pytest.mark.parametrize("eighths", [0.5, 3.5, 6.25])
+def test_read_positions(eighths):
+    phase4 = 1e-9 + T_DCO * np.arange(100)
+    edges = 1e-9 + T_REF * np.arange(1, 4) + eighths * T_DCO / 8
+    assert np.allclose(measure.read_positions(edges, phase4), eighths, atol=1e-9)
+    # against phase 0, half a cycle on, the read is four eighths away
+    assert np.allclose(measure.read_positions(edges, phase4 + T_DCO / 2), (eighths + 4) % 8,
+                       atol=1e-9)
+
+
+def test_read_positions_without_rises_fails():
+    with pytest.raises(ValueError):
+        measure.read_positions([1e-9, 5e-9], [2e-9, 2.25e-9])
+
+
+def test_step_response_iae_known_answer():
+    # 10 ps on the 25 edges from the step (96 ns) and 0 after, so 960 ps ns and a ramp of 20
+    # down to the next edge
+    times = 1e-9 + T_REF * np.arange(80)
+    errors = np.where((times >= times[10]) & (times < times[10] + 100e-9), 10e-12, 0.0)
+    window_ns, errors_ps = measure.step_response(times, errors, times[10] - 1e-12)
+    assert window_ns[5] == 0.0 and window_ns[0] == pytest.approx(-20.0)
+    assert model_sim.iae_ps_ns(window_ns, errors_ps) == pytest.approx(960.0 + 20.0)
+
+
+def test_step_response_starts_at_the_step_edge():
+    # An error of 2 ps before the step and 0 from it: a window starting an edge early would
+    # read 4 ps ns more.
+    times = 1e-9 + T_REF * np.arange(80)
+    errors = np.where(times < times[10], 2e-12, 0.0)
+    window_ns, errors_ps = measure.step_response(times, errors, times[10])
+    assert model_sim.iae_ps_ns(window_ns, errors_ps) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("garble", ["late_step", "nan", "length"])
+def test_step_response_garbled(garble):
+    times = 1e-9 + T_REF * np.arange(80)
+    errors = np.zeros(80)
+    step = times[10]
+    if garble == "late_step":
+        step = times[-1] + 1e-9
+    elif garble == "nan":
+        errors[3] = np.nan
+    else:
+        errors = errors[:-1]
+    with pytest.raises(ValueError):
+        measure.step_response(times, errors, step)
+
+
+def test_step_window_shorter_than_200_ns_fails():
+    times = 1e-9 + T_REF * np.arange(40)
+    window_ns, errors_ps = measure.step_response(times, np.zeros(40), times[10])
+    with pytest.raises(model_sim.ModelError):
+        model_sim.iae_ps_ns(window_ns, errors_ps)
+
+
+@pytest.mark.parametrize("value, reference, expected", [
+    (150.0, 100.0, 50.0), (100.0, 150.0, 100.0 / 3), (200.0, 100.0, 100.0), (50.0, 100.0, 50.0),
+    (100.0, 100.0, 0.0)])
+def test_mismatch_pct(value, reference, expected):
+    assert measure.mismatch_pct(value, reference) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("value, reference", [(1.0, 0.0), (1.0, -5.0), (np.nan, 1.0),
+                                              (1.0, np.inf)])
+def test_mismatch_pct_garbled(value, reference):
+    with pytest.raises(ValueError):
+        measure.mismatch_pct(value, reference)

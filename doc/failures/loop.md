@@ -64,7 +64,7 @@ with the codes held at DC (band 0, fine 44, trim 8, the loop's old ff codes), th
 kicks as the loop deck, and no logic. With ngspice's default charge tolerance (1e-14 C) and the cells as they were, it
 stalled at 37.03 ns, 33 ps after an edge. On the present cells
 `NAIPHASE_CORNER=ff python3 bench/clock_window.py --chgtol 1e-14 --first 1.00311` (the reference 1.74 ps later)
-stalls at 41.03 ns, and the same command with the default `--chgtol` runs to 62 ns. In every stall the last
+stalls at 41.03 ns, and the same command with `--chgtol 1e-17` runs to 62 ns. In every stall the last
 accepted steps were the same. After the break point at the end of the
 reference rise ngspice doubled its step (0.5, 1, 2, then 4 ps) straight through the sclk edge and the sampler
 firing, accepted that step, and could take no step from there. The trouble node it names is fref, the first free
@@ -90,7 +90,7 @@ events of the deck, a few ps long, and a 4 ps step across them left the trapezoi
 could not go on. The stall came in with the faster sampler because its 16-fin tails made the firing sharper and the
 sclk load heavier.
 
-The loop deck and the short case now set `chgtol=1e-17` with method=trap kept. At that tolerance a 0.1 fF node
+The loop deck and the short case then set `chgtol=1e-17` with method=trap kept. At that tolerance a 0.1 fF node
 moving 0.7 V is resolved, and the steps through the sclk edge fall to 0.6 to 0.9 ps. The short case takes about
 1.7 times the time points. The ff loop with its searched codes (trim 0, band 10, fine 67) and the old tolerance
 still stalled, at 177.18 ns and at 29.04 ns on the second attempt, so the codes did not remove it. With the new
@@ -100,3 +100,21 @@ cost of the tolerance over the whole run is still open.
 The wire-load check of the cells found one net without its load, the reference input of fref_buf, which now carries
 its 0.15 fF. The internal nets of saff (tail, x1, x2, o1, o2, m1, m2, q, qb), div2_latch (t1, t2, q, qb) and
 div2_clock_input (vb, g1, g2) already had theirs.
+
+## Charge tolerance too tight for the ff loop run
+With `chgtol=1e-17` neither whole ff loop run (N = 16 and N = 14) had finished after 71 min of CPU, when they were
+stopped. We swept the tolerance on the short case of this revision, each run with
+`NAIPHASE_CORNER=ff python3 bench/clock_window.py --chgtol X --first F --stop 62`:
+
+| Charge tolerance (C) | Reference start F (ns) | Result | CPU (s) |
+|---|---|---|---|
+| 1e-14 (ngspice's default) | 1.00137 | Stalled at 17.03 ns | |
+| 1e-15 | 1.00311 | Ran to 62 ns | 164 |
+| 1e-16 | 1.00137 | Ran to 62 ns | 191 |
+| 1e-16 | 1.00311 | Ran to 62 ns | 194 |
+| 1e-17 | | Ran to 62 ns | 399 |
+
+The 1e-17 C row does not record its start. 1e-15 C was run from one start only, so the loop deck now sets
+`chgtol=1e-16`, the loosest tolerance that ran through from both of the starts the bench can use, at about half the
+CPU of 1e-17 C. The short case takes its default
+from the loop deck, so `--chgtol` must be given to repeat the other rows.
