@@ -20,9 +20,9 @@ same script runs under signoff and by hand. It goes through these steps:
 3. The deck is written: header, cells netlist with the parallel instances merged (bench/merge.py), the dco and tdc
    levels and the top level, an ideal supply at the corner's vdd, and fref as a PWL with 20.7 ps edges through
    50 ohm (scaled by rscale). Each phase line carries the 24 fF lane load.
-4. The deck runs for 500 ns with method=trap, a 5 ps maximum step and a charge tolerance of 1e-17 C. ngspice's
-   default tolerance (1e-14 C) let the step grow to 4 ps across the sampler firing, which stalled the run at ff
-   (doc/failures/loop.md). The run fails on a non-zero exit or on any error
+4. The deck runs for 500 ns with method=trap, a 5 ps maximum step and a charge tolerance of 1e-16 C. ngspice's
+   default tolerance (1e-14 C) let the step grow to 4 ps across the sampler firing, which stalled the run at ff, and
+   1e-17 C made the ff run too slow to finish (doc/failures/loop.md). The run fails on a non-zero exit or on any error
    in the log (the check of bench/spice.py), and the bench also requires the waveforms to reach the end of the run.
    A run that stalls with "timestep too small" is run once more with the reference 1.74 ps later, and run_attempts
    says which attempt gave the figures. Any other failure, or a second stall, fails the bench.
@@ -30,6 +30,7 @@ same script runs under signoff and by hand. It goes through these steps:
    process's own CPU counter, and is scaled to 500 ns. The slice lies where the bias has settled and the ring runs,
    which a slice from time 0 would miss, and it costs no second simulation.
 6. The figures are measured from the waveforms with bench/measure.py.
+7. The same step is run on the model (next section), and the two step responses are compared.
 
 The logic sees the TDC through adc_bridge (threshold vdd/2) and drives the code pins of the dco level through
 dac_bridge (0 to vdd, 19.3 ps edges). Every code bit then passes the dco level's own CMOS driver. The wrapper holds
@@ -63,11 +64,60 @@ that no two break points land one rounding apart.
 | mean_drift_ps | Mean phase error over the last 16 reference edges less the mean over the 16 before them, signed. A loop still pulling in shows it |
 | final_error_ps | Mean phase error over the last 16 reference edges (also printed as final_fraction_ps) |
 | cpu_slice_s, cpu_projected_s, cpu_run_s | CPU of the 20 ns slice, the slice scaled to 500 ns, and the CPU of the loop run |
+| entry_fraction | Fraction of the ALIGN read, as ideal samplers read it |
+| step_iae_transistor_ps_ns, step_iae_model_ps_ns | Integrated absolute phase error over the first 200 ns after the step, unwrapped by the edge count |
+| step_mismatch_pct | 100 times the difference of the two over the transistor figure (row model_agreement, at most 20%) |
+| model_cpu_per_us_s, transistor_cpu_per_us_s, model_speed_ratio | CPU per simulated microsecond of each, and their ratio |
 
 The phase error is the time of the fref rising edge at the SAFF clock node (xtop.xtdc.sclk, crossing vdd/2) minus the
 nearest rising crossing of phase 0 against phase 4. Phase 4 edges are counted because in lock fref meets a phase 0
 edge, and a few ps either way would flip a phase 0 count between N - 1 and N + 1. The waveforms (time, fclk, ph0, ph4,
 tracking) are left in the run folder as loop_waves.dat for bench/plot_lock.py.
+
+## Step comparison with the model
+
+The model must follow the transistors on the response to the 150 ps step. We compare the integrated absolute phase
+error over the first 200 ns after the step (IAE, in ps ns), from the same presets and the same entry fraction:
+
+    step_mismatch_pct = 100 |IAE(model) - IAE(transistors)| / IAE(transistors)
+
+On the transistor side the error is taken from the run's own waveforms at every reference edge from the entry reads
+on. It is unwrapped by the edge count, as the model runner does it: edge k is held against the phase-0 rise that lies
+N k rises after the one of the first edge, with the whole-cycle offset that puts the last quarter of the run nearest
+zero. The step moves fref by 0.6 of a DCO cycle at N = 16, so the nearest rise of phase 0 would read it as -100 ps.
+The entry fraction is the read of ALIGN, the edge before the one on which tracking rises, taken as ideal samplers
+would read it: the position of the sampler clock in the DCO cycle after the last rise of phase 4, in eighths. The
+bench prints the positions of the three entry reads (RESTART, DISCARD and ALIGN), because a read near the edge of
+a fraction sits up to half a TDC step from the middle of that fraction, where the model places its entry.
+
+The model side is bench/model_sim.py, built into the run folder and run once in mode 3 for 2 us with
+`+ref_step_s=150e-12`, `+entry_fraction` set to the transistor read and seed 1. Its parameter file is written into
+the run folder from this bench's own measurements at the corner, and the bench never reads the characterised files
+under model/params/:
+
+| Names | Value |
+|---|---|
+| fref_hz, trim, vdd_v, temp_c | The deck's reference, the trim of the search, the corner's conditions |
+| f_bBB_fine0_hz, _fine64_hz, _fine127_hz of the preset band | Measured on the transistor DCO at the trim, in the codes step |
+| The same of every other band | Stated: the preset band scaled by the design's (39 + band), since mode 3 never leaves the preset band |
+| dco_jitter_cycle_s, ref_jitter_s | Stated 0, because ngspice's devices are silent in transient and the reference is a PWL |
+| trim_step_frac, temp_coeff_frac_per_k, kvdd_dc_hz_per_v, kvdd_100m_hz_per_v, tdc_delay_s_per_v | Stated design values, which never enter at a fixed trim, temperature and ideal supply |
+| ring_start_s, dac_settle_s, retimer_window_s | Stated 20 ns, 1 ns and two TDC steps at N fref |
+
+Every stated value carries its reason in the file. The model's testbench works out its own presets from the file's
+band curve, the quadratic through fine 0, 64 and 127, where this bench takes them from the transistor DCO at fine 32,
+64 and 96, so the two can differ by a code or two. The bench checks that the model wrote the same band, fine code and
+GAIN. When it did not, step_mismatch_pct is not printed, so that its row fails while the lock figures of the run stand, and the
+model's IAE at its own presets is printed as a comment. The CPU per simulated microsecond of the model and of the
+transistor run are printed as a benchmark (model_speed_ratio), not as a check.
+
+A finished run can be compared again without running the deck. The command below reads the waveforms and printed
+codes of the source run, measures the band curve again at the corner in its own run folder, and writes nothing into
+the source folder:
+
+```
+NAIPHASE_CORNER=tt NAIPHASE_RUN=<new folder> python3 bench/loop.py --from <folder of the loop run> [--log <its printed figures>]
+```
 
 ## Bring-up with behavioural blocks
 
