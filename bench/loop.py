@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Closed-loop bench: the analog top level on transistors with the logic co-simulated in d_cosim."""
 import argparse
+import contextlib
 import math
 import os
 import re
@@ -403,9 +404,11 @@ def model_step(folder, params, n, fraction):
     """The model's response to the same step from the same entry fraction. Its testbench takes
     the presets from the file's band curve, and they come back with the figures."""
     executable = model_sim.build(folder)
-    result = model_sim.run(executable, params, folder / f"step_n{n}_f{fraction}.txt", n=n,
-                           seed=MODEL_SEED, sim_s=MODEL_SIM_S, ref_step_s=STEP_DELAY,
-                           entry_fraction=fraction)
+    # The runner's progress line holds a name = value pair, which is not a figure of this bench.
+    with contextlib.redirect_stdout(sys.stderr):
+        result = model_sim.run(executable, params, folder / f"step_n{n}_f{fraction}.txt", n=n,
+                               seed=MODEL_SEED, sim_s=MODEL_SIM_S, ref_step_s=STEP_DELAY,
+                               entry_fraction=fraction)
     if result.entry_fraction != fraction:
         raise model_sim.ModelError(f"the model entered from fraction {result.entry_fraction}, "
                                    f"asked for {fraction}")
@@ -511,9 +514,20 @@ def replay(source, log):
           f"GAIN {gain}, cpu_run_s {logged['cpu_run_s']}")
     for code in (0, 64, 127):
         print(f"f_fine{code}_ghz = {codes['curve'][code] / 1e9:.5f}")
-    if "f_fine64_ghz" in logged:
-        print(f"# f_fine64_ghz of the source run = {logged['f_fine64_ghz']}")
+    # the same corner and trim give the same fine-64 frequency to the printed digits
+    if "f_fine64_ghz" not in logged:
+        fail("the source run printed no f_fine64_ghz")
+    if abs(codes["curve"][64] / 1e9 - float(logged["f_fine64_ghz"])) > 1e-5:
+        fail(f"fine 64 runs at {codes['curve'][64] / 1e9:.5f} GHz here and "
+             f"{logged['f_fine64_ghz']} GHz in the source run, another corner or revision")
     first = FREF_FIRSTS[int(logged["run_attempts"]) - 1]
+    try:
+        figures = lock_figures(source / WAVES, n, corner["vdd"], RUN_NS * 1e-9, first)
+    except ValueError as error:
+        fail(f"{source / WAVES}: {error}")
+    for name in ("tracking_ns", "settle_ns", "settle_half_ns", "wander_pp_ps", "edges_bad_cycles",
+                 "final_error_ps"):
+        print(f"# source run {name} = {figures[name]}")
     return compare(folder, source / WAVES, corner_name, corner, codes, gain, n, first,
                    float(logged["cpu_run_s"]), RUN_NS * 1e-9)
 
