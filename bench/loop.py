@@ -525,11 +525,11 @@ def replay(source, log):
     first = FREF_FIRSTS[int(logged["run_attempts"]) - 1]
     try:
         figures = lock_figures(source / WAVES, n, corner["vdd"], RUN_NS * 1e-9, first)
+        for name in ("tracking_ns", "settle_ns", "settle_half_ns", "wander_pp_ps",
+                     "edges_bad_cycles", "final_error_ps"):
+            print(f"# source run {name} = {figures[name]}")
     except ValueError as error:
-        fail(f"{source / WAVES}: {error}")
-    for name in ("tracking_ns", "settle_ns", "settle_half_ns", "wander_pp_ps", "edges_bad_cycles",
-                 "final_error_ps"):
-        print(f"# source run {name} = {figures[name]}")
+        print(f"# source run lock figures: none ({error})")
     return compare(folder, source / WAVES, corner_name, corner, codes, gain, n, first,
                    float(logged["cpu_run_s"]), RUN_NS * 1e-9)
 
