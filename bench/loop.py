@@ -341,6 +341,10 @@ def transistor_step(path, n, vdd, first):
     if len(entry) < ENTRY_READS:
         raise ValueError("no reference edges before tracking")
     edges = edges[edges >= entry[0]]
+    swing = np.ptp((waves["ph0"] - waves["ph4"])[t >= entry[0]])
+    if swing < 0.1 * vdd:
+        raise ValueError(f"the ring does not run: phase 0 against phase 4 spans "
+                         f"{swing * 1e3:.1f} mV from the entry reads on")
     positions = measure.read_positions(entry, phase4)
     errors = measure.unwrapped_phase_error(edges, phase0, n, FREF)
     times, errors_ps = measure.step_response(edges, errors, first + (TRACKING_EDGE + 1) / FREF)

@@ -55,7 +55,7 @@ F_DCO = 4e9
 FIRST = loop.FREF_FIRSTS[0]
 
 
-def step_waves(tmp_path, entry_eighths, step=150e-12, tail=40e-9):
+def step_waves(tmp_path, entry_eighths, step=150e-12, tail=40e-9, swing=0.1):
     t_ref = 1 / loop.FREF
     edges = FIRST + t_ref * np.arange(80) + 24e-12
     offset = np.zeros(80)
@@ -65,7 +65,7 @@ def step_waves(tmp_path, entry_eighths, step=150e-12, tail=40e-9):
     # after a phase-0 rise
     delay = edges[0] - (entry_eighths - 4) / 8 / F_DCO
     times = np.arange(0.0, edges[-1] + 1e-9, 2.3e-12)
-    ph0 = 0.45 + 0.1 * np.sin(2 * np.pi * F_DCO * (times - delay))
+    ph0 = 0.45 + swing * np.sin(2 * np.pi * F_DCO * (times - delay))
     ph4 = 0.9 - ph0
     fclk = np.zeros_like(times)
     for edge, late in zip(edges, offset):
@@ -100,4 +100,10 @@ def test_transistor_step_short_run_fails(tmp_path):
     text = path.read_text().splitlines()
     path.write_text("\n".join(text[:len(text) * 3 // 4]) + "\n")
     with pytest.raises(ValueError):
+        loop.transistor_step(path, 16, 0.7, FIRST)
+
+
+def test_transistor_step_stopped_ring_fails(tmp_path):
+    path, _ = step_waves(tmp_path, 2.5, swing=0.003)
+    with pytest.raises(ValueError, match="ring does not run"):
         loop.transistor_step(path, 16, 0.7, FIRST)

@@ -118,3 +118,16 @@ The 1e-17 C row does not record its start. 1e-15 C was run from one start only, 
 `chgtol=1e-16`, the loosest tolerance that ran through from both of the starts the bench can use, at about half the
 CPU of 1e-17 C. The short case takes its default
 from the loop deck, so `--chgtol` must be given to repeat the other rows.
+
+## Bias did not start at tt after power-up
+The tt loop run of the 1e-16 C revision (`signoff sim signoff/naiphase.toml loop --corner tt --out
+build/signoff/loop_tt`, trim 7, band 11, fine 59, GAIN 74) ran its 500 ns in 1950 s of CPU, but the ring never
+oscillated. Phase 0 against phase 4 stayed within 6 mV for the whole run, and the bench stopped on "the run never
+settles". The logic entered tracking on time (97.07 ns), so the codes and the logic were not the cause. The short case
+with the same codes, `NAIPHASE_CORNER=tt python3 bench/clock_window.py --band 11 --fine 59 --trim 7 --stop 62 --save
+"v(xtop.xtdc.sclk)" "v(ph0)" "v(ph4)" "v(xtop.xdco.vbn)"`, shows the same in 273 s of CPU: the tail bias vbn stays at
+1 mV from power-up to 62 ns, so the five kicks land on a ring without tail current and die. The DCO bench, which
+starts from an operating point, runs the same codes (band 11 at fine 0, 64 and 127 gave 3.852, 4.011 and 4.146 GHz).
+The same short case with `--chgtol 1e-14 --stop 30 --save "v(ph0)" "v(ph4)" "v(xtop.xdco.vbn)"` also kept vbn at 1 mV
+(113 s of CPU), so the charge tolerance is not the cause. So the bias chain (ctat_ref, band_dac) can rest in a zero-current state when the supply ramps from zero, and it needs
+a start-up circuit. This is not fixed yet.
