@@ -119,6 +119,24 @@ the source folder:
 NAIPHASE_CORNER=tt NAIPHASE_RUN=<new folder> python3 bench/loop.py --from <folder of the loop run> [--log <its printed figures>]
 ```
 
+### Results of the comparison
+
+No step_mismatch_pct has been printed yet. The runs of this revision with the 1e-16 C tolerance were compared with
+`NAIPHASE_CORNER=<corner> NAIPHASE_RUN=<new folder> python3 bench/loop.py --from <folder of the loop run>`:
+
+| Run | Codes | Outcome |
+|---|---|---|
+| tt, `signoff sim signoff/naiphase.toml loop --corner tt --out build/signoff/loop_tt` | trim 7, band 11, fine 59, GAIN 74 | No figure: the ring never ran (phase 0 against phase 4 within 6 mV over 500 ns), because the tail bias stayed at zero current after power-up (doc/failures/loop.md). The run took 1950 s of CPU |
+| ff, `signoff sim signoff/naiphase.toml loop --corner ff` | trim 1, band 11, fine 71, GAIN 74 | No figure: ngspice was stopped from outside (exit -15) at 349.6 ns of the 500 ns, without a stall, so no waveforms were written. The short case with these codes shows the same dead bias as at tt (doc/failures/loop.md) |
+
+At tt the replay measured 3.852, 4.011 and 4.146 GHz at fine 0, 64 and 127 of band 11. The quadratic through these
+three points, which is the model's band curve, runs 1.8 MHz above the transistor DCO at fine 96 (4.080 GHz in the loop
+run's own codes step), so the model's testbench finds a step of 75.7 units of 250 MHz / 8192 between fine 32 and 96
+and writes GAIN 76, where the transistor run wrote 74. So even with a running ring the bench prints no
+step_mismatch_pct until the model's testbench can take the presets of the transistor run. For the speed, make model
+gives about 0.02 s of CPU per simulated microsecond (doc/model.md), against 3900 s for the tt loop run (1950 s for
+500 ns).
+
 ## Bring-up with behavioural blocks
 
 The loop was first closed on stand-ins and then moved to transistors one block at a time. The stand-ins live under

@@ -129,5 +129,8 @@ with the same codes, `NAIPHASE_CORNER=tt python3 bench/clock_window.py --band 11
 1 mV from power-up to 62 ns, so the five kicks land on a ring without tail current and die. The DCO bench, which
 starts from an operating point, runs the same codes (band 11 at fine 0, 64 and 127 gave 3.852, 4.011 and 4.146 GHz).
 The same short case with `--chgtol 1e-14 --stop 30 --save "v(ph0)" "v(ph4)" "v(xtop.xdco.vbn)"` also kept vbn at 1 mV
-(113 s of CPU), so the charge tolerance is not the cause. So the bias chain (ctat_ref, band_dac) can rest in a zero-current state when the supply ramps from zero, and it needs
+(113 s of CPU), so the charge tolerance is not the cause. At ff with the ff run's codes,
+`NAIPHASE_CORNER=ff python3 bench/clock_window.py --band 11 --fine 71 --trim 1 --stop 30 --save "v(ph0)" "v(ph4)"
+"v(xtop.xdco.vbn)"` kept vbn at 1 mV to 30 ns as well (105 s of CPU), where the cells before the cascoded DACs had the
+bias up by 10 ns. So the bias chain (ctat_ref, band_dac) can rest in a zero-current state when the supply ramps from zero, and it needs
 a start-up circuit. This is not fixed yet.
