@@ -64,7 +64,7 @@ with the codes held at DC (band 0, fine 44, trim 8, the loop's old ff codes), th
 kicks as the loop deck, and no logic. With ngspice's default charge tolerance (1e-14 C) and the cells as they were, it
 stalled at 37.03 ns, 33 ps after an edge. On the present cells
 `NAIPHASE_CORNER=ff python3 bench/clock_window.py --chgtol 1e-14 --first 1.00311` (the reference 1.74 ps later)
-stalls at 41.03 ns, and the same command with the default `--chgtol` runs to 62 ns. In every stall the last
+stalls at 41.03 ns, and the same command with `--chgtol 1e-17` runs to 62 ns. In every stall the last
 accepted steps were the same. After the break point at the end of the
 reference rise ngspice doubled its step (0.5, 1, 2, then 4 ps) straight through the sclk edge and the sampler
 firing, accepted that step, and could take no step from there. The trouble node it names is fref, the first free
@@ -90,7 +90,7 @@ events of the deck, a few ps long, and a 4 ps step across them left the trapezoi
 could not go on. The stall came in with the faster sampler because its 16-fin tails made the firing sharper and the
 sclk load heavier.
 
-The loop deck and the short case now set `chgtol=1e-17` with method=trap kept. At that tolerance a 0.1 fF node
+The loop deck and the short case then set `chgtol=1e-17` with method=trap kept. At that tolerance a 0.1 fF node
 moving 0.7 V is resolved, and the steps through the sclk edge fall to 0.6 to 0.9 ps. The short case takes about
 1.7 times the time points. The ff loop with its searched codes (trim 0, band 10, fine 67) and the old tolerance
 still stalled, at 177.18 ns and at 29.04 ns on the second attempt, so the codes did not remove it. With the new
@@ -100,3 +100,37 @@ cost of the tolerance over the whole run is still open.
 The wire-load check of the cells found one net without its load, the reference input of fref_buf, which now carries
 its 0.15 fF. The internal nets of saff (tail, x1, x2, o1, o2, m1, m2, q, qb), div2_latch (t1, t2, q, qb) and
 div2_clock_input (vb, g1, g2) already had theirs.
+
+## Charge tolerance too tight for the ff loop run
+With `chgtol=1e-17` neither whole ff loop run (N = 16 and N = 14) had finished after 71 min of CPU, when they were
+stopped. We swept the tolerance on the short case of this revision, each run with
+`NAIPHASE_CORNER=ff python3 bench/clock_window.py --chgtol X --first F --stop 62`:
+
+| Charge tolerance (C) | Reference start F (ns) | Result | CPU (s) |
+|---|---|---|---|
+| 1e-14 (ngspice's default) | 1.00137 | Stalled at 17.03 ns | |
+| 1e-15 | 1.00311 | Ran to 62 ns | 164 |
+| 1e-16 | 1.00137 | Ran to 62 ns | 191 |
+| 1e-16 | 1.00311 | Ran to 62 ns | 194 |
+| 1e-17 | | Ran to 62 ns | 399 |
+
+The 1e-17 C row does not record its start. 1e-15 C was run from one start only, so the loop deck now sets
+`chgtol=1e-16`, the loosest tolerance that ran through from both of the starts the bench can use, at about half the
+CPU of 1e-17 C. The short case takes its default
+from the loop deck, so `--chgtol` must be given to repeat the other rows.
+
+## Bias did not start at tt after power-up
+The tt loop run of the 1e-16 C revision (`signoff sim signoff/naiphase.toml loop --corner tt --out
+build/signoff/loop_tt`, trim 7, band 11, fine 59, GAIN 74) ran its 500 ns in 1950 s of CPU, but the ring never
+oscillated. Phase 0 against phase 4 stayed within 6 mV for the whole run, and the bench stopped on "the run never
+settles". The logic entered tracking on time (97.07 ns), so the codes and the logic were not the cause. The short case
+with the same codes, `NAIPHASE_CORNER=tt python3 bench/clock_window.py --band 11 --fine 59 --trim 7 --stop 62 --save
+"v(xtop.xtdc.sclk)" "v(ph0)" "v(ph4)" "v(xtop.xdco.vbn)"`, shows the same in 273 s of CPU: the tail bias vbn stays at
+1 mV from power-up to 62 ns, so the five kicks land on a ring without tail current and die. The DCO bench, which
+starts from an operating point, runs the same codes (band 11 at fine 0, 64 and 127 gave 3.852, 4.011 and 4.146 GHz).
+The same short case with `--chgtol 1e-14 --stop 30 --save "v(ph0)" "v(ph4)" "v(xtop.xdco.vbn)"` also kept vbn at 1 mV
+(113 s of CPU), so the charge tolerance is not the cause. At ff with the ff run's codes,
+`NAIPHASE_CORNER=ff python3 bench/clock_window.py --band 11 --fine 71 --trim 1 --stop 30 --save "v(ph0)" "v(ph4)"
+"v(xtop.xdco.vbn)"` kept vbn at 1 mV to 30 ns as well (105 s of CPU), where the cells before the cascoded DACs had the
+bias up by 10 ns. So the bias chain (ctat_ref, band_dac) can rest in a zero-current state when the supply ramps from zero, and it needs
+a start-up circuit. This is not fixed yet.
