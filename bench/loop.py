@@ -406,15 +406,16 @@ def model_params_text(corner_name, conditions, codes, n):
     return "\n".join(lines) + "\n"
 
 
-def model_step(folder, params, n, fraction):
-    """The model's response to the same step from the same entry fraction. Its testbench takes
-    the presets from the file's band curve, and they come back with the figures."""
+def model_step(folder, params, n, fraction, presets):
+    """The model's response to the same step from the same entry fraction and preset band, fine
+    code and GAIN. The presets come back with the figures, and compare() checks them."""
     executable = model_sim.build(folder)
     # The runner's progress line holds a name = value pair, which is not a figure of this bench.
     with contextlib.redirect_stdout(sys.stderr):
         result = model_sim.run(executable, params, folder / f"step_n{n}_f{fraction}.txt", n=n,
                                seed=MODEL_SEED, sim_s=MODEL_SIM_S, ref_step_s=STEP_DELAY,
-                               entry_fraction=fraction)
+                               entry_fraction=fraction, band_preset=presets[0],
+                               fine_preset=presets[1], gain_preset=presets[2])
     if result.entry_fraction != fraction:
         raise model_sim.ModelError(f"the model entered from fraction {result.entry_fraction}, "
                                    f"asked for {fraction}")
@@ -446,7 +447,7 @@ def compare(folder, waves, corner_name, conditions, codes, gain, n, first, cpu_r
     params = work / f"loop_{corner_name}.params"
     params.write_text(model_params_text(corner_name, conditions, codes, n))
     try:
-        model = model_step(work, params, n, transistor["fraction"])
+        model = model_step(work, params, n, transistor["fraction"], (codes["band"], codes["fine"], gain))
     except model_sim.ModelError as error:
         print(f"# step_mismatch_pct: no figure, the model run failed ({error})")
         print(f"loop: model: {error}", file=sys.stderr)
@@ -458,10 +459,8 @@ def compare(folder, waves, corner_name, conditions, codes, gain, n, first, cpu_r
         print(f"step_iae_model_ps_ns = {model['iae']:.1f}")
         print(f"step_mismatch_pct = {mismatch:.1f}")
     else:
-        # The model's testbench takes GAIN from its quadratic through fine 0, 64 and 127, and the
-        # transistor run from fine 32 and 96, so the two can differ by a code or two.
-        message = (f"the model's testbench took band, fine and GAIN {model['presets']} from its "
-                   f"band curve, the transistor run {wanted}")
+        message = (f"the model's testbench ran band, fine and GAIN {model['presets']}, "
+                   f"the transistor run {wanted}")
         print(f"# step_mismatch_pct: no figure, {message}")
         print(f"# at the model's own presets: step IAE {model['iae']:.1f} ps ns, "
               f"{mismatch:.1f} % from the transistors")

@@ -38,6 +38,13 @@ module model_tb;
         return fallback;
     endfunction
 
+    function automatic int plus_int(string name, int fallback);
+        int given;
+        if ($value$plusargs({name, "=%d"}, given))
+            return given;
+        return fallback;
+    endfunction
+
     task automatic fail(string name, string detail);
         failures++;
         $fwrite(out, "A %s %.15e %s\n", name, $realtime, detail);
@@ -194,6 +201,9 @@ module model_tb;
         $fwrite(out, "option dco_offset_hz %.15e\n", dut.dco_offset_hz);
         $fwrite(out, "option vdd_step_v %.15e\n", plus_real("vdd_step_v", 0.0));
         $fwrite(out, "option vdd_step_at_s %.15e\n", plus_real("vdd_step_at_s", 0.0));
+        $fwrite(out, "option band_preset %0d\n", plus_int("band_preset", -1));
+        $fwrite(out, "option fine_preset %0d\n", plus_int("fine_preset", -1));
+        $fwrite(out, "option gain_preset %0d\n", plus_int("gain_preset", -1));
 
         // reset, released between reference edges
         repeat (4) @(negedge fref);
@@ -208,6 +218,11 @@ module model_tb;
         write(TRIM, 8'(trim_code));
         if (run_case == "mode3") begin
             presets(n * fref_hz, trim_code);
+
+            // presets given by the caller, for a comparison with another run of the same codes
+            band_preset = plus_int("band_preset", band_preset);
+            fine_preset = plus_int("fine_preset", fine_preset);
+            gain_preset = plus_int("gain_preset", gain_preset);
             $fwrite(out, "presets %0d %0d %0d\n", band_preset, fine_preset, gain_preset);
             write(GAIN, 8'(gain_preset));
             write(BAND, 8'(band_preset));
