@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Block characterisation on transistors for the real-number model, one corner a run."""
 import argparse
+import contextlib
+import io
 import math
 import os
 import resource
@@ -13,6 +15,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import dco  # noqa: E402
 import measure  # noqa: E402
+import model_sim  # noqa: E402
 import pushing  # noqa: E402
 import spice  # noqa: E402
 
@@ -21,7 +24,11 @@ FREF = 250e6
 F_TARGET = 4e9
 CURVE_FINES = (0, 64, 127)
 COLD, HOT = -20, 110
-FINE_SPAN = 8
+
+# model runs
+MODEL_NS = (14, 16, 19)
+MODEL_SEED = 1
+BANDWIDTH_MHZ = (6.0, 14.0)
 
 # impulse sensitivity run
 KICKS = 40
@@ -48,6 +55,7 @@ LINE_NOISE_BAND = (1e4, 1e7)
 NOISE_POINTS = 4
 FIT_TOLERANCE = 0.25
 OFFSET = 1e6
+CONTRIBUTORS = 8
 
 # Design values where a run would cost more than the figure is worth; the file marks them stated.
 STATED = {
@@ -90,6 +98,16 @@ def codes_near(curves, target=F_TARGET):
     if best is None:
         raise MeasureError(f"no band reaches {target / 1e9:.3f} GHz within its fine range")
     return best[0], int(round(best[1]))
+
+
+def curve_slope(points, fine):
+    """df/dfine (Hz per code) at fine of the quadratic through f at CURVE_FINES, as the model reads a band."""
+    points = np.asarray(points, dtype=float)
+    if points.shape != (len(CURVE_FINES),) or not np.all(np.isfinite(points)):
+        raise MeasureError(f"curve {points.tolist()} is not {len(CURVE_FINES)} finite values")
+    if not 0 <= fine <= dco.FINES - 1:
+        raise MeasureError(f"fine code {fine} is off the curve")
+    return float(np.polyval(np.polyder(np.polyfit(CURVE_FINES, points, 2)), fine))
 
 
 def kick_phases(kicks, rises):
@@ -364,8 +382,11 @@ def bias_points(wave, kicks, coefficients):
     return period, points
 
 
-def noise_deck(header, cells, fixtures, band, fine, trim, held, output, band_limits, data):
+def noise_deck(header, cells, fixtures, band, fine, trim, held, output, band_limits, data, terms=False):
     start, stop = band_limits
+    # with terms, one point a decade and every device's own term in the table
+    analysis = f"dec 1 {start:.4g} {stop:.4g} 1" if terms else f"dec {NOISE_POINTS} {start:.4g} {stop:.4g}"
+    written = "all" if terms else "onoise_spectrum"
     body = f"""{dco.dco_instance(band, fine, trim)}
 * held nodes
 {chr(10).join(held)}
@@ -382,9 +403,9 @@ Rnoise_in noise_in 0 1k
 .control
 set wr_singlescale
 set wr_vecnames
-noise v(wsum) Vnoise_in dec {NOISE_POINTS} {start:.4g} {stop:.4g}
+noise v(wsum) Vnoise_in {analysis}
 setplot noise1
-wrdata {data} onoise_spectrum
+wrdata {data} {written}
 .endc
 """
     return dco.deck(header, cells, body, fixtures, f"dco noise at a bias point, band {band} fine {fine} trim {trim}")
@@ -428,13 +449,64 @@ def line_noise(folder, header, cells, fixtures, band, fine, trim, balanced, gain
 
     The ring nodes are held at the balanced point, so the ring's own gain stays out of the lines.
     """
+    held, output = line_weights(balanced, gains)
+    return run_noise(folder, header, cells, fixtures, band, fine, trim, held, output, LINE_NOISE_BAND, "noise_lines")
+
+
+def noise_table(path):
+    """Columns of a wrdata file of every vector of a noise plot (the scale comes twice)."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path.name}: no noise table")
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(rows) < 2 or any(len(row) != len(rows[0]) for row in rows):
+        raise MeasureError(f"{path.name}: not one table")
+    try:
+        values = np.array(rows[1:], dtype=float)
+    except ValueError:
+        raise MeasureError(f"{path.name}: not a number in the table") from None
+    return {name: values[:, index] for index, name in enumerate(rows[0])}
+
+
+def contributors(table, count=CONTRIBUTORS):
+    """The largest device terms (name, density at the first frequency, share of the total power)."""
+    if "onoise_spectrum" not in table:
+        raise MeasureError("noise table has no onoise_spectrum")
+    total = table["onoise_spectrum"][0] ** 2
+    if not total > 0:
+        raise MeasureError("the total noise is zero")
+    named = [name for name in table if name.startswith("onoise_") and name != "onoise_spectrum"]
+    # a device's own parts (r1_thermal beside r1) are left out, so each device counts once
+    terms = [(name[len("onoise_"):], float(table[name][0])) for name in named
+             if not any(name.startswith(other + "_") for other in named if other != name)]
+    if not terms:
+        raise MeasureError("noise table has no device terms")
+    terms.sort(key=lambda term: -term[1])
+    return [(name, value, value ** 2 / total) for name, value in terms[:count]]
+
+
+def line_weights(balanced, gains):
+    """Held ring nodes and the E sources that sum each bias line times its df/dv."""
     held = [f"Vhold_{node} xdco.{node} 0 {balanced[node]:.6f}" for node in RING_NODES]
     output, previous = [], "0"
     for k, line in enumerate(LINES):
         here = "wsum" if k == len(LINES) - 1 else f"u{k}"
         output.append(f"Eweight_{line} {here} {previous} xdco.{line} 0 {gains[line]:.6e}")
         previous = here
-    return run_noise(folder, header, cells, fixtures, band, fine, trim, held, output, LINE_NOISE_BAND, "noise_lines")
+    return held, output
+
+
+def line_contributors(folder, header, cells, fixtures, band, fine, trim, balanced, gains):
+    """Device terms of the bias lines' frequency noise at 1 MHz (Hz/rtHz), on the line noise deck."""
+    held, output = line_weights(balanced, gains)
+    data = Path(folder, "noise_terms.dat")
+    if data.exists():
+        data.unlink()
+    deck = Path(folder, "noise_terms.sp")
+    deck.write_text(noise_deck(header, cells, fixtures, band, fine, trim, held, output, (OFFSET, 10 * OFFSET),
+                               data.name, terms=True))
+    spice.run(deck, folder)
+    return contributors(noise_table(data))
 
 
 # Trim search
@@ -460,13 +532,128 @@ def corner_trim(sweep):
 
 # Model
 
-def run_model(params_path):
-    """Where bench/model_sim.py will be called with the parameter file of this run.
+def worst_bandwidth(figures, low=BANDWIDTH_MHZ[0], high=BANDWIDTH_MHZ[1]):
+    """Key of the worst bandwidth in figures (key to MHz).
 
-    The model rows (bandwidth, peaking, lock_time, supply_jitter) come from that run, so nothing
-    is printed for them here.
+    The worst lies furthest outside low to high, or when every one is inside, nearest an edge.
+    Both are the largest of (low - f, f - high), which is the distance outside the range and
+    minus the distance to the nearer edge inside it.
     """
-    return None
+    if not figures:
+        raise MeasureError("no bandwidth to pick from")
+    for key, value in figures.items():
+        if value is None or not math.isfinite(value) or value <= 0:
+            raise MeasureError(f"bandwidth {value!r} of {key} is not a positive number")
+    return max(figures, key=lambda key: max(low - figures[key], figures[key] - high))
+
+
+def worst_largest(figures, what):
+    """Key of the largest figure, for peaking and lock time."""
+    if not figures:
+        raise MeasureError(f"no {what} to pick from")
+    for key, value in figures.items():
+        if value is None or not math.isfinite(value):
+            raise MeasureError(f"{what} of {key} was not measured")
+    return max(figures, key=lambda key: figures[key])
+
+
+def model_runs_cpu(runs):
+    """CPU per simulated microsecond over a list of model runs (s)."""
+    simulated = sum(result.end_s for result in runs) * 1e6
+    cpu = sum(result.cpu_s for result in runs)
+    if not (simulated > 0 and math.isfinite(cpu) and cpu > 0):
+        raise MeasureError(f"model runs give {cpu!r} s of CPU over {simulated!r} us")
+    return cpu / simulated, cpu, simulated
+
+
+@contextlib.contextmanager
+def commented():
+    """Print what the block prints as comment lines, so that no progress line reads as a figure."""
+    buffer = io.StringIO()
+    try:
+        with contextlib.redirect_stdout(buffer):
+            yield
+    finally:
+        for line in buffer.getvalue().splitlines():
+            print("# " + line.strip())
+
+
+def run_model(params_path):
+    """Build the model in the run folder and run it on this run's parameter file.
+
+    Prints the model rows: bandwidth and peaking in lock (worst over MODEL_NS), lock time from
+    reset release (worst over MODEL_NS and the band-boundary case) and the supply-induced jitter
+    at N = 16. Any run or figure that fails raises.
+    """
+    params_path = Path(params_path)
+    folder = params_path.parent / "model"
+    before = cpu_seconds()
+    executable = model_sim.build(folder / "build")
+    build_cpu = cpu_seconds() - before
+    runs = []
+    assertions = {}
+
+    def account(*results):
+        for result in results:
+            runs.append(result)
+            for name, _, _ in result.assertions:
+                assertions[name] = assertions.get(name, 0) + 1
+
+    # lock from reset release, band search included
+    params = model_sim.read_params(params_path)
+    locks = {}
+    offset, boundary_band = model_sim.boundary_offset_hz(params, model_sim.BOUNDARY_N)
+    cases = [(f"n{n}", n, {}) for n in MODEL_NS]
+    cases.append(("boundary", model_sim.BOUNDARY_N, {"dco_offset_hz": offset}))
+    for label, n, options in cases:
+        with commented():
+            result, lock, _ = model_sim.lock_case(executable, params_path, folder, "run", n, MODEL_SEED, **options)
+        account(result)
+        if lock is None:
+            raise MeasureError(f"lock case {label}: locked never rose in {result.end_s * 1e6:g} us")
+        locks[label] = lock
+        print(f"lock_time_{label}_us = {lock:.3f}")
+    print(f"# boundary case: N = {model_sim.BOUNDARY_N}, target 0.1% under band {boundary_band} at fine 64, "
+          f"DCO offset {offset / 1e6:+.2f} MHz")
+
+    # transfer in lock with 1 ps of reference modulation and the measured noise
+    bandwidths, peakings = {}, {}
+    for n in MODEL_NS:
+        with commented():
+            freqs, gains, sweep_runs = model_sim.transfer_sweep(executable, params_path, folder, n, MODEL_SEED)
+        account(*sweep_runs)
+        for freq, gain in zip(freqs, gains):
+            print(f"#   N = {n}: |H({freq / 1e6:g} MHz)| = {20 * math.log10(abs(gain)):+.2f} dB, "
+                  f"phase {math.degrees(np.angle(gain)):+.1f} deg")
+        bandwidth, peaking, ratio = model_sim.sweep_figures(freqs, gains, sweep_runs)
+        if bandwidth is None:
+            raise MeasureError(f"N = {n}: the transfer never falls to -3 dB up to {freqs[-1] / 1e6:g} MHz")
+        bandwidths[n], peakings[n] = bandwidth, peaking
+        print(f"bandwidth_n{n}_mhz = {bandwidth:.2f}")
+        print(f"peaking_n{n}_db = {peaking:.2f}")
+        print(f"lock_ratio_n{n} = {ratio:.1f}")
+
+    # supply sine on vdd at N = 16
+    with commented():
+        jitter, supply_run = model_sim.supply_case(executable, params_path, folder, 16, MODEL_SEED)
+    account(supply_run)
+
+    per_us, model_cpu, simulated = model_runs_cpu(runs)
+    worst_n = worst_bandwidth(bandwidths)
+    print(f"# model: {len(runs)} runs, {simulated:.1f} us simulated, seed {MODEL_SEED} and the seeds of "
+          "transfer_sweep(), transfer with 1 ps of reference phase modulation and the measured DCO and "
+          "reference jitter")
+    print("# worst bandwidth: furthest outside 6 to 14 MHz, or when all are inside, nearest an edge")
+    print(f"bandwidth_mhz = {bandwidths[worst_n]:.2f}")
+    print(f"peaking_db = {peakings[worst_largest(peakings, 'peaking')]:.2f}")
+    print(f"lock_time_us = {locks[worst_largest(locks, 'lock time')]:.3f}")
+    print(f"supply_jitter_pp_ps = {jitter:.3f}")
+    print(f"model_assertion_failures = {sum(assertions.values())}")
+    for name, count in sorted(assertions.items()):
+        print(f"# model assertion {name}: {count}")
+    print(f"model_cpu_per_us_s = {per_us:.4f}")
+    print(f"model_run_cpu_s = {model_cpu:.1f}")
+    print(f"model_build_cpu_s = {build_cpu:.1f}")
 
 
 # Output
@@ -507,9 +694,20 @@ def cpu_seconds():
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--write-params", metavar="FILE", help="also write the parameter set to FILE")
+    parser.add_argument("--model-only", metavar="PARAMS",
+                        help="skip the characterisation and run the model on PARAMS, copied into the run folder")
     args = parser.parse_args(argv)
 
     folder = spice.run_folder()
+    if args.model_only:
+        source = Path(args.model_only)
+        if not source.exists():
+            raise MeasureError(f"parameter file {source} is missing")
+        own_params = Path(folder, "model.params")
+        own_params.write_text(source.read_text())
+        run_model(own_params)
+        print(f"cpu_s = {cpu_seconds():.0f}")
+        return 0
     header, netlist = spice.header_and_netlist(folder)
     corner, conditions = spice.corner_values()
     vdd = conditions["vdd"]
@@ -534,24 +732,42 @@ def main(argv):
     curves = [values[k:k + len(CURVE_FINES)] for k in range(0, len(values), len(CURVE_FINES))]
     band, fine = codes_near(curves)
 
-    # trim step, temperature and fine step at the 4 GHz codes
+    # Trim step, temperature, the ISF transient and the pushing runs all go on the pool at once,
+    # because none depends on another and the ISF and ripple runs are the longest of the bench.
     neighbour = trim + 1 if trim < 15 else trim - 1
     own = conditions["temp"]
-    low_fine, high_fine = max(fine - FINE_SPAN, 0), min(fine + FINE_SPAN, dco.FINES - 1)
-    extra = [(band, 64, neighbour), (band, fine, trim), (band, low_fine, trim), (band, high_fine, trim)]
+    extra = [(band, 64, neighbour), (band, fine, trim)]
     extra += [(band, fine, trim, True, t) for t in (COLD, HOT) if t != own]
-    sweep(extra)
+    extra_jobs = {point: pool.submit(dco.frequency, folder, header, netlist, *point)
+                  for point in extra if point not in cache}
+    if (band, fine, trim) in extra_jobs:
+        cache[(band, fine, trim)] = extra_jobs.pop((band, fine, trim)).result()
+    f_codes = cache[(band, fine, trim)]
+    isf_job = pool.submit(run_isf, folder, header, cells, fixtures, band, fine, trim, 1 / f_codes)
+
+    pushing.snapshot_levels(folder)
+    pushing.TRIM = trim  # pushing.py keeps its trim as a module constant read by its decks
+    push_fixtures = fixtures.replace(str(spice.ROOT / "spice" / "dco.sp"), str(pushing.level_dir / "dco.sp"))
+    ripple_job = pool.submit(pushing.dynamic_pushing, folder, header, cells, push_fixtures, band, fine, vdd)
+    static = [pool.submit(pushing.static_frequency, folder, header, cells, push_fixtures, band, fine,
+                          vdd + sign * pushing.STATIC_STEP, name)
+              for sign, name in ((-1, "static_low"), (1, "static_high"))]
+    tdc = [pool.submit(pushing.tdc_delays, folder, header, cells, vdd, vdd + sign * pushing.STATIC_STEP,
+                       pushing.TDC_STATIC_STOP, name)
+           for sign, name in ((-1, "tdc_low"), (1, "tdc_high"))]
+
+    for point, job in extra_jobs.items():
+        cache[point] = job.result()
     f_band64 = cache[(band, 64, trim)]
     trim_step = (cache[(band, 64, neighbour)] / f_band64 - 1) / (neighbour - trim)
-    f_codes = cache[(band, fine, trim)]
     f_temp = {t: cache[(band, fine, trim)] if t == own else cache[(band, fine, trim, True, t)] for t in (COLD, HOT)}
     temp_coeff = (f_temp[HOT] - f_temp[COLD]) / (HOT - COLD) / f_codes
-    fine_step = (cache[(band, high_fine, trim)] - cache[(band, low_fine, trim)]) / (high_fine - low_fine)
+    fine_step = curve_slope(curves[band], fine)
     if fine_step <= 0:
         raise MeasureError(f"fine step {fine_step:.4g} Hz at band {band} is not positive")
 
     # impulse sensitivity function
-    wave, kicks, charges = run_isf(folder, header, cells, fixtures, band, fine, trim, 1 / f_codes)
+    wave, kicks, charges = isf_job.result()
     isf = isf_from_wave(wave, kicks, charges, 1 / f_codes)
     if isf["linearity"] > LINEARITY_LIMIT_PCT:
         raise MeasureError(f"positive and negative kicks differ by {isf['linearity']:.1f}% of the ISF")
@@ -571,8 +787,10 @@ def main(argv):
     # noise at the bias points and from the lines
     noise_jobs = [pool.submit(ring_noise, folder, header, cells, fixtures, band, fine, trim, point, f"noise_{j:02d}")
                   for j, point in enumerate(points)]
+    terms_job = pool.submit(line_contributors, folder, header, cells, fixtures, band, fine, trim, balanced, gains)
     ring_fits = [job.result() for job in noise_jobs]
     fm_white, fm_flicker = line_noise(folder, header, cells, fixtures, band, fine, trim, balanced, gains)
+    terms = terms_job.result()
     ring_var = ring_jitter_variance(period, [white for white, _ in ring_fits])
     bias_var = bias_jitter_variance(f0, fm_white)
     jitter_var = ring_var + bias_var
@@ -580,16 +798,7 @@ def main(argv):
     l1m_lines_flicker = phase_noise_dbc(f0, ring_var + bias_jitter_variance(f0, fm_white + fm_flicker / OFFSET), OFFSET)
 
     # pushing, by the pushing bench's functions at this corner's trim and codes
-    pushing.snapshot_levels(folder)
-    pushing.TRIM = trim  # pushing.py keeps its trim as a module constant read by its decks
-    push_fixtures = fixtures.replace(str(spice.ROOT / "spice" / "dco.sp"), str(pushing.level_dir / "dco.sp"))
-    static = [pool.submit(pushing.static_frequency, folder, header, cells, push_fixtures, band, fine,
-                          vdd + sign * pushing.STATIC_STEP, name)
-              for sign, name in ((-1, "static_low"), (1, "static_high"))]
-    tdc = [pool.submit(pushing.tdc_delays, folder, header, cells, vdd, vdd + sign * pushing.STATIC_STEP,
-                       pushing.TDC_STATIC_STOP, name)
-           for sign, name in ((-1, "tdc_low"), (1, "tdc_high"))]
-    ripple = pool.submit(pushing.dynamic_pushing, folder, header, cells, push_fixtures, band, fine, vdd).result()
+    ripple = ripple_job.result()
     f_low, f_high = (job.result() for job in static)
     kvdd_dc = (f_high - f_low) / (2 * pushing.STATIC_STEP)
     lag = (ripple["supply_phase"] - ripple["freq_phase"] + math.pi) % (2 * math.pi) - math.pi
@@ -643,6 +852,9 @@ def main(argv):
     ]
     for name, value in figures:
         print(f"{name} = {value}")
+    print(f"# largest device terms of the bias lines' frequency noise at {OFFSET / 1e6:g} MHz:")
+    for name, value, share in terms:
+        print(f"#   {name}: {value / 1e3:.3f} kHz/rtHz, {100 * share:.1f}% of the power")
     for name, (value, why) in STATED.items():
         print(f"# stated, not measured: {name} {value:.4g} ({why})")
 
@@ -659,6 +871,7 @@ def main(argv):
     if args.write_params:
         write_params(args.write_params, params, corner, conditions, command_line(argv))
 
+    print(f"characterisation_cpu_s = {cpu_seconds():.0f}")
     run_model(own_params)
     print(f"cpu_s = {cpu_seconds():.0f}")
     return 0
@@ -667,6 +880,7 @@ def main(argv):
 if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv[1:]))
-    except (spice.SimError, dco.MeasureError, pushing.MeasureError, MeasureError, ValueError) as error:
+    except (spice.SimError, dco.MeasureError, pushing.MeasureError, MeasureError, model_sim.ModelError,
+            ValueError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -236,3 +236,122 @@ def test_write_params_missing(tmp_path):
     del values["dco_jitter_cycle_s"]
     with pytest.raises(model.MeasureError):
         model.write_params(tmp_path / "tt.params", values, "tt", conditions, "python3 bench/model.py")
+
+
+# Fine step from the band curve
+
+def test_curve_slope_of_a_known_quadratic():
+    # f = 4e9 + 2.5e6 fine + 4e3 fine^2
+    points = [4e9 + 2.5e6 * f + 4e3 * f * f for f in model.CURVE_FINES]
+    assert model.curve_slope(points, 0) == pytest.approx(2.5e6, rel=1e-6)
+    assert model.curve_slope(points, 60) == pytest.approx(2.5e6 + 8e3 * 60, rel=1e-6)
+    assert model.curve_slope(points[::-1], 60) < 0
+
+
+def test_curve_slope_garbled():
+    with pytest.raises(model.MeasureError):
+        model.curve_slope([4e9, 4.1e9], 60)
+    with pytest.raises(model.MeasureError):
+        model.curve_slope([4e9, np.nan, 4.2e9], 60)
+    with pytest.raises(model.MeasureError):
+        model.curve_slope([4e9, 4.1e9, 4.2e9], 128)
+
+
+# Worst of the model's figures
+
+def test_worst_bandwidth_furthest_outside_in_both_orders():
+    assert model.worst_bandwidth({14: 16.0, 16: 3.0, 19: 10.0}) == 16
+    assert model.worst_bandwidth({14: 3.0, 16: 16.0, 19: 10.0}) == 14
+    assert model.worst_bandwidth({14: 15.0, 16: 5.5}) == 14
+    assert model.worst_bandwidth({14: 5.5, 16: 15.0}) == 16
+
+
+def test_worst_bandwidth_nearest_an_edge_when_all_inside():
+    assert model.worst_bandwidth({14: 7.0, 16: 10.0, 19: 13.5}) == 19
+    assert model.worst_bandwidth({14: 13.5, 16: 10.0, 19: 7.0}) == 14
+    assert model.worst_bandwidth({14: 6.2, 16: 13.5}) == 14
+    assert model.worst_bandwidth({14: 13.5, 16: 6.2}) == 16
+
+
+def test_worst_bandwidth_outside_beats_inside():
+    assert model.worst_bandwidth({14: 6.01, 16: 14.5}) == 16
+    assert model.worst_bandwidth({14: 14.5, 16: 6.01}) == 14
+
+
+@pytest.mark.parametrize("figures", [{}, {14: None}, {14: 10.0, 16: math.nan}, {14: 0.0}, {14: -3.0}])
+def test_worst_bandwidth_garbled(figures):
+    with pytest.raises(model.MeasureError):
+        model.worst_bandwidth(figures)
+
+
+def test_worst_largest_in_both_orders():
+    assert model.worst_largest({"n14": 1.2, "boundary": 2.9}, "lock time") == "boundary"
+    assert model.worst_largest({"n14": 2.9, "boundary": 1.2}, "lock time") == "n14"
+
+
+@pytest.mark.parametrize("figures", [{}, {"n14": None}, {"n14": 1.0, "n16": math.inf}])
+def test_worst_largest_garbled(figures):
+    with pytest.raises(model.MeasureError):
+        model.worst_largest(figures, "peaking")
+
+
+class FakeRun:
+    def __init__(self, end_s, cpu_s):
+        self.end_s, self.cpu_s = end_s, cpu_s
+
+
+def test_model_runs_cpu():
+    per_us, cpu, simulated = model.model_runs_cpu([FakeRun(10e-6, 0.2), FakeRun(30e-6, 0.6)])
+    assert per_us == pytest.approx(0.02)
+    assert cpu == pytest.approx(0.8) and simulated == pytest.approx(40)
+    with pytest.raises(model.MeasureError):
+        model.model_runs_cpu([])
+    with pytest.raises(model.MeasureError):
+        model.model_runs_cpu([FakeRun(10e-6, math.nan)])
+
+
+# Device terms of the line noise
+
+NOISE_TABLE = """ frequency       frequency       inoise_spectrum onoise_r1       onoise_r1_1overf onoise_r1_thermal onoise_m2 onoise_r2_a onoise_spectrum
+ 1.0e+06  1.0e+06  5.0e-09  3.0e+02  0.0e+00  3.0e+02  4.0e+02  1.0e+02  5.1e+02
+ 1.0e+07  1.0e+07  5.0e-09  3.0e+02  0.0e+00  3.0e+02  4.0e+02  1.0e+02  5.1e+02
+"""
+
+
+def test_contributors_largest_first_each_device_once(tmp_path):
+    path = tmp_path / "terms.dat"
+    path.write_text(NOISE_TABLE)
+    terms = model.contributors(model.noise_table(path), count=3)
+    assert [name for name, _, _ in terms] == ["m2", "r1", "r2_a"]
+    assert terms[0][1] == pytest.approx(400.0)
+    assert terms[0][2] == pytest.approx(400.0 ** 2 / 510.0 ** 2)
+    assert model.contributors(model.noise_table(path), count=1)[0][0] == "m2"
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    NOISE_TABLE.replace("5.1e+02\n", "\n", 1),
+    NOISE_TABLE.replace("4.0e+02", "four", 1),
+    NOISE_TABLE.replace("onoise_spectrum", "onoise_total"),
+])
+def test_contributors_garbled(tmp_path, text):
+    path = tmp_path / "terms.dat"
+    path.write_text(text)
+    with pytest.raises(model.MeasureError):
+        model.contributors(model.noise_table(path))
+
+
+def test_contributors_missing_file(tmp_path):
+    with pytest.raises(model.MeasureError):
+        model.noise_table(tmp_path / "nokit.dat")
+
+
+def test_commented_turns_progress_into_comments(capsys):
+    with model.commented():
+        print("  model run x.txt: 4.00 us simulated, cpu_per_us_s = 0.0337")
+    assert capsys.readouterr().out == "# model run x.txt: 4.00 us simulated, cpu_per_us_s = 0.0337\n"
+    with pytest.raises(KeyError):
+        with model.commented():
+            print("before the error")
+            raise KeyError("x")
+    assert capsys.readouterr().out == "# before the error\n"
