@@ -641,8 +641,8 @@ def run_model(params_path):
     per_us, model_cpu, simulated = model_runs_cpu(runs)
     worst_n = worst_bandwidth(bandwidths)
     print(f"# model: {len(runs)} runs, {simulated:.1f} us simulated, seed {MODEL_SEED} and the seeds of "
-          "transfer_sweep(), transfer with 1 ps of reference phase modulation and the measured DCO and "
-          "reference jitter")
+          f"transfer_sweep(), transfer with {model_sim.TRANSFER_AMP_S * 1e12:g} ps of reference phase modulation, "
+          "the estimated DCO jitter and the stated reference jitter of the parameter file")
     print("# worst bandwidth: furthest outside 6 to 14 MHz, or when all are inside, nearest an edge")
     print(f"bandwidth_mhz = {bandwidths[worst_n]:.2f}")
     print(f"peaking_db = {peakings[worst_largest(peakings, 'peaking')]:.2f}")
