@@ -583,14 +583,14 @@ def run_model(params_path):
 
     Prints the model rows: bandwidth and peaking in lock (worst over MODEL_NS), lock time from
     reset release (worst over MODEL_NS and the band-boundary case) and the supply-induced jitter
-    at N = 16. Any run or figure that fails raises.
+    at N = 16. Every case is run, and any run or figure that fails is named and raised at the end.
     """
     params_path = Path(params_path)
     folder = params_path.parent / "model"
     before = cpu_seconds()
     executable = model_sim.build(folder / "build")
     build_cpu = cpu_seconds() - before
-    runs = []
+    runs, failed = [], []
     assertions = {}
 
     def account(*results):
@@ -599,61 +599,90 @@ def run_model(params_path):
             for name, _, _ in result.assertions:
                 assertions[name] = assertions.get(name, 0) + 1
 
+    def unmeasured(name, why):
+        print(f"# {name}: not measured, {why}")
+        failed.append(name)
+
     # lock from reset release, band search included
     params = model_sim.read_params(params_path)
     locks = {}
     offset, boundary_band = model_sim.boundary_offset_hz(params, model_sim.BOUNDARY_N)
     cases = [(f"n{n}", n, {}) for n in MODEL_NS]
     cases.append(("boundary", model_sim.BOUNDARY_N, {"dco_offset_hz": offset}))
-    for label, n, options in cases:
-        with commented():
-            result, lock, _ = model_sim.lock_case(executable, params_path, folder, "run", n, MODEL_SEED, **options)
-        account(result)
-        if lock is None:
-            raise MeasureError(f"lock case {label}: locked never rose in {result.end_s * 1e6:g} us")
-        locks[label] = lock
-        print(f"lock_time_{label}_us = {lock:.3f}")
     print(f"# boundary case: N = {model_sim.BOUNDARY_N}, target 0.1% under band {boundary_band} at fine 64, "
           f"DCO offset {offset / 1e6:+.2f} MHz")
+    for label, n, options in cases:
+        try:
+            with commented():
+                result, lock, _ = model_sim.lock_case(executable, params_path, folder, "run", n, MODEL_SEED,
+                                                      **options)
+        except model_sim.ModelError as error:
+            unmeasured(f"lock_time_{label}_us", str(error).splitlines()[0])
+            continue
+        account(result)
+        if lock is None:
+            unmeasured(f"lock_time_{label}_us", f"locked never rose in {result.end_s * 1e6:g} us")
+            continue
+        locks[label] = lock
+        print(f"lock_time_{label}_us = {lock:.3f}")
 
-    # transfer in lock with 1 ps of reference modulation and the measured noise
+    # transfer in lock with reference modulation and the parameter file's noise
     bandwidths, peakings = {}, {}
     for n in MODEL_NS:
-        with commented():
-            freqs, gains, sweep_runs = model_sim.transfer_sweep(executable, params_path, folder, n, MODEL_SEED)
+        try:
+            with commented():
+                freqs, gains, sweep_runs = model_sim.transfer_sweep(executable, params_path, folder, n,
+                                                                    MODEL_SEED)
+        except model_sim.ModelError as error:
+            unmeasured(f"bandwidth_n{n}_mhz and peaking_n{n}_db", str(error).splitlines()[0])
+            continue
         account(*sweep_runs)
         for freq, gain in zip(freqs, gains):
             print(f"#   N = {n}: |H({freq / 1e6:g} MHz)| = {20 * math.log10(abs(gain)):+.2f} dB, "
                   f"phase {math.degrees(np.angle(gain)):+.1f} deg")
         bandwidth, peaking, ratio = model_sim.sweep_figures(freqs, gains, sweep_runs)
-        if bandwidth is None:
-            raise MeasureError(f"N = {n}: the transfer never falls to -3 dB up to {freqs[-1] / 1e6:g} MHz")
-        bandwidths[n], peakings[n] = bandwidth, peaking
-        print(f"bandwidth_n{n}_mhz = {bandwidth:.2f}")
+        peakings[n] = peaking
         print(f"peaking_n{n}_db = {peaking:.2f}")
         print(f"lock_ratio_n{n} = {ratio:.1f}")
+        if bandwidth is None:
+            unmeasured(f"bandwidth_n{n}_mhz", f"the transfer never falls to -3 dB up to {freqs[-1] / 1e6:g} MHz")
+            continue
+        bandwidths[n] = bandwidth
+        print(f"bandwidth_n{n}_mhz = {bandwidth:.2f}")
 
     # supply sine on vdd at N = 16
-    with commented():
-        jitter, supply_run = model_sim.supply_case(executable, params_path, folder, 16, MODEL_SEED)
-    account(supply_run)
+    jitter = None
+    try:
+        with commented():
+            jitter, supply_run = model_sim.supply_case(executable, params_path, folder, 16, MODEL_SEED)
+        account(supply_run)
+    except model_sim.ModelError as error:
+        unmeasured("supply_jitter_pp_ps", str(error).splitlines()[0])
 
-    per_us, model_cpu, simulated = model_runs_cpu(runs)
-    worst_n = worst_bandwidth(bandwidths)
-    print(f"# model: {len(runs)} runs, {simulated:.1f} us simulated, seed {MODEL_SEED} and the seeds of "
-          f"transfer_sweep(), transfer with {model_sim.TRANSFER_AMP_S * 1e12:g} ps of reference phase modulation, "
-          "the estimated DCO jitter and the stated reference jitter of the parameter file")
-    print("# worst bandwidth: furthest outside 6 to 14 MHz, or when all are inside, nearest an edge")
-    print(f"bandwidth_mhz = {bandwidths[worst_n]:.2f}")
-    print(f"peaking_db = {peakings[worst_largest(peakings, 'peaking')]:.2f}")
-    print(f"lock_time_us = {locks[worst_largest(locks, 'lock time')]:.3f}")
-    print(f"supply_jitter_pp_ps = {jitter:.3f}")
+    print(f"# model: {len(runs)} runs, seed {MODEL_SEED} and the seeds of transfer_sweep(), transfer with "
+          f"{model_sim.TRANSFER_AMP_S * 1e12:g} ps of reference phase modulation, the estimated DCO jitter and "
+          "the stated reference jitter of the parameter file")
+    # A worst figure is printed only when every case behind it was measured.
+    if len(bandwidths) == len(MODEL_NS):
+        print("# worst bandwidth: furthest outside 6 to 14 MHz, or when all are inside, nearest an edge")
+        print(f"bandwidth_mhz = {bandwidths[worst_bandwidth(bandwidths)]:.2f}")
+    if len(peakings) == len(MODEL_NS):
+        print(f"peaking_db = {peakings[worst_largest(peakings, 'peaking')]:.2f}")
+    if len(locks) == len(cases):
+        print(f"lock_time_us = {locks[worst_largest(locks, 'lock time')]:.3f}")
+    if jitter is not None:
+        print(f"supply_jitter_pp_ps = {jitter:.3f}")
     print(f"model_assertion_failures = {sum(assertions.values())}")
     for name, count in sorted(assertions.items()):
         print(f"# model assertion {name}: {count}")
-    print(f"model_cpu_per_us_s = {per_us:.4f}")
-    print(f"model_run_cpu_s = {model_cpu:.1f}")
+    if runs:
+        per_us, model_cpu, simulated = model_runs_cpu(runs)
+        print(f"model_cpu_per_us_s = {per_us:.4f}")
+        print(f"model_run_cpu_s = {model_cpu:.1f}")
+        print(f"# {simulated:.1f} us simulated")
     print(f"model_build_cpu_s = {build_cpu:.1f}")
+    if failed:
+        raise MeasureError("model figures not measured: " + ", ".join(failed))
 
 
 # Output
@@ -705,8 +734,10 @@ def main(argv):
             raise MeasureError(f"parameter file {source} is missing")
         own_params = Path(folder, "model.params")
         own_params.write_text(source.read_text())
-        run_model(own_params)
-        print(f"cpu_s = {cpu_seconds():.0f}")
+        try:
+            run_model(own_params)
+        finally:
+            print(f"cpu_s = {cpu_seconds():.0f}")
         return 0
     header, netlist = spice.header_and_netlist(folder)
     corner, conditions = spice.corner_values()
@@ -872,8 +903,10 @@ def main(argv):
         write_params(args.write_params, params, corner, conditions, command_line(argv))
 
     print(f"characterisation_cpu_s = {cpu_seconds():.0f}")
-    run_model(own_params)
-    print(f"cpu_s = {cpu_seconds():.0f}")
+    try:
+        run_model(own_params)
+    finally:
+        print(f"cpu_s = {cpu_seconds():.0f}")
     return 0
 
 
