@@ -38,7 +38,9 @@ KICK_WIDTH = 2e-12
 # repeat. Edges within 1.2 cycles after a kick carry its amplitude transient and are left out.
 KICK_SPACING = 2.618
 KICK_GUARD = 1.2
-ISF_SETTLE = 4e-9
+# The bias lines of the cascoded DACs settle behind their 4 pF for about 12 ns, faster than the
+# drift polynomial can follow, so the first kick waits for them.
+ISF_SETTLE = 15e-9
 QUIET_CYCLES = 6
 ISF_HARMONICS = 6
 DRIFT_ORDER = 3
@@ -70,6 +72,10 @@ PARAMETERS = (["fref_hz", "trim", "vdd_v", "temp_c"]
               + ["trim_step_frac", "temp_coeff_frac_per_k", "kvdd_dc_hz_per_v", "kvdd_100m_hz_per_v",
                  "tdc_delay_s_per_v", "dco_jitter_cycle_s", "ref_jitter_s", "ring_start_s", "dac_settle_s",
                  "retimer_window_s"])
+
+
+# pools whose queued runs are dropped when the bench fails
+POOLS = []
 
 
 class MeasureError(RuntimeError):
@@ -745,6 +751,7 @@ def main(argv):
     cells = dco.merged_netlist(folder, netlist)
     fixtures = dco.fixture_includes(netlist)
     pool = ThreadPoolExecutor(WORKERS)
+    POOLS.append(pool)
     cache = {}
 
     def sweep(points):
@@ -916,4 +923,6 @@ if __name__ == "__main__":
     except (spice.SimError, dco.MeasureError, pushing.MeasureError, MeasureError, model_sim.ModelError,
             ValueError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
+        for pool in POOLS:
+            pool.shutdown(wait=False, cancel_futures=True)
         sys.exit(1)

@@ -1,8 +1,8 @@
 # Model characterisation
 
-The real-number model of the loop takes its parameters from the transistor blocks at the same corner. bench/model.py measures them on the dco level and the tdc level, with the corner's header and cells (through `SIGNOFF_HEADER` and `SIGNOFF_NETLIST` under signoff, else written by bench/spice.py from `NAIPHASE_CORNER`), and parallel instances merged because these runs have no mismatch. It writes the parameter file of the run into the run folder, and with `--write-params FILE` also the committed set under model/params. The model itself is run later from `run_model()` in the same script, which does nothing yet.
+The real-number model of the loop takes its parameters from the transistor blocks at the same corner. bench/model.py measures them on the dco level and the tdc level, with the corner's header and cells (through `SIGNOFF_HEADER` and `SIGNOFF_NETLIST` under signoff, else written by bench/spice.py from `NAIPHASE_CORNER`), and parallel instances merged because these runs have no mismatch. It writes the parameter file of the run into the run folder, and with `--write-params FILE` also the committed set under model/params. It then builds the model in the run folder and runs it on that file (`run_model()`), which prints the model rows. The bench never reads model/params, whose sets are for `make model` only.
 
-Every deck of the dco level carries the phase-line loads of the DCO bench (24 fF of lane line, a sampler, a divider clock input and a converter input on each pair). `NAIPHASE_WORKERS` (2 by default) sets how many ngspice runs go at once, each on one thread.
+Every deck of the dco level carries the phase-line loads of the DCO bench (24 fF of lane line, a sampler, a divider clock input and a converter input on each pair). `NAIPHASE_WORKERS` (2 by default) sets how many ngspice runs go at once, each on one thread. The trim step, temperature, ISF and pushing runs are queued together, since none needs another, so the long ISF and ripple runs overlap.
 
 ## What is run
 
@@ -11,12 +11,13 @@ Every deck of the dco level carries the phase-line loads of the DCO bench (24 fF
 | Trim search | The DCO bench's search, from the functions of bench/dco.py | trim |
 | Band curves | f at fine 0, 64 and 127 for every band at that trim, 2.6 ns runs as in the DCO bench | f_bBB_fineF_hz |
 | Codes near 4 GHz | The band whose curve (straight between the three points) meets 4 GHz nearest fine 64, and that fine | |
-| Fine step | f at that fine plus and minus 8 codes | (printed as fine_step_mhz) |
+| Fine step | No run: the slope at that fine of the quadratic through the band's three points, as the model reads the curve | (printed as fine_step_mhz) |
 | Trim step | f at that band, fine 64 and the next trim code | trim_step_frac |
 | Temperature | f at the 4 GHz codes at -20 and 110 C (`.temp` in the deck) | temp_coeff_frac_per_k |
 | ISF | One transient with 40 charge kicks into r0p | |
 | Bias line gains | f with each bias line held 3 mV either side of its balanced level | |
 | Noise | .noise at 16 bias points of the cycle, and at the balanced point for the bias lines | dco_jitter_cycle_s |
+| Noise terms | The bias lines' noise deck once more at 1 MHz with every device's own term, the eight largest printed | |
 | Pushing | bench/pushing.py's static runs (vdd plus and minus 10 mV), its 5 mV, 100 MHz ripple run, and its reference-path static runs, at this corner's trim and the 4 GHz codes | kvdd_dc_hz_per_v, kvdd_100m_hz_per_v, tdc_delay_s_per_v |
 
 The trim search is rebuilt in `corner_trim()` from `dco.balance`, `dco.trim_score` and `dco.frequency`, because dco.py keeps its search inside its main(). That function is the one place to change once dco.py exposes the search. The pushing runs use pushing.py's functions as they are, with its module constant `TRIM` set to the corner's trim.
@@ -25,7 +26,7 @@ The sign of kvdd_100m_hz_per_v is that of the static pushing when the frequency 
 
 ## Impulse sensitivity function
 
-The ring starts from its balanced point with the DCO bench's start kick. From 4 ns on, 40 triangular current pulses of 2 ps and 0.3 fC go into r0p, alternately positive and negative, 2.618 periods apart, so their phases walk the cycle without repeating. The step is a two-hundredth of the period and the method is trap.
+The ring starts from its balanced point with the DCO bench's start kick. From 15 ns on, when the bias lines of the cascoded DACs have settled, 40 triangular current pulses of 2 ps and 0.3 fC go into r0p, alternately positive and negative, 2.618 periods apart, so their phases walk the cycle without repeating. The step is a two-hundredth of the period and the method is trap.
 
 The rising and the falling crossings of r2p - r2n are each fitted by least squares to
 
@@ -68,9 +69,24 @@ These were not measured, because each would need a long run. The parameter file 
 | retimer_window_s | 62.5 ps | Two TDC steps at 4 GHz, the span around the wrap that the decoder corrects |
 | ref_jitter_s | 0.2 ps | The plan's reference jitter |
 
-## Results
+## Model run
 
-Every figure is from transistors (schematic with estimated wire loads, parallel instances merged). The tt column was made by `NAIPHASE_WORKERS=1 signoff sim signoff/naiphase.toml model --corner tt`, and `NAIPHASE_WORKERS=1 NAIPHASE_CORNER=tt python3 bench/model.py --write-params model/params/tt.params` wrote model/params/tt.params with the same figures.
+After the parameter file is written, `run_model()` builds the model once in the run folder with `model_sim.build` and runs it on that file with the functions of bench/model_sim.py. It runs the lock from reset release in case run at N = 14, 16 and 19 and in the band-boundary case (`lock_case`, `boundary_offset_hz`), the transfer sweep in lock at each N (`transfer_sweep`, with the runner's 1 ps of reference modulation and the file's DCO and reference jitter) and the 5 mV, 100 MHz supply sine at N = 16 (`supply_case`). Each N's figures are printed under their own names (bandwidth_n14_mhz, peaking_n16_db, lock_time_boundary_us and so on), followed by the rows:
+
+| Figure | Worst of |
+|---|---|
+| bandwidth_mhz | N = 14, 16, 19: the one furthest outside 6 to 14 MHz, or when all are inside, the one nearest an edge |
+| peaking_db | N = 14, 16, 19: the largest |
+| lock_time_us | N = 14, 16, 19 and the band-boundary case: the longest |
+| supply_jitter_pp_ps | N = 16 only |
+
+The bench also prints the model's CPU per simulated microsecond, the CPU of the model runs and of the build, and the total (cpu_s). Every case is run even when one fails, and a case that fails or a figure that can't be measured is named in a comment line, and the bench then exits with an error, so a row is never given a zero. A worst figure is printed only when every case behind it was measured. The runner's progress lines are printed as comments, so that none of them reads as a figure.
+
+`python3 bench/model.py --model-only FILE` runs only this part on a copy of FILE in the run folder, for work on the model. The bench under signoff never uses it.
+
+## Results before the DAC cascodes
+
+Every figure is from transistors (schematic with estimated wire loads, parallel instances merged), on the revision before the cascoded band and fine DACs. The tt column was made by `NAIPHASE_WORKERS=1 signoff sim signoff/naiphase.toml model --corner tt`, and `NAIPHASE_WORKERS=1 NAIPHASE_CORNER=tt python3 bench/model.py --write-params model/params/tt.params` wrote model/params/tt.params with the same figures.
 
 | Figure | tt |
 |---|---|
@@ -99,8 +115,12 @@ Every figure is from transistors (schematic with estimated wire loads, parallel 
 
 The bias lines dominate the DCO's noise, by a factor of 13 in rms over the ring. vbn carries 17.4 nV/rtHz at 1 MHz, from the band DAC's mirror devices and from the reference and its amplifier, none of them above a sixth of the total. At 65 MHz/mV that is about 1.1 kHz/rtHz of frequency noise, common to all four cells. This is 31 dB above the plan's -91 dBc/Hz at 1 MHz. The breakdown came from the bench's line-noise deck at tt with its output moved to v(xdco.vbn) and the noise of every device printed.
 
-The ss and ff corners have not been run yet.
-
 The band curves come from the DCO bench's deck, whose code pins are driven by their own sources at {vdd}, while the pushing decks tie the pins to the vdd node. At the same codes (band 12, fine 60, trim 6, tt) the two disagree by 1.6 to 2.2 %. The DCO bench's deck run for 8 ns with 1 ps steps stays at 4.005 GHz from 2 ns on, and the same deck with the pins tied to vdd gives 4.069 GHz at 2 ns, settling to 4.092 GHz, exactly as the pushing deck does. Run length and time step are therefore not the cause, and the cause has not been found. The ripple run's 4.093 GHz and the ISF run's 4.005 GHz above show the same split. Until it is explained, the band curves and the pushing figures of one parameter file come from two decks that differ by about 2 % in frequency.
 
-The CPU is about 1.6 times the 15 minutes aimed at. In the run outside signoff the 116 frequency runs of the trim search, the band curves and the trim, temperature and fine-step points took 16 minutes, the pushing runs 5, the ISF transient 2.3, the held-line runs 1.3 and the 17 noise decks 1.1.
+The CPU was about 1.6 times the 15 minutes aimed at. In the run outside signoff the 116 frequency runs of the trim search, the band curves and the trim, temperature and fine-step points took 16 minutes, the pushing runs 5, the ISF transient 2.3, the held-line runs 1.3 and the 17 noise decks 1.1.
+
+## This revision
+
+`NAIPHASE_WORKERS=1 signoff sim signoff/naiphase.toml model --corner tt` stopped after 34 minutes on the ISF linearity check, with the positive and negative kicks 35.0 % apart against the limit of 10 % (doc/failures/model.md). It wrote no parameter file, so no figure of the table above and no model row was printed at any corner. The run's decks show trim 7 and the 4 GHz codes at band 11, fine 60, where the DCO bench's deck gives 4.0016 GHz. model/params/tt.params is therefore still the set from before the cascodes, and ss.params and ff.params have not been written. A run at ss (`NAIPHASE_WORKERS=1 NAIPHASE_CORNER=ss python3 bench/model.py --write-params model/params/ss.params`) was stopped after 14 minutes with 43 of its decks done, because it would not have finished in the time left, and ff was not started.
+
+The bench now costs about the same CPU as before, because the model needs every run that is left. The two fine-step runs are gone (the step comes from the band curve), the trim search already shares its end points with the band curves through the run cache, and no other run repeats. The saving is in wall time. With the default two workers the trim step, temperature, ISF and pushing runs are queued together, so the 2.3-minute ISF transient and the 5 minutes of pushing no longer wait for each other, and the device terms of the line noise (one more .noise of about 5 s) run beside the line noise deck. The model part adds a build of about 70 to 90 s and about 4660 us of simulation for each N, 14,000 us in all, at 0.02 to 0.036 s of CPU per us, so 5 to 8 minutes of CPU. On the shared machine one worker took 34 minutes of wall time at tt, up to the ISF check and the pushing runs queued beside it. A failing bench now drops its queued runs.

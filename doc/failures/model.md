@@ -97,3 +97,17 @@ The first noise deck named the supply Vdd as its input, and ngspice stopped with
 
 ### Linearity check that measured the fit, not the ring
 The first linearity check fitted a series of three harmonics to the 20 positive and to the 20 negative kicks separately and compared the two. At tt it gave 16 %, and the series to the fourth harmonic missed the points by 13 % rms, while kicks of either sign at nearly the same phase agreed within a few percent (for example -1.5955 and -1.5960 ps/fC at phases 0.965 and 0.970). The ISF has narrow peaks at the node's crossings, which the short series and the sparse half-sets could not follow. The bench now fits the ISF to the sixth harmonic (5 % rms left on the same run) and takes the linearity from one joint fit of a shared series plus a sign-dependent series of two harmonics, which gives 3.5 % on the same data. The limit went from 20 % to 10 % with it.
+
+### ISF linearity at tt after the DAC cascodes
+The first tt run of the bench with the model run (`signoff sim signoff/naiphase.toml model --corner tt`, one worker)
+stopped after 34 min on the linearity check: positive and negative kicks differed by 35.0 % of the ISF against the
+limit of 10 %, so no parameter file was written and no model row printed. The trim is now 7 and the 4 GHz codes band
+11, fine 60. The edge fit left 10.0 fs rms (1.5 fs on the circuit before the cascodes), the rising and falling fits
+disagreed by 10.7 fs rms and the sixth-order series missed the points by 16 %. The sensitivities are smooth within each
+run of equal-sign kicks and jump by up to 0.5 ps/fC where the sign changes, which is what an error of the slow drift
+fit does, since neighbouring kicks in time have opposite signs. In the saved transient vfp and vfn still move by
+0.4 and 0.2 mV between 2 and 12 ns and vbc falls by 0.4 mV over the whole 30 ns, while the kicks start at 4 ns, so the
+cubic in the edge count does not follow the start of the run. The first kick now comes at 15 ns. The ISF deck alone at
+the same codes with that start (the bench's run_isf and isf_from_wave, tt) gave 4.3 % with 0.90 fs left on the edge
+fit, 1.25 fs between the rising and falling fits and 3.9 % against the series. The whole bench has not been run with
+it.
