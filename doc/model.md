@@ -337,6 +337,32 @@ edges), so the reads leave the 3/4 boundary by two steps and more, lock is lost 
 wrap rules, which assume a read that moves less than a step a cycle, take some of those reads one cycle off. With the noise off the same file gives clean tails with the two-step
 window, so the decoder holds at that window.
 
+## Model rows of the model bench
+
+The model bench (`signoff sim signoff/naiphase.toml model --corner <corner>`, bench/model.py) characterises the
+transistor blocks at the corner, writes its own parameter file and then runs the model on it, so the rows bandwidth,
+peaking, lock_time and supply_jitter come from the corner's own figures (doc/model_characterisation.md, Model run).
+bandwidth_mhz is the worst over N = 14, 16 and 19, taken as the one furthest outside 6 to 14 MHz or, when all three are
+inside, the one nearest an edge. peaking_db is the largest of the three, lock_time_us the longest of the three lock
+runs and the band-boundary case, and supply_jitter_pp_ps is measured at N = 16 only.
+
+No corner has given these rows yet. At tt the characterisation of this revision stopped on its ISF check before the
+parameter file was written (doc/failures/model.md), and ss and ff were not run in the time available. The model part
+itself was run on the design set with `python3 bench/model.py --model-only tests/cases/model_design.params`, which
+runs exactly what the bench runs after its characterisation:
+
+| Figure (design set, seed 1) | N = 14 | N = 16 | N = 19 | Band boundary | Row |
+|---|---|---|---|---|---|
+| Lock time from reset release (us) | 1.470 | 1.358 | 1.470 | 1.322 | lock_time_us = 1.470 |
+| bandwidth (MHz) | 8.05 | 6.77 | 7.02 | | bandwidth_mhz = 6.77 (N = 16, nearest the 6 MHz edge) |
+| peaking (dB) | 1.43 | 1.64 | 1.61 | | peaking_db = 1.64 |
+| supply-induced jitter (ps pp) | | 7.82 | | | supply_jitter_pp_ps = 7.82 |
+
+These equal the design-set figures of make model above, as they should, since the runs and seeds are the same. The
+131 model runs simulated 13,882 us in 414 s of CPU (0.030 s per simulated us on the shared machine), after a build of
+118 s, so the model part of the bench costs about 9 minutes of CPU, more than the few minutes aimed at. Nearly all of
+it is the three transfer sweeps (42 runs of 110 us each per N).
+
 ## Loop dynamics against the plan
 
 The architecture (Loop dynamics) expects about 50 MHz of bandwidth and 4 to 5 dB of peaking in lock on the

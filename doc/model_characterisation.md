@@ -121,6 +121,6 @@ The CPU was about 1.6 times the 15 minutes aimed at. In the run outside signoff 
 
 ## This revision
 
-`NAIPHASE_WORKERS=1 signoff sim signoff/naiphase.toml model --corner tt` stopped after 34 minutes on the ISF linearity check, with the positive and negative kicks 35.0 % apart against the limit of 10 % (doc/failures/model.md). It wrote no parameter file, so no figure of the table above and no model row was printed at any corner. The run's decks show trim 7 and the 4 GHz codes at band 11, fine 60, where the DCO bench's deck gives 4.0016 GHz. model/params/tt.params is therefore still the set from before the cascodes, and ss.params and ff.params have not been written. A run at ss (`NAIPHASE_WORKERS=1 NAIPHASE_CORNER=ss python3 bench/model.py --write-params model/params/ss.params`) was stopped after 14 minutes with 43 of its decks done, because it would not have finished in the time left, and ff was not started.
+`NAIPHASE_WORKERS=1 signoff sim signoff/naiphase.toml model --corner tt`, with the first ISF kick still at 4 ns, stopped after 34 minutes on the ISF linearity check, with the positive and negative kicks 35.0 % apart against the limit of 10 % (doc/failures/model.md). It wrote no parameter file, so no figure of the table above and no model row was printed. The first kick now waits until 15 ns, and the bench has not been run whole since. The run's decks show trim 7 and the 4 GHz codes at band 11, fine 60, where the DCO bench's deck gives 4.0016 GHz. model/params/tt.params is therefore still the set from before the cascodes, and ss.params and ff.params have not been written. A run at ss (`NAIPHASE_WORKERS=1 NAIPHASE_CORNER=ss python3 bench/model.py --write-params model/params/ss.params`) was stopped after 14 minutes with 43 of its decks done, because it would not have finished in the time left, and ff was not started.
 
-The bench now costs about the same CPU as before, because the model needs every run that is left. The two fine-step runs are gone (the step comes from the band curve), the trim search already shares its end points with the band curves through the run cache, and no other run repeats. The saving is in wall time. With the default two workers the trim step, temperature, ISF and pushing runs are queued together, so the 2.3-minute ISF transient and the 5 minutes of pushing no longer wait for each other, and the device terms of the line noise (one more .noise of about 5 s) run beside the line noise deck. The model part adds a build of about 70 to 90 s and about 4660 us of simulation for each N, 14,000 us in all, at 0.02 to 0.036 s of CPU per us, so 5 to 8 minutes of CPU. On the shared machine one worker took 34 minutes of wall time at tt, up to the ISF check and the pushing runs queued beside it. A failing bench now drops its queued runs.
+The bench now costs about the same CPU as before, because the model needs every run that is left. The two fine-step runs are gone (the step comes from the band curve), the trim search already shares its end points with the band curves through the run cache, and no other run repeats. The saving is in wall time. With the default two workers the trim step, temperature, ISF and pushing runs are queued together, so the 2.3-minute ISF transient and the 5 minutes of pushing no longer wait for each other, and the device terms of the line noise (one more .noise of about 5 s) run beside the line noise deck. The model part adds a build of 70 to 120 s and 13,882 us of simulation, which took 414 s of CPU on the design set (0.030 s per us on the shared machine), so about 9 minutes in all. On the shared machine one worker took 34 minutes of wall time at tt, up to the ISF check and the pushing runs queued beside it. A failing bench now drops its queued runs.
