@@ -124,3 +124,5 @@ The CPU was about 1.6 times the 15 minutes aimed at. In the run outside signoff 
 `NAIPHASE_WORKERS=1 signoff sim signoff/naiphase.toml model --corner tt`, with the first ISF kick still at 4 ns, stopped after 34 minutes on the ISF linearity check, with the positive and negative kicks 35.0 % apart against the limit of 10 % (doc/failures/model.md). It wrote no parameter file, so no figure of the table above and no model row was printed. The first kick now waits until 15 ns, and the bench has not been run whole since. The run's decks show trim 7 and the 4 GHz codes at band 11, fine 60, where the DCO bench's deck gives 4.0016 GHz. model/params/tt.params is therefore still the set from before the cascodes, and ss.params and ff.params have not been written. A run at ss (`NAIPHASE_WORKERS=1 NAIPHASE_CORNER=ss python3 bench/model.py --write-params model/params/ss.params`) was stopped after 14 minutes with 43 of its decks done, because it would not have finished in the time left, and ff was not started.
 
 The bench now costs about the same CPU as before, because the model needs every run that is left. The two fine-step runs are gone (the step comes from the band curve), the trim search already shares its end points with the band curves through the run cache, and no other run repeats. The saving is in wall time. With the default two workers the trim step, temperature, ISF and pushing runs are queued together, so the 2.3-minute ISF transient and the 5 minutes of pushing no longer wait for each other, and the device terms of the line noise (one more .noise of about 5 s) run beside the line noise deck. The model part adds a build of 70 to 120 s and 13,882 us of simulation, which took 414 s of CPU on the design set (0.030 s per us on the shared machine), so about 9 minutes in all. On the shared machine one worker took 34 minutes of wall time at tt, up to the ISF check and the pushing runs queued beside it. A failing bench now drops its queued runs.
+
+The parts after the ISF were run once outside the bench with its functions, on the ISF deck with the 15 ns start at tt, band 11, fine 60, trim 7 (run_isf, bias_points, frequency_forced, ring_noise, line_noise and line_contributors, one worker). The line gains are 65.6, 0.11, -22.3, 3.55 and -1.14 MHz/mV for vbn, vbc, vbp, vfp and vfn, and the 16 ring noise decks fitted. The line noise deck did not: its spectrum is 6.1 kHz/rtHz at 10 kHz, 4.0 kHz/rtHz at 1 MHz and 2.3 kHz/rtHz at 10 MHz, with a roll-off above about 3 MHz that the white plus 1/f fit can't follow (it misses by 82 %), so the bench would stop there next and gives no dco_jitter_cycle_s yet. The 1 MHz level is 3.6 times the 1.1 kHz/rtHz before the cascodes. Taken as white it would be 11 ps a cycle and L(1 MHz) = -51 dBc/Hz, 40 dB above the plan's -91. The device terms at 1 MHz put 84 % of that power in one resistor, the band DAC's input low-pass resistor rf (3.65 kHz/rtHz), then the DAC's mirror devices n1, n2 and n3 (2.5 % each) and the reference's n21 and n25 (1.9 and 1.4 %). The fit must take the line's pole before the bench can give the jitter, and the circuit's figure is set by rf's thermal noise reaching vbn.

@@ -111,3 +111,10 @@ cubic in the edge count does not follow the start of the run. The first kick now
 the same codes with that start (the bench's run_isf and isf_from_wave, tt) gave 4.3 % with 0.90 fs left on the edge
 fit, 1.25 fs between the rising and falling fits and 3.9 % against the series. The whole bench has not been run with
 it.
+
+### Line noise no longer white plus 1/f
+With the ISF fixed, the line noise deck at the same codes (run outside the bench with its functions) stopped the fit:
+the bias lines' frequency noise falls from 4.0 kHz/rtHz at 1 MHz to 2.3 kHz/rtHz at 10 MHz, a pole the white plus 1/f
+form does not have, and the fit missed by 82 %. 84 % of the noise power at 1 MHz comes from the band DAC's input
+low-pass resistor rf. The fit has not been changed yet. It needs a pole in the form, and the jitter then has to be
+taken from the shaped spectrum rather than from a white level.
