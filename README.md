@@ -6,10 +6,12 @@ lanes. It runs from one 0.7 V supply (plus or minus 5%) over -20 to 110 C. The l
 oscillator is biased against the supply that each of its devices sits on: loads from vdd, tails from vss. The loop
 locks on a TDC threshold and drives the fine DAC through a first-order sigma-delta modulator.
 
-This revision is the first closed loop. Every analog block is on transistors, the tracking logic is SystemVerilog
-co-simulated in ngspice through d_cosim and Verilator, and the loop locks at the typical corner from preset codes.
-Band search, gain normalisation, lock detection, the model, the noise budget and the flow come later
-(`signoff/pending` lists every part that is not built and every row that is not met).
+This revision calibrates itself. The logic searches the band by counting, normalises the fine DAC step, detects
+lock and loss of lock, and switches to lock-state gains in lock. A real-number SystemVerilog model of the analog blocks
+wraps the real logic for top-level simulation (`make model`). Every analog block is on transistors, and the closed loop
+on transistors co-simulates the logic through d_cosim and Verilator. The noise budget, the mismatch and power benches,
+the flow of the logic and the doubled wire loads come later. `signoff/pending` lists every part that is not built and
+every row that is not met, each with its reason.
 
 ## Block diagram
 
@@ -20,8 +22,8 @@ fref ─► fref_buf ─┬─────────────────�
  phase 0/4 ─► div2_latch x2 ─► counter ─► count_reg (on ckr) ─► count[4:0]
 
                  naiphase_ctrl (SystemVerilog, clk = fref)
-        decode, phase accumulator, PI filter, sigma-delta, registers,
-              sequencer (run from preset codes, hold, power-down)
+   decode, phase accumulator, PI filter with gear shift, sigma-delta,
+   band search, gain normalisation, lock detection, sequencer, registers
                  │ band[4:0]  fine[6:0]  trim[3:0]  dco_en
 ctat_ref ─► band_dac ─► vbn, vbc (bypassed to vss) ─┐
             fine_dac ─► vfp, vfn                    ├─► dco_ring (4 x dco_cell)
@@ -32,51 +34,60 @@ ctat_ref ─► band_dac ─► vbn, vbc (bypassed to vss) ─┐
 
 ## Results
 
-Every figure below comes from transistors (schematic with estimated wire loads, parallel instances merged) or from
-the RTL, never from a model, since the model is not built yet. Each names the run that made it. `signoff run` in CI
-reprints all of them at every corner. Corners: tt (0.70 V, 25 C), ss (0.665 V, 110 C, passives 1.2), ff (0.735 V,
--20 C, passives 0.8).
+Each figure names its source (transistors as a schematic with estimated wire loads and parallel instances merged, the
+RTL, or the model) and the run that made it. `signoff run signoff/naiphase.toml` in CI reprints every row at every
+corner. Corners: tt (0.70 V, 25 C), ss (0.665 V, 110 C, passives 1.2), ff (0.735 V, -20 C, passives 0.8).
 
 | Row | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
-| range_low, band 0 at fine 0 | at most 3.5 GHz | 3.116 | 3.168 | 3.163 | transistors, DCO bench (1) |
-| range_high, band 31 at fine 127 | at least 4.75 GHz | 5.274 | 5.136 | 5.480 | transistors, DCO bench (1) |
-| band_overlap | at least 3.5% | 6.82 | 7.18 | 7.16 | transistors, DCO bench (1) |
-| drift over -20 to 110 C, after trim | at most 1.5% | 0.42 | 0.34 | 0.44 | transistors, DCO bench (1) |
-| trim code chosen | | 6 | 11 | 0 | transistors, DCO bench (1) |
+| range_low, band 0 at fine 0 | at most 3.5 GHz | 3.177 | 3.252 | 3.126 | transistors, DCO bench (1) |
+| range_high, band 31 at fine 127 | at least 4.75 GHz | 5.348 | 5.254 | 5.373 | transistors, DCO bench (1) |
+| band_overlap | at least 3.5% | 5.69 | 6.37 | 5.57 | transistors, DCO bench (1) |
+| drift over -20 to 110 C, after trim | at most 1.5% | 0.44 | 1.32 | 0.26 | transistors, DCO bench (1) |
+| trim code chosen | | 7 | 11 | 1 | transistors, DCO bench (1) |
 | fine_rises, bands where f falls with fine code | 0 | 0 | 0 | 0 | transistors, DCO bench (1) |
-| tail / cascode margin at the crossing, band 31, fine 127 | at least 0 mV | 20.0 / 32.2 | 14.5 / 19.6 | 21.8 / 62.9 | transistors, DCO bench (1) |
-| lock_typical and lock, settle time from the start of tracking | at most 250 ns | 36.1 | 52.1 | not run whole (2) | transistors with the logic co-simulated, loop bench (3) |
-| lock_boundary, mean phase error in lock | within 15.6 ps | -4.2 | -7.6 | | loop bench (3) |
-| lock_counts, cycles after settling without N phase-4 edges | 0 | 0 | 0 | | loop bench (3) |
-| Wander after settling, peak to peak (noiseless run, not random jitter) | | 46.2 ps | 43.4 ps | | loop bench (3) |
-| CPU of the 500 ns loop run, one thread (20 ns slice projected 1229 and 1232 s) | | 1165 s | 1079 s | | loop bench (3) |
-| tdc_decode, decode errors with fref swept over DCO periods | 0 | 0 | 0 | 0 | transistors, TDC bench (4) |
-| saff_delay | at most 60 ps | 39.3 | 44.1 | 24.1 | transistors, TDC bench (4) |
-| ckr_delay / count_valid | 0.65 / 0.70 ns | 0.563 / 0.608 | 0.599 / 0.662 | 0.539 / 0.573 | transistors, TDC bench (4) |
-| Supply-induced jitter, 5 mV at 100 MHz, open loop | at most 4 ps | 8.2 | 8.6 | 8.0 | transistors, pushing bench (5); not met |
-| logic_reset, unknown output bits after reset | 0 | 0 | | | RTL in Icarus, logic bench (6) |
-| entry_boundary, RTL entries from the eight fractions not ending on the 3/4 boundary | 0 | 0 | | | RTL in Icarus, logic bench (6) |
+| tail / cascode margin at the crossing, band 31, fine 127 | at least 0 mV | 25.0 / 24.6 | 19.1 / 9.9 | 24.3 / 62.5 | transistors, DCO bench (1) |
+| Supply pushing of the dco level, static / at 100 MHz (plan 500 MHz/V) | | 139 / 297 MHz/V | 337 / 246 | 248 / 561 | transistors, pushing bench (2) |
+| Supply-induced jitter, 5 mV at 100 MHz, open loop | at most 4 ps (row supply_jitter, model) | 1.19 | 0.94 | 2.20 | transistors, pushing bench (2); the row itself waits for the model bench |
+| tdc_decode, decode errors, fref swept over DCO periods at 3.1, 3.5, 4.0 and 5.4 GHz | 0 | 0 | 0 | 0 | transistors, TDC bench (3) |
+| saff_delay | at most 60 ps | 39.3 | 44.7 | 26.2 | transistors, TDC bench (3) |
+| ckr_delay / count_valid, 3.5 to 5.4 GHz | 0.65 / 0.70 ns | 0.598 / 0.611 | 0.624 / 0.647 | 0.584 / 0.601 | transistors, TDC bench (3) |
+| count_slack_low, count at the capture edge less setup and 5% derate, 3.1 GHz | at least 0 ns | 0.997 | 0.961 | 1.007 | transistors, TDC bench (3) |
+| lock_typical, lock, lock_counts, lock_boundary, settle_drift, model_agreement | see signoff/naiphase.limits.toml | (4) | (4) | (4) | transistors with the logic co-simulated, loop bench (4) |
+| logic_reset, unknown output bits after reset in each of the 11 sequencer states | 0 | 0 | | | RTL in Icarus, logic bench (5) |
+| entry_boundary, RTL entries from the eight fractions off the 3/4 boundary | 0 | 0 | | | RTL in Icarus, logic bench (5) |
+| rtl_cases, failed RTL loop and calibration cases around the behavioural DCO | 0 | 3, listed misses | | | RTL in Icarus, logic bench (5); not met |
+| logic_bench, failed cases of the bench around the model | 0 | 2 | | | model with the RTL in Verilator, logic bench (5); not met |
+| lock_time from reset release, N = 14 / 16 / 19 (band-boundary case 1.32) | at most 3 us | 1.47 / 1.36 / 1.47 | | | model, design parameter set (6) |
+| bandwidth in lock, 1 ps of modulation, N = 14 / 16 / 19 | 6 to 14 MHz | 8.05 / 6.77 / 7.02 | | | model, design parameter set (6) |
+| peaking in lock, N = 14 / 16 / 19 | at most 2 dB | 1.43 / 1.64 / 1.61 | | | model, design parameter set (6) |
+| supply-induced jitter, closed loop, N = 16, at 2 GHz/V | at most 4 ps | 7.82 | | | model, design parameter set (6); not met |
+| Settling to half a TDC step over the eight entry fractions, N = 16, noise off | | at most 176 ns | | | model, design parameter set (6) |
+| Model CPU per simulated microsecond | | 0.015 to 0.03 s | | | model (6), against about 3900 s for the transistor loop |
+
+The model rows of the specification (bandwidth, peaking, lock_time, supply_jitter) are measured by the model bench at
+each corner, on parameters that it characterises afresh from the transistors. It prints no row yet, because its
+characterisation stops before the parameter file (signoff/pending). The figures above come from the design parameter
+set, which is not a corner, and they are not the rows.
 
 Runs:
-1. The dco bench of CI's `signoff run signoff/naiphase.toml` on a clean clone of this revision (also
-   `signoff sim signoff/naiphase.toml dco --corner tt` before it, with the same figures).
-2. At ff the loop deck stops in ngspice on a 6e-24 s time step before tracking begins, at 57 ns and, with the reference
-   started 1.7 ps later, at 81 ns (doc/failures/loop.md). An earlier ff netlist, before the last reference and sampler
-   changes, settled in 192.1 ns (doc/loop.md). The row is open in `signoff/pending`.
-3. The loop bench of the same CI run (the tt figures also came from `signoff sim signoff/naiphase.toml loop --corner tt`).
-4. The tdc bench of the same CI run.
-5. `NAIPHASE_CORNER=<corner> python3 bench/pushing.py`, before the drift change to the reference (doc/pushing.md).
-6. The logic bench of the same CI run.
-
-Not built or not met yet: the model (bandwidth, peaking, lock time, supply-induced jitter, model agreement), the noise
-budget, the mismatch and power benches, the flow of the logic, band search, gain normalisation, lock detection and
-the rest of the sequencer, and the faults. `signoff/pending` gives each with its reason.
+1. `signoff sim signoff/naiphase.toml dco --corner <corner>` on the cascoded DACs (doc/dco.md). The start-up change of
+   the band DAC that followed moves no DC operating point but vnc's.
+2. `NAIPHASE_CORNER=<corner> python3 bench/pushing.py dco` (doc/pushing.md), before the start-up change of the band DAC.
+3. `signoff sim signoff/naiphase.toml tdc --corner <corner>` (doc/tdc.md).
+4. The loop bench of CI's `signoff run signoff/naiphase.toml`. On this revision the loop deck sets a charge tolerance of
+   1e-16 C, which removes the time-step stall at ff (doc/failures/loop.md), and the band DAC's bias now starts within
+   50 ns of power-up. doc/loop.md has the runs of earlier revisions.
+5. `signoff sim signoff/naiphase.toml logic` (doc/logic.md).
+6. `make model N=<n> PARAMS=tests/cases/model_design.params` (doc/model.md).
 
 ![Tuning curves](doc/plots/tuning_tt.png)
-![Lock transient](doc/plots/lock_tt.png)
+![Closed-loop transfer in lock, model](doc/plots/model_transfer_design_set.png)
+![Lock from reset release, model](doc/plots/model_lock_design_set.png)
 
-The two plots are generated by bench/plot_tuning.py and bench/plot_lock.py from the tt runs of notes 1 and 3.
+The tuning curves (bench/plot_tuning.py) come from an earlier tt run of the DCO bench, before the DAC cascodes, and
+the model plots from bench/plot_model.py on the design parameter set. The transistor lock transient of the first
+loop is in doc/plots/lock_tt.png (bench/plot_lock.py).
 
 ## Set-up and use
 
@@ -91,18 +102,20 @@ make loop            # installs what is missing, then the closed loop at tt (mak
 make test            # installs what is missing, then the tests
 ```
 
-Other targets: `make dco CORNER=ff` (tuning curves, trim search, drift and margins), `make build` (logic lint and
-compile, co-simulation library), `make signoff` (the whole sign-off run, as CI does it), `make pending`. The targets
-`model`, `budget`, `syn` and `wire2x` are not built yet and say so.
+Other targets: `make dco CORNER=ff` (tuning curves, trim search, drift and margins), `make model N=16 CORNER=ss`
+(the real-number model around the logic on model/params/ss.params, or on another set with PARAMS=FILE), `make build`
+(logic lint and compile, co-simulation library), `make signoff` (the whole sign-off run, as CI does it),
+`make pending`. The targets `budget`, `syn` and `wire2x` are not built yet and say so.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| spice/ | The fifteen cells, one a file, and the dco, tdc and top levels. The DCO cells are written by spice/make_dco_cells.py |
+| spice/ | The fifteen cells, one a file, and the dco, tdc and top levels. The ring cells, load_bias and the dco level are written by spice/make_dco_cells.py |
 | rtl/ | naiphase_ctrl and its modules |
-| bench/ | Bench scripts run by signoff (dco, tdc, loop, logic), the pushing and reference benches, measurement code, plot scripts, the co-simulation wrapper and behavioural bring-up stand-ins (bench/behav, never cells) |
-| tb/ | SystemVerilog testbenches of the logic |
-| tests/ | pytest tests of the measurement code, the merge of parallel instances, the logic and the co-simulation |
+| model/ | Real-number SystemVerilog model of the analog blocks, and the characterised parameter sets (model/params) |
+| bench/ | Bench scripts run by signoff (dco, tdc, model, loop, logic), the pushing and reference benches, measurement code, plot scripts, the co-simulation wrapper and behavioural bring-up stand-ins (bench/behav, never cells) |
+| tb/ | SystemVerilog testbenches of the logic and the model |
+| tests/ | pytest tests of the measurement code, the merge of parallel instances, the logic, the model and the co-simulation; test inputs in tests/cases, planted faults in tests/faults |
 | signoff/ | Configuration, the locked limits copy, the pending list |
 | doc/ | Design notes of each block, the design review table, the failure notes (doc/failures) and plots |
