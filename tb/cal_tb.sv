@@ -285,6 +285,9 @@ module cal_tb;
         logic [3:0] first;
         calibrate(16, RATIO_16, 0, pass, detail);
         write(CTRL, 8'h05);
+        // The loop launches its last code on the edge that enters HOLD, so read it one edge later.
+        do @(posedge clk); while (dut.control.state != S_HOLD);
+        @(posedge clk);
         held = int'(fine);
         write(DIV, 8'd19);
         still = 1'b1;
@@ -422,6 +425,8 @@ module cal_tb;
         string detail, reads;
         calibrate(16, RATIO_16, 0, pass, detail);
         write(CTRL, down ? 8'h06 : 8'h05);
+        do @(posedge clk); while (dut.control.state != (down ? S_DOWN : S_HOLD));
+        @(posedge clk);
         held = int'(fine);
         repeat (length) @(posedge clk);
         pass = pass && (down ? !dco_en : int'(fine) == held) && !tracking;

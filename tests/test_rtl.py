@@ -26,11 +26,8 @@ CAL_CASES = ["calibrate_n14", "calibrate_n16", "calibrate_n19", "calibrate_wrap_
 
 # Listed misses: cases that fail on this revision and stay in (doc/failures/logic.md). The
 # lock-state gains slow the tail of a 150 ps step taken in lock past the case's 60 cycles and
-# lengthen one wrap_sweep variant's dither run past 8. div_change_in_hold reads the fine code
-# on the edge before the sequencer enters HOLD, and in the full calibration bench the
-# modulator's dither moves it on that edge (the case passes when run alone).
-MISSES = {"phase_step_150ps_late_ref", "phase_step_150ps_early_ref", "wrap_sweep",
-          "div_change_in_hold"}
+# lengthen one wrap_sweep variant's dither run past 8.
+MISSES = {"phase_step_150ps_late_ref", "phase_step_150ps_early_ref", "wrap_sweep"}
 
 
 def tool(name):

@@ -40,13 +40,13 @@ corner. Corners: tt (0.70 V, 25 C), ss (0.665 V, 110 C, passives 1.2), ff (0.735
 
 | Row | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
-| range_low, band 0 at fine 0 | at most 3.5 GHz | 3.177 | 3.252 | 3.126 | transistors, DCO bench (1) |
-| range_high, band 31 at fine 127 | at least 4.75 GHz | 5.348 | 5.254 | 5.373 | transistors, DCO bench (1) |
-| band_overlap | at least 3.5% | 5.69 | 6.37 | 5.57 | transistors, DCO bench (1) |
-| drift over -20 to 110 C, after trim | at most 1.5% | 0.44 | 1.32 | 0.26 | transistors, DCO bench (1) |
-| trim code chosen | | 7 | 11 | 1 | transistors, DCO bench (1) |
+| range_low, band 0 at fine 0 | at most 3.5 GHz | 3.177 | 3.164 | 3.126 | transistors, DCO bench (1) |
+| range_high, band 31 at fine 127 | at least 4.75 GHz | 5.348 | 5.123 | 5.373 | transistors, DCO bench (1) |
+| band_overlap | at least 3.5% | 5.69 | 6.47 | 5.57 | transistors, DCO bench (1) |
+| drift over -20 to 110 C, after trim | at most 1.5% | 0.44 | 0.78 | 0.26 | transistors, DCO bench (1) |
+| trim code chosen | | 7 | 10 | 1 | transistors, DCO bench (1) |
 | fine_rises, bands where f falls with fine code | 0 | 0 | 0 | 0 | transistors, DCO bench (1) |
-| tail / cascode margin at the crossing, band 31, fine 127 | at least 0 mV | 25.0 / 24.6 | 19.1 / 9.9 | 24.3 / 62.5 | transistors, DCO bench (1) |
+| tail / cascode margin at the crossing, band 31, fine 127 | at least 0 mV | 25.0 / 24.6 | 18.2 / 16.0 | 24.3 / 62.5 | transistors, DCO bench (1) |
 | Supply pushing of the dco level, static / at 100 MHz (plan 500 MHz/V) | | 139 / 297 MHz/V | 337 / 246 | 248 / 561 | transistors, pushing bench (2) |
 | Supply-induced jitter, 5 mV at 100 MHz, open loop | at most 4 ps (row supply_jitter, model) | 1.19 | 0.94 | 2.20 | transistors, pushing bench (2); the row itself waits for the model bench |
 | tdc_decode, decode errors, fref swept over DCO periods at 3.1, 3.5, 4.0 and 5.4 GHz | 0 | 0 | 0 | 0 | transistors, TDC bench (3) |
@@ -57,7 +57,7 @@ corner. Corners: tt (0.70 V, 25 C), ss (0.665 V, 110 C, passives 1.2), ff (0.735
 | logic_reset, unknown output bits after reset in each of the 11 sequencer states | 0 | 0 | | | RTL in Icarus, logic bench (5) |
 | entry_boundary, RTL entries from the eight fractions off the 3/4 boundary | 0 | 0 | | | RTL in Icarus, logic bench (5) |
 | rtl_cases, failed RTL loop and calibration cases around the behavioural DCO | 0 | 3, listed misses | | | RTL in Icarus, logic bench (5); not met |
-| logic_bench, failed cases of the bench around the model | 0 | 2 | | | model with the RTL in Verilator, logic bench (5); not met |
+| logic_bench, failed cases of the bench around the model | 0 | 3 | | | model with the RTL in Verilator, logic bench (5); not met |
 | lock_time from reset release, N = 14 / 16 / 19 (band-boundary case 1.32) | at most 3 us | 1.47 / 1.36 / 1.47 | | | model, design parameter set (6) |
 | bandwidth in lock, 1 ps of modulation, N = 14 / 16 / 19 | 6 to 14 MHz | 8.05 / 6.77 / 7.02 | | | model, design parameter set (6) |
 | peaking in lock, N = 14 / 16 / 19 | at most 2 dB | 1.43 / 1.64 / 1.61 | | | model, design parameter set (6) |
@@ -71,8 +71,8 @@ characterisation stops before the parameter file (signoff/pending). The figures 
 set, which is not a corner, and they are not the rows.
 
 Runs:
-1. `signoff sim signoff/naiphase.toml dco --corner <corner>` on the cascoded DACs (doc/dco.md). The start-up change of
-   the band DAC that followed moves no DC operating point but vnc's.
+1. `signoff sim signoff/naiphase.toml dco --corner <corner>` on the cascoded DACs (doc/dco.md); the ss column on this
+   revision, tt and ff before the start-up change of the band DAC, which moves the DC point of vnc.
 2. `NAIPHASE_CORNER=<corner> python3 bench/pushing.py dco` (doc/pushing.md), before the start-up change of the band DAC.
 3. `signoff sim signoff/naiphase.toml tdc --corner <corner>` (doc/tdc.md).
 4. The loop bench of CI's `signoff run signoff/naiphase.toml`. On this revision the loop deck sets a charge tolerance of
