@@ -171,3 +171,11 @@ walk of about 1.8 ps a reference cycle over its 16 DCO cycles, so the phase now 
 wanders past a TDC step. The cause lies in the lock-state gains of the loop filter, whose
 LOCK_GAIN is still to be chosen on the model. trim_after_lock stays in as a listed miss until
 then, and which case meets such a read depends on the noise sequence of the run.
+
+## Held code read before HOLD took effect
+After the adaptive lock-state ratio and the trial count were merged, hold_10000 of tb/cal_tb.sv failed with the code
+held at 69 and read as 70 at the end of the hold (`python3 -m pytest -q tests/test_rtl.py`). The case read the fine
+code one edge after the CTRL write, but the sequencer enters HOLD on the edge after that and the loop launches its
+last code there. The case now reads the held code one edge after the state is HOLD (or DOWN for power-down), as the
+bench around the model already did, and div_change_in_hold, which had the same slip, is no longer a listed miss. All
+22 calibration cases pass in Icarus.

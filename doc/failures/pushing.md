@@ -32,3 +32,19 @@ The first cascoded DACs gave 225 MHz/V at ss against the 200 allocated (same com
 
 ## Sources with high drains below vdsat at ss
 Open. The fixed copy that sets vbc and the feed of vnc work into 0.42 to 0.45 V. At ss they have 0.24 and 0.28 V from vdd, and a source with its cascode needs about 0.33 V by the model's vdsat, so their cascodes run 75 and 41 mV below it at the pushing codes, and 141 and 94 mV at band 31, fine 127, trim 15 (margins printed by `NAIPHASE_CORNER=ss python3 bench/pushing.py dco`). They still shield enough for the ss figures above. A fix needs a lower vbc, which belongs to the ring's tail headroom, or a current into those nodes that does not come from vdd.
+
+## Bias that did not start in the loop deck
+The loop runs at tt and ss on the cascoded DACs (`signoff sim signoff/naiphase.toml loop --corner tt`, and ss) ended
+with "the run never settles": phase 0 and phase 4 sat at vdd for the whole 500 ns. The dco bench starts from an
+operating point, so it never saw it, but the loop deck powers up from zero. A power-up run of the dco level alone at
+tt (band 11, fine 59, trim 7, supply ramped in 1 ns, no initial conditions) showed vnc, the gate of the cascode on the
+NMOS copy of iref, creeping up at 0.3 mV/ns through its 10 Mohm start-up resistor into 0.2 pF, so the copy stayed off
+and vbn was still at 1 mV after 400 ns. With vnc mended the next limits were vpc and pd, slewed through their 0.5 and
+0.2 pF bypasses, the 25 ns input low-pass, and vbc, whose 4 pF is charged by the fixed copy's 25 uA alone.
+
+The band DAC now has a 500 kohm start-up on vnc with 20 fF of bypass, 0.1 pF on vpc, 0.05 pF on pd, 1 pF on vbc (the
+ring's frequency moves by 0.1 MHz per mV of vbc, against 65 MHz per mV of vbn) and a 5 ns input low-pass. The same
+power-up runs put the bias up and the ring running by about 50 ns at tt, 60 ns at ss and 30 ns at ff. The ss dco bench
+on the mended cell met every row (`signoff sim signoff/naiphase.toml dco --corner ss`: trim 10, 3.164 to 5.123 GHz,
+overlap 6.47 %, drift 0.777 %, tail and cascode margins 18.2 and 16.0 mV). The pushing figures above were made before
+this change and were not remade.
