@@ -179,8 +179,10 @@ step stall at ff. The changed plan was reviewed again by a reviewer who had no p
      - Serious
      - Cascode the copy with a gate referenced to vss, cascode every PMOS unit source with a gate that follows vdd,
        low-pass the input mirror, and mend the reference's own supply path.
-     - ``bench/pushing.py`` split runs with the input copy on the second supply pin (doc/pushing.md), and the row
-       ``supply_jitter`` of the model bench.
+     - ``bench/pushing.py`` split runs of band_dac and fine_dac on the second supply pin and the current of the
+       input copy against vdd (doc/pushing.md). The copy itself can't go on its own pin, because its drain is the
+       gate of every PMOS unit. The row ``supply_jitter`` of the model bench carries the case once the bench
+       completes.
    * - 17
      - A half-step settle criterion would fail the lock rows, while the one-step criterion let a run that was still
        draining count as settled.
@@ -202,7 +204,7 @@ step stall at ff. The changed plan was reviewed again by a reviewer who had no p
      - Serious
      - The stall is a design item with its own short case (``bench/clock_window.py``). Its cause was the step
        control, whose default charge tolerance is far above the charge of the sampler nodes, so the loop deck sets
-       ``chgtol=1e-17`` with trap kept (doc/failures/loop.md).
+       ``chgtol=1e-16`` with trap kept (doc/failures/loop.md).
      - ``bench/clock_window.py`` at ff and the row ``lock`` at ff.
 
 Layout
