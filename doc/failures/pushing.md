@@ -47,4 +47,6 @@ ring's frequency moves by 0.1 MHz per mV of vbc, against 65 MHz per mV of vbn) a
 power-up runs put the bias up and the ring running by about 50 ns at tt, 60 ns at ss and 30 ns at ff. The ss dco bench
 on the mended cell met every row (`signoff sim signoff/naiphase.toml dco --corner ss`: trim 10, 3.164 to 5.123 GHz,
 overlap 6.47 %, drift 0.777 %, tail and cascode margins 18.2 and 16.0 mV). The pushing figures above were made before
-this change and were not remade.
+this change. At tt on the mended cell (`NAIPHASE_CORNER=tt python3 bench/pushing.py dco`) the level pushes 161 MHz/V static and 390 MHz/V at
+100 MHz, and the open-loop supply-induced jitter is 1.51 ps, against 139, 297 and 1.19 before, because the smaller
+bypasses follow vdd less at 100 MHz. ss and ff were not remade.
