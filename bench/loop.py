@@ -32,7 +32,7 @@ SUPPLY_RAMP = 1.0137e-9
 LANE_LOAD = 24e-15
 # Trim for the design-value fit, which has no transistor DCO to search
 TRIM_DESIGN = 8
-WORKERS = int(os.environ.get("NAIPHASE_WORKERS", "1"))
+WORKERS = int(os.environ.get("NAIPHASE_WORKERS", "3"))
 GAIN_UNIT = FREF / 8192
 GAIN_DESIGN = 82
 RUN_NS = 500
