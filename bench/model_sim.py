@@ -23,8 +23,8 @@ FORMAT = "naiphase_model 2"
 
 FIXED_NAMES = [
     "fref_hz", "trim", "vdd_v", "temp_c", "trim_step_frac", "temp_coeff_frac_per_k",
-    "kvdd_dc_hz_per_v", "kvdd_100m_hz_per_v", "tdc_delay_s_per_v", "dco_jitter_cycle_s",
-    "ref_jitter_s", "ring_start_s", "dac_settle_s", "retimer_window_s",
+    "kvdd_dc_hz_per_v", "kvdd_100m_hz_per_v", "tdc_delay_s_per_v", "dco_jitter_ring_s",
+    "line_fm_white_hz2_per_hz", "line_fm_corner_hz", "ref_jitter_s", "ring_start_s", "dac_settle_s", "retimer_window_s",
 ]
 PARAM_NAMES = FIXED_NAMES + [f"f_b{band:02d}_fine{code}_hz" for band in range(32)
                              for code in (0, 64, 127)]
@@ -573,9 +573,10 @@ def with_params(params, folder, changes, name):
 
 
 def quiet_params(params, folder):
-    """Copy of a parameter file with the DCO and reference jitter set to zero, for runs that
-    compare with the noiseless transistor loop."""
-    return with_params(params, folder, {"dco_jitter_cycle_s": 0.0, "ref_jitter_s": 0.0},
+    """Copy of a parameter file with the DCO's and the reference's noise set to zero, for runs
+    that compare with the noiseless transistor loop."""
+    return with_params(params, folder, {"dco_jitter_ring_s": 0.0, "line_fm_white_hz2_per_hz": 0.0,
+                                        "ref_jitter_s": 0.0},
                        Path(params).stem + "_quiet")
 
 
@@ -644,7 +645,12 @@ def design_params():
         "kvdd_100m_hz_per_v 2e9",
         "# delay falls as vdd rises, 0.014 ps/mV at tt",
         "tdc_delay_s_per_v -1.4e-11",
-        "dco_jitter_cycle_s 0.45e-12",
+        "# the plan's white period jitter of the ring a cycle",
+        "dco_jitter_ring_s 0.45e-12",
+        "# The plan has no bias-line noise, so there is none here. The corner only matters when the",
+        "# white level is not zero.",
+        "line_fm_white_hz2_per_hz 0",
+        "line_fm_corner_hz 10e6",
         "ref_jitter_s 0.2e-12",
         "# bias settled about 20 ns after power-up at tt",
         "ring_start_s 20e-9",
@@ -668,14 +674,14 @@ def sweep_figures(freqs, gains, runs):
 
 
 def jitter_command(executable, args):
-    """Transfer sweeps on copies of the parameter file with the DCO jitter replaced."""
+    """Transfer sweeps on copies of the parameter file with the ring's jitter replaced."""
     if not args.jitter:
         print("model_sim: the jitter command needs --jitter", file=sys.stderr)
         return 1
     failed = False
     for jitter in args.jitter:
         folder = args.folder / "jitter" / f"{jitter * 1e12:g}ps_n{args.n}"
-        params = with_params(args.params, folder, {"dco_jitter_cycle_s": jitter}, "params")
+        params = with_params(args.params, folder, {"dco_jitter_ring_s": jitter}, "params")
         try:
             freqs, gains, runs = transfer_sweep(executable, params, folder, args.n, args.seed)
         except ModelError as error:

@@ -1,4 +1,5 @@
-// Ring DCO as a phase integrator, with pushing, drift and white period jitter.
+// Ring DCO as a phase integrator, with pushing, drift, the ring's white period jitter and the
+// bias lines' frequency noise.
 // The phase theta is in cycles with the rising edges of phase 4 on the integers, and the ring
 // steps one eighth of a cycle at a time, toggling one phase pair per step. Each step takes its
 // length from the trapezoidal mean of the frequency at its two ends.
@@ -25,7 +26,8 @@ module dco (
     // parameters
     real trim_ref, trim_step, temp_ref, temp_coeff;
     real kvdd_dc, kvdd_hf, pole_tau;
-    real jitter_rms, ring_start, settle;
+    real step_jitter_rms, ring_start, settle;
+    real line_rms, line_tau;
     real curve[32][3];
 
     // state
@@ -34,10 +36,12 @@ module dco (
     real t_next;         // time of the step in progress
     real f_last;         // frequency at t_last
     real supply_slow;    // supply excess through the pushing pole, at t_last
+    real line_hz;        // bias lines' frequency deviation, at t_last
     int  eighth;         // theta modulo 1, in eighths
     bit  running;
 
     model_params::noise rng;
+    model_params::noise line_rng;
 
     // codes, each kept with the time it was launched
     real         code_time[$];
@@ -81,6 +85,13 @@ module dco (
         return vdd_offset_v + vdd_sine_v * $sin(2.0 * PI * vdd_sine_hz * t);
     endfunction
 
+    // The lines' noise is white FM through one pole, so it is an Ornstein-Uhlenbeck process,
+    // which steps exactly over any interval.
+    function automatic real line_after(real deviation, real dt);
+        real decay = $exp(-dt / line_tau);
+        return deviation * decay + line_rms * $sqrt(1.0 - decay * decay) * line_rng.normal();
+    endfunction
+
     function automatic real slow_after(real slow, real t0, real t1);
         return slow + (supply_excess(0.5 * (t0 + t1)) - slow) * (1.0 - $exp(-(t1 - t0) / pole_tau));
     endfunction
@@ -114,7 +125,7 @@ module dco (
 
     // parameters and the pushing shelf
     task automatic setup();
-        real ratio, k100;
+        real ratio, k100, line_white, line_corner;
         for (int b = 0; b < 32; b++) begin
             curve[b][0] = model_params::value($sformatf("f_b%02d_fine0_hz", b));
             curve[b][1] = model_params::value($sformatf("f_b%02d_fine64_hz", b));
@@ -126,9 +137,22 @@ module dco (
         temp_coeff = model_params::value("temp_coeff_frac_per_k");
         kvdd_dc    = model_params::value("kvdd_dc_hz_per_v");
         k100       = model_params::value("kvdd_100m_hz_per_v");
-        jitter_rms = model_params::value("dco_jitter_cycle_s");
+        line_white  = model_params::value("line_fm_white_hz2_per_hz");
+        line_corner = model_params::value("line_fm_corner_hz");
         ring_start = model_params::value("ring_start_s");
         settle     = model_params::value("dac_settle_s");
+
+        // Each eighth takes an eighth of the cycle's variance, so a cycle keeps the whole of it.
+        step_jitter_rms = model_params::value("dco_jitter_ring_s") / $sqrt(8.0);
+        if (step_jitter_rms < 0.0)
+            $fatal(1, "dco: dco_jitter_ring_s %g is negative", step_jitter_rms);
+
+        // one-sided W / (1 + (f / fc)^2) has variance W pi fc / 2 and correlation time 1 / (2 pi fc)
+        if (line_white < 0.0 || !(line_corner > 0.0))
+            $fatal(1, "dco: line_fm_white_hz2_per_hz %g must not be negative and line_fm_corner_hz %g must be positive",
+                   line_white, line_corner);
+        line_rms = $sqrt(line_white * PI * line_corner / 2.0);
+        line_tau = 1.0 / (2.0 * PI * line_corner);
 
         pole_tau = 1.0 / (2.0 * PI * PUSHING_POLE_HZ);
         ratio    = PUSHING_SINE_HZ / PUSHING_POLE_HZ;
@@ -142,9 +166,11 @@ module dco (
 
     // ring
     initial begin
-        real dt, f_end, slow_end;
+        real dt, f_end, slow_end, line_end;
         setup();
-        rng     = new(1);
+        rng      = new(1);
+        line_rng = new(4);
+        line_hz  = 0.0;
         theta   = 0.0;
         eighth  = 0;
         running = 1'b0;
@@ -169,17 +195,17 @@ module dco (
                 phase       = pattern(eighth);
                 t_last      = $realtime;
                 supply_slow = supply_excess(t_last);
-                f_last      = frequency(t_last, supply_slow);
+                line_hz     = line_rms * line_rng.normal();
+                f_last      = frequency(t_last, supply_slow) + line_hz;
                 running     = 1'b1;
             end
 
-            // one eighth, with the cycle's jitter added to its first eighth
+            // one eighth, the line noise stepped over its first estimate of the length
             dt       = 0.125 / f_last;
             slow_end = slow_after(supply_slow, t_last, t_last + dt);
-            f_end    = frequency(t_last + dt, slow_end);
-            dt       = 0.25 / (f_last + f_end);
-            if (eighth == 0)
-                dt = dt + jitter_rms * rng.normal();
+            line_end = line_after(line_hz, dt);
+            f_end    = frequency(t_last + dt, slow_end) + line_end;
+            dt       = 0.25 / (f_last + f_end) + step_jitter_rms * rng.normal();
             if (!(dt > 0.0))
                 $fatal(1, "dco: step of %g s at %g s (frequency %g Hz)", dt, $realtime, f_last);
             t_next = t_last + dt;
@@ -187,8 +213,9 @@ module dco (
             #(t_next - $realtime);
 
             supply_slow = slow_after(supply_slow, t_last, t_next);
-            t_last = t_next;
-            f_last = frequency(t_last, supply_slow);
+            t_last  = t_next;
+            line_hz = line_end;
+            f_last  = frequency(t_last, supply_slow) + line_hz;
             theta  = theta + 0.125;
             eighth = (eighth + 1) % 8;
             phase  = pattern(eighth);
