@@ -53,11 +53,16 @@ RING_NODES = [f"r{stage}{side}" for stage in range(4) for side in "pn"]
 LINES = ("vbn", "vbc", "vbp", "vfp", "vfn")
 LINE_STEP = 3e-3
 RING_NOISE_BAND = (1e6, 1e9)
-LINE_NOISE_BAND = (1e4, 1e7)
+# The lines' spectrum falls faster than one pole above a few times its corner (a second pole
+# near 100 MHz at tt), so the fit stops where it is down to a tenth of its level at OFFSET and
+# the deck runs on to 1 GHz to show the rest.
+LINE_NOISE_BAND = (1e4, 1e9)
+LINE_FIT_DROP = 0.1
 NOISE_POINTS = 4
 FIT_TOLERANCE = 0.25
 OFFSET = 1e6
 CONTRIBUTORS = 8
+BIAS_BLOCKS = ("xdco.xref.", "xdco.xband.", "xdco.xfine.", "xdco.xload.")
 
 # Design values where a run would cost more than the figure is worth; the file marks them stated.
 STATED = {
@@ -70,8 +75,8 @@ STATED = {
 PARAMETERS = (["fref_hz", "trim", "vdd_v", "temp_c"]
               + [f"f_b{band:02d}_fine{fine}_hz" for band in range(dco.BANDS) for fine in CURVE_FINES]
               + ["trim_step_frac", "temp_coeff_frac_per_k", "kvdd_dc_hz_per_v", "kvdd_100m_hz_per_v",
-                 "tdc_delay_s_per_v", "dco_jitter_cycle_s", "ref_jitter_s", "ring_start_s", "dac_settle_s",
-                 "retimer_window_s"])
+                 "tdc_delay_s_per_v", "dco_jitter_ring_s", "line_fm_white_hz2_per_hz", "line_fm_corner_hz",
+                 "ref_jitter_s", "ring_start_s", "dac_settle_s", "retimer_window_s"])
 
 
 # pools whose queued runs are dropped when the bench fails
@@ -246,6 +251,85 @@ def white_flicker(frequencies, psd):
     return float(white), float(flicker)
 
 
+def noise_points(frequencies, psd, least):
+    frequencies = np.asarray(frequencies, dtype=float)
+    psd = np.asarray(psd, dtype=float)
+    if frequencies.ndim != 1 or frequencies.shape != psd.shape or len(psd) < least:
+        raise MeasureError(f"need at least {least} noise points of equal length")
+    if not (np.all(np.isfinite(psd)) and np.all(np.isfinite(frequencies))):
+        raise MeasureError("non-finite noise point")
+    if np.any(psd <= 0) or np.any(frequencies <= 0) or np.any(np.diff(frequencies) <= 0):
+        raise MeasureError("noise must be positive at positive, increasing frequencies")
+    return frequencies, psd
+
+
+def pole_flicker_at(frequencies, psd, corner):
+    """Best W and F of psd = W / (1 + (f / corner)^2) + F / f in relative error, and its rms miss."""
+    matrix = np.column_stack([1 / (1 + (frequencies / corner) ** 2), 1 / frequencies]) / psd[:, None]
+    solution, *_ = np.linalg.lstsq(matrix, np.ones_like(psd), rcond=None)
+    return solution, float(np.sqrt(np.mean((matrix @ solution - 1) ** 2)))
+
+
+def pole_flicker(frequencies, psd, drop=LINE_FIT_DROP, reference=OFFSET):
+    """White level W, corner fc and flicker F of psd = W / (1 + (f / fc)^2) + F / f.
+
+    The fit takes the points up to the last one above drop times the psd at reference (the
+    point nearest it), so the corner lies inside and the steeper fall beyond is left out. It is
+    linear in W and F for a given fc, which is found on a log grid over the points' span and then
+    refined by golden section. Fails on negative values, a corner at the edge of the span or a
+    point that misses by more than FIT_TOLERANCE. Returns (W, fc, F, top frequency of the fit, miss).
+    """
+    frequencies, psd = noise_points(frequencies, psd, 6)
+    level = psd[np.argmin(np.abs(np.log(frequencies / reference)))]
+    below = np.flatnonzero(psd < drop * level)
+    below = below[frequencies[below] > reference]
+    end = below[0] if len(below) else len(psd)
+    frequencies, psd = frequencies[:end], psd[:end]
+    if len(psd) < 5:
+        raise MeasureError(f"only {len(psd)} noise points above {drop:g} of the level at {reference:g} Hz")
+
+    low, high = math.log(frequencies[0]), math.log(frequencies[-1])
+    grid = np.linspace(low, high, 121)
+    misses = [pole_flicker_at(frequencies, psd, math.exp(x))[1] for x in grid]
+    best = int(np.argmin(misses))
+    if best in (0, len(grid) - 1):
+        raise MeasureError(f"noise corner not inside {frequencies[0]:.3g} to {frequencies[-1]:.3g} Hz")
+    a, b = grid[best - 1], grid[best + 1]
+    golden = (math.sqrt(5) - 1) / 2
+    for _ in range(60):
+        c, d = b - golden * (b - a), a + golden * (b - a)
+        if pole_flicker_at(frequencies, psd, math.exp(c))[1] < pole_flicker_at(frequencies, psd, math.exp(d))[1]:
+            b = d
+        else:
+            a = c
+    corner = math.exp(0.5 * (a + b))
+    (white, flicker), _ = pole_flicker_at(frequencies, psd, corner)
+    if not (white > 0 and flicker >= 0):
+        raise MeasureError(f"noise fit gave white {white:.3g}, flicker {flicker:.3g}")
+    miss = float(np.max(np.abs((white / (1 + (frequencies / corner) ** 2) + flicker / frequencies) / psd - 1)))
+    if miss > FIT_TOLERANCE:
+        raise MeasureError(f"noise spectrum is not one pole plus 1/f (misses by {100 * miss:.0f}%)")
+    return float(white), float(corner), float(flicker), float(frequencies[-1]), miss
+
+
+def line_jitter_variance(f0, white, corner, cycles=1):
+    """Variance of the length of `cycles` DCO cycles from FM noise white / (1 + (f / corner)^2).
+
+    The mean frequency over the span sees the noise through sinc^2(pi f span), whose integral
+    with the pole is closed: W pi / (4 a^2 fc) (2 a fc - 1 + exp(-2 a fc)) with a = pi span,
+    which is W / (2 span) for a corner far above 1 / span and W pi fc / 2 far below.
+    """
+    if not (f0 > 0 and white >= 0 and corner > 0 and cycles >= 1):
+        raise MeasureError("f0, corner and cycles must be positive and the FM noise not negative")
+    span = cycles / f0
+    a = math.pi * span
+    x = 2 * a * corner
+    # 2 a fc - 1 + exp(-2 a fc) loses its digits for a small argument, so the series is used there
+    shaped = x * x / 2 - x ** 3 / 6 + x ** 4 / 24 if x < 1e-3 else x - 1 + math.exp(-x)
+    mean_variance = white * math.pi / (4 * a * a * corner) * shaped
+    return mean_variance * span ** 2 / f0 ** 2
+
+
 def ring_jitter_variance(period, white_levels):
     """Period variance per cycle from the weighted node noise at evenly spaced instants.
 
@@ -388,7 +472,8 @@ def bias_points(wave, kicks, coefficients):
     return period, points
 
 
-def noise_deck(header, cells, fixtures, band, fine, trim, held, output, band_limits, data, terms=False):
+def noise_deck(header, cells, fixtures, band, fine, trim, held, output, band_limits, data, terms=False,
+               nodesets=()):
     start, stop = band_limits
     # with terms, one point a decade and every device's own term in the table
     analysis = f"dec 1 {start:.4g} {stop:.4g} 1" if terms else f"dec {NOISE_POINTS} {start:.4g} {stop:.4g}"
@@ -404,6 +489,9 @@ def noise_deck(header, cells, fixtures, band, fine, trim, held, output, band_lim
 Vnoise_in noise_in 0 0 ac 1
 Rnoise_in noise_in 0 1k
 
+* bias network from the balanced operating point
+{chr(10).join(nodesets)}
+
 * KLU breaks .noise, so the default sparse solver is used
 .options sparse
 .control
@@ -417,21 +505,23 @@ wrdata {data} {written}
     return dco.deck(header, cells, body, fixtures, f"dco noise at a bias point, band {band} fine {fine} trim {trim}")
 
 
-def run_noise(folder, header, cells, fixtures, band, fine, trim, held, output, band_limits, tag):
+def run_noise(folder, header, cells, fixtures, band, fine, trim, held, output, band_limits, tag, fit=None,
+              nodesets=()):
     data = Path(folder, f"{tag}.dat")
     if data.exists():
         data.unlink()
     deck = Path(folder, f"{tag}.sp")
-    deck.write_text(noise_deck(header, cells, fixtures, band, fine, trim, held, output, band_limits, data.name))
+    deck.write_text(noise_deck(header, cells, fixtures, band, fine, trim, held, output, band_limits, data.name,
+                               nodesets=nodesets))
     spice.run(deck, folder)
     try:
         table = measure.read_wrdata(data, ["onoise_spectrum"])
     except (ValueError, FileNotFoundError) as error:
         raise MeasureError(str(error)) from error
-    return white_flicker(table["frequency"], table["onoise_spectrum"] ** 2)
+    return (fit or white_flicker)(table["frequency"], table["onoise_spectrum"] ** 2)
 
 
-def ring_noise(folder, header, cells, fixtures, band, fine, trim, point, tag):
+def ring_noise(folder, header, cells, fixtures, band, fine, trim, point, tag, nodesets=()):
     """White PSD of sum_k h_k i_k, with every ring node and bias line held at the instant's voltage.
 
     The sense source of each node carries its noise current, and an H source turns it into a
@@ -447,16 +537,70 @@ def ring_noise(folder, header, cells, fixtures, band, fine, trim, point, tag):
         output.append(f"Hweight_{node} {here} {previous} Vsense_{node} {point['weights'][node]:.6e}")
         previous = here
     held += [f"Vhold_{line} xdco.{line} 0 {point['levels'][line]:.6f}" for line in LINES]
-    return run_noise(folder, header, cells, fixtures, band, fine, trim, held, output, RING_NOISE_BAND, tag)
+    return run_noise(folder, header, cells, fixtures, band, fine, trim, held, output, RING_NOISE_BAND, tag,
+                     nodesets=nodesets)
 
 
-def line_noise(folder, header, cells, fixtures, band, fine, trim, balanced, gains):
+def line_noise(folder, header, cells, fixtures, band, fine, trim, balanced, gains, nodesets=()):
     """Frequency noise (Hz^2/Hz) from the bias lines, sum of each line's noise times its df/dv.
 
     The ring nodes are held at the balanced point, so the ring's own gain stays out of the lines.
     """
     held, output = line_weights(balanced, gains)
-    return run_noise(folder, header, cells, fixtures, band, fine, trim, held, output, LINE_NOISE_BAND, "noise_lines")
+    return run_noise(folder, header, cells, fixtures, band, fine, trim, held, output, LINE_NOISE_BAND, "noise_lines",
+                     fit=pole_flicker, nodesets=nodesets)
+
+
+def operating_point(path):
+    """Node voltages of an ASCII raw file of one operating point, without device-internal nodes."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path.name}: no operating point")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start, values_at = lines.index("Variables:") + 1, lines.index("Values:") + 1
+        names = [lines[start + k].split()[1] for k in range(count)]
+        values = [float(line.split()[-1]) for line in lines[values_at:] if line.strip()]
+    except (StopIteration, ValueError, IndexError):
+        raise MeasureError(f"{path.name}: not an ASCII raw file") from None
+    if points != 1 or len(values) != count or not all(math.isfinite(value) for value in values):
+        raise MeasureError(f"{path.name}: not one operating point of {count} finite values")
+    return {name[2:-1]: value for name, value in zip(names, values)
+            if name.startswith("v(") and name.endswith(")") and "#" not in name}
+
+
+def bias_nodesets(folder, header, cells, fixtures, band, fine, trim, balanced):
+    """Nodesets of the bias network (reference, DACs, load bias) at the balanced point.
+
+    Every deck of the dco level gets its operating point only by source stepping, and with
+    the ring held at some instants at ff that failed too. Starting the bias network at its
+    own solution takes it through.
+    """
+    held, _ = line_weights(balanced, {line: 0.0 for line in LINES})
+    raw = Path(folder, "noise_op.raw")
+    if raw.exists():
+        raw.unlink()
+    body = f"""{dco.dco_instance(band, fine, trim)}
+* held ring nodes
+{chr(10).join(held)}
+
+.options sparse
+.control
+op
+set filetype=ascii
+write {raw.name}
+.endc
+"""
+    deck = Path(folder, "noise_op.sp")
+    deck.write_text(dco.deck(header, cells, body, fixtures, f"dco bias point, band {band} fine {fine} trim {trim}"))
+    spice.run(deck, folder)
+    levels = operating_point(raw)
+    chosen = sorted(node for node in levels if node.startswith(BIAS_BLOCKS))
+    if not chosen:
+        raise MeasureError(f"{raw.name}: no node of the bias network")
+    return [f".nodeset v({node})={levels[node]:.6f}" for node in chosen]
 
 
 def noise_table(path):
@@ -502,7 +646,7 @@ def line_weights(balanced, gains):
     return held, output
 
 
-def line_contributors(folder, header, cells, fixtures, band, fine, trim, balanced, gains):
+def line_contributors(folder, header, cells, fixtures, band, fine, trim, balanced, gains, nodesets=()):
     """Device terms of the bias lines' frequency noise at 1 MHz (Hz/rtHz), on the line noise deck."""
     held, output = line_weights(balanced, gains)
     data = Path(folder, "noise_terms.dat")
@@ -510,7 +654,7 @@ def line_contributors(folder, header, cells, fixtures, band, fine, trim, balance
         data.unlink()
     deck = Path(folder, "noise_terms.sp")
     deck.write_text(noise_deck(header, cells, fixtures, band, fine, trim, held, output, (OFFSET, 10 * OFFSET),
-                               data.name, terms=True))
+                               data.name, terms=True, nodesets=nodesets))
     spice.run(deck, folder)
     return contributors(noise_table(data))
 
@@ -700,8 +844,10 @@ def write_params(path, values, corner, conditions, command):
              f"{conditions['temp']:g} C, rscale {conditions['rscale']:g}, cscale {conditions['cscale']:g}, "
              f"wire {conditions['wire']:g})",
              "# transistors, parallel instances merged; SI units",
-             "# dco_jitter_cycle_s is an estimate from the impulse sensitivity function and .noise,",
-             "# because ngspice's devices are silent in transient"]
+             "# dco_jitter_ring_s is an estimate from the impulse sensitivity function and .noise,",
+             "# because ngspice's devices are silent in transient. line_fm_white_hz2_per_hz and",
+             "# line_fm_corner_hz are the bias lines' white FM and its pole from .noise; their flicker FM",
+             "# is printed by the bench but left out of the model"]
     for name in PARAMETERS:
         if name not in values:
             raise MeasureError(f"parameter {name} was not measured")
@@ -813,6 +959,8 @@ def main(argv):
     f0 = 1 / period
     balanced = {name: float(wave[f"v(xdco.{name})"][0]) for name in RING_NODES + list(LINES)}
 
+    nodesets_job = pool.submit(bias_nodesets, folder, header, cells, fixtures, band, fine, trim, balanced)
+
     # bias line gains, each line held 3 mV either side of its balanced level
     jobs = {}
     for line in LINES:
@@ -823,17 +971,25 @@ def main(argv):
     gains = {line: (jobs[(line, 1)].result() - jobs[(line, -1)].result()) / (2 * LINE_STEP) for line in LINES}
 
     # noise at the bias points and from the lines
-    noise_jobs = [pool.submit(ring_noise, folder, header, cells, fixtures, band, fine, trim, point, f"noise_{j:02d}")
+    nodesets = nodesets_job.result()
+    noise_jobs = [pool.submit(ring_noise, folder, header, cells, fixtures, band, fine, trim, point, f"noise_{j:02d}",
+                              nodesets)
                   for j, point in enumerate(points)]
-    terms_job = pool.submit(line_contributors, folder, header, cells, fixtures, band, fine, trim, balanced, gains)
+    terms_job = pool.submit(line_contributors, folder, header, cells, fixtures, band, fine, trim, balanced, gains,
+                            nodesets)
     ring_fits = [job.result() for job in noise_jobs]
-    fm_white, fm_flicker = line_noise(folder, header, cells, fixtures, band, fine, trim, balanced, gains)
+    fm_white, fm_corner, fm_flicker, fit_top, fit_miss = line_noise(folder, header, cells, fixtures, band, fine,
+                                                                    trim, balanced, gains, nodesets)
     terms = terms_job.result()
     ring_var = ring_jitter_variance(period, [white for white, _ in ring_fits])
-    bias_var = bias_jitter_variance(f0, fm_white)
+    bias_var = line_jitter_variance(f0, fm_white, fm_corner)
     jitter_var = ring_var + bias_var
-    l1m = phase_noise_dbc(f0, jitter_var, OFFSET)
-    l1m_lines_flicker = phase_noise_dbc(f0, ring_var + bias_jitter_variance(f0, fm_white + fm_flicker / OFFSET), OFFSET)
+    jitter_16 = 16 * ring_var + line_jitter_variance(f0, fm_white, fm_corner, cycles=16)
+    # L(1 MHz) takes the lines' level there as a white FM of the same density
+    fm_offset = fm_white / (1 + (OFFSET / fm_corner) ** 2)
+    l1m = phase_noise_dbc(f0, ring_var + bias_jitter_variance(f0, fm_offset), OFFSET)
+    l1m_lines_flicker = phase_noise_dbc(f0, ring_var + bias_jitter_variance(f0, fm_offset + fm_flicker / OFFSET),
+                                        OFFSET)
 
     # pushing, by the pushing bench's functions at this corner's trim and codes
     ripple = ripple_job.result()
@@ -855,6 +1011,8 @@ def main(argv):
     print("# The flicker noise of the ring's own devices acts through the cycle average of each device's")
     print("# signed sensitivity, which .noise (magnitudes only) does not give, so no 1/f^3 corner is printed and")
     print("# L(1 MHz) holds the ring's white noise and the bias lines' noise (white and flicker) only.")
+    print("# The lines' FM noise is fitted as W / (1 + (f / fc)^2) + F / f up to line_fit_top_mhz. The jitter")
+    print("# of one and of 16 cycles takes the ring's white period jitter and the lines' pole term, without F.")
     figures = [
         ("trim_code", trim),
         ("band_4g", band), ("fine_4g", fine),
@@ -878,7 +1036,12 @@ def main(argv):
         ("dco_jitter_ring_ps", f"{1e12 * math.sqrt(ring_var):.4f}"),
         ("dco_jitter_lines_ps", f"{1e12 * math.sqrt(bias_var):.4f}"),
         ("dco_jitter_cycle_ps", f"{1e12 * math.sqrt(jitter_var):.4f}"),
-        ("dco_jitter_16_cycles_ps", f"{1e12 * math.sqrt(16 * jitter_var):.4f}"),
+        ("dco_jitter_16_cycles_ps", f"{1e12 * math.sqrt(jitter_16):.4f}"),
+        ("line_fm_white_hz2_per_hz", f"{fm_white:.4g}"),
+        ("line_fm_corner_mhz", f"{fm_corner / 1e6:.3f}"),
+        ("line_fm_flicker_hz2", f"{fm_flicker:.4g}"),
+        ("line_fit_top_mhz", f"{fit_top / 1e6:.2f}"),
+        ("line_fit_miss_pct", f"{100 * fit_miss:.1f}"),
         ("l1m_dbc_hz", f"{l1m:.2f}"),
         ("l1m_with_line_flicker_dbc_hz", f"{l1m_lines_flicker:.2f}"),
         *[(f"gain_{line}_mhz_per_mv", f"{gains[line] / 1e9:.4f}") for line in LINES],
@@ -899,7 +1062,8 @@ def main(argv):
     params = dict(fref_hz=FREF, trim=trim, vdd_v=vdd, temp_c=conditions["temp"],
                   trim_step_frac=trim_step, temp_coeff_frac_per_k=temp_coeff, kvdd_dc_hz_per_v=kvdd_dc,
                   kvdd_100m_hz_per_v=kvdd_100m, tdc_delay_s_per_v=tdc_slope,
-                  dco_jitter_cycle_s=math.sqrt(jitter_var))
+                  dco_jitter_ring_s=math.sqrt(ring_var), line_fm_white_hz2_per_hz=fm_white,
+                  line_fm_corner_hz=fm_corner)
     params.update({name: value for name, (value, _) in STATED.items()})
     for b, points_of_band in enumerate(curves):
         for f, value in zip(CURVE_FINES, points_of_band):

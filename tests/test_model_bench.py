@@ -143,6 +143,137 @@ def test_white_flicker_garbled(psd):
         model.white_flicker(np.logspace(6, 9, 13), psd)
 
 
+# the lines' spectrum of the tt run as it was fitted: white FM through a 21 MHz pole plus flicker FM
+LINE_FREQUENCIES = np.logspace(4, 9, 21)
+LINE_WHITE, LINE_CORNER, LINE_FLICKER = 1.6e7, 21e6, 2e11
+
+
+def line_psd(frequencies=LINE_FREQUENCIES, white=LINE_WHITE, corner=LINE_CORNER, flicker=LINE_FLICKER):
+    return white / (1 + (frequencies / corner) ** 2) + flicker / frequencies
+
+
+def test_pole_flicker_known_answer():
+    white, corner, flicker, top, miss = model.pole_flicker(LINE_FREQUENCIES, line_psd())
+    assert white == pytest.approx(LINE_WHITE, rel=1e-4)
+    assert corner == pytest.approx(LINE_CORNER, rel=1e-4)
+    assert flicker == pytest.approx(LINE_FLICKER, rel=1e-3)
+    assert miss < 1e-4
+    # the psd falls to a tenth of its 1 MHz level near 3 fc, so the fit stops at 56 MHz
+    assert top == pytest.approx(10 ** 7.75, rel=1e-6)
+
+
+def test_pole_flicker_factor_of_two_in_white():
+    white, corner, _, _, _ = model.pole_flicker(LINE_FREQUENCIES, line_psd(white=2 * LINE_WHITE))
+    assert white == pytest.approx(2 * LINE_WHITE, rel=1e-4)
+    assert corner == pytest.approx(LINE_CORNER, rel=1e-4)
+    _, corner, _, _, _ = model.pole_flicker(LINE_FREQUENCIES, line_psd(corner=2 * LINE_CORNER))
+    assert corner == pytest.approx(2 * LINE_CORNER, rel=1e-4)
+
+
+def test_pole_flicker_leaves_out_a_second_pole():
+    # a second pole at 100 MHz is beyond the fitted span's reach only in part, so the miss is
+    # seen but the pole near the first corner is kept
+    psd = line_psd() / (1 + (LINE_FREQUENCIES / 100e6) ** 2)
+    white, corner, _, top, miss = model.pole_flicker(LINE_FREQUENCIES, psd)
+    assert white == pytest.approx(LINE_WHITE, rel=0.05)
+    assert 0.7 * LINE_CORNER < corner < LINE_CORNER
+    assert top < 100e6 and 0.01 < miss < model.FIT_TOLERANCE
+
+
+@pytest.mark.parametrize("psd", [
+    # a shelf from 100 kHz, which no pole and 1/f follow
+    LINE_WHITE * (1 + 9 / (1 + (LINE_FREQUENCIES / 1e5) ** 2)) / (1 + (LINE_FREQUENCIES / LINE_CORNER) ** 2),
+    # white with no roll-off in the band: the corner lands at the edge
+    np.full(21, LINE_WHITE),
+    np.append(line_psd()[:-1], np.nan),
+    np.append(line_psd()[:-1], -1.0),
+    np.append(line_psd()[:-1], 0.0),
+    line_psd()[:-1],
+    line_psd()[:4],
+])
+def test_pole_flicker_garbled(psd):
+    frequencies = LINE_FREQUENCIES[:len(psd)] if len(psd) == 4 else LINE_FREQUENCIES
+    with pytest.raises(model.MeasureError):
+        model.pole_flicker(frequencies, psd)
+
+
+def test_pole_flicker_refuses_falling_frequencies():
+    with pytest.raises(model.MeasureError):
+        model.pole_flicker(LINE_FREQUENCIES[::-1], line_psd())
+
+
+def test_line_jitter_limits():
+    # a corner far above f0 is white FM, a corner far below it gives W pi fc / 2 of frequency variance
+    high = model.line_jitter_variance(F0, LINE_WHITE, 1e15)
+    assert high == pytest.approx(model.bias_jitter_variance(F0, LINE_WHITE), rel=1e-5)
+    low = model.line_jitter_variance(F0, LINE_WHITE, 1e3)
+    assert low == pytest.approx(LINE_WHITE * math.pi * 1e3 / 2 / F0 ** 4, rel=1e-5)
+    # and 16 cycles far below the corner are 16^2 times one in variance, far above it 16 times
+    assert model.line_jitter_variance(F0, LINE_WHITE, 1e3, 16) == pytest.approx(256 * low, rel=1e-3)
+    assert model.line_jitter_variance(F0, LINE_WHITE, 1e15, 16) == pytest.approx(16 * high, rel=1e-5)
+
+
+def test_line_jitter_known_answer():
+    # sinc^2 against the pole, summed numerically at 4 GHz with a 21 MHz corner
+    frequencies = np.linspace(0, 2e11, 2_000_001)[1:]
+    weight = np.sinc(frequencies / F0) ** 2
+    mean_variance = np.trapezoid(line_psd(frequencies, flicker=0.0) * weight, frequencies)
+    expected = mean_variance / F0 ** 4
+    variance = model.line_jitter_variance(F0, LINE_WHITE, LINE_CORNER)
+    assert variance == pytest.approx(expected, rel=2e-3)
+    assert model.line_jitter_variance(F0, 2 * LINE_WHITE, LINE_CORNER) == pytest.approx(2 * variance, rel=1e-12)
+
+
+def test_line_jitter_garbled():
+    for args in ((0.0, LINE_WHITE, LINE_CORNER), (F0, -1.0, LINE_CORNER), (F0, LINE_WHITE, 0.0),
+                 (F0, LINE_WHITE, LINE_CORNER, 0)):
+        with pytest.raises(model.MeasureError):
+            model.line_jitter_variance(*args)
+
+
+# operating point of the bias network
+
+RAW = """Title: * dco bias point
+Plotname: Operating Point
+Flags: real
+No. Variables: 4
+No. Points: 1
+Variables:
+	0	v(vdd)	voltage
+	1	v(xdco.xref.rm)	voltage
+	2	v(xdco.xref.n21#dnode)	voltage
+	3	i(vdd)	current
+Values:
+ 0	7.000000000000000e-01
+	3.500000000000000e-01
+	6.900000000000000e-01
+	-1.000000000000000e-04
+"""
+
+
+def test_operating_point(tmp_path):
+    path = tmp_path / "op.raw"
+    path.write_text(RAW)
+    assert model.operating_point(path) == {"vdd": 0.7, "xdco.xref.rm": 0.35}
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    RAW.replace("No. Variables: 4", "No. Variables: 5"),
+    RAW.replace("No. Points: 1", "No. Points: 2"),
+    RAW.replace("3.500000000000000e-01", "nan"),
+    RAW.replace("3.500000000000000e-01", "x"),
+    RAW.replace("Values:", "Value:"),
+])
+def test_operating_point_garbled(tmp_path, text):
+    path = tmp_path / "op.raw"
+    path.write_text(text)
+    with pytest.raises(model.MeasureError):
+        model.operating_point(path)
+    with pytest.raises(model.MeasureError):
+        model.operating_point(tmp_path / "missing.raw")
+
+
 def test_ring_jitter_known_answer():
     # one node, ISF H cos(2 pi phase), white noise current N: sigma^2 = T H^2 N / 4 by hand
     height, current_psd = 1e3, 4e-22
@@ -233,7 +364,7 @@ def test_write_params(tmp_path):
 def test_write_params_missing(tmp_path):
     conditions = dict(process="tt", vdd=0.7, temp=25, rscale=1.0, cscale=1.0, wire=1.0)
     values = full_params()
-    del values["dco_jitter_cycle_s"]
+    del values["line_fm_corner_hz"]
     with pytest.raises(model.MeasureError):
         model.write_params(tmp_path / "tt.params", values, "tt", conditions, "python3 bench/model.py")
 
