@@ -422,6 +422,11 @@ def supply_jitter_pp_ps(run_result):
     spacing = np.median(np.diff(samples["t"]))
     if spacing * freq > 0.25:
         raise ModelError("supply jitter: fewer than 4 phase samples a supply period")
+    # The figure is the closed loop's in lock, so a window with the loop out of lock has none.
+    records = run_result.records
+    window = (records["t"] >= samples["t"][0]) & (records["t"] <= samples["t"][-1])
+    if not np.any(window) or np.any(records["locked"][window] != 1):
+        raise ModelError("supply jitter: the loop is not locked over the whole window")
     x = excess_phase_s(samples["t"], samples["theta"], run_result.n, run_result.fref_hz)
     return 2 * abs(fit_sine(samples["t"], x, freq, trend=2)) * 1e12
 

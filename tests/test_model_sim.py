@@ -145,7 +145,8 @@ def supply_run(amplitude_s, freq=100e6, spacing=1e-10, length=2e-6):
     t = np.arange(0, length, spacing) + 1e-6
     x = amplitude_s * np.sin(2 * math.pi * freq * t + 0.3) + 1e-13 * (t / length)
     samples = {"t": t, "theta": (t - x) * N * FREF}
-    return make_run(locked_theta(100), samples=samples,
+    count = int((length + 1e-6) / T_REF) + 1
+    return make_run(locked_theta(count), samples=samples, locked=np.ones(count, int),
                     options={"vdd_sine_v": 5e-3, "vdd_sine_hz": freq})
 
 
@@ -165,6 +166,17 @@ def test_supply_jitter_refuses_missing_or_sparse_samples():
     run.options["vdd_sine_v"] = 0.0
     with pytest.raises(ModelError):
         model_sim.supply_jitter_pp_ps(run)
+
+
+def test_supply_jitter_refuses_a_loop_out_of_lock():
+    run = supply_run(2e-12)
+    run.records["locked"][int(2e-6 / T_REF)] = 0
+    with pytest.raises(ModelError, match="not locked"):
+        model_sim.supply_jitter_pp_ps(run)
+    # locked low only before the window is no matter
+    run = supply_run(2e-12)
+    run.records["locked"][:int(0.9e-6 / T_REF)] = 0
+    assert model_sim.supply_jitter_pp_ps(run) == pytest.approx(4.0, rel=1e-4)
 
 
 # phase error, step response and its integral
@@ -322,9 +334,18 @@ def test_boundary_offset_puts_the_target_just_under_a_band():
 def test_quiet_params_zero_only_the_jitter(tmp_path):
     path = model_sim.quiet_params(DESIGN, tmp_path)
     quiet, design = model_sim.read_params(path), model_sim.read_params(DESIGN)
-    assert quiet["dco_jitter_cycle_s"] == 0 and quiet["ref_jitter_s"] == 0
-    assert {k: v for k, v in quiet.items() if "jitter" not in k} == \
-        {k: v for k, v in design.items() if "jitter" not in k}
+    assert quiet["dco_jitter_ring_s"] == 0 and quiet["ref_jitter_s"] == 0
+    assert quiet["line_fm_white_hz2_per_hz"] == 0
+    noise = ("dco_jitter_ring_s", "line_fm_white_hz2_per_hz", "ref_jitter_s")
+    assert {k: v for k, v in quiet.items() if k not in noise} == \
+        {k: v for k, v in design.items() if k not in noise}
+
+
+def test_quiet_params_zero_a_line_noise(tmp_path):
+    noisy = model_sim.with_params(DESIGN, tmp_path, {"line_fm_white_hz2_per_hz": 1e5}, "noisy")
+    quiet = model_sim.read_params(model_sim.quiet_params(noisy, tmp_path))
+    assert quiet["line_fm_white_hz2_per_hz"] == 0
+    assert quiet["line_fm_corner_hz"] == model_sim.read_params(DESIGN)["line_fm_corner_hz"]
 
 
 def test_half_step_time_known_answer():
@@ -411,6 +432,71 @@ def test_supply_step_written_by_hierarchical_reference(executable, tmp_path):
     before = fine[(t > 1.0e-6) & (t < 1.5e-6)].mean()
     after = fine[t > 2.5e-6].mean()
     assert after - before == pytest.approx(-20e6 / 2.52e6, abs=0.8)
+
+
+def frequency_deviation(run, params):
+    """1/period of the eighth in progress at each sampler clock, less the frequency of its codes.
+
+    The codes of a record were launched a reference cycle earlier, well past dac_settle_s, and
+    the runs are at the trim, temperature and supply of the measurement, so the rest is noise.
+    """
+    records = run.records
+    codes = np.array([np.polyval(np.polyfit([0, 64, 127], [params[f"f_b{band:02d}_fine{code}_hz"]
+                                                          for code in (0, 64, 127)], 2), fine)
+                      for band, fine in zip(records["band"], records["fine"])])
+    return 1 / records["period"] - codes
+
+
+LINE_RMS_HZ, LINE_CORNER_HZ = 2e6, 20e6
+
+
+def line_noise_run(executable, tmp_path, rms_hz=LINE_RMS_HZ, corner_hz=LINE_CORNER_HZ, name="lines"):
+    changes = {"dco_jitter_ring_s": 0.0, "ref_jitter_s": 0.0, "line_fm_corner_hz": corner_hz,
+               "line_fm_white_hz2_per_hz": rms_hz ** 2 / (math.pi * corner_hz / 2)}
+    params = model_sim.with_params(DESIGN, tmp_path, changes, name)
+    run = model_sim.run(executable, params, tmp_path / f"{name}.txt", sim_s=12e-6)
+    keep = run.records["t"] > 2e-6
+    return frequency_deviation(run, model_sim.read_params(params))[keep]
+
+
+def test_line_noise_has_its_variance_and_correlation(executable, tmp_path):
+    deviation = line_noise_run(executable, tmp_path)
+    assert np.std(deviation) == pytest.approx(LINE_RMS_HZ, rel=0.15)
+    # an Ornstein-Uhlenbeck process a reference cycle apart correlates by exp(-2 pi fc T)
+    correlation = np.corrcoef(deviation[:-1], deviation[1:])[0, 1]
+    assert correlation == pytest.approx(math.exp(-2 * math.pi * LINE_CORNER_HZ * T_REF), abs=0.08)
+
+
+def test_line_noise_follows_its_corner_and_level(executable, tmp_path):
+    doubled = line_noise_run(executable, tmp_path, rms_hz=2 * LINE_RMS_HZ, name="doubled")
+    assert np.std(doubled) == pytest.approx(2 * LINE_RMS_HZ, rel=0.15)
+    slow = line_noise_run(executable, tmp_path, corner_hz=LINE_CORNER_HZ / 2, name="slow")
+    correlation = np.corrcoef(slow[:-1], slow[1:])[0, 1]
+    assert correlation == pytest.approx(math.exp(-math.pi * LINE_CORNER_HZ * T_REF), abs=0.08)
+
+
+def test_ring_jitter_spread_over_the_eighths(executable, tmp_path):
+    # Each eighth carries jitter / sqrt(8), so the recorded period, eight times one eighth, moves
+    # by sqrt(8) times the cycle's jitter at whatever eighth the sampler clock falls in.
+    jitter = 0.45e-12
+    params = model_sim.with_params(DESIGN, tmp_path, {"ref_jitter_s": 0.0}, "ring")
+    run = model_sim.run(executable, params, tmp_path / "ring.txt", sim_s=8e-6)
+    keep = run.records["t"] > 2e-6
+    values = model_sim.read_params(params)
+    frequency = 1 / run.records["period"][keep]
+    period_error = 1 / (frequency - frequency_deviation(run, values)[keep]) - 1 / frequency
+    assert np.std(period_error) == pytest.approx(math.sqrt(8) * jitter, rel=0.1)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"line_fm_corner_hz": 0.0}, "line_fm_corner_hz"),
+    ({"line_fm_white_hz2_per_hz": -1.0}, "line_fm_white_hz2_per_hz"),
+    ({"dco_jitter_ring_s": -1e-12}, "dco_jitter_ring_s"),
+])
+def test_bad_noise_parameters_stop_the_run(executable, tmp_path, change, message):
+    params = model_sim.with_params(DESIGN, tmp_path, change, "bad")
+    with pytest.raises(ModelError, match=message):
+        model_sim.run(executable, params, tmp_path / "out.txt", sim_s=1e-7)
 
 
 def write_params(path, change):
