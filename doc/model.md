@@ -9,7 +9,7 @@ comes from a parameter file, which the characterisation writes for each corner f
 | File | Contents |
 |---|---|
 | model/model_params.sv | Package model_params: the parameter file reader and the seeded Gaussian noise source |
-| model/dco.sv | dco: phase integrator with band curves, trim, temperature, pushing and period jitter |
+| model/dco.sv | dco: phase integrator with band curves, trim, temperature, pushing, the ring's period jitter and the bias lines' frequency noise |
 | model/tdc.sv | tdc: reference path, four samplers, phase-0 counter, retimer and count register |
 | model/naiphase.sv | naiphase: the IP's ports, the operating conditions, dco, tdc and naiphase_ctrl |
 | tb/model_tb.sv | Testbench: reference source, register set-up, records and assertions |
@@ -40,15 +40,15 @@ build/model/obj/model_tb +params=FILE +out=RECORDS +case=mode3 +n=16 +seed=1 +si
 The DCO is a phase integrator. Its phase theta is counted in cycles with the rising edges of phase 4 on the integers,
 and it advances in eighths of a cycle. At every eighth exactly one phase pair toggles: phase k rises at theta = (k + 4)/8
 modulo 1 and falls half a cycle later, so the eight outputs are 45 degrees apart with phase k + 4 the complement of
-phase k. The length of each eighth is 1/8 over the trapezoidal mean of the frequency at its two ends, and once a cycle
-a white period jitter is added to it:
+phase k. The length of each eighth is 1/8 over the trapezoidal mean of the frequency at its two ends, and every eighth
+carries an eighth of the ring's white period jitter:
 
-    dt = 0.25 / (f(t) + f(t + dt)),   plus sigma_j * n_k on the first eighth of every cycle (n_k ~ N(0, 1))
+    dt = 0.25 / (f(t) + f(t + dt)) + (sigma_ring / sqrt(8)) n_k,   n_k ~ N(0, 1)
 
-The frequency is
+so a whole cycle keeps the variance sigma_ring^2 of dco_jitter_ring_s. The frequency is
 
     f(t) = f_curve(band, fine) (1 + s_trim (trim - trim_ref)) (1 + tc (T - T_ref))
-           + Kdc v_slow(t) + Khf (v(t) - v_slow(t)) + f_offset
+           + Kdc v_slow(t) + Khf (v(t) - v_slow(t)) + y(t) + f_offset
 
 where f_curve is the quadratic through the band's three measured points at fine codes 0, 64 and 127, and v(t) is the
 supply's excess over the measurement's vdd (a DC offset plus a sine). The codes in f(t) are those launched at least
@@ -59,6 +59,22 @@ through a first-order low-pass with that pole, Kdc is kvdd_dc_hz_per_v, and Khf 
 Kdc / (1 + j f / 10 MHz) + Khf (j f / 10 MHz) / (1 + j f / 10 MHz) equals kvdd_100m_hz_per_v at 100 MHz. With equal
 figures (as in the design set) the pushing is flat. The shelf can't represent a 100 MHz figure below a tenth of the DC
 one, and the model stops if it is given one.
+
+y(t) is the bias lines' frequency noise. The characterisation measures it as white FM through one pole,
+W / (1 + (f / fc)^2) Hz^2/Hz one-sided (line_fm_white_hz2_per_hz and line_fm_corner_hz), which is an
+Ornstein-Uhlenbeck process with variance W pi fc / 2 and correlation time tau = 1 / (2 pi fc). It is stepped at the
+end of every eighth,
+
+    y_{k+1} = y_k e^(-dt / tau) + sqrt(W pi fc / 2) sqrt(1 - e^(-2 dt / tau)) m_k,   m_k ~ N(0, 1)
+
+which is exact for any step, and it starts from its stationary spread when the ring starts. The step uses the
+eighth's first estimate of its length, 1/(8 f), which is within a few parts in a thousand of the final one. The lines'
+flicker FM is not in the model. The ring's jitter and the line noise have their own seeded streams, so a line noise of
+zero (as in the design set) leaves the ring's sequence as it is.
+
+For example, the tt characterisation of this revision gives W = 1.6e7 Hz^2/Hz and fc = 21 MHz, so y has 23 MHz rms
+and a correlation time of 7.6 ns, about two reference cycles. That is 9 fine codes rms. In a 3 us mode 3 run on the design set with that line noise and 0.3 ps of ring jitter
+the loop never locked.
 
 The ring starts ring_start_s after dco_en rises, at a random eighth from the run's seed, and stops on the next eighth
 after dco_en falls. While it is stopped the outputs hold their last levels.
@@ -125,7 +141,9 @@ error (model/model_params.sv). The names are fixed, because the characterisation
 | kvdd_dc_hz_per_v | Static pushing of the dco level | 2e9 |
 | kvdd_100m_hz_per_v | Pushing at 100 MHz | 2e9 |
 | tdc_delay_s_per_v | Change of the reference path delay per volt of vdd | -1.4e-11 |
-| dco_jitter_cycle_s | rms white period jitter per DCO cycle | 0.45e-12 |
+| dco_jitter_ring_s | rms white period jitter of the ring per DCO cycle, spread over its eighths | 0.45e-12 |
+| line_fm_white_hz2_per_hz | White FM level of the bias lines below their corner (one-sided) | 0 |
+| line_fm_corner_hz | Corner of the bias lines' FM noise | 10e6 (no effect at zero level) |
 | ref_jitter_s | rms jitter of the reference, per edge | 0.2e-12 |
 | ring_start_s | From dco_en to a running ring | 20e-9 |
 | dac_settle_s | From a code launch to the new frequency | 1e-9 |
@@ -298,8 +316,9 @@ and the transistor loop run is still to be compared.
 | 3.95 (the tt file's figure) | | no figure | | the loop drops out of tracking in the transfer runs |
 
 These are N = 16 transfer sweeps, `python3 bench/model_sim.py jitter --params tests/cases/model_design.params --n 16
---jitter 0.2e-12 1e-12 3.95e-12`, each on a copy of the design set with only dco_jitter_cycle_s changed, and the
-0.45 ps row is the design-set run above. The ratio follows the noise by a factor of about 4 and holds the bandwidth
+--jitter 0.2e-12 1e-12 3.95e-12`, each on a copy of the design set with only the DCO's jitter changed, and the
+0.45 ps row is the design-set run above. They were run on the model before the ring's jitter was spread over the
+eighths, when the whole cycle's jitter went on its first eighth (dco_jitter_cycle_s), and have not been run again. The ratio follows the noise by a factor of about 4 and holds the bandwidth
 within the 6 to 14 MHz of the specification over 0.2 to 1 ps. A fixed ratio of 13/64 gave 8.0 MHz at 0.2 ps and
 2.4 MHz at 0.45 ps (`model_sim.transfer_sweep` at 2, 4, 6, 8, 10, 12, 15, 20, 30 and 50 MHz, one seed, 40 us windows,
 2 ps of modulation, on the logic before the lock-state ratio). The peaking is within its 2 dB at 0.2 and 0.45 ps but
@@ -382,18 +401,20 @@ model moves toward the plan's figures:
 | 0.10 | 50.62 | 4.59 |
 
 These are N = 16 sweeps of `model_sim.transfer_sweep()` of that revision on copies of the design set with only
-dco_jitter_cycle_s changed (seed 1, reference jitter 0.2 ps, 2 ps of modulation). So the model reproduces the
+the DCO's jitter a cycle changed (seed 1, reference jitter 0.2 ps, 2 ps of modulation). So the model reproduces the
 plan's 50 MHz and 4 to 5 dB at about 0.1 ps a cycle rather than at 0.45 ps. We have not found which assumption of the plan's cycle-level model accounts for the
 difference. Because the bandwidth follows the noise this closely, the corner's measured jitter matters as much as the
 gains.
 
 ## Limits
 
-The model has no flicker noise, only white period jitter, so its phase noise is a random walk with a -20 dB/decade
-slope everywhere. The DCO noise of a corner enters through dco_jitter_cycle_s alone. The band curves are exact at three
+The model has no flicker noise. The ring's white period jitter gives a random walk of phase with a -20 dB/decade
+slope everywhere, and the bias lines add white FM that rolls off above their corner with one pole, where the
+transistor spectrum falls faster (doc/model_characterisation.md). The DCO noise of a corner enters through
+dco_jitter_ring_s, line_fm_white_hz2_per_hz and line_fm_corner_hz alone. The band curves are exact at three
 fine codes and quadratic between them. Pushing is one shelf fitted to two frequencies, and the supply reaches the DCO
 and the reference path but not the samplers' decisions or the logic. The samplers have no offset, no hysteresis and no
 metastability (the 2 fs skip in the decode check is a time-grid effect, not a model of it), and the retimer's window is
 a fair coin. The phases carry no mismatch, so the eight phases are exactly 45 degrees apart apart from the jitter of
-the cycle's first eighth. The interface delays are fixed at their tt values. Nothing in the model depends on the
+each eighth and the line noise. The interface delays are fixed at their tt values. Nothing in the model depends on the
 wire load or the lane load.

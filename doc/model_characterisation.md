@@ -16,7 +16,7 @@ Every deck of the dco level carries the phase-line loads of the DCO bench (24 fF
 | Temperature | f at the 4 GHz codes at -20 and 110 C (`.temp` in the deck) | temp_coeff_frac_per_k |
 | ISF | One transient with 40 charge kicks into r0p | |
 | Bias line gains | f with each bias line held 3 mV either side of its balanced level | |
-| Noise | .noise at 16 bias points of the cycle, and at the balanced point for the bias lines | dco_jitter_cycle_s |
+| Noise | .noise at 16 bias points of the cycle, and at the balanced point for the bias lines | dco_jitter_ring_s, line_fm_white_hz2_per_hz, line_fm_corner_hz |
 | Noise terms | The bias lines' noise deck once more at 1 MHz with every device's own term, the eight largest printed | |
 | Pushing | bench/pushing.py's static runs (vdd plus and minus 10 mV), its 5 mV, 100 MHz ripple run, and its reference-path static runs, at this corner's trim and the 4 GHz codes | kvdd_dc_hz_per_v, kvdd_100m_hz_per_v, tdc_delay_s_per_v |
 
@@ -46,17 +46,29 @@ sigma_ring^2 = (T / 2) mean_j(W_j)
 
 which is the two-sided density W_j / 2 integrated over one period T.
 
-The bias lines are filtered by their bypass and act on every cell at once, so their noise is slow against a cycle and works through the static gain of each line, df/dv_l, taken from the held-line runs. A noise deck at the balanced point, with the ring nodes held, sums v_l times df/dv_l with E sources. Its white level W_fm (Hz^2/Hz, from a fit over 10 kHz to 10 MHz) is white frequency noise, which gives
+sigma_ring is written to the parameter file as dco_jitter_ring_s.
 
-sigma_lines^2 = W_fm / (2 f0^3)
+The bias lines are filtered by their bypass and act on every cell at once, so their noise is slow against a cycle and works through the static gain of each line, df/dv_l, taken from the held-line runs. A noise deck at the balanced point, with the ring nodes held, sums v_l times df/dv_l with E sources, which gives the DCO's frequency noise S_fm(f) in Hz^2/Hz from 10 kHz to 1 GHz. It is white up to a corner near the low-pass of the band DAC's input (rf with Cf, 32 MHz at tt) and falls beyond it, so it is fitted in relative error as
 
-The DCO's white period jitter per cycle is dco_jitter_cycle_s = sqrt(sigma_ring^2 + sigma_lines^2), and its phase noise is
+S_fm(f) = W / (1 + (f / fc)^2) + F / f
 
-L(df) = 10 log10(f0^3 sigma^2 / df^2)
+At tt on this revision the fit gives about W = 1.6e7 Hz^2/Hz (4 kHz/rtHz), fc = 21 MHz and F = 2e11 Hz^2. Above a few times fc the spectrum falls faster than one pole, as if a second pole sat near 100 MHz (not traced), so the fit takes the points up to the last one above a tenth of the level at 1 MHz, which keeps the corner well inside the fitted span. The fit fails when the corner lands at an end of the span, when W or F comes out negative, or when a point misses by more than 25 %. W goes into the parameter file as line_fm_white_hz2_per_hz and fc as line_fm_corner_hz. The flicker term is printed (line_fm_flicker_hz2) but left out of the model, because its corner (F / W, about 12 kHz at tt) lies far below the loop's bandwidth, where the loop removes it.
 
-For example, 0.11 ps per cycle at 4 GHz gives -92 dBc/Hz at 1 MHz. The noise analyses use the default sparse solver (`.options sparse`), since KLU breaks .noise.
+The printed jitter takes the lines' pole into account. The length of m cycles sees the mean frequency over m / f0, which filters S_fm by sinc^2(pi f m / f0), and with the pole the integral is closed:
 
-The flicker noise of the ring's own devices is converted through the cycle average of each device's signed sensitivity, and .noise gives magnitudes only, so no 1/f^3 corner of the DCO is derived and none is printed. The model's jitter parameter is white. The bench also prints L(1 MHz) with the bias lines' flicker at 1 MHz added (l1m_with_line_flicker_dbc_hz).
+sigma_lines^2(m) = (m^2 / f0^4) W pi / (4 a^2 fc) (2 a fc - 1 + exp(-2 a fc)),   a = pi m / f0
+
+For a corner far above f0 this is m W / (2 f0^3), the white FM of a whole cycle, and far below it m^2 W pi fc / (2 f0^4). dco_jitter_cycle_ps is sqrt(sigma_ring^2 + sigma_lines^2(1)) and dco_jitter_16_cycles_ps the same over 16 cycles. Taking the lines as white over the whole cycle, as the bench did before, gave 10.9 ps at tt, while with the 21 MHz pole the lines give about 1.4 ps. The phase noise at df = 1 MHz is
+
+L(df) = 10 log10((2 f0^3 sigma_ring^2 + S_fm(df)) / (2 df^2))
+
+without F in l1m_dbc_hz and with it in l1m_with_line_flicker_dbc_hz. For example, 0.11 ps per cycle of white ring jitter at 4 GHz alone gives -92 dBc/Hz at 1 MHz. The noise analyses use the default sparse solver (`.options sparse`), since KLU breaks .noise.
+
+The flicker noise of the ring's own devices is converted through the cycle average of each device's signed sensitivity, and .noise gives magnitudes only, so no 1/f^3 corner of the DCO is derived and none is printed.
+
+### Operating point of the noise decks
+
+No deck of the dco level finds its operating point by Newton or by gmin stepping. ngspice gets there by source stepping, at every corner. With the ring held at one of the instants at ff (noise_05) source stepping failed too. A deck at the balanced point (noise_op.sp, ring nodes held, lines free) now runs first, and every noise deck starts the nodes of the reference, the DACs and the load bias from its solution with `.nodeset`. The bias network does not depend on the ring's levels once the lines are held, so these are its own solution at each instant. The ff instant converged with them, and three other ff instants gave the same spectra as without them.
 
 ## Stated values
 

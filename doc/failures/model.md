@@ -117,5 +117,28 @@ it.
 With the ISF fixed, the line noise deck at the same codes (run outside the bench with its functions) stopped the fit:
 the bias lines' frequency noise falls from 4.0 kHz/rtHz at 1 MHz to 2.3 kHz/rtHz at 10 MHz, a pole the white plus 1/f
 form does not have, and the fit missed by 82 %. 84 % of the noise power at 1 MHz comes from the band DAC's input
-low-pass resistor rf. The fit has not been changed yet. It needs a pole in the form, and the jitter then has to be
-taken from the shaped spectrum rather than from a white level.
+low-pass resistor rf. In CI's run of this revision the same fit stopped the ss run (a miss of 25 %), and at tt it
+passed with 11 % and took the lines as 10.9 ps of white period jitter a cycle. The spectrum is now fitted as
+W / (1 + (f / fc)^2) + F / f over 10 kHz up to a tenth of its 1 MHz level, and the jitter is taken from that shape.
+On CI's tt and ss decks run from 1 kHz to 10 GHz (`noise_lines.sp` with its band widened) the fit gives fc = 21 and
+14 MHz with misses of 13 and 12 %, and the tt lines' jitter a cycle falls from 10.9 to 1.4 ps.
+
+### A whole cycle's jitter on one eighth
+In CI's tt run every model run stopped on the model's own check, "dco: step of ... s", a negative eighth. The
+characterisation had put the lines' noise into the white period jitter (10.9 ps a cycle), and the model added the
+whole cycle's jitter to the first eighth of each cycle, about 31 ps long, which goes negative at -3 sigma. The bias
+lines' noise is white FM through a pole, not a white period jitter, so it now enters the model as a frequency noise
+(an Ornstein-Uhlenbeck process stepped every eighth), and the ring's own jitter is spread over the eighths at
+jitter / sqrt(8) each. The check on a step that is not positive stays.
+
+### Operating point of a ring noise deck at ff
+In CI's ff run noise_05.sp stopped with "no such plot named noise1". Its operating point failed, with
+"trouble with node xdco.xref.xamp.rm" after dynamic and true gmin stepping, source stepping and the transient
+operating point had failed. Its circuit is that of the 15 other instants, which converged, with other held
+levels, so no node is left floating. Every deck of the dco level, at every corner, fails Newton and
+both gmin steppings and gets its operating point by source stepping alone, and with the ring held at the levels of
+instant 5 at ff that failed too. The levels are those of the ring in motion, which were held as they should be.
+The bench now runs one operating point at the balanced point (ring nodes held, lines free) and gives every noise deck
+`.nodeset` values for the nodes of the reference, the DACs and the load bias from it. The ff deck of instant 5 then
+converged, and instants 0, 4 and 10 gave the same spectra as without the nodesets. A solver option (itl1 = 1000, or
+gminsteps and srcsteps of 50) did not help.
