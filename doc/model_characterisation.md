@@ -138,3 +138,23 @@ The CPU was about 1.6 times the 15 minutes aimed at. In the run outside signoff 
 The bench now costs about the same CPU as before, because the model needs every run that is left. The two fine-step runs are gone (the step comes from the band curve), the trim search already shares its end points with the band curves through the run cache, and no other run repeats. The saving is in wall time. With the default two workers the trim step, temperature, ISF and pushing runs are queued together, so the 2.3-minute ISF transient and the 5 minutes of pushing no longer wait for each other, and the device terms of the line noise (one more .noise of about 5 s) run beside the line noise deck. The model part adds a build of 70 to 120 s and 13,882 us of simulation, which took 414 s of CPU on the design set (0.030 s per us on the shared machine), so about 9 minutes in all. On the shared machine one worker took 34 minutes of wall time at tt, up to the ISF check and the pushing runs queued beside it. A failing bench now drops its queued runs.
 
 The parts after the ISF were run once outside the bench with its functions, on the ISF deck with the 15 ns start at tt, band 11, fine 60, trim 7 (run_isf, bias_points, frequency_forced, ring_noise, line_noise and line_contributors, one worker). The line gains are 65.6, 0.11, -22.3, 3.55 and -1.14 MHz/mV for vbn, vbc, vbp, vfp and vfn, and the 16 ring noise decks fitted. The line noise deck did not: its spectrum is 6.1 kHz/rtHz at 10 kHz, 4.0 kHz/rtHz at 1 MHz and 2.3 kHz/rtHz at 10 MHz, with a roll-off above about 3 MHz that the white plus 1/f fit can't follow (it misses by 82 %), so the bench would stop there next and gives no dco_jitter_cycle_s yet. The 1 MHz level is 3.6 times the 1.1 kHz/rtHz before the cascodes. Taken as white it would be 11 ps a cycle and L(1 MHz) = -51 dBc/Hz, 40 dB above the plan's -91. The device terms at 1 MHz put 84 % of that power in one resistor, the band DAC's input low-pass resistor rf (3.65 kHz/rtHz), then the DAC's mirror devices n1, n2 and n3 (2.5 % each) and the reference's n21 and n25 (1.9 and 1.4 %). The fit must take the line's pole before the bench can give the jitter, and the circuit's figure is set by rf's thermal noise reaching vbn.
+
+## Runs with the line fit
+
+`NAIPHASE_WORKERS=2 signoff sim signoff/naiphase.toml model --corner ss` and the same at ff ran through the whole
+characterisation. In both the model never locked in 4 us, so no model row was printed.
+
+| Figure | ss | ff |
+|---|---|---|
+| Trim, band, fine near 4 GHz | 10, 12, 72 | 1, 11, 65 |
+| Ring jitter a cycle (ps rms) | 0.375 | 0.301 |
+| Lines' W (Hz^2/Hz), fc (MHz), F (Hz^2) | 1.59e7, 13.9, 2.9e11 | 1.55e7, 36.8, 1.4e11 |
+| Fit span top (MHz), worst miss (%) | 31.6, 12.0 | 56.2, 5.7 |
+| Lines' jitter a cycle / all a cycle / 16 cycles (ps rms) | 1.15 / 1.21 / 17.6 | 1.85 / 1.87 / 25.9 |
+| L(1 MHz), with the lines' flicker (dBc/Hz) | -51.0, -50.9 | -51.1, -51.1 |
+| rf's share of the lines' noise at 1 MHz (%) | 74.8 | 85.6 |
+| Static / 100 MHz pushing (MHz/V) | 370 / 331 | 298 / 811 |
+| Characterisation CPU / model CPU and build (s) | 1893 / 0.5 and 70 | 2004 / 0.6 and 69 |
+
+The supply-induced jitter that these runs printed (1.75 and 3.37 ps) came from a window out of lock and is no
+longer given (doc/failures/model.md). tt was not run with the fit.

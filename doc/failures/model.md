@@ -142,3 +142,9 @@ The bench now runs one operating point at the balanced point (ring nodes held, l
 `.nodeset` values for the nodes of the reference, the DACs and the load bias from it. The ff deck of instant 5 then
 converged, and instants 0, 4 and 10 gave the same spectra as without the nodesets. A solver option (itl1 = 1000, or
 gminsteps and srcsteps of 50) did not help.
+
+### Supply-induced jitter out of lock
+With the ss and ff parameter files the loop never locked, yet the bench printed supply_jitter_pp_ps (1.75 and
+3.37 ps), fitted to a window in which the loop was not locked. That figure is the closed loop's in lock, so
+supply_jitter_pp_ps() now fails unless locked is high at every record of the window. The design set still gives it
+(7.85 ps at N = 16, seed 1), and the ss file now gives none.
