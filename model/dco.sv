@@ -143,9 +143,9 @@ module dco (
         settle     = model_params::value("dac_settle_s");
 
         // Each eighth takes an eighth of the cycle's variance, so a cycle keeps the whole of it.
+        if (model_params::value("dco_jitter_ring_s") < 0.0)
+            $fatal(1, "dco: dco_jitter_ring_s %g is negative", model_params::value("dco_jitter_ring_s"));
         step_jitter_rms = model_params::value("dco_jitter_ring_s") / $sqrt(8.0);
-        if (step_jitter_rms < 0.0)
-            $fatal(1, "dco: dco_jitter_ring_s %g is negative", step_jitter_rms);
 
         // one-sided W / (1 + (f / fc)^2) has variance W pi fc / 2 and correlation time 1 / (2 pi fc)
         if (line_white < 0.0 || !(line_corner > 0.0))
