@@ -6,17 +6,16 @@
 * against vdd and the copy of iref no longer sees pd, which follows vdd.
 
 * reference input, low-passed into the copies
-N1 iref iref vss vss nmos_lvt l=40n nfin=48 asej=5.7e-14 adej=5.7e-14 psej=2.68e-06 pdej=2.68e-06   $ input diode near the CTAT diode voltage, so the output cascode of ctat_ref works like its diode branch
-* The copies take iref through a 5 ns low-pass, which keeps what the reference's amplifier
-* can't hold at 100 MHz off the band current.
-Rf iref ig {50k*rscale}
-Cf ig vss {0.1p*cscale}   $ 5 ns, so the bias is up within 50 ns of power-up
-N2 q ig vss vss nmos_lvt l=40n nfin=48 asej=5.7e-14 adej=5.7e-14 psej=2.68e-06 pdej=2.68e-06   $ 1:1 copy of the input, low-passed
-NK2 pd vnc q vss nmos_lvt l=40n nfin=48 asej=5.7e-14 adej=5.7e-14 psej=2.68e-06 pdej=2.68e-06   $ cascode, holds q at the input diode voltage
+N1 iref iref vss vss nmos_lvt l=40n nfin=192 asej=2.28e-13 adej=2.28e-13 psej=1.05e-05 pdej=1.05e-05   $ input diode near the CTAT diode voltage, so the output cascode of ctat_ref works like its diode branch
+* The input diode's own 1/gm with Cf is the low-pass on the copies' gates, about 200 MHz.
+* A series resistor there put its thermal noise straight onto the band current.
+Cf iref vss {1p*cscale}   $ charged by iref alone at power-up, so small
+N2 q iref vss vss nmos_lvt l=40n nfin=192 asej=2.28e-13 adej=2.28e-13 psej=1.05e-05 pdej=1.05e-05   $ 1:1 copy of the input, low-passed
+NK2 pd vnc q vss nmos_lvt l=40n nfin=192 asej=2.28e-13 adej=2.28e-13 psej=1.05e-05 pdej=1.05e-05   $ cascode, holds q at the input diode voltage
 
 * PMOS input, cascoded like the units so its drain drop matches theirs
-N3 a3 pd vdd vdd pmos_lvt l=40n nfin=8 asej=9.5e-15 adej=9.5e-15 psej=5.2e-07 pdej=5.2e-07   $ one fin carries a unit of 1.25 uA
-NCA pd vpc a3 vdd pmos_lvt l=40n nfin=16 asej=1.9e-14 adej=1.9e-14 psej=9.52e-07 pdej=9.52e-07   $ cascode, same density as the unit cascodes
+N3 a3 pd vdd vdd pmos_lvt l=40n nfin=32 asej=3.8e-14 adej=3.8e-14 psej=1.82e-06 pdej=1.82e-06   $ one fin carries a unit of 1.25 uA
+NCA pd vpc a3 vdd pmos_lvt l=40n nfin=64 asej=7.6e-14 adej=7.6e-14 psej=3.54e-06 pdej=3.54e-06   $ cascode, same density as the unit cascodes
 
 * NMOS cascode gate: two diodes at the densities of N1 and NK2
 NV av pd vdd vdd pmos_lvt l=40n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.96e-07 pdej=1.96e-07   $ 2 units
@@ -28,7 +27,7 @@ NKD vnc vnc kd vss nmos_lvt l=40n nfin=12 asej=1.43e-14 adej=1.43e-14 psej=7.36e
 NBD kd kd vss vss nmos_lvt l=40n nfin=12 asej=1.43e-14 adej=1.43e-14 psej=7.36e-07 pdej=7.36e-07   $ a quarter of N1 at a quarter of its current
 
 * PMOS cascode gate: diode on a triode device
-NS sk ig vss vss nmos_lvt l=40n nfin=24 asej=2.85e-14 adej=2.85e-14 psej=1.38e-06 pdej=1.38e-06   $ half a copy of iref
+NS sk iref vss vss nmos_lvt l=40n nfin=24 asej=2.85e-14 adej=2.85e-14 psej=1.38e-06 pdej=1.38e-06   $ half a copy of iref
 NKS vpc vnc sk vss nmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.96e-07 pdej=1.96e-07   $ cascode, narrow so sk sits low enough to keep it saturated
 NPK vpc vpc wt vdd pmos_lvt l=40n nfin=4 asej=4.75e-15 adej=4.75e-15 psej=3.04e-07 pdej=3.04e-07   $ twice the density of the cascodes, which adds to the unit drop
 NPT wt vpc vdd vdd pmos_lvt l=40n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ triode, its drop sets most of the unit drain drop
@@ -94,7 +93,6 @@ Cw_vbn vbn vss {0.15f*wire*cscale}
 Cw_vbc vbc vss {0.15f*wire*cscale}
 Cw_vpc vpc vss {0.15f*wire*cscale}
 Cw_vnc vnc vss {0.15f*wire*cscale}
-Cw_ig ig vss {0.15f*wire*cscale}
 Cw_q q vss {0.15f*wire*cscale}
 Cw_a3 a3 vss {0.15f*wire*cscale}
 Cw_av av vss {0.15f*wire*cscale}

@@ -29,28 +29,30 @@ N20 s3 t3b vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-
 Xamp x nd pg ent enb pb vdd vss ref_opamp
 
 * mirror, every branch cascoded on vbc
+* The core runs at about 40 uA, four times the band DAC's unit need, because the relative
+* noise of every mirror stage down to the ring's tails falls with the current it carries.
 * The output branch keeps the others' ratio over the supply only while iref sits near v(nd),
 * because the cascodes' output conductance depends on their drain. The band DAC's input diode is
 * sized for that.
-N21 c1 pg vdd vdd pmos_lvt l=40n nfin=4 asej=4.75e-15 adej=4.75e-15 psej=3.04e-07 pdej=3.04e-07   $ 2x length for output resistance and matching
-N22 x vbc c1 vdd pmos_lvt l=20n nfin=4 asej=4.75e-15 adej=4.75e-15 psej=3.04e-07 pdej=3.04e-07   $ cascode, holds c1 at the same drop as c3
-N23 c2 pg vdd vdd pmos_lvt l=40n nfin=4 asej=4.75e-15 adej=4.75e-15 psej=3.04e-07 pdej=3.04e-07   $ matches N21
-N24 nd vbc c2 vdd pmos_lvt l=20n nfin=4 asej=4.75e-15 adej=4.75e-15 psej=3.04e-07 pdej=3.04e-07   $ matches N22
-N25 c3 pg vdd vdd pmos_lvt l=40n nfin=4 asej=4.75e-15 adej=4.75e-15 psej=3.04e-07 pdej=3.04e-07   $ output copy, matches N21
-N26 iref vbc c3 vdd pmos_lvt l=20n nfin=4 asej=4.75e-15 adej=4.75e-15 psej=3.04e-07 pdej=3.04e-07   $ output cascode, raises output resistance
+N21 c1 pg vdd vdd pmos_lvt l=40n nfin=16 asej=1.9e-14 adej=1.9e-14 psej=9.52e-07 pdej=9.52e-07   $ 2x length for output resistance and matching
+N22 x vbc c1 vdd pmos_lvt l=20n nfin=16 asej=1.9e-14 adej=1.9e-14 psej=9.52e-07 pdej=9.52e-07   $ cascode, holds c1 at the same drop as c3
+N23 c2 pg vdd vdd pmos_lvt l=40n nfin=16 asej=1.9e-14 adej=1.9e-14 psej=9.52e-07 pdej=9.52e-07   $ matches N21
+N24 nd vbc c2 vdd pmos_lvt l=20n nfin=16 asej=1.9e-14 adej=1.9e-14 psej=9.52e-07 pdej=9.52e-07   $ matches N22
+N25 c3 pg vdd vdd pmos_lvt l=40n nfin=16 asej=1.9e-14 adej=1.9e-14 psej=9.52e-07 pdej=9.52e-07   $ output copy, matches N21
+N26 iref vbc c3 vdd pmos_lvt l=20n nfin=16 asej=1.9e-14 adej=1.9e-14 psej=9.52e-07 pdej=9.52e-07   $ output cascode, raises output resistance
 N27 pg ent vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ disable pull-up on the mirror gates
 
 * CTAT diode
-N28 nd nd vss vss nmos_lvt l=20n nfin=16 asej=1.9e-14 adej=1.9e-14 psej=9.52e-07 pdej=9.52e-07   $ wide, so weak inversion and a Vgs slope that cancels the ring's own temperature slope
+N28 nd nd vss vss nmos_lvt l=20n nfin=64 asej=7.6e-14 adej=7.6e-14 psej=3.54e-06 pdej=3.54e-06   $ wide, so weak inversion and a Vgs slope that cancels the ring's own temperature slope
 
 * cascode bias
-N29 vbc nd vss vss nmos_lvt l=20n nfin=4 asej=4.75e-15 adej=4.75e-15 psej=3.04e-07 pdej=3.04e-07   $ quarter copy of the diode current
-N30 cb cb vdd vdd pmos_lvt l=40n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ same density as N21 at a quarter current
+N29 vbc nd vss vss nmos_lvt l=20n nfin=16 asej=1.9e-14 adej=1.9e-14 psej=9.52e-07 pdej=9.52e-07   $ quarter copy of the diode current
+N30 cb cb vdd vdd pmos_lvt l=40n nfin=4 asej=4.75e-15 adej=4.75e-15 psej=3.04e-07 pdej=3.04e-07   $ same density as N21 at a quarter current
 * Rc is 39k because the operating point at ss, -20 C failed to converge with 40k.
-Rc cb vbc {39k*rscale} tc1=200e-6
+Rc cb vbc {9.75k*rscale} tc1=200e-6
 
 * start-up
-N31 st pb vdd vdd pmos_lvt l=40n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ half the amplifier bias, 1 uA pull-up
+N31 st pb vdd vdd pmos_lvt l=40n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ an eighth of the amplifier bias, 1 uA pull-up
 N32 st nd vss vss nmos_lvt l=20n nfin=8 asej=9.5e-15 adej=9.5e-15 psej=5.2e-07 pdej=5.2e-07   $ overpowers N31 once the diode carries about 2 uA
 N33 pg st vss vss nmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.96e-07 pdej=1.96e-07   $ kick on the mirror gates
 N39 vbc st vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ opens the cascodes, whose bias needs current to exist
@@ -59,15 +61,15 @@ N34 st enb vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-
 * trim resistor
 * Segment k is shorted when bit k is 1. Each switch is sized to about 3 % of its segment, which
 * keeps the weights binary and the supply and temperature drift of Ron out of the current.
-R0 x r3 {17.86k*rscale} tc1=200e-6
-R3 r3 r2 {6.62k*rscale} tc1=200e-6
-N35 r3 s3 r2 vss nmos_lvt l=20n nfin=24 asej=2.85e-14 adej=2.85e-14 psej=1.38e-06 pdej=1.38e-06   $ Ron near 3 % of R3
-R2 r2 r1 {3.31k*rscale} tc1=200e-6
-N36 r2 s2 r1 vss nmos_lvt l=20n nfin=48 asej=5.7e-14 adej=5.7e-14 psej=2.68e-06 pdej=2.68e-06   $ Ron near 3 % of R2
-R1 r1 r0 {1.656k*rscale} tc1=200e-6
-N37 r1 s1 r0 vss nmos_lvt l=20n nfin=96 asej=1.14e-13 adej=1.14e-13 psej=5.27e-06 pdej=5.27e-06   $ Ron near 3 % of R1
-R4 r0 vss {0.828k*rscale} tc1=200e-6
-N38 r0 s0 vss vss nmos_lvt l=20n nfin=192 asej=2.28e-13 adej=2.28e-13 psej=1.05e-05 pdej=1.05e-05   $ Ron near 3 % of R4
+R0 x r3 {4.465k*rscale} tc1=200e-6
+R3 r3 r2 {1.655k*rscale} tc1=200e-6
+N35 r3 s3 r2 vss nmos_lvt l=20n nfin=96 asej=1.14e-13 adej=1.14e-13 psej=5.27e-06 pdej=5.27e-06   $ Ron near 3 % of R3
+R2 r2 r1 {0.8275k*rscale} tc1=200e-6
+N36 r2 s2 r1 vss nmos_lvt l=20n nfin=192 asej=2.28e-13 adej=2.28e-13 psej=1.05e-05 pdej=1.05e-05   $ Ron near 3 % of R2
+R1 r1 r0 {0.414k*rscale} tc1=200e-6
+N37 r1 s1 r0 vss nmos_lvt l=20n nfin=384 asej=4.56e-13 adej=4.56e-13 psej=2.08e-05 pdej=2.08e-05   $ Ron near 3 % of R1
+R4 r0 vss {0.207k*rscale} tc1=200e-6
+N38 r0 s0 vss vss nmos_lvt l=20n nfin=768 asej=9.12e-13 adej=9.12e-13 psej=4.16e-05 pdej=4.16e-05   $ Ron near 3 % of R4
 
 * wire load
 Cw_enb enb vss {0.15f*wire*cscale}

@@ -22,7 +22,7 @@ The phase buffer is the same cell at twice the size, without latch or fine sourc
 
 ## Bias and DACs
 
-ctat_ref sources iref (10 uA at trim code 8, tt) into the input diode of band_dac. band_dac mirrors it into 1.25 uA PMOS units, with 39 units always on and five binary bits of 1 to 16 units, into a cascoded diode that is an eighth of a ring tail. A ring tail therefore carries 8 x 1.25 uA x (39 + band), which is 390 uA at band 0 and 700 uA at band 31 at trim code 8. The bits switch their units with PMOS switches between the unit and its cascode, where the switch's gate drive is full, and every bit goes through a CMOS inverter first.
+ctat_ref sources iref (40 uA at trim code 8, tt) into the input diode of band_dac. band_dac mirrors it through a PMOS input of 32 fins into one-fin PMOS units of 1.25 uA, with 39 units always on and five binary bits of 1 to 16 units, into a cascoded diode that is an eighth of a ring tail. A ring tail therefore carries 8 x 1.25 uA x (39 + band), which is 390 uA at band 0 and 700 uA at band 31 at trim code 8. The bits switch their units with PMOS switches between the unit and its cascode, where the switch's gate drive is full, and every bit goes through a CMOS inverter first.
 
 The cascode gate vbc comes from a fixed 20-unit copy of iref into a cascode-type diode stacked on a triode device. The triode drop sets the tail's drain voltage, and its size was chosen so that the tail and the cascode keep a positive margin at band 31, fine 127, at the three corners (see Results).
 
@@ -32,7 +32,7 @@ fine_dac copies 4/48 of the band current into a PMOS diode of 169 fins, and stee
 
 Every PMOS source in the two DACs is cascoded: the band units and offset, the fixed copy that sets vbc and the band DAC's PMOS input (40 nm cascodes with two fins a unit fin), and the fine units and offsets (20 nm, one fin a unit fin). The cascode gates vpc (band_dac) and vpf (fine_dac) are made against vdd by a diode-connected PMOS stacked on a one-fin triode device, whose drop sets the sources' drain-source voltage, and are bypassed to vdd with 0.5 pF. The source drains then follow vdd, so the current no longer rises with the supply through the sources' output conductance. The band DAC's PMOS input N3 takes its gate from below its cascode, so it works at the units' drain voltage and the mirror ratio holds.
 
-The input diode N1 (48 fins at 40 nm) sits near the voltage of the CTAT diode in ctat_ref, so the reference's output cascode works at the same drain voltage as its diode branch (see the reference note). The copies of iref (N2 into the PMOS input, NS into the vpc generator) take its gate through a 50k, 0.5 pF low-pass (25 ns), which keeps what the reference's amplifier can't hold at 100 MHz off the band current. N2 is cascoded by NK2 on vnc, a stack of two NMOS diodes at the densities of N1 and NK2 fed by a cascoded two-unit copy, so its drain stays at the input diode's voltage while pd follows vdd. With NK2 off and pd high the stack could rest at zero, so a 10 Mohm resistor from vdd into vnc is its start-up. Its start-up from a supply ramp or an enable edge has not been simulated yet.
+The input diode N1 (192 fins at 40 nm) sits near the voltage of the CTAT diode in ctat_ref, so the reference's output cascode works at the same drain voltage as its diode branch (see the reference note). The copies of iref (N2 into the PMOS input, NS into the vpc generator) take their gates straight from the diode, and 1 pF on that node with the diode's own 1/gm (about 0.8 kohm) is the low-pass that keeps some of what the reference's amplifier can't hold at 100 MHz off the band current. A series resistor to the copies' gates would add its thermal noise to the band current (see Noise of the bias lines), and a larger capacitor is charged by iref alone at power-up. N2 is cascoded by NK2 on vnc, a stack of two NMOS diodes at the densities of N1 and NK2 fed by a cascoded two-unit copy, so its drain stays at the input diode's voltage while pd follows vdd. With NK2 off and pd high the stack could rest at zero, so a 500 kohm resistor from vdd into vnc is its start-up (doc/failures/pushing.md).
 
 The bypass of vbn and vbc is 4 pF and that of vfp and vfn 200 fF. The PMOS drains on these nets have their bulk on vdd, and their junction capacitance injects the 100 MHz ripple. With 1 pF and 50 fF the level pushed by 684 MHz/V at 100 MHz at tt, against 176 MHz/V static (doc/pushing.md). A code step from 63 to 64 now kicks vfp by 0.9 mV (2.3 mV with 50 fF) and is within 1 % of its final value after 9.4 ns (6.7 ns with 50 fF), in a scratch transient of the bias blocks at tt.
 
@@ -47,6 +47,16 @@ The enable goes through an inverter in dco_ring that pulls vbn, vbc, vfp and vfn
 | vpc | band_dac, PMOS diode on a triode device | 0.5 pF to vdd |
 | vnc | band_dac, two stacked NMOS diodes | 0.2 pF to vss |
 | vpf | fine_dac, PMOS diode on a triode device | 0.5 pF to vdd |
+
+### Noise of the bias lines
+
+Every device from the reference to the ring's tails adds its relative current noise to the tail current, and vbn turns
+it into frequency at 65 MHz per mV. The relative noise of a mirror stage goes as its gm/I over its current, so the
+reference core and its amplifier and the band DAC's input copy run at four times the current the units need (iref 40 uA),
+with the fin counts scaled and the resistors divided to keep every node voltage where it was. No resistor sits in series
+with a gate in that chain. At tt, band 13, fine 51, trim 6 the lines give 0.83 kHz/rtHz of white frequency noise at
+1 MHz, -64.6 dBc/Hz and 2.3 ps of period jitter a cycle (doc/failures/bias_noise.md, which also lists the largest terms).
+That is far above the plan's -91 dBc/Hz, and sizing can't close the gap within the bias power.
 
 ## Bench
 

@@ -6,7 +6,7 @@ The level now pushes by 0.14 to 0.34 GHz/V static and 0.25 to 0.56 GHz/V at 100 
 
 ## How the supply is kept out
 
-doc/dco.md (section Supply rejection) describes the circuit. In short, every PMOS source of band_dac and fine_dac, and the fixed copy that sets vbc, has a cascode on a gate made against vdd (vpc, vpf). The NMOS copy of iref into the band DAC's PMOS input is cascoded on vnc, made against vss, so its drain no longer follows pd. The copies take iref through a 25 ns low-pass to vss. The band DAC's input diode sits near the CTAT diode voltage, so ctat_ref's output branch keeps its mirror ratio over the supply (doc/reference.md, section Supply). The bypass of vbn and vbc is 4 pF and that of vfp and vfn 200 fF, because the junctions of the PMOS drains on those nets couple the ripple in from the n-well.
+doc/dco.md (section Supply rejection) describes the circuit. In short, every PMOS source of band_dac and fine_dac, and the fixed copy that sets vbc, has a cascode on a gate made against vdd (vpc, vpf). The NMOS copy of iref into the band DAC's PMOS input is cascoded on vnc, made against vss, so its drain no longer follows pd. The copies take iref from the input diode, whose 1/gm with 1 pF is a low-pass near 200 MHz. At tt on these cells the level pushes 161 MHz/V static and 596 MHz/V at 100 MHz, with 2.30 ps pp of open-loop supply-induced jitter (`NAIPHASE_CORNER=tt python3 bench/pushing.py dco`), because the 5 ns low-pass that gave 390 MHz/V was traded for bias noise (doc/failures/bias_noise.md). The band DAC's input diode sits near the CTAT diode voltage, so ctat_ref's output branch keeps its mirror ratio over the supply (doc/reference.md, section Supply). The bypass of vbn and vbc is 4 pF and that of vfp and vfn 200 fF, because the junctions of the PMOS drains on those nets couple the ripple in from the n-well.
 
 ## Testbench
 
