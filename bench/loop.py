@@ -393,7 +393,10 @@ def model_params_text(corner_name, conditions, codes, n):
         ("the deck's supply is ideal, so the reference path delay never moves",
          "tdc_delay_s_per_v", -1.4e-11),
         ("ngspice's devices are silent in transient, so the transistor run has no DCO noise",
-         "dco_jitter_cycle_s", 0.0),
+         "dco_jitter_ring_s", 0.0),
+        ("ngspice's devices are silent in transient, so the transistor run has no bias-line noise",
+         "line_fm_white_hz2_per_hz", 0.0),
+        ("the line noise is zero, so its corner never enters", "line_fm_corner_hz", 10e6),
         ("the deck's reference is a noiseless PWL", "ref_jitter_s", 0.0),
         ("mode 3 waits for the ring and the entry fraction is placed, so the start moves no "
          "figure", "ring_start_s", 20e-9),

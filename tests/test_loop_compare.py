@@ -29,7 +29,8 @@ def test_params_read_as_the_model_reads_them(tmp_path):
     # the neighbours scale with 39 + band, so they lie on either side of the preset band
     assert values["f_b11_fine64_hz"] == pytest.approx(CURVE[64] * 50 / 51, rel=1e-6)
     assert values["f_b13_fine64_hz"] == pytest.approx(CURVE[64] * 52 / 51, rel=1e-6)
-    assert values["dco_jitter_cycle_s"] == 0 and values["ref_jitter_s"] == 0
+    assert values["dco_jitter_ring_s"] == 0 and values["ref_jitter_s"] == 0
+    assert values["line_fm_white_hz2_per_hz"] == 0
     assert values["retimer_window_s"] == pytest.approx(62.5e-12)
 
 
