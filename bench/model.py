@@ -859,9 +859,10 @@ def write_params(path, values, corner, conditions, command):
 
 
 def command_line(argv):
-    corner = os.environ.get("SIGNOFF_CORNER") or os.environ.get("NAIPHASE_CORNER", "tt")
-    prefix = "" if "SIGNOFF_CORNER" in os.environ else f"NAIPHASE_CORNER={corner} "
-    return prefix + "python3 bench/model.py" + "".join(" " + arg for arg in argv)
+    if "SIGNOFF_CORNER" in os.environ:
+        return f"signoff sim signoff/naiphase.toml model --corner {os.environ['SIGNOFF_CORNER']}"
+    corner = os.environ.get("NAIPHASE_CORNER", "tt")
+    return f"NAIPHASE_CORNER={corner} python3 bench/model.py" + "".join(" " + arg for arg in argv)
 
 
 def cpu_seconds():

@@ -47,8 +47,9 @@ corner. Corners: tt (0.70 V, 25 C), ss (0.665 V, 110 C, passives 1.2), ff (0.735
 | trim code chosen | | 7 | 10 | 1 | transistors, DCO bench (1) |
 | fine_rises, bands where f falls with fine code | 0 | 0 | 0 | 0 | transistors, DCO bench (1) |
 | tail / cascode margin at the crossing, band 31, fine 127 | at least 0 mV | 25.0 / 24.6 | 18.2 / 16.0 | 24.3 / 62.5 | transistors, DCO bench (1) |
-| Supply pushing of the dco level, static / at 100 MHz (plan 500 MHz/V) | | 161 / 390 MHz/V | 337 / 246 | 248 / 561 | transistors, pushing bench (2) |
-| Supply-induced jitter, 5 mV at 100 MHz, open loop | at most 4 ps (row supply_jitter, model) | 1.51 | 0.94 | 2.20 | transistors, pushing bench (2); the row itself waits for the model bench |
+| Supply pushing of the dco level, static / at 100 MHz (plan 500 MHz/V) | | 161 / 596 MHz/V | 337 / 246 | 248 / 561 | transistors, pushing bench (2); over the plan at 100 MHz at tt |
+| Supply-induced jitter, 5 mV at 100 MHz, open loop | at most 4 ps (row supply_jitter, model) | 2.30 | 0.94 | 2.20 | transistors, pushing bench (2); the row itself waits for the model bench |
+| Bias-line noise of the DCO, L(1 MHz) / white FM / period jitter a cycle (plan -91 dBc/Hz) | | -64.6 dBc/Hz / 0.83 kHz/rtHz / 2.32 ps | | | transistors, .noise of the lines at band 13, fine 51, trim 6 (7); not met against the plan |
 | tdc_decode, decode errors, fref swept over DCO periods at 3.1, 3.5, 4.0 and 5.4 GHz | 0 | 0 | 0 | 0 | transistors, TDC bench (3) |
 | saff_delay | at most 60 ps | 39.3 | 44.7 | 26.2 | transistors, TDC bench (3) |
 | ckr_delay / count_valid, 3.5 to 5.4 GHz | 0.65 / 0.70 ns | 0.598 / 0.611 | 0.624 / 0.647 | 0.584 / 0.601 | transistors, TDC bench (3) |
@@ -81,7 +82,8 @@ Runs:
 1. `signoff sim signoff/naiphase.toml dco --corner <corner>` on the cascoded DACs (doc/dco.md); the ss column on this
    revision, tt and ff before the start-up change of the band DAC, which moves the DC point of vnc.
 2. `NAIPHASE_CORNER=<corner> python3 bench/pushing.py dco` (doc/pushing.md); the tt column on this revision, ss and ff
-   before the start-up change of the band DAC, which took tt from 139 / 297 MHz/V and 1.19 ps.
+   before the start-up change of the band DAC and the bias chain at four times the current. The bias chain change
+   took tt from 161 / 390 MHz/V and 1.51 ps (doc/failures/bias_noise.md).
 3. `signoff sim signoff/naiphase.toml tdc --corner <corner>` (doc/tdc.md).
 4. The loop bench of `.ci/run` on a clean clone of this revision (its `signoff run signoff/naiphase.toml`), N = 16,
    codes from the bench's own trim search (tt trim 6, band 12, fine 76, GAIN 74; ss trim 10, band 12, fine 72,

@@ -1,6 +1,8 @@
 # CTAT current reference
 
-The band DAC takes its unit current from ctat_ref, a reference whose current falls as the die heats so that the DCO bands stay put (the architecture, section Analog blocks). The gate-source voltage of a wide diode-connected NMOS (N28, nfin 16, about 0.24 V at 10 uA and tt) is the CTAT voltage. ref_opamp forces the top of a trimmed resistor string (node x) to that voltage, so the string carries I = Vgs/R. Three cascoded PMOS branches share the mirror gate pg: one feeds the string, one feeds the diode and one is the output iref. The diode is fed from the same mirror, so the cell is self-biased and needs a start-up leg.
+The band DAC takes its unit current from ctat_ref, a reference whose current falls as the die heats so that the DCO bands stay put (the architecture, section Analog blocks). The gate-source voltage of a wide diode-connected NMOS (N28, nfin 64, about 0.24 V at 40 uA and tt) is the CTAT voltage. ref_opamp forces the top of a trimmed resistor string (node x) to that voltage, so the string carries I = Vgs/R. Three cascoded PMOS branches share the mirror gate pg: one feeds the string, one feeds the diode and one is the output iref. The diode is fed from the same mirror, so the cell is self-biased and needs a start-up leg.
+
+The core and the amplifier run at four times the current of the first revision, at equal density, because the relative current noise of each stage falls with its current (doc/failures/bias_noise.md). iref is 40.4 uA at trim 8 and tt. On the scaled cell the reference bench at tt (`NAIPHASE_CORNER=tt python3 bench/ref.py`) gave a phase margin of 78 degrees and start-up in 6.7 ns. It was not rerun at ss and ff, and the tables below are from the 10 uA revision, so their currents are a quarter of today's.
 
 Vgs falls by about 0.4 mV/K in weak inversion and the resistors rise by 200 ppm/K, which gives about -2100 ppm/K of current. Because the diode current is the output current, a change of R moves Vgs a little in the same direction, and the trim and temperature ranges come out about 15 % wider in log terms than the resistor alone would give.
 
@@ -62,7 +64,7 @@ The corner's process, supply, temperature and passive scale come from the corner
     NAIPHASE_CORNER=ss python3 bench/ref.py
     NAIPHASE_CORNER=ff python3 bench/ref.py
 
-At tt the cell draws 58 uA from vdd including the 10 uA output (an op in the tt run folder).
+At tt the 10 uA revision drew 58 uA from vdd including its output (an operating point of the tt run). The scaled cell was not measured for power.
 
 Trim 0 to 15 spans 0.77 to 1.35 times the trim-8 current at tt. All 16 codes were run at tt, ss and ff, and the current rises with every code in steps of 2.3 to 6.5 % of the trim-8 current. The crossing runs below measured codes 0, 8 and 15 only. The trim is meant to bring each corner back toward the band plan. At 110 C and ss, trim 15 gives 9.7 uA, and at -20 C and ff, trim 0 gives 10.3 uA.
 
