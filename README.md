@@ -49,7 +49,7 @@ corner. Corners: tt (0.70 V, 25 C), ss (0.665 V, 110 C, passives 1.2), ff (0.735
 | tail / cascode margin at the crossing, band 31, fine 127 | at least 0 mV | 25.0 / 24.6 | 18.2 / 16.0 | 24.3 / 62.5 | transistors, DCO bench (1) |
 | Supply pushing of the dco level, static / at 100 MHz (plan 500 MHz/V) | | 161 / 596 MHz/V | 337 / 246 | 248 / 561 | transistors, pushing bench (2); over the plan at 100 MHz at tt |
 | Supply-induced jitter, 5 mV at 100 MHz, open loop | at most 4 ps (row supply_jitter, model) | 2.30 | 0.94 | 2.20 | transistors, pushing bench (2); the row itself waits for the model bench |
-| Bias-line noise of the DCO, L(1 MHz) / white FM / period jitter a cycle (plan -91 dBc/Hz) | | -64.6 dBc/Hz / 0.83 kHz/rtHz / 2.32 ps | | | transistors, .noise of the lines at band 13, fine 51, trim 6 (7); not met against the plan |
+| Bias-line noise of the DCO, L(1 MHz) / white FM (plan -91 dBc/Hz) | | -64.5 dBc/Hz / 0.84 kHz/rtHz | -62.8 / 1.02 | -65.0 / 0.79 | transistors, .noise of the lines at the 4 GHz codes, model bench (7); not met against the plan |
 | tdc_decode, decode errors, fref swept over DCO periods at 3.1, 3.5, 4.0 and 5.4 GHz | 0 | 0 | 0 | 0 | transistors, TDC bench (3) |
 | saff_delay | at most 60 ps | 39.3 | 44.7 | 26.2 | transistors, TDC bench (3) |
 | ckr_delay / count_valid, 3.5 to 5.4 GHz | 0.65 / 0.70 ns | 0.598 / 0.611 | 0.624 / 0.647 | 0.584 / 0.601 | transistors, TDC bench (3) |
@@ -74,9 +74,21 @@ corner. Corners: tt (0.70 V, 25 C), ss (0.665 V, 110 C, passives 1.2), ff (0.735
 | Model CPU per simulated microsecond | | 0.015 to 0.03 s | | | model (6), against about 3900 s for the transistor loop |
 
 The model rows of the specification (bandwidth, peaking, lock_time, supply_jitter) are measured by the model bench at
-each corner, on parameters that it characterises afresh from the transistors. It prints no row yet, because its
-characterisation stops before the parameter file (signoff/pending). The figures above come from the design parameter
-set, which is not a corner, and they are not the rows.
+each corner, on parameters that it characterises afresh from the transistors (7). It now runs whole at every corner,
+and on each corner's own parameters the model gives:
+
+| Model bench, own corner parameters | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| lock_time, worst over N = 14, 16, 19 and the band-boundary case | at most 3 us | 2.006 | 2.014 | 1.686 |
+| supply_jitter, N = 16 | at most 4 ps | 2.381 | 1.859 | 3.903 |
+| bandwidth / peaking at N = 14 | 6 to 14 MHz / at most 2 dB | 4.82 / 5.15 | 4.44 / 5.40 | 4.52 / 5.43 |
+| decode_step assertions over the bench's 47 runs | 0 | 8 | 6 | 5 |
+| L(1 MHz) of the DCO, from the bias lines' white FM (plan -91 dBc/Hz) | | -64.5 | -62.8 | -65.0 |
+
+The bench still exits with an error at every corner, so none of these is a signed-off row. The bias lines' noise, 26 to
+28 dB above the plan, lowers the bang-bang gain and lets the error in lock reach the wrap between fractions 7 and 0,
+where the decoder takes some reads one cycle off, and the transfer runs at N = 16 and 19 then lose tracking
+(doc/model_characterisation.md, Results). The design-set figures above are not a corner, and they are not the rows.
 
 Runs:
 1. `signoff sim signoff/naiphase.toml dco --corner <corner>` on the cascoded DACs (doc/dco.md); the ss column on this
@@ -91,6 +103,8 @@ Runs:
    (doc/failures/loop.md), and the band DAC's bias now starts within 50 ns of power-up.
 5. `signoff sim signoff/naiphase.toml logic` (doc/logic.md).
 6. `make model N=<n> PARAMS=tests/cases/model_design.params` (doc/model.md).
+7. `NAIPHASE_WORKERS=2 signoff sim signoff/naiphase.toml model --corner <corner>` (doc/model_characterisation.md); the
+   parameter file of each run is model/params/<corner>.params, which `make model CORNER=<corner>` runs.
 
 ![Tuning curves](doc/plots/tuning_tt.png)
 ![Closed-loop transfer in lock, model](doc/plots/model_transfer_design_set.png)

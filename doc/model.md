@@ -334,27 +334,25 @@ same sweeps with 1 ps gave 8.9 and 8.0 MHz at 0.2 and 0.45 ps. At 0.2 ps the mod
 servo takes it for noise and raises the ratio (up to 34/64 in some windows), so at that end of the 1 to 2 ps range the
 row is not met.
 
-## The characterised tt set
+## The characterised corner sets
 
-The characterisation's tt file (model/params/tt.params, written by bench/model.py) was run as it stands with `make
-model N=16 PARAMS=<that file>`. Its DCO jitter is 3.95 ps a cycle, about ten times the plan's 0.25 to 0.6 ps, and is
-being looked at as a possible characterisation error. Its ring start is 512 ns and its retimer window 62.5 ps, two
-TDC steps at 4 GHz.
+model/params/tt.params, ss.params and ff.params are the files that the model bench wrote in its runs of this revision
+(doc/model_characterisation.md, Results). `make model N=16 CORNER=ss` on the ss file gave:
 
-| Figure (N = 16) | tt file |
+| Figure (N = 16, ss file) | |
 |---|---|
-| Lock time from reset release (us) | 1.874 (band 13, fine 38) |
-| Lock time, N = 14 with the target 0.1% under band 4 (us) | 1.510 (band 4, fine 60) |
-| bandwidth_mhz, peaking_db | no figure: lock is lost and taken again during the transfer windows |
-| supply_jitter_pp_ps | 8.67 |
-| Wrong reads | in lock and at entry, a few in every run with noise |
-| Longest time to half a TDC step over the eight entry fractions, noise off (ns) | 192 (48, 132, 176, 192, 172, 168, 172, 168) |
+| Lock time from reset release (us) | 1.642 (band 12, fine 71) |
+| Lock time, N = 14 with the target 0.1% under band 4 (us) | 1.570 (band 4, fine 62) |
+| bandwidth_mhz, peaking_db | no figure: the loop is not tracking over the whole window |
+| supply_jitter_pp_ps | 1.859 |
+| IAE of the 150 ps step at entry / in lock (ps ns) | 4779 / 4636 |
+| Longest time to half a TDC step over the eight entry fractions, noise off (ns) | 180 (44, 128, 180, 172, 172, 172, 172, 180) |
 
-The lock time at N = 16 is 0.5 us longer than on the design set, and its cause was not looked into. With 3.95 ps a
-cycle the phase moves about 16 ps rms a reference cycle (the error in the lock run had 37 ps rms over its last 500
-edges), so the reads leave the 3/4 boundary by two steps and more, lock is lost and taken again, and the decoder's
-wrap rules, which assume a read that moves less than a step a cycle, take some of those reads one cycle off. With the noise off the same file gives clean tails with the two-step
-window, so the decoder holds at that window.
+The run ends with an error, because the step taken in lock gave a decode_step assertion (a step of 125 where the DCO
+moved 133 TDC steps) and a reference cycle with 17 phase-4 edges, and because the transfer windows lose tracking. The
+DCO's jitter is 0.55 ps a cycle, inside the plan's range, but the bias lines' white FM wanders by about 7 MHz rms
+over tens of cycles, so the error in lock reaches the wrap between fractions 7 and 0, where the decoder's rules
+take some reads one cycle off. With the noise off the tails are clean.
 
 ## Model rows of the model bench
 
@@ -365,9 +363,10 @@ bandwidth_mhz is the worst over N = 14, 16 and 19, taken as the one furthest out
 inside, the one nearest an edge. peaking_db is the largest of the three, lock_time_us the longest of the three lock
 runs and the band-boundary case, and supply_jitter_pp_ps is measured at N = 16 only.
 
-No corner has given these rows yet. At tt the characterisation of this revision stopped on its ISF check before the
-parameter file was written (doc/failures/model.md), and ss and ff were not run in the time available. The model part
-itself was run on the design set with `python3 bench/model.py --model-only tests/cases/model_design.params`, which
+No corner gives these rows yet. The bench now runs whole at tt, ss and ff and the model locks on each corner's file
+within 2.02 us, with 1.86 to 3.90 ps of supply-induced jitter, but it exits with an error at every corner, because
+bandwidth and peaking can't be measured at N = 16 and 19 and miss at N = 14 (doc/model_characterisation.md, Results).
+The model part itself was run on the design set with `python3 bench/model.py --model-only tests/cases/model_design.params`, which
 runs exactly what the bench runs after its characterisation:
 
 | Figure (design set, seed 1) | N = 14 | N = 16 | N = 19 | Band boundary | Row |

@@ -96,65 +96,42 @@ The bench also prints the model's CPU per simulated microsecond, the CPU of the 
 
 `python3 bench/model.py --model-only FILE` runs only this part on a copy of FILE in the run folder, for work on the model. The bench under signoff never uses it.
 
-## Results before the DAC cascodes
+## Results
 
-Every figure is from transistors (schematic with estimated wire loads, parallel instances merged), on the revision before the cascoded band and fine DACs. The tt column was made by `NAIPHASE_WORKERS=1 signoff sim signoff/naiphase.toml model --corner tt`, and `NAIPHASE_WORKERS=1 NAIPHASE_CORNER=tt python3 bench/model.py --write-params model/params/tt.params` wrote model/params/tt.params with the same figures.
+Every figure below is from transistors (schematic with estimated wire loads, parallel instances merged) on the cascoded DACs and the bias chain at four times the current. Each column is one run of `NAIPHASE_WORKERS=2 signoff sim signoff/naiphase.toml model --corner <corner>`, and the parameter file that each run wrote is committed as model/params/<corner>.params, with the command in its second line.
 
-| Figure | tt |
-|---|---|
-| Trim code | 6 |
-| Band 0, fine 0 / band 31, fine 127 (GHz) | 3.1155 / 5.2744 |
-| Codes near 4 GHz (band, fine), f (GHz) | 12, 60, 4.0012 |
-| Fine step (MHz per code) | 2.624 |
-| Trim step (% per code) | 2.608 |
-| Temperature coefficient (ppm/K) | -13.7 |
-| f at -20 / 110 C (GHz) | 3.9905 / 3.9834 |
-| ISF rms / peak (ps/fC) | 0.850 / 1.820 |
-| ISF, sign-dependent part (% of rms) | 3.5 |
-| ISF, points against the series (% of rms) | 5.1 |
-| Edge fit residual (fs rms) | 1.5 |
-| Period jitter per cycle, ring (ps rms) | 0.307 |
-| Period jitter per cycle, bias lines (ps rms) | 3.94 |
-| dco_jitter_cycle (ps rms) | 3.95 |
-| The same over 16 cycles (ps rms) | 15.8 |
-| L(1 MHz), white (dBc/Hz) | -60.0 |
-| L(1 MHz) with the lines' flicker (dBc/Hz) | -59.2 |
-| df/dv of vbn, vbc, vbp, vfp, vfn (MHz/mV) | 65.1, 0.11, -22.4, 3.95, -1.38 |
-| Static pushing (MHz/V) | 1852 |
-| Pushing at 100 MHz (MHz/V), lag behind vdd | 2148, 11 degrees |
-| Reference path delay (ps/V) | -14.7 |
-| CPU, one worker (s) | 1393 under signoff, 1531 outside it |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Trim code | 6 | 10 | 1 |
+| Codes near 4 GHz (band, fine), f (GHz) | 13, 51, 4.0014 | 12, 72, 3.9998 | 11, 65, 4.0004 |
+| Band 0, fine 0 / band 31, fine 127 (GHz) | 3.0962 / 5.2213 | 3.1645 / 5.1227 | 3.1380 / 5.3925 |
+| Fine step (MHz per code) | 2.387 | 2.423 | 2.291 |
+| Trim step (% per code) | 2.89 | 3.18 | 2.52 |
+| Temperature coefficient (ppm/K) | -19.1 | -61.2 | 56.0 |
+| ISF rms / peak (ps/fC) | 0.816 / 1.839 | 1.092 / 2.060 | 0.792 / 1.813 |
+| ISF linearity, positive against negative kicks (%) | 2.2 | 3.3 | 9.3 |
+| Period jitter a cycle, ring / bias lines / both (ps rms) | 0.304 / 0.439 / 0.534 | 0.377 / 0.402 / 0.551 | 0.297 / 0.509 / 0.590 |
+| The same over 16 cycles (ps rms) | 6.10 | 6.03 | 6.53 |
+| Lines' white FM W (Hz^2/Hz), pole fc (MHz), flicker F (Hz^2) | 7.05e5, 45.9, 6.1e10 | 1.04e6, 26.1, 8.5e10 | 6.23e5, 70.7, 4.3e10 |
+| L(1 MHz), white / with the lines' flicker (dBc/Hz) | -64.5 / -64.1 | -62.8 / -62.4 | -65.0 / -64.7 |
+| df/dv of vbn, vbp, vfp (MHz/mV) | 65.2, -22.0, 3.16 | 49.4, -17.8, 3.17 | 79.8, -26.0, 4.52 |
+| Static / 100 MHz pushing (MHz/V) | 169 / 601 | 371 / 470 | 300 / 977 |
+| Reference path delay (ps/V) | -14.8 | -23.2 | -6.2 |
+| Characterisation CPU / whole bench CPU (s) | 1646 / 1852 | 1637 / 1828 | 1702 / 1965 |
 
-The bias lines dominate the DCO's noise, by a factor of 13 in rms over the ring. vbn carries 17.4 nV/rtHz at 1 MHz, from the band DAC's mirror devices and from the reference and its amplifier, none of them above a sixth of the total. At 65 MHz/mV that is about 1.1 kHz/rtHz of frequency noise, common to all four cells. This is 31 dB above the plan's -91 dBc/Hz at 1 MHz. The breakdown came from the bench's line-noise deck at tt with its output moved to v(xdco.vbn) and the noise of every device printed.
+The lines' noise at 1 MHz is spread over the mirror chain. At tt the largest terms are the band DAC's input mirror n1 and n2 (13 % of the power each), the reference's mirror n21 (10 %), the band DAC's n3 and replica diode n6 (10 and 9 %) and the reference's output copy n25 (8 %), and ss and ff have the same order. The lines' period jitter a cycle is now about that of the ring, but their white FM acts over many cycles, so L(1 MHz) stays 26 to 28 dB above the plan's -91 dBc/Hz (doc/failures/bias_noise.md). The 100 MHz pushing at ff, 977 MHz/V, is nearly twice the plan's 0.5 GHz/V.
 
-The band curves come from the DCO bench's deck, whose code pins are driven by their own sources at {vdd}, while the pushing decks tie the pins to the vdd node. At the same codes (band 12, fine 60, trim 6, tt) the two disagree by 1.6 to 2.2 %. The DCO bench's deck run for 8 ns with 1 ps steps stays at 4.005 GHz from 2 ns on, and the same deck with the pins tied to vdd gives 4.069 GHz at 2 ns, settling to 4.092 GHz, exactly as the pushing deck does. Run length and time step are therefore not the cause, and the cause has not been found. The ripple run's 4.093 GHz and the ISF run's 4.005 GHz above show the same split. Until it is explained, the band curves and the pushing figures of one parameter file come from two decks that differ by about 2 % in frequency.
+The model part of the same runs gave:
 
-The CPU was about 1.6 times the 15 minutes aimed at. In the run outside signoff the 116 frequency runs of the trim search, the band curves and the trim, temperature and fine-step points took 16 minutes, the pushing runs 5, the ISF transient 2.3, the held-line runs 1.3 and the 17 noise decks 1.1.
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Lock from reset release, N = 14 / 16 / 19 / band boundary (us) | 1.694 / 1.658 / 2.006 / 1.578 | 1.770 / 1.642 / 2.014 / 1.570 | 1.686 / 1.566 / 1.582 / 1.578 | at most 3 |
+| Supply-induced jitter, N = 16 (ps pp) | 2.381 | 1.859 | 3.903 | at most 4 |
+| Bandwidth in lock, N = 14 (MHz) | 4.82 | 4.44 | 4.52 | 6 to 14 |
+| Peaking in lock, N = 14 (dB) | 5.15 | 5.40 | 5.43 | at most 2 |
+| Lock-state ratio at N = 14 (64ths) | 63.8 | 63.8 | 63.5 | |
+| decode_step assertions over the 47 runs | 8 | 6 | 5 | 0 |
 
-## This revision
+The bench exits with an error at every corner, so signoff takes none of these as a row. At N = 16 and 19 the transfer runs lose tracking after a decode_step assertion, in which the decoder reads a crossing of the wrap between fractions 7 and 0 one DCO cycle off (for example a step of 136 where the DCO moved 128 TDC steps), so bandwidth and peaking are not measured there. The loop's phase error reaches the wrap because the lines' white FM, about 7 MHz rms at tt, outruns a loop of 5 MHz. The same noise lowers the bang-bang gain, so the lock-state ratio rises to its ceiling (the acquisition gains) and the loop still has only 4.4 to 4.8 MHz of bandwidth with over 5 dB of peaking at N = 14. Both rows therefore wait for the DCO's noise to come down toward the plan, and the decoder's slips are a logic fault of their own.
 
-`NAIPHASE_WORKERS=1 signoff sim signoff/naiphase.toml model --corner tt`, with the first ISF kick still at 4 ns, stopped after 34 minutes on the ISF linearity check, with the positive and negative kicks 35.0 % apart against the limit of 10 % (doc/failures/model.md). It wrote no parameter file, so no figure of the table above and no model row was printed. The first kick now waits until 15 ns, and the bench has not been run whole since. The run's decks show trim 7 and the 4 GHz codes at band 11, fine 60, where the DCO bench's deck gives 4.0016 GHz. model/params/tt.params is therefore still the set from before the cascodes, and ss.params and ff.params have not been written. A run at ss (`NAIPHASE_WORKERS=1 NAIPHASE_CORNER=ss python3 bench/model.py --write-params model/params/ss.params`) was stopped after 14 minutes with 43 of its decks done, because it would not have finished in the time left, and ff was not started.
-
-The bench now costs about the same CPU as before, because the model needs every run that is left. The two fine-step runs are gone (the step comes from the band curve), the trim search already shares its end points with the band curves through the run cache, and no other run repeats. The saving is in wall time. With the default two workers the trim step, temperature, ISF and pushing runs are queued together, so the 2.3-minute ISF transient and the 5 minutes of pushing no longer wait for each other, and the device terms of the line noise (one more .noise of about 5 s) run beside the line noise deck. The model part adds a build of 70 to 120 s and 13,882 us of simulation, which took 414 s of CPU on the design set (0.030 s per us on the shared machine), so about 9 minutes in all. On the shared machine one worker took 34 minutes of wall time at tt, up to the ISF check and the pushing runs queued beside it. A failing bench now drops its queued runs.
-
-The parts after the ISF were run once outside the bench with its functions, on the ISF deck with the 15 ns start at tt, band 11, fine 60, trim 7 (run_isf, bias_points, frequency_forced, ring_noise, line_noise and line_contributors, one worker). The line gains are 65.6, 0.11, -22.3, 3.55 and -1.14 MHz/mV for vbn, vbc, vbp, vfp and vfn, and the 16 ring noise decks fitted. The line noise deck did not: its spectrum is 6.1 kHz/rtHz at 10 kHz, 4.0 kHz/rtHz at 1 MHz and 2.3 kHz/rtHz at 10 MHz, with a roll-off above about 3 MHz that the white plus 1/f fit can't follow (it misses by 82 %), so the bench would stop there next and gives no dco_jitter_cycle_s yet. The 1 MHz level is 3.6 times the 1.1 kHz/rtHz before the cascodes. Taken as white it would be 11 ps a cycle and L(1 MHz) = -51 dBc/Hz, 40 dB above the plan's -91. The device terms at 1 MHz put 84 % of that power in one resistor, the band DAC's input low-pass resistor rf (3.65 kHz/rtHz), then the DAC's mirror devices n1, n2 and n3 (2.5 % each) and the reference's n21 and n25 (1.9 and 1.4 %). The fit must take the line's pole before the bench can give the jitter, and the circuit's figure is set by rf's thermal noise reaching vbn.
-
-## Runs with the line fit
-
-`NAIPHASE_WORKERS=2 signoff sim signoff/naiphase.toml model --corner ss` and the same at ff ran through the whole
-characterisation. In both the model never locked in 4 us, so no model row was printed.
-
-| Figure | ss | ff |
-|---|---|---|
-| Trim, band, fine near 4 GHz | 10, 12, 72 | 1, 11, 65 |
-| Ring jitter a cycle (ps rms) | 0.375 | 0.301 |
-| Lines' W (Hz^2/Hz), fc (MHz), F (Hz^2) | 1.59e7, 13.9, 2.9e11 | 1.55e7, 36.8, 1.4e11 |
-| Fit span top (MHz), worst miss (%) | 31.6, 12.0 | 56.2, 5.7 |
-| Lines' jitter a cycle / all a cycle / 16 cycles (ps rms) | 1.15 / 1.21 / 17.6 | 1.85 / 1.87 / 25.9 |
-| L(1 MHz), with the lines' flicker (dBc/Hz) | -51.0, -50.9 | -51.1, -51.1 |
-| rf's share of the lines' noise at 1 MHz (%) | 74.8 | 85.6 |
-| Static / 100 MHz pushing (MHz/V) | 370 / 331 | 298 / 811 |
-| Characterisation CPU / model CPU and build (s) | 1893 / 0.5 and 70 | 2004 / 0.6 and 69 |
-
-The supply-induced jitter that these runs printed (1.75 and 3.37 ps) came from a window out of lock and is no
-longer given (doc/failures/model.md). tt was not run with the fit.
+The band curves come from the DCO bench's deck, whose code pins are driven by their own sources at {vdd}, while the pushing decks tie the pins to the vdd node. Before the DAC cascodes, at band 12, fine 60, trim 6, tt, the two disagreed by 1.6 to 2.2 % (4.005 against 4.092 GHz), and the ripple run's 4.0923 GHz against the ISF run's 4.0046 GHz above shows the same split on this revision. The cause has not been found, so the band curves and the pushing figures of one parameter file come from two decks that differ by about 2 % in frequency.
