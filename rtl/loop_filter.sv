@@ -6,10 +6,12 @@
 // uses the lock-state gains, a ratio in 64ths of the acquisition gains, and any larger reading
 // the acquisition gains. The ratio starts at LOCK_GAIN and is then set from the rate at which
 // the sign of the lock-state readings changes, which holds the loop gain of the bang-bang
-// detector against the noise at the samplers.
+// detector against the noise at the samplers. For REACQUIRE cycles after a larger reading the
+// lock-state gains equal the acquisition gains, so that a disturbance in lock drains at full rate.
 module loop_filter #(
     parameter int LOCK_GAIN = 13,
-    parameter int SIGN_TARGET = 22
+    parameter int SIGN_TARGET = 22,
+    parameter int REACQUIRE = 48
 ) (
     input  logic              clk,
     input  logic              rst_n,
@@ -73,6 +75,7 @@ module loop_filter #(
     assign gain_ready = !busy && gain == gain_used;
 
     // gear shift
+    logic [6:0]  reacquire_left;
     logic [8:0]  kp_lock;
     logic [8:0]  kp_used;
     logic        lock_reading;
@@ -85,52 +88,108 @@ module loop_filter #(
     // few changes mean the noise outruns the loop, so the ratio rises by an eighth, and too
     // many mean the loop chases its own dither, so it falls. The dead band of 3 keeps the ratio
     // still on the count's own spread.
-    localparam logic [6:0] RATIO_START = 7'(LOCK_GAIN);
-    localparam logic [6:0] RATIO_MIN = RATIO_START, RATIO_MAX = 7'd64;
-    localparam logic [7:0] TARGET = 8'(SIGN_TARGET), DEAD_BAND = 8'd3;
+    localparam logic [6:0] RATIO_START = 7'(LOCK_GAIN), RATIO_MAX = 7'd64;
+    localparam logic [6:0] FLOOR_MAX = RATIO_START + 7'd4;
+    localparam logic [7:0] TARGET = 8'(SIGN_TARGET), DEAD_BAND = 8'd3, SELF_DITHER = 8'd30;
 
     logic [6:0] lock_ratio;
+    logic [6:0] ratio_floor;
     logic [6:0] reading_count;
     logic [7:0] sign_changes;
+    logic [3:0] run_length;
     logic       sign_prev;
     logic       sign_now;
+    logic       window_end;
     logic [6:0] ratio_step;
     logic [7:0] changes_total;
     logic [7:0] ratio_up;
     logic [7:0] ratio_down;
+    logic [6:0] ratio_raised;
+    logic       dithering;
+    logic       self_dither;
+    logic       lift_floor;
+    logic [6:0] floor_lifted;
 
     assign sign_now      = error_half[9];
+    assign window_end    = reading_count == 7'd127;
     assign changes_total = sign_changes + {7'd0, sign_now != sign_prev};
     assign ratio_step    = lock_ratio >= 7'd16 ? lock_ratio >> 3 : 7'd2;
     assign ratio_up      = {1'b0, lock_ratio} + {1'b0, ratio_step};
     assign ratio_down    = {1'b0, lock_ratio} - {1'b0, ratio_step};
+    assign ratio_raised  = ratio_up > {1'b0, RATIO_MAX} ? RATIO_MAX : ratio_up[6:0];
+
+    // floor lift
+    // Without noise the loop dithers on its own, the sign changes keep the ratio at its floor,
+    // and at the floor the dither can beat with the modulator into runs of 9 equal readings. So
+    // while the changes run at SELF_DITHER or more in 128 readings (over the last window, or
+    // over the present one from its 32nd reading on), a run of 7 lifts the floor by 2, up to
+    // FLOOR_MAX, until the next loss of lock. The cap keeps the lift from pumping the ratio up
+    // where noise makes such runs common.
+    assign dithering    = reading_count >= 7'd32 &&
+                          {sign_changes, 2'b00} >= {3'd0, reading_count} - {7'd0, reading_count[6:4]};
+    assign lift_floor   = (self_dither || dithering) && sign_now == sign_prev &&
+                          run_length == 4'd6 && ratio_floor < FLOOR_MAX;
+    assign floor_lifted = ratio_floor + 7'd2;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             lock_ratio    <= RATIO_START;
+            ratio_floor   <= RATIO_START;
             reading_count <= 7'd0;
             sign_changes  <= 8'd0;
+            run_length    <= 4'd0;
             sign_prev     <= 1'b0;
+            self_dither   <= 1'b0;
         end else if (!locked) begin
             lock_ratio    <= RATIO_START;
+            ratio_floor   <= RATIO_START;
             reading_count <= 7'd0;
             sign_changes  <= 8'd0;
-        end else if (run && lock_reading) begin
+            run_length    <= 4'd0;
+            self_dither   <= 1'b0;
+        end else if (run && lock_reading && reacquire_left == 7'd0) begin
             sign_prev     <= sign_now;
             reading_count <= reading_count + 7'd1;
-            if (reading_count != 7'd127) begin
-                sign_changes <= changes_total;
-            end else begin
-                sign_changes <= 8'd0;
+            sign_changes  <= window_end ? 8'd0 : changes_total;
+            if (sign_now != sign_prev)
+                run_length <= 4'd1;
+            else if (run_length != 4'd15)
+                run_length <= run_length + 4'd1;
+            if (window_end)
+                self_dither <= changes_total >= SELF_DITHER;
+
+            if (lift_floor) begin
+                ratio_floor <= floor_lifted;
+                if (lock_ratio < floor_lifted)
+                    lock_ratio <= floor_lifted;
+            end else if (window_end) begin
                 if (changes_total + DEAD_BAND < TARGET)
-                    lock_ratio <= ratio_up > {1'b0, RATIO_MAX} ? RATIO_MAX : ratio_up[6:0];
+                    lock_ratio <= ratio_raised;
                 else if (changes_total > TARGET + DEAD_BAND)
-                    lock_ratio <= ratio_down < {1'b0, RATIO_MIN} ? RATIO_MIN : ratio_down[6:0];
+                    lock_ratio <= ratio_down < {1'b0, ratio_floor} ? ratio_floor : ratio_down[6:0];
             end
         end
     end
 
-    assign kp_lock = 9'(({7'd0, kp} * {9'd0, lock_ratio} + 16'd32) >> 6);
+    // re-acquisition window
+    // A reading beyond half a step in lock means a disturbance, and its pull-in leaves charge in
+    // the integrator that the lock-state gains would drain only slowly. For REACQUIRE cycles
+    // after such a reading the lock-state gains therefore equal the acquisition gains.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            reacquire_left <= 7'd0;
+        else if (!locked)
+            reacquire_left <= 7'd0;
+        else if (run) begin
+            if (!lock_reading)
+                reacquire_left <= 7'(REACQUIRE);
+            else if (reacquire_left != 7'd0)
+                reacquire_left <= reacquire_left - 7'd1;
+        end
+    end
+
+    assign kp_lock = reacquire_left != 7'd0 ? kp
+                                             : 9'(({7'd0, kp} * {9'd0, lock_ratio} + 16'd32) >> 6);
 
     // proportional and integral paths
     // The integrator carries two fraction bits more than the code, so that the lock-state

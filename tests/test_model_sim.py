@@ -413,20 +413,26 @@ def test_design_run_locks_and_decodes_every_step(executable, tmp_path, n, preset
     assert cycles == pytest.approx(200 * n, abs=0.5)
 
 
+def pushed_params(folder):
+    """The design set with 2 GHz/V of DC pushing, so that 10 mV moves the lock code by 8 LSB."""
+    return model_sim.with_params(DESIGN, folder, {"kvdd_dc_hz_per_v": 2e9}, "pushed")
+
+
 @pytest.mark.parametrize("condition, fine_shift", [
     ({"dco_offset_hz": 25e6}, -25e6 / 2.52e6),
     ({"vdd_offset_v": 10e-3}, -20e6 / 2.52e6),
     ({"temp_c": 125.0}, -4e9 * 3.2e-5 * 100 / 2.52e6),
 ])
 def test_conditions_move_the_lock_code(executable, tmp_path, condition, fine_shift):
-    plain = model_sim.run(executable, DESIGN, tmp_path / "plain.txt", sim_s=2e-6)
-    moved = model_sim.run(executable, DESIGN, tmp_path / "moved.txt", sim_s=2e-6, **condition)
+    params = pushed_params(tmp_path)
+    plain = model_sim.run(executable, params, tmp_path / "plain.txt", sim_s=2e-6)
+    moved = model_sim.run(executable, params, tmp_path / "moved.txt", sim_s=2e-6, **condition)
     shift = moved.records["fine"][-250:].mean() - plain.records["fine"][-250:].mean()
     assert shift == pytest.approx(fine_shift, abs=0.8)
 
 
 def test_supply_step_written_by_hierarchical_reference(executable, tmp_path):
-    run = model_sim.run(executable, DESIGN, tmp_path / "step.txt", sim_s=3e-6,
+    run = model_sim.run(executable, pushed_params(tmp_path), tmp_path / "step.txt", sim_s=3e-6,
                         vdd_step_v=10e-3, vdd_step_at_s=1.5e-6)
     fine, t = run.records["fine"], run.records["t"]
     before = fine[(t > 1.0e-6) & (t < 1.5e-6)].mean()

@@ -24,10 +24,9 @@ CAL_CASES = ["calibrate_n14", "calibrate_n16", "calibrate_n19", "calibrate_wrap_
              "frequency_step_6_codes", "loss_relock", "loss_no_relock", "mode_changes",
              "gear_shift"]
 
-# Listed misses: cases that fail on this revision and stay in (doc/failures/logic.md). The
-# lock-state gains slow the tail of a 150 ps step taken in lock past the case's 60 cycles and
-# lengthen one wrap_sweep variant's dither run past 8.
-MISSES = {"phase_step_150ps_late_ref", "phase_step_150ps_early_ref", "wrap_sweep"}
+# Listed misses: cases that fail on this revision and stay in (doc/failures/logic.md). None
+# fails on this revision.
+MISSES = frozenset()
 
 
 def tool(name):

@@ -265,6 +265,26 @@ so at GAIN = 82 kp_lock starts at 42/256, and at the clamps at 83/256 and 21/256
 LOCK_GAIN holds the loop at the plan's fifth of the acquisition gains where the noise is low,
 as with the noiseless behavioural DCO of the testbenches.
 
+A disturbance in lock, such as a 150 ps reference step, is pulled in by the acquisition gains
+within about 12 cycles, but the pull-in leaves about 1.4 fine LSB of charge in the integrator.
+At 13/64 a reading of plus or minus 1 moves the integrator by only 5/1024 LSB, so that charge
+drained in bursts of readings of plus or minus 3 for 60 to 70 cycles. We therefore keep a
+re-acquisition window. Any reading beyond plus or minus 1 half step in lock restarts it at
+REACQUIRE cycles (48, a parameter of loop_filter), and while it runs the lock-state gains equal
+the acquisition gains. The gear shift itself does not change, since a reading of plus or minus
+1 still takes the lock-state gains. The sign-change count pauses while the window runs, so the
+ratio is set from quiet lock alone. With the window the step settles in 31 and 40 cycles on the
+behavioural DCO.
+
+Without noise the loop dithers on its own with runs of 2 to 4 equal readings. The sign changes
+then run at 30 to 40 in 128 readings, far above SIGN_TARGET, so the ratio sits at its floor. At
+13/64 the dither can beat with the modulator's pattern, and now and then the phase stays on one
+side for 9 readings. The floor therefore lifts. While the changes run at 30 or more in 128
+readings (over the last window, or over the present one from its 32nd reading on), a run of 7
+equal readings raises the floor by 2, up to LOCK_GAIN + 4, and the ratio with it if it lies
+below. The floor returns to LOCK_GAIN at every loss of lock. The cap keeps the lift out of the
+servo's way where there is noise, because there the ratio settles above LOCK_GAIN + 4 anyway.
+
 ### Sigma-delta modulator
 
 The 8 fraction bits of the filter output drive a first-order sigma-delta, and its carry is

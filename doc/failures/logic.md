@@ -179,3 +179,42 @@ code one edge after the CTRL write, but the sequencer enters HOLD on the edge af
 last code there. The case now reads the held code one edge after the state is HOLD (or DOWN for power-down), as the
 bench around the model already did, and div_change_in_hold, which had the same slip, is no longer a listed miss. All
 22 calibration cases pass in Icarus.
+
+## Re-acquisition window alone
+With a window of acquisition gains for 48 cycles after any reading beyond plus or minus 1 half
+step in lock, phase_step_150ps_late_ref and _early_ref settled in 31 and 40 cycles, but
+wrap_sweep still failed on variant 29 with a run of 9 (`vvp` of tb/loop_tb.sv). A trace of
+error_half on every cycle of that variant showed no reading beyond plus or minus 1 after lock.
+The runs of 9 recur about every 100 cycles in steady lock, 400 cycles and more after it, where
+the noiseless loop dithers with runs of 3 and its pattern beats with the modulator's. So the
+cause of that miss is the floor of the ratio, not the tail of the pull-in.
+
+## Higher floor of the lock-state ratio
+With the window, a 240-variant copy of wrap_sweep (the case's own formula for k = 0 to 239, run
+with iverilog outside the repository) failed 8 variants at LOCK_GAIN = 13, 3 at 15 and none at
+16 or 20, and the case's own 48 variants still failed at 14 and 15. A floor of 16/64 is a
+quarter of kp, and gain_bounds of the bench around the model requires the lock-state gain below
+a quarter of kp, so LOCK_GAIN stays at 13.
+
+## Ratio raised at the end of a window
+A servo that raised the ratio at the end of its 128 readings when the window held both many
+sign changes and a run of 9 made wrap_sweep fail on variants 29 and 42. The window ends too late
+after lock, and a run of 9 had already happened when the ratio rose.
+
+## Floor lift thresholds
+The floor lift (Control logic, Loop filter) was tried on the 240-variant sweep with a run of 9
+and 36 changes in 128 readings (4 variants failed), a run of 8 and 30 changes (1 failed), and a
+run of 7 and 30 changes (none failed). These thresholds were chosen on that sweep, so it is not
+a held-out check of them.
+
+## Floor lift without a cap
+The first floor lift raised the floor and the ratio by a step on every run of 7 while the
+changes ran high, with no limit but 64. The logic bench passed every case
+(`signoff sim signoff/naiphase.toml logic`), but on the model the ratio climbed to 64 within a
+few microseconds of lock, in the transfer runs once the 1 ps modulation had settled and in the
+supply run from the start. `make model N=<n> PARAMS=tests/cases/model_design.params` gave a
+bandwidth of 37.13 / 41.32 / 31.02 MHz and peaking of 2.33 / 3.71 / 1.37 dB at N = 16 / 14 / 19,
+against 8.01 / 8.13 / 7.45 MHz and 1.95 / 1.15 / 1.89 dB on the revision before. With noise the
+changes reach 30 in a partial window often enough, and each lift raised the ratio further, so
+the lift now raises the floor by at most two steps (to LOCK_GAIN + 4) and lifts the ratio only
+up to the new floor.
