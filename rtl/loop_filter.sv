@@ -147,7 +147,7 @@ module loop_filter #(
             sign_changes  <= 8'd0;
             run_length    <= 4'd0;
             self_dither   <= 1'b0;
-        end else if (run && lock_reading && reacquire_left == 7'd0) begin
+        end else if (run && lock_reading) begin
             sign_prev     <= sign_now;
             reading_count <= reading_count + 7'd1;
             sign_changes  <= window_end ? 8'd0 : changes_total;

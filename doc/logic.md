@@ -99,7 +99,7 @@ default parameters:
 | Entry | 3 | Restart read, discarded step, alignment |
 | Acquisition and lock detection | 64 upwards | Lock after 64 readings within 2 TDC steps |
 
-In the calibration testbench this gives lock 386 to 429 cycles after reset release at N = 14,
+In the calibration testbench this gives lock 386 to 413 cycles after reset release at N = 14,
 16 and 19, against 750 cycles (3 us) in the specification.
 
 ### Band search
@@ -451,30 +451,15 @@ benches in Icarus and prints reset_unknown_bits, entry_failures, and rtl_case_fa
 the loop and calibration cases together. It then runs the bench around the model (below) and
 prints its failures.
 
-Three cases fail on this revision and stay in as listed misses (tests/test_rtl.py), because
-the lock-state gains, at their floor of 13/64 on the noiseless behavioural DCO, act on the tail
-of a disturbance taken in lock:
+No case of either bench fails on this revision, so tests/test_rtl.py lists no miss. The two
+phase steps and wrap_sweep missed before the re-acquisition window and the floor lift (Logic
+failures, Re-acquisition window alone, and the entries after it).
 
-| Case | Result | Its limit |
-|---|---|---|
-| phase_step_150ps_late_ref | settled after 61 cycles | 60 |
-| phase_step_150ps_early_ref | settled after 70 cycles | 60 |
-| wrap_sweep | variant 29 has a run of 9 equal reads | 8 |
-
-With LOCK_GAIN = 64, which turns the gear shift off, all three passed on the revision before the
-lock-state ratio (35 and 40 cycles). The model sets the ratio from the noise, and with the
-design set it settles at 18 to 28/64 in lock, but a noiseless DCO leaves it at the floor.
-
-A fourth case, div_change_in_hold of the calibration bench, fails in the full bench and passes
-when run alone. It reads the fine code right after the CTRL write, on the edge before the
-sequencer enters HOLD, and the modulator may still move the code on that edge. With the integral
-at kp/16 before lock, the dither in the full bench moves it there. The case stays in as a listed
-miss.
 | Result (behavioural DCO, `vvp` of tb/cal_tb.sv and tb/loop_tb.sv) | Value |
 |---|---|
-| Lock from reset release at N = 14 / 16 / 19 | 429 / 398 / 386 cycles |
+| Lock from reset release at N = 14 / 16 / 19 | 413 / 390 / 386 cycles |
 | GAIN measured at N = 14 / 16 / 19 (DCO 72 / 82 / 97) | 73 / 82 / 98 |
-| Settling after a 150 ps step in lock, reference late / early | 61 / 70 cycles |
+| Settling after a 150 ps step in lock, reference late / early | 31 / 40 cycles |
 
 | Synthesis (`yosys -p 'read_slang rtl/*.sv --top naiphase_ctrl; synth -top naiphase_ctrl; stat'`) | Value |
 |---|---|
