@@ -63,14 +63,14 @@ corner. Corners: tt (0.70 V, 25 C), ss (0.665 V, 110 C, passives 1.2), ff (0.735
 | CPU of the 500 ns loop run, one thread | | 3525 s | 2421 s | 4124 s | loop bench (4); the model takes 0.034 s per simulated us, 2e5 times less |
 | logic_reset, unknown output bits after reset in each of the 11 sequencer states | 0 | 0 | | | RTL in Icarus, logic bench (5) |
 | entry_boundary, RTL entries from the eight fractions off the 3/4 boundary | 0 | 0 | | | RTL in Icarus, logic bench (5) |
-| rtl_cases, failed RTL loop and calibration cases around the behavioural DCO | 0 | 3, listed misses | | | RTL in Icarus, logic bench (5); not met |
-| logic_bench, failed cases of the bench around the model | 0 | 3 | | | model with the RTL in Verilator, logic bench (5); not met |
-| lock_time from reset release, N = 14 / 16 / 19 (band-boundary case 1.32) | at most 3 us | 1.47 / 1.36 / 1.47 | | | model, design parameter set (6) |
-| bandwidth in lock, 1 ps of modulation, N = 14 / 16 / 19 | 6 to 14 MHz | 8.05 / 6.77 / 7.02 | | | model, design parameter set (6) |
-| peaking in lock, N = 14 / 16 / 19 | at most 2 dB | 1.43 / 1.64 / 1.61 | | | model, design parameter set (6) |
-| supply-induced jitter, closed loop, N = 16, at 2 GHz/V | at most 4 ps | 7.82 | | | model, design parameter set (6); not met |
+| rtl_cases, failed RTL loop and calibration cases around the behavioural DCO | 0 | 0 | | | RTL in Icarus, logic bench (5) |
+| logic_bench, failed cases of the bench around the model | 0 | 0 | | | model with the RTL in Verilator, logic bench (5) |
+| lock_time from reset release, N = 14 / 16 / 19 (band-boundary case 1.55) | at most 3 us | 1.67 / 1.56 / 1.62 | | | model, design parameter set (6) |
+| bandwidth in lock, 1 ps of modulation, N = 14 / 16 / 19 | 6 to 14 MHz | 9.16 / 7.86 / 7.37 | | | model, design parameter set (6) |
+| peaking in lock, N = 14 / 16 / 19 | at most 2 dB | 0.75 / 1.60 / 1.68 | | | model, design parameter set (6) |
+| supply-induced jitter, closed loop, N = 16, at 596 MHz/V | at most 4 ps | 2.21 | | | model, design parameter set (6), not a corner |
 | Settling to half a TDC step over the eight entry fractions, N = 16, noise off | | at most 176 ns | | | model, design parameter set (6) |
-| Model CPU per simulated microsecond | | 0.015 to 0.03 s | | | model (6), against about 3900 s for the transistor loop |
+| Model CPU per simulated microsecond | | 0.023 to 0.033 s | | | model (6), against about 3900 s for the transistor loop |
 
 The model rows of the specification (bandwidth, peaking, lock_time, supply_jitter) are measured by the model bench at
 each corner, on parameters that it characterises afresh from the transistors. It prints no row yet, because its

@@ -260,21 +260,23 @@ readings in lock. Every 128 lock-state readings the filter counts how often the 
 from one to the next. A loop that is slow against its noise holds one sign for long runs and
 changes rarely, and a fast one chases its own dither and changes often. With fewer than
 SIGN_TARGET - 3 changes the ratio rises, with more than SIGN_TARGET + 3 it falls, by an eighth
-(at least 2) each time, between LOCK_GAIN and 64. The ratio starts at LOCK_GAIN on every lock,
-so at GAIN = 82 kp_lock starts at 42/256, and at the clamps at 83/256 and 21/256. The floor at
-LOCK_GAIN holds the loop at the plan's fifth of the acquisition gains where the noise is low,
-as with the noiseless behavioural DCO of the testbenches.
+(at least 2) each time, between its floor and 64. The ratio starts at LOCK_GAIN on every lock,
+so at GAIN = 82 kp_lock starts at 42/256, and at the clamps at 83/256 and 21/256. The floor,
+LOCK_GAIN at every lock, holds the loop at the plan's fifth of the acquisition gains where the
+noise is low.
 
 A disturbance in lock, such as a 150 ps reference step, is pulled in by the acquisition gains
-within about 12 cycles, but the pull-in leaves about 1.4 fine LSB of charge in the integrator.
+within about 12 cycles, but in a trace of the late-reference step of tb/loop_tb.sv the pull-in
+left about 1.4 fine LSB of charge in the integrator.
 At 13/64 a reading of plus or minus 1 moves the integrator by only 5/1024 LSB, so that charge
 drained in bursts of readings of plus or minus 3 for 60 to 70 cycles. We therefore keep a
 re-acquisition window. Any reading beyond plus or minus 1 half step in lock restarts it at
 REACQUIRE cycles (48, a parameter of loop_filter), and while it runs the lock-state gains equal
 the acquisition gains. The gear shift itself does not change, since a reading of plus or minus
-1 still takes the lock-state gains. The sign-change count pauses while the window runs, so the
-ratio is set from quiet lock alone. With the window the step settles in 31 and 40 cycles on the
-behavioural DCO.
+1 still takes the lock-state gains. With the window the step settles in 31 and 40 cycles on the
+behavioural DCO. Note that the gear-shift monitors of the testbenches check which of kp and
+kp_lock the filter selects, and inside the window the two are equal, so they can't see the
+window itself. It is covered by the phase-step cases, which miss their 60 cycles without it.
 
 Without noise the loop dithers on its own with runs of 2 to 4 equal readings. The sign changes
 then run at 30 to 40 in 128 readings, far above SIGN_TARGET, so the ratio sits at its floor. At
@@ -283,7 +285,9 @@ side for 9 readings. The floor therefore lifts. While the changes run at 30 or m
 readings (over the last window, or over the present one from its 32nd reading on), a run of 7
 equal readings raises the floor by 2, up to LOCK_GAIN + 4, and the ratio with it if it lies
 below. The floor returns to LOCK_GAIN at every loss of lock. The cap keeps the lift out of the
-servo's way where there is noise, because there the ratio settles above LOCK_GAIN + 4 anyway.
+servo's way where there is noise, because there the ratio settles above LOCK_GAIN + 4 anyway
+(19 to 28/64 on the design set, doc/model.md). Without the cap the lift pumped the ratio to 64
+on the model (Logic failures, Floor lift without a cap).
 
 ### Sigma-delta modulator
 
@@ -512,52 +516,55 @@ counted against N.
 | div_refused | DIV written 0, 13, 20 and 31: each refused with cfg_error set, every other register, N and the lock unchanged, cfg_error cleared by a STATUS write |
 | gain_bounds | Mode 3 with GAIN written 0 (reads 41, kp 410/256) and 255 (reads 164, kp 102/256), lock-state gain below a quarter of kp, lock in both (at 255 the reads are taken 200 cycles after lock, because the loop gain is half) |
 | frequency_step_6_codes | A DCO step of 6 fine codes after lock: lock kept for 1000 cycles, no loss |
-| supply_step_30mv | A 30 mV DC supply step after lock, through the parameter file's DC pushing (2 GHz/V, 60 MHz): lock kept for 1000 cycles, no loss |
+| supply_step_30mv | A 30 mV DC supply step after lock, through the parameter file's DC pushing (161 MHz/V in the design set, 4.8 MHz): lock kept for 1000 cycles, no loss |
 | loss_relock, loss_no_relock | A 6% DCO step after lock: with relock on, loss flagged and a new calibration into the nearest band; with relock off, loss flagged and tracking kept; lost cleared by a STATUS write |
 | mode_changes | Every mode change from 17 origins (each state in run, locked and not, HOLD, DOWN, FAIL in run with the DCO offset 0.8 GHz up, and WAIT, RESTART, TRACK and FAIL in mode 3): the state it goes to and the outcome |
 | gear_shift | Both gain sets used in lock over the run |
 
 The supply step is 30 mV because the plan sizes the DC step that the loop must ride as 6 fine
-codes (15 MHz) at its pushing allocation of 0.5 GHz/V. With the pushing of the present
-transistors the same step is four times larger.
+codes (15 MHz) at its pushing allocation of 0.5 GHz/V. The design set carries the dco level's
+measured pushing at tt with the DAC cascodes, 161 MHz/V at DC and 596 MHz/V at 100 MHz
+(`NAIPHASE_CORNER=tt python3 bench/pushing.py dco`, doc/pushing.md), so the same step is now
+4.8 MHz. frequency_step_6_codes covers the plan's 15 MHz directly.
 
-Results of `python3 bench/logic.py` (the logic bench of `signoff sim signoff/naiphase.toml
-logic`), with the seed fixed at 1 in every run:
+Results of `signoff sim signoff/naiphase.toml logic` (which runs `python3 bench/logic.py`),
+with the seed fixed at 1 in every run:
 
 | Case | Result |
 |---|---|
-| calibrate_n14 | Pass: lock 1.743 us after release in band 6, lock code 81.7, GAIN 72 (model 71) |
-| calibrate_n16 | Pass: lock 1.555 us after release in band 13, lock code 63.9, GAIN 83 (model 83) |
-| calibrate_n19 | Pass: lock 1.675 us after release in band 23, lock code 57.6, GAIN 98 (model 98) |
+| calibrate_n14 | Pass: lock 1.655 us after release in band 6, lock code 81.6, GAIN 72 (model 71) |
+| calibrate_n16 | Pass: lock 1.559 us after release in band 13, lock code 64.0, GAIN 83 (model 83) |
+| calibrate_n19 | Pass: lock 1.635 us after release in band 23, lock code 57.5, GAIN 99 (model 98) |
 | band0_above_3g5 | Pass: cal_fail 237 cycles after release |
 | negative_gain | Pass: cal_fail 309 cycles after release, GAIN left at 82 |
 | mode3_presets_n14, _n16 | Pass: cal_fail 512 cycles after tracking began, fine code held at 0 |
-| mode3_written_presets | Pass: lock 67 cycles after tracking began |
+| mode3_written_presets | Pass: lock 65 cycles after tracking began, 200 reads of 3 and 4 |
 | band_edge_drift | Pass: band 7 chosen, fine 38 to 63 over the ramp with lock kept |
-| trim_after_lock | Miss: its first calibration (band 13, GAIN 83 against the model's 83) held 1 of the 200 reads after lock outside 3 and 4; the TRIM write relocked in band 12 after 427 cycles, lock code 52.5 |
-| div_change_in_hold | Pass: relock at N = 19 in band 23 after 293 cycles |
+| trim_after_lock | Pass: relock in band 12 after 414 cycles, lock code 52.6 |
+| div_change_in_hold | Pass: relock at N = 19 in band 23 after 278 cycles |
 | reset_during_norm | Pass |
-| hold_10000 | Pass: held at 64, 63 to 67 afterwards |
-| power_down_1000 | Pass: held at 64, 59 to 65 afterwards, no loss |
+| hold_10000 | Pass: held at 64, 58 to 65 afterwards |
+| power_down_1000 | Pass: held at 64, 63 to 67 afterwards, no loss |
 | div_same_value | Pass |
 | div_refused | Pass: all four values refused with the lock kept |
 | gain_bounds | Pass: kp 410 and 102, lock-state kp 83 and 21 |
 | frequency_step_6_codes | Pass: lock kept through the 15.1 MHz step |
-| supply_step_30mv | Miss: lock lost after the 60 MHz step (24 fine codes) |
+| supply_step_30mv | Pass: lock kept through the 4.8 MHz step (1.9 fine codes) |
 | loss_relock, loss_no_relock | Pass |
 | mode_changes | Pass: 51 changes from 17 origins |
-| gear_shift | Pass: 9070 lock-state readings, 73 wider, no cycle with the wrong gain set |
+| gear_shift | Pass: 9361 lock-state readings, 80 wider, no cycle with the wrong gain set |
 
-failures = 2. The calibration trials now count from the raw reads (Trial count, above), and
-every calibration of the run found the band nearest the target and a GAIN within 2 of the
-model's step. trim_after_lock misses on one read off the boundary straight after its first lock.
-A trace (Logic failures, Reads off the boundary straight after lock) puts that on the
-lock-state gains at LOCK_GAIN = 13 against the DCO's period jitter, so it goes with the choice
-of LOCK_GAIN. supply_step_30mv drops lock because the DC pushing is four times the allocation.
-Both stay in as listed misses.
+failures = 0. The reads off the boundary straight after lock, which made trim_after_lock and
+mode3_written_presets miss on the revision before (Logic failures, Reads off the boundary
+straight after lock), are gone in this run. A reading of plus or minus 3 in lock now opens the
+re-acquisition window, which pulls the phase back at the acquisition gains. Note that such
+reads come from the DCO's jitter, so which case meets one depends on the noise sequence of the
+run, and a pass of this run does not show that none can occur.
 
 supply_step_sizes is not one of the bench's cases. It steps the supply after a fresh lock at
-N = 16 each time and holds the step for 1000 cycles (`python3 bench/logic.py supply-steps`):
+N = 16 each time and holds the step for 1000 cycles (`python3 bench/logic.py supply-steps`).
+The table comes from the design set before its pushing was updated, at 2 GHz/V, and was not
+rerun:
 
 | Supply step | DCO step at 2 GHz/V | Fine codes | Lock |
 |---|---|---|---|
@@ -566,7 +573,7 @@ N = 16 each time and holds the step for 1000 cycles (`python3 bench/logic.py sup
 | 20 to 30 mV | 40 to 60 MHz | 16.2 to 24.3 | lost |
 
 So the loop keeps lock at the plan's 15 MHz with more than twice the margin, and drops it between
-35 and 40 MHz. Once the cascodes bring the pushing to 0.5 GHz/V, the 30 mV step is 15 MHz.
+35 and 40 MHz.
 
 Planted in a copy, tests/faults/sticky_gear_shift.patch (the gear shift keeps the lock-state
 gains after a loss of lock) raises failures from 2 to 8. The gear-shift monitor finds it in

@@ -241,34 +241,42 @@ around the mean of the last 16 errors, from the step.
 
 Every figure here comes from `make model N=<n> PARAMS=tests/cases/model_design.params` with N = 14, 16 and 19
 (seed 1), so from the design set and not from a corner. Lock time is taken in case run from reset release, and the
-transfer in lock with the lock-state ratio set from the sign changes (SIGN_TARGET = 22, floor LOCK_GAIN = 13).
+transfer in lock with the lock-state ratio set from the sign changes (SIGN_TARGET = 22, floor LOCK_GAIN = 13, with the
+re-acquisition window and the floor lift of Control logic, Loop filter). The design set carries the dco level's
+measured pushing at tt, 161 MHz/V at DC and 596 MHz/V at 100 MHz.
 
 | Figure | N = 14 | N = 16 | N = 19 | Limit |
 |---|---|---|---|---|
-| Lock time from reset release, case run (us) | 1.470 | 1.358 | 1.470 | at most 3 |
-| Band and fine code at the end of the lock run | 7, 47 | 13, 64 | 23, 57 | |
-| Lock time, N = 14 with the target 0.1% under band 7 (us) | 1.322 (band 7, fine 63) | | | at most 3 |
-| bandwidth_mhz | 8.05 | 6.77 | 7.02 | 6 to 14 |
-| peaking_db | 1.43 | 1.64 | 1.61 | at most 2 |
-| Lock-state ratio, mean over the transfer windows (64ths) | 18.1 | 21.8 | 28.4 | |
-| supply_jitter_pp_ps (N = 16 only) | | 7.82 | | at most 4 |
-| Step IAE, 150 ps on the first edge of tracking (ps ns) | 12190 | 2846 | 6736 | |
-| Step IAE, 150 ps in lock at 1 us (ps ns) | 8108 | 7410 | 6478 | |
+| Lock time from reset release, case run (us) | 1.674 | 1.558 | 1.618 | at most 3 |
+| Band and fine code at the end of the lock run | 6, 81 | 13, 64 | 23, 58 | |
+| Lock time, N = 14 with the target 0.1% under band 7 (us) | 1.550 (band 7, fine 62) | | | at most 3 |
+| bandwidth_mhz | 9.16 | 7.86 | 7.37 | 6 to 14 |
+| peaking_db | 0.75 | 1.60 | 1.68 | at most 2 |
+| Lock-state ratio, mean over the transfer windows (64ths) | 19.2 | 22.2 | 28.3 | |
+| supply_jitter_pp_ps (N = 16 only) | | 2.21 | | at most 4 |
+| Step IAE, 150 ps on the first edge of tracking (ps ns) | 12730 | 2635 | 7529 | |
+| Step IAE, 150 ps in lock at 1 us (ps ns) | 7552 | 7344 | 5747 | |
 | Longest time to half a TDC step over the eight entry fractions, noise off (ns) | 192 | 176 | 200 | |
 | Wrong reads in the runs | 2, in the tails from fractions 3 and 7 | 0 | 2, in the tails from fractions 0 and 1 | 0 |
-| CPU per simulated us (s) | 0.0211 | 0.0204 | 0.0358 | |
+
+The same runs on the revision before the re-acquisition window and the floor lift, and before the design set's
+pushing was updated (2 GHz/V), gave a bandwidth of 8.13 / 8.01 / 7.45 MHz, peaking of 1.15 / 1.95 / 1.89 dB, a mean
+ratio of 18.2 / 21.9 / 28.4 and a step IAE in lock of 7880 / 7566 / 6850 ps ns at N = 14 / 16 / 19, and 7.85 ps of
+supply-induced jitter at N = 16. The lock times, the entry steps and the tails were the same, since both changes act
+only once lock is declared or through the supply. The transfer runs do not move the supply, so the change of their
+figures comes from the logic.
 
 The lock times sit well inside the budget of the architecture (Budgets), 474 cycles or 1.9 us: 128 cycles of bias and
 ring wait, 60 of band search, 79 of normalisation and the kp division, 3 of entry, and the rest acquisition and the 64
 readings of lock detection. In the band-boundary case the successive approximation keeps band 6, the neighbour trial
-moves to band 7, and the loop locks at fine 63.
+moves to band 7, and the loop locks at fine 62.
 
-At N = 16 the transfer is +1.5 dB at 1 MHz and +1.6 dB at 2 MHz, -1.5 dB at 5 MHz, crosses -3 dB at 6.8 MHz and falls to
--31 dB at 100 MHz. The low-frequency gain above one is measured with 1 ps of modulation against the DCO's random walk,
+At N = 16 the transfer is +0.6 dB at 1 MHz and +1.6 dB at 2 MHz, -1.4 dB at 5 MHz, crosses -3 dB at 7.9 MHz and falls to
+-34 dB at 100 MHz. The low-frequency gain above one is measured with 1 ps of modulation against the DCO's random walk,
 which is largest there, so the peaking figure carries that noise too. The supply-induced jitter is close to the
-open-loop figure, 2 Kvdd Vp / (2 pi fm f0) = 7.96 ps at 2 GHz/V, because at 100 MHz the loop's gain is down by 30 dB.
-One make model run now simulates 4654 us in 95 to 167 s of CPU on one thread (the machine was shared, and the N = 19
-run had the least of it), after a build of about 70 s.
+open-loop figure, 2 Kvdd Vp / (2 pi fm f0) = 2.37 ps at 596 MHz/V, because at 100 MHz the loop's gain is far down.
+One make model run simulates 4654 us in 109 to 153 s of CPU on one thread (the machine was shared), after a build of
+about 70 s.
 
 The step in lock gave no wrong read at any N. The same step in four seeds (`model_tb +ref_step_s=150e-12
 +ref_step_at_s=1e-6 +seed=1..4` on the design set at N = 14, 16 and 19) gave 0 wrong reads in all twelve runs, where
@@ -377,7 +385,9 @@ runs exactly what the bench runs after its characterisation:
 | peaking (dB) | 1.43 | 1.64 | 1.61 | | peaking_db = 1.64 |
 | supply-induced jitter (ps pp) | | 7.82 | | | supply_jitter_pp_ps = 7.82 |
 
-These equal the design-set figures of make model above, as they should, since the runs and seeds are the same. The
+These equalled the design-set figures of make model on the same revision, since the runs and seeds are the same. That
+revision came before the re-acquisition window, the floor lift and the design set's new pushing, and the command was
+not rerun after them, so the table no longer matches the make model figures above. The
 131 model runs simulated 13,882 us in 414 s of CPU (0.030 s per simulated us on the shared machine), after a build of
 118 s, so the model part of the bench costs about 9 minutes of CPU, more than the few minutes aimed at. Nearly all of
 it is the three transfer sweeps (42 runs of 110 us each per N).

@@ -150,6 +150,11 @@ fine codes) up. At the plan's allocation of 0.5 GHz/V the 30 mV step is 15 MHz, 
 with a wide margin, as frequency_step_6_codes also shows. The fix belongs to the DCO (the DAC
 cascodes), not to the logic.
 
+The DAC cascodes brought the dco level's DC pushing to 161 MHz/V at tt
+(`NAIPHASE_CORNER=tt python3 bench/pushing.py dco`), and the design set now carries that figure
+and 596 MHz/V at 100 MHz (`python3 bench/model_sim.py design-params`). The 30 mV step is then
+4.8 MHz, and the case passes (`signoff sim signoff/naiphase.toml logic`).
+
 ## Testbench slips in the first run around the model
 trim_after_lock read locked one cycle after the TRIM write, before the lock detector had seen
 the loop leave tracking, so it counted a relock after 0 cycles. It now waits one cycle first,
@@ -218,3 +223,16 @@ against 8.01 / 8.13 / 7.45 MHz and 1.95 / 1.15 / 1.89 dB on the revision before.
 changes reach 30 in a partial window often enough, and each lift raised the ratio further, so
 the lift now raises the floor by at most two steps (to LOCK_GAIN + 4) and lifts the ratio only
 up to the new floor.
+
+## Sign-change count paused in the re-acquisition window
+The first window also paused the sign-change count while it ran, so that the ratio would be set
+from quiet lock alone. With the capped floor lift the RTL benches passed, but gain_bounds of the
+bench around the model failed (`signoff sim signoff/naiphase.toml logic`). At GAIN 255, where
+the loop runs at half its gain, 2 of the 200 reads taken 200 cycles after lock lay outside
+fractions 3 and 4. The cause was not traced. A likely one is that the jitter's reads of plus or
+minus 3, which come more often at that gain, kept restarting the window, so that the paused
+count held the ratio near its start of 13/64 for longer. The count now runs through the window,
+and the same bench passes every case. A window
+armed only by readings beyond plus or minus 3 was tried as well. It left the jitter's single
+reads out of it, but the two 150 ps steps of tb/loop_tb.sv then settled in 81 and 76 cycles,
+because the tail's readings of plus or minus 3 no longer renewed the window.
