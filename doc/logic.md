@@ -576,11 +576,11 @@ So the loop keeps lock at the plan's 15 MHz with more than twice the margin, and
 35 and 40 MHz.
 
 Planted in a copy, tests/faults/sticky_gear_shift.patch (the gear shift keeps the lock-state
-gains after a loss of lock) raises failures from 2 to 8. The gear-shift monitor finds it in
-div_change_in_hold, hold_10000, power_down_1000, loss_relock, mode_changes and gear_shift,
-which pass on the clean tree, and flags wrong-gain cycles in the two listed misses as well.
-loss_no_relock does not find it, because after its 6% step the readings never come back to
-plus or minus one half step.
+gains after a loss of lock) raises failures from 0 to 7 (`signoff sim signoff/naiphase.toml
+logic` in the copy). The gear-shift monitor finds it in trim_after_lock, div_change_in_hold,
+hold_10000, power_down_1000, loss_relock, mode_changes and gear_shift, and in the calibration
+testbench's gear_shift, so rtl_case_failures rises from 0 to 1 as well. loss_no_relock does not
+find it, because after its 6% step the readings never come back to plus or minus one half step.
 
-The bench takes 262 s of CPU (model_bench_cpu_s), nearly all of it in the Verilator build,
+The bench takes 241 s of CPU (model_bench_cpu_s), nearly all of it in the Verilator build,
 and the runs themselves about 3 s.
