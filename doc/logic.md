@@ -286,7 +286,7 @@ readings (over the last window, or over the present one from its 32nd reading on
 equal readings raises the floor by 2, up to LOCK_GAIN + 4, and the ratio with it if it lies
 below. The floor returns to LOCK_GAIN at every loss of lock. The cap keeps the lift out of the
 servo's way where there is noise, because there the ratio settles above LOCK_GAIN + 4 anyway
-(19 to 28/64 on the design set, doc/model.md). Without the cap the lift pumped the ratio to 64
+(19 to 28/64 on the design set, Real-number model, Results with the design set). Without the cap the lift pumped the ratio to 64
 on the model (Logic failures, Floor lift without a cap).
 
 ### Sigma-delta modulator
@@ -467,8 +467,11 @@ failures, Re-acquisition window alone, and the entries after it).
 
 | Synthesis (`yosys -p 'read_slang rtl/*.sv --top naiphase_ctrl; synth -top naiphase_ctrl; stat'`) | Value |
 |---|---|
-| Generic cells | 5558 |
-| Flip-flops among them | 425 |
+| Generic cells | 6270 |
+| Flip-flops among them | 469 |
+
+The same command gave 6013 cells and 450 flip-flops on the revision before the re-acquisition
+window and the floor lift.
 
 The two trial_count blocks take about 2000 of these cells (1198 for the 32-step one on its
 own), most of it in the product of the end judgement. The band search and the normalisation
@@ -524,7 +527,7 @@ counted against N.
 The supply step is 30 mV because the plan sizes the DC step that the loop must ride as 6 fine
 codes (15 MHz) at its pushing allocation of 0.5 GHz/V. The design set carries the dco level's
 measured pushing at tt with the DAC cascodes, 161 MHz/V at DC and 596 MHz/V at 100 MHz
-(`NAIPHASE_CORNER=tt python3 bench/pushing.py dco`, doc/pushing.md), so the same step is now
+(`NAIPHASE_CORNER=tt python3 bench/pushing.py dco`, Supply pushing), so the same step is now
 4.8 MHz. frequency_step_6_codes covers the plan's 15 MHz directly.
 
 Results of `signoff sim signoff/naiphase.toml logic` (which runs `python3 bench/logic.py`),
