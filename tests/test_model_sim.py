@@ -450,7 +450,10 @@ def frequency_deviation(run, params):
     codes = np.array([np.polyval(np.polyfit([0, 64, 127], [params[f"f_b{band:02d}_fine{code}_hz"]
                                                           for code in (0, 64, 127)], 2), fine)
                       for band, fine in zip(records["band"], records["fine"])])
-    return 1 / records["period"] - codes
+    # records before the ring starts have no period and come out as NaN
+    frequency = np.full(len(codes), np.nan)
+    np.divide(1.0, records["period"], out=frequency, where=records["period"] > 0)
+    return frequency - codes
 
 
 LINE_RMS_HZ, LINE_CORNER_HZ = 2e6, 20e6
