@@ -44,15 +44,24 @@ MAX_STEP = 5e-12
 # it stepped 4 ps through the sampler firing after a reference edge and could not go on. 1e-16 C
 # runs the ff clock window through from both reference starts at half the CPU of 1e-17 C.
 CHARGE_TOLERANCE = 1e-16
+CODE_EDGE = 19.3e-12
+# Fine code step that times the DCO's response to a new code: up by DAC_STEP_CODES at the
+# first time, back at the second. Each half is fitted from 3 ns before its step.
+DAC_STEP_CODES = 8
+DAC_STEP_TIMES = (5e-9, 35e-9)
+DAC_STEP_STOP = 65e-9
+DAC_STEP_MAX = 2e-12
+DAC_FIT_BEFORE = 3e-9
 PHASES = [f"ph{k}" for k in range(8)]
 CODE_PINS = ([f"b{k}" for k in range(5)] + [f"f{k}" for k in range(7)]
              + [f"t{k}" for k in range(4)] + ["en"])
 WAVES = "loop_waves.dat"
 PROGRESS = re.compile(r"Reference value\s*:\s*([0-9.eE+-]+)")
 
-# Reference rising edge, counted from 0, on which the logic enters tracking: four cycles of
-# reset, six register writes and the sequencer's bias wait. The run checks it.
-TRACKING_EDGE = 24
+# Reference rising edge, counted from 0, on which the logic enters tracking: the wrapper's wait
+# for the dco level to settle after power-up, six register writes and the sequencer's bias wait.
+# The run checks it.
+TRACKING_EDGE = 50
 
 # Reference at the SAFF clocks, inside the tdc level and its stand-in
 SAFF_CLOCK = "xtop.xtdc.sclk"
@@ -134,6 +143,115 @@ def band_curve(work, header, netlist, band, trim):
     """The preset band at fine 0, 64 and 127 at the trim, for the model's parameter file."""
     curve = {code: dco.frequency(work, header, netlist, band, code, trim) for code in (0, 64, 127)}
     return dict(f64=curve[64], curve=curve, curve_measured=True)
+
+
+def dac_step_deck(header, cells, fixtures, band, fine, trim, data):
+    """The DCO level at the preset codes with the fine code stepped and stepped back, its
+    code pins driven with the loop deck's bridge edges."""
+    other = fine + DAC_STEP_CODES if fine + DAC_STEP_CODES <= 127 else fine - DAC_STEP_CODES
+    up, down = DAC_STEP_TIMES
+    names = CODE_PINS
+    levels = dco.bits(band, 5) + dco.bits(fine, 7) + dco.bits(trim, 4) + [1]
+    stepped = dco.bits(band, 5) + dco.bits(other, 7) + dco.bits(trim, 4) + [1]
+    lines = ["* codes"]
+    for name, level, moved in zip(names, levels, stepped):
+        low, high = ("{vdd}" if level else "0"), ("{vdd}" if moved else "0")
+        if level == moved:
+            lines.append(f"V{name} {name} 0 {low}")
+        else:
+            lines.append(f"V{name} {name} 0 pwl(0 {low} {up:.5e} {low} {up + CODE_EDGE:.5e} {high} "
+                         f"{down:.5e} {high} {down + CODE_EDGE:.5e} {low})")
+    lines += ["", "* dco", f"Xdco {' '.join(names)} {' '.join(PHASES)} vdd 0 dco", ""]
+    lines += [".options method=trap",
+              "* the frequency deck's start: a 30 ps current pulse off the balanced state",
+              "Ikick xdco.r0p 0 pulse(0 100u 0 5p 5p 30p 1)",
+              ".control",
+              f"tran 1p {DAC_STEP_STOP:.5e} 0 {DAC_STEP_MAX:.1e}",
+              "set wr_singlescale",
+              "set numdgt=15",
+              f"wrdata {data} v(ph0)-v(ph4)",
+              ".endc"]
+    return dco.deck(header, cells, "\n".join(lines), fixtures,
+                    f"dco fine step {fine} to {other} and back, band {band}, trim {trim}")
+
+
+def pole_fit(starts, ends, t_step, t_stop):
+    """One pole from the code launch through the frequency of every whole cycle from
+    DAC_FIT_BEFORE ahead of the step to t_stop: (time constant, f before, f after).
+
+    Each cycle's frequency is fitted as the mean of the response over that cycle."""
+    keep = (starts >= t_step - DAC_FIT_BEFORE) & (ends <= t_stop)
+    t1, t2 = np.asarray(starts)[keep], np.asarray(ends)[keep]
+    if np.count_nonzero(t1 < t_step) < 4 or np.count_nonzero(t1 > t_step) < 20:
+        raise ValueError(f"too few cycles around the code step at {t_step * 1e9:.1f} ns")
+    frequency = 1 / (t2 - t1)
+
+    def fit(tau):
+        def integral(t):
+            age = np.maximum(t - t_step, 0.0)
+            return age - tau * -np.expm1(-age / tau)
+        columns = np.column_stack([np.ones_like(t1), (integral(t2) - integral(t1)) / (t2 - t1)])
+        solution, *_ = np.linalg.lstsq(columns, frequency, rcond=None)
+        return float(np.sum((columns @ solution - frequency) ** 2)), solution
+
+    grid = np.geomspace(1e-12, 1e-6, 241)
+    index = int(np.argmin([fit(tau)[0] for tau in grid]))
+    if index in (0, len(grid) - 1):
+        raise ValueError(f"the code step fits no time constant between {grid[0]:g} and "
+                         f"{grid[-1]:g} s")
+    low, high = grid[index - 1], grid[index + 1]
+    for _ in range(60):
+        first, second = low + 0.382 * (high - low), high - 0.382 * (high - low)
+        if fit(first)[0] < fit(second)[0]:
+            high = second
+        else:
+            low = first
+    tau = 0.5 * (low + high)
+    before, change = fit(tau)[1]
+    return tau, before, before + change
+
+
+def dac_response(work, header, netlist, band, fine, trim):
+    """Time constant of the DCO's frequency after a fine code step at the preset codes, the
+    mean of the step up and the step back, with both halves."""
+    cells = dco.merged_netlist(work, netlist)
+    data = work / "dac_step.dat"
+    data.unlink(missing_ok=True)
+    deck = work / "dac_step.sp"
+    deck.write_text(dac_step_deck(header, cells, dco.fixture_includes(netlist), band, fine, trim,
+                                  data.name))
+    spice.run(deck, work)
+    times, values = dco.read_wave(data)
+    crossings = np.asarray(dco.rising_crossings(times, values, 0.0))
+    starts, ends = crossings[:-1], crossings[1:]
+    up, down = DAC_STEP_TIMES
+    rise = pole_fit(starts, ends, up, down)
+    fall = pole_fit(starts, ends, down, DAC_STEP_STOP)
+    direction = 1 if fine + DAC_STEP_CODES <= 127 else -1
+    for name, (tau, before, after), sign in (("step", rise, direction), ("step back", fall, -direction)):
+        if (after - before) * sign <= 0:
+            raise ValueError(f"the fine code's {name} moved the frequency the wrong way "
+                             f"({before / 1e9:.5f} to {after / 1e9:.5f} GHz)")
+    return dict(dac_tau=0.5 * (rise[0] + fall[0]), dac_tau_step=rise[0], dac_tau_back=fall[0],
+                dac_tau_measured=True)
+
+
+def dac_codes(folder, header, netlist, codes, behav):
+    """The DCO's time constant for the model: measured on the transistor DCO, or none for the
+    stand-in, which reads its codes at once."""
+    if "dco" in behav:
+        return dict(dac_tau=0.0, dac_tau_measured=False)
+    work = folder / "codes"
+    work.mkdir(exist_ok=True)
+    spice.write_spiceinit(work)
+    try:
+        response = dac_response(work, header, netlist, codes["band"], codes["fine"], codes["trim"])
+    except (ValueError, dco.MeasureError) as error:
+        fail(f"fine code step: {error}")
+    print(f"# fine code step of {DAC_STEP_CODES}: {response['dac_tau_step'] * 1e9:.3f} ns, "
+          f"back {response['dac_tau_back'] * 1e9:.3f} ns")
+    print(f"dac_tau_ns = {response['dac_tau'] * 1e9:.3f}")
+    return response
 
 
 # Deck
@@ -219,8 +337,8 @@ def write_deck(path, header, cells, behav, codes, library, run_s, step_edge, fir
     add("Aout [" + " ".join("d_" + pin for pin in pins) + "] [" + " ".join(pins) + "] to_analog")
     add(".model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1.13e-12"
         " fall_delay=1.13e-12)")
-    add(".model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=19.3e-12"
-        " t_fall=19.3e-12)")
+    add(f".model to_analog dac_bridge(out_low=0 out_high={{vdd}} out_undef=0 t_rise={CODE_EDGE:.3e}"
+        f" t_fall={CODE_EDGE:.3e})")
     add(f'.model ctrl d_cosim(simulation="{library}" delay=21.3e-12)')
     add("")
 
@@ -231,7 +349,7 @@ def write_deck(path, header, cells, behav, codes, library, run_s, step_edge, fir
         add(".ic v(xtop.xdco.r0p)=0.4")
     if "dco" not in behav and "tdc" not in behav:
         # After power-up the ring can sit in its balanced state (it did at tt), so 30 ps current
-        # kicks into one ring node start it once the bias is up. They end 40 ns before tracking.
+        # kicks into one ring node start it once the bias is up. They end 145 ns before tracking.
         points = ["0 0"]
         for kick in KICKS_NS:
             start = kick * 1e-9
@@ -383,6 +501,12 @@ def model_params_text(corner_name, conditions, codes, n):
             scale = (39 + other) / (39 + band)
         for code in (0, 64, 127):
             lines.append(f"f_b{other:02d}_fine{code}_hz {codes['curve'][code] * scale:.6e}")
+    if codes["dac_tau_measured"]:
+        lines += [f"# measured: DCO level on transistors at the preset codes, one pole through a fine "
+                  f"code step of {DAC_STEP_CODES} and back", f"dac_tau_s {codes['dac_tau']:.6e}"]
+    else:
+        lines += ["# stated, not measured: the stand-in DCO reads its codes at once",
+                  f"dac_tau_s {codes['dac_tau']:.6e}"]
     stated = [
         ("the trim stays at the measured code, so the slope never enters", "trim_step_frac", 0.027),
         ("the run stays at the measurement's temperature", "temp_coeff_frac_per_k", 3.2e-5),
@@ -400,7 +524,6 @@ def model_params_text(corner_name, conditions, codes, n):
         ("the deck's reference is a noiseless PWL", "ref_jitter_s", 0.0),
         ("mode 3 waits for the ring and the entry fraction is placed, so the start moves no "
          "figure", "ring_start_s", 20e-9),
-        ("fine DAC settling from the 50 fF bypass of vfp and vfn", "dac_settle_s", 1e-9),
         ("two TDC steps at N fref, the span around the wrap that the decoder corrects",
          "retimer_window_s", 2 / (8 * n * FREF)),
     ]
@@ -528,6 +651,7 @@ def replay(source, log):
     if abs(codes["curve"][64] / 1e9 - float(logged["f_fine64_ghz"])) > 1e-5:
         fail(f"fine 64 runs at {codes['curve'][64] / 1e9:.5f} GHz here and "
              f"{logged['f_fine64_ghz']} GHz in the source run, another corner or revision")
+    codes.update(dac_codes(folder, header, netlist, codes, set()))
     first = FREF_FIRSTS[int(logged["run_attempts"]) - 1]
     try:
         figures = lock_figures(source / WAVES, n, corner["vdd"], RUN_NS * 1e-9, first)
@@ -569,6 +693,7 @@ def main():
     print(f"gain_code = {gain}")
     print(f"fine_step_mhz = {codes['step'] / 1e6:.4f}")
     print(f"f_fine64_ghz = {codes['f64'] / 1e9:.5f}")
+    codes.update(dac_codes(folder, header, netlist, codes, behav))
     sys.stdout.flush()
 
     # co-simulation library

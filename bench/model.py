@@ -67,7 +67,8 @@ BIAS_BLOCKS = ("xdco.xref.", "xdco.xband.", "xdco.xfine.", "xdco.xload.")
 # Design values where a run would cost more than the figure is worth; the file marks them stated.
 STATED = {
     "ring_start_s": (512e-9, "the 128 reference cycles that the plan allows for bias and ring start"),
-    "dac_settle_s": (1e-9, "fine DAC settling, from the 50 fF bypass of vfp and vfn"),
+    "dac_tau_s": (0.2e-9, "the plan's DAC outputs and ring settled within 1 ns of a launch, as five time "
+                  "constants; the loop bench measures the DCO's own at its corner"),
     "retimer_window_s": (62.5e-12, "two TDC steps at 4 GHz, the span around the wrap that the decoder corrects"),
     "ref_jitter_s": (0.2e-12, "the plan's reference jitter"),
 }
@@ -76,7 +77,7 @@ PARAMETERS = (["fref_hz", "trim", "vdd_v", "temp_c"]
               + [f"f_b{band:02d}_fine{fine}_hz" for band in range(dco.BANDS) for fine in CURVE_FINES]
               + ["trim_step_frac", "temp_coeff_frac_per_k", "kvdd_dc_hz_per_v", "kvdd_100m_hz_per_v",
                  "tdc_delay_s_per_v", "dco_jitter_ring_s", "line_fm_white_hz2_per_hz", "line_fm_corner_hz",
-                 "ref_jitter_s", "ring_start_s", "dac_settle_s", "retimer_window_s"])
+                 "ref_jitter_s", "ring_start_s", "dac_tau_s", "retimer_window_s"])
 
 
 # pools whose queued runs are dropped when the bench fails

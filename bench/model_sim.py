@@ -24,7 +24,7 @@ FORMAT = "naiphase_model 2"
 FIXED_NAMES = [
     "fref_hz", "trim", "vdd_v", "temp_c", "trim_step_frac", "temp_coeff_frac_per_k",
     "kvdd_dc_hz_per_v", "kvdd_100m_hz_per_v", "tdc_delay_s_per_v", "dco_jitter_ring_s",
-    "line_fm_white_hz2_per_hz", "line_fm_corner_hz", "ref_jitter_s", "ring_start_s", "dac_settle_s", "retimer_window_s",
+    "line_fm_white_hz2_per_hz", "line_fm_corner_hz", "ref_jitter_s", "ring_start_s", "dac_tau_s", "retimer_window_s",
 ]
 PARAM_NAMES = FIXED_NAMES + [f"f_b{band:02d}_fine{code}_hz" for band in range(32)
                              for code in (0, 64, 127)]
@@ -659,7 +659,8 @@ def design_params():
         "ref_jitter_s 0.2e-12",
         "# bias settled about 20 ns after power-up at tt",
         "ring_start_s 20e-9",
-        "dac_settle_s 1e-9",
+        "# the plan's DAC outputs and ring settled within 1 ns of a launch, as five time constants",
+        "dac_tau_s 0.2e-9",
         "# two TDC steps at 5.4 GHz, the widest window the decoder corrects at every frequency",
         "retimer_window_s 46e-12",
     ]

@@ -26,7 +26,7 @@ module dco (
     // parameters
     real trim_ref, trim_step, temp_ref, temp_coeff;
     real kvdd_dc, kvdd_hf, pole_tau;
-    real step_jitter_rms, ring_start, settle;
+    real step_jitter_rms, ring_start, dac_tau;
     real line_rms, line_tau;
     real curve[32][3];
 
@@ -52,17 +52,41 @@ module dco (
         code_word.push_back({trim, band, fine});
     end
 
-    function automatic logic [15:0] codes_at(real t);
-        logic [15:0] word = {trim, band, fine};
-        for (int i = 0; i < code_time.size(); i++)
-            if (code_time[i] <= t)
-                word = code_word[i];
-        return word;
+    // The frequency follows every code change through one pole of dac_tau_s from its launch, as
+    // the fine DAC's output nodes settle. Band and trim changes take the same pole, although no
+    // measurement covers them. The oldest code kept counts as settled.
+    function automatic real settled(real age);
+        if (age < 0.0)
+            return 0.0;
+        if (dac_tau <= 0.0)
+            return 1.0;
+        return 1.0 - $exp(-age / dac_tau);
     endfunction
 
-    // drop codes that no later step can see
+    function automatic real word_hz(logic [15:0] word);
+        return code_hz(int'(word[11:7]), real'(word[6:0]), int'(word[15:12]));
+    endfunction
+
+    function automatic real codes_hz(real t);
+        real f, f_old, f_new;
+        if (code_time.size() == 0 || code_time[0] > t)
+            return word_hz({trim, band, fine});
+        f_old = word_hz(code_word[0]);
+        f     = f_old;
+        for (int i = 1; i < code_time.size() && code_time[i] <= t; i++) begin
+            f_new = word_hz(code_word[i]);
+            f     = f + (f_new - f_old) * settled(t - code_time[i]);
+            f_old = f_new;
+        end
+        return f;
+    endfunction
+
+    // Drop codes that no later step can see. After 25 time constants a change is within 1.4e-11
+    // of its end, so the code before it is dropped too.
+    localparam real SETTLED_TAUS = 25.0;
+
     function automatic void prune(real t);
-        while (code_time.size() >= 2 && code_time[1] <= t) begin
+        while (code_time.size() >= 2 && code_time[1] <= t - SETTLED_TAUS * dac_tau) begin
             void'(code_time.pop_front());
             void'(code_word.pop_front());
         end
@@ -98,9 +122,7 @@ module dco (
 
     // f = f_code (1 + tc (T - T_meas)) + Kdc v_slow + Khf (v - v_slow) + offset
     function automatic real frequency(real t, real slow);
-        logic [15:0] word = codes_at(t - settle);
-        real f_code = code_hz(int'(word[11:7]), real'(word[6:0]), int'(word[15:12]));
-        return f_code * (1.0 + temp_coeff * (temp_c - temp_ref))
+        return codes_hz(t) * (1.0 + temp_coeff * (temp_c - temp_ref))
              + kvdd_dc * slow + kvdd_hf * (supply_excess(t) - slow) + dco_offset_hz;
     endfunction
 
@@ -140,7 +162,9 @@ module dco (
         line_white  = model_params::value("line_fm_white_hz2_per_hz");
         line_corner = model_params::value("line_fm_corner_hz");
         ring_start = model_params::value("ring_start_s");
-        settle     = model_params::value("dac_settle_s");
+        dac_tau    = model_params::value("dac_tau_s");
+        if (dac_tau < 0.0)
+            $fatal(1, "dco: dac_tau_s %g is negative", dac_tau);
 
         // Each eighth takes an eighth of the cycle's variance, so a cycle keeps the whole of it.
         if (model_params::value("dco_jitter_ring_s") < 0.0)
@@ -219,7 +243,7 @@ module dco (
             theta  = theta + 0.125;
             eighth = (eighth + 1) % 8;
             phase  = pattern(eighth);
-            prune(t_last - settle);
+            prune(t_last);
         end
     end
 

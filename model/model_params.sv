@@ -14,7 +14,7 @@ package model_params;
         name_list all = '{"fref_hz", "trim", "vdd_v", "temp_c", "trim_step_frac",
                           "temp_coeff_frac_per_k", "kvdd_dc_hz_per_v", "kvdd_100m_hz_per_v",
                           "tdc_delay_s_per_v", "dco_jitter_ring_s", "line_fm_white_hz2_per_hz",
-                          "line_fm_corner_hz", "ref_jitter_s", "ring_start_s", "dac_settle_s",
+                          "line_fm_corner_hz", "ref_jitter_s", "ring_start_s", "dac_tau_s",
                           "retimer_window_s"};
         for (int band = 0; band < 32; band++) begin
             all.push_back($sformatf("f_b%02d_fine0_hz", band));

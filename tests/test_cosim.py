@@ -9,7 +9,7 @@ import spice
 VDD = 0.7
 PERIOD_NS = 4.0
 FIRST_EDGE_NS = 2.0
-TRACK_EDGE = 25          # rising edge of clk at which tracking rises, counted from 1
+TRACK_EDGE = 51          # rising edge of clk at which tracking rises, counted from 1
 SETTINGS = dict(n=17, band=21, fine=50, gain=100, trim=5)
 
 MEASURES = ["t_track", "band_start", "fine_start", "trim_start", "dco_en_start", "band_end",
@@ -29,6 +29,7 @@ def smoke_deck(library):
     # Fraction 3 (s = 0000) and a count that never moves: the DCO looks late every cycle.
     tdc = ["high_a", "low_a", "low_a", "low_a", "high_a"] + ["low_a"] * 4
     track_ns = FIRST_EDGE_NS + PERIOD_NS * (TRACK_EDGE - 1)
+    end_ns = track_ns + 62
     return f"""naiphase_ctrl co-simulation smoke test
 .param vdd={VDD}
 vclk clk_a 0 PULSE(0 {{vdd}} {FIRST_EDGE_NS}n 20p 20p 1.98n {PERIOD_NS}n)
@@ -43,7 +44,7 @@ aout [{bits(outputs)}] [{bits(analog)}] out_bridge
 .control
 op
 print v_band4 v_band3 v_band2 v_band1 v_band0 v_fine6 v_fine0 v_trim2 v_trim0 v_dco_en v_tracking
-tran 10p 160n
+tran 10p {end_ns}n
 {code("band", 5)}
 {code("fine", 7)}
 {code("trim", 4)}
@@ -57,11 +58,11 @@ meas tran band_low min band_code from=0 to={track_ns - 0.5}n
 meas tran band_high max band_code from=0 to={track_ns - 0.5}n
 meas tran fine_low min fine_code from=0 to={track_ns - 0.5}n
 meas tran fine_high max fine_code from=0 to={track_ns - 0.5}n
-meas tran band_end find band_code at=159n
-meas tran trim_end find trim_code at=159n
-meas tran fine_end find fine_code at=159n
-meas tran locked_end find v_locked at=159n
-meas tran dco_en_end find v_dco_en at=159n
+meas tran band_end find band_code at={end_ns - 1}n
+meas tran trim_end find trim_code at={end_ns - 1}n
+meas tran fine_end find fine_code at={end_ns - 1}n
+meas tran locked_end find v_locked at={end_ns - 1}n
+meas tran dco_en_end find v_dco_en at={end_ns - 1}n
 .endc
 .end
 """

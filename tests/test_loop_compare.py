@@ -16,7 +16,8 @@ CONDITIONS = dict(vdd=0.7, temp=25.0)
 
 def codes(measured=True):
     return dict(trim=7, band=12, fine=60, step=2.6e6, f64=CURVE[64], curve=dict(CURVE),
-                curve_measured=measured)
+                curve_measured=measured, dac_tau=5.4e-9 if measured else 0.0,
+                dac_tau_measured=measured)
 
 
 def test_params_read_as_the_model_reads_them(tmp_path):
@@ -32,6 +33,7 @@ def test_params_read_as_the_model_reads_them(tmp_path):
     assert values["dco_jitter_ring_s"] == 0 and values["ref_jitter_s"] == 0
     assert values["line_fm_white_hz2_per_hz"] == 0
     assert values["retimer_window_s"] == pytest.approx(62.5e-12)
+    assert values["dac_tau_s"] == pytest.approx(5.4e-9)
 
 
 @pytest.mark.parametrize("measured", [True, False])
@@ -43,25 +45,70 @@ def test_params_mark_every_value_measured_or_stated(measured):
         if line.startswith("#") or line.split()[0] in ("fref_hz", "trim", "vdd_v", "temp_c"):
             continue
         note = next(lines[j] for j in range(index - 1, -1, -1) if lines[j].startswith("#"))
-        if line.startswith("f_b12_"):
+        if line.startswith("f_b12_") or line.startswith("dac_tau_s "):
             assert note.startswith("# measured" if measured else "# stated, not measured: ")
         else:
             assert note.startswith("# stated, not measured: "), line
             stated += 1
-    assert stated == len(model_sim.PARAM_NAMES) - 4 - 3
+    assert stated == len(model_sim.PARAM_NAMES) - 4 - 3 - 1
 
 
-# transistor step from waveforms: a ring at N fref, the reference stepped 150 ps on edge 25
+# time constant of the DCO after a fine code step
+
+def pole_cycles(tau, t_step=5e-9, stop=35e-9, f_before=4.0e9, f_after=4.02e9):
+    """Rising crossings of a ring whose frequency moves through one pole after t_step."""
+    times = np.arange(0.0, stop, 0.1e-12)
+    age = np.maximum(times - t_step, 0.0)
+    frequency = f_before + (f_after - f_before) * -np.expm1(-age / tau)
+    phase = np.concatenate(([0.0], np.cumsum(0.5 * (frequency[1:] + frequency[:-1])
+                                             * np.diff(times))))
+    crossings = np.interp(np.arange(1, int(phase[-1])), phase, times)
+    return crossings[:-1], crossings[1:]
+
+
+@pytest.mark.parametrize("tau", [0.8e-9, 2e-9, 5.4e-9])
+def test_pole_fit_finds_the_time_constant(tau):
+    starts, ends = pole_cycles(tau)
+    found, before, after = loop.pole_fit(starts, ends, 5e-9, 35e-9)
+    assert found == pytest.approx(tau, rel=0.01)
+    assert before == pytest.approx(4.0e9, rel=1e-6) and after == pytest.approx(4.02e9, rel=1e-6)
+
+
+def test_pole_fit_reads_a_step_down():
+    starts, ends = pole_cycles(3e-9, f_before=4.02e9, f_after=4.0e9)
+    found, before, after = loop.pole_fit(starts, ends, 5e-9, 35e-9)
+    assert found == pytest.approx(3e-9, rel=0.01) and after < before
+
+
+def test_pole_fit_needs_cycles_on_both_sides():
+    starts, ends = pole_cycles(2e-9, stop=8e-9)
+    with pytest.raises(ValueError, match="too few cycles"):
+        loop.pole_fit(starts, ends, 5e-9, 35e-9)
+
+
+def test_dac_step_deck_moves_only_the_fine_bits_that_change():
+    text = loop.dac_step_deck("header.spice", "cells.spice", "", 12, 72, 10, "step.dat")
+    stepped = {line.split()[0] for line in text.splitlines() if "pwl(" in line}
+    # 72 + 8 = 80 toggles bits 3 and 4
+    assert stepped == {"Vf3", "Vf4"}
+    near_top = loop.dac_step_deck("header.spice", "cells.spice", "", 12, 124, 10, "step.dat")
+    assert "fine step 124 to 116" in near_top
+
+
+# transistor step from waveforms: a ring at N fref, the reference stepped 150 ps on the edge
+# after tracking starts
 F_DCO = 4e9
 FIRST = loop.FREF_FIRSTS[0]
 
 
 def step_waves(tmp_path, entry_eighths, step=150e-12, tail=40e-9, swing=0.1):
     t_ref = 1 / loop.FREF
-    edges = FIRST + t_ref * np.arange(80) + 24e-12
-    offset = np.zeros(80)
-    k = np.arange(80)
-    offset[k >= loop.TRACKING_EDGE + 1] = step * np.exp(-(k[k >= 25] - 25) * t_ref / tail)
+    count = loop.TRACKING_EDGE + 56
+    step_edge = loop.TRACKING_EDGE + 1
+    edges = FIRST + t_ref * np.arange(count) + 24e-12
+    offset = np.zeros(count)
+    k = np.arange(count)
+    offset[k >= step_edge] = step * np.exp(-(k[k >= step_edge] - step_edge) * t_ref / tail)
     # phase 0 rises half a cycle after phase 4, so a read at p eighths sits p - 4 eighths
     # after a phase-0 rise
     delay = edges[0] - (entry_eighths - 4) / 8 / F_DCO
@@ -77,7 +124,7 @@ def step_waves(tmp_path, entry_eighths, step=150e-12, tail=40e-9, swing=0.1):
     rows = np.column_stack([times, 0.7 * fclk, ph0, ph4, tracking])
     path.write_text("time fclk ph0 ph4 tracking\n"
                     + "\n".join(" ".join(f"{v:.15e}" for v in row) for row in rows) + "\n")
-    return path, offset[25:]
+    return path, offset[step_edge:]
 
 
 @pytest.mark.parametrize("entry", [2.5, 5.25])

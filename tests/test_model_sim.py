@@ -313,7 +313,7 @@ def test_read_params_reads_the_design_set_and_refuses_garbage(tmp_path):
     for change in (lambda text: text.replace("trim 8\n", "trim 8 9\n"),
                    lambda text: text + "trim 8\n",
                    lambda text: text + "nokit_hz 1\n",
-                   lambda text: text.replace("dac_settle_s 1e-9\n", "")):
+                   lambda text: text.replace("dac_tau_s 0.2e-9\n", "")):
         with pytest.raises(ModelError):
             model_sim.read_params(write_params(tmp_path / "bad.params", change))
     with pytest.raises(ModelError):
@@ -437,14 +437,39 @@ def test_supply_step_written_by_hierarchical_reference(executable, tmp_path):
 def frequency_deviation(run, params):
     """1/period of the eighth in progress at each sampler clock, less the frequency of its codes.
 
-    The codes of a record were launched a reference cycle earlier, well past dac_settle_s, and
+    The codes of a record were launched a reference cycle earlier, 25 time constants of dac_tau_s, and
     the runs are at the trim, temperature and supply of the measurement, so the rest is noise.
     """
+    return 1 / run.records["period"] - code_frequency(run, params)
+
+
+def code_frequency(run, params):
+    """Frequency of each record's codes on the band curve."""
     records = run.records
-    codes = np.array([np.polyval(np.polyfit([0, 64, 127], [params[f"f_b{band:02d}_fine{code}_hz"]
-                                                          for code in (0, 64, 127)], 2), fine)
-                      for band, fine in zip(records["band"], records["fine"])])
-    return 1 / records["period"] - codes
+    return np.array([np.polyval(np.polyfit([0, 64, 127], [params[f"f_b{band:02d}_fine{code}_hz"]
+                                                         for code in (0, 64, 127)], 2), fine)
+                     for band, fine in zip(records["band"], records["fine"])])
+
+
+def test_codes_reach_the_frequency_through_the_dac_pole(executable, tmp_path):
+    """With a slow DAC the frequency at each sampler clock is every code change of the run
+    through one pole from its launch, on the logic clock 12 ps after the sampler clock."""
+    tau = 5e-9
+    params = model_sim.with_params(model_sim.quiet_params(DESIGN, tmp_path), tmp_path,
+                                   {"dac_tau_s": tau}, "slow_dac")
+    run = model_sim.run(executable, params, tmp_path / "slow_dac.txt", sim_s=2e-6)
+    values = model_sim.read_params(params)
+    records = run.records
+    code_hz = code_frequency(run, values)
+    launch = np.concatenate(([0.0], records["t"][:-1] + 12e-12))
+    changes = np.diff(code_hz, prepend=code_hz[0])
+    keep = np.flatnonzero(records["tracking"] == 1)
+    predicted = np.array([code_hz[0] + np.sum(changes[:k + 1] * -np.expm1(
+        -np.maximum(records["t"][k] - launch[:k + 1], 0) / tau)) for k in keep])
+    measured = 1 / records["period"][keep]
+    assert np.ptp(code_hz[keep]) > 10e6
+    assert np.max(np.abs(measured - predicted)) < 30e3
+    assert np.std(measured - code_hz[keep]) > 10 * np.std(measured - predicted)
 
 
 LINE_RMS_HZ, LINE_CORNER_HZ = 2e6, 20e6
@@ -505,7 +530,7 @@ def write_params(path, change):
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda text: text.replace("dac_settle_s 1e-9\n", ""), "has no dac_settle_s"),
+    (lambda text: text.replace("dac_tau_s 0.2e-9\n", ""), "has no dac_tau_s"),
     (lambda text: text.replace("trim 8\n", "trim eight\n"), "does not read"),
     (lambda text: text.replace("trim 8\n", "trim 8 9\n"), "does not read"),
     (lambda text: text + "nokit_hz 1\n", "unknown parameter"),
