@@ -145,23 +145,27 @@ def band_curve(work, header, netlist, band, trim):
     return dict(f64=curve[64], curve=curve, curve_measured=True)
 
 
+def stepped_fine(fine):
+    """The fine code of the step: DAC_STEP_CODES above the preset, or below it near the top."""
+    return fine + DAC_STEP_CODES if fine + DAC_STEP_CODES <= 127 else fine - DAC_STEP_CODES
+
+
 def dac_step_deck(header, cells, fixtures, band, fine, trim, data):
     """The DCO level at the preset codes with the fine code stepped and stepped back, its
     code pins driven with the loop deck's bridge edges."""
-    other = fine + DAC_STEP_CODES if fine + DAC_STEP_CODES <= 127 else fine - DAC_STEP_CODES
+    other = stepped_fine(fine)
     up, down = DAC_STEP_TIMES
-    names = CODE_PINS
-    levels = dco.bits(band, 5) + dco.bits(fine, 7) + dco.bits(trim, 4) + [1]
+    preset = dco.bits(band, 5) + dco.bits(fine, 7) + dco.bits(trim, 4) + [1]
     stepped = dco.bits(band, 5) + dco.bits(other, 7) + dco.bits(trim, 4) + [1]
     lines = ["* codes"]
-    for name, level, moved in zip(names, levels, stepped):
-        low, high = ("{vdd}" if level else "0"), ("{vdd}" if moved else "0")
-        if level == moved:
-            lines.append(f"V{name} {name} 0 {low}")
+    for pin, held, moved in zip(CODE_PINS, preset, stepped):
+        first, second = ("{vdd}" if held else "0"), ("{vdd}" if moved else "0")
+        if held == moved:
+            lines.append(f"V{pin} {pin} 0 {first}")
         else:
-            lines.append(f"V{name} {name} 0 pwl(0 {low} {up:.5e} {low} {up + CODE_EDGE:.5e} {high} "
-                         f"{down:.5e} {high} {down + CODE_EDGE:.5e} {low})")
-    lines += ["", "* dco", f"Xdco {' '.join(names)} {' '.join(PHASES)} vdd 0 dco", ""]
+            lines.append(f"V{pin} {pin} 0 pwl(0 {first} {up:.5e} {first} {up + CODE_EDGE:.5e} "
+                         f"{second} {down:.5e} {second} {down + CODE_EDGE:.5e} {first})")
+    lines += ["", "* dco", f"Xdco {' '.join(CODE_PINS)} {' '.join(PHASES)} vdd 0 dco", ""]
     lines += [".options method=trap",
               "* the frequency deck's start: a 30 ps current pulse off the balanced state",
               "Ikick xdco.r0p 0 pulse(0 100u 0 5p 5p 30p 1)",
@@ -227,8 +231,9 @@ def dac_response(work, header, netlist, band, fine, trim):
     up, down = DAC_STEP_TIMES
     rise = pole_fit(starts, ends, up, down)
     fall = pole_fit(starts, ends, down, DAC_STEP_STOP)
-    direction = 1 if fine + DAC_STEP_CODES <= 127 else -1
-    for name, (tau, before, after), sign in (("step", rise, direction), ("step back", fall, -direction)):
+    direction = 1 if stepped_fine(fine) > fine else -1
+    for name, (_, before, after), sign in (("step", rise, direction),
+                                           ("step back", fall, -direction)):
         if (after - before) * sign <= 0:
             raise ValueError(f"the fine code's {name} moved the frequency the wrong way "
                              f"({before / 1e9:.5f} to {after / 1e9:.5f} GHz)")

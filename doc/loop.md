@@ -16,27 +16,36 @@ same script runs under signoff and by hand. It goes through these steps:
    step per fine LSB comes from fine 32 and 96, and GAIN is that step in units of 250 MHz / 8192 (design value 82).
    At ff the search picks trim 0, which puts 4 GHz at band 10. At a fixed trim 8 it had sat at band 0, fine 44, and
    N = 14 was out of reach.
-2. The co-simulation library is built with those presets and the trim (`cosim.build()`).
-3. The deck is written: header, cells netlist with the parallel instances merged (bench/merge.py), the dco and tdc
+2. The fine code is stepped by 8 above the preset and back on the dco level alone at the preset band and trim
+   (`dac_response()`, 65 ns with a 2 ps maximum step), and one pole from the code's launch is fitted to the frequency
+   of every DCO cycle after each step. The mean of the two time constants is printed as dac_tau_ns and is written to
+   the model's parameter file.
+3. The co-simulation library is built with those presets and the trim (`cosim.build()`).
+4. The deck is written: header, cells netlist with the parallel instances merged (bench/merge.py), the dco and tdc
    levels and the top level, an ideal supply at the corner's vdd, and fref as a PWL with 20.7 ps edges through
    50 ohm (scaled by rscale). Each phase line carries the 24 fF lane load.
-4. The deck runs for 500 ns with method=trap, a 5 ps maximum step and a charge tolerance of 1e-16 C. ngspice's
+5. The deck runs for 500 ns with method=trap, a 5 ps maximum step and a charge tolerance of 1e-16 C. ngspice's
    default tolerance (1e-14 C) let the step grow to 4 ps across the sampler firing, which stalled the run at ff, and
    1e-17 C made the ff run too slow to finish (doc/failures/loop.md). The run fails on a non-zero exit or on any error
    in the log (the check of bench/spice.py), and the bench also requires the waveforms to reach the end of the run.
    A run that stalls with "timestep too small" is run once more with the reference 1.74 ps later, and run_attempts
    says which attempt gave the figures. Any other failure, or a second stall, fails the bench.
-5. The CPU time of the 20 ns slice from 40 to 60 ns is read while the run goes, from ngspice's progress lines and the
+6. The CPU time of the 20 ns slice from 40 to 60 ns is read while the run goes, from ngspice's progress lines and the
    process's own CPU counter, and is scaled to 500 ns. The slice lies where the bias has settled and the ring runs,
    which a slice from time 0 would miss, and it costs no second simulation.
-6. The figures are measured from the waveforms with bench/measure.py.
-7. The same step is run on the model (next section), and the two step responses are compared.
+7. The figures are measured from the waveforms with bench/measure.py.
+8. The same step is run on the model (next section), and the two step responses are compared.
 
 The logic sees the TDC through adc_bridge (threshold vdd/2) and drives the code pins of the dco level through
 dac_bridge (0 to vdd, 19.3 ps edges). Every code bit then passes the dco level's own CMOS driver. The wrapper holds
-reset for four cycles and writes DIV, GAIN, TRIM, BAND, FINE and CTRL, and tracking rises on reference edge 24
-(counted from 0, about 97 ns). The reference edges from edge 25 on are 150 ps later. The bench checks that tracking
-rose in the cycle it expects, because otherwise the step would land in the wrong place.
+reset for four cycles, waits until cycle 33 and then writes DIV, GAIN, TRIM, BAND, FINE and CTRL, so tracking rises
+on reference edge 50 (counted from 0, about 201 ns). The reference edges from edge 51 on are 150 ps later. The bench
+checks that tracking rose in the cycle it expects, because otherwise the step would land in the wrong place.
+
+The wait is there because mode 3 must start from a ring that has settled. After power-up at ss the ring starts at
+about 58 ns, but the fine DAC's outputs vfp and vfn keep rising until about 250 ns. At 97 ns, where tracking used to
+begin, the DCO still ran 1.6% below its frequency at the preset codes and climbed by about 2 MHz a nanosecond, and by
+200 ns it is within 0.05%. The loop then tracked that climb instead of answering the step (doc/failures/loop.md).
 
 Note that d_cosim lists each vector most significant bit first, and the wrapper sends its outputs XORed with the preset
 codes, so the deck inverts those bits on the d_cosim ports. The codes and dco_en are then at their presets from time 0
@@ -48,7 +57,7 @@ every sampler, the
 divide-by-2 loop and the converter see zero input, so the only DC solutions of the tdc level are metastable, and the
 operating point failed at ff. At tt the bias settles in about 20 ns. A noiseless ring can stay in its balanced state
 after power-up (at tt it did for 20 ns), so five 30 ps, 100 uA current kicks into ring node r0p at 15 to 55 ns start
-it. They end 40 ns before tracking starts, and the re-alignment on entry to tracking discards any phase they leave.
+it. They end about 145 ns before tracking starts, and the re-alignment on entry to tracking discards any phase they leave.
 
 Bridge delays, d_cosim's output delay and the reference corners are kept off multiples of the 5 ps maximum step, so
 that no two break points land one rounding apart.
@@ -64,6 +73,7 @@ that no two break points land one rounding apart.
 | mean_drift_ps | Mean phase error over the last 16 reference edges less the mean over the 16 before them, signed. A loop still pulling in shows it |
 | final_error_ps | Mean phase error over the last 16 reference edges (also printed as final_fraction_ps) |
 | cpu_slice_s, cpu_projected_s, cpu_run_s | CPU of the 20 ns slice, the slice scaled to 500 ns, and the CPU of the loop run |
+| dac_tau_ns | Time constant of one pole fitted to the DCO's frequency after a fine code step of 8 above the preset and after the step back, their mean (step 2) |
 | entry_fraction | Fraction of the ALIGN read, as ideal samplers read it |
 | step_iae_transistor_ps_ns, step_iae_model_ps_ns | Integrated absolute phase error over the first 200 ns after the step, unwrapped by the edge count |
 | step_mismatch_pct | 100 times the difference of the two over the transistor figure (row model_agreement, at most 20%) |
@@ -100,9 +110,11 @@ under model/params/:
 | fref_hz, trim, vdd_v, temp_c | The deck's reference, the trim of the search, the corner's conditions |
 | f_bBB_fine0_hz, _fine64_hz, _fine127_hz of the preset band | Measured on the transistor DCO at the trim, in the codes step |
 | The same of every other band | Stated: the preset band scaled by the design's (39 + band), since mode 3 never leaves the preset band |
-| dco_jitter_cycle_s, ref_jitter_s | Stated 0, because ngspice's devices are silent in transient and the reference is a PWL |
+| dac_tau_s | Measured on the transistor DCO at the preset codes in step 2 (dac_tau_ns). With the stand-in DCO it is stated 0, because the stand-in reads its codes at once |
+| dco_jitter_ring_s, line_fm_white_hz2_per_hz, ref_jitter_s | Stated 0, because ngspice's devices are silent in transient and the reference is a PWL |
+| line_fm_corner_hz | Stated 10 MHz, which never enters at zero line noise |
 | trim_step_frac, temp_coeff_frac_per_k, kvdd_dc_hz_per_v, kvdd_100m_hz_per_v, tdc_delay_s_per_v | Stated design values, which never enter at a fixed trim, temperature and ideal supply |
-| ring_start_s, dac_settle_s, retimer_window_s | Stated 20 ns, 1 ns and two TDC steps at N fref |
+| ring_start_s, retimer_window_s | Stated 20 ns and two TDC steps at N fref |
 
 Every stated value carries its reason in the file. The model's testbench works out its own presets from the file's
 band curve, the quadratic through fine 0, 64 and 127, where this bench takes them from the transistor DCO at fine 32,
@@ -121,21 +133,31 @@ NAIPHASE_CORNER=tt NAIPHASE_RUN=<new folder> python3 bench/loop.py --from <folde
 
 ### Results of the comparison
 
-No step_mismatch_pct has been printed yet. The runs of this revision with the 1e-16 C tolerance were compared with
-`NAIPHASE_CORNER=<corner> NAIPHASE_RUN=<new folder> python3 bench/loop.py --from <folder of the loop run>`:
+The comparison now meets its 20% at ss. The runs below are all at N = 16 with trim 10, band 12, fine 72 and GAIN 79 at
+ss, each made with `signoff sim signoff/naiphase.toml loop --corner ss`:
 
-| Run | Codes | Outcome |
-|---|---|---|
-| tt, `signoff sim signoff/naiphase.toml loop --corner tt --out build/signoff/loop_tt` | trim 7, band 11, fine 59, GAIN 74 | No figure: the ring never ran (phase 0 against phase 4 within 6 mV over 500 ns), because the tail bias stayed at zero current after power-up (doc/failures/loop.md). The run took 1950 s of CPU |
-| ff, `signoff sim signoff/naiphase.toml loop --corner ff` | trim 1, band 11, fine 71, GAIN 74 | No figure: ngspice was stopped from outside (exit -15) at 349.6 ns of the 500 ns, without a stall, so no waveforms were written. The short case with these codes shows the same dead bias as at tt (doc/failures/loop.md) |
+| Deck and model | Entry reads (restart, discard, align) | IAE transistors / model (ps ns) | step_mismatch_pct | settle_ns |
+|---|---|---|---|---|
+| Tracking on edge 24, model with a 1 ns code delay | 5.11, 2.74, 0.44 | 21159 / 2398 | 88.7 | 196.1 |
+| Tracking on edge 50, model with the measured pole (dac_tau_ns 5.459) | 3.89, 3.95, 4.01 | 8286 / 9223 | 11.3 | 124.1 |
 
-At tt the replay measured 3.852, 4.011 and 4.146 GHz at fine 0, 64 and 127 of band 11. The quadratic through these
-three points, which is the model's band curve, runs 1.8 MHz above the transistor DCO at fine 96 (4.080 GHz in the loop
-run's own codes step), so the model's testbench finds a step of 75.7 units of 250 MHz / 8192 between fine 32 and 96
-and writes GAIN 76, where the transistor run wrote 74. So even with a running ring the bench prints no
-step_mismatch_pct until the model's testbench can take the presets of the transistor run. For the speed, make model
-gives about 0.02 s of CPU per simulated microsecond (doc/model.md), against 3900 s for the tt loop run (1950 s for
-500 ns).
+In the first run the transistor DCO was still climbing from power-up when the loop entered tracking, so the error fell
+by about 72 ps a reference cycle before the step and the loop spent its first 200 ns on that climb
+(doc/failures/loop.md). In the second the two responses follow each other edge by edge:
+
+| Time from the step (ns) | 0 | 8 | 20 | 32 | 44 | 56 | 80 | 104 | 140 | 200 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Transistors (ps) | +154.2 | +153.1 | +107.6 | +59.2 | +18.8 | -14.9 | -49.4 | -46.0 | -22.1 | -2.8 |
+| Model (ps) | +165.3 | +156.2 | +100.4 | +39.4 | -6.6 | -37.1 | -59.3 | -58.4 | -31.6 | +6.9 |
+
+The model starts 11 ps higher because it places the entry in the middle of fraction 4, where the transistor read sat
+at 4.01 eighths, 0.49 of a TDC step lower. It then crosses zero about 12 ns earlier and undershoots to -60 ps where the
+transistors reach -50 ps, and most of the remaining difference in IAE comes from that undershoot. The model's CPU per
+simulated microsecond rose from 0.022 to 0.086 s with the pole, because every eighth now sums the code changes of the
+last 25 time constants (137 ns at ss).
+
+tt and ff were not rerun with the later entry and the pole. CI's earlier runs, with tracking on edge 24 and the 1 ns
+delay, gave 16.7% at tt (12896 against 10745 ps ns) and 30.4% at ff (9937 against 6915 ps ns).
 
 ## Bring-up with behavioural blocks
 

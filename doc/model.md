@@ -51,8 +51,17 @@ so a whole cycle keeps the variance sigma_ring^2 of dco_jitter_ring_s. The frequ
            + Kdc v_slow(t) + Khf (v(t) - v_slow(t)) + y(t) + f_offset
 
 where f_curve is the quadratic through the band's three measured points at fine codes 0, 64 and 127, and v(t) is the
-supply's excess over the measurement's vdd (a DC offset plus a sine). The codes in f(t) are those launched at least
-dac_settle_s before t, so a new code reaches the frequency 1 ns after its launching edge in the design set.
+supply's excess over the measurement's vdd (a DC offset plus a sine). The code term f_curve (1 + s_trim (trim - trim_ref))
+does not jump when a code is launched. It follows every code change through one pole of time constant dac_tau_s from
+the change's launch:
+
+    f_code(t) = f(c_0) + sum_i (f(c_i) - f(c_i-1)) (1 - e^(-(t - t_i) / tau_dac))
+
+where c_i is the code word (band, fine and trim) launched at t_i. On transistors the DCO follows a fine code step this
+way, because the fine DAC's output nodes vfp and vfn settle slowly. The loop bench measured 5.46 ns at ss (dac_tau_ns of
+`signoff sim signoff/naiphase.toml loop --corner ss`), more than a reference cycle, so the loop sees only about half of a new code's step by the next read. Band and trim changes take the
+same pole, although no measurement covers them. A change older than 25 time constants counts as settled, and the code
+before it is dropped. With dac_tau_s = 0 a code takes effect at its launch.
 
 The pushing is known at DC and at 100 MHz only. Between them we use a shelf with a single pole at 10 MHz: v_slow is v
 through a first-order low-pass with that pole, Kdc is kvdd_dc_hz_per_v, and Khf is solved so that the magnitude of
@@ -146,11 +155,12 @@ error (model/model_params.sv). The names are fixed, because the characterisation
 | line_fm_corner_hz | Corner of the bias lines' FM noise | 10e6 (no effect at zero level) |
 | ref_jitter_s | rms jitter of the reference, per edge | 0.2e-12 |
 | ring_start_s | From dco_en to a running ring | 20e-9 |
-| dac_settle_s | From a code launch to the new frequency | 1e-9 |
+| dac_tau_s | Time constant with which the frequency follows a code change from its launch | 0.2e-9 |
 | retimer_window_s | Half-width of the retimer's ambiguous window | 46e-12 |
 
 The design set is written by `python3 bench/model_sim.py design-params`, and a test holds the committed file to it.
-Its values come from the architecture (frequency plan, jitter and pushing figures, DAC settling) and from the
+Its values come from the architecture (frequency plan, jitter and pushing figures, and the DAC outputs settled within
+1 ns of a launch, taken as five time constants) and from the
 measured figures of the README and the block notes: the trim step from the tt range at trim 6 against trim 8, the
 temperature coefficient from the 0.42% tt drift, the reference path slope of the tt pushing run, the ring start from
 the bias settling of the tt loop run. The retimer window is two TDC steps at 5.4 GHz, the widest window that the
@@ -241,7 +251,9 @@ around the mean of the last 16 errors, from the step.
 
 Every figure here comes from `make model N=<n> PARAMS=tests/cases/model_design.params` with N = 14, 16 and 19
 (seed 1), so from the design set and not from a corner. Lock time is taken in case run from reset release, and the
-transfer in lock with the lock-state ratio set from the sign changes (SIGN_TARGET = 22, floor LOCK_GAIN = 13).
+transfer in lock with the lock-state ratio set from the sign changes (SIGN_TARGET = 22, floor LOCK_GAIN = 13). These runs were made
+while the model took a new code after a pure 1 ns delay, and they were not repeated with the 0.2 ns pole that the design
+set now states.
 
 | Figure | N = 14 | N = 16 | N = 19 | Limit |
 |---|---|---|---|---|

@@ -77,7 +77,7 @@ These were not measured, because each would need a long run. The parameter file 
 | Parameter | Value | Basis |
 |---|---|---|
 | ring_start_s | 512 ns | The plan's allowance of 128 reference cycles for bias and ring start |
-| dac_settle_s | 1 ns | Fine DAC settling with 50 fF on vfp and vfn |
+| dac_tau_s | 0.2 ns | The plan's DAC outputs settled within 1 ns of a launch, taken as five time constants. The DCO on transistors is far slower (5.46 ns at ss in the loop bench), and this bench does not measure it yet |
 | retimer_window_s | 62.5 ps | Two TDC steps at 4 GHz, the span around the wrap that the decoder corrects |
 | ref_jitter_s | 0.2 ps | The plan's reference jitter |
 

@@ -134,3 +134,48 @@ The same short case with `--chgtol 1e-14 --stop 30 --save "v(ph0)" "v(ph4)" "v(x
 "v(xtop.xdco.vbn)"` kept vbn at 1 mV to 30 ns as well (105 s of CPU), where the cells before the cascoded DACs had the
 bias up by 10 ns. So the bias chain (ctat_ref, band_dac) can rest in a zero-current state when the supply ramps from zero, and it needs
 a start-up circuit. This is not fixed yet.
+
+## Step comparison at ss measured the DCO's start-up
+The ss loop run with tracking on reference edge 24 (`signoff sim signoff/naiphase.toml loop --corner ss`,
+trim 10, band 12, fine 72, GAIN 79) gave step_mismatch_pct 88.7, a transistor IAE of 21159 ps ns against 2398 for the
+model. Edge by edge the two disagreed before the step already. Over the four reference cycles before it the
+transistor error fell by about 72 ps a cycle (+34.6, -39.4, -111.3, -179.6 ps), while the model's stood at -109 ps.
+After the step the transistor error went on falling to -239 ps at 20 ns, crossed zero at 62 ns, overshot to +139 ps at
+108 ns and was back within 11 ps at 200 ns. The model's rose from +50 to +67 ps and was within 10 ps by 48 ns.
+
+The DCO's frequency in the run's own waveforms (phase 0 against phase 4) showed why. The ring started at about 58 ns,
+after the last kick, and ran at 3.913, 3.924 and 3.929 GHz at 74, 82 and 90 ns, 1.8% below the 4.0 GHz of the preset
+codes and still climbing. A copy of the loop deck's power-up (supply ramp and kicks) on the dco level alone, with the
+codes held at the presets for 300 ns, gave the same frequencies. In that copy vbn, vbc and vbp had settled by 74 ns,
+but vfp and vfn rose from 0.05 V at 58 ns to 0.16 V at 98 ns and reached 0.225 V only near 250 ns. The frequency was
+1.64% low at 98 ns, 0.10% at 170 ns, 0.043% at 202 ns and 0.02% at 226 ns. So mode 3 was entered from a ring that
+still climbed by about 2 MHz a nanosecond, and the loop spent its first 200 ns tracking that climb. The model starts
+from a settled ring, as mode 3 requires.
+
+The co-simulation wrapper now starts its register writes on cycle 33 instead of 7, so tracking rises on reference
+edge 50 (about 201 ns) and the step comes on edge 51. The run length stays 500 ns.
+
+## Model took a new code after 1 ns, the DCO through a 5.4 ns pole
+The comparison's parameter file stated dac_settle_s = 1 ns, a pure delay from a code's launch, with the reason of a
+50 fF bypass that the fine DAC no longer has (200 fF on vfp and vfn, 240 fF at ss). A copy of the DCO bench's frequency
+deck at ss with the fine code stepped from 72 to 88 at 5 ns and back at 45 ns (2 ps maximum step) showed the frequency
+following one pole: 50% of the step after 4 ns, 76% after 8 ns, 89% after 12 ns and 97% after 20 ns, with fitted time
+constants of 5.38 ns up and 5.67 ns back. A new code therefore reaches only about half its step by the next read. With
+that pole in place of the 1 ns delay, the model's IAE on the same ss parameter file at entry fraction 0 rose from 2398
+to 3569 ps ns (a scratch copy of the model).
+
+The model's DCO now follows every code change through one pole of dac_tau_s from its launch (doc/model.md). The loop
+bench measures the time constant on the transistor DCO at the corner and the preset codes (dac_tau_ns) and writes it
+into the comparison's parameter file, and dac_settle_s is gone from every parameter file. The design set states
+0.2 ns, the plan's 1 ns settling taken as five time constants.
+
+With both changes the ss run (`signoff sim signoff/naiphase.toml loop --corner ss`, tracking from 201.07 ns, entry
+fraction 4, dac_tau_ns 5.459) gave step_mismatch_pct 11.3, 8286 ps ns on transistors against 9223 for the model, and
+settle_ns 124.1 instead of 196.1. The comparison's table in doc/loop.md lists both ss runs edge by edge.
+
+An ff run with tracking on edge 24 and the 1 ns delay (`signoff sim signoff/naiphase.toml loop --corner ff`, trim 1,
+band 11, fine 65, GAIN 74) gave 38.7%, 9580 against 5870 ps ns, with the transistor error at -174.7 ps on the step
+edge where the model's was +108.7 ps. In its waveforms the DCO ran at 3.910 GHz from 42 to 82 ns, 2.2% below the
+4.0 GHz of the preset codes, and climbed to 3.994 GHz by 98 ns, so it too entered tracking from an unsettled ring.
+Why the ff frequency held 2.2% low for 40 ns and then rose was not traced, and ff has not been run with the later
+entry yet.
