@@ -1,8 +1,8 @@
 // TDC decode: thermometer to fraction, count unwrap and wrap correction.
 // The read is captured on the falling edge of clk and its DCO phase step is ready by the next
-// rising edge. A read within two steps of the wrap can carry a count one DCO cycle off, high on
-// the 6/7 side and low on the 0/1 side, so a step that ends on such a read is checked against
-// a running average of recent steps and corrected. Reads away from the wrap are exact and set
+// rising edge. A read within three steps of the wrap can carry a count one DCO cycle off, high
+// on the 5 to 7 side and low on the 0 to 2 side, so a step that ends on such a read is checked
+// against a running average of recent steps and corrected. Reads of 3 and 4 are exact and set
 // the stored phase directly.
 module tdc_decode (
     input  logic              clk,
@@ -54,7 +54,7 @@ module tdc_decode (
     assign phase_raw = {count_q, fraction};
     assign step_raw  = phase_raw - phase_prev;
     assign phase     = phase_raw;
-    assign near_wrap = fraction[2:1] == 2'b11 || fraction[2:1] == 2'b00;
+    assign near_wrap = fraction != 3'd3 && fraction != 3'd4;
 
     // The average moves half-way to each step, but by at most one TDC step a cycle, so that a
     // reference step (a jump of the read, not of the DCO's rate) barely moves it.
@@ -64,7 +64,7 @@ module tdc_decode (
     assign pull     = pull_raw > 12'sd4 ? 12'sd4 : pull_raw < -12'sd4 ? -12'sd4 : pull_raw;
 
     // The stored phase keeps the fraction of the last read, corrections being whole cycles.
-    assign near_wrap_prev = phase_prev[2:1] == 2'b11 || phase_prev[2:1] == 2'b00;
+    assign near_wrap_prev = phase_prev[2:0] != 3'd3 && phase_prev[2:0] != 3'd4;
 
     // The first step after a restart has no average to go by, so near the wrap it takes the
     // value nearest 8N. That is right while the DCO is within about 3 TDC steps a cycle of its
@@ -86,9 +86,11 @@ module tdc_decode (
     end
 
     // wrap correction
-    // Near the wrap only one error is possible on each side: a read with fraction 6 or 7 can
-    // carry a count one high (the retimer missed its edge), one with fraction 0 or 1 a count one
-    // low (it took the edge before). A step is taken as one cycle off when it lies within two
+    // Near the wrap only one error is possible on each side: a read with fraction 5 to 7 can
+    // carry a count one high (the retimer missed its edge), one with fraction 0 to 2 a count one
+    // low (it took the edge before). The retimer's window is fixed in time, so in steps it grows
+    // with the DCO frequency, and 62.5 ps is 2.4 steps at 4.75 GHz. Reads of 2 and 5 are
+    // therefore judged too. A step is taken as one cycle off when it lies within two
     // TDC steps inside or 5.5 steps outside the average plus or minus 8, and a read on the
     // matching side, the new one or the one before, can explain it. The outer 5.5 steps cover
     // a jump of up to 5.7 steps read one off. Two cycles off is corrected within two steps of
@@ -98,14 +100,14 @@ module tdc_decode (
     // wrong reads after a restart can leave, never reaches the phase detector, whose error
     // only sees steps.
     localparam logic signed [11:0] ONE = 12'sd16, TWO = 12'sd32, OUTER = 12'sd27;
-    logic new_high, new_low, prev_high, prev_low, from_boundary;
+    logic new_high, new_low, prev_high, prev_low, edge_high, edge_low, from_boundary;
     logic one_late, one_early, two_late, two_early;
     logic signed [11:0] late_inner, early_inner;
 
-    assign new_high  = judged && fraction[2:1] == 2'b11;
-    assign new_low   = judged && fraction[2:1] == 2'b00;
-    assign prev_high = judged && phase_prev[2:1] == 2'b11;
-    assign prev_low  = judged && phase_prev[2:1] == 2'b00;
+    assign new_high  = judged && fraction >= 3'd5;
+    assign new_low   = judged && fraction <= 3'd2;
+    assign prev_high = judged && phase_prev[2:0] >= 3'd5;
+    assign prev_low  = judged && phase_prev[2:0] <= 3'd2;
 
     // In lock the reads sit on the 3/4 boundary, and a reference step of more than half a DCO
     // cycle (150 ps is 4.2 to 5.7 steps over N = 14 to 19) lands past the wrap, where the read
@@ -118,9 +120,13 @@ module tdc_decode (
     // that runs at fixed codes next to its target reads the same fraction before the entry.
     logic [2:0] boundary_run;
 
+    // A move of one step from 4 to 5 or from 3 to 2 is lock noise, so reads of 5 and 2 keep the
+    // normal window.
+    assign edge_high     = new_high && fraction[2:1] == 2'b11;
+    assign edge_low      = new_low && fraction[2:1] == 2'b00;
     assign from_boundary = have_step && boundary_run == 3'd7;
-    assign late_inner    = from_boundary && new_high ? 12'sd1 : ONE - window;
-    assign early_inner   = from_boundary && new_low ? 12'sd1 : ONE - window;
+    assign late_inner    = from_boundary && edge_high ? 12'sd1 : ONE - window;
+    assign early_inner   = from_boundary && edge_low ? 12'sd1 : ONE - window;
 
     assign one_late  = (new_high || prev_low) && change >= late_inner && change <= OUTER;
     assign one_early = (new_low || prev_high) && change <= -early_inner && change >= -OUTER;

@@ -100,6 +100,32 @@ module decode_tb;
         report(name, wrong, $sformatf("%0d wrong steps", wrong));
     endtask
 
+    // Lock noise that walks the phase by at most one step a cycle between fractions 3 and 4 of
+    // the next cycle, after a run on the 3/4 boundary. The retimer window here spans three
+    // steps each side of the wrap, as 62.5 ps does near 4.75 GHz, so reads 5 to 7 carry a
+    // count one high and reads 0 to 2 one low, each with even odds.
+    task automatic dwell_at_wrap(input string name, input int seed);
+        int phase, position, side, draw;
+        wrong = 0;
+        position = 4;
+        phase = 8 * 40 + position;
+        read(phase, 0, 1'b1);
+        for (int k = 0; k < 400; k++) begin
+            if (k >= 12) begin
+                draw = $random(seed);
+                position = position + (draw[1:0] == 2'd0 ? -1 : draw[1:0] == 2'd1 ? 1 : 0);
+                position = position < 3 ? 3 : position > 12 ? 12 : position;
+            end else begin
+                position = k % 2 == 0 ? 3 : 4;
+            end
+            phase = 8 * 40 + 128 * (k + 1) + position;
+            side = phase % 8 >= 5 ? 1 : phase % 8 <= 2 ? -1 : 0;
+            draw = $random(seed);
+            read(phase, draw[0] ? side : 0, 1'b0);
+        end
+        report(name, wrong, $sformatf("%0d wrong steps in 400", wrong));
+    endtask
+
     initial begin
         #1 rst_n = 1'b1;
         for (int code = 0; code < 16; code++) begin
@@ -132,6 +158,7 @@ module decode_tb;
         step_from_lock("step_early_n19_counts_off", -6, 1'b1);
         drift_across_wrap("drift_up_across_wrap", 2);
         drift_across_wrap("drift_down_across_wrap", -2);
+        dwell_at_wrap("dwell_at_wrap", 7);
         $display("DONE cases=%0d failures=%0d", cases, failures);
         $finish;
     end
