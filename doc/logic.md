@@ -170,20 +170,29 @@ a bubble lands next to the clean code (s3..s0 = 0101 reads as 5). The phase read
 {count, fraction}, 8 bits, and the step since the last read is taken modulo 256, which is
 enough for N up to 19 plus the fine range.
 
-A read with fraction 6, 7, 0 or 1 can carry a count one DCO cycle off, because the retimer's
-ambiguous window sits on the wrap, and each side can only be wrong one way. A read at 6 or 7
-lies just before a phase-4 edge, and when the retimer misses that edge the count is one high.
-A read at 0 or 1 lies just after one, and when the retimer still takes it the count is one low.
-A step that ends on such a read is compared with a running average of the recent steps, and if
-it lies within two TDC steps inside, or 5.5 steps outside, the average plus or minus 8 on the
-side that the read can explain, it is taken as one cycle off and corrected. The average moves
-half-way to each new step, but by at most one TDC step a cycle, because a reference step moves
-the read and not the DCO's rate. A read with fraction 2 to 5 is exact, so the stored phase is
-re-taken from it, and a wrong cycle never survives past the first clean read. A read near the
-wrap stores the corrected phase, so only the first step after a restart can start from a wrong
-read, and only that step is also corrected for the earlier read. Plus or minus 16 is corrected
-for two raw reads on opposite sides of the wrap after a restart, and for a read one off on top
-of a stored phase that was taken the other way.
+A read with fraction 5, 6 or 7 on one side, or 0, 1 or 2 on the other, can carry a count one
+DCO cycle off, because the retimer's ambiguous window sits on the wrap, and each side can only
+be wrong one way. A read at 5 to 7 lies just before a phase-4 edge, and when the retimer misses
+that edge the count is one high. A read at 0 to 2 lies just after one, and when the retimer
+still takes it the count is one low. The window is a time, so its width in TDC steps grows with
+the DCO frequency. The model's 62.5 ps is two steps at 4 GHz and 2.4 steps at 4.75 GHz, which is
+why reads of 2 and 5 are judged as well. A step that ends on a read near the wrap is compared
+with a running average of the recent steps, and if it lies within two TDC steps inside, or 5.5
+steps outside, the average plus or minus 8 on the side that the read can explain, it is taken
+as one cycle off and corrected. The average moves half-way to each new step, but by at most one
+TDC step a cycle, because a reference step moves the read and not the DCO's rate. Only reads of
+3 and 4 are exact, so the stored phase is re-taken from them, and a wrong cycle never survives
+past the first clean read. A read near the wrap stores the corrected phase, so only the first
+step after a restart can start from a wrong read, and only that step is also corrected for the
+earlier read. Plus or minus 16 is corrected for two raw reads on opposite sides of the wrap
+after a restart, and for a read one off on top of a stored phase that was taken the other way.
+
+In lock the DCO's own noise can walk the phase several steps from the 3/4 boundary, and it then
+dwells on the wrap for tens of cycles while the count of every read there is a coin toss. Each
+step of such a walk lies within a step or two of the average, so a read that is one cycle off
+lies about 8 steps from it and is corrected. For example at N = 19 with the phase at 5.7
+steps, a read of 5 with the count one high gives a step of 160 against an average of 152, and
+it is taken back to 152.
 
 A reference step from lock is the hard case. In lock the reads sit on the 3/4 boundary, and
 150 ps (4.2 steps at N = 14, 4.8 at 16 and 5.7 at 19) lands past the wrap: a late reference on
@@ -191,7 +200,8 @@ fraction 0 or 1 of the next cycle, an early one on 6 or 7 of the cycle before. T
 that is one cycle off lies only 2 to 4 steps from the average, on the other side. So after 7
 reads of 3 or 4 in a row, a read at 6 or 7 reached by a move forward is taken as a count one
 high after a move back, and a read at 0 or 1 reached by a move back as a count one low after a
-move forward. For example at N = 16, from a read of 4, a late 150 ps step reads 0 with the
+move forward. This rule is kept to reads of 6, 7, 0 and 1, because a move from 4 to 5 or from 3
+to 2 is ordinary lock noise. For example at N = 16, from a read of 4, a late 150 ps step reads 0 with the
 count one low, a step of 124 instead of 132, and is corrected to 132. The price is that a real
 move of 2 to 4 steps toward the wrap from lock (60 to 125 ps at 4 GHz) is taken one cycle off
 until the next clean read, since a single read can't tell the two apart. During acquisition
@@ -420,7 +430,7 @@ Two more benches run the RTL alone:
 | Test | Runs | Covers |
 |---|---|---|
 | reset | tb/reset_tb.sv | Icarus: no X or Z on any output from reset assertion on, with the TDC inputs unknown in reset, and a reset asserted in each of the 11 sequencer states returns every output and register to its reset value |
-| decode | tb/decode_tb.sv | All 16 thermometer codes, and read sequences: a 150 ps step from lock at N = 16 (5 steps from a 3 and 4 from a 4, late and early) and at N = 19 (6 steps), each with the counts right and with every read near the wrap after the step one cycle off on its side (two in three), and the DCO 2 steps a cycle fast and slow drifting across the wrap with every other read there one off |
+| decode | tb/decode_tb.sv | All 16 thermometer codes, and read sequences: a 150 ps step from lock at N = 16 (5 steps from a 3 and 4 from a 4, late and early) and at N = 19 (6 steps), each with the counts right and with every read near the wrap after the step one cycle off on its side (two in three), the DCO 2 steps a cycle fast and slow drifting across the wrap with every other read there one off, and 400 reads of lock noise (dwell_at_wrap) that walk by at most one step a cycle between fraction 3 and fraction 4 of the next cycle, with a window three steps either side of the wrap and each read in it one cycle off with even odds (fixed seed) |
 | lint, readers | tests/test_rtl.py | Verilator -Wall, Icarus -g2012, Yosys read_slang with synth |
 | co-simulation | tests/test_cosim.py | Library build and card, d_cosim smoke deck: preset codes in the operating point and without a step until tracking, tracking edge, fine code rising to 127 when the count never moves |
 

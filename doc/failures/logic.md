@@ -179,3 +179,27 @@ code one edge after the CTRL write, but the sequencer enters HOLD on the edge af
 last code there. The case now reads the held code one edge after the state is HOLD (or DOWN for power-down), as the
 bench around the model already did, and div_change_in_hold, which had the same slip, is no longer a listed miss. All
 22 calibration cases pass in Icarus.
+
+## Counts one off on reads of 2 and 5
+With the corners' measured DCO noise the model bench (`python3 bench/model.py --model-only
+model/params/tt.params`, and ss and ff) raised decode_step in 21 of its runs, 6 at tt, 4 at ss
+and 11 at ff, at N = 16 and 19. After the first wrong step the filter jumped and lock dropped,
+and at N = 19 the slip repeated hundreds of times. Each run was repeated alone on the model
+with its own options (case, n, seed, sim_s, ref_pm_s, ref_pm_hz) and gave the same assertions at
+the same times. A scratch copy of the model's testbench then printed, on every tracking cycle,
+the decoder's internals and the count error, which is the count read less the count of the
+first phase-4 edge after the sampler clock. In all 21 runs the first wrong step ended on a read
+of 2 with the count one low or a read of 5 with the count one high, which the decoder took as
+exact. The model's retimer window is 62.5 ps, two TDC steps at 4 GHz. It is fixed in time, so
+at N = 19 (4.75 GHz) it covers 2.4 steps, and at N = 16 a read within a hundredth of a step of
+6 or 2 falls inside it whenever the period is a little short. Over every tracking read of the 21
+runs on the old decoder, 321 of about 34,200 reads of 2 and 279 of about 34,500 reads of 5
+carried such a count. The lock noise walks the phase
+onto these reads for tens of cycles at a time, so one of them sooner or later carries a wrong
+count. The decoder now takes reads of 5 to 7 as possibly one high and reads of 0 to 2 as
+possibly one low. Only reads of 3 and 4 set the stored phase directly and seed the average. The
+tight rule for a step out of a run on the 3/4 boundary stays with reads of 6, 7, 0 and 1,
+because a move from 4 to 5 is ordinary lock noise. The new decode case dwell_at_wrap
+(tb/decode_tb.sv) walks the phase through the wrap with a window of three steps either side.
+It failed with 63 wrong steps in 400 on the old decoder and passes on the new one. The 21
+runs gave no decode_step after the change.
