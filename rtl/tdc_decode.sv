@@ -136,14 +136,20 @@ module tdc_decode (
                        change <= -TWO + window && change >= -TWO - window;
 
     // The stored phase is the new read with its own correction only, so that a correction of
-    // the raw read before it does not carry into the next step.
+    // the raw read before it does not carry into the next step. When both reads can explain a
+    // step one off, a new read of 2 or 5 leaves it to the read before, which sits nearer the
+    // wrap or as near.
     logic [7:0] phase_fixed;
+    logic       fix_high, fix_low;
+
+    assign fix_high = edge_high || (new_high && !prev_low);
+    assign fix_low  = edge_low || (new_low && !prev_high);
 
     always_comb begin
         phase_fixed = phase_raw;
-        if ((one_late && new_high) || two_late)
+        if ((one_late && fix_high) || two_late)
             phase_fixed = phase_raw - 8'd8;
-        else if ((one_early && new_low) || two_early)
+        else if ((one_early && fix_low) || two_early)
             phase_fixed = phase_raw + 8'd8;
     end
 
