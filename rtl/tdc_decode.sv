@@ -145,12 +145,20 @@ module tdc_decode (
     assign fix_high = edge_high || (new_high && !prev_low);
     assign fix_low  = edge_low || (new_low && !prev_high);
 
+    // same order as the step below
     always_comb begin
         phase_fixed = phase_raw;
-        if ((one_late && fix_high) || two_late)
+        if (one_late) begin
+            if (fix_high)
+                phase_fixed = phase_raw - 8'd8;
+        end else if (one_early) begin
+            if (fix_low)
+                phase_fixed = phase_raw + 8'd8;
+        end else if (two_late) begin
             phase_fixed = phase_raw - 8'd8;
-        else if ((one_early && fix_low) || two_early)
+        end else if (two_early) begin
             phase_fixed = phase_raw + 8'd8;
+        end
     end
 
     always_comb begin

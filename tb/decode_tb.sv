@@ -126,6 +126,26 @@ module decode_tb;
         report(name, wrong, $sformatf("%0d wrong steps in 400", wrong));
     endtask
 
+    // A restart read of 0 with its count one low, then a right read of 5 five steps on, which
+    // both explain the first step, and the phase staying at 5 until it falls back to 4
+    task automatic restart_low_then_five(input string name);
+        int phase;
+        wrong = 0;
+        phase = 8 * 40;
+        read(phase, -1, 1'b1);
+        phase = phase + 133;
+        read(phase, 0, 1'b0);
+        for (int k = 0; k < 6; k++) begin
+            phase = phase + 128;
+            read(phase, 0, 1'b0);
+        end
+        for (int k = 0; k < 6; k++) begin
+            phase = phase + (k == 0 ? 127 : 128);
+            read(phase, 0, 1'b0);
+        end
+        report(name, wrong, $sformatf("%0d wrong steps", wrong));
+    endtask
+
     initial begin
         #1 rst_n = 1'b1;
         for (int code = 0; code < 16; code++) begin
@@ -159,6 +179,7 @@ module decode_tb;
         drift_across_wrap("drift_up_across_wrap", 2);
         drift_across_wrap("drift_down_across_wrap", -2);
         dwell_at_wrap("dwell_at_wrap", 7);
+        restart_low_then_five("restart_low_then_five");
         $display("DONE cases=%0d failures=%0d", cases, failures);
         $finish;
     end

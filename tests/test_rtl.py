@@ -90,7 +90,7 @@ def test_yosys_slang_synthesises(tmp_path):
 DECODE_CASES = ["decode", "step_late_counts_right", "step_late_counts_off",
                 "step_early_counts_right", "step_early_counts_off", "step_late_n19_counts_off",
                 "step_early_n19_counts_off", "drift_up_across_wrap", "drift_down_across_wrap",
-                "dwell_at_wrap"]
+                "dwell_at_wrap", "restart_low_then_five"]
 
 
 def test_decode_icarus(tmp_path):
