@@ -184,8 +184,11 @@ TDC step a cycle, because a reference step moves the read and not the DCO's rate
 3 and 4 are exact, so the stored phase is re-taken from them, and a wrong cycle never survives
 past the first clean read. A read near the wrap stores the corrected phase, so only the first
 step after a restart can start from a wrong read, and only that step is also corrected for the
-earlier read. Plus or minus 16 is corrected for two raw reads on opposite sides of the wrap
-after a restart, and for a read one off on top of a stored phase that was taken the other way.
+earlier read. When the new read and the read before can both explain a step one off, a new
+read of 2 or 5 leaves the correction to the read before, which sits nearer the wrap or as near,
+and the stored phase is then the raw read. Plus or minus 16 is corrected for two raw reads on
+opposite sides of the wrap after a restart, and for a read one off on top of a stored phase
+that was taken the other way.
 
 In lock the DCO's own noise can walk the phase several steps from the 3/4 boundary, and it then
 dwells on the wrap for tens of cycles while the count of every read there is a coin toss. Each
@@ -430,7 +433,7 @@ Two more benches run the RTL alone:
 | Test | Runs | Covers |
 |---|---|---|
 | reset | tb/reset_tb.sv | Icarus: no X or Z on any output from reset assertion on, with the TDC inputs unknown in reset, and a reset asserted in each of the 11 sequencer states returns every output and register to its reset value |
-| decode | tb/decode_tb.sv | All 16 thermometer codes, and read sequences: a 150 ps step from lock at N = 16 (5 steps from a 3 and 4 from a 4, late and early) and at N = 19 (6 steps), each with the counts right and with every read near the wrap after the step one cycle off on its side (two in three), the DCO 2 steps a cycle fast and slow drifting across the wrap with every other read there one off, and 400 reads of lock noise (dwell_at_wrap) that walk by at most one step a cycle between fraction 3 and fraction 4 of the next cycle, with a window three steps either side of the wrap and each read in it one cycle off with even odds (fixed seed) |
+| decode | tb/decode_tb.sv | All 16 thermometer codes, and read sequences: a 150 ps step from lock at N = 16 (5 steps from a 3 and 4 from a 4, late and early) and at N = 19 (6 steps), each with the counts right and with every read near the wrap after the step one cycle off on its side (two in three), the DCO 2 steps a cycle fast and slow drifting across the wrap with every other read there one off, and 400 reads of lock noise (dwell_at_wrap) that walk by at most one step a cycle between fraction 3 and fraction 4 of the next cycle, with a window three steps either side of the wrap and each read in it one cycle off with even odds (fixed seed), and a restart read of 0 with the count one low followed by a right read of 5 (restart_low_then_five) |
 | lint, readers | tests/test_rtl.py | Verilator -Wall, Icarus -g2012, Yosys read_slang with synth |
 | co-simulation | tests/test_cosim.py | Library build and card, d_cosim smoke deck: preset codes in the operating point and without a step until tracking, tracking edge, fine code rising to 127 when the count never moves |
 

@@ -203,3 +203,29 @@ because a move from 4 to 5 is ordinary lock noise. The new decode case dwell_at_
 (tb/decode_tb.sv) walks the phase through the wrap with a window of three steps either side.
 It failed with 63 wrong steps in 400 on the old decoder and passes on the new one. The 21
 runs gave no decode_step after the change.
+
+## Stored phase after a read of 5 that the read before explains
+The first version of that change took every corrected step onto the new read whenever the new
+read was on the matching side. The tail runs of the model's figures (a 150 ps reference step on
+the first edge of tracking, noise off, `python3 bench/model_sim.py --params
+tests/cases/model_design.params --n 14`, whose tail_case runs were repeated alone for N = 14,
+16 and 19) then decoded a step of 119 for 111 at N = 14 from entry fraction 0. The read before,
+at 0, had the count one low and the new read at 5 was right, but the stored phase was taken 8
+low, and every read of 5 after it was bent down until the phase reached 4. When both reads can
+explain the step, a new read of 2 or 5 now leaves it to the read before. The N = 14 tail runs
+then fail from entry fractions 3 and 7 only, as they did before the change, and N = 16 has none.
+At N = 19 the entry from fraction 2 fails (decoded 150 for 158) next to fractions 0 and 1, which
+failed before the change too. The 150 ps step lands 5.7 steps past the average, its raw step of
+6 sits on the inner edge of the correction window, and the restart read of 2, which can now
+carry a count one low, explains it. This is the reference step of the decoder section, which a
+single read can't tell from a count one off, and it stays open.
+
+## Stored phase two off after a first step taken one off
+A decode case for the same pattern (restart_low_then_five in tb/decode_tb.sv: a restart read of
+0 with the count one low, then a right read of 5 five steps on) still failed with 7 wrong steps
+of 136 for 128 after the fix above. The first step has the wide window of four steps, so its
+change of 13 steps counted both as one off and as two off. The step took the one-off branch and
+the stored phase the two-off branch, so the phase was stored 8 low. The stored phase now follows
+the step's order of the four cases, and the case passes. The mismatch came with the fix above,
+because before it a new read that allowed the two-off branch always took the one-off correction
+onto itself as well.
