@@ -236,3 +236,53 @@ and the same bench passes every case. A window
 armed only by readings beyond plus or minus 3 was tried as well. It left the jitter's single
 reads out of it, but the two 150 ps steps of tb/loop_tb.sv then settled in 81 and 76 cycles,
 because the tail's readings of plus or minus 3 no longer renewed the window.
+
+## Counts one off on reads of 2 and 5
+With the corners' measured DCO noise the model bench (`python3 bench/model.py --model-only
+model/params/tt.params`, and ss and ff) raised decode_step in 21 of its runs, 6 at tt, 4 at ss
+and 11 at ff, at N = 16 and 19. After the first wrong step the filter jumped and lock dropped,
+and at N = 19 the slip repeated hundreds of times. Each run was repeated alone on the model
+with its own options (case, n, seed, sim_s, ref_pm_s, ref_pm_hz) and gave the same assertions at
+the same times. A scratch copy of the model's testbench then printed, on every tracking cycle,
+the decoder's internals and the count error, which is the count read less the count of the
+first phase-4 edge after the sampler clock. In all 21 runs the first wrong step ended on a read
+of 2 with the count one low or a read of 5 with the count one high, which the decoder took as
+exact. The model's retimer window is 62.5 ps, two TDC steps at 4 GHz. It is fixed in time, so
+at N = 19 (4.75 GHz) it covers 2.4 steps, and at N = 16 a read within a hundredth of a step of
+6 or 2 falls inside it whenever the period is a little short. Over every tracking read of the 21
+runs on the old decoder, 321 of about 34,200 reads of 2 and 279 of about 34,500 reads of 5
+carried such a count. The lock noise walks the phase
+onto these reads for tens of cycles at a time, so one of them sooner or later carries a wrong
+count. The decoder now takes reads of 5 to 7 as possibly one high and reads of 0 to 2 as
+possibly one low. Only reads of 3 and 4 set the stored phase directly and seed the average. The
+tight rule for a step out of a run on the 3/4 boundary stays with reads of 6, 7, 0 and 1,
+because a move from 4 to 5 is ordinary lock noise. The new decode case dwell_at_wrap
+(tb/decode_tb.sv) walks the phase through the wrap with a window of three steps either side.
+It failed with 63 wrong steps in 400 on the old decoder and passes on the new one. The 21
+runs gave no decode_step after the change.
+
+## Stored phase after a read of 5 that the read before explains
+The first version of that change took every corrected step onto the new read whenever the new
+read was on the matching side. The tail runs of the model's figures (a 150 ps reference step on
+the first edge of tracking, noise off, `python3 bench/model_sim.py --params
+tests/cases/model_design.params --n 14`, whose tail_case runs were repeated alone for N = 14,
+16 and 19) then decoded a step of 119 for 111 at N = 14 from entry fraction 0. The read before,
+at 0, had the count one low and the new read at 5 was right, but the stored phase was taken 8
+low, and every read of 5 after it was bent down until the phase reached 4. When both reads can
+explain the step, a new read of 2 or 5 now leaves it to the read before. The N = 14 tail runs
+then fail from entry fractions 3 and 7 only, as they did before the change, and N = 16 has none.
+At N = 19 the entry from fraction 2 fails (decoded 150 for 158) next to fractions 0 and 1, which
+failed before the change too. The 150 ps step lands 5.7 steps past the average, its raw step of
+6 sits on the inner edge of the correction window, and the restart read of 2, which can now
+carry a count one low, explains it. This is the reference step of the decoder section, which a
+single read can't tell from a count one off, and it stays open.
+
+## Stored phase two off after a first step taken one off
+A decode case for the same pattern (restart_low_then_five in tb/decode_tb.sv: a restart read of
+0 with the count one low, then a right read of 5 five steps on) still failed with 7 wrong steps
+of 136 for 128 after the fix above. The first step has the wide window of four steps, so its
+change of 13 steps counted both as one off and as two off. The step took the one-off branch and
+the stored phase the two-off branch, so the phase was stored 8 low. The stored phase now follows
+the step's order of the four cases, and the case passes. The mismatch came with the fix above,
+because before it a new read that allowed the two-off branch always took the one-off correction
+onto itself as well.
