@@ -4,6 +4,7 @@ import csv
 import math
 import os
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -32,11 +33,19 @@ def bits(value, count):
     return [(value >> k) & 1 for k in range(count)]
 
 
+MERGE_LOCK = threading.Lock()
+
+
 def merged_netlist(folder, netlist):
     """A copy of the netlist with parallel instances fused, made once per run folder."""
     path = Path(folder, "cells_merged.spice")
-    if not path.exists() or path.stat().st_mtime < Path(netlist).stat().st_mtime:
-        path.write_text(merge_text(Path(netlist).read_text()))
+    # Worker threads ask for it together, and ngspice must never read a half-written copy, so
+    # one thread writes it beside the target and renames it into place.
+    with MERGE_LOCK:
+        if not path.exists() or path.stat().st_mtime < Path(netlist).stat().st_mtime:
+            partial = path.with_name(path.name + ".partial")
+            partial.write_text(merge_text(Path(netlist).read_text()))
+            os.replace(partial, path)
     return path
 
 

@@ -1,6 +1,8 @@
 """Merging of parallel instances, and the DCO bench's own measurements."""
 import math
+import os
 import sys
+import threading
 from pathlib import Path
 
 import pytest
@@ -131,3 +133,36 @@ def test_merged_ring_matches_plain_at_tt(tmp_path, monkeypatch):
     plain = dco.frequency(tmp_path, header, netlist, 16, 64, 8, merged=False)
     merged = dco.frequency(tmp_path, header, netlist, 16, 64, 8, merged=True)
     assert merged == pytest.approx(plain, rel=1e-3)
+
+
+def test_merged_netlist_is_never_seen_half_written(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(PAIR * 400)
+    expected = merge_text(netlist.read_text())
+    target = tmp_path / "cells_merged.spice"
+    done = threading.Event()
+    seen = []
+
+    def reader():
+        while not done.is_set():
+            if target.exists():
+                seen.append(target.read_text() == expected)
+
+    def writer():
+        for step in range(20):
+            # a netlist newer than the copy makes every call write it again
+            stamp = target.stat().st_mtime + 1 if target.exists() else 0
+            os.utime(netlist, (stamp, stamp))
+            dco.merged_netlist(tmp_path, netlist)
+
+    check = threading.Thread(target=reader)
+    writers = [threading.Thread(target=writer) for _ in range(4)]
+    check.start()
+    for thread in writers:
+        thread.start()
+    for thread in writers:
+        thread.join()
+    done.set()
+    check.join()
+    assert seen and all(seen)
+    assert not list(tmp_path.glob("*.partial"))

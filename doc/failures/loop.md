@@ -179,3 +179,10 @@ edge where the model's was +108.7 ps. In its waveforms the DCO ran at 3.910 GHz 
 4.0 GHz of the preset codes, and climbed to 3.994 GHz by 98 ns, so it too entered tracking from an unsettled ring.
 Why the ff frequency held 2.2% low for 40 ns and then rose was not traced, and ff has not been run with the later
 entry yet.
+
+## Half-written merged netlist in the code search
+CI's loop bench stopped at tt before its transient: one deck of the trim search (band 0, fine 0, trim 5) found no
+ctat_ref subcircuit, while the same decks at other trims ran. The search runs its decks on worker threads, and each
+thread asked dco.merged_netlist() for the merged copy of the cells, so a second thread could truncate and rewrite the
+file while an ngspice of the first was reading it. The copy is now written under a lock beside its target and
+renamed into place, and tests/test_merge.py reads it while four threads rewrite it.
