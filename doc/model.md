@@ -356,23 +356,27 @@ row is not met.
 
 ## The characterised corner sets
 
-model/params/tt.params, ss.params and ff.params are the files that the model bench wrote in its runs of this revision
-(doc/model_characterisation.md, Results). `make model N=16 CORNER=ss` on the ss file gave:
+model/params/tt.params, ss.params and ff.params are the files that the model bench wrote in CI's run of this
+revision (`signoff sim signoff/naiphase.toml model --corner <corner>` runs the same bench). `make model N=16
+CORNER=ss` on the ss file gave:
 
 | Figure (N = 16, ss file) | |
 |---|---|
-| Lock time from reset release (us) | 1.642 (band 12, fine 71) |
+| Lock time from reset release (us) | 1.638 (band 12, fine 71) |
 | Lock time, N = 14 with the target 0.1% under band 4 (us) | 1.570 (band 4, fine 62) |
-| bandwidth_mhz, peaking_db | no figure: the loop is not tracking over the whole window |
-| supply_jitter_pp_ps | 1.859 |
-| IAE of the 150 ps step at entry / in lock (ps ns) | 4779 / 4636 |
-| Longest time to half a TDC step over the eight entry fractions, noise off (ns) | 180 (44, 128, 180, 172, 172, 172, 172, 180) |
+| bandwidth_mhz / peaking_db | 11.26 / 5.72 |
+| Lock-state ratio, mean over the transfer windows (64ths) | 63.7 |
+| supply_jitter_pp_ps | 1.914 |
+| IAE of the 150 ps step at entry / in lock (ps ns) | 4711 / 7154 |
+| Longest time to half a TDC step over the eight entry fractions, noise off (ns) | 184 (44, 128, 176, 172, 184, 180, 176, 176) |
 
-The run ends with an error, because the step taken in lock gave a decode_step assertion (a step of 125 where the DCO
-moved 133 TDC steps) and a reference cycle with 17 phase-4 edges, and because the transfer windows lose tracking. The
-DCO's jitter is 0.55 ps a cycle, inside the plan's range, but the bias lines' white FM wanders by about 7 MHz rms
-over tens of cycles, so the error in lock reaches the wrap between fractions 7 and 0, where the decoder's rules
-take some reads one cycle off. With the noise off the tails are clean.
+The run ends without an error, and the decoder takes no read a cycle off. The DCO's jitter is 0.55 ps a cycle,
+inside the plan's range, but the bias lines' white FM wanders by about 7 MHz rms over tens of cycles, so the
+lock-state ratio sits at its ceiling and the loop has the acquisition gains in lock. The transfer itself is ragged
+(+5.7 dB at 2 MHz, -2.3 dB at 5 MHz, -0.8 dB at 10 MHz), because 1 ps of modulation is small against the error that
+the line noise leaves, so the peaking figure carries the scatter of the estimate as well as the loop's own peaking.
+Within the 200 ns after the step taken in lock, two reference cycles count 17 and 15 phase-4 edges, as a step of
+0.6 DCO cycles must.
 
 ## Model rows of the model bench
 
