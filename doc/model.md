@@ -356,8 +356,10 @@ row is not met.
 
 ## The characterised corner sets
 
-model/params/tt.params, ss.params and ff.params are the files that the model bench wrote in CI's run of this
-revision (`signoff sim signoff/naiphase.toml model --corner <corner>` runs the same bench). `make model N=16
+model/params/tt.params, ss.params and ff.params are the files that the model bench wrote in a CI run of this
+revision's circuits and model (`signoff sim signoff/naiphase.toml model --corner <corner>` runs the same bench). That
+run was stopped after the files were written, because another bench had failed on a fault of its own run folder
+(doc/failures/loop.md, Half-written merged netlist in the code search). `make model N=16
 CORNER=ss` on the ss file gave:
 
 | Figure (N = 16, ss file) | |
