@@ -74,21 +74,21 @@ corner. Corners: tt (0.70 V, 25 C), ss (0.665 V, 110 C, passives 1.2), ff (0.735
 | Model CPU per simulated microsecond | | 0.023 to 0.033 s | | | model (6), against about 3900 s for the transistor loop |
 
 The model rows of the specification (bandwidth, peaking, lock_time, supply_jitter) are measured by the model bench at
-each corner, on parameters that it characterises afresh from the transistors (7). It now runs whole at every corner,
-and on each corner's own parameters the model gives:
+each corner, on parameters that it characterises afresh from the transistors (7). On each corner's own parameters:
 
 | Model bench, own corner parameters | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| lock_time, worst over N = 14, 16, 19 and the band-boundary case | at most 3 us | 2.006 | 2.014 | 1.686 |
-| supply_jitter, N = 16 | at most 4 ps | 2.381 | 1.859 | 3.903 |
-| bandwidth / peaking at N = 14 | 6 to 14 MHz / at most 2 dB | 4.82 / 5.15 | 4.44 / 5.40 | 4.52 / 5.43 |
-| decode_step assertions over the bench's 47 runs | 0 | 8 | 6 | 5 |
+| lock_time, worst over N = 14, 16, 19 and the band-boundary case | at most 3 us | 1.670 | 1.774 | 1.690 |
+| supply_jitter, N = 16 | at most 4 ps | 2.402 | 1.914 | 3.909 |
+| bandwidth, N = 14 / 16 / 19 | 6 to 14 MHz | 4.41 / 10.91 / 4.64 | 4.88 / 11.26 / 4.30 | 4.06 / 10.71 / 4.86 |
+| peaking, N = 14 / 16 / 19 | at most 2 dB | 5.06 / 5.40 / 2.97 | 5.87 / 5.72 / 3.53 | 5.21 / 4.45 / 3.13 |
+| decode_step assertions over the bench's model runs | 0 | 0 | 0 | 0 |
 | L(1 MHz) of the DCO, from the bias lines' white FM (plan -91 dBc/Hz) | | -64.5 | -62.8 | -65.0 |
 
-The bench still exits with an error at every corner, so none of these is a signed-off row. The bias lines' noise, 26 to
-28 dB above the plan, lowers the bang-bang gain and lets the error in lock reach the wrap between fractions 7 and 0,
-where the decoder takes some reads one cycle off, and the transfer runs at N = 16 and 19 then lose tracking
-(doc/model_characterisation.md, Results). The design-set figures above are not a corner, and they are not the rows.
+lock_time and supply_jitter are met at every corner, and bandwidth and peaking are not. The bias lines' noise, 26 to
+28 dB above the plan, lowers the bang-bang gain, so the lock-state ratio sits at its ceiling and the loop still falls
+short of 6 MHz at N = 14 and 19 with 3 to 6 dB of peaking (doc/model_characterisation.md, Results). The design-set
+figures above are not a corner, and they are not the rows.
 
 Runs:
 1. `signoff sim signoff/naiphase.toml dco --corner <corner>` on the cascoded DACs (doc/dco.md); the ss column on this
@@ -106,8 +106,9 @@ Runs:
    pole. The tt and ff columns are from the deck that entered at edge 24 and were not rerun.
 5. `signoff sim signoff/naiphase.toml logic` (doc/logic.md).
 6. `make model N=<n> PARAMS=tests/cases/model_design.params` (doc/model.md).
-7. `NAIPHASE_WORKERS=2 signoff sim signoff/naiphase.toml model --corner <corner>` (doc/model_characterisation.md); the
-   parameter file of each run is model/params/<corner>.params, which `make model CORNER=<corner>` runs.
+7. The model bench of `.ci/run` on a clean clone of this revision (`signoff sim signoff/naiphase.toml model --corner
+   <corner>` runs it alone; doc/model_characterisation.md). model/params/<corner>.params are the files that the bench
+   wrote in an earlier CI run of the same circuits and model, and `make model CORNER=<corner>` runs them.
 
 ![Tuning curves](doc/plots/tuning_tt.png)
 ![Closed-loop transfer in lock, model](doc/plots/model_transfer_design_set.png)

@@ -121,17 +121,22 @@ Every figure below is from transistors (schematic with estimated wire loads, par
 
 The lines' noise at 1 MHz is spread over the mirror chain. At tt the largest terms are the band DAC's input mirror n1 and n2 (13 % of the power each), the reference's mirror n21 (10 %), the band DAC's n3 and replica diode n6 (10 and 9 %) and the reference's output copy n25 (8 %), and ss and ff have the same order. The lines' period jitter a cycle is now about that of the ring, but their white FM acts over many cycles, so L(1 MHz) stays 26 to 28 dB above the plan's -91 dBc/Hz (doc/failures/bias_noise.md). The 100 MHz pushing at ff, 977 MHz/V, is nearly twice the plan's 0.5 GHz/V.
 
-The model part of the same runs gave:
+The model part of the bench, in CI's run of this revision with the decoder that judges reads of 2 and 5 against its
+average and the DAC pole of the model, gave:
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Lock from reset release, N = 14 / 16 / 19 / band boundary (us) | 1.694 / 1.658 / 2.006 / 1.578 | 1.770 / 1.642 / 2.014 / 1.570 | 1.686 / 1.566 / 1.582 / 1.578 | at most 3 |
-| Supply-induced jitter, N = 16 (ps pp) | 2.381 | 1.859 | 3.903 | at most 4 |
-| Bandwidth in lock, N = 14 (MHz) | 4.82 | 4.44 | 4.52 | 6 to 14 |
-| Peaking in lock, N = 14 (dB) | 5.15 | 5.40 | 5.43 | at most 2 |
-| Lock-state ratio at N = 14 (64ths) | 63.8 | 63.8 | 63.5 | |
-| decode_step assertions over the 47 runs | 8 | 6 | 5 | 0 |
+| Lock from reset release, worst of N = 14, 16, 19 and the band boundary (us) | 1.670 | 1.774 | 1.690 | at most 3 |
+| Supply-induced jitter, N = 16 (ps pp) | 2.402 | 1.914 | 3.909 | at most 4 |
+| Bandwidth in lock, N = 14 / 16 / 19 (MHz) | 4.41 / 10.91 / 4.64 | 4.88 / 11.26 / 4.30 | 4.06 / 10.71 / 4.86 | 6 to 14 |
+| Peaking in lock, N = 14 / 16 / 19 (dB) | 5.06 / 5.40 / 2.97 | 5.87 / 5.72 / 3.53 | 5.21 / 4.45 / 3.13 | at most 2 |
+| decode_step assertions | 0 | 0 | 0 | 0 |
 
-The bench exits with an error at every corner, so signoff takes none of these as a row. At N = 16 and 19 the transfer runs lose tracking after a decode_step assertion, in which the decoder reads a crossing of the wrap between fractions 7 and 0 one DCO cycle off (for example a step of 136 where the DCO moved 128 TDC steps), so bandwidth and peaking are not measured there. The loop's phase error reaches the wrap because the lines' white FM, about 7 MHz rms at tt, outruns a loop of 5 MHz. The same noise lowers the bang-bang gain, so the lock-state ratio rises to its ceiling (the acquisition gains) and the loop still has only 4.4 to 4.8 MHz of bandwidth with over 5 dB of peaking at N = 14. Both rows therefore wait for the DCO's noise to come down toward the plan, and the decoder's slips are a logic fault of their own.
+The runs in the table above, before the decoder change, raised 8, 6 and 5 decode_step assertions, in which a read of
+2 with the count one low or of 5 with the count one high was taken as exact, and the transfer runs at N = 16 and 19
+then lost tracking (doc/failures/logic.md). Now every figure is measured. The lines' white FM, about 7 MHz rms at tt,
+lowers the bang-bang gain, so the lock-state ratio rises to its ceiling (the acquisition gains) and the loop still has
+only 4.1 to 4.9 MHz at N = 14 and 19, with 3 to 6 dB of peaking. Both rows wait for the DCO's noise to come down
+toward the plan.
 
 The band curves come from the DCO bench's deck, whose code pins are driven by their own sources at {vdd}, while the pushing decks tie the pins to the vdd node. Before the DAC cascodes, at band 12, fine 60, trim 6, tt, the two disagreed by 1.6 to 2.2 % (4.005 against 4.092 GHz), and the ripple run's 4.0923 GHz against the ISF run's 4.0046 GHz above shows the same split on this revision. The cause has not been found, so the band curves and the pushing figures of one parameter file come from two decks that differ by about 2 % in frequency.
