@@ -389,9 +389,8 @@ bandwidth_mhz is the worst over N = 14, 16 and 19, taken as the one furthest out
 inside, the one nearest an edge. peaking_db is the largest of the three, lock_time_us the longest of the three lock
 runs and the band-boundary case, and supply_jitter_pp_ps is measured at N = 16 only.
 
-No corner gives these rows yet. The bench now runs whole at tt, ss and ff and the model locks on each corner's file
-within 2.02 us, with 1.86 to 3.90 ps of supply-induced jitter, but it exits with an error at every corner, because
-bandwidth and peaking can't be measured at N = 16 and 19 and miss at N = 14 (doc/model_characterisation.md, Results).
+At every corner the bench now gives lock_time (at most 1.774 us) and supply_jitter (at most 3.909 ps) within their
+limits, and bandwidth and peaking outside them (doc/model_characterisation.md, Results).
 The model part itself was run on the design set with `python3 bench/model.py --model-only tests/cases/model_design.params`, which
 runs exactly what the bench runs after its characterisation:
 
