@@ -286,3 +286,15 @@ the stored phase the two-off branch, so the phase was stored 8 low. The stored p
 the step's order of the four cases, and the case passes. The mismatch came with the fix above,
 because before it a new read that allowed the two-off branch always took the one-off correction
 onto itself as well.
+
+## Trial counts one off on reads of 2 and 5
+trial_count took reads of fractions 2 to 5 as exact, like the decoder before its change (Counts
+one off on reads of 2 and 5, above). The new testbench tb/trial_tb.sv drives both counters of
+the calibration with reads from a straight phase line and puts a count one off on reads inside
+a retimer window of 62.5 ps (step / 64 TDC steps at 250 MHz). On that revision
+(`python3 -m pytest -q tests/test_rtl.py -k trial`, and `vvp` of the testbench for the lines)
+all six cases failed. A single read of 2 one low or of 5 one high at 4.31 GHz gave counts 8
+high in both counters, whether the read was an end of the count (start_two_low_search, 1110
+for 1102) or only an end of the span of exact reads (extra_five_high_search, read 15, 1113
+for 1105). Over 2000 random trials from 3.0 to 5.5 GHz each, 183 of the 8-step counts and 249
+of the 32-step counts that the block judged came out 8 off, and 33 and 20 of those it kept raw.
