@@ -1,10 +1,13 @@
 // Phase count of one calibration trial, from the raw TDC reads.
 // We sum the raw steps between successive reads (modulo 256, no correction), so the sum
 // telescopes and a count one DCO cycle off in any inner read cancels. Only the two end reads
-// can still be off, by 8 TDC steps each. The reads clear of the wrap are exact, and the span
-// between the first and the last of them gives the step that judges the ends. EXTRA more
-// reads after the count lengthen that span without entering the count, and total is valid
-// with the read LENGTH + EXTRA after start.
+// can still be off, by 8 TDC steps each. As in the decoder, only reads of 3 and 4 are exact,
+// and reads of 2 and 5 can be one off like the rest near the wrap, because the retimer's window
+// reaches them above about 4 GHz. The ends are judged against two spans, one between the first
+// and the last read of 3 or 4 and one between the first and the last read of 2 to 5, and a
+// correction is taken only when exactly one end error fits both. EXTRA more reads after the
+// count lengthen the spans without entering the count, and total is valid with the read
+// LENGTH + EXTRA after start.
 module trial_count #(
     parameter int LENGTH = 8,
     parameter int EXTRA  = 0
@@ -21,102 +24,93 @@ module trial_count #(
     logic [7:0]            phase_prev;
     logic [13:0]           sum, count_sum;
     logic [INDEX_BITS-1:0] index;
-    logic                  have_clear;
-    logic [INDEX_BITS-1:0] first_index, last_index;
-    logic [13:0]           first_sum, last_sum;
+    logic [2:0]            first_fraction, count_fraction;
 
     // this read
     logic [7:0]  step_raw;
     logic [13:0] sum_now, count_now;
-    logic        clear;
+    logic [2:0]  fraction, end_fraction;
+    logic        count_end;
 
-    assign step_raw = phase - phase_prev;
-    assign sum_now  = sum + {6'd0, step_raw};
-    assign clear    = phase[2:1] == 2'b01 || phase[2:1] == 2'b10;
-
-    // the count itself ends with read LENGTH
-    assign count_now = index == INDEX_BITS'(LENGTH) ? sum_now : count_sum;
+    assign fraction     = phase[2:0];
+    assign step_raw     = phase - phase_prev;
+    assign sum_now      = sum + {6'd0, step_raw};
+    assign count_end    = index == INDEX_BITS'(LENGTH);
+    assign count_now    = count_end ? sum_now : count_sum;
+    assign end_fraction = count_end ? fraction : count_fraction;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            phase_prev  <= 8'd0;
-            sum         <= 14'd0;
-            count_sum   <= 14'd0;
-            index       <= '0;
-            have_clear  <= 1'b0;
-            first_index <= '0;
-            last_index  <= '0;
-            first_sum   <= 14'd0;
-            last_sum    <= 14'd0;
+            phase_prev     <= 8'd0;
+            sum            <= 14'd0;
+            count_sum      <= 14'd0;
+            index          <= '0;
+            first_fraction <= 3'd0;
+            count_fraction <= 3'd0;
         end else if (start) begin
-            phase_prev  <= phase;
-            sum         <= 14'd0;
-            index       <= INDEX_BITS'(1);
-            have_clear  <= clear;
-            first_index <= '0;
-            last_index  <= '0;
-            first_sum   <= 14'd0;
-            last_sum    <= 14'd0;
+            phase_prev     <= phase;
+            sum            <= 14'd0;
+            index          <= INDEX_BITS'(1);
+            first_fraction <= fraction;
         end else begin
-            phase_prev <= phase;
-            sum        <= sum_now;
-            count_sum  <= count_now;
-            index      <= index + 1'b1;
-            if (clear) begin
-                have_clear <= 1'b1;
-                last_index <= index;
-                last_sum   <= sum_now;
-                if (!have_clear) begin
-                    first_index <= index;
-                    first_sum   <= sum_now;
-                end
-            end
+            phase_prev     <= phase;
+            sum            <= sum_now;
+            count_sum      <= count_now;
+            count_fraction <= end_fraction;
+            index          <= index + 1'b1;
         end
     end
 
-    // span of exact reads, this read included
-    logic [INDEX_BITS-1:0] span_first, span_last;
-    logic [13:0]           span_first_sum, span_last_sum;
-    logic                  exact;
+    // spans
+    logic [4:0] fits_exact, fits_near;
+    logic       exact, near;
 
-    assign exact          = have_clear || clear;
-    assign span_first     = have_clear ? first_index : index;
-    assign span_first_sum = have_clear ? first_sum : sum_now;
-    assign span_last      = clear ? index : last_index;
-    assign span_last_sum  = clear ? sum_now : last_sum;
+    assign exact = fraction == 3'd3 || fraction == 3'd4;
+    assign near  = fraction[2:1] == 2'b01 || fraction[2:1] == 2'b10;
+
+    trial_span #(.LENGTH(LENGTH), .INDEX_BITS(INDEX_BITS)) exact_span (
+        .clk, .rst_n, .start, .member(exact), .index, .sum_now, .fraction, .count(count_now),
+        .fits(fits_exact)
+    );
+
+    trial_span #(.LENGTH(LENGTH), .INDEX_BITS(INDEX_BITS)) near_span (
+        .clk, .rst_n, .start, .member(near), .index, .sum_now, .fraction, .count(count_now),
+        .fits(fits_near)
+    );
 
     // end reads
-    // The raw count is the true one plus 8 (e_last - e_first), with each end error e one of
-    // -1, 0 and 1. Against the exact span of d steps, E = count x d - span count x LENGTH is
-    // 8 d (e_last - e_first) plus less than LENGTH + d from the quantisation of the four reads,
-    // so it gives the end errors whenever 3 d > LENGTH. Fewer exact reads means that the
-    // fraction sat near the wrap for most of the trial (the DCO within about fref/20 of a
-    // multiple of fref), and the raw count is then taken as it is.
-    localparam int WIDE = 24;
-    logic [INDEX_BITS-1:0] span;
-    logic signed [WIDE-1:0] spread, unit;
-    logic signed [3:0]      ends;
-    logic                   judged;
+    // The raw count is the true one plus 8 (e_last - e_first), with e_first and e_last each
+    // limited by the fraction of its read. Fewer fitting errors than one means that the reads
+    // broke the model, more than one that the spans were too short, and in both cases the raw
+    // count is taken as it is. That happens mostly when the fraction sits near the wrap for
+    // most of the trial (the DCO within about fref/20 of a multiple of fref).
+    logic signed [2:0] ends_low, ends_high;
+    logic [4:0]        fits;
+    logic signed [3:0] ends;
+    logic              judged;
 
-    assign span   = span_last - span_first;
-    assign judged = exact && 3 * int'(span) > LENGTH;
-    assign spread = signed'(WIDE'(count_now) * WIDE'(span))
-                  - signed'(WIDE'(span_last_sum - span_first_sum) * WIDE'(LENGTH));
-    assign unit   = signed'(WIDE'(span)) <<< 2;
+    assign ends_low  = (end_fraction <= 3'd2 ? -3'sd1 : 3'sd0)
+                     - (first_fraction >= 3'd5 ? 3'sd1 : 3'sd0);
+    assign ends_high = (end_fraction >= 3'd5 ? 3'sd1 : 3'sd0)
+                     - (first_fraction <= 3'd2 ? -3'sd1 : 3'sd0);
 
     always_comb begin
+        for (int k = 0; k < 5; k++)
+            fits[k] = fits_exact[k] && fits_near[k] && k - 2 >= int'(ends_low) && k - 2 <= int'(ends_high);
+    end
+
+    always_comb begin
+        int fitting;
+        fitting = 0;
+        ends    = 4'sd0;
+        for (int k = 0; k < 5; k++)
+            if (fits[k]) begin
+                fitting = fitting + 1;
+                ends    = 4'(k - 2);
+            end
+        judged = fitting == 1;
         if (!judged)
             ends = 4'sd0;
-        else if (spread >= 3 * unit)
-            ends = 4'sd2;
-        else if (spread >= unit)
-            ends = 4'sd1;
-        else if (spread > -unit)
-            ends = 4'sd0;
-        else if (spread > -3 * unit)
-            ends = -4'sd1;
-        else
-            ends = -4'sd2;
     end
 
     assign total = count_now - (14'(ends) <<< 3);

@@ -100,15 +100,11 @@ def test_decode_icarus(tmp_path):
 TRIAL_CASES = ["start_two_low_search", "extra_five_high_search", "start_two_low_norm",
                "end_five_high_norm", "window_sweep_search", "window_sweep_norm"]
 
-# Listed misses of tb/trial_tb.sv: trial_count takes reads of 2 and 5 as exact, and the
-# retimer's window reaches them above about 4 GHz (Logic failures, Trial counts one off on
-# reads of 2 and 5).
-TRIAL_MISSES = frozenset(TRIAL_CASES)
-
 
 def test_trial_icarus(tmp_path):
-    output = icarus(tmp_path, "trial_tb", [ROOT / "tb" / "trial_tb.sv", ROOT / "rtl" / "trial_count.sv"])
-    results(output, TRIAL_CASES, TRIAL_MISSES)
+    output = icarus(tmp_path, "trial_tb", [ROOT / "tb" / "trial_tb.sv", ROOT / "rtl" / "trial_count.sv",
+                                           ROOT / "rtl" / "trial_span.sv"])
+    results(output, TRIAL_CASES)
 
 
 def test_reset_icarus(tmp_path):
