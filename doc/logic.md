@@ -27,6 +27,7 @@ Every module is a file of its own in rtl/:
 | band_search | Successive approximation over the 32 bands, then the neighbour trial |
 | gain_norm | Fine step measured at fine 32 and 96 |
 | trial_count | Phase count of one calibration trial from the raw TDC reads |
+| trial_span | End errors of a trial count that one span of its reads allows |
 | lock_detect | Lock, loss of lock and the acquisition timeout |
 
 ## Ports
@@ -130,25 +131,45 @@ between about 96 and 176 TDC steps at every code, so a raw step stays unambiguou
 of its reads are a cycle off. The sum telescopes to the last read less the first, so a wrong
 count in any inner read cancels and only the two end reads matter.
 
-A read with fraction 2 to 5 is exact. The first and the last exact read of the trial span d
-steps whose count T_d has no error, and it judges the ends. With the raw count C over L steps,
+The reads are classed as the decoder classes them. A read of 3 or 4 is exact, a read of 0 to 2
+can carry a count one low and a read of 5 to 7 one high. Reads of 2 and 5 belong to the last two
+groups because the retimer's window is a time, and 62.5 ps (the model's corner sets) covers
+more than two TDC steps above 4 GHz. The raw count C over L steps is then off by
+8 (e_last - e_first), and each end error e can only take the values that the fraction of its
+read allows.
 
-    E = C x d - T_d x L
+The ends are judged against spans of the trial. A span runs from the first to the last read of
+a class, d steps apart, and its own count T can be off by 8 s in the same way, where s is the
+difference of the errors of its two reads. Then
 
-is 8 d (e_last - e_first), where each end error e is -1, 0 or 1, plus a quantisation term below
-L + d. Whenever 3 d > L the multiple of 8 d nearest E therefore gives e_last - e_first, and
-8 times that is taken off C. For example with steps of 119.6 from a first read at 2.2, the nine reads of an 8-step
-count have fractions 2, 1, 1, 1, 0, 0, 7, 7 and 7, and only the first is exact. Reads 11 to 16
-are exact again, which is why the band search watches 8 more reads after its count.
+    E = C x d - T x L = 8 d (e_last - e_first) - 8 L s + q,    with |q| < d + L
 
-When fewer reads are exact, the fraction sits near the wrap for the whole trial, which needs
-the DCO within about 12 MHz of a multiple of fref. The raw count is then kept, and can be 8 or 16
-off. A band that sits on 64N itself is still kept, because its neighbours lie about 20 counts
-away and are counted exactly. Band 13 of the design set lies exactly on 16 fref at fine 64, and
-in traces of the bench its trials read 1016 to 1039 against 1024 with band 13 kept every time.
-A band on any other multiple of fref lies 64 counts or more from the target. The normalisation
-codes lie about 160 MHz either side of the lock code, clear of any multiple of fref at the
-design step.
+from the quantisation of the four reads. For each end error from -2 to 2, the multiple of 8 L
+nearest what is left of E gives s, because q stays below 4 L. The end error fits the span when
+that s is one that the fractions of the span's two reads allow, and the rest lies within the
+bound on q. trial_span does this for two spans, one over the reads of 3 and 4 (where s is 0) and
+one over the reads of 2 to 5. The count is corrected only when exactly one end error fits both
+spans and the fractions of the two end reads. For example, in start_two_low_search of
+tb/trial_tb.sv the DCO runs at 4.31 GHz (137.8 steps a cycle) and the first read is a 2 at 2.05
+steps with its count one low, so the raw 8-step count is 1110. A first read of 2 and a last read
+of 0 allow end errors of -1, 0 and 1. The reads of 3 and 4 run from read 1 to read 14 (d = 13),
+and only 1 fits them, so the count is taken as 1102, which is right. The earlier block took the
+read of 2 as exact and as the start of its span, and kept 1110.
+
+When no end error or more than one fits, the raw count is kept, and it can be 8 or 16 off. That
+needs a fraction that sits near the wrap for most of the trial (the DCO within about 12 MHz of
+a multiple of fref), or reads that alternate between two fractions 4 apart and miss 3 and 4
+(the DCO near an odd multiple of fref/2). In the sweeps of tb/trial_tb.sv, 2000 random trials
+for each counter from 3.0 to 5.5 GHz with every read inside a 62.5 ps window one off with even
+odds, 67 of the 8-step counts and 57 of the 32-step counts were kept raw, 35 and 26 of them off,
+and no judged count was off (`python3 -m pytest -q tests/test_rtl.py -k trial`). The earlier
+block, which took reads of 2 to 5 as exact, judged 183 and 249 of the same counts wrongly.
+
+A band that sits on 64N itself is still kept when its count is raw, because its neighbours lie
+about 20 counts away and are counted exactly. Band 13 of the design set lies exactly on 16 fref
+at fine 64, and calibrate_n16 of the bench around the model keeps it. A band on any other
+multiple of fref lies 64 counts or more from the target. The normalisation codes lie about
+160 MHz either side of the lock code, clear of any multiple of fref at the design step.
 
 ### Gain normalisation
 
@@ -452,12 +473,13 @@ tb/cal_tb.sv holds the calibration, lock and sequencer cases, each a task:
 | mode_changes | Every mode change from 17 origins (each state in run, locked and not, HOLD, DOWN, FAIL in run and in mode 3, and WAIT, RESTART, TRACK and FAIL in mode 3): the state it goes to, the outcome and no unknown output bit |
 | gear_shift | On every tracking cycle of every case, the filter uses the lock-state gain exactly when lock is declared and the reading is plus or minus 1 half step |
 
-Two more benches run the RTL alone:
+Further benches run the RTL alone:
 
 | Test | Runs | Covers |
 |---|---|---|
 | reset | tb/reset_tb.sv | Icarus: no X or Z on any output from reset assertion on, with the TDC inputs unknown in reset, and a reset asserted in each of the 11 sequencer states returns every output and register to its reset value |
 | decode | tb/decode_tb.sv | All 16 thermometer codes, and read sequences: a 150 ps step from lock at N = 16 (5 steps from a 3 and 4 from a 4, late and early) and at N = 19 (6 steps), each with the counts right and with every read near the wrap after the step one cycle off on its side (two in three), the DCO 2 steps a cycle fast and slow drifting across the wrap with every other read there one off, and 400 reads of lock noise (dwell_at_wrap) that walk by at most one step a cycle between fraction 3 and fraction 4 of the next cycle, with a window three steps either side of the wrap and each read in it one cycle off with even odds (fixed seed), and a restart read of 0 with the count one low followed by a right read of 5 (restart_low_then_five) |
+| trial | tb/trial_tb.sv | Icarus: both calibration counters (8 steps with 8 more reads, and 32 steps) fed from a straight phase line. At 4.31 and 4.32 GHz a single read of 2 one low or of 5 one high, as the first read, the last read of the count or an extra read, must leave the count exact. Then 2000 random trials for each counter from 3.0 to 5.5 GHz with a 62.5 ps window (step / 64 TDC steps) and each read in it one off with even odds (fixed seeds), where every count the block judges must be exact and the counts kept raw are reported |
 | lint, readers | tests/test_rtl.py | Verilator -Wall, Icarus -g2012, Yosys read_slang with synth |
 | co-simulation | tests/test_cosim.py | Library build and card, d_cosim smoke deck: preset codes in the operating point and without a step until tracking, tracking edge, fine code rising to 127 when the count never moves |
 
@@ -480,15 +502,20 @@ failures, Re-acquisition window alone, and the entries after it).
 
 | Synthesis (`yosys -p 'read_slang rtl/*.sv --top naiphase_ctrl; synth -top naiphase_ctrl; stat'`) | Value |
 |---|---|
-| Generic cells | 6270 |
-| Flip-flops among them | 469 |
+| Generic cells | 10010 |
+| Flip-flops among them | 585 |
 
-The same command gave 6013 cells and 450 flip-flops on the revision before the re-acquisition
+The same command gave 6290 cells and 469 flip-flops on the revision before the trial count took
+only reads of 3 and 4 as exact, and 6013 and 450 on the revision before the re-acquisition
 window and the floor lift.
 
-The two trial_count blocks take about 2000 of these cells (1198 for the 32-step one on its
-own), most of it in the product of the end judgement. The band search and the normalisation
-never count at once, so one block could serve both.
+The two trial_count blocks take about 6000 of these cells. On its own
+(`yosys -p 'read_slang rtl/trial_*.sv --top trial_count -G LENGTH=8 -G EXTRA=8; synth -flatten
+-top trial_count; stat'`, and LENGTH=32 with EXTRA=0) the 8-step one with its 8 extra reads
+gives 2838 cells and the 32-step one 3190, against 1074 and 1198 for the earlier block with one
+span. Most of it lies in the
+two spans, each with its product C x d and five end errors to try. The band search and the
+normalisation never count at once, so one block could serve both.
 
 ## Bench around the model
 

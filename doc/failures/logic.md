@@ -291,10 +291,24 @@ onto itself as well.
 trial_count took reads of fractions 2 to 5 as exact, like the decoder before its change (Counts
 one off on reads of 2 and 5, above). The new testbench tb/trial_tb.sv drives both counters of
 the calibration with reads from a straight phase line and puts a count one off on reads inside
-a retimer window of 62.5 ps (step / 64 TDC steps at 250 MHz). On that revision
-(`python3 -m pytest -q tests/test_rtl.py -k trial`, and `vvp` of the testbench for the lines)
-all six cases failed. A single read of 2 one low or of 5 one high at 4.31 GHz gave counts 8
-high in both counters, whether the read was an end of the count (start_two_low_search, 1110
+a retimer window of 62.5 ps (step / 64 TDC steps at 250 MHz). On that revision all six
+cases failed (Icarus, `iverilog -g2012 -s trial_tb tb/trial_tb.sv rtl/trial_count.sv` and
+`vvp`, the run that `python3 -m pytest -q tests/test_rtl.py -k trial` makes). A single read of
+2 one low or of 5 one high at 4.31 GHz gave counts 8 high in both counters, whether the read was an end of the count (start_two_low_search, 1110
 for 1102) or only an end of the span of exact reads (extra_five_high_search, read 15, 1113
 for 1105). Over 2000 random trials from 3.0 to 5.5 GHz each, 183 of the 8-step counts and 249
 of the 32-step counts that the block judged came out 8 off, and 33 and 20 of those it kept raw.
+
+The block now classes reads as the decoder does, with only reads of 3 and 4 exact, reads of 0
+to 2 possibly one low and reads of 5 to 7 possibly one high. Taking only reads of 3 and 4 as
+exact was not enough on its own. A copy of the block's arithmetic in Python, run outside the
+repository on 20,000 random trials with the same window, kept 9.5% of the 8-step counts raw for
+want of a long enough span of 3s and 4s, and 4.2% came out off. The block now also keeps the
+span of reads of 2 to 5, lets each span's count be off as its two reads allow, and corrects
+only when exactly one end error fits both spans and the end reads. In that copy this left about 1.5%
+of the 8-step and 1.3% of the 32-step counts off. On the RTL the six
+cases pass, with no judged count off and 35 and 26 counts off among the 67 and 57 kept raw.
+All 15 tests of `python3 -m pytest -q tests/test_rtl.py` pass, and the logic bench
+(`signoff sim signoff/naiphase.toml logic`) gives 0 RTL case failures and 0 failures around the
+model. The price is area: the logic grew from 6290 to 10010 generic cells in Yosys (Control
+logic, Tests).
