@@ -1,12 +1,9 @@
 // Phase count of one calibration trial, from the raw TDC reads.
 // We sum the raw steps between successive reads (modulo 256, no correction), so the sum
-// telescopes and a count one DCO cycle off in any inner read cancels. Only the two end reads
-// can still be off, by 8 TDC steps each. As in the decoder, only reads of 3 and 4 are exact,
-// and reads of 2 and 5 can be one off like the rest near the wrap, because the retimer's window
-// reaches them above about 4 GHz. The ends are judged against two spans, one between the first
-// and the last read of 3 or 4 and one between the first and the last read of 2 to 5, and a
-// correction is taken only when exactly one end error fits both. EXTRA more reads after the
-// count lengthen the spans without entering the count, and total is valid with the read
+// telescopes and only the two end reads can leave the count a DCO cycle off. As in the decoder,
+// only reads of 3 and 4 are exact, and the ends are judged against two spans (trial_span), one
+// over the reads of 3 and 4 and one over the reads of 2 to 5. EXTRA more reads after the count
+// lengthen the spans without entering the count, and total is valid with the read
 // LENGTH + EXTRA after start.
 module trial_count #(
     parameter int LENGTH = 8,
@@ -83,7 +80,8 @@ module trial_count #(
     // limited by the fraction of its read. Fewer fitting errors than one means that the reads
     // broke the model, more than one that the spans were too short, and in both cases the raw
     // count is taken as it is. That happens mostly when the fraction sits near the wrap for
-    // most of the trial (the DCO within about fref/20 of a multiple of fref).
+    // most of the trial (the DCO within about fref/20 of a multiple of fref), or when the reads
+    // alternate between two fractions 4 apart and miss 3 and 4 (near an odd multiple of fref/2).
     logic signed [2:0] ends_low, ends_high;
     logic [4:0]        fits;
     logic signed [3:0] ends;

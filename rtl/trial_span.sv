@@ -1,10 +1,9 @@
-// Span between the first and the last read of one class within a calibration trial.
-// The span's own count T over d steps, set against the trial's raw count C over LENGTH steps,
-// tells which end errors of the count are possible. A read of 2 or less can carry a count one
-// low and a read of 5 or more one high, as in the decoder, so the span's count can itself be one
-// or two cycles off. Bit k of fits is set when an end error of k - 2 cycles, together with
-// some error of the span's reads that their fractions allow, explains C x d - T x LENGTH within
-// the quantisation of the four reads.
+// End errors of a trial count that one span of its reads allows.
+// The span runs from the first to the last read of one class, and its count T over d steps is
+// set against the trial's raw count C over LENGTH steps. A read of 2 or less can carry a count
+// one low and a read of 5 or more one high, so T can be off as well. Bit k of fits is set when
+// an end error of k - 2 cycles, with some error of the span's reads that their fractions allow,
+// explains C x d - T x LENGTH within the quantisation of the four reads.
 module trial_span #(
     parameter int LENGTH     = 8,
     parameter int INDEX_BITS = 5
@@ -96,7 +95,7 @@ module trial_span #(
     // spread, which the high bits of the centred rest give, and the low bits give what is left
     // for the quantisation. That stays below d + LENGTH, which is less than 4 LENGTH, so no
     // other multiple can fit.
-    for (genvar k = 0; k < 5; k++) begin : error
+    for (genvar k = 0; k < 5; k++) begin : candidate
         logic signed [WIDE-1:0]  rest, nearest;
         logic signed [SMALL-1:0] remainder;
 
