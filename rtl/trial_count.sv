@@ -59,27 +59,32 @@ module trial_count #(
     end
 
     // spans
-    logic [4:0] fits_exact, fits_near;
-    logic       exact, near;
+    logic [4:0]        fits_exact, fits_near;
+    logic              exact, near, exact_long;
+    logic signed [3:0] exact_error;
 
     assign exact = fraction == 3'd3 || fraction == 3'd4;
     assign near  = fraction[2:1] == 2'b01 || fraction[2:1] == 2'b10;
 
     trial_span #(.LENGTH(LENGTH), .INDEX_BITS(INDEX_BITS)) exact_span (
         .clk, .rst_n, .start, .member(exact), .index, .sum_now, .fraction, .count(count_now),
-        .fits(fits_exact)
+        .fits(fits_exact), .long_span(exact_long), .nearest_error(exact_error)
     );
 
+    // The near span's own reads can be off, so its nearest multiple is left open.
+    /* verilator lint_off PINCONNECTEMPTY */
     trial_span #(.LENGTH(LENGTH), .INDEX_BITS(INDEX_BITS)) near_span (
         .clk, .rst_n, .start, .member(near), .index, .sum_now, .fraction, .count(count_now),
-        .fits(fits_near)
+        .fits(fits_near), .long_span(), .nearest_error()
     );
+    /* verilator lint_on PINCONNECTEMPTY */
 
     // end reads
     // The raw count is the true one plus 8 (e_last - e_first), with e_first and e_last each
-    // limited by the fraction of its read. Fewer fitting errors than one means that the reads
-    // broke the model, more than one that the spans were too short, and in both cases the raw
-    // count is taken as it is. That happens mostly when the fraction sits near the wrap for
+    // limited by the fraction of its read. A long span of reads of 3 and 4 decides alone, as
+    // the nearest multiple. Otherwise a correction is taken only when exactly one end error fits
+    // both spans. Fewer means that the reads broke the model, more that the spans were too
+    // short, and in both cases the raw count is taken as it is. That happens mostly when the fraction sits near the wrap for
     // most of the trial (the DCO within about fref/20 of a multiple of fref), or when the reads
     // alternate between two fractions 4 apart and miss 3 and 4 (near an odd multiple of fref/2).
     logic signed [2:0] ends_low, ends_high;
@@ -106,8 +111,10 @@ module trial_count #(
                 fitting = fitting + 1;
                 ends    = 4'(k - 2);
             end
-        judged = fitting == 1;
-        if (!judged)
+        judged = exact_long || fitting == 1;
+        if (exact_long)
+            ends = exact_error;
+        else if (!judged)
             ends = 4'sd0;
     end
 

@@ -16,7 +16,9 @@ module trial_span #(
     input  logic [13:0]           sum_now,
     input  logic [2:0]            fraction,
     input  logic [13:0]           count,
-    output logic [4:0]            fits
+    output logic [4:0]            fits,
+    output logic                  long_span,
+    output logic signed [3:0]     nearest_error
 );
 
     // LENGTH must be a power of two, so that a multiple of 8 LENGTH is found by a shift, and the
@@ -90,6 +92,28 @@ module trial_span #(
                    - signed'(WIDE'(span_last_sum - span_first_sum) * WIDE'(LENGTH));
     assign centred = spread + WIDE'(4 * LENGTH);
     assign bound   = signed'(SMALL'(span)) + SMALL'(LENGTH);
+
+    // A span of d > LENGTH / 3 steps whose reads are exact gives the end error as the multiple
+    // of 8 d nearest the spread, with a margin of 4 d against d + LENGTH. The DCO's phase noise
+    // can push the spread outside the bound that fits uses, and the nearest multiple still holds
+    // then.
+    logic signed [WIDE-1:0] unit;
+
+    assign long_span = !empty && 3 * int'(span) > LENGTH;
+    assign unit      = signed'(WIDE'(span)) <<< 2;
+
+    always_comb begin
+        if (spread >= 3 * unit)
+            nearest_error = 4'sd2;
+        else if (spread >= unit)
+            nearest_error = 4'sd1;
+        else if (spread > -unit)
+            nearest_error = 4'sd0;
+        else if (spread > -3 * unit)
+            nearest_error = -4'sd1;
+        else
+            nearest_error = -4'sd2;
+    end
 
     // For each end error the span's error is the multiple of 8 LENGTH nearest the rest of the
     // spread, which the high bits of the centred rest give, and the low bits give what is left
