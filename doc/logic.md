@@ -144,22 +144,30 @@ difference of the errors of its two reads. Then
 
     E = C x d - T x L = 8 d (e_last - e_first) - 8 L s + q,    with |q| < d + L
 
-from the quantisation of the four reads. For each end error from -2 to 2, the multiple of 8 L
-nearest what is left of E gives s, because q stays below 4 L. The end error fits the span when
-that s is one that the fractions of the span's two reads allow, and the rest lies within the
-bound on q. trial_span does this for two spans, one over the reads of 3 and 4 (where s is 0) and
-one over the reads of 2 to 5. The count is corrected only when exactly one end error fits both
-spans and the fractions of the two end reads. For example, in start_two_low_search of
-tb/trial_tb.sv the DCO runs at 4.31 GHz (137.8 steps a cycle) and the first read is a 2 at 2.05
-steps with its count one low, so the raw 8-step count is 1110. A first read of 2 and a last read
-of 0 allow end errors of -1, 0 and 1. The reads of 3 and 4 run from read 1 to read 14 (d = 13),
-and only 1 fits them, so the count is taken as 1102, which is right. The earlier block took the
-read of 2 as exact and as the start of its span, and kept 1110.
+from the quantisation of the four reads. trial_span keeps two spans, one over the reads of 3
+and 4, where s is 0, and one over the reads of 2 to 5. When the span of 3s and 4s is long
+enough (3 d > L), the multiple of 8 d nearest E gives e_last - e_first on its own, as in the
+earlier block, and 8 times that is taken off C. The margin of 4 d against d + L leaves room
+for the DCO's phase noise over the trial, which the fit below does not (Logic failures, Trial
+counts kept raw under the DCO's phase noise).
+
+When that span is shorter, each end error from -2 to 2 is tried against both spans. The
+multiple of 8 L nearest what is left of E gives s, because q stays below 4 L, and the end error
+fits the span when that s is one that the fractions of the span's two reads allow and the rest
+lies within the bound on q. The count is corrected only when exactly one end error fits both
+spans and the fractions of the two end reads.
+
+For example, in start_two_low_search of tb/trial_tb.sv the DCO runs at 4.31 GHz (137.8 steps a
+cycle) and the first read is a 2 at 2.05 steps with its count one low, so the raw 8-step count
+is 1110. The reads of 3 and 4 run from read 1 to read 14 (d = 13), E lies nearest 8 d, and the
+count is taken as 1102, which is right. The earlier block took the read of 2 as exact and as the
+start of its span, and kept 1110.
 
 When no end error or more than one fits, the raw count is kept, and it can be 8 or 16 off. That
 needs a fraction that sits near the wrap for most of the trial (the DCO within about 12 MHz of
 a multiple of fref), or reads that alternate between two fractions 4 apart and miss 3 and 4
-(the DCO near an odd multiple of fref/2). In the sweeps of tb/trial_tb.sv, 2000 random trials
+(the DCO near an odd multiple of fref/2). Where only the fit decides, phase noise beyond the
+bound on q can also leave a count raw. In the sweeps of tb/trial_tb.sv, 2000 random trials
 for each counter from 3.0 to 5.5 GHz with every read inside a 62.5 ps window one off with even
 odds, 67 of the 8-step counts and 57 of the 32-step counts were kept raw, 35 and 26 of them off,
 and no judged count was off (`python3 -m pytest -q tests/test_rtl.py -k trial`). The earlier
@@ -502,20 +510,19 @@ failures, Re-acquisition window alone, and the entries after it).
 
 | Synthesis (`yosys -p 'read_slang rtl/*.sv --top naiphase_ctrl; synth -top naiphase_ctrl; stat'`) | Value |
 |---|---|
-| Generic cells | 10010 |
+| Generic cells | 10544 |
 | Flip-flops among them | 585 |
 
 The same command gave 6290 cells and 469 flip-flops on the revision before the trial count took
 only reads of 3 and 4 as exact, and 6013 and 450 on the revision before the re-acquisition
 window and the floor lift.
 
-The two trial_count blocks take about 6000 of these cells. On its own
+The two trial_count blocks take about 6500 of these cells. On its own
 (`yosys -p 'read_slang rtl/trial_*.sv --top trial_count -G LENGTH=8 -G EXTRA=8; synth -flatten
 -top trial_count; stat'`, and LENGTH=32 with EXTRA=0) the 8-step one with its 8 extra reads
-gives 2838 cells and the 32-step one 3190, against 1074 and 1198 for the earlier block with one
-span. Most of it lies in the
-two spans, each with its product C x d and five end errors to try. The band search and the
-normalisation never count at once, so one block could serve both.
+gives 3113 cells and the 32-step one 3459, against 1074 and 1198 for the earlier block with one
+span. Most of it lies in the two spans, each with its product C x d and five end errors to try.
+The band search and the normalisation never count at once, so one block could serve both.
 
 ## Bench around the model
 

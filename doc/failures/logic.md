@@ -310,5 +310,23 @@ of the 8-step and 1.3% of the 32-step counts off. On the RTL the six
 cases pass, with no judged count off and 35 and 26 counts off among the 67 and 57 kept raw.
 All 15 tests of `python3 -m pytest -q tests/test_rtl.py` pass, and the logic bench
 (`signoff sim signoff/naiphase.toml logic`) gives 0 RTL case failures and 0 failures around the
-model. The price is area: the logic grew from 6290 to 10010 generic cells in Yosys (Control
-logic, Tests).
+model. The price is area: the logic grew from 6290 to 10010 generic cells in Yosys, and to 10544
+with the change below (Control logic, Tests).
+
+## Trial counts kept raw under the DCO's phase noise
+The first version of the change above corrected a count only when exactly one end error fitted
+both spans within the quantisation bound, even when the span of reads of 3 and 4 was long. The
+logic bench passed, but on the ss corner set
+(`python3 bench/model.py --model-only model/params/ss.params`) lock at N = 16 took 1.794 us
+against 1.638 us on the revision before. A scratch copy of the RTL that printed every trial's
+count showed the band 13 trial kept raw at 1026, where the earlier block judged it as 1034, so
+band 13 (lock code 50) was kept instead of band 12 (lock code 71). The reads themselves were not
+printed. The likely cause is the ss set's bias noise (the open item dco_bias_noise). As white FM
+at -62.8 dBc/Hz at 1 MHz it gives about 46 ps (1.5 TDC steps) rms of phase over the 64 ns of a
+band trial, which is more than the fit's bound allows, so no end error fitted and the count was
+kept raw. A span of 3s and 4s with 3 d > L now decides alone, as the nearest multiple of
+8 d, which has a margin of 4 d against d + L. The same run then locked at 1.638 us in band 12 at
+fine 71, as before. The sweeps of tb/trial_tb.sv give the same counts as with the first version.
+With this version all 15 tests of `python3 -m pytest -q tests/test_rtl.py` pass, and the logic
+bench (`signoff sim signoff/naiphase.toml logic`) gives 0 RTL case failures and 0 failures
+around the model.
