@@ -329,4 +329,7 @@ kept raw. A span of 3s and 4s with 3 d > L now decides alone, as the nearest mul
 fine 71, as before. The sweeps of tb/trial_tb.sv give the same counts as with the first version.
 With this version all 15 tests of `python3 -m pytest -q tests/test_rtl.py` pass, and the logic
 bench (`signoff sim signoff/naiphase.toml logic`) gives 0 RTL case failures and 0 failures
-around the model.
+around the model. On the corner sets
+(`python3 bench/model.py --model-only model/params/<corner>.params`) the model gives lock_time
+1.670 / 1.774 / 1.690 us at tt / ss / ff, bandwidth 4.41 / 4.30 / 4.06 MHz, peaking 5.40 / 5.87 /
+5.21 dB and no assertion, the same figures as CI's model runs of the revision before.
