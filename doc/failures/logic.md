@@ -333,3 +333,13 @@ around the model. On the corner sets
 (`python3 bench/model.py --model-only model/params/<corner>.params`) the model gives lock_time
 1.670 / 1.774 / 1.690 us at tt / ss / ff, bandwidth 4.41 / 4.30 / 4.06 MHz, peaking 5.40 / 5.87 /
 5.21 dB and no assertion, the same figures as CI's model runs of the revision before.
+
+## Seeds other than the bench's own
+The logic bench runs the design set at seed 1 and meets 0 failures there. The same testbench
+built as the bench builds it, with the bench's 20 cases and +seed=7 to 20 on the revision before
+the trial count's wrap fix, failed cases in 8 of the 14 seeds (one to three cases a seed, among
+them calibrate_n16, calibrate_n19, trim_after_lock and power_down_1000). The failing cases were not
+traced one by one. Reads off the 3/4 boundary after lock, which the lock-state gains let through
+now and then (Reads off the boundary straight after lock), fail exactly these cases, so the
+weakness is open and stands in the pending list.
+
