@@ -339,7 +339,7 @@ The logic bench runs the design set at seed 1 and meets 0 failures there. The sa
 built as the bench builds it, with the bench's 20 cases and +seed=7 to 20 on the revision before
 the trial count's wrap fix, failed cases in 8 of the 14 seeds (one to three cases a seed, among
 them calibrate_n16, calibrate_n19, trim_after_lock and power_down_1000). The failing cases were not
-traced one by one. Reads off the 3/4 boundary after lock, which the lock-state gains let through
-now and then (Reads off the boundary straight after lock), fail exactly these cases, so the
-weakness is open and stands in the pending list.
+traced one by one, so it is not known whether each is a read off the 3/4 boundary after lock,
+which the lock-state gains let through now and then (Reads off the boundary straight after
+lock). The weakness is open and stands in the pending list.
 
