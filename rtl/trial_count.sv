@@ -84,9 +84,10 @@ module trial_count #(
     // limited by the fraction of its read. A long span of reads of 3 and 4 decides alone, as
     // the nearest multiple. Otherwise a correction is taken only when exactly one end error fits
     // both spans. Fewer means that the reads broke the model, more that the spans were too
-    // short, and in both cases the raw count is taken as it is. That happens mostly when the fraction sits near the wrap for
-    // most of the trial (the DCO within about fref/20 of a multiple of fref), or when the reads
-    // alternate between two fractions 4 apart and miss 3 and 4 (near an odd multiple of fref/2).
+    // short, and in both cases the raw count is taken as it is. That happens mostly when the
+    // fraction sits near the wrap for most of the trial (the DCO within about fref/20 of a
+    // multiple of fref), or when the reads alternate between two fractions 4 apart and miss 3
+    // and 4 (near an odd multiple of fref/2).
     logic signed [2:0] ends_low, ends_high;
     logic [4:0]        fits;
     logic signed [3:0] ends;
