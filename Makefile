@@ -39,8 +39,9 @@ dco: $(SETUP)
 test: $(SETUP)
 	python3 -m pytest -q tests
 
+# -j 16 starts every bench at every corner at once, as CI does
 signoff: $(SETUP)
-	signoff run $(CONFIG)
+	signoff run -j 16 $(CONFIG)
 
 pending:
 	@cat signoff/pending

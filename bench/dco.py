@@ -172,26 +172,31 @@ def frequency(folder, header, netlist, band, fine, trim, merged=True, temp=None,
     return frequency_from_wave(times, values, SETTLE_NS * 1e-9)
 
 
-def codes_for(f_target, folder, header, netlist, trim, merged=True):
-    """(band, fine) with the target nearest fine 64, and the step per fine LSB from fines 32 and 96."""
-    def at(band, fine):
-        return frequency(folder, header, netlist, band, fine, trim, merged)
+def codes_for(f_target, folder, header, netlist, trim, merged=True, sweep=None):
+    """(band, fine) with the target nearest fine 64, and the step per fine LSB from fines 32 and 96.
+
+    sweep(points), where given, gives the frequency at each (band, fine, trim) and may run them
+    side by side."""
+    if sweep is None:
+        def sweep(points):
+            return [frequency(folder, header, netlist, *point, merged) for point in points]
 
     low, high = 0, BANDS - 1
     while low < high:
         middle = (low + high + 1) // 2
-        if at(middle, 64) <= f_target:
+        if sweep([(middle, 64, trim)])[0] <= f_target:
             low = middle
         else:
             high = middle - 1
     candidates = [band for band in (low, low + 1) if band < BANDS]
+    values = sweep([(band, fine, trim) for band in candidates for fine in (32, 64, 96)])
     best = None
-    for band in candidates:
-        f32, f96 = at(band, 32), at(band, 96)
+    for index, band in enumerate(candidates):
+        f32, f64, f96 = values[3 * index:3 * index + 3]
         step = (f96 - f32) / 64
         if step <= 0:
             raise MeasureError(f"band {band}: fine step {step:.3g} Hz is not positive")
-        fine = 64 + (f_target - at(band, 64)) / step
+        fine = 64 + (f_target - f64) / step
         if best is None or abs(fine - 64) < abs(best[1] - 64):
             best = (band, fine, step)
     band, fine, step = best
@@ -282,6 +287,7 @@ def search_trim(sweep):
 
 
 def main():
+    spice.beside_loop()
     folder = spice.run_folder()
     header, netlist = spice.header_and_netlist(folder)
     corner, conditions = spice.corner_values()

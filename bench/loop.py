@@ -5,7 +5,6 @@ import contextlib
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -28,6 +27,7 @@ FREF_EDGE = 20.7e-12
 # 1.74 ps later, which moves every event against the analog steps and leaves the test alone.
 FREF_FIRSTS = (1.00137e-9, 1.00311e-9)
 STEP_DELAY = 150e-12
+# supply ramp of the bring-up decks that have no preset voltages
 SUPPLY_RAMP = 1.0137e-9
 LANE_LOAD = 24e-15
 # Trim for the design-value fit, which has no transistor DCO to search
@@ -35,9 +35,10 @@ TRIM_DESIGN = 8
 WORKERS = int(os.environ.get("NAIPHASE_WORKERS", "3"))
 GAIN_UNIT = FREF / 8192
 GAIN_DESIGN = 82
-RUN_NS = 500
+RUN_NS = 380
 SLICE_NS = (40, 60)
-KICKS_NS = (15.0137, 25.0137, 35.0137, 45.0137, 55.0137)
+# The ring starts from its balanced operating point, so one 30 ps current kick into r0p starts it.
+KICK_S = 13.7e-12
 MAX_STEP = 5e-12
 # ngspice's default charge tolerance (1e-14 C) is far above the charge that the samplers and the
 # reference buffer move (under 1 fC), so its truncation check never shortened a step there. At ff
@@ -58,10 +59,12 @@ CODE_PINS = ([f"b{k}" for k in range(5)] + [f"f{k}" for k in range(7)]
 WAVES = "loop_waves.dat"
 PROGRESS = re.compile(r"Reference value\s*:\s*([0-9.eE+-]+)")
 
-# Reference rising edge, counted from 0, on which the logic enters tracking: the wrapper's wait
-# for the dco level to settle after power-up, six register writes and the sequencer's bias wait.
-# The run checks it.
-TRACKING_EDGE = 50
+# Reference rising edge, counted from 0, on which the logic enters tracking: the wrapper's two
+# reset cycles, six register writes and the sequencer's bias wait. The run checks it.
+TRACKING_EDGE = 20
+# Reference cycles over which the ring's frequency at the preset codes is printed, the last
+# ending on the first entry read
+PRESET_WINDOWS = ((1, 5), (5, 10), (10, 17))
 
 # Reference at the SAFF clocks, inside the tdc level and its stand-in
 SAFF_CLOCK = "xtop.xtdc.sclk"
@@ -96,11 +99,6 @@ def settings():
     return dict(n=int(os.environ.get("NAIPHASE_N", 16)), behav=behav, fit=fit, run_ns=run_ns)
 
 
-def cpu_children():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 # Codes and gain
 
 def dco_codes(folder, header, netlist, n, fit):
@@ -128,20 +126,25 @@ def dco_codes(folder, header, netlist, n, fit):
                 cache[point] = job.result()
             return [cache[point] for point in points]
         trim, found = dco.search_trim(sweep)
-    for code in sorted(found):
-        print(f"# trim {code}: {found[code][0] / 1e9:.4f} to {found[code][1] / 1e9:.4f} GHz")
+        for code in sorted(found):
+            print(f"# trim {code}: {found[code][0] / 1e9:.4f} to {found[code][1] / 1e9:.4f} GHz")
 
-    band, fine, step = dco.codes_for(target, work, header, netlist, trim)
-    if step <= 0:
-        fail(f"fine step {step:g} Hz is not positive")
-    codes = dict(trim=trim, band=band, fine=fine, step=step)
-    codes.update(band_curve(work, header, netlist, band, trim))
+        band, fine, step = dco.codes_for(target, work, header, netlist, trim, sweep=sweep)
+        if step <= 0:
+            fail(f"fine step {step:g} Hz is not positive")
+        codes = dict(trim=trim, band=band, fine=fine, step=step)
+        codes.update(band_curve(work, header, netlist, band, trim, sweep))
     return codes
 
 
-def band_curve(work, header, netlist, band, trim):
+def band_curve(work, header, netlist, band, trim, sweep=None):
     """The preset band at fine 0, 64 and 127 at the trim, for the model's parameter file."""
-    curve = {code: dco.frequency(work, header, netlist, band, code, trim) for code in (0, 64, 127)}
+    points = [(band, code, trim) for code in (0, 64, 127)]
+    if sweep is None:
+        values = [dco.frequency(work, header, netlist, *point) for point in points]
+    else:
+        values = sweep(points)
+    curve = dict(zip((0, 64, 127), values))
     return dict(f64=curve[64], curve=curve, curve_measured=True)
 
 
@@ -259,6 +262,91 @@ def dac_codes(folder, header, netlist, codes, behav):
     return response
 
 
+# Preset voltages
+
+OP_PRINT = "\n".join([".control", "op", "set width=256", "print all", ".endc", ""])
+
+# Where the nodes of each operating point sit in the loop deck
+DCO_NODES = dict(inside="xdco", level="xtop.xdco", outside=tuple(PHASES) + tuple(CODE_PINS) + ("vdd",))
+BUFFER_NODES = dict(inside="xref", level="xtop.xtdc.xref", outside=("fref", "sclk", "rclk", "clk"),
+                    moved={"sclk": "xtop.xtdc.sclk", "rclk": "xtop.xtdc.rclk"})
+
+
+def preset_deck(header, cells, fixtures, band, fine, trim):
+    """The dco level at the preset codes, its operating point printed node by node."""
+    return dco.deck(header, cells, dco.dco_instance(band, fine, trim) + OP_PRINT, fixtures,
+                    f"dco operating point at band {band}, fine {fine}, trim {trim}")
+
+
+def buffer_deck(header, cells):
+    """The reference buffer with fref low, its operating point printed node by node."""
+    return "\n".join([f"* reference buffer operating point with fref low", f".include {header}",
+                       f".include {cells}", "Vdd vdd 0 {vdd}", "Vref fref 0 0",
+                       "Xref fref sclk rclk clk vdd 0 fref_buf", OP_PRINT, ".end", ""])
+
+
+def preset_nodes(text, inside="xdco", outside=DCO_NODES["outside"], **_):
+    """{node: volts} from an operating point's print: the nodes inside instance `inside` and
+    the outside nodes named. Device-internal nodes, branch currents and every other node of
+    the fixture are left out."""
+    wanted = set(outside)
+    nodes = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*([a-z0-9_.]+)\s+=\s+(\S+)\s*", line.lower())
+        if not match:
+            continue
+        name, value = match.groups()
+        if not (name.startswith(inside + ".") or name in wanted):
+            continue
+        try:
+            nodes[name] = float(value)
+        except ValueError:
+            raise ValueError(f"operating point: unparsed value in {line.strip()!r}") from None
+    if not wanted <= set(nodes) or not any(name.startswith(inside + ".") for name in nodes):
+        missing = sorted(wanted - set(nodes)) or [f"nodes inside {inside}"]
+        raise ValueError(f"operating point: no {', '.join(missing)}")
+    return nodes
+
+
+def deck_names(nodes, inside, level, outside=(), moved=None):
+    """The same voltages under the loop deck's node names."""
+    moved = moved or {}
+    named = {}
+    for name, value in nodes.items():
+        if name.startswith(inside + "."):
+            named[level + name[len(inside):]] = value
+        else:
+            named[moved.get(name, name)] = value
+    return named
+
+
+def preset_voltages(folder, header, netlist, codes):
+    """The loop deck's start: the dco level at its operating point at the preset codes, and the
+    reference buffer at its operating point with fref low, so that the logic's clock starts low
+    and counts no edge before the first reference edge."""
+    work = folder / "codes"
+    work.mkdir(exist_ok=True)
+    spice.write_spiceinit(work)
+    cells = dco.merged_netlist(work, netlist)
+    presets = {}
+    for name, text, where in (
+            ("preset_op", preset_deck(header, cells, dco.fixture_includes(netlist), codes["band"],
+                                      codes["fine"], codes["trim"]), DCO_NODES),
+            ("preset_buffer_op", buffer_deck(header, cells), BUFFER_NODES)):
+        deck = work / f"{name}.sp"
+        deck.write_text(text)
+        try:
+            presets.update(deck_names(preset_nodes(spice.run(deck, work), **where), **where))
+        except ValueError as error:
+            fail(f"{deck.name}: {error}")
+    return presets
+
+
+def ic_lines(presets):
+    """.ic cards for the preset voltages."""
+    return [f".ic v({node})={value:.6e}" for node, value in sorted(presets.items())]
+
+
 # Deck
 
 def fref_pwl(vdd_expr, run_s, step_edge, first):
@@ -293,7 +381,7 @@ def top_text(behav, fcenter, fstep, band):
     return text
 
 
-def write_deck(path, header, cells, behav, codes, library, run_s, step_edge, first):
+def write_deck(path, header, cells, behav, codes, library, run_s, step_edge, first, presets=None):
     lines = []
     add = lines.append
     add(f"naiphase closed loop, {'behavioural ' + '+'.join(sorted(behav)) if behav else 'transistors'}")
@@ -312,7 +400,7 @@ def write_deck(path, header, cells, behav, codes, library, run_s, step_edge, fir
     add("")
 
     add("* supply and reference")
-    if "tdc" in behav:
+    if "tdc" in behav or presets is not None:
         add("Vdd vdd 0 {vdd}")
     else:
         add(f"Vdd vdd 0 pwl(0 0 {SUPPLY_RAMP:.5e} {{vdd}})")
@@ -352,22 +440,21 @@ def write_deck(path, header, cells, behav, codes, library, run_s, step_edge, fir
         # The operating point is the ring's balanced state, and the stand-in TDC does not load
         # the phase lines unevenly, so one ring node starts off it.
         add(".ic v(xtop.xdco.r0p)=0.4")
-    if "dco" not in behav and "tdc" not in behav:
-        # After power-up the ring can sit in its balanced state (it did at tt), so 30 ps current
-        # kicks into one ring node start it once the bias is up. They end 145 ns before tracking.
-        points = ["0 0"]
-        for kick in KICKS_NS:
-            start = kick * 1e-9
-            points += [f"{start:.6e} 0", f"{start + 5.3e-12:.6e} 100u",
-                       f"{start + 36e-12:.6e} 100u", f"{start + 41.3e-12:.6e} 0"]
-        add(f"Ikick xtop.xdco.r0p 0 pwl({' '.join(points)})")
+    if presets is not None:
+        # The tdc level has no operating point of its own: on the balanced ring every sampler
+        # and the divide-by-2 sit at a metastable point, and the deck's operating point failed
+        # at ff. So the deck skips it (uic). The dco level starts at its own operating point
+        # at the preset codes and the reference buffer at its own with fref low, every other
+        # node at zero, and one kick starts the ring.
+        add("* preset voltages")
+        lines.extend(ic_lines(presets))
+        start = KICK_S
+        add(f"Ikick xtop.xdco.r0p 0 pwl(0 0 {start:.6e} 0 {start + 5.3e-12:.6e} 100u "
+            f"{start + 36e-12:.6e} 100u {start + 41.3e-12:.6e} 0)")
     add(f".options method=trap chgtol={CHARGE_TOLERANCE:.0e}")
     if "tdc" in behav:
         add(f".tran 1e-12 {run_s:.6e} 0 {MAX_STEP:.1e}")
     else:
-        # With the tdc level the deck powers up from zero instead of an operating point. On the
-        # balanced ring every sampler and the divide-by-2 sit at a metastable point, and the
-        # operating point failed at ff. The bias and the ring are up within 20 ns.
         add(f".tran 1e-12 {run_s:.6e} 0 {MAX_STEP:.1e} uic")
     add(".control")
     add(f"save ph0 ph4 tracking v({probe})")
@@ -392,9 +479,9 @@ def run_timed(deck, folder, marks_s=()):
     """Run a deck as spice.run() does, and return its CPU time and the CPU time at each mark.
 
     The marks are read from ngspice's progress lines while it runs, so a slice of the run is
-    timed without a second simulation.
+    timed without a second simulation. The CPU is this ngspice process's own, so a deck that
+    runs beside it in another thread is not counted.
     """
-    before = cpu_children()
     process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=subprocess.PIPE,
                                stderr=subprocess.STDOUT, text=True)
     text, at_marks = [], []
@@ -403,13 +490,14 @@ def run_timed(deck, folder, marks_s=()):
         match = PROGRESS.search(line)
         if match and len(at_marks) < len(marks_s) and float(match.group(1)) >= marks_s[len(at_marks)]:
             at_marks.append(process_cpu(process.pid))
-    process.wait()
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
     log = "".join(text)
     Path(folder, deck.with_suffix(".log").name).write_text(log)
     spice.check_log(log, deck.name)
     if process.returncode != 0:
         raise spice.SimError(f"{deck.name}: ngspice exited {process.returncode}")
-    return cpu_children() - before, at_marks
+    return usage.ru_utime + usage.ru_stime, at_marks
 
 
 # Measurement
@@ -441,12 +529,24 @@ def lock_figures(path, n, vdd, run_s, first):
             raise
         settle_half = None
     drift = measure.mean_drift(edges, errors, start=start)
+    rises = measure.differential_crossings(t, waves["ph0"], waves["ph4"], "rise")
+    before = [ring_frequency(rises, first + low / FREF, first + high / FREF)
+              for low, high in PRESET_WINDOWS]
     wander = measure.wander_pp(edges, errors, settled)
     after = edges[:-1] >= settled
     bad = int(np.count_nonzero(counts[after] != n))
     final = errors[-measure.SETTLE_TAIL:].mean()
     return dict(tracking_ns=start * 1e9, settle_ns=(settled - start) * 1e9,
-                settle_half_ns=settle_half, mean_drift_ps=drift * 1e12, wander_pp_ps=wander * 1e12, edges_bad_cycles=bad, final_error_ps=final * 1e12)
+                settle_half_ns=settle_half, mean_drift_ps=drift * 1e12, wander_pp_ps=wander * 1e12,
+                edges_bad_cycles=bad, final_error_ps=final * 1e12, ring_before=before)
+
+
+def ring_frequency(rises, low, high):
+    """Mean frequency of the phase-0 rises from time low to time high."""
+    inside = rises[(rises >= low) & (rises <= high)]
+    if len(inside) < 2:
+        raise ValueError(f"the ring does not run from {low * 1e9:.1f} to {high * 1e9:.1f} ns")
+    return (len(inside) - 1) / (inside[-1] - inside[0])
 
 
 # Step comparison with the model
@@ -698,34 +798,45 @@ def main():
     print(f"gain_code = {gain}")
     print(f"fine_step_mhz = {codes['step'] / 1e6:.4f}")
     print(f"f_fine64_ghz = {codes['f64'] / 1e9:.5f}")
-    codes.update(dac_codes(folder, header, netlist, codes, behav))
     sys.stdout.flush()
 
-    # co-simulation library
-    library = cosim.build(folder / "cosim", n=n, band=codes["band"], fine=codes["fine"],
-                          gain=gain, trim=codes["trim"])
+    # The fine code step is only for the model's side, so it runs beside the loop deck.
+    with ThreadPoolExecutor(1) as side:
+        response = side.submit(dac_codes, folder, header, netlist, codes, behav)
 
-    # cells, merged
-    cells = None
-    if behav != {"dco", "tdc"}:
-        cells = folder / "cells_merged.spice"
-        cells.write_text(merge.merge_text(Path(netlist).read_text()))
+        # co-simulation library
+        library = cosim.build(folder / "cosim", n=n, band=codes["band"], fine=codes["fine"],
+                              gain=gain, trim=codes["trim"])
 
-    # loop run
-    deck = folder / "loop.cir"
-    for attempt, first in enumerate(FREF_FIRSTS, start=1):
-        (folder / WAVES).unlink(missing_ok=True)
-        write_deck(deck, header, cells, behav, codes, library, run_s, TRACKING_EDGE + 1, first)
-        try:
-            cpu_run, marks = run_timed(deck, folder, [t * 1e-9 for t in SLICE_NS])
-            break
-        except spice.SimError as error:
-            stalled = "timestep too small" in str(error).lower()
-            if not stalled or attempt == len(FREF_FIRSTS):
-                raise
-            print(f"loop: attempt {attempt} stalled ({error}), running again", file=sys.stderr)
-            Path(folder, f"loop_attempt{attempt}.log").write_text(
-                Path(folder, deck.with_suffix(".log").name).read_text())
+        # cells, merged, and the preset voltages
+        cells = None
+        if behav != {"dco", "tdc"}:
+            cells = folder / "cells_merged.spice"
+            cells.write_text(merge.merge_text(Path(netlist).read_text()))
+        presets = preset_voltages(folder, header, netlist, codes) if not behav else None
+        if presets is not None:
+            level = DCO_NODES["level"]
+            print(f"# preset voltages: {len(presets)} nodes, vbn "
+                  f"{presets[level + '.vbn'] * 1e3:.1f} mV, vfp {presets[level + '.vfp'] * 1e3:.1f} mV, "
+                  f"vfn {presets[level + '.vfn'] * 1e3:.1f} mV, vbp {presets[level + '.vbp'] * 1e3:.1f} mV")
+
+        # loop run
+        deck = folder / "loop.cir"
+        for attempt, first in enumerate(FREF_FIRSTS, start=1):
+            (folder / WAVES).unlink(missing_ok=True)
+            write_deck(deck, header, cells, behav, codes, library, run_s, TRACKING_EDGE + 1, first,
+                       presets)
+            try:
+                cpu_run, marks = run_timed(deck, folder, [t * 1e-9 for t in SLICE_NS])
+                break
+            except spice.SimError as error:
+                stalled = "timestep too small" in str(error).lower()
+                if not stalled or attempt == len(FREF_FIRSTS):
+                    raise
+                print(f"loop: attempt {attempt} stalled ({error}), running again", file=sys.stderr)
+                Path(folder, f"loop_attempt{attempt}.log").write_text(
+                    Path(folder, deck.with_suffix(".log").name).read_text())
+        codes.update(response.result())
     print(f"run_attempts = {attempt}")
     if len(marks) != 2:
         fail(f"{deck.name}: the run never reached {SLICE_NS[1]} ns")
@@ -741,6 +852,9 @@ def main():
     except ValueError as error:
         fail(f"{folder / WAVES}: {error}")
     print(f"tracking_start_ns = {figures['tracking_ns']:.2f}")
+    shown = ", ".join(f"{value / 1e9:.5f} GHz over {low} to {high}"
+                      for value, (low, high) in zip(figures["ring_before"], PRESET_WINDOWS))
+    print(f"# ring at the preset codes, reference cycles: {shown}")
     print(f"settle_ns = {figures['settle_ns']:.1f}")
     if figures["settle_half_ns"] is None:
         print("# settle_half_ns: never within half a TDC step of the final value")

@@ -881,6 +881,7 @@ def main(argv):
                         help="skip the characterisation and run the model on PARAMS, copied into the run folder")
     args = parser.parse_args(argv)
 
+    spice.beside_loop()
     folder = spice.run_folder()
     if args.model_only:
         source = Path(args.model_only)

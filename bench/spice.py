@@ -25,8 +25,18 @@ FATAL = re.compile(r"(^|\s)(error|aborted|timestep too small|singular matrix.*ab
                    r"simulation\(s\) aborted|doAnalyses|no such vector|cannot open)", re.I)
 
 
+# The loop bench is the longest bench of a sign-off run, so the others run below its priority
+# and take the cores that it leaves.
+BESIDE_LOOP_NICE = 10
+
+
 class SimError(RuntimeError):
     pass
+
+
+def beside_loop():
+    """Lower this bench's CPU priority, and its simulators', below the loop bench's."""
+    os.nice(BESIDE_LOOP_NICE)
 
 
 def corner_values():

@@ -201,6 +201,7 @@ def analyse(data, steps, vdd):
 
 
 def main():
+    spice.beside_loop()
     _, corner = spice.corner_values()
     folder = spice.run_folder()
     header, netlist = spice.header_and_netlist(folder)

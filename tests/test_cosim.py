@@ -9,7 +9,7 @@ import spice
 VDD = 0.7
 PERIOD_NS = 4.0
 FIRST_EDGE_NS = 2.0
-TRACK_EDGE = 51          # rising edge of clk at which tracking rises, counted from 1
+TRACK_EDGE = 21          # rising edge of clk at which tracking rises, counted from 1
 SETTINGS = dict(n=17, band=21, fine=50, gain=100, trim=5)
 
 MEASURES = ["t_track", "band_start", "fine_start", "trim_start", "dco_en_start", "band_end",

@@ -155,3 +155,57 @@ def test_transistor_step_stopped_ring_fails(tmp_path):
     path, _ = step_waves(tmp_path, 2.5, swing=0.003)
     with pytest.raises(ValueError, match="ring does not run"):
         loop.transistor_step(path, 16, 0.7, FIRST)
+
+
+# preset voltages of the loop deck's start
+OP_PRINT = """Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+b0 = 0.000000e+00
+b1 = 7.000000e-01
+b2 = 0.000000e+00
+b3 = 0.000000e+00
+b4 = 7.000000e-01
+co0 = 2.343104e-01
+en = 7.000000e-01
+""" + "".join(f"f{k} = 0.000000e+00\n" for k in range(7)) + \
+    "".join(f"t{k} = 7.000000e-01\n" for k in range(4)) + \
+    "".join(f"ph{k} = 5.841397e-01\n" for k in range(8)) + """n.xdco.xband.n1#di = 5.300700e-08
+vdd = 7.000000e-01
+vdd#branch = -6.78904e-03
+xdco.r0p = 5.442872e-01
+xdco.vbn = 2.927426e-01
+xdco.xring.x1.ct = 1.215000e-01
+"""
+
+
+def test_preset_nodes_keep_the_dco_level():
+    nodes = loop.preset_nodes(OP_PRINT)
+    assert nodes["xdco.vbn"] == pytest.approx(0.2927426)
+    assert nodes["xdco.xring.x1.ct"] == pytest.approx(0.1215)
+    assert nodes["b1"] == pytest.approx(0.7) and nodes["vdd"] == pytest.approx(0.7)
+    # fixture loads, device-internal nodes and branch currents stay out
+    assert not any(name.startswith(("co", "n.", "vdd#")) for name in nodes)
+
+
+def test_preset_ic_lines_name_the_loop_deck_nodes():
+    named = loop.deck_names(loop.preset_nodes(OP_PRINT), **loop.DCO_NODES)
+    lines = loop.ic_lines(named)
+    assert ".ic v(xtop.xdco.vbn)=2.927426e-01" in lines
+    assert ".ic v(ph3)=5.841397e-01" in lines
+    assert ".ic v(vdd)=7.000000e-01" in lines
+    buffer = "sclk = 0\nrclk = 0\nclk = 0\nfref = 0\nxref.a1 = 7.0e-01\nvref#branch = 1e-12\n"
+    named = loop.deck_names(loop.preset_nodes(buffer, **loop.BUFFER_NODES), **loop.BUFFER_NODES)
+    assert named == {"xtop.xtdc.sclk": 0.0, "xtop.xtdc.rclk": 0.0, "clk": 0.0, "fref": 0.0,
+                     "xtop.xtdc.xref.a1": 0.7}
+
+
+def test_preset_nodes_without_the_dco_level_fail():
+    text = "\n".join(line for line in OP_PRINT.splitlines() if not line.startswith("xdco."))
+    with pytest.raises(ValueError, match="inside xdco"):
+        loop.preset_nodes(text)
+    with pytest.raises(ValueError, match="vdd"):
+        loop.preset_nodes(OP_PRINT.replace("vdd = ", "vcc = "))
+
+
+def test_preset_nodes_garbled_value_fails():
+    with pytest.raises(ValueError, match="unparsed"):
+        loop.preset_nodes(OP_PRINT.replace("2.927426e-01", "2.9x7426e-01"))

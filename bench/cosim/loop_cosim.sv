@@ -1,7 +1,7 @@
 // Co-simulation wrapper of naiphase_ctrl for the transistor loop deck (bench side only).
 // d_cosim gets one input and one output vector because vlnggen reorders ports. The wrapper
-// holds reset for the first four rising edges of clk, waits for the dco level to settle from
-// power-up, then writes DIV, GAIN, TRIM, BAND, FINE and CTRL (mode 3) on successive cycles.
+// holds reset for the first two rising edges of clk, then writes DIV, GAIN, TRIM, BAND, FINE
+// and CTRL (mode 3) on successive cycles.
 module loop_cosim #(
     parameter int N    = 16,
     parameter int BAND = 16,
@@ -13,11 +13,10 @@ module loop_cosim #(
     output logic [18:0] dout
 );
 
-    // Mode 3 must start from a ring that has settled. At ss the fine DAC's outputs take about
-    // 200 ns from power-up to bring the frequency within 0.05% of its final value, so the writes
-    // start on cycle 33 and tracking rises on reference edge 50.
-    localparam logic [7:0] FIRST_WRITE = 8'd33;
-    localparam logic [7:0] PRESETS_TAKEN = 8'd39;
+    // The deck starts the dco level at its operating point at the preset codes, so the writes
+    // start on cycle 3 and tracking rises on reference edge 20.
+    localparam logic [7:0] FIRST_WRITE = 8'd3;
+    localparam logic [7:0] PRESETS_TAKEN = 8'd9;
     localparam logic [7:0] MODE_PRESET_RELOCK = 8'h07;
 
     logic       clk;
@@ -39,7 +38,7 @@ module loop_cosim #(
             cycle <= cycle + 8'd1;
     end
 
-    assign rst_n = cycle >= 8'd4;
+    assign rst_n = cycle >= 8'd2;
 
     // register writes
     logic [2:0] reg_addr;

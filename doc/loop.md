@@ -19,45 +19,49 @@ same script runs under signoff and by hand. It goes through these steps:
 2. The fine code is stepped by 8 above the preset and back on the dco level alone at the preset band and trim
    (`dac_response()`, 65 ns with a 2 ps maximum step), and one pole from the code's launch is fitted to the frequency
    of every DCO cycle after each step. The mean of the two time constants is printed as dac_tau_ns and is written to
-   the model's parameter file.
+   the model's parameter file. Only the model's side needs it, so this deck runs in a thread beside the loop deck.
 3. The co-simulation library is built with those presets and the trim (`cosim.build()`).
-4. The deck is written: header, cells netlist with the parallel instances merged (bench/merge.py), the dco and tdc
-   levels and the top level, an ideal supply at the corner's vdd, and fref as a PWL with 20.7 ps edges through
-   50 ohm (scaled by rscale). Each phase line carries the 24 fF lane load.
-5. The deck runs for 500 ns with method=trap, a 5 ps maximum step and a charge tolerance of 1e-16 C. ngspice's
+4. The preset voltages come from two operating points (`preset_voltages()`): the dco level at the preset codes, with
+   the same phase-line loads as the DCO bench, and the reference buffer with fref low. Every node inside the dco
+   level, its phase outputs, its code pins and vdd are kept, and every node of the reference buffer with its outputs,
+   173 nodes in all.
+5. The deck is written: header, cells netlist with the parallel instances merged (bench/merge.py), the dco and tdc
+   levels and the top level, an ideal supply at the corner's vdd, fref as a PWL with 20.7 ps edges through
+   50 ohm (scaled by rscale), and a `.ic` card for each preset voltage. Each phase line carries the 24 fF lane load.
+6. The deck runs for 380 ns with method=trap, a 5 ps maximum step and a charge tolerance of 1e-16 C. ngspice's
    default tolerance (1e-14 C) let the step grow to 4 ps across the sampler firing, which stalled the run at ff, and
    1e-17 C made the ff run too slow to finish (doc/failures/loop.md). The run fails on a non-zero exit or on any error
    in the log (the check of bench/spice.py), and the bench also requires the waveforms to reach the end of the run.
    A run that stalls with "timestep too small" is run once more with the reference 1.74 ps later, and run_attempts
    says which attempt gave the figures. Any other failure, or a second stall, fails the bench.
-6. The CPU time of the 20 ns slice from 40 to 60 ns is read while the run goes, from ngspice's progress lines and the
-   process's own CPU counter, and is scaled to 500 ns. The slice lies where the bias has settled and the ring runs,
-   which a slice from time 0 would miss, and it costs no second simulation.
+   The CPU time of the 20 ns slice from 40 to 60 ns is read while the run goes, from ngspice's progress lines and the
+   process's own CPU counter, and is scaled to the run. cpu_run_s is the CPU of that ngspice process alone, so the
+   fine code step beside it is not counted.
 7. The figures are measured from the waveforms with bench/measure.py.
 8. The same step is run on the model (next section), and the two step responses are compared.
 
 The logic sees the TDC through adc_bridge (threshold vdd/2) and drives the code pins of the dco level through
 dac_bridge (0 to vdd, 19.3 ps edges). Every code bit then passes the dco level's own CMOS driver. The wrapper holds
-reset for four cycles, waits until cycle 33 and then writes DIV, GAIN, TRIM, BAND, FINE and CTRL, so tracking rises
-on reference edge 50 (counted from 0, about 201 ns). The reference edges from edge 51 on are 150 ps later. The bench
-checks that tracking rose in the cycle it expects, because otherwise the step would land in the wrong place.
+reset for two cycles and then writes DIV, GAIN, TRIM, BAND, FINE and CTRL from cycle 3 on, so tracking rises on
+reference edge 20 (counted from 0, about 81 ns) and the run ends 299 ns later. The reference edges from edge 21 on
+are 150 ps later. The bench checks that tracking rose in the cycle it expects, because otherwise the step would land
+in the wrong place.
 
-The wait is there because mode 3 must start from a ring that has settled. After power-up at ss the ring starts at
-about 58 ns, but the fine DAC's outputs vfp and vfn keep rising until about 250 ns. At 97 ns, where tracking used to
-begin, the DCO still ran 1.6% below its frequency at the preset codes and climbed by about 2 MHz a nanosecond, and by
-200 ns it is within 0.05%. The loop then tracked that climb instead of answering the step (doc/failures/loop.md).
+The deck starts from preset codes and voltages. The tdc level has no usable operating point, because on the balanced
+ring every sampler, the divide-by-2 loop and the converter see zero input and their only DC solutions are
+metastable (the operating point of the whole deck failed at ff). So the deck skips the operating point (`uic`) and
+sets each node of the dco level to its own operating point at the preset codes with `.ic`, while the rest of the tdc
+level starts at zero with the supply already up. One 30 ps, 100 uA current kick into ring node r0p at 14 ps starts
+the ring, as in the DCO bench's frequency deck. The reference buffer gets its own operating point as well, because
+from zero its clock output rose for a moment as its inverters settled, and the logic counted that as a first clock
+edge, so tracking came one edge early in a tt run. At ss a copy of the dco level started from its operating point ran within 0.03%
+of its final frequency after 3 ns and within 0.002% after 5 ns, and then moved by 0.005% over the next 55 ns, so the
+ring has settled long before the entry reads on edges 17 to 19. The bench prints the ring's frequency over
+reference cycles 1 to 5, 5 to 10 and 10 to 17 of each run, which shows how far it still moves before tracking.
 
-Note that d_cosim lists each vector most significant bit first, and the wrapper sends its outputs XORed with the preset
-codes, so the deck inverts those bits on the d_cosim ports. The codes and dco_en are then at their presets from time 0
-on.
-
-With the tdc level the deck has no operating point. It starts with every node at zero (`uic`) and ramps the supply to
-the corner's vdd in 1 ns, while the codes already sit at their presets. We do it this way because on the balanced ring
-every sampler, the
-divide-by-2 loop and the converter see zero input, so the only DC solutions of the tdc level are metastable, and the
-operating point failed at ff. At tt the bias settles in about 20 ns. A noiseless ring can stay in its balanced state
-after power-up (at tt it did for 20 ns), so five 30 ps, 100 uA current kicks into ring node r0p at 15 to 55 ns start
-it. They end about 145 ns before tracking starts, and the re-alignment on entry to tracking discards any phase they leave.
+Until this revision the deck powered up from zero with a 1 ns supply ramp, and tracking waited until edge 50
+(201 ns), because after power-up at ss the fine DAC's outputs took about 250 ns to settle (doc/failures/loop.md).
+Those 200 ns held 38 to 39% of the run's time steps.
 
 Bridge delays, d_cosim's output delay and the reference corners are kept off multiples of the 5 ps maximum step, so
 that no two break points land one rounding apart.
