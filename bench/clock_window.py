@@ -11,6 +11,11 @@ import merge  # noqa: E402
 import spice  # noqa: E402
 
 STALL = re.compile(r"timestep too small.*?time\s*=\s*([0-9.eE+-]+)", re.I | re.S)
+# The short case keeps the power-up start of the deck in which the ff stall was found: the supply
+# ramped from zero and five ring kicks once the bias is up.
+KICKS_NS = (15.0137, 25.0137, 35.0137, 45.0137, 55.0137)
+NAN_NODE = re.compile(r"node (\S+) is nan")
+SINGULAR_NODE = re.compile(r"singular matrix:\s+check node (\S+)")
 
 
 def codes_lines(band, fine, trim):
@@ -41,15 +46,16 @@ def write_deck(path, header, cells, args):
         lines.append(f"Clane_{phase} {phase} 0 {loop.LANE_LOAD:.3e}")
 
     points = ["0 0"]
-    for kick in loop.KICKS_NS:
+    for kick in KICKS_NS:
         start = kick * 1e-9
         if start < run_s:
             points += [f"{start:.6e} 0", f"{start + 5.3e-12:.6e} 100u",
                        f"{start + 36e-12:.6e} 100u", f"{start + 41.3e-12:.6e} 0"]
     lines.append(f"Ikick xtop.xdco.r0p 0 pwl({' '.join(points)})")
-    lines.append(f".options method={args.method} chgtol={args.chgtol:.0e}")
+    lines.append(f".options method={args.method} chgtol={args.chgtol:.0e} {args.options}".rstrip())
     lines.append(f".tran 1e-12 {run_s:.6e} 0 {loop.MAX_STEP:.1e} uic")
-    lines += [".control", "run", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
+    lines += [".control"] + (["set ngdebug"] if args.debug else [])
+    lines += ["run", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
               f"wrdata window_waves.dat {' '.join(args.save)}", ".endc", ".end"]
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -66,6 +72,10 @@ def main():
                         help="gear only to locate a stall, never to pass")
     parser.add_argument("--chgtol", type=float, default=loop.CHARGE_TOLERANCE,
                         help="charge tolerance, C (1e-14 is ngspice's default)")
+    parser.add_argument("--options", default="",
+                        help="more .options, to locate a failure only (klu, itl4=40)")
+    parser.add_argument("--debug", action="store_true",
+                        help="set ngdebug, which names the node of a NaN solution")
     parser.add_argument("--save", nargs="+",
                         default=["v(xtop.xtdc.sclk)", "v(ph0)", "v(ph4)"])
     parser.add_argument("--name", default="window")
@@ -85,6 +95,10 @@ def main():
         match = STALL.search(log)
         if match:
             print(f"stalled_ns = {float(match.group(1)) * 1e9:.4f}")
+        for name, pattern in (("nan_node", NAN_NODE), ("singular_node", SINGULAR_NODE)):
+            found = pattern.search(log)
+            if found:
+                print(f"{name} = {found.group(1)}")
         print(f"window: {error}", file=sys.stderr)
         return 1
     print(f"ran_ns = {args.stop:g}")

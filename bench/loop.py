@@ -41,9 +41,10 @@ SLICE_NS = (40, 60)
 KICK_S = 13.7e-12
 MAX_STEP = 5e-12
 # ngspice's default charge tolerance (1e-14 C) is far above the charge that the samplers and the
-# reference buffer move (under 1 fC), so its truncation check never shortened a step there. At ff
-# it stepped 4 ps through the sampler firing after a reference edge and could not go on. 1e-16 C
-# runs the ff clock window through from both reference starts at half the CPU of 1e-17 C.
+# reference buffer move (under 1 fC), so its truncation check lets 4 to 5 ps steps through the
+# sampler firing at ff. A Newton iterate of such a step can turn NaN, and ngspice retries OSDI
+# devices from that iterate, so the run stalls. 1e-16 C keeps those steps short. It does not remove
+# the mechanism, it only made the NaN miss from both reference starts of the ff clock window.
 CHARGE_TOLERANCE = 1e-16
 CODE_EDGE = 19.3e-12
 # Fine code step that times the DCO's response to a new code: up by DAC_STEP_CODES at the

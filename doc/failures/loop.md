@@ -82,7 +82,8 @@ table says otherwise.
 | Wire load on the reference input net | Ran to 62 ns, but stalled at 41.03 ns with the reference 1.74 ps later |
 | Charge tolerance 1e-17 C | Ran to 62 ns, on the old cells at the first start and with the wire load at the second |
 
-Every change of the circuit only moved the stall, as the shunt had. The cause is in the step control. The
+Every change of the circuit only moved the stall, as the shunt had. We first put the cause in the step control
+(the stall itself is a NaN carried into every retry, see the section on it below). The
 truncation-error check is scaled by chgtol, and 1e-14 C is far above the charge that the samplers, the reference
 buffer and their wire loads move (well under 1 fC), so the check passed every step the doubling asked for. Only the
 5 ps maximum step and Newton failures bounded it. At ff the sclk edge and the StrongARM regeneration are the fastest
@@ -118,6 +119,64 @@ The 1e-17 C row does not record its start. 1e-15 C was run from one start only, 
 `chgtol=1e-16`, the loosest tolerance that ran through from both of the starts the bench can use, at about half the
 CPU of 1e-17 C. The short case takes its default
 from the loop deck, so `--chgtol` must be given to repeat the other rows.
+
+## Stall at ff was a NaN carried into every retry
+The stall after a reference edge at ff does not come from a state that no step can leave. One Newton iterate of a
+rejected step turns NaN, and ngspice then retries from that NaN at every smaller step until it reaches its minimum
+(6.25e-24 s). In transient ngspice evaluates an OSDI device at the previous Newton iterate, also in the first
+iteration of a retried step, and a rejected step does not put the last accepted solution back. The built-in models
+predict their first iterate from their own states, so they never see the rejected iterate. bench/nan_retry.py shows
+this on two elements, a diode compiled with openvaf that returns NaN above 0.75 V and the same diode without that
+term. `python3 bench/nan_retry.py` gives nan_stalled_ns 1.0007 for the first, while the second runs to 3 ns and never
+accepts a point above 0.6924 V. The two take the same steps up to the failure, so only a rejected iterate reached
+0.75 V.
+
+The short case shows the same signature. Each run was `NAIPHASE_CORNER=ff python3 bench/clock_window.py --trim 1
+--band 11 --fine 65 --stop 62 --chgtol 1e-14 --first 1.00311` with the options in the table. `--debug` sets ngdebug,
+which names the node of a NaN solution, and `--options` passes more solver options, to locate a failure only.
+
+| Added options | Result |
+|---|---|
+| None | Stalled at 45.0336 ns, "trouble with node fref" |
+| `--debug` | Stalled at 45.0336 ns, the solution NaN at fref |
+| `--options itl4=40 --debug` | Stalled at 45.0336 ns, NaN at fref |
+| `--options klu --debug` | Stalled at 45.0336 ns, KLU singular at an internal node of N3 in xdiv1m on every retry |
+| `--method gear --options klu --debug` | Stalled at 2.0307 ns, KLU singular at the same node |
+
+fref is node 1 of the deck and the first node the convergence check reads, so a NaN solution always names it. The KLU
+runs reported one failed refactorization and then a singular matrix on each of the 14 attempts, so the NaN came in the
+first attempt after the last accepted point (45.03361 ns), and an iteration limit of 40 did not change that. The point
+follows a 5 ps step across the sclk edge. The accepted state itself is not a NaN point of the model. A copy of the
+deck with every circuit node held by a source at its 45.03361 ns value (the models' internal nodes solved again) ran
+its operating point and a 5 ps transient without a NaN. Single nmos_lvt and pmos_lvt devices swept from -20 to 20 V on
+the gate (DC, and a 1 ns transient ramp) at drain and bulk voltages from -20 to 20 V gave no NaN either. Which
+evaluation returns the NaN was not found. Copies of the kit's Verilog-A compiled here, with or without NaN checks and
+at -O0 or the default optimization, took other steps. On the Gear case the plain copy at the default optimization
+stalled at 1.0513 ns instead of 2.0307 ns, and the other copies did not stall in the first 2.1 ns, so they could not
+locate it.
+
+The divider clock dummies are not the cause. With the two switch drains of every dummy joined on a node of their own,
+with a 0.15 fF wire load, so no dummy has drain and source on vss, the same command still stalled at 45.0336 ns, NaN
+at fref with `--debug` and with `--options klu`. With KLU that netlist no longer reported a singular matrix. The
+dummies had only been where KLU's elimination first met the NaN. Gear stalls the same way, so trapezoidal ringing is
+not the cause either.
+
+So every earlier change of the circuit moved the stall because it changed the steps and with them whether an iterate
+of a rejected step landed on a NaN. A tighter charge tolerance works in the same way. It keeps the steps through the
+sampler firing short enough that Newton does not stray. No change of the circuit or of its parasitics removes the
+mechanism, because it lies in how ngspice retries a step of OSDI devices. On the cells of this revision the tolerance
+also costs less than the earlier table suggests.
+
+| Charge tolerance (C) | Start 1.00137 ns | Start 1.00311 ns |
+|---|---|---|
+| 1e-14 | Ran to 62 ns, 366 s | Stalled at 45.0336 ns |
+| 1e-15 | Ran to 62 ns, 372 s | Ran to 62 ns, 364 s |
+| 1e-16 | Ran to 62 ns, 398 s | Ran to 62 ns, 393 s |
+
+Each row was `NAIPHASE_CORNER=ff python3 bench/clock_window.py --trim 1 --band 11 --fine 65 --stop 62 --chgtol X
+--first F`, CPU as the bench prints it. The loop deck keeps `chgtol=1e-16`. 1e-15 C ran from both starts at about the
+CPU of the default's completed run, but it avoids the NaN by chance as 1e-16 C does, and the whole ff loop run was not
+repeated with it.
 
 ## Bias did not start at tt after power-up
 The tt loop run of the 1e-16 C revision (`signoff sim signoff/naiphase.toml loop --corner tt --out
