@@ -54,6 +54,13 @@ DAC_STEP_TIMES = (5e-9, 35e-9)
 DAC_STEP_STOP = 65e-9
 DAC_STEP_MAX = 2e-12
 DAC_FIT_BEFORE = 3e-9
+# Corners that take the specification's two-run form in place of the whole run: a settling run
+# with the stand-in DCO and TDC fitted at the corner, and ten reference cycles on transistors
+# from the same start. The whole ff run took the most CPU of the three (3911 s in CI's run of
+# 332568a, 4990 s on a slower machine) and set CI's time.
+TWO_RUN_CORNERS = ("ff",)
+CHECK_CYCLES = 10
+SETTLE_WAVES = "settle_waves.dat"
 PHASES = [f"ph{k}" for k in range(8)]
 CODE_PINS = ([f"b{k}" for k in range(5)] + [f"f{k}" for k in range(7)]
              + [f"t{k}" for k in range(4)] + ["en"])
@@ -97,7 +104,17 @@ def settings():
     run_ns = float(os.environ.get("NAIPHASE_LOOP_NS", RUN_NS))
     if run_ns != RUN_NS and "SIGNOFF_CORNER" in os.environ:
         fail("the run length is fixed under signoff")
-    return dict(n=int(os.environ.get("NAIPHASE_N", 16)), behav=behav, fit=fit, run_ns=run_ns)
+    corner_name, _ = spice.corner_values()
+    form = os.environ.get("NAIPHASE_LOOP_FORM",
+                          "two-run" if corner_name in TWO_RUN_CORNERS else "whole")
+    if form not in ("whole", "two-run"):
+        fail(f"NAIPHASE_LOOP_FORM takes whole or two-run, not {form}")
+    if "NAIPHASE_LOOP_FORM" in os.environ and "SIGNOFF_CORNER" in os.environ:
+        fail("the form of the run is fixed by the corner under signoff")
+    if form == "two-run" and (behav or fit != "measured" or run_ns != RUN_NS):
+        fail("the two-run form runs its own stand-ins and lengths")
+    return dict(n=int(os.environ.get("NAIPHASE_N", 16)), behav=behav, fit=fit, run_ns=run_ns,
+                form=form)
 
 
 # Codes and gain
@@ -367,12 +384,13 @@ def fref_pwl(vdd_expr, run_s, step_edge, first):
     return " ".join(f"{t:.9e} {v}" for t, v in points)
 
 
-def top_text(behav, fcenter, fstep, band):
-    """spice/top.sp, with the behavioural stand-ins swapped in for bring-up."""
+def top_text(behav, fcenter, fstep, band, tau=0.0):
+    """spice/top.sp, with the behavioural stand-ins swapped in."""
     text = (spice.ROOT / "spice" / "top.sp").read_text()
     if "dco" in behav:
         text, count = re.subn(r"(vdd vss) dco$", rf"\1 dco_behav fcenter={fcenter:.6e} "
-                              rf"fstep={fstep:.6e} bandc={band}", text, flags=re.M)
+                              rf"fstep={fstep:.6e} bandc={band} tau={max(tau, 1e-15):.6e}",
+                              text, flags=re.M)
         if count != 1:
             fail("spice/top.sp: no single dco instance to swap")
     if "tdc" in behav:
@@ -382,7 +400,8 @@ def top_text(behav, fcenter, fstep, band):
     return text
 
 
-def write_deck(path, header, cells, behav, codes, library, run_s, step_edge, first, presets=None):
+def write_deck(path, header, cells, behav, codes, library, run_s, step_edge, first, presets=None,
+               waves=WAVES):
     lines = []
     add = lines.append
     add(f"naiphase closed loop, {'behavioural ' + '+'.join(sorted(behav)) if behav else 'transistors'}")
@@ -397,7 +416,7 @@ def write_deck(path, header, cells, behav, codes, library, run_s, step_edge, fir
         add(f".include {spice.ROOT / 'bench/behav/tdc_behav.sp'}")
     else:
         add(f".include {spice.ROOT / 'spice/tdc.sp'}")
-    add(top_text(behav, codes["f64"], codes["step"], codes["band"]))
+    add(top_text(behav, codes["f64"], codes["step"], codes["band"], codes.get("dac_tau", 0.0)))
     add("")
 
     add("* supply and reference")
@@ -465,7 +484,7 @@ def write_deck(path, header, cells, behav, codes, library, run_s, step_edge, fir
     # Steps after an event breakpoint can be a few fs apart, so print every digit of time.
     add("set numdgt=15")
     add(f"let fclk = v({probe})")
-    add(f"wrdata {WAVES} fclk ph0 ph4 tracking")
+    add(f"wrdata {waves} fclk ph0 ph4 tracking")
     add(".endc")
     add(".end")
     Path(path).write_text("\n".join(lines) + "\n")
@@ -799,46 +818,82 @@ def main():
     print(f"gain_code = {gain}")
     print(f"fine_step_mhz = {codes['step'] / 1e6:.4f}")
     print(f"f_fine64_ghz = {codes['f64'] / 1e9:.5f}")
+    print(f"# form: {config['form']}")
     sys.stdout.flush()
+    if config["form"] == "two-run":
+        two_runs(folder, header, netlist, codes, gain, n, corner)
+        return
 
     # The fine code step is only for the model's side, so it runs beside the loop deck.
     with ThreadPoolExecutor(1) as side:
         response = side.submit(dac_codes, folder, header, netlist, codes, behav)
-
-        # co-simulation library
         library = cosim.build(folder / "cosim", n=n, band=codes["band"], fine=codes["fine"],
                               gain=gain, trim=codes["trim"])
-
-        # cells, merged, and the preset voltages
         cells = None
         if behav != {"dco", "tdc"}:
-            cells = folder / "cells_merged.spice"
-            cells.write_text(merge.merge_text(Path(netlist).read_text()))
+            cells = merged_cells(folder, netlist)
         presets = preset_voltages(folder, header, netlist, codes) if not behav else None
-        if presets is not None:
-            level = DCO_NODES["level"]
-            print(f"# preset voltages: {len(presets)} nodes, vbn "
-                  f"{presets[level + '.vbn'] * 1e3:.1f} mV, vfp {presets[level + '.vfp'] * 1e3:.1f} mV, "
-                  f"vfn {presets[level + '.vfn'] * 1e3:.1f} mV, vbp {presets[level + '.vbp'] * 1e3:.1f} mV")
-
-        # loop run
+        print_presets(presets)
         deck = folder / "loop.cir"
-        for attempt, first in enumerate(FREF_FIRSTS, start=1):
-            (folder / WAVES).unlink(missing_ok=True)
-            write_deck(deck, header, cells, behav, codes, library, run_s, TRACKING_EDGE + 1, first,
-                       presets)
-            try:
-                cpu_run, marks = run_timed(deck, folder, [t * 1e-9 for t in SLICE_NS])
-                break
-            except spice.SimError as error:
-                stalled = "timestep too small" in str(error).lower()
-                if not stalled or attempt == len(FREF_FIRSTS):
-                    raise
-                print(f"loop: attempt {attempt} stalled ({error}), running again", file=sys.stderr)
-                Path(folder, f"loop_attempt{attempt}.log").write_text(
-                    Path(folder, deck.with_suffix(".log").name).read_text())
+        cpu_run, marks, first = run_loop(deck, folder, header, cells, behav, codes, library,
+                                         run_s, presets)
         codes.update(response.result())
-    print(f"run_attempts = {attempt}")
+    print_cpu(deck, cpu_run, marks)
+
+    # lock figures
+    try:
+        figures = lock_figures(folder / WAVES, n, corner["vdd"], run_s, first)
+    except ValueError as error:
+        fail(f"{folder / WAVES}: {error}")
+    print_lock(figures)
+
+    # the same step on the model
+    compare(folder, folder / WAVES, corner_name, corner, codes, gain, n, first, cpu_run, run_s)
+
+
+def merged_cells(folder, netlist):
+    cells = folder / "cells_merged.spice"
+    cells.write_text(merge.merge_text(Path(netlist).read_text()))
+    return cells
+
+
+def print_presets(presets):
+    if presets is None:
+        return
+    level = DCO_NODES["level"]
+    print(f"# preset voltages: {len(presets)} nodes, vbn {presets[level + '.vbn'] * 1e3:.1f} mV, "
+          f"vfp {presets[level + '.vfp'] * 1e3:.1f} mV, vfn {presets[level + '.vfn'] * 1e3:.1f} mV, "
+          f"vbp {presets[level + '.vbp'] * 1e3:.1f} mV")
+
+
+def run_loop(deck, folder, header, cells, behav, codes, library, run_s, presets, waves=WAVES,
+             marks_s=tuple(t * 1e-9 for t in SLICE_NS)):
+    """Write and run a loop deck, once more with the later reference if it stalls, and return
+    its CPU, the CPU at each mark and the reference start that ran. run_s may be a function of
+    the reference start."""
+    for attempt, first in enumerate(FREF_FIRSTS, start=1):
+        (folder / waves).unlink(missing_ok=True)
+        length = run_s(first) if callable(run_s) else run_s
+        write_deck(deck, header, cells, behav, codes, library, length, TRACKING_EDGE + 1, first,
+                   presets, waves)
+        try:
+            cpu_run, marks = run_timed(deck, folder, marks_s)
+            break
+        except spice.SimError as error:
+            stalled = "timestep too small" in str(error).lower()
+            if not stalled or attempt == len(FREF_FIRSTS):
+                raise
+            print(f"loop: {deck.name} attempt {attempt} stalled ({error}), running again",
+                  file=sys.stderr)
+            Path(folder, f"{deck.stem}_attempt{attempt}.log").write_text(
+                Path(folder, deck.with_suffix(".log").name).read_text())
+    print(f"# {deck.name}: attempt {attempt}")
+    if waves == WAVES:
+        print(f"run_attempts = {attempt}")
+    return cpu_run, marks, first
+
+
+def print_cpu(deck, cpu_run, marks):
     if len(marks) != 2:
         fail(f"{deck.name}: the run never reached {SLICE_NS[1]} ns")
     cpu_slice = marks[1] - marks[0]
@@ -847,15 +902,16 @@ def main():
     print(f"cpu_run_s = {cpu_run:.0f}")
     sys.stdout.flush()
 
-    # lock figures
-    try:
-        figures = lock_figures(folder / WAVES, n, corner["vdd"], run_s, first)
-    except ValueError as error:
-        fail(f"{folder / WAVES}: {error}")
-    print(f"tracking_start_ns = {figures['tracking_ns']:.2f}")
+
+def print_lock(figures, which=""):
+    """The lock figures of a run; `which` names a run other than the whole transistor run."""
+    run = f" of the {which}" if which else ""
     shown = ", ".join(f"{value / 1e9:.5f} GHz over {low} to {high}"
                       for value, (low, high) in zip(figures["ring_before"], PRESET_WINDOWS))
-    print(f"# ring at the preset codes, reference cycles: {shown}")
+    print(f"# ring at the preset codes{run}, reference cycles: {shown}")
+    if which:
+        print(f"# the lock figures below are those of the {which}")
+    print(f"tracking_start_ns = {figures['tracking_ns']:.2f}")
     print(f"settle_ns = {figures['settle_ns']:.1f}")
     if figures["settle_half_ns"] is None:
         print("# settle_half_ns: never within half a TDC step of the final value")
@@ -863,13 +919,97 @@ def main():
         print(f"settle_half_ns = {figures['settle_half_ns']:.1f}")
     print(f"mean_drift_ps = {figures['mean_drift_ps']:.2f}")
     print(f"wander_pp_ps = {figures['wander_pp_ps']:.2f}")
-    print(f"edges_bad_cycles = {figures['edges_bad_cycles']}")
+    if which:
+        print(f"# edges_bad_cycles of the {which}: {figures['edges_bad_cycles']}")
+    else:
+        print(f"edges_bad_cycles = {figures['edges_bad_cycles']}")
     print(f"final_error_ps = {figures['final_error_ps']:.2f}")
     print(f"final_fraction_ps = {figures['final_error_ps']:.2f}")
     sys.stdout.flush()
 
-    # the same step on the model
-    compare(folder, folder / WAVES, corner_name, corner, codes, gain, n, first, cpu_run, run_s)
+
+# Two-run form
+
+def settling_run(folder, header, netlist, codes, library, n, vdd):
+    """The whole run with the stand-in DCO and TDC, the DCO fitted at the corner: the codes'
+    band curve and step and the fine path's pole, both measured on the transistor DCO."""
+    codes = dict(codes)
+    codes.update(dac_codes(folder, header, netlist, codes, set()))
+    deck = folder / "settle.cir"
+    run_s = RUN_NS * 1e-9
+    cpu, _, first = run_loop(deck, folder, header, None, {"dco", "tdc"}, codes, library, run_s,
+                             None, SETTLE_WAVES, ())
+    return lock_figures(folder / SETTLE_WAVES, n, vdd, run_s, first), cpu, first
+
+
+def check_run_s(first):
+    """End of the transistor check: the edge after its last cycle, and half a DCO cycle more."""
+    return first + (TRACKING_EDGE + CHECK_CYCLES + 1) / FREF + 0.5e-9
+
+
+def check_figures(path, n, vdd, first):
+    """The ten reference cycles from the start of tracking: their phase-4 counts, the step as
+    the error reads it, and how far the loop has taken the error back at the last edge."""
+    waves = measure.read_wrdata(path, ("time", "fclk", "ph0", "ph4", "tracking"))
+    t = waves["time"]
+    if t[-1] < 0.999 * check_run_s(first):
+        raise ValueError(f"waveforms end at {t[-1] * 1e9:.2f} ns")
+    tracking = measure.crossings(t, waves["tracking"], vdd / 2, "rise")
+    expected = first + TRACKING_EDGE / FREF
+    if len(tracking) == 0 or not expected < tracking[0] < expected + 1 / FREF:
+        raise ValueError(f"tracking did not begin in the cycle after {expected * 1e9:.2f} ns")
+    edges = measure.crossings(t, waves["fclk"], vdd / 2, "rise")
+    phase0 = measure.differential_crossings(t, waves["ph0"], waves["ph4"], "rise")
+    phase4 = measure.differential_crossings(t, waves["ph4"], waves["ph0"], "rise")
+    start = int(np.searchsorted(edges, tracking[0])) - 1
+    if start < 0 or len(edges) < start + CHECK_CYCLES + 1:
+        raise ValueError(f"{len(edges)} reference edges, the check needs "
+                         f"{TRACKING_EDGE + CHECK_CYCLES + 1}")
+    window = edges[start:start + CHECK_CYCLES + 1]
+    counts = measure.edges_per_cycle(window, phase4)
+    errors = measure.unwrapped_phase_error(window, phase0, n, FREF)
+    return dict(counts=counts, bad=int(np.count_nonzero(counts != n)), errors=errors,
+                step=errors[1] - errors[0], correction=errors[1] - errors[-1])
+
+
+def two_runs(folder, header, netlist, codes, gain, n, corner):
+    """The settling run on stand-ins beside ten reference cycles on transistors from the same
+    start, and the figures of each."""
+    library = cosim.build(folder / "cosim", n=n, band=codes["band"], fine=codes["fine"],
+                          gain=gain, trim=codes["trim"])
+    with ThreadPoolExecutor(1) as side:
+        settling = side.submit(settling_run, folder, header, netlist, codes, library, n,
+                               corner["vdd"])
+        cells = merged_cells(folder, netlist)
+        presets = preset_voltages(folder, header, netlist, codes)
+        print_presets(presets)
+        deck = folder / "check.cir"
+        cpu_check, _, first = run_loop(deck, folder, header, cells, set(), codes, library,
+                                       check_run_s, presets, WAVES, ())
+        try:
+            figures, cpu_settle, _ = settling.result()
+        except ValueError as error:
+            fail(f"{SETTLE_WAVES}: {error}")
+    print(f"cpu_run_s = {cpu_check:.0f}")
+    print(f"# settling run CPU: {cpu_settle:.0f} s")
+
+    # settling run: the lock rows
+    print_lock(figures, "settling run")
+
+    # ten cycles on transistors: the count and the sign of the correction
+    try:
+        check = check_figures(folder / WAVES, n, corner["vdd"], first)
+    except ValueError as error:
+        fail(f"{WAVES}: {error}")
+    print("# check on transistors, counts of the ten cycles: "
+          + " ".join(str(count) for count in check["counts"]))
+    print("# check on transistors, error at each edge (ps): "
+          + " ".join(f"{value * 1e12:+.1f}" for value in check["errors"]))
+    print(f"edges_bad_cycles = {check['bad']}")
+    print(f"check_step_ps = {check['step'] * 1e12:.1f}")
+    print(f"check_correction_ps = {check['correction'] * 1e12:.1f}")
+    print("# step_mismatch_pct: none, the two-run form has no transistor run of the 200 ns "
+          "that the comparison needs")
 
 
 if __name__ == "__main__":

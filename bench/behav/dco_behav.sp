@@ -1,19 +1,24 @@
 * Behavioural eight-phase DCO for loop bring-up (bench code, never a cell)
 
 * Same pins as the dco level. Frequency is linear in the fine code around fine 64 and scales with
-* the band current (39 + band units). fcenter and fstep are fitted to the transistor DCO by the
-* loop bench. The trim bits are read by nothing.
+* the band current (39 + band units), and it follows the fine code through one pole of tau.
+* fcenter, fstep and tau are fitted to the transistor DCO by the loop bench. The trim bits are
+* read by nothing.
 .subckt dco_behav b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 t0 t1 t2 t3 en
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
-+ params: fcenter=4e9 fstep=2.5e6 bandc=16 drop=0.15 swing=0.25 rout=100
++ params: fcenter=4e9 fstep=2.5e6 bandc=16 tau=1e-15 drop=0.15 swing=0.25 rout=100
 
 * codes from CMOS levels
 Bband band vss V = u(V(b0,vss)-V(vdd,vss)/2) + 2*u(V(b1,vss)-V(vdd,vss)/2)
 + + 4*u(V(b2,vss)-V(vdd,vss)/2) + 8*u(V(b3,vss)-V(vdd,vss)/2) + 16*u(V(b4,vss)-V(vdd,vss)/2)
-Bfine fine vss V = u(V(f0,vss)-V(vdd,vss)/2) + 2*u(V(f1,vss)-V(vdd,vss)/2)
+Bfine read vss V = u(V(f0,vss)-V(vdd,vss)/2) + 2*u(V(f1,vss)-V(vdd,vss)/2)
 + + 4*u(V(f2,vss)-V(vdd,vss)/2) + 8*u(V(f3,vss)-V(vdd,vss)/2) + 16*u(V(f4,vss)-V(vdd,vss)/2)
 + + 32*u(V(f5,vss)-V(vdd,vss)/2) + 64*u(V(f6,vss)-V(vdd,vss)/2)
 Benable on vss V = u(V(en,vss)-V(vdd,vss)/2)
+
+* fine DAC pole
+Rpole read fine {tau*1e12}
+Cpole fine vss 1p
 
 * frequency in GHz
 Bfreq freq vss V = V(on,vss) * (39 + V(band,vss)) / (39 + bandc)
