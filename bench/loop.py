@@ -867,15 +867,15 @@ def print_presets(presets):
 
 
 def run_loop(deck, folder, header, cells, behav, codes, library, run_s, presets, waves=WAVES,
-             marks_s=tuple(t * 1e-9 for t in SLICE_NS)):
+             marks_s=tuple(t * 1e-9 for t in SLICE_NS), step_edge=TRACKING_EDGE + 1):
     """Write and run a loop deck, once more with the later reference if it stalls, and return
     its CPU, the CPU at each mark and the reference start that ran. run_s may be a function of
     the reference start."""
     for attempt, first in enumerate(FREF_FIRSTS, start=1):
         (folder / waves).unlink(missing_ok=True)
         length = run_s(first) if callable(run_s) else run_s
-        write_deck(deck, header, cells, behav, codes, library, length, TRACKING_EDGE + 1, first,
-                   presets, waves)
+        write_deck(deck, header, cells, behav, codes, library, length,
+                   10**6 if step_edge is None else step_edge, first, presets, waves)
         try:
             cpu_run, marks = run_timed(deck, folder, marks_s)
             break
@@ -948,8 +948,9 @@ def check_run_s(first):
 
 
 def check_figures(path, n, vdd, first):
-    """The ten reference cycles from the start of tracking: their phase-4 counts, the step as
-    the error reads it, and how far the loop has taken the error back at the last edge."""
+    """The ten reference cycles from the start of tracking: their phase-4 counts, the error at
+    the first and last edge, and how far the loop has taken the error back toward the lock
+    point over them."""
     waves = measure.read_wrdata(path, ("time", "fclk", "ph0", "ph4", "tracking"))
     t = waves["time"]
     if t[-1] < 0.999 * check_run_s(first):
@@ -969,12 +970,16 @@ def check_figures(path, n, vdd, first):
     counts = measure.edges_per_cycle(window, phase4)
     errors = measure.unwrapped_phase_error(window, phase0, n, FREF)
     return dict(counts=counts, bad=int(np.count_nonzero(counts != n)), errors=errors,
-                step=errors[1] - errors[0], correction=errors[1] - errors[-1])
+                entry=errors[0], correction=abs(errors[0]) - abs(errors[-1]))
 
 
 def two_runs(folder, header, netlist, codes, gain, n, corner):
-    """The settling run on stand-ins beside ten reference cycles on transistors from the same
-    start, and the figures of each."""
+    """The settling run on stand-ins beside ten reference cycles on transistors, and the
+    figures of each. The transistor run starts in lock: at the preset codes, which hold N fref
+    within a fine code, and with the phase that the entry leaves, within four TDC steps of the
+    lock point. It has no reference step, because a step of more than half a DCO cycle can put
+    a phase-4 edge on the other side of a reference edge and change a count, so the correction
+    it shows is that of the entry's own error."""
     library = cosim.build(folder / "cosim", n=n, band=codes["band"], fine=codes["fine"],
                           gain=gain, trim=codes["trim"])
     with ThreadPoolExecutor(1) as side:
@@ -985,7 +990,7 @@ def two_runs(folder, header, netlist, codes, gain, n, corner):
         print_presets(presets)
         deck = folder / "check.cir"
         cpu_check, _, first = run_loop(deck, folder, header, cells, set(), codes, library,
-                                       check_run_s, presets, WAVES, ())
+                                       check_run_s, presets, WAVES, (), step_edge=None)
         try:
             figures, cpu_settle, _ = settling.result()
         except ValueError as error:
@@ -1006,7 +1011,7 @@ def two_runs(folder, header, netlist, codes, gain, n, corner):
     print("# check on transistors, error at each edge (ps): "
           + " ".join(f"{value * 1e12:+.1f}" for value in check["errors"]))
     print(f"edges_bad_cycles = {check['bad']}")
-    print(f"check_step_ps = {check['step'] * 1e12:.1f}")
+    print(f"check_entry_error_ps = {check['entry'] * 1e12:.1f}")
     print(f"check_correction_ps = {check['correction'] * 1e12:.1f}")
     print("# step_mismatch_pct: none, the two-run form has no transistor run of the 200 ns "
           "that the comparison needs")

@@ -209,3 +209,36 @@ def test_preset_nodes_without_the_dco_level_fail():
 def test_preset_nodes_garbled_value_fails():
     with pytest.raises(ValueError, match="unparsed"):
         loop.preset_nodes(OP_PRINT.replace("2.927426e-01", "2.9x7426e-01"))
+
+
+# two-run form: the ten cycles on transistors
+def test_check_figures_known_correction(tmp_path):
+    # no step and an error that never decays: no correction
+    path, _ = step_waves(tmp_path, 6.5, step=0.0)
+    check = loop.check_figures(path, 16, 0.7, FIRST)
+    assert list(check["counts"]) == [16] * loop.CHECK_CYCLES and check["bad"] == 0
+    entry = (6.5 - 4) / 8 / F_DCO
+    assert check["entry"] == pytest.approx(entry, abs=0.1e-12)
+    assert check["correction"] == pytest.approx(0.0, abs=0.1e-12)
+
+
+def test_check_figures_decaying_error(tmp_path):
+    path, _ = step_waves(tmp_path, 4.0, step=60e-12, tail=40e-9)
+    check = loop.check_figures(path, 16, 0.7, FIRST)
+    # the error at the first edge holds no step yet, the last is 60 ps exp(-36/40) later on
+    assert check["correction"] == pytest.approx(-60e-12 * np.exp(-9 * 4 / 40), abs=0.1e-12)
+
+
+def test_check_figures_wrong_count(tmp_path):
+    path, _ = step_waves(tmp_path, 3.5, step=0.0)
+    # a ring at 16 fref read for N = 17 counts wrong in every cycle
+    assert loop.check_figures(path, 17, 0.7, FIRST)["bad"] == loop.CHECK_CYCLES
+
+
+def test_check_figures_short_run_fails(tmp_path):
+    path, _ = step_waves(tmp_path, 3.5)
+    lines = path.read_text().splitlines()
+    keep = [line for line in lines[1:] if float(line.split()[0]) < loop.check_run_s(FIRST) - 4e-9]
+    path.write_text("\n".join([lines[0]] + keep) + "\n")
+    with pytest.raises(ValueError, match="waveforms end"):
+        loop.check_figures(path, 16, 0.7, FIRST)
