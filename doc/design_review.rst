@@ -202,10 +202,18 @@ step stall at ff. The changed plan was reviewed again by a reviewer who had no p
    * - 19
      - The ff loop deck stalled on a 6e-24 s time step as the samplers fired, and the two-run form did not apply.
      - Serious
-     - The stall is a design item with its own short case (``bench/clock_window.py``). Its cause was the step
-       control, whose default charge tolerance is far above the charge of the sampler nodes, so the loop deck sets
-       ``chgtol=1e-16`` with trap kept (doc/failures/loop.md).
-     - ``bench/clock_window.py`` at ff and the row ``lock`` at ff.
+     - The stall is a design item with its own short case (``bench/clock_window.py``). It is a NaN that one
+       Newton iterate of a rejected step returns, which ngspice then carries into every retry, because it
+       evaluates OSDI devices at the previous iterate (``bench/nan_retry.py`` shows it on two elements). No
+       circuit change removes it. The loop deck keeps ``chgtol=1e-16`` with trap, which keeps the steps through
+       the sampler firing short enough to miss it (doc/failures/loop.md).
+     - ``bench/clock_window.py`` at ff and the row ``lock`` at ff, now from the two-run form.
+   * - 26
+     - The whole loop runs took CI past the landing's time on a slower machine.
+     - Serious
+     - The loop deck starts from preset voltages and enters tracking on edge 20, CI starts every bench at every
+       corner at once with the other benches below the loop's priority, and ff takes the two-run form.
+     - The loop bench's CPU prints and CI's time (doc/failures/loop.md).
 
 Layout
 ------

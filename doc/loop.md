@@ -66,6 +66,32 @@ Those 200 ns held 38 to 39% of the run's time steps.
 Bridge delays, d_cosim's output delay and the reference corners are kept off multiples of the 5 ps maximum step, so
 that no two break points land one rounding apart.
 
+## Two-run form at ff
+
+The whole transistor run is kept at tt and ss. At ff it took the most CPU of the three corners (3911 s in CI's run
+of 332568a, 4990 s on a slower machine) and set CI's time, so ff takes the specification's two-run form
+(`TWO_RUN_CORNERS` in bench/loop.py). Both runs use the codes and GAIN of the same transistor code search.
+
+1. The settling run is the whole 380 ns run with the reference step, on the stand-in DCO and TDC (bench/behav) with
+   the logic co-simulated as usual. The stand-in DCO is fitted to the corner's transistor DCO by this bench: the
+   frequency at fine 64 and the step per fine code of the code search, and the fine path's pole from the fine code
+   step (dac_tau_ns). The stand-in TDC keeps the stated delays of its file. It gives the lock rows: settle_ns,
+   settle_half_ns, mean_drift_ps, wander_pp_ps and final_error_ps, and its edges_bad_cycles as a comment.
+2. The check is the transistor deck from the same preset codes and voltages, run to the tenth reference cycle after
+   tracking begins (about 125 ns). It starts in lock, since the preset codes hold N fref within a fine code and the
+   entry leaves the phase within four TDC steps of the lock point, and it has no reference step. A step of more than
+   half a DCO cycle can put a phase-4 edge on the other side of a reference edge and change a count, which is why
+   the whole run counts only after settling. The check prints edges_bad_cycles over its ten cycles (row
+   lock_counts), the phase error at the first edge of tracking (check_entry_error_ps), and check_correction_ps, the
+   distance of the error from the lock point at that edge less the distance ten cycles later (row
+   check_correction, at least -15.6 ps). A loop with the right sign takes the entry error back. When the entry lands
+   within a step of the lock point there is little to take back, and the row then only shows that the error does
+   not grow by more than the dither.
+
+The two runs go side by side: the fine code step and the settling run in one thread, the check in the other.
+step_mismatch_pct is not printed at ff, because the comparison needs 200 ns of the transistor run after the step,
+and so the row model_agreement has no figure there.
+
 ## Measurements
 
 | Figure | Definition |

@@ -245,3 +245,35 @@ ctat_ref subcircuit, while the same decks at other trims ran. The search runs it
 thread asked dco.merged_netlist() for the merged copy of the cells, so a second thread could truncate and rewrite the
 file while an ngspice of the first was reading it. The copy is now written under a lock beside its target and
 renamed into place, and tests/test_merge.py reads it while four threads rewrite it.
+
+## CI over its time with the whole run at every corner
+A clean clone's `.ci/run` of 332568a took 128 minutes on a slower machine against the 120 at which a landing stops,
+and the ff loop bench was its longest path (its transistor run took 4990 s of CPU there, tt 4056 s and ss 2737 s).
+Three things added up.
+
+- The deck powered up from zero and waited until reference edge 50 (201 ns) before tracking, because the fine DAC's
+  outputs took about 250 ns to settle after power-up at ss. Those 200 ns held 38 to 39% of each run's time steps.
+- `signoff run` takes its (bench, corner) pairs in the order of the rows and runs as many at once as it has cores
+  (read in its spec check, where -j defaults to the machine's cores).
+  The ff loop came ninth of the thirteen on 8 cores, after the dco and model benches and the tt and ss loops, so it
+  waited for the first of them to end before its own code search began.
+- Every bench runs two or three ngspice workers, so up to 22 simulators shared the 8 cores, and the loop's code
+  search and run got a fraction of a core. On this machine a 2.6 ns frequency deck took 16.6 s of CPU alone and
+  25.6 s while eight other simulators ran, so even the CPU figures grow with the load.
+
+The fixes are in the loop bench and in how the run is started. The loop deck starts from preset voltages (the dco
+level and the reference buffer at their operating points), enters tracking on edge 20 and runs 380 ns, with the
+same 299 ns after tracking as before. The fine code step, which only the model's side needs, runs beside the loop
+deck. The code search runs the two candidate bands and the band curve side by side. CI starts every bench at every
+corner at once (`signoff run -j 16`), and the dco, tdc and model benches lower their own priority (nice 10) below the
+loop bench's.
+
+These were not enough on their own. On this machine the deck costs about 10 s of CPU a simulated nanosecond at tt
+once the ring runs, alone on the machine (from ngspice's progress lines of a copy of the tt deck), and the 20 ns
+slice of the ff deck took 357 s with six other simulators running (`NAIPHASE_CORNER=ff NAIPHASE_LOOP_NS=120 python3
+bench/loop.py`). Most of a run's cost lies after tracking, where the codes move every cycle, so the earlier entry
+saves about a quarter of a run, and the whole ff run would still have taken CI past 90 minutes. The ff corner
+therefore takes the two-run form (doc/loop.md).
+
+The charge tolerance is not a lever here. On the short case at ff, 1e-15 C costs about 7% less CPU than 1e-16 C, and
+the default stalls (the section on the NaN above).
