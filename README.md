@@ -54,14 +54,15 @@ corner. Corners: tt (0.70 V, 25 C), ss (0.665 V, 110 C, passives 1.2), ff (0.735
 | saff_delay | at most 60 ps | 39.3 | 44.7 | 26.2 | transistors, TDC bench (3) |
 | ckr_delay / count_valid, 3.5 to 5.4 GHz | 0.65 / 0.70 ns | 0.598 / 0.611 | 0.624 / 0.647 | 0.584 / 0.601 | transistors, TDC bench (3) |
 | count_slack_low, count at the capture edge less setup and 5% derate, 3.1 GHz | at least 0 ns | 0.997 | 0.961 | 1.007 | transistors, TDC bench (3) |
-| lock_typical and lock, settle time from the start of tracking | at most 250 ns | 148.1 | 124.1 | 36.1 | transistors with the logic co-simulated, loop bench (4) |
-| Time to half a TDC step of the final value (printed) | | 172.1 | 148.1 | 44.1 | loop bench (4) |
-| settle_drift, mean error of the last 16 edges against the 16 before | within 2 ps | 2.64 | 0.78 | 0.26 | loop bench (4); not met at tt |
-| lock_counts, cycles after settling without N phase-4 edges | 0 | 0 | 0 | 0 | loop bench (4) |
-| lock_boundary, mean phase error in lock | within 15.6 ps | -4.33 | -5.89 | -3.45 | loop bench (4) |
-| Wander after settling, peak to peak (noiseless run, not random jitter) | | 33.1 ps | 33.2 ps | 42.2 ps | loop bench (4) |
-| model_agreement, step IAE of the model against the transistors | at most 20% | 12.3 | 11.3 | 38.9 | loop bench with the model and the measured DAC pole (3.83, 5.46, 2.81 ns) (4); not met at ff |
-| CPU of the 500 ns loop run, one thread | | 3140 s | 2174 s | 3911 s | loop bench (4); the model took about 0.1 s per simulated us with the DAC pole, 4e4 to 1e5 times less |
+| lock_typical and lock, settle time from the start of tracking | at most 250 ns | 148.1 | 132.1 | 140.1 | transistors with the logic co-simulated, loop bench (4); ff on the two-run form's settling run (stand-ins fitted at ff) |
+| Time to half a TDC step of the final value (printed) | | 172.1 | 160.1 | 168.1 | loop bench (4); ff settling run |
+| settle_drift, mean error of the last 16 edges against the 16 before | within 2 ps | 3.56 | 2.24 | 2.10 | loop bench (4); ff settling run; not met at any corner |
+| lock_counts, cycles after settling without N phase-4 edges | 0 | 0 | 0 | 0 | loop bench (4); ff over the ten cycles of the transistor check |
+| lock_boundary, mean phase error in lock | within 15.6 ps | -3.95 | -5.73 | 5.26 | loop bench (4); ff settling run |
+| check_correction, ff transistor check: entry error's distance from the lock point less that ten cycles later | at least -15.6 ps | | | 121.5 (entry -124.5) | loop bench (4), two-run form |
+| Wander after settling, peak to peak (noiseless run, not random jitter) | | 33.6 ps | 33.9 ps | 33.8 ps | loop bench (4); ff settling run |
+| model_agreement, step IAE of the model against the transistors | at most 20% | 11.9 | 1.2 | none | loop bench with the model and the measured DAC pole (3.83, 5.46 ns) (4); ff has no whole transistor run |
+| CPU of the loop's transistor run, one thread | | 5259 s (380 ns) | 3908 s (380 ns) | 2098 s (ten-cycle check, 125 ns), 8 s settling run | loop bench (4) on this machine, the tt run partly beside a CI run; the model took about 0.16 s per simulated us, 7e4 to 9e4 times less |
 | logic_reset, unknown output bits after reset in each of the 11 sequencer states | 0 | 0 | | | RTL in Icarus, logic bench (5) |
 | entry_boundary, RTL entries from the eight fractions off the 3/4 boundary | 0 | 0 | | | RTL in Icarus, logic bench (5) |
 | rtl_cases, failed RTL loop and calibration cases around the behavioural DCO | 0 | 0 | | | RTL in Icarus, logic bench (5) |
@@ -97,11 +98,12 @@ Runs:
    before the start-up change of the band DAC and the bias chain at four times the current. The bias chain change
    took tt from 161 / 390 MHz/V and 1.51 ps (doc/failures/bias_noise.md).
 3. `signoff sim signoff/naiphase.toml tdc --corner <corner>` (doc/tdc.md).
-4. The loop bench of `.ci/run` on a clean clone of this revision (its `signoff run signoff/naiphase.toml`; `signoff sim
-   signoff/naiphase.toml loop --corner <corner>` runs it alone), N = 16, codes from the bench's own trim search (tt trim
-   6, band 12, fine 76, GAIN 74; ss trim 10, band 12, fine 72, GAIN 79; ff trim 1, band 11, fine 65, GAIN 74). The deck
-   enters mode 3 at reference edge 50, after the fine DAC has settled from power-up, and sets a charge tolerance of
-   1e-16 C, which removes the time-step stall at ff (doc/failures/loop.md).
+4. `signoff sim signoff/naiphase.toml loop --corner <corner>` on this revision (CI's `signoff run` reprints it), N = 16,
+   codes from the bench's own trim search (tt trim 6, band 12, fine 76, GAIN 74; ss trim 10, band 12, fine 72, GAIN 79;
+   ff trim 1, band 11, fine 65, GAIN 74). The deck starts from preset codes and voltages (the dco level and the
+   reference buffer at their operating points), enters tracking on reference edge 20 and runs 380 ns with a charge
+   tolerance of 1e-16 C (doc/loop.md, doc/failures/loop.md). tt and ss are whole transistor runs. ff takes the
+   two-run form: a settling run on the stand-in DCO and TDC fitted at ff, and ten reference cycles on transistors.
 5. `signoff sim signoff/naiphase.toml logic` (doc/logic.md).
 6. `make model N=<n> PARAMS=tests/cases/model_design.params` (doc/model.md).
 7. The model bench of `.ci/run` on a clean clone of this revision (`signoff sim signoff/naiphase.toml model --corner

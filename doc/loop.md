@@ -54,10 +54,15 @@ sets each node of the dco level to its own operating point at the preset codes w
 level starts at zero with the supply already up. One 30 ps, 100 uA current kick into ring node r0p at 14 ps starts
 the ring, as in the DCO bench's frequency deck. The reference buffer gets its own operating point as well, because
 from zero its clock output rose for a moment as its inverters settled, and the logic counted that as a first clock
-edge, so tracking came one edge early in a tt run. At ss a copy of the dco level started from its operating point ran within 0.03%
-of its final frequency after 3 ns and within 0.002% after 5 ns, and then moved by 0.005% over the next 55 ns, so the
-ring has settled long before the entry reads on edges 17 to 19. The bench prints the ring's frequency over
-reference cycles 1 to 5, 5 to 10 and 10 to 17 of each run, which shows how far it still moves before tracking.
+edge, so tracking came one edge early in a tt run. A copy of the deck without those cards showed the logic's clock
+at 0.47 V, 5.5 ps after the start.
+
+The ring is not quite settled when tracking begins. The bench prints its frequency over reference cycles 1 to 5, 5 to
+10 and 10 to 17 of each run, and on this revision (`signoff sim signoff/naiphase.toml loop --corner <corner>`) that
+gave 3.99767, 3.99898 and 4.00024 GHz at tt and 4.00696, 4.00249 and 4.00395 GHz at ss. The last window lies within
+0.04% of the one before, inside the 0.05% that the earlier deck reached 200 ns after power-up, and the entry reads
+moved by 0.01 (tt) and 0.14 (ss) eighths a cycle. Some slow node of the bias, which the operating point of the ring at
+rest does not place where the running ring holds it, is the likely cause. It was not traced.
 
 Until this revision the deck powered up from zero with a 1 ns supply ramp, and tracking waited until edge 50
 (201 ns), because after power-up at ss the fine DAC's outputs took about 250 ns to settle (doc/failures/loop.md).
@@ -196,17 +201,43 @@ bench/behav and are never cells.
 
 | Stand-in | Model |
 |---|---|
-| dco_behav | Codes read from the CMOS pins, frequency linear in the fine code around fine 64 and proportional to 39 + band, a phase integrator (1 nF charged by the frequency), and eight tanh(sin) CML outputs 45 degrees apart through 100 ohm |
+| dco_behav | Codes read from the CMOS pins, frequency linear in the fine code around fine 64 and proportional to 39 + band, one pole on the fine code (tau), a phase integrator (1 nF charged by the frequency), and eight tanh(sin) CML outputs 45 degrees apart through 100 ohm |
 | tdc_behav | XSPICE comparators on each phase pair, D flops clocked by the buffered reference as samplers, a ripple counter of phase 0 rising edges, a two-flop retimer on phase 4 and a five-flop count register, with delays close to the tdc level's interface timing |
 
 `NAIPHASE_LOOP_BEHAV` selects them (`dco`, `tdc` or `dco,tdc`). With a stand-in DCO the model is fitted to the
 transistor DCO from step 1, and `NAIPHASE_LOOP_FIT=design` uses the design values (82 for GAIN, lock code 64.4)
-instead. `NAIPHASE_LOOP_NS` shortens a run. The bench refuses all three under signoff, so signoff always runs the
-transistor deck.
+instead. `NAIPHASE_LOOP_NS` shortens a run. The bench refuses all three under signoff, where the stand-ins enter only
+as the settling run of the two-run form at ff. `NAIPHASE_LOOP_FORM=whole` or `two-run` picks the form by hand.
 
 ## Results
 
-All figures come with the 150 ps step. This revision (charge tolerance 1e-17 C, the trim from the search) has two
+The figures of this revision come from `signoff sim signoff/naiphase.toml loop --corner <corner>`, N = 16, each with
+its own code search. tt and ss are whole transistor runs from the preset start, ff is the two-run form.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| trim, band, fine, GAIN | 6, 12, 76, 74 | 10, 12, 72, 79 | 1, 11, 65, 74 |
+| dac_tau_ns | 3.828 | 5.459 | 2.811 |
+| Entry reads (restart, discard, align), entry fraction | 5.74, 5.75, 5.76, 5 | 3.97, 4.11, 4.25, 4 | |
+| settle_ns / settle_half_ns | 148.1 / 172.1 | 132.1 / 160.1 | 140.1 / 168.1 (settling run) |
+| mean_drift_ps | 3.56 | 2.24 | 2.10 (settling run) |
+| wander_pp_ps | 33.57 | 33.94 | 33.81 (settling run) |
+| edges_bad_cycles | 0 | 0 | 0 over the ten transistor cycles, 0 in the settling run |
+| final_error_ps | -3.95 | -5.73 | 5.26 (settling run) |
+| Step IAE transistors / model (ps ns), step_mismatch_pct | 10871 / 9580, 11.9 | 9332 / 9223, 1.2 | none |
+| Transistor check at ff: error at each of the eleven edges (ps) | | | -124.5 -117.9 -105.4 -90.8 -74.1 -58.3 -44.3 -31.6 -19.9 -10.5 -3.0 |
+| check_entry_error_ps / check_correction_ps | | | -124.5 / 121.5 |
+| cpu_slice_s / cpu_run_s | 251.4 / 5259 | 206.8 / 3908 | 2098 (check), 8 (settling run) |
+
+The tt run shared the machine with a CI run for its last part, so its CPU is high. On these figures the preset start
+met every lock row but settle_drift, which moved from 2.64 / 0.78 / 0.26 ps on the earlier whole runs to 3.56 / 2.24
+/ 2.10 ps with the new entry fractions, and model_agreement met at tt and ss. The ff check entered 3.98 TDC steps
+from the lock point, almost as far as an entry can, counted 16 phase-4 edges in each of its ten cycles and took the
+error from -124.5 to -3.0 ps.
+
+### Earlier revisions
+
+All figures below come with the 150 ps step. The revision with a charge tolerance of 1e-17 C and the trim from the search has two
 ff runs, `signoff sim signoff/naiphase.toml loop --corner ff` (N = 16, trim 0, band 10, fine 67, GAIN 89) and
 `make loop N=14 CORNER=ff` (trim 0, band 3, fine 52, GAIN 79). Neither stalled, but after 71 min of CPU, when they were stopped, neither had
 reached the end of its 500 ns, so they gave no lock figures yet. The tt and ss loop runs of this revision were not

@@ -268,12 +268,14 @@ deck. The code search runs the two candidate bands and the band curve side by si
 corner at once (`signoff run -j 16`), and the dco, tdc and model benches lower their own priority (nice 10) below the
 loop bench's.
 
-These were not enough on their own. On this machine the deck costs about 10 s of CPU a simulated nanosecond at tt
-once the ring runs, alone on the machine (from ngspice's progress lines of a copy of the tt deck), and the 20 ns
-slice of the ff deck took 357 s with six other simulators running (`NAIPHASE_CORNER=ff NAIPHASE_LOOP_NS=120 python3
-bench/loop.py`). Most of a run's cost lies after tracking, where the codes move every cycle, so the earlier entry
-saves about a quarter of a run, and the whole ff run would still have taken CI past 90 minutes. The ff corner
-therefore takes the two-run form (doc/loop.md).
+These were not enough on their own. Most of a run's cost lies where the ring runs, before tracking as well as after
+it, so removing the power-up saved less than its 38% of the steps. On this machine the 20 ns slice from 40 to 60 ns
+took 251 s at tt and 207 s at ss, and the whole 380 ns runs 5259 s (partly beside a CI run) and 3908 s
+(`signoff sim signoff/naiphase.toml loop --corner <corner>`). A 20 ns copy of the tt deck from the preset start,
+alone on the machine but for two other simulators, took 10,634 time points (27% of them rejected) and 34,325 Newton
+iterations, and 91% of its 253 s went into loading the devices, about 10 us for each of some 670 devices and
+iteration. A 3 ps or 2.5 ps maximum step cut the iterations by 3 and 5% only. The whole ff run would have been the
+longest again, so ff takes the two-run form (doc/loop.md), whose transistor check took 2098 s.
 
 The charge tolerance is not a lever here. On the short case at ff, 1e-15 C costs about 7% less CPU than 1e-16 C, and
 the default stalls (the section on the NaN above).
