@@ -298,7 +298,7 @@ def preset_deck(header, cells, fixtures, band, fine, trim):
 
 def buffer_deck(header, cells):
     """The reference buffer with fref low, its operating point printed node by node."""
-    return "\n".join([f"* reference buffer operating point with fref low", f".include {header}",
+    return "\n".join(["* reference buffer operating point with fref low", f".include {header}",
                        f".include {cells}", "Vdd vdd 0 {vdd}", "Vref fref 0 0",
                        "Xref fref sclk rclk clk vdd 0 fref_buf", OP_PRINT, ".end", ""])
 
