@@ -56,9 +56,9 @@ DAC_STEP_MAX = 2e-12
 DAC_FIT_BEFORE = 3e-9
 # Corners that take the specification's two-run form in place of the whole run: a settling run
 # with the stand-in DCO and TDC fitted at the corner, and ten reference cycles on transistors
-# from the same start. The whole ff run took the most CPU of the three (3911 s in CI's run of
-# 332568a, 4990 s on a slower machine) and set CI's time.
-TWO_RUN_CORNERS = ("ff",)
+# from the same start. The whole runs from the preset start took 5259 s (tt) and 3908 s (ss) of
+# CPU, and a CI run with the whole run at tt ran for 110 minutes, so only ss keeps the whole run.
+TWO_RUN_CORNERS = ("tt", "ff")
 CHECK_CYCLES = 10
 SETTLE_WAVES = "settle_waves.dat"
 PHASES = [f"ph{k}" for k in range(8)]

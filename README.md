@@ -102,8 +102,9 @@ Runs:
    codes from the bench's own trim search (tt trim 6, band 12, fine 76, GAIN 74; ss trim 10, band 12, fine 72, GAIN 79;
    ff trim 1, band 11, fine 65, GAIN 74). The deck starts from preset codes and voltages (the dco level and the
    reference buffer at their operating points), enters tracking on reference edge 20 and runs 380 ns with a charge
-   tolerance of 1e-16 C (doc/loop.md, doc/failures/loop.md). tt and ss are whole transistor runs. ff takes the
-   two-run form: a settling run on the stand-in DCO and TDC fitted at ff, and ten reference cycles on transistors.
+   tolerance of 1e-16 C (doc/loop.md, doc/failures/loop.md). The tt column comes from the whole transistor run of
+   20a90ed. From the next revision on, tt and ff take the two-run form (a settling run on the stand-in DCO and TDC
+   fitted at the corner, and ten reference cycles on transistors) and ss keeps the whole run.
 5. `signoff sim signoff/naiphase.toml logic` (doc/logic.md).
 6. `make model N=<n> PARAMS=tests/cases/model_design.params` (doc/model.md).
 7. The model bench of `.ci/run` on a clean clone of this revision (`signoff sim signoff/naiphase.toml model --corner

@@ -71,11 +71,13 @@ Those 200 ns held 38 to 39% of the run's time steps.
 Bridge delays, d_cosim's output delay and the reference corners are kept off multiples of the 5 ps maximum step, so
 that no two break points land one rounding apart.
 
-## Two-run form at ff
+## Two-run form at tt and ff
 
-The whole transistor run is kept at tt and ss. At ff it took the most CPU of the three corners (3911 s in CI's run
-of 332568a, 4990 s on a slower machine) and set CI's time, so ff takes the specification's two-run form
-(`TWO_RUN_CORNERS` in bench/loop.py). Both runs use the codes and GAIN of the same transistor code search.
+The whole transistor run is kept at ss. At ff it took the most CPU of the three corners (3911 s in CI's run of
+332568a, 4990 s on a slower machine), and from the preset start the whole tt run still took 5259 s here. A clean
+CI run with the whole run at tt and ss ran for 110 minutes and its tdc and model benches hit their time-outs, so tt
+and ff take the specification's two-run form (`TWO_RUN_CORNERS` in bench/loop.py). Both runs use the codes and GAIN
+of the same transistor code search. The sections below describe ff, and tt runs the same way.
 
 1. The settling run is the whole 380 ns run with the reference step, on the stand-in DCO and TDC (bench/behav) with
    the logic co-simulated as usual. The stand-in DCO is fitted to the corner's transistor DCO by this bench: the

@@ -279,3 +279,8 @@ longest again, so ff takes the two-run form (doc/loop.md), whose transistor chec
 
 The charge tolerance is not a lever here. On the short case at ff, 1e-15 C costs about 7% less CPU than 1e-16 C, and
 the default stalls (the section on the NaN above).
+
+A clean CI run of 20a90ed (`.ci/run` with an empty HOME, ff on the two-run form, tt and ss whole) ended SIGNOFF FAIL
+after 6609 s. The tt loop run took about 100 minutes of wall time on a near-full core, and the tdc and model
+benches, at their lower priority, had not finished when their 80-minute time-outs ended them. So tt takes the
+two-run form as well, ss keeps the whole run, and the dco, tdc and model benches get 110 minutes.
