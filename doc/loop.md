@@ -209,12 +209,14 @@ bench/behav and are never cells.
 `NAIPHASE_LOOP_BEHAV` selects them (`dco`, `tdc` or `dco,tdc`). With a stand-in DCO the model is fitted to the
 transistor DCO from step 1, and `NAIPHASE_LOOP_FIT=design` uses the design values (82 for GAIN, lock code 64.4)
 instead. `NAIPHASE_LOOP_NS` shortens a run. The bench refuses all three under signoff, where the stand-ins enter only
-as the settling run of the two-run form at ff. `NAIPHASE_LOOP_FORM=whole` or `two-run` picks the form by hand.
+as the settling run of the two-run form at tt and ff. `NAIPHASE_LOOP_FORM=whole` or `two-run` picks the form by hand.
 
 ## Results
 
-The figures of this revision come from `signoff sim signoff/naiphase.toml loop --corner <corner>`, N = 16, each with
-its own code search. tt and ss are whole transistor runs from the preset start, ff is the two-run form.
+The figures below come from `signoff sim signoff/naiphase.toml loop --corner <corner>` on 20a90ed, N = 16, each with
+its own code search, all on transistors except the ff settling run (stand-ins). On that revision tt and ss were whole
+transistor runs from the preset start and ff the two-run form. On 480c20e tt takes the two-run form as well, which
+has not been run at tt yet.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
