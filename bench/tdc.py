@@ -14,7 +14,7 @@ import spice  # noqa: E402
 
 FREF = 250e6
 CYCLES = int(os.environ.get("TDC_CYCLES", 32))
-WORKERS = int(os.environ.get("TDC_WORKERS", 2))
+WORKERS = int(os.environ.get("TDC_WORKERS", 4))
 SKIP = 2
 WRAP_CODES = {6, 7, 0, 1}
 
@@ -62,9 +62,9 @@ Xtdc fref ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 s0 s1 s2 s3 c0 c1 c2 c3 c4 clk ckr vdd
 * logic inputs
 {loads}
 
-* The deck powers up from zero rather than from an operating point. At time zero every phase
-* sits at the same level, so every sampler and the divider start balanced, and the operating
-* point failed once the retimer or count_reg changed. The first two reference cycles are not read.
+* The deck powers up from zero, because the operating point failed once the retimer or count_reg
+* changed. The first two reference cycles are not read.
+* Keep the step at 2 ps. At 3 ps the sclk edge came 0.4 ps late and a sampler decision at 5.4 GHz flipped.
 .options method=trap
 .tran 1p {stop} 0 2p uic
 .control

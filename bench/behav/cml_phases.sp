@@ -1,19 +1,22 @@
 * cml_phases: behavioural eight-phase CML source for benches, never a cell
-* Phase k crosses upward at delay + k/(8 freq) plus whole periods, from the second period on.
-* Each side swings down from vdd - top by swing, with linear edges of rise/freq (0 to 100 %),
-* and reaches its pin through rs.
-.subckt cml_phases ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss freq=4e9 delay=0 swing=0.25 top=0.02 rise=0.25 rs=200
-.param period={1/freq}
-.param edge={rise/freq}
-.param width={0.5/freq-rise/freq}
-V0 vdd s0 pulse({top+swing} {top} {delay-edge/2+1.0/freq} {edge} {edge} {width} {period})
-V1 vdd s1 pulse({top+swing} {top} {delay-edge/2+1.125/freq} {edge} {edge} {width} {period})
-V2 vdd s2 pulse({top+swing} {top} {delay-edge/2+1.25/freq} {edge} {edge} {width} {period})
-V3 vdd s3 pulse({top+swing} {top} {delay-edge/2+1.375/freq} {edge} {edge} {width} {period})
-V4 vdd s4 pulse({top+swing} {top} {delay-edge/2+1.5/freq} {edge} {edge} {width} {period})
-V5 vdd s5 pulse({top+swing} {top} {delay-edge/2+1.625/freq} {edge} {edge} {width} {period})
-V6 vdd s6 pulse({top+swing} {top} {delay-edge/2+1.75/freq} {edge} {edge} {width} {period})
-V7 vdd s7 pulse({top+swing} {top} {delay-edge/2+1.875/freq} {edge} {edge} {width} {period})
+* Each side is a squashed sine from vdd - top down by swing, behind rs. Phase k rises at delay + k/(8 freq).
+* sharp=0.93 gives the crossing slope of linear edges a quarter period long. rise is kept for old instances and unused.
+.subckt cml_phases ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss freq=4e9 delay=0 swing=0.25 top=0.02 rise=0.25 rs=200 sharp=0.93
+.param omega={6.283185307179586*freq}
+.param eighth={0.125/freq}
+.param middle={top+swing/2}
+.param amplitude={swing/2/tanh(sharp)}
+
+* No breakpoints, so the step control follows the edges instead of restarting at every corner
+B0 s0 vss v = v(vdd, vss) - middle + amplitude*tanh(sharp*sin(omega*(time - delay)))
+B1 s1 vss v = v(vdd, vss) - middle + amplitude*tanh(sharp*sin(omega*(time - delay - 1*eighth)))
+B2 s2 vss v = v(vdd, vss) - middle + amplitude*tanh(sharp*sin(omega*(time - delay - 2*eighth)))
+B3 s3 vss v = v(vdd, vss) - middle + amplitude*tanh(sharp*sin(omega*(time - delay - 3*eighth)))
+B4 s4 vss v = v(vdd, vss) - middle + amplitude*tanh(sharp*sin(omega*(time - delay - 4*eighth)))
+B5 s5 vss v = v(vdd, vss) - middle + amplitude*tanh(sharp*sin(omega*(time - delay - 5*eighth)))
+B6 s6 vss v = v(vdd, vss) - middle + amplitude*tanh(sharp*sin(omega*(time - delay - 6*eighth)))
+B7 s7 vss v = v(vdd, vss) - middle + amplitude*tanh(sharp*sin(omega*(time - delay - 7*eighth)))
+
 R0 s0 ph0 {rs}
 R1 s1 ph1 {rs}
 R2 s2 ph2 {rs}

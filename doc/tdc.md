@@ -40,7 +40,7 @@ The divide-by-2 latches are clocked directly by the CML phases. At the phases' c
 
 ## Testbench
 
-bench/tdc.py drives the tdc level with bench/behav/cml_phases.sp (eight trapezoidal phases, 0.25 V swing from vdd - 0.02 V, edges a quarter period long, 200 Ohm source resistance) and fref from a pulse source with 20 ps edges through 100 Ohm. The DCO runs 0.3 steps a reference cycle faster than a whole number of steps, so fref walks through about nine fractions in the 32 reference cycles of each run. There are four cases:
+bench/tdc.py drives the tdc level with bench/behav/cml_phases.sp (eight phases, 0.25 V swing from vdd - 0.02 V, 200 Ohm source resistance) and fref from a pulse source with 20 ps edges through 100 Ohm. The DCO runs 0.3 steps a reference cycle faster than a whole number of steps, so fref walks through about nine fractions in the 32 reference cycles of each run. There are four cases:
 
 | Case | Steps a cycle | DCO | Use |
 |---|---|---|---|
@@ -49,7 +49,15 @@ bench/tdc.py drives the tdc level with bench/behav/cml_phases.sp (eight trapezoi
 | 4g0 | 128.3 | 4.009 GHz | Decode, ckr and count timing |
 | 5g4 | 172.3 | 5.384 GHz | Decode, ckr and count timing |
 
-Each output carries 0.5 fF for the logic input. The deck powers up from zero (uic) instead of from an operating point. At time zero every phase sits at the same level, so every sampler and the divider start balanced, and the operating point failed when the retimer and count_reg were changed. Nothing is read in the first two reference cycles.
+Each phase is a sine squashed by tanh, so phase k is
+
+v = vdd - 0.02 - 0.125 + 0.125 tanh(0.93 sin(2 pi f t - k pi/4)) / tanh(0.93)
+
+in volts, behind its 200 Ohm. It crosses upward at k/(8 f) and whole periods after, from time zero. The factor 0.93 gives the crossing the slope of a linear edge a quarter period long (pi 0.93 / tanh(0.93) = 4), and the phases cross at 8.0 mV/ps differentially at the pins at 4 GHz. Earlier runs used trapezoids with those edges. Their corners put 16 breakpoints in every DCO period, and ngspice cut its step back at each one. The smooth source has no breakpoints, which took the CPU of a case at tt from 19 to 21 minutes down to 11 to 12 (both sets of four decks run side by side on the same shared machine).
+
+The maximum step is 2 ps and the output step 1 ps. A 3 ps step moved the sampler clock edge (TDC and counter failures, section Sampler decision moved by a 3 ps step), and a 5 ps step moved count_valid_ns by 10 ps in a 24 ns copy of the 3g5 deck.
+
+Each output carries 0.5 fF for the logic input. The deck powers up from zero (uic) instead of from an operating point, because the operating point failed when the retimer and count_reg were changed. Nothing is read in the first two reference cycles.
 
 The bench reads s3..s0 and c4..c0 at every falling edge of clk after the first two, unwraps the count modulo 32, corrects reads near the wrap as above, and counts a decode error for every increment of P that is not the floor or the ceiling of the expected 8 f_dco / f_ref, and for every code outside the table. It prints
 
@@ -72,19 +80,21 @@ count_slack_ns = 0.95 x 1.8 ns - setup - count_valid_ns
 
 The capture edge is the falling edge of clk, 1.8 ns after the rising edge at the 45% end of its duty cycle. The capture register of the count (count_q in tdc_decode) has an asynchronous reset, and the one flop with a reset in the ASAP7 LVT library is DFFASRHQNx1_ASAP7_75t_L, which the flow will fit with an inverter on its clock. Its setup in the slow Liberty of the OpenROAD flow's ASAP7 platform (asap7sc7p5t_SEQ_LVT_SS_nldm_220123, 0.63 V, 100 C) is 19.2 ps for a rising D at 20 ps transitions on both D and CLK, the larger of its rising and falling entries there. The bench holds it as a constant. The latency of the logic's clock tree is not known before the flow is built. It would only delay the capture edge, and it is left out.
 
-TDC_CYCLES sets the number of reference cycles (32 by default) and TDC_WORKERS the number of ngspice runs at once (2 by default). With four cases a run at one corner took 17 minutes of wall time on two processes at tt and ff and 18 at ss, on a machine shared with other runs.
+TDC_CYCLES sets the number of reference cycles (32 by default) and TDC_WORKERS the number of ngspice runs at once (4 by default, so the four cases run side by side). The tt run of the table below took 13 minutes of wall time and 46 CPU minutes, on a machine shared with other runs.
 
 ## Results
 
-All figures are from transistors (the tdc level) against the behavioural phases, with the interface limits of the architecture, section Interface timing. They come from `signoff sim signoff/naiphase.toml tdc --corner tt`, and the same with `--corner ss` and `--corner ff`, run one corner at a time with the bench's two workers.
+All figures are from transistors (the tdc level) against the behavioural phases, with the interface limits of the architecture, section Interface timing. The tt column comes from `signoff sim signoff/naiphase.toml tdc --corner tt` with the smooth phases and four workers. The ss and ff columns come from the same command with `--corner ss` and `--corner ff` on the earlier trapezoidal phases, and have not been rerun.
+
+The bench's four tt decks were also run with the trapezoidal phases on this revision (ngspice alone on each deck, read by the bench's own analysis). Against them the smooth phases put ckr and the count 0.9 to 1.3 ps later in every case, moved the worst sampler delay from 39.9 to 39.0 ps (an edge at 5g4 that lands on a crossing) and the sclk edge from 10.62 to 10.58 ps. The sampler delays of the other cases moved by 0.1 to 0.25 ps, the slacks followed the count, and the corrected reads moved by up to 0.1 step. Decode errors, the number of corrected reads and the device count did not change. The ss and ff columns should be read with these shifts in mind.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | decode_errors | 0 | 0 | 0 | 0 |
-| saff_delay_ps | 39.3 | 44.7 | 26.2 | 60 |
-| ckr_delay_ns | 0.598 | 0.624 | 0.584 | 0.65 |
-| count_valid_ns | 0.611 | 0.647 | 0.601 | 0.70 |
-| count_slack_low_ns | 0.997 | 0.961 | 1.007 | at least 0 |
+| saff_delay_ps | 39.0 | 44.7 | 26.2 | 60 |
+| ckr_delay_ns | 0.599 | 0.624 | 0.584 | 0.65 |
+| count_valid_ns | 0.612 | 0.647 | 0.601 | 0.70 |
+| count_slack_low_ns | 0.996 | 0.961 | 1.007 | at least 0 |
 | sclk_edge_ps | 10.6 | 14.4 | 8.7 | 20 |
 | device_count | 410 | 410 | 410 |  |
 
@@ -92,10 +102,10 @@ The figures of each case, as tt / ss / ff (ckr and the count are held to their l
 
 | Case | ckr_delay_ns | count_valid_ns | count_slack_ns | Corrected reads, steps from the phase-4 crossing |
 |---|---|---|---|---|
-| 3g1 (3.103 GHz) | 0.670 / 0.695 / 0.667 | 0.694 / 0.729 / 0.684 | 0.997 / 0.962 / 1.007 | tt 2 from 0.09 to 0.19, ss 1 at -0.04, ff 2 from 0.07 to 0.14 |
-| 3g5 (3.509 GHz) | 0.598 / 0.624 / 0.584 | 0.611 / 0.647 / 0.601 | 1.080 / 1.043 / 1.090 | tt 2 from 0.05 to 0.26, ss 1 at -0.07, ff 2 from 0.12 to 0.43 |
-| 4g0 (4.009 GHz) | 0.529 / 0.552 / 0.517 | 0.553 / 0.587 / 0.527 | 1.138 / 1.104 / 1.164 | tt 2 from -0.03 to 0.2, ss 1 at -0.12, ff 2 from 0.04 to 0.35 |
-| 5g4 (5.384 GHz) | 0.405 / 0.424 / 0.388 | 0.429 / 0.458 / 0.406 | 1.262 / 1.233 / 1.285 | tt 1 at -0.09, ss none, ff 2 from 0.18 to 0.28 |
+| 3g1 (3.103 GHz) | 0.671 / 0.695 / 0.667 | 0.695 / 0.729 / 0.684 | 0.996 / 0.962 / 1.007 | tt 2 from 0.09 to 0.19, ss 1 at -0.04, ff 2 from 0.07 to 0.14 |
+| 3g5 (3.509 GHz) | 0.599 / 0.624 / 0.584 | 0.612 / 0.647 / 0.601 | 1.079 / 1.043 / 1.090 | tt 2 from -0.05 to 0.25, ss 1 at -0.07, ff 2 from 0.12 to 0.43 |
+| 4g0 (4.009 GHz) | 0.530 / 0.552 / 0.517 | 0.554 / 0.587 / 0.527 | 1.137 / 1.104 / 1.164 | tt 2 from -0.11 to 0.19, ss 1 at -0.12, ff 2 from 0.04 to 0.35 |
+| 5g4 (5.384 GHz) | 0.406 / 0.424 / 0.388 | 0.430 / 0.458 / 0.406 | 1.261 / 1.233 / 1.285 | tt 1 at -0.12, ss none, ff 2 from 0.18 to 0.28 |
 
 Every corrected read fell within half a step of the phase-4 crossing, well inside the two steps that the decoder corrects, so the retimer now decides on the wrap. At ss and 5.384 GHz no read needed correction, so the sweep does not place the decision there. Before the change the corrected reads at ss lay 0.41 to 1.71 steps before the crossing.
 

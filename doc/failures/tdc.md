@@ -64,3 +64,7 @@ With only two inverters ahead of the first flop's clock, the scratch deck at ss 
 ## Operating point lost with the new retimer and count_reg
 
 The first run of the changed retimer and count_reg in the tdc bench's deck stopped at "Transient op failed, timestep too small" after gmin and source stepping failed at ss. 30 ps decks of the whole tdc level showed the same failure with either new cell alone, while the earlier pair converged, and only through source stepping. At time zero every behavioural phase sits at the same level, so every sampler and both divider latches sit at a balanced point, and any change in the cells could tip the Newton iteration. More gmin and source steps did not help. The bench's deck now powers up from zero (uic), as the loop deck does, and the first two reference cycles are not read.
+
+## Sampler decision moved by a 3 ps step
+
+With the smooth phases we tried a 3 ps maximum step instead of 2 ps, on 24 ns copies of the bench's 3g5 and 5g4 decks at tt (`ngspice -b`, read by the bench's analysis). At 3g5 every figure stayed within 0.4 ps of the 2 ps run. At 5g4 the sampler delay fell from 31.3 to 28.0 ps. The sclk edge came 0.4 ps later against the phases in both cases, and at 5g4 one edge landed that close to a crossing, so the s2 sampler kept its state where the 2 ps run saw it toggle after 31 ps. The step stays at 2 ps.
