@@ -13,7 +13,7 @@ VLNGGEN = "vlnggen"
 STEM = "loop_cosim"
 
 # d_cosim takes each vector most significant bit first
-INPUTS = ["c4", "c3", "c2", "c1", "c0", "s3", "s2", "s1", "s0", "clk"]
+INPUTS = ["boot", "c4", "c3", "c2", "c1", "c0", "s3", "s2", "s1", "s0", "clk"]
 OUTPUTS = (["tracking", "locked", "dco_en"] + [f"trim{i}" for i in range(3, -1, -1)]
            + [f"fine{i}" for i in range(6, -1, -1)] + [f"band{i}" for i in range(4, -1, -1)])
 
@@ -98,7 +98,7 @@ def build(outdir, n=16, band=16, fine=64, gain=82, trim=8):
 
     # The shim maps d_cosim pins to these two vectors, so any other port list is a broken build.
     ports = ((objdir / "inputs.h").read_text(), (objdir / "outputs.h").read_text())
-    if not re.search(r"VL_DATA\(\d*,din,9,0\)", ports[0]) or \
+    if not re.search(r"VL_DATA\(\d*,din,10,0\)", ports[0]) or \
             not re.search(r"VL_DATA\(\d*,dout,18,0\)", ports[1]) or \
             ports[0].count("VL_DATA") != 1 or ports[1].count("VL_DATA") != 1:
         raise BuildError("unexpected d_cosim port list: " + " | ".join(ports))

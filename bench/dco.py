@@ -93,6 +93,10 @@ def deck(header, netlist, body, fixtures, title):
 .include {netlist}
 {fixtures}
 
+* Gmin stepping never finds the ring's balanced point, at any corner, and ngspice then falls
+* back to source stepping, which does. Going there at once saves about 5 s of CPU a deck.
+.options gminsteps=0
+
 Vdd vdd 0 {{vdd}}
 
 {body}

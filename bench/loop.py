@@ -35,7 +35,7 @@ TRIM_DESIGN = 8
 WORKERS = int(os.environ.get("NAIPHASE_WORKERS", "3"))
 GAIN_UNIT = FREF / 8192
 GAIN_DESIGN = 82
-RUN_NS = 380
+RUN_NS = 316
 SLICE_NS = (40, 60)
 # The ring starts from its balanced operating point, so one 30 ps current kick into r0p starts it.
 KICK_S = 13.7e-12
@@ -57,22 +57,34 @@ DAC_FIT_BEFORE = 3e-9
 # Corners that take the specification's two-run form in place of the whole run: a settling run
 # with the stand-in DCO and TDC fitted at the corner, and ten reference cycles on transistors
 # from the same start. The whole runs from the preset start took 5259 s (tt) and 3908 s (ss) of
-# CPU, and a CI run with the whole run at tt ran for 110 minutes, so only ss keeps the whole run.
-TWO_RUN_CORNERS = ("tt", "ff")
+# CPU, over the 30 minutes a corner at which the specification allows the two runs.
+TWO_RUN_CORNERS = ("tt", "ss", "ff")
 CHECK_CYCLES = 10
 SETTLE_WAVES = "settle_waves.dat"
+# Corners whose two-run form adds the 150 ps step on transistors, 200 ns of it, for the model
+# comparison. ss is the cheapest corner a simulated ns.
+STEP_RUN_CORNERS = ("ss",)
+STEP_WINDOW_S = 200e-9
+STEP_WAVES = "step_waves.dat"
 PHASES = [f"ph{k}" for k in range(8)]
 CODE_PINS = ([f"b{k}" for k in range(5)] + [f"f{k}" for k in range(7)]
              + [f"t{k}" for k in range(4)] + ["en"])
 WAVES = "loop_waves.dat"
 PROGRESS = re.compile(r"Reference value\s*:\s*([0-9.eE+-]+)")
 
-# Reference rising edge, counted from 0, on which the logic enters tracking: the wrapper's two
-# reset cycles, six register writes and the sequencer's bias wait. The run checks it.
-TRACKING_EDGE = 20
+# The logic enters tracking on edge 20 of its clock: the wrapper's two reset cycles, six register
+# writes, the sequencer's bias wait and the three entry reads. A burst of 16 edges on the
+# wrapper's boot input, before the first reference edge, clocks all but the reads and the edge
+# before them, so tracking begins on reference edge 4, counted from 0. The run checks it.
+LOGIC_TRACKING_EDGE = 20
+BOOT_EDGES = 16
+BOOT_START = 0.1e-9
+BOOT_PERIOD = 50e-12
+BOOT_EDGE = 5e-12
+TRACKING_EDGE = LOGIC_TRACKING_EDGE - BOOT_EDGES
 # Reference cycles over which the ring's frequency at the preset codes is printed, the last
 # ending on the first entry read
-PRESET_WINDOWS = ((1, 5), (5, 10), (10, 17))
+PRESET_WINDOWS = ((0, 1),)
 
 # Reference at the SAFF clocks, inside the tdc level and its stand-in
 SAFF_CLOCK = "xtop.xtdc.sclk"
@@ -384,6 +396,18 @@ def fref_pwl(vdd_expr, run_s, step_edge, first):
     return " ".join(f"{t:.9e} {v}" for t, v in points)
 
 
+def boot_pwl(vdd_expr):
+    """The burst of the logic's boot clock, which ends before the first reference edge."""
+    points = [(0.0, "0")]
+    for edge in range(BOOT_EDGES):
+        rise = BOOT_START + edge * BOOT_PERIOD
+        fall = rise + BOOT_PERIOD / 2
+        points += [(rise, "0"), (rise + BOOT_EDGE, vdd_expr), (fall, vdd_expr), (fall + BOOT_EDGE, "0")]
+    if points[-1][0] >= min(FREF_FIRSTS) - BOOT_PERIOD:
+        raise ValueError("the boot burst runs into the first reference edge")
+    return " ".join(f"{t:.9e} {v}" for t, v in points)
+
+
 def top_text(behav, fcenter, fstep, band, tau=0.0):
     """spice/top.sp, with the behavioural stand-ins swapped in."""
     text = (spice.ROOT / "spice" / "top.sp").read_text()
@@ -426,6 +450,7 @@ def write_deck(path, header, cells, behav, codes, library, run_s, step_edge, fir
         add(f"Vdd vdd 0 pwl(0 0 {SUPPLY_RAMP:.5e} {{vdd}})")
     add(f"Vref fref_src 0 pwl({fref_pwl('{vdd}', run_s, step_edge, first)})")
     add("Rref fref_src fref {50*rscale}")
+    add(f"Vboot boot 0 pwl({boot_pwl('{vdd}')})")
     add("")
 
     add("* analog top level and lane loads")
@@ -438,12 +463,12 @@ def write_deck(path, header, cells, behav, codes, library, run_s, step_edge, fir
     # d_cosim lists each vector MSB first. The wrapper sends dout XORed with the presets, so the
     # bits set in them are inverted back on the ports.
     add("* logic")
-    add("Ain [clk s3 s2 s1 s0 c4 c3 c2 c1 c0] [d_clk d_s3 d_s2 d_s1 d_s0 d_c4 d_c3 d_c2 d_c1 d_c0]"
-        " to_logic")
+    add("Ain [boot clk s3 s2 s1 s0 c4 c3 c2 c1 c0]"
+        " [d_boot d_clk d_s3 d_s2 d_s1 d_s0 d_c4 d_c3 d_c2 d_c1 d_c0] to_logic")
     ports = ["tracking", "locked", "en"] + [f"t{k}" for k in range(3, -1, -1)] + \
         [f"f{k}" for k in range(6, -1, -1)] + [f"b{k}" for k in range(4, -1, -1)]
     start = cosim.start_pattern(codes["band"], codes["fine"], codes["trim"])
-    add("Actrl [d_c4 d_c3 d_c2 d_c1 d_c0 d_s3 d_s2 d_s1 d_s0 d_clk] ["
+    add("Actrl [d_boot d_c4 d_c3 d_c2 d_c1 d_c0 d_s3 d_s2 d_s1 d_s0 d_clk] ["
         + " ".join(("~" if bit else "") + "d_" + port for bit, port in zip(start, ports))
         + "] ctrl")
     pins = CODE_PINS + ["tracking", "locked"]
@@ -821,7 +846,7 @@ def main():
     print(f"# form: {config['form']}")
     sys.stdout.flush()
     if config["form"] == "two-run":
-        two_runs(folder, header, netlist, codes, gain, n, corner)
+        two_runs(folder, header, netlist, codes, gain, n, corner_name, corner)
         return
 
     # The fine code step is only for the model's side, so it runs beside the loop deck.
@@ -939,7 +964,7 @@ def settling_run(folder, header, netlist, codes, library, n, vdd):
     run_s = RUN_NS * 1e-9
     cpu, _, first = run_loop(deck, folder, header, None, {"dco", "tdc"}, codes, library, run_s,
                              None, SETTLE_WAVES, ())
-    return lock_figures(folder / SETTLE_WAVES, n, vdd, run_s, first), cpu, first
+    return lock_figures(folder / SETTLE_WAVES, n, vdd, run_s, first), cpu, codes
 
 
 def check_run_s(first):
@@ -973,28 +998,41 @@ def check_figures(path, n, vdd, first):
                 entry=errors[0], correction=abs(errors[0]) - abs(errors[-1]))
 
 
-def two_runs(folder, header, netlist, codes, gain, n, corner):
+def step_run_s(first):
+    """End of the step run: the stepped edge, 200 ns, and one reference cycle more, so that an
+    edge lies past the end of the comparison's window."""
+    return first + (TRACKING_EDGE + 3) / FREF + STEP_WINDOW_S
+
+
+def two_runs(folder, header, netlist, codes, gain, n, corner_name, corner):
     """The settling run on stand-ins beside ten reference cycles on transistors, and the
     figures of each. The transistor run starts in lock: at the preset codes, which hold N fref
     within a fine code, and with the phase that the entry leaves, within four TDC steps of the
     lock point. It has no reference step, because a step of more than half a DCO cycle can put
     a phase-4 edge on the other side of a reference edge and change a count, so the correction
-    it shows is that of the entry's own error."""
+    it shows is that of the entry's own error. At the step run's corners a third run, on
+    transistors too, takes the 150 ps step for the model comparison."""
     library = cosim.build(folder / "cosim", n=n, band=codes["band"], fine=codes["fine"],
                           gain=gain, trim=codes["trim"])
-    with ThreadPoolExecutor(1) as side:
+    stepped = corner_name in STEP_RUN_CORNERS
+    with ThreadPoolExecutor(2) as side:
         settling = side.submit(settling_run, folder, header, netlist, codes, library, n,
                                corner["vdd"])
         cells = merged_cells(folder, netlist)
         presets = preset_voltages(folder, header, netlist, codes)
         print_presets(presets)
+        if stepped:
+            step = side.submit(run_loop, folder / "step.cir", folder, header, cells, set(), codes,
+                               library, step_run_s, presets, STEP_WAVES, ())
         deck = folder / "check.cir"
         cpu_check, _, first = run_loop(deck, folder, header, cells, set(), codes, library,
                                        check_run_s, presets, WAVES, (), step_edge=None)
         try:
-            figures, cpu_settle, _ = settling.result()
+            figures, cpu_settle, fitted = settling.result()
         except ValueError as error:
             fail(f"{SETTLE_WAVES}: {error}")
+        if stepped:
+            cpu_step, _, first_step = step.result()
     print(f"cpu_run_s = {cpu_check:.0f}")
     print(f"# settling run CPU: {cpu_settle:.0f} s")
 
@@ -1013,8 +1051,17 @@ def two_runs(folder, header, netlist, codes, gain, n, corner):
     print(f"edges_bad_cycles = {check['bad']}")
     print(f"check_entry_error_ps = {check['entry'] * 1e12:.1f}")
     print(f"check_correction_ps = {check['correction'] * 1e12:.1f}")
-    print("# step_mismatch_pct: none, the two-run form has no transistor run of the 200 ns "
-          "that the comparison needs")
+    if not stepped:
+        print("# step_mismatch_pct: none at this corner, whose two-run form has no transistor "
+              "run of the 200 ns that the comparison needs")
+        return
+
+    # step run on transistors: the model comparison
+    print(f"# step run on transistors: {STEP_WINDOW_S * 1e9:.0f} ns after the step, "
+          f"CPU {cpu_step:.0f} s")
+    print(f"cpu_step_run_s = {cpu_step:.0f}")
+    compare(folder, folder / STEP_WAVES, corner_name, corner, fitted, gain, n, first_step,
+            cpu_step, step_run_s(first_step))
 
 
 if __name__ == "__main__":

@@ -10,6 +10,7 @@ VDD = 0.7
 PERIOD_NS = 4.0
 FIRST_EDGE_NS = 2.0
 TRACK_EDGE = 21          # rising edge of clk at which tracking rises, counted from 1
+BOOT_EDGES = 16          # edges of the boot burst before the first clk edge
 SETTINGS = dict(n=17, band=21, fine=50, gain=100, trim=5)
 
 MEASURES = ["t_track", "band_start", "fine_start", "trim_start", "dco_en_start", "band_end",
@@ -17,7 +18,14 @@ MEASURES = ["t_track", "band_start", "fine_start", "trim_start", "dco_en_start",
             "band_high", "fine_low", "fine_high"]
 
 
-def smoke_deck(library):
+def boot_source(edges):
+    """A burst of boot edges 50 ps apart, ending before the first clk edge."""
+    if edges == 0:
+        return "vboot boot_a 0 0"
+    return f"vboot boot_a 0 PULSE(0 {{vdd}} 0.1n 5p 5p 20p 50p {edges})"
+
+
+def smoke_deck(library, boot_edges=0):
     bits = " ".join
     outputs = cosim.OUTPUTS
     analog = ["v_" + name for name in outputs]
@@ -28,14 +36,15 @@ def smoke_deck(library):
 
     # Fraction 3 (s = 0000) and a count that never moves: the DCO looks late every cycle.
     tdc = ["high_a", "low_a", "low_a", "low_a", "high_a"] + ["low_a"] * 4
-    track_ns = FIRST_EDGE_NS + PERIOD_NS * (TRACK_EDGE - 1)
+    track_ns = FIRST_EDGE_NS + PERIOD_NS * (TRACK_EDGE - boot_edges - 1)
     end_ns = track_ns + 62
     return f"""naiphase_ctrl co-simulation smoke test
 .param vdd={VDD}
 vclk clk_a 0 PULSE(0 {{vdd}} {FIRST_EDGE_NS}n 20p 20p 1.98n {PERIOD_NS}n)
 vlow low_a 0 0
 vhigh high_a 0 {{vdd}}
-aclk [clk_a] [clk] in_bridge
+{boot_source(boot_edges)}
+aclk [boot_a clk_a] [boot clk] in_bridge
 atdc [{bits(tdc)}] [c4 c3 c2 c1 c0 s3 s2 s1 s0] in_bridge
 .model in_bridge adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1e-12 fall_delay=1e-12
 {cosim.instance(library, SETTINGS['band'], SETTINGS['fine'], SETTINGS['trim'])}
@@ -73,10 +82,10 @@ def library(tmp_path_factory):
     return cosim.build(tmp_path_factory.mktemp("cosim"), **SETTINGS)
 
 
-def run_smoke(library, folder):
+def run_smoke(library, folder, boot_edges=0):
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     deck = folder / "smoke.cir"
-    deck.write_text(smoke_deck(library))
+    deck.write_text(smoke_deck(library, boot_edges))
     out = spice.run(deck, folder)
     values = {}
     for name in ["band4", "band3", "band2", "band1", "band0", "fine6", "fine0", "trim2",
@@ -100,7 +109,7 @@ def test_library_ports(library):
     assert line == cosim.instance(library, SETTINGS["band"], SETTINGS["fine"],
                                   SETTINGS["trim"]).splitlines()[0]
     assert line.split("]")[0].split() == ["actrl", "["] + cosim.INPUTS
-    assert len(cosim.INPUTS) == 10 and len(cosim.OUTPUTS) == 19
+    assert len(cosim.INPUTS) == 11 and len(cosim.OUTPUTS) == 19
     assert "delay=2e-11" in card
 
 
@@ -111,8 +120,9 @@ def test_start_pattern():
     assert cosim.start_pattern(0, 0, 0) == [0, 0, 1] + [0] * 16
 
 
-def test_codes_reach_analog_side(library, tmp_path):
-    values = run_smoke(library, tmp_path)
+@pytest.mark.parametrize("boot_edges", [0, BOOT_EDGES])
+def test_codes_reach_analog_side(library, tmp_path, boot_edges):
+    values = run_smoke(library, tmp_path, boot_edges)
 
     # preset codes in the operating point: band 21 = 10101, fine 50 = 0110010, trim 5 = 0101
     expected_op = dict(band4=1, band3=0, band2=1, band1=0, band0=1, fine6=0, fine0=0, trim2=1,
@@ -132,8 +142,9 @@ def test_codes_reach_analog_side(library, tmp_path):
     assert round(values["band_end"]) == SETTINGS["band"]
     assert round(values["trim_end"]) == SETTINGS["trim"]
 
-    # tracking starts at its documented edge, plus the output delay and half the bridge edge
-    expected = (FIRST_EDGE_NS + PERIOD_NS * (TRACK_EDGE - 1)) * 1e-9 + cosim.OUTPUT_DELAY
+    # tracking starts at its documented edge, less the boot edges, plus the output delay and
+    # half the bridge edge
+    expected = (FIRST_EDGE_NS + PERIOD_NS * (TRACK_EDGE - boot_edges - 1)) * 1e-9 + cosim.OUTPUT_DELAY
     assert values["t_track"] == pytest.approx(expected, abs=30e-12)
 
     # a DCO that never advances reads late, so the fine code must climb to its rail

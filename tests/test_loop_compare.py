@@ -242,3 +242,25 @@ def test_check_figures_short_run_fails(tmp_path):
     path.write_text("\n".join([lines[0]] + keep) + "\n")
     with pytest.raises(ValueError, match="waveforms end"):
         loop.check_figures(path, 16, 0.7, FIRST)
+
+
+def test_boot_burst_ends_before_the_first_reference_edge():
+    points = [float(word) for word in loop.boot_pwl("0.7").split()[0::2]]
+    values = loop.boot_pwl("0.7").split()[1::2]
+    rises = [t for t, before, after in zip(points[1:], values, values[1:]) if before == "0" and after == "0.7"]
+    assert len(rises) == loop.BOOT_EDGES
+    assert max(points) < min(loop.FREF_FIRSTS)
+    assert loop.TRACKING_EDGE == loop.LOGIC_TRACKING_EDGE - loop.BOOT_EDGES
+
+
+def test_boot_burst_into_the_reference_fails(monkeypatch):
+    monkeypatch.setattr(loop, "BOOT_PERIOD", 60e-12)
+    with pytest.raises(ValueError):
+        loop.boot_pwl("0.7")
+
+
+def test_step_run_reaches_an_edge_past_the_window():
+    first = loop.FREF_FIRSTS[0]
+    stepped = first + (loop.TRACKING_EDGE + 1) / loop.FREF + loop.STEP_DELAY
+    last_edge = stepped + loop.STEP_WINDOW_S + 1 / loop.FREF
+    assert loop.step_run_s(first) > last_edge

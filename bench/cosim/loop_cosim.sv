@@ -1,7 +1,9 @@
 // Co-simulation wrapper of naiphase_ctrl for the transistor loop deck (bench side only).
 // d_cosim gets one input and one output vector because vlnggen reorders ports. The wrapper
-// holds reset for the first two rising edges of clk, then writes DIV, GAIN, TRIM, BAND, FINE
-// and CTRL (mode 3) on successive cycles.
+// holds reset for the first two rising edges of its clock, then writes DIV, GAIN, TRIM, BAND,
+// FINE and CTRL (mode 3) on successive cycles. Its clock is clk or boot: the deck drives boot
+// with a burst of edges before the first reference edge, so the reset, the writes and the bias
+// wait take no reference cycles.
 module loop_cosim #(
     parameter int N    = 16,
     parameter int BAND = 16,
@@ -9,12 +11,11 @@ module loop_cosim #(
     parameter int GAIN = 82,
     parameter int TRIM = 8
 ) (
-    input  logic [9:0]  din,
+    input  logic [10:0] din,
     output logic [18:0] dout
 );
 
-    // The deck starts the dco level at its operating point at the preset codes, so the writes
-    // start on cycle 3 and tracking rises on reference edge 20.
+    // The writes start on cycle 3 and tracking rises on edge 20 of the logic's clock.
     localparam logic [7:0] FIRST_WRITE = 8'd3;
     localparam logic [7:0] PRESETS_TAKEN = 8'd9;
     localparam logic [7:0] MODE_PRESET_RELOCK = 8'h07;
@@ -22,9 +23,11 @@ module loop_cosim #(
     logic       clk;
     logic [3:0] s;
     logic [4:0] count;
-    assign clk   = din[0];
+    logic       boot;
+    assign clk   = din[0] | boot;
     assign s     = din[4:1];
     assign count = din[9:5];
+    assign boot  = din[10];
 
     // cycle count and reset
     logic [7:0] cycle;

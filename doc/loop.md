@@ -28,7 +28,7 @@ same script runs under signoff and by hand. It goes through these steps:
 5. The deck is written: header, cells netlist with the parallel instances merged (bench/merge.py), the dco and tdc
    levels and the top level, an ideal supply at the corner's vdd, fref as a PWL with 20.7 ps edges through
    50 ohm (scaled by rscale), and a `.ic` card for each preset voltage. Each phase line carries the 24 fF lane load.
-6. The deck runs for 380 ns with method=trap, a 5 ps maximum step and a charge tolerance of 1e-16 C. ngspice's
+6. The deck runs for 316 ns with method=trap, a 5 ps maximum step and a charge tolerance of 1e-16 C. ngspice's
    default tolerance (1e-14 C) let the step grow to 4 ps across the sampler firing, which stalled the run at ff, and
    1e-17 C made the ff run too slow to finish (doc/failures/loop.md). The run fails on a non-zero exit or on any error
    in the log (the check of bench/spice.py), and the bench also requires the waveforms to reach the end of the run.
@@ -42,10 +42,18 @@ same script runs under signoff and by hand. It goes through these steps:
 
 The logic sees the TDC through adc_bridge (threshold vdd/2) and drives the code pins of the dco level through
 dac_bridge (0 to vdd, 19.3 ps edges). Every code bit then passes the dco level's own CMOS driver. The wrapper holds
-reset for two cycles and then writes DIV, GAIN, TRIM, BAND, FINE and CTRL from cycle 3 on, so tracking rises on
-reference edge 20 (counted from 0, about 81 ns) and the run ends 299 ns later. The reference edges from edge 21 on
-are 150 ps later. The bench checks that tracking rose in the cycle it expects, because otherwise the step would land
-in the wrong place.
+reset for two cycles and then writes DIV, GAIN, TRIM, BAND, FINE and CTRL from cycle 3 on, and after the bias wait
+and the three entry reads tracking rises on edge 20 of the logic's clock. That clock is clk or the wrapper's boot
+input. The deck drives boot with 16 edges 50 ps apart from 0.1 ns on, before the first reference edge at 1 ns, so the
+reset, the writes and the bias wait are over before the ring has run one reference cycle. The entry reads fall on
+reference edges 1 to 3 and tracking rises on reference edge 4 (about 17 ns), and the run ends 299 ns later. The
+reference edges from edge 5 on are 150 ps later. The bench checks that tracking rose in the cycle it expects, because
+otherwise the step would land in the wrong place.
+
+The bias wait of mode 3 lets the DACs and the bias settle after the preset codes are written. Here they start at
+their operating point at those codes, so the wait has nothing to cover, and clocking it from the burst removes 16
+reference cycles (64 ns) of ring time from every transistor run. Until this revision the logic counted them on
+reference edges and tracking rose on edge 20 (81 ns).
 
 The deck starts from preset codes and voltages. The tdc level has no usable operating point, because on the balanced
 ring every sampler, the divide-by-2 loop and the converter see zero input and their only DC solutions are
@@ -57,12 +65,14 @@ from zero its clock output rose for a moment as its inverters settled, and the l
 edge, so tracking came one edge early in a tt run. A copy of the deck without those cards showed the logic's clock
 at 0.47 V, 5.5 ps after the start.
 
-The ring is not quite settled when tracking begins. The bench prints its frequency over reference cycles 1 to 5, 5 to
-10 and 10 to 17 of each run, and on this revision (`signoff sim signoff/naiphase.toml loop --corner <corner>`) that
-gave 3.99767, 3.99898 and 4.00024 GHz at tt and 4.00696, 4.00249 and 4.00395 GHz at ss. The last window lies within
-0.04% of the one before, inside the 0.05% that the earlier deck reached 200 ns after power-up, and the entry reads
-moved by 0.01 (tt) and 0.14 (ss) eighths a cycle. Some slow node of the bias, which the operating point of the ring at
-rest does not place where the running ring holds it, is the likely cause. It was not traced.
+The ring is not quite settled when tracking begins. With tracking on edge 20 the bench printed the ring's frequency
+over reference cycles 1 to 5, 5 to 10 and 10 to 17 (`signoff sim signoff/naiphase.toml loop --corner <corner>` on
+20a90ed), which gave 3.99767, 3.99898 and 4.00024 GHz at tt and 4.00696, 4.00249 and 4.00395 GHz at ss. The last
+window lies within 0.04% of the one before, inside the 0.05% that the earlier deck reached 200 ns after power-up, and
+the entry reads moved by 0.01 (tt) and 0.14 (ss) eighths a cycle. Some slow node of the bias, which the operating
+point of the ring at rest does not place where the running ring holds it, is the likely cause. It was not traced.
+With the boot burst the bench prints the ring's frequency over reference cycle 0, the one before the first entry
+read.
 
 Until this revision the deck powered up from zero with a 1 ns supply ramp, and tracking waited until edge 50
 (201 ns), because after power-up at ss the fine DAC's outputs took about 250 ns to settle (doc/failures/loop.md).
@@ -71,21 +81,20 @@ Those 200 ns held 38 to 39% of the run's time steps.
 Bridge delays, d_cosim's output delay and the reference corners are kept off multiples of the 5 ps maximum step, so
 that no two break points land one rounding apart.
 
-## Two-run form at tt and ff
+## Two-run form
 
-The whole transistor run is kept at ss. At ff it took the most CPU of the three corners (3911 s in CI's run of
-332568a, 4990 s on a slower machine), and from the preset start the whole tt run still took 5259 s here. A clean
-CI run with the whole run at tt and ss ran for 110 minutes and its tdc and model benches hit their time-outs, so tt
-and ff take the specification's two-run form (`TWO_RUN_CORNERS` in bench/loop.py). Both runs use the codes and GAIN
-of the same transistor code search. The sections below describe ff, and tt runs the same way.
+Every corner takes the specification's two-run form (`TWO_RUN_CORNERS` in bench/loop.py). The whole transistor run
+took 5259 s of CPU at tt and 3908 s at ss from the preset start with tracking on edge 20, and 4990 s at ff on a slower
+machine before it, all over the 30 minutes a corner at which the specification allows the two runs. Every run of the
+form uses the codes and GAIN of the same transistor code search.
 
-1. The settling run is the whole 380 ns run with the reference step, on the stand-in DCO and TDC (bench/behav) with
+1. The settling run is the whole 316 ns run with the reference step, on the stand-in DCO and TDC (bench/behav) with
    the logic co-simulated as usual. The stand-in DCO is fitted to the corner's transistor DCO by this bench: the
    frequency at fine 64 and the step per fine code of the code search, and the fine path's pole from the fine code
    step (dac_tau_ns). The stand-in TDC keeps the stated delays of its file. It gives the lock rows: settle_ns,
    settle_half_ns, mean_drift_ps, wander_pp_ps and final_error_ps, and its edges_bad_cycles as a comment.
 2. The check is the transistor deck from the same preset codes and voltages, run to the tenth reference cycle after
-   tracking begins (about 125 ns). It starts in lock, since the preset codes hold N fref within a fine code and the
+   tracking begins (about 61 ns). It starts in lock, since the preset codes hold N fref within a fine code and the
    entry leaves the phase within four TDC steps of the lock point, and it has no reference step. A step of more than
    half a DCO cycle can put a phase-4 edge on the other side of a reference edge and change a count, which is why
    the whole run counts only after settling. The check prints edges_bad_cycles over its ten cycles (row
@@ -94,10 +103,13 @@ of the same transistor code search. The sections below describe ff, and tt runs 
    check_correction, at least -15.6 ps). A loop with the right sign takes the entry error back. When the entry lands
    within a step of the lock point there is little to take back, and the row then only shows that the error does
    not grow by more than the dither.
+3. At ss (`STEP_RUN_CORNERS`) a step run follows the transistor deck with the 150 ps step to 200 ns after it and one
+   reference cycle more (about 225 ns), and the model comparison below is made on it. ss is the corner that costs the
+   least CPU a simulated ns.
 
-The two runs go side by side: the fine code step and the settling run in one thread, the check in the other.
-step_mismatch_pct is not printed at ff, because the comparison needs 200 ns of the transistor run after the step,
-and so the row model_agreement has no figure there.
+The runs go side by side: the fine code step and the settling run in one thread, the step run in a second and the
+check in the bench's own. step_mismatch_pct is not printed at tt and ff, because the comparison needs 200 ns of a
+transistor run after the step, and so the row model_agreement has no figure there.
 
 ## Measurements
 
@@ -209,7 +221,7 @@ bench/behav and are never cells.
 `NAIPHASE_LOOP_BEHAV` selects them (`dco`, `tdc` or `dco,tdc`). With a stand-in DCO the model is fitted to the
 transistor DCO from step 1, and `NAIPHASE_LOOP_FIT=design` uses the design values (82 for GAIN, lock code 64.4)
 instead. `NAIPHASE_LOOP_NS` shortens a run. The bench refuses all three under signoff, where the stand-ins enter only
-as the settling run of the two-run form at tt and ff. `NAIPHASE_LOOP_FORM=whole` or `two-run` picks the form by hand.
+as the settling run of the two-run form. `NAIPHASE_LOOP_FORM=whole` or `two-run` picks the form by hand.
 
 ## Results
 

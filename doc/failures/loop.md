@@ -284,3 +284,43 @@ A clean CI run of 20a90ed (`.ci/run` with an empty HOME, ff on the two-run form,
 after 6609 s. The tt loop run took about 100 minutes of wall time on a near-full core, and the tdc and model
 benches, at their lower priority, had not finished when their 80-minute time-outs ended them. So tt takes the
 two-run form as well, ss keeps the whole run, and the dco, tdc and model benches get 110 minutes.
+
+## CI still over its time after the preset start
+A clean CI run of a8e4629 landed in 6561 s, against the 90 minutes on a slower machine that CI must keep, which at the
+ratio of the earlier runs (128 minutes there against 93 here) leaves about 65 minutes here. The loop was no longer the
+only cost. A profile of each bench alone at tt on this machine (`signoff sim signoff/naiphase.toml <bench> --corner
+tt` under `/usr/bin/time`) gave the CPU of every corner's run:
+
+| Bench | CPU a corner | Where it goes |
+|---|---|---|
+| tdc | 4734 s | four 132 ns transient decks at a 2 ps maximum step, each phase a pulse source with 16 breakpoints a DCO cycle |
+| model | 3790 s before its model runs | 96 band-curve decks of about 20 s, the ISF transient (440 s), the pushing decks (790 s), .noise and line decks |
+| dco | 1443 s | about 80 frequency decks of 13 s, of which 6 s went into the operating point |
+| loop | 2800 to 4900 s | the code search and the transistor runs |
+
+ngspice's "Total analysis time" is wall time, so under CI's load the decks' logs show four to five times their CPU,
+which is why the CI logs seemed to put most of the time into the dco bench.
+
+Three changes cut the CPU without moving a figure of the circuits.
+
+- The operating point of every deck of the dco level spent 6.1 of its 13.4 s in gmin stepping, which fails at every
+  corner on the ring's balanced point, before source stepping found it. The decks now skip gmin stepping
+  (`.options gminsteps=0` in dco.deck()). The operating point then took 0.8 s, and the frequency of the tt deck at
+  band 13, fine 55, trim 6 moved by 4 parts in 10^9. The decks tried this way at tt, ss and ff all found their
+  operating point: band 0 at fine 0 and trim 0, band 31 at fine 127 and trim 15, the margins, the loop's preset and
+  fine-step decks, and every deck of the model bench but the band curves, each with that corner's header.
+- The tdc bench's phases are smooth sources without breakpoints at the same 2 ps step, which took its tt run from 4734
+  to 2748 s with no figure moving by more than 1.3 ps (doc/tdc.md, doc/failures/tdc.md).
+- The logic's reset, register writes and bias wait are clocked by a burst of 16 edges on the wrapper's boot input
+  before the first reference edge, so tracking begins on reference edge 4 instead of 20 and every transistor run is
+  64 ns shorter (doc/loop.md). The tt check run took 678 s of CPU against 1740 s before.
+
+ss took the two-run form as well, with a step run of 200 ns after the 150 ps step for the model comparison. The whole
+ss run of 316 ns would have taken about 3300 s of CPU, the step run took 2190 s.
+
+Two things were tried and dropped. A 5 ps or 8 ps maximum step in the frequency deck moved the frequency by 0.11% and
+0.28%, and a 2.0 ns deck instead of 2.6 ns by 0.08%, because the ring has not quite settled by then. A 3 ps step in
+the tdc bench moved the sampler clock's edge by 0.4 ps and flipped one sampler decision at 5.4 GHz.
+
+The first step run ended one reference cycle too early: its last edge fell exactly 200 ns after the step and the
+comparison's window refused it (`iae: samples span -16.15 to 200 ns`). The run now ends a cycle later.
