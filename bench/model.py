@@ -7,6 +7,7 @@ import math
 import os
 import resource
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -19,7 +20,7 @@ import model_sim  # noqa: E402
 import pushing  # noqa: E402
 import spice  # noqa: E402
 
-WORKERS = int(os.environ.get("NAIPHASE_WORKERS", "2"))
+WORKERS = int(os.environ.get("NAIPHASE_WORKERS", "4"))
 FREF = 250e6
 F_TARGET = 4e9
 CURVE_FINES = (0, 64, 127)
@@ -717,16 +718,37 @@ def model_runs_cpu(runs):
     return cpu / simulated, cpu, simulated
 
 
-@contextlib.contextmanager
-def commented():
-    """Print what the block prints as comment lines, so that no progress line reads as a figure."""
-    buffer = io.StringIO()
+class ThreadOutput(io.TextIOBase):
+    """stdout that keeps what each worker thread prints apart, so that its case's progress
+    lines come out together and in the cases' order."""
+
+    def __init__(self, real):
+        super().__init__()
+        self.real = real
+        self.local = threading.local()
+
+    def write(self, text):
+        buffer = getattr(self.local, "buffer", None)
+        return (buffer if buffer is not None else self.real).write(text)
+
+    def flush(self):
+        self.real.flush()
+
+
+def quietly(output, function, *args, **options):
+    """Run one model case on a worker thread: (result or the ModelError it raised, its print)."""
+    output.local.buffer = io.StringIO()
     try:
-        with contextlib.redirect_stdout(buffer):
-            yield
+        return function(*args, **options), output.local.buffer.getvalue()
+    except model_sim.ModelError as error:
+        return error, output.local.buffer.getvalue()
     finally:
-        for line in buffer.getvalue().splitlines():
-            print("# " + line.strip())
+        output.local.buffer = None
+
+
+def commented_text(text):
+    for line in text.splitlines():
+        print("# " + line.strip())
 
 
 def run_model(params_path):
@@ -762,14 +784,26 @@ def run_model(params_path):
     cases.append(("boundary", model_sim.BOUNDARY_N, {"dco_offset_hz": offset}))
     print(f"# boundary case: N = {model_sim.BOUNDARY_N}, target 0.1% under band {boundary_band} at fine 64, "
           f"DCO offset {offset / 1e6:+.2f} MHz")
-    for label, n, options in cases:
-        try:
-            with commented():
-                result, lock, _ = model_sim.lock_case(executable, params_path, folder, "run", n, MODEL_SEED,
-                                                      **options)
-        except model_sim.ModelError as error:
-            unmeasured(f"lock_time_{label}_us", str(error).splitlines()[0])
+
+    # Every case runs on its own thread, and the figures are printed in the cases' order.
+    output = ThreadOutput(sys.stdout)
+    with contextlib.redirect_stdout(output), ThreadPoolExecutor(WORKERS) as pool:
+        lock_jobs = [pool.submit(quietly, output, model_sim.lock_case, executable, params_path, folder, "run",
+                                 n, MODEL_SEED, **options) for _, n, options in cases]
+        sweep_jobs = [pool.submit(quietly, output, model_sim.transfer_sweep, executable, params_path, folder,
+                                  n, MODEL_SEED) for n in MODEL_NS]
+        supply_job = pool.submit(quietly, output, model_sim.supply_case, executable, params_path, folder, 16,
+                                 MODEL_SEED)
+        lock_results = [job.result() for job in lock_jobs]
+        sweep_results = [job.result() for job in sweep_jobs]
+        supply_result = supply_job.result()
+
+    for (label, n, options), (outcome, text) in zip(cases, lock_results):
+        commented_text(text)
+        if isinstance(outcome, model_sim.ModelError):
+            unmeasured(f"lock_time_{label}_us", str(outcome).splitlines()[0])
             continue
+        result, lock, _ = outcome
         account(result)
         if lock is None:
             unmeasured(f"lock_time_{label}_us", f"locked never rose in {result.end_s * 1e6:g} us")
@@ -779,14 +813,12 @@ def run_model(params_path):
 
     # transfer in lock with reference modulation and the parameter file's noise
     bandwidths, peakings = {}, {}
-    for n in MODEL_NS:
-        try:
-            with commented():
-                freqs, gains, sweep_runs = model_sim.transfer_sweep(executable, params_path, folder, n,
-                                                                    MODEL_SEED)
-        except model_sim.ModelError as error:
-            unmeasured(f"bandwidth_n{n}_mhz and peaking_n{n}_db", str(error).splitlines()[0])
+    for n, (outcome, text) in zip(MODEL_NS, sweep_results):
+        commented_text(text)
+        if isinstance(outcome, model_sim.ModelError):
+            unmeasured(f"bandwidth_n{n}_mhz and peaking_n{n}_db", str(outcome).splitlines()[0])
             continue
+        freqs, gains, sweep_runs = outcome
         account(*sweep_runs)
         for freq, gain in zip(freqs, gains):
             print(f"#   N = {n}: |H({freq / 1e6:g} MHz)| = {20 * math.log10(abs(gain)):+.2f} dB, "
@@ -803,12 +835,13 @@ def run_model(params_path):
 
     # supply sine on vdd at N = 16
     jitter = None
-    try:
-        with commented():
-            jitter, supply_run = model_sim.supply_case(executable, params_path, folder, 16, MODEL_SEED)
+    outcome, text = supply_result
+    commented_text(text)
+    if isinstance(outcome, model_sim.ModelError):
+        unmeasured("supply_jitter_pp_ps", str(outcome).splitlines()[0])
+    else:
+        jitter, supply_run = outcome
         account(supply_run)
-    except model_sim.ModelError as error:
-        unmeasured("supply_jitter_pp_ps", str(error).splitlines()[0])
 
     print(f"# model: {len(runs)} runs, seed {MODEL_SEED} and the seeds of transfer_sweep(), transfer with "
           f"{model_sim.TRANSFER_AMP_S * 1e12:g} ps of reference phase modulation, the estimated DCO jitter and "

@@ -207,12 +207,15 @@ step stall at ff. The changed plan was reviewed again by a reviewer who had no p
        evaluates OSDI devices at the previous iterate (``bench/nan_retry.py`` shows it on two elements). No
        circuit change removes it. The loop deck keeps ``chgtol=1e-16`` with trap, which keeps the steps through
        the sampler firing short enough to miss it (doc/failures/loop.md).
-     - ``bench/clock_window.py`` at ff and the row ``lock`` at ff, now from the two-run form.
+     - ``bench/clock_window.py`` at ff and the row ``lock`` at ff, from the two-run form.
    * - 26
      - The whole loop runs took CI past the landing's time on a slower machine.
      - Serious
-     - The loop deck starts from preset voltages and enters tracking on edge 20, CI starts every bench at every
-       corner at once with the other benches below the loop's priority, and ff takes the two-run form.
+     - The loop deck starts from preset voltages, and a boot burst clocks the logic's reset, writes and bias wait
+       before the first reference edge, so tracking begins on reference edge 4. Every corner takes the two-run
+       form, and ss adds a 200 ns transistor step run for the model comparison. CI starts every bench at every
+       corner at once with the other benches below the loop's priority. The DCO decks skip gmin stepping, and the
+       tdc bench's phases have no breakpoints.
      - The loop bench's CPU prints and CI's time (doc/failures/loop.md).
 
 Layout

@@ -1,6 +1,8 @@
 """Tests of the model bench's measurements, on synthetic edges, ISFs and noise with known answers."""
+import contextlib
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -477,12 +479,32 @@ def test_contributors_missing_file(tmp_path):
         model.noise_table(tmp_path / "nokit.dat")
 
 
-def test_commented_turns_progress_into_comments(capsys):
-    with model.commented():
-        print("  model run x.txt: 4.00 us simulated, cpu_per_us_s = 0.0337")
-    assert capsys.readouterr().out == "# model run x.txt: 4.00 us simulated, cpu_per_us_s = 0.0337\n"
-    with pytest.raises(KeyError):
-        with model.commented():
-            print("before the error")
-            raise KeyError("x")
-    assert capsys.readouterr().out == "# before the error\n"
+def test_cases_on_threads_keep_their_own_lines(capsys):
+    output = model.ThreadOutput(sys.stdout)
+
+    def case(name, count):
+        for index in range(count):
+            print(f"  model run {name}_{index}.txt: 4.00 us simulated")
+        return name
+
+    with contextlib.redirect_stdout(output), ThreadPoolExecutor(2) as pool:
+        jobs = [pool.submit(model.quietly, output, case, name, 50) for name in ("a", "b")]
+        results = [job.result() for job in jobs]
+    assert capsys.readouterr().out == ""
+    for (result, text), name in zip(results, ("a", "b")):
+        assert result == name
+        assert text.splitlines() == [f"  model run {name}_{index}.txt: 4.00 us simulated" for index in range(50)]
+    model.commented_text(results[0][1])
+    assert capsys.readouterr().out.splitlines()[0] == "# model run a_0.txt: 4.00 us simulated"
+
+
+def test_a_failed_case_comes_back_with_its_lines():
+    output = model.ThreadOutput(sys.stdout)
+
+    def case():
+        print("before the error")
+        raise model.model_sim.ModelError("no lock")
+
+    with contextlib.redirect_stdout(output):
+        outcome, text = model.quietly(output, case)
+    assert isinstance(outcome, model.model_sim.ModelError) and text == "before the error\n"

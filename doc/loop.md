@@ -103,8 +103,8 @@ form uses the codes and GAIN of the same transistor code search.
    check_correction, at least -15.6 ps). A loop with the right sign takes the entry error back. When the entry lands
    within a step of the lock point there is little to take back, and the row then only shows that the error does
    not grow by more than the dither.
-3. At ss (`STEP_RUN_CORNERS`) a step run follows the transistor deck with the 150 ps step to 200 ns after it and one
-   reference cycle more (about 225 ns), and the model comparison below is made on it. ss is the corner that costs the
+3. At ss (`STEP_RUN_CORNERS`) a step run follows the transistor deck with the 150 ps step to 200 ns after it and two
+   reference cycles more (229 ns), and the model comparison below is made on it. ss is the corner that costs the
    least CPU a simulated ns.
 
 The runs go side by side: the fine code step and the settling run in one thread, the step run in a second and the
@@ -182,6 +182,19 @@ NAIPHASE_CORNER=tt NAIPHASE_RUN=<new folder> python3 bench/loop.py --from <folde
 
 ### Results of the comparison
 
+On the step run at ss of CI's run of 8174bcd (trim 10, band 12, fine 72, GAIN 79, dac_tau_ns 5.459) the entry reads
+were 1.90, 1.43 and 2.14 eighths, so both sides entered from fraction 2, and the IAE came to 7004.0 ps ns on
+transistors and 6040.7 on the model, 13.8 %:
+
+| Time from the step (ns) | 0 | 20 | 40 | 60 | 100 | 200 |
+|---|---|---|---|---|---|---|
+| Transistors (ps) | +111.9 | +94.3 | +34.8 | -7.0 | -28.6 | -5.7 |
+| Model (ps) | +105.0 | +75.8 | +14.3 | -22.6 | -30.7 | +4.9 |
+
+The model again pulls in faster over the first 60 ns and undershoots a little more, as on the earlier runs below.
+
+The earlier runs:
+
 The comparison now meets its 20% at ss. The runs below are all at N = 16 with trim 10, band 12, fine 72 and GAIN 79 at
 ss, each made with `signoff sim signoff/naiphase.toml loop --corner ss`:
 
@@ -225,31 +238,42 @@ as the settling run of the two-run form. `NAIPHASE_LOOP_FORM=whole` or `two-run`
 
 ## Results
 
-The figures below come from `signoff sim signoff/naiphase.toml loop --corner <corner>` on 20a90ed, N = 16, each with
-its own code search, all on transistors except the ff settling run (stand-ins). On that revision tt and ss were whole
-transistor runs from the preset start and ff the two-run form. On 480c20e tt takes the two-run form as well, which
-has not been run at tt yet.
+The figures below come from CI's `.ci/run` of 8174bcd on a clean clone (`signoff sim signoff/naiphase.toml loop
+--corner <corner>` runs one corner alone), N = 16, each corner with its own code search and on the two-run form.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | trim, band, fine, GAIN | 6, 12, 76, 74 | 10, 12, 72, 79 | 1, 11, 65, 74 |
 | dac_tau_ns | 3.828 | 5.459 | 2.811 |
+| settle_ns / settle_half_ns (settling run) | 136.1 / 168.1 | 132.1 / 156.1 | 148.1 / 168.1 |
+| mean_drift_ps (settling run) | 0.51 | 0.82 | -0.87 |
+| wander_pp_ps (settling run) | 37.62 | 34.30 | 37.39 |
+| final_error_ps (settling run) | 5.41 | 5.91 | 5.31 |
+| edges_bad_cycles | 0 over the ten transistor cycles, 0 in the settling run | 0, 0 | 0, 0 |
+| Transistor check: error at each of the eleven edges (ps) | +44.4 +37.5 +29.4 +21.7 +14.6 +8.6 +4.6 +1.3 -2.5 -5.8 -8.8 | -45.2 -38.3 -32.0 -25.2 -18.2 -11.5 -4.6 +2.6 +8.7 +13.8 +17.9 | +111.7 +104.1 +90.7 +76.3 +59.9 +44.4 +30.7 +18.5 +7.3 -1.7 -8.6 |
+| check_entry_error_ps / check_correction_ps | 44.4 / 35.6 | -45.2 / 27.3 | 111.7 / 103.1 |
+| Step run: entry reads, IAE transistors / model (ps ns), step_mismatch_pct | none | 1.90, 1.43, 2.14 (fraction 2); 7004.0 / 6040.7; 13.8 | none |
+| CPU of the transistor runs, one thread each | 965 s (check) | 694 s (check), 2540 s (step run) | 1166 s (check) |
+| CPU of the settling run | 6 s | 5 s | 11 s |
+
+Every check counted 16 phase-4 edges in each of its ten cycles and took its entry error toward the lock point. The
+ss check overshoots the lock point by 17.8 ps at its last edge, within the dither of the settling runs (wander 34 to
+38 ps), and the row check_correction still counts it as taken back (27.3 ps). The settling runs enter at other
+fractions than before, because tracking now begins four reference cycles after the ring starts instead of 20, and their
+drift over the last 32 edges is within 0.9 ps at every corner, where the whole transistor runs of 20a90ed drifted by
+3.56 ps at tt and 2.24 ps at ss. The drift of the whole transistor runs is therefore not known on this revision.
+
+The earlier results, on whole transistor runs at tt and ss with tracking on edge 20 (20a90ed, same command):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
 | Entry reads (restart, discard, align), entry fraction | 5.74, 5.75, 5.76, 5 | 3.97, 4.11, 4.25, 4 | |
 | settle_ns / settle_half_ns | 148.1 / 172.1 | 132.1 / 160.1 | 140.1 / 168.1 (settling run) |
 | mean_drift_ps | 3.56 | 2.24 | 2.10 (settling run) |
-| wander_pp_ps | 33.57 | 33.94 | 33.81 (settling run) |
-| edges_bad_cycles | 0 | 0 | 0 over the ten transistor cycles, 0 in the settling run |
 | final_error_ps | -3.95 | -5.73 | 5.26 (settling run) |
 | Step IAE transistors / model (ps ns), step_mismatch_pct | 10871 / 9580, 11.9 | 9332 / 9223, 1.2 | none |
-| Transistor check at ff: error at each of the eleven edges (ps) | | | -124.5 -117.9 -105.4 -90.8 -74.1 -58.3 -44.3 -31.6 -19.9 -10.5 -3.0 |
 | check_entry_error_ps / check_correction_ps | | | -124.5 / 121.5 |
 | cpu_slice_s / cpu_run_s | 251.4 / 5259 | 206.8 / 3908 | 2098 (check), 8 (settling run) |
-
-The tt run shared the machine with a CI run for its last part, so its CPU is high. On these figures the preset start
-met every lock row but settle_drift, which moved from 2.64 / 0.78 / 0.26 ps on the earlier whole runs to 3.56 / 2.24
-/ 2.10 ps with the new entry fractions, and model_agreement met at tt and ss. The ff check entered 3.98 TDC steps
-from the lock point, almost as far as an entry can, counted 16 phase-4 edges in each of its ten cycles and took the
-error from -124.5 to -3.0 ps.
 
 ### Earlier revisions
 

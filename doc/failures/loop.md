@@ -313,7 +313,14 @@ Three changes cut the CPU without moving a figure of the circuits.
   to 2748 s with no figure moving by more than 1.3 ps (doc/tdc.md, doc/failures/tdc.md).
 - The logic's reset, register writes and bias wait are clocked by a burst of 16 edges on the wrapper's boot input
   before the first reference edge, so tracking begins on reference edge 4 instead of 20 and every transistor run is
-  64 ns shorter (doc/loop.md). The tt check run took 678 s of CPU against 1740 s before.
+  64 ns shorter (doc/loop.md). The tt check run took 678 s of CPU alone against 1740 s before, and 965 s in CI's run
+  of 8174bcd beside the other benches.
+
+The model bench then set CI's end. Alone at tt it took 3544 s of wall time for 4677 s of CPU, because its
+characterisation ran on two workers and its eight model cases (four lock cases, three transfer sweeps, the supply
+case, 700 s of CPU) one after another. It now runs both on four workers, and a model-only run on the tt parameter
+file (`python3 bench/model.py --model-only model/params/tt.params`) printed the same figures as before, to the last
+digit.
 
 ss took the two-run form as well, with a step run of 200 ns after the 150 ps step for the model comparison. The whole
 ss run of 316 ns would have taken about 3300 s of CPU, the step run took 2190 s.
