@@ -331,3 +331,9 @@ the tdc bench moved the sampler clock's edge by 0.4 ps and flipped one sampler d
 
 The first step run ended one reference cycle too early: its last edge fell exactly 200 ns after the step and the
 comparison's window refused it (`iae: samples span -16.15 to 200 ns`). The run now ends a cycle later.
+
+A clean CI run of 8174bcd ended SIGNOFF FAIL after 7316 s, because its model bench at ff hit its 110-minute time-out.
+That run shared the machine for its last 40 minutes with a second clean CI run, of b3e1d2b (the model bench on four
+workers), so its time says little. The loop benches of that run took 40 minutes, and their figures are in
+doc/loop.md. The tdc decks took 15 to 16 minutes of CPU each in the second run, against 11 to 12 alone, since twelve
+of them and the model benches shared the eight cores. The second run had not ended when these notes were written.
