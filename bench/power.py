@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
-"""Power bench: the analog top level on transistors at the codes nearest 4.75 GHz, each block on its own supply."""
+"""Power of the analog top level on transistors at 4.75 GHz, each block on its own supply."""
 import os
-import re
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -27,8 +26,7 @@ WORKERS = int(os.environ.get("NAIPHASE_WORKERS", "2"))
 SETTLE_EDGES = 2
 MEASURE_CYCLES = 2
 MAX_STEP = loop.MAX_STEP
-# The ring's frequency in the run may sit off the frequency deck's by the lanes' samplers firing,
-# but a figure more than 1% off is no longer a figure at 4.75 GHz.
+# A ring more than 1% off the target in the run would no longer give the figure at 4.75 GHz.
 FREQUENCY_TOLERANCE = 0.01
 WAVES = "power_waves.dat"
 
@@ -361,7 +359,7 @@ def main():
     print(f"# logic: {LOGIC_MW:g} mW, the plan's allocation, stated, not measured: the OpenROAD "
           "flow of the logic is not built yet")
     print(f"# reserve: {RESERVE_MW:g} mW in the plan")
-    print(f"# code pins: {found['code_pins'] * 1e6:.4f} uW from the held code sources, the logic's "
+    print(f"# code pins: {found['code_pins'] * 1e9:.3g} nW from the held code sources, the logic's "
           "drivers, not counted")
     print(f"analog_mw = {analog * 1e3:.3f}")
     print(f"logic_stated_mw = {LOGIC_MW:.3f}")
