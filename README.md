@@ -9,7 +9,7 @@ locks on a TDC threshold and drives the fine DAC through a first-order sigma-del
 This revision calibrates itself. The logic searches the band by counting, normalises the fine DAC step, detects
 lock and loss of lock, and switches to lock-state gains in lock. A real-number SystemVerilog model of the analog blocks
 wraps the real logic for top-level simulation (`make model`). Every analog block is on transistors, and the closed loop
-on transistors co-simulates the logic through d_cosim and Verilator. The noise budget, the mismatch and power benches,
+on transistors co-simulates the logic through d_cosim and Verilator. The noise budget, the mismatch bench,
 the flow of the logic and the doubled wire loads come later. `signoff/pending` lists every part that is not built and
 every row that is not met, each with its reason.
 
@@ -63,6 +63,7 @@ corner. Corners: tt (0.70 V, 25 C), ss (0.665 V, 110 C, passives 1.2), ff (0.735
 | Wander after settling, peak to peak (noiseless run, not random jitter) | | 37.6 ps | 34.3 ps | 37.4 ps | loop bench (4), settling run |
 | model_agreement, step IAE of the model against the transistors | at most 20% | none | 13.8 (7004 against 6041 ps ns) | none | loop bench with the model and the measured DAC pole (5.46 ns) (4), ss step run on transistors; tt and ff have no transistor step run |
 | CPU of the loop's transistor runs, one thread each | | 965 s (check, 61 ns) | 694 s (check), 2540 s (step run, 229 ns) | 1166 s (check) | loop bench (4) on this machine; the settling runs took 5 to 11 s, and the model 0.19 s per simulated us, 6e4 times less; CI's run of 8174bcd, beside the other benches |
+| power at 4.75 GHz, all eight phases loaded: ring 1.81, phase buffers 3.38, TDC, counter, retimer and converters 0.28, references, DACs and bias 0.32 mW, plus the logic's 2 mW allocation (stated, the flow is not built) | at most 32 mW | 7.78 | | | transistors, power bench (8), trim 6, band 25, fine 74, ring at 4.739 GHz; CPU 335 s |
 | logic_reset, unknown output bits after reset in each of the 11 sequencer states | 0 | 0 | | | RTL in Icarus, logic bench (5) |
 | entry_boundary, RTL entries from the eight fractions off the 3/4 boundary | 0 | 0 | | | RTL in Icarus, logic bench (5) |
 | rtl_cases, failed RTL loop and calibration cases around the behavioural DCO | 0 | 0 | | | RTL in Icarus, logic bench (5) |
@@ -113,6 +114,8 @@ Runs:
 7. The model bench of `.ci/run` on a clean clone of this revision (`signoff sim signoff/naiphase.toml model --corner
    <corner>` runs it alone; doc/model_characterisation.md). model/params/<corner>.params are the files that the bench
    wrote in an earlier CI run of the same circuits and model, and `make model CORNER=<corner>` runs them.
+8. `signoff sim signoff/naiphase.toml power --corner tt` on revision 41390c1 (doc/power.md). The row is at tt only, and
+   the logic's share is the plan's allocation until the OpenROAD flow gives it.
 
 ![Tuning curves](doc/plots/tuning_tt.png)
 ![Closed-loop transfer in lock, model](doc/plots/model_transfer_design_set.png)
@@ -147,7 +150,7 @@ Other targets: `make dco CORNER=ff` (tuning curves, trim search, drift and margi
 | spice/ | The fifteen cells, one a file, and the dco, tdc and top levels. The ring cells, load_bias and the dco level are written by spice/make_dco_cells.py |
 | rtl/ | naiphase_ctrl and its modules |
 | model/ | Real-number SystemVerilog model of the analog blocks, and the characterised parameter sets (model/params) |
-| bench/ | Bench scripts run by signoff (dco, tdc, model, loop, logic), the pushing and reference benches, measurement code, plot scripts, the co-simulation wrapper and behavioural bring-up stand-ins (bench/behav, never cells) |
+| bench/ | Bench scripts run by signoff (dco, tdc, model, loop, logic, power), the pushing and reference benches, measurement code, plot scripts, the co-simulation wrapper and behavioural bring-up stand-ins (bench/behav, never cells) |
 | tb/ | SystemVerilog testbenches of the logic and the model |
 | tests/ | pytest tests of the measurement code, the merge of parallel instances, the logic, the model and the co-simulation; test inputs in tests/cases, planted faults in tests/faults |
 | signoff/ | Configuration, the locked limits copy, the pending list |
