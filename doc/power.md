@@ -1,6 +1,6 @@
 # Power
 
-Most of the power goes into the CML blocks. The ring and the four phase buffers draw their tail currents from vdd all the time, so their power is vdd times the band current that sets the frequency, and it barely depends on what the phases drive. Each buffer tail is twice a ring tail, so the buffers draw about twice the ring. The CMOS parts of the TDC (reference buffer, samplers, retimer, count register) switch at 250 MHz and the divider and counter at DCO/2 and below, so together they stay under a tenth of the CML blocks. The reference, the DACs and the load replica draw about 0.46 mA together.
+Most of the power goes into the CML blocks. The ring and the four phase buffers draw their tail currents from vdd all the time, so their power is vdd times the band current that sets the frequency, and it barely depends on what the phases drive. Each buffer tail is twice a ring tail, so the buffers draw about twice the ring. The rest of the tdc level switches at 250 MHz (reference buffer, samplers, count register), at the DCO rate (cml2cmos, the divide-by-2 and the retimer's clock) or at DCO/2 and below (counter), and together it stays under a tenth of the CML blocks. The reference, the DACs and the load replica draw about 0.46 mA together.
 
 The specification's limit is 32 mW at tt and 4.75 GHz with all eight phases loaded. The plan allocates it as below, and the figure is the analog top level on transistors plus the logic's allocation.
 
