@@ -150,10 +150,15 @@ def cpu_children():
 
 
 def model_build(folder):
-    """Verilator build of the model bench: one job, 1 s time unit with 1 fs precision, no -march."""
+    """Verilator build of the model bench: 1 s time unit with 1 fs precision, no -march.
+
+    The bench's runs take seconds and the C++ compile minutes, so the compile is unoptimised
+    and spread over four jobs. A sign-off fault reruns this bench alone, and waits on it.
+    """
     obj = folder / "logic_model"
     obj.mkdir(parents=True, exist_ok=True)
-    command = (["verilator", "--binary", "--timing", "-j", "1", "--timescale", "1s/1fs",
+    command = (["verilator", "--binary", "--timing", "-j", "1", "--build-jobs", "4",
+                "--timescale", "1s/1fs", "-MAKEFLAGS", "OPT_FAST=-O0 OPT_GLOBAL=-O0",
                 "-Wno-fatal", "--top-module", "logic_model_tb", "--Mdir", str(obj),
                 "-o", "logic_model_tb"]
                + [str(path) for path in MODEL_SOURCES + RTL + [MODEL_TB]])
