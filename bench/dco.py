@@ -30,6 +30,8 @@ class MeasureError(RuntimeError):
 
 
 def bits(value, count):
+    if not 0 <= value < 1 << count:
+        raise MeasureError(f"code {value} does not fit in {count} bits")
     return [(value >> k) & 1 for k in range(count)]
 
 
@@ -124,6 +126,11 @@ wrdata {data} v(ph0)-v(ph4)
 
 
 def rising_crossings(times, values, after):
+    # a NaN sample compares false and would hide a crossing
+    if len(times) != len(values) or not all(map(math.isfinite, values)) or not all(map(math.isfinite, times)):
+        raise MeasureError("wave: ragged or non-finite samples")
+    if any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise MeasureError("wave: time goes back")
     crossings = []
     for i in range(1, len(times)):
         if times[i] <= after:
@@ -149,8 +156,10 @@ def read_wave(path):
     times, values = [], []
     for line in Path(path).read_text().split("\n"):
         fields = line.split()
-        if len(fields) < 2:
+        if not fields:
             continue
+        if len(fields) < 2:
+            raise MeasureError(f"{path}: short line {line!r}")
         try:
             times.append(float(fields[0]))
             values.append(float(fields[1]))
@@ -185,15 +194,21 @@ def codes_for(f_target, folder, header, netlist, trim, merged=True, sweep=None):
         def sweep(points):
             return [frequency(folder, header, netlist, *point, merged) for point in points]
 
+    def measured(points):
+        values = sweep(points)
+        if len(values) != len(points) or not all(map(math.isfinite, values)):
+            raise MeasureError(f"code search: no finite frequency at every one of {points}")
+        return values
+
     low, high = 0, BANDS - 1
     while low < high:
         middle = (low + high + 1) // 2
-        if sweep([(middle, 64, trim)])[0] <= f_target:
+        if measured([(middle, 64, trim)])[0] <= f_target:
             low = middle
         else:
             high = middle - 1
     candidates = [band for band in (low, low + 1) if band < BANDS]
-    values = sweep([(band, fine, trim) for band in candidates for fine in (32, 64, 96)])
+    values = measured([(band, fine, trim) for band in candidates for fine in (32, 64, 96)])
     best = None
     for index, band in enumerate(candidates):
         f32, f64, f96 = values[3 * index:3 * index + 3]
@@ -231,6 +246,8 @@ def margins(folder, header, netlist, trim):
     for line in out.splitlines():
         if line.startswith("MARGIN"):
             vds_t, sat_t, vds_c, sat_c = (float(x) for x in line.split()[1:5])
+            if not all(map(math.isfinite, (vds_t, sat_t, vds_c, sat_c))):
+                raise MeasureError(f"margin line not finite: {line.strip()}")
             return 1e3 * (vds_t - sat_t), 1e3 * (vds_c - sat_c)
     raise MeasureError("margin line missing from the operating point")
 
@@ -248,6 +265,8 @@ def overlap_pct(low_curve, high_curve):
 
 def drift_codes(low_curve, high_curve, target=DRIFT_TARGET):
     """The band whose fine line (straight from fine 0 to fine 127) meets the target nearest fine 64, and that fine."""
+    if not all(map(math.isfinite, list(low_curve) + list(high_curve))):
+        raise MeasureError("drift codes: non-finite frequency in the band curves")
     best = None
     for band, (low, high) in enumerate(zip(low_curve, high_curve)):
         if high <= low:
@@ -260,14 +279,22 @@ def drift_codes(low_curve, high_curve, target=DRIFT_TARGET):
     return best[0], int(round(best[1]))
 
 
+def range_margins(f_low, f_high):
+    """Margin below 3.5 GHz and margin above 4.75 GHz, in log frequency."""
+    if not (math.isfinite(f_low) and math.isfinite(f_high) and f_low > 0 and f_high > 0):
+        raise MeasureError(f"range ends {f_low:.4g} and {f_high:.4g} Hz are not positive frequencies")
+    return math.log(F_LOW / f_low), math.log(f_high / F_HIGH)
+
+
 def balance(f_low, f_high):
     """Margin below 3.5 GHz less margin above 4.75 GHz, in log frequency. It falls as trim rises."""
-    return math.log(F_LOW / f_low) - math.log(f_high / F_HIGH)
+    below, above = range_margins(f_low, f_high)
+    return below - above
 
 
 def trim_score(f_low, f_high):
     """Centring of the range: the lesser of the two margins, in log frequency."""
-    return min(math.log(F_LOW / f_low), math.log(f_high / F_HIGH))
+    return min(range_margins(f_low, f_high))
 
 
 def search_trim(sweep):
@@ -282,6 +309,10 @@ def search_trim(sweep):
 
     found = ends([0, 5, 10, 15])
     coarse = sorted(found)
+    # the bracket below only holds if the balance falls with trim
+    levels = [balance(*found[t]) for t in coarse]
+    if any(later >= earlier for earlier, later in zip(levels, levels[1:])):
+        raise MeasureError("trim search: the range does not rise with trim at trims 0, 5, 10 and 15")
     for lower, upper in zip(coarse, coarse[1:]):
         if balance(*found[lower]) >= 0 > balance(*found[upper]):
             found.update(ends(list(range(lower + 1, upper))))

@@ -115,6 +115,8 @@ def fit_sine(times, values, frequency, order=2):
     values = np.asarray(values, dtype=float)
     if len(times) < order + 6:
         raise MeasureError(f"{len(times)} samples are too few for a sine fit")
+    if times.shape != values.shape or not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+        raise MeasureError("sine fit: ragged or non-finite samples")
     centre = times.mean()
     span = max(times.max() - times.min(), 1e-30)
     scaled = (times - centre) / span
@@ -146,7 +148,7 @@ def split_level(moving):
                 line = " ".join("vdd_quiet" if field == "vdd" else field for field in fields)
         lines.append(line)
     missing = set(moving) - found
-    if missing or found - set(INSTANCES):
+    if missing or found != set(INSTANCES):
         raise MeasureError(f"dco level instances differ from the split table: {sorted(found ^ set(INSTANCES))}")
     return "\n".join(lines)
 
@@ -229,6 +231,9 @@ def static_frequency(folder, header, cells, fixtures, band, fine, supply, name, 
 
 def excess_phase(rises):
     """Time error of every edge against the straight line of the mean period."""
+    rises = np.asarray(rises, dtype=float)
+    if len(rises) < 3 or not np.all(np.isfinite(rises)) or np.any(np.diff(rises) <= 0):
+        raise MeasureError(f"excess phase: {len(rises)} edges, need 3 or more, finite and increasing")
     index = np.arange(len(rises))
     slope, offset = np.polyfit(index, rises, 1)
     return rises - (offset + slope * index), slope
@@ -339,6 +344,8 @@ op
         fields = line.split()
         if len(fields) == 3 and fields[0] == "MARGIN":
             found[fields[1]] = 1e3 * float(fields[2])
+            if not math.isfinite(found[fields[1]]):
+                raise MeasureError(f"{name}: margin of {fields[1]} is {fields[2]}")
     missing = [label for label, *_ in CASCODES if label not in found]
     if missing:
         raise MeasureError(f"{name}: margins missing for {', '.join(missing)}")

@@ -31,6 +31,10 @@ def phase_margin(freq, loop_gain):
     loop_gain = np.asarray(loop_gain, dtype=complex)
     if freq.size < 2 or freq.size != loop_gain.size:
         raise MeasureError("loop gain: empty or ragged sweep")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(loop_gain))):
+        raise MeasureError("loop gain: non-finite point in the sweep")
+    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+        raise MeasureError("loop gain: frequencies not positive and increasing")
     magnitude = np.abs(loop_gain)
     if magnitude[0] <= 1.0:
         raise MeasureError(f"loop gain: {magnitude[0]:.3g} at the first point, not above 1")
@@ -58,6 +62,8 @@ def settle_time(time, value, final, band, start):
     value = np.asarray(value, dtype=float)
     if time.size < 2 or time.size != value.size or final <= 0:
         raise MeasureError("settle: empty trace or non-positive final value")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))) or np.any(np.diff(time) < 0):
+        raise MeasureError("settle: non-finite sample or time going back")
     outside = np.nonzero(np.abs(value - final) > band * final)[0]
     if outside.size == 0:
         return 0.0
@@ -83,6 +89,8 @@ def read_columns(path, count):
     rows = np.loadtxt(path, ndmin=2)
     if rows.shape[0] < 2 or rows.shape[1] < count:
         raise MeasureError(f"{path}: expected {count} columns of data")
+    if not np.all(np.isfinite(rows)):
+        raise MeasureError(f"{path}: non-finite value")
     return rows
 
 
