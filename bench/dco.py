@@ -17,6 +17,8 @@ LANE_LOAD = "24f"
 LOAD_CELLS = ("saff", "div2_latch", "cml2cmos")
 WORKERS = int(os.environ.get("NAIPHASE_WORKERS", "3"))
 STOP_NS = 2.6
+# The frequency measure needs five rising crossings after SETTLE_NS
+LEAST_CROSSINGS = 5
 SETTLE_NS = 0.5
 BANDS = 32
 FINES = 128
@@ -108,7 +110,7 @@ Vdd vdd 0 {{vdd}}
 """
 
 
-def frequency_deck(header, netlist, band, fine, trim, fixtures, data, temp=None):
+def frequency_deck(header, netlist, band, fine, trim, fixtures, data, temp=None, stop_ns=STOP_NS):
     control = f"""
 .options method=trap
 {'.temp ' + str(temp) if temp is not None else ''}
@@ -116,7 +118,7 @@ def frequency_deck(header, netlist, band, fine, trim, fixtures, data, temp=None)
 * A .ic on that node made the operating point fail at ff.
 Ikick xdco.r0p 0 pulse(0 100u 0 5p 5p 30p 1)
 .control
-tran 4p {STOP_NS}n
+tran 4p {stop_ns:.4g}n
 rusage time
 wrdata {data} v(ph0)-v(ph4)
 .endc
@@ -144,7 +146,7 @@ def rising_crossings(times, values, after):
 def frequency_from_wave(times, values, after):
     """Mean frequency of the last four periods, which must agree with each other within 1%."""
     crossings = rising_crossings(times, values, after)
-    if len(crossings) < 5:
+    if len(crossings) < LEAST_CROSSINGS:
         raise MeasureError(f"only {len(crossings)} rising crossings after {after:.3g} s")
     periods = [b - a for a, b in zip(crossings[-5:-1], crossings[-4:])]
     if max(periods) - min(periods) > 0.01 * min(periods):
@@ -182,6 +184,17 @@ def frequency(folder, header, netlist, band, fine, trim, merged=True, temp=None,
     path.write_text(frequency_deck(header, cells, band, fine, trim, fixture_includes(netlist), data.name, temp))
     spice.run(path, folder)
     times, values = read_wave(data)
+
+    # A ring under about 2.4 GHz (slow and cold at the lowest trim) leaves too few crossings in
+    # the window, so the deck runs again for seven of its periods after SETTLE_NS.
+    crossings = rising_crossings(times, values, SETTLE_NS * 1e-9)
+    if 2 <= len(crossings) < LEAST_CROSSINGS:
+        stop_ns = SETTLE_NS + 7e9 * (crossings[-1] - crossings[-2])
+        data.unlink()
+        path.write_text(frequency_deck(header, cells, band, fine, trim, fixture_includes(netlist), data.name, temp,
+                                       stop_ns))
+        spice.run(path, folder)
+        times, values = read_wave(data)
     return frequency_from_wave(times, values, SETTLE_NS * 1e-9)
 
 

@@ -86,6 +86,37 @@ def test_time_going_back_fails():
         dco.rising_crossings(times, values, 0.0)
 
 
+def slow_ring_run(frequency, stops):
+    """A fake ngspice run that writes a sine of the deck's own length into its data file."""
+    def run(deck, folder):
+        text = Path(deck).read_text()
+        stop_ns = float(text.split("tran 4p ")[1].split("n")[0])
+        stops.append(stop_ns)
+        times, values = sine(frequency, stop=stop_ns * 1e-9)
+        data = text.split("wrdata ")[1].split()[0]
+        Path(folder, data).write_text("".join(f"{a:.6e} {b:.6e}\n" for a, b in zip(times, values)))
+        return ""
+    return run
+
+
+def test_slow_ring_runs_again_for_longer(tmp_path, monkeypatch):
+    stops = []
+    monkeypatch.setattr(dco, "merged_netlist", lambda folder, netlist: Path(netlist))
+    monkeypatch.setattr(dco, "fixture_includes", lambda netlist: "")
+    monkeypatch.setattr(dco.spice, "run", slow_ring_run(2.2e9, stops))
+    assert dco.frequency(tmp_path, "header", "cells", 0, 0, 0) == pytest.approx(2.2e9, rel=1e-3)
+    assert stops[0] == dco.STOP_NS and stops[1] > dco.STOP_NS
+
+
+def test_ring_in_range_runs_once(tmp_path, monkeypatch):
+    stops = []
+    monkeypatch.setattr(dco, "merged_netlist", lambda folder, netlist: Path(netlist))
+    monkeypatch.setattr(dco, "fixture_includes", lambda netlist: "")
+    monkeypatch.setattr(dco.spice, "run", slow_ring_run(4.0e9, stops))
+    assert dco.frequency(tmp_path, "header", "cells", 0, 0, 0) == pytest.approx(4.0e9, rel=1e-3)
+    assert stops == [dco.STOP_NS]
+
+
 def test_wave_file_reads_two_columns(tmp_path):
     path = tmp_path / "wave.dat"
     path.write_text(" 0.00000000e+00 -1.00000000e-01 \n 4.00000000e-12  2.00000000e-02 \n\n")
