@@ -51,7 +51,11 @@ model: $(SETUP)
 	@test -f $(PARAMS) || { echo "make model: $(PARAMS) is missing (PARAMS=FILE runs another set, for example tests/cases/model_design.params)" >&2; exit 1; }
 	python3 bench/model_sim.py --params $(PARAMS) --n $(N) --folder build/model
 
+# Noise budget at N = 16 at one corner, an estimate (doc/budget.md)
+budget: $(SETUP)
+	signoff sim $(CONFIG) budget --corner $(CORNER)
+
 # Listed as not built in signoff/pending
-budget syn wire2x:
+syn wire2x:
 	@echo "make $@: not built yet (see signoff/pending)" >&2
 	@exit 1
