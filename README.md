@@ -9,8 +9,9 @@ locks on a TDC threshold and drives the fine DAC through a first-order sigma-del
 This revision calibrates itself. The logic searches the band by counting, normalises the fine DAC step, detects
 lock and loss of lock, and switches to lock-state gains in lock. A real-number SystemVerilog model of the analog blocks
 wraps the real logic for top-level simulation (`make model`). Every analog block is on transistors, and the closed loop
-on transistors co-simulates the logic through d_cosim and Verilator. The noise budget, the mismatch and power benches,
-the flow of the logic and the doubled wire loads come later. `signoff/pending` lists every part that is not built and
+on transistors co-simulates the logic through d_cosim and Verilator. The noise budget estimates the integrated
+jitter from the DCO's measured noise and the model in lock. The mismatch and power benches, the flow of the logic and
+the doubled wire loads come later. `signoff/pending` lists every part that is not built and
 every row that is not met, each with its reason.
 
 ## Block diagram
@@ -50,6 +51,7 @@ corner. Corners: tt (0.70 V, 25 C), ss (0.665 V, 110 C, passives 1.2), ff (0.735
 | Supply pushing of the dco level, static / at 100 MHz (plan 500 MHz/V) | | 161 / 596 MHz/V | 337 / 246 | 248 / 561 | transistors, pushing bench (2); over the plan at 100 MHz at tt |
 | Supply-induced jitter, 5 mV at 100 MHz, open loop | at most 4 ps (row supply_jitter, model) | 2.30 | 0.94 | 2.20 | transistors, pushing bench (2); the row itself waits for the model bench |
 | Bias-line noise of the DCO, L(1 MHz) / white FM (plan -91 dBc/Hz) | | -64.5 dBc/Hz / 0.84 kHz/rtHz | -62.8 / 1.02 | -65.0 / 0.79 | transistors, .noise of the lines at the 4 GHz codes, model bench (7); not met against the plan |
+| rms_jitter, integrated jitter 10 kHz to 100 MHz at N = 16 (estimate) | at most 5 ps | 21.2 | 24.1 | 19.8 | transistors (ISF and .noise of the DCO) and the model in lock, budget bench (8); not met, the bias lines leave 19.2 to 23.3 ps of it |
 | tdc_decode, decode errors, fref swept over DCO periods at 3.1, 3.5, 4.0 and 5.4 GHz | 0 | 0 | 0 | 0 | transistors, TDC bench (3) |
 | saff_delay | at most 60 ps | 39.0 | 44.7 | 26.2 | transistors, TDC bench (3) |
 | ckr_delay / count_valid, 3.5 to 5.4 GHz | 0.65 / 0.70 ns | 0.599 / 0.612 | 0.624 / 0.647 | 0.584 / 0.601 | transistors, TDC bench (3) |
@@ -113,6 +115,8 @@ Runs:
 7. The model bench of `.ci/run` on a clean clone of this revision (`signoff sim signoff/naiphase.toml model --corner
    <corner>` runs it alone; doc/model_characterisation.md). model/params/<corner>.params are the files that the bench
    wrote in an earlier CI run of the same circuits and model, and `make model CORNER=<corner>` runs them.
+8. `signoff sim signoff/naiphase.toml budget --corner <corner>` on 0c068c5 (doc/budget.md), about 900 s of CPU a
+   corner on two cores. The phase noise by source at the worst corner is doc/plots/budget_worst.png.
 
 ![Tuning curves](doc/plots/tuning_tt.png)
 ![Closed-loop transfer in lock, model](doc/plots/model_transfer_design_set.png)
@@ -138,7 +142,8 @@ make test            # installs what is missing, then the tests
 Other targets: `make dco CORNER=ff` (tuning curves, trim search, drift and margins), `make model N=16 CORNER=ss`
 (the real-number model around the logic on model/params/ss.params, or on another set with PARAMS=FILE), `make build`
 (logic lint and compile, co-simulation library), `make signoff` (the whole sign-off run, as CI does it),
-`make pending`. The targets `budget`, `syn` and `wire2x` are not built yet and say so.
+`make pending`, `make budget CORNER=ss` (the noise budget at one corner through signoff, an estimate, doc/budget.md).
+The targets `syn` and `wire2x` are not built yet and say so.
 
 ## Layout of the repository
 
@@ -147,7 +152,8 @@ Other targets: `make dco CORNER=ff` (tuning curves, trim search, drift and margi
 | spice/ | The fifteen cells, one a file, and the dco, tdc and top levels. The ring cells, load_bias and the dco level are written by spice/make_dco_cells.py |
 | rtl/ | naiphase_ctrl and its modules |
 | model/ | Real-number SystemVerilog model of the analog blocks, and the characterised parameter sets (model/params) |
-| bench/ | Bench scripts run by signoff (dco, tdc, model, loop, logic), the pushing and reference benches, measurement code, plot scripts, the co-simulation wrapper and behavioural bring-up stand-ins (bench/behav, never cells) |
+| budget/ | The noise budget's equations and its plot script |
+| bench/ | Bench scripts run by signoff (dco, tdc, model, loop, logic, budget), the pushing and reference benches, measurement code, plot scripts, the co-simulation wrapper and behavioural bring-up stand-ins (bench/behav, never cells) |
 | tb/ | SystemVerilog testbenches of the logic and the model |
 | tests/ | pytest tests of the measurement code, the merge of parallel instances, the logic, the model and the co-simulation; test inputs in tests/cases, planted faults in tests/faults |
 | signoff/ | Configuration, the locked limits copy, the pending list |
