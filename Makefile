@@ -55,7 +55,16 @@ model: $(SETUP)
 budget: $(SETUP)
 	signoff sim $(CONFIG) budget --corner $(CORNER)
 
+# Every bench that carries wire loads, at every corner, with wire = 1 and then wire = 2, and the
+# table of both in doc/wire2x.md. The loop bench alone makes this about twice CI's time.
+WIRE_BENCHES ?= dco tdc loop model power budget
+wire2x: $(SETUP)
+	signoff sim $(CONFIG) $(WIRE_BENCHES) --out build/wire1
+	signoff sim $(CONFIG) $(WIRE_BENCHES) --at wire=2 --out build/wire2
+	python3 bench/datasheet.py build/wire1/spec/values.csv --doubled build/wire2/spec/values.csv \
+	    --run "make wire2x on $$(git rev-parse --short HEAD)" --write doc/wire2x.md
+
 # Listed as not built in signoff/pending
-syn wire2x:
+syn:
 	@echo "make $@: not built yet (see signoff/pending)" >&2
 	@exit 1
