@@ -1,0 +1,88 @@
+# naiphase datasheet
+
+naiphase is an all-digital PLL for ASAP7 (predictive low-threshold FinFET models). It multiplies a 250 MHz reference
+by N = 14 to 19 and gives eight CML phases 45 degrees apart at 3.5 to 4.75 GHz, shared by the samplers of four receive
+lanes. It runs from one 0.7 V supply (plus or minus 5%) over -20 to 110 C. The oscillator is a four-stage ring of
+adaptive-load delay cells with 32 bands from a temperature-compensated reference and a 7-bit fine DAC. A TDC of four
+sense-amplifier samplers and a five-bit edge counter measures the phase at every reference edge, and the logic closes
+the loop at 250 MHz, calibrates the band and the fine step by counting, and detects lock.
+
+This is a pre-layout design. Every analog block is a hand-written SPICE subcircuit simulated with estimated wire loads
+(0.15 fF a net), ideal resistors and capacitors with a 20% spread and 200 ppm/K on the resistors. The logic is
+SystemVerilog, and it goes through the kit's stock OpenROAD flow. Each figure below names its source: the schematic
+(transistors with estimated wire loads), the model (the real-number model around the real logic, on parameters that
+its bench characterises from the transistors at the same corner), the RTL, the routed logic, or an estimate.
+
+## Block diagram
+
+```
+fref ─► fref_buf ─┬──────────────────────────────► clk of the logic (250 MHz)
+                  ├─► saff x4 ◄── phases 0..7 ───► s[3:0]
+                  └─► retimer ◄── dco_clk ───────► ckr
+ phase 0/4 ─► div2_latch x2 ─► counter ─► count_reg (on ckr) ─► count[4:0]
+
+                 naiphase_ctrl (SystemVerilog, clk = fref)
+   decode, phase accumulator, PI filter with gear shift, sigma-delta,
+   band search, gain normalisation, lock detection, sequencer, registers
+                 │ band[4:0]  fine[6:0]  trim[3:0]  dco_en
+ctat_ref ─► band_dac ─► vbn, vbc ───────────────────┐
+            fine_dac ─► vfp, vfn                    ├─► dco_ring (4 x dco_cell)
+            load_bias ─► vbp ───────────────────────┘         │ 8 ring nodes
+                                          phase_buf x4 ◄──────┘
+                                          phases 0..7 ─► lanes, saff, div2, cml2cmos
+```
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| fref | in | Reference, 250 MHz, duty cycle 45 to 55% |
+| rst_n | in | Reset, asserted asynchronously, released on the second rising edge of fref after it goes high |
+| reg_addr[2:0], reg_wdata[7:0], reg_we | in | Register write, sampled on the rising edge of fref |
+| reg_rdata[7:0] | out | Read data of reg_addr |
+| locked | out | Lock declared, high only while the loop tracks |
+| ph0 to ph7 | out | CML phases, phase k at k times 45 degrees; ph k+4 is the complement of ph k. Each line is rated for its lane load of 24 fF |
+| vdd, vss | supply | 0.7 V plus or minus 5% |
+
+The model (model/naiphase.sv) has the same ports, with the phases as phase_p[3:0] (ph0 to ph3) and phase_n[3:0]
+(ph4 to ph7), so it drops into a top-level simulation.
+
+## Registers
+
+| Address | Register | Fields | Reset | Notes |
+|---|---|---|---|---|
+| 0 | CTRL | mode[1:0], relock[2] | 0x04 | Modes: 0 run, 1 hold codes, 2 power-down, 3 run from preset codes |
+| 1 | DIV | n[4:0] | 16 | Values outside 14 to 19 are refused and set cfg_error |
+| 2 | TRIM | rtrim[3:0] | 8 | Reference resistor trim, set per part from the DCO bench's search |
+| 3 | BAND | band[4:0] | 16 | Preset on write, present band on read |
+| 4 | FINE | fine[6:0] | 64 | Preset on write, present fine code on read |
+| 5 | STATUS | locked[0], lost[1], cal_fail[2], cfg_error[3], state[6:4] | 0 | A write clears lost and cfg_error, and retries after a failure |
+| 6 | GAIN | gain[7:0] | 82 | Step per fine LSB in units of fref/8192, written by the normalisation or by software |
+
+The logic notes (doc/logic.md) give the state codes, the start-up sequence and the loop filter.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply vdd | 0.665 | 0.70 | 0.735 | V |
+| Junction temperature | -20 | 25 | 110 | C |
+| Reference frequency | | 250 | | MHz |
+| Reference duty cycle | 45 | 50 | 55 | % |
+| Division ratio N | 14 | 16 | 19 | |
+| Output frequency | 3.5 | 4.0 | 4.75 | GHz |
+| Load of each phase line | | 24 | | fF |
+
+Sign-off corners: tt (0.70 V, 25 C, passives 1.0), ss (0.665 V, 110 C, passives 1.2), ff (0.735 V, -20 C, passives
+0.8), where passives scale every resistor and capacitor.
+
+## Figures
+
+Every row of the specification and of the project, at the sign-off corners. The table is generated from the
+sign-off run's values by bench/datasheet.py (`python3 bench/datasheet.py build/signoff/naiphase/spec/values.csv
+--run "..." --write doc/datasheet.md` after `signoff run signoff/naiphase.toml`). Min and Max are over the row's
+corners, and a row at tt alone has one figure. signoff/pending gives the reason of every row that is missed or not
+measured.
+
+<!-- rows: generated by bench/datasheet.py, do not edit by hand -->
+<!-- end of rows -->
