@@ -54,6 +54,7 @@ corner. Corners: tt (0.70 V, 25 C), ss (0.665 V, 110 C, passives 1.2), ff (0.735
 | saff_delay | at most 60 ps | 39.0 | 44.7 | 26.2 | transistors, TDC bench (3) |
 | ckr_delay / count_valid, 3.5 to 5.4 GHz | 0.65 / 0.70 ns | 0.599 / 0.612 | 0.624 / 0.647 | 0.584 / 0.601 | transistors, TDC bench (3) |
 | count_slack_low, count at the capture edge less setup and 5% derate, 3.1 GHz | at least 0 ns | 0.996 | 0.961 | 1.007 | transistors, TDC bench (3) |
+| phase_spacing, worst adjacent spacing error at 4 GHz over 20 seeds, 10 mV a device | at most 3.0 ps | not measured: seed 17; 8.12 ps on the 4 seeds at 4 GHz | not measured: seeds 6 and 17; 7.43 ps on the 8 seeds at 4 GHz | not measured: seeds 2, 3, 5, 11, 14 and 17; 8.53 ps on the 3 seeds at 4 GHz | transistors, every parallel instance a device, mismatch bench (8); most seeds can't reach 4 GHz at the trim (doc/mismatch.md) |
 | lock_typical and lock, settle time from the start of tracking | at most 250 ns | 136.1 | 132.1 | 148.1 | loop bench (4), settling run of the two-run form (stand-in DCO and TDC fitted at the corner, logic co-simulated) |
 | Time to half a TDC step of the final value (printed) | | 168.1 | 156.1 | 168.1 | loop bench (4), settling run |
 | settle_drift, mean error of the last 16 edges against the 16 before | within 2 ps | 0.51 | 0.82 | -0.87 | loop bench (4), settling run; the last whole transistor runs (20a90ed) gave 3.56 at tt and 2.24 at ss |
@@ -113,6 +114,8 @@ Runs:
 7. The model bench of `.ci/run` on a clean clone of this revision (`signoff sim signoff/naiphase.toml model --corner
    <corner>` runs it alone; doc/model_characterisation.md). model/params/<corner>.params are the files that the bench
    wrote in an earlier CI run of the same circuits and model, and `make model CORNER=<corner>` runs them.
+8. `signoff sim signoff/naiphase.toml mismatch --corner <corner>` on d229fa4 (doc/mismatch.md), on this machine with
+   two seeds at a time; CPU 1775 / 1291 / 2534 s at tt / ss / ff.
 
 ![Tuning curves](doc/plots/tuning_tt.png)
 ![Closed-loop transfer in lock, model](doc/plots/model_transfer_design_set.png)
