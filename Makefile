@@ -9,7 +9,7 @@ SETUP := build/.setup
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR ?= /tmp
 
-.PHONY: setup build loop dco tdc test signoff pending model budget syn wire2x
+.PHONY: setup build loop dco tdc test signoff pending model budget mismatch syn wire2x
 
 setup: $(SETUP)
 
@@ -54,6 +54,10 @@ model: $(SETUP)
 # Noise budget at N = 16 at one corner, an estimate (doc/budget.md)
 budget: $(SETUP)
 	signoff sim $(CONFIG) budget --corner $(CORNER)
+
+# Phase spacing over the 20 seeds, outside the sign-off run (signoff/pending, phase_spacing)
+mismatch: $(SETUP)
+	NAIPHASE_CORNER=$(CORNER) NAIPHASE_RUN=build/mismatch_$(CORNER) python3 bench/mismatch.py
 
 # Every bench that carries wire loads, at every corner, with wire = 1 and then wire = 2, and the
 # table of both in doc/wire2x.md. The loop bench alone makes this about twice CI's time.
