@@ -19,7 +19,7 @@ $(SETUP):
 	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make python3 python3-venv python3-pip >/dev/null
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install -q --disable-pip-version-check numpy pytest matplotlib
-	@for tool in ngspice verilator iverilog yosys signoff; do \
+	@for tool in ngspice verilator iverilog yosys openroad signoff; do \
 	    command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 	touch $@
 
@@ -51,7 +51,11 @@ model: $(SETUP)
 	@test -f $(PARAMS) || { echo "make model: $(PARAMS) is missing (PARAMS=FILE runs another set, for example tests/cases/model_design.params)" >&2; exit 1; }
 	python3 bench/model_sim.py --params $(PARAMS) --n $(N) --folder build/model
 
+# Logic through the stock OpenROAD flow on asap7 (FLOW_HOME), run folder build/syn
+syn: $(SETUP)
+	python3 bench/flow.py --folder build/syn
+
 # Listed as not built in signoff/pending
-budget syn wire2x:
+budget wire2x:
 	@echo "make $@: not built yet (see signoff/pending)" >&2
 	@exit 1
