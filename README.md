@@ -9,8 +9,8 @@ locks on a TDC threshold and drives the fine DAC through a first-order sigma-del
 This revision calibrates itself. The logic searches the band by counting, normalises the fine DAC step, detects
 lock and loss of lock, and switches to lock-state gains in lock. A real-number SystemVerilog model of the analog blocks
 wraps the real logic for top-level simulation (`make model`). Every analog block is on transistors, and the closed loop
-on transistors co-simulates the logic through d_cosim and Verilator. The noise budget, the mismatch and power benches,
-the flow of the logic and the doubled wire loads come later. `signoff/pending` lists every part that is not built and
+on transistors co-simulates the logic through d_cosim and Verilator. The logic goes through the stock OpenROAD flow
+(`make syn`). The noise budget, the mismatch and power benches and the doubled wire loads come later. `signoff/pending` lists every part that is not built and
 every row that is not met, each with its reason.
 
 ## Block diagram
@@ -73,6 +73,11 @@ corner. Corners: tt (0.70 V, 25 C), ss (0.665 V, 110 C, passives 1.2), ff (0.735
 | supply-induced jitter, closed loop, N = 16, at 596 MHz/V | at most 4 ps | 2.21 | | | model, design parameter set (6), not a corner |
 | Settling to half a TDC step over the eight entry fractions, N = 16, noise off | | at most 176 ns | | | model, design parameter set (6) |
 | Model CPU per simulated microsecond | | 0.023 to 0.033 s | | | model (6), against about 3900 s for the transistor loop |
+| flow_period / flow_derate, clk period and on-chip derate of the routed logic | at most 4.0 ns / at least 5% | 4.0 / 5.0 | | | flow bench (8), asap7 LVT, slow and fast corners in one run |
+| setup_slack, worst of slow / fast | at least 0 ns | -2.120 (-2.120 / -0.196) | | | flow bench (8); not met, the half-cycle path from the TDC capture to the fine code (doc/failures/flow.md) |
+| hold_slack, worst of slow / fast | at least 0 ns | 0.021 (0.044 / 0.021) | | | flow bench (8) |
+| route_violations, router and antenna | 0 | 0 | | | flow bench (8) |
+| Power of the logic at 250 MHz, typical Liberty, OpenSTA's default activities | | 62.2 mW | | | flow bench (8); default activities, not a simulated lock |
 
 The model rows of the specification (bandwidth, peaking, lock_time, supply_jitter) are measured by the model bench at
 each corner, on parameters that it characterises afresh from the transistors (7). On each corner's own parameters:
@@ -113,6 +118,9 @@ Runs:
 7. The model bench of `.ci/run` on a clean clone of this revision (`signoff sim signoff/naiphase.toml model --corner
    <corner>` runs it alone; doc/model_characterisation.md). model/params/<corner>.params are the files that the bench
    wrote in an earlier CI run of the same circuits and model, and `make model CORNER=<corner>` runs them.
+8. `signoff sim signoff/naiphase.toml flow` on da3c782 (doc/flow.md), the stock OpenROAD flow of `$FLOW_HOME` on
+   asap7 with two cores; 40.7 min wall and 4273 s CPU (the bench's wall_s and cpu_s), 21 min of it in the
+   detailed router.
 
 ![Tuning curves](doc/plots/tuning_tt.png)
 ![Closed-loop transfer in lock, model](doc/plots/model_transfer_design_set.png)
@@ -138,7 +146,9 @@ make test            # installs what is missing, then the tests
 Other targets: `make dco CORNER=ff` (tuning curves, trim search, drift and margins), `make model N=16 CORNER=ss`
 (the real-number model around the logic on model/params/ss.params, or on another set with PARAMS=FILE), `make build`
 (logic lint and compile, co-simulation library), `make signoff` (the whole sign-off run, as CI does it),
-`make pending`. The targets `budget`, `syn` and `wire2x` are not built yet and say so.
+`make pending`, `make syn` (the logic through the stock OpenROAD flow of `$FLOW_HOME` on asap7, with the
+flow bench's figures; about 45 minutes on two cores, results in build/syn). The targets `budget` and `wire2x` are not
+built yet and say so.
 
 ## Layout of the repository
 
@@ -146,6 +156,7 @@ Other targets: `make dco CORNER=ff` (tuning curves, trim search, drift and margi
 |---|---|
 | spice/ | The fifteen cells, one a file, and the dco, tdc and top levels. The ring cells, load_bias and the dco level are written by spice/make_dco_cells.py |
 | rtl/ | naiphase_ctrl and its modules |
+| flow/ | The OpenROAD flow's design configuration, SDC and report script for naiphase_ctrl, and flow/run.sh |
 | model/ | Real-number SystemVerilog model of the analog blocks, and the characterised parameter sets (model/params) |
 | bench/ | Bench scripts run by signoff (dco, tdc, model, loop, logic), the pushing and reference benches, measurement code, plot scripts, the co-simulation wrapper and behavioural bring-up stand-ins (bench/behav, never cells) |
 | tb/ | SystemVerilog testbenches of the logic and the model |
