@@ -19,7 +19,7 @@ $(SETUP):
 	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make python3 python3-venv python3-pip >/dev/null
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install -q --disable-pip-version-check numpy pytest matplotlib
-	@for tool in ngspice verilator iverilog yosys signoff; do \
+	@for tool in ngspice verilator iverilog yosys openroad signoff; do \
 	    command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 	touch $@
 
@@ -68,7 +68,6 @@ wire2x: $(SETUP)
 	python3 bench/datasheet.py build/wire1/spec/values.csv --doubled build/wire2/spec/values.csv \
 	    --run "make wire2x on $$(git rev-parse --short HEAD)" --write doc/wire2x.md
 
-# Listed as not built in signoff/pending
-syn:
-	@echo "make $@: not built yet (see signoff/pending)" >&2
-	@exit 1
+# Logic through the stock OpenROAD flow on asap7 (FLOW_HOME), run folder build/syn
+syn: $(SETUP)
+	python3 bench/flow.py --folder build/syn

@@ -9,9 +9,10 @@ locks on a TDC threshold and drives the fine DAC through a first-order sigma-del
 This revision calibrates itself. The logic searches the band by counting, normalises the fine DAC step, detects
 lock and loss of lock, and switches to lock-state gains in lock. A real-number SystemVerilog model of the analog blocks
 wraps the real logic for top-level simulation (`make model`). Every analog block is on transistors, and the closed loop
-on transistors co-simulates the logic through d_cosim and Verilator. The noise budget estimates the integrated
-jitter from the DCO's measured noise and the model in lock. The mismatch bench runs outside CI, and the flow of the logic and the
-doubled wire loads come later. `signoff/pending` lists every part that is not built and
+on transistors co-simulates the logic through d_cosim and Verilator. The logic goes through the stock OpenROAD
+flow (`make syn`). The noise budget estimates the integrated jitter from the DCO's measured noise and the model
+in lock. The mismatch bench and the flow run outside CI's sign-off run, and the doubled wire loads (`make
+wire2x`) have not been run. `signoff/pending` lists every part that is not built and
 every row that is not met, each with its reason.
 
 ## Block diagram
@@ -66,7 +67,7 @@ corner. Corners: tt (0.70 V, 25 C), ss (0.665 V, 110 C, passives 1.2), ff (0.735
 | Wander after settling, peak to peak (noiseless run, not random jitter) | | 37.6 ps | 34.3 ps | 37.4 ps | loop bench (4), settling run |
 | model_agreement, step IAE of the model against the transistors | at most 20% | none | 13.8 (7004 against 6041 ps ns) | none | loop bench with the model and the measured DAC pole (5.46 ns) (4), ss step run on transistors; tt and ff have no transistor step run |
 | CPU of the loop's transistor runs, one thread each | | 965 s (check, 61 ns) | 694 s (check), 2540 s (step run, 229 ns) | 1166 s (check) | loop bench (4) on this machine; the settling runs took 5 to 11 s, and the model 0.19 s per simulated us, 6e4 times less; CI's run of 8174bcd, beside the other benches |
-| power at 4.75 GHz, all eight phases loaded: ring 1.81, phase buffers 3.38, TDC, counter, retimer and converters 0.28, references, DACs and bias 0.32 mW, plus the logic's 2 mW allocation (stated, the flow is not built) | at most 32 mW | 7.78 | | | transistors, power bench (8), trim 6, band 25, fine 74, ring at 4.739 GHz; CPU 335 s |
+| power at 4.75 GHz, all eight phases loaded: ring 1.81, phase buffers 3.38, TDC, counter, retimer and converters 0.28, references, DACs and bias 0.32 mW, plus the logic's 2 mW allocation (stated; the flow's power with default activities is an upper bound, not used) | at most 32 mW | 7.78 | | | transistors, power bench (8), trim 6, band 25, fine 74, ring at 4.739 GHz; CPU 335 s |
 | logic_reset, unknown output bits after reset in each of the 11 sequencer states | 0 | 0 | | | RTL in Icarus, logic bench (5) |
 | entry_boundary, RTL entries from the eight fractions off the 3/4 boundary | 0 | 0 | | | RTL in Icarus, logic bench (5) |
 | rtl_cases, failed RTL loop and calibration cases around the behavioural DCO | 0 | 0 | | | RTL in Icarus, logic bench (5) |
@@ -77,6 +78,11 @@ corner. Corners: tt (0.70 V, 25 C), ss (0.665 V, 110 C, passives 1.2), ff (0.735
 | supply-induced jitter, closed loop, N = 16, at 596 MHz/V | at most 4 ps | 2.21 | | | model, design parameter set (6), not a corner |
 | Settling to half a TDC step over the eight entry fractions, N = 16, noise off | | at most 176 ns | | | model, design parameter set (6) |
 | Model CPU per simulated microsecond | | 0.023 to 0.033 s | | | model (6), against about 3900 s for the transistor loop |
+| flow_period / flow_derate, clk period and on-chip derate of the routed logic | at most 4.0 ns / at least 5% | 4.0 / 5.0 | | | flow bench (11), outside CI, asap7 LVT, slow and fast corners in one run |
+| setup_slack, worst of slow / fast | at least 0 ns | -2.120 (-2.120 / -0.196) | | | flow bench (11), outside CI; not met, the half-cycle path from the TDC capture to the fine code (doc/failures/flow.md) |
+| hold_slack, worst of slow / fast | at least 0 ns | 0.021 (0.044 / 0.021) | | | flow bench (11), outside CI |
+| route_violations, router and antenna | 0 | 0 | | | flow bench (11), outside CI |
+| Power of the logic at 250 MHz, typical Liberty, OpenSTA's default activities | | 62.2 mW | | | flow bench (11), outside CI; default activities, not a simulated lock |
 
 The model rows of the specification (bandwidth, peaking, lock_time, supply_jitter) are measured by the model bench at
 each corner, on parameters that it characterises afresh from the transistors (7). On each corner's own parameters:
@@ -124,6 +130,9 @@ Runs:
 10. `signoff sim signoff/naiphase.toml mismatch --corner <corner>` on d229fa4 (doc/mismatch.md), whose
     configuration listed the bench, two seeds at a time; CPU 1775 / 1291 / 2534 s at tt / ss / ff. The bench is not
     in CI's sign-off run (signoff/pending, phase_spacing), and `make mismatch CORNER=<corner>` runs it.
+11. `signoff sim signoff/naiphase.toml flow` on da3c782, whose configuration listed the bench, (doc/flow.md), the stock OpenROAD flow of `$FLOW_HOME` on
+    asap7 with two cores; 40.7 min wall and 4273 s CPU (the bench's wall_s and cpu_s), 21 min of it in the
+    detailed router.
 
 ![Tuning curves](doc/plots/tuning_tt.png)
 ![Closed-loop transfer in lock, model](doc/plots/model_transfer_design_set.png)
@@ -149,8 +158,11 @@ make test            # installs what is missing, then the tests
 Other targets: `make dco CORNER=ff` (tuning curves, trim search, drift and margins), `make model N=16 CORNER=ss`
 (the real-number model around the logic on model/params/ss.params, or on another set with PARAMS=FILE), `make build`
 (logic lint and compile, co-simulation library), `make signoff` (the whole sign-off run, as CI does it),
-`make pending`, `make budget CORNER=ss` (the noise budget at one corner through signoff, an estimate, doc/budget.md).
-The targets `syn` and `wire2x` are not built yet and say so.
+`make pending`, `make budget CORNER=ss` (the noise budget at one corner through signoff, an estimate,
+doc/budget.md), `make mismatch CORNER=ss` (the phase spacing over 20 seeds, outside the sign-off run,
+doc/mismatch.md), `make syn` (the logic through the stock OpenROAD flow of `$FLOW_HOME` on asap7, with the
+flow bench's figures; about 45 minutes on two cores, results in build/syn) and `make wire2x` (every bench with
+wire loads at every corner with wire 1 and 2, about twice CI's time, doc/wire2x.md).
 
 ## Layout of the repository
 
@@ -158,6 +170,7 @@ The targets `syn` and `wire2x` are not built yet and say so.
 |---|---|
 | spice/ | The fifteen cells, one a file, and the dco, tdc and top levels. The ring cells, load_bias and the dco level are written by spice/make_dco_cells.py |
 | rtl/ | naiphase_ctrl and its modules |
+| flow/ | The OpenROAD flow's design configuration, SDC and report script for naiphase_ctrl, and flow/run.sh |
 | model/ | Real-number SystemVerilog model of the analog blocks, and the characterised parameter sets (model/params) |
 | budget/ | The noise budget's equations and its plot script |
 | bench/ | Bench scripts run by signoff (dco, tdc, model, loop, logic, power, budget), the pushing and reference benches, measurement code, plot scripts, the co-simulation wrapper and behavioural bring-up stand-ins (bench/behav, never cells) |
