@@ -91,6 +91,11 @@ def phase_loads():
     return "\n".join(lines)
 
 
+GMIN_SKIP = ".options gminsteps=0"
+# ngspice's words when source stepping alone could not find the operating point
+SOURCE_STEPPING_FAILED = "source stepping failed"
+
+
 def deck(header, netlist, body, fixtures, title):
     return f"""* {title}
 .include {header}
@@ -99,7 +104,7 @@ def deck(header, netlist, body, fixtures, title):
 
 * Gmin stepping never finds the ring's balanced point, at any corner, and ngspice then falls
 * back to source stepping, which does. Going there at once saves about 5 s of CPU a deck.
-.options gminsteps=0
+{GMIN_SKIP}
 
 Vdd vdd 0 {{vdd}}
 
@@ -172,6 +177,25 @@ def read_wave(path):
     return times, values
 
 
+def run_stepped(path, folder):
+    """Run a deck of deck(); where source stepping alone fails, run it again with gmin stepping first.
+
+    At ss and -20 C the operating point of band 31, fine 127, trim 0 failed in the reference's
+    amplifier with source stepping alone, and was found when the failed gmin steps came first.
+    """
+    try:
+        return spice.run(path, folder)
+    except spice.SimError:
+        log = Path(folder, Path(path).with_suffix(".log").name)
+        if not log.exists() or SOURCE_STEPPING_FAILED not in log.read_text():
+            raise
+    text = Path(path).read_text()
+    if GMIN_SKIP not in text:
+        raise spice.SimError(f"{Path(path).name}: source stepping failed with gmin stepping on")
+    Path(path).write_text(text.replace(GMIN_SKIP, "* gmin stepping on: source stepping alone failed"))
+    return spice.run(path, folder)
+
+
 def frequency(folder, header, netlist, band, fine, trim, merged=True, temp=None, tag=None):
     """Free-running frequency in Hz at DC codes, from phase 0 rising crossings after start-up."""
     folder = Path(folder)
@@ -182,7 +206,7 @@ def frequency(folder, header, netlist, band, fine, trim, merged=True, temp=None,
         data.unlink()
     path = folder / f"{name}.sp"
     path.write_text(frequency_deck(header, cells, band, fine, trim, fixture_includes(netlist), data.name, temp))
-    spice.run(path, folder)
+    run_stepped(path, folder)
     times, values = read_wave(data)
 
     # A ring under about 2.4 GHz (slow and cold at the lowest trim) leaves too few crossings in
@@ -193,7 +217,7 @@ def frequency(folder, header, netlist, band, fine, trim, merged=True, temp=None,
         data.unlink()
         path.write_text(frequency_deck(header, cells, band, fine, trim, fixture_includes(netlist), data.name, temp,
                                        stop_ns))
-        spice.run(path, folder)
+        run_stepped(path, folder)
         times, values = read_wave(data)
     return frequency_from_wave(times, values, SETTLE_NS * 1e-9)
 

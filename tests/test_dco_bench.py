@@ -117,6 +117,39 @@ def test_ring_in_range_runs_once(tmp_path, monkeypatch):
     assert stops == [dco.STOP_NS]
 
 
+def test_failed_source_stepping_runs_again_with_gmin_stepping(tmp_path, monkeypatch):
+    deck = tmp_path / "f.sp"
+    deck.write_text(dco.deck("header", "cells", "* body", "", "title"))
+    texts = []
+
+    def run(path, folder):
+        texts.append(Path(path).read_text())
+        if len(texts) == 1:
+            (tmp_path / "f.log").write_text("Warning: source stepping failed\nError: Transient op failed\n")
+            raise dco.spice.SimError("f.sp: ngspice exited 1")
+        return "ok"
+
+    monkeypatch.setattr(dco.spice, "run", run)
+    assert dco.run_stepped(deck, tmp_path) == "ok"
+    assert dco.GMIN_SKIP in texts[0] and dco.GMIN_SKIP not in texts[1]
+
+
+def test_other_failures_are_not_run_again(tmp_path, monkeypatch):
+    deck = tmp_path / "f.sp"
+    deck.write_text(dco.deck("header", "cells", "* body", "", "title"))
+    calls = []
+
+    def run(path, folder):
+        calls.append(path)
+        (tmp_path / "f.log").write_text("Error: no such vector ph0\n")
+        raise dco.spice.SimError("f.sp: ngspice exited 1")
+
+    monkeypatch.setattr(dco.spice, "run", run)
+    with pytest.raises(dco.spice.SimError):
+        dco.run_stepped(deck, tmp_path)
+    assert len(calls) == 1
+
+
 def test_wave_file_reads_two_columns(tmp_path):
     path = tmp_path / "wave.dat"
     path.write_text(" 0.00000000e+00 -1.00000000e-01 \n 4.00000000e-12  2.00000000e-02 \n\n")
