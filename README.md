@@ -101,6 +101,13 @@ lock_time and supply_jitter are met at every corner, and bandwidth and peaking a
 short of 6 MHz at N = 14 and 19 with 3 to 6 dB of peaking (doc/model_characterisation.md, Results). The design-set
 figures above are not a corner, and they are not the rows.
 
+The datasheet (doc/datasheet.md) gathers every row with its source and run, the interface timing, the power
+breakdown, the noise budget, the logic flow and the crossings. The crossings of the specification's ranges (slow and
+cold, fast and hot at low supply, passives against transistors) ran once outside CI on the dco and tdc benches, and
+every row held there but the ring's tail cascode margin at band 31, fine 127 (signoff/pending,
+crossing_cascode_margin). `make wire2x` writes doc/wire2x.md, every row at wire 1 and 2 with both margins. CI does not
+run it, because it takes about twice CI's time, and it has not been run yet.
+
 Runs:
 1. `signoff sim signoff/naiphase.toml dco --corner <corner>` on the cascoded DACs (doc/dco.md); the ss column on this
    revision, tt and ff before the start-up change of the band DAC, which moves the DC point of vnc.

@@ -29,3 +29,20 @@ The whole bench on the copy with the 24-fin CTAT diode and the 32-fin cascode-ga
 
 ## Drift back over the limit after the DAC cascodes
 With the cascoded DACs and the 24-fin CTAT diode the tt bench chose trim 7 and gave a drift of 3.57 % at band 11, fine 65 (4.0439, 4.0099 and 3.9006 GHz at -20, 25 and 110 C, `signoff sim signoff/naiphase.toml dco --corner tt`), now falling as the die heats. The 24-fin diode had been sized on DACs whose sources ran at a larger drain-source voltage than their diode, whose Vsg falls as the die heats, and we take it that their mirror ratio rose with temperature and hid part of the reference's slope. The cascodes match the drops, so the CTAT diode went back to 16 fins with N29 and N32 at 4 and 8 fins and the string at 17.86k, 6.62k, 3.31k, 1.656k and 0.828k, which gave 0.44 % on the same codes at tt (4.0094, 4.0127 and 3.9952 GHz, the bench's frequency function at the three temperatures in a scratch script).
+
+## The bench at slow and cold
+
+The crossings run the DCO bench at ss, 0.665 V and -20 C (`signoff sim signoff/naiphase.toml dco --corner ss --at
+temp=-20`). On ab55603 it stopped twice before giving a figure.
+
+- At trim 0 the ring ran at 2.33 GHz at band 0, fine 0. Its 2.6 ns frequency deck then held only four rising crossings
+  after the 0.5 ns settling time, and the frequency needs five. A deck that leaves two to four crossings now runs again
+  for seven of its periods after the settling time (36cdcf5), which gave 2.3315 GHz. Decks with five or more crossings
+  run once, as before.
+- The operating point at band 31, fine 127, trim 0 failed in the reference's amplifier (node xdco.xref.xamp.rm). The
+  decks skip gmin stepping to save time, and source stepping alone failed there, while the same deck with gmin stepping
+  first (which fails) then found the point by source stepping. A deck whose log says that source stepping failed now
+  runs again with gmin stepping on (62b2522), and gave 4.0115 GHz.
+
+The whole bench then ran at slow and cold (trim 10, 3.123 to 5.278 GHz), and it misses one row there, the tail
+cascode's margin at band 31, fine 127 (-53.9 mV), which the datasheet's crossings and signoff/pending list.
