@@ -42,21 +42,21 @@ corner. Corners: tt (0.70 V, 25 C), ss (0.665 V, 110 C, passives 1.2), ff (0.735
 
 | Row | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
-| range_low, band 0 at fine 0 | at most 3.5 GHz | 3.177 | 3.164 | 3.126 | transistors, DCO bench (1) |
-| range_high, band 31 at fine 127 | at least 4.75 GHz | 5.348 | 5.123 | 5.373 | transistors, DCO bench (1) |
-| band_overlap | at least 3.5% | 5.69 | 6.47 | 5.57 | transistors, DCO bench (1) |
-| drift over -20 to 110 C, after trim | at most 1.5% | 0.44 | 0.78 | 0.26 | transistors, DCO bench (1) |
-| trim code chosen | | 7 | 10 | 1 | transistors, DCO bench (1) |
+| range_low, band 0 at fine 0 | at most 3.5 GHz | 3.096 | 3.165 | 3.138 | transistors, DCO bench (1) |
+| range_high, band 31 at fine 127 | at least 4.75 GHz | 5.221 | 5.123 | 5.393 | transistors, DCO bench (1) |
+| band_overlap | at least 3.5% | 5.73 | 6.47 | 5.56 | transistors, DCO bench (1) |
+| drift over -20 to 110 C, after trim | at most 1.5% | 0.29 | 0.78 | 0.78 | transistors, DCO bench (1) |
+| trim code chosen | | 6 | 10 | 1 | transistors, DCO bench (1) |
 | fine_rises, bands where f falls with fine code | 0 | 0 | 0 | 0 | transistors, DCO bench (1) |
-| tail / cascode margin at the crossing, band 31, fine 127 | at least 0 mV | 25.0 / 24.6 | 18.2 / 16.0 | 24.3 / 62.5 | transistors, DCO bench (1) |
+| tail / cascode margin at the crossing, band 31, fine 127 | at least 0 mV | 23.7 / 29.8 | 18.2 / 16.0 | 24.4 / 62.0 | transistors, DCO bench (1) |
 | Supply pushing of the dco level, static / at 100 MHz (plan 500 MHz/V) | | 161 / 596 MHz/V | 337 / 246 | 248 / 561 | transistors, pushing bench (2); over the plan at 100 MHz at tt |
 | Supply-induced jitter, 5 mV at 100 MHz, open loop | at most 4 ps (row supply_jitter, model) | 2.30 | 0.94 | 2.20 | transistors, pushing bench (2); the row itself waits for the model bench |
 | Bias-line noise of the DCO, L(1 MHz) / white FM (plan -91 dBc/Hz) | | -64.5 dBc/Hz / 0.84 kHz/rtHz | -62.8 / 1.02 | -65.0 / 0.79 | transistors, .noise of the lines at the 4 GHz codes, model bench (7); not met against the plan |
 | rms_jitter, integrated jitter 10 kHz to 100 MHz at N = 16 (estimate) | at most 5 ps | 21.2 | 24.1 | 19.8 | transistors (ISF and .noise of the DCO) and the model in lock, budget bench (9); not met, the bias lines leave 19.2 to 23.3 ps of it |
 | tdc_decode, decode errors, fref swept over DCO periods at 3.1, 3.5, 4.0 and 5.4 GHz | 0 | 0 | 0 | 0 | transistors, TDC bench (3) |
-| saff_delay | at most 60 ps | 39.0 | 44.7 | 26.2 | transistors, TDC bench (3) |
-| ckr_delay / count_valid, 3.5 to 5.4 GHz | 0.65 / 0.70 ns | 0.599 / 0.612 | 0.624 / 0.647 | 0.584 / 0.601 | transistors, TDC bench (3) |
-| count_slack_low, count at the capture edge less setup and 5% derate, 3.1 GHz | at least 0 ns | 0.996 | 0.961 | 1.007 | transistors, TDC bench (3) |
+| saff_delay | at most 60 ps | 39.0 | 44.7 | 26.1 | transistors, TDC bench (3) |
+| ckr_delay / count_valid, 3.5 to 5.4 GHz | 0.65 / 0.70 ns | 0.599 / 0.612 | 0.626 / 0.659 | 0.585 / 0.602 | transistors, TDC bench (3) |
+| count_slack_low, count at the capture edge less setup and 5% derate, 3.1 GHz | at least 0 ns | 0.996 | 0.960 | 1.010 | transistors, TDC bench (3) |
 | phase_spacing, worst adjacent spacing error at 4 GHz over 20 seeds, 10 mV a device | at most 3.0 ps | not measured: seed 17; 8.12 ps on the 4 seeds at 4 GHz | not measured: seeds 6 and 17; 7.43 ps on the 8 seeds at 4 GHz | not measured: seeds 2, 3, 5, 11, 14 and 17; 8.53 ps on the 3 seeds at 4 GHz | transistors, every parallel instance a device, mismatch bench (10), outside CI; most seeds can't reach 4 GHz at the trim (doc/mismatch.md) |
 | lock_typical and lock, settle time from the start of tracking | at most 250 ns | 136.1 | 132.1 | 148.1 | loop bench (4), settling run of the two-run form (stand-in DCO and TDC fitted at the corner, logic co-simulated) |
 | Time to half a TDC step of the final value (printed) | | 168.1 | 156.1 | 168.1 | loop bench (4), settling run |
@@ -66,7 +66,7 @@ corner. Corners: tt (0.70 V, 25 C), ss (0.665 V, 110 C, passives 1.2), ff (0.735
 | check_correction, transistor check: entry error's distance from the lock point less that ten cycles later | at least -15.6 ps | 35.6 (entry 44.4) | 27.3 (entry -45.2) | 103.1 (entry 111.7) | loop bench (4), transistor check |
 | Wander after settling, peak to peak (noiseless run, not random jitter) | | 37.6 ps | 34.3 ps | 37.4 ps | loop bench (4), settling run |
 | model_agreement, step IAE of the model against the transistors | at most 20% | none | 13.8 (7004 against 6041 ps ns) | none | loop bench with the model and the measured DAC pole (5.46 ns) (4), ss step run on transistors; tt and ff have no transistor step run |
-| CPU of the loop's transistor runs, one thread each | | 965 s (check, 61 ns) | 694 s (check), 2540 s (step run, 229 ns) | 1166 s (check) | loop bench (4) on this machine; the settling runs took 5 to 11 s, and the model 0.19 s per simulated us, 6e4 times less; CI's run of 8174bcd, beside the other benches |
+| CPU of the loop's transistor runs, one thread each | | 691 s (check, 61 ns) | 512 s (check), 1863 s (step run, 229 ns) | 889 s (check) | loop bench (4) on this machine, beside the other benches of CI's run of d66b225 |
 | power at 4.75 GHz, all eight phases loaded: ring 1.81, phase buffers 3.38, TDC, counter, retimer and converters 0.28, references, DACs and bias 0.32 mW, plus the logic's 2 mW allocation (stated; the flow's power with default activities is an upper bound, not used) | at most 32 mW | 7.78 | | | transistors, power bench (8), trim 6, band 25, fine 74, ring at 4.739 GHz; CPU 335 s |
 | logic_reset, unknown output bits after reset in each of the 11 sequencer states | 0 | 0 | | | RTL in Icarus, logic bench (5) |
 | entry_boundary, RTL entries from the eight fractions off the 3/4 boundary | 0 | 0 | | | RTL in Icarus, logic bench (5) |
@@ -91,8 +91,8 @@ each corner, on parameters that it characterises afresh from the transistors (7)
 |---|---|---|---|---|
 | lock_time, worst over N = 14, 16, 19 and the band-boundary case | at most 3 us | 1.670 | 1.774 | 1.690 |
 | supply_jitter, N = 16 | at most 4 ps | 2.402 | 1.914 | 3.909 |
-| bandwidth, N = 14 / 16 / 19 | 6 to 14 MHz | 4.41 / 10.91 / 4.64 | 4.88 / 11.26 / 4.30 | 4.06 / 10.71 / 4.86 |
-| peaking, N = 14 / 16 / 19 | at most 2 dB | 5.06 / 5.40 / 2.97 | 5.87 / 5.72 / 3.53 | 5.21 / 4.45 / 3.13 |
+| bandwidth, N = 14 / 16 / 19 | 6 to 14 MHz | 4.42 / 10.91 / 4.64 | 4.30 / 11.22 / 4.43 | 4.06 / 10.73 / 4.86 |
+| peaking, N = 14 / 16 / 19 | at most 2 dB | 5.22 / 5.40 / 2.97 | 5.82 / 5.98 / 3.18 | 5.21 / 4.44 / 2.90 |
 | decode_step assertions over the bench's model runs | 0 | 0 | 0 | 0 |
 | L(1 MHz) of the DCO, from the bias lines' white FM (plan -91 dBc/Hz) | | -64.5 | -62.8 | -65.0 |
 
@@ -109,13 +109,13 @@ crossing_cascode_margin). `make wire2x` writes doc/wire2x.md, every row at wire 
 run it, because it takes about twice CI's time, and it has not been run yet.
 
 Runs:
-1. `signoff sim signoff/naiphase.toml dco --corner <corner>` on the cascoded DACs (doc/dco.md); the ss column on this
-   revision, tt and ff before the start-up change of the band DAC, which moves the DC point of vnc.
+1. The dco bench of CI's `.ci/run` on a clean clone of d66b225 (doc/dco.md); `signoff sim signoff/naiphase.toml dco
+   --corner <corner>` runs it alone.
 2. `NAIPHASE_CORNER=<corner> python3 bench/pushing.py dco` (doc/pushing.md); the tt column on this revision, ss and ff
    before the start-up change of the band DAC and the bias chain at four times the current. The bias chain change
    took tt from 161 / 390 MHz/V and 1.51 ps (doc/failures/bias_noise.md).
-3. `signoff sim signoff/naiphase.toml tdc --corner <corner>` (doc/tdc.md); the tt column on this revision's smooth
-   phase source, ss and ff on the earlier pulse source.
+3. The tdc bench of CI's run of d66b225 on the smooth phase source (doc/tdc.md); `signoff sim
+   signoff/naiphase.toml tdc --corner <corner>` runs it alone.
 4. `signoff sim signoff/naiphase.toml loop --corner <corner>` on this revision (CI's `signoff run` reprints it), N = 16,
    codes from the bench's own trim search (tt trim 6, band 12, fine 76, GAIN 74; ss trim 10, band 12, fine 72, GAIN 79;
    ff trim 1, band 11, fine 65, GAIN 74). Every corner takes the two-run form: a settling run of 316 ns on the stand-in
@@ -124,10 +124,11 @@ Runs:
    transistor step run to 200 ns after the 150 ps step for the model comparison. A burst on the co-simulation
    wrapper's boot input clocks the logic's reset, writes and bias wait before the first reference edge, so tracking
    begins on reference edge 4 (doc/loop.md, doc/failures/loop.md). The
-   loop figures come from CI's run of 8174bcd on a clean clone, and the same command gives them for one corner.
+   loop figures come from CI's run of d66b225 on a clean clone (the same as that of 8174bcd), and the same command
+   gives them for one corner.
 5. `signoff sim signoff/naiphase.toml logic` (doc/logic.md).
 6. `make model N=<n> PARAMS=tests/cases/model_design.params` (doc/model.md).
-7. The model bench of `.ci/run` on a clean clone of this revision (`signoff sim signoff/naiphase.toml model --corner
+7. The model bench of `.ci/run` on a clean clone of d66b225 (`signoff sim signoff/naiphase.toml model --corner
    <corner>` runs it alone; doc/model_characterisation.md). model/params/<corner>.params are the files that the bench
    wrote in an earlier CI run of the same circuits and model, and `make model CORNER=<corner>` runs them.
 8. `signoff sim signoff/naiphase.toml power --corner tt` on revision 41390c1 (doc/power.md). The row is at tt only, and

@@ -337,3 +337,17 @@ That run shared the machine for its last 40 minutes with a second clean CI run, 
 workers), so its time says little. The loop benches of that run took 40 minutes, and their figures are in
 doc/loop.md. The tdc decks took 15 to 16 minutes of CPU each in the second run, against 11 to 12 alone, since twelve
 of them and the model benches shared the eight cores. The second run had not ended when these notes were written.
+
+## CI's time with the power bench and the noise budget
+The power bench (tt, 294 s of CPU in CI) and the noise budget (every corner, 877 to 926 s) joined CI's sign-off run.
+The mismatch bench (1291 to 2534 s of CPU a corner) and the logic flow (4273 s of CPU and 41 minutes of wall time on
+two cores) did not, because together they would have added about 20 minutes to a run that had landed in 85; `make
+mismatch` and `make syn` run them, and their rows stand in signoff/pending with the figures of their own runs.
+
+The logic bench's model testbench spent 390 to 445 s compiling at the default optimisation and about 10 s running.
+It now compiles unoptimised on four jobs (about 116 s of wall time, 75 s of runs), with the same verdicts, and since
+a sign-off fault reruns that bench alone after the spec check, CI's faults step fell from 489 s to 218 s.
+
+A clean CI run of d66b225 (`.ci/run` with a copy of shared/ beside it, an empty HOME and CI=true, alone on this
+machine) ended SIGNOFF OPEN (exit 0) after 4153 s, with 30764 s of user CPU. The spec check took 3895 s, the faults
+check 218 s, and the tests (482) passed beside the sign-off run.
