@@ -52,14 +52,7 @@ def characterise(folder, header, netlist, pool):
     """
     cells = dco.merged_netlist(folder, netlist)
     fixtures = dco.fixture_includes(netlist)
-    cache = {}
-
-    def sweep(points):
-        todo = [point for point in dict.fromkeys(points) if point not in cache]
-        jobs = [pool.submit(dco.frequency, folder, header, netlist, *point) for point in todo]
-        for point, job in zip(todo, jobs):
-            cache[point] = job.result()
-        return [cache[point] for point in points]
+    sweep = dco.frequency_sweep(pool, folder, header, netlist)
 
     # codes near 4 GHz
     trim = model.corner_trim(sweep)
@@ -201,12 +194,12 @@ def main(argv):
     try:
         with ThreadPoolExecutor(WORKERS) as pool:
             found = characterise(folder, header, netlist, pool)
-        characterisation_cpu = model.cpu_seconds()
+        characterisation_cpu = spice.cpu_seconds()
         params = Path(folder, "budget.params")
         params.write_text(params_text(found, conditions, command))
         result, window = lock_run(folder, params)
     except Exception:
-        print(f"cpu_s = {model.cpu_seconds():.0f}")
+        print(f"cpu_s = {spice.cpu_seconds():.0f}")
         raise
 
     f0, fref = found["f0"], FREF
@@ -280,7 +273,7 @@ def main(argv):
     write_spectra(spectra, corner, command, f, columns)
     if args.spectra:
         write_spectra(args.spectra, corner, command, f, columns)
-    print(f"cpu_s = {model.cpu_seconds():.0f}")
+    print(f"cpu_s = {spice.cpu_seconds():.0f}")
     return 0
 
 

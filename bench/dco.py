@@ -222,6 +222,20 @@ def frequency(folder, header, netlist, band, fine, trim, merged=True, temp=None,
     return frequency_from_wave(times, values, SETTLE_NS * 1e-9)
 
 
+def frequency_sweep(pool, folder, header, netlist, cache=None):
+    """sweep(points) for the code searches: the frequency at each (band, fine, trim) point, new
+    points run side by side on pool, each point run once and kept in cache."""
+    cache = {} if cache is None else cache
+
+    def sweep(points):
+        todo = [point for point in dict.fromkeys(points) if point not in cache]
+        jobs = [pool.submit(frequency, folder, header, netlist, *point) for point in todo]
+        for point, job in zip(todo, jobs):
+            cache[point] = job.result()
+        return [cache[point] for point in points]
+    return sweep
+
+
 def codes_for(f_target, folder, header, netlist, trim, merged=True, sweep=None):
     """(band, fine) with the target nearest fine 64, and the step per fine LSB from fines 32 and 96.
 
@@ -365,13 +379,7 @@ def main():
     corner, conditions = spice.corner_values()
     pool = ThreadPoolExecutor(WORKERS)
     cache = {}
-
-    def sweep(points):
-        todo = [point for point in points if point not in cache]
-        jobs = [pool.submit(frequency, folder, header, netlist, *point) for point in todo]
-        for point, job in zip(todo, jobs):
-            cache[point] = job.result()
-        return [cache[point] for point in points]
+    sweep = frequency_sweep(pool, folder, header, netlist, cache)
 
     trim, found = search_trim(sweep)
     for t in sorted(found):

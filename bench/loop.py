@@ -149,12 +149,7 @@ def dco_codes(folder, header, netlist, n, fit):
     # the dco bench's trim search, run here on this corner's transistors
     cache = {}
     with ThreadPoolExecutor(WORKERS) as pool:
-        def sweep(points):
-            todo = [point for point in points if point not in cache]
-            jobs = [pool.submit(dco.frequency, work, header, netlist, *point) for point in todo]
-            for point, job in zip(todo, jobs):
-                cache[point] = job.result()
-            return [cache[point] for point in points]
+        sweep = dco.frequency_sweep(pool, work, header, netlist, cache)
         trim, found = dco.search_trim(sweep)
         for code in sorted(found):
             print(f"# trim {code}: {found[code][0] / 1e9:.4f} to {found[code][1] / 1e9:.4f} GHz")

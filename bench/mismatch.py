@@ -4,7 +4,6 @@ import argparse
 import os
 import random
 import re
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -300,14 +299,6 @@ def spacing_error(period, gaps):
 
 # Runs
 
-def cpu_seconds():
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total
-
-
 def frequency(folder, header, cells, band, fine, trim):
     """Nominal frequency at the codes, parallel instances merged (exact without mismatch)."""
     name = f"nominal_b{band}_f{fine}_t{trim}"
@@ -569,7 +560,7 @@ def main():
         found[point, 64] = value
     curve = NominalCurve(found, gain)
     start = nominal_start(folder, header, merged, band, fine, trim)
-    search_cpu = cpu_seconds()
+    search_cpu = spice.cpu_seconds()
     print(f"# corner {corner}: trim {trim}, band {band}, fine {fine}, nominal "
           f"{curve.frequency(band, fine) / 1e9:.4f} GHz by the curve")
     print("# nominal at fine 64: " + ", ".join(f"band {b} {value / 1e9:.4f}" for b, value in curve.bands) +
@@ -613,8 +604,8 @@ def main():
     print(f"fine_code = {fine}")
     print(f"seeds_off_target = {len(off_target)}")
     print(f"seeds_failed = {len(failed)}")
-    print(f"seeds_cpu_s = {cpu_seconds() - search_cpu:.0f}")
-    print(f"cpu_s = {cpu_seconds():.0f}")
+    print(f"seeds_cpu_s = {spice.cpu_seconds() - search_cpu:.0f}")
+    print(f"cpu_s = {spice.cpu_seconds():.0f}")
     if failed:
         raise MeasureError(f"seeds {' '.join(str(seed) for seed in failed)} gave no spacing, so the figure is not printed")
     print(f"worst_seed = {worst[1]}")

@@ -5,7 +5,6 @@ import contextlib
 import io
 import math
 import os
-import resource
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -760,9 +759,9 @@ def run_model(params_path):
     """
     params_path = Path(params_path)
     folder = params_path.parent / "model"
-    before = cpu_seconds()
+    before = spice.cpu_seconds()
     executable = model_sim.build(folder / "build")
-    build_cpu = cpu_seconds() - before
+    build_cpu = spice.cpu_seconds() - before
     runs, failed = [], []
     assertions = {}
 
@@ -899,14 +898,6 @@ def command_line(argv):
     return f"NAIPHASE_CORNER={corner} python3 bench/model.py" + "".join(" " + arg for arg in argv)
 
 
-def cpu_seconds():
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total
-
-
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--write-params", metavar="FILE", help="also write the parameter set to FILE")
@@ -925,7 +916,7 @@ def main(argv):
         try:
             run_model(own_params)
         finally:
-            print(f"cpu_s = {cpu_seconds():.0f}")
+            print(f"cpu_s = {spice.cpu_seconds():.0f}")
         return 0
     header, netlist = spice.header_and_netlist(folder)
     corner, conditions = spice.corner_values()
@@ -935,13 +926,7 @@ def main(argv):
     pool = ThreadPoolExecutor(WORKERS)
     POOLS.append(pool)
     cache = {}
-
-    def sweep(points):
-        todo = [point for point in dict.fromkeys(points) if point not in cache]
-        jobs = [pool.submit(dco.frequency, folder, header, netlist, *point) for point in todo]
-        for point, job in zip(todo, jobs):
-            cache[point] = job.result()
-        return [cache[point] for point in points]
+    sweep = dco.frequency_sweep(pool, folder, header, netlist, cache)
 
     print(f"# corner {corner}, transistors, parallel instances merged, vdd {vdd:g} V, {conditions['temp']:g} C")
 
@@ -1109,11 +1094,11 @@ def main(argv):
     if args.write_params:
         write_params(args.write_params, params, corner, conditions, command_line(argv))
 
-    print(f"characterisation_cpu_s = {cpu_seconds():.0f}")
+    print(f"characterisation_cpu_s = {spice.cpu_seconds():.0f}")
     try:
         run_model(own_params)
     finally:
-        print(f"cpu_s = {cpu_seconds():.0f}")
+        print(f"cpu_s = {spice.cpu_seconds():.0f}")
     return 0
 
 

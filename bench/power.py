@@ -229,12 +229,7 @@ def search_codes(folder, header, netlist):
     spice.write_spiceinit(work)
     cache = {}
     with ThreadPoolExecutor(WORKERS) as pool:
-        def sweep(points):
-            todo = [point for point in points if point not in cache]
-            jobs = [pool.submit(dco.frequency, work, header, netlist, *point) for point in todo]
-            for point, job in zip(todo, jobs):
-                cache[point] = job.result()
-            return [cache[point] for point in points]
+        sweep = dco.frequency_sweep(pool, work, header, netlist, cache)
         trim, found = dco.search_trim(sweep)
         band, fine, step = dco.codes_for(F_TARGET, work, header, netlist, trim, sweep=sweep)
     for code in sorted(found):
@@ -364,17 +359,12 @@ def main():
     print(f"analog_mw = {analog * 1e3:.3f}")
     print(f"logic_stated_mw = {LOGIC_MW:.3f}")
     print(f"total_mw = {analog * 1e3 + LOGIC_MW:.3f}")
-    print(f"cpu_s = {cpu_children() + cpu_self():.0f}")
+    print(f"cpu_s = {spice.cpu_seconds():.0f}")
     return 0
 
 
 def cpu_children():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
-def cpu_self():
-    usage = resource.getrusage(resource.RUSAGE_SELF)
     return usage.ru_utime + usage.ru_stime
 
 

@@ -1,6 +1,7 @@
 """Shared ngspice plumbing for the benches: run folder set-up, corner header and log checks."""
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -52,6 +53,15 @@ def corner_values():
     if name not in CORNERS:
         raise SimError(f"unknown corner {name}")
     return name, dict(CORNERS[name])
+
+
+def cpu_seconds():
+    """CPU of this process and of its finished children, user and system."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
 
 
 def run_folder():
