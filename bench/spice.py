@@ -3,6 +3,7 @@ import os
 import re
 import resource
 import subprocess
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -72,8 +73,22 @@ def run_folder():
 
 
 def write_spiceinit(folder):
-    Path(folder, ".spiceinit").write_text(
-        "set num_threads=1\nosdi " + str(OSDI) + "\n")
+    """ngspice's start-up file: one thread and the kit's OSDI models.
+
+    A bench's worker threads share run folders, and an ngspice that starts while another thread
+    rewrites the file reads it empty, loads no models and exits 1 (CI's loop bench at tt on a
+    slower machine). So a file that already holds the text stays as it is, and a new one is
+    written under a name of this thread's own and renamed into place."""
+    path = Path(folder, ".spiceinit")
+    text = "set num_threads=1\nosdi " + str(OSDI) + "\n"
+    try:
+        if path.read_text() == text:
+            return
+    except FileNotFoundError:
+        pass
+    partial = path.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}.partial")
+    partial.write_text(text)
+    os.replace(partial, path)
 
 
 def header_and_netlist(folder):

@@ -166,3 +166,42 @@ def test_merged_netlist_is_never_seen_half_written(tmp_path):
     check.join()
     assert seen and all(seen)
     assert not list(tmp_path.glob("*.partial"))
+
+
+
+def test_spiceinit_is_never_read_empty_while_threads_write_it(tmp_path):
+    # CI's loop bench at tt exited 1 when its fine-step deck started while another thread
+    # rewrote the run folder's .spiceinit, which ngspice then read empty.
+    target = tmp_path / ".spiceinit"
+    spice.write_spiceinit(tmp_path)
+    expected = target.read_text()
+    assert "num_threads=1" in expected and "osdi " in expected
+    other = "set num_threads=1\n"
+    done = threading.Event()
+    seen = []
+
+    def reader():
+        while not done.is_set():
+            seen.append(target.read_text())
+
+    def writer():
+        for _ in range(200):
+            # another whole text in place makes the next call write the file again
+            partial = tmp_path / f"other.{threading.get_ident()}"
+            partial.write_text(other)
+            os.replace(partial, target)
+            spice.write_spiceinit(tmp_path)
+
+    check = threading.Thread(target=reader)
+    writers = [threading.Thread(target=writer) for _ in range(4)]
+    check.start()
+    for thread in writers:
+        thread.start()
+    for thread in writers:
+        thread.join()
+    done.set()
+    check.join()
+    assert seen and set(seen) <= {expected, other}
+    spice.write_spiceinit(tmp_path)
+    assert target.read_text() == expected
+    assert not list(tmp_path.glob("*.partial"))
