@@ -351,3 +351,21 @@ a sign-off fault reruns that bench alone after the spec check, CI's faults step 
 A clean CI run of d66b225 (`.ci/run` with a copy of shared/ beside it, an empty HOME and CI=true, alone on this
 machine) ended SIGNOFF OPEN (exit 0) after 4153 s, with 30764 s of user CPU. The spec check took 3895 s, the faults
 check 218 s, and the tests (482) passed beside the sign-off run.
+
+## Fine-step deck read an empty .spiceinit
+CI's run of 76760a0 on a slower machine ended SIGNOFF FAIL after 4463 s. The loop bench at tt stopped with
+"dac_step.sp: ngspice exited 1", and every row that reads the tt loop gave no value. In the two-run form the settling
+run's thread measures the fine-step pole in the folder codes/ while the main thread finds the preset voltages in the
+same folder, and both wrote codes/.spiceinit on their way in. Writing a file truncates it first, so an ngspice that
+started in that moment read it empty, loaded no BSIM-CMG models ("Unknown model type bsimcmg_va") and exited 1. A copy
+of that run's dac_step.sp with an empty .spiceinit beside it exits 1 the same way. On this machine the two threads had
+never met there.
+
+spice.write_spiceinit() now leaves a file that already holds its text alone, and writes a new one under a name of the
+thread's own before renaming it into place, so a reader sees the whole file or none. tests/test_merge.py reads the
+file while four threads replace and rewrite it; the earlier write_spiceinit() fails that test.
+
+The same run's noise budget gave no value at any corner, because it had not finished when its 60-minute time-out
+ended it. It takes 877 to 926 s of CPU a corner, but at its lower priority in a loaded run it needed 57 minutes of wall
+time on this machine (CI's run of d66b225). It now has the 110 minutes of the other characterising benches. The run
+itself took 74 minutes there against 69 here.
