@@ -25,6 +25,7 @@ CELLS = [
 
 FATAL = re.compile(r"(^|\s)(error|aborted|timestep too small|singular matrix.*abort|"
                    r"simulation\(s\) aborted|doAnalyses|no such vector|cannot open)", re.I)
+PAUSE = re.compile(r"^\s*doAnalyses: pause requested\s*$")
 
 
 # The loop bench is the longest bench of a sign-off run, so the others run below its priority
@@ -113,6 +114,9 @@ def header_and_netlist(folder):
 
 def check_log(text, what="ngspice"):
     for line in text.splitlines():
+        # a stop condition pauses the analysis, and resume carries on with it
+        if PAUSE.search(line):
+            continue
         if FATAL.search(line) and "warning" not in line.lower():
             raise SimError(f"{what}: {line.strip()}")
 
