@@ -14,12 +14,16 @@ PLACE = Path("results") / "asap7" / "naiphase" / "base"
 LOGS = Path("logs") / "asap7" / "naiphase" / "base"
 REPORTS = Path("reports") / "asap7" / "naiphase" / "base"
 REPORT_LOG = "naiphase_report.log"
+LOCK_LOG = "naiphase_lock_power.log"
 ROUTE_LOG = "5_2_route.log"
 TIMING_CORNERS = ("slow", "fast")
 POWER_CORNERS = ("slow", "fast", "typical")
 SECTIONS = (["units", "clock", "constraints"]
             + [f"{check} {corner}" for corner in TIMING_CORNERS for check in ("setup", "hold")]
             + [f"power {corner}" for corner in POWER_CORNERS] + ["end"])
+LOCK_SECTIONS = ["activity", "power lock", "end"]
+# the VCD must reach every pin but a few, or the power rests on propagated guesses
+LEAST_ANNOTATED = 0.99
 UNITS = {"fs": 1e-15, "ps": 1e-12, "ns": 1e-9, "us": 1e-6}
 
 
@@ -37,8 +41,8 @@ def one_match(pattern, lines, what):
 
 # Report of flow/report.tcl
 
-def sections(text):
-    """Lines of each '== name' section, every section of SECTIONS present exactly once."""
+def sections(text, required=SECTIONS):
+    """Lines of each '== name' section, every required section present exactly once."""
     found = {}
     name = None
     for line in text.splitlines():
@@ -49,7 +53,7 @@ def sections(text):
             found[name] = []
         elif name is not None and line.strip():
             found[name].append(line)
-    missing = [name for name in SECTIONS if name not in found]
+    missing = [name for name in required if name not in found]
     if missing:
         raise FlowError(f"report sections missing: {', '.join(missing)}")
     return found
@@ -110,6 +114,18 @@ def report_figures(text):
     return figures
 
 
+def lock_power_figures(text):
+    """Power in lock at the typical corner from flow/lock_power.tcl, with the VCD's coverage."""
+    part = sections(text, LOCK_SECTIONS)
+    pins = int(one_match(r"pins (\d+)", part["activity"], "activity pins").group(1))
+    annotated = int(one_match(r"Annotated (\d+) pin activities\.", part["activity"],
+                              "activity annotation").group(1))
+    if pins == 0 or annotated < LEAST_ANNOTATED * pins:
+        raise FlowError(f"activity: the VCD annotated {annotated} of {pins} pins")
+    return {"power_lock_mw": 1e3 * power_w(part["power lock"], "power lock"),
+            "activity_pins": pins, "activity_annotated": annotated}
+
+
 # Detailed router and antenna check
 
 def route_figures(log):
@@ -148,6 +164,7 @@ def main(folder):
 
     figures = report_figures((folder / LOGS / REPORT_LOG).read_text())
     figures.update(route_figures((folder / LOGS / ROUTE_LOG).read_text()))
+    figures.update(lock_power_figures((folder / LOGS / LOCK_LOG).read_text()))
     for key, value in figures.items():
         print(f"{key} = {value:.4f}" if isinstance(value, float) else f"{key} = {value}")
     print(f"cpu_s = {cpu_children():.0f}")

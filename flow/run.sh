@@ -13,3 +13,6 @@ flow() {
 
 flow finish
 flow run RUN_SCRIPT="$root/flow/report.tcl" RUN_LOG_NAME_STEM=naiphase_report
+
+# activity in lock, for the power of the routed block
+"$root/flow/lock_power.sh" "$run"

@@ -57,3 +57,25 @@ def test_route_without_antenna_check_fails():
 def test_route_without_router_count_fails():
     with pytest.raises(flow.FlowError, match="detailed router"):
         flow.route_figures("[INFO ANT-0002] Found 0 net violations.\n")
+
+
+# power in lock
+
+def test_lock_power_known_answer():
+    figures = flow.lock_power_figures((CASES / "flow_lock_power.txt").read_text())
+    assert figures["power_lock_mw"] == pytest.approx(1.017182)
+    assert figures["activity_pins"] == 39983
+    assert figures["activity_annotated"] == 40033
+
+
+def test_lock_power_wrong_scope_fails():
+    # a VCD scope that misses the block annotates the ports alone
+    text = (CASES / "flow_lock_power.txt").read_text().replace("Annotated 40033", "Annotated 50")
+    with pytest.raises(flow.FlowError, match="50 of 39983"):
+        flow.lock_power_figures(text)
+
+
+def test_lock_power_missing_section_fails():
+    text = (CASES / "flow_lock_power.txt").read_text().replace("== power lock\n", "")
+    with pytest.raises(flow.FlowError, match="power lock"):
+        flow.lock_power_figures(text)

@@ -122,6 +122,13 @@ def test_calibration_icarus(tmp_path):
     results(output, CAL_CASES, MISSES)
 
 
+def test_lock_power_bench_locks_on_the_rtl(tmp_path):
+    # the flow's power in lock runs this testbench on the routed netlist
+    output = icarus(tmp_path, "lock_power_tb", [ROOT / "tb" / "lock_power_tb.sv", MODEL] + RTL)
+    assert "PASS lock: 2000 cycles dumped in lock" in output, output[-2000:]
+    assert (tmp_path / "lock_power.vcd").stat().st_size > 0
+
+
 def verilator_run(tmp_path, top, bench):
     code, log = run([tool("verilator"), "--binary", "--timing", "-j", "1", "--top-module", top,
                      "-Mdir", tmp_path / "obj", bench, MODEL] + RTL, tmp_path)
