@@ -28,22 +28,131 @@ N20 s3 t3b vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-
 * amplifier forces v(x) = v(nd)
 Xamp x nd pg ent enb pb vdd vss ref_opamp
 
+* The mirror, its cascodes and the CTAT diode are arrays of parallel instances, one line each,
+* because the ratio of the branches sets iref and an offset is averaged over an array. Junction
+* areas and perimeters are the single device's shared out.
+
 * mirror, every branch cascoded on vbc
 * The core runs at about 40 uA, four times the band DAC's unit need, because the relative
 * noise of every mirror stage down to the ring's tails falls with the current it carries.
 * The output branch keeps the others' ratio over the supply only while iref sits near v(nd),
 * because the cascodes' output conductance depends on their drain. The band DAC's input diode is
 * sized for that.
-N21 c1 pg vdd vdd pmos_lvt l=40n nfin=16 asej=1.9e-14 adej=1.9e-14 psej=9.52e-07 pdej=9.52e-07   $ 2x length for output resistance and matching
-N22 x vbc c1 vdd pmos_lvt l=20n nfin=16 asej=1.9e-14 adej=1.9e-14 psej=9.52e-07 pdej=9.52e-07   $ cascode, holds c1 at the same drop as c3
-N23 c2 pg vdd vdd pmos_lvt l=40n nfin=16 asej=1.9e-14 adej=1.9e-14 psej=9.52e-07 pdej=9.52e-07   $ matches N21
-N24 nd vbc c2 vdd pmos_lvt l=20n nfin=16 asej=1.9e-14 adej=1.9e-14 psej=9.52e-07 pdej=9.52e-07   $ matches N22
-N25 c3 pg vdd vdd pmos_lvt l=40n nfin=16 asej=1.9e-14 adej=1.9e-14 psej=9.52e-07 pdej=9.52e-07   $ output copy, matches N21
-N26 iref vbc c3 vdd pmos_lvt l=20n nfin=16 asej=1.9e-14 adej=1.9e-14 psej=9.52e-07 pdej=9.52e-07   $ output cascode, raises output resistance
+N21 c1 pg vdd vdd pmos_lvt l=40n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ 2x length for output resistance and matching; 16 x 1 fin
+N21_2 c1 pg vdd vdd pmos_lvt l=40n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ mirror
+N21_3 c1 pg vdd vdd pmos_lvt l=40n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ mirror
+N21_4 c1 pg vdd vdd pmos_lvt l=40n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ mirror
+N21_5 c1 pg vdd vdd pmos_lvt l=40n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ mirror
+N21_6 c1 pg vdd vdd pmos_lvt l=40n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ mirror
+N21_7 c1 pg vdd vdd pmos_lvt l=40n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ mirror
+N21_8 c1 pg vdd vdd pmos_lvt l=40n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ mirror
+N21_9 c1 pg vdd vdd pmos_lvt l=40n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ mirror
+N21_10 c1 pg vdd vdd pmos_lvt l=40n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ mirror
+N21_11 c1 pg vdd vdd pmos_lvt l=40n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ mirror
+N21_12 c1 pg vdd vdd pmos_lvt l=40n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ mirror
+N21_13 c1 pg vdd vdd pmos_lvt l=40n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ mirror
+N21_14 c1 pg vdd vdd pmos_lvt l=40n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ mirror
+N21_15 c1 pg vdd vdd pmos_lvt l=40n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ mirror
+N21_16 c1 pg vdd vdd pmos_lvt l=40n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ mirror
+N22 x vbc c1 vdd pmos_lvt l=20n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ cascode, holds c1 at the same drop as c3; 16 x 1 fin like N21
+N22_2 x vbc c1 vdd pmos_lvt l=20n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ cascode
+N22_3 x vbc c1 vdd pmos_lvt l=20n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ cascode
+N22_4 x vbc c1 vdd pmos_lvt l=20n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ cascode
+N22_5 x vbc c1 vdd pmos_lvt l=20n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ cascode
+N22_6 x vbc c1 vdd pmos_lvt l=20n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ cascode
+N22_7 x vbc c1 vdd pmos_lvt l=20n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ cascode
+N22_8 x vbc c1 vdd pmos_lvt l=20n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ cascode
+N22_9 x vbc c1 vdd pmos_lvt l=20n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ cascode
+N22_10 x vbc c1 vdd pmos_lvt l=20n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ cascode
+N22_11 x vbc c1 vdd pmos_lvt l=20n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ cascode
+N22_12 x vbc c1 vdd pmos_lvt l=20n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ cascode
+N22_13 x vbc c1 vdd pmos_lvt l=20n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ cascode
+N22_14 x vbc c1 vdd pmos_lvt l=20n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ cascode
+N22_15 x vbc c1 vdd pmos_lvt l=20n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ cascode
+N22_16 x vbc c1 vdd pmos_lvt l=20n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ cascode
+N23 c2 pg vdd vdd pmos_lvt l=40n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ matches N21
+N23_2 c2 pg vdd vdd pmos_lvt l=40n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ mirror
+N23_3 c2 pg vdd vdd pmos_lvt l=40n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ mirror
+N23_4 c2 pg vdd vdd pmos_lvt l=40n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ mirror
+N23_5 c2 pg vdd vdd pmos_lvt l=40n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ mirror
+N23_6 c2 pg vdd vdd pmos_lvt l=40n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ mirror
+N23_7 c2 pg vdd vdd pmos_lvt l=40n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ mirror
+N23_8 c2 pg vdd vdd pmos_lvt l=40n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ mirror
+N23_9 c2 pg vdd vdd pmos_lvt l=40n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ mirror
+N23_10 c2 pg vdd vdd pmos_lvt l=40n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ mirror
+N23_11 c2 pg vdd vdd pmos_lvt l=40n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ mirror
+N23_12 c2 pg vdd vdd pmos_lvt l=40n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ mirror
+N23_13 c2 pg vdd vdd pmos_lvt l=40n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ mirror
+N23_14 c2 pg vdd vdd pmos_lvt l=40n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ mirror
+N23_15 c2 pg vdd vdd pmos_lvt l=40n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ mirror
+N23_16 c2 pg vdd vdd pmos_lvt l=40n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ mirror
+N24 nd vbc c2 vdd pmos_lvt l=20n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ matches N22
+N24_2 nd vbc c2 vdd pmos_lvt l=20n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ cascode
+N24_3 nd vbc c2 vdd pmos_lvt l=20n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ cascode
+N24_4 nd vbc c2 vdd pmos_lvt l=20n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ cascode
+N24_5 nd vbc c2 vdd pmos_lvt l=20n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ cascode
+N24_6 nd vbc c2 vdd pmos_lvt l=20n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ cascode
+N24_7 nd vbc c2 vdd pmos_lvt l=20n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ cascode
+N24_8 nd vbc c2 vdd pmos_lvt l=20n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ cascode
+N24_9 nd vbc c2 vdd pmos_lvt l=20n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ cascode
+N24_10 nd vbc c2 vdd pmos_lvt l=20n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ cascode
+N24_11 nd vbc c2 vdd pmos_lvt l=20n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ cascode
+N24_12 nd vbc c2 vdd pmos_lvt l=20n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ cascode
+N24_13 nd vbc c2 vdd pmos_lvt l=20n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ cascode
+N24_14 nd vbc c2 vdd pmos_lvt l=20n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ cascode
+N24_15 nd vbc c2 vdd pmos_lvt l=20n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ cascode
+N24_16 nd vbc c2 vdd pmos_lvt l=20n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ cascode
+N25 c3 pg vdd vdd pmos_lvt l=40n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ output copy, matches N21
+N25_2 c3 pg vdd vdd pmos_lvt l=40n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ output copy
+N25_3 c3 pg vdd vdd pmos_lvt l=40n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ output copy
+N25_4 c3 pg vdd vdd pmos_lvt l=40n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ output copy
+N25_5 c3 pg vdd vdd pmos_lvt l=40n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ output copy
+N25_6 c3 pg vdd vdd pmos_lvt l=40n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ output copy
+N25_7 c3 pg vdd vdd pmos_lvt l=40n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ output copy
+N25_8 c3 pg vdd vdd pmos_lvt l=40n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ output copy
+N25_9 c3 pg vdd vdd pmos_lvt l=40n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ output copy
+N25_10 c3 pg vdd vdd pmos_lvt l=40n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ output copy
+N25_11 c3 pg vdd vdd pmos_lvt l=40n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ output copy
+N25_12 c3 pg vdd vdd pmos_lvt l=40n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ output copy
+N25_13 c3 pg vdd vdd pmos_lvt l=40n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ output copy
+N25_14 c3 pg vdd vdd pmos_lvt l=40n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ output copy
+N25_15 c3 pg vdd vdd pmos_lvt l=40n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ output copy
+N25_16 c3 pg vdd vdd pmos_lvt l=40n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ output copy
+N26 iref vbc c3 vdd pmos_lvt l=20n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ output cascode, raises output resistance; matches N22
+N26_2 iref vbc c3 vdd pmos_lvt l=20n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ output cascode
+N26_3 iref vbc c3 vdd pmos_lvt l=20n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ output cascode
+N26_4 iref vbc c3 vdd pmos_lvt l=20n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ output cascode
+N26_5 iref vbc c3 vdd pmos_lvt l=20n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ output cascode
+N26_6 iref vbc c3 vdd pmos_lvt l=20n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ output cascode
+N26_7 iref vbc c3 vdd pmos_lvt l=20n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ output cascode
+N26_8 iref vbc c3 vdd pmos_lvt l=20n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ output cascode
+N26_9 iref vbc c3 vdd pmos_lvt l=20n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ output cascode
+N26_10 iref vbc c3 vdd pmos_lvt l=20n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ output cascode
+N26_11 iref vbc c3 vdd pmos_lvt l=20n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ output cascode
+N26_12 iref vbc c3 vdd pmos_lvt l=20n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ output cascode
+N26_13 iref vbc c3 vdd pmos_lvt l=20n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ output cascode
+N26_14 iref vbc c3 vdd pmos_lvt l=20n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ output cascode
+N26_15 iref vbc c3 vdd pmos_lvt l=20n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ output cascode
+N26_16 iref vbc c3 vdd pmos_lvt l=20n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=5.95e-08 pdej=5.95e-08   $ output cascode
 N27 pg ent vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ disable pull-up on the mirror gates
 
 * CTAT diode
-N28 nd nd vss vss nmos_lvt l=20n nfin=64 asej=7.6e-14 adej=7.6e-14 psej=3.54e-06 pdej=3.54e-06   $ wide, so weak inversion and a Vgs slope that cancels the ring's own temperature slope
+N28 nd nd vss vss nmos_lvt l=20n nfin=4 asej=4.75e-15 adej=4.75e-15 psej=2.2125e-07 pdej=2.2125e-07   $ wide, so weak inversion and a Vgs slope that cancels the ring's own temperature slope; 16 x 4 fins for matching
+N28_2 nd nd vss vss nmos_lvt l=20n nfin=4 asej=4.75e-15 adej=4.75e-15 psej=2.2125e-07 pdej=2.2125e-07   $ CTAT diode
+N28_3 nd nd vss vss nmos_lvt l=20n nfin=4 asej=4.75e-15 adej=4.75e-15 psej=2.2125e-07 pdej=2.2125e-07   $ CTAT diode
+N28_4 nd nd vss vss nmos_lvt l=20n nfin=4 asej=4.75e-15 adej=4.75e-15 psej=2.2125e-07 pdej=2.2125e-07   $ CTAT diode
+N28_5 nd nd vss vss nmos_lvt l=20n nfin=4 asej=4.75e-15 adej=4.75e-15 psej=2.2125e-07 pdej=2.2125e-07   $ CTAT diode
+N28_6 nd nd vss vss nmos_lvt l=20n nfin=4 asej=4.75e-15 adej=4.75e-15 psej=2.2125e-07 pdej=2.2125e-07   $ CTAT diode
+N28_7 nd nd vss vss nmos_lvt l=20n nfin=4 asej=4.75e-15 adej=4.75e-15 psej=2.2125e-07 pdej=2.2125e-07   $ CTAT diode
+N28_8 nd nd vss vss nmos_lvt l=20n nfin=4 asej=4.75e-15 adej=4.75e-15 psej=2.2125e-07 pdej=2.2125e-07   $ CTAT diode
+N28_9 nd nd vss vss nmos_lvt l=20n nfin=4 asej=4.75e-15 adej=4.75e-15 psej=2.2125e-07 pdej=2.2125e-07   $ CTAT diode
+N28_10 nd nd vss vss nmos_lvt l=20n nfin=4 asej=4.75e-15 adej=4.75e-15 psej=2.2125e-07 pdej=2.2125e-07   $ CTAT diode
+N28_11 nd nd vss vss nmos_lvt l=20n nfin=4 asej=4.75e-15 adej=4.75e-15 psej=2.2125e-07 pdej=2.2125e-07   $ CTAT diode
+N28_12 nd nd vss vss nmos_lvt l=20n nfin=4 asej=4.75e-15 adej=4.75e-15 psej=2.2125e-07 pdej=2.2125e-07   $ CTAT diode
+N28_13 nd nd vss vss nmos_lvt l=20n nfin=4 asej=4.75e-15 adej=4.75e-15 psej=2.2125e-07 pdej=2.2125e-07   $ CTAT diode
+N28_14 nd nd vss vss nmos_lvt l=20n nfin=4 asej=4.75e-15 adej=4.75e-15 psej=2.2125e-07 pdej=2.2125e-07   $ CTAT diode
+N28_15 nd nd vss vss nmos_lvt l=20n nfin=4 asej=4.75e-15 adej=4.75e-15 psej=2.2125e-07 pdej=2.2125e-07   $ CTAT diode
+N28_16 nd nd vss vss nmos_lvt l=20n nfin=4 asej=4.75e-15 adej=4.75e-15 psej=2.2125e-07 pdej=2.2125e-07   $ CTAT diode
 
 * cascode bias
 N29 vbc nd vss vss nmos_lvt l=20n nfin=16 asej=1.9e-14 adej=1.9e-14 psej=9.52e-07 pdej=9.52e-07   $ quarter copy of the diode current

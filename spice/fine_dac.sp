@@ -3,10 +3,28 @@
 
 * Every PMOS source is cascoded on vpf, which is made against vdd and bypassed to vdd.
 
+* N2, N3 and N6 are arrays of parallel instances, one line each, for matching. Junction areas
+* and perimeters are the single device's shared out.
+
 * copy of the band current
 N1 pf vbc x vss nmos_lvt l=20n nfin=4 asej=4.75e-15 adej=4.75e-15 psej=3.04e-07 pdej=3.04e-07   $ cascode, same density as the band DAC
-N2 x vbn vss vss nmos_lvt l=40n nfin=4 asej=4.75e-15 adej=4.75e-15 psej=3.04e-07 pdej=3.04e-07   $ 4/48 of the band DAC diode, sets the fine share
-N3 pf pf vdd vdd pmos_lvt l=40n nfin=169 asej=2.01e-13 adej=2.01e-13 psej=9.21e-06 pdej=9.21e-06   $ 1.25 fins a unit, 127 steered plus 8 offset
+N2 x vbn vss vss nmos_lvt l=40n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=7.6e-08 pdej=7.6e-08   $ 4/48 of the band DAC diode, sets the fine share; 4 x 1 fin for matching
+N2_2 x vbn vss vss nmos_lvt l=40n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=7.6e-08 pdej=7.6e-08   $ copy of vbn
+N2_3 x vbn vss vss nmos_lvt l=40n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=7.6e-08 pdej=7.6e-08   $ copy of vbn
+N2_4 x vbn vss vss nmos_lvt l=40n nfin=1 asej=1.1875e-15 adej=1.1875e-15 psej=7.6e-08 pdej=7.6e-08   $ copy of vbn
+N3 pf pf vdd vdd pmos_lvt l=40n nfin=13 asej=1.546e-14 adej=1.546e-14 psej=7.085e-07 pdej=7.085e-07   $ 1.25 fins a unit, 127 steered plus 8 offset; 13 x 13 fins for matching
+N3_2 pf pf vdd vdd pmos_lvt l=40n nfin=13 asej=1.546e-14 adej=1.546e-14 psej=7.085e-07 pdej=7.085e-07   $ PMOS diode
+N3_3 pf pf vdd vdd pmos_lvt l=40n nfin=13 asej=1.546e-14 adej=1.546e-14 psej=7.085e-07 pdej=7.085e-07   $ PMOS diode
+N3_4 pf pf vdd vdd pmos_lvt l=40n nfin=13 asej=1.546e-14 adej=1.546e-14 psej=7.085e-07 pdej=7.085e-07   $ PMOS diode
+N3_5 pf pf vdd vdd pmos_lvt l=40n nfin=13 asej=1.546e-14 adej=1.546e-14 psej=7.085e-07 pdej=7.085e-07   $ PMOS diode
+N3_6 pf pf vdd vdd pmos_lvt l=40n nfin=13 asej=1.546e-14 adej=1.546e-14 psej=7.085e-07 pdej=7.085e-07   $ PMOS diode
+N3_7 pf pf vdd vdd pmos_lvt l=40n nfin=13 asej=1.546e-14 adej=1.546e-14 psej=7.085e-07 pdej=7.085e-07   $ PMOS diode
+N3_8 pf pf vdd vdd pmos_lvt l=40n nfin=13 asej=1.546e-14 adej=1.546e-14 psej=7.085e-07 pdej=7.085e-07   $ PMOS diode
+N3_9 pf pf vdd vdd pmos_lvt l=40n nfin=13 asej=1.546e-14 adej=1.546e-14 psej=7.085e-07 pdej=7.085e-07   $ PMOS diode
+N3_10 pf pf vdd vdd pmos_lvt l=40n nfin=13 asej=1.546e-14 adej=1.546e-14 psej=7.085e-07 pdej=7.085e-07   $ PMOS diode
+N3_11 pf pf vdd vdd pmos_lvt l=40n nfin=13 asej=1.546e-14 adej=1.546e-14 psej=7.085e-07 pdej=7.085e-07   $ PMOS diode
+N3_12 pf pf vdd vdd pmos_lvt l=40n nfin=13 asej=1.546e-14 adej=1.546e-14 psej=7.085e-07 pdej=7.085e-07   $ PMOS diode
+N3_13 pf pf vdd vdd pmos_lvt l=40n nfin=13 asej=1.548e-14 adej=1.548e-14 psej=7.08e-07 pdej=7.08e-07   $ PMOS diode
 
 * PMOS cascode gate: diode on a triode device
 NS sk vbn vss vss nmos_lvt l=40n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07   $ a quarter of N2
@@ -91,7 +109,12 @@ NP6 vfp fb6 u6 vdd pmos_lvt l=20n nfin=64 asej=7.6e-14 adej=7.6e-14 psej=3.54e-0
 NN6 vfn fd6 u6 vdd pmos_lvt l=20n nfin=64 asej=7.6e-14 adej=7.6e-14 psej=3.54e-06 pdej=3.54e-06   $ steers to the latch side
 
 * output diodes, an eighth of the ring devices
-N6 vfp vfp vss vss nmos_lvt l=40n nfin=6 asej=7.13e-15 adej=7.13e-15 psej=4.12e-07 pdej=4.12e-07   $ an eighth of the fine source
+N6 vfp vfp vss vss nmos_lvt l=40n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=6.867e-08 pdej=6.867e-08   $ an eighth of the fine source; 6 x 1 fin for matching
+N6_2 vfp vfp vss vss nmos_lvt l=40n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=6.867e-08 pdej=6.867e-08   $ fine diode
+N6_3 vfp vfp vss vss nmos_lvt l=40n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=6.867e-08 pdej=6.867e-08   $ fine diode
+N6_4 vfp vfp vss vss nmos_lvt l=40n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=6.867e-08 pdej=6.867e-08   $ fine diode
+N6_5 vfp vfp vss vss nmos_lvt l=40n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=6.867e-08 pdej=6.867e-08   $ fine diode
+N6_6 vfp vfp vss vss nmos_lvt l=40n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=6.865e-08 pdej=6.865e-08   $ fine diode
 N7 vfn vfn vss vss nmos_lvt l=20n nfin=3 asej=3.56e-15 adej=3.56e-15 psej=2.5e-07 pdej=2.5e-07   $ an eighth of the latch tail
 
 * bypass

@@ -3,6 +3,7 @@
 The cells repeat each crossing-setting device K times, one line an instance, so they are written from the
 sizes below. Edit this file and rerun it (python3 spice/make_dco_cells.py), never the .sp files. band_dac and fine_dac are hand-written cells.
 """
+from decimal import Decimal
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent
@@ -22,10 +23,31 @@ def d(name,dr,g,s,typ,nfin,l,why):
     b='vss' if typ=='n' else 'vdd'
     m='nmos_lvt' if typ=='n' else 'pmos_lvt'
     return f"{name} {dr} {g} {s} {b} {m} l={l}n nfin={nfin} {jn(nfin)}   $ {why}"
+def array(name,dr,g,s,typ,nfin,l,why,label,count):
+    # The single device's junction areas and perimeters are shared out by fins, the last instance
+    # taking the remainder, so bench/merge.py fuses the instances back into exactly that device.
+    b='vss' if typ=='n' else 'vdd'
+    m='nmos_lvt' if typ=='n' else 'pmos_lvt'
+    base,extra=divmod(nfin,count)
+    fins=[base+(1 if i<extra else 0) for i in range(count)]
+    shares={}
+    for item in jn(nfin).split():
+        key,value=item.split('=')
+        whole=Decimal(value)
+        exact=[whole*f/nfin for f in fins[:-1]]
+        parts=[x if len(x.normalize().as_tuple().digits)<=5 else Decimal(f"{float(x):.4g}") for x in exact]
+        shares[key]=parts+[whole-sum(parts)]
+    lines=[]
+    for i,f in enumerate(fins):
+        junction=" ".join(f"{key}={float(parts[i]):.6g}" for key,parts in shares.items())
+        lines.append(f"{name if i==0 else f'{name}_{i+1}'} {dr} {g} {s} {b} {m} l={l}n nfin={f} {junction}   $ {why if i==0 else label}")
+    return "\n".join(lines)
 def group(name,dr,g,s,typ,nfin,l,why):
     return "\n".join(d(f"{name}_{i+1}",dr,g,s,typ,nfin,l,why if i==0 else why.split(',')[0]) for i in range(K))
 def wires(nets):
     return "\n".join(f"Cw_{n} {n} vss {{0.15f*wire*cscale}}" for n in nets)
+LOAD_ARRAY=12
+TAIL_ARRAY=16
 S=dict(pair=18, diode=45, bias=45, latch=2, ltail=2, tail=32, casc=288, fine=48, bpair=36, bdiode=90, bbias=90, btail=64, bcasc=576, bscale=2, vcdiode=28, vctriode=2, vctl=20, alpha=4, pdiode=8)
 
 def inv(name, i, o, n=1, p=1, why='minimum, static level'):
@@ -117,13 +139,16 @@ write('dco_ring.sp', ring)
 lb=f"""* load_bias: replica of one side of the load at the cell's whole current
 .subckt load_bias vbn vbc vfp vfn vbp vdd vss
 
+* The replica's load halves and tail are arrays of parallel instances, one line each, for
+* matching: an offset of the tail moves vbp, and so the ring's swing, against the ring's own tails.
+
 * replica load, an eighth of one side
-{d('N1','vbp','vbp','vdd','p',S['diode']*K//8,40,'an eighth of the diode half')}
-{d('N2','vbp','vbp','vdd','p',S['bias']*K//8,40,'an eighth of the biased half')}
+{array('N1','vbp','vbp','vdd','p',S['diode']*K//8,40,f"an eighth of the diode half, {LOAD_ARRAY} instances for matching",'replica diode half',LOAD_ARRAY)}
+{array('N2','vbp','vbp','vdd','p',S['bias']*K//8,40,f"an eighth of the biased half, {LOAD_ARRAY} instances for matching",'replica biased half',LOAD_ARRAY)}
 
 * an eighth of the cell current
 {d('N3','vbp','vbc','y','n',S['casc']//8,20,'cascode, an eighth of the ring cascode')}
-{d('N4','y','vbn','vss','n',S['tail']*K//8,40,'an eighth of the ring tail')}
+{array('N4','y','vbn','vss','n',S['tail']*K//8,40,f"an eighth of the ring tail, {TAIL_ARRAY} x {S['tail']*K//8//TAIL_ARRAY} fins for matching",'replica tail',TAIL_ARRAY)}
 {d('N5','vbp','vfp','vss','n',S['fine']//8,40,'an eighth of the fine source')}
 {d('N6','vbp','vfn','vss','n',S['ltail']*K//8,20,'an eighth of the latch tail')}
 
