@@ -5,6 +5,7 @@ import os
 import random
 import re
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -355,10 +356,29 @@ def nominal_start(folder, header, cells, band, fine, trim):
     The ring's balanced point is unstable, and with offsets Newton lost it even from the nominal
     .nodeset, so the ring's nodes are held at their nominal values through the operating point
     and let go at time zero, where the kick starts the ring anyway."""
-    path = Path(folder, "nominal_op.sp")
+    path = Path(folder, f"nominal_op_b{band}_f{fine}_t{trim}.sp")
     path.write_text(op_deck(header, f".include {cells}\n.include {spice.ROOT / 'spice' / 'dco.sp'}",
                             body(band, fine, trim), "", f"dco nominal operating point, band {band} fine {fine} trim {trim}"))
     return start_lines(spice.run(path, folder))
+
+
+class NominalStarts:
+    """Nominal operating points at the codes that the seeds run at, each found once.
+
+    Every run starts from the nominal point at its own codes. From the point at the nominal codes
+    the operating point of seeds 9, 17 and 20 at ff failed at their steered codes (bands 14, 21
+    and 0), even from half their offsets."""
+
+    def __init__(self, folder, header, cells, trim):
+        self.folder, self.header, self.cells, self.trim = folder, header, cells, trim
+        self.found = {}
+        self.lock = threading.Lock()
+
+    def __call__(self, codes):
+        with self.lock:
+            if codes not in self.found:
+                self.found[codes] = nominal_start(self.folder, self.header, self.cells, *codes, self.trim)
+            return self.found[codes]
 
 
 def run_seed(folder, header, library, start, seed, codes, trim, path):
@@ -493,15 +513,16 @@ def seed_deck(folder, header, library, start, seed, codes, trim, period, cycles,
     return path, data
 
 
-def seed_run(folder, header, library, start, curve, seed, codes, trim, cycles):
+def seed_run(folder, header, library, starts, curve, seed, codes, trim, cycles):
     """The seed steered onto the target by its own frequency, then its period and eight spacings.
 
     A short run at the nominal codes gives the seed's frequency there, and the nominal curve scaled
     by it gives the codes for the target. A full run follows at those codes, and one more where the
     full run lands outside the tolerance. The codes may end at a range end short of the target."""
     period = 1 / curve.frequency(*codes)
+    start = starts(codes)
     path, data = seed_deck(folder, header, library, start, seed, codes, trim, period, FREQUENCY_CYCLES, "f")
-    start = run_seed(folder, header, library, start, seed, codes, trim, path)
+    run_seed(folder, header, library, start, seed, codes, trim, path)
     times, pairs = read_waves(data)
     edges = dco.rising_crossings(times, pairs[0], SETTLE_CYCLES * period)
     if len(edges) < 2:
@@ -513,8 +534,9 @@ def seed_run(folder, header, library, start, curve, seed, codes, trim, cycles):
         if attempt > 1 and codes == tried[-1][0]:
             break
         period = 1 / (scale * curve.frequency(*codes))
+        start = starts(codes)
         path, data = seed_deck(folder, header, library, start, seed, codes, trim, period, cycles, f"s{attempt}")
-        start = run_seed(folder, header, library, start, seed, codes, trim, path)
+        run_seed(folder, header, library, start, seed, codes, trim, path)
         times, pairs = read_waves(data)
         measured, gaps = spacings(phase_edges(times, pairs, SETTLE_CYCLES * period), min_cycles=cycles - 2)
         tried.append((codes, 1 / measured))
@@ -559,7 +581,8 @@ def main():
     for point, value in zip(extra, pool.map(measure_one, [(point, 64, trim) for point in extra])):
         found[point, 64] = value
     curve = NominalCurve(found, gain)
-    start = nominal_start(folder, header, merged, band, fine, trim)
+    starts = NominalStarts(folder, header, merged, trim)
+    starts((band, fine))
     search_cpu = spice.cpu_seconds()
     print(f"# corner {corner}: trim {trim}, band {band}, fine {fine}, nominal "
           f"{curve.frequency(band, fine) / 1e9:.4f} GHz by the curve")
@@ -569,7 +592,7 @@ def main():
 
     # seeds, every device with its own offset, each steered onto 4 GHz at the trim
     library = library_of(netlist)
-    jobs = {seed: pool.submit(seed_run, folder, header, library, start, curve, seed, (band, fine), trim,
+    jobs = {seed: pool.submit(seed_run, folder, header, library, starts, curve, seed, (band, fine), trim,
                               args.cycles)
             for seed in args.seeds}
     worst = None
