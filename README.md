@@ -57,7 +57,7 @@ corner. Corners: tt (0.70 V, 25 C), ss (0.665 V, 110 C, passives 1.2), ff (0.735
 | saff_delay | at most 60 ps | 39.0 | 44.7 | 26.1 | transistors, TDC bench (3) |
 | ckr_delay / count_valid, 3.5 to 5.4 GHz | 0.65 / 0.70 ns | 0.599 / 0.612 | 0.626 / 0.659 | 0.585 / 0.602 | transistors, TDC bench (3) |
 | count_slack_low, count at the capture edge less setup and 5% derate, 3.1 GHz | at least 0 ns | 0.996 | 0.960 | 1.010 | transistors, TDC bench (3) |
-| phase_spacing, worst adjacent spacing error at 4 GHz over 20 seeds, 10 mV a device | at most 3.0 ps | not measured: seed 17; 8.12 ps on the 4 seeds at 4 GHz | not measured: seeds 6 and 17; 7.43 ps on the 8 seeds at 4 GHz | not measured: seeds 2, 3, 5, 11, 14 and 17; 8.53 ps on the 3 seeds at 4 GHz | transistors, every parallel instance a device, mismatch bench (10), outside CI; most seeds can't reach 4 GHz at the trim (doc/mismatch.md) |
+| phase_spacing, worst adjacent spacing error at 4 GHz over 20 seeds, 10 mV a device | at most 3.0 ps | 8.755 | 8.006 | 10.803 | transistors, every parallel instance a device, mismatch bench (10), outside CI; not met, the ring's and buffers' loads, tails and pairs set the error (doc/mismatch.md) |
 | lock_typical and lock, settle time from the start of tracking | at most 250 ns | 136.1 | 132.1 | 148.1 | loop bench (4), settling run of the two-run form (stand-in DCO and TDC fitted at the corner, logic co-simulated) |
 | Time to half a TDC step of the final value (printed) | | 168.1 | 156.1 | 168.1 | loop bench (4), settling run |
 | settle_drift, mean error of the last 16 edges against the 16 before | within 2 ps | 0.51 | 0.82 | -0.87 | loop bench (4), settling run; the last whole transistor runs (20a90ed) gave 3.56 at tt and 2.24 at ss |
@@ -135,9 +135,9 @@ Runs:
    the logic's share is the plan's allocation until the OpenROAD flow gives it.
 9. `signoff sim signoff/naiphase.toml budget --corner <corner>` on 0c068c5 (doc/budget.md), about 900 s of CPU a
    corner on two cores. The phase noise by source at the worst corner is doc/plots/budget_worst.png.
-10. `signoff sim signoff/naiphase.toml mismatch --corner <corner>` on d229fa4 (doc/mismatch.md), whose
-    configuration listed the bench, two seeds at a time; CPU 1775 / 1291 / 2534 s at tt / ss / ff. The bench is not
-    in CI's sign-off run (signoff/pending, phase_spacing), and `make mismatch CORNER=<corner>` runs it.
+10. `make mismatch CORNER=<corner>` on 15beb33 at tt and ss and on ddc21b6 at ff (doc/mismatch.md), three seeds at
+    a time; CPU 1721 / 1351 / 2098 s at tt / ss / ff. The bench is not in CI's sign-off run (signoff/pending,
+    phase_spacing).
 11. `signoff sim signoff/naiphase.toml flow` on da3c782, whose configuration listed the bench, (doc/flow.md), the stock OpenROAD flow of `$FLOW_HOME` on
     asap7 with two cores; 40.7 min wall and 4273 s CPU (the bench's wall_s and cpu_s), 21 min of it in the
     detailed router.

@@ -8,6 +8,8 @@ Each dco_cell contains an NMOS pair on a cascoded tail, a symmetric PMOS load on
 
 The devices that set the crossings (pair, loads, latch, latch tail and tail) are written as 12 parallel instances. With 10 mV of threshold sigma per device, this cuts a pair's offset from 14 mV to 4 mV and the sigma of an adjacent phase spacing from about 3.7 ps to about 1.1 ps. bench/merge.py fuses each group into one device of the summed fins and junctions for runs without mismatch.
 
+The bias chain's current-setting devices are arrays of parallel instances too (band_dac's input diode, its copy, the PMOS input, offset and units and the tail replica, ctat_ref's mirror, cascodes and CTAT diode, the reference amplifier's followers, pair and mirror load, fine_dac's copy and diodes, and load_bias's replica). A single device there carried the whole offset of 10 mV, and the input diode's copy alone moved the frequency by 29%. These arrays share out the single device's junction areas and perimeters, so they merge back into exactly the device they replace (doc/failures/mismatch.md).
+
 | Device (per cell) | Fins | Length |
 |---|---|---|
 | Pair, each side | 12 x 18 | 20 nm |

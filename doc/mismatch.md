@@ -6,7 +6,7 @@ The mismatch bench (bench/mismatch.py) runs the dco level on transistors with a 
 
 Every BSIM-CMG instance gets its own delvtrand, drawn from a normal distribution of 10 mV sigma. The kit's OSDI model takes delvtrand as an instance parameter and it moves the device: a 4-fin nmos_lvt at 0.35 V gate and 0.7 V drain went from a threshold of 287.1 mV and 26.5 uA to 277.1 mV and 29.9 uA with delvtrand = 0.01 (a scratch deck at tt).
 
-ngspice gives a subcircuit one set of instance lines, so every instance of a subcircuit would share its offsets. The bench therefore writes a copy of each subcircuit for each instance path (dco_cell__xdco_xring_x1 and so on), with the instance names unchanged, so node names such as xdco.r0p stay as they are. Parallel instances stay devices of their own and the netlist is never merged for the seeds. Each offset comes from Python's generator seeded with the seed and the device's path (for example `4/xdco.xring.x1.npa_3`), so adding or removing a device leaves every other device's offset unchanged. A seed's deck holds 1179 devices.
+ngspice gives a subcircuit one set of instance lines, so every instance of a subcircuit would share its offsets. The bench therefore writes a copy of each subcircuit for each instance path (dco_cell__xdco_xring_x1 and so on), with the instance names unchanged, so node names such as xdco.r0p stay as they are. Parallel instances stay devices of their own and the netlist is never merged for the seeds. Each offset comes from Python's generator seeded with the seed and the device's path (for example `4/xdco.xring.x1.npa_3`), so adding or removing a device leaves every other device's offset unchanged. A seed's deck holds 1503 devices.
 
 ## Loads
 
@@ -14,10 +14,10 @@ Each phase line carries its 24 fF lane load and the inputs that the tdc level pu
 
 ## Operating point and frequency
 
-The row is at 4 GHz, and the offsets in the bias chain move the frequency far more than the band steps, so every seed is steered onto 4 GHz at the corner's trim, as the calibration would do on a die.
+The row is at 4 GHz, and the offsets still move a seed's frequency at the nominal codes by up to 24%, far more than a band step, so every seed is steered onto 4 GHz at the corner's trim, as the calibration would do on a die.
 
 1. The nominal search runs with parallel instances merged, which is exact without offsets. The trim is found by bisection on the balance of the two range margins (band 0 fine 0 against band 31 fine 127), and gives the same code as the DCO bench's search as long as the balance falls with trim. The band nearest 4 GHz at fine 64 is then found by bisection, and fine by a straight line between two measured fine codes. Bands 0, 8, 16, 24 and 31 at fine 64 complete a nominal curve.
-2. The nominal operating point at those codes gives the start of every seed's own operating point. The ring's 20 nodes are held there by .ic (with offsets Newton lost the ring's unstable balanced point even from a full .nodeset), and every other node gets a .nodeset. Where a seed's operating point still fails, its operating point at half its offsets is found first and used as the start.
+2. The nominal operating point at the codes of a run gives the start of the seed's own operating point there, and each set of codes is solved once for all seeds. The ring's 20 nodes are held there by .ic (with offsets Newton lost the ring's unstable balanced point even from a full .nodeset), and every other node gets a .nodeset. Where a seed's operating point still fails, its operating point at half its offsets is found first and used as the start.
 3. A short run at the nominal codes (6 settling cycles, 4 measured) gives the seed's frequency. The nominal curve, scaled by the ratio of the seed's frequency to the nominal one at those codes, gives the codes for 4 GHz.
 4. A full run follows there, and up to two more until the seed is within 1% of 4 GHz. A seed that can't get there at the trim ends at the codes that bring it nearest, is marked OFF TARGET in the log and is counted in seeds_off_target. Its spacing is still measured and still enters the worst figure.
 
@@ -44,22 +44,23 @@ NAIPHASE_WORKERS sets how many seeds run at once, one ngspice thread each (3 by 
 
 ## Results
 
-The row is not met at any corner. From `signoff sim signoff/naiphase.toml mismatch --corner <corner>` on d229fa4, on this machine with two seeds at a time:
+The row is not met at any corner. From `make mismatch CORNER=<corner>` on this machine with three seeds at a time, tt and ss on 15beb33 and ff on ddc21b6, whose only change is the start of a seed's steered runs:
 
 | | tt | ss | ff |
 |---|---|---|---|
 | Trim, nominal band and fine for 4 GHz | 6, 12, 77 | 10, 12, 72 | 1, 11, 65 |
-| Seeds within 1% of 4 GHz | 3, 4, 11, 19 | 3, 4, 5, 11, 12, 15, 18, 19 | 15, 18, 19 |
-| Worst spacing error of those (seed) | 8.12 ps (3) | 7.43 ps (15) | 8.53 ps (15) |
-| Seeds off target | 15 | 10 | 11 |
-| Worst over the off-target seeds (seed, frequency) | 10.81 ps (14, 8.13 GHz) | 9.14 ps (14, 5.74 GHz) | 10.74 ps (9, 3.22 GHz) |
-| Seeds without a spacing | 17 | 6, 17 | 2, 3, 5, 11, 14, 17 |
-| spacing_error_ps | not printed | not printed | not printed |
-| cpu_s (search, seeds) | 1775 (173, 1605) | 1291 (143, 1149) | 2534 (146, 2388) |
+| Seeds' frequency at those codes | 3.27 to 4.83 GHz | 3.43 to 4.63 GHz | 3.13 to 4.97 GHz |
+| Seeds within 1% of 4 GHz | 17 | 18 | 17 |
+| Seeds off target (frequency at the end) | 13 (4.110 GHz), 15 (4.093 GHz), 19 (3.898 GHz) | 3 (3.876 GHz), 18 (4.072 GHz) | 3 (3.841 GHz), 4 (3.765 GHz), 15 (4.111 GHz) |
+| Seeds failed | none | none | none |
+| spacing_error_ps (worst_seed) | 8.755 (10) | 8.006 (10) | 10.803 (19) |
+| cpu_s (search, seeds) | 1721 (132, 1589) | 1351 (117, 1235) | 2098 (143, 1954) |
 
-Two things fail. The bias chain moves a seed's frequency at the nominal codes from below 2.4 GHz to 8.8 GHz at tt, so most seeds can't reach 4 GHz at the corner's trim, and seeds 17 (every corner), 6 (ss) and 3 and 14 (ff) gave too few edges where the bench ran them. At ff the operating point of seeds 2, 5 and 11 failed even from half their offsets. The seeds that do reach 4 GHz miss 3 ps by a factor of two to three, and the loads, tails and pairs of the ring and the buffers set that error (doc/failures/mismatch.md has the breakdown). With no figure printed, the row reads as not measured at every corner, and it stays on the pending list with both causes.
+The bias chain's arrays (doc/failures/mismatch.md) keep every seed's frequency at the nominal codes between 3.13 and 4.97 GHz, 0.78 to 1.24 times the nominal, which band and fine can take back at the corner's trim (they span 3.10 to 5.22 GHz at tt). Before them the seeds ran at 2.29 to 8.76 GHz at tt and most could not reach 4 GHz. The seeds that end off target could reach 4 GHz, but the bench's three steered runs hop between bands whose steps differ from the nominal curve's. Their spacing is still measured and enters the figure.
 
-The bench's CPU is 1300 to 2500 s a corner, against an aim of about 600. Most seeds take a short run and two or three full runs to be steered, and a full run of 1179 devices over 12 cycles takes 25 to 40 s.
+The loads, tails and pairs of the ring and the buffers set the spacing error. The worst seed at tt and ss is 10, whose spacing from ph1 to ph2 is 22.47 ps at tt against a T/8 of 31.23 ps. Nine times the instances of the pairs and loads and eight times the tails, with their junctions shared out so that the merged netlist stays as it is, brought the six worst seeds at tt to 0.5 to 2.0 ps, but the bench would then take 10000 to 14000 s of CPU a corner, and it has not been run over all 20 seeds (doc/failures/mismatch.md).
+
+The bench's CPU is 1350 to 2098 s a corner, against an aim of about 600. Most seeds take a short run and one or two full runs to be steered, and a full run of 1503 devices over 12 cycles takes about 30 s at tt (the seeds' 1589 s over 35 full and 20 short runs).
 
 No circuit fault is aimed at this bench yet, since a fault must turn a passing row into a failing one.
 
