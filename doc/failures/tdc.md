@@ -68,3 +68,20 @@ The first run of the changed retimer and count_reg in the tdc bench's deck stopp
 ## Sampler decision moved by a 3 ps step
 
 With the smooth phases we tried a 3 ps maximum step instead of 2 ps, on 24 ns copies of the bench's 3g5 and 5g4 decks at tt (`ngspice -b`, read by the bench's analysis). At 3g5 every figure stayed within 0.4 ps of the 2 ps run. At 5g4 the sampler delay fell from 31.3 to 28.0 ps. The sclk edge came 0.4 ps later against the phases in both cases, and at 5g4 one edge landed that close to a crossing, so the s2 sampler kept its state where the 2 ps run saw it toggle after 31 ps. The step stays at 2 ps.
+
+## Runt on ckr at every DCO rise
+The tdc bench at ss with the wire load doubled (`signoff sim signoff/naiphase.toml tdc --corner ss --at wire=2` on
+75a3c87) stopped on its first read at 3.1 GHz with "2 ckr edges after the edge". ckr carried a pulse on every rising
+edge of dco_clk while it should have stayed low, peaking at 0.36 V with wire = 2 and at 0.29 to 0.31 V with wire = 1
+(CI's run of d66b225, every case at ss), just under the bench's threshold of half of vdd. count_reg takes ckr as its
+clock, so the pulse reached 23 clock fins every DCO cycle.
+
+Both retimer flops are true single-phase flops. While ck is low, stage 2 precharges y high, and when ck rises with a
+low input the stage-3 stack (ck and y) conducts until stage 2 has pulled y down. The stage-2 stack had 2 fins and the
+drive flop's stage 3 had 3, so y fell slower than qb. A scratch deck of the retimer alone, with count_reg on ckr and
+a 3.1 GHz clock through two inverters, showed qb falling to 0.17 V and ckr rising to 0.39 V at ss (0.45 V with wire =
+2), and the first flop's output r1 carrying 0.30 V at the second flop's input.
+
+Stage 2 is now 6 fins in the drive flop and 4 in the first flop. In the scratch deck the runts fell below 0.1 V at tt,
+ss and ff with either wire load, and the clock-to-ckr delay did not move at the deck's 1 ps resolution (17 ps at ss).
+The wider stack adds gate load to x and to the clock, so the tdc bench was run again at every corner:
