@@ -1,0 +1,75 @@
+"""Random-stimulus comparison of naiphase_ctrl with its RTL at an earlier revision, every output on every clock edge."""
+import argparse
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "tb" / "ctrl_compare_tb.sv"
+MODEL = ROOT / "tb" / "dco_model.sv"
+SUFFIX = "_reference"
+
+
+def git(*args):
+    return subprocess.run(["git", "-C", str(ROOT), *args], check=True, capture_output=True,
+                          text=True).stdout
+
+
+def reference_sources(revision, folder):
+    """The revision's rtl/*.sv with every module renamed to name_reference."""
+    paths = [line for line in git("ls-tree", "--name-only", revision, "rtl/").split()
+             if line.endswith(".sv")]
+    if not paths:
+        raise SystemExit(f"no rtl/*.sv at {revision}")
+    texts = {path: git("show", f"{revision}:{path}") for path in paths}
+    names = sorted({name for text in texts.values()
+                    for name in re.findall(r"^\s*module\s+(\w+)", text, re.M)})
+    pattern = re.compile(r"\b(" + "|".join(map(re.escape, names)) + r")\b")
+    folder.mkdir(parents=True, exist_ok=True)
+    written = []
+    for path, text in texts.items():
+        target = folder / (Path(path).stem + SUFFIX + ".sv")
+        target.write_text(pattern.sub(lambda match: match.group(1) + SUFFIX, text))
+        written.append(target)
+    return written
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--reference", required=True, help="git revision of the reference RTL")
+    parser.add_argument("--folder", type=Path, required=True)
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--scenarios", type=int, default=100)
+    parser.add_argument("--cycles", type=int, default=5000)
+    args = parser.parse_args()
+
+    folder = args.folder.resolve()
+    if folder.exists():
+        shutil.rmtree(folder)
+    reference = reference_sources(args.reference, folder / "reference")
+    rtl = sorted((ROOT / "rtl").glob("*.sv"))
+
+    build = subprocess.run(
+        ["verilator", "--binary", "--timing", "-j", "1", "-Wno-fatal", "--top-module",
+         "ctrl_compare_tb", f"-GSEED={args.seed}", f"-GSCENARIOS={args.scenarios}",
+         f"-GCYCLES={args.cycles}", "-Mdir", str(folder / "obj"), str(BENCH), str(MODEL)]
+        + [str(path) for path in rtl + reference],
+        cwd=folder, capture_output=True, text=True)
+    if build.returncode != 0:
+        sys.exit("verilator build failed:\n" + (build.stdout + build.stderr)[-3000:])
+
+    run = subprocess.run([str(folder / "obj" / "Vctrl_compare_tb")], cwd=folder,
+                         capture_output=True, text=True)
+    print(run.stdout, end="")
+    done = re.search(r"^DONE seed=\d+ scenarios=\d+ cycles=\d+ compared=(\d+) mismatches=(\d+)$",
+                     run.stdout, re.M)
+    if run.returncode != 0 or not done:
+        sys.exit("the comparison ended without its DONE line:\n" + run.stderr[-3000:])
+    if int(done.group(1)) == 0 or int(done.group(2)) != 0:
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
