@@ -1,4 +1,4 @@
-"""Random-stimulus comparison of naiphase_ctrl with its RTL at an earlier revision, every output on every clock edge."""
+"""naiphase_ctrl against its RTL at an earlier revision: a random-stimulus comparison of every output on every clock edge, or (--formal) yosys's equivalence check of the registers matched by name."""
 import argparse
 import re
 import shutil
@@ -36,6 +36,28 @@ def reference_sources(revision, folder):
     return written
 
 
+def formal(rtl, reference, folder):
+    """equiv_make on the two flattened designs, then equiv_simple; every $equiv cell must be proven."""
+    script = folder / "equivalence.ys"
+    script.write_text("\n".join([
+        "read_slang " + " ".join(map(str, reference)) + " --top naiphase_ctrl" + SUFFIX,
+        "read_slang " + " ".join(map(str, rtl)) + " --top naiphase_ctrl",
+        "proc", "memory", "opt_clean", "async2sync",
+        "equiv_make naiphase_ctrl" + SUFFIX + " naiphase_ctrl equiv",
+        "hierarchy -top equiv", "opt_clean", "equiv_simple", "equiv_status", ""]))
+    proc = subprocess.run(["yosys", "-q", "-l", str(folder / "equivalence.log"), "-s", str(script)],
+                          cwd=folder, capture_output=True, text=True)
+    log = (folder / "equivalence.log").read_text() if (folder / "equivalence.log").exists() else ""
+    counts = re.search(r"Of those cells (\d+) are proven and (\d+) are unproven", log)
+    if proc.returncode != 0 or not counts:
+        sys.exit("yosys ended without an equivalence status:\n" + (proc.stdout + proc.stderr)[-3000:])
+    for line in re.findall(r"^\s*Unproven \$equiv \S+ (.*)$", log, re.M):
+        print(f"unproven {line}")
+    print(f"equiv cells proven={counts.group(1)} unproven={counts.group(2)}")
+    if int(counts.group(2)) != 0:
+        sys.exit(1)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--reference", required=True, help="git revision of the reference RTL")
@@ -43,6 +65,7 @@ def main():
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--scenarios", type=int, default=100)
     parser.add_argument("--cycles", type=int, default=5000)
+    parser.add_argument("--formal", action="store_true", help="yosys equivalence check instead")
     args = parser.parse_args()
 
     folder = args.folder.resolve()
@@ -50,6 +73,9 @@ def main():
         shutil.rmtree(folder)
     reference = reference_sources(args.reference, folder / "reference")
     rtl = sorted((ROOT / "rtl").glob("*.sv"))
+    if args.formal:
+        formal(rtl, reference, folder)
+        return
 
     build = subprocess.run(
         ["verilator", "--binary", "--timing", "-j", "1", "-Wno-fatal", "--top-module",

@@ -178,10 +178,10 @@ wire loads at every corner with wire 1 and 2, about twice CI's time, doc/wire2x.
 |---|---|
 | spice/ | The fifteen cells, one a file, and the dco, tdc and top levels. The ring cells, load_bias and the dco level are written by spice/make_dco_cells.py |
 | rtl/ | naiphase_ctrl and its modules |
-| flow/ | The OpenROAD flow's design configuration, SDC and report script for naiphase_ctrl, and flow/run.sh |
+| flow/ | The OpenROAD flow's design configuration, SDC and report script for naiphase_ctrl, flow/run.sh and the synthesis-only timing check flow/synth_check.sh |
 | model/ | Real-number SystemVerilog model of the analog blocks, and the characterised parameter sets (model/params) |
 | budget/ | The noise budget's equations and its plot script |
-| bench/ | Bench scripts run by signoff (dco, tdc, model, loop, logic, power, budget), the pushing and reference benches, measurement code, plot scripts, the co-simulation wrapper and behavioural bring-up stand-ins (bench/behav, never cells) |
+| bench/ | Bench scripts run by signoff (dco, tdc, model, loop, logic, power, budget), the pushing and reference benches, measurement code, plot scripts, the co-simulation wrapper, the logic's comparison with an earlier revision (bench/ctrl_compare.py) and behavioural bring-up stand-ins (bench/behav, never cells) |
 | tb/ | SystemVerilog testbenches of the logic and the model |
 | tests/ | pytest tests of the measurement code, the merge of parallel instances, the logic, the model and the co-simulation; test inputs in tests/cases, planted faults in tests/faults |
 | signoff/ | Configuration, the locked limits copy, the pending list |

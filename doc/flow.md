@@ -2,7 +2,7 @@
 
 naiphase_ctrl goes through the stock OpenROAD-flow-scripts of `$FLOW_HOME` on its asap7 platform with the LVT cells. flow/run.sh calls the flow's own Makefile with flow/config.mk as the design and a run folder outside the repository as WORK_HOME, so every result, log and report lands there and nothing is written into `$FLOW_HOME`. Yosys reads rtl/*.sv through its built-in read_slang. After `make finish` the same Makefile runs flow/report.tcl on the routed block (6_final.odb with the flow's extracted SPEF), which prints the figures in sections that bench/flow.py reads. The flow's LVS step fails as installed and is not run.
 
-The flow is told to repair at both of its corners, slow (0.63 V, 100 C) and fast (0.77 V, 25 C), with synthesis mapped at the slow one (CORNER = WC) and a hold margin of 20 ps. Timing repair covers the worst path and 5 % of the violating ends (TNS_END_PERCENT), which bounds the run time and does not change how the worst slack is repaired.
+The flow is told to repair at both of its corners, slow (0.63 V, 100 C) and fast (0.77 V, 25 C), with synthesis mapped at the slow one (CORNER = WC) and a hold margin of 20 ps. The platform's full-adder map is left out (ADDER_MAP_FILE empty), because it turns every adder into a ripple chain of FA cells that ABC can't restructure, so the adders keep the carry trees that yosys builds. Timing repair covers the worst path and 5 % of the violating ends (TNS_END_PERCENT), which bounds the run time and does not change how the worst slack is repaired.
 
 ## Constraints
 
@@ -22,6 +22,10 @@ flow/naiphase_ctrl.sdc is in ps and fF, as the platform's Liberty is.
 
 The capture registers of s and count sit on the falling edge, so the TDC's read has 1.8 ns less the input delay to arrive, which is the check that the TDC bench's count_slack_low makes with the capture flop's setup. The clock tree's latency is part of the routed timing here.
 
+## Synthesis check
+
+`flow/synth_check.sh RUN_FOLDER` runs the flow's synthesis only and then OpenSTA at the slow corner on the synthesised netlist, with no wires and an ideal clock. It prints the worst path and the slack of every violating end in a few minutes, against about 40 for the whole flow, and is how the RTL changes of the flow failure notes were judged before a full run.
+
 ## Figures
 
 bench/flow.py prints the figures of flow/report.tcl and of the router's log:
@@ -38,6 +42,33 @@ bench/flow.py prints the figures of flow/report.tcl and of the router's log:
 | cpu_s, wall_s | CPU of the flow and its report, and wall time |
 
 A missing section, a line that does not parse or a failed flow step stops the bench with an error.
+
+## Equivalence with the earlier RTL
+
+The loop datapath of 4394ea3 (Control logic, Between the two edges) must behave exactly as the one of 75a3c87 at every port. bench/ctrl_compare.py takes the RTL of a given revision from git, renames its modules with the suffix _reference and checks the two designs against each other.
+
+The formal check reads both designs with read_slang, matches their registers by name (equiv_make) and proves each match with equiv_simple:
+
+    python3 bench/ctrl_compare.py --reference 75a3c87 --folder build/equivalence --formal
+
+On 4394ea3 it proves 2243 of the 2275 $equiv cells in 46 s, every register of the decode, the phase detector, the gear shift, lock detection, calibration, the sequencer and the register file. The 32 bits of filter.integrator, modulator.fine and modulator.residue stay unproven. Their next values depend on kp_step, which has no counterpart in the old design, so it is free in the check although it always holds -16 kp, and on the product of kp and the offset. The check therefore fails (exit 1), and it is not a proof of equivalence. The proven cells also assume the unproven ones equal where they read them (lock detection reads the fine code).
+
+The random-stimulus comparison runs both designs side by side in Verilator (tb/ctrl_compare_tb.sv) and compares every output before every clock edge:
+
+    python3 bench/ctrl_compare.py --reference 75a3c87 --folder build/compare --seed 1 --scenarios 1000 --cycles 5000
+
+Each scenario resets both designs, sets up the behavioural DCO of the testbenches (N, lock code, gain and wrap chance drawn at random, half of them on the calibration law), writes DIV, sometimes GAIN, and a CTRL mode, and then runs 5000 cycles of random bus traffic, rare resets and phase jumps. The DCO follows the reference design's codes, and per scenario 0, 1, 10 or 50 % of the reads are replaced by random ones. This is a comparison, not a proof. On 4394ea3:
+
+| Seed | Cycles | Compared edges | Mismatches | Tracking / locked / calibrating cycles | CPU |
+|---|---|---|---|---|---|
+| 1 | 5,000,000 | 10,006,007 | 0 | 1,352,658 / 409,154 / 394,074 | 59 s |
+| 2 | 5,000,000 | 10,005,947 | 0 | 1,307,134 / 337,318 / 383,759 | 63 s |
+
+Every one of the filter's nine candidates was picked in both runs, the rarest being the corrections of 16 on the step (2049 to 2234 cycles each). With the integral step's +4 in lock changed to +3 in the filter (a scratch edit, undone), seed 1 with 20 scenarios of 3000 cycles found 134 mismatches.
+
+The RTL tests (`build/venv/bin/python -m pytest -q tests/test_rtl.py`) pass on 4394ea3, 15 tests in 298 s. The logic bench (`signoff sim signoff/naiphase.toml logic` on 4394ea3) gives failures 0, and its case lines, with every figure they print, are the same as those of 75a3c87's bench run on this machine (`python3 bench/logic.py` in a checkout of 75a3c87). Only the file paths and the run times in the logs differ.
+
+Neither the formal check nor the comparison is part of CI.
 
 ## Results
 

@@ -13,7 +13,32 @@ The logic captures the TDC read on the falling edge of clk and launches the fine
 | modulator.residue | -2.518 ns |
 | modulator.fine | -2.779 ns |
 
-The path to modulator.fine is about 150 cells deep, mostly ripple-carry full adders. The flow's repair moved the worst slack only from -2.6 to -2.1 ns (after the clock tree) and the routed figure is in the flow notes. The fix belongs in the RTL: the wrap correction, the multiply by kp and the two saturations each take a large share of the half cycle on their own, so the datapath needs fewer levels between the two edges (for example terms that can be formed from registered values on the rising edge before the capture). The constraint itself follows the interface timing of the architecture and is not eased. The RTL was not changed here, and setup_slack stays pending.
+The path to modulator.fine is about 150 cells deep, mostly ripple-carry full adders. The flow's repair moved the worst slack only from -2.6 to -2.1 ns (after the clock tree) and the routed figure is in the flow notes. The fix belongs in the RTL: the wrap correction, the multiply by kp and the two saturations each take a large share of the half cycle on their own, so the datapath needs fewer levels between the two edges (for example terms that can be formed from registered values on the rising edge before the capture). The constraint itself follows the interface timing of the architecture and is not eased. The RTL was not changed in that run, and setup_slack stayed pending. The datapath was restructured afterwards (next section).
+
+## Loop datapath restructured
+
+The decode, detector, filter and modulator were rearranged so that the read meets registered values as late as possible (Control logic, Between the two edges). The filter works out its update for each of the nine readings it can take, with the modulator's sum, and the reading picks one. On the synthesised netlist at the slow corner, with the platform's full-adder map still in place (the synthesis and timing check of flow/synth_check.sh, 4394ea3 with ADDER_MAP_FILE at the platform's setting), the loop's worst ends moved as follows:
+
+| Endpoint | 75a3c87 | 4394ea3, platform adder map |
+|---|---|---|
+| modulator.fine (loop path) | -2.779 ns | met |
+| filter.integrator | -2.353 ns | -0.824 ns |
+| decode.average | -0.740 ns | -0.669 ns |
+| detector.phase_error | -0.517 ns | -0.028 ns |
+
+What was left of the integrator's path was a ripple chain of about 16 FA cells, the carry-propagate add of a candidate (next section but one).
+
+## SAT sweeping on the candidates
+
+The first version of the restructured filter formed the candidates' correction terms (plus or minus 16 kp and 32 kp) from kp, next to the product of kp and the detector's offset. Yosys's `synth`, as the RTL test test_yosys_slang_synthesises runs it, then spent more than 7 minutes in ABC (the whole test file took 459 s and the run was stopped), where the old RTL takes 14 s. The time went into ABC's SAT sweeping (&fraig -x): without the product, or without the terms, it took 16 to 19 s. Narrowing every sum to its exact width (23 bits), so that no redundant sign bits were left to prove equal, did not help. Keeping the multiplier in a block of its own with keep_hierarchy did not help either, because read_slang flattens the design. The terms now come from kp_step, a register loaded with -16 kp whenever kp is loaded, which ABC can't relate to the product. The same `synth` then takes 64 s, and tests/test_rtl.py passes in 298 s.
+
+## Full-adder extraction
+
+The asap7 platform sets ADDER_MAP_FILE, so the flow extracts full adders (extract_fa) and maps them to FA cells. The carry trees that yosys builds for every add become ripple chains of FAx1 cells, at 40 to 60 ps a bit at the slow corner, and ABC can't restructure them. flow/config.mk now leaves ADDER_MAP_FILE empty. On 4394ea3 the synthesised netlist then misses by 0.645 ns at worst, the loop's own ends by 0.092 ns (decode.average) and 0.043 ns (filter.integrator), where the platform's map left 2.269 ns. The cell area grew from 1625 to 2157 um^2 (1159 um^2 on 75a3c87).
+
+## Calibration count on the half-cycle path
+
+With the loop datapath rearranged, the worst paths are those of calibration. They also start at decode.s_q and run through trial_count (the raw step and the running sum), trial_span (the span's spread, a product of the count and the span) and the end correction to the trial's total, then to gain_norm's range check and GAIN write, the fine preset (modulator.fine, modulator.residue), and band_search's comparisons and band code. On the synthesised netlist of 4394ea3 they miss by up to 0.645 ns (modulator.residue through gain_norm, band at -0.619 ns). The flow's result is in the flow notes. These modules were not restructured here. The same method applies: the trial's total for each end correction as a registered sum plus the raw step, the spans' products of the count taken ahead, and the range checks and band comparisons as thresholds on the raw step.
 
 ## Wrapped arithmetic operators
 
