@@ -79,7 +79,7 @@ corner. Corners: tt (0.70 V, 25 C), ss (0.665 V, 110 C, passives 1.2), ff (0.735
 | Settling to half a TDC step over the eight entry fractions, N = 16, noise off | | at most 176 ns | | | model, design parameter set (6) |
 | Model CPU per simulated microsecond | | 0.023 to 0.033 s | | | model (6), against about 3900 s for the transistor loop |
 | flow_period / flow_derate, clk period and on-chip derate of the routed logic | at most 4.0 ns / at least 5% | 4.0 / 5.0 | | | flow bench (11), outside CI, asap7 LVT, slow and fast corners in one run |
-| setup_slack, worst of slow / fast | at least 0 ns | -2.120 (-2.120 / -0.196) | | | flow bench (11), outside CI; not met, the half-cycle path from the TDC capture to the fine code (doc/failures/flow.md) |
+| setup_slack, worst of slow / fast | at least 0 ns | -2.120 (-2.120 / -0.196) | | | flow bench (11), outside CI, da3c782; not met. With the loop datapath restructured (4394ea3) the synthesised netlist misses by 0.645 ns and the flow reached -0.669 ns after global routing, on calibration's half-cycle paths; the routed run was not finished (doc/flow.md, doc/failures/flow.md) |
 | hold_slack, worst of slow / fast | at least 0 ns | 0.021 (0.044 / 0.021) | | | flow bench (11), outside CI |
 | route_violations, router and antenna | 0 | 0 | | | flow bench (11), outside CI |
 | Power of the logic at 250 MHz, typical Liberty, OpenSTA's default activities | | 62.2 mW | | | flow bench (11), outside CI; default activities, not a simulated lock |

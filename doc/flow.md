@@ -72,6 +72,8 @@ Neither the formal check nor the comparison is part of CI.
 
 ## Results
 
+The run of `make syn` on 4394ea3 (the restructured loop datapath, ADDER_MAP_FILE empty) had not finished its detailed routing when these notes were written, so the table below is still that of da3c782. Its stages gave the following worst setup slack at slow, from the flow's own logs of repair_timing: -0.619 ns after floorplanning, -0.604 ns after the clock tree and -0.669 ns after global routing, every time at a calibration end (modulator.residue and modulator.fine through gain_norm's fine preset, then band[0]). After global routing the design area was 2465 um^2 at 46 % utilisation, and the detailed router's first pass left 4473 violations (2023 on da3c782). The synthesis check of 4394ea3 (flow/synth_check.sh) and what remains of the path are in the flow failure notes. The routed plot below is still that of da3c782 too.
+
 The figures come from `signoff sim signoff/naiphase.toml flow` on da3c782, with the flow on two cores.
 
 | Figure | Slow | Fast | Row | Limit |

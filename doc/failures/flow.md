@@ -38,7 +38,7 @@ The asap7 platform sets ADDER_MAP_FILE, so the flow extracts full adders (extrac
 
 ## Calibration count on the half-cycle path
 
-With the loop datapath rearranged, the worst paths are those of calibration. They also start at decode.s_q and run through trial_count (the raw step and the running sum), trial_span (the span's spread, a product of the count and the span) and the end correction to the trial's total, then to gain_norm's range check and GAIN write, the fine preset (modulator.fine, modulator.residue), and band_search's comparisons and band code. On the synthesised netlist of 4394ea3 they miss by up to 0.645 ns (modulator.residue through gain_norm, band at -0.619 ns). The flow's result is in the flow notes. These modules were not restructured here. The same method applies: the trial's total for each end correction as a registered sum plus the raw step, the spans' products of the count taken ahead, and the range checks and band comparisons as thresholds on the raw step.
+With the loop datapath rearranged, the worst paths are those of calibration. They also start at decode.s_q and run through trial_count (the raw step and the running sum), trial_span (the span's spread, a product of the count and the span) and the end correction to the trial's total, then to gain_norm's range check and GAIN write, the fine preset (modulator.fine, modulator.residue), and band_search's comparisons and band code. On the synthesised netlist of 4394ea3 they miss by up to 0.645 ns (modulator.residue through gain_norm, band at -0.619 ns). In `make syn` on 4394ea3 the flow's repair left -0.604 ns after the clock tree and -0.669 ns after global routing (band[0]), and the run's detailed routing did not finish in the time there was (Logic flow, Results). These modules were not restructured here. The same method applies: the trial's total for each end correction as a registered sum plus the raw step, the spans' products of the count taken ahead, and the range checks and band comparisons as thresholds on the raw step.
 
 ## Wrapped arithmetic operators
 
