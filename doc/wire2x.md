@@ -29,7 +29,20 @@ against a limit of 1.5%.
 
 The tdc bench at ss on 75a3c87 gave no figure, because ckr carried a runt pulse on every DCO rise that crossed half
 of vdd with the doubled load. The cause was the retimer's flops, and the fix and its runs are in the TDC failure
-notes (Runt on ckr at every DCO rise).
+notes (Runt on ckr at every DCO rise). With the fix (066d768) the bench at ss with wire = 2 gave these figures.
+
+| Row | ss, wire = 2 | ss, wire = 1 (066d768) | Limit |
+|---|---|---|---|
+| tdc_decode | 0 | 0 | at most 0 |
+| saff_delay (ps) | 67.95 | 44.7 | at most 60 |
+| ckr_delay (ns) | 0.644 | 0.626 | at most 0.65 |
+| count_valid (ns) | 0.683 | 0.660 | at most 0.70 |
+| count_slack_low (ns) | 0.930 | 0.959 | at least 0 |
+
+The sampler delay misses with the doubled load, at 4.0 GHz (67.95 ps) and 5.4 GHz (61.56 ps). The figure is the
+latest sampler output over the sweep, and some of its fref edges land close to a phase crossing, where the latch
+starts from a small difference. Why the doubled load moves it by 23 ps was not traced. The sampler is not mended yet,
+and the row stands in signoff/pending (wire2x_saff_delay).
 
 ## Results
 

@@ -85,3 +85,15 @@ a 3.1 GHz clock through two inverters, showed qb falling to 0.17 V and ckr risin
 Stage 2 is now 6 fins in the drive flop and 4 in the first flop. In the scratch deck the runts fell below 0.1 V at tt,
 ss and ff with either wire load, and the clock-to-ckr delay did not move at the deck's 1 ps resolution (17 ps at ss).
 The wider stack adds gate load to x and to the clock, so the tdc bench was run again at every corner:
+
+| Row | tt | ss | ff | Before, CI's run of d66b225 (tt / ss / ff) |
+|---|---|---|---|---|
+| tdc_decode | 0 | 0 | 0 | 0 / 0 / 0 |
+| saff_delay (ps) | 39.0 | 44.7 | 26.1 | 39.0 / 44.7 / 26.1 |
+| ckr_delay (ns) | 0.600 | 0.626 | 0.585 | 0.599 / 0.626 / 0.585 |
+| count_valid (ns) | 0.613 | 0.660 | 0.603 | 0.612 / 0.659 / 0.602 |
+| count_slack_low (ns) | 0.995 | 0.959 | 1.005 | 0.996 / 0.960 / 1.010 |
+
+Each column is `signoff sim signoff/naiphase.toml tdc --corner <corner>` on 066d768. In the ss decks the largest
+pulse on ckr between captures fell from 0.29 to 0.31 V to 0.054 to 0.060 V. With wire = 2 at ss the bench now reads
+every edge, and its figures are in the wire2x notes.
