@@ -30,9 +30,9 @@ MAX_STEP = loop.MAX_STEP
 FREQUENCY_TOLERANCE = 0.01
 WAVES = "power_waves.dat"
 
-# Stated, not measured: the logic is not in this bench. Its figure will come from the OpenROAD
-# flow, and until then the plan's allocation stands in.
-LOGIC_MW = 2.0
+# Stated, not measured here: the logic is not in this bench. This is the flow's power in lock at
+# the typical corner (power_lock_mw of `make syn` on a94a07e), since benches share no results.
+LOGIC_MW = 1.82
 
 # Block of each instance in the dco and tdc levels. Every block gets its own supply pin.
 DCO_BLOCKS = {
@@ -351,8 +351,8 @@ def main():
     for label, allocation, members in ALLOCATION:
         group = sum(powers[block] for block in members)
         print(f"# {label}: {group * 1e3:.3f} mW against an allocation of {allocation:g} mW")
-    print(f"# logic: {LOGIC_MW:g} mW, the plan's allocation, stated, not measured: the OpenROAD "
-          "flow of the logic is not built yet")
+    print(f"# logic: {LOGIC_MW:g} mW, stated, not measured here: the flow's power in lock at the "
+          "typical corner (make syn on a94a07e, the routed netlist's activity in tb/lock_power_tb.sv)")
     print(f"# reserve: {RESERVE_MW:g} mW in the plan")
     print(f"# code pins: {found['code_pins'] * 1e9:.3g} nW from the held code sources, the logic's "
           "drivers, not counted")

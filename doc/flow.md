@@ -72,23 +72,26 @@ Neither the formal check nor the comparison is part of CI.
 
 ## Results
 
-The run of `make syn` on 4394ea3 (the restructured loop datapath, ADDER_MAP_FILE empty) had not finished its detailed routing when these notes were written, so the table below is still that of da3c782. Its stages gave the following worst setup slack at slow, from the flow's own logs of repair_timing: -0.619 ns after floorplanning, -0.604 ns after the clock tree and -0.669 ns after global routing, every time at a calibration end (modulator.residue and modulator.fine through gain_norm's fine preset, then band[0]). After global routing the design area was 2465 um^2 at 46 % utilisation, and the detailed router's first pass left 4473 violations (2023 on da3c782). The synthesis check of 4394ea3 (flow/synth_check.sh) and what remains of the path are in the flow failure notes. The routed plot below is still that of da3c782 too.
-
-The figures come from `signoff sim signoff/naiphase.toml flow` on da3c782, with the flow on two cores.
+The figures come from `make syn` (`python3 bench/flow.py --folder build/syn`) on a94a07e, the restructured loop datapath with ADDER_MAP_FILE empty, with the flow on five cores (NUM_CORES=5).
 
 | Figure | Slow | Fast | Row | Limit |
 |---|---|---|---|---|
 | period_ns | | | 4.0 | at most 4.0 |
 | derate_pct | | | 5.0 | at least 5 |
-| setup_slack_ns | -2.120 | -0.196 | -2.120 | at least 0 |
-| hold_slack_ns | 0.044 | 0.021 | 0.021 | at least 0 |
+| setup_slack_ns | -0.612 | +0.551 | -0.612 | at least 0 |
+| hold_slack_ns | 0.045 | 0.022 | 0.022 | at least 0 |
 | route_violations | | | 0 | 0 |
-| power_mw (typical) | 51.9 | 81.3 | 62.2 | |
+| power_mw, default activities | 90.5 | 141.5 | 108.5 (typical) | |
+| power_lock_mw, typical | | | 1.82 | |
 
-setup_slack is not met. The worst path runs from the TDC capture register (decode.s_q, falling edge) through the decode, the phase detector, the loop filter's multiply and the modulator to modulator.fine on the next rising edge, so it has half a cycle, and the routed path needs about 2.1 ns more than that at the slow corner. The cause and what was tried are in the flow failure notes. The power figure rests on OpenSTA's default activities (0.1 toggles a cycle at each input, propagated through the logic), which make the deep adders toggle far more than a locked loop would, so it is an upper estimate for the power bench and not a measurement of the loop in lock.
+setup_slack is not met. The loop's own half-cycle path now forms its update for each reading ahead of the capture, and the worst paths are calibration's, from decode.s_q through the trial count and span to gain_norm, the fine preset and band_search, which were not restructured (flow failure notes). On da3c782, before the restructure, the routed block gave -2.120 ns at slow and -0.196 ns at fast.
 
-The block is about 56 um square (design area 1368 um^2 at 47 % utilisation after repair). The run took 2440 s of wall time and 4273 s of CPU (wall_s and cpu_s), of which the detailed router took 21 min and 2465 s, on a machine shared with other runs. The router needed four passes to reach zero violations from 2023 after its first.
+## Power in lock
+
+OpenSTA's default activities (0.1 toggles a cycle at each input, propagated through the logic) make the deep adders toggle far more than a locked loop does, so that figure is an upper bound and is not used. flow/lock_power.sh runs the routed netlist (the platform's cell models, the RVT names mapped to the LVT cells, which have the same functions) in tb/lock_power_tb.sv under Icarus, with zero delay. The testbench puts the logic in lock at N = 16 around the behavioural DCO, adds a white FM step each reference cycle for the bias lines' noise (7.4e5 Hz^2/Hz, the noise budget's figure at tt), and dumps every net over 2000 reference cycles in lock. OpenSTA then reads that activity on every pin (74723 annotated against 74673 pins, the ports counted as well) and reports 1.82 mW at the typical corner. Zero delay leaves out glitches, so the figure is low by their share. The power bench adds this figure, as a stated value, to the analog power. The gate-level run took about 3 minutes and OpenSTA about 30 s.
+
+The block's design area was 2465 um^2 at 46 % utilisation after global routing, against 1368 um^2 on da3c782, because the filter and the modulator now work out a candidate for each reading. The run took 3321 s of wall time and 10977 s of CPU (wall_s and cpu_s) on a machine shared with other runs. The router needed five passes to reach zero violations, from 4473 after its first. The routed plot below is still that of da3c782.
 
 ![Routed naiphase_ctrl](plots/flow_routed.png)
 
-The plot is bench/plot_flow.py (KLayout, run with `$PYTHON_EXE`) on the flow's final GDS of the same run.
+The plot is bench/plot_flow.py (KLayout, run with `$PYTHON_EXE`) on the flow's final GDS of the run of da3c782.
