@@ -131,9 +131,9 @@ Figures of CI's signoff run of d66b225 on a clean clone. The margin is the least
 Three rows read "not measured" for reasons outside the table. model_agreement has a figure at ss alone, 13.8% (the
 loop bench's transistor step run, 7004 against 6041 ps ns), and none at tt and ff, whose two-run form has no step run,
 so sign-off reports the row without a figure. phase_spacing and the five flow rows come from benches that are not in
-CI's sign-off run (Logic, and the mismatch notes): the mismatch bench gave no figure at any corner, with 7.4 to 8.5 ps
-on the seeds that reach 4 GHz, and the flow gave a 4.0 ns period, a 5% derate, -2.120 ns of setup slack, 0.021 ns of
-hold slack and no route violations.
+CI's sign-off run (Logic, and the mismatch notes): the mismatch bench gave 8.755 / 8.006 / 10.803 ps at tt / ss / ff
+(`make mismatch CORNER=<corner>` on 15beb33 and ddc21b6), and the flow gave a 4.0 ns period, a 5% derate, -0.612 ns of
+setup slack, 0.022 ns of hold slack and no route violations (`make syn` on a94a07e).
 
 ## Interface timing
 
@@ -198,21 +198,23 @@ far below the loop bandwidth with a bypass for calibration, is the next piece of
 
 The logic (naiphase_ctrl, rtl/) runs on fref. It went through the stock OpenROAD flow on the asap7 LVT cells with
 a 4.0 ns clock and a 5% derate, early and late, at the slow (0.63 V, 100 C) and fast (0.77 V, 25 C) corners
-(`signoff sim signoff/naiphase.toml flow` on da3c782, doc/flow.md). The flow is not part of CI's sign-off run, because
-its 4273 s of CPU would take CI past its time, and `make syn` runs it.
+(`make syn` on a94a07e, doc/flow.md). The flow is not part of CI's sign-off run, because its 10977 s of CPU would take
+CI past its time.
 
 | Figure | Limit | Slow | Fast |
 |---|---|---|---|
 | Clock period | at most 4.0 ns | 4.0 | 4.0 |
 | Derate | at least 5% | 5 | 5 |
-| Setup slack | at least 0 ns | -2.120 | -0.196 |
-| Hold slack | at least 0 ns | 0.044 | 0.021 |
+| Setup slack | at least 0 ns | -0.612 | +0.551 |
+| Hold slack | at least 0 ns | 0.045 | 0.022 |
 | Router and antenna violations | 0 | 0 | |
-| Area | | 1368 um^2 at 47% utilisation | |
+| Area | | 2465 um^2 at 46% utilisation after global routing | |
 
-Setup is not met. The TDC's read is captured on the falling edge of fref and the fine code launched on the next rising
-edge, so the decode, the phase detector, the loop filter and the modulator share half a cycle (1.8 ns at 45% duty),
-and that path is about 150 cells deep. The logic needs fewer levels between the two edges.
+Setup is not met. The TDC's read is captured on the falling edge of fref and the codes are launched on the next rising
+edge, so everything between the two shares half a cycle (1.8 ns at 45% duty). The loop's own path (decode, phase
+detector, loop filter and modulator) now forms its update for each reading from registered values and picks one, and
+calibration's paths through the trial count and span, gain_norm and band_search, not yet restructured, set the worst
+slack. Before the restructure the block gave -2.120 ns at slow (da3c782).
 
 ![Routed naiphase_ctrl](plots/flow_routed.png)
 
