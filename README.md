@@ -67,7 +67,7 @@ corner. Corners: tt (0.70 V, 25 C), ss (0.665 V, 110 C, passives 1.2), ff (0.735
 | Wander after settling, peak to peak (noiseless run, not random jitter) | | 37.6 ps | 34.3 ps | 37.4 ps | loop bench (4), settling run |
 | model_agreement, step IAE of the model against the transistors | at most 20% | none | 13.8 (7004 against 6041 ps ns) | none | loop bench with the model and the measured DAC pole (5.46 ns) (4), ss step run on transistors; tt and ff have no transistor step run |
 | CPU of the loop's transistor runs, one thread each | | 691 s (check, 61 ns) | 512 s (check), 1863 s (step run, 229 ns) | 889 s (check) | loop bench (4) on this machine, beside the other benches of CI's run of d66b225 |
-| power at 4.75 GHz, all eight phases loaded: ring 1.81, phase buffers 3.38, TDC, counter, retimer and converters 0.28, references, DACs and bias 0.32 mW, plus the logic's 1.82 mW, the flow's power in lock (stated in the bench; OpenSTA's default activities give 108.5 mW, an upper bound, not used) | at most 32 mW | 7.78 | | | transistors, power bench (8), trim 6, band 25, fine 74, ring at 4.739 GHz; CPU 335 s |
+| power at 4.75 GHz, all eight phases loaded: ring 1.81, phase buffers 3.38, TDC, counter, retimer and converters 0.28, references, DACs and bias 0.32 mW, plus the logic's 1.02 mW, the flow's power in lock on da3c782's routed logic (stated in the bench; OpenSTA's default activities give 62.2 mW, an upper bound, not used) | at most 32 mW | 7.78 | | | transistors, power bench (8), trim 6, band 25, fine 74, ring at 4.739 GHz; CPU 335 s |
 | logic_reset, unknown output bits after reset in each of the 11 sequencer states | 0 | 0 | | | RTL in Icarus, logic bench (5) |
 | entry_boundary, RTL entries from the eight fractions off the 3/4 boundary | 0 | 0 | | | RTL in Icarus, logic bench (5) |
 | rtl_cases, failed RTL loop and calibration cases around the behavioural DCO | 0 | 0 | | | RTL in Icarus, logic bench (5) |
@@ -79,10 +79,10 @@ corner. Corners: tt (0.70 V, 25 C), ss (0.665 V, 110 C, passives 1.2), ff (0.735
 | Settling to half a TDC step over the eight entry fractions, N = 16, noise off | | at most 176 ns | | | model, design parameter set (6) |
 | Model CPU per simulated microsecond | | 0.023 to 0.033 s | | | model (6), against about 3900 s for the transistor loop |
 | flow_period / flow_derate, clk period and on-chip derate of the routed logic | at most 4.0 ns / at least 5% | 4.0 / 5.0 | | | flow bench (11), outside CI, asap7 LVT, slow and fast corners in one run |
-| setup_slack, worst of slow / fast | at least 0 ns | -0.612 (-0.612 / +0.551) | | | flow bench (11), outside CI; not met. The loop's half-cycle path is restructured and close; calibration's half-cycle paths set the worst slack (doc/flow.md, doc/failures/flow.md). Before the restructure, -2.120 on da3c782 |
-| hold_slack, worst of slow / fast | at least 0 ns | 0.022 (0.045 / 0.022) | | | flow bench (11), outside CI |
+| setup_slack, worst of slow / fast | at least 0 ns | -2.120 (-2.120 / -0.196) | | | flow bench (11), outside CI, da3c782; not met. A restructured loop datapath reached -0.612 / +0.551 (`make syn` on a94a07e) and was taken out again (doc/failures/flow.md) |
+| hold_slack, worst of slow / fast | at least 0 ns | 0.021 (0.044 / 0.021) | | | flow bench (11), outside CI |
 | route_violations, router and antenna | 0 | 0 | | | flow bench (11), outside CI |
-| Power of the logic at 250 MHz, typical Liberty: in lock at N = 16 (gate-level activity of the routed netlist), and with OpenSTA's default activities | | 1.82 mW in lock; 108.5 mW default | | | flow bench (11), outside CI; the default activities are an upper bound, not used |
+| Power of the logic at 250 MHz, typical Liberty: in lock at N = 16 (gate-level activity of the routed netlist), and with OpenSTA's default activities | | 1.02 mW in lock; 62.2 mW default | | | flow bench (11) and flow/lock_power.sh on its routed run, outside CI; the default activities are an upper bound, not used |
 
 The model rows of the specification (bandwidth, peaking, lock_time, supply_jitter) are measured by the model bench at
 each corner, on parameters that it characterises afresh from the transistors (7). On each corner's own parameters:
@@ -138,9 +138,9 @@ Runs:
 10. `make mismatch CORNER=<corner>` on 15beb33 at tt and ss and on ddc21b6 at ff (doc/mismatch.md), three seeds at
     a time; CPU 1721 / 1351 / 2098 s at tt / ss / ff. The bench is not in CI's sign-off run (signoff/pending,
     phase_spacing).
-11. `make syn` (`python3 bench/flow.py --folder build/syn`) on a94a07e with NUM_CORES=5 (doc/flow.md), the stock
-    OpenROAD flow of `$FLOW_HOME` on asap7; 55 min wall and 10977 s CPU (the bench's wall_s and cpu_s), with the
-    gate-level run of the routed netlist for the power in lock.
+11. `signoff sim signoff/naiphase.toml flow` on da3c782, whose configuration listed the bench, (doc/flow.md), the stock
+    OpenROAD flow of `$FLOW_HOME` on asap7 with two cores; 40.7 min wall and 4273 s CPU. The power in lock is
+    flow/lock_power.sh on a copy of that run's results.
 
 ![Tuning curves](doc/plots/tuning_tt.png)
 ![Closed-loop transfer in lock, model](doc/plots/model_transfer_design_set.png)

@@ -132,8 +132,8 @@ Three rows read "not measured" for reasons outside the table. model_agreement ha
 loop bench's transistor step run, 7004 against 6041 ps ns), and none at tt and ff, whose two-run form has no step run,
 so sign-off reports the row without a figure. phase_spacing and the five flow rows come from benches that are not in
 CI's sign-off run (Logic, and the mismatch notes): the mismatch bench gave 8.755 / 8.006 / 10.803 ps at tt / ss / ff
-(`make mismatch CORNER=<corner>` on 15beb33 and ddc21b6), and the flow gave a 4.0 ns period, a 5% derate, -0.612 ns of
-setup slack, 0.022 ns of hold slack and no route violations (`make syn` on a94a07e).
+(`make mismatch CORNER=<corner>` on 15beb33 and ddc21b6), and the flow gave a 4.0 ns period, a 5% derate, -2.120 ns of
+setup slack, 0.021 ns of hold slack and no route violations (da3c782).
 
 ## Interface timing
 
@@ -167,10 +167,7 @@ samplers, divider, counter and retimer working and every phase line loaded, each
 | Logic at 250 MHz | naiphase_ctrl | 2 (stated) | 2 |
 | Total | | 7.78 | 32 (limit) |
 
-The logic's share is the plan's allocation. The flow's power report of the routed logic gives 51.9 to 81.3 mW at its
-two corners with OpenSTA's default activities (0.1 toggles a cycle on every input), which make the deep adders toggle
-far more than a locked loop does, so that figure is an upper bound that is not yet usable, and the row holds the
-allocation (signoff/pending, power_logic_stated).
+The table is CI's run of d66b225, when the power bench added the plan's 2 mW allocation for the logic. The bench now adds 1.02 mW, the flow's power in lock at the typical corner (flow/lock_power.sh on da3c782's routed logic, the logic's gate-level activity in lock at N = 16), a stated value (signoff/pending, power_logic_stated). OpenSTA's default activities give 51.9 to 81.3 mW at the flow's two corners, an upper bound that is not used.
 
 ## Noise budget
 
@@ -198,23 +195,21 @@ far below the loop bandwidth with a bypass for calibration, is the next piece of
 
 The logic (naiphase_ctrl, rtl/) runs on fref. It went through the stock OpenROAD flow on the asap7 LVT cells with
 a 4.0 ns clock and a 5% derate, early and late, at the slow (0.63 V, 100 C) and fast (0.77 V, 25 C) corners
-(`make syn` on a94a07e, doc/flow.md). The flow is not part of CI's sign-off run, because its 10977 s of CPU would take
-CI past its time.
+(`signoff sim signoff/naiphase.toml flow` on da3c782, doc/flow.md). The flow is not part of CI's sign-off run, because
+its 4273 s of CPU would take CI past its time, and `make syn` runs it.
 
 | Figure | Limit | Slow | Fast |
 |---|---|---|---|
 | Clock period | at most 4.0 ns | 4.0 | 4.0 |
 | Derate | at least 5% | 5 | 5 |
-| Setup slack | at least 0 ns | -0.612 | +0.551 |
-| Hold slack | at least 0 ns | 0.045 | 0.022 |
+| Setup slack | at least 0 ns | -2.120 | -0.196 |
+| Hold slack | at least 0 ns | 0.044 | 0.021 |
 | Router and antenna violations | 0 | 0 | |
-| Area | | 2465 um^2 at 46% utilisation after global routing | |
+| Area | | 1368 um^2 at 47% utilisation | |
 
-Setup is not met. The TDC's read is captured on the falling edge of fref and the codes are launched on the next rising
-edge, so everything between the two shares half a cycle (1.8 ns at 45% duty). The loop's own path (decode, phase
-detector, loop filter and modulator) now forms its update for each reading from registered values and picks one, and
-calibration's paths through the trial count and span, gain_norm and band_search, not yet restructured, set the worst
-slack. Before the restructure the block gave -2.120 ns at slow (da3c782).
+Setup is not met. The TDC's read is captured on the falling edge of fref and the fine code launched on the next rising
+edge, so the decode, the phase detector, the loop filter and the modulator share half a cycle (1.8 ns at 45% duty),
+and that path is about 150 cells deep. The logic needs fewer levels between the two edges. A restructured datapath reached -0.612 ns (`make syn` on a94a07e) and was taken out again (Logic flow notes).
 
 ![Routed naiphase_ctrl](plots/flow_routed.png)
 

@@ -2,7 +2,7 @@
 
 naiphase_ctrl goes through the stock OpenROAD-flow-scripts of `$FLOW_HOME` on its asap7 platform with the LVT cells. flow/run.sh calls the flow's own Makefile with flow/config.mk as the design and a run folder outside the repository as WORK_HOME, so every result, log and report lands there and nothing is written into `$FLOW_HOME`. Yosys reads rtl/*.sv through its built-in read_slang. After `make finish` the same Makefile runs flow/report.tcl on the routed block (6_final.odb with the flow's extracted SPEF), which prints the figures in sections that bench/flow.py reads. The flow's LVS step fails as installed and is not run.
 
-The flow is told to repair at both of its corners, slow (0.63 V, 100 C) and fast (0.77 V, 25 C), with synthesis mapped at the slow one (CORNER = WC) and a hold margin of 20 ps. The platform's full-adder map is left out (ADDER_MAP_FILE empty), because it turns every adder into a ripple chain of FA cells that ABC can't restructure, so the adders keep the carry trees that yosys builds. Timing repair covers the worst path and 5 % of the violating ends (TNS_END_PERCENT), which bounds the run time and does not change how the worst slack is repaired.
+The flow is told to repair at both of its corners, slow (0.63 V, 100 C) and fast (0.77 V, 25 C), with synthesis mapped at the slow one (CORNER = WC) and a hold margin of 20 ps. Timing repair covers the worst path and 5 % of the violating ends (TNS_END_PERCENT), which bounds the run time and does not change how the worst slack is repaired.
 
 ## Constraints
 
@@ -45,6 +45,8 @@ A missing section, a line that does not parse or a failed flow step stops the be
 
 ## Equivalence with the earlier RTL
 
+This section describes the check as it was run on 4394ea3, whose datapath was taken out again (Results). The tool stays for the next attempt.
+
 The loop datapath of 4394ea3 (Control logic, Between the two edges) must behave exactly as the one of 75a3c87 at every port. bench/ctrl_compare.py takes the RTL of a given revision from git, renames its modules with the suffix _reference and checks the two designs against each other.
 
 The formal check reads both designs with read_slang, matches their registers by name (equiv_make) and proves each match with equiv_simple:
@@ -72,26 +74,26 @@ Neither the formal check nor the comparison is part of CI.
 
 ## Results
 
-The figures come from `make syn` (`python3 bench/flow.py --folder build/syn`) on a94a07e, the restructured loop datapath with ADDER_MAP_FILE empty, with the flow on five cores (NUM_CORES=5).
+The RTL is again that of da3c782. A restructured datapath reached -0.612 ns at slow on the routed block (`make syn` on a94a07e) and was taken out again, as the flow failure notes tell. The figures come from `signoff sim signoff/naiphase.toml flow` on da3c782, with the flow on two cores.
 
 | Figure | Slow | Fast | Row | Limit |
 |---|---|---|---|---|
 | period_ns | | | 4.0 | at most 4.0 |
 | derate_pct | | | 5.0 | at least 5 |
-| setup_slack_ns | -0.612 | +0.551 | -0.612 | at least 0 |
-| hold_slack_ns | 0.045 | 0.022 | 0.022 | at least 0 |
+| setup_slack_ns | -2.120 | -0.196 | -2.120 | at least 0 |
+| hold_slack_ns | 0.044 | 0.021 | 0.021 | at least 0 |
 | route_violations | | | 0 | 0 |
-| power_mw, default activities | 90.5 | 141.5 | 108.5 (typical) | |
-| power_lock_mw, typical | | | 1.82 | |
+| power_mw, default activities | 51.9 | 81.3 | 62.2 (typical) | |
+| power in lock, typical | | | 1.02 | |
 
-setup_slack is not met. The loop's own half-cycle path now forms its update for each reading ahead of the capture, and the worst paths are calibration's, from decode.s_q through the trial count and span to gain_norm, the fine preset and band_search, which were not restructured (flow failure notes). On da3c782, before the restructure, the routed block gave -2.120 ns at slow and -0.196 ns at fast.
+setup_slack is not met. The worst path runs from the TDC capture register (decode.s_q, falling edge) through the decode, the phase detector, the loop filter's multiply and the modulator to modulator.fine on the next rising edge, so it has half a cycle, and the routed path needs about 2.1 ns more than that at the slow corner.
 
 ## Power in lock
 
-OpenSTA's default activities (0.1 toggles a cycle at each input, propagated through the logic) make the deep adders toggle far more than a locked loop does, so that figure is an upper bound and is not used. flow/lock_power.sh runs the routed netlist (the platform's cell models, the RVT names mapped to the LVT cells, which have the same functions) in tb/lock_power_tb.sv under Icarus, with zero delay. The testbench puts the logic in lock at N = 16 around the behavioural DCO, adds a white FM step each reference cycle for the bias lines' noise (7.4e5 Hz^2/Hz, the noise budget's figure at tt), and dumps every net over 2000 reference cycles in lock. OpenSTA then reads that activity on every pin (74723 annotated against 74673 pins, the ports counted as well) and reports 1.82 mW at the typical corner. Zero delay leaves out glitches, so the figure is low by their share. The power bench adds this figure, as a stated value, to the analog power. The gate-level run took about 3 minutes and OpenSTA about 30 s.
+OpenSTA's default activities (0.1 toggles a cycle at each input, propagated through the logic) make the deep adders toggle far more than a locked loop does, so that figure is an upper bound and is not used. flow/lock_power.sh runs the routed netlist (the platform's cell models, the RVT names mapped to the LVT cells, which have the same functions) in tb/lock_power_tb.sv under Icarus, with zero delay. The testbench puts the logic in lock at N = 16 around the behavioural DCO, adds a white FM step each reference cycle for the bias lines' noise (7.4e5 Hz^2/Hz, the noise budget's figure at tt), and dumps every net over 2000 reference cycles in lock. OpenSTA then reads that activity on every pin. On a copy of da3c782's routed run it annotated 40033 pins against 39983 (the ports counted as well) and reported 1.02 mW at the typical corner. Zero delay leaves out glitches, so the figure is low by their share. The power bench adds it, as a stated value, to the analog power. `make syn` now runs this step after the flow.
 
-The block's design area was 2465 um^2 at 46 % utilisation after global routing, against 1368 um^2 on da3c782, because the filter and the modulator now work out a candidate for each reading. The run took 3321 s of wall time and 10977 s of CPU (wall_s and cpu_s) on a machine shared with other runs. The router needed five passes to reach zero violations, from 4473 after its first. The routed plot below is still that of da3c782.
+The block is about 56 um square (design area 1368 um^2 at 47 % utilisation after repair). The run took 2440 s of wall time and 4273 s of CPU (wall_s and cpu_s), of which the detailed router took 21 min and 2465 s, on a machine shared with other runs. The router needed four passes to reach zero violations from 2023 after its first.
 
 ![Routed naiphase_ctrl](plots/flow_routed.png)
 
-The plot is bench/plot_flow.py (KLayout, run with `$PYTHON_EXE`) on the flow's final GDS of the run of da3c782.
+The plot is bench/plot_flow.py (KLayout, run with `$PYTHON_EXE`) on the flow's final GDS of the same run.

@@ -28,7 +28,7 @@ The fraction is counted from the last rising edge of phase 4. With fref a time t
 
 The divider counts rising edges of phase 0, so c0 toggles on each of them and c4..c1 step when c0 falls. The retimer samples rclk on the rising edge of dco_clk, which follows phase 4, and its second flop raises ckr one DCO period later. ckr therefore rises between one and two periods after fref, half a period away from the counter's edges, so the register never catches a counter bit in transition. With these conventions the phase read as P = 8 count + f is the DCO phase at the edge plus a constant, for example 12 steps when the retimer decides exactly at the wrap.
 
-fref reaches the retimer through a delay chain in fref_buf, set to the sampler clock delay plus the cml2cmos delay and the flop's setup. The retimer's ambiguous window must sit at the fraction wrap (between f = 7 and f = 0), where a read can be one count off, and the decoder corrects a read with f in 6, 7, 0 or 1 from the previous increment. At ss the chain came out about 84 ps behind sclk, and against dco_clk alone the first flop decided 25 ps (3.5 GHz) to 35 ps (5.4 GHz) before the wrap. The first flop therefore takes its clock through four inverters, which brings its decision back onto the wrap. The second flop stays on dco_clk, so ckr keeps its place against the counter's edges. Both flops precharge their stage-2 node while the clock is low, so on every rising clock the stage-3 stack conducts until stage 2 has pulled that node down. Stage 2 is therefore wider than stage 3 (4 fins in the first flop, 6 in the second against its 3), which keeps ckr and the first flop's output within 0.06 and 0.1 V of ground between captures. With a narrower stage 2, ckr carried a pulse of about 0.3 V on every DCO rise (TDC failure notes, Runt on ckr at every DCO rise).
+fref reaches the retimer through a delay chain in fref_buf, set to the sampler clock delay plus the cml2cmos delay and the flop's setup. The retimer's ambiguous window must sit at the fraction wrap (between f = 7 and f = 0), where a read can be one count off, and the decoder corrects a read with f in 6, 7, 0 or 1 from the previous increment. At ss the chain came out about 84 ps behind sclk, and against dco_clk alone the first flop decided 25 ps (3.5 GHz) to 35 ps (5.4 GHz) before the wrap. The first flop therefore takes its clock through four inverters, which brings its decision back onto the wrap. The second flop stays on dco_clk, so ckr keeps its place against the counter's edges.
 
 The latest ckr comes when fref just misses the first flop's decision, and it is then
 

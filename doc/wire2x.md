@@ -29,7 +29,7 @@ against a limit of 1.5%.
 
 The tdc bench at ss on 75a3c87 gave no figure, because ckr carried a runt pulse on every DCO rise that crossed half
 of vdd with the doubled load. The cause was the retimer's flops, and the fix and its runs are in the TDC failure
-notes (Runt on ckr at every DCO rise). With the fix (066d768) the bench at ss with wire = 2 gave these figures.
+notes (Runt on ckr at every DCO rise). With the fix (066d768) the bench at ss with wire = 2 gave these figures. The fix was taken out again before the end of that work (TDC failure notes), so the runt is open.
 
 | Row | ss, wire = 2 | ss, wire = 1 (066d768) | Limit |
 |---|---|---|---|

@@ -47,3 +47,12 @@ Synthesis with the flow's SWAP_ARITH_OPERATORS = 1, which lets the flow pick fas
 ## Repair of every violating end
 
 The first run left TNS_END_PERCENT at its default of 100. The repair after floorplanning made about 460 moves in three minutes without moving the worst slack (-2597 ps) and was stopped. The flow now repairs the worst path and 5 % of the violating ends, which the flow's own documentation suggests for run time. The worst slack, which is the row, is repaired in full either way.
+
+## Restructured datapath taken out again
+The restructured datapath above reached -0.612 ns at slow and +0.551 ns at fast on the routed block (`make syn` on
+a94a07e: period 4.0 ns, derate 5%, hold 0.022 ns, no route violations, 2465 um^2 at 46% after global routing, power in
+lock 1.82 mW). CI's run of 4123c3f, which also carried a wider stage 2 in the retimer's flops (TDC failure notes),
+then failed lock_counts at ff, because the loop's transistor check entered 132.9 ps early and counted 17 phase-4 edges
+in one cycle. In the same run the loop bench's transistor runs took 1.6 to 1.8 times the CPU of CI's run of d66b225
+and the logic bench 14 minutes instead of about 5, which was not traced either. Both changes were taken out, and rtl/
+and flow/config.mk are again those of da3c782, whose routed figures stand in the flow notes.

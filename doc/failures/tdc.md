@@ -97,3 +97,10 @@ The wider stack adds gate load to x and to the clock, so the tdc bench was run a
 Each column is `signoff sim signoff/naiphase.toml tdc --corner <corner>` on 066d768. In the ss decks the largest
 pulse on ckr between captures fell from 0.29 to 0.31 V to 0.054 to 0.060 V. With wire = 2 at ss the bench now reads
 every edge, and its figures are in the wire2x notes.
+
+The change was taken out again. CI's run of 4123c3f, which carried it together with the restructured loop datapath
+(flow failure notes), failed lock_counts at ff: the ten-cycle transistor check entered 132.9 ps early, more than half
+a DCO period, and counted 17 phase-4 edges in its first cycle, where CI's run of d66b225 had entered 111.7 ps late
+with 16 in every cycle. The loop's entry error at tt moved from 44.4 to 59.1 ps as well. Which of the two changes
+moved the entry was not found, and there was no time for a second CI run, so both went out and the runt stands in
+signoff/pending (retimer_ckr_runt).
