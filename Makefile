@@ -61,10 +61,16 @@ mismatch: $(SETUP)
 
 # Every bench that carries wire loads, at every corner, with wire = 1 and then wire = 2, and the
 # table of both in doc/wire2x.md. The loop bench alone makes this about twice CI's time.
+# A missed row makes signoff sim exit 1, so both runs go on whatever their exit, the logs keep
+# each run's verdicts, and a bench that gives no figure shows as such in the table.
 WIRE_BENCHES ?= dco tdc loop model power budget
 wire2x: $(SETUP)
-	signoff sim $(CONFIG) $(WIRE_BENCHES) --out build/wire1
-	signoff sim $(CONFIG) $(WIRE_BENCHES) --at wire=2 --out build/wire2
+	@mkdir -p build
+	signoff sim -j 16 $(CONFIG) $(WIRE_BENCHES) --out build/wire1 > build/wire1.log 2>&1; \
+	    echo "signoff sim at wire = 1 exited $$?" | tee -a build/wire1.log
+	signoff sim -j 16 $(CONFIG) $(WIRE_BENCHES) --at wire=2 --out build/wire2 > build/wire2.log 2>&1; \
+	    echo "signoff sim at wire = 2 exited $$?" | tee -a build/wire2.log
+	@grep -h "^row \|runs failed\|exited" build/wire1.log build/wire2.log
 	python3 bench/datasheet.py build/wire1/spec/values.csv --doubled build/wire2/spec/values.csv \
 	    --run "make wire2x on $$(git rev-parse --short HEAD)" --write doc/wire2x.md
 

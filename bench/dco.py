@@ -422,6 +422,7 @@ def main():
     print(f"drift_f_cold_ghz = {f_at[-20] / 1e9:.4f}")
     print(f"drift_f_room_ghz = {f_at[25] / 1e9:.4f}")
     print(f"drift_f_hot_ghz = {f_at[110] / 1e9:.4f}")
+    print(f"cpu_s = {spice.cpu_seconds():.0f}")
     return 0
 
 

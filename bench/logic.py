@@ -252,6 +252,7 @@ def main():
         print(f"logic bench: model case {name} failed", file=sys.stderr)
     print(f"failures = {failure_count(model)}")
     print(f"model_bench_cpu_s = {cpu_children() - before:.1f}")
+    print(f"cpu_s = {cpu_children():.0f}")
 
 
 if __name__ == "__main__":

@@ -1064,3 +1064,4 @@ if __name__ == "__main__":
         main()
     except spice.SimError as error:
         fail(str(error))
+    print(f"cpu_s = {spice.cpu_seconds():.0f}")

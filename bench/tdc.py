@@ -229,6 +229,7 @@ def main():
     for key, value in summary(results).items():
         print(f"{key} = {value}")
     print(f"device_count = {devices}")
+    print(f"cpu_s = {spice.cpu_seconds():.0f}")
 
 
 def count_slack(count_valid_ns):
