@@ -59,8 +59,9 @@ budget: $(SETUP)
 mismatch: $(SETUP)
 	NAIPHASE_CORNER=$(CORNER) NAIPHASE_RUN=build/mismatch_$(CORNER) python3 bench/mismatch.py
 
-# Every bench that carries wire loads, at every corner, with wire = 1 and then wire = 2, and the
-# table of both in doc/wire2x.md. The loop bench alone makes this about twice CI's time.
+# Every bench that carries wire loads, at every corner, with wire = 1 and then wire = 2, the table
+# of both in doc/wire2x.md and each row's worst case in the datasheet. The loop bench alone makes
+# this about twice CI's time.
 # A missed row makes signoff sim exit 1, so both runs go on whatever their exit, the logs keep
 # each run's verdicts, and a bench that gives no figure shows as such in the table.
 WIRE_BENCHES ?= dco tdc loop model power budget
@@ -72,7 +73,10 @@ wire2x: $(SETUP)
 	    echo "signoff sim at wire = 2 exited $$?" | tee -a build/wire2.log
 	@grep -h "^row \|runs failed\|exited" build/wire1.log build/wire2.log
 	python3 bench/datasheet.py build/wire1/spec/values.csv --doubled build/wire2/spec/values.csv \
-	    --run "make wire2x on $$(git rev-parse --short HEAD)" --write doc/wire2x.md
+	    --benches "$(WIRE_BENCHES)" --run "make wire2x on $$(git rev-parse --short HEAD)" --write doc/wire2x.md
+	python3 bench/datasheet.py build/wire1/spec/values.csv --doubled build/wire2/spec/values.csv --summary \
+	    --benches "$(WIRE_BENCHES)" --run "make wire2x on $$(git rev-parse --short HEAD)" \
+	    --write doc/datasheet.md --section wire2x
 
 # Logic through the stock OpenROAD flow on asap7 (FLOW_HOME), run folder build/syn
 syn: $(SETUP)

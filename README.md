@@ -11,9 +11,9 @@ lock and loss of lock, and switches to lock-state gains in lock. A real-number S
 wraps the real logic for top-level simulation (`make model`). Every analog block is on transistors, and the closed loop
 on transistors co-simulates the logic through d_cosim and Verilator. The logic goes through the stock OpenROAD
 flow (`make syn`). The noise budget estimates the integrated jitter from the DCO's measured noise and the model
-in lock. The mismatch bench and the flow run outside CI's sign-off run, and the doubled wire loads (`make
-wire2x`) have not been run. `signoff/pending` lists every part that is not built and
-every row that is not met, each with its reason.
+in lock. The mismatch bench and the flow run outside CI's sign-off run, and so does `make wire2x`, which
+reruns every bench that carries wire loads with those loads doubled. `signoff/pending` lists every part that is not
+built and every row that is not met, each with its reason.
 
 ## Block diagram
 
@@ -67,7 +67,8 @@ corner. Corners: tt (0.70 V, 25 C), ss (0.665 V, 110 C, passives 1.2), ff (0.735
 | Wander after settling, peak to peak (noiseless run, not random jitter) | | 37.6 ps | 34.3 ps | 37.4 ps | loop bench (4), settling run |
 | model_agreement, step IAE of the model against the transistors | at most 20% | none | 13.8 (7004 against 6041 ps ns) | none | loop bench with the model and the measured DAC pole (5.46 ns) (4), ss step run on transistors; tt and ff have no transistor step run |
 | CPU of the loop's transistor runs, one thread each | | 691 s (check, 61 ns) | 512 s (check), 1863 s (step run, 229 ns) | 889 s (check) | loop bench (4) on this machine, beside the other benches of CI's run of d66b225 |
-| power at 4.75 GHz, all eight phases loaded: ring 1.81, phase buffers 3.38, TDC, counter, retimer and converters 0.28, references, DACs and bias 0.32 mW, plus the logic's 1.02 mW, the flow's power in lock on da3c782's routed logic (stated in the bench; OpenSTA's default activities give 62.2 mW, an upper bound, not used) | at most 32 mW | 7.78 | | | transistors, power bench (8), trim 6, band 25, fine 74, ring at 4.739 GHz; CPU 335 s |
+| power at 4.75 GHz, all eight phases loaded: ring 1.81, phase buffers 3.38, TDC, counter, retimer and converters 0.28, references, DACs and bias 0.32 mW, plus the logic's 1.02 mW, the flow's power in lock on da3c782's routed logic (stated in the bench; OpenSTA's default activities give 62.2 mW, an upper bound, not used) | at most 32 mW | 6.80 | | | transistors, power bench (8), trim 6, band 25, fine 74, ring at 4.739 GHz; CPU 281 s |
+| Doubled wire load (wire = 2): the rows of the dco, tdc, loop, model, power and budget benches at every corner | the rows' limits | tdc rows give no figure | tdc rows give no figure; model_agreement 29.9 % | settle_drift 2.31 ps | `make wire2x` (12), the whole table in doc/wire2x.md; every other row holds |
 | logic_reset, unknown output bits after reset in each of the 11 sequencer states | 0 | 0 | | | RTL in Icarus, logic bench (5) |
 | entry_boundary, RTL entries from the eight fractions off the 3/4 boundary | 0 | 0 | | | RTL in Icarus, logic bench (5) |
 | rtl_cases, failed RTL loop and calibration cases around the behavioural DCO | 0 | 0 | | | RTL in Icarus, logic bench (5) |
@@ -105,8 +106,13 @@ The datasheet (doc/datasheet.md) gathers every row with its source and run, the 
 breakdown, the noise budget, the logic flow and the crossings. The crossings of the specification's ranges (slow and
 cold, fast and hot at low supply, passives against transistors) ran once outside CI on the dco and tdc benches, and
 every row held there but the ring's tail cascode margin at band 31, fine 127 (signoff/pending,
-crossing_cascode_margin). `make wire2x` writes doc/wire2x.md, every row at wire 1 and 2 with both margins. CI does not
-run it, because it takes about twice CI's time, and it has not been run yet.
+crossing_cascode_margin).
+
+`make wire2x` (12) writes doc/wire2x.md, every row at wire 1 and 2 with both margins, and each row's worst case into
+the datasheet. CI does not run it, because it takes about twice CI's time. With the wire load doubled the tdc bench
+gives no figure at tt and ss, where the retimer's runt on ckr (retimer_ckr_runt) becomes a second edge, settle_drift
+misses at ff (2.31 ps against 2) and model_agreement at ss (29.9 % against 20), and every other row holds. Each is
+listed in signoff/pending.
 
 Runs:
 1. The dco bench of CI's `.ci/run` on a clean clone of d66b225 (doc/dco.md); `signoff sim signoff/naiphase.toml dco
@@ -131,8 +137,9 @@ Runs:
 7. The model bench of `.ci/run` on a clean clone of d66b225 (`signoff sim signoff/naiphase.toml model --corner
    <corner>` runs it alone; doc/model_characterisation.md). model/params/<corner>.params are the files that the bench
    wrote in an earlier CI run of the same circuits and model, and `make model CORNER=<corner>` runs them.
-8. `signoff sim signoff/naiphase.toml power --corner tt` on revision 41390c1 (doc/power.md). The row is at tt only, and
-   the logic's share is the plan's allocation until the OpenROAD flow gives it.
+8. The power bench of `make wire2x` on 282ae8f at wire = 1 (doc/power.md); `signoff sim signoff/naiphase.toml power
+   --corner tt` runs it alone. The row is at tt only, and the logic's share is stated (signoff/pending,
+   power_logic_stated).
 9. `signoff sim signoff/naiphase.toml budget --corner <corner>` on 0c068c5 (doc/budget.md), about 900 s of CPU a
    corner on two cores. The phase noise by source at the worst corner is doc/plots/budget_worst.png.
 10. `make mismatch CORNER=<corner>` on 15beb33 at tt and ss and on ddc21b6 at ff (doc/mismatch.md), three seeds at
@@ -141,6 +148,8 @@ Runs:
 11. `signoff sim signoff/naiphase.toml flow` on da3c782, whose configuration listed the bench, (doc/flow.md), the stock
     OpenROAD flow of `$FLOW_HOME` on asap7 with two cores; 40.7 min wall and 4273 s CPU. The power in lock is
     flow/lock_power.sh on a copy of that run's results.
+12. `make wire2x` on 282ae8f (doc/wire2x.md): both sign-off runs of every bench at every corner, about an hour each on
+    eight cores, 26496 s of the benches' CPU at wire 1.
 
 ![Tuning curves](doc/plots/tuning_tt.png)
 ![Closed-loop transfer in lock, model](doc/plots/model_transfer_design_set.png)

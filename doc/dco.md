@@ -173,3 +173,12 @@ The reference change lowers the ss current at 110 C by about 3 % at the same cod
 Note that the whole bench on the copy with the reference change and a 32-fin N8 stopped at ss. The operating point of its -20 C drift run (band 12, fine 69, trim 11) failed in the reference's amplifier (node rm), and so did an op at band 11, fine 60. Each change alone, the reference change with a 28-fin N8 (whose whole ss bench passed), and the pair at trim 12 all converged at -20 C. More gmin and source steps (100 each) did not help. The same amplifier failed the ff operating point when a ring node had an initial condition, Both changes went into the cells with the 28-fin N8, and every operating point of the DCO bench converged at the three corners in the CI run, but the amplifier's convergence margin is thin.
 
 The experiments were run with scratch scripts on copies of the cells (fixed-current runs, the reference's slope, the trim search and drift, and the margins), which were not kept, and the tt whole-bench run used `SIGNOFF_HEADER` and `SIGNOFF_NETLIST` pointed at the copy.
+
+## Planted fault
+
+tests/faults/vbc_diode_narrow.patch draws N8 of band_dac, the diode that sets the cascode gate, with 2 fins (the
+count of N9 below it) in place of 28. Sign-off plants it in a copy of the project and reruns the cascode_margin row at
+every corner. At ss the bench on the patched copy (`signoff sim signoff/naiphase.toml dco --corner ss`, on 282ae8f
+with the patch) gave a cascode margin of -46.4 mV against 16.0 mV without it, and the tail margin rose from 18.2 to
+76.7 mV, as the table above predicts for a narrow N8. The same run also missed the drift row (2.72 % against 0.78 %)
+and left the range, overlap and fine rows met. The bench took 559 s of CPU there, beside the runs of `make wire2x`.

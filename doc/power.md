@@ -56,12 +56,17 @@ The log also prints the total of every reference cycle from the first edge on. A
 
 The row is met with a quarter of the limit. Every group is well inside its allocation.
 
+The bench now adds the logic's 1.02 mW, the flow's power in lock (power_logic_stated in signoff/pending), in place of
+the 2 mW allocation. The power bench of `make wire2x` on 282ae8f gave the same blocks to the last digit and a total of
+6.800 mW at wire = 1, and 6.842 mW with the wire load doubled (trim 7, band 23, fine 70, 4.7405 GHz), 281 and 287 s
+of CPU.
+
 With twice the cycles (`NAIPHASE_POWER_CYCLES=4 python3 bench/power.py`, the window from edge 2 to edge 6, same revision) the total moves from 7.780 to 7.782 mW, 0.03%, so two cycles are enough. NAIPHASE_POWER_SETTLE moves the window's first edge in the same way. Both are fixed under signoff.
 
 The bench's CPU under signoff on this machine was 335 s at tt (code search 232 s on one worker, the top-level run 101 s), with other benches running beside it. The search takes most of it.
 
 ## What the figure leaves out
 
-- The logic's power is the plan's 2 mW allocation, not a measurement. It will come from the OpenROAD flow of the logic, which is not built yet, and signoff/pending lists it.
+- The logic's power is stated, not measured by this bench: 1.02 mW, the flow's power in lock at the typical corner on da3c782's routed logic (doc/flow.md). Benches share no results and the flow is not in CI, so signoff/pending lists it (power_logic_stated).
 - The reference's driver, the sources that hold the codes (gate leakage only, printed in nW and not counted) and the logic's clock pin are outside the IP. The clock output of fref_buf is unloaded, as in the loop deck, since the clock tree's power belongs to the logic.
 - The run is noiseless and at tt only, which is where the specification states the row. Wire loads are the estimated 0.15 fF a net.

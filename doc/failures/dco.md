@@ -46,3 +46,13 @@ temp=-20`). On ab55603 it stopped twice before giving a figure.
 
 The whole bench then ran at slow and cold (trim 10, 3.123 to 5.278 GHz), and it misses one row there, the tail
 cascode's margin at band 31, fine 127 (-53.9 mV), which the datasheet's crossings and signoff/pending list.
+
+## A fine DAC slip that stopped the bench
+
+The first slip tried as the DCO's planted fault swapped the gates of the fine DAC's two bit-6 steering devices, so
+its 64 units went to the latch tail when the bit was set. Every band then ran faster at fine 0 than at fine 127, which
+the fine_rises row counts. On the patched copy the ss bench (`signoff sim signoff/naiphase.toml dco --corner ss` on
+282ae8f) gave no figure at all: with every band falling, the drift run found no band whose fine line meets 4 GHz and
+stopped with "no band holds 4.00 GHz inside its fine range", and the band overlap refuses falling bands as well. A
+bench that stops is no catch for sign-off, and both refusals are right for a DCO that tunes the wrong way, so the
+bench was left as it is and the fault was moved to the cascode gate's diode (doc/dco.md, Planted fault).
