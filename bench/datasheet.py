@@ -99,12 +99,17 @@ def number(value):
     return "" if value is None else f"{value:.4g}"
 
 
+def row_corners(row, corners=CORNERS):
+    """The corners of a row that the table covers, in the table's order."""
+    return [c for c in row.get("corners", corners) if c in corners]
+
+
 def table(rows, values, corners=CORNERS):
     lines = ["| Row | Limit | Unit | Min | tt | Max | Margin | Source | Status |",
              "|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
         found = values.get(row["name"], {})
-        wanted = [c for c in row.get("corners", corners) if c in corners]
+        wanted = row_corners(row, corners)
         figures = {c: found[c] for c in wanted if c in found}
         bench = row["figure"].split(".")[0]
         source = SOURCES.get(bench)
@@ -147,7 +152,7 @@ def bench_figure(log, name):
         return None
     found = None
     for line in log.read_text(errors="replace").splitlines():
-        if line.split("=")[0].strip() != name or "=" not in line:
+        if "=" not in line or line.split("=")[0].strip() != name:
             continue
         text = line.split("=", 1)[1].strip()
         try:
@@ -174,7 +179,7 @@ def logged_figures(values, rows, spec_folder, setting=None, corners=CORNERS):
         suffix = f"_{key}_{float(value)}"
     for row in rows:
         bench, name = row["figure"].split(".", 1)
-        for corner in [c for c in row.get("corners", corners) if c in corners]:
+        for corner in row_corners(row, corners):
             if corner in filled.get(row["name"], {}):
                 continue
             value = bench_figure(Path(spec_folder, bench, corner + suffix, "command.log"), name)
@@ -194,7 +199,7 @@ def wire_table(rows, nominal, doubled, corners=CORNERS, logged=(set(), set())):
     lines = ["| Row | Corner | Limit | Unit | Wire 1 | Wire 2 | Margin, wire 1 | Margin, wire 2 |",
              "|---|---|---|---|---|---|---|---|"]
     for row in rows:
-        for corner in [c for c in row.get("corners", corners) if c in corners]:
+        for corner in row_corners(row, corners):
             one, two = nominal.get(row["name"], {}).get(corner), doubled.get(row["name"], {}).get(corner)
             cells = [marked(one, (row["name"], corner) in logged[0]), marked(two, (row["name"], corner) in logged[1]),
                      "no figure" if one is None else number(margin(row, [one])),
@@ -210,7 +215,7 @@ def wire_summary(rows, nominal, doubled, corners=CORNERS, logged=(set(), set()))
     lines = ["| Row | Limit | Unit | Worst, wire 1 | Worst, wire 2 | Margin, wire 1 | Margin, wire 2 | No figure |",
              "|---|---|---|---|---|---|---|---|"]
     for row in rows:
-        wanted = [c for c in row.get("corners", corners) if c in corners]
+        wanted = row_corners(row, corners)
         cells, absent = [], []
         for load, values, from_log in (("wire 1", nominal, logged[0]), ("wire 2", doubled, logged[1])):
             figures = {c: values[row["name"]][c] for c in wanted if c in values.get(row["name"], {})}
@@ -256,8 +261,9 @@ def main(argv):
         if not args.benches:
             raise DatasheetError("--doubled needs --benches")
         benches = args.benches.split()
-        rows = [row for row in spec_rows() if row["figure"].split(".")[0] in benches]
-        others = [row["name"] for row in spec_rows() if row not in rows]
+        every = spec_rows()
+        rows = [row for row in every if row["figure"].split(".")[0] in benches]
+        others = [row["name"] for row in every if row not in rows]
         nominal, logged_one = logged_figures(read_values(args.values), rows, Path(args.values).parent)
         doubled, logged_two = logged_figures(at_setting(read_values(args.doubled), "wire=2"), rows,
                                              Path(args.doubled).parent, "wire=2")

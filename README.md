@@ -68,7 +68,7 @@ corner. Corners: tt (0.70 V, 25 C), ss (0.665 V, 110 C, passives 1.2), ff (0.735
 | model_agreement, step IAE of the model against the transistors | at most 20% | none | 13.8 (7004 against 6041 ps ns) | none | loop bench with the model and the measured DAC pole (5.46 ns) (4), ss step run on transistors; tt and ff have no transistor step run |
 | CPU of the loop's transistor runs, one thread each | | 691 s (check, 61 ns) | 512 s (check), 1863 s (step run, 229 ns) | 889 s (check) | loop bench (4) on this machine, beside the other benches of CI's run of d66b225 |
 | power at 4.75 GHz, all eight phases loaded: ring 1.81, phase buffers 3.38, TDC, counter, retimer and converters 0.28, references, DACs and bias 0.32 mW, plus the logic's 1.02 mW, the flow's power in lock on da3c782's routed logic (stated in the bench; OpenSTA's default activities give 62.2 mW, an upper bound, not used) | at most 32 mW | 6.80 | | | transistors, power bench (8), trim 6, band 25, fine 74, ring at 4.739 GHz; CPU 281 s |
-| Doubled wire load (wire = 2): the rows of the dco, tdc, loop, model, power and budget benches at every corner | the rows' limits | tdc rows give no figure | tdc rows give no figure; model_agreement 29.9 % | settle_drift 2.31 ps | `make wire2x` (12), the whole table in doc/wire2x.md; every other row holds |
+| Doubled wire load (wire = 2): the rows of the dco, tdc, loop, model, power and budget benches at every corner | the rows' limits | tdc rows give no figure | tdc rows give no figure; model_agreement 29.9 % | settle_drift 2.31 ps | `make wire2x` (12), each row from the same source as its row above, the whole table in doc/wire2x.md; every other row holds |
 | logic_reset, unknown output bits after reset in each of the 11 sequencer states | 0 | 0 | | | RTL in Icarus, logic bench (5) |
 | entry_boundary, RTL entries from the eight fractions off the 3/4 boundary | 0 | 0 | | | RTL in Icarus, logic bench (5) |
 | rtl_cases, failed RTL loop and calibration cases around the behavioural DCO | 0 | 0 | | | RTL in Icarus, logic bench (5) |
