@@ -1,13 +1,16 @@
 * retimer: fref, delayed to match cml2cmos, brought onto the full-rate clock
 
 * True single-phase flop, clocked at the DCO rate
+* y is precharged high while ck is low, so on every rising ck the stage-3 stack conducts until
+* stage 2 has pulled y down. With a stage-2 stack no wider than stage 3's, qb drooped to 0.17 V
+* and q rose to 0.39 V on every DCO rise at ss, a runt on ckr and on the second flop's input.
 .subckt retimer_flop d ck q qb vdd vss
 N1 a d vdd vdd pmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=1.42e-07 pdej=1.42e-07    $ minimum, stage 1, first decision on an asynchronous input
 N2 x ck a vdd pmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=1.42e-07 pdej=1.42e-07    $ minimum
 N3 x d vss vss nmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=1.42e-07 pdej=1.42e-07    $ minimum
 N4 y ck vdd vdd pmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=1.42e-07 pdej=1.42e-07    $ minimum, stage 2 precharge
-N5 y x b vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=1.96e-07 pdej=1.96e-07    $ stack of two, 2 fins to match the precharge
-N6 b ck vss vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=1.96e-07 pdej=1.96e-07    $ stack of two
+N5 y x b vss nmos_lvt l=20n nfin=4 asej=4.752e-15 adej=4.752e-15 psej=3.04e-07 pdej=3.04e-07    $ stack of two, 4 fins so that y falls before stage 3 can pull qb down
+N6 b ck vss vss nmos_lvt l=20n nfin=4 asej=4.752e-15 adej=4.752e-15 psej=3.04e-07 pdej=3.04e-07    $ stack of two
 N7 qb y vdd vdd pmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=1.42e-07 pdej=1.42e-07    $ minimum, stage 3
 N8 qb ck c vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=1.96e-07 pdej=1.96e-07    $ stack of two
 N9 c y vss vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=1.96e-07 pdej=1.96e-07    $ stack of two
@@ -28,8 +31,8 @@ N1 a d vdd vdd pmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=1.42e-07
 N2 x ck a vdd pmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=1.42e-07 pdej=1.42e-07    $ minimum
 N3 x d vss vss nmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=1.42e-07 pdej=1.42e-07    $ minimum
 N4 y ck vdd vdd pmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=1.42e-07 pdej=1.42e-07    $ minimum, stage 2 precharge
-N5 y x b vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=1.96e-07 pdej=1.96e-07    $ stack of two, 2 fins to match the precharge
-N6 b ck vss vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=1.96e-07 pdej=1.96e-07    $ stack of two
+N5 y x b vss nmos_lvt l=20n nfin=6 asej=7.128e-15 adej=7.128e-15 psej=4.12e-07 pdej=4.12e-07    $ stack of two, 6 fins so that y falls before the wide stage 3 pulls qb down
+N6 b ck vss vss nmos_lvt l=20n nfin=6 asej=7.128e-15 adej=7.128e-15 psej=4.12e-07 pdej=4.12e-07    $ stack of two
 N7 qb y vdd vdd pmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=1.96e-07 pdej=1.96e-07    $ stage 3, drives the wide output inverter
 N8 qb ck c vss nmos_lvt l=20n nfin=3 asej=3.564e-15 adej=3.564e-15 psej=2.5e-07 pdej=2.5e-07    $ stack of two, sets the rise of ckr
 N9 c y vss vss nmos_lvt l=20n nfin=3 asej=3.564e-15 adej=3.564e-15 psej=2.5e-07 pdej=2.5e-07    $ stack of two

@@ -110,9 +110,11 @@ crossing_cascode_margin).
 
 `make wire2x` (12) writes doc/wire2x.md, every row at wire 1 and 2 with both margins, and each row's worst case into
 the datasheet. CI does not run it, because it takes about twice CI's time. With the wire load doubled the tdc bench
-gives no figure at tt and ss, where the retimer's runt on ckr (retimer_ckr_runt) becomes a second edge, settle_drift
-misses at ff (2.31 ps against 2) and model_agreement at ss (29.9 % against 20), and every other row holds. Each is
-listed in signoff/pending.
+gave no figure at tt and ss on 282ae8f, where the retimer's runt on ckr became a second edge, settle_drift
+missed at ff (2.31 ps against 2) and model_agreement at ss (29.9 % against 20), and every other row held. The
+retimer's wider stage 2 has since landed, and the tdc bench alone with wire = 2 then met every row at every corner
+but the sampler delay at ss (67.95 ps against 60, doc/tdc.md); `make wire2x` was not rerun. The misses are listed in
+signoff/pending.
 
 Runs:
 1. The dco bench of CI's `.ci/run` on a clean clone of d66b225 (doc/dco.md); `signoff sim signoff/naiphase.toml dco

@@ -13,7 +13,7 @@ Every block is on transistors. The eight phases each see the same load: every pa
 | cml2cmos | inp inn out | 9 | NMOS pair with a mirror load (cml2cmos_input, 5 devices) and two inverters |
 | div2_latch | ck ckb d db q qb | 10 | Saturated-type latch, clock AC coupled onto gates biased just above threshold |
 | counter | dp dn b0 b1 b2 b3 b4 | 98 | Divider output buffers (b0 and the counter clock) and a synchronous counter of static flops that steps when b0 falls |
-| retimer | ck d q | 30 | Two true single-phase flops, the first on dco_clk through four inverters, the second on dco_clk with a wider output stage for ckr |
+| retimer | ck d q | 30 | Two true single-phase flops, the first on dco_clk through four inverters, the second on dco_clk with a wider output stage for ckr. In both, stage 2 is wider than stage 3 |
 | count_reg | ck d0..d4 q0..q4 | 94 | Five static master-slave flops with a shared clock buffer. Each slave is a clocked inverter straight onto the output, with a clocked keeper |
 
 The tdc level holds 410 devices (printed by the bench as device_count).
@@ -35,6 +35,8 @@ The latest ckr comes when fref just misses the first flop's decision, and it is 
 ckr = 2 T + (sclk to rclk) - (latest rclk after a dco_clk edge that the first flop still catches) + (dco_clk to ckr)
 
 after the sclk edge. At 3.5 GHz the two periods take 0.571 ns, so the rest must stay within 79 ps. At ss the three terms were 84, 17 and 27 ps before the change (0.665 ns in all). The clock delay of the first flop adds to the middle term one for one. The clock-to-output delay of the second flop was cut from 27 to 18 ps at ss by a three-fin third stage and a four-fin output PMOS, which drives the 23 clock fins of count_reg. count_reg's slave is a clocked inverter on the output, its NMOS on ckr itself and its PMOS on the first clock inverter, so a count bit follows ckr by one or two gates (34 ps at ss, against 63 ps for the earlier slave of a transmission gate and an inverter). These delays at ss come from the scratch deck described under Results. The master still closes on the buffered clock, as before.
+
+Each retimer flop precharges its node y high while the clock is low, and on every rising clock its third stage conducts until the second stage has pulled y down. The second stage is therefore wider than the third (4 fins in the first flop, 6 in the second), so y falls before the third stage can pull qb down and ckr stays low. With the earlier 2-fin second stage, ckr carried a pulse of 0.29 to 0.31 V on every DCO rise at ss, and with the wire load doubled the pulse crossed half of vdd and the bench saw two ckr edges after one reference edge (TDC and counter failures, section Runt on ckr at every DCO rise).
 
 The divide-by-2 latches are clocked directly by the CML phases. At the phases' common mode (about vdd - 0.15 V) a grounded clock pair never turns off, so each latch couples its clock through 3 fF onto gates held by 500 kOhm at a diode voltage just above threshold. The time constant (about 1.5 ns) is long against any DCO period. The hold pair has twice the fins of the track pair, which stops the pair of latches from ringing while the slow CML edges leave both partly transparent.
 
@@ -107,6 +109,8 @@ The figures of each case, as tt / ss / ff (ckr and the count are held to their l
 | 4g0 (4.009 GHz) | 0.530 / 0.552 / 0.517 | 0.554 / 0.587 / 0.527 | 1.137 / 1.104 / 1.164 | tt 2 from -0.11 to 0.19, ss 1 at -0.12, ff 2 from 0.04 to 0.35 |
 | 5g4 (5.384 GHz) | 0.406 / 0.424 / 0.388 | 0.430 / 0.458 / 0.406 | 1.261 / 1.233 / 1.285 | tt 1 at -0.12, ss none, ff 2 from 0.18 to 0.28 |
 
+The figures above come from the retimer with a 2-fin second stage. Against CI's run of d66b225, the wider second stage moved the worst ckr and count (3.5 GHz and up) by at most 1 ps at every corner and the 3.1 GHz slack by up to 5 ps (ff), and left the sampler figures and decode errors as they were (`signoff sim signoff/naiphase.toml tdc --corner <corner>` on 066d768, whose tdc level is that of the revision that lands the wider stage 2, TDC and counter failures, section Runt on ckr at every DCO rise).
+
 Every corrected read fell within half a step of the phase-4 crossing, well inside the two steps that the decoder corrects, so the retimer now decides on the wrap. At ss and 5.384 GHz no read needed correction, so the sweep does not place the decision there. Before the change the corrected reads at ss lay 0.41 to 1.71 steps before the crossing.
 
 The sweep reads every 0.3 steps, so its worst ckr can fall short of the value right at the decision by up to 0.3 steps (11 ps at 3.5 GHz). A scratch deck at ss (the bench's deck at 112.15 steps a cycle for 14 reference cycles, with the phases delayed so that the first read falls at fraction 7.2) read every 0.15 steps through the decision. It gave ckr at 0.626 ns and the count valid at 0.660 ns on the read just after the decision, and about 0.631 and 0.665 ns extrapolated to the decision itself, 19 and 35 ps inside the limits.
@@ -137,6 +141,36 @@ The offset was found from the sensitivity of one saff to a 10 mV threshold shift
 
 The same ramp run upward and downward put the threshold at -0.05 and +0.05 mV at tt and at ss, that is on the same 0.5 mV step of the ramp both ways, so the sampler has no measurable hysteresis.
 
+## Doubled wire load
+
+With every net's wire load doubled, tt and ff meet every row, and ss misses the sampler delay. The figures come from `TDC_WORKERS=1 signoff sim signoff/naiphase.toml tdc --corner <corner> --at wire=2` on the revision that lands the wider stage 2 (36a6b87 with the retimer of 066d768). TDC_WORKERS=1 runs the four cases one after another, which changes the wall time only. The three corners ran side by side on the shared machine in 35 to 38 minutes each.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| decode_errors | 0 | 0 | 0 | 0 |
+| saff_delay_ps | 36.8 | 68.0 | 28.9 | 60 |
+| ckr_delay_ns | 0.614 | 0.644 | 0.599 | 0.65 |
+| count_valid_ns | 0.641 | 0.683 | 0.618 | 0.70 |
+| count_slack_low_ns | 0.983 | 0.930 | 1.000 | at least 0 |
+| sclk_edge_ps | 10.8 | 14.7 | 8.7 | 20 |
+| device_count | 410 | 410 | 410 |  |
+| cpu_s | 2094 | 1978 | 2152 |  |
+
+The figures of each case, as tt / ss / ff:
+
+| Case | saff_delay_ps | ckr_delay_ns | count_valid_ns | count_slack_ns | Corrected reads, steps from the phase-4 crossing |
+|---|---|---|---|---|---|
+| 3g1 (3.103 GHz) | 34.56 / 50.38 / 24.82 | 0.6921 / 0.7204 / 0.6707 | 0.7076 / 0.7603 / 0.6903 | 0.9832 / 0.9305 / 1.000 | tt 1 at 0.14, ss 1 at -0.15, ff 2 from 0 to 0.1 |
+| 3g5 (3.509 GHz) | 35.04 / 48.88 / 25.83 | 0.6143 / 0.6439 / 0.5986 | 0.6412 / 0.6835 / 0.6177 | 1.050 / 1.007 / 1.073 | tt 1 at 0.01, ss none, ff 1 at 0.16 |
+| 4g0 (4.009 GHz) | 36.79 / 67.95 / 24.73 | 0.5445 / 0.5714 / 0.5208 | 0.5714 / 0.6108 / 0.5400 | 1.119 / 1.080 / 1.151 | tt 1 at -0.04, ss none, ff 2 from 0.08 to 0.38 |
+| 5g4 (5.384 GHz) | 34.38 / 61.56 / 28.94 | 0.4109 / 0.4469 / 0.3921 | 0.4380 / 0.4867 / 0.4114 | 1.253 / 1.204 / 1.279 | tt 2 from -0.14 to -0.04, ss 1 at -0.37, ff 2 from 0.23 to 0.33 |
+
+At ss the five rows and the two sampler figures that miss are those that 066d768 gave with wire = 2, to the last digit (Doubled wire load, section Runs at one corner). The latest ckr at ss is 6 ps inside its limit and the count 17 ps. At ff the worst ckr (3.5 GHz) is 11 ps later than with the 2-fin second stage at wire = 2 (0.587 ns, `make wire2x` on 282ae8f), and the other cases moved by less than 1 ps. The sweep's worst ckr can fall up to 0.3 steps (11 ps at 3.5 GHz) short of the value at the first flop's decision (Results), and the corrected reads at 3.5 GHz, one where there were two, suggest that the wider second stage moved the decision against the reads.
+
+ckr stays low between its edges at every corner. The bench prints no figure for this, so we read the largest pulse from the waveforms that it keeps (the highest local peak of ckr while it is low, more than 10 ps from its crossings of half of vdd, from the third reference cycle on). Over the four cases it was 0.041 to 0.044 V at tt, 0.049 to 0.058 V at ss and 0.039 to 0.043 V at ff. With the 2-fin second stage the same reading of `make wire2x` on 282ae8f gave 0.35 to 0.36 V at ff, and at tt and ss the pulse crossed half of vdd.
+
+The sampler misses at ss in two cases, 67.95 ps at 4.0 GHz and 61.56 ps at 5.4 GHz. The doubled load adds about 6 ps to every decision (4 ps in the latch's own nodes, 2.4 ps in the wire load of q and qb), and at 4.0 GHz one read of the sweep lands within a small fraction of a ps of the point where the StrongARM latch is balanced, so it starts regenerating from almost nothing. The trace and two sizings of the SR latch that did not help are in the TDC and counter failures, section Sampler late at ss with the wire load doubled. The sampler is unchanged.
+
 ## Not run
 
-The divider was checked from 2.0 to 5.4 GHz at ss and tt and from 3.0 to 5.4 GHz at ff in a scratch deck (two div2_latch and one cml2cmos), and fails at 2.0 GHz at ff. The tdc level was run at 3.103, 3.509, 4.009 and 5.384 GHz at every corner, and between 3.1 and 3.5 GHz at 3.103 GHz only, where the count comes latest. Nothing was run against the transistor DCO, at doubled wire load, with mismatch on every device, or at the crossed corners.
+The divider was checked from 2.0 to 5.4 GHz at ss and tt and from 3.0 to 5.4 GHz at ff in a scratch deck (two div2_latch and one cml2cmos), and fails at 2.0 GHz at ff. The tdc level was run at 3.103, 3.509, 4.009 and 5.384 GHz at every corner, and between 3.1 and 3.5 GHz at 3.103 GHz only, where the count comes latest. Nothing was run against the transistor DCO, with mismatch on every device, or at the crossed corners. The doubled wire load was run at tt, ss and ff only.

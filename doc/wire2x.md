@@ -29,20 +29,30 @@ against a limit of 1.5%.
 
 The tdc bench at ss on 75a3c87 gave no figure, because ckr carried a runt pulse on every DCO rise that crossed half
 of vdd with the doubled load. The cause was the retimer's flops, and the fix and its runs are in the TDC failure
-notes (Runt on ckr at every DCO rise). With the fix (066d768) the bench at ss with wire = 2 gave these figures. The fix was taken out again before the end of that work (TDC failure notes), so the runt is open.
+notes (Runt on ckr at every DCO rise). The fix, the wider stage 2 of 066d768, was taken out once and is back in the
+revision that lands the wider stage 2. On that revision (36a6b87 with the retimer of 066d768) the bench with wire = 2
+reads every edge at every corner, and the largest pulse on ckr between its edges is at most 0.058 V (at ss).
 
-| Row | ss, wire = 2 | ss, wire = 1 (066d768) | Limit |
-|---|---|---|---|
-| tdc_decode | 0 | 0 | at most 0 |
-| saff_delay (ps) | 67.95 | 44.7 | at most 60 |
-| ckr_delay (ns) | 0.644 | 0.626 | at most 0.65 |
-| count_valid (ns) | 0.683 | 0.660 | at most 0.70 |
-| count_slack_low (ns) | 0.930 | 0.959 | at least 0 |
+| Row | tt, wire = 2 | ss, wire = 2 | ff, wire = 2 | wire = 1 (066d768, tt / ss / ff) | Limit |
+|---|---|---|---|---|---|
+| tdc_decode | 0 | 0 | 0 | 0 / 0 / 0 | at most 0 |
+| saff_delay (ps) | 36.8 | 67.95 | 28.9 | 39.0 / 44.7 / 26.1 | at most 60 |
+| ckr_delay (ns) | 0.614 | 0.644 | 0.599 | 0.600 / 0.626 / 0.585 | at most 0.65 |
+| count_valid (ns) | 0.641 | 0.683 | 0.618 | 0.613 / 0.660 / 0.603 | at most 0.70 |
+| count_slack_low (ns) | 0.983 | 0.930 | 1.000 | 0.995 / 0.959 / 1.005 | at least 0 |
 
-The sampler delay misses with the doubled load, at 4.0 GHz (67.95 ps) and 5.4 GHz (61.56 ps). The figure is the
-latest sampler output over the sweep, and some of its fref edges land close to a phase crossing, where the latch
-starts from a small difference. Why the doubled load moves it by 23 ps was not traced. The sampler is not mended yet,
-and the row stands in signoff/pending (wire2x_saff_delay).
+The wire = 2 columns come from `TDC_WORKERS=1 signoff sim signoff/naiphase.toml tdc --corner <corner> --at wire=2`
+on that revision, and the wire = 1 column from `signoff sim signoff/naiphase.toml tdc --corner <corner>` on 066d768,
+whose tdc level is the same. At ss the wire = 2 figures are those that 066d768 gave, to the last digit. The per-case
+figures and the CPU of each run are in the TDC note (Doubled wire load).
+
+The sampler delay misses at ss, at 4.0 GHz (67.95 ps) and 5.4 GHz (61.56 ps). The doubled load adds about 6 ps to
+every sampler decision at ss, 4 ps of it in the StrongARM latch's own nodes and 2.4 ps in the wire load of q and qb,
+and it moves the point where the latch is balanced 1 ps later against sclk. The figure is the latest sampler output
+over the sweep, and at 4.0 GHz one read lands within a small fraction of a ps of that point, where the latch starts
+regenerating from almost no difference. Two sizings of the SR latch were tried in a scratch deck and neither helped,
+so the sampler is not mended, and the row stands in signoff/pending (wire2x_saff_delay). The trace and the attempts
+are in the TDC failure notes (Sampler late at ss with the wire load doubled).
 
 ## Results
 
@@ -61,12 +71,14 @@ At wire = 1 every row gave, corner by corner, the figure that the README lists f
 | model_agreement | ss | 29.9 % | 13.8 % | missed against 20 %, on the ss step run |
 
 The ckr fault is the runt of the TDC failure notes (Runt on ckr at every DCO rise). With the wire load doubled it
-crosses half of vdd at tt as well as at ss. Its mend, the wider stage 2 of the retimer's flops (066d768), is not in
-this revision, because CI's run of 4123c3f, which carried it, entered the ff transistor check 132.9 ps early and
-counted 17 phase-4 edges in one reference cycle. This run shows how little it takes to move that entry. The ff check
-entered at -87.9 ps with wire = 2 against +111.7 ps with wire = 1, with no cell changed, so the mend comes back
-together with a check whose entry does not follow the blocks' delays. At ff the tdc bench met every row at wire = 2
-(sampler 28.9 ps, ckr 0.587 ns, count 0.607 ns, slack 1.001 ns, no decode error).
+crosses half of vdd at tt as well as at ss. Its mend, the wider stage 2 of the retimer's flops (066d768), was not in
+282ae8f, because CI's run of 4123c3f, which carried it, entered the ff transistor check 132.9 ps early and counted 17
+phase-4 edges in one reference cycle. This run shows how little it takes to move that entry. The ff check entered at
+-87.9 ps with wire = 2 against +111.7 ps with wire = 1, with no cell changed. At ff the tdc bench met every row at
+wire = 2 (sampler 28.9 ps, ckr 0.587 ns, count 0.607 ns, slack 1.001 ns, no decode error). The mend is back in the
+revision that lands the wider stage 2, where the tdc bench alone gives every figure at wire = 2 (Runs at one corner).
+make wire2x was not rerun on that revision, so the table below is still that of 282ae8f, and the loop bench was not
+run with the wider stage 2 for these figures, so whether the ff check's entry holds with it is not shown here.
 
 The settle_drift miss at ff comes from the settling run on the stand-in DCO and TDC, fitted at the corner with the
 wire load doubled (fine-path pole 2.889 ns against 2.811, settled to half a TDC step at 164.1 ns against 168.1). The

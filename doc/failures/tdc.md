@@ -104,3 +104,62 @@ a DCO period, and counted 17 phase-4 edges in its first cycle, where CI's run of
 with 16 in every cycle. The loop's entry error at tt moved from 44.4 to 59.1 ps as well. Which of the two changes
 moved the entry was not found, and there was no time for a second CI run, so both went out and the runt stands in
 signoff/pending (retimer_ckr_runt).
+
+The revision that lands the wider stage 2 brings it back, and the bench was run on it with the wire load doubled at
+every corner (`TDC_WORKERS=1 signoff sim signoff/naiphase.toml tdc --corner <corner> --at wire=2`). Every edge was
+read at tt, ss and ff, and the largest pulse on ckr between its edges was 0.041 to 0.044 V at tt, 0.049 to 0.058 V at
+ss and 0.039 to 0.043 V at ff over the four cases. The bench prints no figure for the pulse, so it was read from the
+waveforms that the bench keeps: the highest local peak of ckr while it is low, more than 10 ps from its crossings of
+half of vdd, from the third reference cycle on. Read the same way, `make wire2x` on 282ae8f (the 2-fin stage 2, wire =
+2) gave 0.35 to 0.36 V at ff, just under half of vdd (0.37 V) there. The figures of these runs are in the TDC note
+(TDC and counter, section Doubled wire load). The loop bench, whose ff check failed in CI's run of 4123c3f, was not
+part of these runs, so whether that check holds with the wider stage 2 alone is not known.
+
+## Sampler late at ss with the wire load doubled
+
+`signoff sim signoff/naiphase.toml tdc --corner ss --at wire=2` gave saff_delay_ps = 67.95 at 4.0 GHz and 61.56 at 5.4
+GHz against 60, first on 066d768 and again, with the same figures to the last digit, on the revision that lands the
+wider stage 2. At wire = 1 the same cases give 44.1 and 43.1 ps. The 3.1 and 3.5 GHz cases gave 50.4 and 48.9 ps.
+
+We read the bench's waveforms edge by edge and placed each sclk edge against the crossing of its sampler's pair at the
+pins. The 67.95 ps is s2 falling after an edge 8.46 ps ahead of the crossing, and two other reads at the same offset
+gave 55.6 ps for s1 and s3 rising. The 61.56 ps at 5.4 GHz also followed an edge 8.66 ps ahead. At wire = 1 the read
+8.5 ps ahead still kept the earlier state, and the latest change at 4.0 GHz came after an edge 5.47 ps ahead (44.1
+ps). The sampler therefore takes the phases about 8 ps after sclk crosses half of vdd, and the worst figure is set by
+how close a read lands to that balance point.
+
+A scratch deck at ss traced the time. One fref_buf drives four saff against the behavioural phases at 4.009 GHz, with
+0.5 fF on each q and one ngspice thread. Every reference cycle is 16.5 DCO periods plus 0.4 ps, so the sclk edge walks
+across a crossing of pair 2 in 0.4 ps steps and q toggles on every read. Two of the saff sit on pair 2 with their
+inputs swapped, so each read gives one q rising and one q falling. The wire load was doubled on one group of nets at a
+time. The last three columns come from a fit of the q-falling delays within 2.6 ps of the balance point to a - tau
+ln(dx), which every run followed within 0.3 ps rms.
+
+| Wire = 2 on | q falling 15.7 ps ahead, ps | sclk to o2 / o2 to q, ps | Balance, ps after sclk | q falling 1 ps from balance, ps | tau, ps | Over 60 ps within, ps |
+|---|---|---|---|---|---|---|
+| no net | 39.3 | 16.4 / 22.9 | 7.5 | 47.0 | 3.9 | 0.04 |
+| sclk nets (fref_buf) | 39.4 | 16.5 / 22.9 | 7.4 | 47.1 | 3.9 | 0.04 |
+| latch nodes (tail, x1, x2, o1, o2, m1, m2) | 42.9 | 19.0 / 23.9 | 8.5 | 51.0 | 4.4 | 0.13 |
+| q and qb | 41.7 | 16.4 / 25.3 | 7.5 | 49.4 | 3.9 | 0.07 |
+| every net | 45.5 | 19.1 / 26.4 | 8.6 | 53.5 | 4.5 | 0.24 |
+
+The doubled load adds about 6 ps to every decision. About 4 ps of it sit in the latch's own nodes, which also slow
+regeneration and move the balance point 1 ps later, and 2.4 ps in the wire load of q and qb. Inside the tdc level the
+s outputs drive nothing but their own wire, so the bench's 0.5 fF for the logic input is their only other load. The
+sclk nets add nothing measurable, because the figure starts at sclk itself, but in the bench they move sclk 3.2 ps
+later against the phases and every read of the sweep with it. A read then has to land within 0.24 ps of the balance
+point to exceed 60 ps, against 0.04 ps at wire = 1, and going by the fit the bench's read at 4.0 GHz lands within
+about 0.04 ps of it. Note that at wire = 1 the row passes only because no read of the sweep, whose reads at a crossing
+are 0.1 step (3.1 ps at 4 GHz) apart, lands that close.
+
+Two sizings of the SR latch were tried in the same deck, with every net at wire = 2:
+
+| Sampler | q falling 15.7 ps ahead, ps | q rising, ps | q falling 1 ps from balance, ps | tau, ps | Over 60 ps within, ps |
+|---|---|---|---|---|---|
+| as drawn | 45.5 | 34.0 | 53.5 | 4.5 | 0.24 |
+| q pull-down wider (N19, N23 4 to 6 fins, N18, N22 3 to 5) | 45.7 | 36.5 | 54.3 | 4.9 | 0.31 |
+| q pull-down and set PMOS wider (also N16, N20 4 to 6 fins) | 42.8 | 33.3 | 51.9 | 5.7 | 0.24 |
+
+Both put more gate load on o1 and o2, which slows regeneration, and neither narrows the window around the balance
+point, so neither went to the bench and the sampler is unchanged. A lighter load on o1 and o2 is the direction left,
+at the cost of a slower SR latch away from the balance point, and it was not tried.
