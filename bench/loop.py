@@ -19,6 +19,7 @@ import measure  # noqa: E402
 import merge  # noqa: E402
 import model_sim  # noqa: E402
 import spice  # noqa: E402
+import tdc_timing  # noqa: E402
 
 FREF = 250e6
 FREF_EDGE = 20.7e-12
@@ -37,9 +38,18 @@ GAIN_UNIT = FREF / 8192
 GAIN_DESIGN = 82
 RUN_NS = 316
 SLICE_NS = (40, 60)
-# The ring starts from its balanced operating point, so one 30 ps current kick into r0p starts it.
+# The ring starts from its balanced operating point, and a square current into r0p at N fref
+# drives it for its first 14 cycles. The fine bias sags for about 2 ns as the logic starts
+# (vfp from 236 to 227 mV at tt), and the ring stops in it. After one 30 ps kick it then
+# restarted from whatever the first reference edge left, so its phase followed the reference
+# and the entry could not be placed (doc/failures/loop.md).
 KICK_S = 13.7e-12
+KICK_AMPLITUDE = 200e-6
+KICK_CYCLES = 14
 MAX_STEP = 5e-12
+# The entry placement delays the reference by whole maximum steps, which keeps its edges where
+# FREF_FIRSTS put them against the step lattice.
+PLACEMENT_GRID = MAX_STEP
 # ngspice's default charge tolerance (1e-14 C) is far above the charge that the samplers and the
 # reference buffer move (under 1 fC), so its truncation check lets 4 to 5 ps steps through the
 # sampler firing at ff. A Newton iterate of such a step can turn NaN, and ngspice retries OSDI
@@ -55,17 +65,22 @@ DAC_STEP_STOP = 65e-9
 DAC_STEP_MAX = 2e-12
 DAC_FIT_BEFORE = 3e-9
 # Corners that take the specification's two-run form in place of the whole run: a settling run
-# with the stand-in DCO and TDC fitted at the corner, and ten reference cycles on transistors
-# from the same start. The whole runs from the preset start took 5259 s (tt) and 3908 s (ss) of
-# CPU, over the 30 minutes a corner at which the specification allows the two runs.
+# with the stand-in DCO and TDC fitted at the corner, and a run on transistors entered in lock.
+# The whole runs from the preset start took 5259 s (tt) and 3908 s (ss) of CPU, over the
+# 30 minutes a corner at which the specification allows the two runs.
 TWO_RUN_CORNERS = ("tt", "ss", "ff")
-CHECK_CYCLES = 10
 SETTLE_WAVES = "settle_waves.dat"
-# Corners whose two-run form adds the 150 ps step on transistors, 200 ns of it, for the model
-# comparison. ss is the cheapest corner a simulated ns.
-STEP_RUN_CORNERS = ("ss",)
-STEP_WINDOW_S = 200e-9
-STEP_WAVES = "step_waves.dat"
+ENTRY_WAVES = "entry_waves.dat"
+# Transistor run of the two-run form: the step comes on the third reference edge after the
+# entry, and the run ends 100 ns after it. The error must fall by half the step within ten
+# cycles, and the counts of the two cycles before the step are held to N.
+STEP_AFTER_ENTRY = 3
+STEP_WINDOW_S = 100e-9
+CORRECTION_CYCLES = 10
+COUNTED_BEFORE_STEP = 2
+# The whole run's step comes on the edge after the entry and is compared over 200 ns.
+WHOLE_STEP_AFTER_ENTRY = 1
+WHOLE_WINDOW_S = 200e-9
 PHASES = [f"ph{k}" for k in range(8)]
 CODE_PINS = ([f"b{k}" for k in range(5)] + [f"f{k}" for k in range(7)]
              + [f"t{k}" for k in range(4)] + ["en"])
@@ -391,6 +406,18 @@ def fref_pwl(vdd_expr, run_s, step_edge, first):
     return " ".join(f"{t:.9e} {v}" for t, v in points)
 
 
+def kick_pwl(ring_hz):
+    """Square current at the ring's target frequency for its first KICK_CYCLES cycles."""
+    half = 0.5 / ring_hz
+    points = [(0.0, 0.0), (KICK_S, 0.0)]
+    for index in range(2 * KICK_CYCLES):
+        level = KICK_AMPLITUDE if index % 2 == 0 else -KICK_AMPLITUDE
+        start = KICK_S + index * half
+        points += [(start + 5.3e-12, level), (start + half, level)]
+    points.append((points[-1][0] + 5.3e-12, 0.0))
+    return " ".join(f"{t:.6e} {value:.6g}" for t, value in points)
+
+
 def boot_pwl(vdd_expr):
     """The burst of the logic's boot clock, which ends before the first reference edge."""
     points = [(0.0, "0")]
@@ -403,7 +430,7 @@ def boot_pwl(vdd_expr):
     return " ".join(f"{t:.9e} {v}" for t, v in points)
 
 
-def top_text(behav, fcenter, fstep, band, tau=0.0):
+def top_text(behav, fcenter, fstep, band, tau=0.0, tdc_params=""):
     """spice/top.sp, with the behavioural stand-ins swapped in."""
     text = (spice.ROOT / "spice" / "top.sp").read_text()
     if "dco" in behav:
@@ -413,7 +440,8 @@ def top_text(behav, fcenter, fstep, band, tau=0.0):
         if count != 1:
             fail("spice/top.sp: no single dco instance to swap")
     if "tdc" in behav:
-        text, count = re.subn(r"(vdd vss) tdc$", r"\1 tdc_behav", text, flags=re.M)
+        text, count = re.subn(r"(vdd vss) tdc$", rf"\1 tdc_behav {tdc_params}".rstrip(), text,
+                              flags=re.M)
         if count != 1:
             fail("spice/top.sp: no single tdc instance to swap")
     return text
@@ -435,7 +463,8 @@ def write_deck(path, header, cells, behav, codes, library, run_s, step_edge, fir
         add(f".include {spice.ROOT / 'bench/behav/tdc_behav.sp'}")
     else:
         add(f".include {spice.ROOT / 'spice/tdc.sp'}")
-    add(top_text(behav, codes["f64"], codes["step"], codes["band"], codes.get("dac_tau", 0.0)))
+    add(top_text(behav, codes["f64"], codes["step"], codes["band"], codes.get("dac_tau", 0.0),
+                 codes.get("tdc_params", "")))
     add("")
 
     add("* supply and reference")
@@ -485,12 +514,10 @@ def write_deck(path, header, cells, behav, codes, library, run_s, step_edge, fir
         # and the divide-by-2 sit at a metastable point, and the deck's operating point failed
         # at ff. So the deck skips it (uic). The dco level starts at its own operating point
         # at the preset codes and the reference buffer at its own with fref low, every other
-        # node at zero, and one kick starts the ring.
+        # node at zero, and the square kick starts the ring.
         add("* preset voltages")
         lines.extend(ic_lines(presets))
-        start = KICK_S
-        add(f"Ikick xtop.xdco.r0p 0 pwl(0 0 {start:.6e} 0 {start + 5.3e-12:.6e} 100u "
-            f"{start + 36e-12:.6e} 100u {start + 41.3e-12:.6e} 0)")
+        add(f"Ikick xtop.xdco.r0p 0 pwl({kick_pwl(codes['target'])})")
     add(f".options method=trap chgtol={CHARGE_TOLERANCE:.0e}")
     if "tdc" in behav:
         add(f".tran 1e-12 {run_s:.6e} 0 {MAX_STEP:.1e}")
@@ -591,8 +618,10 @@ def ring_frequency(rises, low, high):
 
 # Step comparison with the model
 
-def transistor_step(path, n, vdd, first):
-    """The transistor run's step response and entry reads from its own waveforms."""
+def transistor_step(path, n, vdd, first, step_after=WHOLE_STEP_AFTER_ENTRY,
+                    window_s=WHOLE_WINDOW_S):
+    """The transistor run's step response and entry reads from its own waveforms. The error is
+    held by the phase-4 count to the last edge before the step, where it lies nearest zero."""
     waves = measure.read_wrdata(path, ("time", "fclk", "ph0", "ph4"))
     t = waves["time"]
     edges = measure.crossings(t, waves["fclk"], vdd / 2, "rise")
@@ -609,22 +638,36 @@ def transistor_step(path, n, vdd, first):
         raise ValueError(f"the ring does not run: phase 0 against phase 4 spans "
                          f"{swing * 1e3:.1f} mV from the entry reads on")
     positions = measure.read_positions(entry, phase4)
+    step_at = first + (TRACKING_EDGE + step_after) / FREF
     errors = measure.unwrapped_phase_error(edges, phase0, n, FREF)
-    times, errors_ps = measure.step_response(edges, errors, first + (TRACKING_EDGE + 1) / FREF)
+    errors = measure.held_to_edge(errors, int(np.searchsorted(edges, step_at)) - 1, 1 / (n * FREF))
+    times, errors_ps = measure.step_response(edges, errors, step_at)
     try:
-        iae = model_sim.iae_ps_ns(times, errors_ps)
+        iae = model_sim.iae_ps_ns(times, errors_ps, window_s * 1e9)
     except model_sim.ModelError as error:
         raise ValueError(str(error)) from None
     return dict(positions=positions, fraction=int(math.floor(positions[-1])), iae=iae,
                 times=times, errors=errors_ps)
 
 
+def curve_at(curve, fine):
+    """The model's band curve, the quadratic through fine 0, 64 and 127, at a fine code."""
+    codes = (0, 64, 127)
+    return float(np.polyval(np.polyfit(codes, [curve[code] for code in codes], 2), fine))
+
+
 def model_params_text(corner_name, conditions, codes, n):
     """Parameter file of the model for this corner: the preset band as this bench measured it,
-    every other value stated with its reason."""
+    every other value stated with its reason. With a ring_scale in codes the band is scaled to
+    the loop deck's own ring, measured at the search's fine code in the entry run."""
     band = codes["band"]
+    scale_band = codes.get("ring_scale", 1.0)
     source = ("measured: DCO level on transistors at the trim" if codes["curve_measured"] else
               "stated, not measured: the design fit of the behavioural DCO")
+    if "ring_scale" in codes:
+        source += (f", scaled by {scale_band:.6f} to the loop deck's ring at fine "
+                   f"{codes['search_fine']} (measured over the entry run's reference cycles 1 to "
+                   f"{TRACKING_EDGE})")
     lines = [
         "# Generated by bench/loop.py for the model side of the step comparison; do not edit.",
         f"# corner: {corner_name} (vdd {conditions['vdd']} V, {conditions['temp']} C)",
@@ -639,11 +682,11 @@ def model_params_text(corner_name, conditions, codes, n):
     for other in range(32):
         if other == band:
             lines.append(f"# {source}")
-            scale = 1.0
+            scale = scale_band
         else:
             lines.append(f"# stated, not measured: band {other} is never entered in mode 3, so it "
                          "is the preset band scaled by the design's (39 + band)")
-            scale = (39 + other) / (39 + band)
+            scale = scale_band * (39 + other) / (39 + band)
         for code in (0, 64, 127):
             lines.append(f"f_b{other:02d}_fine{code}_hz {codes['curve'][code] * scale:.6e}")
     if codes["dac_tau_measured"]:
@@ -677,15 +720,21 @@ def model_params_text(corner_name, conditions, codes, n):
     return "\n".join(lines) + "\n"
 
 
-def model_step(folder, params, n, fraction, presets):
-    """The model's response to the same step from the same entry fraction and preset band, fine
-    code and GAIN. The presets come back with the figures, and compare() checks them."""
+def model_step(folder, params, n, position, presets, step_after=WHOLE_STEP_AFTER_ENTRY,
+               window_s=WHOLE_WINDOW_S):
+    """The model's response to the same step from the same entry read and preset band, fine
+    code and GAIN. The entry read is placed at the transistor run's position, kept a fiftieth
+    of a step inside its fraction. The presets come back with the figures, and compare()
+    checks them."""
+    fraction = int(math.floor(position))
+    eighths = min(max(position, fraction + 0.02), fraction + 0.98)
     executable = model_sim.build(folder)
     # The runner's progress line holds a name = value pair, which is not a figure of this bench.
     with contextlib.redirect_stdout(sys.stderr):
         result = model_sim.run(executable, params, folder / f"step_n{n}_f{fraction}.txt", n=n,
                                seed=MODEL_SEED, sim_s=MODEL_SIM_S, ref_step_s=STEP_DELAY,
-                               entry_fraction=fraction, band_preset=presets[0],
+                               ref_step_delay_edges=step_after - 1, entry_fraction=fraction,
+                               entry_eighths=eighths, band_preset=presets[0],
                                fine_preset=presets[1], gain_preset=presets[2])
     if result.entry_fraction != fraction:
         raise model_sim.ModelError(f"the model entered from fraction {result.entry_fraction}, "
@@ -695,17 +744,23 @@ def model_step(folder, params, n, fraction, presets):
             continue
         raise model_sim.ModelError(f"model assertion {name} at {when * 1e6:.3f} us: {detail}")
     times, errors = model_sim.step_response(result)
-    return dict(iae=model_sim.iae_ps_ns(times, errors), times=times, errors=errors,
-                cpu_per_us=result.cpu_per_us, presets=result.presets)
+    before = np.flatnonzero(times < 0)
+    if len(before) == 0:
+        raise model_sim.ModelError("no model edge before the step")
+    period_ps = 1e12 / (n * FREF)
+    errors = measure.held_to_edge(errors, int(before[-1]), period_ps)
+    return dict(iae=model_sim.iae_ps_ns(times, errors, window_s * 1e9), times=times,
+                errors=errors, cpu_per_us=result.cpu_per_us, presets=result.presets)
 
 
-def compare(folder, waves, corner_name, conditions, codes, gain, n, first, cpu_run, run_s):
+def compare(folder, waves, corner_name, conditions, codes, gain, n, first, cpu_run, run_s,
+            step_after=WHOLE_STEP_AFTER_ENTRY, window_s=WHOLE_WINDOW_S):
     """Print the step comparison, and return whether it gave its figure.
 
     A comparison without a figure leaves step_mismatch_pct unprinted, so that its row fails
     while the lock figures of the same run stand."""
     try:
-        transistor = transistor_step(waves, n, conditions["vdd"], first)
+        transistor = transistor_step(waves, n, conditions["vdd"], first, step_after, window_s)
     except ValueError as error:
         fail(f"{waves}: {error}")
     reads = " ".join(f"{position:.2f}" for position in transistor["positions"])
@@ -718,7 +773,8 @@ def compare(folder, waves, corner_name, conditions, codes, gain, n, first, cpu_r
     params = work / f"loop_{corner_name}.params"
     params.write_text(model_params_text(corner_name, conditions, codes, n))
     try:
-        model = model_step(work, params, n, transistor["fraction"], (codes["band"], codes["fine"], gain))
+        model = model_step(work, params, n, transistor["positions"][-1],
+                           (codes["band"], codes["fine"], gain), step_after, window_s)
     except model_sim.ModelError as error:
         print(f"# step_mismatch_pct: no figure, the model run failed ({error})")
         print(f"loop: model: {error}", file=sys.stderr)
@@ -736,7 +792,9 @@ def compare(folder, waves, corner_name, conditions, codes, gain, n, first, cpu_r
         print(f"# at the model's own presets: step IAE {model['iae']:.1f} ps ns, "
               f"{mismatch:.1f} % from the transistors")
         print(f"loop: {message}", file=sys.stderr)
-    for when in (0, 20, 40, 60, 100, 200):
+    print(f"# step comparison over {window_s * 1e9:.0f} ns from the step on the "
+          f"reference edge {step_after} after the entry")
+    for when in [when for when in (0, 20, 40, 60, 100, 200) if when <= window_s * 1e9]:
         shown = []
         for side in (transistor, model):
             index = int(np.argmin(np.abs(side["times"] - when)))
@@ -831,6 +889,7 @@ def main():
 
     # codes and gain
     codes = dco_codes(folder, header, netlist, n, config["fit"])
+    codes["target"] = n * FREF
     gain = int(round(codes["step"] / GAIN_UNIT))
     print(f"trim_code = {codes['trim']}")
     print(f"band_code = {codes['band']}")
@@ -887,11 +946,12 @@ def print_presets(presets):
 
 
 def run_loop(deck, folder, header, cells, behav, codes, library, run_s, presets, waves=WAVES,
-             marks_s=tuple(t * 1e-9 for t in SLICE_NS), step_edge=TRACKING_EDGE + 1):
+             marks_s=tuple(t * 1e-9 for t in SLICE_NS), step_edge=TRACKING_EDGE + 1,
+             firsts=FREF_FIRSTS):
     """Write and run a loop deck, once more with the later reference if it stalls, and return
     its CPU, the CPU at each mark and the reference start that ran. run_s may be a function of
     the reference start."""
-    for attempt, first in enumerate(FREF_FIRSTS, start=1):
+    for attempt, first in enumerate(firsts, start=1):
         (folder / waves).unlink(missing_ok=True)
         length = run_s(first) if callable(run_s) else run_s
         write_deck(deck, header, cells, behav, codes, library, length,
@@ -901,7 +961,7 @@ def run_loop(deck, folder, header, cells, behav, codes, library, run_s, presets,
             break
         except spice.SimError as error:
             stalled = "timestep too small" in str(error).lower()
-            if not stalled or attempt == len(FREF_FIRSTS):
+            if not stalled or attempt == len(firsts):
                 raise
             print(f"loop: {deck.name} attempt {attempt} stalled ({error}), running again",
                   file=sys.stderr)
@@ -951,10 +1011,19 @@ def print_lock(figures, which=""):
 # Two-run form
 
 def settling_run(folder, header, netlist, codes, library, n, vdd):
-    """The whole run with the stand-in DCO and TDC, the DCO fitted at the corner: the codes'
-    band curve and step and the fine path's pole, both measured on the transistor DCO."""
+    """The whole run with the stand-in DCO and TDC fitted at the corner: the DCO's band curve,
+    step and fine path's pole measured on the transistor DCO, and the TDC's delays on the
+    transistor tdc level."""
     codes = dict(codes)
     codes.update(dac_codes(folder, header, netlist, codes, set()))
+    try:
+        delays = tdc_timing.measure(folder / "tdc_timing", header, netlist, vdd)
+    except (ValueError, spice.SimError) as error:
+        fail(f"tdc level delays: {error}")
+    print("# stand-in TDC, delays of the tdc level at this corner: "
+          + ", ".join(f"{name} {value * 1e12:.1f} ps" for name, value in delays.items()
+                      if name != "cpu_s") + f" (CPU {delays['cpu_s']:.0f} s)")
+    codes["tdc_params"] = tdc_timing.stand_in_params(delays)
     deck = folder / "settle.cir"
     run_s = RUN_NS * 1e-9
     cpu, _, first = run_loop(deck, folder, header, None, {"dco", "tdc"}, codes, library, run_s,
@@ -962,15 +1031,82 @@ def settling_run(folder, header, netlist, codes, library, n, vdd):
     return lock_figures(folder / SETTLE_WAVES, n, vdd, run_s, first), cpu, codes
 
 
+def entry_run_s(first):
+    """End of the entry run: the edge on which tracking rises, and half a ns more."""
+    return first + TRACKING_EDGE / FREF + 0.5e-9
+
+
+def entry_figures(path, vdd, first):
+    """The ring's frequency from reference edge 1 to the entry edge, the phase error at the
+    entry edge and the edge's time."""
+    waves = measure.read_wrdata(path, ("time", "fclk", "ph0", "ph4"))
+    t = waves["time"]
+    if t[-1] < 0.999 * entry_run_s(first):
+        raise ValueError(f"waveforms end at {t[-1] * 1e9:.2f} ns")
+    edges = measure.crossings(t, waves["fclk"], vdd / 2, "rise")
+    entry = int(np.searchsorted(edges, first + TRACKING_EDGE / FREF))
+    if entry != TRACKING_EDGE or len(edges) <= entry:
+        raise ValueError(f"{len(edges)} reference edges, the entry edge is {TRACKING_EDGE}")
+    rises = measure.differential_crossings(t, waves["ph0"], waves["ph4"], "rise")
+    ring = ring_frequency(rises, edges[1], edges[entry])
+    error = measure.phase_error(edges[entry:entry + 1], rises)[0]
+    return dict(ring_hz=ring, error_s=float(error), time_s=float(edges[entry]))
+
+
+def placement(codes, n, ring_hz, error_s, entry_s):
+    """Fine code for N fref from the entry run's ring, and the reference delay that puts the
+    entry edge on the lock point. The new code moves the ring's phase at the entry edge by its
+    frequency change over the time from the start."""
+    fine = codes["fine"] + int(round((n * FREF - ring_hz) / codes["step"]))
+    if not 0 <= fine <= 127:
+        raise ValueError(f"fine code {fine} for N fref from a ring at {ring_hz / 1e9:.5f} GHz")
+    moved_hz = (fine - codes["fine"]) * codes["step"]
+    expected = error_s + entry_s * moved_hz / ring_hz
+    period = 1 / (ring_hz + moved_hz)
+    delay = round(((-expected) % period) / PLACEMENT_GRID) * PLACEMENT_GRID
+    return dict(fine=fine, delay_s=delay, expected_s=expected,
+                placed_s=(expected + delay + period / 2) % period - period / 2)
+
+
 def check_run_s(first):
-    """End of the transistor check: the edge after its last cycle, and half a DCO cycle more."""
-    return first + (TRACKING_EDGE + CHECK_CYCLES + 1) / FREF + 0.5e-9
+    """End of the transistor run: 100 ns after the step, one reference cycle more, so that an
+    edge lies past the comparison's window, and half a ns for the phase-0 rise after it."""
+    return (first + (TRACKING_EDGE + STEP_AFTER_ENTRY + 1) / FREF + STEP_DELAY + STEP_WINDOW_S
+            + 0.5e-9)
+
+
+def step_check(edges, phase0, phase4, entry, n):
+    """Figures of the transistor run from the edges on: the error at each edge held by the
+    phase-4 count to the last edge before the step, the correction within ten cycles of the
+    step, and the counts of the two cycles before the step and of every cycle from the edge at
+    which the error has come within a TDC step of a lock point."""
+    edges = np.asarray(edges)[entry:]
+    stepped = STEP_AFTER_ENTRY
+    cycles = int(round(STEP_WINDOW_S * FREF))
+    if len(edges) < stepped + cycles + 1:
+        raise ValueError(f"{len(edges)} reference edges from the entry, the run needs "
+                         f"{stepped + cycles + 1}")
+    edges = edges[:stepped + cycles + 1]
+    period = 1 / (n * FREF)
+    errors = measure.unwrapped_phase_error(edges, phase0, n, FREF)
+    errors = measure.held_to_edge(errors, stepped - 1, period)
+    counts = measure.edges_per_cycle(edges, phase4)
+    correction = errors[stepped] - errors[stepped + 1:stepped + 1 + CORRECTION_CYCLES].min()
+    wrapped = errors - np.round(errors / period) * period
+    within = np.flatnonzero(np.abs(wrapped[stepped:]) <= period / 8)
+    counted = list(counts[:COUNTED_BEFORE_STEP])
+    settled = None
+    if len(within):
+        settled = stepped + int(within[0])
+        counted += list(counts[settled:])
+    counted = np.array(counted)
+    return dict(counts=counts, errors=errors, entry=errors[0], stepped=errors[stepped],
+                correction=correction, settled=settled, counted=len(counted),
+                bad=int(np.count_nonzero(counted != n)), times=edges - edges[stepped])
 
 
 def check_figures(path, n, vdd, first):
-    """The ten reference cycles from the start of tracking: their phase-4 counts, the error at
-    the first and last edge, and how far the loop has taken the error back toward the lock
-    point over them."""
+    """step_check() on the transistor run's waveforms, from the edge on which tracking rose."""
     waves = measure.read_wrdata(path, ("time", "fclk", "ph0", "ph4", "tracking"))
     t = waves["time"]
     if t[-1] < 0.999 * check_run_s(first):
@@ -982,81 +1118,97 @@ def check_figures(path, n, vdd, first):
     edges = measure.crossings(t, waves["fclk"], vdd / 2, "rise")
     phase0 = measure.differential_crossings(t, waves["ph0"], waves["ph4"], "rise")
     phase4 = measure.differential_crossings(t, waves["ph4"], waves["ph0"], "rise")
-    start = int(np.searchsorted(edges, tracking[0])) - 1
-    if start < 0 or len(edges) < start + CHECK_CYCLES + 1:
-        raise ValueError(f"{len(edges)} reference edges, the check needs "
-                         f"{TRACKING_EDGE + CHECK_CYCLES + 1}")
-    window = edges[start:start + CHECK_CYCLES + 1]
-    counts = measure.edges_per_cycle(window, phase4)
-    errors = measure.unwrapped_phase_error(window, phase0, n, FREF)
-    return dict(counts=counts, bad=int(np.count_nonzero(counts != n)), errors=errors,
-                entry=errors[0], correction=abs(errors[0]) - abs(errors[-1]))
-
-
-def step_run_s(first):
-    """End of the step run: the stepped edge, 200 ns, and one reference cycle more, so that an
-    edge lies past the end of the comparison's window."""
-    return first + (TRACKING_EDGE + 3) / FREF + STEP_WINDOW_S
+    entry = int(np.searchsorted(edges, tracking[0])) - 1
+    if entry < 0:
+        raise ValueError("no reference edge before tracking")
+    return step_check(edges, phase0, phase4, entry, n)
 
 
 def two_runs(folder, header, netlist, codes, gain, n, corner_name, corner):
-    """The settling run on stand-ins beside ten reference cycles on transistors, and the
-    figures of each. The transistor run starts in lock: at the preset codes, which hold N fref
-    within a fine code, and with the phase that the entry leaves, within four TDC steps of the
-    lock point. It has no reference step, because a step of more than half a DCO cycle can put
-    a phase-4 edge on the other side of a reference edge and change a count, so the correction
-    it shows is that of the entry's own error. At the step run's corners a third run, on
-    transistors too, takes the 150 ps step for the model comparison."""
+    """The settling run on stand-ins beside the run on transistors, and the figures of each.
+
+    The transistor run is entered in lock. An entry run of the same deck up to the entry edge
+    measures the ring, which sets the fine code for N fref and the reference's delay that puts
+    the entry edge on the lock point. The run then takes the 150 ps step on the third edge
+    after the entry, and ends 100 ns after it."""
     library = cosim.build(folder / "cosim", n=n, band=codes["band"], fine=codes["fine"],
                           gain=gain, trim=codes["trim"])
-    stepped = corner_name in STEP_RUN_CORNERS
-    with ThreadPoolExecutor(2) as side:
+    with ThreadPoolExecutor(1) as side:
         settling = side.submit(settling_run, folder, header, netlist, codes, library, n,
                                corner["vdd"])
         cells = merged_cells(folder, netlist)
         presets = preset_voltages(folder, header, netlist, codes)
         print_presets(presets)
-        if stepped:
-            step = side.submit(run_loop, folder / "step.cir", folder, header, cells, set(), codes,
-                               library, step_run_s, presets, STEP_WAVES, ())
-        deck = folder / "check.cir"
-        cpu_check, _, first = run_loop(deck, folder, header, cells, set(), codes, library,
-                                       check_run_s, presets, WAVES, (), step_edge=None)
+
+        # entry run and placement
+        cpu_entry, _, first = run_loop(folder / "entry.cir", folder, header, cells, set(), codes,
+                                       library, entry_run_s, presets, ENTRY_WAVES, (),
+                                       step_edge=None)
+        try:
+            entry = entry_figures(folder / ENTRY_WAVES, corner["vdd"], first)
+            placed = placement(codes, n, entry["ring_hz"], entry["error_s"],
+                               entry["time_s"] - first)
+        except ValueError as error:
+            fail(f"{ENTRY_WAVES}: {error}")
+        print(f"# entry run: ring at {entry['ring_hz'] / 1e9:.5f} GHz over reference cycles 1 to "
+              f"{TRACKING_EDGE}, error {entry['error_s'] * 1e12:+.1f} ps at the entry edge")
+        print(f"cpu_entry_run_s = {cpu_entry:.0f}")
+        print(f"# placement: fine {codes['fine']} to {placed['fine']}, entry error expected "
+              f"{placed['expected_s'] * 1e12:+.1f} ps at that code, reference "
+              f"{placed['delay_s'] * 1e12:.0f} ps later, {placed['placed_s'] * 1e12:+.1f} ps "
+              "expected at the entry")
+        print(f"check_fine_code = {placed['fine']}")
+        sys.stdout.flush()
+        check_codes = dict(codes, fine=placed["fine"])
+        check_library, check_presets = library, presets
+        if placed["fine"] != codes["fine"]:
+            check_library = cosim.build(folder / "cosim_check", n=n, band=codes["band"],
+                                        fine=placed["fine"], gain=gain, trim=codes["trim"])
+            check_presets = preset_voltages(folder, header, netlist, check_codes)
+            print_presets(check_presets)
+        firsts = tuple(first + placed["delay_s"] + other - FREF_FIRSTS[0] for other in FREF_FIRSTS)
+
+        # transistor run
+        cpu_check, _, first_check = run_loop(folder / "check.cir", folder, header, cells, set(),
+                                             check_codes, check_library, check_run_s,
+                                             check_presets, WAVES, (),
+                                             step_edge=TRACKING_EDGE + STEP_AFTER_ENTRY,
+                                             firsts=firsts)
         try:
             figures, cpu_settle, fitted = settling.result()
         except ValueError as error:
             fail(f"{SETTLE_WAVES}: {error}")
-        if stepped:
-            cpu_step, _, first_step = step.result()
     print(f"cpu_run_s = {cpu_check:.0f}")
     print(f"# settling run CPU: {cpu_settle:.0f} s")
 
     # settling run: the lock rows
     print_lock(figures, "settling run")
 
-    # ten cycles on transistors: the count and the sign of the correction
+    # transistor run: entry, counts, correction
     try:
-        check = check_figures(folder / WAVES, n, corner["vdd"], first)
+        check = check_figures(folder / WAVES, n, corner["vdd"], first_check)
     except ValueError as error:
         fail(f"{WAVES}: {error}")
-    print("# check on transistors, counts of the ten cycles: "
+    print("# transistor run, counts of each cycle from the entry: "
           + " ".join(str(count) for count in check["counts"]))
-    print("# check on transistors, error at each edge (ps): "
+    print("# transistor run, error at each edge from the entry (ps): "
           + " ".join(f"{value * 1e12:+.1f}" for value in check["errors"]))
-    print(f"edges_bad_cycles = {check['bad']}")
     print(f"check_entry_error_ps = {check['entry'] * 1e12:.1f}")
+    print(f"check_step_error_ps = {check['stepped'] * 1e12:.1f}")
     print(f"check_correction_ps = {check['correction'] * 1e12:.1f}")
-    if not stepped:
-        print("# step_mismatch_pct: none at this corner, whose two-run form has no transistor "
-              "run of the 200 ns that the comparison needs")
-        return
+    if check["settled"] is None:
+        print("# edges_bad_cycles: no figure, the error never came within a TDC step of a lock "
+              "point after the step")
+    else:
+        print(f"# lock counts: {COUNTED_BEFORE_STEP} cycles before the step and every cycle from "
+              f"{check['times'][check['settled']] * 1e9:.0f} ns after it, {check['counted']} in all")
+        print(f"edges_bad_cycles = {check['bad']}")
 
-    # step run on transistors: the model comparison
-    print(f"# step run on transistors: {STEP_WINDOW_S * 1e9:.0f} ns after the step, "
-          f"CPU {cpu_step:.0f} s")
-    print(f"cpu_step_run_s = {cpu_step:.0f}")
-    compare(folder, folder / STEP_WAVES, corner_name, corner, fitted, gain, n, first_step,
-            cpu_step, step_run_s(first_step))
+    # the same step on the model
+    model_codes = dict(fitted, fine=placed["fine"], search_fine=codes["fine"],
+                       ring_scale=entry["ring_hz"] / curve_at(codes["curve"], codes["fine"]))
+    compare(folder, folder / WAVES, corner_name, corner, model_codes, gain, n, first_check,
+            cpu_check, check_run_s(first_check), STEP_AFTER_ENTRY, STEP_WINDOW_S)
 
 
 if __name__ == "__main__":

@@ -302,3 +302,9 @@ def mismatch_pct(value, reference):
     if reference <= 0:
         raise ValueError(f"reference {reference!r} must be positive")
     return 100.0 * abs(value - reference) / reference
+
+
+def held_to_edge(errors, index, period):
+    """errors less the whole periods that put errors[index] nearest zero."""
+    errors = np.asarray(errors, dtype=float)
+    return errors - np.round(errors[index] / period) * period

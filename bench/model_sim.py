@@ -32,8 +32,10 @@ PARAM_NAMES = FIXED_NAMES + [f"f_b{band:02d}_fine{code}_hz" for band in range(32
 # run options of the testbench and the model's conditions, all plusargs of the same name
 OPTIONS = ["ref_pm_s", "ref_pm_hz", "ref_step_s", "ref_step_at_s", "sample_s", "sample_from_s",
            "temp_c", "vdd_offset_v", "vdd_sine_v", "vdd_sine_hz", "dco_offset_hz", "vdd_step_v",
-           "vdd_step_at_s", "entry_fraction", "band_preset", "fine_preset", "gain_preset"]
-INTEGER_OPTIONS = {"entry_fraction", "band_preset", "fine_preset", "gain_preset"}
+           "vdd_step_at_s", "entry_fraction", "entry_eighths", "ref_step_delay_edges",
+           "band_preset", "fine_preset", "gain_preset"]
+INTEGER_OPTIONS = {"entry_fraction", "ref_step_delay_edges", "band_preset", "fine_preset",
+                   "gain_preset"}
 
 RECORD_COLUMNS = ["k", "t", "x_in", "theta", "period", "band", "fine", "trim", "tracking",
                   "locked", "edges4", "lock_ratio"]

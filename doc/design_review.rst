@@ -218,8 +218,83 @@ step stall at ff. The changed plan was reviewed again by a reviewer who had no p
        tdc bench's phases have no breakpoints.
      - The loop bench's CPU prints and CI's time (doc/failures/loop.md).
 
+Review of the two-run check, the logic's half cycle and the matching rule
+--------------------------------------------------------------------------
+
+The two-run form at every corner, the half-cycle path of the logic and the mismatch bench's figures were reviewed
+again. Findings 31, 35 and 39 (the matching rule and CI's budget with the mismatch bench) belong to the matching work
+and are not answered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - The transistor check entered tracking wherever the blocks' delays put it (44.4, -45.2 and 111.7 ps), and a
+       retimer change moved the ff entry past half a DCO period.
+     - Serious
+     - An entry run of the same deck measures the ring up to the entry edge. The fine code and the reference's delay
+       then put the first tracking read on the lock point. A square kick holds the ring through the fine bias's sag
+       at the start, without which its phase followed the reference.
+     - Row ``check_entry`` at every corner (-0.2, 9.4 and -5.0 ps in the loop bench's runs, doc/loop.md), and the
+       retimer's wider stage 2 landed with it.
+   * - 29
+     - The straight loop datapath cannot meet the half cycle.
+     - Serious
+     - Not landed yet. The restructured path comes back alone, with calibration on a registered copy of the reading,
+       after the retimer's CI run.
+     - The flow bench in CI's sign-off run (``setup_slack`` stands in ``signoff/pending`` with -2.12 ns).
+   * - 30
+     - Model agreement was measured at one corner.
+     - Serious
+     - Every corner's transistor run takes the step and compares 100 ns after it with the model, entered at the
+       transistor's read.
+     - Row ``model_agreement`` at every corner: 5.6 % at tt and 19.6 % at ff. ss misses (93.8 %), because its
+       transistor loop slipped cycles after the step (``signoff/pending``).
+   * - 32
+     - The settling run's stand-in TDC was not fitted at the corner.
+     - Minor
+     - The loop bench measures the tdc level's delays at the corner with a short run (``bench/tdc_timing.py``) and
+       gives them to the stand-in, whose retimer and register now have a delay each.
+     - The loop bench's printed delays at every corner, and ``tests/test_tdc_timing.py``.
+   * - 33
+     - Benches stood outside CI for a time that CI now has.
+     - Serious
+     - The flow bench joins CI's sign-off run. The mismatch bench and the model's circuit fault come with the
+       matching work.
+     - CI's printed time and the README's table of each bench's CPU.
+   * - 34
+     - The step run grew as long as the whole run.
+     - Serious
+     - The step comes on the third edge after the entry, and the run ends 100 ns after it (about 134 ns in all), with
+       the comparison over those 100 ns on both sides.
+     - The loop bench's printed CPU (863 to 1323 s a transistor run) and ``model_agreement`` at every corner.
+   * - 36
+     - The bias filter's release makes the entry fall out of lock.
+     - Serious
+     - The deck already takes its fine code from the entry run's frequency. The release move comes with the bias
+       filter, which is not built yet.
+     - Not covered yet, the bias filter being unbuilt (``signoff/pending``).
+   * - 37
+     - The sign check after the step could not fail.
+     - Serious
+     - The error is held by the phase-4 count to the last edge before the step and must fall by half the step within
+       ten cycles.
+     - Row ``check_correction`` at every corner, and ``tests/test_loop_compare.py``, where a loop of the wrong sign
+       fails it.
+   * - 38
+     - Calibration's registered copy has a cost in the lock budget and in the comparison.
+     - Minor
+     - Not landed yet, with finding 29.
+     - ``lock_time`` and the comparison bench, once the restructured path lands.
+
 Layout
 ------
 
 Nothing analog is drawn on this kit, so there is no layout to review and no layout fault. Doubled wire loads stand in
-for the layout (``make wire2x``, which is not built yet).
+for the layout (``make wire2x``, doc/wire2x.md).

@@ -26,6 +26,8 @@ module model_tb;
     real   fref_hz, t_ref, sim_s, ref_jitter;
     real   pm_amp_s, pm_hz, step_s, step_at_s, sample_s, sample_from_s;
     int    entry_fraction;
+    real   entry_eighths;
+    int    step_delay_edges;
     bit    step_entry;
     real   release_s = -1.0;
     bit    entry_window = 1'b0;
@@ -66,9 +68,11 @@ module model_tb;
     int  ref_index = -1;
     real ref_x_in = 0.0;
     int  step_edge = -1;
+    int  tracking_edge = -1;
 
     // With +entry_fraction the reference takes an offset during the bias wait of mode 3, so
-    // that the reads of the entry into tracking land in the middle of that fraction. The ring
+    // that the reads of the entry into tracking land in the middle of that fraction, or at
+    // +entry_eighths within it when a transistor run gives the position. The ring
     // runs at fixed codes then, so its phase a cycle ahead is known to well under a step.
     localparam real SAMPLER_DELAY_S = 24e-12;
     real entry_offset = 0.0;
@@ -77,7 +81,7 @@ module model_tb;
         real ahead, wanted;
         ahead  = dut.oscillator.phase_at($realtime) + (t_sampler - $realtime) /
                  dut.oscillator.period_s();
-        wanted = (entry_fraction + 0.5) / 8.0 - (ahead - $floor(ahead));
+        wanted = entry_eighths / 8.0 - (ahead - $floor(ahead));
         wanted = wanted - $floor(wanted + 0.5);
         return wanted * dut.oscillator.period_s();
     endfunction
@@ -86,8 +90,10 @@ module model_tb;
         real t_edge;
         ref_noise = new(3);
         for (int k = 0; ; k++) begin
+            if (tracking_edge < 0 && dut.tracking)
+                tracking_edge = k;
             if (step_edge < 0 && step_s != 0.0 &&
-                ((step_entry && dut.tracking) ||
+                ((step_entry && tracking_edge >= 0 && k >= tracking_edge + step_delay_edges) ||
                  (!step_entry && step_at_s > 0.0 && (k + 0.5) * t_ref >= step_at_s)))
                 step_edge = k;
             ref_x_in = pm_amp_s * $sin(2.0 * PI * pm_hz * k * t_ref)
@@ -171,6 +177,14 @@ module model_tb;
             entry_fraction = -1;
         if (entry_fraction > 7)
             $fatal(1, "model_tb: entry fraction %0d is outside 0 to 7", entry_fraction);
+        entry_eighths = plus_real("entry_eighths", entry_fraction + 0.5);
+        if (entry_fraction >= 0 && (entry_eighths <= entry_fraction ||
+                                    entry_eighths >= entry_fraction + 1))
+            $fatal(1, "model_tb: entry position %g eighths is outside fraction %0d",
+                   entry_eighths, entry_fraction);
+        step_delay_edges = plus_int("ref_step_delay_edges", 0);
+        if (step_delay_edges < 0)
+            $fatal(1, "model_tb: step delay of %0d edges", step_delay_edges);
         if (entry_fraction >= 0 && run_case != "mode3")
             $fatal(1, "model_tb: +entry_fraction needs case mode3");
         if (n < 14 || n > 19)
@@ -194,6 +208,8 @@ module model_tb;
         $fwrite(out, "option ref_step_at_s %.15e\n", step_at_s);
         $fwrite(out, "option sample_s %.15e\n", sample_s);
         $fwrite(out, "option entry_fraction %0d\n", entry_fraction);
+        $fwrite(out, "option entry_eighths %.15e\n", entry_eighths);
+        $fwrite(out, "option ref_step_delay_edges %0d\n", step_delay_edges);
         $fwrite(out, "option temp_c %.15e\n", dut.temp_c);
         $fwrite(out, "option vdd_offset_v %.15e\n", dut.vdd_offset_v);
         $fwrite(out, "option vdd_sine_v %.15e\n", dut.vdd_sine_v);

@@ -101,10 +101,11 @@ F_DCO = 4e9
 FIRST = loop.FREF_FIRSTS[0]
 
 
-def step_waves(tmp_path, entry_eighths, step=150e-12, tail=40e-9, swing=0.1):
+def step_waves(tmp_path, entry_eighths, step=150e-12, tail=40e-9, swing=0.1, step_after=1,
+               count=loop.TRACKING_EDGE + 56):
+    """A negative tail makes the error grow from the step, as a loop of the wrong sign would."""
     t_ref = 1 / loop.FREF
-    count = loop.TRACKING_EDGE + 56
-    step_edge = loop.TRACKING_EDGE + 1
+    step_edge = loop.TRACKING_EDGE + step_after
     edges = FIRST + t_ref * np.arange(count) + 24e-12
     offset = np.zeros(count)
     k = np.arange(count)
@@ -211,37 +212,110 @@ def test_preset_nodes_garbled_value_fails():
         loop.preset_nodes(OP_PRINT.replace("2.927426e-01", "2.9x7426e-01"))
 
 
-# two-run form: the ten cycles on transistors
+# two-run form: the transistor run entered in lock, stepped on the third edge after the entry
+
+def check_waves(tmp_path, entry, **options):
+    return step_waves(tmp_path, entry, step_after=loop.STEP_AFTER_ENTRY,
+                      count=loop.TRACKING_EDGE + 30, **options)
+
+
 def test_check_figures_known_correction(tmp_path):
-    # no step and an error that never decays: no correction
-    path, _ = step_waves(tmp_path, 6.5, step=0.0)
+    path, _ = check_waves(tmp_path, 4.0)
     check = loop.check_figures(path, 16, 0.7, FIRST)
-    assert list(check["counts"]) == [16] * loop.CHECK_CYCLES and check["bad"] == 0
-    entry = (6.5 - 4) / 8 / F_DCO
-    assert check["entry"] == pytest.approx(entry, abs=0.1e-12)
+    assert check["entry"] == pytest.approx(0.0, abs=0.1e-12)
+    assert check["stepped"] == pytest.approx(150e-12, abs=0.1e-12)
+    # the error falls as exp(-t / 40 ns), 40 ns in the ten cycles after the step
+    assert check["correction"] == pytest.approx(150e-12 * (1 - np.exp(-1)), abs=0.1e-12)
+    # within a TDC step from 150 exp(-k / 10) <= 31.25 ps, k = 16
+    assert check["settled"] == loop.STEP_AFTER_ENTRY + 16
+    assert check["counted"] == loop.COUNTED_BEFORE_STEP + 25 - 16 and check["bad"] == 0
+
+
+def test_check_figures_entry_off_the_lock_point(tmp_path):
+    path, _ = check_waves(tmp_path, 4.5, step=0.0)
+    check = loop.check_figures(path, 16, 0.7, FIRST)
+    assert check["entry"] == pytest.approx(0.5 / 8 / F_DCO, abs=0.1e-12)
     assert check["correction"] == pytest.approx(0.0, abs=0.1e-12)
 
 
-def test_check_figures_decaying_error(tmp_path):
-    path, _ = step_waves(tmp_path, 4.0, step=60e-12, tail=40e-9)
+def test_check_figures_wrong_sign_fails_the_row(tmp_path):
+    # a loop of the wrong sign grows the step's error
+    path, _ = check_waves(tmp_path, 4.0, tail=-40e-9)
     check = loop.check_figures(path, 16, 0.7, FIRST)
-    # the error at the first edge holds no step yet, the last is 60 ps exp(-36/40) later on
-    assert check["correction"] == pytest.approx(-60e-12 * np.exp(-9 * 4 / 40), abs=0.1e-12)
+    assert check["stepped"] == pytest.approx(150e-12, abs=0.1e-12)
+    assert check["correction"] < 0
+    assert check["correction"] * 1e12 < 75
+
+
+def test_check_figures_step_read_against_the_count(tmp_path):
+    # 150 ps is 0.6 of a DCO cycle, so the nearest rise would read -100 ps
+    path, _ = check_waves(tmp_path, 4.0, tail=1.0)
+    check = loop.check_figures(path, 16, 0.7, FIRST)
+    assert check["stepped"] == pytest.approx(150e-12, abs=0.1e-12)
+    assert check["correction"] == pytest.approx(0.0, abs=0.1e-12)
+    assert check["settled"] is None
 
 
 def test_check_figures_wrong_count(tmp_path):
-    path, _ = step_waves(tmp_path, 3.5, step=0.0)
-    # a ring at 16 fref read for N = 17 counts wrong in every cycle
-    assert loop.check_figures(path, 17, 0.7, FIRST)["bad"] == loop.CHECK_CYCLES
+    path, _ = check_waves(tmp_path, 4.0)
+    # a ring at 16 fref read for N = 17 counts wrong in every cycle counted
+    check = loop.check_figures(path, 17, 0.7, FIRST)
+    assert check["bad"] == check["counted"] > loop.COUNTED_BEFORE_STEP
 
 
 def test_check_figures_short_run_fails(tmp_path):
-    path, _ = step_waves(tmp_path, 3.5)
+    path, _ = check_waves(tmp_path, 3.5)
     lines = path.read_text().splitlines()
     keep = [line for line in lines[1:] if float(line.split()[0]) < loop.check_run_s(FIRST) - 4e-9]
     path.write_text("\n".join([lines[0]] + keep) + "\n")
     with pytest.raises(ValueError, match="waveforms end"):
         loop.check_figures(path, 16, 0.7, FIRST)
+
+
+def test_check_run_reaches_the_window():
+    stepped = FIRST + (loop.TRACKING_EDGE + loop.STEP_AFTER_ENTRY) / loop.FREF + loop.STEP_DELAY
+    assert loop.check_run_s(FIRST) > stepped + loop.STEP_WINDOW_S
+
+
+def test_entry_figures(tmp_path):
+    path, _ = check_waves(tmp_path, 4.75, step=0.0)
+    entry = loop.entry_figures(path, 0.7, FIRST)
+    assert entry["ring_hz"] == pytest.approx(F_DCO, rel=1e-6)
+    assert entry["error_s"] == pytest.approx(0.75 / 8 / F_DCO, abs=0.1e-12)
+    assert entry["time_s"] == pytest.approx(FIRST + loop.TRACKING_EDGE / loop.FREF + 24e-12,
+                                            abs=1e-12)
+
+
+def test_entry_figures_short_run_fails(tmp_path):
+    path, _ = check_waves(tmp_path, 4.75, step=0.0)
+    lines = path.read_text().splitlines()
+    keep = [line for line in lines[1:] if float(line.split()[0]) < loop.entry_run_s(FIRST) - 1e-9]
+    path.write_text("\n".join([lines[0]] + keep) + "\n")
+    with pytest.raises(ValueError, match="waveforms end"):
+        loop.entry_figures(path, 0.7, FIRST)
+
+
+def test_placement_known_answer():
+    # two codes up from a ring 5 MHz slow; the ring then gains 17 ns x 5 MHz / 3.995 GHz
+    placed = loop.placement(dict(fine=60, step=2.5e6), 16, 3.995e9, -40e-12, 17e-9)
+    assert placed["fine"] == 62
+    assert placed["expected_s"] == pytest.approx(-40e-12 + 17e-9 * 5e6 / 3.995e9, rel=1e-9)
+    assert placed["delay_s"] == pytest.approx(20e-12)
+    assert placed["placed_s"] == pytest.approx(placed["expected_s"] + 20e-12, abs=1e-15)
+
+
+def test_placement_off_the_fine_range_fails():
+    with pytest.raises(ValueError, match="fine code"):
+        loop.placement(dict(fine=126, step=2.5e6), 16, 3.99e9, 0.0, 17e-9)
+
+
+def test_params_scaled_to_the_loop_deck():
+    scaled = dict(codes(), ring_scale=0.999, search_fine=60)
+    lines = loop.model_params_text("tt", CONDITIONS, scaled, 16).splitlines()
+    values = dict(line.split() for line in lines if not line.startswith("#"))
+    assert float(values["f_b12_fine64_hz"]) == pytest.approx(CURVE[64] * 0.999, rel=1e-6)
+    assert float(values["f_b13_fine64_hz"]) == pytest.approx(CURVE[64] * 0.999 * 52 / 51, rel=1e-6)
+    assert any("scaled by 0.999000" in line for line in lines)
 
 
 def test_boot_burst_ends_before_the_first_reference_edge():
@@ -259,8 +333,13 @@ def test_boot_burst_into_the_reference_fails(monkeypatch):
         loop.boot_pwl("0.7")
 
 
-def test_step_run_reaches_an_edge_past_the_window():
-    first = loop.FREF_FIRSTS[0]
-    stepped = first + (loop.TRACKING_EDGE + 1) / loop.FREF + loop.STEP_DELAY
-    last_edge = stepped + loop.STEP_WINDOW_S + 1 / loop.FREF
-    assert loop.step_run_s(first) > last_edge
+def test_kick_drives_the_ring_for_its_first_cycles():
+    values = [float(word) for word in loop.kick_pwl(4e9).split()]
+    times, levels = values[0::2], values[1::2]
+    assert all(b >= a for a, b in zip(times, times[1:]))
+    assert levels[0] == 0 and levels[-1] == 0
+    signs = [level for level in levels if level != 0]
+    changes = sum(1 for a, b in zip(signs, signs[1:]) if a != b)
+    assert changes == 2 * loop.KICK_CYCLES - 1
+    assert max(levels) == pytest.approx(loop.KICK_AMPLITUDE)
+    assert times[-1] == pytest.approx(loop.KICK_S + loop.KICK_CYCLES / 4e9 + 5.3e-12)

@@ -2,9 +2,11 @@
 
 * Same pins and interface timing as the tdc level, built from XSPICE digital primitives. The SAFF
 * clock is brought out as the analog node sclk for the waveform probe, as in the tdc level. Delays
-* are kept off multiples of the 5 ps step to avoid break points one rounding apart.
+* are kept off multiples of the 5 ps step to avoid break points one rounding apart. tflop times the
+* counter's toggles, tret the two retimer flops and treg the count register.
 .subckt tdc_behav fref ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 s0 s1 s2 s3 c0 c1 c2 c3 c4 clk ckr vdd vss
 + params: tbuf=24.3e-12 tsaff=41.7e-12 tclk=35.9e-12 tconv=29.1e-12 tflop=20.3e-12
++ tret=20.3e-12 treg=20.3e-12
 
 * reference buffer
 Aref [fref] [fref_d] bridge_in
@@ -36,13 +38,13 @@ Acnt3 one ncd2 NULL NULL cd3 ncd3 toggle
 Acnt4 one ncd3 NULL NULL cd4 ncd4 toggle
 
 * retimer on dco_clk and count register on ckr
-Aret1 fret_d cmp4 NULL NULL rt1 nrt1 flop
-Aret2 rt1 cmp4 NULL NULL ckr_d nckr_d flop
-Areg0 cd0 ckr_d NULL NULL cq0 ncq0 flop
-Areg1 cd1 ckr_d NULL NULL cq1 ncq1 flop
-Areg2 cd2 ckr_d NULL NULL cq2 ncq2 flop
-Areg3 cd3 ckr_d NULL NULL cq3 ncq3 flop
-Areg4 cd4 ckr_d NULL NULL cq4 ncq4 flop
+Aret1 fret_d cmp4 NULL NULL rt1 nrt1 retimer
+Aret2 rt1 cmp4 NULL NULL ckr_d nckr_d retimer
+Areg0 cd0 ckr_d NULL NULL cq0 ncq0 register
+Areg1 cd1 ckr_d NULL NULL cq1 ncq1 register
+Areg2 cd2 ckr_d NULL NULL cq2 ncq2 register
+Areg3 cd3 ckr_d NULL NULL cq3 ncq3 register
+Areg4 cd4 ckr_d NULL NULL cq4 ncq4 register
 
 * CMOS outputs
 Aout [sd0 sd1 sd2 sd3 cq0 cq1 cq2 cq3 cq4 clk_d ckr_d] [s0 s1 s2 s3 c0 c1 c2 c3 c4 clk ckr] bridge_out
@@ -59,5 +61,6 @@ Aprobe [fck_d] [sclk] bridge_probe
 .model buffer_conv d_buffer(rise_delay={tconv} fall_delay={tconv})
 .model saff d_dff(clk_delay={tsaff} set_delay=1.07e-12 reset_delay=1.07e-12 rise_delay=1.07e-12 fall_delay=1.07e-12 ic=0)
 .model toggle d_tff(clk_delay={tflop} set_delay=1.07e-12 reset_delay=1.07e-12 rise_delay=1.07e-12 fall_delay=1.07e-12 ic=0)
-.model flop d_dff(clk_delay={tflop} set_delay=1.07e-12 reset_delay=1.07e-12 rise_delay=1.07e-12 fall_delay=1.07e-12 ic=0)
+.model retimer d_dff(clk_delay={tret} set_delay=1.07e-12 reset_delay=1.07e-12 rise_delay=1.07e-12 fall_delay=1.07e-12 ic=0)
+.model register d_dff(clk_delay={treg} set_delay=1.07e-12 reset_delay=1.07e-12 rise_delay=1.07e-12 fall_delay=1.07e-12 ic=0)
 .ends tdc_behav

@@ -85,31 +85,44 @@ that no two break points land one rounding apart.
 
 Every corner takes the specification's two-run form (`TWO_RUN_CORNERS` in bench/loop.py). The whole transistor run
 took 5259 s of CPU at tt and 3908 s at ss from the preset start with tracking on edge 20, and 4990 s at ff on a slower
-machine before it, all over the 30 minutes a corner at which the specification allows the two runs. Every run of the
-form uses the codes and GAIN of the same transistor code search.
+machine before it, all over the 30 minutes a corner at which the specification allows the two runs. Both runs start
+from the codes and GAIN of the same transistor code search.
 
 1. The settling run is the whole 316 ns run with the reference step, on the stand-in DCO and TDC (bench/behav) with
    the logic co-simulated as usual. The stand-in DCO is fitted to the corner's transistor DCO by this bench: the
    frequency at fine 64 and the step per fine code of the code search, and the fine path's pole from the fine code
-   step (dac_tau_ns). The stand-in TDC keeps the stated delays of its file. It gives the lock rows: settle_ns,
-   settle_half_ns, mean_drift_ps, wander_pp_ps and final_error_ps, and its edges_bad_cycles as a comment.
-2. The check is the transistor deck from the same preset codes and voltages, run to the tenth reference cycle after
-   tracking begins (about 61 ns). It starts in lock, since the preset codes hold N fref within a fine code and the
-   entry leaves the phase within four TDC steps of the lock point, and it has no reference step. A step of more than
-   half a DCO cycle can put a phase-4 edge on the other side of a reference edge and change a count, which is why
-   the whole run counts only after settling. The check prints edges_bad_cycles over its ten cycles (row
-   lock_counts), the phase error at the first edge of tracking (check_entry_error_ps), and check_correction_ps, the
-   distance of the error from the lock point at that edge less the distance ten cycles later (row
-   check_correction, at least -15.6 ps). A loop with the right sign takes the entry error back. When the entry lands
-   within a step of the lock point there is little to take back, and the row then only shows that the error does
-   not grow by more than the dither.
-3. At ss (`STEP_RUN_CORNERS`) a step run follows the transistor deck with the 150 ps step to 200 ns after it and two
-   reference cycles more (229 ns), and the model comparison below is made on it. ss is the corner that costs the
-   least CPU a simulated ns.
+   step (dac_tau_ns). The stand-in TDC takes the delays of the tdc level measured at the corner by a short run of
+   that level against ideal phases at 4 GHz (bench/tdc_timing.py: reference buffer, samplers, clock, converter and
+   flops), which the bench prints. The run gives the lock rows: settle_ns, settle_half_ns, mean_drift_ps,
+   wander_pp_ps and final_error_ps, and its edges_bad_cycles as a comment.
+2. The transistor run is entered in lock and takes the 150 ps step. Where the first tracking read falls against the
+   ring used to follow the blocks' delays: the checks of 8174bcd entered 44.4, -45.2 and 111.7 ps from the lock point
+   at tt, ss and ff, and a retimer change once moved the ff entry by more than half a DCO cycle, so that one cycle
+   counted 17 edges. The bench therefore places the entry. An entry run of the same deck, from the same presets, runs
+   up to the edge on which tracking rises (about 17 ns). From it the bench takes the ring's frequency over reference
+   cycles 1 to 4 and the phase error at the entry edge. The fine code moves by the whole codes that bring that
+   frequency nearest N fref, and the reference is delayed, in whole 5 ps steps, by what puts the entry edge on the
+   rising crossing of phase 0. The new code moves the ring's phase at the entry edge by its frequency change times the
+   time from the start, and the placement allows for it. With a new fine code the logic is built again with it and
+   the preset voltages are solved again at it. The run then enters tracking within a few ps of the lock point
+   (check_entry_error_ps, row check_entry at half a TDC step), whatever the blocks' delays.
+3. The step comes on the third reference edge after the entry, and the run ends 100 ns after it (about 130 ns in
+   all). A longer window would cost about as much as the whole run that the form replaces. The figures of the run:
+   - check_entry_error_ps, the error at the entry edge.
+   - check_step_error_ps and check_correction_ps. The error is held by the phase-4 count to the last edge before the
+     step, where it lies nearest zero, so the step reads +150 ps and not the -100 ps of the nearest phase-0 rise. The
+     correction is the fall of that error from the stepped edge to its lowest value over the next ten edges (row
+     check_correction, at least half the step). A loop of the wrong sign makes it negative.
+   - edges_bad_cycles (row lock_counts): the counts of the two cycles between the entry and the step, and of every
+     cycle from the edge at which the error has come within a TDC step of a lock point. A loop that settles one DCO
+     cycle over is also in lock, so that test takes the error against the nearest phase-0 rise. A run whose error
+     never gets there prints no figure, and the row fails.
+   - step_mismatch_pct (row model_agreement), the model comparison below over the same 100 ns.
 
-The runs go side by side: the fine code step and the settling run in one thread, the step run in a second and the
-check in the bench's own. step_mismatch_pct is not printed at tt and ff, because the comparison needs 200 ns of a
-transistor run after the step, and so the row model_agreement has no figure there.
+The settling run and its two short measurements go in one thread and the entry and transistor runs in the bench's
+own, so a corner takes two cores. cpu_entry_run_s and cpu_run_s give the CPU of the two transistor runs. The settling
+run keeps the search's fine code, because its stand-in DCO is fitted to the code search's deck and runs at N fref
+there.
 
 ## Measurements
 
@@ -121,10 +134,12 @@ transistor run after the step, and so the row model_agreement has no figure ther
 | settle_half_ns | The same as settle_ns with half a TDC step (T/16, 15.6 ps at N = 16). A run that never gets there prints a comment line instead, since this is a figure to watch and not a row |
 | mean_drift_ps | Mean phase error over the last 16 reference edges less the mean over the 16 before them, signed. A loop still pulling in shows it |
 | final_error_ps | Mean phase error over the last 16 reference edges (also printed as final_fraction_ps) |
-| cpu_slice_s, cpu_projected_s, cpu_run_s | CPU of the 20 ns slice, the slice scaled to 500 ns, and the CPU of the loop run |
+| cpu_slice_s, cpu_projected_s, cpu_run_s | CPU of the 20 ns slice, the slice scaled to 500 ns (whole run only), and the CPU of the transistor run |
+| cpu_entry_run_s, check_fine_code | CPU of the entry run, and the fine code that the placement gave the transistor run (two-run form) |
+| check_entry_error_ps, check_step_error_ps, check_correction_ps | The transistor run's error at the entry edge and at the stepped edge, and its fall within ten cycles of the step (two-run form, step 3) |
 | dac_tau_ns | Time constant of one pole fitted to the DCO's frequency after a fine code step of 8 above the preset and after the step back, their mean (step 2) |
 | entry_fraction | Fraction of the ALIGN read, as ideal samplers read it |
-| step_iae_transistor_ps_ns, step_iae_model_ps_ns | Integrated absolute phase error over the first 200 ns after the step, unwrapped by the edge count |
+| step_iae_transistor_ps_ns, step_iae_model_ps_ns | Integrated absolute phase error after the step, held by the edge count to the last edge before it: over 100 ns in the two-run form, 200 ns in the whole run |
 | step_mismatch_pct | 100 times the difference of the two over the transistor figure (row model_agreement, at most 20%) |
 | model_cpu_per_us_s, transistor_cpu_per_us_s, model_speed_ratio | CPU per simulated microsecond of each, and their ratio |
 
@@ -136,28 +151,34 @@ tracking) are left in the run folder as loop_waves.dat for bench/plot_lock.py.
 ## Step comparison with the model
 
 The model must follow the transistors on the response to the 150 ps step. We compare the integrated absolute phase
-error over the first 200 ns after the step (IAE, in ps ns), from the same presets and the same entry fraction:
+error after the step (IAE, in ps ns) over the transistor run's window (100 ns in the two-run form, 200 ns in the whole
+run), from the same presets and the same entry read:
 
     step_mismatch_pct = 100 |IAE(model) - IAE(transistors)| / IAE(transistors)
 
 On the transistor side the error is taken from the run's own waveforms at every reference edge from the entry reads
 on. It is unwrapped by the edge count, as the model runner does it: edge k is held against the phase-0 rise that lies
-N k rises after the one of the first edge, with the whole-cycle offset that puts the last quarter of the run nearest
-zero. The step moves fref by 0.6 of a DCO cycle at N = 16, so the nearest rise of phase 0 would read it as -100 ps.
+N k rises after the one of the first edge. Both sides take the whole-cycle offset that puts the last edge before the
+step nearest zero, so a loop that settles one DCO cycle over reads so on both. The step moves fref by 0.6 of a DCO
+cycle at N = 16, so the nearest rise of phase 0 would read it as -100 ps.
 The entry fraction is the read of ALIGN, the edge before the one on which tracking rises, taken as ideal samplers
 would read it: the position of the sampler clock in the DCO cycle after the last rise of phase 4, in eighths. The
-bench prints the positions of the three entry reads (RESTART, DISCARD and ALIGN), because a read near the edge of
-a fraction sits up to half a TDC step from the middle of that fraction, where the model places its entry.
+bench prints the positions of the three entry reads (RESTART, DISCARD and ALIGN), and the model places its ALIGN
+read at the transistor's position (`+entry_eighths`), kept a fiftieth of a step inside the fraction that the
+transistor read, so that the model's own read gives the same fraction. Until this revision the model entered in the
+middle of the fraction, up to half a TDC step from the transistor's entry.
 
 The model side is bench/model_sim.py, built into the run folder and run once in mode 3 for 2 us with
-`+ref_step_s=150e-12`, `+entry_fraction` set to the transistor read and seed 1. Its parameter file is written into
+`+ref_step_s=150e-12`, `+entry_fraction` and `+entry_eighths` set to the transistor read,
+`+ref_step_delay_edges` so that the step comes on the same edge after the entry as in the transistor run, and
+seed 1. Its parameter file is written into
 the run folder from this bench's own measurements at the corner, and the bench never reads the characterised files
 under model/params/:
 
 | Names | Value |
 |---|---|
 | fref_hz, trim, vdd_v, temp_c | The deck's reference, the trim of the search, the corner's conditions |
-| f_bBB_fine0_hz, _fine64_hz, _fine127_hz of the preset band | Measured on the transistor DCO at the trim, in the codes step |
+| f_bBB_fine0_hz, _fine64_hz, _fine127_hz of the preset band | Measured on the transistor DCO at the trim, in the codes step. In the two-run form they are scaled by the ratio of the entry run's ring frequency to that curve at the search's fine code, so that the model's DCO runs as the loop deck's ring does |
 | The same of every other band | Stated: the preset band scaled by the design's (39 + band), since mode 3 never leaves the preset band |
 | dac_tau_s | Measured on the transistor DCO at the preset codes in step 2 (dac_tau_ns). With the stand-in DCO it is stated 0, because the stand-in reads its codes at once |
 | dco_jitter_ring_s, line_fm_white_hz2_per_hz, ref_jitter_s | Stated 0, because ngspice's devices are silent in transient and the reference is a PWL |
@@ -229,7 +250,7 @@ bench/behav and are never cells.
 | Stand-in | Model |
 |---|---|
 | dco_behav | Codes read from the CMOS pins, frequency linear in the fine code around fine 64 and proportional to 39 + band, one pole on the fine code (tau), a phase integrator (1 nF charged by the frequency), and eight tanh(sin) CML outputs 45 degrees apart through 100 ohm |
-| tdc_behav | XSPICE comparators on each phase pair, D flops clocked by the buffered reference as samplers, a ripple counter of phase 0 rising edges, a two-flop retimer on phase 4 and a five-flop count register, with delays close to the tdc level's interface timing |
+| tdc_behav | XSPICE comparators on each phase pair, D flops clocked by the buffered reference as samplers, a ripple counter of phase 0 rising edges, a two-flop retimer on phase 4 and a five-flop count register. In the two-run form it takes the tdc level's delays measured at the corner, in bring-up runs its file's values |
 
 `NAIPHASE_LOOP_BEHAV` selects them (`dco`, `tdc` or `dco,tdc`). With a stand-in DCO the model is fitted to the
 transistor DCO from step 1, and `NAIPHASE_LOOP_FIT=design` uses the design values (82 for GAIN, lock code 64.4)
@@ -238,7 +259,41 @@ as the settling run of the two-run form. `NAIPHASE_LOOP_FORM=whole` or `two-run`
 
 ## Results
 
-The figures below come from CI's `.ci/run` of 8174bcd on a clean clone (`signoff sim signoff/naiphase.toml loop
+The figures below come from `signoff sim signoff/naiphase.toml loop --corner <corner>` in a clone of a2a3315 with the
+entry placement, the square kick and the measured stand-in TDC of this revision, one corner at a time with the other
+corners and benches beside it, N = 16.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| trim, band, fine of the search, GAIN | 6, 12, 76, 74 | 10, 12, 72, 79 | 1, 11, 65, 74 |
+| Entry run: ring over cycles 1 to 4 (GHz), error at the entry edge (ps) | 3.99902, +60.1 | 4.00882, +79.7 | 3.99062, +35.6 |
+| Placement: fine code, reference delay, expected entry error | 76, 190 ps, +0.0 ps | 68, 210 ps, +1.0 ps | 69, 180 ps, +2.0 ps |
+| check_entry_error_ps | -0.2 | 9.4 | -5.0 |
+| check_step_error_ps / check_correction_ps | 137.7 / 129.4 | 136.2 / 15.0 | 171.9 / 109.0 |
+| edges_bad_cycles (cycles counted) | 0 (18) | 7 (22) | 0 (14) |
+| Entry reads (restart, discard, align) | 4.10, 4.16, 4.15 | 4.33, 3.83, 4.22 | 3.89, 3.75, 3.71 |
+| Step IAE over 100 ns, transistors / model (ps ns), step_mismatch_pct | 5346.3 / 5647.5, 5.6 | 97378.8 / 6005.1, 93.8 | 6525.7 / 5243.5, 19.6 |
+| Stand-in TDC: tbuf, tsaff, tclk, tconv, tret, treg (ps) | 23.5, 12.6, 15.4, 33.2, 3.3, 11.9 | 30.8, 20.8, 23.0, 40.9, 7.6, 17.4 | 18.9, 7.3, 10.4, 28.4, 0.6, 8.4 |
+| settle_ns / settle_half_ns (settling run) | 136.1 / 164.1 | 136.1 / 152.1 | 144.1 / 168.1 |
+| mean_drift_ps, wander_pp_ps, final_error_ps (settling run) | 1.84, 35.16, 5.83 | -1.67, 36.13, 4.91 | 2.27, 35.37, 3.32 |
+| CPU: entry run, transistor run, whole bench (s) | 172, 1141, 1916 | 135, 863, 1638 | 225, 1323, 2182 |
+
+The step error after the step, transistors against the model (ps):
+
+| Time from the step (ns) | 0 | 20 | 40 | 60 | 100 |
+|---|---|---|---|---|---|
+| tt | +137.7 / +144.2 | +83.5 / +80.4 | +8.3 / +0.4 | -33.8 / -42.0 | -40.7 / -49.9 |
+| ss | +136.2 / +147.0 | +229.9 / +83.3 | +714.7 / -2.8 | +1261.1 / -46.9 | +1880.9 / -55.4 |
+| ff | +171.9 / +142.4 | +137.9 / +84.5 | +63.0 / +6.6 | +12.9 / -32.7 | -21.3 / -33.7 |
+
+Placed at the lock point, every corner entered within 9.4 ps of it, and the step then read 4.4 to 5.5 TDC steps above
+it, just past the fraction's wrap. At tt and ff the loop took it back the straight way, and the model follows within
+20 %. At ss it did not: the error fell for two cycles, then grew by up to 110 ps a cycle and was still moving at the
+end of the run, seven DCO cycles over (doc/failures/loop.md, The step at ss from a placed entry). The settling run at
+ff drifts by 2.27 ps against 2 with the measured stand-in TDC, where the stated delays gave -0.87 ps on 8174bcd, so
+its tail is still moving at the end of its 316 ns.
+
+The earlier results, from CI's `.ci/run` of 8174bcd on a clean clone (`signoff sim signoff/naiphase.toml loop
 --corner <corner>` runs one corner alone), N = 16, each corner with its own code search and on the two-run form.
 
 | Figure | tt | ss | ff |

@@ -369,3 +369,73 @@ The same run's noise budget gave no value at any corner, because it had not fini
 ended it. It takes 877 to 926 s of CPU a corner, but at its lower priority in a loaded run it needed 57 minutes of wall
 time on this machine (CI's run of d66b225). It now has the 110 minutes of the other characterising benches. The run
 itself took 74 minutes there against 69 here.
+
+## Stand-in TDC delays from a short run of the tdc level
+
+The settling run's stand-in TDC now takes the tdc level's delays measured at the corner (bench/tdc_timing.py). Four
+things went wrong on the way, each in a run of `measure()` by hand at the corner:
+
+- The first deck placed its reads 3.3 ps from s1's crossing at tt (0.89 eighths), because half of the reference's
+  edge was left out of the placement. The placement now counts it.
+- With one fixed placement the reads came 7.4 ps from a crossing at ss, and s1 then took 44 and 58 ps against about
+  33 ps in the middle of a fraction. The reference buffer's delay moves too much between corners for one placement,
+  so the second to fourth reads are moved by -8, 0 and +8 ps, and only reads at least 10 ps from every phase crossing
+  count for the sampler's delay. At ss one read meets that margin, at tt and ff two. A wider spread of the buffer's
+  delay, for example with the wire load doubled (not run), could leave none, and the measurement then fails.
+- The 1 ps floor on each delay was first applied to the stand-in's parameter, which is the transistor delay less the
+  stand-in's own bridge delays. The retimer flop's parameter came out at 0.60 ps at ff (9.3 ps pin to pin), and the
+  measurement refused it. The floor now applies to the transistor delay, and a parameter at or below zero fails.
+- The CPU of the short run was first counted in a multiprocessing worker, which crashed under a caller without a
+  main guard. The run now goes in a plain Python subprocess, so that the bench's other threads are not counted.
+
+## Entry placement that the ring followed
+
+The first placement of the transistor run's entry (bench/loop.py on the revision that brings the placement, run
+with `signoff sim signoff/naiphase.toml loop --corner <corner>` in a clone) worked at ff and not at tt or ss. The ff
+run asked for -1.5 ps at the entry and got -4.4 ps. The tt run asked for -1.7 ps and got +69.4 ps, the ss run for
++1.1 ps and got -44.9 ps, what the entry run had measured without any delay. At tt the ring's rises at 2 ns moved by
+191 ps when the reference was delayed by 180 ps, so the ring's phase followed the reference.
+
+The ring did not run when the first reference edge came. A copy of the tt entry deck, run to 4 ns with its nodes
+written out, showed the kick's 14.5 mV dying within 0.5 ns, and the ring's swing at 0.1 mV or less until 3 ns, when it
+grew to full swing within 0.5 ns. Over the same time vfp, preset at its operating point, fell from about 236 mV to
+227 mV near the first reference edge and came back to 238 mV by 3.75 ns. The ring stops while the fine bias is low,
+and it restarts from whatever is left on its nodes, at tt from what the first reference edge put there through the
+samplers. Why vfp sags as the logic starts was not traced.
+
+A square current of 200 uA at N fref into r0p for the first 14 DCO cycles holds the ring through the sag. In copies of
+the tt and ff entry decks with the reference delayed by 0, 90 and 180 ps the ring's rises after 5.5 ns then agreed to
+0.1 ps, against 14 to 60 ps apart with the single kick. A square current for 4 cycles alone did not hold it: the
+swing fell from 68 mV to nothing by 1.5 ns, as with the kick.
+
+The first runs also ended exactly 100 ns after the step, and the edge at 100 ns lay 0.1 fs short of the window, so
+the comparison gave no figure at ss. The run now ends one reference cycle later.
+
+## The step at ss from a placed entry
+
+With the entry placed at the lock point, the ss transistor run (`signoff sim signoff/naiphase.toml loop --corner ss`
+on the revision that places the entry) took the 150 ps step two cycles the right way and then ran the other way, seven
+DCO cycles over by the end of its 100 ns (check_correction 15.0 ps, lock_counts 7, step_mismatch_pct 93.8 %). tt and
+ff took the same step back. A copy of the ss transistor deck with the TDC's outputs, ckr, clk, the fine code and
+locked written out gave the reads that the logic captured:
+
+| Reference edge | 0 | 1 to 6 | 7 (stepped) | 8 | 9 | 10 | 11 |
+|---|---|---|---|---|---|---|---|
+| Fraction | 7 | 4 | 0 | 0 | 0 | 0 | 1 |
+| Phase step 8 count + fraction less 128 | | 0 | -4 | 0 | 0 | 0 | +9 |
+| Fine code after the edge | 68 | 68, then 67 | 67 | 73 | 88 | 102 | 117 |
+
+The step read 0.36 TDC steps past the wrap, where the retimer decides the count (doc/tdc.md), and at ss it took the
+count one low, so the read moved 4 steps back instead of 4.4 forward. The decoder takes such a read one cycle off only
+after seven reads of 3 or 4 in a row (its boundary rule). The deck gives six: edge 0 is read while the square kick
+still drives the ring, and the boot burst clocks the logic's bias wait, so the entry reads are edges 1 to 3 and the
+step comes on edge 7. The decoder therefore took the step as a move of 4 steps back, the loop sped the ring up (the
+fine code went from 67 to 127 within seven cycles), and every later read came from a ring far off N fref. The model
+enters from a ring that it has read for its whole bias wait, so its decoder had the seven reads and took the step
+forward.
+
+So a step of more than half a DCO cycle that comes within seven reads of the loop reaching the boundary, and that the
+retimer reads one count low, sends the loop away. In the chip that is a step in the first cycles after the entry. The
+case is kept as it is: the step stays on the third edge after the entry, and the rows it misses at ss stand in
+signoff/pending. The decoder's rules are to come from the retimer's measured window (the TDC read and the decoder's
+rules are the next work on the logic), and not from more reads before the step here.
