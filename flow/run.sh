@@ -3,16 +3,24 @@
 set -eu
 root=$(cd "$(dirname "$0")/.." && pwd)
 run=$(mkdir -p "$1" && cd "$1" && pwd)
-cores=${NUM_CORES:-2}
+route_threads=${NUM_CORES:-2}
 
 # every result, log and report goes under the run folder
 flow() {
+    threads=$1
+    shift
     make -C "$FLOW_HOME" --no-print-directory DESIGN_CONFIG="$root/flow/config.mk" \
-        NAIPHASE_ROOT="$root" WORK_HOME="$run" NUM_CORES="$cores" "$@"
+        NAIPHASE_ROOT="$root" WORK_HOME="$run" NUM_CORES="$threads" "$@"
 }
 
-flow finish
-flow run RUN_SCRIPT="$root/flow/report.tcl" RUN_LOG_NAME_STEM=naiphase_report
+# Pin access and the detailed router use every thread they get, so the route step
+# (global and detailed routing) gets NUM_CORES. The timer and the repair steps are no
+# faster with a second thread and spend about half as much CPU again, so the other
+# steps get one. The results do not depend on the thread count.
+flow 1 cts
+flow "$route_threads" route
+flow 1 finish
+flow 1 run RUN_SCRIPT="$root/flow/report.tcl" RUN_LOG_NAME_STEM=naiphase_report
 
 # activity in lock, for the power of the routed block
-"$root/flow/lock_power.sh" "$run"
+NUM_CORES=1 "$root/flow/lock_power.sh" "$run"

@@ -11,7 +11,7 @@ lock and loss of lock, and switches to lock-state gains in lock. A real-number S
 wraps the real logic for top-level simulation (`make model`). Every analog block is on transistors, and the closed loop
 on transistors co-simulates the logic through d_cosim and Verilator. The logic goes through the stock OpenROAD
 flow (`make syn`). The noise budget estimates the integrated jitter from the DCO's measured noise and the model
-in lock. The mismatch bench and the flow run outside CI's sign-off run, and so does `make wire2x`, which
+in lock. The mismatch bench runs outside CI's sign-off run, and so does `make wire2x`, which
 reruns every bench that carries wire loads with those loads doubled. `signoff/pending` lists every part that is not
 built and every row that is not met, each with its reason.
 
@@ -58,15 +58,16 @@ corner. Corners: tt (0.70 V, 25 C), ss (0.665 V, 110 C, passives 1.2), ff (0.735
 | ckr_delay / count_valid, 3.5 to 5.4 GHz | 0.65 / 0.70 ns | 0.599 / 0.612 | 0.626 / 0.659 | 0.585 / 0.602 | transistors, TDC bench (3) |
 | count_slack_low, count at the capture edge less setup and 5% derate, 3.1 GHz | at least 0 ns | 0.996 | 0.960 | 1.010 | transistors, TDC bench (3) |
 | phase_spacing, worst adjacent spacing error at 4 GHz over 20 seeds, 10 mV a device | at most 3.0 ps | 8.755 | 8.006 | 10.803 | transistors, every parallel instance a device, mismatch bench (10), outside CI; not met, the ring's and buffers' loads, tails and pairs set the error (doc/mismatch.md) |
-| lock_typical and lock, settle time from the start of tracking | at most 250 ns | 136.1 | 132.1 | 148.1 | loop bench (4), settling run of the two-run form (stand-in DCO and TDC fitted at the corner, logic co-simulated) |
-| Time to half a TDC step of the final value (printed) | | 168.1 | 156.1 | 168.1 | loop bench (4), settling run |
-| settle_drift, mean error of the last 16 edges against the 16 before | within 2 ps | 0.51 | 0.82 | -0.87 | loop bench (4), settling run; the last whole transistor runs (20a90ed) gave 3.56 at tt and 2.24 at ss |
-| lock_counts, cycles without N phase-4 edges | 0 | 0 | 0 | 0 | loop bench (4), the ten cycles of the transistor check |
-| lock_boundary, mean phase error in lock | within 15.6 ps | 5.41 | 5.91 | 5.31 | loop bench (4), settling run |
-| check_correction, transistor check: entry error's distance from the lock point less that ten cycles later | at least -15.6 ps | 35.6 (entry 44.4) | 27.3 (entry -45.2) | 103.1 (entry 111.7) | loop bench (4), transistor check |
-| Wander after settling, peak to peak (noiseless run, not random jitter) | | 37.6 ps | 34.3 ps | 37.4 ps | loop bench (4), settling run |
-| model_agreement, step IAE of the model against the transistors | at most 20% | none | 13.8 (7004 against 6041 ps ns) | none | loop bench with the model and the measured DAC pole (5.46 ns) (4), ss step run on transistors; tt and ff have no transistor step run |
-| CPU of the loop's transistor runs, one thread each | | 691 s (check, 61 ns) | 512 s (check), 1863 s (step run, 229 ns) | 889 s (check) | loop bench (4) on this machine, beside the other benches of CI's run of d66b225 |
+| lock_typical and lock, settle time from the start of tracking | at most 250 ns | 136.1 | 136.1 | 144.1 | loop bench (4), settling run of the two-run form (stand-in DCO and TDC fitted at the corner, logic co-simulated) |
+| Time to half a TDC step of the final value (printed) | | 164.1 | 152.1 | 168.1 | loop bench (4), settling run |
+| settle_drift, mean error of the last 16 edges against the 16 before | within 2 ps | 1.84 | -1.67 | 2.27 (not met) | loop bench (4), settling run with the stand-in TDC's delays measured at the corner (-0.87 at ff with the stated delays) |
+| lock_counts, cycles without N phase-4 edges: two before the step, every one after the error is within a TDC step of a lock point | 0 | 0 (18 counted) | 7 of 22 (not met) | 0 (14 counted) | loop bench (4), transistor run; at ss the step read past the wrap with the count one low and the loop ran seven DCO cycles away (doc/failures/loop.md) |
+| lock_boundary, mean phase error in lock | within 15.6 ps | 5.83 | 4.91 | 3.32 | loop bench (4), settling run |
+| check_entry, transistor run's error at the first tracking read, placed by an entry run | within 15.6 ps | -0.2 | 9.4 | -5.0 | loop bench (4), transistor run |
+| check_correction, fall of the error held by the count within ten cycles of the 150 ps step | at least 75 ps | 129.4 (step read 137.7) | 15.0 (not met, step read 136.2) | 109.0 (step read 171.9) | loop bench (4), transistor run |
+| Wander after settling, peak to peak (noiseless run, not random jitter) | | 35.2 ps | 36.1 ps | 35.4 ps | loop bench (4), settling run |
+| model_agreement, step IAE over 100 ns of the model against the transistors | at most 20% | 5.6 (5346 against 5648 ps ns) | 93.8 (not met, 97379 against 6005) | 19.6 (6526 against 5244) | loop bench with the model at the transistor's entry read and the measured DAC pole (4), transistor run |
+| CPU of the loop's transistor runs, one thread each: entry run, transistor run (134 ns), whole bench | | 172, 1141, 1916 s | 135, 863, 1638 s | 225, 1323, 2182 s | loop bench (4) on this machine, the three corners side by side with other work |
 | power at 4.75 GHz, all eight phases loaded: ring 1.81, phase buffers 3.38, TDC, counter, retimer and converters 0.28, references, DACs and bias 0.32 mW, plus the logic's 1.02 mW, the flow's power in lock on da3c782's routed logic (stated in the bench; OpenSTA's default activities give 62.2 mW, an upper bound, not used) | at most 32 mW | 6.80 | | | transistors, power bench (8), trim 6, band 25, fine 74, ring at 4.739 GHz; CPU 281 s |
 | Doubled wire load (wire = 2): the rows of the dco, tdc, loop, model, power and budget benches at every corner | the rows' limits | tdc rows give no figure | tdc rows give no figure; model_agreement 29.9 % | settle_drift 2.31 ps | `make wire2x` (12), each row from the same source as its row above, the whole table in doc/wire2x.md; every other row holds |
 | logic_reset, unknown output bits after reset in each of the 11 sequencer states | 0 | 0 | | | RTL in Icarus, logic bench (5) |
@@ -79,10 +80,10 @@ corner. Corners: tt (0.70 V, 25 C), ss (0.665 V, 110 C, passives 1.2), ff (0.735
 | supply-induced jitter, closed loop, N = 16, at 596 MHz/V | at most 4 ps | 2.21 | | | model, design parameter set (6), not a corner |
 | Settling to half a TDC step over the eight entry fractions, N = 16, noise off | | at most 176 ns | | | model, design parameter set (6) |
 | Model CPU per simulated microsecond | | 0.023 to 0.033 s | | | model (6), against about 3900 s for the transistor loop |
-| flow_period / flow_derate, clk period and on-chip derate of the routed logic | at most 4.0 ns / at least 5% | 4.0 / 5.0 | | | flow bench (11), outside CI, asap7 LVT, slow and fast corners in one run |
-| setup_slack, worst of slow / fast | at least 0 ns | -2.120 (-2.120 / -0.196) | | | flow bench (11), outside CI, da3c782; not met. A restructured loop datapath reached -0.612 / +0.551 (`make syn` on a94a07e) and was taken out again (doc/failures/flow.md) |
-| hold_slack, worst of slow / fast | at least 0 ns | 0.021 (0.044 / 0.021) | | | flow bench (11), outside CI |
-| route_violations, router and antenna | 0 | 0 | | | flow bench (11), outside CI |
+| flow_period / flow_derate, clk period and on-chip derate of the routed logic | at most 4.0 ns / at least 5% | 4.0 / 5.0 | | | flow bench (11), asap7 LVT, slow and fast corners in one run |
+| setup_slack, worst of slow / fast | at least 0 ns | -2.120 (-2.120 / -0.196) | | | flow bench (11); not met. A restructured loop datapath reached -0.612 / +0.551 (`make syn` on a94a07e) and was taken out again (doc/failures/flow.md) |
+| hold_slack, worst of slow / fast | at least 0 ns | 0.021 (0.044 / 0.021) | | | flow bench (11) |
+| route_violations, router and antenna | 0 | 0 | | | flow bench (11) |
 | Power of the logic at 250 MHz, typical Liberty: in lock at N = 16 (gate-level activity of the routed netlist), and with OpenSTA's default activities | | 1.02 mW in lock; 62.2 mW default | | | flow bench (11) and flow/lock_power.sh on its routed run, outside CI; the default activities are an upper bound, not used |
 
 The model rows of the specification (bandwidth, peaking, lock_time, supply_jitter) are measured by the model bench at
@@ -124,16 +125,16 @@ Runs:
    took tt from 161 / 390 MHz/V and 1.51 ps (doc/failures/bias_noise.md).
 3. The tdc bench of CI's run of d66b225 on the smooth phase source (doc/tdc.md); `signoff sim
    signoff/naiphase.toml tdc --corner <corner>` runs it alone.
-4. `signoff sim signoff/naiphase.toml loop --corner <corner>` on this revision (CI's `signoff run` reprints it), N = 16,
-   codes from the bench's own trim search (tt trim 6, band 12, fine 76, GAIN 74; ss trim 10, band 12, fine 72, GAIN 79;
-   ff trim 1, band 11, fine 65, GAIN 74). Every corner takes the two-run form: a settling run of 316 ns on the stand-in
-   DCO and TDC fitted at the corner, and a check of ten reference cycles on transistors from preset codes and voltages
-   (the dco level and the reference buffer at their operating points), with a charge tolerance of 1e-16 C. ss adds a
-   transistor step run to 200 ns after the 150 ps step for the model comparison. A burst on the co-simulation
-   wrapper's boot input clocks the logic's reset, writes and bias wait before the first reference edge, so tracking
-   begins on reference edge 4 (doc/loop.md, doc/failures/loop.md). The
-   loop figures come from CI's run of d66b225 on a clean clone (the same as that of 8174bcd), and the same command
-   gives them for one corner.
+4. `signoff sim signoff/naiphase.toml loop --corner <corner>` on 712b724, one corner at a time in a clone (CI's
+   `signoff run` reprints it), N = 16, codes from the bench's own trim search (tt trim 6, band 12, fine 76, GAIN 74;
+   ss trim 10, band 12, fine 72, GAIN 79; ff trim 1, band 11, fine 65, GAIN 74). Every corner takes the two-run form:
+   a settling run of 316 ns on the stand-in DCO and TDC fitted at the corner, and a transistor run from preset codes
+   and voltages (the dco level and the reference buffer at their operating points), with a charge tolerance of
+   1e-16 C. An entry run of the same deck sets the transistor run's fine code (76, 68 and 69) and the reference's
+   delay so that its first tracking read falls on the lock point; the run takes the 150 ps step on the third
+   reference edge after the entry and ends 100 ns after it. A burst on the co-simulation wrapper's boot input clocks
+   the logic's reset, writes and bias wait before the first reference edge, so tracking begins on reference edge 4
+   (doc/loop.md, doc/failures/loop.md).
 5. `signoff sim signoff/naiphase.toml logic` (doc/logic.md).
 6. `make model N=<n> PARAMS=tests/cases/model_design.params` (doc/model.md).
 7. The model bench of `.ci/run` on a clean clone of d66b225 (`signoff sim signoff/naiphase.toml model --corner
@@ -147,9 +148,10 @@ Runs:
 10. `make mismatch CORNER=<corner>` on 15beb33 at tt and ss and on ddc21b6 at ff (doc/mismatch.md), three seeds at
     a time; CPU 1721 / 1351 / 2098 s at tt / ss / ff. The bench is not in CI's sign-off run (signoff/pending,
     phase_spacing).
-11. `signoff sim signoff/naiphase.toml flow` on da3c782, whose configuration listed the bench, (doc/flow.md), the stock
-    OpenROAD flow of `$FLOW_HOME` on asap7 with two cores; 40.7 min wall and 4273 s CPU. The power in lock is
-    flow/lock_power.sh on a copy of that run's results.
+11. `signoff sim signoff/naiphase.toml flow` on 36a6b87 with the bench listed and flow/run.sh's thread counts of
+    this revision, whose RTL is the same (doc/flow.md, Run time), the stock OpenROAD flow of `$FLOW_HOME` on asap7 with
+    two threads for routing and one for every other step; 1696 s wall and 2771 s CPU. The flow bench is part of
+    CI's sign-off run. The power in lock is flow/lock_power.sh on the routed results, 1.017 mW.
 12. `make wire2x` on 282ae8f (doc/wire2x.md): both sign-off runs of every bench at every corner, about an hour each on
     eight cores, 26496 s of the benches' CPU at wire 1.
 
@@ -160,6 +162,30 @@ Runs:
 The tuning curves (bench/plot_tuning.py) come from an earlier tt run of the DCO bench, before the DAC cascodes, and
 the model plots from bench/plot_model.py on the design parameter set. The transistor lock transient of the first
 loop is in doc/plots/lock_tt.png (bench/plot_lock.py).
+
+## CI time
+
+CI's `.ci/run` of 36a6b87 on a clean clone took 55 minutes 17 s on this machine's eight cores, with 429 minutes of
+user CPU. Every bench at every corner starts at once, so the wall time of a bench below is its time beside all the
+others, from its run folder's first and last write. The tests (500) ran beside the sign-off run at a lower priority
+and took 34 minutes 42 s. The flow bench and the loop bench's new transistor run were measured on their own before
+they joined CI, beside other work on the same machine.
+
+| Bench | Corners | CPU a corner (s) | Wall a corner (min) | Run |
+|---|---|---|---|---|
+| dco | tt, ss, ff | 595, 597, 623 | 26 | CI's run of 36a6b87 |
+| tdc | tt, ss, ff | 2515, 2410, 2588 | 44 to 47 | CI's run of 36a6b87 |
+| model | tt, ss, ff | 2329, 2298, 2365 | 50 | CI's run of 36a6b87 |
+| budget | tt, ss, ff | 697, 686, 706 | 45 | CI's run of 36a6b87 |
+| power | tt | 260 | 25 | CI's run of 36a6b87 |
+| logic | tt | 184 | 3 | CI's run of 36a6b87 |
+| loop, ten-cycle check and the ss step run | tt, ss, ff | 1081, 2610, 1259 | 14, 33, 17 | CI's run of 36a6b87 |
+| loop, entry run and the transistor run with the step | tt, ss, ff | 1916, 1638, 2182 | 27, 22, 31 | `signoff sim signoff/naiphase.toml loop --corner <corner>` on 712b724 |
+| flow | one run | 2771 | 28 | `signoff sim signoff/naiphase.toml flow` on 36a6b87 with this revision's flow/run.sh |
+| faults (two, after the spec check) | | | 4 | CI's run of 36a6b87 |
+
+The loop's new form adds about 790 s of CPU over the three corners and the flow about 2770 s, so CI's run should come
+to about 490 CPU-minutes here. The model bench sets the spec check's wall time.
 
 ## Set-up and use
 

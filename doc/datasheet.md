@@ -130,10 +130,11 @@ Figures of CI's signoff run of d66b225 on a clean clone. The margin is the least
 
 Three rows read "not measured" for reasons outside the table. model_agreement has a figure at ss alone, 13.8% (the
 loop bench's transistor step run, 7004 against 6041 ps ns), and none at tt and ff, whose two-run form has no step run,
-so sign-off reports the row without a figure. phase_spacing and the five flow rows come from benches that are not in
-CI's sign-off run (Logic, and the mismatch notes): the mismatch bench gave 8.755 / 8.006 / 10.803 ps at tt / ss / ff
+so sign-off reports the row without a figure. phase_spacing and the five flow rows came from benches that were not
+in that run (Logic, and the mismatch notes): the mismatch bench gave 8.755 / 8.006 / 10.803 ps at tt / ss / ff
 (`make mismatch CORNER=<corner>` on 15beb33 and ddc21b6), and the flow gave a 4.0 ns period, a 5% derate, -2.120 ns of
-setup slack, 0.021 ns of hold slack and no route violations (da3c782).
+setup slack, 0.021 ns of hold slack and no route violations (da3c782, and the same on 36a6b87). The flow bench has
+since joined CI's sign-off run.
 
 ## Interface timing
 
@@ -195,8 +196,9 @@ far below the loop bandwidth with a bypass for calibration, is the next piece of
 
 The logic (naiphase_ctrl, rtl/) runs on fref. It went through the stock OpenROAD flow on the asap7 LVT cells with
 a 4.0 ns clock and a 5% derate, early and late, at the slow (0.63 V, 100 C) and fast (0.77 V, 25 C) corners
-(`signoff sim signoff/naiphase.toml flow` on da3c782, doc/flow.md). The flow is not part of CI's sign-off run, because
-its 4273 s of CPU would take CI past its time, and `make syn` runs it.
+(`signoff sim signoff/naiphase.toml flow` on da3c782 and on 36a6b87, doc/flow.md). The flow bench is part of CI's
+sign-off run, 2771 s of CPU and 28 minutes on this machine with two threads for routing, and `make syn` runs it
+alone.
 
 | Figure | Limit | Slow | Fast |
 |---|---|---|---|
@@ -310,8 +312,8 @@ A circuit fault that moves a row of the model is not built yet (signoff/pending,
 - The doubled wire load is not part of CI's run. `make wire2x` ran it once (above), before the retimer's wider
   stage 2 landed, and has not run since. The tdc bench alone ran with wire = 2 at every corner on the revision that
   lands it (doc/tdc.md).
-- The mismatch bench is not part of CI's sign-off run, and the OpenROAD flow is not either. Both ran on their own
-  (doc/mismatch.md, doc/flow.md), and their rows stand in signoff/pending with those figures.
+- The mismatch bench is not part of CI's sign-off run. It ran on its own (doc/mismatch.md), and phase_spacing stands
+  in signoff/pending with its figures.
 - The closed loop on transistors runs in the two-run form at every corner: a settling run on stand-ins fitted at the
   corner and ten reference cycles on transistors, with a 200 ns step run on transistors at ss alone. The model's
   agreement with the transistors is therefore measured at ss only (doc/loop.md).

@@ -97,3 +97,57 @@ The block is about 56 um square (design area 1368 um^2 at 47 % utilisation after
 ![Routed naiphase_ctrl](plots/flow_routed.png)
 
 The plot is bench/plot_flow.py (KLayout, run with `$PYTHON_EXE`) on the flow's final GDS of the same run.
+
+## Run time
+
+Most of the flow's time goes to the detailed router, and most of the router's to its first three passes. Passes 0, 1 and 2 each reroute every net of the block, however few violations the pass before left, and on naiphase_ctrl after repair (13,341 instances, 14,273 nets and 39,365 cell pins) each costs 4 to 10 CPU-minutes. Only the later passes work on the violations alone, and this block is clean after pass 3. Pin access is worked out twice, before global routing and again in the detailed router, at about 4 CPU-minutes each time. Together this is about 60 % of the flow's CPU, and it follows the size of the netlist, not congestion.
+
+The block is not congested, so neither the floorplan nor the pins hold the router up. The global router uses 28 % of the capacity of M2, 24 % of M3, 4 % of M4 and almost nothing above, with no overflow. Of the 2023 violations after the first pass, 1582 are on M1 and M2 where the cells' pins are reached (end-of-line keep-outs, spacing and shorts), as usual with the asap7 cells, and three passes clear them. The flow's pin placer puts the 50 I/O pins on M4 and M5, 38 of them on the bottom edge between 14 and 32 um. Their nets come to about 1 mm (half-perimeter) of the 46 mm that the global router lays, so a pin constraint has almost nothing to shorten. Spreading the cells and taking M6 and M7 from the signal layers left the cost of a pass where it was (flow failure notes).
+
+What can be cut is the CPU spent around the router. Pin access and the router's passes keep both threads busy (1.9 to 2.0 CPU-seconds a second in the whole passes). The other steps are mostly the timer and the repair, which are no faster with a second thread and spend about half as much CPU again in it. For example, a short script that reads the block after CTS, updates the placement parasitics and the worst slack five times and runs repair_design took 19.4 s of wall and 19.0 s of CPU with `openroad -threads 1`, and 23.1 s and 27.7 s with `-threads 2`. flow/run.sh therefore gives the route step (`make route`, global and detailed routing) NUM_CORES threads, two unless set, and every other step one. The thread count does not change the result: the placement and CTS repair summaries, the router's violations after every pass and every figure of the bench are the same as with two threads everywhere. More threads should cut the router's wall time about in proportion at the same CPU, but only two were measured.
+
+### Runs
+
+Each run is `signoff sim signoff/naiphase.toml flow --out build/RUN` on 36a6b87, with the flow bench entry of da3c782 back in signoff/naiphase.toml and the change of its row. The machine has 8 cores and was shared with other work at a load between about 1 and 9. The router's passes, which were identical in base and threads, cost up to 9 % more CPU in one run than in the other, so differences of that size between runs are noise.
+
+| Run | Change | cpu_s | wall_s | Violations after each router pass |
+|---|---|---|---|---|
+| base | flow/run.sh and flow/config.mk of 36a6b87, two threads in every step | 2936 | 1691 | 2023, 233, 98, 0 |
+| threads | one thread outside the route step | 3037 | 2006 | 2023, 233, 98, 0 |
+| final | as threads, on a quieter machine | 2771 | 1696 | 2023, 233, 98, 0 |
+| density | PLACE_DENSITY 0.50, two threads in every step | 3278 | 2098 | 1689, 183, 82, 5, 5, 0 |
+| layers | as threads, with MAX_ROUTING_LAYER M5 | 2854 | 1768 | 1970, 235, 143, 5, 0 |
+
+Every run gave a period of 4.0 ns, a derate of 5 %, and no router or antenna violation (route_violations 0). The slacks, in ns:
+
+| Run | setup_slack slow | setup_slack fast | hold_slack slow | hold_slack fast |
+|---|---|---|---|---|
+| base, threads, final | -2.120 | -0.196 | 0.044 | 0.021 |
+| density | -2.148 | -0.212 | 0.045 | 0.022 |
+| layers | -2.123 | -0.202 | 0.042 | 0.021 |
+
+Wall and CPU of each step in seconds, from the flow's logs. Report and power in lock is the bench's total less the flow's steps, which is mostly flow/report.tcl and the simulation in lock.
+
+| Step | base | threads | final | density | layers |
+|---|---|---|---|---|---|
+| Synthesis | 44 / 46 | 50 / 45 | 43 / 45 | 48 / 42 | 54 / 52 |
+| Floorplan | 49 / 77 | 59 / 53 | 52 / 52 | 64 / 73 | 64 / 64 |
+| Placement | 123 / 169 | 138 / 124 | 115 / 115 | 130 / 166 | 157 / 156 |
+| CTS | 94 / 192 | 142 / 125 | 126 / 126 | 142 / 278 | 141 / 140 |
+| Global route | 215 / 436 | 289 / 477 | 228 / 469 | 306 / 435 | 245 / 497 |
+| Detailed route | 902 / 1743 | 1000 / 1895 | 876 / 1708 | 1087 / 1961 | 877 / 1717 |
+| Fill and final report | 65 / 69 | 84 / 84 | 61 / 61 | 80 / 89 | 58 / 58 |
+| Report and power in lock | 200 / 204 | 242 / 234 | 195 / 196 | 242 / 234 | 173 / 172 |
+| Whole bench | 1691 / 2936 | 2006 / 3037 | 1696 / 2771 | 2098 / 3278 | 1768 / 2854 |
+
+The router's passes in base, as the router reports them:
+
+| Pass | Violations after it | CPU | Wall |
+|---|---|---|---|
+| pin access | | 3:48 | 1:54 |
+| 0 | 2023 | 8:55 | 4:32 |
+| 1 | 233 | 10:06 | 5:09 |
+| 2 | 98 | 4:47 | 2:28 |
+| 3 | 0 | 0:54 | 0:35 |
+
+Against base, final spends 146 CPU-seconds less before routing (338 against 484) and 26 s more wall there, because CTS itself gains from a second thread. The whole bench takes 2771 s of CPU and 1696 s of wall (46 CPU-minutes and 28 minutes), of which the route step is 2177 s of CPU. Its time is therefore bounded by the router's three whole passes and the two pin access runs, which grow with the netlist and not with anything the floorplan sets.

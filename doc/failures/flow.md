@@ -56,3 +56,11 @@ then failed lock_counts at ff, because the loop's transistor check entered 132.9
 in one cycle. In the same run the loop bench's transistor runs took 1.6 to 1.8 times the CPU of CI's run of d66b225
 and the logic bench 14 minutes instead of about 5, which was not traced either. Both changes were taken out, and rtl/
 and flow/config.mk are again those of da3c782, whose routed figures stand in the flow notes.
+
+## Lower placement density for a quicker router
+
+The detailed router takes about 60 % of the flow's CPU (Logic flow, Run time). PLACE_DENSITY was lowered from 0.60 to 0.50, so that the cells spread over more of the core and the router meets fewer pin access conflicts. The first pass did leave fewer violations (1689 instead of 2023), but passes 0 and 1 each reroute the whole block and cost the same as before (9:03 and 10:09 CPU against 8:55 and 10:06). Five violations then held on until a sixth pass on stubborn tiles, which took 4:18 of CPU and 6.2 GB. The router took 1961 CPU-seconds instead of 1743, the bench 3278 s of CPU and 2098 s of wall instead of 2936 s and 1691 s, the global route grew from 46.1 to 48.9 mm and setup_slack at slow moved from -2.120 to -2.148 ns. The cost of a pass follows the netlist, not the spacing of the cells, so the density stays at 0.60.
+
+## Signal routing up to M5
+
+M6 and M7 carry 23 um of the 30 mm of routed signal wire, so MAX_ROUTING_LAYER was set to M5 (on top of the one-thread steps) to give the router two layers less to search. The passes cost 8:49, 9:09 and 4:23 of CPU against 8:55, 10:06 and 4:47, within what the load of the shared machine moves, and the router took 1717 CPU-seconds against 1743 (the bench 2854 s of CPU and 1768 s of wall). Pass 3 left five violations for a fifth pass, setup_slack at slow moved to -2.123 ns and hold_slack stayed at 0.021 ns. It gains nothing measurable, and it was not kept.
