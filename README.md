@@ -165,27 +165,25 @@ loop is in doc/plots/lock_tt.png (bench/plot_lock.py).
 
 ## CI time
 
-CI's `.ci/run` of 36a6b87 on a clean clone took 55 minutes 17 s on this machine's eight cores, with 429 minutes of
-user CPU. Every bench at every corner starts at once, so the wall time of a bench below is its time beside all the
-others, from its run folder's first and last write. The tests (500) ran beside the sign-off run at a lower priority
-and took 34 minutes 42 s. The flow bench and the loop bench's new transistor run were measured on their own before
-they joined CI, beside other work on the same machine.
+CI's `.ci/run` of 67a8a8d on a clean clone took 82 minutes 34 s on this machine's eight cores, with 444 minutes of
+user CPU, while a flow run and the logic's tests of other work took two to three more cores beside it for most of
+that time. Every bench at every corner starts at once at a lower priority than the loop bench, so the wall time of a
+bench below is its time beside all the others, from its run folder's first and last write. The spec check took
+4598 s, the faults 4 minutes after it, and the tests (523) ran beside the sign-off run at a lower priority in 40
+minutes. The flow bench finished last: alone it takes 28 minutes, and here it had a share of the cores equal to
+every other bench's. The benches' CPU came to 24290 s (405 minutes), so eight cores need at least 51 minutes for
+them. CI's run of 36a6b87, before the flow and the new loop run, took 55 minutes 17 s and 429 minutes of user CPU.
 
-| Bench | Corners | CPU a corner (s) | Wall a corner (min) | Run |
-|---|---|---|---|---|
-| dco | tt, ss, ff | 595, 597, 623 | 26 | CI's run of 36a6b87 |
-| tdc | tt, ss, ff | 2515, 2410, 2588 | 44 to 47 | CI's run of 36a6b87 |
-| model | tt, ss, ff | 2329, 2298, 2365 | 50 | CI's run of 36a6b87 |
-| budget | tt, ss, ff | 697, 686, 706 | 45 | CI's run of 36a6b87 |
-| power | tt | 260 | 25 | CI's run of 36a6b87 |
-| logic | tt | 184 | 3 | CI's run of 36a6b87 |
-| loop, ten-cycle check and the ss step run | tt, ss, ff | 1081, 2610, 1259 | 14, 33, 17 | CI's run of 36a6b87 |
-| loop, entry run and the transistor run with the step | tt, ss, ff | 1916, 1638, 2182 | 27, 22, 31 | `signoff sim signoff/naiphase.toml loop --corner <corner>` on 712b724 |
-| flow | one run | 2771 | 28 | `signoff sim signoff/naiphase.toml flow` on 36a6b87 with this revision's flow/run.sh |
-| faults (two, after the spec check) | | | 4 | CI's run of 36a6b87 |
-
-The loop's new form adds about 790 s of CPU over the three corners and the flow about 2770 s, so CI's run should come
-to about 490 CPU-minutes here. The model bench sets the spec check's wall time.
+| Bench | Corners | CPU a corner (s) | Wall a corner (min) |
+|---|---|---|---|
+| dco | tt, ss, ff | 547, 547, 575 | 30, 31, 32 |
+| tdc | tt, ss, ff | 2136, 2061, 1961 | 55, 51, 31 (started when a slot of `-j 16` freed) |
+| model | tt, ss, ff | 1947, 1927, 1973 | 59 |
+| budget | tt, ss, ff | 602, 592, 611 | 53 |
+| power | tt | 241 | 28 |
+| logic | tt | 172 | 4 |
+| loop, entry run and the transistor run with the step | tt, ss, ff | 1954, 1682, 2211 | 33, 29, 38 |
+| flow | one run | 2551 | 76 |
 
 ## Set-up and use
 

@@ -151,3 +151,7 @@ The router's passes in base, as the router reports them:
 | 3 | 0 | 0:54 | 0:35 |
 
 Against base, final spends 146 CPU-seconds less before routing (338 against 484) and 26 s more wall there, because CTS itself gains from a second thread. The whole bench takes 2771 s of CPU and 1696 s of wall (46 CPU-minutes and 28 minutes), of which the route step is 2177 s of CPU. Its time is therefore bounded by the router's three whole passes and the two pin access runs, which grow with the netlist and not with anything the floorplan sets.
+
+In CI's `.ci/run` of 67a8a8d the bench took 2551 s of CPU and 76 minutes of wall time, at the same low priority as
+every bench but the loop's, beside the whole sign-off run and two to three cores of other work. It finished last, and
+its wall time there is set by its share of the cores, not by the router.
