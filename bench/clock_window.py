@@ -89,7 +89,7 @@ def main():
     write_deck(deck, header, cells, args)
 
     try:
-        cpu, _ = loop.run_timed(deck, folder)
+        cpu, _ = spice.run_timed(deck, folder)
     except spice.SimError as error:
         log = Path(folder, deck.with_suffix(".log").name).read_text()
         match = STALL.search(log)

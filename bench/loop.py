@@ -5,7 +5,6 @@ import contextlib
 import math
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -85,7 +84,6 @@ PHASES = [f"ph{k}" for k in range(8)]
 CODE_PINS = ([f"b{k}" for k in range(5)] + [f"f{k}" for k in range(7)]
              + [f"t{k}" for k in range(4)] + ["en"])
 WAVES = "loop_waves.dat"
-PROGRESS = re.compile(r"Reference value\s*:\s*([0-9.eE+-]+)")
 
 # The logic enters tracking on edge 20 of its clock: the wrapper's two reset cycles, six register
 # writes, the sequencer's bias wait and the three entry reads. A burst of 16 edges on the
@@ -537,36 +535,6 @@ def write_deck(path, header, cells, behav, codes, library, run_s, step_edge, fir
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def process_cpu(pid):
-    fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
-    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
-
-
-def run_timed(deck, folder, marks_s=()):
-    """Run a deck as spice.run() does, and return its CPU time and the CPU time at each mark.
-
-    The marks are read from ngspice's progress lines while it runs, so a slice of the run is
-    timed without a second simulation. The CPU is this ngspice process's own, so a deck that
-    runs beside it in another thread is not counted.
-    """
-    process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=subprocess.PIPE,
-                               stderr=subprocess.STDOUT, text=True)
-    text, at_marks = [], []
-    for line in process.stdout:
-        text.append(line)
-        match = PROGRESS.search(line)
-        if match and len(at_marks) < len(marks_s) and float(match.group(1)) >= marks_s[len(at_marks)]:
-            at_marks.append(process_cpu(process.pid))
-    _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    log = "".join(text)
-    Path(folder, deck.with_suffix(".log").name).write_text(log)
-    spice.check_log(log, deck.name)
-    if process.returncode != 0:
-        raise spice.SimError(f"{deck.name}: ngspice exited {process.returncode}")
-    return usage.ru_utime + usage.ru_stime, at_marks
-
-
 # Measurement
 
 def lock_figures(path, n, vdd, run_s, first):
@@ -957,7 +925,7 @@ def run_loop(deck, folder, header, cells, behav, codes, library, run_s, presets,
         write_deck(deck, header, cells, behav, codes, library, length,
                    10**6 if step_edge is None else step_edge, first, presets, waves)
         try:
-            cpu_run, marks = run_timed(deck, folder, marks_s)
+            cpu_run, marks = spice.run_timed(deck, folder, marks_s)
             break
         except spice.SimError as error:
             stalled = "timestep too small" in str(error).lower()
@@ -1018,7 +986,7 @@ def settling_run(folder, header, netlist, codes, library, n, vdd):
     codes.update(dac_codes(folder, header, netlist, codes, set()))
     try:
         delays = tdc_timing.measure(folder / "tdc_timing", header, netlist, vdd)
-    except (ValueError, spice.SimError) as error:
+    except (ValueError, spice.SimError, tdc_timing.TimingError) as error:
         fail(f"tdc level delays: {error}")
     print("# stand-in TDC, delays of the tdc level at this corner: "
           + ", ".join(f"{name} {value * 1e12:.1f} ps" for name, value in delays.items()

@@ -26,6 +26,7 @@ CELLS = [
 FATAL = re.compile(r"(^|\s)(error|aborted|timestep too small|singular matrix.*abort|"
                    r"simulation\(s\) aborted|doAnalyses|no such vector|cannot open)", re.I)
 PAUSE = re.compile(r"^\s*doAnalyses: pause requested\s*$")
+PROGRESS = re.compile(r"Reference value\s*:\s*([0-9.eE+-]+)")
 
 
 # The loop bench is the longest bench of a sign-off run, so the others run below its priority
@@ -132,3 +133,33 @@ def run(deck, folder, log_name=None, timeout=None):
         raise SimError(f"{deck.name}: ngspice exited {proc.returncode}, see {log}")
     check_log(proc.stdout + proc.stderr, deck.name)
     return proc.stdout
+
+
+def process_cpu(pid):
+    fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+
+def run_timed(deck, folder, marks_s=()):
+    """Run a deck as run() does, and return its CPU time and the CPU time at each mark.
+
+    The marks are read from ngspice's progress lines while it runs, so a slice of the run is
+    timed without a second simulation. The CPU is this ngspice process's own, so a deck that
+    runs beside it in another thread is not counted.
+    """
+    process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=subprocess.PIPE,
+                               stderr=subprocess.STDOUT, text=True)
+    text, at_marks = [], []
+    for line in process.stdout:
+        text.append(line)
+        match = PROGRESS.search(line)
+        if match and len(at_marks) < len(marks_s) and float(match.group(1)) >= marks_s[len(at_marks)]:
+            at_marks.append(process_cpu(process.pid))
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    log = "".join(text)
+    Path(folder, deck.with_suffix(".log").name).write_text(log)
+    check_log(log, deck.name)
+    if process.returncode != 0:
+        raise SimError(f"{deck.name}: ngspice exited {process.returncode}")
+    return usage.ru_utime + usage.ru_stime, at_marks

@@ -1,6 +1,5 @@
 """Delays of the stand-in TDC, measured on the tdc level at the corner."""
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -118,30 +117,6 @@ wrdata {data} {vectors}
 .end
 """
 
-
-# The runner goes in a Python process of its own, so that the children it counts are this ngspice
-# alone, whatever else the calling bench runs in its other threads.
-RUN_COUNTED = """
-import resource, sys
-import spice
-spice.write_spiceinit(sys.argv[2])
-spice.run(sys.argv[1], sys.argv[2])
-usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-print("cpu_s", usage.ru_utime + usage.ru_stime)
-"""
-
-
-def run_counted(deck, folder):
-    """Run the deck with the bench runner and return the CPU of its ngspice."""
-    proc = subprocess.run([sys.executable, "-c", RUN_COUNTED, str(deck), str(folder)],
-                          cwd=Path(__file__).resolve().parent, capture_output=True, text=True)
-    words = proc.stdout.split()
-    if proc.returncode != 0 or len(words) != 2 or words[0] != "cpu_s":
-        raise TimingError(f"{Path(deck).name}: {(proc.stderr or proc.stdout).strip()[-400:]}")
-    return float(words[1])
-
-
-# Measurement
 
 def _delay(start, end, what):
     delay = end - start
@@ -358,7 +333,11 @@ def measure(folder, header, netlist, vdd):
     data = "tdc_timing.dat"
     deck.write_text(deck_text(header, cells, data))
 
-    cpu_ngspice = run_counted(deck, folder)
+    spice.write_spiceinit(folder)
+    try:
+        cpu_ngspice, _ = spice.run_timed(deck, folder)
+    except spice.SimError as error:
+        raise TimingError(str(error)) from None
 
     delays = stand_in_delays(measure_waves(folder / data, vdd), overheads())
     delays["cpu_s"] = cpu_ngspice + time.thread_time() - started

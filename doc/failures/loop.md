@@ -386,7 +386,8 @@ things went wrong on the way, each in a run of `measure()` by hand at the corner
   stand-in's own bridge delays. The retimer flop's parameter came out at 0.60 ps at ff (9.3 ps pin to pin), and the
   measurement refused it. The floor now applies to the transistor delay, and a parameter at or below zero fails.
 - The CPU of the short run was first counted in a multiprocessing worker, which crashed under a caller without a
-  main guard. The run now goes in a plain Python subprocess, so that the bench's other threads are not counted.
+  main guard. The CPU is now that of the short run's own ngspice process, read by the same runner
+  as the loop decks' (bench/spice.py, run_timed), so the bench's other threads are not counted.
 
 ## Entry placement that the ring followed
 
