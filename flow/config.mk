@@ -15,6 +15,10 @@ export SLOW_LIB_FILES     = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES     = $(BC_NLDM_LIB_FILES)
 export HOLD_SLACK_MARGIN  = 20
 
+# No full-adder extraction: the platform's map turns every adder into a ripple chain of FA
+# cells, too slow for the half-cycle path, so the adders keep yosys's carry trees instead.
+export ADDER_MAP_FILE     =
+
 # floorplan
 export CORE_UTILIZATION   = 40
 export CORE_ASPECT_RATIO  = 1

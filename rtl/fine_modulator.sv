@@ -1,20 +1,17 @@
-// First-order sigma-delta from the 8 fraction bits of the loop code to the 7-bit fine DAC
+// First-order sigma-delta from the 8 fraction bits of the loop code to the 7-bit fine DAC.
+// The code plus the residue is summed by the loop filter for each of its candidate updates,
+// so only the registers and the preset are kept here.
 module fine_modulator (
-    input  logic        clk,
-    input  logic        rst_n,
-    input  logic [14:0] code,
-    input  logic        run,
-    input  logic        preset,
-    input  logic [6:0]  preset_code,
-    output logic [6:0]  fine
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic [6:0] fine_next,
+    input  logic [7:0] residue_next,
+    input  logic       run,
+    input  logic       preset,
+    input  logic [6:0] preset_code,
+    output logic [7:0] residue,
+    output logic [6:0] fine
 );
-
-    logic [7:0] residue;
-    logic [8:0] sum;
-    logic [7:0] rounded;
-
-    assign sum     = {1'b0, residue} + {1'b0, code[7:0]};
-    assign rounded = {1'b0, code[14:8]} + {7'd0, sum[8]};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -24,8 +21,8 @@ module fine_modulator (
             residue <= 8'd0;
             fine    <= preset_code;
         end else if (run) begin
-            residue <= sum[7:0];
-            fine    <= rounded[7] ? 7'd127 : rounded[6:0];
+            residue <= residue_next;
+            fine    <= fine_next;
         end
     end
 

@@ -78,25 +78,39 @@ module naiphase_ctrl #(
     );
 
     // loop
-    logic [2:0]        fraction;
-    logic signed [9:0] step;
-    logic signed [9:0] error_half;
-    logic [14:0]       loop_code;
-    logic [7:0]        read_phase;
+    logic [2:0]         fraction;
+    // The corrected step is not needed by the loop, which takes the raw step and the
+    // correction, but the testbenches compare it with the model's phase.
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic signed [9:0]  step;
+    /* verilator lint_on UNUSEDSIGNAL */
+    logic [7:0]         step_raw;
+    logic [4:0]         correction;
+    logic signed [9:0]  error_half;
+    logic [7:0]         error_read;
+    logic signed [12:0] error_offset;
+    logic [4:0]         error_correction;
+    logic [7:0]         read_phase;
+    logic [7:0]         residue;
+    logic [7:0]         residue_next;
+    logic [6:0]         fine_next;
 
     tdc_decode decode (
         .clk, .rst_n(reset_n), .s, .count, .n,
         .restart(decode_restart),
-        .measure(searching || normalising), .fraction, .step, .phase(read_phase)
+        .measure(searching || normalising), .fraction, .step, .step_raw, .correction,
+        .phase(read_phase)
     );
 
     phase_detector detector (
-        .clk, .rst_n(reset_n), .n, .step, .fraction, .align, .run(loop_run), .error_half
+        .clk, .rst_n(reset_n), .n, .step_raw, .correction, .fraction, .align, .run(loop_run),
+        .error_half, .error_read, .error_offset, .error_correction
     );
 
     loop_filter #(.LOCK_GAIN(LOCK_GAIN), .SIGN_TARGET(SIGN_TARGET)) filter (
-        .clk, .rst_n(reset_n), .gain, .error_half, .load(align), .run(loop_run),
-        .load_code(fine), .locked, .code(loop_code), .gain_ready
+        .clk, .rst_n(reset_n), .gain, .error_half, .error_read, .error_offset, .error_correction,
+        .load(align), .run(loop_run), .load_code(fine), .locked, .residue, .fine_next,
+        .residue_next, .gain_ready
     );
 
     // calibration
@@ -132,8 +146,8 @@ module naiphase_ctrl #(
     assign fine_load_code = normalising ? norm_fine : searching ? 7'd64 : fine_value;
 
     fine_modulator modulator (
-        .clk, .rst_n(reset_n), .code(loop_code), .run(loop_run),
-        .preset(fine_load), .preset_code(fine_load_code), .fine
+        .clk, .rst_n(reset_n), .fine_next, .residue_next, .run(loop_run),
+        .preset(fine_load), .preset_code(fine_load_code), .residue, .fine
     );
 
     always_ff @(posedge clk or negedge reset_n) begin

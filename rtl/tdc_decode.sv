@@ -3,7 +3,8 @@
 // rising edge. A read within three steps of the wrap can carry a count one DCO cycle off, high
 // on the 5 to 7 side and low on the 0 to 2 side, so a step that ends on such a read is checked
 // against a running average of recent steps and corrected. Reads of 3 and 4 are exact and set
-// the stored phase directly.
+// the stored phase directly. The phase detector takes the raw step and the choice of correction
+// apart, so that it can form its error for every correction while the choice is being made.
 module tdc_decode (
     input  logic              clk,
     input  logic              rst_n,
@@ -14,6 +15,8 @@ module tdc_decode (
     input  logic              measure,
     output logic [2:0]        fraction,
     output logic signed [9:0] step,
+    output logic [7:0]        step_raw,
+    output logic [4:0]        correction,
     output logic [7:0]        phase
 );
 
@@ -44,7 +47,6 @@ module tdc_decode (
     // count unwrap
     logic [7:0]         phase_raw;
     logic [7:0]         phase_prev;
-    logic [7:0]         step_raw;
     logic               near_wrap, near_wrap_prev;
     logic               have_step;
     logic               seeded;      // average taken from a step with both reads clear of the wrap
@@ -160,6 +162,13 @@ module tdc_decode (
             phase_fixed = phase_raw + 8'd8;
         end
     end
+
+    // one-hot: none, -8, +8, -16, +16 on the raw step
+    assign correction[1] = one_late;
+    assign correction[2] = !one_late && one_early;
+    assign correction[3] = !one_late && !one_early && two_late;
+    assign correction[4] = !one_late && !one_early && !two_late && two_early;
+    assign correction[0] = correction[4:1] == 4'b0000;
 
     always_comb begin
         step = signed'({2'b00, step_raw});
