@@ -23,7 +23,7 @@ Every module is a file of its own in rtl/:
 | tdc_decode | Thermometer to fraction, count unwrap, wrap correction |
 | phase_detector | Reference phase against DCO phase, in half TDC steps |
 | loop_filter | PI filter normalised by GAIN, with the gear shift |
-| fine_modulator | First-order sigma-delta to the fine DAC |
+| fine_modulator | Registers of the first-order sigma-delta to the fine DAC |
 | band_search | Successive approximation over the 32 bands, then the neighbour trial |
 | gain_norm | Fine step measured at fine 32 and 96 |
 | trial_count | Phase count of one calibration trial from the raw TDC reads |
@@ -337,6 +337,40 @@ The 8 fraction bits of the filter output drive a first-order sigma-delta, and it
 added to the integer part. The result saturates at 127. The modulator only runs while the loop
 runs, so a held code is a steady code.
 
+### Between the two edges
+
+Everything that depends on the read has the half cycle from the falling edge to the next rising
+edge, 1.8 ns at the short end of fref's duty cycle, at the slow corner. The datapath is arranged
+so that the read meets registered values as late as possible, and the work that needs no read
+is done in the full cycle before.
+
+The decoder gives the raw step (the read less the stored phase) and, one-hot, which of its five
+corrections applies (none, -8, +8, -16 or +16 on the step). That choice is the slowest part of
+the decode, so nothing downstream waits for the corrected step. The phase detector forms its
+error for each of the five corrections from the raw step and picks one by the correction. It
+also hands the filter the reading as an offset less twice the read, where the offset,
+2 (ref) + 7 with ref clamped to plus or minus 1023 steps, comes from registers only. Where the
+clamp acts the reading saturates for every read, so the clamp never changes a result.
+
+The filter multiplies the offset by kp from registers and keeps kp times twice the read in
+carry-save form, two rows after four levels of 3:2 compression. The update can then take one of
+nine readings: five linear ones, one for each correction, plus or minus 511, and the two
+lock-state readings of plus or minus 1. Each gets its three sums, the code, the code plus the
+modulator's residue and the integrator's next value, each as one carry-propagate add. The last
+is possible because base + floor((p + 4) / 8) = floor((8 base + p + 4) / 8) for the integral
+step of a proportional term p in lock (and likewise with 4 and 2 before lock). The reading
+picks one candidate with its saturations and its integrator hold already applied, and
+fine_modulator only holds the fine code and the residue.
+
+The correction terms (plus or minus 16 kp and 32 kp) come from kp_step, a register that is
+loaded with -16 kp whenever kp is loaded. Formed from kp itself next to the offset's product,
+they made ABC's SAT sweeping in synthesis run for minutes (Flow failures, SAT sweeping on the
+candidates).
+
+At every port the behaviour is the same, cycle by cycle, as that of the earlier datapath, which
+worked out the step, the error, the product and the modulator's sum one after the other (Logic
+flow, Equivalence with the earlier RTL).
+
 ### Lock detection
 
 The detector watches error_half while the loop tracks:
@@ -523,6 +557,10 @@ The two trial_count blocks take about 6500 of these cells. On its own
 gives 3113 cells and the 32-step one 3459, against 1074 and 1198 for the earlier block with one
 span. Most of it lies in the two spans, each with its product C x d and five end errors to try.
 The band search and the normalisation never count at once, so one block could serve both.
+
+tb/ctrl_compare_tb.sv runs naiphase_ctrl beside the RTL of an earlier revision on random stimulus and
+compares every output before every clock edge. bench/ctrl_compare.py builds it (Logic flow,
+Equivalence with the earlier RTL). It is not part of the test suite.
 
 ## Bench around the model
 
