@@ -20,8 +20,9 @@ module band_search (
     // Codes leave on the edge that ends cycle 0 of a trial. The step across the next edge
     // spans the 1 ns of settling, so the count starts from the read of cycle 1 and ends with
     // the read of cycle 9. The reads of cycles 10 to 17 only judge the end reads, because 8
-    // steps alone can leave too few reads clear of the wrap.
-    localparam logic [4:0] START_CYCLE = 5'd1, LAST_READ = 5'd17;
+    // steps alone can leave too few reads clear of the wrap. phase is the registered copy, so
+    // the read of cycle k arrives in cycle k + 1.
+    localparam logic [4:0] START_CYCLE = 5'd2, LAST_READ = 5'd18;
     localparam logic [4:0] FIRST_TRIAL = 5'b10000, TOP = 5'd31;
 
     logic               active;

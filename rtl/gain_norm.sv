@@ -18,7 +18,8 @@ module gain_norm (
     output logic              fail
 );
 
-    localparam logic [5:0] START_CYCLE = 6'd1, LAST_COUNT = 6'd33;
+    // reads of cycles 1 to 33, each arriving a cycle later as a registered copy
+    localparam logic [5:0] START_CYCLE = 6'd2, LAST_COUNT = 6'd34;
     localparam logic [6:0] FINE_LOW = 7'd32, FINE_HIGH = 7'd96, FINE_MID = 7'd64;
     localparam logic signed [14:0] GAIN_LOW = 15'sd41, GAIN_HIGH = 15'sd164;
 

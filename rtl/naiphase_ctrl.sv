@@ -113,6 +113,19 @@ module naiphase_ctrl #(
         .residue_next, .gain_ready
     );
 
+    // calibration's copy of the read
+    // The trial counts and their comparisons would not fit in the half cycle after the capture,
+    // so calibration reads a copy registered on the next rising edge and has a whole cycle. Its
+    // windows start one cycle later to count the same reads.
+    logic [7:0] trial_phase;
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n)
+            trial_phase <= 8'd0;
+        else
+            trial_phase <= read_phase;
+    end
+
     // calibration
     logic       search_load;
     logic [4:0] search_band;
@@ -121,13 +134,13 @@ module naiphase_ctrl #(
 
     band_search search (
         .clk, .rst_n(reset_n), .start(search_start), .enable(searching), .n,
-        .phase(read_phase), .load(search_load), .band(search_band),
+        .phase(trial_phase), .load(search_load), .band(search_band),
         .done(search_done), .fail(search_fail)
     );
 
     gain_norm normalise (
         .clk, .rst_n(reset_n), .start(norm_start), .enable(normalising),
-        .phase(read_phase), .fine_load(norm_fine_load), .fine(norm_fine),
+        .phase(trial_phase), .fine_load(norm_fine_load), .fine(norm_fine),
         .gain_write, .gain(gain_measured), .done(norm_done), .fail(norm_fail)
     );
 
