@@ -17,13 +17,56 @@ def git(*args):
                           text=True).stdout
 
 
-def reference_sources(revision, folder):
-    """The revision's rtl/*.sv with every module renamed to name_reference."""
+# Calibration's registered copy of the read, added to a reference that reads the TDC directly.
+# Each edit must match exactly once, so a reference of another shape stops the bench.
+TRIAL_COPY = {
+    "rtl/naiphase_ctrl.sv": [
+        ("    // calibration\n",
+         "    logic [7:0] trial_phase;\n\n"
+         "    always_ff @(posedge clk or negedge reset_n) begin\n"
+         "        if (!reset_n)\n"
+         "            trial_phase <= 8'd0;\n"
+         "        else\n"
+         "            trial_phase <= read_phase;\n"
+         "    end\n\n"
+         "    // calibration\n"),
+        (".phase(read_phase), .load(search_load)", ".phase(trial_phase), .load(search_load)"),
+        (".phase(read_phase), .fine_load(norm_fine_load)",
+         ".phase(trial_phase), .fine_load(norm_fine_load)"),
+    ],
+    "rtl/band_search.sv": [
+        ("START_CYCLE = 5'd1, LAST_READ = 5'd17", "START_CYCLE = 5'd2, LAST_READ = 5'd18"),
+    ],
+    "rtl/gain_norm.sv": [
+        ("START_CYCLE = 6'd1, LAST_COUNT = 6'd33", "START_CYCLE = 6'd2, LAST_COUNT = 6'd34"),
+    ],
+}
+
+
+def add_trial_copy(texts, revision):
+    """Calibration of the reference moved onto the copy of the read registered on the rising
+    edge, with its windows a cycle later, as in the present RTL."""
+    for path, edits in TRIAL_COPY.items():
+        if path not in texts:
+            raise SystemExit(f"{path} is missing at {revision}, so calibration's copy can't be added")
+        for old, new in edits:
+            found = texts[path].count(old)
+            if found != 1:
+                raise SystemExit(f"{path} at {revision}: {old.strip()!r} found {found} times, "
+                                 "so calibration's copy can't be added")
+            texts[path] = texts[path].replace(old, new)
+
+
+def reference_sources(revision, folder, as_is=False):
+    """The revision's rtl/*.sv with calibration's copy of the read added (unless as_is) and
+    every module renamed to name_reference."""
     paths = [line for line in git("ls-tree", "--name-only", revision, "rtl/").split()
              if line.endswith(".sv")]
     if not paths:
         raise SystemExit(f"no rtl/*.sv at {revision}")
     texts = {path: git("show", f"{revision}:{path}") for path in paths}
+    if not as_is:
+        add_trial_copy(texts, revision)
     names = sorted({name for text in texts.values()
                     for name in re.findall(r"^\s*module\s+(\w+)", text, re.M)})
     pattern = re.compile(r"\b(" + "|".join(map(re.escape, names)) + r")\b")
@@ -66,12 +109,14 @@ def main():
     parser.add_argument("--scenarios", type=int, default=100)
     parser.add_argument("--cycles", type=int, default=5000)
     parser.add_argument("--formal", action="store_true", help="yosys equivalence check instead")
+    parser.add_argument("--reference-as-is", action="store_true",
+                        help="take a reference whose calibration already reads the registered copy")
     args = parser.parse_args()
 
     folder = args.folder.resolve()
     if folder.exists():
         shutil.rmtree(folder)
-    reference = reference_sources(args.reference, folder / "reference")
+    reference = reference_sources(args.reference, folder / "reference", args.reference_as_is)
     rtl = sorted((ROOT / "rtl").glob("*.sv"))
     if args.formal:
         formal(rtl, reference, folder)
