@@ -23,26 +23,27 @@ module tdc_decode (
     // two TDC steps either side in half steps, and four for the first step after a restart
     localparam logic signed [11:0] WINDOW_TRACK = 12'sd4, WINDOW_FIRST = 12'sd8;
 
-    logic [3:0] s_q;
-    logic [4:0] count_q;
-
-    // capture half a cycle after fref
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            s_q     <= 4'b0000;
-            count_q <= 5'd0;
-        end else begin
-            s_q     <= s;
-            count_q <= count;
-        end
-    end
-
     // thermometer to fraction
     // s0 picks the half and the count of ones the position in it, so a bubble still lands on
-    // one of the eight codes.
-    logic [2:0] ones;
-    assign ones = {2'b00, s_q[0]} + {2'b00, s_q[1]} + {2'b00, s_q[2]} + {2'b00, s_q[3]};
-    assign fraction = s_q[0] ? 3'd3 + ones : 3'd3 - ones;
+    // one of the eight codes. The decode sits ahead of the capture flops, where the samplers'
+    // outputs have about a nanosecond to spare, and keeps it out of the loop's half cycle.
+    logic [2:0] ones, fraction_in;
+
+    assign ones        = {2'b00, s[0]} + {2'b00, s[1]} + {2'b00, s[2]} + {2'b00, s[3]};
+    assign fraction_in = s[0] ? 3'd3 + ones : 3'd3 - ones;
+
+    // capture half a cycle after fref
+    logic [4:0] count_q;
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            fraction <= 3'd3;    // as s = 0000
+            count_q  <= 5'd0;
+        end else begin
+            fraction <= fraction_in;
+            count_q  <= count;
+        end
+    end
 
     // count unwrap
     logic [7:0]         phase_raw;
