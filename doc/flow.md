@@ -24,7 +24,7 @@ The capture registers of s and count sit on the falling edge, so the TDC's read 
 
 ## Synthesis check
 
-`flow/synth_check.sh RUN_FOLDER` runs the flow's synthesis only and then OpenSTA at the slow corner on the synthesised netlist, with no wires and an ideal clock. It prints the worst path and the slack of every violating end in a few minutes, against about 40 for the whole flow, and is how the RTL changes of the flow failure notes were judged before a full run.
+`flow/synth_check.sh RUN_FOLDER` runs the flow's synthesis only and then OpenSTA at the slow corner on the synthesised netlist, with no wires and an ideal clock. It prints the worst path and the slack of every violating end in a few minutes, against about 40 for the whole flow, and is how the RTL changes of the flow failure notes were judged before a full run. Its worst slack can be the recovery check of the falling-edge capture flops, because one cell drives the whole reset net before the flow buffers it (-0.655 ns on the datapath branch), so the data paths are read from the clk group of the report.
 
 ## Figures
 
@@ -45,30 +45,28 @@ A missing section, a line that does not parse or a failed flow step stops the be
 
 ## Equivalence with the earlier RTL
 
-This section describes the check as it was run on 4394ea3, whose datapath was taken out again (Results). The tool stays for the next attempt.
+The loop datapath (Control logic, Between the two edges) must behave exactly as the one of 75a3c87 at every port. bench/ctrl_compare.py takes the RTL of a given revision from git, renames its modules with the suffix _reference and checks the two designs against each other.
 
-The loop datapath of 4394ea3 (Control logic, Between the two edges) must behave exactly as the one of 75a3c87 at every port. bench/ctrl_compare.py takes the RTL of a given revision from git, renames its modules with the suffix _reference and checks the two designs against each other.
+Calibration is not the same cycle for cycle, because it now reads the copy of the read registered on the rising edge and each trial ends a cycle later. The bench therefore gives the reference the same copy before it renames the modules: naiphase_ctrl gets the register (trial_phase) and feeds band_search and gain_norm from it, and their windows move by one cycle (START_CYCLE 2, LAST_READ 18 and LAST_COUNT 34). Each of these edits must match the reference's text exactly once, or the bench stops. `--reference-as-is` skips them for a reference that already has the copy. Without the edits, seed 1 with 20 scenarios of 3000 cycles gives 23266 mismatches, all of them in calibration's band, fine and STATUS.
 
 The formal check reads both designs with read_slang, matches their registers by name (equiv_make) and proves each match with equiv_simple:
 
     python3 bench/ctrl_compare.py --reference 75a3c87 --folder build/equivalence --formal
 
-On 4394ea3 it proves 2243 of the 2275 $equiv cells in 46 s, every register of the decode, the phase detector, the gear shift, lock detection, calibration, the sequencer and the register file. The 32 bits of filter.integrator, modulator.fine and modulator.residue stay unproven. Their next values depend on kp_step, which has no counterpart in the old design, so it is free in the check although it always holds -16 kp, and on the product of kp and the offset. The check therefore fails (exit 1), and it is not a proof of equivalence. The proven cells also assume the unproven ones equal where they read them (lock detection reads the fine code).
+On 4394ea3, before the copy, it proved 2243 of the 2275 $equiv cells in 46 s, every register of the decode, the phase detector, the gear shift, lock detection, calibration, the sequencer and the register file. The 32 bits of filter.integrator, modulator.fine and modulator.residue stay unproven. Their next values depend on kp_step, which has no counterpart in the old design, so it is free in the check although it always holds -16 kp, and on the product of kp and the offset. The check therefore fails (exit 1), and it is not a proof of equivalence. The proven cells also assume the unproven ones equal where they read them (lock detection reads the fine code).
 
 The random-stimulus comparison runs both designs side by side in Verilator (tb/ctrl_compare_tb.sv) and compares every output before every clock edge:
 
     python3 bench/ctrl_compare.py --reference 75a3c87 --folder build/compare --seed 1 --scenarios 1000 --cycles 5000
 
-Each scenario resets both designs, sets up the behavioural DCO of the testbenches (N, lock code, gain and wrap chance drawn at random, half of them on the calibration law), writes DIV, sometimes GAIN, and a CTRL mode, and then runs 5000 cycles of random bus traffic, rare resets and phase jumps. The DCO follows the reference design's codes, and per scenario 0, 1, 10 or 50 % of the reads are replaced by random ones. This is a comparison, not a proof. On 4394ea3:
+Each scenario resets both designs, sets up the behavioural DCO of the testbenches (N, lock code, gain and wrap chance drawn at random, half of them on the calibration law), writes DIV, sometimes GAIN, and a CTRL mode, and then runs 5000 cycles of random bus traffic, rare resets and phase jumps. The DCO follows the reference design's codes, and per scenario 0, 1, 10 or 50 % of the reads are replaced by random ones. This is a comparison, not a proof. On the datapath branch, with calibration on the registered copy in both designs:
 
-| Seed | Cycles | Compared edges | Mismatches | Tracking / locked / calibrating cycles | CPU |
+| Seed | Cycles | Compared edges | Mismatches | Tracking / locked / calibrating cycles | CPU, build included |
 |---|---|---|---|---|---|
-| 1 | 5,000,000 | 10,006,007 | 0 | 1,352,658 / 409,154 / 394,074 | 59 s |
-| 2 | 5,000,000 | 10,005,947 | 0 | 1,307,134 / 337,318 / 383,759 | 63 s |
+| 1 | 5,000,000 | 10,006,007 | 0 | 1,340,220 / 406,457 / 405,931 | 36 s |
+| 2 | 5,000,000 | 10,005,947 | 0 | 1,294,770 / 329,287 / 395,252 | 37 s |
 
-Every one of the filter's nine candidates was picked in both runs, the rarest being the corrections of 16 on the step (2049 to 2234 cycles each). With the integral step's +4 in lock changed to +3 in the filter (a scratch edit, undone), seed 1 with 20 scenarios of 3000 cycles found 134 mismatches.
-
-The RTL tests (`build/venv/bin/python -m pytest -q tests/test_rtl.py`) pass on 4394ea3, 15 tests in 298 s. The logic bench (`signoff sim signoff/naiphase.toml logic` on 4394ea3) gives failures 0, and its case lines, with every figure they print, are the same as those of 75a3c87's bench run on this machine (`python3 bench/logic.py` in a checkout of 75a3c87). Only the file paths and the run times in the logs differ.
+Every one of the filter's nine candidates was picked in both runs, the rarest being the corrections of 16 on the step (2032 to 2292 cycles each). On 4394ea3, before the copy, the same seeds gave 0 mismatches over 394,074 and 383,759 calibrating cycles, and with the integral step's +4 in lock changed to +3 in the filter (a scratch edit, undone), seed 1 with 20 scenarios of 3000 cycles found 134 mismatches.
 
 Neither the formal check nor the comparison is part of CI.
 

@@ -1,11 +1,11 @@
 # Control logic
 
-naiphase_ctrl is the digital half of the loop. It runs on fref (250 MHz), captures the TDC's
-thermometer code s[3:0] and the edge count count[4:0] on the falling edge of clk, and launches
-new band and fine codes on the next rising edge, so the loop has one reference cycle of latency.
-Between the two edges the read is decoded to a DCO phase step, compared with the reference
-phase, filtered by a proportional-integral filter and turned into a 7-bit fine code by a
-first-order sigma-delta modulator.
+naiphase_ctrl is the digital half of the loop. It runs on fref (250 MHz), captures the fraction
+of the TDC's thermometer code s[3:0] and the edge count count[4:0] on the falling edge of clk,
+and launches new band and fine codes on the next rising edge, so the loop has one reference
+cycle of latency. Between the two edges the read is turned into a DCO phase step, compared
+with the reference phase, filtered by a proportional-integral filter and turned into a 7-bit
+fine code by a first-order sigma-delta modulator.
 
 In run (mode 0) the logic calibrates itself from reset. It waits for the bias and the ring,
 finds the band by counting the DCO against fref, measures the fine DAC step, writes it to GAIN
@@ -17,7 +17,7 @@ Every module is a file of its own in rtl/:
 
 | Module | Function |
 |---|---|
-| naiphase_ctrl | Top level, reset synchroniser, code registers |
+| naiphase_ctrl | Top level, reset synchroniser, code registers, calibration's copy of the read |
 | regs | Register file |
 | sequencer | Start-up, calibration order, tracking entry, hold, power-down, failure |
 | tdc_decode | Thermometer to fraction, count unwrap, wrap correction |
@@ -94,13 +94,13 @@ default parameters:
 |---|---|---|
 | Bias wait | 8 | References settle, ring enabled |
 | Ring start | 120 | Ring runs at the reset codes (band 16, fine 64) |
-| Band search | 108 | Six trials of 18 cycles |
-| Gain normalisation | 69 | Two trials of 34 cycles and the GAIN write |
+| Band search | 114 | Six trials of 19 cycles |
+| Gain normalisation | 71 | Two trials of 35 cycles and the GAIN write |
 | kp division | 0 or 10 | Only when GAIN has changed |
 | Entry | 3 | Restart read, discarded step, alignment |
 | Acquisition and lock detection | 64 upwards | Lock after 64 readings within 2 TDC steps |
 
-In the calibration testbench this gives lock 386 to 413 cycles after reset release at N = 14,
+In the calibration testbench this gives lock 392 to 418 cycles after reset release at N = 14,
 16 and 19, against 750 cycles (3 us) in the specification.
 
 ### Band search
@@ -111,6 +111,13 @@ still spans that settling. The count therefore runs from the read of cycle 1 to 
 cycle 9, which gives count x 8 + fraction over 8 reference cycles. The target is 64N. The reads
 of cycles 10 to 17 only help to judge the end reads (see below), and the decision is taken with
 the read of cycle 17.
+
+Calibration does not take the read straight from the capture register. It reads a copy that
+naiphase_ctrl registers on the rising edge after the capture (trial_phase), so the read of
+cycle k reaches the band search and the normalisation in cycle k + 1, and their sums and
+comparisons get a whole reference cycle instead of the loop's half cycle (Between the two
+edges). The windows start one cycle later to count the same reads, and each trial ends one
+cycle later, on cycle 18.
 
 Five trials of successive approximation keep a band bit when the count stays below the target.
 This finds the highest band below the target, and the lock code in it can lie a whole band
@@ -182,7 +189,8 @@ multiple of fref lies 64 counts or more from the target. The normalisation codes
 ### Gain normalisation
 
 Two trials count over 32 cycles each, at fine 32 and at fine 96, with the same settling as the
-band search and the same trial count, without extra reads. Their difference D is in TDC steps
+band search and the same trial count, without extra reads. Like the band search they read the
+registered copy, so a trial counts the reads of cycles 1 to 33 and ends on cycle 34. Their difference D is in TDC steps
 over 32 cycles for 64 LSB, so the step per LSB in units of fref/8192 is exactly D/2:
 
     GAIN = round(D / 2)        (D = 164 at the design step of 2.5 MHz at 4 GHz, GAIN = 82)
@@ -195,9 +203,12 @@ the filter's divider before the entry into tracking.
 
 The fraction comes from s0 and the number of ones in s[3:0]: with s0 low it is 3 minus the
 ones, with s0 high 3 plus the ones. Every one of the 16 codes therefore maps to a fraction, and
-a bubble lands next to the clean code (s3..s0 = 0101 reads as 5). The phase read is
-{count, fraction}, 8 bits, and the step since the last read is taken modulo 256, which is
-enough for N up to 19 plus the fine range.
+a bubble lands next to the clean code (s3..s0 = 0101 reads as 5). This decode sits ahead of
+the capture flops, which hold the fraction (3 in reset, as for s = 0000) and the count. The
+samplers' outputs are valid within 60 ps of fref, so the decode has about a nanosecond there,
+and the loop's half cycle starts from the fraction. The phase read is {count, fraction}, 8 bits,
+and the step since the last read is taken modulo 256, which is enough for N up to 19 plus the
+fine range.
 
 A read with fraction 5, 6 or 7 on one side, or 0, 1 or 2 on the other, can carry a count one
 DCO cycle off, because the retimer's ambiguous window sits on the wrap, and each side can only
@@ -342,7 +353,8 @@ runs, so a held code is a steady code.
 Everything that depends on the read has the half cycle from the falling edge to the next rising
 edge, 1.8 ns at the short end of fref's duty cycle, at the slow corner. The datapath is arranged
 so that the read meets registered values as late as possible, and the work that needs no read
-is done in the full cycle before.
+is done in the full cycle before. The thermometer decode is done before the capture (Decode), so
+the half cycle starts from the fraction and the count.
 
 The decoder gives the raw step (the read less the stored phase) and, one-hot, which of its five
 corrections applies (none, -8, +8, -16 or +16 on the step). That choice is the slowest part of
@@ -367,9 +379,17 @@ loaded with -16 kp whenever kp is loaded. Formed from kp itself next to the offs
 they made ABC's SAT sweeping in synthesis run for minutes (Flow failures, SAT sweeping on the
 candidates).
 
+Calibration stays out of the half cycle. Its trial counts, the spans that judge their end reads,
+the band comparisons and the GAIN range check are about as deep as the loop's straight path was,
+and they missed by 0.6 ns when they read the captured value directly (Flow failures,
+Calibration count on the half-cycle path). They now read trial_phase, the read registered on the
+rising edge, and the only half-cycle logic left on that side is the thermometer decode into
+the copy. The cost is one cycle a trial, 8 cycles of the lock budget.
+
 At every port the behaviour is the same, cycle by cycle, as that of the earlier datapath, which
-worked out the step, the error, the product and the modulator's sum one after the other (Logic
-flow, Equivalence with the earlier RTL).
+worked out the step, the error, the product and the modulator's sum one after the other, once
+the earlier RTL's calibration is given the same registered copy (Logic flow, Equivalence with
+the earlier RTL).
 
 ### Lock detection
 
@@ -538,8 +558,8 @@ failures, Re-acquisition window alone, and the entries after it).
 
 | Result (behavioural DCO, `vvp` of tb/cal_tb.sv and tb/loop_tb.sv) | Value |
 |---|---|
-| Lock from reset release at N = 14 / 16 / 19 | 413 / 390 / 386 cycles |
-| GAIN measured at N = 14 / 16 / 19 (DCO 72 / 82 / 97) | 73 / 82 / 98 |
+| Lock from reset release at N = 14 / 16 / 19 | 418 / 401 / 392 cycles |
+| GAIN measured at N = 14 / 16 / 19 (DCO 72 / 82 / 97) | 73 / 82 / 97 |
 | Settling after a 150 ps step in lock, reference late / early | 31 / 40 cycles |
 
 | Synthesis (`yosys -p 'read_slang rtl/*.sv --top naiphase_ctrl; synth -top naiphase_ctrl; stat'`) | Value |
@@ -615,24 +635,25 @@ measured pushing at tt with the DAC cascodes, 161 MHz/V at DC and 596 MHz/V at 1
 (`NAIPHASE_CORNER=tt python3 bench/pushing.py dco`, Supply pushing), so the same step is now
 4.8 MHz. frequency_step_6_codes covers the plan's 15 MHz directly.
 
-Results of `signoff sim signoff/naiphase.toml logic` (which runs `python3 bench/logic.py`),
-with the seed fixed at 1 in every run:
+Results of `signoff sim signoff/naiphase.toml logic` (which runs `python3 bench/logic.py`) on
+the datapath branch, with calibration on the registered copy and the seed fixed at 1 in every
+run:
 
 | Case | Result |
 |---|---|
-| calibrate_n14 | Pass: lock 1.655 us after release in band 6, lock code 81.6, GAIN 72 (model 71) |
-| calibrate_n16 | Pass: lock 1.559 us after release in band 13, lock code 64.0, GAIN 83 (model 83) |
-| calibrate_n19 | Pass: lock 1.635 us after release in band 23, lock code 57.5, GAIN 99 (model 98) |
-| band0_above_3g5 | Pass: cal_fail 237 cycles after release |
-| negative_gain | Pass: cal_fail 309 cycles after release, GAIN left at 82 |
+| calibrate_n14 | Pass: lock 1.703 us after release in band 6, lock code 81.6, GAIN 72 (model 71) |
+| calibrate_n16 | Pass: lock 1.583 us after release in band 13, lock code 64.0, GAIN 83 (model 83) |
+| calibrate_n19 | Pass: lock 1.675 us after release in band 23, lock code 57.5, GAIN 99 (model 98) |
+| band0_above_3g5 | Pass: cal_fail 243 cycles after release |
+| negative_gain | Pass: cal_fail 317 cycles after release, GAIN left at 82 |
 | mode3_presets_n14, _n16 | Pass: cal_fail 512 cycles after tracking began, fine code held at 0 |
-| mode3_written_presets | Pass: lock 65 cycles after tracking began, 200 reads of 3 and 4 |
+| mode3_written_presets | Pass: lock 64 cycles after tracking began, 200 reads of 3 and 4 |
 | band_edge_drift | Pass: band 7 chosen, fine 38 to 63 over the ramp with lock kept |
-| trim_after_lock | Pass: relock in band 12 after 414 cycles, lock code 52.6 |
-| div_change_in_hold | Pass: relock at N = 19 in band 23 after 278 cycles |
+| trim_after_lock | Pass: relock in band 12 after 413 cycles, lock code 52.6 |
+| div_change_in_hold | Fail: relock at N = 19 in band 23 after 290 cycles, but 2 of the 200 reads after lock off the 3/4 boundary (77 / 121 / 2) |
 | reset_during_norm | Pass |
-| hold_10000 | Pass: held at 64, 58 to 65 afterwards |
-| power_down_1000 | Pass: held at 64, 63 to 67 afterwards, no loss |
+| hold_10000 | Pass: held at 63, 57 to 66 afterwards |
+| power_down_1000 | Pass: held at 64, 62 to 69 afterwards, no loss |
 | div_same_value | Pass |
 | div_refused | Pass: all four values refused with the lock kept |
 | gain_bounds | Pass: kp 410 and 102, lock-state kp 83 and 21 |
@@ -640,14 +661,18 @@ with the seed fixed at 1 in every run:
 | supply_step_30mv | Pass: lock kept through the 4.8 MHz step (1.9 fine codes) |
 | loss_relock, loss_no_relock | Pass |
 | mode_changes | Pass: 51 changes from 17 origins |
-| gear_shift | Pass: 9361 lock-state readings, 80 wider, no cycle with the wrong gain set |
+| gear_shift | Pass: 9338 lock-state readings, 82 wider, no cycle with the wrong gain set |
 
-failures = 0. The reads off the boundary straight after lock, which made trim_after_lock and
-mode3_written_presets miss on the revision before (Logic failures, Reads off the boundary
-straight after lock), are gone in this run. A reading of plus or minus 3 in lock now opens the
-re-acquisition window, which pulls the phase back at the acquisition gains. Note that such
-reads come from the DCO's jitter, so which case meets one depends on the noise sequence of the
-run, and a pass of this run does not show that none can occur.
+failures = 1. div_change_in_hold meets two single reads off the boundary after its relock at
+N = 19, the weakness of the lock-state gains that made trim_after_lock and
+mode3_written_presets miss on an earlier revision (Logic failures, Reads off the boundary
+straight after lock, and Boundary reads with calibration a cycle later). The straight datapath
+of 75a3c87 with the same registered copy gives the same line for every case, div_change_in_hold
+included, so the restructured datapath plays no part in it. The copy moves every lock 8 cycles
+later against the DCO's noise sequence, and the two reads fall in this case instead of another.
+Before the copy the same seed gave failures = 0. A reading of plus or minus 3 in lock opens the
+re-acquisition window, which pulls the phase back at the acquisition gains, but such reads come
+from the DCO's jitter, so which case meets one depends on the noise sequence of the run.
 
 supply_step_sizes is not one of the bench's cases. It steps the supply after a fresh lock at
 N = 16 each time and holds the step for 1000 cycles (`python3 bench/logic.py supply-steps`).
@@ -670,5 +695,10 @@ hold_10000, power_down_1000, loss_relock, mode_changes and gear_shift, and in th
 testbench's gear_shift, so rtl_case_failures rises from 0 to 1 as well. loss_no_relock does not
 find it, because after its 6% step the readings never come back to plus or minus one half step.
 
-The bench takes 241 s of CPU (model_bench_cpu_s), nearly all of it in the Verilator build,
-and the runs themselves about 3 s.
+On the datapath branch the bench took 215 s of wall time and 226 s of CPU (cpu_s) on two
+cores, 126 s of it in the bench around the model (model_bench_cpu_s): 76 s for the Verilator
+build and 39 s for its runs. The Icarus runs of tb/loop_tb.sv and tb/cal_tb.sv took 50 and 46 s,
+against 8 and 7 s for the straight datapath with the same copy on the same machine, whose bench
+took 133 s of wall time and 145 s of CPU. Icarus evaluates every candidate of the filter on
+every change of the read, so the restructured datapath costs it about six times the time. The
+Verilator build and runs cost the same on both.

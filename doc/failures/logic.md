@@ -343,3 +343,17 @@ traced one by one, so it is not known whether each is a read off the 3/4 boundar
 which the lock-state gains let through now and then (Reads off the boundary straight after
 lock). The weakness is open and stands in the pending list.
 
+
+## Boundary reads with calibration a cycle later
+With calibration on the registered copy of the read, every trial ends a cycle later and every
+lock from calibration comes 8 cycles later against the DCO's noise sequence. The logic bench
+(`signoff sim signoff/naiphase.toml logic` on the datapath branch) then gave failures = 1:
+div_change_in_hold relocked at N = 19 in band 23 after 290 cycles, but 2 of the 200 reads after
+lock were off the 3/4 boundary (77 / 121 / 2). Every other case passed, with lock times 24 to
+48 ns later than before the copy. The same bench on the straight datapath of 75a3c87 with the same copy
+added (`python3 bench/logic.py` in a scratch clone) printed the same line for every case of
+every run, so the restructured datapath is not the cause. The two reads were not traced cycle
+by cycle. They fit the reads of Reads off the boundary straight after lock, where the DCO's
+jitter walks the phase past a TDC step now and then against the weak pull of the lock-state
+gains, and the shift in time moved such a walk into this case. It is not fixed here, because the fix lies in the lock-state gains and is open with
+the other seeds (Seeds other than the bench's own).
