@@ -81,10 +81,10 @@ corner. Corners: tt (0.70 V, 25 C), ss (0.665 V, 110 C, passives 1.2), ff (0.735
 | Settling to half a TDC step over the eight entry fractions, N = 16, noise off | | at most 176 ns | | | model, design parameter set (6) |
 | Model CPU per simulated microsecond | | 0.023 to 0.033 s | | | model (6), against about 3900 s for the transistor loop |
 | flow_period / flow_derate, clk period and on-chip derate of the routed logic | at most 4.0 ns / at least 5% | 4.0 / 5.0 | | | flow bench (11), asap7 LVT, slow and fast corners in one run |
-| setup_slack, worst of slow / fast | at least 0 ns | -2.120 (-2.120 / -0.196) | | | flow bench (11); not met. A restructured loop datapath reached -0.612 / +0.551 (`make syn` on a94a07e) and was taken out again (doc/failures/flow.md) |
-| hold_slack, worst of slow / fast | at least 0 ns | 0.021 (0.044 / 0.021) | | | flow bench (11) |
+| setup_slack, worst of slow / fast | at least 0 ns | 0.042 (0.042 / 0.816) | | | flow bench (11) on the datapath branch, restructured loop datapath with calibration on a registered copy of the read; -2.120 on da3c782's straight datapath |
+| hold_slack, worst of slow / fast | at least 0 ns | 0.022 (0.044 / 0.022) | | | flow bench (11) on the datapath branch |
 | route_violations, router and antenna | 0 | 0 | | | flow bench (11) |
-| Power of the logic at 250 MHz, typical Liberty: in lock at N = 16 (gate-level activity of the routed netlist), and with OpenSTA's default activities | | 1.02 mW in lock; 62.2 mW default | | | flow bench (11) and flow/lock_power.sh on its routed run, outside CI; the default activities are an upper bound, not used |
+| Power of the logic at 250 MHz, typical Liberty: in lock at N = 16 (gate-level activity of the routed netlist), and with OpenSTA's default activities | | 1.58 mW in lock; 93.8 mW default | | | flow bench (11) and flow/lock_power.sh on its routed run, on the datapath branch; the default activities are an upper bound, not used |
 
 The model rows of the specification (bandwidth, peaking, lock_time, supply_jitter) are measured by the model bench at
 each corner, on parameters that it characterises afresh from the transistors (7). On each corner's own parameters:

@@ -55,6 +55,8 @@ The formal check reads both designs with read_slang, matches their registers by 
 
 On 4394ea3, before the copy, it proved 2243 of the 2275 $equiv cells in 46 s, every register of the decode, the phase detector, the gear shift, lock detection, calibration, the sequencer and the register file. The 32 bits of filter.integrator, modulator.fine and modulator.residue stay unproven. Their next values depend on kp_step, which has no counterpart in the old design, so it is free in the check although it always holds -16 kp, and on the product of kp and the offset. The check therefore fails (exit 1), and it is not a proof of equivalence. The proven cells also assume the unproven ones equal where they read them (lock detection reads the fine code).
 
+On the datapath branch, with the copy in both designs, it proves 2241 of the 2279 cells in 32 s. The 32 bits above stay unproven, and so do the 6 bits of decode.fraction and decode.ones, because the reference captures s and the branch captures the fraction, so no register of one design matches one of the other by name.
+
 The random-stimulus comparison runs both designs side by side in Verilator (tb/ctrl_compare_tb.sv) and compares every output before every clock edge:
 
     python3 bench/ctrl_compare.py --reference 75a3c87 --folder build/compare --seed 1 --scenarios 1000 --cycles 5000
@@ -63,28 +65,32 @@ Each scenario resets both designs, sets up the behavioural DCO of the testbenche
 
 | Seed | Cycles | Compared edges | Mismatches | Tracking / locked / calibrating cycles | CPU, build included |
 |---|---|---|---|---|---|
-| 1 | 5,000,000 | 10,006,007 | 0 | 1,340,220 / 406,457 / 405,931 | 36 s |
-| 2 | 5,000,000 | 10,005,947 | 0 | 1,294,770 / 329,287 / 395,252 | 37 s |
+| 1 | 5,000,000 | 10,006,007 | 0 | 1,340,220 / 406,457 / 405,931 | 31 s |
+| 2 | 5,000,000 | 10,005,947 | 0 | 1,294,770 / 329,287 / 395,252 | 32 s |
 
 Every one of the filter's nine candidates was picked in both runs, the rarest being the corrections of 16 on the step (2032 to 2292 cycles each). On 4394ea3, before the copy, the same seeds gave 0 mismatches over 394,074 and 383,759 calibrating cycles, and with the integral step's +4 in lock changed to +3 in the filter (a scratch edit, undone), seed 1 with 20 scenarios of 3000 cycles found 134 mismatches.
+
+On the branch the RTL tests (`build/venv/bin/python -m pytest -q tests/test_rtl.py tests/test_cosim.py`) pass, 22 tests in 186 s on two cores, and the logic bench gives failures 1 (Control logic, Bench around the model), the same case lines as the straight datapath of 75a3c87 with the same copy.
 
 Neither the formal check nor the comparison is part of CI.
 
 ## Results
 
-The RTL is again that of da3c782. A restructured datapath reached -0.612 ns at slow on the routed block (`make syn` on a94a07e) and was taken out again, as the flow failure notes tell. The figures come from `signoff sim signoff/naiphase.toml flow` on da3c782, with the flow on two cores.
+The figures come from `signoff sim signoff/naiphase.toml flow` on the datapath branch (the RTL and flow/config.mk of bc548ee, run before the branch was moved onto 67a8a8d, so with two threads in every step). The loop path forms its update for each reading ahead of the capture, the thermometer decode sits before the capture flops, and calibration reads the registered copy of the read (Control logic, Between the two edges).
 
 | Figure | Slow | Fast | Row | Limit |
 |---|---|---|---|---|
 | period_ns | | | 4.0 | at most 4.0 |
 | derate_pct | | | 5.0 | at least 5 |
-| setup_slack_ns | -2.120 | -0.196 | -2.120 | at least 0 |
-| hold_slack_ns | 0.044 | 0.021 | 0.021 | at least 0 |
+| setup_slack_ns | 0.042 | 0.816 | 0.042 | at least 0 |
+| hold_slack_ns | 0.044 | 0.022 | 0.022 | at least 0 |
 | route_violations | | | 0 | 0 |
-| power_mw, default activities | 51.9 | 81.3 | 62.2 (typical) | |
-| power in lock, typical | | | 1.02 | |
+| power_mw, default activities | 78.6 | 122.1 | 93.8 (typical) | |
+| power in lock, typical | | | 1.58 | |
 
-setup_slack is not met. The worst path runs from the TDC capture register (decode.s_q, falling edge) through the decode, the phase detector, the loop filter's multiply and the modulator to modulator.fine on the next rising edge, so it has half a cycle, and the routed path needs about 2.1 ns more than that at the slow corner.
+Every row is met. The worst setup path is still the loop's half cycle, from the captured fraction (decode.fraction[0], falling edge) through the step, the filter's candidates and the pick to filter.integrator[7], with 42.4 ps to spare at slow. After global routing the timer gave -6.88 ps on filter.integrator[0], and the routed block with its extracted parasitics gave +42.4 ps, so the figure after global routing is a pessimistic guide here. Calibration's paths have a whole cycle, and in the synthesis check their worst end kept 1.72 ns.
+
+On da3c782, with the straight datapath, the same bench gave -2.120 ns at slow and -0.196 ns at fast, 0.044 and 0.021 ns of hold and 1.02 mW in lock. The restructured logic is larger. The design area grew from 1368 to 2200 um^2 (40 % utilisation), the lock power from 1.02 to 1.58 mW, and the run took 4046 s of CPU and 2402 s of wall (cpu_s and wall_s) against 2771 s and 1696 s on 36a6b87. Most of the difference is in the detailed router, which took 24:14 of wall and 2840 s of CPU against 876 s and 1708 s, with 4401, 463, 241, 5 and 0 violations after its five passes (2023, 233, 98 and 0 before).
 
 ## Power in lock
 

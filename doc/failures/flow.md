@@ -82,9 +82,14 @@ second run repaired every violating end with a 20 ps margin and last gasp (TNS_E
 SETUP_SLACK_MARGIN 20). It reached +19.3 ps after the clock tree, but the global route's wires
 took it to -34.7 ps, the repair stopped at -8.8 ps and the report after global routing read
 -13.51 ps. Both runs were stopped in detailed routing to free the cores, and flow/config.mk
-keeps its repair settings.
+kept its repair settings.
 
-The gap was closed in the RTL instead. The thermometer decode (the count of ones and the
-fraction) now sits ahead of the falling-edge capture, where the samplers' outputs have about a
-nanosecond to spare, and the capture flops hold the fraction. The synthesis check then gave
-+53 ps at worst (filter.integrator[5]), 42 ps more than before.
+The thermometer decode (the count of ones and the fraction) then moved ahead of the
+falling-edge capture, where the samplers' outputs have about a nanosecond to spare, and the
+capture flops now hold the fraction. The synthesis check gave +53 ps at worst
+(filter.integrator[5]), 42 ps more than before. The third run read -6.88 ps after global
+routing (filter.integrator[0]) and +42.4 ps on the routed block (Logic flow, Results). The
+figure after global routing was 49 ps pessimistic there, so the first two runs may well have met
+once routed, and whether the decode's move was needed is not known. It is kept, because it takes
+gates out of the half cycle, and the samplers' outputs, valid within 60 ps of fref, leave the
+input path the time for it.
