@@ -190,8 +190,9 @@ multiple of fref lies 64 counts or more from the target. The normalisation codes
 
 Two trials count over 32 cycles each, at fine 32 and at fine 96, with the same settling as the
 band search and the same trial count, without extra reads. Like the band search they read the
-registered copy, so a trial counts the reads of cycles 1 to 33 and ends on cycle 34. Their difference D is in TDC steps
-over 32 cycles for 64 LSB, so the step per LSB in units of fref/8192 is exactly D/2:
+registered copy, so a trial counts the reads of cycles 1 to 33 and ends on cycle 34. Their
+difference D is in TDC steps over 32 cycles for 64 LSB, so the step per LSB in units of
+fref/8192 is exactly D/2:
 
     GAIN = round(D / 2)        (D = 164 at the design step of 2.5 MHz at 4 GHz, GAIN = 82)
 
@@ -380,11 +381,11 @@ they made ABC's SAT sweeping in synthesis run for minutes (Flow failures, SAT sw
 candidates).
 
 Calibration stays out of the half cycle. Its trial counts, the spans that judge their end reads,
-the band comparisons and the GAIN range check are about as deep as the loop's straight path was,
-and they missed by 0.6 ns when they read the captured value directly (Flow failures,
-Calibration count on the half-cycle path). They now read trial_phase, the read registered on the
-rising edge, and the only half-cycle logic left on that side is the thermometer decode into
-the copy. The cost is one cycle a trial, 8 cycles of the lock budget.
+the band comparisons and the GAIN range check missed by 0.6 ns when they read the captured
+value directly (Flow failures, Calibration count on the half-cycle path). They now read
+trial_phase, which takes the captured fraction and count on the rising edge with no logic
+between, so everything after it has a whole cycle. The cost is one cycle a trial, 8 cycles of
+the lock budget.
 
 At every port the behaviour is the same, cycle by cycle, as that of the earlier datapath, which
 worked out the step, the error, the product and the modulator's sum one after the other, once
@@ -564,10 +565,12 @@ failures, Re-acquisition window alone, and the entries after it).
 
 | Synthesis (`yosys -p 'read_slang rtl/*.sv --top naiphase_ctrl; synth -top naiphase_ctrl; stat'`) | Value |
 |---|---|
-| Generic cells | 10544 |
-| Flip-flops among them | 585 |
+| Generic cells | 16125 |
+| Flip-flops among them | 601 |
 
-The same command gave 6290 cells and 469 flip-flops on the revision before the trial count took
+These are the datapath branch's figures (51 s for the command). The straight datapath of
+75a3c87 gave 10544 cells and 585 flip-flops, and the same command gave 6290 cells and 469
+flip-flops on the revision before the trial count took
 only reads of 3 and 4 as exact, and 6013 and 450 on the revision before the re-acquisition
 window and the floor lift.
 
@@ -695,10 +698,12 @@ hold_10000, power_down_1000, loss_relock, mode_changes and gear_shift, and in th
 testbench's gear_shift, so rtl_case_failures rises from 0 to 1 as well. loss_no_relock does not
 find it, because after its 6% step the readings never come back to plus or minus one half step.
 
-On the datapath branch the bench took 215 s of wall time and 226 s of CPU (cpu_s) on two
-cores, 126 s of it in the bench around the model (model_bench_cpu_s): 76 s for the Verilator
-build and 39 s for its runs. The Icarus runs of tb/loop_tb.sv and tb/cal_tb.sv took 50 and 46 s,
-against 8 and 7 s for the straight datapath with the same copy on the same machine, whose bench
-took 133 s of wall time and 145 s of CPU. Icarus evaluates every candidate of the filter on
-every change of the read, so the restructured datapath costs it about six times the time. The
-Verilator build and runs cost the same on both.
+On the datapath branch the bench took 180 s of wall time and 189 s of CPU (cpu_s) on two
+cores, 113 s of it in the bench around the model (model_bench_cpu_s): 70 s for the Verilator
+build and 33 s for its runs. The Icarus runs of tb/loop_tb.sv and tb/cal_tb.sv took 41 and 34 s,
+against 8 and 7 s for the straight datapath of 75a3c87 with the same copy on the same machine,
+whose bench took 133 s of wall time and 145 s of CPU. The restructured filter works out nine
+candidates from every read, and Icarus, which evaluates each assignment again whenever one of its
+inputs changes, takes about five times as long over them. This was not profiled further. The
+Verilator build and runs cost the same on both. The 14 minutes that the bench took in
+CI's run of 4123c3f were not seen here.
