@@ -401,6 +401,12 @@ runs exactly what the bench runs after its characterisation:
 | peaking (dB) | 1.43 | 1.64 | 1.61 | | peaking_db = 1.64 |
 | supply-induced jitter (ps pp) | | 7.82 | | | supply_jitter_pp_ps = 7.82 |
 
+On the datapath branch, where calibration reads a copy of the read registered on the rising edge and every trial
+ends a cycle later (8 cycles of the lock budget, 662 in all), the same command gave lock times of 1.706 / 1.594 /
+1.678 us at N = 14 / 16 / 19 and 1.582 us in the band-boundary case (lock_time_us = 1.706, limit 3 us), bandwidth
+6.98 / 6.34 / 6.08 MHz, peaking 0.73 / 2.17 / 2.45 dB, 2.166 ps of supply-induced jitter and no assertion failure, in
+514 s of wall and 690 s of CPU on two workers (NAIPHASE_WORKERS=2).
+
 These equalled the design-set figures of make model on the same revision, since the runs and seeds are the same. That
 revision came before the re-acquisition window, the floor lift and the design set's new pushing, and the command was
 not rerun after them, so the table no longer matches the make model figures above. The
