@@ -47,7 +47,7 @@ A missing section, a line that does not parse or a failed flow step stops the be
 
 The loop datapath (Control logic, Between the two edges) must behave exactly as the one of 75a3c87 at every port. bench/ctrl_compare.py takes the RTL of a given revision from git, renames its modules with the suffix _reference and checks the two designs against each other.
 
-Calibration is not the same cycle for cycle, because it now reads the copy of the read registered on the rising edge and each trial ends a cycle later. The bench therefore gives the reference the same copy before it renames the modules: naiphase_ctrl gets the register (trial_phase) and feeds band_search and gain_norm from it, and their windows move by one cycle (START_CYCLE 2, LAST_READ 18 and LAST_COUNT 34). Each of these edits must match the reference's text exactly once, or the bench stops. `--reference-as-is` skips them for a reference that already has the copy. Without the edits, seed 1 with 20 scenarios of 3000 cycles gives 23266 mismatches, all of them in calibration's band, fine and STATUS.
+Calibration is not the same cycle for cycle, because it now reads the copy of the read registered on the rising edge and each trial ends a cycle later. The bench therefore gives the reference the same copy before it renames the modules: naiphase_ctrl gets the register (trial_phase) and feeds band_search and gain_norm from it, and their windows move by one cycle (START_CYCLE 2, LAST_READ 18 and LAST_COUNT 34). Each of these edits must match the reference's text exactly once, or the bench stops. `--reference-as-is` skips them for a reference that already has the copy. Without the edits (`--reference-as-is`), seed 1 with 20 scenarios of 3000 cycles gave 23266 mismatches, the first of them in the band and its read-back while the band search ran.
 
 The formal check reads both designs with read_slang, matches their registers by name (equiv_make) and proves each match with equiv_simple:
 
