@@ -29,8 +29,8 @@ PAUSE = re.compile(r"^\s*doAnalyses: pause requested\s*$")
 PROGRESS = re.compile(r"Reference value\s*:\s*([0-9.eE+-]+)")
 
 
-# The loop bench is the longest bench of a sign-off run, so the others run below its priority
-# and take the cores that it leaves.
+# The loop and flow benches are the longest chains of a sign-off run, so the others run below
+# their priority and take the cores that they leave.
 BESIDE_LOOP_NICE = 10
 
 

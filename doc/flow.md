@@ -55,7 +55,7 @@ The formal check reads both designs with read_slang, matches their registers by 
 
 On 4394ea3, before the copy, it proved 2243 of the 2275 $equiv cells in 46 s, every register of the decode, the phase detector, the gear shift, lock detection, calibration, the sequencer and the register file. The 32 bits of filter.integrator, modulator.fine and modulator.residue stay unproven. Their next values depend on kp_step, which has no counterpart in the old design, so it is free in the check although it always holds -16 kp, and on the product of kp and the offset. The check therefore fails (exit 1), and it is not a proof of equivalence. The proven cells also assume the unproven ones equal where they read them (lock detection reads the fine code).
 
-On the datapath branch, with the copy in both designs, it proves 2241 of the 2279 cells in 32 s. The 32 bits above stay unproven, and so do the 6 bits of decode.fraction and decode.ones, because the reference captures s and the branch captures the fraction, so no register of one design matches one of the other by name.
+On 1bdc840, with the copy in both designs, it proves 2241 of the 2279 cells in 32 s. The 32 bits above stay unproven, and so do the 6 bits of decode.fraction and decode.ones, because the reference captures s and the restructured design captures the fraction, so no register of one design matches one of the other by name.
 
 The random-stimulus comparison runs both designs side by side in Verilator (tb/ctrl_compare_tb.sv) and compares every output before every clock edge:
 
@@ -70,13 +70,13 @@ Each scenario resets both designs, sets up the behavioural DCO of the testbenche
 
 Every one of the filter's nine candidates was picked in both runs, the rarest being the corrections of 16 on the step (2032 to 2292 cycles each). On 4394ea3, before the copy, the same seeds gave 0 mismatches over 394,074 and 383,759 calibrating cycles, and with the integral step's +4 in lock changed to +3 in the filter (a scratch edit, undone), seed 1 with 20 scenarios of 3000 cycles found 134 mismatches.
 
-On the branch the RTL tests (`build/venv/bin/python -m pytest -q tests/test_rtl.py tests/test_cosim.py`) pass, 22 tests in 186 s on two cores, and the logic bench gives failures 1 (Control logic, Bench around the model), the same case lines as the straight datapath of 75a3c87 with the same copy.
+On 1bdc840 the RTL tests (`build/venv/bin/python -m pytest -q tests/test_rtl.py tests/test_cosim.py`) pass, 22 tests in 186 s on two cores, and the logic bench gives failures 1 (Control logic, Bench around the model), the same case lines as the straight datapath of 75a3c87 with the same copy.
 
 Neither the formal check nor the comparison is part of CI.
 
 ## Results
 
-The figures come from `signoff sim signoff/naiphase.toml flow` on the datapath branch (the RTL and flow/config.mk of bc548ee, run before the branch was moved onto 67a8a8d, so with two threads in every step). The loop path forms its update for each reading ahead of the capture, the thermometer decode sits before the capture flops, and calibration reads the registered copy of the read (Control logic, Between the two edges).
+The figures come from `signoff sim signoff/naiphase.toml flow` on the RTL and flow/config.mk of 1bdc840, run before flow/run.sh gave the steps other than the route one thread, so with two threads in every step. The loop path forms its update for each reading ahead of the capture, the thermometer decode sits before the capture flops, and calibration reads the registered copy of the read (Control logic, Between the two edges).
 
 | Figure | Slow | Fast | Row | Limit |
 |---|---|---|---|---|
@@ -158,4 +158,8 @@ Against base, final spends 146 CPU-seconds less before routing (338 against 484)
 
 In CI's `.ci/run` of 67a8a8d the bench took 2551 s of CPU and 76 minutes of wall time, at the same low priority as
 every bench but the loop's, beside the whole sign-off run and two to three cores of other work. It finished last, and
-its wall time there is set by its share of the cores, not by the router.
+its wall time there is set by its share of the cores, not by the router. The bench now keeps the loop bench's priority, because
+its chain of steps is as long as the loop bench's transistor run or longer. On 1bdc840, with the route step on two
+threads and every other step on one, it gave every figure of the results above again (setup 0.0424 / 0.8159 ns, hold
+0.0444 / 0.0223 ns, 0 route violations, 1.58 mW in lock) in 4881 s of CPU and 2954 s of wall, with four to seven other
+runs on the machine's eight cores (`signoff sim signoff/naiphase.toml flow`).
