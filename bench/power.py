@@ -31,9 +31,9 @@ FREQUENCY_TOLERANCE = 0.01
 WAVES = "power_waves.dat"
 
 # Stated, not measured here: the logic is not in this bench. This is the flow's power in lock at
-# the typical corner (flow/lock_power.sh on the routed run of `make syn` on da3c782, whose RTL is
-# this one), since benches share no results.
-LOGIC_MW = 1.02
+# the typical corner (flow/lock_power.sh on the routed run of the flow bench on the revision that
+# lands the restructured loop datapath, whose RTL is this one), since benches share no results.
+LOGIC_MW = 1.58
 
 # Block of each instance in the dco and tdc levels. Every block gets its own supply pin.
 DCO_BLOCKS = {
@@ -353,7 +353,7 @@ def main():
         group = sum(powers[block] for block in members)
         print(f"# {label}: {group * 1e3:.3f} mW against an allocation of {allocation:g} mW")
     print(f"# logic: {LOGIC_MW:g} mW, stated, not measured here: the flow's power in lock at the "
-          "typical corner (flow/lock_power.sh on the routed run of make syn on da3c782)")
+          "typical corner (flow/lock_power.sh on the flow bench's routed run of this RTL)")
     print(f"# reserve: {RESERVE_MW:g} mW in the plan")
     print(f"# code pins: {found['code_pins'] * 1e9:.3g} nW from the held code sources, the logic's "
           "drivers, not counted")

@@ -165,10 +165,10 @@ samplers, divider, counter and retimer working and every phase line loaded, each
 | Phase buffers, lanes loaded | phase_buf x4 | 3.38 | 8 |
 | TDC, counter, retimer, converters | fref_buf, saff, cml2cmos, div2_latch, counter, retimer, count_reg | 0.28 | 4 |
 | References, DACs, bias | ctat_ref, band_dac, fine_dac, load_bias | 0.32 | 2 |
-| Logic at 250 MHz | naiphase_ctrl | 1.02 (stated) | 2 |
-| Total | | 6.80 | 32 (limit) |
+| Logic at 250 MHz | naiphase_ctrl | 1.58 (stated) | 2 |
+| Total | | 7.36 | 32 (limit) |
 
-The analog groups are those of CI's run of d66b225 to the last digit. The logic's 1.02 mW is the flow's power in lock at the typical corner (flow/lock_power.sh on da3c782's routed logic, the logic's gate-level activity in lock at N = 16), which the bench adds as a stated value (signoff/pending, power_logic_stated). OpenSTA's default activities give 51.9 to 81.3 mW at the flow's two corners, an upper bound that is not used.
+The analog groups are those of CI's run of d66b225 to the last digit, and the power bench on the revision that lands the restructured datapath gave them again. The logic's 1.58 mW is the flow's power in lock at the typical corner (flow/lock_power.sh on the flow bench's routed run of the restructured datapath, the logic's gate-level activity in lock at N = 16), which the bench adds as a stated value (signoff/pending, power_logic_stated). The straight datapath gave 1.02 mW. OpenSTA's default activities give an upper bound that is not used (93.8 mW at the typical corner).
 
 ## Noise budget
 

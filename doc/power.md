@@ -51,13 +51,15 @@ The log also prints the total of every reference cycle from the first edge on. A
 | Phase buffers, lanes loaded | 3.38 mW | 8 mW |
 | TDC, counter, retimer, converters | 0.28 mW | 4 mW |
 | References, DACs, bias | 0.32 mW | 2 mW |
-| Logic (stated, not measured) | 2 mW | 2 mW |
-| Total | 7.78 mW | 32 mW (limit) |
+| Logic (stated, not measured) | 1.58 mW | 2 mW |
+| Total | 7.36 mW | 32 mW (limit) |
 
 The row is met with a quarter of the limit. Every group is well inside its allocation.
 
-The bench now adds the logic's 1.02 mW, the flow's power in lock (power_logic_stated in signoff/pending), in place of
-the 2 mW allocation. The power bench of `make wire2x` on 282ae8f gave the same blocks to the last digit and a total of
+The bench adds the logic's power in lock from the flow (power_logic_stated in signoff/pending), in place of the 2 mW
+allocation. It is 1.58 mW for the restructured datapath, and the bench gave 7.36 mW in all
+(`signoff sim signoff/naiphase.toml power --corner tt` on the revision that lands it, 240 s of CPU), with every block as
+before. With the straight datapath's 1.02 mW it gave 6.80 mW. The power bench of `make wire2x` on 282ae8f gave the same blocks to the last digit and a total of
 6.800 mW at wire = 1, and 6.842 mW with the wire load doubled (trim 7, band 23, fine 70, 4.7405 GHz), 281 and 287 s
 of CPU.
 
@@ -67,6 +69,6 @@ The bench's CPU under signoff on this machine was 335 s at tt (code search 232 s
 
 ## What the figure leaves out
 
-- The logic's power is stated, not measured by this bench: 1.02 mW, the flow's power in lock at the typical corner on da3c782's routed logic (doc/flow.md). Benches share no results and the flow is not in CI, so signoff/pending lists it (power_logic_stated).
+- The logic's power is stated, not measured by this bench: 1.58 mW, the flow's power in lock at the typical corner on the routed logic of the restructured datapath (doc/flow.md). Benches share no results, so the power bench can't read the flow bench's figure of the same run, and signoff/pending lists it (power_logic_stated).
 - The reference's driver, the sources that hold the codes (gate leakage only, printed in nW and not counted) and the logic's clock pin are outside the IP. The clock output of fref_buf is unloaded, as in the loop deck, since the clock tree's power belongs to the logic.
 - The run is noiseless and at tt only, which is where the specification states the row. Wire loads are the estimated 0.15 fF a net.
