@@ -68,7 +68,7 @@ corner. Corners: tt (0.70 V, 25 C), ss (0.665 V, 110 C, passives 1.2), ff (0.735
 | Wander after settling, peak to peak (noiseless run, not random jitter) | | 35.2 ps | 36.1 ps | 35.4 ps | loop bench (4), settling run |
 | model_agreement, step IAE over 100 ns of the model against the transistors | at most 20% | 5.6 (5346 against 5648 ps ns) | 93.8 (not met, 97379 against 6005) | 19.6 (6526 against 5244) | loop bench with the model at the transistor's entry read and the measured DAC pole (4), transistor run |
 | CPU of the loop's transistor runs, one thread each: entry run, transistor run (134 ns), whole bench | | 172, 1141, 1916 s | 135, 863, 1638 s | 225, 1323, 2182 s | loop bench (4) on this machine, the three corners side by side with other work |
-| power at 4.75 GHz, all eight phases loaded: ring 1.81, phase buffers 3.38, TDC, counter, retimer and converters 0.28, references, DACs and bias 0.32 mW, plus the logic's 1.02 mW, the flow's power in lock on da3c782's routed logic (stated in the bench; OpenSTA's default activities give 62.2 mW, an upper bound, not used) | at most 32 mW | 6.80 | | | transistors, power bench (8), trim 6, band 25, fine 74, ring at 4.739 GHz; CPU 281 s |
+| power at 4.75 GHz, all eight phases loaded: ring 1.81, phase buffers 3.38, TDC, counter, retimer and converters 0.28, references, DACs and bias 0.32 mW, plus the logic's 1.58 mW, the flow's power in lock on the routed logic of the restructured datapath (stated in the bench; OpenSTA's default activities give 93.8 mW, an upper bound, not used) | at most 32 mW | 7.36 | | | transistors, power bench (8) on the revision that lands the restructured datapath, trim 6, band 25, fine 74, ring at 4.739 GHz; CPU 240 s |
 | Doubled wire load (wire = 2): the rows of the dco, tdc, loop, model, power and budget benches at every corner | the rows' limits | tdc rows give no figure | tdc rows give no figure; model_agreement 29.9 % | settle_drift 2.31 ps | `make wire2x` (12), each row from the same source as its row above, the whole table in doc/wire2x.md; every other row holds |
 | logic_reset, unknown output bits after reset in each of the 11 sequencer states | 0 | 0 | | | RTL in Icarus, logic bench (5) |
 | entry_boundary, RTL entries from the eight fractions off the 3/4 boundary | 0 | 0 | | | RTL in Icarus, logic bench (5) |
@@ -81,17 +81,17 @@ corner. Corners: tt (0.70 V, 25 C), ss (0.665 V, 110 C, passives 1.2), ff (0.735
 | Settling to half a TDC step over the eight entry fractions, N = 16, noise off | | at most 176 ns | | | model, design parameter set (6) |
 | Model CPU per simulated microsecond | | 0.023 to 0.033 s | | | model (6), against about 3900 s for the transistor loop |
 | flow_period / flow_derate, clk period and on-chip derate of the routed logic | at most 4.0 ns / at least 5% | 4.0 / 5.0 | | | flow bench (11), asap7 LVT, slow and fast corners in one run |
-| setup_slack, worst of slow / fast | at least 0 ns | 0.042 (0.042 / 0.816) | | | flow bench (11) on the datapath branch, restructured loop datapath with calibration on a registered copy of the read; -2.120 on da3c782's straight datapath |
-| hold_slack, worst of slow / fast | at least 0 ns | 0.022 (0.044 / 0.022) | | | flow bench (11) on the datapath branch |
+| setup_slack, worst of slow / fast | at least 0 ns | 0.042 (0.042 / 0.816) | | | flow bench (11) on 1bdc840, restructured loop datapath with calibration on a registered copy of the read; -2.120 on da3c782's straight datapath |
+| hold_slack, worst of slow / fast | at least 0 ns | 0.022 (0.044 / 0.022) | | | flow bench (11) on 1bdc840 |
 | route_violations, router and antenna | 0 | 0 | | | flow bench (11) |
-| Power of the logic at 250 MHz, typical Liberty: in lock at N = 16 (gate-level activity of the routed netlist), and with OpenSTA's default activities | | 1.58 mW in lock; 93.8 mW default | | | flow bench (11) and flow/lock_power.sh on its routed run, on the datapath branch; the default activities are an upper bound, not used |
+| Power of the logic at 250 MHz, typical Liberty: in lock at N = 16 (gate-level activity of the routed netlist), and with OpenSTA's default activities | | 1.58 mW in lock; 93.8 mW default | | | flow bench (11) and flow/lock_power.sh on its routed run, on 1bdc840; the default activities are an upper bound, not used |
 
 The model rows of the specification (bandwidth, peaking, lock_time, supply_jitter) are measured by the model bench at
 each corner, on parameters that it characterises afresh from the transistors (7). On each corner's own parameters:
 
 | Model bench, own corner parameters | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| lock_time, worst over N = 14, 16, 19 and the band-boundary case | at most 3 us | 1.670 | 1.774 | 1.690 |
+| lock_time, worst over N = 14, 16, 19 and the band-boundary case (1bdc840, calibration a cycle later) | at most 3 us | 1.754 | 1.774 | 1.714 |
 | supply_jitter, N = 16 | at most 4 ps | 2.402 | 1.914 | 3.909 |
 | bandwidth, N = 14 / 16 / 19 | 6 to 14 MHz | 4.42 / 10.91 / 4.64 | 4.30 / 11.22 / 4.43 | 4.06 / 10.73 / 4.86 |
 | peaking, N = 14 / 16 / 19 | at most 2 dB | 5.22 / 5.40 / 2.97 | 5.82 / 5.98 / 3.18 | 5.21 / 4.44 / 2.90 |

@@ -568,7 +568,7 @@ failures, Re-acquisition window alone, and the entries after it).
 | Generic cells | 16125 |
 | Flip-flops among them | 601 |
 
-These are the datapath branch's figures (51 s for the command). The straight datapath of
+These are the figures of 1bdc840 (51 s for the command). The straight datapath of
 75a3c87 gave 10544 cells and 585 flip-flops, and the same command gave 6290 cells and 469
 flip-flops on the revision before the trial count took
 only reads of 3 and 4 as exact, and 6013 and 450 on the revision before the re-acquisition
@@ -639,7 +639,7 @@ measured pushing at tt with the DAC cascodes, 161 MHz/V at DC and 596 MHz/V at 1
 4.8 MHz. frequency_step_6_codes covers the plan's 15 MHz directly.
 
 Results of `signoff sim signoff/naiphase.toml logic` (which runs `python3 bench/logic.py`) on
-the datapath branch, with calibration on the registered copy and the seed fixed at 1 in every
+1bdc840, with calibration on the registered copy and the seed fixed at 1 in every
 run:
 
 | Case | Result |
@@ -698,7 +698,7 @@ hold_10000, power_down_1000, loss_relock, mode_changes and gear_shift, and in th
 testbench's gear_shift, so rtl_case_failures rises from 0 to 1 as well. loss_no_relock does not
 find it, because after its 6% step the readings never come back to plus or minus one half step.
 
-On the datapath branch the bench took 180 s of wall time and 189 s of CPU (cpu_s) on two
+On 1bdc840 the bench took 180 s of wall time and 189 s of CPU (cpu_s) on two
 cores, 113 s of it in the bench around the model (model_bench_cpu_s): 70 s for the Verilator
 build and 33 s for its runs. The Icarus runs of tb/loop_tb.sv and tb/cal_tb.sv took 41 and 34 s,
 against 8 and 7 s for the straight datapath of 75a3c87 with the same copy on the same machine,

@@ -278,9 +278,10 @@ supply-induced jitter at N = 16. The lock times, the entry steps and the tails w
 only once lock is declared or through the supply. The transfer runs do not move the supply, so the change of their
 figures comes from the logic.
 
-The lock times sit well inside the budget of the architecture (Budgets), 474 cycles or 1.9 us: 128 cycles of bias and
-ring wait, 60 of band search, 79 of normalisation and the kp division, 3 of entry, and the rest acquisition and the 64
-readings of lock detection. In the band-boundary case the successive approximation keeps band 6, the neighbour trial
+The lock times sit well inside the lock budget of the architecture (Budgets), at most 662 cycles or 2.65 us: 128
+cycles of bias and ring start, at most 246 of band search, 74 of gain normalisation, at most 150 of acquisition and
+64 of lock detection. Calibration reads a copy of the read registered on the next rising edge, so each of its eight
+trials ends a cycle later than the read itself, and the budget carries those 8 cycles. In the band-boundary case the successive approximation keeps band 6, the neighbour trial
 moves to band 7, and the loop locks at fine 62.
 
 At N = 16 the transfer is +0.6 dB at 1 MHz and +1.6 dB at 2 MHz, -1.4 dB at 5 MHz, crosses -3 dB at 7.9 MHz and falls to
@@ -401,7 +402,7 @@ runs exactly what the bench runs after its characterisation:
 | peaking (dB) | 1.43 | 1.64 | 1.61 | | peaking_db = 1.64 |
 | supply-induced jitter (ps pp) | | 7.82 | | | supply_jitter_pp_ps = 7.82 |
 
-On the datapath branch, where calibration reads a copy of the read registered on the rising edge and every trial
+On 1bdc840, where calibration reads a copy of the read registered on the rising edge and every trial
 ends a cycle later (8 cycles of the lock budget, 662 in all), the same command gave lock times of 1.706 / 1.594 /
 1.678 us at N = 14 / 16 / 19 and 1.582 us in the band-boundary case (lock_time_us = 1.706, limit 3 us), bandwidth
 6.98 / 6.34 / 6.08 MHz, peaking 0.73 / 2.17 / 2.45 dB, 2.166 ps of supply-induced jitter and no assertion failure, in

@@ -139,4 +139,10 @@ lowers the bang-bang gain, so the lock-state ratio rises to its ceiling (the acq
 only 4.1 to 4.9 MHz at N = 14 and 19, with 3 to 6 dB of peaking. Both rows wait for the DCO's noise to come down
 toward the plan.
 
+On 1bdc840, where calibration reads a registered copy of the read and each of its trials ends a cycle later, the
+bench (`signoff sim signoff/naiphase.toml model --corner <corner>`) gave lock times of 1.754 / 1.774 / 1.714 us at
+tt / ss / ff, and bandwidth, peaking and supply-induced jitter equal to those of the README's table, which come from
+CI's later runs. The bench took 2304 / 2284 / 2364 s of CPU on one worker, 1551 / 1529 / 1605 s of it in the
+characterisation.
+
 The band curves come from the DCO bench's deck, whose code pins are driven by their own sources at {vdd}, while the pushing decks tie the pins to the vdd node. Before the DAC cascodes, at band 12, fine 60, trim 6, tt, the two disagreed by 1.6 to 2.2 % (4.005 against 4.092 GHz), and the ripple run's 4.0923 GHz against the ISF run's 4.0046 GHz above shows the same split on this revision. The cause has not been found, so the band curves and the pushing figures of one parameter file come from two decks that differ by about 2 % in frequency.

@@ -65,15 +65,15 @@ The detailed router takes about 60 % of the flow's CPU (Logic flow, Run time). P
 
 M6 and M7 carry 23 um of the 30 mm of routed signal wire, so MAX_ROUTING_LAYER was set to M5 (on top of the one-thread steps) to give the router two layers less to search. The passes cost 8:49, 9:09 and 4:23 of CPU against 8:55, 10:06 and 4:47, within what the load of the shared machine moves, and the router took 1717 CPU-seconds against 1743 (the bench 2854 s of CPU and 1768 s of wall). Pass 3 left five violations for a fifth pass, setup_slack at slow moved to -2.123 ns and hold_slack stayed at 0.021 ns. It gains nothing measurable, and it was not kept.
 
-## Loop ends a few ps short on the datapath branch
+## Loop ends a few ps short with calibration on the copy
 With calibration on the registered copy of the read (Control logic, Between the two edges), the
-synthesis check (`flow/synth_check.sh` on the datapath branch) left every data path met at the
+synthesis check (`flow/synth_check.sh` on the RTL of 1bdc840) left every data path met at the
 slow corner. The loop's own ends were the worst, decode.average at +11 ps and filter.integrator
 at +20 ps, while calibration's ends had 1.72 ns (GAIN) and more. The check's worst slack,
 -0.655 ns, is the recovery check of the falling-edge capture flops on the reset net, which one
 INVx1 drives unbuffered in the synthesised netlist and which the flow buffers.
 
-The first flow run (`signoff sim signoff/naiphase.toml flow` on the branch, with
+The first flow run (`signoff sim signoff/naiphase.toml flow` on the same RTL, with
 TNS_END_PERCENT 5 and last gasp skipped) repaired to -8.64 ps after the clock tree
 (filter.integrator[12], 15 ends still short) and to -4.90 ps after global routing, which the
 antenna repair and the reroute left at -8.08 ps (filter.integrator[15]). Only the worst path is

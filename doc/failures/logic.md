@@ -347,7 +347,7 @@ lock). The weakness is open and stands in the pending list.
 ## Boundary reads with calibration a cycle later
 With calibration on the registered copy of the read, every trial ends a cycle later and every
 lock from calibration comes 8 cycles later against the DCO's noise sequence. The logic bench
-(`signoff sim signoff/naiphase.toml logic` on the datapath branch) then gave failures = 1:
+(`signoff sim signoff/naiphase.toml logic` on 1bdc840) then gave failures = 1:
 div_change_in_hold relocked at N = 19 in band 23 after 290 cycles, but 2 of the 200 reads after
 lock were off the 3/4 boundary (77 / 121 / 2). Every other case passed, with lock times 24 to
 48 ns later than before the copy. The same bench on the straight datapath of 75a3c87 with the same copy

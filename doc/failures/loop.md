@@ -440,3 +440,13 @@ retimer reads one count low, sends the loop away. In the chip that is a step in 
 case is kept as it is: the step stays on the third edge after the entry, and the rows it misses at ss stand in
 signoff/pending. The decoder's rules are to come from the retimer's measured window (the TDC read and the decoder's
 rules are the next work on the logic), and not from more reads before the step here.
+
+## The step at ss with calibration on the registered copy
+
+The loop bench on 1bdc840, where the loop path forms its update ahead of the capture and calibration reads a
+registered copy of the read (`signoff sim signoff/naiphase.toml loop --corner <corner>`), gave every figure of the
+revision before it to the last digit at tt, ss and ff: at ss check_entry_error_ps 9.4, check_correction_ps 15.0,
+edges_bad_cycles 7 and step_mismatch_pct 93.8. The restructured path behaves as the straight one at the ports, and
+the entry and step come after calibration, so the ss slip does not depend on either. This is the third recorded attempt
+at the ss comparison, after the later entry with the DAC's pole in the model (11.3 %) and the placed entry (93.8 %),
+and the miss stays with the decoder's boundary rule.
