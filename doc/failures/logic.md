@@ -347,13 +347,98 @@ lock). The weakness is open and stands in the pending list.
 ## Boundary reads with calibration a cycle later
 With calibration on the registered copy of the read, every trial ends a cycle later and every
 lock from calibration comes 8 cycles later against the DCO's noise sequence. The logic bench
-(`signoff sim signoff/naiphase.toml logic` on 1bdc840) then gave failures = 1:
-div_change_in_hold relocked at N = 19 in band 23 after 290 cycles, but 2 of the 200 reads after
-lock were off the 3/4 boundary (77 / 121 / 2). Every other case passed, with lock times 24 to
-48 ns later than before the copy. The same bench on the straight datapath of 75a3c87 with the same copy
-added (`python3 bench/logic.py` in a scratch clone) printed the same line for every case of
-every run, so the restructured datapath is not the cause. The two reads were not traced cycle
-by cycle. They fit the reads of Reads off the boundary straight after lock, where the DCO's
-jitter walks the phase past a TDC step now and then against the weak pull of the lock-state
-gains, and the shift in time moved such a walk into this case. It is not fixed here, because the fix lies in the lock-state gains and is open with
-the other seeds (Seeds other than the bench's own).
+(`signoff sim signoff/naiphase.toml logic` on c73fde7) then gave
+failures = 1: div_change_in_hold relocked at N = 19 in band 23 after 290 cycles, but 2 of the
+200 reads after lock were off the 3/4 boundary (77 / 121 / 2). Every other case passed, with lock
+times 24 to 48 ns later than before the copy. The same bench on the straight datapath of 75a3c87
+with the same copy added (`python3 bench/logic.py` in a scratch clone) printed the same line for
+every case of every run, so the restructured datapath is not the cause.
+
+A scratch copy of tb/logic_model_tb.sv and model/dco.sv, built as the bench builds it and run on
+the design set at +seed=1, printed on every tracking cycle of the case the fraction, error_half,
+the ratio, its floor, kp_lock, the window count, the fine code, the integrator, the DCO phase at
+the sampler clock and the sum of the DCO's jitter draws over the cycle. The copy draws no extra
+random numbers, and it gave the same verdicts. At N = 19 the DCO period is 210.5 ps, so a TDC
+step is 26.3 ps, and band 23 moves 2.99 MHz a fine code, so one fine code held for one cycle
+moves the phase by 0.096 steps. kp is 170/256 and the lock-state kp 35/256 (13/64).
+
+| Cycles after the return to run | Readings | Integrator (fine codes) | Phase (steps past the 3/4 boundary) |
+|---|---|---|---|
+| 278 to 286, before lock | nine of +1 at the acquisition gains | 57.56 to 57.94 | -0.31 to 0.00 |
+| 292, lock declared | -1 | 57.98 | 0.06 |
+| 292 to 366 | 75 of -1, no sign change | 57.98 to 57.69 | 0.06 to 0.99 |
+| 367 and 368 | -3, -3 (fraction 5) | 57.69, 57.63 | 1.02, 1.03 |
+| 369 to 377 | re-acquisition window | 57.57 to 57.40 | back to -0.14 |
+
+The two reads are one excursion, and the cause is the integrator's charge at the gear shift,
+not the jitter, a decode slip or a code step. The run of nine readings of +1 just before lock
+raised the integrator by 0.38 codes at kp/16 (43/1024 code a reading), and lock was declared
+with it there. The loop needed about 57.6 (the mean code while the phase stood still, cycles
+331 to 367), so the DCO ran about 0.38 codes (1.1 MHz, 0.036 steps a cycle) fast, against a
+lock-state pull of 0.137 codes (0.013 steps or 0.35 ps a cycle) and a lock-state integral
+step of 4/1024 code a reading. The integrator took about 60 cycles to come down to the
+loop's need. Over the 76 cycles from lock to the first read the phase walked 1.13 steps
+(29.7 ps), 1.00 of them from the code and 0.13 (3.6 ps) from the jitter, whose sum over a
+cycle has an rms of 1.94 ps (0.074 steps). The phase then hovered 0.57 to 0.99 steps past the
+boundary for 35 cycles, and a cycle whose periods came out 0.95 ps short took it 0.5 ps past
+the 4/5 edge (cycle 367). The second read is the same excursion, because the code that answers a read
+leaves on the next rising edge, after the sampler has already taken the next read. Each read
+agrees with the model's phase, the fine code only dithered between 57 and 58, and the ratio and
+its floor stayed at 13 (the 128-reading window held only 75 readings, so the servo had not
+acted).
+
+The one attempt opened the re-acquisition window on the first cycle of lock, so that
+acquisition's charge drains at the acquisition gains for REACQUIRE (48) cycles, at kp/32 as in
+lock. kp_lock equals kp only once lock is declared, so gain_bounds still reads the lock-state
+gain before lock. bench/ctrl_compare.py gives its reference the same change, since the window
+is behaviour that both designs share.
+
+| Check | c73fde7 | Window opened at lock |
+|---|---|---|
+| Logic bench, design set, seed 1 (failures) | 1 (div_change_in_hold) | 0 |
+| Same testbench, seeds 2 to 6 (failures a seed) | 1 / 1 / 1 / 2 / 0 | 0 / 0 / 0 / 0 / 0 |
+| Same testbench, seeds 7 to 20 (failures in all) | 13 | 1 (seed 14, calibrate_n19, 97 / 100 / 3) |
+| RTL cases, the bench's other runs, gain_bounds | pass | pass (lock-state kp 83/256 and 21/256) |
+| `python3 -m pytest -q tests/test_rtl.py` | not rerun | 16 passed |
+| ctrl_compare, seeds 1 and 2 (mismatches) | 0 and 0 (Logic flow) | 0 and 0 |
+
+The seed figures come from the bench's testbench built as bench/logic.py builds it, run as
+`logic_model_tb +params=tests/cases/model_design.params` with the design run's 20 cases and
++seed=N, and every failure on c73fde7 had a window of 200 reads with reads off the boundary.
+The logic bench was run as `python3 bench/logic.py`, with the Verilator build on one job, and it
+gave 0 RTL case failures and failures = 0 (phase_step_150ps_late_ref and _early_ref settle in
+31 and 40 cycles, as Control logic, Loop filter gives). The comparison was `python3
+bench/ctrl_compare.py --reference 75a3c87 --folder build/compare --seed N --scenarios 1000
+--cycles 5000`. Without the change in the reference it gave 384,949 mismatches at seed 1, the
+first ten of them in the fine code in lock. In the traced case the integrator was again about
+0.35 codes high at lock, and the window took it down to 57.72 codes by its end, while the phase
+stayed within 0.57 steps of the boundary over the 200 reads.
+
+The read left on seed 14 is the other kind. The window had ended with five readings of +1, so
+the integrator was slightly high, but over the 38 readings of -1 that followed, the phase
+walked 1.14 steps, 0.94 of them (24.8 ps) from the jitter, against a lock-state pull of 40/256
+(0.015 steps a cycle). That is the random walk of Reads off the boundary straight after lock,
+which the lock-state gains, held below a quarter of kp by gain_bounds, let through now and
+then.
+
+The model's figures at N = 16 moved with the change, and the cause was not traced. `python3
+bench/model_sim.py --params tests/cases/model_design.params --n 16 --seed N` on c73fde7 and with
+the window at lock gave these (lock times unchanged, the mean lock-state ratio 20.1 to 20.3 in
+both):
+
+| Seed | bandwidth (MHz), c73fde7 / window | peaking (dB), c73fde7 / window | supply-induced jitter (ps pp), c73fde7 / window |
+|---|---|---|---|
+| 1 | 6.34 / 6.18 | 2.17 / 1.79 | 2.166 / 2.231 |
+| 2 | 5.93 / 5.36 | 2.52 / 2.39 | 2.348 / 2.365 |
+| 3 | 5.95 / 5.68 | 1.26 / 1.21 | 2.231 / 2.242 |
+
+The bandwidth came out 0.16 to 0.57 MHz lower on all three seeds, further below the 6 MHz
+minimum, and the peaking 0.05 to 0.38 dB lower. The window only acts in the first 48 cycles of
+each lock, so the shift may come from the noise sequence that follows, but three seeds can't
+tell that from a real loss of loop gain. Whether the window at lock costs loop gain is open
+until the transfer runs are compared on the same noise sequence.
+
+The change was not kept, and the revision that lands the restructured datapath carries the miss
+(logic_bench in the pending list). A loss of bandwidth at the limit's edge can't be traded for
+the bench's read, and its cause belongs to the loop's gain and damping, which are next on the
+logic with the retimer's measured window.
