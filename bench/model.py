@@ -47,6 +47,16 @@ DRIFT_ORDER = 3
 STEPS_PER_CYCLE = 200
 LINEARITY_LIMIT_PCT = 10.0
 
+# pushing runs
+# Two ripple periods give the 100 MHz pushing within 0.7 % of three at every corner, for 10 ns less
+# of the bench's second-longest run.
+RIPPLE_PERIODS = 2
+# The reference path's delay at the first fref edge (1 ns, right after the zero start) is within
+# 1.2 fs of the later edges at every corner, and the edge at 9 ns repeats the one at 5 ns, so the
+# supply-step runs stop just after the second edge's sampler clock and keep both edges.
+TDC_STOP = 5.25e-9
+TDC_SKIP = 0
+
 # noise at the cycle's bias points
 INSTANTS = 16
 RING_NODES = [f"r{stage}{side}" for stage in range(4) for side in "pn"]
@@ -953,12 +963,13 @@ def main(argv):
     pushing.snapshot_levels(folder)
     pushing.TRIM = trim  # pushing.py keeps its trim as a module constant read by its decks
     push_fixtures = fixtures.replace(str(spice.ROOT / "spice" / "dco.sp"), str(pushing.level_dir / "dco.sp"))
-    ripple_job = pool.submit(pushing.dynamic_pushing, folder, header, cells, push_fixtures, band, fine, vdd)
+    ripple_job = pool.submit(pushing.dynamic_pushing, folder, header, cells, push_fixtures, band, fine, vdd,
+                             RIPPLE_PERIODS)
     static = [pool.submit(pushing.static_frequency, folder, header, cells, push_fixtures, band, fine,
                           vdd + sign * pushing.STATIC_STEP, name)
               for sign, name in ((-1, "static_low"), (1, "static_high"))]
     tdc = [pool.submit(pushing.tdc_delays, folder, header, cells, vdd, vdd + sign * pushing.STATIC_STEP,
-                       pushing.TDC_STATIC_STOP, name)
+                       TDC_STOP, name, TDC_SKIP)
            for sign, name in ((-1, "tdc_low"), (1, "tdc_high"))]
 
     for point, job in extra_jobs.items():

@@ -239,12 +239,13 @@ def excess_phase(rises):
     return rises - (offset + slope * index), slope
 
 
-def dynamic_pushing(folder, header, cells, fixtures, band, fine, vdd):
+def dynamic_pushing(folder, header, cells, fixtures, band, fine, vdd, periods=RIPPLE_PERIODS):
     vectors = ["v(ph0)", "v(ph4)", "v(vdd)"] + [vector for _, vector, _ in BIAS_PROBES]
     supply = f"sin({vdd} {RIPPLE} {RIPPLE_FREQ} 0 0)"
-    wave = run_dco(folder, header, cells, fixtures, band, fine, supply, RIPPLE_STOP, vectors, "ripple")
+    stop = RIPPLE_START + periods / RIPPLE_FREQ
+    wave = run_dco(folder, header, cells, fixtures, band, fine, supply, stop, vectors, "ripple")
     rises = output_rises(wave, RIPPLE_START)
-    if rises[-1] < RIPPLE_STOP - 1e-9:
+    if rises[-1] < stop - 1e-9:
         raise MeasureError(f"the ring stopped at {rises[-1]:.3g} s")
     error, period = excess_phase(rises)
 
@@ -262,7 +263,7 @@ def dynamic_pushing(folder, header, cells, fixtures, band, fine, vdd):
             writer.writerow([k, f"{time * 1e9:.6f}", f"{value * 1e12:.5f}", f"{level * 1e3:.4f}"])
 
     # bias nets on a uniform grid over the same window
-    grid = np.arange(RIPPLE_START, RIPPLE_STOP, 1e-12)
+    grid = np.arange(RIPPLE_START, stop, 1e-12)
     _, supply_phase, _ = fit_sine(grid, np.interp(grid, wave["time"], wave["v(vdd)"]), RIPPLE_FREQ)
     bias = {}
     for name, vector, scale in BIAS_PROBES:
@@ -385,7 +386,7 @@ wrdata {data} v(fref) v(xtdc.sclk) v(vdd)
 """
 
 
-def tdc_delays(folder, header, cells, vdd, supply, stop, name):
+def tdc_delays(folder, header, cells, vdd, supply, stop, name, skip=TDC_SKIP):
     """Rising fref pin crossing to rising sampler clock crossing, both at half of the local vdd."""
     data = Path(folder, f"{name}.dat")
     if data.exists():
@@ -398,7 +399,7 @@ def tdc_delays(folder, header, cells, vdd, supply, stop, name):
     pins = measure.crossings(time, wave["v(fref)"], vdd / 2, "rise")
     clocks = measure.crossings(time, wave["v(xtdc.sclk)"] - wave["v(vdd)"] / 2, 0.0, "rise")
     delays, edges = [], []
-    for pin in pins[TDC_SKIP:]:
+    for pin in pins[skip:]:
         after = clocks[(clocks > pin) & (clocks < pin + 0.5 / FREF)]
         if len(after) == 0:
             raise MeasureError(f"{name}: no sampler clock edge after the fref edge at {pin:.4g} s")

@@ -3,6 +3,7 @@ import os
 import re
 import resource
 import subprocess
+import tempfile
 import threading
 from pathlib import Path
 
@@ -27,6 +28,7 @@ FATAL = re.compile(r"(^|\s)(error|aborted|timestep too small|singular matrix.*ab
                    r"simulation\(s\) aborted|doAnalyses|no such vector|cannot open)", re.I)
 PAUSE = re.compile(r"^\s*doAnalyses: pause requested\s*$")
 PROGRESS = re.compile(r"Reference value\s*:\s*([0-9.eE+-]+)")
+CPU_LINE = "ngspice cpu_s = {:.2f}\n"
 
 
 # The loop and flow benches are the longest chains of a sign-off run, so the others run below
@@ -123,16 +125,42 @@ def check_log(text, what="ngspice"):
 
 
 def run(deck, folder, log_name=None, timeout=None):
-    """Run one deck in batch mode, one thread, and fail on any error in its log."""
+    """Run one deck in batch mode, one thread, and fail on any error in its log.
+
+    The log ends with a line of ngspice's own CPU time (CPU_LINE), which bench/run_cpu.py sums.
+    """
     deck = Path(deck)
     log = Path(folder, log_name or deck.with_suffix(".log").name)
-    proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True,
-                          text=True, timeout=timeout)
-    log.write_text(proc.stdout + proc.stderr)
-    if proc.returncode != 0:
-        raise SimError(f"{deck.name}: ngspice exited {proc.returncode}, see {log}")
-    check_log(proc.stdout + proc.stderr, deck.name)
-    return proc.stdout
+    with tempfile.TemporaryFile(mode="w+") as errors:
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=subprocess.PIPE,
+                                   stderr=errors, text=True)
+        expired = threading.Event()
+
+        def expire():
+            expired.set()
+            process.kill()
+
+        timer = threading.Timer(timeout, expire) if timeout else None
+        if timer:
+            timer.start()
+        try:
+            out = process.stdout.read()
+            process.stdout.close()
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            if timer:
+                timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+        errors.seek(0)
+        text = out + errors.read()
+    cpu = usage.ru_utime + usage.ru_stime
+    log.write_text(text + CPU_LINE.format(cpu))
+    if expired.is_set():
+        raise SimError(f"{deck.name}: ngspice timed out after {timeout} s, see {log}")
+    if process.returncode != 0:
+        raise SimError(f"{deck.name}: ngspice exited {process.returncode}, see {log}")
+    check_log(text, deck.name)
+    return out
 
 
 def process_cpu(pid):
@@ -158,8 +186,9 @@ def run_timed(deck, folder, marks_s=()):
     _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
     log = "".join(text)
-    Path(folder, deck.with_suffix(".log").name).write_text(log)
+    cpu = usage.ru_utime + usage.ru_stime
+    Path(folder, deck.with_suffix(".log").name).write_text(log + CPU_LINE.format(cpu))
     check_log(log, deck.name)
     if process.returncode != 0:
         raise SimError(f"{deck.name}: ngspice exited {process.returncode}")
-    return usage.ru_utime + usage.ru_stime, at_marks
+    return cpu, at_marks

@@ -173,6 +173,20 @@ def test_dynamic_pushing_on_a_modulated_ring(tmp_path, monkeypatch):
     assert all(abs(float(row["vdd_mv"]) - 700) <= 5.0 for row in rows)
 
 
+def test_dynamic_pushing_over_two_periods(tmp_path, monkeypatch):
+    deviation = 1e9 * pushing.RIPPLE
+    stops = []
+
+    def run_dco(folder, header, cells, fixtures, band, fine, supply, stop, *args, **kwargs):
+        stops.append(stop)
+        return ripple_wave(deviation, stop=stop)
+    monkeypatch.setattr(pushing, "run_dco", run_dco)
+    result = pushing.dynamic_pushing(tmp_path, None, None, None, 10, 64, VDD, periods=2)
+    assert stops == [pytest.approx(pushing.RIPPLE_START + 2 / pushing.RIPPLE_FREQ)]
+    assert result["deviation"] == pytest.approx(deviation, rel=3e-3)
+    assert result["edges"] == pytest.approx(2 / pushing.RIPPLE_FREQ * F0, abs=2)
+
+
 def test_dynamic_pushing_fails_when_the_ring_stops(tmp_path, monkeypatch):
     def stopping(*args, **kwargs):
         wave = ripple_wave(5e6)
@@ -278,6 +292,13 @@ def test_tdc_delays_from_pin_to_sampler_clock(tmp_path, monkeypatch):
     # fref rises at 1, 5 and 9 ns, and the first edge is dropped
     assert len(edges) == 3 - pushing.TDC_SKIP
     assert delays == pytest.approx(np.full(len(delays), 40e-12), abs=0.01e-12)
+
+
+def test_tdc_delays_of_a_short_run_keep_the_first_edge(tmp_path, monkeypatch):
+    monkeypatch.setattr(pushing.spice, "run", fake_tdc(40e-12, 0.0))
+    edges, delays = pushing.tdc_delays(tmp_path, "header", "cells", VDD, VDD, 5.25e-9, "tdc", skip=0)
+    assert edges == pytest.approx([1e-9, 5e-9], abs=0.05e-9)
+    assert delays == pytest.approx([40e-12, 40e-12], abs=0.01e-12)
 
 
 def test_tdc_delays_fail_without_a_sampler_edge(tmp_path, monkeypatch):

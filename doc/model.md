@@ -415,6 +415,51 @@ not rerun after them, so the table no longer matches the make model figures abov
 118 s, so the model part of the bench costs about 9 minutes of CPU, more than the few minutes aimed at. Nearly all of
 it is the three transfer sweeps (42 runs of 110 us each per N).
 
+## Run time
+
+Nearly all of the model bench's CPU goes into ngspice, and most of that into the characterisation. Every ngspice
+run's log now ends with the run's own CPU time, and `python3 bench/run_cpu.py <run folder>` sums the logs of one bench
+run by kind of run. The table gives one corner's characterisation before and after the two cuts below. "Before" is
+`signoff sim signoff/naiphase.toml model --corner <corner>` with d774c9a's characterisation, read from each ngspice
+process while it ran, because those logs had no CPU line yet. "After" is the same command on this revision with
+`NAIPHASE_WORKERS=1`, from bench/run_cpu.py. Both ran beside other work on the shared eight cores.
+
+| Kind of run | Runs | Simulated (ns), before / after | CPU (s) tt, before / after | ss | ff |
+|---|---|---|---|---|---|
+| Frequency (trim search, band curves, trim step, 4 GHz codes) | 112 | 291 | 650 / 718 | 669 / 649 | 711 / 691 |
+| ISF (40 kicks) | 1 | 41.3 | 253 / 230 | 236 / 203 | 238 / 206 |
+| Supply ripple | 1 | 36.0 / 26.0 | 210 / 118 | 209 / 120 | 215 / 125 |
+| Reference path at vdd plus and minus 10 mV | 2 | 20.0 / 10.5 | 175 / 69 | 167 / 80 | 182 / 79 |
+| Supply step (static pushing) | 2 | 16.0 | 112 / 91 | 106 / 87 | 101 / 86 |
+| Bias line held (line gains) | 10 | 26.0 | 77 / 56 | 73 / 54 | 85 / 56 |
+| Other temperatures | 2, 1, 1 | 5.2, 2.6, 2.6 | 14 / 14 | 9 / 7 | 6 / 8 |
+| .noise and its operating point | 19 | | 23 / 18 | 27 / 16 | 29 / 19 |
+| characterisation_cpu_s | | | 1551 / 1318 | 1529 / 1219 | 1605 / 1273 |
+| cpu_s, whole bench | | | 2304 / 1936 | 2284 / 1738 | 2364 / 1788 |
+
+The first 12 to 14 frequency runs of each "before" run started before the reading began, and they are counted at the
+mean of the others. The same run takes 10 to 20 % more or less CPU with the load of the machine, as the ISF and
+frequency rows show, so only the ripple and reference-path rows measure the cuts. Together they save about 190 s a
+corner, 12 % of the characterisation:
+
+- The ripple run's sine fit covers two ripple periods (6 to 26 ns) instead of three. On the same waveforms, and then in
+  the runs above, kvdd_100m_hz_per_v moved by -0.4, +0.2 and -0.7 % at tt, ss and ff, the lag by at most 0.7 degrees
+  and ripple_f0_ghz by 0.005 %.
+- The reference-path runs stop at 5.25 ns and keep the first fref edge, at 1 ns, which the pushing bench drops after
+  its zero start. Its delay is within 1.2 fs of the later edges at every corner, and the edge at 9 ns repeated the one
+  at 5 ns to 0.001 fs, so tdc_delay_s_per_v moved by 0.05 % at most.
+
+Every other figure of the parameter files and every other printed row of the characterisation came out the same to
+the last digit at all three corners. We held each figure to a tolerance from its own meaning: 0.05 % for a frequency,
+3 % for a slope, a gain or a noise level, 2 degrees for the ripple's lag and nothing for a code. The coarser steps and
+shorter windows that did not hold for the ISF, frequency and pushing runs are in doc/failures/model.md
+(Coarser steps and shorter runs tried for CPU), and the budget bench shares only those runs, so its characterisation
+is unchanged. The 112 frequency runs are now the bench's largest share (about 55 %). Each needs its own operating
+point and 2.6 ns of ring start-up, and none is a repeat of another. The model runs on the logic after the
+characterisation took 420 to 610 s of CPU a corner in these runs, after a build of 70 to 120 s, and were not cut.
+Their rows came out the same as those of `python3 bench/model.py --model-only` on the uncut parameter file, except
+supply_jitter_pp_ps, which follows kvdd_100m_hz_per_v and moved by +0.6, +0.2 and +0.1 % at tt, ss and ff.
+
 ## Loop dynamics against the plan
 
 The architecture (Loop dynamics) expects about 50 MHz of bandwidth and 4 to 5 dB of peaking in lock on the

@@ -18,9 +18,9 @@ Every deck of the dco level carries the phase-line loads of the DCO bench (24 fF
 | Bias line gains | f with each bias line held 3 mV either side of its balanced level | |
 | Noise | .noise at 16 bias points of the cycle, and at the balanced point for the bias lines | dco_jitter_ring_s, line_fm_white_hz2_per_hz, line_fm_corner_hz |
 | Noise terms | The bias lines' noise deck once more at 1 MHz with every device's own term, the eight largest printed | |
-| Pushing | bench/pushing.py's static runs (vdd plus and minus 10 mV), its 5 mV, 100 MHz ripple run, and its reference-path static runs, at this corner's trim and the 4 GHz codes | kvdd_dc_hz_per_v, kvdd_100m_hz_per_v, tdc_delay_s_per_v |
+| Pushing | bench/pushing.py's static runs (vdd plus and minus 10 mV), its 5 mV, 100 MHz ripple run over two ripple periods (26 ns), and its reference-path static runs up to 5.25 ns with both fref edges, at this corner's trim and the 4 GHz codes | kvdd_dc_hz_per_v, kvdd_100m_hz_per_v, tdc_delay_s_per_v |
 
-The trim search is rebuilt in `corner_trim()` from `dco.balance`, `dco.trim_score` and `dco.frequency`, because dco.py keeps its search inside its main(). That function is the one place to change once dco.py exposes the search. The pushing runs use pushing.py's functions as they are, with its module constant `TRIM` set to the corner's trim.
+The trim search is rebuilt in `corner_trim()` from `dco.balance`, `dco.trim_score` and `dco.frequency`, because dco.py keeps its search inside its main(). That function is the one place to change once dco.py exposes the search. The pushing runs use pushing.py's functions, with its module constant `TRIM` set to the corner's trim. Two of them are shorter than in the pushing bench, to save CPU. The ripple run is fitted over two periods instead of three, which moved kvdd_100m_hz_per_v by -0.4, +0.2 and -0.7 % at tt, ss and ff on the same waveforms. The reference-path runs stop after the second fref edge and keep the first one, which the pushing bench drops after its zero start. At every corner that edge's delay is within 1.2 fs of the later ones, and the third edge at 9 ns repeats the second to 0.001 fs.
 
 The sign of kvdd_100m_hz_per_v is that of the static pushing when the frequency moves within 90 degrees of the supply, which it does (11 degrees at tt).
 

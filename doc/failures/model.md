@@ -148,3 +148,24 @@ With the ss and ff parameter files the loop never locked, yet the bench printed 
 3.37 ps), fitted to a window in which the loop was not locked. That figure is the closed loop's in lock, so
 supply_jitter_pp_ps() now fails unless locked is high at every record of the window. The design set still gives it
 (7.85 ps at N = 16, seed 1), and the ss file now gives none.
+
+### Coarser steps and shorter runs tried for CPU
+Before the ripple and reference-path runs were shortened (doc/model.md, Run time), coarser steps and shorter windows
+were tried on the other long runs of the bench, each against the uncut run of `signoff sim signoff/naiphase.toml model
+--corner <corner>` on d774c9a at band 13, fine 51, trim 6 (tt) and band 11, fine 65, trim 1 (ff). None was kept.
+
+| Cut | What moved | CPU of the run |
+|---|---|---|
+| Pushing runs at 2 ps instead of 1 ps (tt) | kvdd_dc 465 against 168 MHz/V, kvdd_100m 787 against 601 MHz/V, reference path -13.85 against -14.29 ps/V | 40 to 45 s against 52 to 60 s a static run |
+| ISF step a hundredth of the period (tt) | ISF peak -4.5 %, rms +1.3 %, ring jitter -0.1 % | 122 s against 253 s |
+| ISF step a 150th of the period (tt / ff) | tt within 0.6 %; ff linearity 12.97 % against 9.30 % (limit 10 %), peak -5.5 % | 200 s against 238 s at ff |
+| First ISF kick at 10 ns instead of 15 ns (tt) | linearity 4.79 against 2.16 %, edge fit 2.46 against 1.43 fs, peak -3.5 % | no saving seen on the loaded machine |
+| Frequency decks stopped at 2.4 ns instead of 2.6 ns (every corner, from the uncut runs' waveforms up to 2.4 ns) | band curves within 0.032 % and the same codes, but the temperature coefficient +3.3 % at tt and +3.6 % at ss, and the line gains up to 17 % (vbc at ff) | about 7 % of each deck |
+| KLU for the frequency deck (tt) | the operating point went NaN in source stepping and the run stopped | |
+
+The steps of the pushing runs matter because kvdd_dc and the reference-path slope are differences of two runs of
+0.08 % and 0.3 ps, and the numerical error of a 2 ps step does not repeat between them. The ISF at ff has the least
+margin to its linearity limit and takes any coarser step badly. Stopping the frequency decks early moves each
+frequency by less than 0.05 %, but the temperature coefficient and the line gains are differences of frequencies that
+are still settling at 2.6 ns, so they move far more. The ISF, frequency and forced-line runs are therefore left as they
+were. These are the runs that the budget bench shares, so its characterisation is unchanged.
