@@ -87,12 +87,13 @@ corner. Corners: tt (0.70 V, 25 C), ss (0.665 V, 110 C, passives 1.2), ff (0.735
 | Power of the logic at 250 MHz, typical Liberty: in lock at N = 16 (gate-level activity of the routed netlist), and with OpenSTA's default activities | | 1.58 mW in lock; 93.8 mW default | | | flow bench (11) and flow/lock_power.sh on its routed run, on 1bdc840; the default activities are an upper bound, not used |
 
 The model rows of the specification (bandwidth, peaking, lock_time, supply_jitter) are measured by the model bench at
-each corner, on parameters that it characterises afresh from the transistors (7). On each corner's own parameters:
+each corner, on parameters that it characterises afresh from the transistors (7). On each corner's own parameters, in
+CI's run of 113b024:
 
 | Model bench, own corner parameters | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| lock_time, worst over N = 14, 16, 19 and the band-boundary case (1bdc840, calibration a cycle later) | at most 3 us | 1.754 | 1.774 | 1.714 |
-| supply_jitter, N = 16 | at most 4 ps | 2.402 | 1.914 | 3.909 |
+| lock_time, worst over N = 14, 16, 19 and the band-boundary case | at most 3 us | 1.754 | 1.774 | 1.714 |
+| supply_jitter, N = 16 | at most 4 ps | 2.416 | 1.918 | 3.914 |
 | bandwidth, N = 14 / 16 / 19 | 6 to 14 MHz | 4.42 / 10.91 / 4.64 | 4.30 / 11.22 / 4.43 | 4.06 / 10.73 / 4.86 |
 | peaking, N = 14 / 16 / 19 | at most 2 dB | 5.22 / 5.40 / 2.97 | 5.82 / 5.98 / 3.18 | 5.21 / 4.44 / 2.90 |
 | decode_step assertions over the bench's model runs | 0 | 0 | 0 | 0 |
@@ -165,25 +166,24 @@ loop is in doc/plots/lock_tt.png (bench/plot_lock.py).
 
 ## CI time
 
-CI's `.ci/run` of 67a8a8d on a clean clone took 82 minutes 34 s on this machine's eight cores, with 444 minutes of
-user CPU, while a flow run and the logic's tests of other work took two to three more cores beside it for most of
-that time. Every bench at every corner starts at once at a lower priority than the loop bench, so the wall time of a
-bench below is its time beside all the others, from its run folder's first and last write. The spec check took
-4598 s, the faults 4 minutes after it, and the tests (523) ran beside the sign-off run at a lower priority in 40
-minutes. The flow bench finished last: alone it takes 28 minutes, and here it had a share of the cores equal to
-every other bench's. The benches' CPU came to 24290 s (405 minutes), so eight cores need at least 51 minutes for
-them. CI's run of 36a6b87, before the flow and the new loop run, took 55 minutes 17 s and 429 minutes of user CPU.
+CI's `.ci/run` of 113b024 on a clean clone took 52 minutes 22 s on this machine's eight cores with nothing else
+running. Every bench at every corner starts at once, the loop and flow benches at normal priority and every other
+bench below them, so the wall time of a bench below is its time beside all the others, from its run folder's first
+and last write. The spec check took 2917 s, the faults 201 s after it, and the tests (529) ran beside the sign-off run
+at a lower priority in 38 minutes. The benches' CPU came to 22744 s (379 minutes), so eight cores need at least 47
+minutes for them. That run ended SIGNOFF FAIL on the faults alone (sticky_gear_shift, now pending with the logic
+bench's miss). CI's run of 67a8a8d, with the flow at the lower priority and other work beside it, took 82 minutes.
 
 | Bench | Corners | CPU a corner (s) | Wall a corner (min) |
 |---|---|---|---|
-| dco | tt, ss, ff | 547, 547, 575 | 30, 31, 32 |
-| tdc | tt, ss, ff | 2136, 2061, 1961 | 55, 51, 31 (started when a slot of `-j 16` freed) |
-| model | tt, ss, ff | 1947, 1927, 1973 | 59 |
-| budget | tt, ss, ff | 602, 592, 611 | 53 |
-| power | tt | 241 | 28 |
-| logic | tt | 172 | 4 |
-| loop, entry run and the transistor run with the step | tt, ss, ff | 1954, 1682, 2211 | 33, 29, 38 |
-| flow | one run | 2551 | 76 |
+| dco | tt, ss, ff | 425, 425, 448 | 25, 25, 26 |
+| tdc | tt, ss, ff | 1969, 1918, 1999 | 45, 41, 29 (ff started when a slot of `-j 16` freed) |
+| model | tt, ss, ff | 1691, 1680, 1732 | 49 |
+| budget | tt, ss, ff | 536, 529, 546 | 43 |
+| power | tt | 186 | 23 |
+| logic | tt | 186 | 4 |
+| loop, entry run and the transistor run with the step | tt, ss, ff | 1536, 1265, 1787 | 24, 19, 28 |
+| flow | one run | 3886 | 43 |
 
 ## Set-up and use
 

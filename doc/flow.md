@@ -162,4 +162,6 @@ its wall time there is set by its share of the cores, not by the router. The ben
 its chain of steps is as long as the loop bench's transistor run or longer. On 1bdc840, with the route step on two
 threads and every other step on one, it gave every figure of the results above again (setup 0.0424 / 0.8159 ns, hold
 0.0444 / 0.0223 ns, 0 route violations, 1.58 mW in lock) in 4881 s of CPU and 2954 s of wall, with four to seven other
-runs on the machine's eight cores (`signoff sim signoff/naiphase.toml flow`).
+runs on the machine's eight cores (`signoff sim signoff/naiphase.toml flow`). In CI's `.ci/run` of 113b024, at that priority
+beside the whole sign-off run, it took 3886 s of CPU and 43 minutes of wall, and the run ended after 52 minutes with
+the model bench last.
