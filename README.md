@@ -174,7 +174,7 @@ at a lower priority in 38 minutes. The benches' CPU came to 22744 s (379 minutes
 minutes for them. That run ended SIGNOFF FAIL on the faults alone (sticky_gear_shift, now pending with the logic
 bench's miss). CI's run of 67a8a8d, with the flow at the lower priority and other work beside it, took 82 minutes. CI's run of 1dcdca4,
 with the fault listed, ended SIGNOFF OPEN (exit 0) in 59 minutes 28 s and 463 user CPU-minutes, with the same loop
-and flow figures. Its spec check took 3356 s, the benches 4 to 18 % more CPU than in the table, and the flow 4406 s.
+and flow figures. Its spec check took 3356 s, the benches 9 to 25 % more CPU than in the table, and the flow 4406 s.
 
 | Bench | Corners | CPU a corner (s) | Wall a corner (min) |
 |---|---|---|---|
