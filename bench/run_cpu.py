@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import merge  # noqa: E402
 import spice  # noqa: E402
 
 CPU = re.compile(re.escape(spice.CPU_LINE.split("{")[0]) + r"([0-9.]+)\s*$")
@@ -37,14 +38,13 @@ def kind_of(stem):
 
 
 TRAN = re.compile(r"^\s*tran\s+(\S+)\s+(\S+)", re.I | re.M)
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
-def spice_number(text):
-    match = re.fullmatch(r"([-+0-9.eE]+?)([fpnum]?)s?", text.lower())
-    if not match:
-        raise RunCpuError(f"{text!r} is not a number")
-    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+def stop_time(text):
+    try:
+        return merge.number(text)
+    except merge.MergeError as error:
+        raise RunCpuError(str(error)) from error
 
 
 def read_log(path):
@@ -55,7 +55,7 @@ def read_log(path):
         raise RunCpuError(f"{path.name}: no CPU line at the end")
     deck = path.with_suffix(".sp")
     tran = TRAN.search(deck.read_text()) if deck.exists() else None
-    return float(match.group(1)), spice_number(tran.group(2)) if tran else None
+    return float(match.group(1)), stop_time(tran.group(2)) if tran else None
 
 
 def table(folder):

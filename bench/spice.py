@@ -124,39 +124,30 @@ def check_log(text, what="ngspice"):
             raise SimError(f"{what}: {line.strip()}")
 
 
-def run(deck, folder, log_name=None, timeout=None):
+def reap(process):
+    """Wait for a simulator, set its return code, and give its own CPU time, user and system."""
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run(deck, folder, log_name=None):
     """Run one deck in batch mode, one thread, and fail on any error in its log.
 
     The log ends with a line of ngspice's own CPU time (CPU_LINE), which bench/run_cpu.py sums.
+    stderr goes to a file, so that a full stderr pipe can't stall the run while stdout is read.
     """
     deck = Path(deck)
     log = Path(folder, log_name or deck.with_suffix(".log").name)
     with tempfile.TemporaryFile(mode="w+") as errors:
         process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=subprocess.PIPE,
                                    stderr=errors, text=True)
-        expired = threading.Event()
-
-        def expire():
-            expired.set()
-            process.kill()
-
-        timer = threading.Timer(timeout, expire) if timeout else None
-        if timer:
-            timer.start()
-        try:
-            out = process.stdout.read()
-            process.stdout.close()
-            _, status, usage = os.wait4(process.pid, 0)
-        finally:
-            if timer:
-                timer.cancel()
-        process.returncode = os.waitstatus_to_exitcode(status)
+        out = process.stdout.read()
+        process.stdout.close()
+        cpu = reap(process)
         errors.seek(0)
         text = out + errors.read()
-    cpu = usage.ru_utime + usage.ru_stime
     log.write_text(text + CPU_LINE.format(cpu))
-    if expired.is_set():
-        raise SimError(f"{deck.name}: ngspice timed out after {timeout} s, see {log}")
     if process.returncode != 0:
         raise SimError(f"{deck.name}: ngspice exited {process.returncode}, see {log}")
     check_log(text, deck.name)
@@ -183,10 +174,8 @@ def run_timed(deck, folder, marks_s=()):
         match = PROGRESS.search(line)
         if match and len(at_marks) < len(marks_s) and float(match.group(1)) >= marks_s[len(at_marks)]:
             at_marks.append(process_cpu(process.pid))
-    _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = reap(process)
     log = "".join(text)
-    cpu = usage.ru_utime + usage.ru_stime
     Path(folder, deck.with_suffix(".log").name).write_text(log + CPU_LINE.format(cpu))
     check_log(log, deck.name)
     if process.returncode != 0:
