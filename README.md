@@ -49,8 +49,8 @@ corner. Corners: tt (0.70 V, 25 C), ss (0.665 V, 110 C, passives 1.2), ff (0.735
 | trim code chosen | | 6 | 10 | 1 | transistors, DCO bench (1) |
 | fine_rises, bands where f falls with fine code | 0 | 0 | 0 | 0 | transistors, DCO bench (1) |
 | tail / cascode margin at the crossing, band 31, fine 127 | at least 0 mV | 23.7 / 29.8 | 18.2 / 16.0 | 24.4 / 62.0 | transistors, DCO bench (1) |
-| Supply pushing of the dco level, static / at 100 MHz (plan 500 MHz/V) | | 161 / 596 MHz/V | 337 / 246 | 248 / 561 | transistors, pushing bench (2); over the plan at 100 MHz at tt |
-| Supply-induced jitter, 5 mV at 100 MHz, open loop | at most 4 ps (row supply_jitter, model) | 2.30 | 0.94 | 2.20 | transistors, pushing bench (2); the row itself waits for the model bench |
+| Supply pushing of the dco level on earlier cells, static / at 100 MHz (plan 500 MHz/V) | | 161 / 596 MHz/V (earlier cells) | 337 / 246 (earlier cells) | 248 / 561 (earlier cells) | transistors, pushing bench (2), every column on cells that predate the present reference and DAC cells and not rerun on them |
+| Supply-induced jitter, 5 mV at 100 MHz, open loop, on the same earlier cells | | 2.30 (earlier cells) | 0.94 (earlier cells) | 2.20 (earlier cells) | transistors, pushing bench (2), not rerun on the present cells; the specification's supply row is the model bench's supply_jitter on the present cells, in the model bench's table below |
 | Bias-line noise of the DCO, L(1 MHz) / white FM (plan -91 dBc/Hz) | | -64.5 dBc/Hz / 0.84 kHz/rtHz | -62.8 / 1.02 | -65.0 / 0.79 | transistors, .noise of the lines at the 4 GHz codes, model bench (7); not met against the plan |
 | rms_jitter, integrated jitter 10 kHz to 100 MHz at N = 16 (estimate) | at most 5 ps | 21.2 | 24.1 | 19.8 | transistors (ISF and .noise of the DCO) and the model in lock, budget bench (9); not met, the bias lines leave 19.2 to 23.3 ps of it |
 | tdc_decode, decode errors, fref swept over DCO periods at 3.1, 3.5, 4.0 and 5.4 GHz | 0 | 0 | 0 | 0 | transistors, TDC bench (3) |
@@ -99,8 +99,8 @@ CI's run of 113b024:
 | decode_step assertions over the bench's model runs | 0 | 0 | 0 | 0 |
 | L(1 MHz) of the DCO, from the bias lines' white FM (plan -91 dBc/Hz) | | -64.5 | -62.8 | -65.0 |
 
-lock_time and supply_jitter are met at every corner, and bandwidth and peaking are not. The bias lines' noise, 26 to
-28 dB above the plan, lowers the bang-bang gain, so the lock-state ratio sits at its ceiling and the loop still falls
+lock_time and supply_jitter are met at every corner, supply_jitter at ff within about 2 % of the 4 ps limit, and
+bandwidth and peaking are not. The bias lines' noise, 26 to 28 dB above the plan, lowers the bang-bang gain, so the lock-state ratio sits at its ceiling and the loop still falls
 short of 6 MHz at N = 14 and 19 with 3 to 6 dB of peaking (doc/model_characterisation.md, Results). The design-set
 figures above are not a corner, and they are not the rows.
 
@@ -121,9 +121,10 @@ signoff/pending.
 Runs:
 1. The dco bench of CI's `.ci/run` on a clean clone of d66b225 (doc/dco.md); `signoff sim signoff/naiphase.toml dco
    --corner <corner>` runs it alone.
-2. `NAIPHASE_CORNER=<corner> python3 bench/pushing.py dco` (doc/pushing.md); the tt column on this revision, ss and ff
-   before the start-up change of the band DAC and the bias chain at four times the current. The bias chain change
-   took tt from 161 / 390 MHz/V and 1.51 ps (doc/failures/bias_noise.md).
+2. `NAIPHASE_CORNER=<corner> python3 bench/pushing.py dco` (doc/pushing.md) on cells that predate the present
+   reference and DAC cells, and not rerun on them: the tt column after the bias chain at four times the current, ss
+   and ff before it and before the start-up change of the band DAC. The bias chain change took tt from 161 / 390 MHz/V
+   and 1.51 ps (doc/failures/bias_noise.md).
 3. The tdc bench of CI's run of d66b225 on the smooth phase source (doc/tdc.md); `signoff sim
    signoff/naiphase.toml tdc --corner <corner>` runs it alone.
 4. `signoff sim signoff/naiphase.toml loop --corner <corner>` on 712b724, one corner at a time in a clone (CI's

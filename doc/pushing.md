@@ -2,11 +2,11 @@
 
 The dco level is built so that its frequency depends on the bias current alone. The load gate vbp is made against vdd and bypassed to vdd, the tail gates are made against vss and bypassed to vss, and every DAC current source that sits on vdd is cascoded with a gate that follows vdd. The architecture (section Budgets) allocates 0.5 GHz/V to the whole level, static and at 100 MHz: 0.1 GHz/V to the ring side, 0.2 GHz/V to the DACs and 0.2 GHz/V to the reference. With a 5 mV, 100 MHz ripple on vdd the specification's 4 ps peak-to-peak limit allows 1.0 GHz/V at 4 GHz, from jitter = 2 Kvdd Vp / (2 pi fm f0).
 
-The level now pushes by 0.14 to 0.34 GHz/V static and 0.25 to 0.56 GHz/V at 100 MHz over the three corners, and the open-loop DCO carries 0.9 to 2.2 ps pp of supply-induced jitter. Before the DAC cascodes and the reference change it pushed by 1.9 to 2.1 GHz/V and carried 8.0 to 8.6 ps (see Before the change).
+The pushing runs below predate the present reference and DAC cells and were not repeated on them, so their figures are those of earlier cells. The present supply-induced jitter is the model bench's supply_jitter row, closed loop at N = 16 on each corner's own parameters: 1.918 / 2.416 / 3.914 ps pp at ss / tt / ff in CI's run of 113b024 (`signoff sim signoff/naiphase.toml model --corner <corner>` runs it alone), so ff is within about 2 % of the 4 ps limit. Before the DAC cascodes and the reference change the level pushed by 1.9 to 2.1 GHz/V and carried 8.0 to 8.6 ps (see Before the change).
 
 ## How the supply is kept out
 
-doc/dco.md (section Supply rejection) describes the circuit. In short, every PMOS source of band_dac and fine_dac, and the fixed copy that sets vbc, has a cascode on a gate made against vdd (vpc, vpf). The NMOS copy of iref into the band DAC's PMOS input is cascoded on vnc, made against vss, so its drain no longer follows pd. The copies take iref from the input diode, whose 1/gm with 1 pF is a low-pass near 200 MHz. At tt on these cells the level pushes 161 MHz/V static and 596 MHz/V at 100 MHz, with 2.30 ps pp of open-loop supply-induced jitter (`NAIPHASE_CORNER=tt python3 bench/pushing.py dco`), because the 5 ns low-pass that gave 390 MHz/V was traded for bias noise (doc/failures/bias_noise.md). The band DAC's input diode sits near the CTAT diode voltage, so ctat_ref's output branch keeps its mirror ratio over the supply (doc/reference.md, section Supply). The bypass of vbn and vbc is 4 pF and that of vfp and vfn 200 fF, because the junctions of the PMOS drains on those nets couple the ripple in from the n-well.
+doc/dco.md (section Supply rejection) describes the circuit. In short, every PMOS source of band_dac and fine_dac, and the fixed copy that sets vbc, has a cascode on a gate made against vdd (vpc, vpf). The NMOS copy of iref into the band DAC's PMOS input is cascoded on vnc, made against vss, so its drain no longer follows pd. The copies take iref from the input diode, whose 1/gm with 1 pF is a low-pass near 200 MHz. On earlier cells, before the present reference and DAC cells, the level pushed 161 MHz/V static and 596 MHz/V at 100 MHz at tt, with 2.30 ps pp of open-loop supply-induced jitter (`NAIPHASE_CORNER=tt python3 bench/pushing.py dco`), because the 5 ns low-pass that gave 390 MHz/V was traded for bias noise (doc/failures/bias_noise.md). The band DAC's input diode sits near the CTAT diode voltage, so ctat_ref's output branch keeps its mirror ratio over the supply (doc/reference.md, section Supply). The bypass of vbn and vbc is 4 pF and that of vfp and vfn 200 fF, because the junctions of the PMOS drains on those nets couple the ripple in from the n-well.
 
 ## Testbench
 
@@ -49,9 +49,9 @@ From `NAIPHASE_CORNER=<corner> python3 bench/pushing.py dco` at each corner. The
 | The same from the 100 MHz pushing (ps pp) | 1.15 | 0.96 | 2.18 |
 | Fit residual of the excess phase (ps rms) | 0.07 | 0.10 | 0.02 |
 
-Static, every corner meets the level's 0.5 GHz/V. At 100 MHz tt and ss meet it and ff misses it with 561 MHz/V. Every corner meets the 4 ps limit, ff by a factor of 1.8. By group, the reference is inside its 0.2 GHz/V at every corner and the DACs inside theirs (198 MHz/V at ss, nearly all in band_dac). The ring side is inside its 0.1 GHz/V at tt and ss but takes 135 MHz/V at ff, against 50 MHz/V before the change at band 0, fine 53. The ring cells did not change, so the difference comes from the operating point they now see, which was not traced further. The split runs add up to the whole level within 1 % at tt and ss and within 3 % at ff.
+On these cells, static, every corner met the level's 0.5 GHz/V, and at 100 MHz tt and ss met it and ff missed it with 561 MHz/V. By group, the reference was inside its 0.2 GHz/V at every corner and the DACs inside theirs (198 MHz/V at ss, nearly all in band_dac). The ring side was inside its 0.1 GHz/V at tt and ss but took 135 MHz/V at ff, against 50 MHz/V before the change at band 0, fine 53. The ring cells did not change, so the difference came from the operating point they then saw, which was not traced further. The split runs added up to the whole level within 1 % at tt and ss and within 3 % at ff.
 
-The split runs are static only. At 100 MHz tt and ff push more than twice their static figure, because the PMOS drain junctions on vbn, vbc, vfp and vfn still couple some ripple in (below), and ss pushes less than static, which we take to be the bypass filtering part of the band DAC's share. At ff the passives are 0.8 of nominal, so the bypass is smallest there.
+The split runs are static only. At 100 MHz tt and ff pushed more than twice their static figure, because the PMOS drain junctions on vbn, vbc, vfp and vfn still coupled some ripple in (below), and ss pushed less than static, which we take to be the bypass filtering part of the band DAC's share. At ff the passives are 0.8 of nominal, so the bypass is smallest there.
 
 ## Bias nets
 
