@@ -100,9 +100,10 @@ CI's run of 113b024:
 | L(1 MHz) of the DCO, from the bias lines' white FM (plan -91 dBc/Hz) | | -64.5 | -62.8 | -65.0 |
 
 lock_time and supply_jitter are met at every corner, supply_jitter at ff within about 2 % of the 4 ps limit, and
-bandwidth and peaking are not. The bias lines' noise, 26 to 28 dB above the plan, lowers the bang-bang gain, so the lock-state ratio sits at its ceiling and the loop still falls
-short of 6 MHz at N = 14 and 19 with 3 to 6 dB of peaking (doc/model_characterisation.md, Results). The design-set
-figures above are not a corner, and they are not the rows.
+bandwidth and peaking are not. The bias lines' noise, 26 to 28 dB above the plan, lowers the bang-bang gain, so the
+lock-state ratio sits at its ceiling and the loop still falls short of 6 MHz at N = 14 and 19 with 3 to 6 dB of
+peaking (doc/model_characterisation.md, Results). The design-set figures above are not a corner, and they are not the
+rows.
 
 The datasheet (doc/datasheet.md) gathers every row with its source and run, the interface timing, the power
 breakdown, the noise budget, the logic flow and the crossings. The crossings of the specification's ranges (slow and
